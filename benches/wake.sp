@@ -1,0 +1,88 @@
+* data path wake from idle through lp-01 and lp-00 into a 0101 burst
+
+.param rsource=50
+.param wake=100n
+.param burst=200n
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* transmitter legs: lp levels, then 0 and 0.4 V open circuit with 100 ps edges
+* the n leg steps to 0.4 V as its data source steps to -0.4 V, so it stays low for the first bit
+vstate_p state_p 0 pwl(0 {vdd} {wake} {vdd} {wake + 1n} 0)
+vdata_p tx_p state_p pulse(0 0.4 {burst} 125p 125p 375p 1n)
+vstate_n state_n 0 pwl(0 {vdd} {wake + 50n} {vdd} {wake + 51n} 0 {burst} 0 {burst + 125p} 0.4)
+vdata_n tx_n state_n pulse(0 -0.4 {burst} 125p 125p 375p 1n)
+rsourcep tx_p pin_p {rsource}
+rsourcen tx_n pin_n {rsource}
+
+xpadp pin_p vdd vss rx_pad
+xpadn pin_n vdd vss rx_pad
+vterm term_en 0 pwl(0 0 {burst} 0 {burst + 100p} {vdd})
+xterm pin_p pin_n term_en vss rx_term
+
+* bias from the bench current, data tails enabled at the lp-01 edge
+ibench vdd ibias 100u
+venable enable 0 {vdd}
+vdata_bias data_bias_en 0 pwl(0 0 {wake} 0 {wake + 100p} {vdd})
+vlp lp_mode 0 0
+xbias ibias enable data_bias_en lp_mode bias_input bias_ctle bias_clock bias_limiter bias_delay vdd vss rx_bias
+xclock_diode bias_clock bias_clock vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
+xlimiter_diode bias_limiter bias_limiter vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
+xdelay_diode bias_delay bias_delay vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
+
+xinput pin_p pin_n mid_p mid_n bias_input vdd vss rx_input_stage
+
+vcal cal_en 0 0
+vboost0 boost0 0 {vdd}
+vboost1 boost1 0 {vdd}
+voffset0 offset0 0 0
+voffset1 offset1 0 0
+voffset2 offset2 0 0
+voffset3 offset3 0 0
+voffset4 offset4 0 {vdd}
+xctle mid_p mid_n out_p out_n bias_ctle cal_en lp_mode boost0 boost1 offset0 offset1 offset2 offset3 offset4 vdd vss rx_ctle
+
+* two sampler input pairs on each output
+xloadp1 vss out_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xloadp2 vss out_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xloadn1 vss out_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+xloadn2 vss out_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+
+.control
+set num_threads=1
+tran 25p 700n 0 25p
+linearize v(out_p) v(out_n)
+
+* settling criterion: the ctle output is settled from the first 1 ns window (one period
+* of the 0101 pattern) after which every window has its mean common mode and its
+* peak-to-peak differential within 10 mV of their mean over the last 20 windows
+let common = (v(out_p) + v(out_n)) / 2
+let differential = v(out_p) - v(out_n)
+let step = time[1] - time[0]
+let per_window = floor(1n / step + 0.5)
+let windows = floor(length(time) / per_window)
+let window_cm = vector(windows)
+let window_swing = vector(windows)
+let index = 0
+while index < windows
+  let first = index * per_window
+  let last = first + per_window - 1
+  let window_cm[index] = mean(common[first, last])
+  let window_swing[index] = vecmax(differential[first, last]) - vecmin(differential[first, last])
+  let index = index + 1
+end
+let final_cm = mean(window_cm[windows - 20, windows - 1])
+let final_swing = mean(window_swing[windows - 20, windows - 1])
+let outside = (abs(window_cm - final_cm) gt 0.01) + (abs(window_swing - final_swing) gt 0.01)
+let window_end = (vector(windows) + 1) * 1e-9
+let last_outside = vecmax((outside gt 0) * window_end)
+let settle = (last_outside - 100n) * 1e9
+echo "settle_ns = $&settle"
+let final_cm_v = final_cm
+let final_swing_mv = final_swing * 1000
+echo "final_cm_v = $&final_cm_v"
+echo "final_swing_mv = $&final_swing_mv"
+.endc
+
+.end

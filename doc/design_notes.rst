@@ -1,0 +1,70 @@
+Design notes
+============
+
+Each entry is a design failure met while building the slice, with its cause and the fix taken.
+
+Bias
+----
+
+Bias mirror read 6.5 % high
+   A plain NMOS mirror gave 53.2 uA against 50 uA because its output sits at 0.67 V while the diode sits at 0.44 V. A longer channel barely helped, because the output conductance of sg13_lv devices hardly falls with length. The mirror is now a self-cascode (32u/0.5u in weak inversion over 4u/2u), and the error is under 1.6 % at every corner.
+
+False 400 ns turn-on in the bias bench
+   Trapezoidal integration made the sense-source currents ring by 4 uA from one step to the next, so the settling criterion was never met. The bias bench runs with ``method=gear``.
+
+Bias line kicked by the gating switches
+   Each output's source floated up to 0.45 V while off and kicked the shared gate line when it closed, moving the clock-lane tail by 26 %. The switches now sit between the two halves of the self-cascode, where the node is near 0.2 V, and the gate line carries a 1.4 pF cap_cmim. The clock tail moves at most 2.5 %.
+
+Slow tail turn-off
+   Once the mirror stopped sinking, the block's PMOS diode drifted up in subthreshold and its tail took about 100 ns to stop. Each output now has a PMOS pull-up to vdd, and the tails stop within 6 ns.
+
+LP detector
+-----------
+
+Schmitt falling trip too low
+   The usual six-transistor Schmitt trigger with PMOS feedback tripped falling at 0.41 V at ss and -40 C, below the 0.55 V bound. The PMOS feedback was dropped in favour of a single 2u/0.3u PMOS, whose threshold is lower than at minimum length. The falling trip is now at least 0.63 V.
+
+Input stage
+-----------
+
+Keeper pushed the tail into triode
+   The first keeper (60u at 0.3u, reference at a third of vdd) raised the tail node to 1.08 V at LP-11, so the tail left saturation and the output CM fell to 0.18 V. The keeper is now 80u at 0.2u with its reference at 0.3 vdd, and the tail is 600u wide. In a burst the keeper takes 4 % of the tail current at tt and 8 % at ss and 125 C, in common mode only.
+
+Bandwidth too low with the real CTLE load
+   A 240u/0.3u pair, a 240u keeper and a 170u/0.2u CTLE pair gave 2.25 GHz. The pair is now 160u/0.2u, the keeper 80u and the CTLE pair 110u/0.13u, giving 3.9 GHz at ss. The input-referred offset sigma stays near 0.8 mV over 40 mismatch seeds.
+
+CTLE
+----
+
+Output common mode at 0.65 V
+   The load current was too high and the narrow (5u) sink reference over-delivered. The reference is now 10u at 100 uA, the loads 400 ohm and the sink ratio 20 fingers, which gives 0.80 V at tt.
+
+Output common mode 60 mV high in lp_mode
+   Channel-length modulation of the sinks at the lower fold voltage. A cascode in the sink reference now copies the fold voltage.
+
+Codes trained in one mode invalid in the other
+   Halving the tails in lp_mode alone would move the output CM, the gain and the DAC step. lp_mode also switches a second load resistor into each side, so CM, gain and DAC step hold at half current.
+
+ngspice AC with two points
+   ngspice 45 returns a single point for ``ac lin 2``, so ``ctle_ac`` uses three points.
+
+Channel
+-------
+
+Lumped cells add loss
+   A chain of 25 ps cells loses (beta d)^2/8 more than the line it stands for, about 0.7 dB at 3 GHz. The fitted R and G are aimed low by 1 + (omega tau)^2/8.
+
+Loss traded against delay
+   Fitting the ladder to the sections' propagation constant gave 0.1 dB on magnitude, but the ladder arrived 50 ps early because G and L were off. The branches are fitted to the line's own R, L, G and C, each error weighted by its effect on loss in dB or on phase.
+
+Ripple from a fixed branch grid
+   Skin and dielectric branches one per decade gave 5 to 8 % ripple. Their corner frequencies are now set by a bounded least-squares fit.
+
+Node count of the ladder
+   Skin and dielectric networks in every cell cost about 5800 unknowns. Sharing them between two cells brings the ladder to about 3450 for 0.04 dB more error.
+
+False peak shift in the pulse test
+   Taking the peak time from the maximum of a flat top gave a false 10 ps shift. The test measures delay at the half-height rise and samples both waveforms at the model's cursor instants.
+
+scikit-rf import
+   scikit-rf 1.3.0 imports ``typing_extensions`` without declaring it, so ``requirements.txt`` names it.
