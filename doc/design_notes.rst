@@ -68,3 +68,27 @@ False peak shift in the pulse test
 
 scikit-rf import
    scikit-rf 1.3.0 imports ``typing_extensions`` without declaring it, so ``requirements.txt`` names it.
+
+Clock path
+----------
+
+xschem refused overlapping pins
+   xschem exited with code 10 when two device pins shared a coordinate, and when stdcell flip-flop symbols left nodes it took as undriven. Each label is placed once, and the retiming flip-flops of the delay line are built from transistors.
+
+Delay line limited by its inverters
+   A first line of eight starved stages with 1u inverters gave 800 ps at code 0 and 60 ps steps, because the inverters rather than the starving sources set the current. The line now has two starved stages per side with 4u/2u inverters.
+
+Uneven step from bit 1
+   Loads on the second stage weigh about 1.2 times those on the first, so bit 1 gave a 48 ps step. Each bit's capacitor is sized on its own (2.41, 2.19 and 2.29 um).
+
+Two-stage limiter gain
+   With a 0.25 V output CM each PMOS CML stage gains about (gm/Id) x 0.25, and two stages gave only 1.55 at 1 GHz. The limiter has three stages.
+
+Cross-coupled load removed from the limiter
+   A cross-coupled PMOS pair raised the ss swing to 508 to 641 mVppd, but added 80 to 140 ps of large-signal latency and up to 0.8 mV of hysteresis at ff and -40 C. It was removed because the clock-path latency matters more to the lane.
+
+Shorter converter and driver reverted
+   A single-inverter converter saved about 10 ps but lost full swing at ss. A single inverting driver saved 45 ps but broke the bit 1 step and gave 24 ps of skew. Both were reverted.
+
+Latency spread over corners (open)
+   The clock-minus-data latency at code 0 runs from 364 ps at ff to 641 ps at ss, a spread of 277 ps against the 42 ps that half the ff range less one step allows. From tt to ss the starved line is 42 % slower and the converter 53 % slower, so starving from the bench current does not pin the delay. A 3-bit line cannot cover the spread, so the lanes at ss and ff sample off the eye centre. This stays open until the corners are closed.

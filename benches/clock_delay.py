@@ -1,0 +1,323 @@
+"""Clock delay line and clock-to-data latency, from the pins of both lanes, for every delay code."""
+
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+from lane import BIAS_CURRENT, BOOST, CTLE_OFFSET, PORTS, STDCELLS, TRIM_EVEN, TRIM_ODD  # noqa: E402
+from transmitter import Transmitter, source_lines  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK_LANE = "spice/rx_clock_lane.spice"
+CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_ctle", "rx_sampler", "rx_cml_limiter",
+         "rx_cml2cmos", "rx_clock_delay"]
+CODES = range(8)
+
+# the data path latency is compared against one UI at 2 Gb/s and one UI at 1 Gb/s
+TARGET = {False: 500e-12, True: 1000e-12}
+
+# Each code holds for a few clock periods after a settling time that covers the AC coupling of
+# rx_cml2cmos and the turn-on of the bias mirrors. Only the last periods of each code are measured.
+SETTLE_PERIODS = 8
+PERIODS_PER_CODE = 5
+MEASURED_PERIODS = 3
+DATA_EDGE_PERIODS = 6
+
+# steady edges of one code agree to well under a picosecond, so a wider spread means a bad pairing
+SPREAD_LIMIT = 5e-12
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Mode:
+    low_power: bool
+
+    @property
+    def bit_rate(self):
+        return 1e9 if self.low_power else 2e9
+
+    @property
+    def period(self):
+        return 2.0 / self.bit_rate
+
+    def code_start(self, code):
+        return (SETTLE_PERIODS + PERIODS_PER_CODE * code) * self.period
+
+    def window(self, code):
+        stop = self.code_start(code + 1)
+        return stop - MEASURED_PERIODS * self.period, stop
+
+    @property
+    def stop_time(self):
+        return self.code_start(len(CODES))
+
+    @property
+    def prefix(self):
+        return "lp_" if self.low_power else ""
+
+
+def edge_delay(starts, ends, period, spread_limit=SPREAD_LIMIT):
+    """Median time from each start edge to the first end edge after it.
+
+    Fails when no edge pairs up, when the pairs disagree, or when the delay comes within a tenth of
+    a period of a whole period, where the pairing is ambiguous.
+    """
+    starts, ends = np.asarray(starts, float), np.asarray(ends, float)
+    delays = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size:
+            delays.append(later[0] - start)
+    if not delays:
+        raise MeasureError("no end edge follows a start edge")
+    delays = np.array(delays)
+    if np.ptp(delays) > spread_limit:
+        raise MeasureError(f"edge delays spread over {np.ptp(delays) * 1e12:.1f} ps")
+    delay = float(np.median(delays))
+    if delay > 0.9 * period:
+        raise MeasureError(f"delay {delay * 1e12:.0f} ps is too close to the {period * 1e12:.0f} ps period to pair edges")
+    return delay
+
+
+def in_window(times, window):
+    times = np.asarray(times, float)
+    return times[(times >= window[0]) & (times < window[1])]
+
+
+def code_latencies(table, mode, vdd):
+    """Pin to sampler clock latency of each code, through the CML output of rx_cml2cmos."""
+    time = table["time"]
+    pin = measure.crossings(time, table["clock_pin"], 0.0, +1)
+    cmos = measure.crossings(time, table["clock_cmos"], 0.0, +1)
+    clk = measure.crossings(time, table["clk"], vdd / 2, +1)
+    latencies = []
+    for code in CODES:
+        window = mode.window(code)
+        front = edge_delay(in_window(pin, window), cmos, mode.period)
+        line = edge_delay(in_window(cmos, window), clk, mode.period)
+        latencies.append(front + line)
+    return np.array(latencies)
+
+
+def skew(table, mode, vdd):
+    """Worst time between opposite edges of clk and clkb, over every code."""
+    time = table["time"]
+    level = vdd / 2
+    clk_rise = measure.crossings(time, table["clk"], level, +1)
+    clk_fall = measure.crossings(time, table["clk"], level, -1)
+    clkb_rise = measure.crossings(time, table["clkb"], level, +1)
+    clkb_fall = measure.crossings(time, table["clkb"], level, -1)
+    worst = 0.0
+    for code in CODES:
+        window = mode.window(code)
+        for edges, others in ((clk_rise, clkb_fall), (clk_fall, clkb_rise)):
+            edges = in_window(edges, window)
+            if not edges.size or not len(others):
+                raise MeasureError(f"no clock edges at code {code}")
+            gaps = [np.min(np.abs(np.asarray(others) - edge)) for edge in edges]
+            worst = max(worst, float(np.median(gaps)))
+    return worst
+
+
+def shortest_pulse(table, vdd, start):
+    """Least high or low time of clk and clkb after start, code changes included."""
+    time = table["time"]
+    shortest = np.inf
+    for name in ("clk", "clkb"):
+        edges = measure.crossings(time, table[name], vdd / 2, 0)
+        edges = edges[edges > start]
+        if edges.size < 3:
+            raise MeasureError(f"{name} has fewer than three edges after {start * 1e9:.1f} ns")
+        shortest = min(shortest, float(np.min(np.diff(edges))))
+    return shortest
+
+
+def data_latency(table, mode):
+    """Pin to CTLE output latency, mean of the rising and the falling data edge."""
+    time = table["time"]
+    delays = []
+    for direction in (+1, -1):
+        pin = measure.crossings(time, table["data_pin"], 0.0, direction)
+        ctle = measure.crossings(time, table["ctle"], 0.0, direction)
+        if pin.size != 1:
+            raise MeasureError(f"{pin.size} data pin edges in direction {direction}, expected one")
+        delays.append(edge_delay(pin, ctle, mode.period))
+    return float(np.mean(delays))
+
+
+def line_figures(latencies):
+    """Largest step, smallest step and range of latencies listed by code."""
+    latencies = np.asarray(latencies, float)
+    if latencies.size != len(CODES) or not np.all(np.isfinite(latencies)):
+        raise MeasureError(f"expected {len(CODES)} finite latencies, got {latencies}")
+    steps = np.diff(latencies)
+    return float(steps.max()), float(steps.min()), float(latencies[-1] - latencies[0])
+
+
+def best_code(latencies, data, target):
+    """Code whose clock-minus-data latency is closest to target; the lower code wins a tie."""
+    error = np.abs(np.asarray(latencies, float) - data - target)
+    if error.size != len(CODES) or not np.all(np.isfinite(error)):
+        raise MeasureError("latencies missing for some codes")
+    return int(np.argmin(error))
+
+
+def code_levels(mode):
+    """PWL text of each delay bit, stepping through the codes in order."""
+    ramp = 50e-12
+    waves = {}
+    for bit in range(3):
+        points = [(0.0, 0.0)]
+        for code in CODES:
+            level = (code >> bit) & 1
+            if code and level != ((code - 1) >> bit) & 1:
+                start = mode.code_start(code)
+                points += [(start, 1 - level), (start + ramp, level)]
+        points.append((mode.stop_time, points[-1][1]))
+        waves[f"delay{bit}"] = " ".join(f"{time:.6g} {{vdd*{value}}}" for time, value in points)
+    return waves
+
+
+def data_bits(mode):
+    """Quiet data with one rising and one falling edge, ahead of the first measured code."""
+    count = int(round(mode.stop_time * mode.bit_rate)) + 2
+    rise = DATA_EDGE_PERIODS * 2
+    return [1 if rise <= index < rise + 4 else 0 for index in range(count)]
+
+
+def check_netlist(path):
+    """Every cell of both lanes up to the samplers, with its interface ports; returns whether stdcells must be loaded."""
+    text = Path(path).read_text(errors="replace").replace("\n+", " ")
+    found = {}
+    for name, ports in re.findall(r"(?im)^\s*\.subckt\s+(\S+)\s+([^\n]*)", text):
+        ports = " ".join(word for word in ports.split() if "=" not in word and word.lower() != "params:")
+        found.setdefault(name.lower(), ports.lower())
+    for cell in CELLS:
+        if found.get(cell) != PORTS[cell]:
+            raise ngspice.SimulationError(f"{path} does not define {cell} with ports '{PORTS[cell]}'")
+    uses_stdcells = re.search(r"(?im)^\s*x\S*\s.*\bsg13g2_\w+\s*$", text)
+    has_stdcells = "sg13g2_stdcell.spice" in text or re.search(r"(?im)^\s*\.subckt\s+sg13g2_", text)
+    return bool(uses_stdcells and not has_stdcells)
+
+
+def deck(mode, environment):
+    transmitter = Transmitter(bit_rate=mode.bit_rate)
+    boost = 0 if mode.low_power else BOOST
+    levels = {"enable": 1, "data_bias_en": 1, "term_en": 1, "cal_en": 0, "lp_mode": int(mode.low_power)}
+    levels |= {f"boost{index}": (boost >> index) & 1 for index in range(2)}
+    levels |= {f"offset{index}": (CTLE_OFFSET >> index) & 1 for index in range(5)}
+    levels |= {f"trim_even{index}": (TRIM_EVEN >> index) & 1 for index in range(4)}
+    levels |= {f"trim_odd{index}": (TRIM_ODD >> index) & 1 for index in range(4)}
+
+    lines = [f"clock delay {environment['corner']} {'lp_mode' if mode.low_power else 'normal'}",
+             f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"']
+    if check_netlist(environment["netlist"]):
+        lines.append(f'.include "{Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS}"')
+    lines.append(f'.include "{ROOT / CLOCK_LANE}"')
+
+    lines += ["", "* supply, bench bias and static codes", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}"]
+    lines += [f"v{name} {name} 0 {{vdd}}" if level else f"v{name} {name} 0 0" for name, level in levels.items()]
+    for name, points in code_levels(mode).items():
+        lines.append(f"v{name} {name} 0 pwl({points})")
+    lines += ["xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias"]
+
+    lines += ["", "* clock lane from its pins"]
+    clock_count = int(round(mode.stop_time * mode.bit_rate)) + 2
+    lines += source_lines("tx_clock", "cp", "cn", transmitter.clock_legs(clock_count))
+    lines += ["xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay0 delay1 delay2 lp_mode vdd 0 rx_clock_lane"]
+
+    lines += ["", "* data path from its pins to the samplers"]
+    lines += source_lines("tx_data", "dp", "dn", transmitter.data_legs(data_bits(mode)))
+    lines += ["xpad_dp dp vdd 0 rx_pad", "xpad_dn dn vdd 0 rx_pad", "xterm dp dn term_en 0 rx_term",
+              "xinput dp dn stage_p stage_n ib_in_data vdd 0 rx_input_stage",
+              "xctle stage_p stage_n ctle_p ctle_n ib_ctle cal_en lp_mode boost0 boost1 "
+              "offset0 offset1 offset2 offset3 offset4 vdd 0 rx_ctle",
+              "xeven ctle_p ctle_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 vdd 0 rx_sampler",
+              "xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 vdd 0 rx_sampler"]
+
+    # the clock inputs of rx_demux stand in as kit capacitors until the demux joins the cell list
+    lines += ["xdemux_clk clk 0 cap_cmim w=2.5u l=2.5u m=1", "xdemux_clkb clkb 0 cap_cmim w=2.5u l=2.5u m=1"]
+
+    lines += ["", "* wire loads as in the lanes",
+              "xwire_dp dp 0 cparasitic c=30f", "xwire_dn dn 0 cparasitic c=30f",
+              "xwire_stage_p stage_p 0 cparasitic c=10f", "xwire_stage_n stage_n 0 cparasitic c=10f",
+              "xwire_ctle_p ctle_p 0 cparasitic c=20f", "xwire_ctle_n ctle_n 0 cparasitic c=20f",
+              "xwire_clk clk 0 cparasitic c=30f", "xwire_clkb clkb 0 cparasitic c=30f"]
+
+    saved = ["v(cp)", "v(cn)", "v(xclock.limit_p)", "v(xclock.limit_n)", "v(xclock.cmos_p)", "v(xclock.cmos_n)",
+             "v(clk)", "v(clkb)", "v(dp)", "v(dn)", "v(ctle_p)", "v(ctle_n)"]
+    lines += ["", ".save " + " ".join(saved),
+              f".tran 2p {mode.stop_time:.6g} 0 5p",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "let clock_pin = v(cp) - v(cn)", "let clock_cmos = v(xclock.cmos_p) - v(xclock.cmos_n)",
+              "let clock_limit = v(xclock.limit_p) - v(xclock.limit_n)",
+              "let data_pin = v(dp) - v(dn)", "let ctle = v(ctle_p) - v(ctle_n)",
+              "let clk_out = v(clk)", "let clkb_out = v(clkb)",
+              "wrdata clock_delay.dat clock_pin clock_limit clock_cmos clk_out clkb_out data_pin ctle",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def analyse(table, mode, vdd):
+    table = dict(table)
+    table["clk"], table["clkb"] = table.pop("clk_out"), table.pop("clkb_out")
+    latencies = code_latencies(table, mode, vdd)
+    data = data_latency(table, mode)
+    return {
+        "latencies": latencies,
+        "data": data,
+        "skew": skew(table, mode, vdd),
+        "pulse": shortest_pulse(table, vdd, mode.code_start(0)),
+        "limit_swing": float(np.ptp(table["clock_limit"][table["time"] > mode.code_start(0)])),
+        "best": best_code(latencies, data, TARGET[mode.low_power]),
+    }
+
+
+def simulate(mode, environment):
+    folder = Path(environment["folder"]) / (mode.prefix + "clock_delay")
+    ngspice.run(deck(mode, environment), folder, "clock_delay")
+    table = measure.read_table(folder / "clock_delay.dat")
+    return analyse(table, mode, environment["vdd"])
+
+
+def report(mode, result):
+    prefix = mode.prefix
+    step_max, step_min, span = line_figures(result["latencies"])
+    lines = [f"{prefix}step_max_ps = {step_max * 1e12:.2f}", f"{prefix}step_min_ps = {step_min * 1e12:.2f}",
+             f"{prefix}range_ps = {span * 1e12:.2f}", f"{prefix}skew_ps = {result['skew'] * 1e12:.2f}"]
+    for code, latency in zip(CODES, result["latencies"]):
+        lines.append(f"{prefix}latency_clk_code{code}_ps = {latency * 1e12:.2f}")
+    lines += [f"{prefix}latency_data_ps = {result['data'] * 1e12:.2f}",
+              f"{prefix}best_code = {result['best']}",
+              f"{prefix}shortest_pulse_ps = {result['pulse'] * 1e12:.2f}",
+              f"{prefix}limiter_swing_mvppd = {result['limit_swing'] * 1e3:.1f}"]
+    return lines
+
+
+def main():
+    try:
+        environment = ngspice.environment()
+        lines = []
+        for low_power in (False, True):
+            mode = Mode(low_power)
+            lines += report(mode, simulate(mode, environment))
+    except (ngspice.SimulationError, measure.MeasureError, MeasureError, KeyError) as error:
+        print(f"clock_delay failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
