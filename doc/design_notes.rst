@@ -92,3 +92,27 @@ Shorter converter and driver reverted
 
 Latency spread over corners (open)
    The clock-minus-data latency at code 0 runs from 364 ps at ff to 641 ps at ss, a spread of 277 ps against the 42 ps that half the ff range less one step allows. From tt to ss the starved line is 42 % slower and the converter 53 % slower, so starving from the bench current does not pin the delay. A 3-bit line cannot cover the spread, so the lanes at ss and ff sample off the eye centre. This stays open until the corners are closed.
+
+Sampler
+-------
+
+Trim steps not binary
+   The 7 to 8 step was 0.07 mV because the source-drain node of the weight-8 varactor bounced behind a minimum-size inverter. The trim inverters are scaled with their bit's weight, and the steps are even.
+
+Hysteresis and slow output
+   A NAND latch on the regeneration nodes loaded them differently depending on the held state, and a NOR latch rose through two gates (450 ps at ss). Equal buffers, direct output drivers and a weak long-channel keeper give 362 ps with no state-dependent load.
+
+Threshold search not monotonic
+   The threshold moves about 0.5 mV with the previous decisions of both samplers. The sampler bench holds the input 50 mV low until both have decided once.
+
+Trim weak at ss and -40 C (open)
+   At ss and -40 C the trim step falls to 3.4 mV, the reach to 25.7 mV and the resolve time rises to 420 ps, because the varactors leave inversion earlier as the integrating node falls. Wider varactors did not help. Switched cap_cmim loads or a trim that keeps its capacitance through the integration are the candidates, and neither has been tried.
+
+Demultiplexer
+-------------
+
+Power and clock balance
+   A first version with 1 GHz shift registers drew 457 uA and put nine flop clocks on clk against two on clkb. Capturing phases at 250 MHz draws 283 uA with two flop clocks on each of clk and clkb.
+
+Bench time
+   A 5 ps time step took 6 CPU minutes. A 20 ps step over 56 ns takes under 2 minutes.

@@ -1,0 +1,190 @@
+snapwakerx sampler testbench
+
+vsupply vdd 0 {vdd}
+vsampler vsampler 0 {vdd}
+
+* clock drivers, clk rises near 0.5 ns of every 1 ns period
+vclock clkin 0 pulse({vdd} 0 0.45n 40p 40p 460p 1n)
+xclock clkd clkin vdd 0 sg13g2_inv_4
+xclockb clkb clkd vdd 0 sg13g2_inv_4
+xclockdrive clkdrv clkb vdd 0 sg13g2_inv_4
+vclocksense clkdrv clk 0
+
+* ctle output through rppd at 0.8 V common mode
+vcommonp cmp 0 0.8 ac 0
+vcommonn cmn 0 0.8
+vpatternp srcp cmp pulse(-25m 0 1.2n 20p 20p 10n 20n)
+vpatternn cmn srcn pulse(-25m 0 1.2n 20p 20p 10n 20n)
+xsourcep srcp inp 0 rppd w=1u l=1.2u m=1 b=0
+xsourcen srcn inn 0 rppd w=1u l=1.2u m=1 b=0
+xwirep inp 0 cap_cmim w=2.5u l=2.5u m=1
+xwiren inn 0 cap_cmim w=2.5u l=2.5u m=1
+vinputsense inp inpd 0
+
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+voddtrim oddtrim 0 {vdd}
+
+* the odd sampler shares the ctle output and adds its own kickback
+xdut inpd inn clk outp outn trim0 trim1 trim2 trim3 vsampler 0 rx_sampler
+xodd inp inn clkb oddp oddn oddtrim oddtrim oddtrim 0 vdd 0 rx_sampler
+
+* demux capture flops, four on each sampler output, clocks held low
+xloadp0 evenq0 0 outp vdd vdd 0 sg13g2_dfrbpq_1
+xloadp1 evenq1 0 outp vdd vdd 0 sg13g2_dfrbpq_1
+xloadp2 evenq2 0 outp vdd vdd 0 sg13g2_dfrbpq_1
+xloadp3 evenq3 0 outp vdd vdd 0 sg13g2_dfrbpq_1
+xloado0 oddq0 0 oddp vdd vdd 0 sg13g2_dfrbpq_1
+xloado1 oddq1 0 oddp vdd vdd 0 sg13g2_dfrbpq_1
+xloado2 oddq2 0 oddp vdd vdd 0 sg13g2_dfrbpq_1
+xloado3 oddq3 0 oddp vdd vdd 0 sg13g2_dfrbpq_1
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set supplyv = $&supply
+setplot const
+destroy all
+let supply = $supplyv
+let half = supply / 2
+let trips = vector(16)
+
+* threshold of each trim code by bisection
+* The input is held 50 mV low until both samplers have decided once, because the threshold moves by a
+* fraction of a millivolt with the previous decisions.
+let code = 0
+while code < 16
+  let level = supply * (code - 2 * floor(code / 2))
+  alter vtrim0 dc = $&level
+  let level = supply * (floor(code / 2) - 2 * floor(code / 4))
+  alter vtrim1 dc = $&level
+  let level = supply * (floor(code / 4) - 2 * floor(code / 8))
+  alter vtrim2 dc = $&level
+  let level = supply * floor(code / 8)
+  alter vtrim3 dc = $&level
+  if code = 0
+    let low = -0.1
+    let high = 0.1
+    let steps = 11
+  else
+    let high = trips[code - 1] + 0.001
+    let low = high - 0.012
+    let steps = 7
+  end
+  let step = 0
+  while step < steps
+    let middle = (low + high) / 2
+    let level = 0.8 + middle / 2
+    alter vcommonp dc = $&level
+    let level = 0.8 - middle / 2
+    alter vcommonn dc = $&level
+    tran 10p 2n
+    let decision = v(xdut.regn)[length(time) - 1] - v(xdut.regp)[length(time) - 1]
+    set decisionv = $&decision
+    setplot const
+    destroy all
+    if $decisionv > 0
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let trips[code] = (low + high) / 2
+  let trip = 1000 * trips[code]
+  echo "trip_code$&code = $&trip"
+  let code = code + 1
+end
+
+* the threshold falls as the code rises, reach is taken from the mid-code threshold
+let stepsizes = 1000 * (trips[0,14] - trips[1,15])
+let offset_step = vecmin(stepsizes)
+let middle = (trips[7] + trips[8]) / 2
+let reach_low = 1000 * (trips[0] - middle)
+let reach_high = 1000 * (middle - trips[15])
+let trim_range = reach_low
+if reach_high < reach_low
+  let trim_range = reach_high
+end
+echo "offset_step_mv = $&offset_step"
+echo "trim_range_mv = $&trim_range"
+
+* 5 mV either side of the code 7 threshold, alternating every cycle
+let level = supply
+alter vtrim0 dc = $&level
+alter vtrim1 dc = $&level
+alter vtrim2 dc = $&level
+alter vtrim3 dc = 0
+let level = 0.8 + trips[7] / 2
+alter vcommonp dc = $&level
+let level = 0.8 - trips[7] / 2
+alter vcommonn dc = $&level
+alter @vpatternp[pulse] = [ -2.5m 2.5m 1n 20p 20p 980p 2n ]
+alter @vpatternn[pulse] = [ -2.5m 2.5m 1n 20p 20p 980p 2n ]
+tran 2p 5.2n
+meas tran resolve_rise trig v(clk) val=$&half rise=1 td=3.2n targ v(outp) val=$&half rise=1 td=3.2n
+meas tran resolve_fall trig v(clk) val=$&half rise=1 td=4.2n targ v(outp) val=$&half fall=1 td=4.2n
+meas tran sampler_current avg i(vsampler) from=1.2n to=5.2n
+let current = -1e6 * sampler_current
+set currentv = $&current
+let resolve = 1e12 * resolve_rise
+if resolve_fall > resolve_rise
+  let resolve = 1e12 * resolve_fall
+end
+set resolvev = $&resolve
+setplot const
+destroy all
+echo "resolve_ps = $resolvev"
+echo "sampler_current_ua = $currentv"
+
+* kickback and clock charge with a steady 5 mV input
+alter @vpatternp[pulse] = [ 0 0 1n 20p 20p 980p 2n ]
+alter @vpatternn[pulse] = [ 0 0 1n 20p 20p 980p 2n ]
+let level = 0.8 + (trips[7] + 0.005) / 2
+alter vcommonp dc = $&level
+let level = 0.8 - (trips[7] + 0.005) / 2
+alter vcommonn dc = $&level
+tran 2p 5.2n
+let kick = (time gt 2e-9) * abs(v(inp) - v(inn) - v(srcp) + v(srcn))
+let kickmax = 1000 * vecmax(kick)
+let kickcm = (time gt 2e-9) * abs(v(inp) + v(inn) - v(srcp) - v(srcn)) / 2
+let kickcmmax = 1000 * vecmax(kickcm)
+meas tran clock_charge integ i(vclocksense) from=4.3n to=4.9n
+let clockcap = 1e15 * clock_charge / v(vdd)[0]
+set kickv = $&kickmax
+set kickcmv = $&kickcmmax
+set clockcapv = $&clockcap
+setplot const
+destroy all
+echo "kickback_mv = $kickv"
+echo "kickback_cm_mv = $kickcmv"
+echo "clk_cap_ff = $clockcapv"
+
+* input capacitance in precharge and after a decision
+alter vcommonp ac = 1
+ac lin 1 1g 1g
+let precharge_cap = 1e15 * imag(i(vinputsense) / v(inpd)) / (2 * pi * 1e9)
+set prechargev = $&precharge_cap
+setplot const
+destroy all
+let level = 0.8 + 0.025
+alter vcommonp dc = $&level
+alter @vclock[pulse] = [ 0 $&supply 0.45n 40p 40p 460p 1n ]
+ac lin 1 1g 1g
+let evaluate_cap = 1e15 * imag(i(vinputsense) / v(inpd)) / (2 * pi * 1e9)
+set evaluatev = $&evaluate_cap
+setplot const
+destroy all
+echo "input_cap_precharge_ff = $prechargev"
+echo "input_cap_evaluate_ff = $evaluatev"
+let input_cap = $prechargev
+if $evaluatev > $prechargev
+  let input_cap = $evaluatev
+end
+echo "input_cap_ff = $&input_cap"
+.endc
+
+.end
