@@ -116,3 +116,24 @@ Power and clock balance
 
 Bench time
    A 5 ps time step took 6 CPU minutes. A 20 ps step over 56 ns takes under 2 minutes.
+
+Lane bench
+----------
+
+Channel ladder slowed the lane
+   With the real channel the behavioural lane took 650 CPU seconds at 10 ps steps, because every Newton iteration refactors the ladder's nodes. Steps capped at 25 ps, 32 settling bits, a 0 to 31 bit latency window and 20 ps time constants in the behavioural cells brought the behavioural lane to 55 s and the transistor lane to about 500 s.
+
+Time step against eye accuracy
+   On its own the channel's eye comes out 14 % low at 25 ps steps against 5 ps. In the whole lane, 12 ps against 25 ps moved the tt CTLE eye only from 147.9 to 147.4 mV while costing 808 CPU seconds against 504, so the lane keeps 25 ps.
+
+KLU stalls the lane
+   With ``.options klu`` the lane stalled at 5.1 ns on a collapsing time step. The default sparse solver is kept.
+
+Behavioural flop raced through
+   With one clock threshold for master and slave, a fast transistor clock edge passed straight through a behavioural flop and clk_word slipped. The check on word spacing caught it. Master and slave now switch at 0.4 V and 0.8 V.
+
+Singular operating point of the behavioural cells
+   Switch-like current sources left nodes with no DC path, so the operating point failed. 1 Gohm leaks give every node a path and start every behavioural flop at 0.
+
+Sampling instant off the eye centre (open)
+   With the delay code taken from the clock_delay latencies, the clk rising edge falls 357 ps after the mean CTLE zero crossing at tt (107 ps after the eye centre), 61 ps after it at ss and 315 ps after it at ff. The lane has no errors at any corner because the eye is wide, but at ss the margin is small. The spread follows the latency spread of the clock path over corners. Part of the offset at tt comes from clock wire loads that the clock_delay bench did not carry.
