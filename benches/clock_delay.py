@@ -17,7 +17,7 @@ from transmitter import Transmitter, source_lines  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_LANE = "spice/rx_clock_lane.spice"
-CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_ctle", "rx_sampler", "rx_cml_limiter",
+CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_ctle", "rx_sampler", "rx_demux", "rx_cml_limiter",
          "rx_cml2cmos", "rx_clock_delay"]
 CODES = range(8)
 
@@ -33,6 +33,10 @@ DATA_EDGE_PERIODS = 6
 
 # steady edges of one code agree to well under a picosecond, so a wider spread means a bad pairing
 SPREAD_LIMIT = 5e-12
+
+# The time step is capped at 20 ps to hold both modes within 5 CPU minutes a corner with the demux on
+# the clocks. Against a 5 ps cap at tt every latency reads about 3 ps late and the steps agree within 0.5 ps.
+MAX_STEP = 20e-12
 
 
 class MeasureError(RuntimeError):
@@ -197,7 +201,7 @@ def data_bits(mode):
 
 
 def check_netlist(path):
-    """Every cell of both lanes up to the samplers, with its interface ports; returns whether stdcells must be loaded."""
+    """Every cell of both lanes up to the demux, with its interface ports; returns whether stdcells must be loaded."""
     text = Path(path).read_text(errors="replace").replace("\n+", " ")
     found = {}
     for name, ports in re.findall(r"(?im)^\s*\.subckt\s+(\S+)\s+([^\n]*)", text):
@@ -237,28 +241,29 @@ def deck(mode, environment):
     lines += source_lines("tx_clock", "cp", "cn", transmitter.clock_legs(clock_count))
     lines += ["xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay0 delay1 delay2 lp_mode vdd 0 rx_clock_lane"]
 
-    lines += ["", "* data path from its pins to the samplers"]
+    lines += ["", "* data path from its pins to the demux"]
     lines += source_lines("tx_data", "dp", "dn", transmitter.data_legs(data_bits(mode)))
     lines += ["xpad_dp dp vdd 0 rx_pad", "xpad_dn dn vdd 0 rx_pad", "xterm dp dn term_en 0 rx_term",
               "xinput dp dn stage_p stage_n ib_in_data vdd 0 rx_input_stage",
               "xctle stage_p stage_n ctle_p ctle_n ib_ctle cal_en lp_mode boost0 boost1 "
               "offset0 offset1 offset2 offset3 offset4 vdd 0 rx_ctle",
               "xeven ctle_p ctle_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 vdd 0 rx_sampler",
-              "xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 vdd 0 rx_sampler"]
+              "xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 vdd 0 rx_sampler",
+              "xdemux even odd clk clkb data0 data1 data2 data3 data4 data5 data6 data7 clk_word vdd 0 rx_demux"]
 
-    # the clock inputs of rx_demux stand in as kit capacitors until the demux joins the cell list
-    lines += ["xdemux_clk clk 0 cap_cmim w=2.5u l=2.5u m=1", "xdemux_clkb clkb 0 cap_cmim w=2.5u l=2.5u m=1"]
-
-    lines += ["", "* wire loads as in the lanes",
+    lines += ["", "* wire loads as in the lanes and the slice",
               "xwire_dp dp 0 cparasitic c=30f", "xwire_dn dn 0 cparasitic c=30f",
               "xwire_stage_p stage_p 0 cparasitic c=10f", "xwire_stage_n stage_n 0 cparasitic c=10f",
               "xwire_ctle_p ctle_p 0 cparasitic c=20f", "xwire_ctle_n ctle_n 0 cparasitic c=20f",
-              "xwire_clk clk 0 cparasitic c=30f", "xwire_clkb clkb 0 cparasitic c=30f"]
+              "xwire_even even 0 cparasitic c=10f", "xwire_odd odd 0 cparasitic c=10f",
+              "xwire_even_n even_n 0 cparasitic c=2f", "xwire_odd_n odd_n 0 cparasitic c=2f",
+              "xwire_clk clk 0 cparasitic c=30f", "xwire_clkb clkb 0 cparasitic c=30f",
+              "xwire_slice_clk clk 0 cparasitic c=60f", "xwire_slice_clkb clkb 0 cparasitic c=60f"]
 
     saved = ["v(cp)", "v(cn)", "v(xclock.limit_p)", "v(xclock.limit_n)", "v(xclock.cmos_p)", "v(xclock.cmos_n)",
              "v(clk)", "v(clkb)", "v(dp)", "v(dn)", "v(ctle_p)", "v(ctle_n)"]
     lines += ["", ".save " + " ".join(saved),
-              f".tran 2p {mode.stop_time:.6g} 0 5p",
+              f".tran 2p {mode.stop_time:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let clock_pin = v(cp) - v(cn)", "let clock_cmos = v(xclock.cmos_p) - v(xclock.cmos_n)",
               "let clock_limit = v(xclock.limit_p) - v(xclock.limit_n)",
@@ -316,6 +321,7 @@ def main():
         print(f"clock_delay failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+    print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
     return 0
 
 

@@ -41,11 +41,21 @@ voffset3 offset3 0 0
 voffset4 offset4 0 {vdd}
 xctle mid_p mid_n out_p out_n bias_ctle cal_en lp_mode boost0 boost1 offset0 offset1 offset2 offset3 offset4 vdd vss rx_ctle
 
-* two sampler input pairs on each output, gates in inversion as while evaluating
-xloadp1 vss out_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xloadp2 vss out_p vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xloadn1 vss out_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xloadn2 vss out_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+* even and odd samplers, trims at mid code
+* Both clocks are held high. A settled latch then pulls the drains of each input pair to ground, so
+* the pairs sit in triode and load the ctle with their whole gate capacitance, more than in reset.
+vsample_clock sample_clock 0 {vdd}
+vtrim_high trim_high 0 {vdd}
+xeven out_p out_n sample_clock even even_n vss vss vss trim_high vdd vss rx_sampler
+xodd out_p out_n sample_clock odd odd_n vss vss vss trim_high vdd vss rx_sampler
+
+* wire loads as in the data lane
+xwire_out_p out_p vss cparasitic c=20f
+xwire_out_n out_n vss cparasitic c=20f
+xwire_even even vss cparasitic c=10f
+xwire_odd odd vss cparasitic c=10f
+xwire_even_n even_n vss cparasitic c=2f
+xwire_odd_n odd_n vss cparasitic c=2f
 
 .control
 set num_threads=1

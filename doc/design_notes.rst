@@ -137,3 +137,15 @@ Singular operating point of the behavioural cells
 
 Sampling instant off the eye centre (open)
    With the delay code taken from the clock_delay latencies, the clk rising edge falls 357 ps after the mean CTLE zero crossing at tt (107 ps after the eye centre), 61 ps after it at ss and 315 ps after it at ff. The lane has no errors at any corner because the eye is wide, but at ss the margin is small. The spread follows the latency spread of the clock path over corners. Part of the offset at tt comes from clock wire loads that the clock_delay bench did not carry.
+
+Block benches
+-------------
+
+Clock later with the real demultiplexer
+   With the real demultiplexer and 90 fF of clock wiring on the drivers, the clock arrives 19 to 35 ps later than with the 10 fF stand-in, and best_code at tt moved from 1 to 0. Clock minus data latency at code 0 is now 495 ps at tt, 677 ps at ss and 383 ps at ff. The lane takes its delay code from these figures.
+
+clock_delay bench cost
+   The real demultiplexer made the clock_delay bench about 2.8 times slower. The step cap was raised from 5 to 20 ps, which reads latencies 2 to 3 ps late against 5 ps and moves the step figures by under 0.5 ps.
+
+Clock skew in lp_mode at ss (open)
+   With lp_mode the clk to clkb skew is 18.9 ps at ss against the 10 ps that the plan allows. It was 17 ps with the stand-in load too, so it comes from the coarse delay and the drivers of ``rx_clock_delay``.
