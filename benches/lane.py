@@ -43,7 +43,7 @@ TRIM_EVEN = 8
 TRIM_ODD = 8
 
 # best_code of the clock_delay bench at each corner, from its clock-minus-data latencies
-DELAY = {"tt": 1, "ss": 0, "ff": 7}
+DELAY = {"tt": 0, "ss": 0, "ff": 7}
 
 BIAS_CURRENT = 100e-6
 SEED = 0x7F
@@ -221,6 +221,7 @@ def main(arguments=None):
         print(f"{name} = {value}")
     print(f"latency_bits = {comparison.latency}")
     print(f"simulated_bits = {setup.stop_bits}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
     return 0
 
 
