@@ -1,5 +1,7 @@
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 

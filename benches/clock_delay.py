@@ -1,6 +1,5 @@
 """Clock delay line and clock-to-data latency, from the pins of both lanes, for every delay code."""
 
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -227,7 +226,7 @@ def deck(mode, environment):
     lines = [f"clock delay {environment['corner']} {'lp_mode' if mode.low_power else 'normal'}",
              f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"']
     if check_netlist(environment["netlist"]):
-        lines.append(f'.include "{Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS}"')
+        lines.append(f'.include "{ngspice.kit_root() / STDCELLS}"')
     lines.append(f'.include "{ROOT / CLOCK_LANE}"')
 
     lines += ["", "* supply, bench bias and static codes", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}"]

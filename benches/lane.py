@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -131,7 +130,7 @@ def deck(setup, sent):
     lines = [f"lane {setup.corner} {setup.bit_rate / 1e9:g} Gb/s PRBS7", f'.include "{setup.header}"',
              f'.include "{setup.netlist}"']
     if check_netlist(setup.netlist):
-        lines.append(f'.include "{Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS}"')
+        lines.append(f'.include "{ngspice.kit_root() / STDCELLS}"')
     if not Path(setup.channel).is_file():
         raise ngspice.SimulationError(f"channel {setup.channel} is missing")
     lines += [f'.include "{ROOT / level}"' for level in LEVELS] + [f'.include "{setup.channel}"']

@@ -45,8 +45,15 @@ def environment():
     return found
 
 
+def kit_root():
+    """The folder that holds ihp-sg13g2; an unset PDK_ROOT fails."""
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"])
+
+
 def spiceinit(folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    kit = kit_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
     lines += [f"osdi {kit / name}" for name in OSDI]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")

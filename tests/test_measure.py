@@ -229,7 +229,7 @@ def test_garbled_netlist_fails(tmp_path):
 # whole lane on the behavioural cells
 
 def kit_header(folder):
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
     lines = [f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
              f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerDIO.lib dio_tt", ".temp 25", ".param vdd=1.2"]
     path = folder / "header.spice"

@@ -16,7 +16,7 @@ fi
 for tool in xschem ngspice signoff python3; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
-[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: ihp-sg13g2 not found under PDK_ROOT" >&2; exit 1; }
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: ihp-sg13g2 not found under PDK_ROOT" >&2; exit 1; }
 
 mkdir -p "$HOME/.xschem"
 if [ ! -f build/venv/.done ] || [ requirements.txt -nt build/venv/.done ]; then
