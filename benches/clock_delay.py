@@ -1,6 +1,5 @@
 """Clock delay line and clock-to-data latency, from the pins of both lanes, for every delay code."""
 
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -201,17 +200,7 @@ def data_bits(mode):
 
 def check_netlist(path):
     """Every cell of both lanes up to the demux, with its interface ports; returns whether stdcells must be loaded."""
-    text = Path(path).read_text(errors="replace").replace("\n+", " ")
-    found = {}
-    for name, ports in re.findall(r"(?im)^\s*\.subckt\s+(\S+)\s+([^\n]*)", text):
-        ports = " ".join(word for word in ports.split() if "=" not in word and word.lower() != "params:")
-        found.setdefault(name.lower(), ports.lower())
-    for cell in CELLS:
-        if found.get(cell) != PORTS[cell]:
-            raise ngspice.SimulationError(f"{path} does not define {cell} with ports '{PORTS[cell]}'")
-    uses_stdcells = re.search(r"(?im)^\s*x\S*\s.*\bsg13g2_\w+\s*$", text)
-    has_stdcells = "sg13g2_stdcell.spice" in text or re.search(r"(?im)^\s*\.subckt\s+sg13g2_", text)
-    return bool(uses_stdcells and not has_stdcells)
+    return ngspice.check_netlist(path, {cell: PORTS[cell] for cell in CELLS})
 
 
 def deck(mode, environment):

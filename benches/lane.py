@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -94,20 +93,8 @@ def default_codes(corner, low_power=False):
 
 
 def check_netlist(path):
-    """Every leaf defined once with its interface ports; returns whether the stdcells still need loading."""
-    text = Path(path).read_text(errors="replace").replace("\n+", " ")
-    found = {}
-    for name, ports in re.findall(r"(?im)^\s*\.subckt\s+(\S+)\s+([^\n]*)", text):
-        ports = " ".join(word for word in ports.split() if "=" not in word and word.lower() != "params:")
-        found.setdefault(name.lower(), ports.lower())
-    for cell, ports in PORTS.items():
-        if cell not in found:
-            raise ngspice.SimulationError(f"{path} defines no {cell}")
-        if found[cell] != ports:
-            raise ngspice.SimulationError(f"{path} defines {cell} with ports '{found[cell]}', not '{ports}'")
-    uses_stdcells = re.search(r"(?im)^\s*x\S*\s.*\bsg13g2_\w+\s*$", text)
-    has_stdcells = "sg13g2_stdcell.spice" in text or re.search(r"(?im)^\s*\.subckt\s+sg13g2_", text)
-    return bool(uses_stdcells and not has_stdcells)
+    """Every leaf defined with its interface ports; returns whether the stdcells still need loading."""
+    return ngspice.check_netlist(path, PORTS)
 
 
 def bits_of(value, width, prefix):

@@ -101,3 +101,20 @@ def values(log_text, names):
     if missing:
         raise SimulationError("no value printed for " + ", ".join(missing))
     return found
+
+
+def check_netlist(path, ports):
+    """Each named cell defined with exactly its ports; returns whether stdcells are used but not defined."""
+    text = Path(path).read_text(errors="replace").replace("\n+", " ")
+    found = {}
+    for name, words in re.findall(r"(?im)^\s*\.subckt\s+(\S+)\s+([^\n]*)", text):
+        words = " ".join(word for word in words.split() if "=" not in word and word.lower() != "params:")
+        found.setdefault(name.lower(), words.lower())
+    for cell, wanted in ports.items():
+        if cell not in found:
+            raise SimulationError(f"{path} defines no {cell}")
+        if found[cell] != wanted:
+            raise SimulationError(f"{path} defines {cell} with ports '{found[cell]}', not '{wanted}'")
+    uses_stdcells = re.search(r"(?im)^\s*x\S*\s.*\bsg13g2_\w+\s*$", text)
+    has_stdcells = "sg13g2_stdcell.spice" in text or re.search(r"(?im)^\s*\.subckt\s+sg13g2_", text)
+    return bool(uses_stdcells and not has_stdcells)
