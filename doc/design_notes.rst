@@ -91,7 +91,7 @@ Shorter converter and driver reverted
    A single-inverter converter saved about 10 ps but lost full swing at ss. A single inverting driver saved 45 ps but broke the bit 1 step and gave 24 ps of skew. Both were reverted.
 
 Latency spread over corners (open)
-   The clock-minus-data latency at code 0 runs from 364 ps at ff to 641 ps at ss, a spread of 277 ps against the 42 ps that half the ff range less one step allows. From tt to ss the starved line is 42 % slower and the converter 53 % slower, so starving from the bench current does not pin the delay. A 3-bit line cannot cover the spread, so the lanes at ss and ff sample off the eye centre. This stays open until the corners are closed.
+   The clock-minus-data latency at code 0 first ran from 364 ps at ff to 641 ps at ss, a spread of 277 ps against the 42 ps that half the ff range less one step allows. From tt to ss the starved line is 42 % slower and the converter 53 % slower, so starving from the bench current does not pin the delay. A 3-bit line cannot cover the spread, so the lanes at ss and ff sample off the eye centre. This stays open until the corners are closed.
 
 Sampler
 -------
