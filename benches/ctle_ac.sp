@@ -50,6 +50,10 @@ xeven out_p out_n sample_clock even even_n vss vss vss trim_high vdd vss rx_samp
 xodd out_p out_n sample_clock odd odd_n vss vss vss trim_high vdd vss rx_sampler
 
 * wire loads as in the data lane
+xwire_pin_p pin_p vss cparasitic c=30f
+xwire_pin_n pin_n vss cparasitic c=30f
+xwire_mid_p mid_p vss cparasitic c=10f
+xwire_mid_n mid_n vss cparasitic c=10f
 xwire_out_p out_p vss cparasitic c=20f
 xwire_out_n out_n vss cparasitic c=20f
 xwire_even even vss cparasitic c=10f

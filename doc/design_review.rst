@@ -71,7 +71,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - The planned runs cost more CPU time than a 30-minute CI on 8 cores allows.
      - serious
      - A CPU budget for every bench, all three temperatures of the offset bench in one run, and faults aimed at short benches.
-     - Each command bench prints its own ngspice CPU time (``cpu_s``). The offset bench and the faults are not built yet.
+     - Each command bench prints its own ngspice CPU time (``cpu_s``): 470 to 533 s a corner for the lane and 251 to 279 s for ``clock_delay`` in the CI run. The deck benches print none, and the offset bench and the faults are not built yet.
    * - 13
      - Bits in flight are never compared, so 254 bits sent give fewer than 254 compared.
      - serious

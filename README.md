@@ -12,9 +12,38 @@ snapwakerx is a receive slice in the style of MIPI D-PHY for the camera input of
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (ngspice on the xschem netlists with the kit's models), made by `signoff run signoff/snapwakerx.toml` in `.ci/run` on a clean clone on 2026-12-20. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).
 
-Figures marked schematic come from ngspice on the xschem netlists with the kit's models at the named corner. No block is drawn yet, so no figure is extracted, and the rows that the specification holds on the extracted CTLE stay open. The transistor lane is a short run: it proves the bits it compares and no error rate. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints.
+| row | figure | limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| prbs_tt | lane errors at 2 Gb/s, PRBS7 | 0 | 0 | | |
+| prbs_corners | lane errors at 2 Gb/s, every corner | 0 | 0 | 0 | 0 |
+| prbs_bits | bits compared in the lane | at least 254 | 271 | 274 | 275 |
+| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | | 155.2 | |
+| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | 7.04 | | |
+| ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | | 12.08 (-40 C), 11.58 (125 C) | |
+| termination | differential termination (ohm) | 85 to 115 | 98.7 | 109.1 | 90.0 |
+| delay_step | largest clock delay step (ps) | at most 40 at ss | | 36.1 | |
+| delay_range | clock delay range (ps) | at least 200 at ss | | 224.4 | |
+| delay_monotonic | smallest clock delay step (ps) | at least 1 | 21.4 | 29.0 | 15.6 |
+| tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | | 228.7 (-40 C), 279.6 (125 C) | |
+| wake_settle | data path settled after data_bias_en rises (ns) | at most 1000 | 107 | 104 | 108 |
+| sampler_step | smallest sampler trim step (mV) | at least 4.2 | 5.05 | 4.48 | 5.70 |
+| sampler_resolve | time to resolve 5 mV (ps) | at most 400 | 278 | 370 | 217 |
+| sampler_kickback | kickback at the CTLE output (mV) | at most 10 | 1.39 | 0.93 | 2.01 |
+| demux_errors | demultiplexer errors over 73 bits | 0 | 0 | 0 | 0 |
+| pad_capacitance | pad and ESD capacitance of one pin at 0.2 V (fF) | 140 to 160 at tt | 149.9 | | |
+| lp_trip_rise | highest rising trip of the LP detector (V) | at most 0.88 | 0.764 | 0.730 | 0.800 |
+| lp_trip_fall | lowest falling trip of the LP detector (V) | at least 0.55 | 0.661 | 0.636 | 0.697 |
+| bias_off | data path tails off after data_bias_en falls (ns) | at most 100 | 4.3 | 5.7 | 3.3 |
+
+Each lane run took 470 to 533 CPU seconds for 339 simulated bits, and the `clock_delay` bench 251 to 279 CPU seconds a corner. The whole CI run took 13 minutes on 8 cores.
+
+The lane used boost 3, CTLE offset 16, trims 8 and delay code 0 at tt and ss and 7 at ff. These are fixed values in `benches/lane.py` until the logic trains them, and the delay codes come from the latencies that the `clock_delay` bench measures. The CTLE eye at tt is 147.3 mVppd in the same run (the row ctle_eye binds at ss only).
+
+These rows are open and listed in `signoff/pending`: model_agreement, wake, eye_width_1g and eye_width_2g (no model yet), prbs_low_power and prbs_2g5 (no 1 Gb/s or 2.5 Gb/s lane bench yet), offset_trimmed, offset_frozen, ctle_dac_range and trim_range (no offset bench yet), clock_phase (no clock_lane bench yet), and the logic's bench, reset and flow rows (no logic yet). The specification holds prbs_corners, ctle_eye and ctle_boost on the extracted CTLE, which is not drawn yet, so those three are met on the schematic only. The clock-path latency moves by 294 ps between ff and ss, far more than the delay range, which is also listed as open.
+
+No block is drawn yet, so no figure is extracted. The transistor lane is a short run: it proves the bits it compares and no error rate. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints.
 
 ## Running
 
@@ -22,8 +51,8 @@ Two commands do all set-up on a fresh machine (system packages, a Python venv in
 
 | command | what it does |
 |---|---|
-| `make lane` | the whole transistor lane at the typical corner, printing errors, bits compared, CTLE eye height, energy per bit and the codes used |
-| `make test` | the project's tests (channel against scikit-rf, transmitter, bit comparison, eye and energy measurement, clock-delay measurement) |
+| `bash tools/setup.sh && make lane` | the whole transistor lane at the typical corner, printing errors, bits compared, CTLE eye height, energy per bit and the codes used |
+| `bash tools/setup.sh && make test` | the project's tests (channel against scikit-rf, transmitter, bit comparison, eye and energy measurement, clock-delay measurement) |
 
 `make signoff` runs the whole sign-off, as CI does in `.ci/run`. A single bench at one corner runs with `signoff sim signoff/snapwakerx.toml BENCH --corner tt`.
 
@@ -50,8 +79,8 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `rx_term` | two 47 ohm rppd legs, NMOS switches beside the centre tap, centre tap to cap_cmim | 98.7 ohm differential, switch 2.1 ohm |
 | `rx_lp_detect` | CMOS Schmitt trigger on each data pin | trips at 0.76 V rising and 0.66 V falling |
 | `rx_bias` | self-cascode NMOS mirror from the 100 uA bench current, gated by enable and data_bias_en, halved for lp_mode | 50.5 uA per output, tails off within 6 ns |
-| `rx_input_stage` | resistor-loaded PMOS pair with a differential shunt rppd, n-wells on sources, common-mode keeper | 1.4 dB, 4.3 GHz, output CM 0.25 V, 2.0 mA |
-| `rx_ctle` | folded cascode with RC source degeneration (2-bit boost), NMOS cascodes, rppd loads, 5-bit current DAC on each load, calibration transmission gate | boost at 1 GHz 8.7 to 11.9 dB over codes 0 to 3, output CM 0.80 V, 4.45 mA, DAC 5.0 mV a step |
+| `rx_input_stage` | resistor-loaded PMOS pair with a differential shunt rppd, n-wells on sources, common-mode keeper | 2.3 dB at -40 C and 0.2 dB at 125 C, 4.1 GHz, output CM 0.25 V, 2.0 mA |
+| `rx_ctle` | folded cascode with RC source degeneration (2-bit boost), NMOS cascodes, rppd loads, 5-bit current DAC on each load, calibration transmission gate | boost at 1 GHz 8.4 to 8.6 dB at code 0 and 11.5 to 11.9 dB at code 3 (-40 to 125 C), output CM 0.80 V, 4.45 mA, DAC 5.0 mV a step |
 | `rx_sampler` | StrongARM latch, output buffers with keeper, 4-bit varactor trim on the integrating nodes | trim 5.05 mV a step and 38 mV reach, resolves 5 mV in 278 ps |
 | `rx_demux` | sg13g2_stdcell flops, 2-bit phase counter on clkb, 1:4 capture per sampler and an 8-bit word register | eight lanes at 250 MHz, clk_word at 125 MHz, 283 uA |
 | `rx_cml_limiter` | three PMOS CML stages with rppd loads to vss | 80 mVppd at 1 GHz gives 316 mVppd, 2.0 mA |
@@ -60,7 +89,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 
 The levels above the leaves (`spice/rx_data_lane.spice`, `spice/rx_clock_lane.spice`, `spice/rx_slice.spice`) are hand-written SPICE. They hold the estimated wire loads as kit cparasitic capacitors at 0.2 fF/um of routed metal, so that a drawn leaf later keeps its own netlist clean.
 
-The block figures above come from the benches of the sign-off configuration where one exists (`term`, `pad`, `lp_detect`, `bias`, `ctle_ac`, `sampler`, `demux`, `clock_delay`) and otherwise from design runs of the block alone. The limiter gain, the input stage offset and the DAC step were measured in design runs that are not part of CI.
+The block figures above come from the benches of the sign-off configuration where one exists (`term`, `pad`, `lp_detect`, `bias`, `ctle_ac` at -40 and 125 C, `op`, `sampler`, `demux`, `clock_delay`) and otherwise from design runs of the block alone, which are not part of CI: the limiter gain, the converter, the DAC step and the supply currents of the input stage and the CTLE.
 
 ## Ports of the slice
 
