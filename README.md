@@ -37,7 +37,7 @@ All figures below are from the schematic (ngspice on the xschem netlists with th
 | lp_trip_fall | lowest falling trip of the LP detector (V) | at least 0.55 | 0.661 | 0.636 | 0.697 |
 | bias_off | data path tails off after data_bias_en falls (ns) | at most 100 | 4.3 | 5.7 | 3.3 |
 
-Each lane run took 470 to 533 CPU seconds for 339 simulated bits, and the `clock_delay` bench 251 to 279 CPU seconds a corner. The whole CI run took 13 minutes on 8 cores.
+Each lane run took 470 to 533 CPU seconds for 339 simulated bits, and the `clock_delay` bench 251 to 279 CPU seconds a corner. The whole CI run took 9 to 13 minutes on 8 cores.
 
 The lane used boost 3, CTLE offset 16, trims 8 and delay code 0 at tt and ss and 7 at ff. These are fixed values in `benches/lane.py` until the logic trains them, and the delay codes come from the latencies that the `clock_delay` bench measures. The CTLE eye at tt is 147.3 mVppd in the same run (the row ctle_eye binds at ss only).
 
