@@ -10,24 +10,22 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
 import ngspice  # noqa: E402
-from lane import BIAS_CURRENT, BOOST, CTLE_OFFSET, PORTS, STDCELLS, TRIM_EVEN, TRIM_ODD  # noqa: E402
-from transmitter import Transmitter, source_lines  # noqa: E402
+from lane import BIAS_CURRENT, BOOST, CTLE_OFFSET, PORTS, SEED, STDCELLS, TRIM_EVEN, TRIM_ODD  # noqa: E402
+from transmitter import Transmitter, prbs7, source_lines  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_LANE = "spice/rx_clock_lane.spice"
+CHANNEL = "spice/channel.spice"
 CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_ctle", "rx_sampler", "rx_demux", "rx_cml_limiter",
          "rx_cml2cmos", "rx_clock_delay"]
 CODES = range(8)
 
-# the data path latency is compared against one UI at 2 Gb/s and one UI at 1 Gb/s
-TARGET = {False: 500e-12, True: 1000e-12}
-
-# Each code holds for a few clock periods after a settling time that covers the AC coupling of
-# rx_cml2cmos and the turn-on of the bias mirrors. Only the last periods of each code are measured.
-SETTLE_PERIODS = 8
+# Each code holds for a few clock periods after a settling time that covers the channel's 4.3 ns
+# flight, the AC coupling of rx_cml2cmos and the turn-on of the bias mirrors. Only the last periods
+# of each code are measured.
+SETTLE_PERIODS = 13
 PERIODS_PER_CODE = 5
 MEASURED_PERIODS = 3
-DATA_EDGE_PERIODS = 6
 
 # steady edges of one code agree to well under a picosecond, so a wider spread means a bad pairing
 SPREAD_LIMIT = 5e-12
@@ -52,6 +50,10 @@ class Mode:
     @property
     def period(self):
         return 2.0 / self.bit_rate
+
+    @property
+    def unit_interval(self):
+        return 1.0 / self.bit_rate
 
     def code_start(self, code):
         return (SETTLE_PERIODS + PERIODS_PER_CODE * code) * self.period
@@ -145,17 +147,33 @@ def shortest_pulse(table, vdd, start):
     return shortest
 
 
+def mean_phase(times, unit, least=4):
+    """Circular mean of times modulo unit, in [0, unit)."""
+    times = np.asarray(times, float)
+    if times.size < least:
+        raise MeasureError(f"{times.size} edges are too few for a mean phase")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * times / unit)))
+    return float(np.mod(angle / (2 * np.pi) * unit, unit))
+
+
 def data_latency(table, mode):
-    """Pin to CTLE output latency, mean of the rising and the falling data edge."""
-    time = table["time"]
-    delays = []
-    for direction in (+1, -1):
-        pin = measure.crossings(time, table["data_pin"], 0.0, direction)
-        ctle = measure.crossings(time, table["ctle"], 0.0, direction)
-        if pin.size != 1:
-            raise MeasureError(f"{pin.size} data pin edges in direction {direction}, expected one")
-        delays.append(edge_delay(pin, ctle, mode.period))
-    return float(np.mean(delays))
+    """Pin to CTLE output delay of the mean PRBS crossing, wrapped into half a UI either side."""
+    time, unit = table["time"], mode.unit_interval
+    after = mode.code_start(0)
+    pin = measure.crossings(time, table["data_pin"], 0.0)
+    ctle = measure.crossings(time, table["ctle"], 0.0)
+    delay = mean_phase(ctle[ctle > after], unit) - mean_phase(pin[pin > after], unit)
+    return float(np.mod(delay + unit / 2, unit) - unit / 2)
+
+
+def sample_phases(table, mode, vdd):
+    """Rising edges of clk and clkb after the mean CTLE crossing, modulo one UI, for each code."""
+    time, unit = table["time"], mode.unit_interval
+    ctle = measure.crossings(time, table["ctle"], 0.0)
+    crossing = mean_phase(ctle[ctle > mode.code_start(0)], unit)
+    edges = np.concatenate([measure.crossings(time, table["clk"], vdd / 2, +1),
+                            measure.crossings(time, table["clkb"], vdd / 2, +1)])
+    return np.array([mean_phase(in_window(edges, mode.window(code)) - crossing, unit) for code in CODES])
 
 
 def line_figures(latencies):
@@ -167,12 +185,13 @@ def line_figures(latencies):
     return float(steps.max()), float(steps.min()), float(latencies[-1] - latencies[0])
 
 
-def best_code(latencies, data, target):
-    """Code whose clock-minus-data latency is closest to target; the lower code wins a tie."""
-    error = np.abs(np.asarray(latencies, float) - data - target)
+def best_code(phases, unit):
+    """Code whose sampling edge lies closest to the eye centre, half a UI after the mean crossing; the lower code wins a tie."""
+    error = np.abs(np.asarray(phases, float) - unit / 2)
     if error.size != len(CODES) or not np.all(np.isfinite(error)):
-        raise MeasureError("latencies missing for some codes")
-    return int(np.argmin(error))
+        raise MeasureError("sampling phases missing for some codes")
+    # rounded to 1 fs, so that equal distances tie exactly
+    return int(np.argmin(np.round(error, 15)))
 
 
 def code_levels(mode):
@@ -192,10 +211,8 @@ def code_levels(mode):
 
 
 def data_bits(mode):
-    """Quiet data with one rising and one falling edge, ahead of the first measured code."""
-    count = int(round(mode.stop_time * mode.bit_rate)) + 2
-    rise = DATA_EDGE_PERIODS * 2
-    return [1 if rise <= index < rise + 4 else 0 for index in range(count)]
+    """The lane's PRBS7, so that the CTLE crossings carry the same ISI as in the lane."""
+    return prbs7(int(round(mode.stop_time * mode.bit_rate)) + 2, SEED)
 
 
 def check_netlist(path):
@@ -217,6 +234,7 @@ def deck(mode, environment):
     if check_netlist(environment["netlist"]):
         lines.append(f'.include "{ngspice.kit_root() / STDCELLS}"')
     lines.append(f'.include "{ROOT / CLOCK_LANE}"')
+    lines.append(f'.include "{ROOT / CHANNEL}"')
 
     lines += ["", "* supply, bench bias and static codes", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}"]
     lines += [f"v{name} {name} 0 {{vdd}}" if level else f"v{name} {name} 0 0" for name, level in levels.items()]
@@ -224,13 +242,17 @@ def deck(mode, environment):
         lines.append(f"v{name} {name} 0 pwl({points})")
     lines += ["xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias"]
 
+    # Both lanes are driven through their own copy of the channel, because the limiter and the
+    # converter are slower on the attenuated sine that reaches the clock pins than on a square wave.
     lines += ["", "* clock lane from its pins"]
     clock_count = int(round(mode.stop_time * mode.bit_rate)) + 2
-    lines += source_lines("tx_clock", "cp", "cn", transmitter.clock_legs(clock_count))
+    lines += source_lines("tx_clock", "tx_cp", "tx_cn", transmitter.clock_legs(clock_count))
+    lines += ["xchannel_clock tx_cp tx_cn cp cn channel"]
     lines += ["xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay0 delay1 delay2 lp_mode vdd 0 rx_clock_lane"]
 
     lines += ["", "* data path from its pins to the demux"]
-    lines += source_lines("tx_data", "dp", "dn", transmitter.data_legs(data_bits(mode)))
+    lines += source_lines("tx_data", "tx_dp", "tx_dn", transmitter.data_legs(data_bits(mode)))
+    lines += ["xchannel_data tx_dp tx_dn dp dn channel"]
     lines += ["xpad_dp dp vdd 0 rx_pad", "xpad_dn dn vdd 0 rx_pad", "xterm dp dn term_en 0 rx_term",
               "xinput dp dn stage_p stage_n ib_in_data vdd 0 rx_input_stage",
               "xctle stage_p stage_n ctle_p ctle_n ib_ctle cal_en lp_mode boost0 boost1 "
@@ -267,13 +289,15 @@ def analyse(table, mode, vdd):
     table["clk"], table["clkb"] = table.pop("clk_out"), table.pop("clkb_out")
     latencies = code_latencies(table, mode, vdd)
     data = data_latency(table, mode)
+    phases = sample_phases(table, mode, vdd)
     return {
         "latencies": latencies,
         "data": data,
         "skew": skew(table, mode, vdd),
         "pulse": shortest_pulse(table, vdd, mode.code_start(0)),
         "limit_swing": float(np.ptp(table["clock_limit"][table["time"] > mode.code_start(0)])),
-        "best": best_code(latencies, data, TARGET[mode.low_power]),
+        "phases": phases,
+        "best": best_code(phases, mode.unit_interval),
     }
 
 
@@ -291,6 +315,8 @@ def report(mode, result):
              f"{prefix}range_ps = {span * 1e12:.2f}", f"{prefix}skew_ps = {result['skew'] * 1e12:.2f}"]
     for code, latency in zip(CODES, result["latencies"]):
         lines.append(f"{prefix}latency_clk_code{code}_ps = {latency * 1e12:.2f}")
+    for code, phase in zip(CODES, result["phases"]):
+        lines.append(f"{prefix}sample_phase_code{code}_ps = {phase * 1e12:.2f}")
     lines += [f"{prefix}latency_data_ps = {result['data'] * 1e12:.2f}",
               f"{prefix}best_code = {result['best']}",
               f"{prefix}shortest_pulse_ps = {result['pulse'] * 1e12:.2f}",

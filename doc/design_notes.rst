@@ -149,3 +149,6 @@ clock_delay bench cost
 
 Clock skew in lp_mode at ss (open)
    With lp_mode the clk to clkb skew is 18.9 ps at ss against the 10 ps that the plan allows. It was 17 ps with the stand-in load too, so it comes from the coarse delay and the drivers of ``rx_clock_delay``.
+
+Delay code chosen from a square-wave clock
+   The clock_delay bench first drove both lanes' pins straight from the transmitter, so the limiter saw a 400 mVppd square wave, while in the lane it sees the attenuated sine that leaves the channel. The limiter and converter are slower on that sine, and the codes taken from the bench left the lane's sample 84 ps past the eye centre at tt and 194 ps before it at ss. Both lanes of the bench now run through their own copy of the channel with the lane's PRBS7, and the bench measures the sampling edge against the mean CTLE crossing directly, modulo one UI, in place of comparing two single-edge latencies. Its predicted sampling phase agrees with the lane's within 3 ps at every corner, and the delay codes became 0 at tt, 6 at ss and 3 at ff. The same change brought the lp_mode clk to clkb skew at ss from 18.9 ps to 7.2 ps, because the square-wave clock had overdriven the coarse delay.

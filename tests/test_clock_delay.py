@@ -35,9 +35,13 @@ def table_for(latencies, mode, data_delay=40e-12, skew=0.0):
         slot = (time >= start) & (time < stop)
         clk[slot] = square(time[slot], latency, mode.period)
         clkb[slot] = VDD - square(time[slot], latency + skew, mode.period)
-    edge = mode.code_start(0) / 2
-    data_pin = np.where((time > edge) & (time < edge + 2e-9), 0.4, -0.4)
-    ctle = np.where((time > edge + data_delay) & (time < edge + 2e-9 + data_delay), 0.2, -0.2)
+    # data toggles on a fixed pattern with bit boundaries at whole UIs, and the CTLE follows it late
+    unit = mode.unit_interval
+    pattern = np.array([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 1])
+    data_bit = pattern[np.floor(time / unit).astype(int) % pattern.size]
+    ctle_bit = pattern[np.floor((time - data_delay) / unit).astype(int) % pattern.size]
+    data_pin = np.where(data_bit == 1, 0.4, -0.4)
+    ctle = np.where(ctle_bit == 1, 0.2, -0.2)
     return {"time": time, "clock_pin": clock_pin, "clock_limit": clock_cmos / 4, "clock_cmos": clock_cmos,
             "clk_out": clk, "clkb_out": clkb, "data_pin": data_pin, "ctle": ctle}
 
@@ -92,17 +96,32 @@ def test_line_figures_rejects_missing_codes():
         clock_delay.line_figures(np.array([0, 30, np.nan, 90, 120, 150, 180, 210]) * 1e-12)
 
 
+def test_mean_phase_known_answer_and_wrap():
+    unit = 500e-12
+    times = np.arange(20) * unit + 120e-12
+    assert clock_delay.mean_phase(times, unit) == pytest.approx(120e-12)
+    jitter = np.array([-10e-12, 10e-12] * 10)
+    assert clock_delay.mean_phase(np.arange(20) * unit + jitter, unit) == pytest.approx(0.0, abs=1e-15) or \
+        clock_delay.mean_phase(np.arange(20) * unit + jitter, unit) == pytest.approx(unit, abs=1e-15)
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.mean_phase(times[:3], unit)
+
+
 def test_best_code_known_answer_and_tie():
-    latencies = np.array([400, 430, 460, 490, 520, 550, 580, 610]) * 1e-12
-    assert clock_delay.best_code(latencies, 40e-12, 500e-12) == 5
-    assert clock_delay.best_code(latencies, 0.0, 500e-12) == 3
-    assert clock_delay.best_code(latencies, -5e-12, 500e-12) == 3
+    unit = 500e-12
+    phases = np.array([100, 150, 200, 240, 270, 300, 350, 400]) * 1e-12
+    assert clock_delay.best_code(phases, unit) == 3
+    assert clock_delay.best_code(phases[::-1], unit) == 4
+    tie = np.array([100, 150, 200, 230, 270, 300, 350, 400]) * 1e-12
+    assert clock_delay.best_code(tie, unit) == 3
 
 
-def test_best_code_follows_the_sign_of_the_data_latency():
-    latencies = np.array([400, 430, 460, 490, 520, 550, 580, 610]) * 1e-12
-    assert clock_delay.best_code(latencies, 90e-12, 500e-12) == 6
-    assert clock_delay.best_code(latencies, -90e-12, 500e-12) == 0
+def test_best_code_scales_with_the_unit_interval():
+    phases = np.array([100, 200, 300, 400, 500, 600, 700, 800]) * 1e-12
+    assert clock_delay.best_code(phases, 500e-12) == 1
+    assert clock_delay.best_code(phases, 1000e-12) == 4
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.best_code(phases[:7], 500e-12)
 
 
 def test_analyse_recovers_latencies_and_skew():
@@ -111,18 +130,34 @@ def test_analyse_recovers_latencies_and_skew():
     result = clock_delay.analyse(table_for(latencies, mode, skew=4e-12), mode, VDD)
     assert result["latencies"] == pytest.approx(latencies, abs=0.5e-12)
     assert result["skew"] == pytest.approx(4e-12, abs=0.5e-12)
-    assert result["data"] == pytest.approx(40e-12, abs=0.5e-12)
-    assert result["best"] == 4
+    assert result["data"] == pytest.approx(40e-12, abs=1e-12)
+    # clk crosses half swing 20 ps into its edge and clkb 4 ps later, so their mean phase after
+    # the 40 ps crossing is the latency less 18 ps, modulo one UI
+    expected = np.mod(latencies + 22e-12 - 40e-12, 500e-12)
+    assert result["phases"] == pytest.approx(expected, abs=1e-12)
+    assert result["best"] == 0
+
+
+def test_analyse_sees_a_late_data_path():
+    mode = clock_delay.Mode(False)
+    latencies = np.array([400, 431, 463, 492, 524, 556, 587, 620]) * 1e-12
+    result = clock_delay.analyse(table_for(latencies, mode, data_delay=250e-12), mode, VDD)
+    assert result["data"] == pytest.approx(250e-12, abs=1e-12) or result["data"] == pytest.approx(-250e-12, abs=1e-12)
+    assert result["phases"] == pytest.approx(np.mod(latencies + 20e-12 - 250e-12, 500e-12), abs=1e-12)
+    assert result["best"] == 3
 
 
 def test_analyse_tells_clk_from_clkb():
     mode = clock_delay.Mode(False)
     latencies = np.array([250, 281, 313, 342, 374, 406, 437, 470]) * 1e-12
+    straight = clock_delay.analyse(table_for(latencies, mode), mode, VDD)
     table = table_for(latencies, mode)
     table["clk_out"], table["clkb_out"] = table["clkb_out"], table["clk_out"]
     result = clock_delay.analyse(table, mode, VDD)
     assert result["latencies"] == pytest.approx(latencies + mode.period / 2, abs=0.5e-12)
-    assert result["best"] == 0
+    # both samplers' edges count, so the sampling phase does not depend on which one is clk
+    assert result["phases"] == pytest.approx(straight["phases"], abs=0.5e-12)
+    assert result["best"] == straight["best"] == 1
 
 
 def test_analyse_fails_when_the_data_edge_is_missing():
