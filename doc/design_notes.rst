@@ -91,7 +91,7 @@ Shorter converter and driver reverted
    A single-inverter converter saved about 10 ps but lost full swing at ss. A single inverting driver saved 45 ps but broke the bit 1 step and gave 24 ps of skew. Both were reverted.
 
 Latency spread over corners (open)
-   The clock-minus-data latency at code 0 first ran from 364 ps at ff to 641 ps at ss, a spread of 277 ps against the 42 ps that half the ff range less one step allows. From tt to ss the starved line is 42 % slower and the converter 53 % slower, so starving from the bench current does not pin the delay. A 3-bit line cannot cover the spread, so the lanes at ss and ff sample off the eye centre. This stays open until the corners are closed.
+   The clock-minus-data latency at code 0 first ran from 364 ps at ff to 641 ps at ss, a spread of 277 ps against the 42 ps that half the ff range less one step allows. From tt to ss the starved line is 42 % slower and the converter 53 % slower, so starving from the bench current does not pin the delay. Measured through the channel, the sampling edge at code 0 sits 337 ps after the mean CTLE crossing at tt, 56 ps at ss and 199 ps at ff. The 3-bit line reaches the eye centre at ss (code 6) and ff (code 3) but not at tt, where the best code leaves the sample 87 ps late, and in lp_mode at ss no code comes within 418 ps of the centre. This stays open until the corners are closed.
 
 Sampler
 -------
@@ -135,8 +135,8 @@ Behavioural flop raced through
 Singular operating point of the behavioural cells
    Switch-like current sources left nodes with no DC path, so the operating point failed. 1 Gohm leaks give every node a path and start every behavioural flop at 0.
 
-Sampling instant off the eye centre (open)
-   With the delay code taken from the clock_delay latencies, the clk rising edge falls 357 ps after the mean CTLE zero crossing at tt (107 ps after the eye centre), 61 ps after it at ss and 315 ps after it at ff. The lane has no errors at any corner because the eye is wide, but at ss the margin is small. The spread follows the latency spread of the clock path over corners. Part of the offset at tt comes from clock wire loads that the clock_delay bench did not carry.
+Sampling instant off the eye centre
+   With the delay codes first taken from the single-edge latencies, the clk rising edge fell 357 ps after the mean CTLE zero crossing at tt (107 ps after the eye centre), 61 ps after it at ss and 315 ps after it at ff. The lane had no errors at any corner because the eye is wide, but at ss the margin was small. The codes now come from the sampling phase that the clock_delay bench measures through the channel (see below).
 
 Block benches
 -------------
@@ -147,8 +147,8 @@ Clock later with the real demultiplexer
 clock_delay bench cost
    The real demultiplexer made the clock_delay bench about 2.8 times slower. The step cap was raised from 5 to 20 ps, which reads latencies 2 to 3 ps late against 5 ps and moves the step figures by under 0.5 ps.
 
-Clock skew in lp_mode at ss (open)
-   With lp_mode the clk to clkb skew is 18.9 ps at ss against the 10 ps that the plan allows. It was 17 ps with the stand-in load too, so it comes from the coarse delay and the drivers of ``rx_clock_delay``.
+Clock skew in lp_mode at ss
+   With the square-wave clock at the pins the lp_mode clk to clkb skew was 18.9 ps at ss against the 10 ps that the plan allows. Driven through the channel, as in the lane, it is 7.2 ps.
 
 Delay code chosen from a square-wave clock
-   The clock_delay bench first drove both lanes' pins straight from the transmitter, so the limiter saw a 400 mVppd square wave, while in the lane it sees the attenuated sine that leaves the channel. The limiter and converter are slower on that sine, and the codes taken from the bench left the lane's sample 84 ps past the eye centre at tt and 194 ps before it at ss. Both lanes of the bench now run through their own copy of the channel with the lane's PRBS7, and the bench measures the sampling edge against the mean CTLE crossing directly, modulo one UI, in place of comparing two single-edge latencies. Its predicted sampling phase agrees with the lane's within 3 ps at every corner, and the delay codes became 0 at tt, 6 at ss and 3 at ff. The same change brought the lp_mode clk to clkb skew at ss from 18.9 ps to 7.2 ps, because the square-wave clock had overdriven the coarse delay.
+   The clock_delay bench first drove both lanes' pins straight from the transmitter, so the limiter saw a 400 mVppd square wave, while in the lane it sees the attenuated sine that leaves the channel. The limiter and converter are slower on that sine, and the codes taken from the bench left the lane's sample 84 ps past the eye centre at tt and 194 ps before it at ss. Both lanes of the bench now run through their own copy of the channel with the lane's PRBS7, and the bench measures the sampling edge against the mean CTLE crossing directly, modulo one UI, in place of comparing two single-edge latencies. Its predicted sampling phase agrees with the lane's within 3 ps at every corner, and the delay codes became 0 at tt, 6 at ss and 3 at ff. With the channel-fed clock the lp_mode clk to clkb skew at ss fell from 18.9 ps to 7.2 ps. Why the square wave gave more skew was not investigated.

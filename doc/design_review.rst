@@ -36,7 +36,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - The clock path's extra latency moves by about half its value between ss and ff, so at some corner no delay code passes.
      - serious
      - Current-starved delay cells from the bench current, a short CMOS clock path, and a latency rule (one UI at mid code at tt).
-     - ``clock_delay`` bench prints the latency of every code against the data path at every corner. Built. The model's delay search and the lanes at ss and ff are not.
+     - ``clock_delay`` bench drives both lanes through the channel and prints the latency of every code, the data path latency and the sampling phase of every code at every corner. Built, and the lanes at ss and ff run with its codes. The spread is not fixed (see ``signoff/pending``), and the model's delay search is not built.
    * - 6
      - The eye at tt is wider than the delay range, so every code passes and the search returns the mid code wherever the eye lies.
      - serious

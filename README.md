@@ -18,14 +18,14 @@ All figures below are from the schematic (ngspice on the xschem netlists with th
 |---|---|---|---|---|---|
 | prbs_tt | lane errors at 2 Gb/s, PRBS7 | 0 | 0 | | |
 | prbs_corners | lane errors at 2 Gb/s, every corner | 0 | 0 | 0 | 0 |
-| prbs_bits | bits compared in the lane | at least 254 | 271 | 274 | 275 |
-| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | | 155.2 | |
+| prbs_bits | bits compared in the lane | at least 254 | 271 | 272 | 274 |
+| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | | 158.3 | |
 | energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | 7.04 | | |
 | ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | | 12.08 (-40 C), 11.58 (125 C) | |
 | termination | differential termination (ohm) | 85 to 115 | 98.7 | 109.1 | 90.0 |
-| delay_step | largest clock delay step (ps) | at most 40 at ss | | 36.1 | |
-| delay_range | clock delay range (ps) | at least 200 at ss | | 224.4 | |
-| delay_monotonic | smallest clock delay step (ps) | at least 1 | 21.4 | 29.0 | 15.6 |
+| delay_step | largest clock delay step (ps) | at most 40 at ss | | 36.0 | |
+| delay_range | clock delay range (ps) | at least 200 at ss | | 219.5 | |
+| delay_monotonic | smallest clock delay step (ps) | at least 1 | 21.1 | 27.9 | 15.4 |
 | tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | | 228.7 (-40 C), 279.6 (125 C) | |
 | wake_settle | data path settled after data_bias_en rises (ns) | at most 1000 | 107 | 104 | 108 |
 | sampler_step | smallest sampler trim step (mV) | at least 4.2 | 5.05 | 4.48 | 5.70 |
@@ -37,11 +37,11 @@ All figures below are from the schematic (ngspice on the xschem netlists with th
 | lp_trip_fall | lowest falling trip of the LP detector (V) | at least 0.55 | 0.661 | 0.636 | 0.697 |
 | bias_off | data path tails off after data_bias_en falls (ns) | at most 100 | 4.3 | 5.7 | 3.3 |
 
-Each lane run took 470 to 533 CPU seconds for 339 simulated bits, and the `clock_delay` bench 251 to 279 CPU seconds a corner. The whole CI run took 9 to 13 minutes on 8 cores.
+In the last CI run each lane took 275 to 327 CPU seconds for 339 simulated bits, and the `clock_delay` bench 268 to 292 CPU seconds a corner (up to 533 and 279 in earlier runs on a busier machine). The whole CI run took 9 to 13 minutes on 8 cores.
 
-The lane used boost 3, CTLE offset 16, trims 8 and delay code 0 at tt and ss and 7 at ff. These are fixed values in `benches/lane.py` until the logic trains them, and the delay codes come from the latencies that the `clock_delay` bench measures. The CTLE eye at tt is 147.3 mVppd in the same run (the row ctle_eye binds at ss only).
+The lane used boost 3, CTLE offset 16, trims 8 and delay code 0 at tt, 6 at ss and 3 at ff. These are fixed values in `benches/lane.py` until the logic trains them, and each delay code is the one whose sampling edge the `clock_delay` bench, driven through the channel, places nearest the eye centre. The CTLE eye at tt is 147.3 mVppd and at ff 133.4 mVppd in the same run (the row ctle_eye binds at ss only). In the lane the sampling edge falls 334 ps after the mean CTLE crossing at tt, 248 ps at ss and 250 ps at ff, against an eye centre at 250 ps.
 
-These rows are open and listed in `signoff/pending`: model_agreement, wake, eye_width_1g and eye_width_2g (no model yet), prbs_low_power and prbs_2g5 (no 1 Gb/s or 2.5 Gb/s lane bench yet), offset_trimmed, offset_frozen, ctle_dac_range and trim_range (no offset bench yet), clock_phase (no clock_lane bench yet), and the logic's bench, reset and flow rows (no logic yet). The specification holds prbs_corners, ctle_eye and ctle_boost on the extracted CTLE, which is not drawn yet, so those three are met on the schematic only. The clock-path latency moves by 294 ps between ff and ss, far more than the delay range, which is also listed as open.
+These rows are open and listed in `signoff/pending`: model_agreement, wake, eye_width_1g and eye_width_2g (no model yet), prbs_low_power and prbs_2g5 (no 1 Gb/s or 2.5 Gb/s lane bench yet), offset_trimmed, offset_frozen, ctle_dac_range and trim_range (no offset bench yet), clock_phase (no clock_lane bench yet), and the logic's bench, reset and flow rows (no logic yet). The specification holds prbs_corners, ctle_eye and ctle_boost on the extracted CTLE, which is not drawn yet, so those three are met on the schematic only. The latency of the clock path moves over corners by more than the delay range, so at tt the best code still samples 87 ps past the eye centre, and in lp_mode at ss no code reaches the centre. This is listed as open.
 
 No block is drawn yet, so no figure is extracted. The transistor lane is a short run: it proves the bits it compares and no error rate. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints.
 
@@ -85,7 +85,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `rx_demux` | sg13g2_stdcell flops, 2-bit phase counter on clkb, 1:4 capture per sampler and an 8-bit word register | eight lanes at 250 MHz, clk_word at 125 MHz, 283 uA |
 | `rx_cml_limiter` | three PMOS CML stages with rppd loads to vss | 80 mVppd at 1 GHz gives 316 mVppd, 2.0 mA |
 | `rx_cml2cmos` | 100 fF cap_cmim coupling into inverters self-biased by a 26 kohm rppd | rail-to-rail |
-| `rx_clock_delay` | two current-starved stages per side from the bench current, 3-bit switched cap_cmim loads retimed by the opposite chain, 500 ps coarse delay in lp_mode, clk and clkb drivers | step 21 to 25 ps, range 161 ps, skew 2.5 ps |
+| `rx_clock_delay` | two current-starved stages per side from the bench current, 3-bit switched cap_cmim loads retimed by the opposite chain, 500 ps coarse delay in lp_mode, clk and clkb drivers | step 21 to 26 ps, range 160 ps, skew 2.0 ps |
 
 The levels above the leaves (`spice/rx_data_lane.spice`, `spice/rx_clock_lane.spice`, `spice/rx_slice.spice`) are hand-written SPICE. They hold the estimated wire loads as kit cparasitic capacitors at 0.2 fF/um of routed metal, so that a drawn leaf later keeps its own netlist clean.
 
