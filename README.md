@@ -39,7 +39,7 @@ All figures below are from the schematic (ngspice on the xschem netlists with th
 
 In the last CI run each lane took 275 to 327 CPU seconds for 339 simulated bits, and the `clock_delay` bench 268 to 292 CPU seconds a corner (up to 533 and 279 in earlier runs on a busier machine). The whole CI run took 9 to 13 minutes on 8 cores.
 
-The lane used boost 3, CTLE offset 16, trims 8 and delay code 0 at tt, 6 at ss and 3 at ff. These are fixed values in `benches/lane.py` until the logic trains them, and each delay code is the one whose sampling edge the `clock_delay` bench, driven through the channel, places nearest the eye centre. The CTLE eye at tt is 147.3 mVppd and at ff 133.4 mVppd in the same run (the row ctle_eye binds at ss only). In the lane the sampling edge falls 334 ps after the mean CTLE crossing at tt, 248 ps at ss and 250 ps at ff, against an eye centre at 250 ps.
+The lane used boost 3, CTLE offset 16, trims 8 and delay code 0 at tt, 6 at ss and 3 at ff. These are fixed values in `benches/lane.py` until the logic trains them, and each delay code is the one whose sampling edge the `clock_delay` bench, driven through the channel, places nearest the eye centre. The CTLE eye at tt is 147.3 mVppd and at ff 133.4 mVppd in the same run (the row ctle_eye binds at ss only). Read off the saved lane waveforms of that run, the sampling edge falls 334 ps after the mean CTLE crossing at tt, 248 ps at ss and 250 ps at ff, against an eye centre at 250 ps.
 
 These rows are open and listed in `signoff/pending`: model_agreement, wake, eye_width_1g and eye_width_2g (no model yet), prbs_low_power and prbs_2g5 (no 1 Gb/s or 2.5 Gb/s lane bench yet), offset_trimmed, offset_frozen, ctle_dac_range and trim_range (no offset bench yet), clock_phase (no clock_lane bench yet), and the logic's bench, reset and flow rows (no logic yet). The specification holds prbs_corners, ctle_eye and ctle_boost on the extracted CTLE, which is not drawn yet, so those three are met on the schematic only. The latency of the clock path moves over corners by more than the delay range, so at tt the best code still samples 87 ps past the eye centre, and in lp_mode at ss no code reaches the centre. This is listed as open.
 
