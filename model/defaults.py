@@ -1,0 +1,12 @@
+"""Codes that every bench uses where the logic does not train them."""
+
+# boost default of each rate, the code with the widest worst-corner model eye at 1e-12
+# (make boost-sweep); lp_mode forces code 0
+BOOST_DEFAULT = {2e9: 3, 1e9: 0}
+
+# mid codes, 15/16 and 7/8 straddle zero
+CTLE_OFFSET_MID = 16
+TRIM_MID = 8
+
+# settle wait after data_bias_en rises, in 8 ns words (256 ns)
+SETTLE_WAIT_WORDS = 32
