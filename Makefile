@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane signoff clean
+.PHONY: all netlist venv test lane signoff clean rtl rtl-check
 
 all: netlist
 
@@ -38,5 +38,22 @@ lane: venv netlist
 signoff: venv netlist
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
+# yosys fails on any error, on a latch and on an unmapped cell
+rtl:
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -c flow/synth.tcl
+	@awk '$$NF == "cells" && $$1 ~ /^[0-9]+$$/ {print "cells = " $$1; found = 1; exit} END {exit !found}' build/rtl/stat.txt \
+		|| { echo "no cell count in build/rtl/stat.txt"; exit 1; }
+
+RTL_SOURCES := rtl/rx_pkg.sv $(filter-out rtl/rx_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+
+rtl-check:
+	@mkdir -p build/rtl
+	set -e; for bench in $(basename $(notdir $(wildcard tests/rtl/tb_*.sv))); do \
+		iverilog -g2012 -Wall -o build/rtl/$$bench.vvp $(RTL_SOURCES) tests/rtl/$$bench.sv; \
+		vvp -n build/rtl/$$bench.vvp | tee build/rtl/$$bench.log; \
+		grep -q '^PASS' build/rtl/$$bench.log; \
+	done
+
 clean:
-	rm -rf build/netlist build/signoff build/runs
+	rm -rf build/netlist build/signoff build/runs build/rtl

@@ -1,4 +1,6 @@
-module rx_logic (
+module rx_logic
+  import rx_pkg::*;
+(
   input  logic        clk_word,
   input  logic        rst_n,
   input  logic [7:0]  data,
@@ -17,18 +19,119 @@ module rx_logic (
   output logic        word_valid
 );
 
-  assign reg_rdata = '0;
-  assign data_bias_en = 1'b0;
-  assign term_en = 1'b0;
-  assign cal_en = 1'b0;
-  assign lp_mode = 1'b0;
-  assign boost = rx_pkg::BOOST_DEFAULT_2G;
-  assign offset = rx_pkg::OFFSET_MID;
-  assign trim_even = rx_pkg::TRIM_MID;
-  assign trim_odd = rx_pkg::TRIM_MID;
-  assign delay = '0;
-  assign delay_coarse = '0;
-  assign word = '0;
-  assign word_valid = 1'b0;
+  logic reset_n;
+  logic lp_dp_sync, lp_dn_sync;
+
+  rx_reset_sync reset_sync (.clk(clk_word), .rst_n, .rst_sync_n(reset_n));
+
+  rx_sync2 dp_sync (.clk(clk_word), .rst_n(reset_n), .in(lp_dp), .out(lp_dp_sync));
+  rx_sync2 dn_sync (.clk(clk_word), .rst_n(reset_n), .in(lp_dn), .out(lp_dn_sync));
+
+  // receive path
+  logic [15:0] word_raw;
+  logic        hunt, checked, restart;
+  logic [4:0]  errors;
+
+  rx_gearbox gearbox (.clk(clk_word), .rst_n(reset_n), .data, .word_raw);
+
+  rx_aligner aligner (.clk(clk_word), .rst_n(reset_n), .hunt, .word_raw, .word, .word_valid);
+
+  rx_prbs7_check prbs_check (
+    .clk(clk_word), .rst_n(reset_n), .word, .valid(word_valid), .restart, .checked, .errors
+  );
+
+  // control
+  state_t     state;
+  logic       train_request, rate_low, cal_request;
+  logic [2:0] margin_steps;
+  logic [1:0] boost_high_rate;
+  logic [7:0] settle_wait;
+  logic       write_offset, write_trims, write_setting;
+  logic       start_full, start_retune, abort_offset, offset_busy, offset_done;
+  logic       start_train, abort_train, train_busy, train_done, train_found;
+  logic       cal_started;
+  logic [6:0] timeouts;
+  logic [3:0] cal_fail;
+  logic       bias_next, term_next, cal_next;
+
+  rx_sequencer sequencer (
+    .clk(clk_word), .rst_n(reset_n), .lp_dp(lp_dp_sync), .lp_dn(lp_dn_sync), .settle_wait,
+    .train_request, .cal_request, .offset_done, .aligned(word_valid), .train_busy, .state,
+    .data_bias_en(bias_next), .term_en(term_next), .cal_en(cal_next), .hunt,
+    .start_full, .start_retune, .abort_offset, .start_train, .abort_train, .cal_started, .timeouts
+  );
+
+  // offset codes
+  logic [4:0] offset_code;
+  logic [3:0] trim_even_code, trim_odd_code;
+
+  rx_offset_loop offset_loop (
+    .clk(clk_word), .rst_n(reset_n), .start_full, .start_retune, .abort(abort_offset), .word_raw,
+    .write_offset, .write_trims, .write_data(reg_wdata), .offset(offset_code),
+    .trim_even(trim_even_code), .trim_odd(trim_odd_code), .busy(offset_busy), .done(offset_done),
+    .cal_fail
+  );
+
+  // delay setting
+  logic [4:0] setting, window_first;
+  logic [5:0] window_length;
+  logic       shift_up, shift_down;
+
+  rx_delay_search delay_search (
+    .clk(clk_word), .rst_n(reset_n), .start(start_train), .abort(abort_train), .checked, .errors,
+    .write_setting, .write_data(reg_wdata[4:0]), .setting, .shift_up, .shift_down, .restart,
+    .busy(train_busy), .done(train_done), .found(train_found), .window_first, .window_length
+  );
+
+  // prbs7 counts outside the delay search
+  logic count_enable;
+  assign count_enable = checked && state == ST_HS_DATA && !train_busy;
+
+  rx_registers registers (
+    .clk(clk_word), .rst_n(reset_n), .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
+    .train_request, .rate_low, .margin_steps, .cal_request, .boost_high_rate, .settle_wait,
+    .write_offset, .write_trims, .write_setting, .cal_started, .train_started(start_train),
+    .train_done, .train_found, .train_aborted(abort_train && train_busy),
+    .offset, .trim_even, .trim_odd, .setting, .cal_fail, .aligned(word_valid), .state,
+    .timeout_set(timeouts), .count_enable, .errors,
+    .window_first, .window_length
+  );
+
+  // trims moved by k steps either way during the delay search, held at the rails
+  function automatic logic [3:0] shifted(input logic [3:0] code, input logic up, input logic down,
+                                         input logic [2:0] steps);
+    logic [4:0] sum;
+    if (up) begin
+      sum = {1'b0, code} + {2'b0, steps};
+      return sum[4] ? 4'd15 : sum[3:0];
+    end else if (down)
+      return (code > {1'b0, steps}) ? code - {1'b0, steps} : 4'd0;
+    else
+      return code;
+  endfunction
+
+  // analog controls, registered
+  always_ff @(posedge clk_word or negedge reset_n)
+    if (!reset_n) begin
+      data_bias_en <= 1'b0;
+      term_en <= 1'b0;
+      cal_en <= 1'b0;
+      lp_mode <= 1'b0;
+      boost <= BOOST_DEFAULT_2G;
+      offset <= OFFSET_MID;
+      trim_even <= TRIM_MID;
+      trim_odd <= TRIM_MID;
+    end else begin
+      data_bias_en <= bias_next;
+      term_en <= term_next;
+      cal_en <= cal_next;
+      lp_mode <= rate_low;
+      boost <= rate_low ? BOOST_DEFAULT_1G : boost_high_rate;
+      offset <= offset_code;
+      trim_even <= shifted(trim_even_code, shift_up, shift_down, margin_steps);
+      trim_odd <= shifted(trim_odd_code, shift_up, shift_down, margin_steps);
+    end
+
+  assign {delay_coarse, delay} = setting;
 
 endmodule

@@ -5,6 +5,7 @@ package rx_pkg;
   localparam logic [1:0] BOOST_DEFAULT_1G = 2'd0;
   localparam logic [7:0] SETTLE_WAIT_WORDS = 8'd32;
   localparam logic [2:0] MARGIN_STEPS = 3'd2;
+  localparam logic [4:0] DELAY_RESET = 5'd16;
 
   // mid codes, 15/16 and 7/8 straddle zero
   localparam logic [4:0] OFFSET_MID = 5'd16;

@@ -1,0 +1,19 @@
+module rx_gearbox (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [7:0]  data,
+  output logic [15:0] word_raw
+);
+
+  logic [7:0] early;
+
+  // half-word a on the falling edge, b on the next rising edge
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) early <= '0;
+    else        early <= data;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) word_raw <= '0;
+    else        word_raw <= {data, early};
+
+endmodule
