@@ -35,6 +35,10 @@ ADDR_BITS_LOW = 0x9
 ADDR_BITS_HIGH = 0xA
 ADDR_WINDOW = 0xB
 
+# words allowed for power-up calibration and for a training search
+POWER_UP_WORDS = 1500
+TRAIN_WORDS = 4000
+
 STATES = {0: "power_up", 1: "cal", 2: "idle", 3: "wake", 4: "hs_entry", 5: "hs_data", 6: "retune"}
 
 CODE_SIGNALS = ("data_bias_en", "term_en", "cal_en", "lp_mode", "boost", "offset", "trim_even",
@@ -398,6 +402,33 @@ class SliceBench:
             if prbs7_errors(chunk) == 0 and len(chunk) == 16 * (words + 1):
                 return times[index]
         return None
+
+
+def check(condition, message):
+    if not condition:
+        raise BenchError(message)
+
+
+async def power_up(bench):
+    await bench.start()
+    status = await bench.wait_state("idle", POWER_UP_WORDS, "idle after power-up")
+    check(await bench.timeouts() == 0, f"time-out during power-up: {await bench.timeouts():#x}")
+    return status
+
+
+async def train_burst(bench, payload_bits):
+    """A burst with a training request; returns the status once the slice is back in idle."""
+    await bench.write(ADDR_CONTROL, 1 | (2 << 2))
+    bench.send_burst(prbs_payload(payload_bits))
+    status = await bench.wait_state(("hs_data",), 600, "hs_data")
+    for _ in range(TRAIN_WORDS):
+        status = await bench.status()
+        if status["trained"] or status["train_failed"]:
+            break
+        await bench.wait_words(1)
+    check(status["trained"], f"training ended without a window: {status}")
+    await bench.wait_pins_sent()
+    return await bench.wait_state("idle", 600, "idle after the training burst")
 
 
 def prbs_payload(count, seed=0x7F):
