@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane signoff clean rtl rtl-check
+.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check
 
 all: netlist
 
@@ -34,6 +34,9 @@ test: venv netlist
 
 lane: venv netlist
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) lane --corner tt
+
+logic: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/logic.py
 
 signoff: venv netlist
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)

@@ -37,7 +37,7 @@ def build(folder):
     return runner
 
 
-def run(folder, module, testcase=None, env=None, seed=1):
+def run(folder, module, testcase=None, env=None, seed=1, test_filter=None):
     """Run one cocotb module and return {test name: passed} from its results file."""
     folder = Path(folder)
     runner = build(folder)
@@ -47,7 +47,7 @@ def run(folder, module, testcase=None, env=None, seed=1):
     path = os.pathsep.join([str(ROOT), str(ROOT / "benches")] + sys.path)
     extra = {"PYTHONPATH": path, **(env or {})}
     try:
-        runner.test(test_module=module, hdl_toplevel=TOP, testcase=testcase, seed=seed,
+        runner.test(test_module=module, hdl_toplevel=TOP, testcase=testcase, test_filter=test_filter, seed=seed,
                     build_dir=folder / "sim_build", test_dir=folder, results_xml=str(results),
                     extra_env=extra, timescale=TIMESCALE, log_file=folder / f"{module}.log")
     except Exception as error:

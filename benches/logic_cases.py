@@ -69,7 +69,7 @@ async def nominal_power_up(dut):
 
 
 @cocotb.test()
-@cocotb.parametrize(case=[(item["name"], item) for item in CASES["opposed_offsets"]])
+@cocotb.parametrize(case=[cocotb.Param(item, item["name"]) for item in CASES["opposed_offsets"]])
 async def opposed_offsets(dut, case):
     sampler = [value + case["ctle_mv"] for value in case["sampler_mv"]]
     parameters = nominal(sampler_offset_mv=sampler, input_offset_mv=0.0)
@@ -113,9 +113,9 @@ async def eye_run(dut, shift_ps):
 
 
 @cocotb.test()
-@cocotb.parametrize(shift=list(CASES["eye_shifts_ps"].items()))
+@cocotb.parametrize(shift=[cocotb.Param(value, f"{value:+.0f}ps") for value in CASES["eye_shifts_ps"]])
 async def wide_eye_shifted(dut, shift):
-    await eye_run(dut, shift[1])
+    await eye_run(dut, shift)
 
 
 @cocotb.test()
@@ -144,6 +144,7 @@ async def lp_gap_during_retune(dut):
     await bench.wait_state("retune", 400, "retune after the first burst")
     status = await bench.wait_state(("wake", "idle"), 100, "wake out of the retune")
     check(status["state"] == "wake", "the retune ran to idle, so the gap did not cut it short")
+    await bench.wait_words(3)
     codes = (bench.codes.offset, bench.codes.trim_even, bench.codes.trim_odd)
     check(codes == kept, f"codes {codes} after the cut retune, {kept} before it")
 
@@ -218,7 +219,7 @@ async def forced_timeout(dut, state):
         forced.append(dut.offset_loop.done)
     elif state == "train":
         await bench.write(ADDR_CONTROL, 1 | (2 << 2))
-        bench.send_burst(prbs_payload(60000))
+        bench.send_burst(prbs_payload(80000))
         await bench.wait_state("hs_data", 800, "hs_data")
         dut.prbs_check.checked.value = Force(0)
         forced.append(dut.prbs_check.checked)
@@ -231,14 +232,17 @@ async def forced_timeout(dut, state):
         raise BenchError(f"the {state} time-out never fired")
     for signal in forced:
         signal.value = Release()
-    await bench.wait_words(4)
+    # the pins pass two synchronisers before the idle timer sees LP-11 again
+    bench.pins.rest = bitlevel.LP11
+    await bench.wait_words(10)
 
     status = await bench.status()
     expected = ("hs_data", "retune", "idle") if state == "train" else ("idle",)
     check(status["state"] in expected, f"{state} time-out left the sequencer in {status['state']}")
     check(await bench.timeouts() == bit, f"time-outs {await bench.timeouts():#x}, expected only {bit:#x}")
     await bench.write(ADDR_TIMEOUT, bit)
-    check(await bench.timeouts() == 0, "time-out bit does not clear")
+    left = await bench.timeouts()
+    check(left == 0, f"time-outs {left:#x} after clearing {bit:#x}, state {(await bench.status())['state']}")
     bench.running = False
 
 
