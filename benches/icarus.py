@@ -1,6 +1,5 @@
 """rx_logic in Icarus under cocotb, built once a folder and run by test module."""
 
-import os
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -44,8 +43,11 @@ def run(folder, module, testcase=None, env=None, seed=1, test_filter=None):
     results = folder / f"{module}.xml"
     if results.exists():
         results.unlink()
-    path = os.pathsep.join([str(ROOT), str(ROOT / "benches")] + sys.path)
-    extra = {"PYTHONPATH": path, **(env or {})}
+    # the runner hands this process's sys.path to the simulator as PYTHONPATH
+    for folder_on_path in (str(ROOT / "benches"), str(ROOT)):
+        if folder_on_path not in sys.path:
+            sys.path.insert(0, folder_on_path)
+    extra = dict(env or {})
     try:
         runner.test(test_module=module, hdl_toplevel=TOP, testcase=testcase, test_filter=test_filter, seed=seed,
                     build_dir=folder / "sim_build", test_dir=folder, results_xml=str(results),
