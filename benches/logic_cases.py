@@ -218,7 +218,7 @@ async def forced_timeout(dut, state):
         dut.offset_loop.done.value = Force(0)
         forced.append(dut.offset_loop.done)
     elif state == "train":
-        await bench.write(ADDR_CONTROL, 1 | (2 << 2))
+        await bench.write(ADDR_CONTROL, bench.control(train=True))
         bench.send_burst(prbs_payload(80000))
         await bench.wait_state("hs_data", 800, "hs_data")
         dut.prbs_check.checked.value = Force(0)
@@ -283,5 +283,5 @@ async def registers(dut):
     check(await bench.read(ADDR_CONTROL) == 0b11110, "control does not read back")
     await bench.wait_words(4)
     check(bench.codes.lp_mode == 1 and bench.codes.boost == 0, "rate_low does not set lp_mode and boost 0")
-    await bench.write(ADDR_CONTROL, 2 << 2)
+    await bench.write(ADDR_CONTROL, bench.control())
     await bench.stop()

@@ -35,6 +35,9 @@ ADDR_BITS_LOW = 0x9
 ADDR_BITS_HIGH = 0xA
 ADDR_WINDOW = 0xB
 
+# margin of the delay search in trim steps, the reset value
+MARGIN_STEPS = 2
+
 # words allowed for power-up calibration and for a training search
 POWER_UP_WORDS = 1500
 TRAIN_WORDS = 4000
@@ -306,6 +309,14 @@ class SliceBench:
         dut.rst_n.value = 1
         await self.wait_words(2)
 
+        # rate and boost of the model, written before the settle wait of power-up ends
+        if not self.parameters.low_power:
+            await self.write(ADDR_BOOST, self.parameters.boost)
+        await self.write(ADDR_CONTROL, self.control())
+
+    def control(self, train=False):
+        return int(train) | int(self.parameters.low_power) << 1 | MARGIN_STEPS << 2
+
     async def stop(self):
         self.running = False
         await self.wait_words(1)
@@ -418,7 +429,7 @@ async def power_up(bench):
 
 async def train_burst(bench, payload_bits):
     """A burst with a training request; returns the status once the slice is back in idle."""
-    await bench.write(ADDR_CONTROL, 1 | (2 << 2))
+    await bench.write(ADDR_CONTROL, bench.control(train=True))
     bench.send_burst(prbs_payload(payload_bits))
     status = await bench.wait_state(("hs_data",), 600, "hs_data")
     for _ in range(TRAIN_WORDS):

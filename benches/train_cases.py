@@ -57,7 +57,7 @@ async def wake(dut):
     await power_up(bench)
 
     # held codes written in idle, then a long idle with the data bias off
-    await bench.write(ADDR_CONTROL, 2 << 2)
+    await bench.write(ADDR_CONTROL, bench.control())
     await bench.write(ADDR_OFFSET, int(codes["ctle_offset"]))
     await bench.write(ADDR_TRIM, int(codes["trim_even"]) | int(codes["trim_odd"]) << 4)
     await bench.write(ADDR_DELAY, 8 * int(codes["delay_coarse"]) + int(codes["delay"]))

@@ -40,7 +40,8 @@ def main(arguments=None):
         times, values = steps(trace, column, end_ns)
         codes.step(times, values, where="post", label=label)
     codes.set_ylabel("code")
-    codes.legend(loc="upper right", fontsize=8)
+    codes.set_ylim(0, 24)
+    codes.legend(loc="upper center", ncol=3, fontsize=8)
     codes.grid(alpha=0.3)
 
     times, values = steps(trace, 4, end_ns)
