@@ -49,8 +49,9 @@ RTL_SOURCES := rtl/rx_pkg.sv $(filter-out rtl/rx_pkg.sv,$(sort $(wildcard rtl/*.
 
 rtl-check:
 	@mkdir -p build/rtl
+	echo '+timescale+1ns/1ps' > build/rtl/timescale.cf
 	set -e; for bench in $(basename $(notdir $(wildcard tests/rtl/tb_*.sv))); do \
-		iverilog -g2012 -Wall -o build/rtl/$$bench.vvp $(RTL_SOURCES) tests/rtl/$$bench.sv; \
+		iverilog -g2012 -Wall -c build/rtl/timescale.cf -o build/rtl/$$bench.vvp $(RTL_SOURCES) tests/rtl/$$bench.sv; \
 		vvp -n build/rtl/$$bench.vvp | tee build/rtl/$$bench.log; \
 		grep -q '^PASS' build/rtl/$$bench.log; \
 	done

@@ -52,12 +52,11 @@ module rx_logic
   logic       cal_started;
   logic [6:0] timeouts;
   logic [3:0] cal_fail;
-  logic       bias_next, term_next, cal_next;
 
   rx_sequencer sequencer (
     .clk(clk_word), .rst_n(reset_n), .lp_dp(lp_dp_sync), .lp_dn(lp_dn_sync), .settle_wait,
     .train_request, .cal_request, .offset_done, .aligned(word_valid), .train_busy, .state,
-    .data_bias_en(bias_next), .term_en(term_next), .cal_en(cal_next), .hunt,
+    .data_bias_en, .term_en, .cal_en, .hunt,
     .start_full, .start_retune, .abort_offset, .start_train, .abort_train, .cal_started, .timeouts
   );
 
@@ -110,21 +109,15 @@ module rx_logic
       return code;
   endfunction
 
-  // analog controls, registered
+  // codes to the slice, registered
   always_ff @(posedge clk_word or negedge reset_n)
     if (!reset_n) begin
-      data_bias_en <= 1'b0;
-      term_en <= 1'b0;
-      cal_en <= 1'b0;
       lp_mode <= 1'b0;
       boost <= BOOST_DEFAULT_2G;
       offset <= OFFSET_MID;
       trim_even <= TRIM_MID;
       trim_odd <= TRIM_MID;
     end else begin
-      data_bias_en <= bias_next;
-      term_en <= term_next;
-      cal_en <= cal_next;
       lp_mode <= rate_low;
       boost <= rate_low ? BOOST_DEFAULT_1G : boost_high_rate;
       offset <= offset_code;
