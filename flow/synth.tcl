@@ -9,7 +9,9 @@ set sources [concat rtl/rx_pkg.sv [lsort [lsearch -all -inline -not [glob rtl/*.
 yosys read_slang --top rx_logic {*}$sources
 
 yosys hierarchy -check -top rx_logic
+# slang turns an incomplete always_comb into a loop rather than a latch, so check catches that case
 yosys proc
+yosys check -assert
 yosys select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr
 
 yosys synth -top rx_logic -flatten

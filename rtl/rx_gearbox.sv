@@ -7,10 +7,10 @@ module rx_gearbox (
 
   logic [7:0] early;
 
-  // half-word a on the falling edge, b on the next rising edge
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) early <= '0;
-    else        early <= data;
+  // half-word a on the falling edge, b on the next rising edge. The falling-edge half has no reset,
+  // so that the reset release does not need to meet recovery in half a cycle.
+  always_ff @(negedge clk)
+    early <= data;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) word_raw <= '0;

@@ -155,10 +155,10 @@ module tb_rx_logic;
     $finish;
   end
 
+  logic [63:0] outputs;
   real residual_even, residual_odd;
   int  setting;
   logic [15:0] bits_before;
-  int  errors;
 
   initial begin
     // reset
@@ -166,8 +166,10 @@ module tb_rx_logic;
     rst_n = 1'b1;
     repeat (4) @(posedge clk_word);
     #1;
-    check(!$isunknown({reg_rdata, data_bias_en, term_en, cal_en, lp_mode, boost, offset, trim_even,
-                       trim_odd, delay, delay_coarse, word, word_valid}), "X on an output after reset");
+    // reduction xor is x when any bit is x or z
+    outputs = {reg_rdata, data_bias_en, term_en, cal_en, lp_mode, boost, offset, trim_even, trim_odd, delay,
+               delay_coarse, word, word_valid};
+    check((^outputs) !== 1'bx, "X on an output after reset");
     check(boost == 2'd3 && offset == 5'd16 && trim_even == 4'd8 && trim_odd == 4'd8, "reset codes");
     reg_addr = 4'h2;
     #0.1 check(reg_rdata == 16'd32, "settle wait reset value");
