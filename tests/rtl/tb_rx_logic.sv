@@ -155,8 +155,9 @@ module tb_rx_logic;
     $finish;
   end
 
-  logic [63:0] outputs;
-  real residual_even, residual_odd;
+  logic [56:0] outputs;
+  int unknown_bits;
+  real residual_even, residual_odd, midpoint;
   int  setting;
   logic [15:0] bits_before;
 
@@ -166,10 +167,13 @@ module tb_rx_logic;
     rst_n = 1'b1;
     repeat (4) @(posedge clk_word);
     #1;
-    // reduction xor is x when any bit is x or z
     outputs = {reg_rdata, data_bias_en, term_en, cal_en, lp_mode, boost, offset, trim_even, trim_odd, delay,
                delay_coarse, word, word_valid};
-    check((^outputs) !== 1'bx, "X on an output after reset");
+    unknown_bits = 0;
+    for (int i = 0; i < 57; i++)
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
+    $display("reset unknown bits = %0d", unknown_bits);
+    check(unknown_bits == 0, "X on an output after reset");
     check(boost == 2'd3 && offset == 5'd16 && trim_even == 4'd8 && trim_odd == 4'd8, "reset codes");
     reg_addr = 4'h2;
     #0.1 check(reg_rdata == 16'd32, "settle wait reset value");
@@ -231,6 +235,27 @@ module tb_rx_logic;
     write_reg(4'h7, 16'h007F);
     read_all();
     check(timeouts == 0, "time-out bits clear on write");
+
+    // samplers 44 mV apart either way, with the ctle offset either side
+    for (int sign = -1; sign <= 1; sign += 2)
+      for (int ctle_sign = -1; ctle_sign <= 1; ctle_sign += 2) begin
+        sampler_mv[0] = 22.0 * sign;
+        sampler_mv[1] = -22.0 * sign;
+        ctle_mv = 10.0 * ctle_sign;
+        write_reg(4'h0, 16'h0020);
+        wait_state(1, 100);
+        wait_state(2, 3000);
+        midpoint = 15.5 - (ctle_mv + 2.5) / 5.0 - (sampler_mv[0] + sampler_mv[1]) / 10.0;
+        residual_even = total_offset(0);
+        residual_odd = total_offset(1);
+        $display("spread case %0d %0d: offset %0d against midpoint %.1f, residuals %.1f %.1f mV, cal_fail %b",
+                 sign, ctle_sign, offset, midpoint, residual_even, residual_odd, status[3:0]);
+        check(offset >= midpoint - 1.0 && offset <= midpoint + 1.0, "ctle code within a step of the midpoint");
+        check(residual_even < 3.5 && residual_even > -3.5 && residual_odd < 3.5 && residual_odd > -3.5,
+              "residuals within a half step and noise");
+        check(status[3:0] == 0, "no cal_fail");
+      end
+    ctle_mv = 10.0;
 
     // calibration that cannot succeed on the even sampler, whose rail code then pulls the mean too far for the odd trim
     sampler_mv[0] = 100.0;

@@ -1,0 +1,288 @@
+Receive logic
+=============
+
+The receive logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``rx_logic`` at the top. Every flop runs on ``clk_word`` (125 MHz at 2 Gb/s, 62.5 MHz in lp_mode). The reset ``rst_n`` is asserted asynchronously and released through a two-flop reset synchroniser, and each LP level passes its own two-flop synchroniser. The settle wait and every time-out are counted in words, so in lp_mode they last twice as long. The ports are exactly those of the interface, and no port has been added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Module
+     - Function
+   * - ``rx_pkg``
+     - Reset values, search lengths and time-outs, in one place
+   * - ``rx_reset_sync``
+     - Reset synchroniser
+   * - ``rx_sync2``
+     - Two-flop synchroniser, placed for ``lp_dp`` and ``lp_dn``
+   * - ``rx_gearbox``
+     - ``data`` on the falling edge (half-word A) and the next rising edge (half-word B) into the raw word {B, A}
+   * - ``rx_aligner``
+     - Finds the sync byte at any bit offset and delivers aligned words
+   * - ``rx_prbs7_check``
+     - Self-synchronising PRBS7 checker, 16 bits a word
+   * - ``rx_offset_loop``
+     - Full offset search and end-of-burst retune
+   * - ``rx_delay_search``
+     - Delay search and the one-setting-a-word slew of the delay output
+   * - ``rx_sequencer``
+     - States, LP decoding and time-outs
+   * - ``rx_registers``
+     - Register block and the PRBS7 counters
+
+Receive path
+------------
+
+The aligner looks for the pattern 0x00 followed by 0xB8, both sent LSB first, at each of the 16 bit offsets of a 48-bit window made of the last three raw words. The zero byte ahead of the sync byte comes from HS-zero and keeps settling noise from matching. The earliest match is taken, its offset is locked for the rest of the burst, and ``word_valid`` rises with the first word after the sync byte. The aligner hunts only in HS entry and HS data, and it unlocks when the burst ends.
+
+The PRBS7 checker compares every received bit with b[n-6] xor b[n-7] of the received stream, so one wrong bit gives three errors. An all-zero word passes that recurrence but never occurs in PRBS7, so it is counted as 16 errors. After a restart the first word only loads the history. The delay search restarts the checker after every change of delay or trim.
+
+The error counter (16 bits) and the bit counter (32 bits) count checked words in HS data outside the delay search, and they saturate.
+
+Sequencer
+---------
+
+The sequencer leaves reset in power-up with the data path biased. After the settle wait it calibrates as soon as the pins read LP-11, and then goes to idle. A burst is woken by LP-01 after LP-11 in idle. The data path is biased again, and after the settle wait and LP-00 the termination is switched in and the aligner hunts. Once aligned, the delay search runs if training was requested. LP-11 ends the burst and starts the retune, which returns to idle. An LP-01 during the retune aborts it, keeps the codes of the last completed calibration and goes straight to wake. Because the bias stayed on, that wake skips the settle wait.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 16 36 12 18
+
+   * - Code
+     - State
+     - Outputs high
+     - Leaves when
+     - Time-out (words)
+     - After the time-out
+   * - 0
+     - power-up
+     - data_bias_en
+     - settle wait over and LP-11, to calibration
+     - 1024
+     - idle, bit 0
+   * - 1
+     - calibration
+     - data_bias_en, cal_en
+     - offset loop done, to idle
+     - 2048
+     - idle with the codes held before it, bit 1
+   * - 2
+     - idle
+     - none
+     - LP-01 after LP-11, to wake. A calibration request after LP-11, to power-up
+     - 1024
+     - stays in idle, bit 2
+   * - 3
+     - wake
+     - data_bias_en
+     - settle wait over and LP-00, to HS entry. LP-11, to idle
+     - 512
+     - idle, bit 3
+   * - 4
+     - HS entry
+     - data_bias_en, term_en
+     - aligned, to HS data. LP-11, to retune
+     - 1024
+     - idle, bit 4
+   * - 5
+     - HS data
+     - data_bias_en, term_en
+     - LP-11, to retune
+     - 4096 while training
+     - search aborted, stays in HS data, bit 6
+   * - 6
+     - retune
+     - data_bias_en, cal_en
+     - offset loop done, to idle. LP-01, to wake
+     - 512
+     - idle with the last completed codes, bit 5
+
+The idle time-out counts only while the pins have not returned to LP-11, and LP-01 counts as a wake only after LP-11, so an escape entry or a stuck pin never starts a burst. In calibration a burst is not received, because the full search is never aborted. The first burst after power-up is itself a wake.
+
+Offset loop
+-----------
+
+A decision is the majority of 32 bits of one sampler, taken from 4 words after a settle of 4 words at each code. Exactly 16 ones counts as a null. A search walks one code at a time from its start code in the direction that the first decision gives (mostly ones means the code goes down) until the decision changes sign. Of the last two codes it keeps the one whose count of ones is nearer 16, and the newer code on a tie. A search that reaches a rail (0, or 31 for the CTLE and 15 for a trim) with its sign unchanged ends there and sets its cal_fail bit, and the sequence goes on with the rail code.
+
+The full search runs four searches in order. With both trims at mid code (8) the CTLE code is searched on the even sampler, then on the odd sampler, both from code 16, and the mean of the two codes, rounded up, is kept. The even trim is then searched from 8 on even decisions, and the odd trim on odd decisions. The retune runs the same four searches, each starting at its last result (the two CTLE searches at the last null code of their own sampler) and limited to 4 codes either way. Reaching that limit is not a cal_fail. The codes are committed only when the fourth search ends, so an aborted retune leaves the outputs at the codes of the last completed calibration. On the behavioural slice of the Icarus testbench a full search took 1.7 us and a retune 0.58 us.
+
+Delay search
+------------
+
+The delay output always moves by at most one setting a word toward its target, whether the target comes from the search or from a register write. Setting s is 8 * delay_coarse + delay.
+
+The search steps through settings 0 to 31. At each one the trims of both samplers are moved by +k steps, and after a settle of 4 words and a checker restart 16 checked words are counted. The trims are then moved by -k and counted again. The setting passes only if both runs are free of errors. The longest run of passing settings is kept (the first one on a tie), and the delay walks to its centre, which for an even length is the upper of the two middle settings. If no setting passes, the delay walks back to the setting held before the search and train_fail is set. A search takes 1487 words (11.9 us at 2 Gb/s), so a training burst must carry at least 1500 words (24,000 bits) of PRBS7 after the sync byte. A burst that ends earlier aborts the search, sets train_fail, keeps the request and returns the delay to its earlier setting.
+
+Registers
+---------
+
+``reg_rdata`` follows ``reg_addr`` without a clock. A write takes effect on the rising edge of ``clk_word`` with ``reg_write`` high. Unlisted addresses and bits read 0. Every reset value is set in ``rx_pkg``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 8 10 52
+
+   * - Address
+     - Field
+     - Bits
+     - Reset
+     - Access
+     - Meaning
+   * - 0x0
+     - train
+     - 0
+     - 0
+     - rw
+     - Run the delay search in the next aligned burst. Cleared when a search ends
+   * - 0x0
+     - rate
+     - 1
+     - 0
+     - rw
+     - 1 selects 1 Gb/s, which drives lp_mode and boost 0
+   * - 0x0
+     - k
+     - 4:2
+     - 2
+     - rw
+     - Trim steps added and subtracted in the delay search
+   * - 0x0
+     - calibrate
+     - 5
+     - 0
+     - rw
+     - Full calibration from idle once the pins read LP-11. Cleared when the calibration starts
+   * - 0x1
+     - boost_2g
+     - 1:0
+     - 3
+     - rw
+     - Boost code at 2 Gb/s
+   * - 0x1
+     - boost_1g
+     - 3:2
+     - 0
+     - ro
+     - Boost code in lp_mode
+   * - 0x2
+     - settle
+     - 7:0
+     - 32
+     - rw
+     - Settle wait after data_bias_en rises, in words (256 ns at 2 Gb/s)
+   * - 0x3
+     - offset
+     - 4:0
+     - 16
+     - rw
+     - CTLE offset code. A write is ignored while the offset loop runs
+   * - 0x4
+     - trim_even
+     - 3:0
+     - 8
+     - rw
+     - Even sampler trim as driven, including the k steps during the delay search. A write is ignored while the offset loop runs
+   * - 0x4
+     - trim_odd
+     - 7:4
+     - 8
+     - rw
+     - Odd sampler trim, as trim_even
+   * - 0x5
+     - setting
+     - 4:0
+     - 16
+     - rw
+     - Delay setting as driven. A write sets the target, which the output reaches one setting a word. Ignored during a search
+   * - 0x6
+     - cal_fail
+     - 3:0
+     - 0
+     - ro
+     - Search ended at a rail: bit 0 CTLE on even, bit 1 CTLE on odd, bit 2 even trim, bit 3 odd trim. Cleared when a full calibration starts
+   * - 0x6
+     - trained
+     - 4
+     - 0
+     - ro
+     - Last delay search found a passing setting
+   * - 0x6
+     - train_fail
+     - 5
+     - 0
+     - ro
+     - Last delay search found no passing setting or was aborted
+   * - 0x6
+     - aligned
+     - 6
+     - 0
+     - ro
+     - ``word_valid``
+   * - 0x6
+     - state
+     - 11:8
+     - 0
+     - ro
+     - Sequencer state code
+   * - 0x7
+     - timeout
+     - 6:0
+     - 0
+     - w1c
+     - Time-out seen: bit 0 power-up, 1 calibration, 2 idle, 3 wake, 4 HS entry, 5 retune, 6 delay search
+   * - 0x8
+     - errors
+     - 15:0
+     - 0
+     - rw
+     - PRBS7 errors, saturating. A write to 0x8, 0x9 or 0xA clears both counters
+   * - 0x9
+     - bits_low
+     - 15:0
+     - 0
+     - rw
+     - Bits checked, low half, saturating at 2^32 - 1
+   * - 0xA
+     - bits_high
+     - 15:0
+     - 0
+     - rw
+     - Bits checked, high half
+   * - 0xB
+     - window_first
+     - 4:0
+     - 0
+     - ro
+     - First setting of the longest passing run of the last search
+   * - 0xB
+     - window_length
+     - 10:5
+     - 0
+     - ro
+     - Length of that run
+
+The boost default of each rate follows the model's boost sweep (3 at 2 Gb/s, 0 at 1 Gb/s). To hold a set of codes for a wake, the codes are written to 0x3, 0x4 and 0x5 in idle.
+
+Verification and synthesis
+--------------------------
+
+``make rtl-check`` compiles every module with Icarus (``-g2012 -Wall``, no warnings) and runs the two testbenches in ``tests/rtl``. ``tb_align_check`` sends HS-zero, the sync byte and PRBS7 at each of the 16 bit offsets, and checks every aligned word against the sent bits and exactly three checker errors for one flipped bit. ``tb_rx_logic`` closes the loops around a behavioural slice (5 mV a code, 1 mV rms noise, an eye whose height falls linearly over 12 settings each side of setting 20.3). It checks that no output bit is unknown after reset, calibration with samplers 44 mV apart in both signs and the CTLE offset at 10 mV either side, the trained setting, the one-setting-a-word slew, error-free bursts, a wake 150 ns into a retune, the wake time-out and a calibration that cannot succeed.
+
+``make rtl`` synthesises ``rtl/`` with Yosys (``read_slang``) onto sg13g2_stdcell at the typical corner and prints the cell count. It fails on any error, on a combinational loop or latch after ``proc`` (slang turns an incomplete ``always_comb`` into a loop rather than a latch), on an unmapped latch and on any problem that ``check`` finds. It writes only under ``build/rtl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Result (2026-12-20)
+     - Figure
+     - Run
+   * - Cells after synthesis
+     - 2182
+     - ``make rtl``
+   * - Aligner and checker cases
+     - 16 of 16 pass
+     - ``make rtl-check``
+   * - Sequence checks on the behavioural slice
+     - all pass
+     - ``make rtl-check``
