@@ -62,8 +62,12 @@ def run(folder, module, testcase=None, env=None, seed=1, test_filter=None):
 def read_results(path):
     if not Path(path).exists():
         raise SimulationError(f"no results file {path}")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise SimulationError(f"{path} cannot be read: {error}") from error
     outcome = {}
-    for case in ElementTree.parse(path).getroot().iter("testcase"):
+    for case in root.iter("testcase"):
         failed = any(child.tag in ("failure", "error") for child in case)
         skipped = any(child.tag == "skipped" for child in case)
         if skipped:

@@ -25,23 +25,25 @@ class ResetTestError(RuntimeError):
     pass
 
 
-def output_ports(folder, sources):
-    """Name and width of every output of rx_logic, as Yosys elaborates it."""
+def ports_of(folder, sources, top):
+    """Inputs and outputs of the top with their widths, as Yosys elaborates it."""
     ports_file = folder / "ports.json"
-    script = f"read_slang {' '.join(str(path) for path in sources)} --top {icarus.TOP}; " \
-             f"hierarchy -top {icarus.TOP}; write_json {ports_file}"
+    script = f"read_slang {' '.join(str(path) for path in sources)} --top {top}; " \
+             f"hierarchy -top {top}; write_json {ports_file}"
+    if ports_file.exists():
+        ports_file.unlink()
     done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
     if done.returncode != 0 or not ports_file.exists():
-        raise ResetTestError(f"yosys could not list the ports of {icarus.TOP}: {done.stderr.strip()}")
-    ports = json.loads(ports_file.read_text())["modules"][icarus.TOP]["ports"]
+        raise ResetTestError(f"yosys could not list the ports of {top}: {done.stderr.strip()}")
+    ports = json.loads(ports_file.read_text())["modules"][top]["ports"]
     outputs = {name: len(port["bits"]) for name, port in ports.items() if port["direction"] == "output"}
     inputs = {name: len(port["bits"]) for name, port in ports.items() if port["direction"] == "input"}
     if not outputs:
-        raise ResetTestError(f"{icarus.TOP} has no outputs")
+        raise ResetTestError(f"{top} has no outputs")
     return inputs, outputs
 
 
-def reset_testbench(inputs, outputs):
+def reset_testbench(inputs, outputs, top):
     """Testbench that holds rst_n low with the clock running, then prints every output in binary.
 
     Every input other than the clock and the reset is driven to a known level, with the LP pins at
@@ -53,7 +55,7 @@ def reset_testbench(inputs, outputs):
     for name, width in outputs.items():
         lines.append(f"  wire [{width - 1}:0] {name};")
     ports = ", ".join(f".{name}({name})" for name in list(inputs) + list(outputs))
-    lines.append(f"  {icarus.TOP} dut ({ports});")
+    lines.append(f"  {top} dut ({ports});")
     lines.append(f"  always #{HALF_PERIOD_NS} clk_word = ~clk_word;")
     lines.append("  initial begin")
     for name, width in inputs.items():
@@ -75,18 +77,18 @@ def reset_testbench(inputs, outputs):
     return "\n".join(lines) + "\n"
 
 
-def reset_unknown_bits(folder):
+def reset_unknown_bits(folder, sources=None, top=icarus.TOP):
     """X or Z bits on the outputs while reset is held and after its release, in Icarus."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sources = icarus.sources()
-    inputs, outputs = output_ports(folder, sources)
+    sources = icarus.sources() if sources is None else sources
+    inputs, outputs = ports_of(folder, sources, top)
     for name in ("clk_word", "rst_n"):
         if name not in inputs:
-            raise ResetTestError(f"{icarus.TOP} has no input {name}")
+            raise ResetTestError(f"{top} has no input {name}")
 
     testbench = folder / "reset_tb.sv"
-    testbench.write_text(reset_testbench(inputs, outputs))
+    testbench.write_text(reset_testbench(inputs, outputs, top))
     binary = folder / "reset_tb.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(testbench)],
                            capture_output=True, text=True)
@@ -114,6 +116,12 @@ def reset_unknown_bits(folder):
     return unknown
 
 
+def sort_failures(outcome, listed):
+    """Failed cases outside the listed misses, and the listed misses that failed."""
+    failed = sorted(name for name, passed in outcome.items() if not passed)
+    return [name for name in failed if name not in listed], [name for name in failed if name in listed]
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -124,14 +132,12 @@ def main():
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 
-    failed = sorted(name for name, passed in outcome.items() if not passed)
-    misses = [name for name in failed if name in LISTED_MISSES]
-    failures = [name for name in failed if name not in LISTED_MISSES]
+    failures, misses = sort_failures(outcome, LISTED_MISSES)
     for name in failures:
         print(f"failed case: {name}", file=sys.stderr)
     for name in misses:
         print(f"listed miss: {name} ({LISTED_MISSES[name]})", file=sys.stderr)
-    for name in sorted(set(LISTED_MISSES) - set(failed)):
+    for name in sorted(set(LISTED_MISSES) - set(failures) - set(misses)):
         print(f"listed miss passed: {name}", file=sys.stderr)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

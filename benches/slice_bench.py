@@ -65,8 +65,9 @@ def raised_cosine(x):
 def slice_from_case(case):
     """SliceParameters from a case's cursors and delay line.
 
-    The pulse is a sum of raised-cosine bumps of half-width edge_ui, one a cursor, so at the cursor
-    times it equals the cursor values. A setting's phase is base + fine step * delay + coarse step *
+    The pulse is a sum of raised-cosine bumps of half-width edge_ui, one a cursor. With edge_ui at
+    one the pulse meets the cursor values at the cursor times, and wider bumps close the eye further
+    by spilling into the neighbouring cursors. A setting's phase is base + fine step * delay + coarse step *
     delay_coarse at each temperature.
     """
     bit_rate = float(case["bit_rate"])
