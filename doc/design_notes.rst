@@ -152,3 +152,12 @@ Clock skew in lp_mode at ss
 
 Delay code chosen from a square-wave clock
    The clock_delay bench first drove both lanes' pins straight from the transmitter, so the limiter saw a 400 mVppd square wave, while in the lane it sees the attenuated sine that leaves the channel. The limiter and converter are slower on that sine, and the codes taken from the bench left the lane's sample 84 ps past the eye centre at tt and 194 ps before it at ss. Both lanes of the bench now run through their own copy of the channel with the lane's PRBS7, and the bench measures the sampling edge against the mean CTLE crossing directly, modulo one UI, in place of comparing two single-edge latencies. Its predicted sampling phase agrees with the lane's within 3 ps at every corner, and the delay codes became 0 at tt, 6 at ss and 3 at ff. With the channel-fed clock the lp_mode clk to clkb skew at ss fell from 18.9 ps to 7.2 ps. Why the square wave gave more skew was not investigated.
+
+Logic
+-----
+
+Wake lost when a retune ended on LP-01
+   The sequencer armed a wake only in idle, so an LP-01 first seen in the cycle the retune finished reached idle disarmed and the burst was missed. The arm is now kept through calibration and retune and dropped only once a wake is taken. The sequence testbench sweeps the LP-11 gap in 1 ns steps across the end of the retune and misses no burst.
+
+Incomplete always_comb passed synthesis
+   read_slang turns an incomplete ``always_comb`` into a combinational loop rather than a latch, so a check for latch cells alone passed it. The synthesis script now runs ``check -assert`` right after ``proc`` as well.

@@ -165,8 +165,9 @@ module rx_sequencer
       else if (!expired && timer != '1)
         timer <= timer + 1'b1;
 
-      // lp-01 counts only after lp-11, so an escape entry or a stuck pin disarms
-      if (next != ST_IDLE)
+      // lp-01 counts only after lp-11, so an escape entry or a stuck pin disarms. The arm is kept through
+      // calibration and retune, so that an lp-01 in the cycle a retune ends still wakes.
+      if (state == ST_WAKE || state == ST_HS_ENTRY || state == ST_HS_DATA)
         armed <= 1'b0;
       else if (lp11)
         armed <= 1'b1;

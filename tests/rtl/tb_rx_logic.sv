@@ -156,7 +156,7 @@ module tb_rx_logic;
   end
 
   logic [56:0] outputs;
-  int unknown_bits;
+  int unknown_bits, missed;
   real residual_even, residual_odd, midpoint;
   int  setting;
   logic [15:0] bits_before;
@@ -225,6 +225,17 @@ module tb_rx_logic;
     $display("short gap: %0d errors in %0d bits", error_count, {bits_high, bits_low});
     check(error_count == 0 && bits_low > bits_before + 3000, "burst after a short gap received");
     check(timeouts == 0, "no time-out in normal operation");
+
+    // wakes swept across the end of the retune
+    missed = 0;
+    for (int gap = 560; gap <= 760; gap += 1) begin
+      burst(400);
+      #(gap);
+      burst(400);
+      if (wake_ns < 0) missed++;
+    end
+    wait_state(2, 1000);
+    check(missed == 0, "every wake across the end of the retune received");
 
     // lp-00 never comes
     {lp_dp, lp_dn} = 2'b01;
