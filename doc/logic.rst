@@ -37,7 +37,7 @@ The aligner looks for the pattern 0x00 followed by 0xB8, both sent LSB first, at
 
 The PRBS7 checker compares every received bit with b[n-6] xor b[n-7] of the received stream, so one wrong bit gives three errors. An all-zero word passes that recurrence but never occurs in PRBS7, so it is counted as 16 errors. After a restart the first word only loads the history. The delay search restarts the checker after every change of delay or trim.
 
-The error counter (16 bits) and the bit counter (32 bits) count checked words in HS data outside the delay search, and they saturate.
+The error counter (16 bits) and the bit counter (32 bits) count checked words in HS data outside the delay search, and they saturate. Words are counted in blocks of 16, and a block is added only once the next block is full, so the last 16 to 31 words before LP-11 is seen never count. Those words can hold HS-trail, which would otherwise read as errors.
 
 Sequencer
 ---------
@@ -266,7 +266,7 @@ The boost default of each rate follows the model's boost sweep (3 at 2 Gb/s, 0 a
 Verification and synthesis
 --------------------------
 
-``make rtl-check`` compiles every module with Icarus (``-g2012 -Wall``, no warnings) and runs the two testbenches in ``tests/rtl``. ``tb_align_check`` sends HS-zero, the sync byte and PRBS7 at each of the 16 bit offsets, and checks every aligned word against the sent bits and exactly three checker errors for one flipped bit. ``tb_rx_logic`` closes the loops around a behavioural slice (5 mV a code, 1 mV rms noise, an eye whose height falls linearly over 12 settings each side of setting 20.3). It checks that no output bit is unknown after reset, calibration with samplers 44 mV apart in both signs and the CTLE offset at 10 mV either side, the trained setting, the one-setting-a-word slew, error-free bursts, a wake 150 ns into a retune, the wake time-out and a calibration that cannot succeed.
+``make rtl-check`` compiles every module with Icarus (``-g2012 -Wall``, no warnings) and runs the two testbenches in ``tests/rtl``. ``tb_align_check`` sends HS-zero, the sync byte and PRBS7 at each of the 16 bit offsets, and checks every aligned word against the sent bits and exactly three checker errors for one flipped bit. ``tb_rx_logic`` closes the loops around a behavioural slice (5 mV a code, 1 mV rms noise, an eye whose height falls linearly over 12 settings each side of setting 20.3). Its bursts end in 60 ns of HS-trail. It checks that no output bit is unknown after reset, calibration with samplers 44 mV apart in both signs and the CTLE offset at 10 mV either side, the trained setting, the one-setting-a-word slew, error-free bursts, three counted errors for every flipped bit, a wake 150 ns into a retune, wakes swept in 1 ns steps across the end of a retune, the wake time-out and a calibration that cannot succeed.
 
 ``make rtl`` synthesises ``rtl/`` with Yosys (``read_slang``) onto sg13g2_stdcell at the typical corner and prints the cell count. It fails on any error, on a combinational loop or latch after ``proc`` (slang turns an incomplete ``always_comb`` into a loop rather than a latch), on an unmapped latch and on any problem that ``check`` finds. It writes only under ``build/rtl``.
 

@@ -83,8 +83,9 @@ module rx_logic
   );
 
   // prbs7 counts outside the delay search
-  logic count_enable;
-  assign count_enable = checked && state == ST_HS_DATA && !train_busy;
+  logic in_burst, count_enable;
+  assign in_burst = state == ST_HS_DATA;
+  assign count_enable = checked && in_burst && !train_busy;
 
   rx_registers registers (
     .clk(clk_word), .rst_n(reset_n), .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
@@ -92,7 +93,7 @@ module rx_logic
     .write_offset, .write_trims, .write_setting, .cal_started, .train_started(start_train),
     .train_done, .train_found, .train_aborted(abort_train && train_busy),
     .offset, .trim_even, .trim_odd, .setting, .cal_fail, .aligned(word_valid), .state,
-    .timeout_set(timeouts), .count_enable, .errors,
+    .timeout_set(timeouts), .in_burst, .count_enable, .errors,
     .window_first, .window_length
   );
 

@@ -20,6 +20,9 @@ package rx_pkg;
   localparam int RUN_WORDS = 16;
   localparam int DELAY_SETTLE_WORDS = 4;
 
+  // prbs7 counters
+  localparam int BLOCK_WORDS = 16;
+
   // time-outs in words
   localparam int TIMEOUT_POWER_UP = 1024;
   localparam int TIMEOUT_CAL = 2048;

@@ -31,6 +31,7 @@ module rx_registers
   input  logic        aligned,
   input  state_t      state,
   input  logic [6:0]  timeout_set,
+  input  logic        in_burst,
   input  logic        count_enable,
   input  logic [4:0]  errors,
   input  logic [4:0]  window_first,
@@ -57,6 +58,19 @@ module rx_registers
   logic        clear_counts;
   logic [15:0] bits_low, bits_high;
 
+  // words count in blocks, and a block is added only when the next one is full, so the last words ahead
+  // of lp-11, which can hold the end of the burst, are dropped
+  localparam int BLOCK_ERROR_BITS = $clog2(16 * BLOCK_WORDS + 1);
+  localparam logic [31:0] BLOCK_BITS = 32'(16 * BLOCK_WORDS);
+
+  logic [BLOCK_ERROR_BITS-1:0] open_errors, held_errors, next_errors;
+  logic [$clog2(BLOCK_WORDS)-1:0] open_words;
+  logic held_valid, block_full, commit;
+
+  assign next_errors = open_errors + BLOCK_ERROR_BITS'(errors);
+  assign block_full = count_enable && open_words == $clog2(BLOCK_WORDS)'(BLOCK_WORDS - 1);
+  assign commit = in_burst && block_full && held_valid;
+
   assign bits_low  = bit_count[15:0];
   assign bits_high = bit_count[31:16];
 
@@ -79,6 +93,10 @@ module rx_registers
       timeouts <= '0;
       error_count <= '0;
       bit_count <= '0;
+      open_errors <= '0;
+      held_errors <= '0;
+      open_words <= '0;
+      held_valid <= 1'b0;
     end else begin
       // control
       if (reg_write && reg_addr == ADDR_CONTROL) begin
@@ -115,12 +133,27 @@ module rx_registers
         timeouts <= timeouts | timeout_set;
 
       // prbs7 counts, saturating
+      if (!in_burst) begin
+        open_errors <= '0;
+        open_words <= '0;
+        held_valid <= 1'b0;
+      end else if (block_full) begin
+        held_errors <= next_errors;
+        held_valid <= 1'b1;
+        open_errors <= '0;
+        open_words <= '0;
+      end else if (count_enable) begin
+        open_errors <= next_errors;
+        open_words <= open_words + 1'b1;
+      end
+
       if (clear_counts) begin
         error_count <= '0;
         bit_count <= '0;
-      end else if (count_enable) begin
-        error_count <= ({1'b0, error_count} + 17'(errors) > 17'hFFFF) ? 16'hFFFF : error_count + 16'(errors);
-        bit_count <= (bit_count > 32'hFFFF_FFEF) ? 32'hFFFF_FFFF : bit_count + 32'd16;
+      end else if (commit) begin
+        error_count <= ({1'b0, error_count} + 17'(held_errors) > 17'hFFFF) ? 16'hFFFF
+                       : error_count + 16'(held_errors);
+        bit_count <= (bit_count > 32'hFFFF_FFFF - BLOCK_BITS) ? 32'hFFFF_FFFF : bit_count + BLOCK_BITS;
       end
     end
 

@@ -122,13 +122,13 @@ module tb_rx_logic;
     end
   endtask
 
-  // burst: lp-01, lp-00, hs-zero, sync, prbs7, back to lp-11
+  // burst: lp-01, lp-00, hs-zero, sync, prbs7, hs-trail, back to lp-11
   realtime wake_start, wake_ns;
 
   always @(posedge clk_word)
     if (word_valid && wake_ns < 0) wake_ns = $realtime - wake_start;
 
-  task automatic burst(input int prbs_bits);
+  task automatic burst(input int prbs_bits, input int flip_period = 0);
     logic [6:0] state;
     state = 7'h7F;
     wake_start = $realtime;
@@ -140,9 +140,11 @@ module tb_rx_logic;
     for (int i = 0; i < 800; i++) tx.push_back(1'b0);
     for (int i = 0; i < 8; i++) tx.push_back(8'hB8 >> i);
     for (int i = 0; i < prbs_bits; i++) begin
-      tx.push_back(state[6] ^ state[5]);
+      tx.push_back((state[6] ^ state[5]) ^ (flip_period > 0 && i % flip_period == flip_period - 1));
       state = {state[5:0], state[6] ^ state[5]};
     end
+    // hs-trail, the complement of the last bit, for 60 ns
+    for (int i = 0; i < 120; i++) tx.push_back(!state[0]);
     tx_hs = 1'b1;
     while (tx.size() > 0) @(posedge clk_word);
     tx_hs = 1'b0;
@@ -212,6 +214,14 @@ module tb_rx_logic;
              {bits_high, bits_low}, wake_ns);
     check(wake_ns > 0 && wake_ns < 2000, "aligned words within 2 us of lp-01");
     check(error_count == 0 && bits_low > 3000, "error-free burst with bits counted");
+
+    // one bit in 100 sent wrong gives three errors each
+    write_reg(4'h8, 16'h0);
+    burst(4000, 100);
+    wait_state(2, 1000);
+    $display("flipped bits: %0d errors in %0d bits", error_count, {bits_high, bits_low});
+    check(error_count >= 3 * ({bits_high, bits_low} / 100 - 2) && error_count <= 3 * ({bits_high, bits_low} / 100 + 2),
+          "three errors for every flipped bit");
 
     // a wake 150 ns into the retune
     write_reg(4'h8, 16'h0);
