@@ -160,7 +160,7 @@ Wake lost when a retune ended on LP-01
    The sequencer armed a wake only in idle, so an LP-01 first seen in the cycle the retune finished reached idle disarmed and the burst was missed. The arm is now kept through calibration and retune and dropped only once a wake is taken. The sequence testbench sweeps the LP-11 gap in 1 ns steps across the end of the retune and misses no burst.
 
 HS-trail counted as errors
-   The words between the end of the PRBS7 and the moment LP-11 is seen through the synchronisers were counted, so 60 ns of HS-trail added 32 errors to a clean burst in the sequence testbench. The counters now add words in blocks of 16 and drop the two newest blocks when the burst ends.
+   The words between the end of the PRBS7 and the moment LP-11 is seen through the synchronisers reach the counters. Holding each word back by 4 words still let 60 ns of HS-trail add 32 errors to a clean burst in the sequence testbench. The counters now add words in blocks of 16 and drop the two newest blocks when the burst ends.
 
 Incomplete always_comb passed synthesis
    read_slang turns an incomplete ``always_comb`` into a combinational loop rather than a latch, so a check for latch cells alone passed it. The synthesis script now runs ``check -assert`` right after ``proc`` as well.
