@@ -6,7 +6,7 @@ import os
 from pathlib import Path
 
 import numpy as np
-from cocotb.triggers import Timer
+from cocotb.triggers import FallingEdge, Timer
 
 from model import bitlevel
 from model.bitlevel import HS_ONE, HS_ZERO, LP00, LP01, LP11, BitLevelSlice, Codes
@@ -331,11 +331,13 @@ class SliceBench:
 
     # registers
     async def write(self, address, value):
+        # drive on falling edges, so that exactly one rising edge sees reg_write high
         dut = self.dut
+        await FallingEdge(dut.clk_word)
         dut.reg_addr.value = address
         dut.reg_wdata.value = value
         dut.reg_write.value = 1
-        await self.wait_words(1)
+        await FallingEdge(dut.clk_word)
         dut.reg_write.value = 0
         await self.wait_words(1)
 
