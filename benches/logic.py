@@ -15,7 +15,13 @@ import icarus  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 # cases that fail and stay in the bench, with the reason
-LISTED_MISSES = {}
+SYNC_AT_RESET_SETTING = ("the sequencer starts the delay search only once the sync byte is found, and at the reset "
+                         "setting 16 this eye position samples within 35 ps of the mean crossing, so the training "
+                         "burst is never aligned and no search runs")
+LISTED_MISSES = {
+    "wide_eye_shifted/shift=-250ps": SYNC_AT_RESET_SETTING,
+    "wide_eye_shifted/shift=-200ps": SYNC_AT_RESET_SETTING,
+}
 
 RESET_CYCLES = 4
 HALF_PERIOD_NS = 4

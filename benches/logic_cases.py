@@ -178,6 +178,8 @@ async def wake_from_idle(dut):
     bench.send_idle(CASES["idle_before_wake_ns"])
     await bench.wait_pins_sent()
     check(not bench.codes.data_bias_en, "data bias still on in idle")
+    idle = (bench.codes.offset, bench.codes.trim_even, bench.codes.trim_odd, bench.codes.setting)
+    check(idle == held, f"codes {idle} in idle against {held} held")
 
     first, _ = bench.send_burst(prbs_payload(CASES["burst_payload_bits"]))
     await bench.wait_pins_sent()

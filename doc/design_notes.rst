@@ -164,3 +164,15 @@ HS-trail counted as errors
 
 Incomplete always_comb passed synthesis
    read_slang turns an incomplete ``always_comb`` into a combinational loop rather than a latch, so a check for latch cells alone passed it. The synthesis script now runs ``check -assert`` right after ``proc`` as well.
+
+Logic bench
+-----------
+
+Simulator path lost under the runner
+   The cocotb runner hands the calling process's ``sys.path`` to the simulator as PYTHONPATH and ignores one given in ``extra_env``, so the case modules could not import ``model`` when the bench ran under sign-off. ``benches/icarus.py`` now puts the project root and ``benches`` on ``sys.path`` before each run.
+
+Register writes missed on a clock edge
+   The cases wrote registers on time steps that could coincide with a rising edge of ``clk_word``, and a clear of the PRBS7 counters was lost once the power-up writes moved the phase. Writes are now driven from one falling edge to the next, so exactly one rising edge sees ``reg_write`` high.
+
+Idle time-out set again after clearing
+   With the pins held off LP-11 the idle timer stays expired and sets its bit every word, and it stops only once LP-11 has passed both synchronisers. The time-out cases return the pins to LP-11 and wait ten words before they clear the bit.

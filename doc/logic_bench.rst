@@ -1,0 +1,104 @@
+Logic bench
+===========
+
+The logic bench runs the real ``rx_logic`` in Icarus 13 under cocotb 2.1, with a bit-level form of the slice model in place of the analog slice. The offset loop and the delay search close around the model, so the codes that the RTL finds are those that the same model and the same corner predict. The training entry points of ``benches/train.py`` use the same bench, and the transistor benches apply the codes they return.
+
+Bit-level model
+---------------
+
+``model/bitlevel.py`` takes ``SliceParameters`` and produces, for each half of ``clk_word``, the eight demux lanes and the two LP levels. Sample n of the stream (even sampler for even n) is taken at
+
+.. math::
+
+   t_n = n\,UI + t_c + \varphi(T, s) + [n \text{ odd}]\,\delta_{odd} + j_n
+
+where t_c is the mean zero crossing of the CTLE output on PRBS7 (modulo one UI), φ(T, s) the sampling phase of setting s = 8 delay_coarse + delay, linear in temperature between the temperatures given, δ_odd the odd phase error and j_n Gaussian jitter of ``jitter_ps_rms``. With φ near half a UI, sample n decides bit n. The sampler decides 1 when
+
+.. math::
+
+   y(t_n) + o_s(T) + e_n > 0, \qquad y(t) = \sum_k b_k\,p(t - k\,UI)
+
+with b_k = ±1 for HS bits and 0 at LP levels, where the keeper holds the input. The offset o_s is the sum given in the docstring of ``SliceParameters``, with the step temperature coefficient and the drift of each sampler, and e_n is Gaussian noise of ``noise_mv_rms``. With ``cal_en`` high, y and the input-stage offset are zero. Until ``settle_ns`` after ``data_bias_en`` rises, and while it is low, every decision is random. The demux and capture flops hold a half-word for four half-words, and word alignment is left to the logic.
+
+The model checks its parameters before a run, and a missing, non-finite or non-monotonic entry is refused. It also refuses HS data while ``boost`` or ``lp_mode`` differ from the parameters, because the pulse response holds for one boost code and one mode only.
+
+Testbench
+---------
+
+One coroutine drives ``clk_word`` and the slice. Every half-word it reads the codes from the RTL a quarter period after the clock edge, and drives ``data``, ``lp_dp`` and ``lp_dn`` from the model, so data never changes near an edge. Register writes are driven on falling edges. The bench transmitter follows the interface timing: LP-11 at rest, a burst of LP-01 for 60 ns, LP-00 for 60 ns, HS-zero for 400 ns, the sync byte 0xB8 (LSB first), PRBS7 from seed 0x7F, and LP-11 again.
+
+Two monitors run in every case. The first fails the case if the delay setting moves by more than one in a word. The second records each change of the offset codes and the setting, which is the trace that ``train()`` returns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Case
+     - Set-up and pass rule
+   * - ``nominal_power_up``
+     - Nominal slice. No cal_fail, residual offset at each sampler at most 8 mV, training ends within one fine step of the eye centre, and a following burst of 2400 bits is counted free of PRBS7 errors by the logic
+   * - ``opposed_offsets``
+     - Sampler offsets of (+22, -22) and (-22, +22) mV, each with a CTLE offset of +10 and -10 mV (four cases). CTLE code within one step of the mean of the two sampler nulls, no cal_fail, residual at most 8 mV
+   * - ``offset_beyond_reach``
+     - Even sampler at +130 mV. cal_fail is set for the even CTLE null and the even trim, the trim stays at its rail, the sequencer reaches idle and a wake still reaches HS entry with the rail codes
+   * - ``wide_eye_shifted``
+     - Eye of 0.69 UI (wider than the fine range), with every setting's phase moved by -250 to +200 ps in 50 ps steps, so that the eye sits anywhere against the delay range. Training ends within one fine step of the eye centre
+   * - ``window_edges_between_settings``
+     - The nominal eye moved by 0, 1/4, 1/2 and 3/4 of a fine step, so that the window edges fall on and between settings. Each ends within one fine step of the centre
+   * - ``lp_gap_during_retune``
+     - A burst follows the previous one after 150 ns of LP-11. The retune must be cut short by the LP-01, the codes must return to those held before it, and the second burst must deliver error-free words
+   * - ``temperature_ramp``
+     - Trained at 25 C, then six bursts from -40 to 125 C with the setting held. Every burst free of PRBS7 errors, the setting unchanged and the residual at most 8 mV after each retune
+   * - ``wake_from_idle``
+     - After training and 1 us of idle with the data bias off, error-free words within 2 us of the LP-01, with the setting held
+   * - ``timeout``
+     - One case for each state (power-up, calibration, idle, wake, HS entry, retune, training). Pins held at LP-00 or LP-01, an HS-zero without sync, or an internal done or checked signal forced low. The status bit of that state alone is set, the sequencer ends in idle (in HS data for the training time-out), and the bit clears
+   * - ``registers``
+     - Reset value of every register, read-back of each writable field, and the codes that reach the outputs
+
+The eye centre is taken from the noise-free model eye at zero threshold, and the phase error is wrapped to half a UI either side. The fine step is that of the chosen setting.
+
+Reset test
+----------
+
+``benches/logic.py`` also elaborates ``rx_logic`` in Yosys to list every output port, builds a testbench that holds ``rst_n`` low for four clock cycles with every other input at a known level (LP pins at LP-11), and prints every output in binary while reset is held and four cycles after its release. Each X or Z bit counts towards ``reset_unknown_bits``. An output that is not printed, or a failed build or run, fails the bench.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``failures``
+     - Failed cases, listed misses excluded
+   * - ``listed_misses``
+     - Failed cases kept in the bench as listed misses, each named in the log with its reason
+   * - ``cases``
+     - Cases run
+   * - ``reset_unknown_bits``
+     - X or Z output bits of the reset test
+   * - ``cpu_s``
+     - CPU seconds of the bench and its simulators
+
+Training entry points
+---------------------
+
+Each entry point writes the parameters to JSON in its folder, runs one cocotb test with seed 1 by default and reads back the result. A failed run, a time-out bit or a missing result raises ``RuntimeError``. The run temperature is the only one that the parameters hold, or else the corner's own (25 C at tt, 125 C at ss, -40 C at ff), unless ``temperature`` is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Function
+     - Run and result
+   * - ``train(parameters, folder, seed=1)``
+     - Reset, power-up calibration, one burst of 26,000 PRBS7 bits with a training request, and the retune at its end. Returns boost, ctle_offset, trim_even, trim_odd, delay, delay_coarse, cal_fail (the four status bits, 0 when every search ended off its rail) and the trace of (time_ns, ctle_offset, trim_even, trim_odd, setting)
+   * - ``train_offsets(parameters, folder, seed=1)``
+     - Reset and power-up calibration only. Returns the offset codes, cal_fail and the trace
+   * - ``wake(parameters, codes, folder, seed=1)``
+     - Power-up, the given codes written in idle, 1 us of idle, then a burst. Returns the ns from the start of LP-01 to the first of four error-free PRBS7 words
+
+``tools/plot_training.py`` runs ``train()`` on the nominal case and draws ``doc/img/training_trace.png``.
