@@ -154,18 +154,34 @@ async def lp_gap_during_retune(dut):
     await bench.stop()
 
 
+async def ramp(bench, start_c, end_c, words):
+    for word in range(words + 1):
+        bench.temperature = start_c + (end_c - start_c) * word / words
+        await bench.wait_words(1)
+
+
 @cocotb.test()
 async def temperature_ramp(dut):
     bench = SliceBench(dut, nominal())
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
     held = bench.codes.setting
-    for temp in CASES["ramp_temperatures_c"]:
-        bench.temperature = temp
+
+    # bursts one after another while the temperature ramps, and one more at its end
+    start, end = CASES["ramp_c"]
+    words = int(CASES["ramp_us"] * 1e3 / bench.word_ns)
+    bench.temperature = start
+    ramping = cocotb.start_soon(ramp(bench, start, end, words))
+    bursts = 0
+    while bursts == 0 or not ramping.done() or at != end:
+        at = bench.temperature
         _, errors, counted = await plain_burst(bench)
-        check(bench.codes.setting == held, f"setting moved from {held} to {bench.codes.setting} at {temp} C")
-        check(errors == 0 and counted > 0, f"{errors} PRBS7 errors in {counted} bits at {temp} C")
+        bursts += 1
+        dut._log.info(f"burst {bursts} from {at:.0f} C to {bench.temperature:.0f} C: {errors} errors in {counted} bits")
+        check(bench.codes.setting == held, f"setting moved from {held} to {bench.codes.setting} near {at:.0f} C")
+        check(errors == 0 and counted > 0, f"{errors} PRBS7 errors in {counted} bits from {at:.0f} C")
         check_residual(bench)
+    check(bursts >= 4, f"only {bursts} bursts during the ramp")
     await bench.stop()
 
 

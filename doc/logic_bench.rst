@@ -48,7 +48,7 @@ Two monitors run in every case. The first fails the case if the delay setting mo
    * - ``lp_gap_during_retune``
      - A burst follows the previous one after 150 ns of LP-11. The retune must be cut short by the LP-01, the codes must return to those held before it, and the second burst must deliver error-free words
    * - ``temperature_ramp``
-     - Trained at 25 C, then six bursts from -40 to 125 C with the setting held. Every burst free of PRBS7 errors, the setting unchanged and the residual at most 8 mV after each retune
+     - Trained at 25 C, then bursts one after another while the temperature ramps from -40 to 125 C over 12 us, and one more at 125 C, with the setting held. Every burst free of PRBS7 errors, the setting unchanged and the residual at most 8 mV after each retune
    * - ``wake_from_idle``
      - After training and 1 us of idle with the data bias off, error-free words within 2 us of the LP-01, with the setting held
    * - ``timeout``
