@@ -1,7 +1,7 @@
 Receive logic
 =============
 
-The receive logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``rx_logic`` at the top. Every flop runs on ``clk_word`` (125 MHz at 2 Gb/s, 62.5 MHz in lp_mode). The reset ``rst_n`` is asserted asynchronously and released through a two-flop reset synchroniser, and each LP level passes its own two-flop synchroniser. The settle wait and every time-out are counted in words, so in lp_mode they last twice as long. The ports are exactly those of the interface, and no port has been added.
+The receive logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``rx_logic`` at the top. Every flop runs on ``clk_word`` (125 MHz at 2 Gb/s, 62.5 MHz in lp_mode). The reset ``rst_n`` is asserted asynchronously and released through a two-flop reset synchroniser, and each LP level passes its own two-flop synchroniser. The settle wait and every time-out are counted in words, so in lp_mode they last twice as long. The ports are exactly those of the interface, and no port has been added. ``rtl/rx_pkg.sv`` must be compiled ahead of the other files, and the files carry no timescale, which the simulator build supplies.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +278,7 @@ Verification and synthesis
      - Figure
      - Run
    * - Cells after synthesis
-     - 2182
+     - 2270
      - ``make rtl``
    * - Aligner and checker cases
      - 16 of 16 pass

@@ -44,7 +44,7 @@ module rx_delay_search
   assign next_length = run_length + 6'd1;
   assign next_first = (run_length == 6'd0) ? trial : run_first;
 
-  // window including this trial, and its centre
+  // longest run including this trial
   logic       longer;
   logic [4:0] final_first;
   logic [5:0] final_length;

@@ -49,7 +49,7 @@ module rx_sequencer
     endcase
   endfunction
 
-  // the idle timer runs only while the pins have not been at lp-11, and the burst timer only while training
+  // in hs data only a delay search can time out
   assign expired = timer == limit(state) && !(state == ST_HS_DATA && !train_busy);
 
   always_comb begin
@@ -160,6 +160,7 @@ module rx_sequencer
     end else begin
       state <= next;
 
+      // the idle timer runs only while the pins have not been back at lp-11
       if (next != state || (state == ST_IDLE && armed))
         timer <= '0;
       else if (!expired && timer != '1)
