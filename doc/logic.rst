@@ -33,7 +33,7 @@ The receive logic is synthesisable SystemVerilog in ``rtl/``, one module a file,
 Receive path
 ------------
 
-The aligner looks for the pattern 0x00 followed by 0xB8, both sent LSB first, at each of the 16 bit offsets of a 48-bit window made of the last three raw words. The zero byte ahead of the sync byte comes from HS-zero and keeps settling noise from matching. The earliest match is taken, its offset is locked for the rest of the burst, and ``word_valid`` rises with the first word after the sync byte. The aligner hunts only in HS entry and HS data, and it unlocks when the burst ends.
+The aligner looks for 16 zero bits of HS-zero followed by 0xB8 (sent LSB first) at each of the 16 bit offsets of a 64-bit window made of the last four raw words. The zeros keep random decisions from matching when the hunt starts during LP-00, which it does when a wake cuts a retune short. The earliest match is taken, its offset is locked for the rest of the burst, and ``word_valid`` rises with the first word after the sync byte. The aligner hunts only in HS entry and HS data, and it unlocks when the burst ends.
 
 The PRBS7 checker compares every received bit with b[n-6] xor b[n-7] of the received stream, so one wrong bit gives three errors. An all-zero word passes that recurrence but never occurs in PRBS7, so it is counted as 16 errors. After a restart the first word only loads the history. The delay search restarts the checker after every change of delay or trim.
 
@@ -278,7 +278,7 @@ Verification and synthesis
      - Figure
      - Run
    * - Cells after synthesis
-     - 2270
+     - 2311
      - ``make rtl``
    * - Aligner and checker cases
      - 16 of 16 pass

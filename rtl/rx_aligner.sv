@@ -7,22 +7,23 @@ module rx_aligner (
   output logic        word_valid
 );
 
-  // sync byte 0xb8 behind a zero byte, earliest bit lowest
-  localparam logic [15:0] PATTERN = 16'hB800;
+  // sync byte 0xb8 behind two zero bytes of hs-zero, earliest bit lowest. The zeros keep the random
+  // decisions of lp-00 from matching when the hunt starts early.
+  localparam logic [23:0] PATTERN = 24'hB80000;
 
-  logic [15:0] previous, oldest;
-  logic [47:0] window;
+  logic [15:0] previous, older, oldest;
+  logic [63:0] window;
   logic [3:0]  position, found_position, use_position;
   logic        locked, found;
 
-  assign window = {word_raw, previous, oldest};
+  assign window = {word_raw, previous, older, oldest};
 
   // earliest match wins
   always_comb begin
     found = 1'b0;
     found_position = '0;
     for (int i = 15; i >= 0; i--)
-      if (window[i +: 16] == PATTERN) begin
+      if (window[i +: 24] == PATTERN) begin
         found = 1'b1;
         found_position = 4'(i);
       end
@@ -33,6 +34,7 @@ module rx_aligner (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       previous   <= '0;
+      older      <= '0;
       oldest     <= '0;
       locked     <= 1'b0;
       position   <= '0;
@@ -40,7 +42,8 @@ module rx_aligner (
       word_valid <= 1'b0;
     end else begin
       previous <= word_raw;
-      oldest   <= previous;
+      older    <= previous;
+      oldest   <= older;
 
       if (!hunt)
         locked <= 1'b0;
@@ -49,7 +52,7 @@ module rx_aligner (
         position <= found_position;
       end
 
-      word       <= window[{1'b0, use_position} + 5'd16 +: 16];
+      word       <= window[{2'b0, use_position} + 6'd24 +: 16];
       word_valid <= hunt && (locked || found);
     end
 
