@@ -272,17 +272,29 @@ Verification and synthesis
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 55 20 25
 
    * - Result (2026-12-20)
      - Figure
      - Run
-   * - Cells after synthesis
+   * - Cells after synthesis, typical library
      - 2311
      - ``make rtl``
-   * - Aligner and checker cases
-     - 16 of 16 pass
+   * - Output bits unknown after reset
+     - 0
      - ``make rtl-check``
-   * - Sequence checks on the behavioural slice
-     - all pass
+   * - Aligner and checker bit offsets passing
+     - 16 of 16
+     - ``make rtl-check``
+   * - Largest residual offset after calibration, four spread cases
+     - 3.0 mV
+     - ``make rtl-check``
+   * - Trained setting, eye centre at 20.3
+     - 21
+     - ``make rtl-check``
+   * - First aligned word after LP-01
+     - 559 ns
+     - ``make rtl-check``
+   * - Bursts missed in the sweep across the end of a retune
+     - 0 of 201
      - ``make rtl-check``
