@@ -24,7 +24,7 @@ yosys hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys setundef -zero
 
 yosys check -assert -noinit
-yosys select -assert-none t:sg13g2_dl*
+yosys select -assert-none t:sg13g2_dl* t:\$*
 
 yosys tee -o $out/stat.txt stat -liberty $liberty
 yosys write_verilog -noattr $out/rx_logic.v

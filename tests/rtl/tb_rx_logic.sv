@@ -158,6 +158,9 @@ module tb_rx_logic;
   end
 
   logic [56:0] outputs;
+  logic [15:0] reset_values [16] = '{16'h0008, 16'h0003, 16'h0020, 16'h0010, 16'h0088, 16'h0010, 16'h0000,
+                                     16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000,
+                                     16'h0000, 16'h0000};
   int unknown_bits, missed;
   real residual_even, residual_odd, midpoint;
   int  setting;
@@ -177,8 +180,14 @@ module tb_rx_logic;
     $display("reset unknown bits = %0d", unknown_bits);
     check(unknown_bits == 0, "X on an output after reset");
     check(boost == 2'd3 && offset == 5'd16 && trim_even == 4'd8 && trim_odd == 4'd8, "reset codes");
-    reg_addr = 4'h2;
-    #0.1 check(reg_rdata == 16'd32, "settle wait reset value");
+    for (int address = 0; address < 16; address++) begin
+      reg_addr = address;
+      #0.1;
+      if (reg_rdata !== reset_values[address]) begin
+        $display("register %h reads %h after reset, expected %h", address, reg_rdata, reset_values[address]);
+        failures++;
+      end
+    end
 
     // power-up calibration
     wait_state(2, 3000);
