@@ -33,7 +33,7 @@ The receive logic is synthesisable SystemVerilog in ``rtl/``, one module a file,
 Receive path
 ------------
 
-The aligner looks for 16 zero bits of HS-zero followed by 0xB8 (sent LSB first) at each of the 16 bit offsets of a 64-bit window made of the last four raw words. The zeros keep random decisions from matching when the hunt starts during LP-00, which it does when a wake cuts a retune short. The earliest match is taken, its offset is locked for the rest of the burst, and ``word_valid`` rises with the first word after the sync byte. The aligner hunts only in HS entry and HS data, and it unlocks when the burst ends.
+The aligner looks for 16 zero bits of HS-zero followed by 0xB8 (sent LSB first) at each of the 16 bit offsets of a 64-bit window made of the last four raw words. The zeros keep random decisions from matching when the hunt starts during LP-00, which it does when a wake cuts a retune short. The earliest match is taken, its offset is locked for the rest of the burst, and ``word_valid`` rises with the first word after the sync byte. The aligner hunts only in HS entry and HS data, and it unlocks when the burst ends. Between bursts ``word`` is held at zero.
 
 The PRBS7 checker compares every received bit with b[n-6] xor b[n-7] of the received stream, so one wrong bit gives three errors. An all-zero word passes that recurrence but never occurs in PRBS7, so it is counted as 16 errors. After a restart the first word only loads the history. The delay search restarts the checker after every change of delay or trim.
 
@@ -266,7 +266,7 @@ The boost default of each rate follows the model's boost sweep (3 at 2 Gb/s, 0 a
 Verification and synthesis
 --------------------------
 
-``make rtl-check`` compiles every module with Icarus (``-g2012 -Wall``, no warnings) and runs the two testbenches in ``tests/rtl``. ``tb_align_check`` sends HS-zero, the sync byte and PRBS7 at each of the 16 bit offsets, and checks every aligned word against the sent bits and exactly three checker errors for one flipped bit. ``tb_rx_logic`` closes the loops around a behavioural slice (5 mV a code, 1 mV rms noise, an eye whose height falls linearly over 12 settings each side of setting 20.3). Its bursts end in 60 ns of HS-trail. It checks that no output bit is unknown after reset, calibration with samplers 44 mV apart in both signs and the CTLE offset at 10 mV either side, the trained setting, the one-setting-a-word slew, error-free bursts, three counted errors for every flipped bit, a wake 150 ns into a retune, wakes swept in 1 ns steps across the end of a retune, the wake time-out and a calibration that cannot succeed.
+``make rtl-check`` compiles every module with Icarus (``-g2012 -Wall``, no warnings) and runs the two testbenches in ``tests/rtl``. ``tb_align_check`` sends HS-zero, the sync byte and PRBS7 at each of the 16 bit offsets, and checks every aligned word against the sent bits and exactly three checker errors for one flipped bit. ``tb_rx_logic`` closes the loops around a behavioural slice (5 mV a code, 1 mV rms noise, an eye whose height falls linearly over 12 settings each side of setting 20.3). Its bursts end in 60 ns of HS-trail, and the lanes are unknown whenever data_bias_en is low. It checks that no output bit is unknown after reset or at any later word, the reset value of every register, calibration with samplers 44 mV apart in both signs and the CTLE offset at 10 mV either side, the trained setting, the one-setting-a-word slew, error-free bursts, three counted errors for every flipped bit, a wake 150 ns into a retune, wakes swept in 1 ns steps across the end of a retune, the wake time-out and a calibration that cannot succeed.
 
 ``make rtl`` synthesises ``rtl/`` with Yosys (``read_slang``) onto sg13g2_stdcell at the typical corner and prints the cell count. It fails on any error, on a combinational loop or latch after ``proc`` (slang turns an incomplete ``always_comb`` into a loop rather than a latch), on any cell left unmapped and on any problem that ``check`` finds. It writes only under ``build/rtl``.
 
@@ -278,7 +278,7 @@ Verification and synthesis
      - Figure
      - Run
    * - Cells after synthesis, typical library
-     - 2311
+     - 2324
      - ``make rtl``
    * - Output bits unknown after reset
      - 0

@@ -52,7 +52,8 @@ module rx_aligner (
         position <= found_position;
       end
 
-      word       <= window[{2'b0, use_position} + 6'd24 +: 16];
+      // zero between bursts, whatever the lanes carry
+      word       <= (hunt && (locked || found)) ? window[{2'b0, use_position} + 6'd24 +: 16] : '0;
       word_valid <= hunt && (locked || found);
     end
 

@@ -2,7 +2,7 @@ module tb_rx_logic;
 
   logic        clk_word = 1'b0;
   logic        rst_n = 1'b0;
-  logic [7:0]  data = '0;
+  logic [7:0]  data = 'x;
   logic        lp_dp = 1'b1, lp_dn = 1'b1;
   logic [3:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
@@ -49,8 +49,9 @@ module tb_rx_logic;
     real level;
     for (int i = 0; i < 8; i++) begin
       sent = (tx_hs && tx.size() > 0) ? tx.pop_front() : 1'b0;
+      // an unbiased data path gives unknown lanes
       if (!data_bias_en)
-        data[i] = 1'b0;
+        data[i] = 1'bx;
       else if (cal_en)
         data[i] = total_offset(i % 2) + $dist_normal(seed, 0, 1000) / 1000.0 > 0.0;
       else if (tx_hs) begin
@@ -74,6 +75,16 @@ module tb_rx_logic;
       largest_move = ({delay_coarse, delay} > last_setting) ? {delay_coarse, delay} - last_setting
                                                             : last_setting - {delay_coarse, delay};
     last_setting = {delay_coarse, delay};
+  end
+
+  // no output may go unknown at any time after reset, idle lanes included
+  int unknown_words = 0;
+  always @(posedge clk_word) begin
+    #2;
+    if (dut.reset_n === 1'b1
+        && (^{reg_rdata, data_bias_en, term_en, cal_en, lp_mode, boost, offset, trim_even, trim_odd, delay,
+              delay_coarse, word, word_valid}) === 1'bx)
+      unknown_words++;
   end
 
   task automatic write_reg(input logic [3:0] address, input logic [15:0] value);
@@ -301,6 +312,9 @@ module tb_rx_logic;
     write_reg(4'h0, 16'h0002);
     repeat (2) @(posedge clk_word);
     check(lp_mode && boost == 0, "lp_mode with boost 0");
+
+    $display("words with an unknown output after reset: %0d", unknown_words);
+    check(unknown_words == 0, "outputs known throughout");
 
     if (failures == 0) $display("PASS rx_logic sequence");
     else $display("FAIL %0d checks", failures);
