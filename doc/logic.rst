@@ -111,7 +111,7 @@ Delay search
 
 The delay output always moves by at most one setting a word toward its target, whether the target comes from the search or from a register write. Setting s is 8 * delay_coarse + delay.
 
-The search steps through settings 0 to 31. At each one the trims of both samplers are moved by +k steps, and after a settle of 4 words and a checker restart 16 checked words are counted. The trims are then moved by -k and counted again. The setting passes only if both runs are free of errors. The longest run of passing settings is kept (the first one on a tie), and the delay walks to its centre, which for an even length is the upper of the two middle settings. If no setting passes, the delay walks back to the setting held before the search and train_fail is set. A search takes 1487 words (11.9 us at 2 Gb/s), so a training burst must carry at least 1500 words (24,000 bits) of PRBS7 after the sync byte. A burst that ends earlier aborts the search, sets train_fail, keeps the request and returns the delay to its earlier setting.
+The search steps through settings 0 to 31. At each one the trims of both samplers are moved by +k steps (held at the rails), and after a settle of 4 words and a checker restart 16 checked words are counted. The trims are then moved by -k and counted again. The setting passes only if both runs are free of errors. The longest run of passing settings is kept (the first one on a tie), and the delay walks to its centre, which for an even length is the upper of the two middle settings. If no setting passes, the delay walks back to the setting held before the search and train_fail is set. A search takes 1487 words (11.9 us at 2 Gb/s), so a training burst must carry at least 1500 words (24,000 bits) of PRBS7 after the sync byte. A burst that ends earlier aborts the search, sets train_fail, keeps the request and returns the delay to its earlier setting.
 
 Registers
 ---------
