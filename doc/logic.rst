@@ -266,7 +266,7 @@ The boost default of each rate follows the model's boost sweep (3 at 2 Gb/s, 0 a
 Verification and synthesis
 --------------------------
 
-``make rtl-check`` compiles every module with Icarus (``-g2012 -Wall``, no warnings) and runs the two testbenches in ``tests/rtl``. ``tb_align_check`` sends HS-zero, the sync byte and PRBS7 at each of the 16 bit offsets, and checks every aligned word against the sent bits and exactly three checker errors for one flipped bit. ``tb_rx_logic`` closes the loops around a behavioural slice (5 mV a code, 1 mV rms noise, an eye whose height falls linearly over 12 settings each side of setting 20.3). Its bursts end in 60 ns of HS-trail, and the lanes are unknown whenever data_bias_en is low. It checks that no output bit is unknown after reset or at any later word, the reset value of every register, calibration with samplers 44 mV apart in both signs and the CTLE offset at 10 mV either side, the trained setting, the one-setting-a-word slew, error-free bursts, three counted errors for every flipped bit, a wake 150 ns into a retune, wakes swept in 1 ns steps across the end of a retune, the wake time-out and a calibration that cannot succeed.
+``make rtl-check`` compiles every module with Icarus (``-g2012 -Wall``, no warnings) and runs the two testbenches in ``tests/rtl``. ``tb_align_check`` sends HS-zero, the sync byte and PRBS7 at each of the 16 bit offsets, and checks every aligned word against the sent bits and exactly three checker errors for one flipped bit. ``tb_rx_logic`` closes the loops around a behavioural slice (5 mV a code, 1 mV rms noise, an eye whose height falls linearly over 12 settings each side of setting 20.3). Its bursts end in 60 ns of HS-trail, and the lanes are unknown whenever data_bias_en is low. It checks that no output bit is unknown after reset or at any later word, the reset value of every register, calibration with samplers 44 mV apart in both signs and the CTLE offset at 10 mV either side, the trained setting, the one-setting-a-word slew, error-free bursts, three counted errors for every flipped bit, a wake 150 ns into a retune, wakes swept in 1 ns steps across the end of a retune, the power-up, idle, wake and HS entry time-outs, and a calibration that cannot succeed. The calibration, retune and delay search time-outs cannot be reached on a working slice and are not exercised.
 
 ``make rtl`` synthesises ``rtl/`` with Yosys (``read_slang``) onto sg13g2_stdcell at the typical corner and prints the cell count. It fails on any error, on a combinational loop or latch after ``proc`` (slang turns an incomplete ``always_comb`` into a loop rather than a latch), on any cell left unmapped and on any problem that ``check`` finds. It writes only under ``build/rtl``.
 

@@ -139,7 +139,8 @@ module tb_rx_logic;
   always @(posedge clk_word)
     if (word_valid && wake_ns < 0) wake_ns = $realtime - wake_start;
 
-  task automatic burst(input int prbs_bits, input int flip_period = 0);
+  task automatic burst(input int prbs_bits, input int flip_period = 0, input bit sync = 1'b1,
+                       input int zero_bits = 800);
     logic [6:0] state;
     state = 7'h7F;
     wake_start = $realtime;
@@ -148,8 +149,9 @@ module tb_rx_logic;
     #60;
     {lp_dp, lp_dn} = 2'b00;
     #60;
-    for (int i = 0; i < 800; i++) tx.push_back(1'b0);
-    for (int i = 0; i < 8; i++) tx.push_back(8'hB8 >> i);
+    for (int i = 0; i < zero_bits; i++) tx.push_back(1'b0);
+    if (sync)
+      for (int i = 0; i < 8; i++) tx.push_back(8'hB8 >> i);
     for (int i = 0; i < prbs_bits; i++) begin
       tx.push_back((state[6] ^ state[5]) ^ (flip_period > 0 && i % flip_period == flip_period - 1));
       state = {state[5:0], state[6] ^ state[5]};
@@ -312,6 +314,38 @@ module tb_rx_logic;
     write_reg(4'h0, 16'h0002);
     repeat (2) @(posedge clk_word);
     check(lp_mode && boost == 0, "lp_mode with boost 0");
+    write_reg(4'h0, 16'h0000);
+    sampler_mv[0] = 22.0;
+
+    // no sync byte in 10 us of hs-zero
+    burst(0, 0, 1'b0, 20000);
+    wait_state(2, 1000);
+    read_all();
+    check(timeouts == 16'h0010, "hs entry time-out alone");
+    write_reg(4'h7, 16'h007F);
+
+    // lp-10 held in idle
+    {lp_dp, lp_dn} = 2'b10;
+    #9us;
+    read_all();
+    check(timeouts == 16'h0004 && status >> 8 == 2, "idle time-out, still idle");
+    {lp_dp, lp_dn} = 2'b11;
+    write_reg(4'h7, 16'h007F);
+
+    // power-up without lp-11, then calibration on request
+    rst_n = 1'b0;
+    {lp_dp, lp_dn} = 2'b00;
+    #100;
+    rst_n = 1'b1;
+    #9us;
+    read_all();
+    check(timeouts == 16'h0001 && status >> 8 == 2, "power-up time-out to idle");
+    {lp_dp, lp_dn} = 2'b11;
+    write_reg(4'h0, 16'h0020);
+    wait_state(1, 100);
+    wait_state(2, 3000);
+    read_all();
+    check(status[3:0] == 0 && offset != 16, "calibration on request after a power-up time-out");
 
     $display("words with an unknown output after reset: %0d", unknown_words);
     check(unknown_words == 0, "outputs known throughout");
