@@ -1,7 +1,7 @@
 Receive logic
 =============
 
-The receive logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``rx_logic`` at the top. Every flop runs on ``clk_word`` (125 MHz at 2 Gb/s, 62.5 MHz in lp_mode). The reset ``rst_n`` is asserted asynchronously and released through a two-flop reset synchroniser, and each LP level passes its own two-flop synchroniser. The settle wait and every time-out are counted in words, so in lp_mode they last twice as long. The ports are exactly those of the interface, and no port has been added.
+The receive logic is synthesisable SystemVerilog in ``rtl/``, one module a file, with ``rx_logic`` at the top. Every flop runs on ``clk_word`` (125 MHz at 2 Gb/s, 62.5 MHz in lp_mode). The reset ``rst_n`` is asserted asynchronously and released through a two-flop reset synchroniser, and each LP level passes its own two-flop synchroniser. The settle wait and every time-out are counted in words, so in lp_mode they last twice as long. The ports are exactly those of the interface, and no port has been added. ``rtl/rx_pkg.sv`` must be compiled ahead of the other files, and the files carry no timescale, which the simulator build supplies.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ The receive logic is synthesisable SystemVerilog in ``rtl/``, one module a file,
 Receive path
 ------------
 
-The aligner looks for the pattern 0x00 followed by 0xB8, both sent LSB first, at each of the 16 bit offsets of a 48-bit window made of the last three raw words. The zero byte ahead of the sync byte comes from HS-zero and keeps settling noise from matching. The earliest match is taken, its offset is locked for the rest of the burst, and ``word_valid`` rises with the first word after the sync byte. The aligner hunts only in HS entry and HS data, and it unlocks when the burst ends.
+The aligner looks for 16 zero bits of HS-zero followed by 0xB8 (sent LSB first) at each of the 16 bit offsets of a 64-bit window made of the last four raw words. The zeros keep random decisions from matching when the hunt starts during LP-00, which it does when a wake cuts a retune short. The earliest match is taken, its offset is locked for the rest of the burst, and ``word_valid`` rises with the first word after the sync byte. The aligner hunts only in HS entry and HS data, and it unlocks when the burst ends. Between bursts ``word`` is held at zero.
 
 The PRBS7 checker compares every received bit with b[n-6] xor b[n-7] of the received stream, so one wrong bit gives three errors. An all-zero word passes that recurrence but never occurs in PRBS7, so it is counted as 16 errors. After a restart the first word only loads the history. The delay search restarts the checker after every change of delay or trim.
 
@@ -111,7 +111,7 @@ Delay search
 
 The delay output always moves by at most one setting a word toward its target, whether the target comes from the search or from a register write. Setting s is 8 * delay_coarse + delay.
 
-The search steps through settings 0 to 31. At each one the trims of both samplers are moved by +k steps, and after a settle of 4 words and a checker restart 16 checked words are counted. The trims are then moved by -k and counted again. The setting passes only if both runs are free of errors. The longest run of passing settings is kept (the first one on a tie), and the delay walks to its centre, which for an even length is the upper of the two middle settings. If no setting passes, the delay walks back to the setting held before the search and train_fail is set. A search takes 1487 words (11.9 us at 2 Gb/s), so a training burst must carry at least 1500 words (24,000 bits) of PRBS7 after the sync byte. A burst that ends earlier aborts the search, sets train_fail, keeps the request and returns the delay to its earlier setting.
+The search steps through settings 0 to 31. At each one the trims of both samplers are moved by +k steps (held at the rails), and after a settle of 4 words and a checker restart 16 checked words are counted. The trims are then moved by -k and counted again. The setting passes only if both runs are free of errors. The longest run of passing settings is kept (the first one on a tie), and the delay walks to its centre, which for an even length is the upper of the two middle settings. If no setting passes, the delay walks back to the setting held before the search and train_fail is set. A search takes 1487 words (11.9 us at 2 Gb/s), so a training burst must carry at least 1500 words (24,000 bits) of PRBS7 after the sync byte. A burst that ends earlier aborts the search, sets train_fail, keeps the request and returns the delay to its earlier setting.
 
 Registers
 ---------
@@ -261,28 +261,40 @@ Registers
      - ro
      - Length of that run
 
-The boost default of each rate follows the model's boost sweep (3 at 2 Gb/s, 0 at 1 Gb/s). To hold a set of codes for a wake, the codes are written to 0x3, 0x4 and 0x5 in idle.
+The boost default of each rate follows the model's boost sweep (3 at 2 Gb/s, 0 at 1 Gb/s), and ``tests/test_rtl_defaults.py`` checks that the reset values in ``rx_pkg`` agree with ``model/defaults.py``. The rate must be changed only in idle, because it changes the word clock. To hold a set of codes for a wake, the codes are written to 0x3, 0x4 and 0x5 in idle.
 
 Verification and synthesis
 --------------------------
 
-``make rtl-check`` compiles every module with Icarus (``-g2012 -Wall``, no warnings) and runs the two testbenches in ``tests/rtl``. ``tb_align_check`` sends HS-zero, the sync byte and PRBS7 at each of the 16 bit offsets, and checks every aligned word against the sent bits and exactly three checker errors for one flipped bit. ``tb_rx_logic`` closes the loops around a behavioural slice (5 mV a code, 1 mV rms noise, an eye whose height falls linearly over 12 settings each side of setting 20.3). Its bursts end in 60 ns of HS-trail. It checks that no output bit is unknown after reset, calibration with samplers 44 mV apart in both signs and the CTLE offset at 10 mV either side, the trained setting, the one-setting-a-word slew, error-free bursts, three counted errors for every flipped bit, a wake 150 ns into a retune, wakes swept in 1 ns steps across the end of a retune, the wake time-out and a calibration that cannot succeed.
+``make rtl-check`` compiles every module with Icarus (``-g2012 -Wall``, no warnings) and runs the two testbenches in ``tests/rtl``. ``tb_align_check`` sends HS-zero, the sync byte and PRBS7 at each of the 16 bit offsets, and checks every aligned word against the sent bits and exactly three checker errors for one flipped bit. ``tb_rx_logic`` closes the loops around a behavioural slice (5 mV a code, 1 mV rms noise, an eye whose height falls linearly over 12 settings each side of setting 20.3). Its bursts end in 60 ns of HS-trail, and the lanes are unknown whenever data_bias_en is low. It checks that no output bit is unknown after reset or at any later word, the reset value of every register, calibration with samplers 44 mV apart in both signs and the CTLE offset at 10 mV either side, the trained setting, the one-setting-a-word slew, error-free bursts, three counted errors for every flipped bit, a wake 150 ns into a retune, wakes swept in 1 ns steps across the end of a retune, the power-up, idle, wake and HS entry time-outs, and a calibration that cannot succeed. The calibration, retune and delay search time-outs cannot be reached on a working slice and are not exercised.
 
-``make rtl`` synthesises ``rtl/`` with Yosys (``read_slang``) onto sg13g2_stdcell at the typical corner and prints the cell count. It fails on any error, on a combinational loop or latch after ``proc`` (slang turns an incomplete ``always_comb`` into a loop rather than a latch), on an unmapped latch and on any problem that ``check`` finds. It writes only under ``build/rtl``.
+``make rtl`` synthesises ``rtl/`` with Yosys (``read_slang``) onto sg13g2_stdcell at the typical corner and prints the cell count. It fails on any error, on a combinational loop or latch after ``proc`` (slang turns an incomplete ``always_comb`` into a loop rather than a latch), on any cell left unmapped and on any problem that ``check`` finds. It writes only under ``build/rtl``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 55 20 25
 
    * - Result (2026-12-20)
      - Figure
      - Run
-   * - Cells after synthesis
-     - 2182
+   * - Cells after synthesis, typical library
+     - 2324
      - ``make rtl``
-   * - Aligner and checker cases
-     - 16 of 16 pass
+   * - Output bits unknown after reset
+     - 0
      - ``make rtl-check``
-   * - Sequence checks on the behavioural slice
-     - all pass
+   * - Aligner and checker bit offsets passing
+     - 16 of 16
+     - ``make rtl-check``
+   * - Largest residual offset after calibration, four spread cases
+     - 3.0 mV
+     - ``make rtl-check``
+   * - Trained setting, eye centre at 20.3
+     - 21
+     - ``make rtl-check``
+   * - First aligned word after LP-01
+     - 559 ns
+     - ``make rtl-check``
+   * - Bursts missed in the sweep across the end of a retune
+     - 0 of 201
      - ``make rtl-check``

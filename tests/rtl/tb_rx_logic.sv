@@ -2,7 +2,7 @@ module tb_rx_logic;
 
   logic        clk_word = 1'b0;
   logic        rst_n = 1'b0;
-  logic [7:0]  data = '0;
+  logic [7:0]  data = 'x;
   logic        lp_dp = 1'b1, lp_dn = 1'b1;
   logic [3:0]  reg_addr = '0;
   logic [15:0] reg_wdata = '0;
@@ -49,8 +49,9 @@ module tb_rx_logic;
     real level;
     for (int i = 0; i < 8; i++) begin
       sent = (tx_hs && tx.size() > 0) ? tx.pop_front() : 1'b0;
+      // an unbiased data path gives unknown lanes
       if (!data_bias_en)
-        data[i] = 1'b0;
+        data[i] = 1'bx;
       else if (cal_en)
         data[i] = total_offset(i % 2) + $dist_normal(seed, 0, 1000) / 1000.0 > 0.0;
       else if (tx_hs) begin
@@ -74,6 +75,16 @@ module tb_rx_logic;
       largest_move = ({delay_coarse, delay} > last_setting) ? {delay_coarse, delay} - last_setting
                                                             : last_setting - {delay_coarse, delay};
     last_setting = {delay_coarse, delay};
+  end
+
+  // no output may go unknown at any time after reset, idle lanes included
+  int unknown_words = 0;
+  always @(posedge clk_word) begin
+    #2;
+    if (dut.reset_n === 1'b1
+        && (^{reg_rdata, data_bias_en, term_en, cal_en, lp_mode, boost, offset, trim_even, trim_odd, delay,
+              delay_coarse, word, word_valid}) === 1'bx)
+      unknown_words++;
   end
 
   task automatic write_reg(input logic [3:0] address, input logic [15:0] value);
@@ -128,7 +139,8 @@ module tb_rx_logic;
   always @(posedge clk_word)
     if (word_valid && wake_ns < 0) wake_ns = $realtime - wake_start;
 
-  task automatic burst(input int prbs_bits, input int flip_period = 0);
+  task automatic burst(input int prbs_bits, input int flip_period = 0, input bit sync = 1'b1,
+                       input int zero_bits = 800);
     logic [6:0] state;
     state = 7'h7F;
     wake_start = $realtime;
@@ -137,8 +149,9 @@ module tb_rx_logic;
     #60;
     {lp_dp, lp_dn} = 2'b00;
     #60;
-    for (int i = 0; i < 800; i++) tx.push_back(1'b0);
-    for (int i = 0; i < 8; i++) tx.push_back(8'hB8 >> i);
+    for (int i = 0; i < zero_bits; i++) tx.push_back(1'b0);
+    if (sync)
+      for (int i = 0; i < 8; i++) tx.push_back(8'hB8 >> i);
     for (int i = 0; i < prbs_bits; i++) begin
       tx.push_back((state[6] ^ state[5]) ^ (flip_period > 0 && i % flip_period == flip_period - 1));
       state = {state[5:0], state[6] ^ state[5]};
@@ -158,6 +171,9 @@ module tb_rx_logic;
   end
 
   logic [56:0] outputs;
+  logic [15:0] reset_values [16] = '{16'h0008, 16'h0003, 16'h0020, 16'h0010, 16'h0088, 16'h0010, 16'h0000,
+                                     16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000,
+                                     16'h0000, 16'h0000};
   int unknown_bits, missed;
   real residual_even, residual_odd, midpoint;
   int  setting;
@@ -177,8 +193,14 @@ module tb_rx_logic;
     $display("reset unknown bits = %0d", unknown_bits);
     check(unknown_bits == 0, "X on an output after reset");
     check(boost == 2'd3 && offset == 5'd16 && trim_even == 4'd8 && trim_odd == 4'd8, "reset codes");
-    reg_addr = 4'h2;
-    #0.1 check(reg_rdata == 16'd32, "settle wait reset value");
+    for (int address = 0; address < 16; address++) begin
+      reg_addr = address;
+      #0.1;
+      if (reg_rdata !== reset_values[address]) begin
+        $display("register %h reads %h after reset, expected %h", address, reg_rdata, reset_values[address]);
+        failures++;
+      end
+    end
 
     // power-up calibration
     wait_state(2, 3000);
@@ -292,6 +314,41 @@ module tb_rx_logic;
     write_reg(4'h0, 16'h0002);
     repeat (2) @(posedge clk_word);
     check(lp_mode && boost == 0, "lp_mode with boost 0");
+    write_reg(4'h0, 16'h0000);
+    sampler_mv[0] = 22.0;
+
+    // no sync byte in 10 us of hs-zero
+    burst(0, 0, 1'b0, 20000);
+    wait_state(2, 1000);
+    read_all();
+    check(timeouts == 16'h0010, "hs entry time-out alone");
+    write_reg(4'h7, 16'h007F);
+
+    // lp-10 held in idle
+    {lp_dp, lp_dn} = 2'b10;
+    #9us;
+    read_all();
+    check(timeouts == 16'h0004 && status >> 8 == 2, "idle time-out, still idle");
+    {lp_dp, lp_dn} = 2'b11;
+    write_reg(4'h7, 16'h007F);
+
+    // power-up without lp-11, then calibration on request
+    rst_n = 1'b0;
+    {lp_dp, lp_dn} = 2'b00;
+    #100;
+    rst_n = 1'b1;
+    #9us;
+    read_all();
+    check(timeouts == 16'h0001 && status >> 8 == 2, "power-up time-out to idle");
+    {lp_dp, lp_dn} = 2'b11;
+    write_reg(4'h0, 16'h0020);
+    wait_state(1, 100);
+    wait_state(2, 3000);
+    read_all();
+    check(status[3:0] == 0 && offset != 16, "calibration on request after a power-up time-out");
+
+    $display("words with an unknown output after reset: %0d", unknown_words);
+    check(unknown_words == 0, "outputs known throughout");
 
     if (failures == 0) $display("PASS rx_logic sequence");
     else $display("FAIL %0d checks", failures);
