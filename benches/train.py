@@ -1,5 +1,6 @@
 """Training entry points: the real rx_logic in Icarus closing its loops around the bit-level slice."""
 
+import dataclasses
 import json
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ import icarus  # noqa: E402
 from slice_bench import parameters_to_json  # noqa: E402
 
 from model.bitlevel import check  # noqa: E402
+from model.parameters import SETTINGS  # noqa: E402
 
 CORNER_TEMPERATURE = {"tt": 25.0, "ss": 125.0, "ff": -40.0}
 TIMEOUT_NAMES = ("power_up", "cal", "idle", "wake", "hs_entry", "retune", "train")
@@ -63,9 +65,22 @@ def train(parameters, folder, seed=1, temperature=None):
                                          "delay_coarse", "cal_fail", "trace")}
 
 
+def offsets_only(parameters):
+    """Parameters for a calibration at LP-11, where no pulse is ever sampled.
+
+    An offset bench may leave out the pulse and the sampling phases, so a unit pulse and a plain
+    delay line stand in for them. The run sends no burst, so neither reaches a decision.
+    """
+    if parameters.pulse_mv and parameters.sampling_phase_ps:
+        return parameters
+    return dataclasses.replace(parameters, pulse_start_ps=0.0, pulse_step_ps=parameters.unit_interval_ps / 2,
+                               pulse_mv=[0.0, 1.0, 0.0],
+                               sampling_phase_ps={25.0: [10.0 * (setting + 1) for setting in range(SETTINGS)]})
+
+
 def train_offsets(parameters, folder, seed=1, temperature=None):
     """Reset and power-up calibration only; the offset codes and cal_fail."""
-    result = run("train_offsets", parameters, folder, seed, temperature)
+    result = run("train_offsets", offsets_only(parameters), folder, seed, temperature_of(parameters, temperature))
     return {key: result[key] for key in ("ctle_offset", "trim_even", "trim_odd", "cal_fail", "trace")}
 
 
