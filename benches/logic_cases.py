@@ -11,13 +11,14 @@ from slice_bench import (ADDR_BITS_HIGH, ADDR_BITS_LOW, ADDR_BOOST, ADDR_CONTROL
 
 CASES = load_case("logic/cases")
 NOMINAL = load_case("logic/nominal")
+LOW_POWER = load_case("logic/low_power")
 
 TRIM_MID = 8
 TIMEOUT_BITS = {"power_up": 0, "cal": 1, "idle": 2, "wake": 3, "hs_entry": 4, "retune": 5, "train": 6}
 
 
-def nominal(**changes):
-    case = dict(NOMINAL)
+def nominal(base=NOMINAL, **changes):
+    case = dict(base)
     case.update(changes)
     return slice_from_case(case)
 
@@ -43,14 +44,15 @@ def check_residual(bench):
     return residual
 
 
-def check_centre(bench):
+def check_centre(bench, limit_ps=None):
+    """Sampling edge of the chosen setting within limit_ps, or one fine step, of the eye centre."""
     parameters = bench.parameters
     centre, width = eye_centre_ps(parameters)
     setting = bench.codes.setting
     error = phase_error_ps(parameters, bench.temperature, setting, centre)
-    step = fine_step_ps(parameters, bench.temperature, setting)
-    bench.dut._log.info(f"setting {setting} at {error:+.1f} ps from the eye centre ({width:.0f} ps wide), step {step:.1f} ps")
-    check(abs(error) <= step, f"setting {setting} samples {error:.1f} ps from the eye centre, step {step:.1f} ps")
+    step = fine_step_ps(parameters, bench.temperature, setting) if limit_ps is None else limit_ps
+    bench.dut._log.info(f"setting {setting} at {error:+.1f} ps from the eye centre ({width:.0f} ps wide), limit {step:.1f} ps")
+    check(abs(error) <= step, f"setting {setting} samples {error:.1f} ps from the eye centre, limit {step:.1f} ps")
     return error
 
 
@@ -116,6 +118,16 @@ async def eye_run(dut, shift_ps):
 @cocotb.parametrize(shift=[cocotb.Param(value, f"{value:+.0f}ps") for value in CASES["eye_shifts_ps"]])
 async def wide_eye_shifted(dut, shift):
     await eye_run(dut, shift)
+
+
+@cocotb.test()
+@cocotb.parametrize(shift=[cocotb.Param(value, f"{value:+.0f}ps") for value in CASES["low_power_shifts_ps"]])
+async def low_power_eye_shifted(dut, shift):
+    bench = SliceBench(dut, nominal(LOW_POWER, phase_shift_ps=shift))
+    await power_up(bench)
+    await train_burst(bench, CASES["training_payload_bits"])
+    check_centre(bench, CASES["low_power_centre_ps"])
+    await bench.stop()
 
 
 @cocotb.test()
