@@ -43,6 +43,8 @@ Two monitors run in every case. The first fails the case if the delay setting mo
      - Even sampler at +130 mV. cal_fail is set for the even CTLE null and the even trim, the trim stays at its rail, the sequencer reaches idle and a wake still reaches HS entry with the rail codes
    * - ``wide_eye_shifted``
      - Eye of 0.69 UI (wider than the fine range), with every setting's phase moved by -250 to +200 ps in 50 ps steps, so that the eye sits anywhere against the delay range. Training ends within one fine step of the eye centre
+   * - ``low_power_eye_shifted``
+     - The 1 Gb/s slice in lp_mode with boost 0 and an eye of 0.73 UI, moved by -500 to +400 ps in 100 ps steps. Training ends within 50 ps of the eye centre
    * - ``window_edges_between_settings``
      - The nominal eye moved by 0, 1/4, 1/2 and 3/4 of a fine step, so that the window edges fall on and between settings. Each ends within one fine step of the centre
    * - ``lp_gap_during_retune``
