@@ -133,15 +133,13 @@ def eye_opening(parameters, threshold_mv=0.0, points=500):
     peak = parameters.pulse_start_ps + parameters.pulse_step_ps * int(np.argmax(mv))
     lag = int(round((peak - crossing - ui / 2) / ui))
 
-    period = 127
-    repeats = 2 + math.ceil(bitlevel.pulse_span_ps(parameters) / ui / period)
-    levels = 2 * np.tile(bitlevel.prbs7(period), repeats) - 1
-    last = (repeats - 1) * period + np.arange(period)
+    t, y, levels = bitlevel.periodic_prbs7_output(parameters)
+    period = levels.size
+    bits = np.arange(period)
     phases = np.arange(points) * ui / points
-    margin = np.empty(points)
-    for index, phase in enumerate(phases):
-        y = bitlevel.ctle_output(parameters, levels, last * ui + crossing + phase)
-        margin[index] = np.min(levels[last - lag] * y) - threshold_mv
+    times = bits[None, :] * ui + crossing + phases[:, None]
+    samples = np.interp(times, t, y, period=period * ui)
+    margin = np.min(levels[(bits - lag) % period][None, :] * samples, axis=1) - threshold_mv
     return phases, margin
 
 
@@ -265,8 +263,10 @@ class SliceBench:
             for level in (1, 0):
                 dut.clk_word.value = level
                 await Timer(quarter, unit="ps")
-                self.codes = self.read_codes()
+
+                # the codes are registered on the rising edge
                 if level == 1:
+                    self.codes = self.read_codes()
                     self.monitor()
                 first = self.half_word * bitlevel.LANES
                 self.pins.ensure(first + self.slice.lookahead_bits)
@@ -435,11 +435,11 @@ async def train_burst(bench, payload_bits):
     await bench.write(ADDR_CONTROL, bench.control(train=True))
     bench.send_burst(prbs_payload(payload_bits))
     status = await bench.wait_state(("hs_data",), 600, "hs_data")
-    for _ in range(TRAIN_WORDS):
+    for _ in range(TRAIN_WORDS // 8):
         status = await bench.status()
         if status["trained"] or status["train_failed"]:
             break
-        await bench.wait_words(1)
+        await bench.wait_words(8)
     check(status["trained"], f"training ended without a window: {status}")
     await bench.wait_pins_sent()
     return await bench.wait_state("idle", 600, "idle after the training burst")

@@ -146,6 +146,26 @@ def prbs7(count, seed=0x7F):
     return bits
 
 
+def periodic_prbs7_output(parameters, grid=CROSSING_GRID):
+    """CTLE output for PRBS7 repeated without end, over one period on a grid of UI / grid.
+
+    Returns the times (ps, bit 0 launched at 0), the waveform and the bit levels. It is the circular
+    convolution of the bit train with the pulse folded onto one period.
+    """
+    ui = parameters.unit_interval_ps
+    period = 127
+    points = period * grid
+    dt = ui / grid
+    levels = 2 * prbs7(period) - 1
+    train = np.zeros(points)
+    train[::grid] = levels
+    steps = np.arange(math.floor(parameters.pulse_start_ps / dt), math.ceil(pulse_span_ps(parameters) / dt) + 1)
+    folded = np.zeros(points)
+    np.add.at(folded, steps % points, pulse(parameters, steps * dt))
+    y = np.real(np.fft.ifft(np.fft.fft(train) * np.fft.fft(folded)))
+    return np.arange(points) * dt, y, levels
+
+
 def mean_crossing_ps(parameters):
     """Mean zero crossing of the CTLE output on repeated PRBS7, modulo one UI.
 
@@ -153,17 +173,8 @@ def mean_crossing_ps(parameters):
     between 0 and UI.
     """
     ui = parameters.unit_interval_ps
-    period = 127
-    points = period * CROSSING_GRID
-    dt = ui / CROSSING_GRID
-
-    # periodic waveform as a circular convolution of the bit train with the folded pulse
-    train = np.zeros(points)
-    train[::CROSSING_GRID] = 2 * prbs7(period) - 1
-    steps = np.arange(math.floor(parameters.pulse_start_ps / dt), math.ceil(pulse_span_ps(parameters) / dt) + 1)
-    folded = np.zeros(points)
-    np.add.at(folded, steps % points, pulse(parameters, steps * dt))
-    y = np.real(np.fft.ifft(np.fft.fft(train) * np.fft.fft(folded)))
+    t, y, _ = periodic_prbs7_output(parameters)
+    dt = t[1] - t[0]
 
     sign = y > 0
     after = np.roll(y, -1)
@@ -213,6 +224,8 @@ class BitLevelSlice:
         self.rng = rng
         self.ui = parameters.unit_interval_ps
         self.crossing_ps = mean_crossing_ps(parameters)
+        self.pulse_values = np.asarray(parameters.pulse_mv, dtype=float)
+        self.pulse_grid = parameters.pulse_start_ps + parameters.pulse_step_ps * np.arange(self.pulse_values.size)
         self.memory_bits = math.ceil((pulse_span_ps(parameters) + 2 * self.ui) / self.ui) + 2
         latest = max(max(float(value) for value in phases) for phases in parameters.sampling_phase_ps.values())
         latest += self.crossing_ps + abs(parameters.odd_phase_error_ps) + 6 * parameters.jitter_ps_rms
@@ -255,9 +268,13 @@ class BitLevelSlice:
             levels = hs_level(pins[oldest:first + self.lookahead_bits])
             if np.any(levels):
                 self.check_mode(codes)
-            y = ctle_output(parameters, levels, t, oldest)
+            # y(t) = sum_k b_k p(t - k UI), for all eight samples at once
+            bits = oldest + np.arange(levels.size)
+            delays = t[:, None] - bits[None, :] * self.ui
+            y = np.interp(delays, self.pulse_grid, self.pulse_values, left=0.0, right=0.0) @ levels
 
-        offsets = np.array([offset_mv(parameters, codes, s, temp_c, with_input=not codes.cal_en) for s in sampler])
+        per_sampler = [offset_mv(parameters, codes, s, temp_c, with_input=not codes.cal_en) for s in (0, 1)]
+        offsets = np.array(per_sampler)[sampler]
         noise = self.rng.normal(0.0, parameters.noise_mv_rms, LANES)
         decisions = (y + offsets + noise) > 0
         return int(np.dot(decisions, 1 << np.arange(LANES)))
