@@ -273,7 +273,7 @@ async def forced_timeout(dut, state):
     await bench.write(ADDR_TIMEOUT, bit)
     left = await bench.timeouts()
     check(left == 0, f"time-outs {left:#x} after clearing {bit:#x}, state {(await bench.status())['state']}")
-    bench.running = False
+    await bench.stop()
 
 
 @cocotb.test()

@@ -147,3 +147,23 @@ def test_case_missing_field_fails():
     del case["delay"]["fine_step_ps"]
     with pytest.raises(KeyError):
         slice_bench.slice_from_case(case)
+
+
+class Value:
+    def __init__(self, value):
+        self.value = value
+
+
+def test_setting_monitor_catches_a_jump_of_two():
+    bench = slice_bench.SliceBench.__new__(slice_bench.SliceBench)
+    bench.dut = type("Dut", (), {"word_valid": Value(0), "word": Value(0)})()
+    bench.half_word, bench.ui_ps = 0, 500.0
+    bench.last_setting, bench.setting_jumps, bench.trace, bench.words = None, [], [], []
+    for setting in (16, 15, 14, 15, 17, 18):
+        bench.codes = bitlevel.Codes(delay_coarse=setting // 8, delay=setting % 8)
+        bench.monitor()
+        bench.half_word += 2
+    assert [jump[1:] for jump in bench.setting_jumps] == [(15, 17)]
+    with pytest.raises(slice_bench.BenchError, match="from 15 to 17"):
+        bench.check_monitors()
+    assert [point[4] for point in bench.trace] == [16, 15, 14, 15, 17, 18]
