@@ -71,6 +71,23 @@ async def nominal_power_up(dut):
 
 
 @cocotb.test()
+@cocotb.parametrize(corner=["slow", "fast"])
+async def corner_training(dut, corner):
+    case = load_case(f"logic/{corner}")
+    bench = SliceBench(dut, slice_from_case(case), temperature=case["temperature_c"])
+    status = await power_up(bench)
+    check(status["cal_fail"] == 0, f"cal_fail {status['cal_fail']:#x}")
+    check_residual(bench)
+
+    await train_burst(bench, CASES["training_payload_bits"])
+    check_centre(bench)
+    check_residual(bench)
+    _, errors, counted = await plain_burst(bench)
+    check(counted >= 2000 and errors == 0, f"{errors} PRBS7 errors in {counted} bits after training")
+    await bench.stop()
+
+
+@cocotb.test()
 @cocotb.parametrize(case=[cocotb.Param(item, item["name"]) for item in CASES["opposed_offsets"]])
 async def opposed_offsets(dut, case):
     sampler = [value + case["ctle_mv"] for value in case["sampler_mv"]]

@@ -174,9 +174,11 @@ def phase_error_ps(parameters, temp_c, setting, centre_ps):
 
 
 def fine_step_ps(parameters, temp_c, setting):
-    below = bitlevel.sampling_phase_ps(parameters, temp_c, max(setting - 1, 0))
-    above = bitlevel.sampling_phase_ps(parameters, temp_c, min(setting + 1, SETTINGS - 1))
-    return (above - below) / (2 if 0 < setting < SETTINGS - 1 else 1)
+    """Mean step of the fine line within the coarse tap of the setting."""
+    first = 8 * (setting // 8)
+    low = bitlevel.sampling_phase_ps(parameters, temp_c, first)
+    high = bitlevel.sampling_phase_ps(parameters, temp_c, first + 7)
+    return (high - low) / 7
 
 
 def prbs7_errors(bits):

@@ -37,6 +37,8 @@ Two monitors run in every case. The first fails the case if the delay setting mo
      - Set-up and pass rule
    * - ``nominal_power_up``
      - Nominal slice. No cal_fail, residual offset at each sampler at most 8 mV, training ends within one fine step of the eye centre, and a following burst of 2400 bits is counted free of PRBS7 errors by the logic
+   * - ``corner_training``
+     - Slow slice at 125 C (eye of 0.59 UI, 1.3 mV of noise, 5 ps of jitter, 30 ps fine steps at 25 C) and fast slice at -40 C (0.81 UI, 22 ps steps at 25 C), each with its own offsets. No cal_fail, residual at most 8 mV before and after the burst, training within one fine step of the eye centre and an error-free burst after it
    * - ``opposed_offsets``
      - Sampler offsets of (+22, -22) and (-22, +22) mV, each with a CTLE offset of +10 and -10 mV (four cases). CTLE code within one step of the mean of the two sampler nulls, no cal_fail, residual at most 8 mV
    * - ``offset_beyond_reach``
@@ -58,7 +60,7 @@ Two monitors run in every case. The first fails the case if the delay setting mo
    * - ``registers``
      - Reset value of every register, read-back of each writable field, and the codes that reach the outputs
 
-The eye centre is taken from the noise-free model eye at zero threshold, and the phase error is wrapped to half a UI either side. The fine step is that of the chosen setting.
+The eye centre is taken from the noise-free model eye at zero threshold, and the phase error is wrapped to half a UI either side. The fine step is the mean step of the fine line within the coarse tap of the chosen setting.
 
 Reset test
 ----------
@@ -88,7 +90,7 @@ Figures
 Results
 -------
 
-``signoff sim signoff/snapwakerx.toml logic --corner tt`` on 2026-12-20 ran 38 cases. Every case passed except the nine listed misses below, so ``failures`` is 0 and ``listed_misses`` 9, and ``reset_unknown_bits`` is 0. The bench took RESULT_CPU CPU seconds.
+``signoff sim signoff/snapwakerx.toml logic --corner tt`` on 2026-12-20 ran 40 cases. Every case passed except the nine listed misses below, so ``failures`` is 0 and ``listed_misses`` 9, and ``reset_unknown_bits`` is 0. The bench took RESULT_CPU CPU seconds.
 
 .. list-table::
    :header-rows: 1

@@ -167,3 +167,11 @@ def test_setting_monitor_catches_a_jump_of_two():
     with pytest.raises(slice_bench.BenchError, match="from 15 to 17"):
         bench.check_monitors()
     assert [point[4] for point in bench.trace] == [16, 15, 14, 15, 17, 18]
+
+
+def test_fine_step_ignores_the_coarse_gap():
+    parameters = slice_bench.slice_from_case(slice_bench.load_case("logic/slow"))
+    # 30 ps fine steps at 25 C, with a coarse tap of 249 ps, so 39 ps across the tap boundary
+    assert slice_bench.fine_step_ps(parameters, 25.0, 7) == pytest.approx(30.0)
+    assert slice_bench.fine_step_ps(parameters, 25.0, 8) == pytest.approx(30.0)
+    assert slice_bench.fine_step_ps(parameters, 125.0, 31) == pytest.approx(33.0)
