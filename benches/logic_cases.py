@@ -17,7 +17,7 @@ TRIM_MID = 8
 TIMEOUT_BITS = {"power_up": 0, "cal": 1, "idle": 2, "wake": 3, "hs_entry": 4, "retune": 5, "train": 6}
 
 
-def nominal(base=NOMINAL, **changes):
+def slice_with(base=NOMINAL, **changes):
     case = dict(base)
     case.update(changes)
     return slice_from_case(case)
@@ -58,7 +58,7 @@ def check_centre(bench, limit_ps=None):
 
 @cocotb.test()
 async def nominal_power_up(dut):
-    bench = SliceBench(dut, nominal())
+    bench = SliceBench(dut, slice_with())
     status = await power_up(bench)
     check(status["cal_fail"] == 0, f"cal_fail {status['cal_fail']:#x} on a nominal slice")
     check_residual(bench)
@@ -91,7 +91,7 @@ async def corner_training(dut, corner):
 @cocotb.parametrize(case=[cocotb.Param(item, item["name"]) for item in CASES["opposed_offsets"]])
 async def opposed_offsets(dut, case):
     sampler = [value + case["ctle_mv"] for value in case["sampler_mv"]]
-    parameters = nominal(sampler_offset_mv=sampler, input_offset_mv=0.0)
+    parameters = slice_with(sampler_offset_mv=sampler, input_offset_mv=0.0)
     bench = SliceBench(dut, parameters)
     status = await power_up(bench)
     check(status["cal_fail"] == 0, f"cal_fail {status['cal_fail']:#x}")
@@ -108,7 +108,7 @@ async def opposed_offsets(dut, case):
 
 @cocotb.test()
 async def offset_beyond_reach(dut):
-    bench = SliceBench(dut, nominal(sampler_offset_mv=CASES["beyond_reach_mv"]))
+    bench = SliceBench(dut, slice_with(sampler_offset_mv=CASES["beyond_reach_mv"]))
     status = await power_up(bench)
     check(status["cal_fail"] & 0b0001, f"no cal_fail on the even CTLE null: {status}")
     check(status["cal_fail"] & 0b0100, f"no cal_fail on the even trim: {status}")
@@ -123,7 +123,7 @@ async def offset_beyond_reach(dut):
 
 
 async def eye_run(dut, shift_ps):
-    bench = SliceBench(dut, nominal(phase_shift_ps=shift_ps))
+    bench = SliceBench(dut, slice_with(phase_shift_ps=shift_ps))
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
     error = check_centre(bench)
@@ -140,7 +140,7 @@ async def wide_eye_shifted(dut, shift):
 @cocotb.test()
 @cocotb.parametrize(shift=[cocotb.Param(value, f"{value:+.0f}ps") for value in CASES["low_power_shifts_ps"]])
 async def low_power_eye_shifted(dut, shift):
-    bench = SliceBench(dut, nominal(LOW_POWER, phase_shift_ps=shift))
+    bench = SliceBench(dut, slice_with(LOW_POWER, phase_shift_ps=shift))
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
     check_centre(bench, CASES["low_power_centre_ps"])
@@ -160,7 +160,7 @@ async def window_edges_between_settings(dut):
 
 @cocotb.test()
 async def lp_gap_during_retune(dut):
-    bench = SliceBench(dut, nominal())
+    bench = SliceBench(dut, slice_with())
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
     kept = (bench.codes.offset, bench.codes.trim_even, bench.codes.trim_odd)
@@ -191,7 +191,7 @@ async def ramp(bench, start_c, end_c, words):
 
 @cocotb.test()
 async def temperature_ramp(dut):
-    bench = SliceBench(dut, nominal())
+    bench = SliceBench(dut, slice_with())
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
     held = bench.codes.setting
@@ -201,8 +201,8 @@ async def temperature_ramp(dut):
     words = int(CASES["ramp_us"] * 1e3 / bench.word_ns)
     bench.temperature = start
     ramping = cocotb.start_soon(ramp(bench, start, end, words))
-    bursts = 0
-    while bursts == 0 or not ramping.done() or at != end:
+    bursts, at = 0, start
+    while not ramping.done() or at != end:
         at = bench.temperature
         _, errors, counted = await plain_burst(bench)
         bursts += 1
@@ -216,7 +216,7 @@ async def temperature_ramp(dut):
 
 @cocotb.test()
 async def wake_from_idle(dut):
-    bench = SliceBench(dut, nominal())
+    bench = SliceBench(dut, slice_with())
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
     held = (bench.codes.offset, bench.codes.trim_even, bench.codes.trim_odd, bench.codes.setting)
@@ -238,7 +238,7 @@ async def wake_from_idle(dut):
 
 
 async def forced_timeout(dut, state):
-    bench = SliceBench(dut, nominal())
+    bench = SliceBench(dut, slice_with())
     bit = 1 << TIMEOUT_BITS[state]
     forced = []
 
@@ -301,7 +301,7 @@ async def timeout(dut, state):
 
 @cocotb.test()
 async def registers(dut):
-    bench = SliceBench(dut, nominal())
+    bench = SliceBench(dut, slice_with())
     await bench.start()
     expected = {ADDR_CONTROL: 2 << 2, ADDR_BOOST: 3, ADDR_SETTLE: 32, ADDR_OFFSET: 16, ADDR_TRIM: 0x88,
                 ADDR_DELAY: 16, ADDR_TIMEOUT: 0, ADDR_ERRORS: 0, ADDR_BITS_LOW: 0, ADDR_BITS_HIGH: 0, ADDR_WINDOW: 0}

@@ -5,6 +5,7 @@ import math
 import os
 from pathlib import Path
 
+import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, Timer
 
@@ -298,7 +299,6 @@ class SliceBench:
                              f"({len(self.setting_jumps)} such moves)")
 
     async def start(self):
-        import cocotb
         dut = self.dut
         dut.rst_n.value = 0
         dut.reg_addr.value = 0
