@@ -1,0 +1,97 @@
+"""Statistical model at one corner from that corner's block runs, and the logic's wake on its bit-level form."""
+
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import ngspice  # noqa: E402
+
+from model import blocks, link, statistical  # noqa: E402
+from model.build import eye_of, measure_corner, parameters, sampling_phases  # noqa: E402
+from model.defaults import BOOST_DEFAULT  # noqa: E402
+
+RATES = ((2e9, False, "2g"), (1e9, True, "1g"))
+SEED = 1
+
+
+def cpu_seconds():
+    """CPU time of this process and every child it has waited for, ngspice and Icarus included."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def eyes(runs):
+    """Eye width and height at 1e-12 of every boost code at both rates, and the noise at the sampler."""
+    lines, found = [], {}
+    for bit_rate, low_power, name in RATES:
+        for boost in blocks.BOOSTS:
+            eye = eye_of(parameters(runs, bit_rate, low_power, boost))
+            found[(name, boost)] = eye
+            lines += [f"eye_width_{name}_ui_boost{boost} = {eye.width_ui():.4f}",
+                      f"eye_height_{name}_mv_boost{boost} = {eye.height_mv():.2f}",
+                      f"inner_eye_{name}_mv_boost{boost} = {eye.inner_height_mv:.2f}"]
+    return lines, found
+
+
+def default_lines(runs, found):
+    """Figures of the rows, at each rate's default boost code; lp_mode forces code 0 at 1 Gb/s."""
+    lines = []
+    for bit_rate, low_power, name in RATES:
+        boost = 0 if low_power else BOOST_DEFAULT[bit_rate]
+        eye = found[(name, boost)]
+        noise = link.noise_at_sampler(runs.front_ends[(boost, low_power)], bit_rate)
+        lines += [f"eye_width_{name}_ui = {eye.width_ui():.4f}", f"eye_height_{name}_mv = {eye.height_mv():.2f}",
+                  f"boost_{name} = {boost}", f"noise_{name}_mv_rms = {noise:.3f}"]
+    lines.append(f"ctle_eye_mv = {found[('2g', BOOST_DEFAULT[2e9])].inner_height_mv:.2f}")
+    return lines
+
+
+def wake_lines(environment, runs, folder):
+    """Training and a wake of the real logic on the bit-level model at 2 Gb/s with the default boost."""
+    try:
+        import train
+    except ImportError as error:
+        return [], f"wake not run: the logic's training entry points are missing ({error})"
+    boost = BOOST_DEFAULT[2e9]
+    try:
+        phases = sampling_phases(environment["header"], environment["netlist"], folder / "clock_delay",
+                                 environment["corner"], environment["vdd"], False, boost)
+    except NotImplementedError as error:
+        return [], f"wake not run: {error}"
+    slice_parameters = parameters(runs, 2e9, False, boost, phases)
+    codes = train.train(slice_parameters, folder / "train", SEED)
+    wake_ns = train.wake(slice_parameters, codes, folder / "wake_logic", SEED)
+    setting = 8 * codes["delay_coarse"] + codes["delay"]
+    return [f"wake_ns = {wake_ns:.1f}", f"trained_setting = {setting}", f"trained_ctle_offset = {codes['ctle_offset']}",
+            f"trained_trim_even = {codes['trim_even']}", f"trained_trim_odd = {codes['trim_odd']}"], None
+
+
+def main():
+    try:
+        environment = ngspice.environment()
+        folder = Path(environment["folder"])
+        runs = measure_corner(environment["header"], environment["netlist"], folder, environment["corner"],
+                              environment["vdd"])
+        lines = [f"ctle_step_mv = {runs.ctle_step_mv:.3f}", f"ctle_zero_code = {runs.ctle_zero_code:.3f}",
+                 f"trim_step_mv = {runs.trim_step_mv:.3f}", f"settle_ns = {runs.settle_ns:.1f}"]
+        code_lines, found = eyes(runs)
+        lines += default_lines(runs, found) + code_lines
+        print("\n".join(lines), flush=True)
+        extra, note = wake_lines(environment, runs, folder)
+    except (ngspice.SimulationError, link.LinkError, statistical.EyeError, RuntimeError, ValueError, OSError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    if note:
+        print(note, file=sys.stderr)
+    print("\n".join(extra + [f"cpu_s = {cpu_seconds():.0f}"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
