@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane signoff clean rtl rtl-check
+.PHONY: all netlist venv test lane signoff clean rtl rtl-check boost-sweep
 
 all: netlist
 
@@ -34,6 +34,10 @@ test: venv netlist
 
 lane: venv netlist
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) lane --corner tt
+
+# model bench at every corner, writes doc/boost_sweep.rst and BOOST_DEFAULT in model/defaults.py
+boost-sweep: venv netlist
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/boost_sweep.py
 
 signoff: venv netlist
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)

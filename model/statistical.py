@@ -61,19 +61,18 @@ class Eye:
         return np.array([np.interp(threshold_mv, self.thresholds_mv, row) for row in self.ber])
 
     def width_ui(self, threshold_mv=0.0, target=TARGET_BER):
-        """Widest opening in phase at the threshold, taken around the UI, in UI."""
+        """Widest opening in phase at the threshold, in UI."""
         step = self.phases_ps[1] - self.phases_ps[0]
-        return opening(self.threshold_column(threshold_mv), target, circular=True)[0] * step / self.unit_ps
+        return opening(self.threshold_column(threshold_mv), target, circular=False)[0] * step / self.unit_ps
 
     def centre_ps(self, threshold_mv=0.0, target=TARGET_BER):
         """Phase in the middle of the widest opening, from the pulse peak; the least error ratio when closed."""
         column = self.threshold_column(threshold_mv)
         step = self.phases_ps[1] - self.phases_ps[0]
-        length, start = opening(column, target, circular=True)
+        length, start = opening(column, target, circular=False)
         if length == 0:
             return float(self.phases_ps[int(np.argmin(column))])
-        middle = self.phases_ps[0] + (start + length / 2) * step
-        return float(np.mod(middle + self.unit_ps / 2, self.unit_ps) - self.unit_ps / 2)
+        return float(self.phases_ps[0] + (start + length / 2) * step)
 
     def height_mv(self, target=TARGET_BER):
         """Largest opening in threshold at any phase, zero when closed."""
@@ -213,8 +212,11 @@ def statistical_eye(pulse, unit_ps, noise_mv, jitter_ps, phase_step_ps=1.0, volt
     count = int(round(unit_ps / phase_step_ps))
     if count < 8 or abs(count * phase_step_ps - unit_ps) > 1e-6 * unit_ps:
         raise EyeError(f"phase step {phase_step_ps} ps does not divide the {unit_ps} ps UI")
-    phases = (np.arange(count) - count // 2) * phase_step_ps
-
+    # the phases run past the UI by the jitter's reach, because a sample pulled over the edge of the
+    # UI still decides the same bit, so the eye is not periodic under jitter
+    shifts, weights = jitter_weights(phase_step_ps, jitter_ps)
+    margin = int(np.max(np.abs(shifts)))
+    phases = (np.arange(-margin, count + margin) - count // 2) * phase_step_ps
     mains, others = zip(*(cursors(pulse, unit_ps, phase) for phase in phases))
     mains = np.array(mains)
     spread = np.array([np.sum(np.abs(row)) for row in others])
@@ -231,15 +233,15 @@ def statistical_eye(pulse, unit_ps, noise_mv, jitter_ps, phase_step_ps=1.0, volt
     grid = np.arange(-half, half + 1) * voltage_step_mv
 
     # a one fails below v and a zero above it, and the ISI is symmetric, so P(X > L) = P(X < -L)
-    ber = np.empty((count, thresholds.size))
+    ber = np.empty((phases.size, thresholds.size))
     for index, (main, row) in enumerate(zip(mains, others)):
         below = lower_tail(isi_distribution(row, grid), grid, noise_mv)
         ones_low = np.interp(thresholds - main, grid, below, left=0.0, right=1.0)
         zeros_high = np.interp(-thresholds - main, grid, below, left=0.0, right=1.0)
         ber[index] = 0.5 * (ones_low + zeros_high)
 
-    shifts, weights = jitter_weights(phase_step_ps, jitter_ps)
-    jittered = np.zeros_like(ber)
+    jittered = np.zeros((count, thresholds.size))
     for shift, weight in zip(shifts, weights):
-        jittered += weight * np.roll(ber, -shift, axis=0)
-    return Eye(unit_ps, phases, thresholds, jittered, mains, spread)
+        jittered += weight * ber[margin + shift:margin + shift + count]
+    kept = slice(margin, margin + count)
+    return Eye(unit_ps, phases[kept], thresholds, jittered, mains[kept], spread[kept])
