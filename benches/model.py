@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ngspice  # noqa: E402
 
 from model import blocks, link, statistical  # noqa: E402
-from model.build import eye_of, measure_corner, parameters, sampling_phases  # noqa: E402
+from model.build import front_end_eye, measure_corner, parameters, sampling_phases  # noqa: E402
 from model.defaults import BOOST_DEFAULT  # noqa: E402
 
 RATES = ((2e9, False, "2g"), (1e9, True, "1g"))
@@ -31,7 +31,7 @@ def eyes(runs):
     lines, found = [], {}
     for bit_rate, low_power, name in RATES:
         for boost in blocks.BOOSTS:
-            eye = eye_of(parameters(runs, bit_rate, low_power, boost))
+            eye = front_end_eye(runs.front_ends[(boost, low_power)], bit_rate)
             found[(name, boost)] = eye
             lines += [f"eye_width_{name}_ui_boost{boost} = {eye.width_ui():.4f}",
                       f"eye_height_{name}_mv_boost{boost} = {eye.height_mv():.2f}",

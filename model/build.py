@@ -100,6 +100,14 @@ def eye_of(parameters):
                                        parameters.jitter_ps_rms, phase_step_ps=unit / PHASE_POINTS)
 
 
+def front_end_eye(front_end, bit_rate):
+    """Statistical eye of one front-end run at one rate, with the pin noise referred to the sampler."""
+    unit = 1e12 / bit_rate
+    return statistical.statistical_eye(link.pulse_response(front_end, bit_rate), unit,
+                                       link.noise_at_sampler(front_end, bit_rate), JITTER_PS_RMS,
+                                       phase_step_ps=unit / PHASE_POINTS)
+
+
 def waveform(parameters, bits, times_ps):
     """CTLE output in mV without noise, y(t) = sum_k b_k p(t - k UI), bit 0 launched at t = 0.
 

@@ -40,10 +40,24 @@ class Pulse:
                          self.values_mv, left=0.0, right=0.0)
 
     @property
-    def peak_ps(self):
-        """Time of the largest sample, the middle one of a flat top."""
-        top = np.nonzero(self.values_mv >= np.max(self.values_mv) * (1 - 1e-9))[0]
-        return self.start_ps + self.step_ps * float(np.round(np.mean(top)))
+    def centre_ps(self):
+        """Middle of the main lobe at half its height, where the eye is centred.
+
+        The peak itself sits early in the flat top of a slow pulse, which would cut the eye off
+        at the end of the UI.
+        """
+        values = self.values_mv
+        peak = int(np.argmax(values))
+        half = values[peak] / 2
+        first = peak
+        while first > 0 and values[first - 1] >= half:
+            first -= 1
+        last = peak
+        while last < values.size - 1 and values[last + 1] >= half:
+            last += 1
+        rise = first - (values[first] - half) / (values[first] - values[first - 1]) if first > 0 else first
+        fall = last + (values[last] - half) / (values[last] - values[last + 1]) if last < values.size - 1 else last
+        return self.start_ps + self.step_ps * (rise + fall) / 2
 
 
 @dataclass(frozen=True)
@@ -130,9 +144,9 @@ def opening(ratios, target, circular):
 
 
 def cursors(pulse, unit_ps, phase_ps):
-    """Main cursor at the pulse peak plus phase, and every other cursor a whole UI away inside the pulse."""
+    """Main cursor at the lobe centre plus phase, and every other cursor a whole UI away inside the pulse."""
     last = pulse.start_ps + pulse.step_ps * (pulse.values_mv.size - 1)
-    centre = pulse.peak_ps + phase_ps
+    centre = pulse.centre_ps + phase_ps
     before = int(np.floor((centre - pulse.start_ps) / unit_ps))
     after = int(np.floor((last - centre) / unit_ps))
     offsets = np.arange(-before, after + 1)

@@ -47,6 +47,14 @@ def test_triangle_width_and_height():
     assert abs(eye.centre_ps()) <= 2.0
 
 
+def test_eye_is_centred_on_the_lobe_not_the_peak():
+    # a peak early in a long flat top must not cut the eye off at the end of the UI
+    values = np.where((TIMES >= 1000) & (TIMES < 1500), 100.0, 0.0)
+    values[1050] = 101.0
+    eye = statistical.statistical_eye(statistical.Pulse(0.0, 1.0, values), UNIT, 1.0, 4.0)
+    assert eye.width_ui() == pytest.approx(1 - 2 * norm.isf(2 * statistical.TARGET_BER) * 4.0 / UNIT, abs=0.01)
+
+
 def test_two_tap_inner_height():
     eye = statistical.statistical_eye(rectangle(100.0, (30.0,)), UNIT, 1.0, 0.0)
     assert eye.inner_height_mv == pytest.approx(2 * (100 - 30), abs=0.1)
@@ -66,7 +74,7 @@ def test_gaussian_tail_at_target():
 def test_width_closes_below_target():
     wide = statistical.statistical_eye(rectangle(7.2), UNIT, 1.0, 0.0)
     shut = statistical.statistical_eye(rectangle(6.9), UNIT, 1.0, 0.0)
-    assert wide.width_ui() == pytest.approx(1.0)
+    assert wide.width_ui() == pytest.approx(1.0, abs=0.005)
     assert shut.width_ui() == 0.0
 
 
@@ -138,7 +146,8 @@ def test_unity_front_end_gives_the_channel_pulse():
     # the channel's own pulse starts its rise at zero, half a ramp after the bench's bit boundary
     shift = 100.0 / 0.8 / 2
     assert np.max(pulse.values_mv) == pytest.approx(1e3 * np.max(reference), rel=0.01)
-    assert pulse.peak_ps + shift == pytest.approx(times[np.argmax(reference)] * 1e12, abs=3.0)
+    peak = pulse.start_ps + pulse.step_ps * np.argmax(pulse.values_mv)
+    assert peak + shift == pytest.approx(times[np.argmax(reference)] * 1e12, abs=3.0)
 
 
 def test_noise_follows_the_gain():
