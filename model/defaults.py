@@ -2,7 +2,7 @@
 
 # boost default of each rate, the code with the widest worst-corner model eye at 1e-12
 # (make boost-sweep); lp_mode forces code 0
-BOOST_DEFAULT = {2e9: 3, 1e9: 0}
+BOOST_DEFAULT = {2e9: 0, 1e9: 0}
 
 # mid codes, 15/16 and 7/8 straddle zero
 CTLE_OFFSET_MID = 16
