@@ -152,3 +152,21 @@ Clock skew in lp_mode at ss
 
 Delay code chosen from a square-wave clock
    The clock_delay bench first drove both lanes' pins straight from the transmitter, so the limiter saw a 400 mVppd square wave, while in the lane it sees the attenuated sine that leaves the channel. The limiter and converter are slower on that sine, and the codes taken from the bench left the lane's sample 84 ps past the eye centre at tt and 194 ps before it at ss. Both lanes of the bench now run through their own copy of the channel with the lane's PRBS7, and the bench measures the sampling edge against the mean CTLE crossing directly, modulo one UI, in place of comparing two single-edge latencies. Its predicted sampling phase agrees with the lane's within 3 ps at every corner, and the delay codes became 0 at tt, 6 at ss and 3 at ff. With the channel-fed clock the lp_mode clk to clkb skew at ss fell from 18.9 ps to 7.2 ps. Why the square wave gave more skew was not investigated.
+
+Model
+-----
+
+Operating point of the AC run in gmin stepping
+   With the whole rx_data_lane in the deck, every operating point of the front-end AC run went through gmin stepping on the demux flops, and the eight sweeps cost 70 CPU seconds. The run now uses rx_data_lane less its demux, read from the same file so that the wire loads stay the lane's own, and costs 15 CPU seconds at tt with unchanged gains.
+
+Pulse wrapped around its FFT span
+   The channel's skin and dielectric loss leave a tail that is still 0.1 % of the peak at 30 ns, so a 40 ns FFT wrapped the tail onto the start of the pulse. The FFT now spans 200 ns, and the kept pulse ends where it falls under 0.1 % of its peak.
+
+Eye cut off at the end of the UI
+   At 1 Gb/s the pulse peaks early in a long flat top, so a phase window centred on the peak ended while the eye was still open and the width read 0.874 UI. The window is now centred on the midpoint of the main lobe's half-height crossings.
+
+Jitter wrapped around the UI
+   Averaging the error ratio over jitter by rolling it around one UI treated a sample pulled over the edge of the UI as a sample from the other side of the same eye, which left a flat one-UI eye untouched by jitter. The phases now run ten sigma past both ends of the UI, where the same bit is decided from the next bit's slot.
+
+Wake deck over the CPU aim
+   The wake deck took 257 CPU seconds at tt, more than the model's whole aim of about 3 CPU minutes of block runs. The model runs it stopped at 400 ns, which gave the same 107 ns at tt for 131 CPU seconds.

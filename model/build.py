@@ -9,7 +9,7 @@ import numpy as np
 from model import blocks, link, statistical
 from model.parameters import SETTINGS, SliceParameters
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 
 import clock_delay  # noqa: E402
 

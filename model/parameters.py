@@ -23,6 +23,13 @@ class SliceParameters:
     and with cal_en high y and input_offset_mv are zero. Offsets drift with temperature by
     offset_drift_mv_per_c[s] per degree from 25 C, and both steps scale by (1 + step_tempco_per_c * (T - 25)).
     noise_mv_rms is the 1 mV rms pin noise referred to the sampler inputs by the front end's gain.
+
+    model/build.py fills these from block runs at the corner on nominal devices: the pulse from the
+    channel and the front end's AC run (kept while above 0.1 % of its peak, 1 ps a sample), the DAC
+    step and zero code from operating points in the burst state, one trim step for both samplers from
+    the even sampler's thresholds at codes 0 and 15, settle_ns from the wake deck, and the sampling
+    phases of the run's temperature only. The offsets, their drift, step_tempco_per_c and
+    odd_phase_error_ps keep their zero defaults.
     """
 
     corner: str

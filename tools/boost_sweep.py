@@ -88,6 +88,10 @@ def report(results, chosen, notes, date):
         lines += [f"Eye width and height at 1e-12 at the CTLE output. The width row's limit is {limit} UI.", ""]
         lines += table(rows, header) + [""]
         lines += [chosen[name], ""]
+    spent = [f"{corner} {results[corner]['cpu_s']:.0f}" for corner in CORNERS
+             if results[corner] and "cpu_s" in results[corner]]
+    if spent:
+        lines += ["CPU seconds of the model bench at each corner: " + ", ".join(spent) + ".", ""]
     if notes:
         lines += ["Failed runs", "-----------", ""] + [f"{corner}: {note}" for corner, note in notes.items()] + [""]
     return "\n".join(lines)
@@ -121,9 +125,11 @@ def main(arguments=None):
             chosen[name] = "No code was chosen, because a corner gave no width for every code."
             continue
         best = choose(widths, CORNERS, BOOSTS)
-        worst = min(widths[(corner, best)] for corner in CORNERS)
+        worst = {boost: min(widths[(corner, boost)] for corner in CORNERS) for boost in BOOSTS}
+        runner = max((boost for boost in BOOSTS if boost != best), key=lambda boost: worst[boost])
         picks[name] = best
-        chosen[name] = f"Code {best} has the widest worst-corner eye, {worst:.3f} UI."
+        chosen[name] = (f"Code {best} has the widest worst-corner eye, {worst[best]:.3f} UI. The next, code {runner}, "
+                        f"reaches {worst[runner]:.3f} UI at its worst corner.")
     if "1g" in picks:
         chosen["1g"] += (" lp_mode forces code 0 at 1 Gb/s, so the default stays 0" +
                          (" whatever the sweep shows." if picks["1g"] != 0 else ", which is also the sweep's choice."))
