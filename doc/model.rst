@@ -63,7 +63,7 @@ Block runs at the corner
      - operating points in the burst state (pins held equal at 0.2 V through 50 ohm, termination on, cal_en low) at offset codes 0, 1, 2, 4, 8, 15, 16 and 31
      - ctle_step_mv (least-squares slope), ctle_zero_code. A DAC that falls with the code or lies more than half a step off its line fails
    * - sampler trim
-     - even sampler on a static input through rppd, threshold at trim codes 0 and 15 by bisection (11 halvings of 60 mV)
+     - even sampler on a static input through rppd beside the odd one, threshold at trim codes 0 and 15 by bisection (11 halvings of 60 mV)
      - trim_step_mv, the mean step, used for both samplers
    * - wake
      - the deck of ``benches/wake.sp``, stopped at 400 ns instead of 700 ns
@@ -71,6 +71,8 @@ Block runs at the corner
    * - clock path
      - ``sampling_phases()`` through both channels at the run's temperature, with the rate's default boost
      - sampling_phase_ps
+
+The trim run costs about 17 CPU seconds against 9 CPU minutes for the sampler bench, which bisects all 16 codes. At tt on 2026-12-20 it gave a mean step of 5.00 mV, against 5.07 mV from the thresholds at codes 0 and 15 of the sampler bench in the same session, because that bench also loads the outputs with the demux flops and holds the input low before each search.
 
 The wake deck is stopped early to save about 40 % of its CPU time. The burst starts at 200 ns, so its last 20 windows still lie inside the burst, and at tt it gave the same 107 ns as the full deck. Offsets, their drift, the step temperature coefficient and the odd sampler's phase error stay at zero, because the runs use nominal devices and one temperature.
 

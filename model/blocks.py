@@ -255,7 +255,10 @@ def dac_line(codes, outputs_mv):
 
 
 def trim_deck(header, netlist, corner):
-    """Even sampler on a 0.8 V input through rppd, threshold of trim codes 0 and 15 by bisection."""
+    """Even sampler on a 0.8 V input through rppd, threshold of trim codes 0 and 15 by bisection.
+
+    The input source, its load and the clock drivers are those of the sampler bench.
+    """
     lines = include_lines(f"sampler trim at {corner}", header, netlist, lane=False)
     lines += ["", "vvdd vdd 0 {vdd}",
               "* clock through stdcell drivers, rising near 0.5 ns of every 1 ns period",
@@ -268,6 +271,10 @@ def trim_deck(header, netlist, corner):
               "vtrim0 trim0 0 0", "vtrim1 trim1 0 0", "vtrim2 trim2 0 0", "vtrim3 trim3 0 0",
               "xsampler inp inn clk outp outn trim0 trim1 trim2 trim3 vdd 0 rx_sampler",
               "xwire_out_p outp 0 cparasitic c=10f", "xwire_out_n outn 0 cparasitic c=2f",
+              "* the odd sampler at mid code on the same input, for its kickback",
+              "vodd_low odd_low 0 0", "vodd_high odd_high 0 {vdd}",
+              "xodd inp inn clock_b odd_p odd_n odd_low odd_low odd_low odd_high vdd 0 rx_sampler",
+              "xwire_odd_p odd_p 0 cparasitic c=10f", "xwire_odd_n odd_n 0 cparasitic c=2f",
               "", ".control", "set num_threads=1", "op", "let supply = v(vdd)", "set supplyv = $&supply",
               "destroy all"]
     for code in (0, 15):
