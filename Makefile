@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane signoff clean rtl rtl-check boost-sweep
+.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep
 
 all: netlist
 
@@ -39,6 +39,9 @@ lane: venv netlist
 boost-sweep: venv netlist
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/boost_sweep.py
 
+logic: venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/logic.py
+
 signoff: venv netlist
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
@@ -53,8 +56,9 @@ RTL_SOURCES := rtl/rx_pkg.sv $(filter-out rtl/rx_pkg.sv,$(sort $(wildcard rtl/*.
 
 rtl-check:
 	@mkdir -p build/rtl
+	echo '+timescale+1ns/1ps' > build/rtl/timescale.cf
 	set -e; for bench in $(basename $(notdir $(wildcard tests/rtl/tb_*.sv))); do \
-		iverilog -g2012 -Wall -o build/rtl/$$bench.vvp $(RTL_SOURCES) tests/rtl/$$bench.sv; \
+		iverilog -g2012 -Wall -c build/rtl/timescale.cf -o build/rtl/$$bench.vvp $(RTL_SOURCES) tests/rtl/$$bench.sv; \
 		vvp -n build/rtl/$$bench.vvp | tee build/rtl/$$bench.log; \
 		grep -q '^PASS' build/rtl/$$bench.log; \
 	done

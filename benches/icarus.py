@@ -1,6 +1,5 @@
 """rx_logic in Icarus under cocotb, built once a folder and run by test module."""
 
-import os
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -37,17 +36,20 @@ def build(folder):
     return runner
 
 
-def run(folder, module, testcase=None, env=None, seed=1):
+def run(folder, module, testcase=None, env=None, seed=1, test_filter=None):
     """Run one cocotb module and return {test name: passed} from its results file."""
     folder = Path(folder)
     runner = build(folder)
     results = folder / f"{module}.xml"
     if results.exists():
         results.unlink()
-    path = os.pathsep.join([str(ROOT), str(ROOT / "benches")] + sys.path)
-    extra = {"PYTHONPATH": path, **(env or {})}
+    # the runner hands this process's sys.path to the simulator as PYTHONPATH
+    for folder_on_path in (str(ROOT / "benches"), str(ROOT)):
+        if folder_on_path not in sys.path:
+            sys.path.insert(0, folder_on_path)
+    extra = dict(env or {})
     try:
-        runner.test(test_module=module, hdl_toplevel=TOP, testcase=testcase, seed=seed,
+        runner.test(test_module=module, hdl_toplevel=TOP, testcase=testcase, test_filter=test_filter, seed=seed,
                     build_dir=folder / "sim_build", test_dir=folder, results_xml=str(results),
                     extra_env=extra, timescale=TIMESCALE, log_file=folder / f"{module}.log")
     except Exception as error:
@@ -60,8 +62,12 @@ def run(folder, module, testcase=None, env=None, seed=1):
 def read_results(path):
     if not Path(path).exists():
         raise SimulationError(f"no results file {path}")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise SimulationError(f"{path} cannot be read: {error}") from error
     outcome = {}
-    for case in ElementTree.parse(path).getroot().iter("testcase"):
+    for case in root.iter("testcase"):
         failed = any(child.tag in ("failure", "error") for child in case)
         skipped = any(child.tag == "skipped" for child in case)
         if skipped:

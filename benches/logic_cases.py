@@ -69,7 +69,7 @@ async def nominal_power_up(dut):
 
 
 @cocotb.test()
-@cocotb.parametrize(case=[(item["name"], item) for item in CASES["opposed_offsets"]])
+@cocotb.parametrize(case=[cocotb.Param(item, item["name"]) for item in CASES["opposed_offsets"]])
 async def opposed_offsets(dut, case):
     sampler = [value + case["ctle_mv"] for value in case["sampler_mv"]]
     parameters = nominal(sampler_offset_mv=sampler, input_offset_mv=0.0)
@@ -113,9 +113,9 @@ async def eye_run(dut, shift_ps):
 
 
 @cocotb.test()
-@cocotb.parametrize(shift=list(CASES["eye_shifts_ps"].items()))
+@cocotb.parametrize(shift=[cocotb.Param(value, f"{value:+.0f}ps") for value in CASES["eye_shifts_ps"]])
 async def wide_eye_shifted(dut, shift):
-    await eye_run(dut, shift[1])
+    await eye_run(dut, shift)
 
 
 @cocotb.test()
@@ -144,6 +144,7 @@ async def lp_gap_during_retune(dut):
     await bench.wait_state("retune", 400, "retune after the first burst")
     status = await bench.wait_state(("wake", "idle"), 100, "wake out of the retune")
     check(status["state"] == "wake", "the retune ran to idle, so the gap did not cut it short")
+    await bench.wait_words(3)
     codes = (bench.codes.offset, bench.codes.trim_even, bench.codes.trim_odd)
     check(codes == kept, f"codes {codes} after the cut retune, {kept} before it")
 
@@ -153,18 +154,34 @@ async def lp_gap_during_retune(dut):
     await bench.stop()
 
 
+async def ramp(bench, start_c, end_c, words):
+    for word in range(words + 1):
+        bench.temperature = start_c + (end_c - start_c) * word / words
+        await bench.wait_words(1)
+
+
 @cocotb.test()
 async def temperature_ramp(dut):
     bench = SliceBench(dut, nominal())
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
     held = bench.codes.setting
-    for temp in CASES["ramp_temperatures_c"]:
-        bench.temperature = temp
+
+    # bursts one after another while the temperature ramps, and one more at its end
+    start, end = CASES["ramp_c"]
+    words = int(CASES["ramp_us"] * 1e3 / bench.word_ns)
+    bench.temperature = start
+    ramping = cocotb.start_soon(ramp(bench, start, end, words))
+    bursts = 0
+    while bursts == 0 or not ramping.done() or at != end:
+        at = bench.temperature
         _, errors, counted = await plain_burst(bench)
-        check(bench.codes.setting == held, f"setting moved from {held} to {bench.codes.setting} at {temp} C")
-        check(errors == 0 and counted > 0, f"{errors} PRBS7 errors in {counted} bits at {temp} C")
+        bursts += 1
+        dut._log.info(f"burst {bursts} from {at:.0f} C to {bench.temperature:.0f} C: {errors} errors in {counted} bits")
+        check(bench.codes.setting == held, f"setting moved from {held} to {bench.codes.setting} near {at:.0f} C")
+        check(errors == 0 and counted > 0, f"{errors} PRBS7 errors in {counted} bits from {at:.0f} C")
         check_residual(bench)
+    check(bursts >= 4, f"only {bursts} bursts during the ramp")
     await bench.stop()
 
 
@@ -177,6 +194,8 @@ async def wake_from_idle(dut):
     bench.send_idle(CASES["idle_before_wake_ns"])
     await bench.wait_pins_sent()
     check(not bench.codes.data_bias_en, "data bias still on in idle")
+    idle = (bench.codes.offset, bench.codes.trim_even, bench.codes.trim_odd, bench.codes.setting)
+    check(idle == held, f"codes {idle} in idle against {held} held")
 
     first, _ = bench.send_burst(prbs_payload(CASES["burst_payload_bits"]))
     await bench.wait_pins_sent()
@@ -217,8 +236,8 @@ async def forced_timeout(dut, state):
         dut.offset_loop.done.value = Force(0)
         forced.append(dut.offset_loop.done)
     elif state == "train":
-        await bench.write(ADDR_CONTROL, 1 | (2 << 2))
-        bench.send_burst(prbs_payload(60000))
+        await bench.write(ADDR_CONTROL, bench.control(train=True))
+        bench.send_burst(prbs_payload(80000))
         await bench.wait_state("hs_data", 800, "hs_data")
         dut.prbs_check.checked.value = Force(0)
         forced.append(dut.prbs_check.checked)
@@ -231,14 +250,17 @@ async def forced_timeout(dut, state):
         raise BenchError(f"the {state} time-out never fired")
     for signal in forced:
         signal.value = Release()
-    await bench.wait_words(4)
+    # the pins pass two synchronisers before the idle timer sees LP-11 again
+    bench.pins.rest = bitlevel.LP11
+    await bench.wait_words(10)
 
     status = await bench.status()
     expected = ("hs_data", "retune", "idle") if state == "train" else ("idle",)
     check(status["state"] in expected, f"{state} time-out left the sequencer in {status['state']}")
     check(await bench.timeouts() == bit, f"time-outs {await bench.timeouts():#x}, expected only {bit:#x}")
     await bench.write(ADDR_TIMEOUT, bit)
-    check(await bench.timeouts() == 0, "time-out bit does not clear")
+    left = await bench.timeouts()
+    check(left == 0, f"time-outs {left:#x} after clearing {bit:#x}, state {(await bench.status())['state']}")
     bench.running = False
 
 
@@ -279,5 +301,5 @@ async def registers(dut):
     check(await bench.read(ADDR_CONTROL) == 0b11110, "control does not read back")
     await bench.wait_words(4)
     check(bench.codes.lp_mode == 1 and bench.codes.boost == 0, "rate_low does not set lp_mode and boost 0")
-    await bench.write(ADDR_CONTROL, 2 << 2)
+    await bench.write(ADDR_CONTROL, bench.control())
     await bench.stop()

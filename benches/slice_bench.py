@@ -6,7 +6,7 @@ import os
 from pathlib import Path
 
 import numpy as np
-from cocotb.triggers import Timer
+from cocotb.triggers import FallingEdge, Timer
 
 from model import bitlevel
 from model.bitlevel import HS_ONE, HS_ZERO, LP00, LP01, LP11, BitLevelSlice, Codes
@@ -35,6 +35,9 @@ ADDR_BITS_LOW = 0x9
 ADDR_BITS_HIGH = 0xA
 ADDR_WINDOW = 0xB
 
+# margin of the delay search in trim steps, the reset value
+MARGIN_STEPS = 2
+
 # words allowed for power-up calibration and for a training search
 POWER_UP_WORDS = 1500
 TRAIN_WORDS = 4000
@@ -62,8 +65,9 @@ def raised_cosine(x):
 def slice_from_case(case):
     """SliceParameters from a case's cursors and delay line.
 
-    The pulse is a sum of raised-cosine bumps of half-width edge_ui, one a cursor, so at the cursor
-    times it equals the cursor values. A setting's phase is base + fine step * delay + coarse step *
+    The pulse is a sum of raised-cosine bumps of half-width edge_ui, one a cursor. With edge_ui at
+    one the pulse meets the cursor values at the cursor times, and wider bumps close the eye further
+    by spilling into the neighbouring cursors. A setting's phase is base + fine step * delay + coarse step *
     delay_coarse at each temperature.
     """
     bit_rate = float(case["bit_rate"])
@@ -306,6 +310,14 @@ class SliceBench:
         dut.rst_n.value = 1
         await self.wait_words(2)
 
+        # rate and boost of the model, written before the settle wait of power-up ends
+        if not self.parameters.low_power:
+            await self.write(ADDR_BOOST, self.parameters.boost)
+        await self.write(ADDR_CONTROL, self.control())
+
+    def control(self, train=False):
+        return int(train) | int(self.parameters.low_power) << 1 | MARGIN_STEPS << 2
+
     async def stop(self):
         self.running = False
         await self.wait_words(1)
@@ -319,11 +331,13 @@ class SliceBench:
 
     # registers
     async def write(self, address, value):
+        # drive on falling edges, so that exactly one rising edge sees reg_write high
         dut = self.dut
+        await FallingEdge(dut.clk_word)
         dut.reg_addr.value = address
         dut.reg_wdata.value = value
         dut.reg_write.value = 1
-        await self.wait_words(1)
+        await FallingEdge(dut.clk_word)
         dut.reg_write.value = 0
         await self.wait_words(1)
 
@@ -418,7 +432,7 @@ async def power_up(bench):
 
 async def train_burst(bench, payload_bits):
     """A burst with a training request; returns the status once the slice is back in idle."""
-    await bench.write(ADDR_CONTROL, 1 | (2 << 2))
+    await bench.write(ADDR_CONTROL, bench.control(train=True))
     bench.send_burst(prbs_payload(payload_bits))
     status = await bench.wait_state(("hs_data",), 600, "hs_data")
     for _ in range(TRAIN_WORDS):

@@ -9,7 +9,9 @@ set sources [concat rtl/rx_pkg.sv [lsort [lsearch -all -inline -not [glob rtl/*.
 yosys read_slang --top rx_logic {*}$sources
 
 yosys hierarchy -check -top rx_logic
+# slang turns an incomplete always_comb into a loop rather than a latch, so check catches that case
 yosys proc
+yosys check -assert
 yosys select -assert-none t:\$dlatch t:\$adlatch t:\$dlatchsr
 
 yosys synth -top rx_logic -flatten
@@ -22,7 +24,7 @@ yosys hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys setundef -zero
 
 yosys check -assert -noinit
-yosys select -assert-none t:sg13g2_dl*
+yosys select -assert-none t:sg13g2_dl* t:\$*
 
 yosys tee -o $out/stat.txt stat -liberty $liberty
 yosys write_verilog -noattr $out/rx_logic.v

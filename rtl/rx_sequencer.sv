@@ -49,7 +49,7 @@ module rx_sequencer
     endcase
   endfunction
 
-  // the idle timer runs only while the pins have not been at lp-11, and the burst timer only while training
+  // in hs data only a delay search can time out
   assign expired = timer == limit(state) && !(state == ST_HS_DATA && !train_busy);
 
   always_comb begin
@@ -160,13 +160,15 @@ module rx_sequencer
     end else begin
       state <= next;
 
+      // the idle timer runs only while the pins have not been back at lp-11
       if (next != state || (state == ST_IDLE && armed))
         timer <= '0;
       else if (!expired && timer != '1)
         timer <= timer + 1'b1;
 
-      // lp-01 counts only after lp-11, so an escape entry or a stuck pin disarms
-      if (next != ST_IDLE)
+      // lp-01 counts only after lp-11, so an escape entry or a stuck pin disarms. The arm is kept through
+      // calibration and retune, so that an lp-01 in the cycle a retune ends still wakes.
+      if (state == ST_WAKE || state == ST_HS_ENTRY || state == ST_HS_DATA)
         armed <= 1'b0;
       else if (lp11)
         armed <= 1'b1;
