@@ -14,7 +14,7 @@ where A, B, C and D are the channel's chain parameters. The front end from the p
 
     p(t) = IFFT[ S(f) H_pins(f) H_fe(f) ],
 
-with S(f) the spectrum of one +1 bit. The FFT runs over 200 ns at 1 ps, because the skin and dielectric loss leave a tail that falls only as about 1/t. The pulse is kept from the first to the last sample above 0.1 % of its peak, which drops a tail worth at most about 0.5 mV rms of ISI. Above 20 GHz the channel has removed the signal (91 dB of loss), and H_fe is taken as zero there. The CTLE output is
+with S(f) the spectrum of one +1 bit. The FFT runs over 200 ns at 1 ps, because the skin and dielectric loss leave a tail that falls only as about 1/t. The pulse is kept from the first to the last sample above 0.1 % of its peak (about 20 ns at 2 Gb/s). Keeping it down to 0.01 % (85 ns) narrowed the 2 Gb/s eye at tt and boost 0 by 0.004 UI and lowered the noise-free inner eye by 9 mV, for about four times the CPU time, in a design run on the front-end tables of 2026-12-20. Above 20 GHz the channel has removed the signal (91 dB of loss), and H_fe is taken as zero there. The CTLE output is
 
     y(t) = sum_k b_k p(t - k UI),
 
