@@ -218,3 +218,11 @@ def test_boost_choice_takes_the_worst_corner_in_both_orders():
 def test_boost_choice_fails_on_a_missing_corner():
     with pytest.raises(KeyError):
         boost_sweep.choose({("tt", 0): 0.8}, ["tt", "ss"], [0])
+
+
+def test_front_lane_keeps_the_wire_loads_and_drops_the_demux():
+    text = blocks.front_lane_text()
+    assert "rx_demux" not in text
+    assert text.count("cparasitic") == blocks.DATA_LANE.read_text().count("cparasitic")
+    ports = text.splitlines()[0].split()[2:]
+    assert "clk_word" not in ports and "data0" not in ports and ports[:2] == ["dp", "dn"]
