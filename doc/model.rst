@@ -110,6 +110,62 @@ The bench prints wake_ns only when ``sampling_phases()`` exists in ``benches/clo
 
 The boost default of each rate comes from the sweep in ``doc/boost_sweep.rst`` (``make boost-sweep``).
 
+Results
+-------
+
+The figures below were printed by the model bench at each corner during ``make boost-sweep`` on 2026-12-20, on the schematic, with boost 0 at both rates. The logic's wake was not run, because ``sampling_phases()`` was not yet in ``benches/clock_delay.py``, so the CPU time covers the block runs and the eyes only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - eye width at 2 Gb/s (UI)
+     - 0.778
+     - 0.773
+     - 0.776
+   * - eye height at 2 Gb/s (mV)
+     - 158.8
+     - 168.2
+     - 134.8
+   * - eye width at 1 Gb/s, lp_mode (UI)
+     - 0.899
+     - 0.886
+     - 0.912
+   * - eye height at 1 Gb/s, lp_mode (mV)
+     - 155.8
+     - 154.8
+     - 143.2
+   * - noise-free inner eye at 2 Gb/s (mV)
+     - 170.4
+     - 180.4
+     - 145.0
+   * - pin noise at the sampler, 2 Gb/s (mV rms)
+     - 1.71
+     - 1.69
+     - 1.60
+   * - CTLE DAC step (mV a code)
+     - 5.09
+     - 5.63
+     - 4.63
+   * - sampler trim step (mV a code)
+     - 5.00
+     - 4.73
+     - 5.69
+   * - wake deck settle time (ns)
+     - 107
+     - 104
+     - 108
+   * - CPU seconds
+     - 175
+     - 186
+     - 210
+
+At boost 3 and tt the first post-cursor at 2 Gb/s is -15.7 mV against -2.9 mV at boost 0, and the noise-free inner eye falls from 170.4 to 145.8 mV, which agrees with the lane's 147.3 mV at boost 3 in the last CI run. The CTLE over-equalises this channel, so the sweep chose the least boost.
+
 Plots
 -----
 
