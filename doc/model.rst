@@ -164,7 +164,7 @@ The figures below were printed by the model bench at each corner during ``make b
      - 186
      - 210
 
-At boost 3 and tt the first post-cursor at 2 Gb/s is -15.7 mV against -2.9 mV at boost 0, and the noise-free inner eye falls from 170.4 to 145.8 mV, which agrees with the lane's 147.3 mV at boost 3 in the last CI run. The CTLE over-equalises this channel, so the sweep chose the least boost.
+At tt and 2 Gb/s the pulse one UI after its peak is -15.7 mV at boost 3 against -2.9 mV at boost 0 (peaks of 103.5 and 110.4 mV), and the noise-free inner eye falls from 170.4 to 145.8 mV, which agrees with the lane's 147.3 mV at boost 3 in the last CI run. The CTLE over-equalises this channel, so the sweep chose the least boost.
 
 Plots
 -----
