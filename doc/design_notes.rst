@@ -182,3 +182,21 @@ Training burst lost at the reset setting
 
 Delay centre off at 1 Gb/s
    At 1 Gb/s the model eye (0.73 UI, 662 ps at the search's +-2 trim steps) is nearly as wide as the 32 settings (775 ps at tt), so the passing run usually ends at setting 0 or 31 and its centre is not the eye centre. Four of the seven 1 Gb/s positions that trained ended 54 to 114 ps from the centre against 50 ps. These cases stay in the logic bench as listed misses.
+
+Model
+-----
+
+Operating point of the AC run in gmin stepping
+   With the whole rx_data_lane in the deck, every operating point of the front-end AC run went through gmin stepping on the demux flops, and the eight sweeps cost 70 CPU seconds. The run now uses rx_data_lane less its demux, read from the same file so that the wire loads stay the lane's own, and costs 15 CPU seconds at tt with unchanged gains.
+
+Pulse wrapped around its FFT span
+   The channel's skin and dielectric loss leave a tail that is still 0.1 % of the peak at 30 ns, so a 40 ns FFT wrapped the tail onto the start of the pulse. The FFT now spans 200 ns, and the kept pulse ends where it falls under 0.1 % of its peak.
+
+Eye cut off at the end of the UI
+   At 1 Gb/s the pulse peaks early in a long flat top, so a phase window centred on the peak ended while the eye was still open and the width read 0.874 UI. The window is now centred on the midpoint of the main lobe's half-height crossings.
+
+Jitter wrapped around the UI
+   Averaging the error ratio over jitter by rolling it around one UI treated a sample pulled over the edge of the UI as a sample from the other side of the same eye, which left a flat one-UI eye untouched by jitter. The phases now run ten sigma past both ends of the UI, where the same bit is decided from the next bit's slot.
+
+Wake deck over the CPU aim
+   The wake deck took 257 CPU seconds at tt, more than the model's whole aim of about 3 CPU minutes of block runs. The model runs it stopped at 400 ns, which gave the same 107 ns at tt for 131 CPU seconds.
