@@ -2,15 +2,20 @@
 
 import argparse
 import math
+import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 from transmitter import Transmitter, prbs7, source_lines  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/rx_data_lane.spice", "spice/rx_clock_lane.spice", "spice/rx_slice.spice"]
@@ -46,6 +51,7 @@ DELAY = {"tt": 0, "ss": 6, "ff": 3}
 
 BIAS_CURRENT = 100e-6
 SEED = 0x7F
+TRAIN_SEED = 1
 
 # Bits before the compared window let the clock, which arrives 4 ns after the start through its
 # channel, and the AC-coupled converter settle. The latency search spans 0 to 32 bits (16 ns), wider
@@ -157,6 +163,10 @@ def deck(setup, sent):
     return "\n".join(lines)
 
 
+def eye_indices(sent):
+    return range(SETTLE_BITS, len(sent) - max(CHANNEL_LAGS) - 1)
+
+
 def analyse(setup, sent, table):
     unit = setup.unit_interval
     time = table["time"]
@@ -173,18 +183,64 @@ def analyse(setup, sent, table):
     start, stop = read_times[max(compared_from, 0)], read_times[-1]
     energy = measure.energy_per_bit(time, table["charge"], setup.vdd, setup.bit_rate, start, stop)
 
-    indices = range(SETTLE_BITS, len(sent) - max(CHANNEL_LAGS) - 1)
     phases = [step * unit / PHASE_STEPS for step in range(PHASE_STEPS)]
-    eye = measure.eye(time, table["ctle"], sent, indices, lambda index: index * unit, unit, CHANNEL_LAGS, phases)
+    eye = measure.eye(time, table["ctle"], sent, eye_indices(sent), lambda index: index * unit, unit, CHANNEL_LAGS,
+                      phases)
     return comparison, eye, energy
 
 
 def simulate(setup):
-    setup.codes = setup.codes or default_codes(setup.corner, setup.low_power)
+    """The transistor lane with setup.codes; the comparison, CTLE eye, energy, bits sent and waveforms."""
     sent = prbs7(setup.stop_bits + 1, SEED)
     ngspice.run(deck(setup, sent), setup.folder, "lane")
     table = measure.read_table(Path(setup.folder) / "lane.dat")
-    return analyse(setup, sent, table)
+    return (*analyse(setup, sent, table), sent, table)
+
+
+def trained_codes(found, folder, bit_rate, low_power):
+    """Block runs at the corner, the model built from them, and the codes the RTL trains on it."""
+    import train
+    from model import build
+    from model.defaults import BOOST_DEFAULT
+
+    boost = 0 if low_power else BOOST_DEFAULT[bit_rate]
+    runs = build.measure_corner(found["header"], found["netlist"], folder / "blocks", found["corner"], found["vdd"],
+                                wake=False)
+    phases = build.sampling_phases(found["header"], found["netlist"], folder / "clock_delay", found["corner"],
+                                   found["vdd"], low_power, boost)
+    parameters = build.parameters(runs, bit_rate, low_power, boost, phases)
+    trained = train.train(parameters, folder / "train", TRAIN_SEED)
+    codes = {name: trained[name] for name in ("boost", "ctle_offset", "trim_even", "trim_odd", "delay", "delay_coarse")}
+    return parameters, codes, trained["cal_fail"]
+
+
+def model_height(parameters, sent, eye, indices, unit):
+    """The model's inner eye height, without noise, on the lane's bits at the lane's lag and phase."""
+    from model import build
+
+    indices = np.asarray(indices, dtype=int)
+    instants = (indices + eye.lag) * unit + eye.phase
+    signs = 2 * np.asarray(sent, dtype=int) - 1
+    output = build.waveform(parameters, signs, instants * 1e12) * 1e-3
+    return measure.inner_height(output, np.asarray(sent, dtype=int)[indices])
+
+
+def sampling_error(table, unit, vdd, after):
+    """Mean rising edge of clk and clkb after the mean CTLE crossing, less half a UI, in [-UI/2, UI/2)."""
+    from clock_delay import mean_phase
+
+    time = table["time"]
+    ctle = measure.crossings(time, table["ctle"], 0.0)
+    edges = np.concatenate([measure.crossings(time, table["clock"], vdd / 2, +1),
+                            measure.crossings(time, table["clock_bar"], vdd / 2, +1)])
+    crossing = mean_phase(ctle[ctle > after], unit)
+    return mean_phase(edges[edges > after] - crossing, unit) - unit / 2
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it waited for, ngspice and Icarus included."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 def main(arguments=None):
@@ -194,21 +250,32 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         found = ngspice.environment()
-        setup = Setup(found["corner"], found["vdd"], Path(found["header"]), Path(found["netlist"]),
-                      Path(found["folder"]) / "lane", options.bit_rate, options.low_power)
-        comparison, eye, energy = simulate(setup)
-    except (ngspice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
+        folder = Path(found["folder"])
+        parameters, codes, cal_fail = trained_codes(found, folder, options.bit_rate, options.low_power)
+        setup = Setup(found["corner"], found["vdd"], Path(found["header"]), Path(found["netlist"]), folder / "lane",
+                      options.bit_rate, options.low_power, codes=codes)
+        comparison, eye, energy, sent, table = simulate(setup)
+        unit = setup.unit_interval
+        if eye.height <= 0:
+            raise measure.MeasureError(f"the CTLE eye is closed ({eye.height * 1e3:.1f} mV), so no model error is defined")
+        predicted = model_height(parameters, sent, eye, eye_indices(sent), unit)
+        placement = sampling_error(table, unit, setup.vdd, SETTLE_BITS * unit)
+    except (ngspice.SimulationError, measure.MeasureError, OSError, ValueError, RuntimeError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
     print(f"errors = {comparison.errors}")
     print(f"bits = {comparison.bits}")
     print(f"ctle_eye_mv = {eye.height * 1e3:.2f}")
     print(f"energy_pj_per_bit = {energy * 1e12:.3f}")
-    for name, value in setup.codes.items():
+    print(f"model_ctle_eye_mv = {predicted * 1e3:.2f}")
+    print(f"model_error_pct = {abs(predicted - eye.height) / eye.height * 100:.2f}")
+    print(f"sampling_error_ps = {placement * 1e12:.1f}")
+    for name, value in codes.items():
         print(f"{name} = {value}")
+    print(f"cal_fail = {cal_fail}")
     print(f"latency_bits = {comparison.latency}")
     print(f"simulated_bits = {setup.stop_bits}")
-    print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 0
 
 

@@ -1,7 +1,7 @@
 package rx_pkg;
 
   // register reset values
-  localparam logic [1:0] BOOST_DEFAULT_2G = 2'd3;
+  localparam logic [1:0] BOOST_DEFAULT_2G = 2'd0;
   localparam logic [1:0] BOOST_DEFAULT_1G = 2'd0;
   localparam logic [7:0] SETTLE_WAIT_WORDS = 8'd32;
   localparam logic [2:0] MARGIN_STEPS = 3'd2;
