@@ -155,7 +155,7 @@ Registers
    * - 0x1
      - boost_2g
      - 1:0
-     - 3
+     - 0
      - rw
      - Boost code at 2 Gb/s
    * - 0x1
@@ -261,7 +261,7 @@ Registers
      - ro
      - Length of that run
 
-The boost default of each rate follows the model's boost sweep (3 at 2 Gb/s, 0 at 1 Gb/s), and ``tests/test_rtl_defaults.py`` checks that the reset values in ``rx_pkg`` agree with ``model/defaults.py``. The rate must be changed only in idle, because it changes the word clock. To hold a set of codes for a wake, the codes are written to 0x3, 0x4 and 0x5 in idle.
+The boost default of each rate follows the model's boost sweep (0 at both rates, from the sweep of doc/boost_sweep.rst), and ``tests/test_rtl_defaults.py`` checks that the reset values in ``rx_pkg`` agree with ``model/defaults.py``. The rate must be changed only in idle, because it changes the word clock. To hold a set of codes for a wake, the codes are written to 0x3, 0x4 and 0x5 in idle.
 
 Verification and synthesis
 --------------------------

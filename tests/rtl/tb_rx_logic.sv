@@ -171,7 +171,7 @@ module tb_rx_logic;
   end
 
   logic [56:0] outputs;
-  logic [15:0] reset_values [16] = '{16'h0008, 16'h0003, 16'h0020, 16'h0010, 16'h0088, 16'h0010, 16'h0000,
+  logic [15:0] reset_values [16] = '{16'h0008, {12'h000, rx_pkg::BOOST_DEFAULT_1G, rx_pkg::BOOST_DEFAULT_2G}, 16'h0020, 16'h0010, 16'h0088, 16'h0010, 16'h0000,
                                      16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000,
                                      16'h0000, 16'h0000};
   int unknown_bits, missed;
@@ -192,7 +192,7 @@ module tb_rx_logic;
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
     $display("reset unknown bits = %0d", unknown_bits);
     check(unknown_bits == 0, "X on an output after reset");
-    check(boost == 2'd3 && offset == 5'd16 && trim_even == 4'd8 && trim_odd == 4'd8, "reset codes");
+    check(boost == rx_pkg::BOOST_DEFAULT_2G && offset == 5'd16 && trim_even == 4'd8 && trim_odd == 4'd8, "reset codes");
     for (int address = 0; address < 16; address++) begin
       reg_addr = address;
       #0.1;
