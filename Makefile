@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane signoff clean
+.PHONY: all netlist venv test lane signoff crossed clean
 
 all: netlist
 
@@ -38,5 +38,9 @@ lane: venv netlist
 signoff: venv netlist
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
+# block benches at the crossed corners, outside CI
+crossed: venv netlist
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/crossed_corners.py $(CROSSED_FLAGS)
+
 clean:
-	rm -rf build/netlist build/signoff build/runs
+	rm -rf build/netlist build/signoff build/runs build/crossed

@@ -1,0 +1,106 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import crossed_corners  # noqa: E402
+
+CONFIG = """
+kind = "models"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "cold"
+process = "ss"
+vdd = 1.14
+temp = -40
+res = "wcs"
+
+[[corner]]
+name = "hot"
+process = "ff"
+vdd = 1.14
+temp = 125
+res = "bcs"
+
+[[spec]]
+name = "termination"
+figure = "term.r_diff_ohm"
+min = 85
+max = 115
+unit = "ohm"
+"""
+
+
+def save_run(runs, corner, output, returncode=0):
+    folder = runs / "term" / corner
+    folder.mkdir(parents=True)
+    (folder / "signoff.out").write_text(output)
+    record = {"returncode": returncode, "cpu_seconds": 2.5, "date": "2026-01-01 00:00 UTC"}
+    (folder / "run.json").write_text(json.dumps(record))
+
+
+def printed(corner, value, status):
+    return (
+        f"term {corner}: r_diff_ohm={value}, r_switch_ohm=2.5\n"
+        f"row termination, {status} on the schematic: {value} ohm (at least 85, at most 115) at {corner}\n"
+        "Not a sign-off.\n"
+    )
+
+
+def document(tmp_path, outputs):
+    config = tmp_path / "crossed.toml"
+    config.write_text(CONFIG)
+    runs = tmp_path / "runs"
+    for corner, (output, returncode) in outputs.items():
+        save_run(runs, corner, output, returncode)
+    target = tmp_path / "crossed.rst"
+    failures = crossed_corners.write_document(config, ["term"], runs, target)
+    return failures, target.read_text()
+
+
+def test_read_run(tmp_path):
+    save_run(tmp_path, "cold", printed("cold", 107.65, "met"))
+    run = crossed_corners.read_run(tmp_path / "term" / "cold")
+    assert run["figures"] == {"r_diff_ohm": "107.65", "r_switch_ohm": "2.5"}
+    assert run["verdicts"] == {"termination": "met"}
+
+
+@pytest.mark.parametrize("missed", ["cold", "hot"])
+def test_miss_is_marked_at_its_own_corner(tmp_path, missed):
+    met = "hot" if missed == "cold" else "cold"
+    failures, text = document(tmp_path, {
+        missed: (printed(missed, 84.1, "missed"), 0),
+        met: (printed(met, 91.7, "met"), 0),
+    })
+    assert failures == [f"term.r_diff_ohm at {missed}: 84.1 against 85 to 115 ohm"]
+    assert "**84.1 MISSED**" in text
+    assert "**91.7" not in text
+
+
+def test_bench_that_did_not_finish_is_a_miss(tmp_path):
+    failures, text = document(tmp_path, {
+        "cold": ("ngspice error\n", 1),
+        "hot": (printed("hot", 91.7, "met"), 0),
+    })
+    assert "term at cold did not run to the end" in failures
+    assert "**no figure**" in text
+
+
+def test_figure_without_verdict_is_a_miss(tmp_path):
+    failures, _ = document(tmp_path, {
+        "cold": ("term cold: r_diff_ohm=99.0\n", 0),
+        "hot": (printed("hot", 91.7, "met"), 0),
+    })
+    assert failures == ["term.r_diff_ohm at cold has no verdict"]
+
+
+def test_missing_output_fails(tmp_path):
+    folder = tmp_path / "term" / "cold"
+    folder.mkdir(parents=True)
+    (folder / "run.json").write_text(json.dumps({"returncode": 0, "cpu_seconds": 1, "date": ""}))
+    with pytest.raises(FileNotFoundError):
+        crossed_corners.read_run(folder)

@@ -1,0 +1,274 @@
+"""Run the block benches at the crossed corners and write doc/crossed_corners.rst."""
+
+import argparse
+import datetime
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = Path("sweeps/crossed.toml")
+RUNS = Path("build/crossed")
+DOCUMENT = Path("doc/crossed_corners.rst")
+BENCHES = ["term", "pad", "lp_detect", "bias", "ctle_ac", "op", "wake", "sampler", "demux"]
+RERUN_LATER = ["bias", "op", "wake", "sampler", "clock_delay"]
+
+FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
+ROW = re.compile(r"^row (\w+), (\w[\w ]*?)(?: on the \w+)?: ")
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_one(config, bench, corner):
+    folder = ROOT / RUNS / bench / corner
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    start = children_cpu()
+    result = subprocess.run(
+        ["signoff", "sim", str(config), bench, "--corner", corner],
+        cwd=ROOT, capture_output=True, text=True)
+    cpu = children_cpu() - start
+
+    (folder / "signoff.out").write_text(result.stdout + result.stderr)
+    source = ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / bench / corner
+    if source.is_dir():
+        for path in source.iterdir():
+            if path.is_file() and path.suffix in (".log", ".sp", ".cmd", ".txt", ".csv"):
+                shutil.copy(path, folder / path.name)
+    record = {
+        "returncode": result.returncode,
+        "cpu_seconds": round(cpu, 1),
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+    }
+    (folder / "run.json").write_text(json.dumps(record) + "\n")
+    return record
+
+
+def read_run(folder):
+    """Figures and row verdicts that signoff printed for one bench at one corner."""
+    record = json.loads((folder / "run.json").read_text())
+    figures = {}
+    verdicts = {}
+    for line in (folder / "signoff.out").read_text().splitlines():
+        match = FIGURES.match(line)
+        if match and match.group(2) == folder.name:
+            for item in match.group(3).split(","):
+                name, _, value = item.strip().partition("=")
+                figures[name] = value
+        match = ROW.match(line)
+        if match:
+            verdicts[match.group(1)] = match.group(2)
+    record["figures"] = figures
+    record["verdicts"] = verdicts
+    return record
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        text = f"{row['min']} to {row['max']} {unit}"
+    elif "min" in row:
+        text = f"at least {row['min']} {unit}"
+    else:
+        text = f"at most {row['max']} {unit}"
+    if row.get("stretch"):
+        text += " (tt only, not judged)"
+    return text.strip()
+
+
+def write_document(config, benches, saved=ROOT / RUNS, document=ROOT / DOCUMENT):
+    settings = tomllib.loads(Path(config).read_text())
+    corners = settings["corner"]
+    names = [corner["name"] for corner in corners]
+    rows = {row["figure"]: row for row in settings.get("spec", [])}
+
+    lines = []
+    failures = []
+    dates = []
+    cpu = {}
+    for bench in benches:
+        runs = {}
+        for name in names:
+            folder = saved / bench / name
+            if (folder / "run.json").is_file():
+                runs[name] = read_run(folder)
+                dates.append(runs[name]["date"])
+                cpu[(bench, name)] = runs[name]["cpu_seconds"]
+        if not runs:
+            continue
+
+        figures = []
+        for run in runs.values():
+            for figure in run["figures"]:
+                if figure not in figures:
+                    figures.append(figure)
+        for name in names:
+            run = runs.get(name)
+            if run is None or run["returncode"] != 0 or not run["figures"]:
+                failures.append(f"{bench} at {name} did not run to the end")
+
+        if not figures:
+            figures = ["(none)"]
+        for figure in figures:
+            key = f"{bench}.{figure}"
+            row = rows.get(key)
+            entries = []
+            for name in names:
+                run = runs.get(name)
+                if run is None:
+                    entries.append("not run")
+                    continue
+                value = run["figures"].get(figure)
+                if value is None:
+                    entries.append("**no figure**")
+                    continue
+                verdict = run["verdicts"].get(row["name"]) if row else None
+                if row and verdict is None:
+                    entries.append(f"**{value} unjudged**")
+                    failures.append(f"{key} at {name} has no verdict")
+                elif row and verdict != "met" and not row.get("stretch"):
+                    entries.append(f"**{value} {verdict.upper()}**")
+                    failures.append(f"{key} at {name}: {value} against {limit_text(row)}")
+                else:
+                    entries.append(value)
+            lines.append([bench, figure] + entries + [limit_text(row) if row else ""])
+
+    text = []
+    text.append(".. generated by tools/crossed_corners.py from the runs of make crossed, not to be edited")
+    text.append("")
+    text.append("Crossed corners")
+    text.append("===============")
+    text.append("")
+    text.append(
+        "The block benches of the sign-off configuration are run once at four corners that lie "
+        "inside the supply (1.2 V +-5 %) and temperature (-40 to 125 C) ranges but off the three "
+        "locked corners. The configuration is ``sweeps/crossed.toml``, which is outside signoff/ and is "
+        "not run in CI. Every figure below comes from one ``signoff sim`` run of the schematic at that "
+        "corner.")
+    text.append("")
+    text.append(".. list-table::")
+    text.append("   :header-rows: 1")
+    text.append("")
+    text.append("   * - corner")
+    text.append("     - devices")
+    text.append("     - resistors, capacitors, HBT")
+    text.append("     - vdd (V)")
+    text.append("     - temperature (C)")
+    for corner in corners:
+        text.append(f"   * - {corner['name']}")
+        text.append(f"     - {corner['process']}")
+        text.append(f"     - {corner.get('res', '')}")
+        text.append(f"     - {corner['vdd']}")
+        text.append(f"     - {corner['temp']}")
+    text.append("")
+    text.append(
+        "The first two cross temperature and supply with the device corner, and their passives follow "
+        "the devices as at the locked ss and ff corners. The last two cross the passives against the "
+        "devices. Each is run at the supply and temperature of its own device corner (ss at 1.14 V and "
+        "125 C, ff at 1.26 V and -40 C), where the transistors are furthest from typical and the "
+        "mismatch with the passives is largest.")
+    text.append("")
+    text.append(
+        "A figure that misses its row, or a bench that did not run to the end, is printed in bold. "
+        "The verdicts are those of ``signoff sim`` on the rows copied into the sweep. Figures "
+        "without a limit are printed for reference only.")
+    text.append("")
+    later = ", ".join(RERUN_LATER[:-1]) + " and " + RERUN_LATER[-1]
+    text.append(
+        f"The rx_sampler, rx_input_stage and rx_clock_delay cells and the bias bench are being "
+        f"changed, so the figures of the {later} benches stand for the blocks as they were at "
+        f"this run and will be rerun.")
+    text.append("")
+    if dates:
+        text.append(f"Made by ``make crossed`` between {min(dates)} and {max(dates)}.")
+        text.append("")
+
+    text.append("Results")
+    text.append("-------")
+    text.append("")
+    text.append(".. list-table::")
+    text.append("   :header-rows: 1")
+    text.append("")
+    header = ["bench", "figure"] + names + ["limit"]
+    for index, entry in enumerate(header):
+        text.append(("   * - " if index == 0 else "     - ") + entry)
+    for line in lines:
+        for index, entry in enumerate(line):
+            text.append(("   * - " if index == 0 else "     - ") + entry)
+    text.append("")
+
+    text.append("Misses")
+    text.append("------")
+    text.append("")
+    if failures:
+        for failure in failures:
+            text.append(f"- {failure}")
+    else:
+        text.append("Every row was met at every crossed corner.")
+    text.append("")
+
+    text.append("CPU time")
+    text.append("--------")
+    text.append("")
+    text.append(".. list-table::")
+    text.append("   :header-rows: 1")
+    text.append("")
+    text.append("   * - bench")
+    for name in names:
+        text.append(f"     - {name} (s)")
+    for bench in benches:
+        if not any((bench, name) in cpu for name in names):
+            continue
+        text.append(f"   * - {bench}")
+        for name in names:
+            value = cpu.get((bench, name))
+            text.append(f"     - {value if value is not None else 'not run'}")
+    text.append("")
+
+    document.write_text("\n".join(text))
+    return failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("benches", nargs="*", help="benches to run, default every block bench")
+    parser.add_argument("--table", action="store_true", help="only rewrite the document from saved runs")
+    parser.add_argument("--clock-delay", action="store_true", help="also run clock_delay at the end")
+    options = parser.parse_args()
+
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("PDK_ROOT is not set")
+    settings = tomllib.loads((ROOT / CONFIG).read_text())
+    corners = [corner["name"] for corner in settings["corner"]]
+
+    benches = options.benches or list(BENCHES)
+    if options.clock_delay and "clock_delay" not in benches:
+        benches.append("clock_delay")
+    if not options.table:
+        # one simulation at a time, the benches of a corner share no folder
+        for bench in benches:
+            for corner in corners:
+                record = run_one(CONFIG, bench, corner)
+                print(f"{bench} {corner}: exit {record['returncode']}, {record['cpu_seconds']} s", flush=True)
+
+    shown = list(BENCHES)
+    if (ROOT / RUNS / "clock_delay").is_dir():
+        shown.append("clock_delay")
+    failures = write_document(ROOT / CONFIG, shown)
+    for failure in failures:
+        print("miss:", failure)
+
+
+if __name__ == "__main__":
+    main()
