@@ -73,7 +73,7 @@ def test_read_run(tmp_path):
 def test_miss_is_marked_at_its_own_corner(tmp_path, missed):
     met = "hot" if missed == "cold" else "cold"
     failures, text = document(tmp_path, {
-        missed: (printed(missed, 84.1, "missed"), 0),
+        missed: (printed(missed, 84.1, "missed"), 1),
         met: (printed(met, 91.7, "met"), 0),
     })
     assert failures == [f"term.r_diff_ohm at {missed}: 84.1 against 85 to 115 ohm"]
@@ -104,3 +104,11 @@ def test_missing_output_fails(tmp_path):
     (folder / "run.json").write_text(json.dumps({"returncode": 0, "cpu_seconds": 1, "date": ""}))
     with pytest.raises(FileNotFoundError):
         crossed_corners.read_run(folder)
+
+
+def test_failed_exit_without_a_miss_is_reported(tmp_path):
+    failures, _ = document(tmp_path, {
+        "cold": (printed("cold", 99.0, "met"), 1),
+        "hot": (printed("hot", 91.7, "met"), 0),
+    })
+    assert failures == ["term at cold exited with 1 and no row missed"]
