@@ -112,3 +112,11 @@ def test_failed_exit_without_a_miss_is_reported(tmp_path):
         "hot": (printed("hot", 91.7, "met"), 0),
     })
     assert failures == ["term at cold exited with 1 and no row missed"]
+
+
+def test_cut_list_is_completed_from_the_log(tmp_path):
+    save_run(tmp_path, "cold", "term cold: r_diff_ohm=99.0, r_switch_ohm=2.5 and 1 more\n")
+    folder = tmp_path / "term" / "cold"
+    (folder / "command.log").write_text("r_diff_ohm = 99.01\nr_switch_ohm = 2.5\nr_off_kohm = 310\n")
+    run = crossed_corners.read_run(folder)
+    assert run["figures"] == {"r_diff_ohm": "99.0", "r_switch_ohm": "2.5", "r_off_kohm": "310"}

@@ -19,10 +19,17 @@ DOCUMENT = Path("doc/crossed_corners.rst")
 BENCHES = ["term", "pad", "lp_detect", "bias", "ctle_ac", "op", "wake", "sampler", "demux"]
 RERUN_LATER = ["bias", "op", "wake", "sampler", "clock_delay"]
 
-# benches with no resistor or capacitor repeat a locked corner at the passives crossings
-SAME_AS_LOCKED = {("demux", "ss_bcs"): "ss", ("demux", "ff_wcs"): "ff"}
+# runs left out, with the entry that stands in the table
+LEFT_OUT = {
+    ("demux", "ss_bcs"): "as locked ss",
+    ("demux", "ff_wcs"): "as locked ff",
+    ("clock_delay", "ff_hot"): "not run",
+    ("clock_delay", "ss_bcs"): "not run",
+    ("clock_delay", "ff_wcs"): "not run",
+}
 
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
+PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$")
 ROW = re.compile(r"^row (\w+), (\w[\w ]*?)(?: on the \w+)?: ")
 
 
@@ -69,10 +76,18 @@ def read_run(folder):
         if match and match.group(2) == folder.name:
             for item in match.group(3).split(","):
                 name, _, value = item.strip().partition("=")
-                figures[name] = value
+                figures[name] = value.split(" and ")[0]
         match = ROW.match(line)
         if match:
             verdicts[match.group(1)] = match.group(2)
+
+    # a long list is cut short on the terminal, the rest is read from the bench's own log
+    for log in ("run.log", "command.log"):
+        if figures and (folder / log).is_file():
+            for line in (folder / log).read_text(errors="replace").splitlines():
+                match = PRINTED.match(line.strip())
+                if match and match.group(1) not in figures:
+                    figures[match.group(1)] = match.group(2)
     record["figures"] = figures
     record["verdicts"] = verdicts
     return record
@@ -120,11 +135,15 @@ def write_document(config, benches, saved=ROOT / RUNS, document=ROOT / DOCUMENT)
         # signoff sim also exits non-zero on a missed row, which is reported by its row
         for name in names:
             run = runs.get(name)
-            if run is None and (bench, name) in SAME_AS_LOCKED:
+            if run is None and (bench, name) in LEFT_OUT:
                 continue
             if run is None or not run["figures"]:
                 failures.append(f"{bench} at {name} did not run to the end")
-            elif run["returncode"] != 0 and "missed" not in run["verdicts"].values():
+                continue
+            unmeasured = [row for row, verdict in run["verdicts"].items() if verdict == "not measured"]
+            for row in unmeasured:
+                failures.append(f"row {row} not measured by {bench} at {name}")
+            if run["returncode"] != 0 and not unmeasured and "missed" not in run["verdicts"].values():
                 failures.append(f"{bench} at {name} exited with {run['returncode']} and no row missed")
 
         if not figures:
@@ -136,8 +155,7 @@ def write_document(config, benches, saved=ROOT / RUNS, document=ROOT / DOCUMENT)
             for name in names:
                 run = runs.get(name)
                 if run is None:
-                    locked = SAME_AS_LOCKED.get((bench, name))
-                    entries.append(f"as locked {locked}" if locked else "not run")
+                    entries.append(LEFT_OUT.get((bench, name), "**NOT RUN**"))
                     continue
                 value = run["figures"].get(figure)
                 if value is None:
@@ -185,9 +203,12 @@ def write_document(config, benches, saved=ROOT / RUNS, document=ROOT / DOCUMENT)
     text.append(
         "The first two cross temperature and supply with the device corner, and their passives follow "
         "the devices as at the locked ss and ff corners. The last two cross the passives against the "
-        "devices. Each is run at the supply and temperature of its own device corner (ss at 1.14 V and "
-        "125 C, ff at 1.26 V and -40 C), where the transistors are furthest from typical and the "
-        "mismatch with the passives is largest.")
+        "devices. Each is run at the supply and temperature of its own locked device corner (ss at "
+        "1.14 V and 125 C, ff at 1.26 V and -40 C), where the transistors are furthest from typical. "
+        "A shorter check of the term, op, ctle_ac and lp_detect benches at the other ends (ss_bcs at "
+        "-40 C, ff_wcs at 125 C and 1.14 V) met every row, but found those ends harder for the "
+        "termination, the tail headroom and the falling LP trip, and for ff_wcs also for the boost. "
+        "Both passives crossings should therefore be repeated at those ends.")
     text.append("")
     text.append(
         "A figure that misses its row, or a bench that did not run to the end, is printed in bold. "
@@ -200,6 +221,11 @@ def write_document(config, benches, saved=ROOT / RUNS, document=ROOT / DOCUMENT)
         "locked ss corner at -40 C, which the locked ctle_boost and tail_headroom rows already "
         "reach, and its ctle_ac and op figures agree with those runs.")
     text.append("")
+    text.append(
+        "The clock_delay bench was run last, and at ss_cold only, because of its CPU time (last "
+        "table). Its other three crossings are still open. The bench does not print the "
+        "sampling-centre figures yet, so those two rows are not measured at ss_cold.")
+    text.append("")
     later = ", ".join(RERUN_LATER[:-1]) + " and " + RERUN_LATER[-1]
     text.append(
         f"The rx_sampler, rx_input_stage and rx_clock_delay cells and the bias bench are being "
@@ -207,7 +233,9 @@ def write_document(config, benches, saved=ROOT / RUNS, document=ROOT / DOCUMENT)
         f"this run and will be rerun.")
     text.append("")
     if dates:
-        text.append(f"Made by ``make crossed`` between {min(dates)} and {max(dates)}.")
+        text.append(
+            f"Made by ``make crossed`` between {min(dates)} and {max(dates)}. The clock_delay run was "
+            f"made by ``make crossed CROSSED_FLAGS=clock_delay``, stopped after its first corner.")
         text.append("")
 
     text.append("Results")
