@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep
+.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed
 
 all: netlist
 
@@ -63,5 +63,9 @@ rtl-check:
 		grep -q '^PASS' build/rtl/$$bench.log; \
 	done
 
+# block benches at the crossed corners, outside CI
+crossed: venv netlist
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/crossed_corners.py $(CROSSED_FLAGS)
+
 clean:
-	rm -rf build/netlist build/signoff build/runs build/rtl
+	rm -rf build/netlist build/signoff build/runs build/rtl build/crossed
