@@ -23,10 +23,11 @@ $(VENV)/.done: requirements.txt tools/setup.sh
 
 netlist: $(NETLISTS)
 
-# xschem needs a user folder, and undo in memory so that parallel runs do not collide
-build/netlist/%.spice: cells/%.sch
+# xschem needs a user folder, undo in memory so that parallel runs do not collide, and cells/ on its
+# library path for the project's own symbols
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	@mkdir -p build/netlist $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 test: venv netlist

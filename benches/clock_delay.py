@@ -1,5 +1,6 @@
-"""Clock delay line and clock-to-data latency, from the pins of both lanes, for every delay code."""
+"""Clock delay line and the sampling phase of every delay setting, from the pins of both lanes through the channel."""
 
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,31 +8,36 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import measure  # noqa: E402
 import ngspice  # noqa: E402
-from lane import BIAS_CURRENT, BOOST, CTLE_OFFSET, PORTS, SEED, STDCELLS, TRIM_EVEN, TRIM_ODD  # noqa: E402
+from lane import BIAS_CURRENT, PORTS, SEED, STDCELLS  # noqa: E402
+from model.defaults import BOOST_DEFAULT, CTLE_OFFSET_MID, TRIM_MID  # noqa: E402
 from transmitter import Transmitter, prbs7, source_lines  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_LANE = "spice/rx_clock_lane.spice"
 CHANNEL = "spice/channel.spice"
 CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_ctle", "rx_sampler", "rx_demux", "rx_cml_limiter",
-         "rx_cml2cmos", "rx_clock_delay"]
-CODES = range(8)
+         "rx_cml2cmos", "rx_retime_flop", "rx_clock_delay"]
 
-# Each code holds for a few clock periods after a settling time that covers the channel's 4.3 ns
-# flight, the AC coupling of rx_cml2cmos and the turn-on of the bias mirrors. Only the last periods
-# of each code are measured.
-SETTLE_PERIODS = 13
-PERIODS_PER_CODE = 5
-MEASURED_PERIODS = 3
+SETTINGS = 32
+FINE_CODES = 8
+TAPS = SETTINGS // FINE_CODES
 
-# steady edges of one code agree to well under a picosecond, so a wider spread means a bad pairing
-SPREAD_LIMIT = 5e-12
+# settings stepped in each mode; the rest are composed from these
+STEPPED = tuple(range(FINE_CODES)) + (8, 15, 16, 23, 24, 31)
+LP_STEPPED = (0, 7, 8, 15, 16, 23, 24, 31)
 
-# The time step is capped at 20 ps to hold both modes within 5 CPU minutes a corner with the demux on
-# the clocks. Against a 5 ps cap at tt every latency reads about 3 ps late and the steps agree within 0.5 ps.
+# The first 13 ns cover the channel's 4.3 ns flight, the AC coupling of rx_cml2cmos and the turn-on of
+# the bias mirrors. After a code change the retiming flops need up to one clock period and the line
+# itself up to 1.5 ns at ss, so each setting is held 3 ns before its measured period.
+SETTLE_TIME = 13e-9
+RETIME_TIME = 3e-9
+
+# The time step is capped at 20 ps to hold both modes near 4 CPU minutes with the demux on the clocks.
+# Against a 5 ps cap every phase reads about 3 ps late and the steps agree within 0.5 ps.
 MAX_STEP = 20e-12
 
 
@@ -40,8 +46,9 @@ class MeasureError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Mode:
+class Run:
     low_power: bool
+    settings: tuple
 
     @property
     def bit_rate(self):
@@ -55,43 +62,32 @@ class Mode:
     def unit_interval(self):
         return 1.0 / self.bit_rate
 
-    def code_start(self, code):
-        return (SETTLE_PERIODS + PERIODS_PER_CODE * code) * self.period
+    @property
+    def settle_periods(self):
+        return math.ceil(SETTLE_TIME / self.period - 1e-9)
 
-    def window(self, code):
-        stop = self.code_start(code + 1)
-        return stop - MEASURED_PERIODS * self.period, stop
+    @property
+    def hold_periods(self):
+        return math.ceil(RETIME_TIME / self.period - 1e-9) + 1
+
+    def slot_start(self, index):
+        return (self.settle_periods + self.hold_periods * index) * self.period
+
+    def window(self, index):
+        stop = self.slot_start(index + 1)
+        return stop - self.period, stop
 
     @property
     def stop_time(self):
-        return self.code_start(len(CODES))
+        return self.slot_start(len(self.settings))
 
     @property
     def prefix(self):
         return "lp_" if self.low_power else ""
 
 
-def edge_delay(starts, ends, period, spread_limit=SPREAD_LIMIT):
-    """Median time from each start edge to the first end edge after it.
-
-    Fails when no edge pairs up, when the pairs disagree, or when the delay comes within a tenth of
-    a period of a whole period, where the pairing is ambiguous.
-    """
-    starts, ends = np.asarray(starts, float), np.asarray(ends, float)
-    delays = []
-    for start in starts:
-        later = ends[ends > start]
-        if later.size:
-            delays.append(later[0] - start)
-    if not delays:
-        raise MeasureError("no end edge follows a start edge")
-    delays = np.array(delays)
-    if np.ptp(delays) > spread_limit:
-        raise MeasureError(f"edge delays spread over {np.ptp(delays) * 1e12:.1f} ps")
-    delay = float(np.median(delays))
-    if delay > 0.9 * period:
-        raise MeasureError(f"delay {delay * 1e12:.0f} ps is too close to the {period * 1e12:.0f} ps period to pair edges")
-    return delay
+def stepped_settings(low_power):
+    return LP_STEPPED if low_power else STEPPED
 
 
 def in_window(times, window):
@@ -99,55 +95,7 @@ def in_window(times, window):
     return times[(times >= window[0]) & (times < window[1])]
 
 
-def code_latencies(table, mode, vdd):
-    """Pin to sampler clock latency of each code, through the CML output of rx_cml2cmos."""
-    time = table["time"]
-    pin = measure.crossings(time, table["clock_pin"], 0.0, +1)
-    cmos = measure.crossings(time, table["clock_cmos"], 0.0, +1)
-    clk = measure.crossings(time, table["clk"], vdd / 2, +1)
-    latencies = []
-    for code in CODES:
-        window = mode.window(code)
-        front = edge_delay(in_window(pin, window), cmos, mode.period)
-        line = edge_delay(in_window(cmos, window), clk, mode.period)
-        latencies.append(front + line)
-    return np.array(latencies)
-
-
-def skew(table, mode, vdd):
-    """Worst time between opposite edges of clk and clkb, over every code."""
-    time = table["time"]
-    level = vdd / 2
-    clk_rise = measure.crossings(time, table["clk"], level, +1)
-    clk_fall = measure.crossings(time, table["clk"], level, -1)
-    clkb_rise = measure.crossings(time, table["clkb"], level, +1)
-    clkb_fall = measure.crossings(time, table["clkb"], level, -1)
-    worst = 0.0
-    for code in CODES:
-        window = mode.window(code)
-        for edges, others in ((clk_rise, clkb_fall), (clk_fall, clkb_rise)):
-            edges = in_window(edges, window)
-            if not edges.size or not len(others):
-                raise MeasureError(f"no clock edges at code {code}")
-            gaps = [np.min(np.abs(np.asarray(others) - edge)) for edge in edges]
-            worst = max(worst, float(np.median(gaps)))
-    return worst
-
-
-def shortest_pulse(table, vdd, start):
-    """Least high or low time of clk and clkb after start, code changes included."""
-    time = table["time"]
-    shortest = np.inf
-    for name in ("clk", "clkb"):
-        edges = measure.crossings(time, table[name], vdd / 2, 0)
-        edges = edges[edges > start]
-        if edges.size < 3:
-            raise MeasureError(f"{name} has fewer than three edges after {start * 1e9:.1f} ns")
-        shortest = min(shortest, float(np.min(np.diff(edges))))
-    return shortest
-
-
-def mean_phase(times, unit, least=4):
+def mean_phase(times, unit, least=1):
     """Circular mean of times modulo unit, in [0, unit)."""
     times = np.asarray(times, float)
     if times.size < least:
@@ -156,63 +104,143 @@ def mean_phase(times, unit, least=4):
     return float(np.mod(angle / (2 * np.pi) * unit, unit))
 
 
-def data_latency(table, mode):
-    """Pin to CTLE output delay of the mean PRBS crossing, wrapped into half a UI either side."""
-    time, unit = table["time"], mode.unit_interval
-    after = mode.code_start(0)
-    pin = measure.crossings(time, table["data_pin"], 0.0)
-    ctle = measure.crossings(time, table["ctle"], 0.0)
-    delay = mean_phase(ctle[ctle > after], unit) - mean_phase(pin[pin > after], unit)
-    return float(np.mod(delay + unit / 2, unit) - unit / 2)
+def centre_distance(phase, unit):
+    """Distance of a sampling phase from the eye centre, half a UI after the mean crossing."""
+    return float(np.abs(np.mod(phase, unit) - unit / 2))
 
 
-def sample_phases(table, mode, vdd):
-    """Rising edges of clk and clkb after the mean CTLE crossing, modulo one UI, for each code."""
-    time, unit = table["time"], mode.unit_interval
-    ctle = measure.crossings(time, table["ctle"], 0.0)
-    crossing = mean_phase(ctle[ctle > mode.code_start(0)], unit)
-    edges = np.concatenate([measure.crossings(time, table["clk"], vdd / 2, +1),
-                            measure.crossings(time, table["clkb"], vdd / 2, +1)])
-    return np.array([mean_phase(in_window(edges, mode.window(code)) - crossing, unit) for code in CODES])
+def crossing_phase(table, run):
+    """Mean zero crossing of the CTLE output modulo one UI, after the settling time."""
+    crossings = measure.crossings(table["time"], table["ctle"], 0.0)
+    return mean_phase(crossings[crossings > run.slot_start(0)], run.unit_interval, least=8)
 
 
-def line_figures(latencies):
-    """Largest step, smallest step and range of latencies listed by code."""
-    latencies = np.asarray(latencies, float)
-    if latencies.size != len(CODES) or not np.all(np.isfinite(latencies)):
-        raise MeasureError(f"expected {len(CODES)} finite latencies, got {latencies}")
-    steps = np.diff(latencies)
-    return float(steps.max()), float(steps.min()), float(latencies[-1] - latencies[0])
+def edge_phases(table, run, vdd, name, crossing):
+    """Rising edge of one clock in the measured period of each setting, after the mean crossing, modulo one UI."""
+    edges = measure.crossings(table["time"], table[name], vdd / 2, +1)
+    phases = []
+    for index, setting in enumerate(run.settings):
+        found = in_window(edges, run.window(index))
+        if found.size != 1:
+            raise MeasureError(f"{name} has {found.size} rising edges in the measured period of setting {setting}")
+        phases.append(float(np.mod(found[0] - crossing, run.unit_interval)))
+    return np.array(phases)
 
 
-def best_code(phases, unit):
-    """Code whose sampling edge lies closest to the eye centre, half a UI after the mean crossing; the lower code wins a tie."""
-    error = np.abs(np.asarray(phases, float) - unit / 2)
-    if error.size != len(CODES) or not np.all(np.isfinite(error)):
-        raise MeasureError("sampling phases missing for some codes")
+def skew(table, run, vdd):
+    """Worst time between opposite edges of clk and clkb in the measured periods."""
+    time = table["time"]
+    level = vdd / 2
+    pairs = ((measure.crossings(time, table["clk"], level, +1), measure.crossings(time, table["clkb"], level, -1)),
+             (measure.crossings(time, table["clk"], level, -1), measure.crossings(time, table["clkb"], level, +1)))
+    worst = 0.0
+    for index, setting in enumerate(run.settings):
+        for edges, others in pairs:
+            edges = in_window(edges, run.window(index))
+            if not edges.size or not len(others):
+                raise MeasureError(f"no clock edges at setting {setting}")
+            worst = max(worst, max(float(np.min(np.abs(others - edge))) for edge in edges))
+    return worst
+
+
+def shortest_pulse(table, vdd, start):
+    """Least high or low time of clk and clkb after start, code changes included."""
+    shortest = np.inf
+    for name in ("clk", "clkb"):
+        edges = measure.crossings(table["time"], table[name], vdd / 2, 0)
+        edges = edges[edges > start]
+        if edges.size < 3:
+            raise MeasureError(f"{name} has fewer than three edges after {start * 1e9:.1f} ns")
+        shortest = min(shortest, float(np.min(np.diff(edges))))
+    return shortest
+
+
+def unwrap(settings, phases, unit):
+    """Phases modulo one UI, listed in rising setting order, made to rise with the setting.
+
+    Each phase takes the whole number of UIs that places it nearest the previous phase plus the mean
+    step seen so far times the setting gap, so a jump over seven fine codes unwraps correctly as long
+    as the line is within half a UI of a straight one.
+    """
+    settings = np.asarray(settings, int)
+    phases = np.asarray(phases, float)
+    if settings.size != phases.size or settings.size < 2 or not np.all(np.isfinite(phases)):
+        raise MeasureError("phases missing for some stepped settings")
+    if np.any(np.diff(settings) <= 0):
+        raise MeasureError("stepped settings must rise")
+    values = [phases[0]]
+    for index in range(1, settings.size):
+        done = settings[index - 1] - settings[0]
+        step = (values[-1] - values[0]) / done if done else 0.0
+        expected = values[-1] + step * (settings[index] - settings[index - 1])
+        values.append(phases[index] + unit * np.round((expected - phases[index]) / unit))
+    return np.array(values)
+
+
+def compose(measured):
+    """Phases of all 32 settings from those measured, keyed by setting.
+
+    Every tap must be measured at fine codes 0 and 7. A fine code that was not measured at its own tap
+    takes the shape of the fine line at tap 0 (straight where tap 0 was not stepped either), scaled to
+    that tap's own range from fine code 0 to 7.
+    """
+    for tap in range(TAPS):
+        for fine in (0, FINE_CODES - 1):
+            if FINE_CODES * tap + fine not in measured:
+                raise MeasureError(f"setting {FINE_CODES * tap + fine} was not measured")
+    span = measured[FINE_CODES - 1] - measured[0]
+    if not span > 0:
+        raise MeasureError("the fine line at tap 0 does not rise")
+    shape = [(measured[fine] - measured[0]) / span if fine in measured else fine / (FINE_CODES - 1)
+             for fine in range(FINE_CODES)]
+    phases = []
+    for tap in range(TAPS):
+        base, top = measured[FINE_CODES * tap], measured[FINE_CODES * tap + FINE_CODES - 1]
+        for fine in range(FINE_CODES):
+            setting = FINE_CODES * tap + fine
+            phases.append(measured.get(setting, base + shape[fine] * (top - base)))
+    return np.array(phases)
+
+
+def best_setting(phases, unit):
+    """Setting whose sampling edge lies nearest the eye centre; the lower setting wins a tie."""
+    phases = np.asarray(phases, float)
+    if phases.size != SETTINGS or not np.all(np.isfinite(phases)):
+        raise MeasureError(f"expected {SETTINGS} finite sampling phases")
     # rounded to 1 fs, so that equal distances tie exactly
-    return int(np.argmin(np.round(error, 15)))
+    distances = np.round(np.abs(np.mod(phases, unit) - unit / 2), 15)
+    return int(np.argmin(distances))
 
 
-def code_levels(mode):
-    """PWL text of each delay bit, stepping through the codes in order."""
+def line_figures(phases):
+    """Largest step, smallest step and range of phases listed by setting."""
+    phases = np.asarray(phases, float)
+    if phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise MeasureError(f"expected finite phases, got {phases}")
+    steps = np.diff(phases)
+    return float(steps.max()), float(steps.min()), float(phases[-1] - phases[0])
+
+
+def code_levels(run):
+    """PWL text of each delay bit, stepping through the run's settings in order."""
     ramp = 50e-12
+    names = [f"delay{bit}" for bit in range(3)] + [f"delay_coarse{bit}" for bit in range(2)]
     waves = {}
-    for bit in range(3):
-        points = [(0.0, 0.0)]
-        for code in CODES:
-            level = (code >> bit) & 1
-            if code and level != ((code - 1) >> bit) & 1:
-                start = mode.code_start(code)
-                points += [(start, 1 - level), (start + ramp, level)]
-        points.append((mode.stop_time, points[-1][1]))
-        waves[f"delay{bit}"] = " ".join(f"{time:.6g} {{vdd*{value}}}" for time, value in points)
+    for bit, name in enumerate(names):
+        levels = [(setting >> bit) & 1 for setting in run.settings]
+        points = [(0.0, levels[0])]
+        for index in range(1, len(levels)):
+            if levels[index] != levels[index - 1]:
+                start = run.slot_start(index)
+                points += [(start, levels[index - 1]), (start + ramp, levels[index])]
+        points.append((run.stop_time, levels[-1]))
+        waves[name] = " ".join(f"{time:.6g} {{vdd*{value}}}" for time, value in points)
     return waves
 
 
-def data_bits(mode):
+def data_bits(run):
     """The lane's PRBS7, so that the CTLE crossings carry the same ISI as in the lane."""
-    return prbs7(int(round(mode.stop_time * mode.bit_rate)) + 2, SEED)
+    return prbs7(int(round(run.stop_time * run.bit_rate)) + 2, SEED)
 
 
 def check_netlist(path):
@@ -220,16 +248,15 @@ def check_netlist(path):
     return ngspice.check_netlist(path, {cell: PORTS[cell] for cell in CELLS})
 
 
-def deck(mode, environment):
-    transmitter = Transmitter(bit_rate=mode.bit_rate)
-    boost = 0 if mode.low_power else BOOST
-    levels = {"enable": 1, "data_bias_en": 1, "term_en": 1, "cal_en": 0, "lp_mode": int(mode.low_power)}
+def deck(run, environment, boost):
+    transmitter = Transmitter(bit_rate=run.bit_rate)
+    levels = {"enable": 1, "data_bias_en": 1, "term_en": 1, "cal_en": 0, "lp_mode": int(run.low_power)}
     levels |= {f"boost{index}": (boost >> index) & 1 for index in range(2)}
-    levels |= {f"offset{index}": (CTLE_OFFSET >> index) & 1 for index in range(5)}
-    levels |= {f"trim_even{index}": (TRIM_EVEN >> index) & 1 for index in range(4)}
-    levels |= {f"trim_odd{index}": (TRIM_ODD >> index) & 1 for index in range(4)}
+    levels |= {f"offset{index}": (CTLE_OFFSET_MID >> index) & 1 for index in range(5)}
+    levels |= {f"trim_even{index}": (TRIM_MID >> index) & 1 for index in range(4)}
+    levels |= {f"trim_odd{index}": (TRIM_MID >> index) & 1 for index in range(4)}
 
-    lines = [f"clock delay {environment['corner']} {'lp_mode' if mode.low_power else 'normal'}",
+    lines = [f"clock delay {environment['corner']} {'lp_mode' if run.low_power else 'normal'}",
              f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"']
     if check_netlist(environment["netlist"]):
         lines.append(f'.include "{ngspice.kit_root() / STDCELLS}"')
@@ -238,20 +265,21 @@ def deck(mode, environment):
 
     lines += ["", "* supply, bench bias and static codes", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}"]
     lines += [f"v{name} {name} 0 {{vdd}}" if level else f"v{name} {name} 0 0" for name, level in levels.items()]
-    for name, points in code_levels(mode).items():
+    for name, points in code_levels(run).items():
         lines.append(f"v{name} {name} 0 pwl({points})")
     lines += ["xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias"]
 
     # Both lanes are driven through their own copy of the channel, because the limiter and the
     # converter are slower on the attenuated sine that reaches the clock pins than on a square wave.
     lines += ["", "* clock lane from its pins"]
-    clock_count = int(round(mode.stop_time * mode.bit_rate)) + 2
+    clock_count = int(round(run.stop_time * run.bit_rate)) + 2
     lines += source_lines("tx_clock", "tx_cp", "tx_cn", transmitter.clock_legs(clock_count))
     lines += ["xchannel_clock tx_cp tx_cn cp cn channel"]
-    lines += ["xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay0 delay1 delay2 lp_mode vdd 0 rx_clock_lane"]
+    lines += ["xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay0 delay1 delay2 "
+              "delay_coarse0 delay_coarse1 lp_mode vdd 0 rx_clock_lane"]
 
     lines += ["", "* data path from its pins to the demux"]
-    lines += source_lines("tx_data", "tx_dp", "tx_dn", transmitter.data_legs(data_bits(mode)))
+    lines += source_lines("tx_data", "tx_dp", "tx_dn", transmitter.data_legs(data_bits(run)))
     lines += ["xchannel_data tx_dp tx_dn dp dn channel"]
     lines += ["xpad_dp dp vdd 0 rx_pad", "xpad_dn dn vdd 0 rx_pad", "xterm dp dn term_en 0 rx_term",
               "xinput dp dn stage_p stage_n ib_in_data vdd 0 rx_input_stage",
@@ -270,57 +298,106 @@ def deck(mode, environment):
               "xwire_clk clk 0 cparasitic c=30f", "xwire_clkb clkb 0 cparasitic c=30f",
               "xwire_slice_clk clk 0 cparasitic c=60f", "xwire_slice_clkb clkb 0 cparasitic c=60f"]
 
-    saved = ["v(cp)", "v(cn)", "v(xclock.limit_p)", "v(xclock.limit_n)", "v(xclock.cmos_p)", "v(xclock.cmos_n)",
-             "v(clk)", "v(clkb)", "v(dp)", "v(dn)", "v(ctle_p)", "v(ctle_n)"]
-    lines += ["", ".save " + " ".join(saved),
-              f".tran 2p {mode.stop_time:.6g} 0 {MAX_STEP:.6g}",
+    # The starved stages sit near mid-rail at the operating point, where gmin stepping fails without a
+    # shunt. 100 Mohm to ground on every node draws 12 nA at most.
+    lines += ["", ".option rshunt=1e8", ".save v(clk) v(clkb) v(ctle_p) v(ctle_n)",
+              f".tran 2p {run.stop_time:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "let clock_pin = v(cp) - v(cn)", "let clock_cmos = v(xclock.cmos_p) - v(xclock.cmos_n)",
-              "let clock_limit = v(xclock.limit_p) - v(xclock.limit_n)",
-              "let data_pin = v(dp) - v(dn)", "let ctle = v(ctle_p) - v(ctle_n)",
-              "let clk_out = v(clk)", "let clkb_out = v(clkb)",
-              "wrdata clock_delay.dat clock_pin clock_limit clock_cmos clk_out clkb_out data_pin ctle",
+              "let ctle = v(ctle_p) - v(ctle_n)", "let clk_out = v(clk)", "let clkb_out = v(clkb)",
+              "wrdata clock_delay.dat clk_out clkb_out ctle",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def analyse(table, mode, vdd):
+def analyse(table, run, vdd, crossing=None):
+    """Phases of both clocks after the mean CTLE crossing, which is taken from this run unless given."""
     table = dict(table)
     table["clk"], table["clkb"] = table.pop("clk_out"), table.pop("clkb_out")
-    latencies = code_latencies(table, mode, vdd)
-    data = data_latency(table, mode)
-    phases = sample_phases(table, mode, vdd)
+    if crossing is None:
+        crossing = crossing_phase(table, run)
     return {
-        "latencies": latencies,
-        "data": data,
-        "skew": skew(table, mode, vdd),
-        "pulse": shortest_pulse(table, vdd, mode.code_start(0)),
-        "limit_swing": float(np.ptp(table["clock_limit"][table["time"] > mode.code_start(0)])),
-        "phases": phases,
-        "best": best_code(phases, mode.unit_interval),
+        "crossing": crossing,
+        "even": edge_phases(table, run, vdd, "clk", crossing),
+        "odd": edge_phases(table, run, vdd, "clkb", crossing),
+        "skew": skew(table, run, vdd),
+        "pulse": shortest_pulse(table, vdd, run.slot_start(0)),
     }
 
 
-def simulate(mode, environment):
-    folder = Path(environment["folder"]) / (mode.prefix + "clock_delay")
-    ngspice.run(deck(mode, environment), folder, "clock_delay")
+def simulate(run, environment, boost, name, crossing=None):
+    folder = Path(environment["folder"]) / name
+    ngspice.run(deck(run, environment, boost), folder, "clock_delay")
     table = measure.read_table(folder / "clock_delay.dat")
-    return analyse(table, mode, environment["vdd"])
+    return analyse(table, run, environment["vdd"], crossing)
 
 
-def report(mode, result):
-    prefix = mode.prefix
-    step_max, step_min, span = line_figures(result["latencies"])
-    lines = [f"{prefix}step_max_ps = {step_max * 1e12:.2f}", f"{prefix}step_min_ps = {step_min * 1e12:.2f}",
-             f"{prefix}range_ps = {span * 1e12:.2f}", f"{prefix}skew_ps = {result['skew'] * 1e12:.2f}"]
-    for code, latency in zip(CODES, result["latencies"]):
-        lines.append(f"{prefix}latency_clk_code{code}_ps = {latency * 1e12:.2f}")
-    for code, phase in zip(CODES, result["phases"]):
-        lines.append(f"{prefix}sample_phase_code{code}_ps = {phase * 1e12:.2f}")
-    lines += [f"{prefix}latency_data_ps = {result['data'] * 1e12:.2f}",
-              f"{prefix}best_code = {result['best']}",
-              f"{prefix}shortest_pulse_ps = {result['pulse'] * 1e12:.2f}",
-              f"{prefix}limiter_swing_mvppd = {result['limit_swing'] * 1e3:.1f}"]
+def measure_line(low_power, environment, boost):
+    """Stepped run of one mode: the even sampler's phase of all 32 settings, unwrapped, with the run's figures."""
+    run = Run(low_power, stepped_settings(low_power))
+    result = simulate(run, environment, boost, run.prefix + "clock_delay")
+    measured = unwrap(run.settings, result["even"], run.unit_interval)
+    result["measured"] = dict(zip(run.settings, measured))
+    result["phases"] = compose(result["measured"])
+    return result
+
+
+def sampling_phases(header, netlist, folder, corner, vdd, low_power, boost):
+    """Even sampler's clock edge after the mean CTLE crossing for settings 0 to 31, in ps, through both channels.
+
+    Setting 0 lies within [0, UI) and the list rises with the setting. At 2 Gb/s the run steps fine codes
+    0 to 7 at tap 0 and every further tap at fine codes 0 and 7. At 1 Gb/s it steps every tap at fine
+    codes 0 and 7 only. Each unstepped setting is the phase of its tap's fine code 0 plus its tap's measured
+    range from fine code 0 to 7, shared out in the proportions of the fine line stepped at tap 0 (in equal
+    steps at 1 Gb/s). The temperature is the header's.
+    """
+    environment = {"header": header, "netlist": netlist, "folder": folder, "corner": corner, "vdd": float(vdd)}
+    result = measure_line(bool(low_power), environment, int(boost))
+    return [float(phase * 1e12) for phase in result["phases"]]
+
+
+def confirm(result, low_power, environment, boost):
+    """Best setting of the composed line, measured on its own where it was not stepped."""
+    unit = Run(low_power, (0,)).unit_interval
+    phases = result["phases"].copy()
+    best = best_setting(phases, unit)
+    if best not in result["measured"]:
+        run = Run(low_power, (best,))
+        # A single setting leaves too few data edges for a mean crossing, so the stepped run's
+        # crossing is used. Both runs start the same transmitters at the same time.
+        check = simulate(run, environment, boost, run.prefix + "clock_delay_best", result["crossing"])
+        phase = check["even"][0]
+        phases[best] = phase + unit * np.round((phases[best] - phase) / unit)
+        result["skew"] = max(result["skew"], check["skew"])
+        result["pulse"] = min(result["pulse"], check["pulse"])
+    result["phases"], result["best"] = phases, best
+    result["centre_error"] = centre_distance(phases[best], unit)
+    return result
+
+
+def report(low_power, result):
+    prefix = "lp_" if low_power else ""
+    measured = result["measured"]
+    fine = [measured[code] for code in range(FINE_CODES) if code in measured]
+    lines = []
+    if len(fine) == FINE_CODES:
+        step_max, _, span = line_figures(fine)
+        lines.append(f"{prefix}step_max_ps = {step_max * 1e12:.2f}")
+    else:
+        span = measured[FINE_CODES - 1] - measured[0]
+    _, step_min, total = line_figures(result["phases"])
+    lines += [f"{prefix}range_ps = {span * 1e12:.2f}", f"{prefix}step_min_ps = {step_min * 1e12:.2f}",
+              f"{prefix}span_ps = {total * 1e12:.2f}"]
+    for tap in range(1, TAPS):
+        gap = measured[FINE_CODES * tap] - measured[FINE_CODES * tap - 1]
+        lines.append(f"{prefix}carry{tap}_ps = {gap * 1e12:.2f}")
+    best = result["best"]
+    lines += [f"{prefix}centre_error_ps = {result['centre_error'] * 1e12:.2f}",
+              f"{prefix}best_setting = {best}", f"{prefix}best_delay_coarse = {best // FINE_CODES}",
+              f"{prefix}best_delay = {best % FINE_CODES}",
+              f"{prefix}skew_ps = {result['skew'] * 1e12:.2f}",
+              f"{prefix}shortest_pulse_ps = {result['pulse'] * 1e12:.2f}"]
+    for setting, phase in enumerate(result["phases"]):
+        lines.append(f"{prefix}phase_setting{setting}_ps = {phase * 1e12:.2f}")
     return lines
 
 
@@ -329,8 +406,9 @@ def main():
         environment = ngspice.environment()
         lines = []
         for low_power in (False, True):
-            mode = Mode(low_power)
-            lines += report(mode, simulate(mode, environment))
+            boost = BOOST_DEFAULT[1e9 if low_power else 2e9]
+            result = measure_line(low_power, environment, boost)
+            lines += report(low_power, confirm(result, low_power, environment, boost))
     except (ngspice.SimulationError, measure.MeasureError, MeasureError, KeyError) as error:
         print(f"clock_delay failed: {error}", file=sys.stderr)
         return 1

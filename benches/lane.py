@@ -28,7 +28,8 @@ PORTS = {
     "rx_demux": "even odd clk clkb data0 data1 data2 data3 data4 data5 data6 data7 clk_word vdd vss",
     "rx_cml_limiter": "inp inn outp outn ibias vdd vss",
     "rx_cml2cmos": "inp inn outp outn vdd vss",
-    "rx_clock_delay": "inp inn clk clkb delay0 delay1 delay2 lp_mode ibias vdd vss",
+    "rx_retime_flop": "d ck ckb q vdd vss",
+    "rx_clock_delay": "inp inn clk clkb delay0 delay1 delay2 delay_coarse0 delay_coarse1 lp_mode ibias vdd vss",
 }
 
 # codes
@@ -90,7 +91,7 @@ def default_codes(corner, low_power=False):
     if corner not in DELAY:
         raise ngspice.SimulationError(f"no delay code for corner {corner}")
     return {"boost": 0 if low_power else BOOST, "ctle_offset": CTLE_OFFSET, "trim_even": TRIM_EVEN,
-            "trim_odd": TRIM_ODD, "delay": DELAY[corner]}
+            "trim_odd": TRIM_ODD, "delay": DELAY[corner] % 8, "delay_coarse": DELAY[corner] // 8}
 
 
 def check_netlist(path):
@@ -114,6 +115,7 @@ def deck(setup, sent):
     levels |= bits_of(codes["trim_even"], 4, "trim_even")
     levels |= bits_of(codes["trim_odd"], 4, "trim_odd")
     levels |= bits_of(codes["delay"], 3, "delay")
+    levels |= bits_of(codes["delay_coarse"], 2, "delay_coarse")
 
     lines = [f"lane {setup.corner} {setup.bit_rate / 1e9:g} Gb/s PRBS7", f'.include "{setup.header}"',
              f'.include "{setup.netlist}"']
@@ -135,7 +137,7 @@ def deck(setup, sent):
 
     ports = ("dp dn cp cn ibias enable data_bias_en term_en cal_en lp_mode boost0 boost1 "
              "offset0 offset1 offset2 offset3 offset4 trim_even0 trim_even1 trim_even2 trim_even3 "
-             "trim_odd0 trim_odd1 trim_odd2 trim_odd3 delay0 delay1 delay2 "
+             "trim_odd0 trim_odd1 trim_odd2 trim_odd3 delay0 delay1 delay2 delay_coarse0 delay_coarse1 "
              "data0 data1 data2 data3 data4 data5 data6 data7 clk_word lp_dp lp_dn vdd 0")
     lines += ["", f"xslice {ports} rx_slice"]
     lines += ["* loads of the word outputs, one stdcell input each", *[f"cload_data{index} data{index} 0 5f" for index in range(8)],

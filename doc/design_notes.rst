@@ -79,7 +79,7 @@ Delay line limited by its inverters
    A first line of eight starved stages with 1u inverters gave 800 ps at code 0 and 60 ps steps, because the inverters rather than the starving sources set the current. The line now has two starved stages per side with 4u/2u inverters.
 
 Uneven step from bit 1
-   Loads on the second stage weigh about 1.2 times those on the first, so bit 1 gave a 48 ps step. Each bit's capacitor is sized on its own (2.41, 2.19 and 2.29 um).
+   Loads on the second stage weighed about 1.2 times those on the first, so bit 1 gave a 48 ps step, and each bit's capacitor was sized on its own. With two inverters after every starved stage the loads weigh about the same on both stages, and every unit is now one 2.61 um cap_cmim.
 
 Two-stage limiter gain
    With a 0.25 V output CM each PMOS CML stage gains about (gm/Id) x 0.25, and two stages gave only 1.55 at 1 GHz. The limiter has three stages.
@@ -90,8 +90,23 @@ Cross-coupled load removed from the limiter
 Shorter converter and driver reverted
    A single-inverter converter saved about 10 ps but lost full swing at ss. A single inverting driver saved 45 ps but broke the bit 1 step and gave 24 ps of skew. Both were reverted.
 
-Latency spread over corners (open)
-   The clock-minus-data latency at code 0 first ran from 364 ps at ff to 641 ps at ss, a spread of 277 ps against the 42 ps that half the ff range less one step allows. From tt to ss the starved line is 42 % slower and the converter 53 % slower, so starving from the bench current does not pin the delay. Measured through the channel, the sampling edge at code 0 sits 337 ps after the mean CTLE crossing at tt, 56 ps at ss and 199 ps at ff. The 3-bit line reaches the eye centre at ss (code 6) and ff (code 3) but not at tt, where the best code leaves the sample 87 ps late, and in lp_mode at ss no code comes within 418 ps of the centre. This stays open until the corners are closed.
+Latency spread over corners
+   The clock-minus-data latency at delay code 0 first ran from 364 ps at ff to 641 ps at ss, and through the channel from 449 ps at ff to 806 ps at ss, while the 3-bit line spanned 118 ps at ff and 220 ps at ss. At tt the best code sampled 87 ps late, and in lp_mode at ss no code came within 418 ps of the centre. A 2-bit coarse delay now extends the line to 32 settings whose span exceeds one 2 Gb/s UI at every corner, so some setting lies within half a step of the eye centre whatever the latency.
+
+Coarse loads on unbuffered stages
+   The first coarse delay put two and four units on each of four more starved stages, each driven by the previous starved node. The taps came out 180, 167 and 142 ps apart at tt against a 140 ps fine range, the last carry was -1.4 ps, and at ss clk lost pulses from setting 23 on, because a heavily loaded node ramps too slowly for the stage after it. Every starved stage is now followed by two inverters, so the next stage sees a sharp edge and the delays add.
+
+Duty cycle with a non-inverting stage pair
+   With a single inverter after each starved stage, every starved node saw the same edge direction for a given clock edge, so the rise and fall mismatch of the starving sources added up over the line. At ff the high time of clk grew from 506 to 681 ps over the settings and the skew reached 163 ps. Two inverters after each starved stage make the starved nodes alternate and the errors cancel, and the high time stays within 4 ps of 500 ps.
+
+Coarse bits stacked on one node
+   Spreading both coarse bits over six stages (4/3 and 8/3 units each) left the last carry at -22 ps at ss, because a node that carries both bits ramps over most of a half period and the second bit adds less. Coarse bit 0 now loads stages 3 and 4 and coarse bit 1 stages 5 to 8, four units each, so no node carries two bits and the taps at ss lie 272, 269 and 270 ps apart.
+
+Stdcell flip-flops made the line slow to simulate
+   24 retiming flip-flops from sg13g2_dfrbp_1 made the delay cell alone eight times slower to simulate than without them. The cell now uses its own 16-transistor rx_retime_flop, clocked by the stage's own node and its complement from the other side, so it needs no clock inverters. A load on a stage and a load of the same bit on the other side's next stage are both low after that next stage falls, so they share one flop, and 12 flops serve both sides.
+
+Fine step tracks the process corner (open)
+   The fine step is 19.4 ps at ff and 37 ps at ss, a ratio of 1.9 that sharp stage inputs did not change, so the line cannot hold a step under 40 ps at ss and a range of 175 ps at ff together. The fine range is 132.6 ps at ff, and the locked rows (step and range at ss) are met. The cause has not been found. The mirror ratio and the cmim and supply corners account for about 1.1 of it.
 
 Sampler
 -------

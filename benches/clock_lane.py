@@ -1,0 +1,129 @@
+"""Odd sampling instant against the midpoint of the even ones, with the clock through pins and channel."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+from lane import BIAS_CURRENT, DELAY, PORTS, STDCELLS  # noqa: E402
+from transmitter import Transmitter, source_lines  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CLOCK_LANE = "spice/rx_clock_lane.spice"
+CHANNEL = "spice/channel.spice"
+CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_sampler", "rx_demux", "rx_cml_limiter", "rx_cml2cmos",
+         "rx_retime_flop", "rx_clock_delay"]
+
+BIT_RATE = 2e9
+PERIOD = 2.0 / BIT_RATE
+
+# same settling as the clock_delay bench, then a few periods, which repeat to well under 1 ps
+SETTLE_TIME = 13e-9
+MEASURED_PERIODS = 4
+MAX_STEP = 20e-12
+
+# the samplers only load the clocks here, so their inputs sit at the CTLE output level, 20 mV apart
+SAMPLER_COMMON_MODE = 0.8
+SAMPLER_INPUT = 0.02
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def odd_errors(even, odd):
+    """Each odd rising edge less the midpoint of the even rising edges either side of it."""
+    even, odd = np.sort(np.asarray(even, float)), np.asarray(odd, float)
+    errors = []
+    for edge in odd:
+        later = np.searchsorted(even, edge)
+        if 0 < later < even.size:
+            errors.append(edge - (even[later - 1] + even[later]) / 2)
+    if len(errors) < 2:
+        raise MeasureError(f"only {len(errors)} odd edges lie between two even edges")
+    return np.array(errors)
+
+
+def phase_error(table, vdd, start):
+    """Mean odd sampling error over the measured periods and its spread."""
+    time = table["time"]
+    even = measure.crossings(time, table["clk"], vdd / 2, +1)
+    odd = measure.crossings(time, table["clkb"], vdd / 2, +1)
+    errors = odd_errors(even[even > start], odd[odd > start])
+    return float(np.mean(errors)), float(np.ptp(errors))
+
+
+def check_netlist(path):
+    return ngspice.check_netlist(path, {cell: PORTS[cell] for cell in CELLS})
+
+
+def deck(environment, setting):
+    transmitter = Transmitter(bit_rate=BIT_RATE)
+    stop = SETTLE_TIME + MEASURED_PERIODS * PERIOD
+    levels = {"enable": 1, "data_bias_en": 1, "lp_mode": 0}
+    levels |= {f"delay{bit}": (setting >> bit) & 1 for bit in range(3)}
+    levels |= {f"delay_coarse{bit}": (setting >> (bit + 3)) & 1 for bit in range(2)}
+    levels |= {f"trim{bit}": (8 >> bit) & 1 for bit in range(4)}
+
+    lines = [f"clock lane phase {environment['corner']}", f'.include "{environment["header"]}"',
+             f'.include "{environment["netlist"]}"']
+    if check_netlist(environment["netlist"]):
+        lines.append(f'.include "{ngspice.kit_root() / STDCELLS}"')
+    lines += [f'.include "{ROOT / CLOCK_LANE}"', f'.include "{ROOT / CHANNEL}"']
+
+    lines += ["", "* supply, bench bias and codes", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}"]
+    lines += [f"v{name} {name} 0 {{vdd}}" if level else f"v{name} {name} 0 0" for name, level in levels.items()]
+    lines += ["xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias",
+              "vload_in_data ib_in_data vdd 0", "vload_ctle ib_ctle vdd 0"]
+
+    lines += ["", "* clock transmitter, channel and lane"]
+    lines += source_lines("tx_clock", "tx_cp", "tx_cn", transmitter.clock_legs(int(round(stop * BIT_RATE)) + 2))
+    lines += ["xchannel_clock tx_cp tx_cn cp cn channel",
+              "xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay0 delay1 delay2 "
+              "delay_coarse0 delay_coarse1 lp_mode vdd 0 rx_clock_lane"]
+
+    lines += ["", "* the clocks' own loads: both samplers, the demux and the wiring of the slice",
+              f"vsample_p sample_p 0 {SAMPLER_COMMON_MODE + SAMPLER_INPUT / 2:g}",
+              f"vsample_n sample_n 0 {SAMPLER_COMMON_MODE - SAMPLER_INPUT / 2:g}",
+              "xeven sample_p sample_n clk even even_n trim0 trim1 trim2 trim3 vdd 0 rx_sampler",
+              "xodd sample_p sample_n clkb odd odd_n trim0 trim1 trim2 trim3 vdd 0 rx_sampler",
+              "xdemux even odd clk clkb data0 data1 data2 data3 data4 data5 data6 data7 clk_word vdd 0 rx_demux",
+              "xwire_clk clk 0 cparasitic c=30f", "xwire_clkb clkb 0 cparasitic c=30f",
+              "xwire_slice_clk clk 0 cparasitic c=60f", "xwire_slice_clkb clkb 0 cparasitic c=60f"]
+
+    # the starved stages sit near mid-rail at the operating point, as in the clock_delay bench
+    lines += ["", ".option rshunt=1e8", ".save v(clk) v(clkb)", f".tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "let clk_out = v(clk)", "let clkb_out = v(clkb)", "wrdata clock_lane.dat clk_out clkb_out",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main():
+    try:
+        environment = ngspice.environment()
+        if environment["corner"] not in DELAY:
+            raise ngspice.SimulationError(f"no delay setting for corner {environment['corner']}")
+        setting = DELAY[environment["corner"]]
+        folder = Path(environment["folder"]) / "clock_lane"
+        ngspice.run(deck(environment, setting), folder, "clock_lane")
+        table = measure.read_table(folder / "clock_lane.dat")
+        table = {"time": table["time"], "clk": table["clk_out"], "clkb": table["clkb_out"]}
+        offset, spread = phase_error(table, environment["vdd"], SETTLE_TIME)
+    except (ngspice.SimulationError, measure.MeasureError, MeasureError, KeyError) as error:
+        print(f"clock_lane failed: {error}", file=sys.stderr)
+        return 1
+    print(f"phase_error_ps = {abs(offset) * 1e12:.2f}")
+    print(f"phase_offset_ps = {offset * 1e12:.2f}")
+    print(f"phase_spread_ps = {spread * 1e12:.2f}")
+    print(f"setting = {setting}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

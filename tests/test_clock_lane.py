@@ -1,0 +1,73 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import clock_lane  # noqa: E402
+import measure  # noqa: E402
+
+VDD = 1.2
+PERIOD = 1e-9
+
+
+def clocks(odd_shift, clkb_duty=0.5, edge=40e-12, periods=12):
+    """clk of 50 % duty and clkb rising half a period later plus odd_shift, with linear edges."""
+    time = np.arange(0.0, periods * PERIOD, 1e-12)
+
+    def wave(delay, duty):
+        phase = np.mod(time - delay, PERIOD)
+        return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - duty * PERIOD) / edge, 0, 1))
+
+    return {"time": time, "clk": wave(100e-12, 0.5), "clkb": wave(600e-12 + odd_shift, clkb_duty)}
+
+
+def test_odd_errors_known_answer():
+    even = np.arange(5) * PERIOD
+    odd = even[:-1] + PERIOD / 2 + 7e-12
+    assert clock_lane.odd_errors(even, odd) == pytest.approx(np.full(4, 7e-12))
+
+
+def test_odd_errors_sign_and_order_of_input():
+    even = np.arange(5) * PERIOD
+    odd = even[:-1] + PERIOD / 2 - 12e-12
+    assert clock_lane.odd_errors(even[::-1], odd[::-1]) == pytest.approx(np.full(4, -12e-12))
+
+
+def test_odd_errors_ignore_edges_outside_the_even_ones_and_need_two():
+    even = np.array([1.0, 2.0, 3.0]) * PERIOD
+    odd = np.array([0.5, 1.5, 2.5, 3.5]) * PERIOD
+    assert clock_lane.odd_errors(even, odd).size == 2
+    with pytest.raises(clock_lane.MeasureError):
+        clock_lane.odd_errors(even[:2], odd)
+
+
+def test_phase_error_from_waveforms():
+    offset, spread = clock_lane.phase_error(clocks(9e-12), VDD, 2e-9)
+    assert offset == pytest.approx(9e-12, abs=0.2e-12)
+    assert spread < 0.5e-12
+    early, _ = clock_lane.phase_error(clocks(-15e-12), VDD, 2e-9)
+    assert early == pytest.approx(-15e-12, abs=0.2e-12)
+
+
+def test_phase_error_is_blind_to_the_falling_edges():
+    offset, _ = clock_lane.phase_error(clocks(0.0, clkb_duty=0.45), VDD, 2e-9)
+    assert offset == pytest.approx(0.0, abs=0.2e-12)
+
+
+def test_phase_error_fails_on_a_stopped_clock():
+    table = clocks(0.0)
+    table["clkb"] = np.zeros_like(table["time"])
+    with pytest.raises(clock_lane.MeasureError):
+        clock_lane.phase_error(table, VDD, 2e-9)
+
+
+def test_missing_or_garbled_log_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "clock_lane.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time clk_out clkb_out\n0 0.1 1.1\n1e-12 0.2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(garbled)
