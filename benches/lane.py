@@ -41,9 +41,9 @@ CTLE_OFFSET = 16
 TRIM_EVEN = 8
 TRIM_ODD = 8
 
-# best_code of the clock_delay bench at each corner: the code whose sampling edge lies nearest
-# the eye centre, measured through the channel as in this lane
-DELAY = {"tt": 0, "ss": 6, "ff": 3}
+# best_setting of the clock_delay bench at each corner's own temperature (setting = 8 * delay_coarse
+# + delay): the setting whose sampling edge lies nearest the eye centre, through the channel as in this lane
+DELAY = {"tt": 25, "ss": 6, "ff": 3}
 
 BIAS_CURRENT = 100e-6
 SEED = 0x7F

@@ -105,6 +105,12 @@ Coarse bits stacked on one node
 Stdcell flip-flops made the line slow to simulate
    24 retiming flip-flops from sg13g2_dfrbp_1 made the delay cell alone eight times slower to simulate than without them. The cell now uses its own 16-transistor rx_retime_flop, clocked by the stage's own node and its complement from the other side, so it needs no clock inverters. A load on a stage and a load of the same bit on the other side's next stage are both low after that next stage falls, so they share one flop, and 12 flops serve both sides.
 
+Operating point of the longer line
+   With eight starved stages a side, every stage sits near mid-rail at the operating point, because the AC-coupled converter holds both its outputs at its own trip point. Gmin and source stepping then failed in the clock_delay bench at tt at 25 C and -40 C, in the clock lane alone and even with the flip-flops removed. The clock benches set ``rshunt=1e8``, which lets gmin stepping converge in 37 s and draws at most 12 nA from any node.
+
+Short clock phase at a coarse carry (open)
+   A step from setting 15 to 16 removes seven fine units and coarse bit 0 near the start of the line and adds coarse bit 1 near its end. Each load changes when its own node falls, so one edge can pass the early stages with their loads already gone and the late stages before theirs arrive. In the clock_delay bench at tt and 125 C, clkb then held one phase for 333 ps against 500 ps (shortest_pulse_ps). Delaying the removal of upstream loads until the downstream loads have switched would bound the shortening to one fine step, and has not been built.
+
 Fine step tracks the process corner (open)
    The fine step is 19.4 ps at ff and 37 ps at ss, a ratio of 1.9 that sharp stage inputs did not change, so the line cannot hold a step under 40 ps at ss and a range of 175 ps at ff together. The fine range is 132.6 ps at ff, and the locked rows (step and range at ss) are met. The cause has not been found. The mirror ratio and the cmim and supply corners account for about 1.1 of it.
 

@@ -247,3 +247,14 @@ def test_missing_or_garbled_log_fails(tmp_path):
     garbled.write_text("time clk_out\n0 0.1\n1e-12 nan-ish\n")
     with pytest.raises(measure.MeasureError):
         measure.read_table(garbled)
+
+
+def test_shortest_pulse_finds_a_runt_after_the_start_only():
+    time = np.arange(0.0, 10e-9, 1e-12)
+    clk = square(time, 0.0, 1e-9)
+    clk[(time > 6.6e-9) & (time < 6.69e-9)] = VDD
+    clk[(time > 1.6e-9) & (time < 1.65e-9)] = VDD
+    table = {"time": time, "clk": clk, "clkb": VDD - square(time, 0.0, 1e-9)}
+    # the gap from the falling edge at 6.52 ns to the runt is the shortest
+    assert clock_delay.shortest_pulse(table, VDD, 3e-9) == pytest.approx(80.5e-12, abs=2e-12)
+    assert clock_delay.shortest_pulse(table, VDD, 0.5e-9) < 60e-12

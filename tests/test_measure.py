@@ -239,6 +239,8 @@ def kit_header(folder):
 
 def test_behavioural_lane_is_error_free(tmp_path):
     setup = lane.Setup("tt", 1.2, kit_header(tmp_path), ROOT / "tests/cases/behavioural_cells.spice", tmp_path / "lane")
+    # the stand-in line samples near the eye centre at setting 0, whatever the transistor line needs
+    setup.codes = lane.default_codes("tt") | {"delay": 0, "delay_coarse": 0}
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     comparison, eye, energy = lane.simulate(setup)
     assert comparison.errors == 0

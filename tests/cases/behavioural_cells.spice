@@ -140,8 +140,8 @@ cp outp vss 150f
 cn outn vss 150f
 .ends
 
-* lossless lines as delay segments, 400 ps fixed, 30 ps a code step and 500 ps in lp_mode
-.subckt rx_clock_delay inp inn clk clkb delay0 delay1 delay2 lp_mode ibias vdd vss
+* lossless lines as delay segments, 400 ps fixed, 30 ps a fine step and 240 ps a coarse step
+.subckt rx_clock_delay inp inn clk clkb delay0 delay1 delay2 delay_coarse0 delay_coarse1 lp_mode ibias vdd vss
 rdiode vdd ibias 10k
 bsupply vdd vss i=1m*tail(v(vdd,ibias))
 bin stage0 vss v=sharp(v(inp,inn))
@@ -152,14 +152,23 @@ xstep2 pick1 stage3 vss fixture_segment td=60p
 bsel2 pick2 vss v=logic(v(delay1,vss))*v(stage3,vss)+(1-logic(v(delay1,vss)))*v(pick1,vss)
 xstep4 pick2 stage4 vss fixture_segment td=120p
 bsel4 pick4 vss v=logic(v(delay2,vss))*v(stage4,vss)+(1-logic(v(delay2,vss)))*v(pick2,vss)
-xcoarse pick4 stage5 vss fixture_segment td=500p
-bcoarse pick5 vss v=logic(v(lp_mode,vss))*v(stage5,vss)+(1-logic(v(lp_mode,vss)))*v(pick4,vss)
-bp drivep vss v=v(vdd,vss)*logic(1.2*v(pick5,vss))
-bn driven vss v=v(vdd,vss)*(1-logic(1.2*v(pick5,vss)))
+xcoarse1 pick4 stage5 vss fixture_segment td=240p
+bcoarse1 pick5 vss v=logic(v(delay_coarse0,vss))*v(stage5,vss)+(1-logic(v(delay_coarse0,vss)))*v(pick4,vss)
+xcoarse2 pick5 stage6 vss fixture_segment td=480p
+bcoarse2 pick6 vss v=logic(v(delay_coarse1,vss))*v(stage6,vss)+(1-logic(v(delay_coarse1,vss)))*v(pick5,vss)
+bp drivep vss v=v(vdd,vss)*logic(1.2*v(pick6,vss))
+bn driven vss v=v(vdd,vss)*(1-logic(1.2*v(pick6,vss)))
 rp drivep clk 200
 rn driven clkb 200
 cp clk vss 150f
 cn clkb vss 150f
+.ends
+
+* the stand-in line needs no retiming, so the flop passes its input through
+.subckt rx_retime_flop d ck ckb q vdd vss
+bq q vss v=v(d,vss)
+rleak ck vss 1g
+rleakb ckb vss 1g
 .ends
 
 .subckt fixture_segment in out vss td=100p
