@@ -36,8 +36,14 @@ module rx_logic
 
   rx_aligner aligner (.clk(clk_word), .rst_n(reset_n), .hunt, .word_raw, .word, .word_valid);
 
+  // a search started without alignment checks the raw words, which the self-synchronising checker allows
+  logic        raw_search, check_valid;
+  logic [15:0] check_word;
+  assign check_word = raw_search ? word_raw : word;
+  assign check_valid = raw_search || word_valid;
+
   rx_prbs7_check prbs_check (
-    .clk(clk_word), .rst_n(reset_n), .word, .valid(word_valid), .restart, .checked, .errors
+    .clk(clk_word), .rst_n(reset_n), .word(check_word), .valid(check_valid), .restart, .checked, .errors
   );
 
   // control
@@ -55,7 +61,8 @@ module rx_logic
 
   rx_sequencer sequencer (
     .clk(clk_word), .rst_n(reset_n), .lp_dp(lp_dp_sync), .lp_dn(lp_dn_sync), .settle_wait,
-    .train_request, .cal_request, .offset_done, .aligned(word_valid), .train_busy, .state,
+    .train_request, .cal_request, .offset_done, .aligned(word_valid), .hs_zero(word_raw == 16'h0000),
+    .train_busy, .state,
     .data_bias_en, .term_en, .cal_en, .hunt,
     .start_full, .start_retune, .abort_offset, .start_train, .abort_train, .cal_started, .timeouts
   );
@@ -109,6 +116,15 @@ module rx_logic
     else
       return code;
   endfunction
+
+  // search on the raw stream
+  always_ff @(posedge clk_word or negedge reset_n)
+    if (!reset_n)
+      raw_search <= 1'b0;
+    else if (start_train)
+      raw_search <= !word_valid;
+    else if (!train_busy)
+      raw_search <= 1'b0;
 
   // codes to the slice, registered
   always_ff @(posedge clk_word or negedge reset_n)

@@ -16,7 +16,8 @@ package rx_pkg;
   localparam int CODE_SETTLE_WORDS = 4;
   localparam int RETUNE_STEPS = 4;
 
-  // delay search
+  // delay search, started on the raw stream if no sync byte is found this many words into hs entry
+  localparam int RAW_SEARCH_WORDS = 64;
   localparam int RUN_WORDS = 16;
   localparam int DELAY_SETTLE_WORDS = 4;
 

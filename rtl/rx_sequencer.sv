@@ -10,6 +10,7 @@ module rx_sequencer
   input  logic       cal_request,
   input  logic       offset_done,
   input  logic       aligned,
+  input  logic       hs_zero,
   input  logic       train_busy,
   output state_t     state,
   output logic       data_bias_en,
@@ -113,6 +114,10 @@ module rx_sequencer
         end else if (aligned) begin
           next = ST_HS_DATA;
           start_train = train_request;
+        end else if (train_request && timer >= TIMER_BITS'(RAW_SEARCH_WORDS) && !hs_zero) begin
+          // the search needs no alignment, so a missed sync byte does not lose a training burst
+          next = ST_HS_DATA;
+          start_train = 1'b1;
         end else if (expired) begin
           next = ST_IDLE;
           timeout_hs_entry = 1'b1;
