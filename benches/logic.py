@@ -15,21 +15,16 @@ import icarus  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 # cases that fail and stay in the bench, with the reason
-SYNC_AT_RESET_SETTING = ("the sequencer starts the delay search only once the sync byte is found, and at the reset "
-                         "setting 16 this eye position samples within {} ps of the mean crossing, so the training "
-                         "burst is never aligned and no search runs")
 RUN_AT_RANGE_END = ("at 1 Gb/s the passing run is cut off by the end of the 32 settings, so the centre of the run "
                     "lies {} ps from the eye centre")
 LISTED_MISSES = {
-    "wide_eye_shifted/shift=-250ps": SYNC_AT_RESET_SETTING.format(35),
-    "wide_eye_shifted/shift=-200ps": SYNC_AT_RESET_SETTING.format(35),
-    "low_power_eye_shifted/shift=+200ps": SYNC_AT_RESET_SETTING.format(125),
-    "low_power_eye_shifted/shift=+300ps": SYNC_AT_RESET_SETTING.format(125),
-    "low_power_eye_shifted/shift=+400ps": SYNC_AT_RESET_SETTING.format(125),
     "low_power_eye_shifted/shift=-500ps": RUN_AT_RANGE_END.format(104),
     "low_power_eye_shifted/shift=-400ps": RUN_AT_RANGE_END.format(54),
     "low_power_eye_shifted/shift=+0ps": RUN_AT_RANGE_END.format(64),
     "low_power_eye_shifted/shift=+100ps": RUN_AT_RANGE_END.format(114),
+    "low_power_eye_shifted/shift=+200ps": RUN_AT_RANGE_END.format(156),
+    "low_power_eye_shifted/shift=+300ps": RUN_AT_RANGE_END.format(197),
+    "low_power_eye_shifted/shift=+400ps": RUN_AT_RANGE_END.format(147),
 }
 
 RESET_CYCLES = 4

@@ -178,7 +178,7 @@ Idle time-out set again after clearing
    With the pins held off LP-11 the idle timer stays expired and sets its bit every word, and it stops only once LP-11 has passed both synchronisers. The time-out cases return the pins to LP-11 and wait ten words before they clear the bit.
 
 Training burst lost at the reset setting
-   The sequencer started the delay search only once the aligner had found the sync byte, which it hunts at the reset setting (16). Where that setting samples near the mean crossing, within 35 ps at 2 Gb/s and 125 ps at 1 Gb/s on the model, the sync byte is missed, the training burst passes unaligned and so does every later one. Two of the ten 2 Gb/s eye positions and three of the ten 1 Gb/s positions of the logic bench failed this way.
+   The sequencer started the delay search only once the aligner had found the sync byte, which it hunts at the reset setting (16). Where that setting samples near the mean crossing, within 35 ps at 2 Gb/s and 125 ps at 1 Gb/s on the model, the sync byte was missed, the training burst passed unaligned and so did every later one. Two of the ten 2 Gb/s eye positions of the logic bench failed this way. A training burst with no sync byte 64 words into HS entry now goes to HS data on the first non-zero raw word, and its search checks the raw words, which the self-synchronising PRBS7 checker allows.
 
 Delay centre off at 1 Gb/s
-   At 1 Gb/s the model eye (0.73 UI, 662 ps at the search's +-2 trim steps) is nearly as wide as the 32 settings (775 ps at tt), so the passing run usually ends at setting 0 or 31 and its centre is not the eye centre. Four of the seven 1 Gb/s positions that trained ended 54 to 114 ps from the centre against 50 ps. These cases stay in the logic bench as listed misses.
+   At 1 Gb/s the model eye (0.73 UI, 662 ps at the search's +-2 trim steps) is nearly as wide as the 32 settings (775 ps at tt), so the passing run usually ends at setting 0 or 31 and its centre is not the eye centre. Seven of the ten 1 Gb/s positions of the logic bench end 54 to 197 ps from the centre against 50 ps, and stay in the bench as listed misses.

@@ -42,7 +42,7 @@ The error counter (16 bits) and the bit counter (32 bits) count checked words in
 Sequencer
 ---------
 
-The sequencer leaves reset in power-up with the data path biased. After the settle wait it calibrates as soon as the pins read LP-11, and then goes to idle. A burst is woken by LP-01 after LP-11 in idle. The data path is biased again, and after the settle wait and LP-00 the termination is switched in and the aligner hunts. Once aligned, the delay search runs if training was requested. LP-11 ends the burst and starts the retune, which returns to idle. An LP-01 during the retune aborts it, keeps the codes of the last completed calibration and goes straight to wake. Because the bias stayed on, that wake skips the settle wait.
+The sequencer leaves reset in power-up with the data path biased. After the settle wait it calibrates as soon as the pins read LP-11, and then goes to idle. A burst is woken by LP-01 after LP-11 in idle. The data path is biased again, and after the settle wait and LP-00 the termination is switched in and the aligner hunts. Once aligned, the delay search runs if training was requested. A training burst whose sync byte is not found within 64 words of HS entry goes to HS data on the first non-zero raw word, and its search checks the raw words, because the reset setting may sample too near the crossing to find the sync byte and the PRBS7 checker needs no alignment. LP-11 ends the burst and starts the retune, which returns to idle. An LP-01 during the retune aborts it, keeps the codes of the last completed calibration and goes straight to wake. Because the bias stayed on, that wake skips the settle wait.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The sequencer leaves reset in power-up with the data path biased. After the sett
    * - 4
      - HS entry
      - data_bias_en, term_en
-     - aligned, to HS data. LP-11, to retune
+     - aligned, to HS data. With training requested, 64 words and a non-zero raw word, to HS data. LP-11, to retune
      - 1024
      - idle, bit 4
    * - 5

@@ -90,7 +90,7 @@ Figures
 Results
 -------
 
-``signoff sim signoff/snapwakerx.toml logic --corner tt`` on 2026-12-20 ran 40 cases. Every case passed except the nine listed misses below, so ``failures`` is 0 and ``listed_misses`` 9, and ``reset_unknown_bits`` is 0. The bench took RESULT_CPU CPU seconds.
+``signoff sim signoff/snapwakerx.toml logic --corner tt`` on 2026-12-20 ran 40 cases. Every case passed except the seven listed misses below, so ``failures`` is 0 and ``listed_misses`` 7, and ``reset_unknown_bits`` is 0. The bench took RESULT_CPU CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -98,12 +98,8 @@ Results
 
    * - Listed miss
      - Reason
-   * - ``wide_eye_shifted`` at -250 and -200 ps
-     - The delay search starts only once the sync byte is found at the reset setting (16), which at these positions samples within 35 ps of the mean crossing, so the training burst is never aligned
-   * - ``low_power_eye_shifted`` at +200, +300 and +400 ps
-     - The same at 1 Gb/s, where the reset setting samples within 125 ps of the crossing
-   * - ``low_power_eye_shifted`` at -500, -400, 0 and +100 ps
-     - The passing run ends at setting 0 or 31, so its centre lies 54 to 114 ps from the eye centre
+   * - ``low_power_eye_shifted`` at -500, -400, 0, +100, +200, +300 and +400 ps
+     - The passing run ends at setting 0 or 31, so its centre lies 54 to 197 ps from the eye centre
 
 Training entry points
 ---------------------
