@@ -33,6 +33,25 @@ vtail_in_clk tail_in_clk vss 0.6
 vtail_limiter tail_limiter vss 0.6
 vtail_delay tail_delay vss 0.6
 
+* data lane in idle on its own supply: bias gated off, pins at lp-11, termination off, clocks low
+vdata_supply vdd_data 0 {vdd}
+vidle_data idle_data_en 0 0
+vlp11 lp11 0 1.2
+ibench_idle vdd idle_ibias 100u
+xidle_bias idle_ibias enable idle_data_en lp_mode idle_in_data idle_ctle idle_in_clk idle_limiter idle_delay vdd vss rx_bias
+xidle_clock idle_in_clk idle_in_clk vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
+xidle_limiter idle_limiter idle_limiter vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
+xidle_delay idle_delay idle_delay vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
+xidle_input lp11 lp11 idle_mid_p idle_mid_n idle_in_data idle_data_en vdd_data vss rx_input_stage
+xidle_ctle idle_mid_p idle_mid_n idle_out_p idle_out_n idle_ctle vss lp_mode vdd_data vdd_data vss vss vss vss vdd_data
++ vdd_data vss rx_ctle
+xidle_even idle_out_p idle_out_n vss idle_even idle_even_n vss vss vss vdd_data vdd_data vss rx_sampler
+xidle_odd idle_out_p idle_out_n vss idle_odd idle_odd_n vss vss vss vdd_data vdd_data vss rx_sampler
+xidle_lp lp11 lp11 idle_lp_dp idle_lp_dn vdd_data vss rx_lp_detect
+* An operating point leaves the samplers' output latches at their balance point, where they draw
+* 8 uA each. A short transient from resolved latches gives the current they draw in use.
+.ic v(idle_even)=0 v(idle_odd)=0
+
 * gear, because trapezoidal integration rings in the branch currents once the mirrors settle
 .option method=gear
 
@@ -104,6 +123,12 @@ let in_clk = i(vsense_in_clk) * 1e6
 echo "i_in_data_idle_na = $&in_data"
 echo "i_ctle_idle_na = $&ctle"
 echo "i_in_clk_idle_ua = $&in_clk"
+
+* data lane in idle
+tran 100p 20n
+meas tran data_supply avg i(vdata_supply) from=10n to=20n
+let data_idle = -data_supply * 1e6
+echo "data_idle_ua = $&data_idle"
 
 * enable low
 alter vdata dc = $supply

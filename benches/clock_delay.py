@@ -254,7 +254,7 @@ def deck(mode, environment):
     lines += source_lines("tx_data", "tx_dp", "tx_dn", transmitter.data_legs(data_bits(mode)))
     lines += ["xchannel_data tx_dp tx_dn dp dn channel"]
     lines += ["xpad_dp dp vdd 0 rx_pad", "xpad_dn dn vdd 0 rx_pad", "xterm dp dn term_en 0 rx_term",
-              "xinput dp dn stage_p stage_n ib_in_data vdd 0 rx_input_stage",
+              "xinput dp dn stage_p stage_n ib_in_data data_bias_en vdd 0 rx_input_stage",
               "xctle stage_p stage_n ctle_p ctle_n ib_ctle cal_en lp_mode boost0 boost1 "
               "offset0 offset1 offset2 offset3 offset4 vdd 0 rx_ctle",
               "xeven ctle_p ctle_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 vdd 0 rx_sampler",

@@ -29,7 +29,7 @@ xclock_diode bias_clock bias_clock vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
 xlimiter_diode bias_limiter bias_limiter vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
 xdelay_diode bias_delay bias_delay vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
 
-xinput pin_p pin_n mid_p mid_n bias_input vdd vss rx_input_stage
+xinput pin_p pin_n mid_p mid_n bias_input data_bias_en vdd vss rx_input_stage
 
 vcal cal_en 0 0
 vboost0 boost0 0 {vdd * (code - 2 * floor(code / 2))}

@@ -22,7 +22,7 @@ PORTS = {
     "rx_term": "inp inn term_en vss",
     "rx_lp_detect": "dp dn lp_dp lp_dn vdd vss",
     "rx_bias": "ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd vss",
-    "rx_input_stage": "inp inn outp outn ibias vdd vss",
+    "rx_input_stage": "inp inn outp outn ibias en vdd vss",
     "rx_ctle": "inp inn outp outn ibias cal_en lp_mode boost0 boost1 offset0 offset1 offset2 offset3 offset4 vdd vss",
     "rx_sampler": "inp inn clk outp outn trim0 trim1 trim2 trim3 vdd vss",
     "rx_demux": "even odd clk clkb data0 data1 data2 data3 data4 data5 data6 data7 clk_word vdd vss",

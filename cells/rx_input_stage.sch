@@ -9,6 +9,7 @@ C {ipin.sym} -400 -560 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -520 0 0 {name=p3 lab=outp}
 C {opin.sym} -400 -480 0 0 {name=p4 lab=outn}
 C {iopin.sym} -400 -440 0 0 {name=p5 lab=ibias}
+C {ipin.sym} -400 -420 0 0 {name=p8 lab=en}
 C {iopin.sym} -400 -400 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1
@@ -139,7 +140,7 @@ C {lab_pin.sym} 1500 330 0 0 {name=l32 sig_type=std_logic lab=keep_ref}
 T {keeper reference, 0.3 vdd} 1560 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=R5
 w=0.5e-6
-l=34.5e-6
+l=34.2e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -147,5 +148,18 @@ b=0
 m=1
 }
 C {lab_pin.sym} 2000 270 0 0 {name=l33 sig_type=std_logic lab=keep_ref}
-C {lab_pin.sym} 2000 330 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {with R4, 20 uA} 2060 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 330 0 0 {name=l34 sig_type=std_logic lab=keep_low}
+T {with R4, 20 uA,\nshortened for the switch} 2060 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M7
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 600 0 0 {name=l35 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 600 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 570 0 0 {name=l37 sig_type=std_logic lab=keep_low}
+C {lab_pin.sym} 20 630 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {divider off in idle, 150 ohm\nagainst 18 k, keep_ref rises to vdd\nso the keeper is off too} 60 540 0 0 0.2 0.2 {}

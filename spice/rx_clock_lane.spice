@@ -7,7 +7,7 @@ xpadn cn vdd vss rx_pad
 xterm cp cn enable vss rx_term
 
 * clock path
-xinput cp cn stage_p stage_n ib_in vdd vss rx_input_stage
+xinput cp cn stage_p stage_n ib_in enable vdd vss rx_input_stage
 xlimiter stage_p stage_n limit_p limit_n ib_limiter vdd vss rx_cml_limiter
 xconvert limit_p limit_n cmos_p cmos_n vdd vss rx_cml2cmos
 xdelay cmos_p cmos_n clk clkb delay0 delay1 delay2 lp_mode ib_delay vdd vss rx_clock_delay

@@ -1,4 +1,4 @@
-.subckt rx_data_lane dp dn clk clkb ib_in ib_ctle term_en cal_en lp_mode boost0 boost1
+.subckt rx_data_lane dp dn clk clkb ib_in ib_ctle data_bias_en term_en cal_en lp_mode boost0 boost1
 + offset0 offset1 offset2 offset3 offset4 trim_even0 trim_even1 trim_even2 trim_even3
 + trim_odd0 trim_odd1 trim_odd2 trim_odd3 data0 data1 data2 data3 data4 data5 data6 data7
 + clk_word lp_dp lp_dn vdd vss
@@ -10,7 +10,7 @@ xterm dp dn term_en vss rx_term
 xlp dp dn lp_dp lp_dn vdd vss rx_lp_detect
 
 * analog path
-xinput dp dn stage_p stage_n ib_in vdd vss rx_input_stage
+xinput dp dn stage_p stage_n ib_in data_bias_en vdd vss rx_input_stage
 xctle stage_p stage_n ctle_p ctle_n ib_ctle cal_en lp_mode boost0 boost1
 + offset0 offset1 offset2 offset3 offset4 vdd vss rx_ctle
 

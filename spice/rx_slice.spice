@@ -5,7 +5,7 @@
 
 xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd vss rx_bias
 
-xdata dp dn clk clkb ib_in_data ib_ctle term_en cal_en lp_mode boost0 boost1
+xdata dp dn clk clkb ib_in_data ib_ctle data_bias_en term_en cal_en lp_mode boost0 boost1
 + offset0 offset1 offset2 offset3 offset4 trim_even0 trim_even1 trim_even2 trim_even3
 + trim_odd0 trim_odd1 trim_odd2 trim_odd3 data0 data1 data2 data3 data4 data5 data6 data7
 + clk_word lp_dp lp_dn vdd vss rx_data_lane

@@ -47,7 +47,7 @@ blimiter ib_limiter vss i=50u*logic(v(enable,vss))
 bdelay ib_delay vss i=50u*logic(v(enable,vss))
 .ends
 
-.subckt rx_input_stage inp inn outp outn ibias vdd vss
+.subckt rx_input_stage inp inn outp outn ibias en vdd vss
 rdiode vdd ibias 10k
 bsupply vdd vss i=2m*tail(v(vdd,ibias))
 bp drivep vss v=0.25+0.5*tail(v(vdd,ibias))*v(inp,inn)
