@@ -17,7 +17,7 @@ C {iopin.sym} -400 -240 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=4u
+w=6u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -27,10 +27,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 30 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {tail, 5 mV in 400 ps at ss} 60 10 0 0 0.2 0.2 {}
+T {tail, 5 mV in 400 ps at ss and -40 C} 60 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2
 l=0.13u
-w=4u
+w=5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -43,7 +43,7 @@ C {lab_pin.sym} 320 30 0 0 {name=l8 sig_type=std_logic lab=tail}
 T {input pair, gain against kickback} 360 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3
 l=0.13u
-w=4u
+w=5u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -524,7 +524,7 @@ C {lab_pin.sym} 920 1150 0 0 {name=l156 sig_type=std_logic lab=vss}
 T {holds varactor, scaled} 960 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1120 0 0 {name=M40
 l=0.13u
-w=0.85u
+w=1.1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -534,10 +534,10 @@ C {lab_pin.sym} 1180 1120 0 0 {name=l157 sig_type=std_logic lab=intn}
 C {lab_pin.sym} 1220 1120 0 0 {name=l158 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1090 0 0 {name=l159 sig_type=std_logic lab=trimb0}
 C {lab_pin.sym} 1220 1150 0 0 {name=l160 sig_type=std_logic lab=trimb0}
-T {5 mV a step at tt} 1260 1130 0 0 0.2 0.2 {}
+T {5 mV a step at tt, wider adds\nload as fast as it adds step} 1260 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=M41
 l=0.13u
-w=0.85u
+w=1.1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -547,10 +547,10 @@ C {lab_pin.sym} -20 1280 0 0 {name=l161 sig_type=std_logic lab=intp}
 C {lab_pin.sym} 20 1280 0 0 {name=l162 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1250 0 0 {name=l163 sig_type=std_logic lab=trimt0}
 C {lab_pin.sym} 20 1310 0 0 {name=l164 sig_type=std_logic lab=trimt0}
-T {5 mV a step at tt} 60 1290 0 0 0.2 0.2 {}
+T {5 mV a step at tt, wider adds\nload as fast as it adds step} 60 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1280 0 0 {name=M42
 l=0.13u
-w=0.85u
+w=1.1u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -560,10 +560,10 @@ C {lab_pin.sym} 280 1280 0 0 {name=l165 sig_type=std_logic lab=intn}
 C {lab_pin.sym} 320 1280 0 0 {name=l166 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1250 0 0 {name=l167 sig_type=std_logic lab=trimb1}
 C {lab_pin.sym} 320 1310 0 0 {name=l168 sig_type=std_logic lab=trimb1}
-T {5 mV a step at tt} 360 1290 0 0 0.2 0.2 {}
+T {5 mV a step at tt, wider adds\nload as fast as it adds step} 360 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1280 0 0 {name=M43
 l=0.13u
-w=0.85u
+w=1.1u
 ng=1
 m=2
 model=sg13_lv_nmos
@@ -573,10 +573,10 @@ C {lab_pin.sym} 580 1280 0 0 {name=l169 sig_type=std_logic lab=intp}
 C {lab_pin.sym} 620 1280 0 0 {name=l170 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 1250 0 0 {name=l171 sig_type=std_logic lab=trimt1}
 C {lab_pin.sym} 620 1310 0 0 {name=l172 sig_type=std_logic lab=trimt1}
-T {5 mV a step at tt} 660 1290 0 0 0.2 0.2 {}
+T {5 mV a step at tt, wider adds\nload as fast as it adds step} 660 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1280 0 0 {name=M44
 l=0.13u
-w=0.85u
+w=1.1u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -586,10 +586,10 @@ C {lab_pin.sym} 880 1280 0 0 {name=l173 sig_type=std_logic lab=intn}
 C {lab_pin.sym} 920 1280 0 0 {name=l174 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1250 0 0 {name=l175 sig_type=std_logic lab=trimb2}
 C {lab_pin.sym} 920 1310 0 0 {name=l176 sig_type=std_logic lab=trimb2}
-T {5 mV a step at tt} 960 1290 0 0 0.2 0.2 {}
+T {5 mV a step at tt, wider adds\nload as fast as it adds step} 960 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1280 0 0 {name=M45
 l=0.13u
-w=0.85u
+w=1.1u
 ng=1
 m=4
 model=sg13_lv_nmos
@@ -599,10 +599,10 @@ C {lab_pin.sym} 1180 1280 0 0 {name=l177 sig_type=std_logic lab=intp}
 C {lab_pin.sym} 1220 1280 0 0 {name=l178 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1250 0 0 {name=l179 sig_type=std_logic lab=trimt2}
 C {lab_pin.sym} 1220 1310 0 0 {name=l180 sig_type=std_logic lab=trimt2}
-T {5 mV a step at tt} 1260 1290 0 0 0.2 0.2 {}
+T {5 mV a step at tt, wider adds\nload as fast as it adds step} 1260 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=M46
 l=0.13u
-w=0.85u
+w=1.1u
 ng=1
 m=8
 model=sg13_lv_nmos
@@ -612,10 +612,10 @@ C {lab_pin.sym} -20 1440 0 0 {name=l181 sig_type=std_logic lab=intn}
 C {lab_pin.sym} 20 1440 0 0 {name=l182 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1410 0 0 {name=l183 sig_type=std_logic lab=trimb3}
 C {lab_pin.sym} 20 1470 0 0 {name=l184 sig_type=std_logic lab=trimb3}
-T {5 mV a step at tt} 60 1450 0 0 0.2 0.2 {}
+T {5 mV a step at tt, wider adds\nload as fast as it adds step} 60 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1440 0 0 {name=M47
 l=0.13u
-w=0.85u
+w=1.1u
 ng=1
 m=8
 model=sg13_lv_nmos
@@ -625,4 +625,4 @@ C {lab_pin.sym} 280 1440 0 0 {name=l185 sig_type=std_logic lab=intp}
 C {lab_pin.sym} 320 1440 0 0 {name=l186 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1410 0 0 {name=l187 sig_type=std_logic lab=trimt3}
 C {lab_pin.sym} 320 1470 0 0 {name=l188 sig_type=std_logic lab=trimt3}
-T {5 mV a step at tt} 360 1450 0 0 0.2 0.2 {}
+T {5 mV a step at tt, wider adds\nload as fast as it adds step} 360 1450 0 0 0.2 0.2 {}

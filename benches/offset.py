@@ -1,0 +1,562 @@
+"""Offset bench: calibration flip points on the transistors, codes from the real logic, residuals in the burst state."""
+
+import dataclasses
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import lane  # noqa: E402
+import ngspice  # noqa: E402
+from model.defaults import BOOST_DEFAULT, CTLE_OFFSET_MID, TRIM_MID  # noqa: E402
+from model.parameters import SliceParameters  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPERATURES = (-40.0, 25.0, 125.0)
+TRAINING_TEMPERATURE = 25.0
+SAMPLERS = ("even", "odd")
+
+CTLE_CODES = 32
+TRIM_CODES = 16
+CTLE_ZERO = 15.5
+TRIM_ZERO = 7.5
+BOOST = BOOST_DEFAULT[2e9]
+BIAS_CURRENT = 100e-6
+LEG_OHMS = 50.0
+BURST_LEVEL = 0.2
+IDLE_LEVEL = 1.2
+
+# searches, in source differential (V) at the bench transmitter
+# The residual search spans 48 mV at the sampler input on either side at a DC gain of 0.5,
+# beyond the frozen-code row, and the reach search spans the 30 mV trim reach with room.
+GAIN_PROBE = 0.01
+RESIDUAL_SPAN = 0.096
+REACH_SPAN = 0.128
+RESOLUTION = 0.001
+SEARCH_LIMIT = 24
+
+# one decision: even samples from about 0.1 ns, odd from about 0.6 ns
+CLOCK_PERIOD = 1e-9
+STOP = 1.05e-9
+EVEN_READ = (0.48e-9, 0.53e-9)
+ODD_READ = (0.98e-9, 1.03e-9)
+MAX_STEP = 10e-12
+
+# the model's own decision noise, small against the half-step margins that the flips leave
+MODEL_NOISE_MV = 0.3
+
+
+class OffsetError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Setup:
+    corner: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: int | None = None
+    probes: dict = dataclasses.field(default_factory=lambda: {
+        "even": ("xeven.regn", "xeven.regp"), "odd": ("xodd.regn", "xodd.regp")})
+
+
+# deck
+
+def circuit(setup):
+    """Data path from the pins to both samplers, with every code on its own source."""
+    lines = [f"offset {setup.corner} {'sample ' + str(setup.seed) if setup.seed else 'nominal'}",
+             f'.include "{setup.header}"', f'.include "{setup.netlist}"']
+    lane.check_netlist(setup.netlist)
+    text = Path(setup.netlist).read_text(errors="replace").lower()
+    if "sg13g2_stdcell.spice" not in text and ".subckt sg13g2_inv_4" not in text:
+        lines.append(f'.include "{ngspice.kit_root() / lane.STDCELLS}"')
+
+    lines += ["", "* supply and bench bias", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}",
+              "venable enable 0 {vdd}", "vdata_bias_en data_bias_en 0 {vdd}", "vlp_mode lp_mode 0 0",
+              "xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias",
+              "xclock_diode ib_in_clk ib_in_clk vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1",
+              "xlimiter_diode ib_limiter ib_limiter vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1",
+              "xdelay_diode ib_delay ib_delay vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1"]
+
+    lines += ["", "* bench transmitter legs", f"vleg_p leg_p 0 {IDLE_LEVEL}", f"vleg_n leg_n 0 {IDLE_LEVEL}",
+              f"rleg_p leg_p dp {LEG_OHMS:g}", f"rleg_n leg_n dn {LEG_OHMS:g}"]
+
+    lines += ["", "* states and codes", "vterm_en term_en 0 0", "vcal_en cal_en 0 {vdd}"]
+    lines += [f"vboost{index} boost{index} 0 {{vdd}}" if (BOOST >> index) & 1 else f"vboost{index} boost{index} 0 0"
+              for index in range(2)]
+    lines += [f"voffset{index} offset{index} 0 0" for index in range(5)]
+    lines += [f"vtrim_{name}{index} trim_{name}{index} 0 0" for name in SAMPLERS for index in range(4)]
+
+    lines += ["", "* sampling clocks through stdcell drivers, clk low at the operating point",
+              f"vclock clock_in 0 pulse(0 {{vdd}} 50p 40p 40p {CLOCK_PERIOD / 2 - 40e-12:.4g} {CLOCK_PERIOD:.4g})",
+              "xclock_a clock_a clock_in vdd 0 sg13g2_inv_4", "xclock_b clk clock_a vdd 0 sg13g2_inv_4",
+              "xclock_c clkb clk vdd 0 sg13g2_inv_4"]
+
+    # The demux is left out: its flops make every operating point ten times slower, and the
+    # decision is read on the latch nodes, which the demux does not load.
+    lines += ["", "* data path as in rx_data_lane",
+              "xpad_dp dp vdd 0 rx_pad", "xpad_dn dn vdd 0 rx_pad", "xterm dp dn term_en 0 rx_term",
+              "xlp dp dn lp_dp lp_dn vdd 0 rx_lp_detect",
+              "xinput dp dn stage_p stage_n ib_in_data data_bias_en vdd 0 rx_input_stage",
+              "xctle stage_p stage_n ctle_p ctle_n ib_ctle cal_en lp_mode boost0 boost1 "
+              "offset0 offset1 offset2 offset3 offset4 vdd 0 rx_ctle",
+              "xeven ctle_p ctle_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 vdd 0 rx_sampler",
+              "xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 vdd 0 rx_sampler"]
+
+    lines += ["", "* wire loads as in the lane and the slice",
+              "xwire_dp dp 0 cparasitic c=30f", "xwire_dn dn 0 cparasitic c=30f",
+              "xwire_stage_p stage_p 0 cparasitic c=10f", "xwire_stage_n stage_n 0 cparasitic c=10f",
+              "xwire_ctle_p ctle_p 0 cparasitic c=20f", "xwire_ctle_n ctle_n 0 cparasitic c=20f",
+              "xwire_even even 0 cparasitic c=10f", "xwire_odd odd 0 cparasitic c=10f",
+              "xwire_even_n even_n 0 cparasitic c=2f", "xwire_odd_n odd_n 0 cparasitic c=2f",
+              "xwire_clk clk 0 cparasitic c=90f", "xwire_clkb clkb 0 cparasitic c=90f"]
+    return lines
+
+
+class Control:
+    """ngspice control text for the searches, one block at a time."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.lines = [".control", "set num_threads=1", "let supply = {:.6g}".format(setup.vdd)]
+
+    def add(self, *lines):
+        self.lines += list(lines)
+
+    def temperature(self, temp):
+        self.add("", f"* {temp:g} C", f"option temp = {temp:g}")
+
+    def burst(self, source_expression="0"):
+        """Pins at 200 mV with the given source differential, termination on, cal_en low."""
+        self.add(f"let level = {BURST_LEVEL} + ({source_expression}) / 2", "alter vleg_p dc = $&level",
+                 f"let level = {BURST_LEVEL} - ({source_expression}) / 2", "alter vleg_n dc = $&level",
+                 "alter vterm_en dc = $&supply", "alter vcal_en dc = 0")
+
+    def calibration(self):
+        """Pins at LP-11 through the transmitter, termination off, cal_en high."""
+        self.add(f"alter vleg_p dc = {IDLE_LEVEL}", f"alter vleg_n dc = {IDLE_LEVEL}",
+                 "alter vterm_en dc = 0", "alter vcal_en dc = $&supply")
+
+    def code(self, prefix, width, expression):
+        self.add(f"let code = {expression}")
+        for index in range(width):
+            self.add(f"let level = supply * (floor(code / {2 ** index}) - 2 * floor(code / {2 ** (index + 1)}))",
+                     f"alter v{prefix}{index} dc = $&level")
+
+    def ctle_code(self, expression):
+        self.code("offset", 5, expression)
+
+    def trims(self, even_expression, odd_expression):
+        self.code("trim_even", 4, even_expression)
+        self.code("trim_odd", 4, odd_expression)
+
+    def ctle_output(self, name):
+        """Differential CTLE output at the operating point, in mV, into the const plot as name."""
+        self.add("op", "let found = 1000 * (v(ctle_p) - v(ctle_n))", "set foundv = $&found",
+                 "setplot const", "destroy all", f"let {name} = $foundv")
+
+    def decide(self):
+        """One sample on each sampler: decision_even and decision_odd are 1 or 0 in the const plot."""
+        self.add(f"tran {MAX_STEP:g} {STOP:g} 0 {MAX_STEP:g}")
+        for name, window in (("even", EVEN_READ), ("odd", ODD_READ)):
+            high, low = self.setup.probes[name]
+            self.add(f"let window = (time ge {window[0]:g}) * (time le {window[1]:g})",
+                     f"let found = mean((v({high}) - v({low})) * window)",
+                     f"set {name}v = $&found")
+        self.add("setplot const", "destroy all", "let decision_even = $evenv gt 0", "let decision_odd = $oddv gt 0",
+                 "let decisions = decisions + 1")
+
+    def integer_search(self, name, codes, shared):
+        """Lowest code at which each sampler decides 1, searched on both at once.
+
+        lo holds a code known to give 0 and hi one known to give 1, with -1 and codes standing for the
+        rails, so hi = codes means that no code flips the sampler. A shared search moves the CTLE
+        code, which both samplers see, to the middle of the wider interval. Otherwise each trim
+        moves to the middle of its own.
+        """
+        self.add(f"let lo_even = -1", f"let hi_even = {codes}", f"let lo_odd = -1", f"let hi_odd = {codes}",
+                 "let round = 0", "let open = 2", "while open > 0",
+                 "let pick_even = floor((lo_even + hi_even) / 2)", "let pick_odd = floor((lo_odd + hi_odd) / 2)")
+        if shared:
+            self.add("if hi_odd - lo_odd gt hi_even - lo_even", "let pick_even = pick_odd", "else",
+                     "let pick_odd = pick_even", "end")
+            self.ctle_code("pick_even")
+        else:
+            self.trims("pick_even", "pick_odd")
+        self.decide()
+        self.narrow("pick_even", "pick_odd")
+        self.add("let round = round + 1", "let open = (hi_even - lo_even gt 1) + (hi_odd - lo_odd gt 1)",
+                 f"if round ge {SEARCH_LIMIT}", "let open = 0", "end", "end")
+        self.add(f'echo "{name}_even = $&hi_even"', f'echo "{name}_odd = $&hi_odd"')
+
+    def level_search(self, name, span):
+        """Source differential at which each sampler flips in the burst state, searched on both at once."""
+        self.add(f"let lo_even = {-span}", f"let hi_even = {span}", f"let lo_odd = {-span}", f"let hi_odd = {span}",
+                 "let round = 0", "let open = 2", "while open > 0",
+                 "let pick = (lo_even + hi_even) / 2",
+                 "if hi_odd - lo_odd gt hi_even - lo_even", "let pick = (lo_odd + hi_odd) / 2", "end")
+        self.burst("pick")
+        self.decide()
+        self.narrow("pick", "pick")
+        self.add("let round = round + 1", f"let open = (hi_even - lo_even gt {RESOLUTION}) + (hi_odd - lo_odd gt {RESOLUTION})",
+                 f"if round ge {SEARCH_LIMIT}", "let open = 0", "end", "end",
+                 "let flip = 1000 * (lo_even + hi_even) / 2", f'echo "{name}_even_source_mv = $&flip"',
+                 "let flip = 1000 * (lo_odd + hi_odd) / 2", f'echo "{name}_odd_source_mv = $&flip"')
+
+    def narrow(self, pick_even, pick_odd):
+        """Move one end of each interval to the code or level tried, where it lies inside."""
+        for name, pick in (("even", pick_even), ("odd", pick_odd)):
+            self.add(f"let inside = ({pick} gt lo_{name}) * ({pick} lt hi_{name})",
+                     f"let hi_{name} = hi_{name} - inside * decision_{name} * (hi_{name} - {pick})",
+                     f"let lo_{name} = lo_{name} + inside * (1 - decision_{name}) * ({pick} - lo_{name})")
+
+    def gain(self, name):
+        """DC gain from the source differential to the CTLE output in the burst state."""
+        self.burst(str(GAIN_PROBE))
+        self.ctle_output("gain_high")
+        self.burst(str(-GAIN_PROBE))
+        self.ctle_output("gain_low")
+        self.add(f"let gain = (gain_high - gain_low) / {2000 * GAIN_PROBE}", f'echo "gain_{name} = $&gain"')
+
+    def text(self):
+        return "\n".join(self.lines + ['echo "decisions = $&decisions"', ".endc", ".end", ""])
+
+
+def start(setup):
+    """Control text that first prints the CTLE output with cal_en high at 25 C and mid code.
+
+    Every run of one sample prints the same figure, which shows that the runs share their mismatch.
+    """
+    control = Control(setup)
+    control.add("let decisions = 0")
+    control.temperature(TRAINING_TEMPERATURE)
+    control.trims(str(TRIM_MID), str(TRIM_MID))
+    control.ctle_code(str(CTLE_OFFSET_MID))
+    control.calibration()
+    control.ctle_output("check")
+    control.add('echo "mismatch_check_mv = $&check"')
+    return control
+
+
+def run(setup, control, name):
+    text = "\n".join(circuit(setup) + [""] + [control.text()])
+    return ngspice.run(text, setup.folder, name)
+
+
+# model of the calibration that the logic trains on
+
+def trim_step_ratio(ctle_flip, trim_flip, ctle_code):
+    """Trim step over CTLE step that places both flips of one sampler in the middle of their codes.
+
+    The CTLE flip ctle_flip is the lowest CTLE code deciding 1 with the trim at TRIM_MID, and the trim
+    flip trim_flip the lowest trim code deciding 1 with the CTLE at ctle_code. Returns None where no
+    positive ratio does, which is left to the caller.
+    """
+    lever = trim_flip - 0.5 - TRIM_MID
+    if lever == 0:
+        return None
+    ratio = (ctle_flip - 0.5 - ctle_code) / lever
+    return ratio if ratio > 0 else None
+
+
+def sampler_offset(ctle_step, trim_step, ctle_flip=None, trim_flip=None, ctle_code=None):
+    """The sampler's own offset in the model, in mV, from its flips.
+
+    With only the CTLE flip, the model's threshold lies half a code below it with the trim at
+    TRIM_MID. With the trim flip as well, it lies half a trim code below the trim flip at ctle_code.
+    """
+    if trim_flip is None:
+        if ctle_flip is None:
+            raise OffsetError("a sampler offset needs at least one flip point")
+        return -ctle_step * (ctle_flip - 0.5 - CTLE_ZERO) - trim_step * (TRIM_MID - TRIM_ZERO)
+    if ctle_code is None:
+        raise OffsetError("a trim flip needs the CTLE code at which it was found")
+    return -ctle_step * (ctle_code - CTLE_ZERO) - trim_step * (trim_flip - 0.5 - TRIM_ZERO)
+
+
+def calibration_model(corner, ctle_step, ctle_flips, trim_flips=None, ctle_code=None):
+    """SliceParameters whose sampler decisions with cal_en high flip exactly where the transistors did.
+
+    ctle_step is the burst-state CTLE step in mV. The trim step of each sampler follows from its two
+    flips where they fix it, and is otherwise the CTLE step. Returns the parameters and the number of
+    samplers whose flips no positive trim step reconciles.
+    """
+    if ctle_step <= 0:
+        raise OffsetError(f"CTLE step {ctle_step} mV is not positive, so the DAC or its sign is wrong")
+    steps, offsets, unreconciled = [], [], 0
+    for index in range(2):
+        if trim_flips is None:
+            steps.append(ctle_step)
+            offsets.append(sampler_offset(ctle_step, ctle_step, ctle_flip=ctle_flips[index]))
+            continue
+        ratio = trim_step_ratio(ctle_flips[index], trim_flips[index], ctle_code)
+        if ratio is None:
+            ratio = 1.0
+            lever = trim_flips[index] - 0.5 - TRIM_MID
+            unreconciled += int(not (lever == 0 and abs(ctle_flips[index] - 0.5 - ctle_code) < 1))
+        step = ctle_step * ratio
+        steps.append(step)
+        offsets.append(sampler_offset(ctle_step, step, trim_flip=trim_flips[index], ctle_code=ctle_code))
+    parameters = SliceParameters(corner=corner, bit_rate=2e9, low_power=False, boost=BOOST, ctle_step_mv=ctle_step,
+                                 ctle_zero_code=CTLE_ZERO, trim_step_mv=tuple(steps),
+                                 sampler_offset_mv=tuple(offsets), noise_mv_rms=MODEL_NOISE_MV)
+    return parameters, unreconciled
+
+
+# figures
+
+def residual_mv(gain, source_flip_mv):
+    """Total offset at a sampler input from the source differential at which it flips.
+
+    The sampler decides 1 when y + offset > 0 with y = gain * source, so it flips where the
+    offset equals -gain * source.
+    """
+    if not gain > 0:
+        raise OffsetError(f"DC gain {gain} from the pins to the CTLE output is not positive")
+    return -gain * source_flip_mv
+
+
+def worst(values):
+    """Largest magnitude among the values; a missing one fails."""
+    values = list(values)
+    if not values or any(value is None for value in values):
+        raise OffsetError("a residual is missing")
+    return max(abs(value) for value in values)
+
+
+def ctle_reach(outputs):
+    """Reach below and above the untrimmed offset and the mean step, from outputs at codes 0, 15, 16, 31 in mV."""
+    zero = (outputs[15] + outputs[16]) / 2
+    below, above = zero - outputs[0], outputs[31] - zero
+    return below, above, (outputs[31] - outputs[0]) / (CTLE_CODES - 1)
+
+
+def trim_reach(lowest_mv, highest_mv):
+    """Reach below and above zero and the mean step, from the trim-induced offsets at codes 0 and 15."""
+    return -lowest_mv, highest_mv, (highest_mv - lowest_mv) / (TRIM_CODES - 1)
+
+
+def spread_mv(ctle_step, ctle_flips):
+    """Even-odd spread of the sampler offsets that calibration sees, from their CTLE flips."""
+    return ctle_step * abs(ctle_flips[0] - ctle_flips[1])
+
+
+def same_sample(first, later):
+    """The runs of one sample must draw the same mismatch, or the codes belong to another circuit."""
+    if abs(first - later) > 1e-3:
+        raise OffsetError(f"the CTLE output with cal_en high moved from {first} to {later} mV between runs "
+                          "of one sample, so they do not share their mismatch")
+
+
+def check_flip(value, codes, what):
+    if not math.isfinite(value):
+        raise OffsetError(f"{what} flip {value} is not a number")
+    code = int(round(value))
+    if abs(value - code) > 1e-6 or not 0 <= code <= codes:
+        raise OffsetError(f"{what} flip {value} is not a code from 0 to {codes}")
+    return code
+
+
+def tag(temp):
+    return f"m{int(-temp)}" if temp < 0 else f"{int(temp)}"
+
+
+# nominal run: reach and step on nominal devices at every temperature
+
+def nominal(setup, report):
+    control = start(setup)
+    for temp in TEMPERATURES:
+        name = tag(temp)
+        control.temperature(temp)
+        control.trims(str(TRIM_MID), str(TRIM_MID))
+        control.burst()
+        for code in (0, 15, 16, 31):
+            control.ctle_code(str(code))
+            control.ctle_output(f"ctle{code}")
+            control.add(f'echo "ctle_output_{name}_code{code}_mv = $&ctle{code}"')
+        control.ctle_code(str(CTLE_OFFSET_MID))
+        control.gain(name)
+        for trim in (0, TRIM_CODES - 1):
+            control.trims(str(trim), str(trim))
+            control.level_search(f"trim{trim}_{name}", REACH_SPAN)
+    log = run(setup, control, "nominal")
+
+    wanted = [f"ctle_output_{tag(temp)}_code{code}_mv" for temp in TEMPERATURES for code in (0, 15, 16, 31)]
+    wanted += [f"gain_{tag(temp)}" for temp in TEMPERATURES]
+    wanted += [f"trim{trim}_{tag(temp)}_{name}_source_mv" for temp in TEMPERATURES for trim in (0, 15) for name in SAMPLERS]
+    found = ngspice.values(log, wanted + ["decisions"])
+
+    ctle_least, trim_least, ctle_step_least, trim_step_least = [], [], [], []
+    for temp in TEMPERATURES:
+        name = tag(temp)
+        outputs = {code: found[f"ctle_output_{name}_code{code}_mv"] for code in (0, 15, 16, 31)}
+        below, above, step = ctle_reach(outputs)
+        report(f"ctle_reach_low_{name}_mv", below)
+        report(f"ctle_reach_high_{name}_mv", above)
+        report(f"ctle_step_{name}_mv", step)
+        report(f"ctle_mid_step_{name}_mv", outputs[16] - outputs[15])
+        ctle_least += [below, above]
+        ctle_step_least += [step, outputs[16] - outputs[15]]
+        gain = found[f"gain_{name}"]
+        report(f"gain_{name}", gain)
+        for sampler in SAMPLERS:
+            low, high = (residual_mv(gain, found[f"trim{trim}_{name}_{sampler}_source_mv"]) - outputs[16]
+                         for trim in (0, 15))
+            below, above, step = trim_reach(low, high)
+            report(f"trim_reach_low_{sampler}_{name}_mv", below)
+            report(f"trim_reach_high_{sampler}_{name}_mv", above)
+            report(f"trim_step_{sampler}_{name}_mv", step)
+            trim_least += [below, above]
+            trim_step_least.append(step)
+    report("ctle_dac_range_mv", min(ctle_least))
+    report("ctle_step_min_mv", min(ctle_step_least))
+    report("trim_range_mv", min(trim_least))
+    report("trim_step_min_mv", min(trim_step_least))
+    report("decisions", found["decisions"])
+
+
+# sample run: calibrate, train on the real logic, measure in the burst state
+
+def calibration_temperatures(setup):
+    return sorted({setup.temp, TRAINING_TEMPERATURE})
+
+
+def sample(setup, report, trainer):
+    temps = calibration_temperatures(setup)
+
+    # CTLE flips with the trims at mid code, and the burst-state CTLE step
+    control = start(setup)
+    for temp in temps:
+        name = tag(temp)
+        control.temperature(temp)
+        control.trims(str(TRIM_MID), str(TRIM_MID))
+        control.burst()
+        for code in (0, CTLE_CODES - 1):
+            control.ctle_code(str(code))
+            control.ctle_output(f"ctle{code}")
+        control.add(f"let step = (ctle{CTLE_CODES - 1} - ctle0) / {CTLE_CODES - 1}", f'echo "ctle_step_{name}_mv = $&step"')
+        control.calibration()
+        control.integer_search(f"ctle_flip_{name}", CTLE_CODES, shared=True)
+    log = run(setup, control, "calibrate_ctle")
+    found = ngspice.values(log, ["mismatch_check_mv"] + [f"ctle_step_{tag(temp)}_mv" for temp in temps]
+                           + [f"ctle_flip_{tag(temp)}_{name}" for temp in temps for name in SAMPLERS] + ["decisions"])
+    decisions = found["decisions"]
+    check = found["mismatch_check_mv"]
+
+    steps, ctle_flips, ctle_codes = {}, {}, {}
+    for temp in temps:
+        name = tag(temp)
+        steps[temp] = found[f"ctle_step_{name}_mv"]
+        ctle_flips[temp] = tuple(check_flip(found[f"ctle_flip_{name}_{sampler}"], CTLE_CODES, "CTLE") for sampler in SAMPLERS)
+        parameters, _ = calibration_model(setup.corner, steps[temp], ctle_flips[temp])
+        ctle_codes[temp] = trainer(parameters, setup.folder / f"ctle_{name}", temp)["ctle_offset"]
+
+    # trim flips at the CTLE code that the logic chose
+    control = start(setup)
+    for temp in temps:
+        name = tag(temp)
+        control.temperature(temp)
+        control.ctle_code(str(ctle_codes[temp]))
+        control.calibration()
+        control.integer_search(f"trim_flip_{name}", TRIM_CODES, shared=False)
+    log = run(setup, control, "calibrate_trim")
+    found = ngspice.values(log, ["mismatch_check_mv"] + [f"trim_flip_{tag(temp)}_{name}" for temp in temps for name in SAMPLERS] + ["decisions"])
+    decisions += found["decisions"]
+    same_sample(check, found["mismatch_check_mv"])
+
+    codes, unreconciled = {}, 0
+    for temp in temps:
+        name = tag(temp)
+        trim_flips = tuple(check_flip(found[f"trim_flip_{name}_{sampler}"], TRIM_CODES, "trim") for sampler in SAMPLERS)
+        parameters, missed = calibration_model(setup.corner, steps[temp], ctle_flips[temp], trim_flips, ctle_codes[temp])
+        unreconciled += missed
+        codes[temp] = trainer(parameters, setup.folder / f"trim_{name}", temp)
+        if codes[temp]["ctle_offset"] != ctle_codes[temp]:
+            raise OffsetError(f"the logic chose CTLE code {codes[temp]['ctle_offset']} at {temp:g} C on the full model "
+                              f"but {ctle_codes[temp]} on the CTLE flips alone")
+        report(f"ctle_flip_even_{name}", ctle_flips[temp][0])
+        report(f"ctle_flip_odd_{name}", ctle_flips[temp][1])
+        report(f"trim_flip_even_{name}", trim_flips[0])
+        report(f"trim_flip_odd_{name}", trim_flips[1])
+        report(f"ctle_step_{name}_mv", steps[temp])
+        for key in ("ctle_offset", "trim_even", "trim_odd", "cal_fail"):
+            report(f"{key}_{name}", codes[temp][key])
+    report("unreconciled", unreconciled)
+    report("even_odd_spread_mv", spread_mv(steps[setup.temp], ctle_flips[setup.temp]))
+
+    # residuals in the burst state
+    cases = [("trimmed", setup.temp, codes[setup.temp])]
+    cases += [(f"frozen_{tag(temp)}", temp, codes[TRAINING_TEMPERATURE]) for temp in (TEMPERATURES[0], TEMPERATURES[-1])]
+    control = start(setup)
+    for case, temp, trained in cases:
+        control.temperature(temp)
+        control.ctle_code(str(trained["ctle_offset"]))
+        control.trims(str(trained["trim_even"]), str(trained["trim_odd"]))
+        control.gain(case)
+        control.level_search(case, RESIDUAL_SPAN)
+    log = run(setup, control, "residual")
+    found = ngspice.values(log, ["mismatch_check_mv"] + [f"gain_{case}" for case, _, _ in cases]
+                           + [f"{case}_{name}_source_mv" for case, _, _ in cases for name in SAMPLERS] + ["decisions"])
+    decisions += found["decisions"]
+    same_sample(check, found["mismatch_check_mv"])
+
+    residuals, saturated = {}, 0
+    for case, _, _ in cases:
+        gain = found[f"gain_{case}"]
+        for name in SAMPLERS:
+            source = found[f"{case}_{name}_source_mv"]
+            saturated += int(abs(source) > 1000 * (RESIDUAL_SPAN - RESOLUTION))
+            residuals[case, name] = residual_mv(gain, source)
+            report(f"{case}_{name}_mv", residuals[case, name])
+        report(f"gain_{case}", gain)
+    report("residual_mv", worst(residuals["trimmed", name] for name in SAMPLERS))
+    report("frozen_mv", worst(residuals[case, name] for case, _, _ in cases[1:] for name in SAMPLERS))
+    report("residual_at_span", saturated)
+    report("decisions", decisions)
+
+
+def environment_setup():
+    found = ngspice.environment()
+    seed = os.environ.get("SIGNOFF_SEED")
+    return Setup(found["corner"], found["vdd"], found["temp"], Path(found["header"]), Path(found["netlist"]),
+                 Path(found["folder"]) / "offset", int(seed) if seed else None)
+
+
+def logic_trainer(parameters, folder, temp):
+    import train
+    return train.train_offsets(parameters, folder, seed=1, temperature=temp)
+
+
+def main():
+    lines = []
+
+    def report(name, value):
+        lines.append(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+    try:
+        setup = environment_setup()
+        if setup.seed is None:
+            nominal(setup, report)
+        else:
+            report("seed", setup.seed)
+            sample(setup, report, logic_trainer)
+    except (ngspice.SimulationError, OffsetError, RuntimeError, OSError, ValueError, KeyError) as error:
+        print("\n".join(lines))
+        print(f"offset failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {ngspice.cpu_seconds():.0f}")
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
