@@ -15,10 +15,10 @@ import ngspice  # noqa: E402
 from model.defaults import BOOST_DEFAULT, CTLE_OFFSET_MID, TRIM_MID  # noqa: E402
 from model.parameters import SliceParameters  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = (-40.0, 25.0, 125.0)
 TRAINING_TEMPERATURE = 25.0
 SAMPLERS = ("even", "odd")
+CELLS = ["rx_pad", "rx_term", "rx_lp_detect", "rx_bias", "rx_input_stage", "rx_ctle", "rx_sampler"]
 
 CTLE_CODES = 32
 TRIM_CODES = 16
@@ -30,18 +30,20 @@ LEG_OHMS = 50.0
 BURST_LEVEL = 0.2
 IDLE_LEVEL = 1.2
 
-# searches, in source differential (V) at the bench transmitter
-# The residual search spans 48 mV at the sampler input on either side at a DC gain of 0.5,
-# beyond the frozen-code row, and the reach search spans the 30 mV trim reach with room.
+# searches in the burst state, spans and resolution referred to the sampler input (mV)
+# The source differential reaches the sampler at a DC gain near 0.3, so each search converts
+# them with the gain measured just before it.
 GAIN_PROBE = 0.01
-RESIDUAL_SPAN = 0.096
-REACH_SPAN = 0.128
-RESOLUTION = 0.001
+RESIDUAL_SPAN = 30.0
+REACH_SPAN = 60.0
+RESOLUTION = 0.5
 SEARCH_LIMIT = 24
 
-# one decision: even samples from about 0.1 ns, odd from about 0.6 ns
-CLOCK_PERIOD = 1e-9
-STOP = 1.05e-9
+# one decision: even samples from 0.1 ns and odd from 0.6 ns, each for half a 1 GHz period
+# A read 0.3 ns after the edge took the odd trim reach at tt from 35 to 27 mV, so each is read
+# in the last 50 ps of its phase, as late as the demultiplexer captures it.
+HALF_PERIOD = 0.5e-9
+STOP = 1.03e-9
 EVEN_READ = (0.48e-9, 0.53e-9)
 ODD_READ = (0.98e-9, 1.03e-9)
 MAX_STEP = 10e-12
@@ -73,7 +75,7 @@ def circuit(setup):
     """Data path from the pins to both samplers, with every code on its own source."""
     lines = [f"offset {setup.corner} {'sample ' + str(setup.seed) if setup.seed else 'nominal'}",
              f'.include "{setup.header}"', f'.include "{setup.netlist}"']
-    lane.check_netlist(setup.netlist)
+    ngspice.check_netlist(setup.netlist, {cell: lane.PORTS[cell] for cell in CELLS})
     text = Path(setup.netlist).read_text(errors="replace").lower()
     if "sg13g2_stdcell.spice" not in text and ".subckt sg13g2_inv_4" not in text:
         lines.append(f'.include "{ngspice.kit_root() / lane.STDCELLS}"')
@@ -94,10 +96,13 @@ def circuit(setup):
     lines += [f"voffset{index} offset{index} 0 0" for index in range(5)]
     lines += [f"vtrim_{name}{index} trim_{name}{index} 0 0" for name in SAMPLERS for index in range(4)]
 
-    lines += ["", "* sampling clocks through stdcell drivers, clk low at the operating point",
-              f"vclock clock_in 0 pulse(0 {{vdd}} 50p 40p 40p {CLOCK_PERIOD / 2 - 40e-12:.4g} {CLOCK_PERIOD:.4g})",
+    # Both clocks are low at the operating point, so each sampler starts from its precharge.
+    width = f"{HALF_PERIOD - 40e-12:.4g}"
+    lines += ["", "* sampling clocks through stdcell drivers, one phase each",
+              f"vclock clock_in 0 pulse(0 {{vdd}} 50p 40p 40p {width} {2 * HALF_PERIOD:.4g})",
+              f"vclockb clockb_in 0 pulse(0 {{vdd}} {50e-12 + HALF_PERIOD:.4g} 40p 40p {width} {2 * HALF_PERIOD:.4g})",
               "xclock_a clock_a clock_in vdd 0 sg13g2_inv_4", "xclock_b clk clock_a vdd 0 sg13g2_inv_4",
-              "xclock_c clkb clk vdd 0 sg13g2_inv_4"]
+              "xclockb_a clockb_a clockb_in vdd 0 sg13g2_inv_4", "xclockb_b clkb clockb_a vdd 0 sg13g2_inv_4"]
 
     # The demux is left out: its flops make every operating point ten times slower, and the
     # decision is read on the latch nodes, which the demux does not load.
@@ -196,16 +201,21 @@ class Control:
                  f"if round ge {SEARCH_LIMIT}", "let open = 0", "end", "end")
         self.add(f'echo "{name}_even = $&hi_even"', f'echo "{name}_odd = $&hi_odd"')
 
-    def level_search(self, name, span):
-        """Source differential at which each sampler flips in the burst state, searched on both at once."""
-        self.add(f"let lo_even = {-span}", f"let hi_even = {span}", f"let lo_odd = {-span}", f"let hi_odd = {span}",
+    def level_search(self, name, span_mv):
+        """Source differential at which each sampler flips in the burst state, searched on both at once.
+
+        The span and resolution are given at the sampler input and taken through the gain vector
+        that gain() left in the const plot.
+        """
+        self.add(f"let span = {span_mv / 1000:g} / gain", f"let resolution = {RESOLUTION / 1000:g} / gain",
+                 "let lo_even = -span", "let hi_even = span", "let lo_odd = -span", "let hi_odd = span",
                  "let round = 0", "let open = 2", "while open > 0",
                  "let pick = (lo_even + hi_even) / 2",
                  "if hi_odd - lo_odd gt hi_even - lo_even", "let pick = (lo_odd + hi_odd) / 2", "end")
         self.burst("pick")
         self.decide()
         self.narrow("pick", "pick")
-        self.add("let round = round + 1", f"let open = (hi_even - lo_even gt {RESOLUTION}) + (hi_odd - lo_odd gt {RESOLUTION})",
+        self.add("let round = round + 1", "let open = (hi_even - lo_even gt resolution) + (hi_odd - lo_odd gt resolution)",
                  f"if round ge {SEARCH_LIMIT}", "let open = 0", "end", "end",
                  "let flip = 1000 * (lo_even + hi_even) / 2", f'echo "{name}_even_source_mv = $&flip"',
                  "let flip = 1000 * (lo_odd + hi_odd) / 2", f'echo "{name}_odd_source_mv = $&flip"')
@@ -259,10 +269,7 @@ def trim_step_ratio(ctle_flip, trim_flip, ctle_code):
     flip trim_flip the lowest trim code deciding 1 with the CTLE at ctle_code. Returns None where no
     positive ratio does, which is left to the caller.
     """
-    lever = trim_flip - 0.5 - TRIM_MID
-    if lever == 0:
-        return None
-    ratio = (ctle_flip - 0.5 - ctle_code) / lever
+    ratio = (ctle_flip - 0.5 - ctle_code) / (trim_flip - 0.5 - TRIM_MID)
     return ratio if ratio > 0 else None
 
 
@@ -299,8 +306,7 @@ def calibration_model(corner, ctle_step, ctle_flips, trim_flips=None, ctle_code=
         ratio = trim_step_ratio(ctle_flips[index], trim_flips[index], ctle_code)
         if ratio is None:
             ratio = 1.0
-            lever = trim_flips[index] - 0.5 - TRIM_MID
-            unreconciled += int(not (lever == 0 and abs(ctle_flips[index] - 0.5 - ctle_code) < 1))
+            unreconciled += 1
         step = ctle_step * ratio
         steps.append(step)
         offsets.append(sampler_offset(ctle_step, step, trim_flip=trim_flips[index], ctle_code=ctle_code))
@@ -512,7 +518,7 @@ def sample(setup, report, trainer):
         gain = found[f"gain_{case}"]
         for name in SAMPLERS:
             source = found[f"{case}_{name}_source_mv"]
-            saturated += int(abs(source) > 1000 * (RESIDUAL_SPAN - RESOLUTION))
+            saturated += int(abs(source) * gain > RESIDUAL_SPAN - RESOLUTION)
             residuals[case, name] = residual_mv(gain, source)
             report(f"{case}_{name}_mv", residuals[case, name])
         report(f"gain_{case}", gain)

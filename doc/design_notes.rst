@@ -33,6 +33,9 @@ Keeper pushed the tail into triode
 Bandwidth too low with the real CTLE load
    A 240u/0.3u pair, a 240u keeper and a 170u/0.2u CTLE pair gave 2.25 GHz. The pair is now 160u/0.2u, the keeper 80u and the CTLE pair 110u/0.13u, giving 3.9 GHz at ss. The input-referred offset sigma stays near 0.8 mV over 40 mismatch seeds.
 
+Keeper divider drew 20 uA in idle
+   The keeper reference divider (R4 and R5) ran from vdd to vss whatever the state, so the data lane drew 20 uA with its tails off. An NMOS switch (4u/0.13u, about 150 ohm) now sits under R5, gated by the stage's enable pin, which is ``data_bias_en`` in the data lane and ``enable`` in the clock lane. In idle keep_ref rises to vdd, so the keeper is off as well. R5 was shortened from 34.5 to 34.2 um to take up the switch. The bias bench now prints the data lane's idle current (0.07 uA at tt, 1.5 uA at ss and 125 C, 0.04 uA at ff, bias bench on 2026-12-20), and the wake bench still settles in 104 to 108 ns.
+
 CTLE
 ----
 
@@ -106,7 +109,41 @@ Threshold search not monotonic
    The threshold moves about 0.5 mV with the previous decisions of both samplers. The sampler bench holds the input 50 mV low until both have decided once.
 
 Trim weak at ss and -40 C (open)
-   At ss and -40 C the trim step falls to 3.4 mV, the reach to 25.7 mV and the resolve time rises to 420 ps, because the varactors leave inversion earlier as the integrating node falls. Wider varactors did not help. Switched cap_cmim loads or a trim that keeps its capacitance through the integration are the candidates, and neither has been tried.
+   At ss and -40 C the trim step falls to 3.45 mV, the reach to 25.7 mV and the resolve time rises to 426 ps, because the varactors leave inversion earlier as the integrating node falls. A 6u tail and a 5u input pair (from 4u each) with 1.1u varactors bring the resolve time there to 383 to 388 ps, but the step stays at 3.47 mV. The trims below were each tried at ss and -40 C with codes 0, 7, 8 and 15 on the sampler bench's circuit (runs of 2026-12-20).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - trim
+        - step at tt (mV)
+        - step at ss, -40 C (mV)
+        - resolve at ss, -40 C (ps)
+      * - nmos varactors 0.85u, 4u core (first design)
+        - 5.07
+        - 3.45
+        - 426
+      * - cap_cmim of 1.14 um square behind pmos switches to vdd
+        - 8.5
+        - 8.5
+        - 440
+      * - nmos trim currents 0.15u/1u from the integrating nodes to the tail
+        - 5.08
+        - above 8.5
+        - 460
+      * - varactors 0.75u with trim currents 0.15u/2.5u, 6u and 5u core
+        - 1.1
+        - 4.65
+        - 391
+      * - varactors 1.35u or 1.5u, 7u to 8u tail
+        - not run
+        - 3.37, 3.08
+        - 388, 367
+      * - varactors 1.1u with pmos varactors beside them
+        - 4.8
+        - 2.27
+        - 424
+
+   The cap_cmim trim keeps its value, but its smallest unit (1.14 um square, about 2 fF) moved from one integrating node to the other shifts the threshold by 32 mV, where one code must shift it by 5 mV, so a linear trim would need a unit near a sixth of the kit's smallest. Its step column is the mean over 15 codes with the bits at equal weight, because a subcircuit multiplier does not scale cap_cmim. Trim currents hold their step but add about 60 % to the common-mode current at ss and -40 C, and the capacitance of long trim devices cancelled the varactors at tt. Wider varactors load the integrating nodes as fast as they add imbalance. The design keeps 1.1u varactors on the 6u and 5u core, which meets the resolve time and leaves the step and reach open at ss and -40 C.
 
 Demultiplexer
 -------------
@@ -140,6 +177,12 @@ Sampling instant off the eye centre
 
 Block benches
 -------------
+
+Sampler latches at balance in the idle-current bench
+   An operating point with the sampler clocks low leaves the output latch of each sampler at its balance point, where it draws 8 uA, so the first idle figure read 31 uA at ff. The bias bench takes the idle current from a 20 ns transient that starts from resolved latches.
+
+Offset bench cost
+   The cost of one threshold was measured before the bench was written, on the data path with mismatch at tt. With the demultiplexer in place an operating point took 5.6 CPU seconds and one decision (operating point and 1.2 ns of transient) 12.4 s, because its flops are bistable at DC. Without it an operating point takes 0.53 s and one decision 1.9 s. The bench leaves the demultiplexer out and reads each decision on the latch nodes, which the demultiplexer does not load. Both samplers decide in each transient, and every search moves the code or level to the middle of the wider of the two open intervals, so one threshold costs 5 to 9 decisions and a sample run 50 to 60.
 
 Clock later with the real demultiplexer
    With the real demultiplexer and 90 fF of clock wiring on the drivers, the clock arrives 19 to 35 ps later than with the 10 fF stand-in, and best_code at tt moved from 1 to 0. Clock minus data latency at code 0 is now 495 ps at tt, 677 ps at ss and 383 ps at ff. The lane takes its delay code from these figures.

@@ -174,10 +174,12 @@ def test_level_search_finds_each_threshold(tmp_path, flips):
     setup = stand_in_setup(tmp_path)
     control = offset.Control(setup)
     control.add("let decisions = 0")
+    control.add("let gain = 0.5")
     control.level_search("case", offset.RESIDUAL_SPAN)
     # the pins carry half the source differential into 100 ohm
     log = stand_in_deck(tmp_path, setup, control, f"2*v(pins)-{flips[0]}", f"2*v(pins)-{flips[1]}")
     found = ngspice.values(log, ["case_even_source_mv", "case_odd_source_mv"])
+    # 0.5 mV at a gain of 0.5 is 1 mV of source
     assert found["case_even_source_mv"] == pytest.approx(1000 * flips[0], abs=1.0)
     assert found["case_odd_source_mv"] == pytest.approx(1000 * flips[1], abs=1.0)
 
