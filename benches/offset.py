@@ -35,8 +35,8 @@ IDLE_LEVEL = 1.2
 # them with the gain measured just before it.
 GAIN_PROBE = 0.01
 RESIDUAL_SPAN = 30.0
-REACH_SPAN = 60.0
-RESOLUTION = 0.5
+REACH_SPAN = 80.0
+RESOLUTION = 1.0
 SEARCH_LIMIT = 24
 
 # one decision: even samples from 0.1 ns and odd from 0.6 ns, each for half a 1 GHz period
@@ -178,28 +178,47 @@ class Control:
         self.add("setplot const", "destroy all", "let decision_even = $evenv gt 0", "let decision_odd = $oddv gt 0",
                  "let decisions = decisions + 1")
 
-    def integer_search(self, name, codes, shared):
+    def integer_search(self, name, codes, shared, hints=None):
         """Lowest code at which each sampler decides 1, searched on both at once.
 
         lo holds a code known to give 0 and hi one known to give 1, with -1 and codes standing for the
         rails, so hi = codes means that no code flips the sampler. A shared search moves the CTLE
         code, which both samplers see, to the middle of the wider interval. Otherwise each trim
-        moves to the middle of its own.
+        moves to the middle of its own. hints names two vectors that hold the flips found at another
+        temperature. Those codes and the codes below them are tried first, so a flip that has not
+        moved costs two decisions.
         """
         self.add(f"let lo_even = -1", f"let hi_even = {codes}", f"let lo_odd = -1", f"let hi_odd = {codes}",
-                 "let round = 0", "let open = 2", "while open > 0",
+                 "let round = 0")
+        if hints:
+            even, odd = hints
+            tries = [(even, even), (f"{even} - 1", f"{even} - 1"), (odd, odd), (f"{odd} - 1", f"{odd} - 1")] \
+                if shared else [(even, odd), (f"{even} - 1", f"{odd} - 1")]
+            for pick_even, pick_odd in tries:
+                self.add(f"let pick_even = {pick_even}", f"let pick_odd = {pick_odd}",
+                         "let useful = (pick_even gt lo_even) * (pick_even lt hi_even)"
+                         " + (pick_odd gt lo_odd) * (pick_odd lt hi_odd)", "if useful gt 0")
+                self.try_codes(shared)
+                self.add("end")
+        self.add("let open = (hi_even - lo_even gt 1) + (hi_odd - lo_odd gt 1)", "while open > 0",
                  "let pick_even = floor((lo_even + hi_even) / 2)", "let pick_odd = floor((lo_odd + hi_odd) / 2)")
         if shared:
             self.add("if hi_odd - lo_odd gt hi_even - lo_even", "let pick_even = pick_odd", "else",
                      "let pick_odd = pick_even", "end")
+        self.try_codes(shared)
+        self.add("let open = (hi_even - lo_even gt 1) + (hi_odd - lo_odd gt 1)",
+                 f"if round ge {SEARCH_LIMIT}", "let open = 0", "end", "end")
+        self.add(f'echo "{name}_even = $&hi_even"', f'echo "{name}_odd = $&hi_odd"',
+                 "let hint_even = hi_even", "let hint_odd = hi_odd")
+
+    def try_codes(self, shared):
+        if shared:
             self.ctle_code("pick_even")
         else:
             self.trims("pick_even", "pick_odd")
         self.decide()
         self.narrow("pick_even", "pick_odd")
-        self.add("let round = round + 1", "let open = (hi_even - lo_even gt 1) + (hi_odd - lo_odd gt 1)",
-                 f"if round ge {SEARCH_LIMIT}", "let open = 0", "end", "end")
-        self.add(f'echo "{name}_even = $&hi_even"', f'echo "{name}_odd = $&hi_odd"')
+        self.add("let round = round + 1")
 
     def level_search(self, name, span_mv):
         """Source differential at which each sampler flips in the burst state, searched on both at once.
@@ -449,7 +468,8 @@ def sample(setup, report, trainer):
             control.ctle_output(f"ctle{code}")
         control.add(f"let step = (ctle{CTLE_CODES - 1} - ctle0) / {CTLE_CODES - 1}", f'echo "ctle_step_{name}_mv = $&step"')
         control.calibration()
-        control.integer_search(f"ctle_flip_{name}", CTLE_CODES, shared=True)
+        control.integer_search(f"ctle_flip_{name}", CTLE_CODES, shared=True,
+                               hints=("hint_even", "hint_odd") if temp != temps[0] else None)
     log = run(setup, control, "calibrate_ctle")
     found = ngspice.values(log, ["mismatch_check_mv"] + [f"ctle_step_{tag(temp)}_mv" for temp in temps]
                            + [f"ctle_flip_{tag(temp)}_{name}" for temp in temps for name in SAMPLERS] + ["decisions"])
@@ -471,7 +491,8 @@ def sample(setup, report, trainer):
         control.temperature(temp)
         control.ctle_code(str(ctle_codes[temp]))
         control.calibration()
-        control.integer_search(f"trim_flip_{name}", TRIM_CODES, shared=False)
+        control.integer_search(f"trim_flip_{name}", TRIM_CODES, shared=False,
+                               hints=("hint_even", "hint_odd") if temp != temps[0] else None)
     log = run(setup, control, "calibrate_trim")
     found = ngspice.values(log, ["mismatch_check_mv"] + [f"trim_flip_{tag(temp)}_{name}" for temp in temps for name in SAMPLERS] + ["decisions"])
     decisions += found["decisions"]

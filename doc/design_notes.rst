@@ -182,7 +182,13 @@ Sampler latches at balance in the idle-current bench
    An operating point with the sampler clocks low leaves the output latch of each sampler at its balance point, where it draws 8 uA, so the first idle figure read 31 uA at ff. The bias bench takes the idle current from a 20 ns transient that starts from resolved latches.
 
 Offset bench cost
-   The cost of one threshold was measured before the bench was written, on the data path with mismatch at tt. With the demultiplexer in place an operating point took 5.6 CPU seconds and one decision (operating point and 1.2 ns of transient) 12.4 s, because its flops are bistable at DC. Without it an operating point takes 0.53 s and one decision 1.9 s. The bench leaves the demultiplexer out and reads each decision on the latch nodes, which the demultiplexer does not load. Both samplers decide in each transient, and every search moves the code or level to the middle of the wider of the two open intervals, so one threshold costs 5 to 9 decisions and a sample run 50 to 60.
+   The cost of one threshold was measured before the bench was written, on the data path with mismatch at tt. With the demultiplexer in place an operating point took 5.6 CPU seconds and one decision (operating point and 1.2 ns of transient) 12.4 s, because its flops are bistable at DC. Without it an operating point takes 0.53 s and one decision 1.9 s, so a threshold of six decisions costs about 11 s. The bench leaves the demultiplexer out and reads each decision on the latch nodes, which the demultiplexer does not load. Both samplers decide in each transient, and every search moves the code or level to the middle of the wider of the two open intervals, so a pair of thresholds costs 5 to 10 decisions. At tt the nominal run took 50 decisions and 93 CPU seconds, and each sample run 49 to 52 decisions and 91 to 103 CPU seconds (offset bench, tt, two samples, one run at a time, 2026-12-20).
+
+Odd trim reach short with an early read
+   With a 0.8 ns clock period and each decision read 0.3 ns after its clock edge, the odd sampler's trim reach at tt came out at 27 mV against 39 mV on the even one, and its step at 3.8 mV. The latch nodes had not finished regenerating, and the odd sampler had started from an evaluating state at the operating point. Each sampler now has its own clock phase of 0.5 ns, both start precharged, and each is read in the last 50 ps of its phase. Both reaches are then 39 to 40 mV at tt.
+
+Mismatch draws follow the deck
+   A seed gives each device its draw in the order in which the deck places the devices, so adding two clock inverters ahead of the data path moved the even sampler's CTLE flip for seed 1 from 16 to 13. The three runs of one sample use the same circuit text, and each prints the CTLE output with cal_en high at 25 C, which must agree between them. A seed of this bench therefore names another draw than the same seed in another bench.
 
 Clock later with the real demultiplexer
    With the real demultiplexer and 90 fF of clock wiring on the drivers, the clock arrives 19 to 35 ps later than with the 10 fF stand-in, and best_code at tt moved from 1 to 0. Clock minus data latency at code 0 is now 495 ps at tt, 677 ps at ss and 383 ps at ff. The lane takes its delay code from these figures.

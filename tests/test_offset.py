@@ -156,6 +156,19 @@ def test_ctle_search_finds_each_flip(tmp_path, flips):
 
 
 @needs_ngspice
+@pytest.mark.parametrize("hints, most", [((12, 20), 4), ((20, 12), 4), ((13, 19), 12), ((2, 30), 14)])
+def test_ctle_search_from_hints(tmp_path, hints, most):
+    setup = stand_in_setup(tmp_path)
+    control = offset.Control(setup)
+    control.add("let decisions = 0", f"let hint_even = {hints[0]}", f"let hint_odd = {hints[1]}")
+    control.integer_search("flip", 32, shared=True, hints=("hint_even", "hint_odd"))
+    log = stand_in_deck(tmp_path, setup, control, "v(code)-11.5", "v(code)-19.5")
+    found = ngspice.values(log, ["flip_even", "flip_odd", "decisions"])
+    assert (found["flip_even"], found["flip_odd"]) == (12, 20)
+    assert found["decisions"] <= most
+
+
+@needs_ngspice
 @pytest.mark.parametrize("flips", [(3, 11), (11, 3)])
 def test_trim_search_moves_each_trim_on_its_own(tmp_path, flips):
     setup = stand_in_setup(tmp_path)
