@@ -143,7 +143,29 @@ Trim weak at ss and -40 C (open)
         - 2.27
         - 424
 
-   The cap_cmim trim keeps its value, but its smallest unit (1.14 um square, about 2 fF) moved from one integrating node to the other shifts the threshold by 32 mV, where one code must shift it by 5 mV, so a linear trim would need a unit near a sixth of the kit's smallest. Its step column is the mean over 15 codes with the bits at equal weight, because a subcircuit multiplier does not scale cap_cmim. Trim currents hold their step but add about 60 % to the common-mode current at ss and -40 C, and the capacitance of long trim devices cancelled the varactors at tt. Wider varactors load the integrating nodes as fast as they add imbalance. The design keeps 1.1u varactors on the 6u and 5u core, which meets the resolve time and leaves the step and reach open at ss and -40 C.
+   The cap_cmim trim keeps its value, but its smallest unit (1.14 um square, about 2 fF) moved from one integrating node to the other shifts the threshold by 32 mV, where one code must shift it by 5 mV, so a linear trim would need a unit near a sixth of the kit's smallest. Its step column is the mean over 15 codes with the bits at equal weight, because a subcircuit multiplier does not scale cap_cmim. Trim currents hold their step but add about 60 % to the common-mode current at ss and -40 C, and the capacitance of long trim devices cancelled the varactors at tt. Wider varactors load the integrating nodes as fast as they add imbalance. The design keeps 1.1u varactors on the 6u and 5u core, which meets the resolve time at every corner and leaves the step and reach open at ss below 125 C.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner and temperature
+        - mean step (mV)
+        - reach (mV)
+        - resolve (ps)
+      * - tt, -40 / 25 / 125 C
+        - 4.92 / 5.33 / 6.13
+        - 36.9 / 39.9 / 45.9
+        - 274 / 257 / 249
+      * - ss, -40 / 25 / 125 C
+        - 3.47 / 3.75 / 4.38
+        - 26.0 / 28.1 / 32.6
+        - 388 / 360 / 336
+      * - ff, -40 / 25 / 125 C
+        - 6.20 / 6.67 / 7.47
+        - 46.4 / 49.9 / 55.5
+        - 201 / 193 / 194
+
+   These come from the sampler bench's circuit with codes 0, 7, 8 and 15 only (runs of 2026-12-20), the reach being the smaller side and the resolve time the slower edge. Kickback stays between 1.1 and 2.3 mV.
 
 Demultiplexer
 -------------
