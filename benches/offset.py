@@ -519,26 +519,32 @@ def sample(setup, report, trainer):
     report("even_odd_spread_mv", spread_mv(steps[setup.temp], ctle_flips[setup.temp]))
 
     # residuals in the burst state
+    # A case whose temperature and codes repeat an earlier one is measured once.
     cases = [("trimmed", setup.temp, codes[setup.temp])]
     cases += [(f"frozen_{tag(temp)}", temp, codes[TRAINING_TEMPERATURE]) for temp in (TEMPERATURES[0], TEMPERATURES[-1])]
-    control = start(setup)
+    measured = {}
     for case, temp, trained in cases:
+        measured.setdefault((temp,) + tuple(trained[key] for key in ("ctle_offset", "trim_even", "trim_odd")), case)
+    control = start(setup)
+    for (temp, ctle, trim_even, trim_odd), case in measured.items():
         control.temperature(temp)
-        control.ctle_code(str(trained["ctle_offset"]))
-        control.trims(str(trained["trim_even"]), str(trained["trim_odd"]))
+        control.ctle_code(str(ctle))
+        control.trims(str(trim_even), str(trim_odd))
         control.gain(case)
         control.level_search(case, RESIDUAL_SPAN)
     log = run(setup, control, "residual")
-    found = ngspice.values(log, ["mismatch_check_mv"] + [f"gain_{case}" for case, _, _ in cases]
-                           + [f"{case}_{name}_source_mv" for case, _, _ in cases for name in SAMPLERS] + ["decisions"])
+    found = ngspice.values(log, ["mismatch_check_mv"] + [f"gain_{case}" for case in measured.values()]
+                           + [f"{case}_{name}_source_mv" for case in measured.values() for name in SAMPLERS]
+                           + ["decisions"])
     decisions += found["decisions"]
     same_sample(check, found["mismatch_check_mv"])
 
     residuals, saturated = {}, 0
-    for case, _, _ in cases:
-        gain = found[f"gain_{case}"]
+    for case, temp, trained in cases:
+        source_case = measured[(temp,) + tuple(trained[key] for key in ("ctle_offset", "trim_even", "trim_odd"))]
+        gain = found[f"gain_{source_case}"]
         for name in SAMPLERS:
-            source = found[f"{case}_{name}_source_mv"]
+            source = found[f"{source_case}_{name}_source_mv"]
             saturated += int(abs(source) * gain > RESIDUAL_SPAN - RESOLUTION)
             residuals[case, name] = residual_mv(gain, source)
             report(f"{case}_{name}_mv", residuals[case, name])

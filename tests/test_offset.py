@@ -237,3 +237,17 @@ def test_garbled_log_fails():
         ngspice.values("flip_even = 3x\n", ["flip_even"])
     with pytest.raises(ngspice.SimulationError):
         ngspice.values("flip_even = 3\n", ["flip_even", "flip_odd"])
+
+
+@needs_ngspice
+@needs_icarus
+def test_a_repeated_case_is_measured_once(tmp_path):
+    figures = {}
+    setup = behavioural_setup(tmp_path, seed=1)
+    setup.temp = -40.0
+    offset.sample(setup, lambda name, value: figures.__setitem__(name, value), offset.logic_trainer)
+    # the stand-ins do not drift, so the codes trained at -40 and 25 C agree and share one search
+    assert figures["trim_even_m40"] == figures["trim_even_25"]
+    assert figures["trimmed_even_mv"] == figures["frozen_m40_even_mv"]
+    log = (tmp_path / "run" / "residual.log").read_text()
+    assert log.count("_even_source_mv =") == 2
