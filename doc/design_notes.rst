@@ -204,7 +204,7 @@ Sampler latches at balance in the idle-current bench
    An operating point with the sampler clocks low leaves the output latch of each sampler at its balance point, where it draws 8 uA, so the first idle figure read 31 uA at ff. The bias bench takes the idle current from a 20 ns transient that starts from resolved latches.
 
 Offset bench cost
-   The cost of one threshold was measured before the bench was written, on the data path with mismatch at tt. With the demultiplexer in place an operating point took 5.6 CPU seconds and one decision (operating point and 1.2 ns of transient) 12.4 s, because its flops are bistable at DC. Without it an operating point takes 0.53 s and one decision 1.9 s, so a threshold of six decisions costs about 11 s. The bench leaves the demultiplexer out and reads each decision on the latch nodes, which the demultiplexer does not load. Both samplers decide in each transient, and every search moves the code or level to the middle of the wider of the two open intervals, so a pair of thresholds costs 5 to 10 decisions. At the second calibration temperature each search starts from the flips found at the first, which saved 10 to 15 decisions at ss and ff, where a sample had taken up to 63 decisions and 151 CPU seconds.
+   The cost of one threshold was measured before the bench was written, on the data path with mismatch at tt. With the demultiplexer in place an operating point took 5.6 CPU seconds and one decision (operating point and 1.2 ns of transient) 12.4 s, because its flops are bistable at DC. Without it an operating point takes 0.53 s and one decision 1.9 s, so a threshold of six decisions costs about 11 s. The bench leaves the demultiplexer out and reads each decision on the latch nodes, which the demultiplexer does not load. Both samplers decide in each transient, and every search moves the code or level to the middle of the wider of the two open intervals, so a pair of thresholds costs 5 to 10 decisions. At the second calibration temperature each search starts from the flips found at the first, which saved 10 to 15 decisions at ss and ff, where a sample had taken up to 63 decisions and 151 CPU seconds. A residual case whose temperature and codes repeat another is measured once. With two samples, one run at a time on a loaded machine, the nominal runs took 107, 95 and 115 CPU seconds at tt, ss and ff and the sample runs 87 to 117 (offset bench, 2026-12-20).
 
 Odd trim reach short with an early read
    With a 0.8 ns clock period and each decision read 0.3 ns after its clock edge, the odd sampler's trim reach at tt came out at 27 mV against 39 mV on the even one, and its step at 3.8 mV. The latch nodes had not finished regenerating, and the odd sampler had started from an evaluating state at the operating point. Each sampler now has its own clock phase of 0.5 ns, both start precharged, and each is read in the last 50 ps of its phase. Both reaches are then 39 to 40 mV at tt.
