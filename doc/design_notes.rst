@@ -34,7 +34,7 @@ Bandwidth too low with the real CTLE load
    A 240u/0.3u pair, a 240u keeper and a 170u/0.2u CTLE pair gave 2.25 GHz. The pair is now 160u/0.2u, the keeper 80u and the CTLE pair 110u/0.13u, giving 3.9 GHz at ss. The input-referred offset sigma stays near 0.8 mV over 40 mismatch seeds.
 
 Keeper divider drew 20 uA in idle
-   The keeper reference divider (R4 and R5) ran from vdd to vss whatever the state, so the data lane drew 20 uA with its tails off. An NMOS switch (4u/0.13u, about 150 ohm) now sits under R5, gated by the stage's enable pin, which is ``data_bias_en`` in the data lane and ``enable`` in the clock lane. In idle keep_ref rises to vdd, so the keeper is off as well. R5 was shortened from 34.5 to 34.2 um to take up the switch. The bias bench now prints the data lane's idle current (0.07 uA at tt, 1.5 uA at ss and 125 C, 0.04 uA at ff, bias bench on 2026-12-20), and the wake bench still settles in 104 to 108 ns.
+   The keeper reference divider (R4 and R5) ran from vdd to vss whatever the state, so the data lane drew 20 uA with its tails off. An NMOS switch (4u/0.13u, about 150 ohm) now sits under R5, gated by the stage's enable pin, which is ``data_bias_en`` in the data lane and ``enable`` in the clock lane. In idle keep_ref rises to vdd, so the keeper is off as well. R5 was shortened from 34.5 to 34.2 um to take up the switch, and the input-stage common mode at LP-11 moved by under 0.1 mV (op bench, tt). The bias bench now prints the data lane's idle current (0.07 uA at tt, 1.5 uA at ss and 125 C, 0.04 uA at ff, bias bench on 2026-12-20), and the wake bench still settles in 104 to 108 ns.
 
 CTLE
 ----
@@ -165,7 +165,7 @@ Trim weak at ss and -40 C (open)
         - 46.4 / 49.9 / 55.5
         - 201 / 193 / 194
 
-   These come from the sampler bench's circuit with codes 0, 7, 8 and 15 only (runs of 2026-12-20), the reach being the smaller side and the resolve time the slower edge. Kickback stays between 1.1 and 2.3 mV.
+   These come from the sampler bench's circuit with codes 0, 7, 8 and 15 only (runs of 2026-12-20), the reach being the smaller side and the resolve time the slower edge. Kickback stays between 1.1 and 2.3 mV. The sampler bench itself at ss gives a smallest step of 3.45 mV and 389 ps at -40 C, and 4.30 mV and 336 ps at 125 C (sampler bench, ss, 2026-12-20).
 
 Demultiplexer
 -------------
