@@ -11,13 +11,14 @@ from slice_bench import (ADDR_BITS_HIGH, ADDR_BITS_LOW, ADDR_BOOST, ADDR_CONTROL
 
 CASES = load_case("logic/cases")
 NOMINAL = load_case("logic/nominal")
+LOW_POWER = load_case("logic/low_power")
 
 TRIM_MID = 8
 TIMEOUT_BITS = {"power_up": 0, "cal": 1, "idle": 2, "wake": 3, "hs_entry": 4, "retune": 5, "train": 6}
 
 
-def nominal(**changes):
-    case = dict(NOMINAL)
+def slice_with(base=NOMINAL, **changes):
+    case = dict(base)
     case.update(changes)
     return slice_from_case(case)
 
@@ -43,20 +44,21 @@ def check_residual(bench):
     return residual
 
 
-def check_centre(bench):
+def check_centre(bench, limit_ps=None):
+    """Sampling edge of the chosen setting within limit_ps, or one fine step, of the eye centre."""
     parameters = bench.parameters
     centre, width = eye_centre_ps(parameters)
     setting = bench.codes.setting
     error = phase_error_ps(parameters, bench.temperature, setting, centre)
-    step = fine_step_ps(parameters, bench.temperature, setting)
-    bench.dut._log.info(f"setting {setting} at {error:+.1f} ps from the eye centre ({width:.0f} ps wide), step {step:.1f} ps")
-    check(abs(error) <= step, f"setting {setting} samples {error:.1f} ps from the eye centre, step {step:.1f} ps")
+    step = fine_step_ps(parameters, bench.temperature, setting) if limit_ps is None else limit_ps
+    bench.dut._log.info(f"setting {setting} at {error:+.1f} ps from the eye centre ({width:.0f} ps wide), limit {step:.1f} ps")
+    check(abs(error) <= step, f"setting {setting} samples {error:.1f} ps from the eye centre, limit {step:.1f} ps")
     return error
 
 
 @cocotb.test()
 async def nominal_power_up(dut):
-    bench = SliceBench(dut, nominal())
+    bench = SliceBench(dut, slice_with())
     status = await power_up(bench)
     check(status["cal_fail"] == 0, f"cal_fail {status['cal_fail']:#x} on a nominal slice")
     check_residual(bench)
@@ -69,10 +71,27 @@ async def nominal_power_up(dut):
 
 
 @cocotb.test()
+@cocotb.parametrize(corner=["slow", "fast"])
+async def corner_training(dut, corner):
+    case = load_case(f"logic/{corner}")
+    bench = SliceBench(dut, slice_from_case(case), temperature=case["temperature_c"])
+    status = await power_up(bench)
+    check(status["cal_fail"] == 0, f"cal_fail {status['cal_fail']:#x}")
+    check_residual(bench)
+
+    await train_burst(bench, CASES["training_payload_bits"])
+    check_centre(bench)
+    check_residual(bench)
+    _, errors, counted = await plain_burst(bench)
+    check(counted >= 2000 and errors == 0, f"{errors} PRBS7 errors in {counted} bits after training")
+    await bench.stop()
+
+
+@cocotb.test()
 @cocotb.parametrize(case=[cocotb.Param(item, item["name"]) for item in CASES["opposed_offsets"]])
 async def opposed_offsets(dut, case):
     sampler = [value + case["ctle_mv"] for value in case["sampler_mv"]]
-    parameters = nominal(sampler_offset_mv=sampler, input_offset_mv=0.0)
+    parameters = slice_with(sampler_offset_mv=sampler, input_offset_mv=0.0)
     bench = SliceBench(dut, parameters)
     status = await power_up(bench)
     check(status["cal_fail"] == 0, f"cal_fail {status['cal_fail']:#x}")
@@ -89,7 +108,7 @@ async def opposed_offsets(dut, case):
 
 @cocotb.test()
 async def offset_beyond_reach(dut):
-    bench = SliceBench(dut, nominal(sampler_offset_mv=CASES["beyond_reach_mv"]))
+    bench = SliceBench(dut, slice_with(sampler_offset_mv=CASES["beyond_reach_mv"]))
     status = await power_up(bench)
     check(status["cal_fail"] & 0b0001, f"no cal_fail on the even CTLE null: {status}")
     check(status["cal_fail"] & 0b0100, f"no cal_fail on the even trim: {status}")
@@ -104,7 +123,7 @@ async def offset_beyond_reach(dut):
 
 
 async def eye_run(dut, shift_ps):
-    bench = SliceBench(dut, nominal(phase_shift_ps=shift_ps))
+    bench = SliceBench(dut, slice_with(phase_shift_ps=shift_ps))
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
     error = check_centre(bench)
@@ -116,6 +135,16 @@ async def eye_run(dut, shift_ps):
 @cocotb.parametrize(shift=[cocotb.Param(value, f"{value:+.0f}ps") for value in CASES["eye_shifts_ps"]])
 async def wide_eye_shifted(dut, shift):
     await eye_run(dut, shift)
+
+
+@cocotb.test()
+@cocotb.parametrize(shift=[cocotb.Param(value, f"{value:+.0f}ps") for value in CASES["low_power_shifts_ps"]])
+async def low_power_eye_shifted(dut, shift):
+    bench = SliceBench(dut, slice_with(LOW_POWER, phase_shift_ps=shift))
+    await power_up(bench)
+    await train_burst(bench, CASES["training_payload_bits"])
+    check_centre(bench, CASES["low_power_centre_ps"])
+    await bench.stop()
 
 
 @cocotb.test()
@@ -131,7 +160,7 @@ async def window_edges_between_settings(dut):
 
 @cocotb.test()
 async def lp_gap_during_retune(dut):
-    bench = SliceBench(dut, nominal())
+    bench = SliceBench(dut, slice_with())
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
     kept = (bench.codes.offset, bench.codes.trim_even, bench.codes.trim_odd)
@@ -162,7 +191,7 @@ async def ramp(bench, start_c, end_c, words):
 
 @cocotb.test()
 async def temperature_ramp(dut):
-    bench = SliceBench(dut, nominal())
+    bench = SliceBench(dut, slice_with())
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
     held = bench.codes.setting
@@ -172,8 +201,8 @@ async def temperature_ramp(dut):
     words = int(CASES["ramp_us"] * 1e3 / bench.word_ns)
     bench.temperature = start
     ramping = cocotb.start_soon(ramp(bench, start, end, words))
-    bursts = 0
-    while bursts == 0 or not ramping.done() or at != end:
+    bursts, at = 0, start
+    while not ramping.done() or at != end:
         at = bench.temperature
         _, errors, counted = await plain_burst(bench)
         bursts += 1
@@ -187,7 +216,7 @@ async def temperature_ramp(dut):
 
 @cocotb.test()
 async def wake_from_idle(dut):
-    bench = SliceBench(dut, nominal())
+    bench = SliceBench(dut, slice_with())
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
     held = (bench.codes.offset, bench.codes.trim_even, bench.codes.trim_odd, bench.codes.setting)
@@ -209,7 +238,7 @@ async def wake_from_idle(dut):
 
 
 async def forced_timeout(dut, state):
-    bench = SliceBench(dut, nominal())
+    bench = SliceBench(dut, slice_with())
     bit = 1 << TIMEOUT_BITS[state]
     forced = []
 
@@ -261,7 +290,7 @@ async def forced_timeout(dut, state):
     await bench.write(ADDR_TIMEOUT, bit)
     left = await bench.timeouts()
     check(left == 0, f"time-outs {left:#x} after clearing {bit:#x}, state {(await bench.status())['state']}")
-    bench.running = False
+    await bench.stop()
 
 
 @cocotb.test()
@@ -272,7 +301,7 @@ async def timeout(dut, state):
 
 @cocotb.test()
 async def registers(dut):
-    bench = SliceBench(dut, nominal())
+    bench = SliceBench(dut, slice_with())
     await bench.start()
     expected = {ADDR_CONTROL: 2 << 2, ADDR_BOOST: 3, ADDR_SETTLE: 32, ADDR_OFFSET: 16, ADDR_TRIM: 0x88,
                 ADDR_DELAY: 16, ADDR_TIMEOUT: 0, ADDR_ERRORS: 0, ADDR_BITS_LOW: 0, ADDR_BITS_HIGH: 0, ADDR_WINDOW: 0}
