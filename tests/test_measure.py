@@ -227,8 +227,9 @@ def test_garbled_netlist_fails(tmp_path):
 
 # whole lane on the behavioural cells
 
-# mid offsets, and setting 0, where the stand-in line samples near the eye centre
-FIXTURE_CODES = {"boost": 0, "ctle_offset": 16, "trim_even": 8, "trim_odd": 8, "delay": 0, "delay_coarse": 0}
+# the stand-in CTLE at its largest boost, mid offsets, and setting 0, where the stand-in line samples
+# near the eye centre
+FIXTURE_CODES = {"boost": 3, "ctle_offset": 16, "trim_even": 8, "trim_odd": 8, "delay": 0, "delay_coarse": 0}
 
 
 def kit_header(folder):
