@@ -43,7 +43,7 @@ TRIM_ODD = 8
 
 # best_setting of the clock_delay bench at each corner's own temperature (setting = 8 * delay_coarse
 # + delay): the setting whose sampling edge lies nearest the eye centre, through the channel as in this lane
-DELAY = {"tt": 25, "ss": 6, "ff": 3}
+DELAY = {"tt": 25, "ss": 2, "ff": 24}
 
 BIAS_CURRENT = 100e-6
 SEED = 0x7F

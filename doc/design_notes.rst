@@ -94,13 +94,13 @@ Latency spread over corners
    The clock-minus-data latency at delay code 0 first ran from 364 ps at ff to 641 ps at ss, and through the channel from 449 ps at ff to 806 ps at ss, while the 3-bit line spanned 118 ps at ff and 220 ps at ss. At tt the best code sampled 87 ps late, and in lp_mode at ss no code came within 418 ps of the centre. A 2-bit coarse delay now extends the line to 32 settings whose span exceeds one 2 Gb/s UI at every corner, so some setting lies within half a step of the eye centre whatever the latency.
 
 Coarse loads on unbuffered stages
-   The first coarse delay put two and four units on each of four more starved stages, each driven by the previous starved node. The taps came out 180, 167 and 142 ps apart at tt against a 140 ps fine range, the last carry was -1.4 ps, and at ss clk lost pulses from setting 23 on, because a heavily loaded node ramps too slowly for the stage after it. Every starved stage is now followed by two inverters, so the next stage sees a sharp edge and the delays add.
+   The first coarse delay put two and four units on each of four more starved stages, each driven by the previous starved node. In a run of the delay cell alone, driven by CMOS edges, the taps came out 180, 167 and 142 ps apart at tt against a 140 ps fine range, the last carry was -1.4 ps, and at ss clk lost pulses from setting 23 on, because a heavily loaded node ramps too slowly for the stage after it. Every starved stage is now followed by two inverters, so the next stage sees a sharp edge and the delays add.
 
 Duty cycle with a non-inverting stage pair
    With a single inverter after each starved stage, every starved node saw the same edge direction for a given clock edge, so the rise and fall mismatch of the starving sources added up over the line. At ff the high time of clk grew from 506 to 681 ps over the settings and the skew reached 163 ps. Two inverters after each starved stage make the starved nodes alternate and the errors cancel, and the high time stays within 4 ps of 500 ps.
 
 Coarse bits stacked on one node
-   Spreading both coarse bits over six stages (4/3 and 8/3 units each) left the last carry at -22 ps at ss, because a node that carries both bits ramps over most of a half period and the second bit adds less. Coarse bit 0 now loads stages 3 and 4 and coarse bit 1 stages 5 to 8, four units each, so no node carries two bits and the taps at ss lie 272, 269 and 270 ps apart.
+   Spreading both coarse bits over six stages (4/3 and 8/3 units each) left the last carry at -22 ps at ss, because a node that carries both bits ramps over most of a half period and the second bit adds less. Coarse bit 0 now loads stages 3 and 4 and coarse bit 1 stages 5 to 8, four units each, so no node carries two bits and the taps of the cell alone at ss lie 272, 269 and 270 ps apart. In the clock_delay bench at tt (2026-12-20) the carries from fine code 7 to the next tap are 26.8, 26.6 and 27.8 ps against fine steps of 19.8 to 27.4 ps.
 
 Stdcell flip-flops made the line slow to simulate
    24 retiming flip-flops from sg13g2_dfrbp_1 made the delay cell alone eight times slower to simulate than without them. The cell now uses its own 16-transistor rx_retime_flop, clocked by the stage's own node and its complement from the other side, so it needs no clock inverters. A load on a stage and a load of the same bit on the other side's next stage are both low after that next stage falls, so they share one flop, and 12 flops serve both sides.
@@ -108,11 +108,17 @@ Stdcell flip-flops made the line slow to simulate
 Operating point of the longer line
    With eight starved stages a side, every stage sits near mid-rail at the operating point, because the AC-coupled converter holds both its outputs at its own trip point. Gmin and source stepping then failed in the clock_delay bench at tt at 25 C and -40 C, in the clock lane alone and even with the flip-flops removed. The clock benches set ``rshunt=1e8``, which lets gmin stepping converge in 37 s and draws at most 12 nA from any node.
 
+lp_mode load dropped
+   The first line switched 100 fF onto each starved node in lp_mode, a coarse delay of half a 1 Gb/s UI. With 32 settings the line spans 786 to 792 ps at tt and 598 ps at ff in lp_mode, and the sampling edge at setting 0 lies 790 to 799 ps after the mean CTLE crossing at tt, so the eye centre 1500 ps after the crossing is reached without it. The best 1 Gb/s setting came within 1.2 to 11.5 ps of the centre at tt (-40, 25 and 125 C) and 10.5 ps at ff (-40 C) in the clock_delay bench (2026-12-20). The load was dropped, and lp_mode stays on the cell's port list unconnected. The lp run at ss was not reached, because the 2 Gb/s run failed first.
+
+Lost clock edges at ss after the first coarse carry (open)
+   In the clock_delay bench at ss (2026-12-20, 125 C and -40 C) the clock period stretched to 1.15, 1.35 and over 1.4 ns in the periods after the step from setting 15 to 16, so clk had no rising edge in the measured period of setting 16 and the run failed. The fine line at tap 0 was sound (range 240.9 ps at 125 C and 243.5 ps at -40 C, largest step 39.1 ps and 36.8 ps), and so were the later settings 23, 24 and 31. The cause is not known. The retiming window is the first suspect, because a flop that serves stage 5 and the other side's stage 6 must switch eight 1u gates within the 500 ps low phase of stage 5 after stage 6 has fallen, which leaves about 30 ps at ss.
+
 Short clock phase at a coarse carry (open)
-   A step from setting 15 to 16 removes seven fine units and coarse bit 0 near the start of the line and adds coarse bit 1 near its end. Each load changes when its own node falls, so one edge can pass the early stages with their loads already gone and the late stages before theirs arrive. In the clock_delay bench at tt and 125 C, clkb then held one phase for 333 ps against 500 ps (shortest_pulse_ps). Delaying the removal of upstream loads until the downstream loads have switched would bound the shortening to one fine step, and has not been built.
+   A step from setting 15 to 16 removes seven fine units and coarse bit 0 near the start of the line and adds coarse bit 1 near its end. Each load changes when its own node falls, so one edge can pass the early stages with their loads already gone and the late stages before theirs arrive. In the clock_delay bench at tt (2026-12-20), which steps from 15 to 16 directly as the logic does, clkb then held one phase for 333 ps at 125 C and 348 ps at 25 C against 500 ps (shortest_pulse_ps). Delaying the removal of upstream loads until the downstream loads have switched would bound the shortening to one fine step, and has not been built.
 
 Fine step tracks the process corner (open)
-   The fine step is 19.4 ps at ff and 37 ps at ss, a ratio of 1.9 that sharp stage inputs did not change, so the line cannot hold a step under 40 ps at ss and a range of 175 ps at ff together. The fine range is 132.6 ps at ff, and the locked rows (step and range at ss) are met. The cause has not been found. The mirror ratio and the cmim and supply corners account for about 1.1 of it.
+   In the delay cell alone the fine step is 19.4 ps at ff and 37 ps at ss, a ratio of 1.9 that sharp stage inputs did not change, so the line cannot hold a step under 40 ps at ss and a range of 175 ps at ff together. The fine range is 132.6 ps at ff, and the locked rows (step and range at ss) are met. The cause has not been found. The mirror ratio and the cmim and supply corners account for about 1.1 of it.
 
 Sampler
 -------
@@ -167,6 +173,9 @@ Clock later with the real demultiplexer
 
 clock_delay bench cost
    The real demultiplexer made the clock_delay bench about 2.8 times slower. The step cap was raised from 5 to 20 ps, which reads latencies 2 to 3 ps late against 5 ps and moves the step figures by under 0.5 ps.
+
+clock_delay bench over 32 settings (open)
+   With 16 starved stages, their buffers and 12 retiming flops the delay cell holds 355 transistors against 203 before, and one bench run (14 stepped settings at 2 Gb/s, 8 at 1 Gb/s and a confirmation run for each mode's best setting) took 958 to 1113 CPU seconds at tt against a 4-minute budget. Holding each setting for fewer periods is not safe, because a code change needs one period to pass the retiming flops and up to 1.5 ns to pass the line.
 
 Clock skew in lp_mode at ss
    With the square-wave clock at the pins the lp_mode clk to clkb skew was 18.9 ps at ss against the 10 ps that the plan allows. Driven through the channel, as in the lane, it is 7.2 ps.
