@@ -95,8 +95,9 @@ def deck(environment, setting):
               "xwire_clk clk 0 cparasitic c=30f", "xwire_clkb clkb 0 cparasitic c=30f",
               "xwire_slice_clk clk 0 cparasitic c=60f", "xwire_slice_clkb clkb 0 cparasitic c=60f"]
 
-    # the starved stages sit near mid-rail at the operating point, as in the clock_delay bench
-    lines += ["", ".option rshunt=1e8", ".save v(clk) v(clkb)", f".tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
+    # The starved stages sit near mid-rail at the operating point, as in the clock_delay bench, and with
+    # mismatch gmin stepping needs a stronger shunt. 10 Mohm draws at most 120 nA from any node.
+    lines += ["", ".option rshunt=1e7", ".save v(clk) v(clkb)", f".tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let clk_out = v(clk)", "let clkb_out = v(clkb)", "wrdata clock_lane.dat clk_out clkb_out",
               ".endc", ".end", ""]

@@ -114,6 +114,9 @@ lp_mode load dropped
 Lost clock edges at ss after the first coarse carry (open)
    In the clock_delay bench at ss (2026-12-20, 125 C and -40 C) the clock period stretched to 1.15, 1.35 and over 1.4 ns in the periods after the step from setting 15 to 16, so clk had no rising edge in the measured period of setting 16 and the run failed. The fine line at tap 0 was sound (range 240.9 ps at 125 C and 243.5 ps at -40 C, largest step 39.1 ps and 36.8 ps), and so were the later settings 23, 24 and 31. The cause is not known. The retiming window is the first suspect, because a flop that serves stage 5 and the other side's stage 6 must switch eight 1u gates within the 500 ps low phase of stage 5 after stage 6 has fallen, which leaves about 30 ps at ss.
 
+Odd sampling phase under mismatch (open)
+   The clock_lane bench at tt with three mismatch samples (2026-12-20, setting 25) put the odd sampler's edge 26.3, 3.5 and -36.1 ps from the midpoint of the even ones, against 25 ps. Each side of the line now has eight starved stages whose rise and fall currents come from separate mirrors, so their mismatch adds up along the line, and the cross-coupling at the drivers does not pull the sides back together. Larger starving devices, or a duty-cycle corrector after the line, are the candidates. The bench took 75 to 77 CPU seconds a sample against 30.
+
 Short clock phase at a coarse carry (open)
    A step from setting 15 to 16 removes seven fine units and coarse bit 0 near the start of the line and adds coarse bit 1 near its end. Each load changes when its own node falls, so one edge can pass the early stages with their loads already gone and the late stages before theirs arrive. In the clock_delay bench at tt (2026-12-20), which steps from 15 to 16 directly as the logic does, clkb then held one phase for 333 ps at 125 C and 348 ps at 25 C against 500 ps (shortest_pulse_ps). Delaying the removal of upstream loads until the downstream loads have switched would bound the shortening to one fine step, and has not been built.
 
