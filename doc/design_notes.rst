@@ -106,7 +106,7 @@ Stdcell flip-flops made the line slow to simulate
    24 retiming flip-flops from sg13g2_dfrbp_1 made the delay cell alone eight times slower to simulate than without them. The cell now uses its own 16-transistor rx_retime_flop, clocked by the stage's own node and its complement from the other side, so it needs no clock inverters. A load on a stage and a load of the same bit on the other side's next stage are both low after that next stage falls, so they share one flop, and 12 flops serve both sides.
 
 Operating point of the longer line
-   With eight starved stages a side, every stage sits near mid-rail at the operating point, because the AC-coupled converter holds both its outputs at its own trip point. Gmin and source stepping then failed in the clock_delay bench at tt at 25 C and -40 C, in the clock lane alone and even with the flip-flops removed. The clock benches set ``rshunt=1e8``, which lets gmin stepping converge in 37 s and draws at most 12 nA from any node.
+   With eight starved stages a side, every stage sits near mid-rail at the operating point, because the AC-coupled converter holds both its outputs at its own trip point. Gmin and source stepping then failed in the clock_delay bench at tt at 25 C and -40 C, in the clock lane alone and even with the flip-flops removed. The clock_delay bench sets ``rshunt=1e8``, which lets gmin stepping converge in 37 s and draws at most 12 nA from any node. Two of three mismatch samples of the clock_lane bench still failed with it, so that bench sets ``rshunt=1e7`` (120 nA at most).
 
 lp_mode load dropped
    The first line switched 100 fF onto each starved node in lp_mode, a coarse delay of half a 1 Gb/s UI. With 32 settings the line spans 786 to 792 ps at tt and 598 ps at ff in lp_mode, and the sampling edge at setting 0 lies 790 to 799 ps after the mean CTLE crossing at tt, so the eye centre 1500 ps after the crossing is reached without it. The best 1 Gb/s setting came within 1.2 to 11.5 ps of the centre at tt (-40, 25 and 125 C) and 10.5 ps at ff (-40 C) in the clock_delay bench (2026-12-20). The load was dropped, and lp_mode stays on the cell's port list unconnected. The lp run at ss was not reached, because the 2 Gb/s run failed first.
@@ -121,7 +121,7 @@ Short clock phase at a coarse carry (open)
    A step from setting 15 to 16 removes seven fine units and coarse bit 0 near the start of the line and adds coarse bit 1 near its end. Each load changes when its own node falls, so one edge can pass the early stages with their loads already gone and the late stages before theirs arrive. In the clock_delay bench at tt (2026-12-20), which steps from 15 to 16 directly as the logic does, clkb then held one phase for 333 ps at 125 C and 348 ps at 25 C against 500 ps (shortest_pulse_ps). Delaying the removal of upstream loads until the downstream loads have switched would bound the shortening to one fine step, and has not been built.
 
 Fine step tracks the process corner (open)
-   In the delay cell alone the fine step is 19.4 ps at ff and 37 ps at ss, a ratio of 1.9 that sharp stage inputs did not change, so the line cannot hold a step under 40 ps at ss and a range of 175 ps at ff together. The fine range is 132.6 ps at ff, and the locked rows (step and range at ss) are met. The cause has not been found. The mirror ratio and the cmim and supply corners account for about 1.1 of it.
+   In the delay cell alone the fine step is 19.4 ps at ff and 37 ps at ss, a ratio of 1.9 that sharp stage inputs did not change, so the line cannot hold a step under 40 ps at ss and a range of 175 ps at ff together. In the clock_delay bench the fine range is 134.1 ps at ff (-40 C) and 240.9 ps at ss (125 C) with a largest step of 39.1 ps, so the step and range rows at ss are met only just. The cause has not been found. The mirror ratio and the cmim and supply corners account for about 1.1 of it.
 
 Sampler
 -------
