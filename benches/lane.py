@@ -37,19 +37,6 @@ PORTS = {
     "rx_clock_delay": "inp inn clk clkb delay0 delay1 delay2 delay_coarse0 delay_coarse1 lp_mode ibias vdd vss",
 }
 
-# codes
-# Offset and trims sit at mid code (15/16 and 7/8 straddle zero) because the lane runs the
-# schematic without mismatch. Boost 3 is the largest, about 12 dB at 1 GHz at tt against the
-# channel's 14 dB.
-BOOST = 3
-CTLE_OFFSET = 16
-TRIM_EVEN = 8
-TRIM_ODD = 8
-
-# best_setting of the clock_delay bench at each corner's own temperature (setting = 8 * delay_coarse
-# + delay): the setting whose sampling edge lies nearest the eye centre, through the channel as in this lane
-DELAY = {"tt": 25, "ss": 2, "ff": 24}
-
 BIAS_CURRENT = 100e-6
 SEED = 0x7F
 TRAIN_SEED = 1
@@ -91,13 +78,6 @@ class Setup:
     @property
     def stop_time(self):
         return self.stop_bits * self.unit_interval
-
-
-def default_codes(corner, low_power=False):
-    if corner not in DELAY:
-        raise ngspice.SimulationError(f"no delay code for corner {corner}")
-    return {"boost": 0 if low_power else BOOST, "ctle_offset": CTLE_OFFSET, "trim_even": TRIM_EVEN,
-            "trim_odd": TRIM_ODD, "delay": DELAY[corner] % 8, "delay_coarse": DELAY[corner] // 8}
 
 
 def check_netlist(path):
