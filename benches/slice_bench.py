@@ -5,6 +5,7 @@ import math
 import os
 from pathlib import Path
 
+import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, Timer
 
@@ -174,9 +175,11 @@ def phase_error_ps(parameters, temp_c, setting, centre_ps):
 
 
 def fine_step_ps(parameters, temp_c, setting):
-    below = bitlevel.sampling_phase_ps(parameters, temp_c, max(setting - 1, 0))
-    above = bitlevel.sampling_phase_ps(parameters, temp_c, min(setting + 1, SETTINGS - 1))
-    return (above - below) / (2 if 0 < setting < SETTINGS - 1 else 1)
+    """Mean step of the fine line within the coarse tap of the setting."""
+    first = 8 * (setting // 8)
+    low = bitlevel.sampling_phase_ps(parameters, temp_c, first)
+    high = bitlevel.sampling_phase_ps(parameters, temp_c, first + 7)
+    return (high - low) / 7
 
 
 def prbs7_errors(bits):
@@ -296,7 +299,6 @@ class SliceBench:
                              f"({len(self.setting_jumps)} such moves)")
 
     async def start(self):
-        import cocotb
         dut = self.dut
         dut.rst_n.value = 0
         dut.reg_addr.value = 0
