@@ -92,6 +92,11 @@ def report(results, chosen, notes, date):
              if results[corner] and "cpu_s" in results[corner]]
     if spent:
         lines += ["CPU seconds of the model bench at each corner: " + ", ".join(spent) + ".", ""]
+    woken = [f"{corner} {results[corner]['wake_ns']:.1f}" for corner in CORNERS
+             if results[corner] and "wake_ns" in results[corner]]
+    if woken:
+        lines += ["The same runs trained the logic on the bit-level model at 2 Gb/s and woke it with the codes held. "
+                  "Nanoseconds from LP-01 to the first error-free word (row wake): " + ", ".join(woken) + ".", ""]
     if notes:
         lines += ["Failed runs", "-----------", ""] + [f"{corner}: {note}" for corner, note in notes.items()] + [""]
     return "\n".join(lines)
