@@ -65,8 +65,13 @@ def wake_lines(environment, runs, folder):
     except NotImplementedError as error:
         return [], f"wake not run: {error}"
     slice_parameters = parameters(runs, 2e9, False, boost, phases)
-    codes = train.train(slice_parameters, folder / "train", SEED)
-    wake_ns = train.wake(slice_parameters, codes, folder / "wake_logic", SEED)
+    # A failed logic run leaves wake_ns unprinted, so the row wake fails while the eye rows, whose
+    # runs succeeded, keep their figures.
+    try:
+        codes = train.train(slice_parameters, folder / "train", SEED)
+        wake_ns = train.wake(slice_parameters, codes, folder / "wake_logic", SEED)
+    except RuntimeError as error:
+        return [], f"wake failed: {error}"
     setting = 8 * codes["delay_coarse"] + codes["delay"]
     return [f"wake_ns = {wake_ns:.1f}", f"trained_setting = {setting}", f"trained_ctle_offset = {codes['ctle_offset']}",
             f"trained_trim_even = {codes['trim_even']}", f"trained_trim_odd = {codes['trim_odd']}"], None
