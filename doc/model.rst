@@ -106,7 +106,7 @@ The bench runs the blocks at its corner, the eye of every boost code at both rat
    * - cpu_s
      - CPU seconds of the bench with every child process (ngspice and Icarus)
 
-The bench prints wake_ns only when ``sampling_phases()`` exists in ``benches/clock_delay.py`` and ``benches/train.py`` is present. Without them it says so on its error output, and the row wake fails as unmeasured.
+The bench prints wake_ns only when ``sampling_phases()`` exists in ``benches/clock_delay.py``, ``benches/train.py`` is present and the logic's training and wake both succeed. Otherwise it says why on its error output, and the row wake fails as unmeasured while the eye rows keep their figures. A failed ngspice run fails the whole bench.
 
 The boost default of each rate comes from the sweep in ``doc/boost_sweep.rst`` (``make boost-sweep``).
 
