@@ -59,14 +59,14 @@ def wake_lines(environment, runs, folder):
     except ImportError as error:
         return [], f"wake not run: the logic's training entry points are missing ({error})"
     boost = BOOST_DEFAULT[2e9]
+    # A failed clock path or logic run leaves wake_ns unprinted, so the row wake fails while the eye
+    # rows, whose runs succeeded, keep their figures.
     try:
         phases = sampling_phases(environment["header"], environment["netlist"], folder / "clock_delay",
                                  environment["corner"], environment["vdd"], False, boost)
-    except NotImplementedError as error:
-        return [], f"wake not run: {error}"
+    except (RuntimeError, ValueError) as error:
+        return [], f"wake not run, the clock path's sampling phases failed: {error}"
     slice_parameters = parameters(runs, 2e9, False, boost, phases)
-    # A failed logic run leaves wake_ns unprinted, so the row wake fails while the eye rows, whose
-    # runs succeeded, keep their figures.
     try:
         codes = train.train(slice_parameters, folder / "train", SEED)
         wake_ns = train.wake(slice_parameters, codes, folder / "wake_logic", SEED)
