@@ -106,14 +106,16 @@ The bench runs the blocks at its corner, the eye of every boost code at both rat
    * - cpu_s
      - CPU seconds of the bench with every child process (ngspice and Icarus)
 
-The bench prints wake_ns only when ``sampling_phases()`` exists in ``benches/clock_delay.py``, ``benches/train.py`` is present and the logic's training and wake both succeed. Otherwise it says why on its error output, and the row wake fails as unmeasured while the eye rows keep their figures. A failed ngspice run fails the whole bench.
+The bench prints wake_ns only when ``sampling_phases()`` of ``benches/clock_delay.py`` and the logic's training and wake all succeed. Otherwise it says why on its error output, and the row wake fails as unmeasured while the eye rows keep their figures. A failed block run of the model itself fails the whole bench.
 
 The boost default of each rate comes from the sweep in ``doc/boost_sweep.rst`` (``make boost-sweep``).
 
 Results
 -------
 
-The figures below were printed by the model bench at each corner during ``make boost-sweep`` on 2026-12-20, on the schematic, with boost 0 at both rates. The logic's wake was not run, because ``sampling_phases()`` was not yet in ``benches/clock_delay.py``, so the CPU time covers the block runs and the eyes only.
+The figures below were printed by the model bench at each corner during ``make boost-sweep`` on 2026-12-20, on the schematic, with boost 0 at both rates. That run was made before ``sampling_phases()`` existed in ``benches/clock_delay.py``, so the logic's wake was not run and the CPU time covers the block runs and the eyes only.
+
+A later sweep on the same day, with the 32-setting clock path, printed the same eye figures at tt but no wake time. At tt the logic's training ended in hs_entry with the sync byte never found: the reset setting 16 samples 19 ps after the mean CTLE crossing (sampling_phases() gave 519.2 ps), inside the 35 ps where the logic's own notes say the aligner misses the sync byte. At ss sampling_phases() failed with no rising clk edge in the measured period of setting 16, and that version of the bench then exited without its eye figures.
 
 .. list-table::
    :header-rows: 1
