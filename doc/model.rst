@@ -115,7 +115,7 @@ Results
 
 The figures below were printed by the model bench at each corner during ``make boost-sweep`` on 2026-12-20, on the schematic, with boost 0 at both rates. That run was made before ``sampling_phases()`` existed in ``benches/clock_delay.py``, so the logic's wake was not run and the CPU time covers the block runs and the eyes only.
 
-A later sweep on the same day, with the 32-setting clock path, printed the same eye figures at tt but no wake time. At tt the logic's training ended in hs_entry with the sync byte never found: the reset setting 16 samples 19 ps after the mean CTLE crossing (sampling_phases() gave 519.2 ps), inside the 35 ps where the logic's own notes say the aligner misses the sync byte. At ss sampling_phases() failed with no rising clk edge in the measured period of setting 16, and that version of the bench then exited without its eye figures.
+A later sweep on the same day, with the 32-setting clock path, printed the same eye figures at tt but no wake time. At tt the logic's training ended in hs_entry with the sync byte never found: the reset setting 16 samples 19 ps after the mean CTLE crossing (sampling_phases() gave 519.2 ps), inside the 35 ps where the logic's own notes say the aligner misses the sync byte. At ss sampling_phases() failed with no rising clk edge in the measured period of setting 16, and that version of the bench then exited without its eye figures. At ff the logic trained and woke on the model, and the first error-free word came 579.5 ns after LP-01, against 2000 ns. That run, with the clock path and the logic, took 736 CPU seconds at ff.
 
 .. list-table::
    :header-rows: 1
