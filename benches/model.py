@@ -59,14 +59,19 @@ def wake_lines(environment, runs, folder):
     except ImportError as error:
         return [], f"wake not run: the logic's training entry points are missing ({error})"
     boost = BOOST_DEFAULT[2e9]
+    # A failed clock path or logic run leaves wake_ns unprinted, so the row wake fails while the eye
+    # rows, whose runs succeeded, keep their figures.
     try:
         phases = sampling_phases(environment["header"], environment["netlist"], folder / "clock_delay",
                                  environment["corner"], environment["vdd"], False, boost)
-    except NotImplementedError as error:
-        return [], f"wake not run: {error}"
+    except (RuntimeError, ValueError) as error:
+        return [], f"wake not run, the clock path's sampling phases failed: {error}"
     slice_parameters = parameters(runs, 2e9, False, boost, phases)
-    codes = train.train(slice_parameters, folder / "train", SEED)
-    wake_ns = train.wake(slice_parameters, codes, folder / "wake_logic", SEED)
+    try:
+        codes = train.train(slice_parameters, folder / "train", SEED)
+        wake_ns = train.wake(slice_parameters, codes, folder / "wake_logic", SEED)
+    except RuntimeError as error:
+        return [], f"wake failed: {error}"
     setting = 8 * codes["delay_coarse"] + codes["delay"]
     return [f"wake_ns = {wake_ns:.1f}", f"trained_setting = {setting}", f"trained_ctle_offset = {codes['ctle_offset']}",
             f"trained_trim_even = {codes['trim_even']}", f"trained_trim_odd = {codes['trim_odd']}"], None
