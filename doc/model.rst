@@ -1,7 +1,7 @@
 Statistical model
 =================
 
-The statistical model gives the eye of the data path at an estimated error ratio of 1e-12 from runs of the slice's own blocks at the corner being judged. It is built by ``model/build.py``, and the ``model`` bench (``benches/model.py``) prints its figures. The same parameters drive the bit-level model on which the logic trains.
+The statistical model gives the eye of the data path at an estimated error ratio of 1e-12 from runs of the slice's own blocks at the corner being judged. It is built by ``model/build.py``, and the ``model`` bench (``benches/model_bench.py``) prints its figures. The same parameters drive the bit-level model on which the logic trains.
 
 Link
 ----

@@ -11,21 +11,16 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.append(str(ROOT / "benches"))
 
 import ngspice  # noqa: E402
+from lane import PORTS  # noqa: E402
 
 DATA_LANE = ROOT / "spice" / "rx_data_lane.spice"
 WAKE_DECK = ROOT / "benches" / "wake.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BIAS_CURRENT = 100e-6
 
-LANE_CELLS = {
-    "rx_pad": "pad vdd vss",
-    "rx_term": "inp inn term_en vss",
-    "rx_lp_detect": "dp dn lp_dp lp_dn vdd vss",
-    "rx_bias": "ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd vss",
-    "rx_input_stage": "inp inn outp outn ibias vdd vss",
-    "rx_ctle": "inp inn outp outn ibias cal_en lp_mode boost0 boost1 offset0 offset1 offset2 offset3 offset4 vdd vss",
-    "rx_sampler": "inp inn clk outp outn trim0 trim1 trim2 trim3 vdd vss",
-}
+# the data lane's cells, with the ports the lane bench checks
+LANE_CELLS = {name: PORTS[name] for name in ("rx_pad", "rx_term", "rx_lp_detect", "rx_bias", "rx_input_stage", "rx_ctle",
+                                             "rx_sampler")}
 
 OUTPUTS = [f"data{index}" for index in range(8)] + ["clk_word"]
 
