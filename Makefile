@@ -30,7 +30,7 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-test: venv netlist
+test: venv netlist rtl rtl-check
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) -m pytest -q tests
 
 lane: venv netlist
