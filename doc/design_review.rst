@@ -16,42 +16,42 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - The CTLE offset DAC at 4 mV a step reaches only 55 mV at ff, because its unit current comes from the bench while the loads are rppd and run 10 % low.
      - serious
      - 5 mV a step at tt, so the reach is at least 65 mV at ff.
-     - Offset bench at every corner (codes 0, 15, 16, 31). Not built yet.
+     - ``offset`` bench on nominal devices at every corner, codes 0, 15, 16 and 31 at -40, 25 and 125 C (row ``ctle_dac_range``). Built.
    * - 2
      - A 4-bit trim at 4 mV a step reaches exactly 30 mV, so any corner with a smaller input-referred step fails the trim range.
      - serious
      - 5 mV a step at tt and at least 4.2 mV at the weakest corner.
-     - Offset bench at every corner (codes 0 and 15). Not built yet. The sampler's own bench prints the step and reach.
+     - ``offset`` bench at every corner, trims 0 and 15 at -40, 25 and 125 C (row ``trim_range``), and the ``sampler`` bench at -40 C (rows ``sampler_step_cold`` and ``sampler_resolve_cold``). Built. The reach at ss and -40 C is short (see ``signoff/pending``).
    * - 3
      - A CTLE search on the sum of both samplers has no gradient between two sampler thresholds of opposite sign, so it stops at an edge and sets cal_fail on a good part.
      - serious
      - The CTLE is nulled on each sampler in turn with both trims at mid code, the mean code is kept, and then each sampler is trimmed. The retune follows the same rule.
-     - cocotb cases with sampler offsets of (+22, -22) and (-22, +22) mV. Not built yet (no logic).
+     - ``logic`` bench cases ``opposed_offsets`` (four sign pairs) and the Icarus spread cases of ``make rtl-check``. Built and passing. The ``offset`` bench prints each seed's even-odd spread.
    * - 4
      - Calibration shorts the CTLE inputs, so the input stage's offset is never trimmed and a 2-sigma draw pushes the residual over 8 mV.
      - serious
      - Residual offset is measured in the burst state. The input pair is sized for sigma under 1.5 mV with gain to the sampler of at most one.
-     - Offset bench with mismatch in every block, ten seeds at every corner. Not built yet.
+     - ``offset`` bench, residual in the burst state with mismatch in every block, ten seeds at every corner (rows ``offset_trimmed`` and ``offset_frozen``). Built.
    * - 5
      - The clock path's extra latency moves by about half its value between ss and ff, so at some corner no delay code passes.
      - serious
      - Current-starved delay cells from the bench current, a short CMOS clock path, and a latency rule (one UI at mid code at tt).
-     - ``clock_delay`` bench drives both lanes through the channel and prints the latency of every code, the data path latency and the sampling phase of every code at every corner. Built, and the lanes at ss and ff run with its codes. The spread is not fixed (see ``signoff/pending``), and the model's delay search is not built.
+     - ``clock_delay`` bench over the 32 settings of the coarse and fine line (finding 17). Built. The model carries the sampling phase of every setting, and the logic's delay search runs on it in the ``lane`` and ``model`` benches.
    * - 6
      - The eye at tt is wider than the delay range, so every code passes and the search returns the mid code wherever the eye lies.
      - serious
      - Each code is tried with both sampler thresholds moved by +k and -k steps and passes only if both pass. One full step is booked in the budget.
-     - cocotb cases with a wide eye shifted early and late. Not built yet (no logic).
+     - ``logic`` bench cases ``wide_eye_shifted`` (ten positions) and ``window_edges_between_settings``. Built and passing.
    * - 7
      - In lp_mode the clock path latency is unchanged, so the sample lands on a bit boundary at 1 Gb/s.
      - serious
      - lp_mode switches in a coarse delay of half a 1 Gb/s UI ahead of the 3-bit line.
-     - ``clock_delay`` bench in lp_mode at every corner. Built. The cocotb search at 1 Gb/s and ``lane_lp`` are not.
+     - ``clock_delay`` bench in lp_mode at every corner (rows ``sampling_centre_lp`` and ``sampling_centre_lp_ends``), and the ``logic`` bench's search at 1 Gb/s (``low_power_eye_shifted``, seven of ten positions listed misses). Built. ``lane_lp`` is not.
    * - 8
      - In lp_mode, code 0 with halved tails gives about 1 dB of boost at 500 MHz, so the 1 Gb/s eye misses 0.6 UI.
      - serious
      - lp_mode doubles the degeneration resistance as it halves the tails.
-     - ``ctle_ac`` prints the lp_mode code 0 boost at 500 MHz at every corner. Built. Model ``eye_width_1g`` not built.
+     - ``ctle_ac`` prints the lp_mode code 0 boost at 500 MHz at every corner, and the ``model`` bench prints ``eye_width_1g`` at every corner. Built.
    * - 9
      - A switched delay load that closes while its node is high makes a runt pulse that fires the samplers and slips the dividers.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - A 100 mVppd sine clock with 4 mV of offset ahead of the converter moves each edge by 13 ps, over the odd-phase budget.
      - serious
      - AC-coupled, self-biased CMOS conversion.
-     - ``clock_lane`` bench, ten seeds at every corner (row ``clock_phase``). Not built yet.
+     - ``clock_lane`` bench, ten seeds at every corner (row ``clock_phase``). Built.
    * - 12
      - The planned runs cost more CPU time than a 30-minute CI on 8 cores allows.
      - serious
@@ -86,14 +86,113 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - An LP-01 during the end-of-burst retune has no exit, so a burst after a short LP-11 gap is missed.
      - minor
      - LP-01 aborts the retune and keeps the last completed codes.
-     - cocotb case with a 150 ns LP-11 gap. Not built yet (no logic).
+     - ``logic`` bench case ``lp_gap_during_retune`` and the 1 ns sweep of the gap in ``make rtl-check``. Built and passing.
    * - 16
      - By the budget's own lines the 2 Gb/s eye is about 0.49 UI, under the 0.5 UI stretch row, and the 1.25 GHz clock arrives near 72 mVppd.
      - minor
      - The CTLE should beat the ISI line at tt, and the limiter is sized for 60 mVppd at 1.25 GHz.
-     - Model ``eye_width_2g`` and ``clock_lane`` at 1.25 GHz. Not built yet.
+     - ``model`` bench prints ``eye_width_2g`` at every corner. Built. ``clock_lane`` at 1.25 GHz is not.
+
+
+Second round
+------------
+
+The first transistor lane and the revised plan were reviewed in the same way. The numbering follows the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 17
+     - Through the channel the clock path's latency over the data path moves by 357 ps between ff and ss, while a 3-bit line spans 118 to 220 ps, so at tt the best code sampled 87 ps late and in lp_mode at ss 418 ps off the centre.
+     - serious
+     - A 2-bit coarse delay ahead of the fine line, so that the 32 settings form one monotonic delay longer than one 2 Gb/s UI.
+     - ``clock_delay`` bench at each corner's own temperature and at -40 and 125 C, both modes (rows ``sampling_centre``, ``sampling_centre_ends``, ``sampling_centre_lp``, ``sampling_centre_lp_ends``). Built.
+   * - 18
+     - The data path's delay depends on the boost code, so a bench run at another boost than the lane's predicts the wrong sampling phase.
+     - serious
+     - Every bench uses the lane's codes for its rate, the boost default of that rate and mid offsets.
+     - ``clock_delay`` and ``model`` take the default from ``model/defaults.py``, and the ``lane`` prints ``sampling_error_ps`` of the setting the logic chose. Built.
+   * - 19
+     - At ss and -40 C the sampler's trim step fell to 3.4 mV and its 5 mV resolve time rose to 420 ps.
+     - serious
+     - The trim must keep its capacitance through the integration, and the reach and step rows are the least over three temperatures.
+     - ``sampler`` bench at -40 C (rows ``sampler_step_cold`` and ``sampler_resolve_cold``) and the ``offset`` bench at -40, 25 and 125 C. Built. Resolve is met after the sampler was resized, and the step at ss and -40 C is still short after six recorded designs (see the design notes and ``signoff/pending``).
+   * - 20
+     - Thresholds taken with the pins driven would let the trained codes cancel the input stage's offset, which silicon's calibration cannot see.
+     - serious
+     - Flip points in code units with cal_en high at LP-11, the mV per code from the burst state, residual in the burst state.
+     - ``offset`` bench, ten seeds at every corner. Built. The planted input-stage slip that must move ``offset_trimmed`` is not built.
+   * - 21
+     - The offset bench's CPU line was not backed by a measured threshold cost.
+     - serious
+     - Code-unit calibration, reach and step on nominal devices only, and the budget line set from the measured cost of one threshold.
+     - One threshold costs about 11 CPU seconds on the data path without the demux (one decision 1.9 s), measured at tt before the bench was written. The ``offset`` bench prints ``cpu_s``, and CI prints every command bench's.
+   * - 22
+     - The settle wait of 256 ns ends later than the sync byte of a transmitter near minimum D-PHY timing.
+     - minor
+     - The bench transmitter's LP timing is stated (LP-01 and LP-00 of 60 ns, HS-zero of 400 ns).
+     - ``logic`` bench case ``wake_from_idle`` and the ``model`` bench's ``wake_ns``. Built.
+   * - 23
+     - A boost chosen per corner needs the slice to know its corner.
+     - minor
+     - One boost default per rate from a model sweep over the corners.
+     - ``make boost-sweep``, recorded in ``doc/boost_sweep.rst``: code 0 at both rates. Built.
+   * - 24
+     - A delay decrease of several settings removes up to 125 ps from one clock phase at ss.
+     - minor
+     - The logic moves the delay by one setting per word.
+     - A monitor in every ``logic`` bench case checks that the setting never moves by more than one a word. Built. The transient bench that steps every setting change on the transistors is not built, and a coarse carry still shortens one clock phase (see the design notes).
+   * - 25
+     - The input stage's keeper reference divider is not gated and draws 20 uA in idle.
+     - minor
+     - The divider is gated with data_bias_en, and its turn-on is part of the wake settle.
+     - ``bias`` bench prints the data lane's idle current (row ``data_idle``), and the ``wake`` bench holds the settle time to half the settle wait (row ``wake_settle``, at most 128 ns). Built.
+   * - 26
+     - Nothing budgets the drift of a delay setting trained once and then held while the temperature moves.
+     - minor
+     - A line of 60 ps in the timing budget.
+     - ``logic`` bench case ``temperature_ramp`` from -40 to 125 C over seven bursts with the setting held. Built and passing.
+   * - 27
+     - At boost 3 and tt the long runs settle about a third below the first bit, so the CTLE over-equalises this channel.
+     - minor
+     - Boost default from the model's sweep.
+     - The same sweep: the noise-free inner eye at tt is 170.4 mV at code 0 against 145.8 mV at code 3. Built.
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
      - The wake row passes without any measured turn-on time of the analog path, so a slow-settling CTLE at ss would sample the sync byte unsettled while the model reports good words.
      - serious
-     - A transistor bench goes from idle through LP-01 and LP-00 into a burst and measures the settle time after ``data_bias_en`` rises. The logic's settle wait (1000 ns) must exceed it, and the model must take it.
-     - ``wake`` bench at every corner, held by the project row ``wake_settle``. Built. Feeding it to the model and the logic's wait is not built yet.
+     - A transistor bench goes from idle through LP-01 and LP-00 into a burst and measures the settle time after ``data_bias_en`` rises. The logic's settle wait must exceed it, and the model takes it.
+     - ``wake`` bench at every corner (row ``wake_settle``), and the model's ``settle_ns`` from the same deck at the same corner. Built.
+   * - B2
+     - The delay search started only once the sync byte was found at the reset setting, so where that setting samples near the crossing every training burst was lost.
+     - serious
+     - A training burst with no sync byte 64 words into HS entry is searched on the raw stream, which the self-synchronising PRBS7 checker allows.
+     - ``logic`` bench cases ``wide_eye_shifted`` at -250 and -200 ps. Built and passing.
+   * - B3
+     - At 1 Gb/s the eye is nearly as wide as the 32 settings, so the passing run ends at setting 0 or 31 and its centre misses the eye centre by up to 197 ps.
+     - serious at 1 Gb/s
+     - None yet. A longer span or another rule for the chosen setting is needed.
+     - ``logic`` bench case ``low_power_eye_shifted``, seven of ten positions kept as listed misses. Open.
+   * - B4
+     - The offset loop ends on either code next to the flip, so its quantisation is up to a full trim step rather than the half step of the budget.
+     - minor
+     - None yet. Either the loop keeps the nearer code or the budget books a full step.
+     - ``offset`` bench residuals (4.2 mV at tt, 6.1 mV at ff with two seeds). Open.
