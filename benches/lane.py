@@ -186,8 +186,7 @@ def trained_codes(found, folder, bit_rate, low_power):
     from model.defaults import BOOST_DEFAULT
 
     boost = 0 if low_power else BOOST_DEFAULT[bit_rate]
-    runs = build.measure_corner(found["header"], found["netlist"], folder / "blocks", found["corner"], found["vdd"],
-                                wake=False)
+    runs = build.measure_corner(found["header"], found["netlist"], folder / "blocks", found["corner"], found["vdd"])
     phases = build.sampling_phases(found["header"], found["netlist"], folder / "clock_delay", found["corner"],
                                    found["vdd"], low_power, boost)
     parameters = build.parameters(runs, bit_rate, low_power, boost, phases)
