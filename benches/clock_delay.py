@@ -26,9 +26,11 @@ SETTINGS = 32
 FINE_CODES = 8
 TAPS = SETTINGS // FINE_CODES
 
-# settings stepped in each mode; the rest are composed from these
-STEPPED = tuple(range(FINE_CODES)) + (8, 15, 16, 23, 24, 31)
-LP_STEPPED = (0, 7, 8, 15, 16, 23, 24, 31)
+# settings stepped in each mode, in run order; the rest are composed from these
+# The taps are visited in Gray order (0, 1, 3, 2), so that no step changes both a fine and a coarse
+# bit or both coarse bits. A carry such as 15 to 16 can lose clock edges at ss (see the design notes).
+STEPPED = tuple(range(FINE_CODES)) + (15, 8, 24, 31, 23, 16)
+LP_STEPPED = (0, 7, 15, 8, 24, 31, 23, 16)
 
 # The first 13 ns cover the channel's 4.3 ns flight, the AC coupling of rx_cml2cmos and the turn-on of
 # the bias mirrors. After a code change the retiming flops need up to one clock period and the line
@@ -125,6 +127,20 @@ def edge_phases(table, run, vdd, name, crossing):
             raise MeasureError(f"{name} has {found.size} rising edges in the measured period of setting {setting}")
         phases.append(float(np.mod(found[0] - crossing, run.unit_interval)))
     return np.array(phases)
+
+
+def drift(table, run, vdd, name="clk"):
+    """Worst move of the rising edge from the period before the measured one, per setting."""
+    edges = measure.crossings(table["time"], table[name], vdd / 2, +1)
+    worst = 0.0
+    for index, setting in enumerate(run.settings):
+        start, stop = run.window(index)
+        last = in_window(edges, (start, stop))
+        before = in_window(edges, (start - run.period, start))
+        if last.size != 1 or before.size != 1:
+            raise MeasureError(f"{name} has no single rising edge in the last two periods of setting {setting}")
+        worst = max(worst, abs(float(last[0] - before[0]) - run.period))
+    return worst
 
 
 def skew(table, run, vdd):
@@ -320,6 +336,7 @@ def analyse(table, run, vdd, crossing=None):
         "even": edge_phases(table, run, vdd, "clk", crossing),
         "odd": edge_phases(table, run, vdd, "clkb", crossing),
         "skew": skew(table, run, vdd),
+        "drift": drift(table, run, vdd),
         "pulse": shortest_pulse(table, vdd, run.slot_start(0)),
     }
 
@@ -335,8 +352,10 @@ def measure_line(low_power, environment, boost):
     """Stepped run of one mode: the even sampler's phase of all 32 settings, unwrapped, with the run's figures."""
     run = Run(low_power, stepped_settings(low_power))
     result = simulate(run, environment, boost, run.prefix + "clock_delay")
-    measured = unwrap(run.settings, result["even"], run.unit_interval)
-    result["measured"] = dict(zip(run.settings, measured))
+    order = np.argsort(run.settings)
+    settings = np.asarray(run.settings)[order]
+    measured = unwrap(settings, result["even"][order], run.unit_interval)
+    result["measured"] = dict(zip(settings.tolist(), measured))
     result["phases"] = compose(result["measured"])
     return result
 
@@ -368,6 +387,7 @@ def confirm(result, low_power, environment, boost):
         phase = check["even"][0]
         phases[best] = phase + unit * np.round((phases[best] - phase) / unit)
         result["skew"] = max(result["skew"], check["skew"])
+        result["drift"] = max(result["drift"], check["drift"])
         result["pulse"] = min(result["pulse"], check["pulse"])
     result["phases"], result["best"] = phases, best
     result["centre_error"] = centre_distance(phases[best], unit)
@@ -395,6 +415,7 @@ def report(low_power, result):
               f"{prefix}best_setting = {best}", f"{prefix}best_delay_coarse = {best // FINE_CODES}",
               f"{prefix}best_delay = {best % FINE_CODES}",
               f"{prefix}skew_ps = {result['skew'] * 1e12:.2f}",
+              f"{prefix}drift_ps = {result['drift'] * 1e12:.2f}",
               f"{prefix}shortest_pulse_ps = {result['pulse'] * 1e12:.2f}"]
     for setting, phase in enumerate(result["phases"]):
         lines.append(f"{prefix}phase_setting{setting}_ps = {phase * 1e12:.2f}")

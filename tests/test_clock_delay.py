@@ -63,14 +63,14 @@ def test_centre_distance_either_side_and_wrapped():
 
 
 def test_unwrap_recovers_a_line_longer_than_a_unit_interval():
-    settings = clock_delay.STEPPED
+    settings = sorted(clock_delay.STEPPED)
     true = line(settings, start=620e-12, fine_step=38e-12, carry=50e-12)
     result = clock_delay.unwrap(settings, np.mod(true, UNIT), UNIT)
     assert result == pytest.approx(true - UNIT, abs=1e-15)
 
 
 def test_unwrap_of_the_low_power_taps():
-    settings = clock_delay.LP_STEPPED
+    settings = sorted(clock_delay.LP_STEPPED)
     true = line(settings, start=900e-12, fine_step=35e-12)
     result = clock_delay.unwrap(settings, np.mod(true, 1e-9), 1e-9)
     assert result == pytest.approx(true, abs=1e-15)
@@ -83,6 +83,18 @@ def test_unwrap_rejects_falling_or_missing_settings():
         clock_delay.unwrap([0, 1, 2], [0.1e-9, np.nan, 0.3e-9], UNIT)
     with pytest.raises(clock_delay.MeasureError):
         clock_delay.unwrap([0, 1, 2], [0.1e-9, 0.2e-9], UNIT)
+
+
+@pytest.mark.parametrize("settings", [clock_delay.STEPPED, clock_delay.LP_STEPPED])
+def test_steps_change_one_coarse_bit_and_no_fine_bit_with_it(settings):
+    for before, after in zip(settings, settings[1:]):
+        coarse = (before ^ after) >> 3
+        fine = (before ^ after) & 7
+        assert coarse in (0, 1, 2), (before, after)
+        assert not (coarse and fine), (before, after)
+    for tap in range(4):
+        assert 8 * tap in settings and 8 * tap + 7 in settings
+    assert set(range(8)) <= set(clock_delay.STEPPED)
 
 
 def test_compose_keeps_measured_and_scales_the_fine_shape():
@@ -178,6 +190,20 @@ def test_analyse_recovers_phases_and_skew():
     assert result["pulse"] < 500e-12
 
 
+def test_drift_known_answer_and_missing_edge():
+    run = clock_delay.Run(False, (0, 1))
+    time = np.arange(0.0, run.stop_time, 2e-12)
+    clk = square(time, 300e-12, run.period)
+    # setting 1 moves its last edge 7 ps later than the edge one period before
+    late = time >= run.window(1)[0] - 0.2e-9
+    clk[late] = square(time[late], 307e-12, run.period)
+    table = {"time": time, "clk": clk}
+    assert clock_delay.drift(table, run, VDD) == pytest.approx(7e-12, abs=0.5e-12)
+    table["clk"] = np.where(time > run.window(0)[0] - 0.3e-9, 0.0, clk)
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.drift(table, run, VDD)
+
+
 def test_analyse_sees_a_late_data_path():
     run = clock_delay.Run(True, clock_delay.LP_STEPPED)
     latencies = line(run.settings, start=400e-12)
@@ -212,7 +238,7 @@ def test_confirm_measures_an_unstepped_best(monkeypatch):
     phases = line(np.arange(32), start=435e-12)
     measured = {setting: phases[setting] for setting in clock_delay.STEPPED}
     result = {"measured": measured, "phases": clock_delay.compose(measured), "skew": 3e-12, "pulse": 480e-12,
-              "crossing": 123e-12}
+              "drift": 0.2e-12, "crossing": 123e-12}
     # setting 10 lies at 435 + 255 + 60 = 750 ps, one UI past the centre
     assert clock_delay.best_setting(result["phases"], UNIT) == 10
     calls = []
@@ -220,7 +246,8 @@ def test_confirm_measures_an_unstepped_best(monkeypatch):
     def fake(run, environment, boost, name, crossing=None):
         assert crossing == pytest.approx(123e-12)
         calls.append(run.settings)
-        return {"even": np.array([262e-12]), "odd": np.array([263e-12]), "skew": 6e-12, "pulse": 470e-12}
+        return {"even": np.array([262e-12]), "odd": np.array([263e-12]), "skew": 6e-12, "pulse": 470e-12,
+                "drift": 0.1e-12}
 
     monkeypatch.setattr(clock_delay, "simulate", fake)
     confirmed = clock_delay.confirm(result, False, {}, 3)
@@ -229,6 +256,7 @@ def test_confirm_measures_an_unstepped_best(monkeypatch):
     assert confirmed["phases"][10] == pytest.approx(762e-12)
     assert confirmed["centre_error"] == pytest.approx(12e-12)
     assert confirmed["skew"] == pytest.approx(6e-12) and confirmed["pulse"] == pytest.approx(470e-12)
+    assert confirmed["drift"] == pytest.approx(0.2e-12)
 
 
 def test_confirm_skips_a_stepped_best(monkeypatch):
