@@ -26,11 +26,13 @@ SETTINGS = 32
 FINE_CODES = 8
 TAPS = SETTINGS // FINE_CODES
 
-# settings stepped in each mode, in run order; the rest are composed from these
-# The taps are visited in Gray order (0, 1, 3, 2), so that no step changes both a fine and a coarse
-# bit or both coarse bits. A carry such as 15 to 16 can lose clock edges at ss (see the design notes).
-STEPPED = tuple(range(FINE_CODES)) + (15, 8, 24, 31, 23, 16)
-LP_STEPPED = (0, 7, 15, 8, 24, 31, 23, 16)
+# settings stepped in each mode, one transient run a tuple; the rest are composed from these
+# Each run starts settled and only ever adds load. At ss a step that removes a coarse bit or seven
+# fine units at once, or a carry such as 15 to 16, can lose clock edges (see the design notes).
+STEPPED_RUNS = (tuple(range(FINE_CODES)) + (15, 31), (8, 24), (16, 23))
+LP_STEPPED_RUNS = ((0, 7, 15, 31), (8, 24), (16, 23))
+STEPPED = tuple(sorted(sum(STEPPED_RUNS, ())))
+LP_STEPPED = tuple(sorted(sum(LP_STEPPED_RUNS, ())))
 
 # The first 13 ns cover the channel's 4.3 ns flight, the AC coupling of rx_cml2cmos and the turn-on of
 # the bias mirrors. After a code change the retiming flops need up to one clock period and the line
@@ -88,8 +90,8 @@ class Run:
         return "lp_" if self.low_power else ""
 
 
-def stepped_settings(low_power):
-    return LP_STEPPED if low_power else STEPPED
+def stepped_runs(low_power):
+    return LP_STEPPED_RUNS if low_power else STEPPED_RUNS
 
 
 def in_window(times, window):
@@ -349,12 +351,23 @@ def simulate(run, environment, boost, name, crossing=None):
 
 
 def measure_line(low_power, environment, boost):
-    """Stepped run of one mode: the even sampler's phase of all 32 settings, unwrapped, with the run's figures."""
-    run = Run(low_power, stepped_settings(low_power))
-    result = simulate(run, environment, boost, run.prefix + "clock_delay")
-    order = np.argsort(run.settings)
-    settings = np.asarray(run.settings)[order]
-    measured = unwrap(settings, result["even"][order], run.unit_interval)
+    """Stepped runs of one mode: the even sampler's phase of all 32 settings, unwrapped, with the runs' figures."""
+    result = {"skew": 0.0, "drift": 0.0, "pulse": np.inf}
+    settings, phases = [], []
+    for index, stepped in enumerate(stepped_runs(low_power)):
+        run = Run(low_power, stepped)
+        found = simulate(run, environment, boost, f"{run.prefix}clock_delay{index}")
+        if not index:
+            result["crossing"] = found["crossing"]
+        result["skew"] = max(result["skew"], found["skew"])
+        result["drift"] = max(result["drift"], found["drift"])
+        result["pulse"] = min(result["pulse"], found["pulse"])
+        settings += list(stepped)
+        phases += list(found["even"])
+    order = np.argsort(settings)
+    settings = np.asarray(settings)[order]
+    unit = Run(low_power, (0,)).unit_interval
+    measured = unwrap(settings, np.asarray(phases)[order], unit)
     result["measured"] = dict(zip(settings.tolist(), measured))
     result["phases"] = compose(result["measured"])
     return result
@@ -363,8 +376,8 @@ def measure_line(low_power, environment, boost):
 def sampling_phases(header, netlist, folder, corner, vdd, low_power, boost):
     """Even sampler's clock edge after the mean CTLE crossing for settings 0 to 31, in ps, through both channels.
 
-    Setting 0 lies within [0, UI) and the list rises with the setting. At 2 Gb/s the run steps fine codes
-    0 to 7 at tap 0 and every further tap at fine codes 0 and 7. At 1 Gb/s it steps every tap at fine
+    Setting 0 lies within [0, UI) and the list rises with the setting. At 2 Gb/s the runs step fine codes
+    0 to 7 at tap 0 and every further tap at fine codes 0 and 7. At 1 Gb/s they step every tap at fine
     codes 0 and 7 only. Each unstepped setting is the phase of its tap's fine code 0 plus its tap's measured
     range from fine code 0 to 7, shared out in the proportions of the fine line stepped at tap 0 (in equal
     steps at 1 Gb/s). The temperature is the header's.

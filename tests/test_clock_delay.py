@@ -85,16 +85,18 @@ def test_unwrap_rejects_falling_or_missing_settings():
         clock_delay.unwrap([0, 1, 2], [0.1e-9, 0.2e-9], UNIT)
 
 
-@pytest.mark.parametrize("settings", [clock_delay.STEPPED, clock_delay.LP_STEPPED])
-def test_steps_change_one_coarse_bit_and_no_fine_bit_with_it(settings):
-    for before, after in zip(settings, settings[1:]):
-        coarse = (before ^ after) >> 3
-        fine = (before ^ after) & 7
-        assert coarse in (0, 1, 2), (before, after)
-        assert not (coarse and fine), (before, after)
+@pytest.mark.parametrize("runs", [clock_delay.STEPPED_RUNS, clock_delay.LP_STEPPED_RUNS])
+def test_steps_only_add_load(runs):
+    for settings in runs:
+        for before, after in zip(settings, settings[1:]):
+            adds = after & before == before
+            fine_step = after == before + 1 and after // 8 == before // 8
+            assert after > before and (adds or fine_step), (before, after)
+    every = sum(runs, ())
+    assert len(every) == len(set(every))
     for tap in range(4):
-        assert 8 * tap in settings and 8 * tap + 7 in settings
-    assert set(range(8)) <= set(clock_delay.STEPPED)
+        assert 8 * tap in every and 8 * tap + 7 in every
+    assert set(range(8)) <= set(sum(clock_delay.STEPPED_RUNS, ()))
 
 
 def test_compose_keeps_measured_and_scales_the_fine_shape():
@@ -286,3 +288,22 @@ def test_shortest_pulse_finds_a_runt_after_the_start_only():
     # the gap from the falling edge at 6.52 ns to the runt is the shortest
     assert clock_delay.shortest_pulse(table, VDD, 3e-9) == pytest.approx(80.5e-12, abs=2e-12)
     assert clock_delay.shortest_pulse(table, VDD, 0.5e-9) < 60e-12
+
+
+def test_measure_line_joins_its_runs(monkeypatch):
+    true = line(np.arange(32), start=620e-12, fine_step=38e-12, carry=50e-12)
+    names = []
+
+    def fake(run, environment, boost, name, crossing=None):
+        names.append(name)
+        index = len(names)
+        return {"even": np.mod(true[list(run.settings)], UNIT), "crossing": 1e-12 * index, "skew": 2e-12 * index,
+                "drift": 0.1e-12 * index, "pulse": 500e-12 - 10e-12 * index}
+
+    monkeypatch.setattr(clock_delay, "simulate", fake)
+    result = clock_delay.measure_line(False, {}, 3)
+    assert names == ["clock_delay0", "clock_delay1", "clock_delay2"]
+    assert result["phases"] == pytest.approx(true - UNIT, abs=1e-15)
+    assert result["crossing"] == pytest.approx(1e-12)
+    assert result["skew"] == pytest.approx(6e-12) and result["pulse"] == pytest.approx(470e-12)
+    assert result["drift"] == pytest.approx(0.3e-12)
