@@ -115,7 +115,9 @@ Short clock phase at a coarse carry (open)
    A step from setting 15 to 16 removes seven fine units and coarse bit 0 near the start of the line and adds coarse bit 1 near its end. Each load changes when its own node falls, so one edge can pass the early stages with their loads already gone and the late stages before theirs arrive. In the clock_delay bench at tt (2026-12-20), which then stepped from 15 to 16 directly as the logic does, clkb held one phase for 333 ps at 125 C and 348 ps at 25 C against 500 ps (shortest_pulse_ps). Delaying the removal of upstream loads until the downstream loads have switched would bound the shortening to one fine step, and has not been built.
 
 Lost clock edges at a coarse carry at ss (open)
-   At ss the same carry loses clock edges. In a run of the clock_delay deck that holds setting 15 and then steps to 16 (ss, 125 C, 2026-12-20) the clock period grew to 1147 and 1357 ps after the step, and clk then had no rising edge for the last 1.4 ns of the run. In the full bench, which stepped in rising order, the gap reached 2531 ps at 125 C, and at -40 C clk also had no rising edge in the measured period of setting 16. Setting 16 held from the start runs clean at ss (periods within 1 ps of 1000 ps at 125 C and -40 C), so the retiming flop shared by stage 5 and the other side's stage 6 switches in time once the code is still, and the fault lies in the carry itself. The logic steps through 15 to 16 during training, so the line can drop a clk edge at ss while the delay search runs. The fix proposed for the short phase above applies here too. Until it is built, the clock_delay bench visits the taps in Gray order (0, 1, 3, 2) and never changes a fine and a coarse bit, or both coarse bits, in one step.
+   At ss the same carry loses clock edges. In a run of the clock_delay deck that holds setting 15 and then steps to 16 (ss, 125 C, 2026-12-20) the clock period grew to 1147 and 1357 ps after the step, and clk then had no rising edge for the last 1.4 ns of the run. In the full bench, which stepped in rising order, the gap reached 2531 ps at 125 C, and at -40 C clk also had no rising edge in the measured period of setting 16. Setting 16 held from the start runs clean at ss (periods within 1 ps of 1000 ps at 125 C and -40 C), so the retiming flop shared by stage 5 and the other side's stage 6 switches in time once the code is still, and the fault lies in the carry itself. The logic steps through 15 to 16 during training, so the line can drop a clk edge at ss while the delay search runs. The fix proposed for the short phase above applies here too.
+
+   Stepping the taps in Gray order (0, 1, 3, 2) so that no step changed a fine and a coarse bit together did not help, because large removals of load fail too. In that bench run at ss (2026-12-20) the step from 31 to 23, which removes coarse bit 0, left a 2726 ps gap between clk rising edges at 125 C. The step from 15 to 8, which removes seven fine units, gave one period of 562 ps at 125 C and 700 ps at -40 C, and after the step from 23 to 16 at -40 C clk had no rising edge in the measured period of setting 16. Steps that only add load passed at both temperatures (7 to 15, 8 to 24, 24 to 31), and so did the single fine steps from 0 to 7. The clock_delay bench therefore measures in three runs, (0 to 7, 15, 31), (8, 24) and (16, 23), each of which starts settled at its first setting and only adds load.
 
 Fine step tracks the process corner (open)
    In the delay cell alone the fine step is 19.4 ps at ff and 37 ps at ss, a ratio of 1.9 that sharp stage inputs did not change, so the line cannot hold a step under 40 ps at ss and a range of 175 ps at ff together. In the clock_delay bench the fine range is 134.1 ps at ff (-40 C) and 240.9 ps at ss (125 C) with a largest step of 39.1 ps, so the step and range rows at ss are met only just. The cause has not been found. The mirror ratio and the cmim and supply corners account for about 1.1 of it.
