@@ -132,16 +132,16 @@ def edge_phases(table, run, vdd, name, crossing):
 
 
 def drift(table, run, vdd, name="clk"):
-    """Worst move of the rising edge from the period before the measured one, per setting."""
+    """Worst move of the rising edge in the measured period from the edge one period before, per setting."""
     edges = measure.crossings(table["time"], table[name], vdd / 2, +1)
     worst = 0.0
     for index, setting in enumerate(run.settings):
         start, stop = run.window(index)
         last = in_window(edges, (start, stop))
-        before = in_window(edges, (start - run.period, start))
-        if last.size != 1 or before.size != 1:
-            raise MeasureError(f"{name} has no single rising edge in the last two periods of setting {setting}")
-        worst = max(worst, abs(float(last[0] - before[0]) - run.period))
+        before = edges[edges < start]
+        if last.size != 1 or not before.size:
+            raise MeasureError(f"{name} has no rising edge in or before the measured period of setting {setting}")
+        worst = max(worst, abs(float(last[0] - before[-1]) - run.period))
     return worst
 
 
@@ -356,9 +356,9 @@ def measure_line(low_power, environment, boost):
     settings, phases = [], []
     for index, stepped in enumerate(stepped_runs(low_power)):
         run = Run(low_power, stepped)
-        found = simulate(run, environment, boost, f"{run.prefix}clock_delay{index}")
-        if not index:
-            result["crossing"] = found["crossing"]
+        # the later runs are too short for a mean crossing of their own, and start the same transmitters
+        found = simulate(run, environment, boost, f"{run.prefix}clock_delay{index}", result.get("crossing"))
+        result["crossing"] = found["crossing"]
         result["skew"] = max(result["skew"], found["skew"])
         result["drift"] = max(result["drift"], found["drift"])
         result["pulse"] = min(result["pulse"], found["pulse"])

@@ -297,7 +297,8 @@ def test_measure_line_joins_its_runs(monkeypatch):
     def fake(run, environment, boost, name, crossing=None):
         names.append(name)
         index = len(names)
-        return {"even": np.mod(true[list(run.settings)], UNIT), "crossing": 1e-12 * index, "skew": 2e-12 * index,
+        assert crossing == (None if index == 1 else pytest.approx(1e-12))
+        return {"even": np.mod(true[list(run.settings)], UNIT), "crossing": crossing or 1e-12, "skew": 2e-12 * index,
                 "drift": 0.1e-12 * index, "pulse": 500e-12 - 10e-12 * index}
 
     monkeypatch.setattr(clock_delay, "simulate", fake)
