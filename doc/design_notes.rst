@@ -177,7 +177,9 @@ clock_delay bench cost
    The real demultiplexer made the clock_delay bench about 2.8 times slower. The step cap was raised from 5 to 20 ps, which reads latencies 2 to 3 ps late against 5 ps and moves the step figures by under 0.5 ps.
 
 clock_delay bench over 32 settings (open)
-   With 16 starved stages, their buffers and 12 retiming flops the delay cell holds 355 transistors against 203 before, and one bench run (14 stepped settings at 2 Gb/s, 8 at 1 Gb/s and a confirmation run for each mode's best setting) took 958 to 1113 CPU seconds at tt against a 4-minute budget. Holding each setting for fewer periods is not safe, because a code change needs one period to pass the retiming flops and up to 1.5 ns to pass the line.
+   With 16 starved stages, their buffers and 12 retiming flops the delay cell holds 355 transistors against 203 before. One bench run in rising order (14 stepped settings at 2 Gb/s, 8 at 1 Gb/s and a confirmation run for each mode's best setting) took 958 to 1113 CPU seconds at tt against a 4-minute budget. The three runs that only add load cost more, because each starts with its own 13 ns settling time. At ss (2026-12-20) the first 2 Gb/s run (53 ns) took 410 CPU seconds, and the first two 1 Gb/s runs together took 428.
+
+   Holding each setting for fewer periods is not safe. In the bench runs of 2026-12-20 the clk edge of the third period after a code change still lay up to 20 ps from that of the fourth at tt (125 C), 14 ps at ss and 51 ps at ff (setting 31), because the loads take effect over the second and third periods. After the step from 7 to 15 at ss the edge moved 133 ps in the last period before the measured one, and the edge after the measured one came 993 ps later, so setting 15 is read about 7 ps late. The bench prints drift_ps, the largest move of the measured edge from the edge before it, so that an unsettled reading is seen. The 20 ps cap on the time step was not revisited.
 
 Clock skew in lp_mode at ss
    With the square-wave clock at the pins the lp_mode clk to clkb skew was 18.9 ps at ss against the 10 ps that the plan allows. Driven through the channel, as in the lane, it is 7.2 ps.
