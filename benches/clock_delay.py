@@ -26,9 +26,13 @@ SETTINGS = 32
 FINE_CODES = 8
 TAPS = SETTINGS // FINE_CODES
 
-# settings stepped in each mode; the rest are composed from these
-STEPPED = tuple(range(FINE_CODES)) + (8, 15, 16, 23, 24, 31)
-LP_STEPPED = (0, 7, 8, 15, 16, 23, 24, 31)
+# settings stepped in each mode, one transient run a tuple; the rest are composed from these
+# Each run starts settled and only ever adds load. At ss a step that removes a coarse bit or seven
+# fine units at once, or a carry such as 15 to 16, can lose clock edges (see the design notes).
+STEPPED_RUNS = (tuple(range(FINE_CODES)) + (15, 31), (8, 24), (16, 23))
+LP_STEPPED_RUNS = ((0, 7, 15, 31), (8, 24), (16, 23))
+STEPPED = tuple(sorted(sum(STEPPED_RUNS, ())))
+LP_STEPPED = tuple(sorted(sum(LP_STEPPED_RUNS, ())))
 
 # The first 13 ns cover the channel's 4.3 ns flight, the AC coupling of rx_cml2cmos and the turn-on of
 # the bias mirrors. After a code change the retiming flops need up to one clock period and the line
@@ -86,8 +90,8 @@ class Run:
         return "lp_" if self.low_power else ""
 
 
-def stepped_settings(low_power):
-    return LP_STEPPED if low_power else STEPPED
+def stepped_runs(low_power):
+    return LP_STEPPED_RUNS if low_power else STEPPED_RUNS
 
 
 def in_window(times, window):
@@ -125,6 +129,20 @@ def edge_phases(table, run, vdd, name, crossing):
             raise MeasureError(f"{name} has {found.size} rising edges in the measured period of setting {setting}")
         phases.append(float(np.mod(found[0] - crossing, run.unit_interval)))
     return np.array(phases)
+
+
+def drift(table, run, vdd, name="clk"):
+    """Worst move of the rising edge in the measured period from the edge one period before, per setting."""
+    edges = measure.crossings(table["time"], table[name], vdd / 2, +1)
+    worst = 0.0
+    for index, setting in enumerate(run.settings):
+        start, stop = run.window(index)
+        last = in_window(edges, (start, stop))
+        before = edges[edges < start]
+        if last.size != 1 or not before.size:
+            raise MeasureError(f"{name} has no rising edge in or before the measured period of setting {setting}")
+        worst = max(worst, abs(float(last[0] - before[-1]) - run.period))
+    return worst
 
 
 def skew(table, run, vdd):
@@ -320,6 +338,7 @@ def analyse(table, run, vdd, crossing=None):
         "even": edge_phases(table, run, vdd, "clk", crossing),
         "odd": edge_phases(table, run, vdd, "clkb", crossing),
         "skew": skew(table, run, vdd),
+        "drift": drift(table, run, vdd),
         "pulse": shortest_pulse(table, vdd, run.slot_start(0)),
     }
 
@@ -332,11 +351,24 @@ def simulate(run, environment, boost, name, crossing=None):
 
 
 def measure_line(low_power, environment, boost):
-    """Stepped run of one mode: the even sampler's phase of all 32 settings, unwrapped, with the run's figures."""
-    run = Run(low_power, stepped_settings(low_power))
-    result = simulate(run, environment, boost, run.prefix + "clock_delay")
-    measured = unwrap(run.settings, result["even"], run.unit_interval)
-    result["measured"] = dict(zip(run.settings, measured))
+    """Stepped runs of one mode: the even sampler's phase of all 32 settings, unwrapped, with the runs' figures."""
+    result = {"skew": 0.0, "drift": 0.0, "pulse": np.inf}
+    settings, phases = [], []
+    for index, stepped in enumerate(stepped_runs(low_power)):
+        run = Run(low_power, stepped)
+        # the later runs are too short for a mean crossing of their own, and start the same transmitters
+        found = simulate(run, environment, boost, f"{run.prefix}clock_delay{index}", result.get("crossing"))
+        result["crossing"] = found["crossing"]
+        result["skew"] = max(result["skew"], found["skew"])
+        result["drift"] = max(result["drift"], found["drift"])
+        result["pulse"] = min(result["pulse"], found["pulse"])
+        settings += list(stepped)
+        phases += list(found["even"])
+    order = np.argsort(settings)
+    settings = np.asarray(settings)[order]
+    unit = Run(low_power, (0,)).unit_interval
+    measured = unwrap(settings, np.asarray(phases)[order], unit)
+    result["measured"] = dict(zip(settings.tolist(), measured))
     result["phases"] = compose(result["measured"])
     return result
 
@@ -344,8 +376,8 @@ def measure_line(low_power, environment, boost):
 def sampling_phases(header, netlist, folder, corner, vdd, low_power, boost):
     """Even sampler's clock edge after the mean CTLE crossing for settings 0 to 31, in ps, through both channels.
 
-    Setting 0 lies within [0, UI) and the list rises with the setting. At 2 Gb/s the run steps fine codes
-    0 to 7 at tap 0 and every further tap at fine codes 0 and 7. At 1 Gb/s it steps every tap at fine
+    Setting 0 lies within [0, UI) and the list rises with the setting. At 2 Gb/s the runs step fine codes
+    0 to 7 at tap 0 and every further tap at fine codes 0 and 7. At 1 Gb/s they step every tap at fine
     codes 0 and 7 only. Each unstepped setting is the phase of its tap's fine code 0 plus its tap's measured
     range from fine code 0 to 7, shared out in the proportions of the fine line stepped at tap 0 (in equal
     steps at 1 Gb/s). The temperature is the header's.
@@ -368,6 +400,7 @@ def confirm(result, low_power, environment, boost):
         phase = check["even"][0]
         phases[best] = phase + unit * np.round((phases[best] - phase) / unit)
         result["skew"] = max(result["skew"], check["skew"])
+        result["drift"] = max(result["drift"], check["drift"])
         result["pulse"] = min(result["pulse"], check["pulse"])
     result["phases"], result["best"] = phases, best
     result["centre_error"] = centre_distance(phases[best], unit)
@@ -395,6 +428,7 @@ def report(low_power, result):
               f"{prefix}best_setting = {best}", f"{prefix}best_delay_coarse = {best // FINE_CODES}",
               f"{prefix}best_delay = {best % FINE_CODES}",
               f"{prefix}skew_ps = {result['skew'] * 1e12:.2f}",
+              f"{prefix}drift_ps = {result['drift'] * 1e12:.2f}",
               f"{prefix}shortest_pulse_ps = {result['pulse'] * 1e12:.2f}"]
     for setting, phase in enumerate(result["phases"]):
         lines.append(f"{prefix}phase_setting{setting}_ps = {phase * 1e12:.2f}")
