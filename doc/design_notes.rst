@@ -226,6 +226,12 @@ Singular operating point of the behavioural cells
 Sampling instant off the eye centre
    With the delay codes first taken from the single-edge latencies, the clk rising edge fell 357 ps after the mean CTLE zero crossing at tt (107 ps after the eye centre), 61 ps after it at ss and 315 ps after it at ff. The lane had no errors at any corner because the eye is wide, but at ss the margin was small. The codes now come from the sampling phase that the clock_delay bench measures through the channel (see below).
 
+Model package shadowed in the simulator
+   With ``benches/`` ahead of the project's root on the path that the cocotb runner hands to Icarus, the model bench's script ``benches/model.py`` was imported in place of the ``model`` package, and every training run in the full test suite stopped on a circular import. The script is now ``benches/model_bench.py``.
+
+Lane trained without a settle time
+   The first trained lane skipped the wake deck to save its 131 CPU seconds, but the bit-level model refuses parameters without a settle time, so training failed after the clock line's run. The lane now runs the wake deck of its own corner, as the model bench does.
+
 Block benches
 -------------
 
