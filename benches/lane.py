@@ -131,7 +131,9 @@ def deck(setup, sent):
 
     saved = [f"v(data{index})" for index in range(8)] + ["v(clk_word)", "v(xslice.xdata.ctle_p)", "v(xslice.xdata.ctle_n)",
                                                         "v(xslice.clk)", "v(xslice.clkb)", "i(vvdd)"]
-    lines += ["", ".save " + " ".join(saved),
+    # The operating point of the whole slice does not converge with the eight-stage delay line and its
+    # retiming flops, as in the clock benches. 100 Mohm at every node draws at most 12 nA each.
+    lines += ["", ".option rshunt=1e8", ".save " + " ".join(saved),
               f".tran 2p {setup.stop_time:.6g} 0 {MAX_STEP:g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let charge = integ(-i(vvdd))",
