@@ -4,7 +4,6 @@ import cocotb
 from cocotb.handle import Force, Release
 
 from model import bitlevel
-from model.defaults import BOOST_DEFAULT
 from slice_bench import (ADDR_BITS_HIGH, ADDR_BITS_LOW, ADDR_BOOST, ADDR_CONTROL, ADDR_DELAY, ADDR_ERRORS,
                          ADDR_OFFSET, ADDR_SETTLE, ADDR_TIMEOUT, ADDR_TRIM, ADDR_WINDOW, POWER_UP_WORDS,
                          BenchError, SliceBench, check, eye_centre_ps, fine_step_ps, load_case, phase_error_ps,
@@ -304,8 +303,9 @@ async def timeout(dut, state):
 async def registers(dut):
     bench = SliceBench(dut, slice_with())
     await bench.start()
-    expected = {ADDR_CONTROL: 2 << 2, ADDR_BOOST: BOOST_DEFAULT[2e9] | BOOST_DEFAULT[1e9] << 2, ADDR_SETTLE: 32, ADDR_OFFSET: 16, ADDR_TRIM: 0x88,
-                ADDR_DELAY: 16, ADDR_TIMEOUT: 0, ADDR_ERRORS: 0, ADDR_BITS_LOW: 0, ADDR_BITS_HIGH: 0, ADDR_WINDOW: 0}
+    # boost as the bench wrote it at power-up, the other fields at their reset values
+    expected = {ADDR_CONTROL: 2 << 2, ADDR_BOOST: bench.parameters.boost, ADDR_SETTLE: 32, ADDR_OFFSET: 16,
+                ADDR_TRIM: 0x88, ADDR_DELAY: 16, ADDR_TIMEOUT: 0, ADDR_ERRORS: 0, ADDR_BITS_LOW: 0, ADDR_BITS_HIGH: 0, ADDR_WINDOW: 0}
     for address, value in expected.items():
         read = await bench.read(address)
         check(read == value, f"register {address:#x} resets to {read:#x}, expected {value:#x}")
@@ -314,7 +314,7 @@ async def registers(dut):
     # writable fields read back
     await bench.write(ADDR_BOOST, 1)
     check(await bench.read(ADDR_BOOST) & 3 == 1 and bench.codes.boost == 1, "boost register does not drive boost")
-    await bench.write(ADDR_BOOST, BOOST_DEFAULT[2e9])
+    await bench.write(ADDR_BOOST, bench.parameters.boost)
     await bench.write(ADDR_SETTLE, 0x55)
     check(await bench.read(ADDR_SETTLE) == 0x55, "settle wait does not read back")
     await bench.write(ADDR_OFFSET, 21)
