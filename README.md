@@ -2,61 +2,90 @@
 
 snapwakerx is a receive slice in the style of MIPI D-PHY for the camera input of a vision SoC, in IHP SG13G2 1.2 V CMOS. One data lane runs at 2 Gb/s NRZ and is sampled at half rate by a forwarded 1 GHz DDR clock lane. The slice terminates and amplifies each lane, equalises the data with a folded-cascode CTLE, samples it with two StrongARM latches on both clock edges and demultiplexes it to eight lanes at 250 MHz with a 125 MHz word clock. Every block of the data and clock paths is a transistor-level xschem schematic on the kit's devices.
 
+The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both samplers with an offset loop and centres the sampling clock with a search over the 32 settings of a coarse and fine delay line. In every bench run the logic trains on a model built from that corner's own block runs, and the transistor lane then runs with exactly the codes it found.
+
 ```
- dp/dn --[rx_pad x2]--+--[rx_term]--[rx_input_stage]--[rx_ctle]--+--[rx_sampler even]--[rx_demux]--> data[7:0], clk_word
-                      |                                          +--[rx_sampler odd ]----^
-                      +--[rx_lp_detect]--> lp_dp, lp_dn                       ^    ^
- cp/cn --[rx_pad x2]--[rx_term]--[rx_input_stage]--[rx_cml_limiter]--[rx_cml2cmos]--[rx_clock_delay]--> clk, clkb
+ dp/dn --[rx_pad x2]--+--[rx_term]--[rx_input_stage]--[rx_ctle]--+--[rx_sampler even]--[rx_demux]--> data[7:0], clk_word --[rx_logic]
+                      |                                          +--[rx_sampler odd ]----^                                 |
+                      +--[rx_lp_detect]--> lp_dp, lp_dn ---------------------------^----^---------------------------------->|
+ cp/cn --[rx_pad x2]--[rx_term]--[rx_input_stage]--[rx_cml_limiter]--[rx_cml2cmos]--[rx_clock_delay]--> clk, clkb           |
+                                                                  coarse delay_coarse[1:0], fine delay[2:0] <---- codes ----+
  ibias 100 uA --[rx_bias]--> tails of every stage, gated by enable and data_bias_en, halved in lp_mode
 ```
 
 ## Results
 
-All figures below are from the schematic (ngspice on the xschem netlists with the kit's models), made by `signoff run signoff/snapwakerx.toml` in `.ci/run` on a clean clone on 2026-12-20. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors).
+The figures below are schematic figures (ngspice on the xschem netlists with the kit's models) or model figures, as the kind column says, from runs made on 2026-12-20 with the code of this tree. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). The runs are named in the last column:
 
-| row | figure | limit | tt | ss | ff |
-|---|---|---|---|---|---|
-| prbs_tt | lane errors at 2 Gb/s, PRBS7 | 0 | 0 | | |
-| prbs_corners | lane errors at 2 Gb/s, every corner | 0 | 0 | 0 | 0 |
-| prbs_bits | bits compared in the lane | at least 254 | 271 | 272 | 274 |
-| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | | 158.3 | |
-| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | 7.04 | | |
-| ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | | 12.08 (-40 C), 11.58 (125 C) | |
-| termination | differential termination (ohm) | 85 to 115 | 98.7 | 109.1 | 90.0 |
-| delay_step | largest clock delay step (ps) | at most 40 at ss | | 36.0 | |
-| delay_range | clock delay range (ps) | at least 200 at ss | | 219.5 | |
-| delay_monotonic | smallest clock delay step (ps) | at least 1 | 21.1 | 27.9 | 15.4 |
-| tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | | 228.7 (-40 C), 279.6 (125 C) | |
-| wake_settle | data path settled after data_bias_en rises (ns) | at most 1000 | 107 | 104 | 108 |
-| sampler_step | smallest sampler trim step (mV) | at least 4.2 | 5.05 | 4.48 | 5.70 |
-| sampler_resolve | time to resolve 5 mV (ps) | at most 400 | 278 | 370 | 217 |
-| sampler_kickback | kickback at the CTLE output (mV) | at most 10 | 1.39 | 0.93 | 2.01 |
-| demux_errors | demultiplexer errors over 73 bits | 0 | 0 | 0 | 0 |
-| pad_capacitance | pad and ESD capacitance of one pin at 0.2 V (fF) | 140 to 160 at tt | 149.9 | | |
-| lp_trip_rise | highest rising trip of the LP detector (V) | at most 0.88 | 0.764 | 0.730 | 0.800 |
-| lp_trip_fall | lowest falling trip of the LP detector (V) | at least 0.55 | 0.661 | 0.636 | 0.697 |
-| bias_off | data path tails off after data_bias_en falls (ns) | at most 100 | 4.3 | 5.7 | 3.3 |
+- CI: the sign-off run in `.ci/run` on a clean clone. It was stopped at the end of the working session, after the `term`, `ctle_ac`, `offset`, `clock_lane` and `clock_delay` benches and the lane at ff had finished, so it gave no verdict.
+- sim: `signoff sim signoff/snapwakerx.toml BENCH --corner C` on a clean clone, one bench at one corner.
+- design: runs of the bench through `signoff sim` while the block was designed, on the same cell and deck as this tree.
+- previous CI: the whole sign-off run of the earlier tree, for blocks and decks that have not changed since (pad, LP detector, demultiplexer).
 
-In the last CI run each lane took 275 to 327 CPU seconds for 339 simulated bits, and the `clock_delay` bench 268 to 292 CPU seconds a corner (up to 533 and 279 in earlier runs on a busier machine). The whole CI run took 9 to 13 minutes on 8 cores.
+| row | figure | limit | kind | tt | ss | ff | run |
+|---|---|---|---|---|---|---|---|
+| prbs_tt, prbs_corners | lane errors at 2 Gb/s, PRBS7, trained codes | 0 | schematic | 0 | 0 | 0 | sim (tt, ss), CI (ff) |
+| prbs_bits | bits compared in the lane | at least 254 | schematic | 275 | 269 | 272 | sim, CI |
+| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | schematic | 182.0 | 190.8 | 157.7 | sim, CI |
+| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | schematic | 7.57 | 6.99 | 8.55 | sim, CI |
+| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and schematic | 0.05 | 3.55 | 1.57 | sim, CI |
+| (printed) | sampling edge of the trained setting against the eye centre in the lane (ps) | | schematic | 42.0 | -4.0 | -21.6 | sim, CI |
+| ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | schematic | | 12.05 (-40 C), 11.56 (125 C) | | CI |
+| termination | differential termination (ohm) | 85 to 115 | schematic | 98.7 | 109.1 | 90.0 | CI |
+| offset_trimmed | residual offset after trim, worst of ten seeds (mV) | at most 8 | schematic, trained on the model | 6.09 | 6.09 | 6.09 | CI |
+| offset_frozen | residual at -40 and 125 C, codes trained at 25 C, worst of ten seeds (mV) | at most 15 | schematic, trained on the model | 8.91 | **29.53** | 9.84 | CI |
+| ctle_dac_range | CTLE DAC reach, least side and temperature (mV) | at least 60 | schematic | 77.8 | 83.6 | 71.7 | CI |
+| trim_range | sampler trim reach, least side and temperature (mV) | at least 30 | schematic | 35.95 | **27.68** | 51.14 | CI |
+| clock_phase | odd sampling instant against the even midpoint, worst seed (ps) | at most 25 | schematic | 16.9, **seed 2 failed** | 12.9, **seed 2 failed** | 12.0 | CI |
+| delay_step | largest fine step (ps) | at most 40 at ss | schematic | 27.4 | 39.0 | 20.9 | CI |
+| delay_range | fine range (ps) | at least 200 at ss | schematic | 173.3 | 240.9 | 134.1 | CI |
+| delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | schematic | 19.7 | **0.86** | 13.0 | CI |
+| sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | schematic | 4.67 | 8.86 | 3.63 | CI |
+| sampling_centre_ends | the same at -40 and 125 C (ps) | at most 25 | schematic | 4.23, 4.60 | **no edge at -40 C** | not finished | CI |
+| sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | schematic | 1.91 | 2.70 | 8.27 | CI |
+| sampling_centre_lp_ends | the same at -40 and 125 C (ps) | at most 50 | schematic | 3.66, 13.70 | **no edge at -40 C** | not finished | CI |
+| wake | wake from idle to error-free words with held codes (ns) | at most 2000 | model | 579.5 | 579.5 | 579.5 | the logic's wake() on the parameters that the sim and CI lanes built |
+| eye_width_1g | eye width at 1 Gb/s, lp_mode, 1e-12 estimated (UI) | at least 0.6 | model | 0.899 | 0.886 | 0.912 | design (boost sweep) |
+| eye_width_2g | eye width at 2 Gb/s, 1e-12 estimated, stretch (UI) | at least 0.5 | model | 0.778 | 0.773 | 0.776 | design (boost sweep) |
+| logic_bench | failed cases of the cocotb bench around the bit-level model | 0 | model and RTL | 0 of 40, 7 listed misses | | | sim |
+| logic_reset | output bits unknown after reset, Icarus | 0 | RTL | 0 | | | sim |
+| tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | schematic | | 228.7 (-40 C) | | design |
+| wake_settle | data path settled after data_bias_en rises (ns) | at most 128 | schematic | 107 | 104 | 108 | design |
+| data_idle | data lane supply current in idle (uA) | at most 5 | schematic | 0.073 | 1.48 | 0.041 | design |
+| sampler_step, sampler_step_cold | smallest sampler trim step at the corner and at -40 C (mV) | at least 4.2 | schematic | 5.33, 4.92 | 4.30, **3.45** | 6.67 | design |
+| sampler_resolve, sampler_resolve_cold | time to resolve 5 mV at the corner and at -40 C (ps) | at most 400 | schematic | 257, 274 | 336, 389 | 193 | design |
 
-The lane used boost 3, CTLE offset 16, trims 8 and delay code 0 at tt, 6 at ss and 3 at ff. These are fixed values in `benches/lane.py` until the logic trains them, and each delay code is the one whose sampling edge the `clock_delay` bench, driven through the channel, places nearest the eye centre. The CTLE eye at tt is 147.3 mVppd and at ff 133.4 mVppd in the same run (the row ctle_eye binds at ss only). Read off the saved lane waveforms of that run, the sampling edge falls 334 ps after the mean CTLE crossing at tt, 248 ps at ss and 250 ps at ff, against an eye centre at 250 ps.
+Bold figures miss their limit and are listed in `signoff/pending`, as are the rows with no bench yet (prbs_low_power, the flow's slack and routing rows) and the stretch row prbs_2g5. The pad capacitance (149.9 fF), the LP detector trips (0.636 to 0.800 V), the demultiplexer (0 errors over 73 bits), the bias turn-off (3.3 to 5.7 ns) and the sampler kickback (under 2.3 mV) come from the previous CI. The whole sign-off run of this tree costs several times the plan's CPU budget (`clock_delay` alone 1350 to 1650 CPU seconds a run), which is listed as open.
 
-These rows are open and listed in `signoff/pending`: model_agreement, wake, eye_width_1g and eye_width_2g (no model yet), prbs_low_power and prbs_2g5 (no 1 Gb/s or 2.5 Gb/s lane bench yet), offset_trimmed, offset_frozen, ctle_dac_range and trim_range (no offset bench yet), clock_phase (no clock_lane bench yet), and the logic's bench, reset and flow rows (no logic yet). The specification holds prbs_corners, ctle_eye and ctle_boost on the extracted CTLE, which is not drawn yet, so those three are met on the schematic only. The latency of the clock path moves over corners by more than the delay range, so at tt the best code still samples 87 ps past the eye centre, and in lp_mode at ss no code reaches the centre. This is listed as open.
+The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
-No block is drawn yet, so no figure is extracted. The transistor lane is a short run: it proves the bits it compares and no error rate. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints.
+| corner | ctle_offset | trim_even | trim_odd | delay_coarse | delay | setting | cal_fail |
+|---|---|---|---|---|---|---|---|
+| tt | 15 | 8 | 8 | 0 | 7 | 7 | 0 |
+| ss | 15 | 8 | 9 | 2 | 1 | 17 | 0 |
+| ff | 15 | 8 | 7 | 2 | 7 | 23 | 0 |
+
+Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints. The transistor lane is a short run: it proves the bits it compares and no error rate. No block is drawn yet, so no figure is extracted, and prbs_corners, ctle_eye and ctle_boost stand on the schematic only.
 
 ## Running
 
-Two commands do all set-up on a fresh machine (system packages, a Python venv in `build/venv`, the netlists) and then run:
+Two commands do all set-up on a fresh machine (system packages, a Python venv in `build/venv` with cocotb, the netlists) and then run:
 
 | command | what it does |
 |---|---|
-| `bash tools/setup.sh && make lane` | the whole transistor lane at the typical corner, printing errors, bits compared, CTLE eye height, energy per bit and the codes used |
-| `bash tools/setup.sh && make test` | the project's tests (channel against scikit-rf, transmitter, bit comparison, eye and energy measurement, clock-delay measurement) |
+| `bash tools/setup.sh && make lane` | the whole lane at the typical corner: block runs, the model, training of the real logic on it in Icarus, then the transistor lane with the trained codes, printing errors, bits compared, CTLE eye height, energy per bit, model error, sampling error and the codes. It takes about 30 minutes of one CPU and prints nothing until it ends |
+| `bash tools/setup.sh && make test` | the project's tests: synthesis of the logic, its Icarus self-checks and the pytest suite (channel against scikit-rf, transmitter, bit comparison, eye, energy, clock-delay, clock-lane and offset measurements, the statistical and bit-level models, training) |
 
-`make signoff` runs the whole sign-off, as CI does in `.ci/run`. A single bench at one corner runs with `signoff sim signoff/snapwakerx.toml BENCH --corner tt`.
+`make signoff` runs the whole sign-off, as CI does in `.ci/run`. A single bench at one corner runs with `signoff sim signoff/snapwakerx.toml BENCH --corner tt`. Other targets:
 
-The project needs the `signoff` command of this machine, which judges every row of the specification from the benches. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The kit (ihp-sg13g2 under `$PDK_ROOT`), xschem and ngspice 45 come with the machine image.
+| target | what it does |
+|---|---|
+| `make logic` | the cocotb logic bench around the bit-level model and the Icarus reset test |
+| `make rtl`, `make rtl-check` | Yosys synthesis onto sg13g2_stdcell with the cell count, and the Icarus self-checks of the logic |
+| `make boost-sweep` | the model at tt, ss and ff for every boost code, which sets the boost defaults and writes `doc/boost_sweep.rst` (about 40 CPU minutes) |
+| `make crossed` | the block benches at four corner crossings outside CI, written to `doc/crossed_corners.rst` (several CPU hours) |
+
+The project needs the `signoff` command of this machine, which judges every row of the specification from the benches. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The kit (ihp-sg13g2 under `$PDK_ROOT`), xschem, ngspice 45, Icarus Verilog 13 and Yosys come with the machine image.
 
 ## Layout of the tree
 
@@ -64,12 +93,15 @@ The project needs the `signoff` command of this machine, which judges every row 
 |---|---|
 | `cells/` | leaf cells, one xschem schematic each (the demultiplexer is SPICE over sg13g2_stdcell cells) |
 | `spice/` | hand-written levels above the leaves with their wire loads, and the generated channel ladder |
-| `benches/` | ngspice testbenches and the command benches `lane` and `clock_delay` with their measurement code |
-| `model/` | the channel's physical parameters and its scikit-rf line |
-| `tools/` | set-up, the channel generator and plot scripts |
+| `benches/` | ngspice testbenches, the command benches (`lane`, `model`, `clock_delay`, `clock_lane`, `offset`, `logic`) with their measurement code, and the cocotb harness around `rx_logic` |
+| `rtl/` | the receive logic, SystemVerilog, one module a file (`doc/logic.rst`) |
+| `model/` | the channel, the statistical model built from each corner's block runs, and the bit-level model (`doc/model.rst`) |
+| `flow/` | the Yosys synthesis script |
+| `sweeps/` | the crossed-corner configuration, which CI does not run |
+| `tools/` | set-up, the channel generator, the sweeps and plot scripts |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
-| `tests/` | pytest tests, their cases and fixtures |
+| `doc/` | design review, design notes, logic and model references, sweep results and plots |
+| `tests/` | pytest tests, the Icarus testbenches, their cases and fixtures |
 
 ## Blocks
 
@@ -79,17 +111,46 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `rx_term` | two 47 ohm rppd legs, NMOS switches beside the centre tap, centre tap to cap_cmim | 98.7 ohm differential, switch 2.1 ohm |
 | `rx_lp_detect` | CMOS Schmitt trigger on each data pin | trips at 0.76 V rising and 0.66 V falling |
 | `rx_bias` | self-cascode NMOS mirror from the 100 uA bench current, gated by enable and data_bias_en, halved for lp_mode | 50.5 uA per output, tails off within 6 ns |
-| `rx_input_stage` | resistor-loaded PMOS pair with a differential shunt rppd, n-wells on sources, common-mode keeper | 2.3 dB at -40 C and 0.2 dB at 125 C, 4.1 GHz, output CM 0.25 V, 2.0 mA |
-| `rx_ctle` | folded cascode with RC source degeneration (2-bit boost), NMOS cascodes, rppd loads, 5-bit current DAC on each load, calibration transmission gate | boost at 1 GHz 8.4 to 8.6 dB at code 0 and 11.5 to 11.9 dB at code 3 (-40 to 125 C), output CM 0.80 V, 4.45 mA, DAC 5.0 mV a step |
-| `rx_sampler` | StrongARM latch, output buffers with keeper, 4-bit varactor trim on the integrating nodes | trim 5.05 mV a step and 38 mV reach, resolves 5 mV in 278 ps |
-| `rx_demux` | sg13g2_stdcell flops, 2-bit phase counter on clkb, 1:4 capture per sampler and an 8-bit word register | eight lanes at 250 MHz, clk_word at 125 MHz, 283 uA |
+| `rx_input_stage` | resistor-loaded PMOS pair with a differential shunt rppd, n-wells on sources, common-mode keeper whose reference divider is switched off with the stage's enable | output CM 0.25 V, 2.0 mA, data lane idle current 0.07 uA |
+| `rx_ctle` | folded cascode with RC source degeneration (2-bit boost), NMOS cascodes, rppd loads, 5-bit current DAC on each load, calibration transmission gate | boost at 1 GHz 8.4 to 8.6 dB at code 0 and 11.5 to 11.9 dB at code 3 (-40 to 125 C), output CM 0.80 V, DAC 5.1 mV a step |
+| `rx_sampler` | StrongARM latch with a 6 um tail and 5 um input pair, output buffers with keeper, 4-bit varactor trim on the integrating nodes | trim about 5 mV a step, resolves 5 mV in about 260 ps |
+| `rx_demux` | sg13g2_stdcell flops, 2-bit phase counter on clkb, 1:4 capture per sampler and an 8-bit word register | eight lanes at 250 MHz, clk_word at 125 MHz |
 | `rx_cml_limiter` | three PMOS CML stages with rppd loads to vss | 80 mVppd at 1 GHz gives 316 mVppd, 2.0 mA |
 | `rx_cml2cmos` | 100 fF cap_cmim coupling into inverters self-biased by a 26 kohm rppd | rail-to-rail |
-| `rx_clock_delay` | two current-starved stages per side from the bench current, 3-bit switched cap_cmim loads retimed by the opposite chain, 500 ps coarse delay in lp_mode, clk and clkb drivers | step 21 to 26 ps, range 160 ps, skew 2.0 ps |
+| `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, a 3-bit fine line of switched cap_cmim loads on stages 1 and 2, coarse bit 0 on stages 3 and 4 and coarse bit 1 on stages 5 to 8, the loads retimed by twelve `rx_retime_flop` cells, each shared by a load and the same bit's load on the other side's next stage, clk and clkb drivers | fine step 27 ps, fine range 173 ps, 32 settings over 776 ps |
+| `rx_retime_flop` | static flop clocked by a stage node and its complement from the other side, placed twelve times in `rx_clock_delay` | one leaf, no copies |
 
 The levels above the leaves (`spice/rx_data_lane.spice`, `spice/rx_clock_lane.spice`, `spice/rx_slice.spice`) are hand-written SPICE. They hold the estimated wire loads as kit cparasitic capacitors at 0.2 fF/um of routed metal, so that a drawn leaf later keeps its own netlist clean.
 
-The block figures above come from the benches of the sign-off configuration where one exists (`term`, `pad`, `lp_detect`, `bias`, `ctle_ac` at -40 and 125 C, `op`, `sampler`, `demux`, `clock_delay`) and otherwise from design runs of the block alone, which are not part of CI: the limiter gain, the converter, the DAC step and the supply currents of the input stage and the CTLE.
+## Logic
+
+`rx_logic` runs on `clk_word` with an asynchronous reset released through a synchroniser. It holds the gearbox, the sync aligner (0xB8), a self-synchronising PRBS7 checker with error and bit counters, the offset loop, the delay search, the sequencer with a time-out in every state, the register block and two-flop synchronisers for lp_dp and lp_dn. It synthesises to about 2400 sg13g2_stdcell cells. `doc/logic.rst` describes the sequences, and `doc/logic_bench.rst` the cocotb cases.
+
+At power-up, and again at the end of every burst within 4 LSB, the offset loop nulls the CTLE on each sampler in turn with both trims at mid code, keeps the mean code and then trims each sampler on its own decisions. A search that ends at a rail sets its cal_fail bit and the sequence goes on with the rail code. A training request makes the next burst walk the 32 delay settings one setting a word, try each with both trims moved by +k and -k steps, and keep the centre of the longest passing run. A training burst must carry at least 1500 words (24,000 bits at 2 Gb/s) of PRBS7 after the sync byte.
+
+| address | field | bits | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0x0 | train | 0 | 0 | rw | delay search in the next aligned burst, cleared when the search ends |
+| 0x0 | rate | 1 | 0 | rw | 1 selects 1 Gb/s, which drives lp_mode and boost 0 |
+| 0x0 | k | 4:2 | 2 | rw | trim steps added and subtracted in the delay search |
+| 0x0 | calibrate | 5 | 0 | rw | full calibration from idle after LP-11, cleared when it starts |
+| 0x1 | boost_2g | 1:0 | 0 | rw | boost code at 2 Gb/s, default from the boost sweep |
+| 0x1 | boost_1g | 3:2 | 0 | ro | boost code in lp_mode |
+| 0x2 | settle | 7:0 | 32 | rw | settle wait after data_bias_en rises, in words (256 ns) |
+| 0x3 | offset | 4:0 | 16 | rw | CTLE offset code, writes ignored while the offset loop runs |
+| 0x4 | trim_even, trim_odd | 3:0, 7:4 | 8, 8 | rw | sampler trims as driven, writes ignored while the offset loop runs |
+| 0x5 | setting | 4:0 | 16 | rw | delay setting 8 delay_coarse + delay as driven, a write sets a target reached one setting a word |
+| 0x6 | cal_fail | 3:0 | 0 | ro | search ended at a rail: CTLE on even, CTLE on odd, even trim, odd trim |
+| 0x6 | trained, train_fail, aligned | 4, 5, 6 | 0 | ro | last delay search passed, last search failed or was aborted, word_valid |
+| 0x6 | state | 11:8 | 0 | ro | 0 power-up, 1 calibration, 2 idle, 3 wake, 4 HS entry, 5 HS data, 6 retune |
+| 0x7 | timeout | 6:0 | 0 | w1c | power-up, calibration, idle, wake, HS entry, retune, delay search |
+| 0x8 | errors | 15:0 | 0 | rw | PRBS7 errors, saturating, a write to 0x8 to 0xA clears both counters |
+| 0x9, 0xA | bits | 15:0 each | 0 | rw | bits checked, 32-bit saturating |
+| 0xB | window_first, window_length | 4:0, 10:5 | 0 | ro | longest passing run of the last search |
+
+## Model
+
+The statistical model (`model/`) takes the channel from scikit-rf, loaded by the receiver's input impedance from an ngspice AC run, and the front end (pads, termination, input stage and CTLE with the samplers as load) from AC runs at the corner being judged, for every boost code in both modes. It forms pulse responses, ISI distributions and the eye at an estimated 1e-12 with 1 mV rms input noise and 4 ps rms jitter. The CTLE DAC step, the sampler trim step and the wake settle time come from short runs at the same corner, and the sampling phase of every delay setting from the `clock_delay` measurement. The bit-level form of the same model stands in for the analog slice around `rx_logic` in the cocotb benches. The boost default of each rate is the code with the widest worst-corner model eye (`make boost-sweep`, code 0 at both rates).
 
 ## Ports of the slice
 
@@ -99,14 +160,14 @@ The block figures above come from the benches of the sign-off configuration wher
 | `cp`, `cn` | in | clock lane pins, 1 GHz DDR |
 | `ibias` | in | 100 uA bias current from the bench, flowing into the pin |
 | `enable` | in | bias block and clock lane on |
-| `data_bias_en` | in | data path tails on, low in idle |
+| `data_bias_en` | in | data path tails and the keeper's reference on, low in idle |
 | `term_en` | in | data lane termination switched in |
 | `cal_en` | in | CTLE inputs shorted for calibration |
-| `lp_mode` | in | 1 Gb/s mode: data tails halved, CTLE degeneration doubled, coarse clock delay in |
+| `lp_mode` | in | 1 Gb/s mode: data tails halved, CTLE degeneration doubled |
 | `boost[1:0]` | in | CTLE degeneration setting, 3 is the largest boost |
 | `offset[4:0]` | in | CTLE offset DAC, code c on the p side and 31-c on the n side, 15 and 16 straddle zero |
 | `trim_even[3:0]`, `trim_odd[3:0]` | in | offset-binary sampler trims, 7 and 8 straddle zero |
-| `delay[2:0]` | in | clock delay code, rising with the code |
+| `delay[2:0]`, `delay_coarse[1:0]` | in | fine and coarse clock delay, one monotonic setting 8 delay_coarse + delay |
 | `data[7:0]` | out | received bits at 250 MHz, `data0` the earliest, stable around both edges of `clk_word` |
 | `clk_word` | out | 125 MHz word clock |
 | `lp_dp`, `lp_dn` | out | LP levels of the data pins |
@@ -118,4 +179,6 @@ The channel is 0.41 m of flex followed by 0.30 m of FR-4 microstrip, 14.0 dB of 
 
 ![channel loss](doc/img/channel_loss.png)
 
-The bench transmitter has 50 ohm per leg, open-circuit leg levels of 0 and 0.4 V, 100 ps 10-90 % edges and a seeded PRBS7. The 1 GHz clock lane is centre-aligned to the data and crosses its own copy of the channel. No compliance with a standard is claimed, and the channels are the project's own models.
+The bench transmitter has 50 ohm per leg, open-circuit leg levels of 0 and 0.4 V, 100 ps 10-90 % edges and a seeded PRBS7. The 1 GHz clock lane is centre-aligned to the data and crosses its own copy of the channel. In the bit-level model a burst is LP-01 and LP-00 for 60 ns each, HS-zero for 400 ns and the sync byte 0xB8 ahead of the PRBS7. No compliance with a standard is claimed, and the channels are the project's own models.
+
+Each lane run costs about 2000 to 2300 CPU seconds in all (block runs 300, the clock line's 32 phases about 800, training a few seconds, the transistor lane the rest), and `make lane` prints nothing until it ends.
