@@ -251,6 +251,9 @@ Model package shadowed in the simulator
 Lane trained without a settle time
    The first trained lane skipped the wake deck to save its 131 CPU seconds, but the bit-level model refuses parameters without a settle time, so training failed after the clock line's run. The lane now runs the wake deck of its own corner, as the model bench does.
 
+Trained setting late at tt (open)
+   With the codes that the logic trained on the tt model, the lane's sampling edge fell 42 ps after the eye centre (lane run through ``signoff sim`` at tt, 2026-12-20), against 4 ps early at ss and 22 ps early at ff, while the clock_delay bench's best setting at tt lies 4.7 ps from the centre. The search keeps the centre of the longest passing run of the model eye, which at tt is wider than the span it has to place, and the lane had no errors. Why the model's window centre and the transistor eye centre differ by 42 ps at tt was not investigated.
+
 Block benches
 -------------
 
