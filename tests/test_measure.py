@@ -14,7 +14,10 @@ from measure import MeasureError  # noqa: E402
 from transmitter import prbs7  # noqa: E402
 
 UI = 0.5e-9
-EXPECTED_BITS = 271
+# Bits compared by the behavioural lane: the words that leave the demux inside the sent window at
+# every latency searched. The count follows the phase of the divider's first clk_word edge, so it moves
+# by whole clock periods with anything that shifts the divider's start: 269 with the present lane deck.
+EXPECTED_BITS = 269
 
 
 def delayed(sent, first_index, latency, count):
