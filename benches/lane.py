@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -220,12 +219,6 @@ def sampling_error(table, unit, vdd, after):
     return mean_phase(edges[edges > after] - crossing, unit) - unit / 2
 
 
-def cpu_seconds():
-    """CPU time of this process and of every child it waited for, ngspice and Icarus included."""
-    return sum(usage.ru_utime + usage.ru_stime for usage in
-               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--bit-rate", type=float, default=2e9)
@@ -258,7 +251,7 @@ def main(arguments=None):
     print(f"cal_fail = {cal_fail}")
     print(f"latency_bits = {comparison.latency}")
     print(f"simulated_bits = {setup.stop_bits}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_s = {ngspice.process_cpu_seconds():.0f}")
     return 0
 
 

@@ -1,6 +1,5 @@
 """Statistical model at one corner from that corner's block runs, and the logic's wake on its bit-level form."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -15,15 +14,6 @@ from model.defaults import BOOST_DEFAULT  # noqa: E402
 
 RATES = ((2e9, False, "2g"), (1e9, True, "1g"))
 SEED = 1
-
-
-def cpu_seconds():
-    """CPU time of this process and every child it has waited for, ngspice and Icarus included."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def eyes(runs):
@@ -94,7 +84,7 @@ def main():
         return 1
     if note:
         print(note, file=sys.stderr)
-    print("\n".join(extra + [f"cpu_s = {cpu_seconds():.0f}"]))
+    print("\n".join(extra + [f"cpu_s = {ngspice.process_cpu_seconds():.0f}"]))
     return 0
 
 

@@ -22,6 +22,12 @@ def cpu_seconds():
     return _cpu_seconds
 
 
+def process_cpu_seconds():
+    """CPU time of this process and of every child it waited for, ngspice and Icarus included."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
 def environment():
     """Corner and file names that signoff hands a command bench."""
     names = {
