@@ -1,6 +1,5 @@
 """Clock delay line and the sampling phase of every delay setting, from the pins of both lanes through the channel."""
 
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,28 +20,38 @@ CLOCK_LANE = "spice/rx_clock_lane.spice"
 CHANNEL = "spice/channel.spice"
 CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_ctle", "rx_sampler", "rx_demux", "rx_cml_limiter",
          "rx_cml2cmos", "rx_retime_flop", "rx_clock_delay"]
+CELL_RUN_CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_cml_limiter", "rx_cml2cmos",
+                  "rx_retime_flop", "rx_clock_delay"]
 
 SETTINGS = 32
 FINE_CODES = 8
 TAPS = SETTINGS // FINE_CODES
 
-# settings stepped in each mode, one transient run a tuple; the rest are composed from these
-# Each run starts settled and only ever adds load. At ss a step that removes a coarse bit or seven
-# fine units at once, or a carry such as 15 to 16, can lose clock edges (see the design notes).
-STEPPED_RUNS = (tuple(range(FINE_CODES)) + (15, 31), (8, 24), (16, 23))
-LP_STEPPED_RUNS = ((0, 7, 15, 31), (8, 24), (16, 23))
-STEPPED = tuple(sorted(sum(STEPPED_RUNS, ())))
-LP_STEPPED = tuple(sorted(sum(LP_STEPPED_RUNS, ())))
+# Settings of the delay cell runs, one copy of the cell each, with setting 0 first. Each copy costs
+# as much as a fifth of the channel run, so only the fine line at tap 0 and the ends of every tap are
+# run, and in lp_mode only the tap ends, as compose() needs.
+CELL_SETTINGS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 15, 16, 23, 24, 31)
+LP_CELL_SETTINGS = (0, 7, 8, 15, 16, 23, 24, 31)
 
-# The first 13 ns cover the channel's 4.3 ns flight, the AC coupling of rx_cml2cmos and the turn-on of
-# the bias mirrors. After a code change the retiming flops need up to one clock period and the line
-# itself up to 1.5 ns at ss, so each setting is held 3 ns before its measured period.
-SETTLE_TIME = 13e-9
-RETIME_TIME = 3e-9
+# The cell runs have no channel, but the bias node of every copy drifts for tens of ns after the clock
+# starts, most at the heavily loaded settings. Steps between neighbouring settings hold within 0.5 ps
+# from 7 ns at 2 Gb/s and 8 ns at 1 Gb/s on, while the increment of setting 31 still moves by
+# several ps. The channel runs need the 4.3 ns flight, and the sampling edge at setting 0 then holds
+# within 0.5 ps from 11 ns at 2 Gb/s and 14 ns at 1 Gb/s on.
+CELL_SETTLE_TIME = {False: 7e-9, True: 8e-9}
+CELL_PERIODS = 2
+CHANNEL_FLIGHT = 4.3e-9
+CHANNEL_SETTLE_TIME = {False: 11e-9, True: 14e-9}
+CHANNEL_PERIODS = {False: 4, True: 3}
 
-# The time step is capped at 20 ps to hold both modes near 4 CPU minutes with the demux on the clocks.
 # Against a 5 ps cap every phase reads about 3 ps late and the steps agree within 0.5 ps.
 MAX_STEP = 20e-12
+
+# KLU gave the same edges as the default solver within 0.01 ps on the channel run at tt.
+SOLVER = ".option klu"
+
+# the samplers, the demux and their clock wiring, as seen by clk and clkb of each copy
+CELL_LOAD = 150e-15
 
 
 class MeasureError(RuntimeError):
@@ -50,9 +59,8 @@ class MeasureError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Run:
+class Mode:
     low_power: bool
-    settings: tuple
 
     @property
     def bit_rate(self):
@@ -67,36 +75,28 @@ class Run:
         return 1.0 / self.bit_rate
 
     @property
-    def settle_periods(self):
-        return math.ceil(SETTLE_TIME / self.period - 1e-9)
-
-    @property
-    def hold_periods(self):
-        return math.ceil(RETIME_TIME / self.period - 1e-9) + 1
-
-    def slot_start(self, index):
-        return (self.settle_periods + self.hold_periods * index) * self.period
-
-    def window(self, index):
-        stop = self.slot_start(index + 1)
-        return stop - self.period, stop
-
-    @property
-    def stop_time(self):
-        return self.slot_start(len(self.settings))
-
-    @property
     def prefix(self):
         return "lp_" if self.low_power else ""
 
+    @property
+    def cell_settings(self):
+        return LP_CELL_SETTINGS if self.low_power else CELL_SETTINGS
 
-def stepped_runs(low_power):
-    return LP_STEPPED_RUNS if low_power else STEPPED_RUNS
 
+@dataclass(frozen=True)
+class Window:
+    """A run that settles for settle seconds and is then measured over a whole number of clock periods."""
+    mode: Mode
+    settle: float
+    periods: int
 
-def in_window(times, window):
-    times = np.asarray(times, float)
-    return times[(times >= window[0]) & (times < window[1])]
+    @property
+    def start(self):
+        return self.settle
+
+    @property
+    def stop_time(self):
+        return self.settle + self.periods * self.mode.period
 
 
 def mean_phase(times, unit, least=1):
@@ -113,58 +113,53 @@ def centre_distance(phase, unit):
     return float(np.abs(np.mod(phase, unit) - unit / 2))
 
 
-def crossing_phase(table, run):
-    """Mean zero crossing of the CTLE output modulo one UI, after the settling time."""
-    crossings = measure.crossings(table["time"], table["ctle"], 0.0)
-    return mean_phase(crossings[crossings > run.slot_start(0)], run.unit_interval, least=8)
+def crossing_phase(table, window):
+    """Mean zero crossing of the CTLE output modulo one UI, from the data's arrival on.
+
+    The CTLE's residual offset moves rising and falling crossings apart, so each direction is averaged
+    on its own and the two means are averaged, which holds for an odd count of crossings too.
+    """
+    unit = window.mode.unit_interval
+    means = []
+    for direction in (+1, -1):
+        crossings = measure.crossings(table["time"], table["ctle"], 0.0, direction)
+        means.append(mean_phase(crossings[crossings > CHANNEL_FLIGHT], unit, least=2))
+    return mean_phase(np.array(means), unit)
 
 
-def edge_phases(table, run, vdd, name, crossing):
-    """Rising edge of one clock in the measured period of each setting, after the mean crossing, modulo one UI."""
-    edges = measure.crossings(table["time"], table[name], vdd / 2, +1)
-    phases = []
-    for index, setting in enumerate(run.settings):
-        found = in_window(edges, run.window(index))
-        if found.size != 1:
-            raise MeasureError(f"{name} has {found.size} rising edges in the measured period of setting {setting}")
-        phases.append(float(np.mod(found[0] - crossing, run.unit_interval)))
-    return np.array(phases)
+def steady_edges(table, name, vdd, window, direction=+1):
+    """Edges of one clock in the measured periods, which must come once a period to the end of the run."""
+    edges = measure.crossings(table["time"], table[name], vdd / 2, direction)
+    edges = edges[edges >= window.start]
+    period = window.mode.period
+    if edges.size < window.periods - 1 or window.stop_time - edges[-1] > period:
+        raise MeasureError(f"{name} has {edges.size} edges in the {window.periods} measured periods")
+    if np.any(np.diff(edges) > 1.5 * period):
+        raise MeasureError(f"{name} lost an edge in the measured periods")
+    return edges
 
 
-def drift(table, run, vdd, name="clk"):
-    """Worst move of the rising edge in the measured period from the edge one period before, per setting."""
-    edges = measure.crossings(table["time"], table[name], vdd / 2, +1)
+def drift(edges, period):
+    """Worst departure of one period from the clock period between the measured edges."""
+    if len(edges) < 2:
+        raise MeasureError("drift needs two edges")
+    return float(np.max(np.abs(np.diff(edges) - period)))
+
+
+def skew(table, clock, inverse, vdd, window):
+    """Worst time between opposite edges of a clock and its complement in the measured periods."""
     worst = 0.0
-    for index, setting in enumerate(run.settings):
-        start, stop = run.window(index)
-        last = in_window(edges, (start, stop))
-        before = edges[edges < start]
-        if last.size != 1 or not before.size:
-            raise MeasureError(f"{name} has no rising edge in or before the measured period of setting {setting}")
-        worst = max(worst, abs(float(last[0] - before[-1]) - run.period))
+    for direction in (+1, -1):
+        edges = steady_edges(table, clock, vdd, window, direction)
+        others = steady_edges(table, inverse, vdd, window, -direction)
+        worst = max(worst, max(float(np.min(np.abs(others - edge))) for edge in edges))
     return worst
 
 
-def skew(table, run, vdd):
-    """Worst time between opposite edges of clk and clkb in the measured periods."""
-    time = table["time"]
-    level = vdd / 2
-    pairs = ((measure.crossings(time, table["clk"], level, +1), measure.crossings(time, table["clkb"], level, -1)),
-             (measure.crossings(time, table["clk"], level, -1), measure.crossings(time, table["clkb"], level, +1)))
-    worst = 0.0
-    for index, setting in enumerate(run.settings):
-        for edges, others in pairs:
-            edges = in_window(edges, run.window(index))
-            if not edges.size or not len(others):
-                raise MeasureError(f"no clock edges at setting {setting}")
-            worst = max(worst, max(float(np.min(np.abs(others - edge))) for edge in edges))
-    return worst
-
-
-def shortest_pulse(table, vdd, start):
-    """Least high or low time of clk and clkb after start, code changes included."""
+def shortest_pulse(table, names, vdd, start):
+    """Least high or low time of the named clocks after start."""
     shortest = np.inf
-    for name in ("clk", "clkb"):
+    for name in names:
         edges = measure.crossings(table["time"], table[name], vdd / 2, 0)
         edges = edges[edges > start]
         if edges.size < 3:
@@ -174,18 +169,18 @@ def shortest_pulse(table, vdd, start):
 
 
 def unwrap(settings, phases, unit):
-    """Phases modulo one UI, listed in rising setting order, made to rise with the setting.
+    """Phases modulo one unit, listed in rising setting order, made to rise with the setting.
 
-    Each phase takes the whole number of UIs that places it nearest the previous phase plus the mean
+    Each phase takes the whole number of units that places it nearest the previous phase plus the mean
     step seen so far times the setting gap, so a jump over seven fine codes unwraps correctly as long
-    as the line is within half a UI of a straight one.
+    as the line is within half a unit of a straight one.
     """
     settings = np.asarray(settings, int)
     phases = np.asarray(phases, float)
     if settings.size != phases.size or settings.size < 2 or not np.all(np.isfinite(phases)):
-        raise MeasureError("phases missing for some stepped settings")
+        raise MeasureError("phases missing for some measured settings")
     if np.any(np.diff(settings) <= 0):
-        raise MeasureError("stepped settings must rise")
+        raise MeasureError("measured settings must rise")
     values = [phases[0]]
     for index in range(1, settings.size):
         done = settings[index - 1] - settings[0]
@@ -199,7 +194,7 @@ def compose(measured):
     """Phases of all 32 settings from those measured, keyed by setting.
 
     Every tap must be measured at fine codes 0 and 7. A fine code that was not measured at its own tap
-    takes the shape of the fine line at tap 0 (straight where tap 0 was not stepped either), scaled to
+    takes the shape of the fine line at tap 0 (straight where tap 0 was not measured either), scaled to
     that tap's own range from fine code 0 to 7.
     """
     for tap in range(TAPS):
@@ -239,70 +234,151 @@ def line_figures(phases):
     return float(steps.max()), float(steps.min()), float(phases[-1] - phases[0])
 
 
-def code_levels(run):
-    """PWL text of each delay bit, stepping through the run's settings in order."""
-    ramp = 50e-12
+def code_levels(setting):
+    """Level of each delay bit for one static setting."""
     names = [f"delay{bit}" for bit in range(3)] + [f"delay_coarse{bit}" for bit in range(2)]
-    waves = {}
-    for bit, name in enumerate(names):
-        levels = [(setting >> bit) & 1 for setting in run.settings]
-        points = [(0.0, levels[0])]
-        for index in range(1, len(levels)):
-            if levels[index] != levels[index - 1]:
-                start = run.slot_start(index)
-                points += [(start, levels[index - 1]), (start + ramp, levels[index])]
-        points.append((run.stop_time, levels[-1]))
-        waves[name] = " ".join(f"{time:.6g} {{vdd*{value}}}" for time, value in points)
-    return waves
+    return {name: (setting >> bit) & 1 for bit, name in enumerate(names)}
 
 
-def data_bits(run):
-    """The lane's PRBS7, so that the CTLE crossings carry the same ISI as in the lane."""
-    return prbs7(int(round(run.stop_time * run.bit_rate)) + 2, SEED)
+def code_pins(setting):
+    return " ".join("vdd" if level else "0" for level in code_levels(setting).values())
 
 
-def check_netlist(path):
-    """Every cell of both lanes up to the demux, with its interface ports; returns whether stdcells must be loaded."""
-    return ngspice.check_netlist(path, {cell: PORTS[cell] for cell in CELLS})
+def includes(environment, cells):
+    lines = [f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"']
+    if ngspice.check_netlist(environment["netlist"], {cell: PORTS[cell] for cell in cells}):
+        lines.append(f'.include "{ngspice.kit_root() / STDCELLS}"')
+    return lines
 
 
-def deck(run, environment, boost):
-    transmitter = Transmitter(bit_rate=run.bit_rate)
-    levels = {"enable": 1, "data_bias_en": 1, "term_en": 1, "cal_en": 0, "lp_mode": int(run.low_power)}
+def cell_deck(mode, window, environment, settings):
+    """One rx_clock_delay a setting, all fed by the edges of one real clock path driven at the pins."""
+    if not settings or settings[0] != 0:
+        raise MeasureError("the cell run must hold setting 0 first")
+    transmitter = Transmitter(bit_rate=mode.bit_rate)
+    lines = [f"clock delay cell {environment['corner']} {'lp_mode' if mode.low_power else 'normal'}"]
+    lines += includes(environment, CELL_RUN_CELLS)
+
+    lines += ["", "* supply and bench bias", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}",
+              "venable enable 0 {vdd}", "vdata_bias_en data_bias_en 0 {vdd}",
+              f"vlp_mode lp_mode 0 {{vdd*{int(mode.low_power)}}}",
+              "xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias"]
+
+    # The clock reaches the pins without the channel, so the converter's edges are sharper than in
+    # the lane. They move every copy alike, and the channel run gives the absolute phase.
+    lines += ["", "* clock path from its pins to the converter"]
+    clock_count = int(round(window.stop_time * mode.bit_rate)) + 2
+    lines += source_lines("tx_clock", "cp", "cn", transmitter.clock_legs(clock_count))
+    lines += ["xpad_cp cp vdd 0 rx_pad", "xpad_cn cn vdd 0 rx_pad", "xterm cp cn enable 0 rx_term",
+              "xinput cp cn stage_p stage_n ib_in_clk enable vdd 0 rx_input_stage",
+              "xlimiter stage_p stage_n limit_p limit_n ib_limiter vdd 0 rx_cml_limiter",
+              "xconvert limit_p limit_n cmos_p cmos_n vdd 0 rx_cml2cmos",
+              "xwire_cp cp 0 cparasitic c=30f", "xwire_cn cn 0 cparasitic c=30f",
+              "xwire_stage_p stage_p 0 cparasitic c=10f", "xwire_stage_n stage_n 0 cparasitic c=10f",
+              "xwire_limit_p limit_p 0 cparasitic c=10f", "xwire_limit_n limit_n 0 cparasitic c=10f",
+              "xwire_cmos_p cmos_p 0 cparasitic c=10f", "xwire_cmos_n cmos_n 0 cparasitic c=10f"]
+
+    # Copy 0 hangs on the converter and on rx_bias as in the lane. Every other copy sees exactly the
+    # converter's output through a unit voltage copy, because the cell's input gates load the converter
+    # alike at every setting, and draws its own bias current copied from the sense source of copy 0.
+    # The fixed output load stands for the samplers and the demux. It delays every setting alike, so
+    # it drops out of the increments.
+    lines += ["", "* one delay cell a setting", "vsense ib_delay_cell ib_delay 0"]
+    for index, setting in enumerate(settings):
+        if index == 0:
+            inputs, bias = "cmos_p cmos_n", "ib_delay_cell"
+        else:
+            inputs, bias = f"in_p{index} in_n{index}", f"ib_delay{index}"
+            lines += [f"ecopy_p{index} in_p{index} 0 cmos_p 0 1", f"ecopy_n{index} in_n{index} 0 cmos_n 0 1",
+                      f"fbias{index} ib_delay{index} 0 vsense 1"]
+        lines += [f"xdelay{index} {inputs} clk{index} clkb{index} {code_pins(setting)} lp_mode {bias} vdd 0 "
+                  "rx_clock_delay",
+                  f"xload_clk{index} clk{index} 0 cparasitic c={CELL_LOAD:g}",
+                  f"xload_clkb{index} clkb{index} 0 cparasitic c={CELL_LOAD:g}"]
+
+    names = [f"clk{index}" for index in range(len(settings))] + [f"clkb{index}" for index in range(len(settings))]
+    lines += ["", ".option rshunt=1e8", SOLVER, ".save " + " ".join(f"v({name})" for name in names),
+              f".tran 2p {window.stop_time:.6g} 0 {MAX_STEP:.6g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run"]
+    lines += [f"let {name}_out = v({name})" for name in names]
+    lines += ["wrdata cell.dat " + " ".join(f"{name}_out" for name in names), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def analyse_cell(table, window, vdd, settings):
+    """Increments of every setting over setting 0 in the cell run, with the steady clocks' figures.
+
+    Drift, skew and the shortest pulse cover the static settings only. A code change is a separate
+    matter and is not made in this run.
+    """
+    table = {name.removesuffix("_out"): values for name, values in table.items()}
+    period = window.mode.period
+    phases, worst_drift, worst_skew = [], 0.0, 0.0
+    for index, setting in enumerate(settings):
+        clock, inverse = f"clk{index}", f"clkb{index}"
+        if clock not in table or inverse not in table:
+            raise MeasureError(f"no clock of setting {setting} in the cell run")
+        try:
+            edges = steady_edges(table, clock, vdd, window)
+            worst_skew = max(worst_skew, skew(table, clock, inverse, vdd, window))
+        except MeasureError as error:
+            raise MeasureError(f"setting {setting} passes no steady clock: {error}") from None
+        worst_drift = max(worst_drift, drift(edges, period))
+        phases.append(mean_phase(edges, period))
+    phases = np.mod(np.asarray(phases) - phases[0], period)
+    increments = unwrap(settings, phases, period)
+    names = [f"clk{index}" for index in range(len(settings))] + [f"clkb{index}" for index in range(len(settings))]
+    return {"increments": dict(zip(settings, increments.tolist())), "drift": worst_drift, "skew": worst_skew,
+            "pulse": shortest_pulse(table, names, vdd, window.start)}
+
+
+def run_cell(mode, environment, name):
+    window = Window(mode, CELL_SETTLE_TIME[mode.low_power], CELL_PERIODS)
+    folder = Path(environment["folder"]) / name
+    ngspice.run(cell_deck(mode, window, environment, mode.cell_settings), folder, "cell")
+    return analyse_cell(measure.read_table(folder / "cell.dat"), window, environment["vdd"], mode.cell_settings)
+
+
+def deck(window, environment, boost, setting):
+    """Both lanes from their pins through the channel to the demux, at one static delay setting."""
+    mode = window.mode
+    transmitter = Transmitter(bit_rate=mode.bit_rate)
+    levels = {"enable": 1, "data_bias_en": 1, "term_en": 1, "cal_en": 0, "lp_mode": int(mode.low_power)}
     levels |= {f"boost{index}": (boost >> index) & 1 for index in range(2)}
     levels |= {f"offset{index}": (CTLE_OFFSET_MID >> index) & 1 for index in range(5)}
     levels |= {f"trim_even{index}": (TRIM_MID >> index) & 1 for index in range(4)}
     levels |= {f"trim_odd{index}": (TRIM_MID >> index) & 1 for index in range(4)}
+    levels |= code_levels(setting)
 
-    lines = [f"clock delay {environment['corner']} {'lp_mode' if run.low_power else 'normal'}",
-             f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"']
-    if check_netlist(environment["netlist"]):
-        lines.append(f'.include "{ngspice.kit_root() / STDCELLS}"')
+    lines = [f"clock delay {environment['corner']} {'lp_mode' if mode.low_power else 'normal'} setting {setting}"]
+    lines += includes(environment, CELLS)
     lines.append(f'.include "{ROOT / CLOCK_LANE}"')
     lines.append(f'.include "{ROOT / CHANNEL}"')
 
     lines += ["", "* supply, bench bias and static codes", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}"]
     lines += [f"v{name} {name} 0 {{vdd}}" if level else f"v{name} {name} 0 0" for name, level in levels.items()]
-    for name, points in code_levels(run).items():
-        lines.append(f"v{name} {name} 0 pwl({points})")
     lines += ["xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias"]
 
     # Both lanes are driven through their own copy of the channel, because the limiter and the
     # converter are slower on the attenuated sine that reaches the clock pins than on a square wave.
     lines += ["", "* clock lane from its pins"]
-    clock_count = int(round(run.stop_time * run.bit_rate)) + 2
+    clock_count = int(round(window.stop_time * mode.bit_rate)) + 2
     lines += source_lines("tx_clock", "tx_cp", "tx_cn", transmitter.clock_legs(clock_count))
     lines += ["xchannel_clock tx_cp tx_cn cp cn channel"]
     lines += ["xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay0 delay1 delay2 "
               "delay_coarse0 delay_coarse1 lp_mode vdd 0 rx_clock_lane"]
 
+    # the lane's PRBS7, so that the CTLE crossings carry the same ISI as in the lane
     lines += ["", "* data path from its pins to the demux"]
-    lines += source_lines("tx_data", "tx_dp", "tx_dn", transmitter.data_legs(data_bits(run)))
-    lines += ["xchannel_data tx_dp tx_dn dp dn channel"]
-    lines += ["xpad_dp dp vdd 0 rx_pad", "xpad_dn dn vdd 0 rx_pad", "xterm dp dn term_en 0 rx_term",
+    bits = prbs7(int(round(window.stop_time * mode.bit_rate)) + 2, SEED)
+    lines += source_lines("tx_data", "tx_dp", "tx_dn", transmitter.data_legs(bits))
+    lines += ["xchannel_data tx_dp tx_dn dp dn channel",
+              "xpad_dp dp vdd 0 rx_pad", "xpad_dn dn vdd 0 rx_pad", "xterm dp dn term_en 0 rx_term",
               "xinput dp dn stage_p stage_n ib_in_data data_bias_en vdd 0 rx_input_stage",
               "xctle stage_p stage_n ctle_p ctle_n ib_ctle cal_en lp_mode boost0 boost1 "
-              "offset0 offset1 offset2 offset3 offset4 vdd 0 rx_ctle",
+              "offset0 offset1 offset2 offset3 offset4 vdd 0 rx_ctle"]
+
+    lines += ["", "* samplers and demux",
               "xeven ctle_p ctle_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 vdd 0 rx_sampler",
               "xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 vdd 0 rx_sampler",
               "xdemux even odd clk clkb data0 data1 data2 data3 data4 data5 data6 data7 clk_word vdd 0 rx_demux"]
@@ -318,69 +394,60 @@ def deck(run, environment, boost):
 
     # The starved stages sit near mid-rail at the operating point, where gmin stepping fails without a
     # shunt. 100 Mohm to ground on every node draws 12 nA at most.
-    lines += ["", ".option rshunt=1e8", ".save v(clk) v(clkb) v(ctle_p) v(ctle_n)",
-              f".tran 2p {run.stop_time:.6g} 0 {MAX_STEP:.6g}",
+    lines += ["", ".option rshunt=1e8", SOLVER, ".save v(clk) v(clkb) v(ctle_p) v(ctle_n)",
+              f".tran 2p {window.stop_time:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "let ctle = v(ctle_p) - v(ctle_n)", "let clk_out = v(clk)", "let clkb_out = v(clkb)",
+              "let ctle = v(ctle_p) - v(ctle_n)",
+              "let clk_out = v(clk)", "let clkb_out = v(clkb)",
               "wrdata clock_delay.dat clk_out clkb_out ctle",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def analyse(table, run, vdd, crossing=None):
+def analyse(table, window, vdd, crossing=None):
     """Phases of both clocks after the mean CTLE crossing, which is taken from this run unless given."""
     table = dict(table)
     table["clk"], table["clkb"] = table.pop("clk_out"), table.pop("clkb_out")
     if crossing is None:
-        crossing = crossing_phase(table, run)
+        crossing = crossing_phase(table, window)
+    unit = window.mode.unit_interval
+    even = steady_edges(table, "clk", vdd, window)
+    odd = steady_edges(table, "clkb", vdd, window)
     return {
         "crossing": crossing,
-        "even": edge_phases(table, run, vdd, "clk", crossing),
-        "odd": edge_phases(table, run, vdd, "clkb", crossing),
-        "skew": skew(table, run, vdd),
-        "drift": drift(table, run, vdd),
-        "pulse": shortest_pulse(table, vdd, run.slot_start(0)),
+        "even": float(np.mod(mean_phase(even, unit) - crossing, unit)),
+        "odd": float(np.mod(mean_phase(odd, unit) - crossing, unit)),
+        "skew": skew(table, "clk", "clkb", vdd, window),
+        "drift": max(drift(even, window.mode.period), drift(odd, window.mode.period)),
+        "pulse": shortest_pulse(table, ("clk", "clkb"), vdd, window.start),
     }
 
 
-def simulate(run, environment, boost, name, crossing=None):
+def simulate(mode, environment, boost, setting, name):
+    window = Window(mode, CHANNEL_SETTLE_TIME[mode.low_power], CHANNEL_PERIODS[mode.low_power])
     folder = Path(environment["folder"]) / name
-    ngspice.run(deck(run, environment, boost), folder, "clock_delay")
-    table = measure.read_table(folder / "clock_delay.dat")
-    return analyse(table, run, environment["vdd"], crossing)
+    ngspice.run(deck(window, environment, boost, setting), folder, "clock_delay")
+    return analyse(measure.read_table(folder / "clock_delay.dat"), window, environment["vdd"])
 
 
 def measure_line(low_power, environment, boost):
-    """Stepped runs of one mode: the even sampler's phase of all 32 settings, unwrapped, with the runs' figures."""
-    result = {"skew": 0.0, "drift": 0.0, "pulse": np.inf}
-    settings, phases = [], []
-    for index, stepped in enumerate(stepped_runs(low_power)):
-        run = Run(low_power, stepped)
-        # the later runs are too short for a mean crossing of their own, and start the same transmitters
-        found = simulate(run, environment, boost, f"{run.prefix}clock_delay{index}", result.get("crossing"))
-        result["crossing"] = found["crossing"]
-        result["skew"] = max(result["skew"], found["skew"])
-        result["drift"] = max(result["drift"], found["drift"])
-        result["pulse"] = min(result["pulse"], found["pulse"])
-        settings += list(stepped)
-        phases += list(found["even"])
-    order = np.argsort(settings)
-    settings = np.asarray(settings)[order]
-    unit = Run(low_power, (0,)).unit_interval
-    measured = unwrap(settings, np.asarray(phases)[order], unit)
-    result["measured"] = dict(zip(settings.tolist(), measured))
-    result["phases"] = compose(result["measured"])
-    return result
+    """Even sampler's phase of all 32 settings: setting 0 through the channel plus the cell's increments."""
+    mode = Mode(low_power)
+    cell = run_cell(mode, environment, f"{mode.prefix}clock_delay_cell")
+    channel = simulate(mode, environment, boost, 0, f"{mode.prefix}clock_delay0")
+    increments = compose(cell["increments"])
+    return {"increments": increments, "measured": cell["increments"], "phases": channel["even"] + increments,
+            "crossing": channel["crossing"],
+            "skew": max(cell["skew"], channel["skew"]), "drift": max(cell["drift"], channel["drift"]),
+            "pulse": min(cell["pulse"], channel["pulse"])}
 
 
 def sampling_phases(header, netlist, folder, corner, vdd, low_power, boost):
     """Even sampler's clock edge after the mean CTLE crossing for settings 0 to 31, in ps, through both channels.
 
-    Setting 0 lies within [0, UI) and the list rises with the setting. At 2 Gb/s the runs step fine codes
-    0 to 7 at tap 0 and every further tap at fine codes 0 and 7. At 1 Gb/s they step every tap at fine
-    codes 0 and 7 only. Each unstepped setting is the phase of its tap's fine code 0 plus its tap's measured
-    range from fine code 0 to 7, shared out in the proportions of the fine line stepped at tap 0 (in equal
-    steps at 1 Gb/s). The temperature is the header's.
+    Setting 0 lies within [0, UI) and the list rises with the setting. Setting 0 is run through both
+    channels, and every other setting adds its increment over setting 0 from the run of the delay cells
+    with static codes. The temperature is the header's.
     """
     environment = {"header": header, "netlist": netlist, "folder": folder, "corner": corner, "vdd": float(vdd)}
     result = measure_line(bool(low_power), environment, int(boost))
@@ -388,43 +455,40 @@ def sampling_phases(header, netlist, folder, corner, vdd, low_power, boost):
 
 
 def confirm(result, low_power, environment, boost):
-    """Best setting of the composed line, measured on its own where it was not stepped."""
-    unit = Run(low_power, (0,)).unit_interval
-    phases = result["phases"].copy()
-    best = best_setting(phases, unit)
-    if best not in result["measured"]:
-        run = Run(low_power, (best,))
-        # A single setting leaves too few data edges for a mean crossing, so the stepped run's
-        # crossing is used. Both runs start the same transmitters at the same time.
-        check = simulate(run, environment, boost, run.prefix + "clock_delay_best", result["crossing"])
-        phase = check["even"][0]
-        phases[best] = phase + unit * np.round((phases[best] - phase) / unit)
-        result["skew"] = max(result["skew"], check["skew"])
-        result["drift"] = max(result["drift"], check["drift"])
-        result["pulse"] = min(result["pulse"], check["pulse"])
-    result["phases"], result["best"] = phases, best
-    result["centre_error"] = centre_distance(phases[best], unit)
+    """Best setting of the composed line, run on its own through the clock channel."""
+    mode = Mode(low_power)
+    unit = mode.unit_interval
+    best = best_setting(result["phases"], unit)
+    # The data path stays in, because a clock lane with idle samplers cost no less in this deck.
+    check = simulate(mode, environment, boost, best, f"{mode.prefix}clock_delay_best")
+    composed = result["phases"][best]
+    confirmed = check["even"] + unit * np.round((composed - check["even"]) / unit)
+    result = dict(result, best=best, confirmed=float(confirmed), compose_error=float(composed - confirmed))
+    result["skew"] = max(result["skew"], check["skew"])
+    result["drift"] = max(result["drift"], check["drift"])
+    result["pulse"] = min(result["pulse"], check["pulse"])
+    result["centre_error"] = centre_distance(confirmed, unit)
     return result
 
 
 def report(low_power, result):
-    prefix = "lp_" if low_power else ""
-    measured = result["measured"]
-    fine = [measured[code] for code in range(FINE_CODES) if code in measured]
+    """Figures of one mode. The line's steps come from the cell run alone, the centre error from the best
+    setting run through the channel."""
+    prefix = Mode(low_power).prefix
+    increments = result["increments"]
+    step_max, _, span = line_figures(increments[:FINE_CODES])
+    _, step_min, total = line_figures(increments)
     lines = []
-    if len(fine) == FINE_CODES:
-        step_max, _, span = line_figures(fine)
+    if set(range(FINE_CODES)) <= set(result["measured"]):
         lines.append(f"{prefix}step_max_ps = {step_max * 1e12:.2f}")
-    else:
-        span = measured[FINE_CODES - 1] - measured[0]
-    _, step_min, total = line_figures(result["phases"])
     lines += [f"{prefix}range_ps = {span * 1e12:.2f}", f"{prefix}step_min_ps = {step_min * 1e12:.2f}",
               f"{prefix}span_ps = {total * 1e12:.2f}"]
     for tap in range(1, TAPS):
-        gap = measured[FINE_CODES * tap] - measured[FINE_CODES * tap - 1]
+        gap = increments[FINE_CODES * tap] - increments[FINE_CODES * tap - 1]
         lines.append(f"{prefix}carry{tap}_ps = {gap * 1e12:.2f}")
     best = result["best"]
     lines += [f"{prefix}centre_error_ps = {result['centre_error'] * 1e12:.2f}",
+              f"{prefix}compose_error_ps = {result['compose_error'] * 1e12:.2f}",
               f"{prefix}best_setting = {best}", f"{prefix}best_delay_coarse = {best // FINE_CODES}",
               f"{prefix}best_delay = {best % FINE_CODES}",
               f"{prefix}skew_ps = {result['skew'] * 1e12:.2f}",

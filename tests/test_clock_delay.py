@@ -11,6 +11,8 @@ import measure  # noqa: E402
 
 VDD = 1.2
 UNIT = 500e-12
+FINE_AND_ENDS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 15, 16, 23, 24, 31)
+ENDS = (0, 7, 8, 15, 16, 23, 24, 31)
 
 
 def square(time, delay, period, edge=40e-12, high=VDD):
@@ -21,24 +23,6 @@ def square(time, delay, period, edge=40e-12, high=VDD):
     return high * (rising - falling)
 
 
-def table_for(run, latencies, data_delay=40e-12, skew=0.0):
-    """Signals of a clean run: each slot holds its own clock latency."""
-    time = np.arange(0.0, run.stop_time, 2e-12)
-    clk = np.zeros_like(time)
-    clkb = np.zeros_like(time)
-    # each latency takes over a third of a period into its slot, clear of the measured period before it
-    for index, latency in enumerate(latencies):
-        start = run.slot_start(index) + run.period / 3 if index else 0.0
-        slot = (time >= start) & (time < run.slot_start(index + 1) + run.period / 3)
-        clk[slot] = square(time[slot], latency, run.period)
-        clkb[slot] = VDD - square(time[slot], latency + skew, run.period)
-    # data toggles on a fixed pattern with bit boundaries at whole UIs, and the CTLE follows it late
-    unit = run.unit_interval
-    pattern = np.array([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 1])
-    bit = pattern[np.floor((time - data_delay) / unit).astype(int) % pattern.size]
-    return {"time": time, "clk_out": clk, "clkb_out": clkb, "ctle": np.where(bit == 1, 0.2, -0.2)}
-
-
 def line(settings, start=300e-12, fine_step=30e-12, carry=45e-12):
     """A delay line of even fine steps whose taps sit one fine range plus one carry apart."""
     settings = np.asarray(settings)
@@ -46,11 +30,32 @@ def line(settings, start=300e-12, fine_step=30e-12, carry=45e-12):
     return start + tap * (7 * fine_step + carry) + fine * fine_step
 
 
+def cell_table(window, latencies, skew=0.0):
+    """Columns of a cell run whose copies hold fixed latencies from the first clock edge."""
+    time = np.arange(0.0, window.stop_time, 2e-12)
+    table = {"time": time}
+    for index, latency in enumerate(latencies):
+        table[f"clk{index}_out"] = square(time, latency, window.mode.period)
+        table[f"clkb{index}_out"] = VDD - square(time, latency + skew, window.mode.period)
+    return table
+
+
+def channel_table(window, latency, data_delay=40e-12, skew=0.0):
+    """clk, clkb and a CTLE output that toggles on a fixed pattern with bit boundaries at whole UIs."""
+    time = np.arange(0.0, window.stop_time, 2e-12)
+    unit = window.mode.unit_interval
+    pattern = np.array([1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 1, 0, 0, 1])
+    bit = pattern[np.floor((time - data_delay) / unit).astype(int) % pattern.size]
+    return {"time": time, "clk_out": square(time, latency, window.mode.period),
+            "clkb_out": VDD - square(time, latency + skew, window.mode.period),
+            "ctle": np.where(bit == 1, 0.2, -0.2)}
+
+
 def test_mean_phase_known_answer_and_wrap():
     times = np.arange(20) * UNIT + 120e-12
     assert clock_delay.mean_phase(times, UNIT) == pytest.approx(120e-12)
-    assert clock_delay.mean_phase(np.array([490e-12, 1010e-12]), UNIT) == pytest.approx(0.0, abs=1e-15) or \
-        clock_delay.mean_phase(np.array([490e-12, 1010e-12]), UNIT) == pytest.approx(UNIT, abs=1e-15)
+    wrapped = clock_delay.mean_phase(np.array([490e-12, 1010e-12]), UNIT)
+    assert min(wrapped, UNIT - wrapped) == pytest.approx(0.0, abs=1e-15)
     with pytest.raises(clock_delay.MeasureError):
         clock_delay.mean_phase(times[:3], UNIT, least=4)
 
@@ -62,18 +67,16 @@ def test_centre_distance_either_side_and_wrapped():
     assert clock_delay.centre_distance(265e-12, 1000e-12) == pytest.approx(235e-12)
 
 
-def test_unwrap_recovers_a_line_longer_than_a_unit_interval():
-    settings = sorted(clock_delay.STEPPED)
-    true = line(settings, start=620e-12, fine_step=38e-12, carry=50e-12)
-    result = clock_delay.unwrap(settings, np.mod(true, UNIT), UNIT)
-    assert result == pytest.approx(true - UNIT, abs=1e-15)
-
-
-def test_unwrap_of_the_low_power_taps():
-    settings = sorted(clock_delay.LP_STEPPED)
-    true = line(settings, start=900e-12, fine_step=35e-12)
-    result = clock_delay.unwrap(settings, np.mod(true, 1e-9), 1e-9)
+def test_unwrap_recovers_a_line_longer_than_a_period():
+    true = line(FINE_AND_ENDS, start=0.0, fine_step=38e-12, carry=50e-12)
+    result = clock_delay.unwrap(FINE_AND_ENDS, np.mod(true, 1e-9), 1e-9)
     assert result == pytest.approx(true, abs=1e-15)
+
+
+def test_unwrap_of_the_tap_ends_only():
+    true = line(ENDS, start=900e-12, fine_step=35e-12)
+    result = clock_delay.unwrap(ENDS, np.mod(true, UNIT), UNIT)
+    assert result == pytest.approx(true - UNIT, abs=1e-15)
 
 
 def test_unwrap_rejects_falling_or_missing_settings():
@@ -85,22 +88,16 @@ def test_unwrap_rejects_falling_or_missing_settings():
         clock_delay.unwrap([0, 1, 2], [0.1e-9, 0.2e-9], UNIT)
 
 
-@pytest.mark.parametrize("runs", [clock_delay.STEPPED_RUNS, clock_delay.LP_STEPPED_RUNS])
-def test_steps_only_add_load(runs):
-    for settings in runs:
-        for before, after in zip(settings, settings[1:]):
-            adds = after & before == before
-            fine_step = after == before + 1 and after // 8 == before // 8
-            assert after > before and (adds or fine_step), (before, after)
-    every = sum(runs, ())
-    assert len(every) == len(set(every))
+@pytest.mark.parametrize("low_power", [False, True])
+def test_cell_settings_cover_the_figures(low_power):
+    settings = clock_delay.Mode(low_power).cell_settings
+    assert settings[0] == 0 and list(settings) == sorted(set(settings))
+    assert set(range(8)) <= set(settings) or low_power
     for tap in range(4):
-        assert 8 * tap in every and 8 * tap + 7 in every
-    assert set(range(8)) <= set(sum(clock_delay.STEPPED_RUNS, ()))
+        assert 8 * tap in settings and 8 * tap + 7 in settings
 
 
 def test_compose_keeps_measured_and_scales_the_fine_shape():
-    settings = clock_delay.STEPPED
     # tap 0 has an uneven fine line; tap 2 is 10 % longer than tap 0
     fine = np.array([0, 28, 61, 90, 120, 148, 181, 210]) * 1e-12
     measured = {code: 300e-12 + fine[code] for code in range(8)}
@@ -111,20 +108,19 @@ def test_compose_keeps_measured_and_scales_the_fine_shape():
         measured[8 * tap + 7] = base + scale * fine[7]
     phases = clock_delay.compose(measured)
     assert phases.size == 32
-    for setting in settings:
+    for setting in FINE_AND_ENDS:
         assert phases[setting] == pytest.approx(measured[setting])
     assert phases[10] == pytest.approx(560e-12 + 61e-12)
     assert phases[19] == pytest.approx(820e-12 + 1.1 * 90e-12)
 
 
-def test_compose_is_straight_where_tap_0_was_not_stepped():
-    measured = {setting: value for setting, value in zip(clock_delay.LP_STEPPED, line(clock_delay.LP_STEPPED))}
-    phases = clock_delay.compose(measured)
-    assert phases == pytest.approx(line(np.arange(32)))
+def test_compose_is_straight_where_tap_0_was_not_measured():
+    measured = dict(zip(ENDS, line(ENDS)))
+    assert clock_delay.compose(measured) == pytest.approx(line(np.arange(32)))
 
 
 def test_compose_fails_without_a_tap_end():
-    measured = {setting: value for setting, value in zip(clock_delay.LP_STEPPED, line(clock_delay.LP_STEPPED))}
+    measured = dict(zip(ENDS, line(ENDS)))
     del measured[23]
     with pytest.raises(clock_delay.MeasureError):
         clock_delay.compose(measured)
@@ -134,11 +130,9 @@ def test_best_setting_known_answer_tie_and_order():
     phases = line(np.arange(32), start=100e-12)
     # 100 + 30 f for tap 0, so fine code 5 sits at 250 ps, the centre
     assert clock_delay.best_setting(phases, UNIT) == 5
-    reverse = phases[::-1].copy()
-    assert clock_delay.best_setting(reverse, UNIT) == 26
+    assert clock_delay.best_setting(phases[::-1].copy(), UNIT) == 26
     tie = np.linspace(0, 1550e-12, 32)
     tie[3], tie[4] = 230e-12, 270e-12
-    assert clock_delay.best_setting(np.sort(tie), UNIT) in (3, 4)
     assert clock_delay.best_setting(np.sort(tie), UNIT) == int(np.argmin(np.abs(np.sort(tie) - 250e-12)))
 
 
@@ -164,119 +158,92 @@ def test_line_figures_known_answer_in_both_orders():
         clock_delay.line_figures(np.array([0, 30e-12, np.nan]))
 
 
-def test_code_levels_step_each_bit_at_its_slot():
-    run = clock_delay.Run(False, (7, 8, 15))
-    waves = clock_delay.code_levels(run)
-    start1, start2 = run.slot_start(1), run.slot_start(2)
-    assert waves["delay0"].split()[1] == "{vdd*1}"
-    assert f"{start1:.6g} {{vdd*1}}" in waves["delay0"] and f"{start2:.6g} {{vdd*0}}" in waves["delay0"]
-    assert waves["delay_coarse0"].startswith("0 {vdd*0}") and f"{start1:.6g} {{vdd*0}}" in waves["delay_coarse0"]
-    assert "vdd*1" not in waves["delay_coarse1"]
+def test_code_pins_follow_the_setting_bits():
+    # setting 13 is coarse 1, fine 5
+    assert clock_delay.code_pins(13) == "vdd 0 vdd vdd 0"
+    assert clock_delay.code_pins(0) == "0 0 0 0 0"
+    assert clock_delay.code_pins(31) == "vdd vdd vdd vdd vdd"
 
 
-def test_runs_hold_each_setting_past_the_retiming():
-    normal, low_power = clock_delay.Run(False, (0, 1)), clock_delay.Run(True, (0, 1))
-    assert normal.hold_periods == 4 and low_power.hold_periods == 3
-    assert normal.slot_start(0) == pytest.approx(13e-9) and low_power.slot_start(0) == pytest.approx(14e-9)
-    assert normal.window(1) == pytest.approx((20e-9, 21e-9))
+def netlist(tmp_path):
+    ports = __import__("lane").PORTS
+    text = "".join(f".subckt {cell} {ports[cell]}\n.ends\n" for cell in clock_delay.CELLS)
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return {"header": str(tmp_path / "header.spice"), "netlist": str(path), "corner": "tt", "vdd": VDD}
 
 
-def test_analyse_recovers_phases_and_skew():
-    run = clock_delay.Run(False, clock_delay.STEPPED)
-    latencies = line(run.settings, start=410e-12)
-    result = clock_delay.analyse(table_for(run, latencies, skew=4e-12), run, VDD)
-    # clk crosses half swing 20 ps into its edge, 40 ps after the data's crossing
-    assert result["even"] == pytest.approx(np.mod(latencies + 20e-12 - 40e-12, UNIT), abs=0.5e-12)
-    assert result["odd"] == pytest.approx(np.mod(latencies + 24e-12 - 40e-12, UNIT), abs=0.5e-12)
-    assert result["skew"] == pytest.approx(4e-12, abs=0.5e-12)
-    assert result["pulse"] < 500e-12
+def test_cell_deck_holds_one_static_copy_a_setting(tmp_path):
+    window = clock_delay.Window(clock_delay.Mode(False), 4e-9, 3)
+    text = clock_delay.cell_deck(window.mode, window, netlist(tmp_path), (0, 5, 31))
+    copies = [line for line in text.splitlines() if line.startswith("xdelay")]
+    assert len(copies) == 3
+    assert copies[0].startswith("xdelay0 cmos_p cmos_n clk0 clkb0 0 0 0 0 0 lp_mode ib_delay_cell ")
+    assert copies[1].startswith("xdelay1 in_p1 in_n1 clk1 clkb1 vdd 0 vdd 0 0 lp_mode ib_delay1 ")
+    assert copies[2].startswith("xdelay2 in_p2 in_n2 clk2 clkb2 vdd vdd vdd vdd vdd lp_mode ib_delay2 ")
+    assert "fbias2 ib_delay2 0 vsense 1" in text and "ecopy_n1 in_n1 0 cmos_n 0 1" in text
+    assert "vsense ib_delay_cell ib_delay 0" in text and "pwl" not in text.lower().replace("pwl(", "")
+    assert f".tran 2p {window.stop_time:.6g}" in text
 
 
-def test_drift_known_answer_and_missing_edge():
-    run = clock_delay.Run(False, (0, 1))
-    time = np.arange(0.0, run.stop_time, 2e-12)
-    clk = square(time, 300e-12, run.period)
-    # setting 1 moves its last edge 7 ps later than the edge one period before
-    late = time >= run.window(1)[0] - 0.2e-9
-    clk[late] = square(time[late], 307e-12, run.period)
-    table = {"time": time, "clk": clk}
-    assert clock_delay.drift(table, run, VDD) == pytest.approx(7e-12, abs=0.5e-12)
-    table["clk"] = np.where(time > run.window(0)[0] - 0.3e-9, 0.0, clk)
+def test_cell_deck_needs_setting_0_first(tmp_path):
+    window = clock_delay.Window(clock_delay.Mode(True), 4e-9, 3)
     with pytest.raises(clock_delay.MeasureError):
-        clock_delay.drift(table, run, VDD)
+        clock_delay.cell_deck(window.mode, window, netlist(tmp_path), (7, 0))
 
 
-def test_analyse_sees_a_late_data_path():
-    run = clock_delay.Run(True, clock_delay.LP_STEPPED)
-    latencies = line(run.settings, start=400e-12)
-    result = clock_delay.analyse(table_for(run, latencies, data_delay=250e-12), run, VDD)
-    assert result["even"] == pytest.approx(np.mod(latencies + 20e-12 - 250e-12, 1e-9), abs=0.5e-12)
+def test_analyse_cell_gives_increments_over_setting_0():
+    window = clock_delay.Window(clock_delay.Mode(False), 3e-9, 3)
+    latencies = line(FINE_AND_ENDS, start=420e-12, fine_step=37e-12, carry=52e-12)
+    result = clock_delay.analyse_cell(cell_table(window, latencies, skew=3e-12), window, VDD, FINE_AND_ENDS)
+    expected = latencies - latencies[0]
+    # setting 31 lies more than one period after setting 0
+    assert expected[-1] > window.mode.period
+    assert list(result["increments"]) == list(FINE_AND_ENDS)
+    assert list(result["increments"].values()) == pytest.approx(expected, abs=0.2e-12)
+    assert result["skew"] == pytest.approx(3e-12, abs=0.5e-12)
+    assert result["drift"] == pytest.approx(0.0, abs=0.2e-12)
+    assert result["pulse"] == pytest.approx(500e-12, abs=4e-12)
 
 
-def test_analyse_tells_clk_from_clkb():
-    run = clock_delay.Run(False, (0, 1, 2))
-    latencies = np.array([250, 281, 313]) * 1e-12
-    table = table_for(run, latencies)
-    table["clk_out"], table["clkb_out"] = table["clkb_out"], table["clk_out"]
-    result = clock_delay.analyse(table, run, VDD)
-    assert result["even"] == pytest.approx(np.mod(latencies + 520e-12 - 40e-12, UNIT), abs=0.5e-12)
-    assert result["even"] != pytest.approx(result["odd"] + 100e-12, abs=1e-12)
+def test_analyse_cell_sees_a_late_setting_0_as_a_falling_line():
+    window = clock_delay.Window(clock_delay.Mode(True), 4e-9, 2)
+    latencies = np.array([500, 440, 530]) * 1e-12
+    result = clock_delay.analyse_cell(cell_table(window, latencies), window, VDD, (0, 1, 2))
+    assert list(result["increments"].values()) == pytest.approx([0.0, -60e-12, 30e-12], abs=0.2e-12)
 
 
-def test_analyse_fails_when_an_edge_or_the_data_is_missing():
-    run = clock_delay.Run(False, (0, 1, 2))
-    table = table_for(run, np.array([250, 281, 313]) * 1e-12)
-    stopped = dict(table)
-    stopped["clk_out"] = np.where(table["time"] > run.window(2)[0] - 0.3e-9, 0.0, table["clk_out"])
+def test_analyse_cell_fails_loudly_on_a_stopped_copy():
+    window = clock_delay.Window(clock_delay.Mode(False), 3e-9, 3)
+    table = cell_table(window, line(ENDS))
+    table["clk5_out"] = np.where(table["time"] > 4e-9, 0.0, table["clk5_out"])
+    with pytest.raises(clock_delay.MeasureError, match="setting 23"):
+        clock_delay.analyse_cell(table, window, VDD, ENDS)
+    del table["clkb2_out"]
+    with pytest.raises(clock_delay.MeasureError, match="setting 8"):
+        clock_delay.analyse_cell(table, window, VDD, ENDS)
+
+
+def test_steady_edges_need_every_period_to_the_end():
+    window = clock_delay.Window(clock_delay.Mode(False), 2e-9, 4)
+    time = np.arange(0.0, window.stop_time, 2e-12)
+    table = {"time": time, "clk": square(time, 300e-12, 1e-9)}
+    edges = clock_delay.steady_edges(table, "clk", VDD, window)
+    assert edges == pytest.approx(np.array([2.32, 3.32, 4.32, 5.32]) * 1e-9, abs=1e-12)
+    gap = dict(table, clk=np.where((time > 3.1e-9) & (time < 4.1e-9), 0.0, table["clk"]))
     with pytest.raises(clock_delay.MeasureError):
-        clock_delay.analyse(stopped, run, VDD)
-    flat = dict(table)
-    flat["ctle"] = np.full_like(table["time"], -0.2)
+        clock_delay.steady_edges(gap, "clk", VDD, window)
+    stopped = dict(table, clk=np.where(time > 4.5e-9, 0.0, table["clk"]))
     with pytest.raises(clock_delay.MeasureError):
-        clock_delay.analyse(flat, run, VDD)
+        clock_delay.steady_edges(stopped, "clk", VDD, window)
 
 
-def test_confirm_measures_an_unstepped_best(monkeypatch):
-    phases = line(np.arange(32), start=435e-12)
-    measured = {setting: phases[setting] for setting in clock_delay.STEPPED}
-    result = {"measured": measured, "phases": clock_delay.compose(measured), "skew": 3e-12, "pulse": 480e-12,
-              "drift": 0.2e-12, "crossing": 123e-12}
-    # setting 10 lies at 435 + 255 + 60 = 750 ps, one UI past the centre
-    assert clock_delay.best_setting(result["phases"], UNIT) == 10
-    calls = []
-
-    def fake(run, environment, boost, name, crossing=None):
-        assert crossing == pytest.approx(123e-12)
-        calls.append(run.settings)
-        return {"even": np.array([262e-12]), "odd": np.array([263e-12]), "skew": 6e-12, "pulse": 470e-12,
-                "drift": 0.1e-12}
-
-    monkeypatch.setattr(clock_delay, "simulate", fake)
-    confirmed = clock_delay.confirm(result, False, {}, 3)
-    assert calls == [(10,)]
-    assert confirmed["best"] == 10
-    assert confirmed["phases"][10] == pytest.approx(762e-12)
-    assert confirmed["centre_error"] == pytest.approx(12e-12)
-    assert confirmed["skew"] == pytest.approx(6e-12) and confirmed["pulse"] == pytest.approx(470e-12)
-    assert confirmed["drift"] == pytest.approx(0.2e-12)
-
-
-def test_confirm_skips_a_stepped_best(monkeypatch):
-    phases = line(np.arange(32), start=100e-12)
-    measured = {setting: phases[setting] for setting in clock_delay.STEPPED}
-    result = {"measured": measured, "phases": clock_delay.compose(measured), "skew": 3e-12, "pulse": 480e-12}
-    monkeypatch.setattr(clock_delay, "simulate", lambda *arguments: pytest.fail("no run expected"))
-    confirmed = clock_delay.confirm(result, False, {}, 3)
-    assert confirmed["best"] == 5 and confirmed["centre_error"] == pytest.approx(0.0, abs=1e-15)
-
-
-def test_missing_or_garbled_log_fails(tmp_path):
-    with pytest.raises(measure.MeasureError):
-        measure.read_table(tmp_path / "clock_delay.dat")
-    garbled = tmp_path / "garbled.dat"
-    garbled.write_text("time clk_out\n0 0.1\n1e-12 nan-ish\n")
-    with pytest.raises(measure.MeasureError):
-        measure.read_table(garbled)
+def test_drift_known_answer():
+    edges = np.array([0.0, 1000, 2007, 3005]) * 1e-12
+    assert clock_delay.drift(edges, 1e-9) == pytest.approx(7e-12)
+    assert clock_delay.drift(edges[::-1].copy() * -1, 1e-9) == pytest.approx(7e-12)
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.drift(edges[:1], 1e-9)
 
 
 def test_shortest_pulse_finds_a_runt_after_the_start_only():
@@ -286,25 +253,133 @@ def test_shortest_pulse_finds_a_runt_after_the_start_only():
     clk[(time > 1.6e-9) & (time < 1.65e-9)] = VDD
     table = {"time": time, "clk": clk, "clkb": VDD - square(time, 0.0, 1e-9)}
     # the gap from the falling edge at 6.52 ns to the runt is the shortest
-    assert clock_delay.shortest_pulse(table, VDD, 3e-9) == pytest.approx(80.5e-12, abs=2e-12)
-    assert clock_delay.shortest_pulse(table, VDD, 0.5e-9) < 60e-12
+    assert clock_delay.shortest_pulse(table, ("clk", "clkb"), VDD, 3e-9) == pytest.approx(80.5e-12, abs=2e-12)
+    assert clock_delay.shortest_pulse(table, ("clk", "clkb"), VDD, 0.5e-9) < 60e-12
 
 
-def test_measure_line_joins_its_runs(monkeypatch):
-    true = line(np.arange(32), start=620e-12, fine_step=38e-12, carry=50e-12)
-    names = []
+def test_analyse_recovers_phases_and_skew():
+    window = clock_delay.Window(clock_delay.Mode(False), 8e-9, 4)
+    result = clock_delay.analyse(channel_table(window, 410e-12, skew=4e-12), window, VDD)
+    # clk crosses half swing 20 ps into its edge, 40 ps after the data's crossing
+    assert result["even"] == pytest.approx(np.mod(410e-12 + 20e-12 - 40e-12, UNIT), abs=1e-12)
+    assert result["odd"] == pytest.approx(np.mod(410e-12 + 24e-12 - 40e-12, UNIT), abs=1e-12)
+    assert result["skew"] == pytest.approx(4e-12, abs=0.5e-12)
 
-    def fake(run, environment, boost, name, crossing=None):
-        names.append(name)
-        index = len(names)
-        assert crossing == (None if index == 1 else pytest.approx(1e-12))
-        return {"even": np.mod(true[list(run.settings)], UNIT), "crossing": crossing or 1e-12, "skew": 2e-12 * index,
-                "drift": 0.1e-12 * index, "pulse": 500e-12 - 10e-12 * index}
+
+def test_analyse_sees_a_late_data_path_and_a_given_crossing():
+    window = clock_delay.Window(clock_delay.Mode(True), 20e-9, 3)
+    table = channel_table(window, 400e-12, data_delay=250e-12)
+    assert clock_delay.analyse(table, window, VDD)["even"] == pytest.approx(170e-12, abs=0.5e-12)
+    given = clock_delay.analyse(table, window, VDD, crossing=100e-12)
+    assert given["even"] == pytest.approx(320e-12, abs=0.5e-12)
+
+
+def test_analyse_tells_clk_from_clkb():
+    window = clock_delay.Window(clock_delay.Mode(False), 8e-9, 4)
+    table = channel_table(window, 250e-12)
+    table["clk_out"], table["clkb_out"] = table["clkb_out"], table["clk_out"]
+    result = clock_delay.analyse(table, window, VDD)
+    assert result["even"] == pytest.approx(np.mod(250e-12 + 520e-12 - 40e-12, UNIT), abs=1e-12)
+
+
+def test_analyse_fails_when_an_edge_or_the_data_is_missing():
+    window = clock_delay.Window(clock_delay.Mode(False), 8e-9, 4)
+    table = channel_table(window, 250e-12)
+    stopped = dict(table, clk_out=np.where(table["time"] > 10.4e-9, 0.0, table["clk_out"]))
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.analyse(stopped, window, VDD)
+    flat = dict(table, ctle=np.full_like(table["time"], -0.2))
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.analyse(flat, window, VDD)
+
+
+def test_measure_line_adds_the_increments_to_setting_0(monkeypatch):
+    increments = line(np.arange(32), start=0.0, fine_step=38e-12, carry=50e-12)
+    cell = {"increments": dict(zip(ENDS, increments[list(ENDS)])), "skew": 2e-12, "drift": 0.3e-12,
+            "pulse": 490e-12}
+    channel = {"even": 140e-12, "odd": 142e-12, "crossing": 11e-12, "skew": 5e-12,
+               "drift": 0.1e-12, "pulse": 495e-12}
+    calls = []
+    monkeypatch.setattr(clock_delay, "run_cell", lambda mode, environment, name: calls.append(name) or cell)
+
+    def fake(mode, environment, boost, setting, name):
+        calls.append(name)
+        assert setting == 0
+        return channel
 
     monkeypatch.setattr(clock_delay, "simulate", fake)
-    result = clock_delay.measure_line(False, {}, 3)
-    assert names == ["clock_delay0", "clock_delay1", "clock_delay2"]
-    assert result["phases"] == pytest.approx(true - UNIT, abs=1e-15)
-    assert result["crossing"] == pytest.approx(1e-12)
-    assert result["skew"] == pytest.approx(6e-12) and result["pulse"] == pytest.approx(470e-12)
-    assert result["drift"] == pytest.approx(0.3e-12)
+    result = clock_delay.measure_line(True, {}, 0)
+    assert calls == ["lp_clock_delay_cell", "lp_clock_delay0"]
+    assert result["phases"] == pytest.approx(140e-12 + increments, abs=1e-15)
+    assert result["skew"] == pytest.approx(5e-12) and result["pulse"] == pytest.approx(490e-12)
+    assert result["drift"] == pytest.approx(0.3e-12) and result["crossing"] == pytest.approx(11e-12)
+
+
+def test_confirm_reports_the_composed_minus_the_confirmed_phase(monkeypatch):
+    increments = line(np.arange(32), start=0.0)
+    phases = 435e-12 + increments
+    result = {"increments": increments, "phases": phases, "crossing": 123e-12, "skew": 3e-12, "pulse": 480e-12,
+              "drift": 0.2e-12}
+    # setting 10 lies at 435 + 255 + 60 = 750 ps, one UI past the centre
+    assert clock_delay.best_setting(phases, UNIT) == 10
+    calls = []
+
+    def fake(mode, environment, boost, setting, name):
+        calls.append((setting, name))
+        return {"even": 256e-12, "odd": 257e-12, "skew": 6e-12, "pulse": 470e-12, "drift": 0.1e-12}
+
+    monkeypatch.setattr(clock_delay, "simulate", fake)
+    confirmed = clock_delay.confirm(result, False, {}, 3)
+    assert calls == [(10, "clock_delay_best")]
+    assert confirmed["best"] == 10 and confirmed["confirmed"] == pytest.approx(756e-12)
+    assert confirmed["compose_error"] == pytest.approx(-6e-12)
+    assert confirmed["centre_error"] == pytest.approx(6e-12)
+    assert confirmed["phases"] == pytest.approx(phases)
+    assert confirmed["skew"] == pytest.approx(6e-12) and confirmed["pulse"] == pytest.approx(470e-12)
+
+
+def test_report_names_and_line_figures():
+    increments = line(np.arange(32), start=0.0, fine_step=30e-12, carry=45e-12)
+    result = {"increments": increments, "phases": 100e-12 + increments, "best": 5, "centre_error": 2e-12,
+              "compose_error": -1.5e-12, "skew": 3e-12, "drift": 0.4e-12, "pulse": 490e-12,
+              "measured": dict(zip(FINE_AND_ENDS, increments[list(FINE_AND_ENDS)]))}
+    lines = dict(line.split(" = ") for line in clock_delay.report(True, result))
+    assert lines["lp_step_max_ps"] == "30.00" and lines["lp_range_ps"] == "210.00"
+    assert lines["lp_step_min_ps"] == "30.00" and lines["lp_carry2_ps"] == "45.00"
+    assert lines["lp_span_ps"] == "975.00" and lines["lp_compose_error_ps"] == "-1.50"
+    assert lines["lp_best_delay_coarse"] == "0" and lines["lp_best_delay"] == "5"
+    assert lines["lp_phase_setting31_ps"] == "1075.00" and len(lines) == 15 + 32
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "cell.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time clk0_out\n0 0.1\n1e-12 nan-ish\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(garbled)
+
+
+def test_report_leaves_out_the_step_of_an_unmeasured_fine_line():
+    increments = line(np.arange(32), start=0.0)
+    result = {"increments": increments, "phases": increments, "best": 8, "centre_error": 0.0, "compose_error": 0.0,
+              "skew": 0.0, "drift": 0.0, "pulse": 500e-12, "measured": dict(zip(ENDS, increments[list(ENDS)]))}
+    lines = dict(line.split(" = ") for line in clock_delay.report(False, result))
+    assert "step_max_ps" not in lines and lines["range_ps"] == "210.00" and lines["best_setting"] == "8"
+
+
+def test_crossing_phase_cancels_an_offset_for_an_odd_count():
+    window = clock_delay.Window(clock_delay.Mode(False), 8e-9, 2)
+    time = np.arange(0.0, 12e-9, 1e-12)
+    # bits toggle every UI from 4.5 ns, rising crossings 30 ps late and falling ones 30 ps early
+    ctle = np.full_like(time, -0.2)
+    edges = [4.5e-9 + index * UNIT for index in range(7)]
+    for index, edge in enumerate(edges):
+        shift = 30e-12 if index % 2 == 0 else -30e-12
+        ctle[time >= edge + shift] = 0.2 if index % 2 == 0 else -0.2
+    table = {"time": time, "ctle": ctle}
+    assert clock_delay.crossing_phase(table, window) == pytest.approx(0.0, abs=1e-12) or \
+        clock_delay.crossing_phase(table, window) == pytest.approx(UNIT, abs=1e-12)
+    flat = {"time": time, "ctle": np.where(time > 4.5e-9, 0.2, -0.2)}
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.crossing_phase(flat, window)
