@@ -47,9 +47,6 @@ CHANNEL_PERIODS = {False: 4, True: 3}
 # Against a 5 ps cap every phase reads about 3 ps late and the steps agree within 0.5 ps.
 MAX_STEP = 20e-12
 
-# KLU gave the same edges as the default solver within 0.01 ps on the channel run at tt.
-SOLVER = ".option klu"
-
 # the samplers, the demux and their clock wiring, as seen by clk and clkb of each copy
 CELL_LOAD = 150e-15
 
@@ -297,7 +294,7 @@ def cell_deck(mode, window, environment, settings):
                   f"xload_clkb{index} clkb{index} 0 cparasitic c={CELL_LOAD:g}"]
 
     names = [f"clk{index}" for index in range(len(settings))] + [f"clkb{index}" for index in range(len(settings))]
-    lines += ["", ".option rshunt=1e8", SOLVER, ".save " + " ".join(f"v({name})" for name in names),
+    lines += ["", ".option rshunt=1e8", ".save " + " ".join(f"v({name})" for name in names),
               f".tran 2p {window.stop_time:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run"]
     lines += [f"let {name}_out = v({name})" for name in names]
@@ -394,7 +391,7 @@ def deck(window, environment, boost, setting):
 
     # The starved stages sit near mid-rail at the operating point, where gmin stepping fails without a
     # shunt. 100 Mohm to ground on every node draws 12 nA at most.
-    lines += ["", ".option rshunt=1e8", SOLVER, ".save v(clk) v(clkb) v(ctle_p) v(ctle_n)",
+    lines += ["", ".option rshunt=1e8", ".save v(clk) v(clkb) v(ctle_p) v(ctle_n)",
               f".tran 2p {window.stop_time:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let ctle = v(ctle_p) - v(ctle_n)",
