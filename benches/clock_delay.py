@@ -144,11 +144,15 @@ def drift(edges, period):
 
 
 def skew(table, clock, inverse, vdd, window):
-    """Worst time between opposite edges of a clock and its complement in the measured periods."""
+    """Worst time from an edge of a clock in the measured periods to the nearest opposite edge of its complement."""
     worst = 0.0
     for direction in (+1, -1):
+        # an edge in the last quarter period can lose its partner to the end of the run
         edges = steady_edges(table, clock, vdd, window, direction)
-        others = steady_edges(table, inverse, vdd, window, -direction)
+        edges = edges[edges < window.stop_time - window.mode.period / 4]
+        others = measure.crossings(table["time"], table[inverse], vdd / 2, -direction)
+        if not others.size:
+            raise MeasureError(f"{inverse} has no edges")
         worst = max(worst, max(float(np.min(np.abs(others - edge))) for edge in edges))
     return worst
 

@@ -120,7 +120,7 @@ Short clock phase at a coarse carry (open)
 Lost clock edges at a coarse carry at ss (open)
    At ss the same carry loses clock edges. In a run of the clock_delay deck that holds setting 15 and then steps to 16 (ss, 125 C, 2026-12-20) the clock period grew to 1147 and 1357 ps after the step, and clk then had no rising edge for the last 1.4 ns of the run. In the full bench, which stepped in rising order, the gap reached 2531 ps at 125 C, and at -40 C clk also had no rising edge in the measured period of setting 16. Setting 16 held from the start runs clean at ss (periods within 1 ps of 1000 ps at 125 C and -40 C), so the retiming flop shared by stage 5 and the other side's stage 6 switches in time once the code is still, and the fault lies in the carry itself. The logic steps through 15 to 16 during training, so the line can drop a clk edge at ss while the delay search runs. The fix proposed for the short phase above applies here too.
 
-   Stepping the taps in Gray order (0, 1, 3, 2) so that no step changed a fine and a coarse bit together did not help, because large removals of load fail too. In that bench run at ss (2026-12-20) the step from 31 to 23, which removes coarse bit 0, left a 2726 ps gap between clk rising edges at 125 C. The step from 15 to 8, which removes seven fine units, gave one period of 562 ps at 125 C and 700 ps at -40 C, and after the step from 23 to 16 at -40 C clk had no rising edge in the measured period of setting 16. Steps that only add load passed at both temperatures (7 to 15, 8 to 24, 24 to 31), and so did the single fine steps from 0 to 7. The clock_delay bench therefore measures in three runs, (0 to 7, 15, 31), (8, 24) and (16, 23), each of which starts settled at its first setting and only adds load.
+   Stepping the taps in Gray order (0, 1, 3, 2) so that no step changed a fine and a coarse bit together did not help, because large removals of load fail too. In that bench run at ss (2026-12-20) the step from 31 to 23, which removes coarse bit 0, left a 2726 ps gap between clk rising edges at 125 C. The step from 15 to 8, which removes seven fine units, gave one period of 562 ps at 125 C and 700 ps at -40 C, and after the step from 23 to 16 at -40 C clk had no rising edge in the measured period of setting 16. Steps that only add load passed at both temperatures (7 to 15, 8 to 24, 24 to 31), and so did the single fine steps from 0 to 7. The clock_delay bench then measured in three runs, (0 to 7, 15, 31), (8, 24) and (16, 23), each of which started settled at its first setting and only added load. It now holds every setting static (see below), so the carry is left to a bench that changes the code.
 
 Slow settling after a tap step at ss (open)
    With the three runs that only add load, the clock_delay deck ran through every setting at ss (2026-12-20). The first run of each mode and the later runs were made by separate invocations of the bench code, so these figures did not come from one signoff run.
@@ -139,7 +139,7 @@ Slow settling after a tap step at ss (open)
    shortest_pulse_ps             468.36        486.81        995.80
    ============================  ============  ============  ============
 
-   The carry from 23 to 24 at 125 C (0.9 ps) fails delay_monotonic, but it is not trusted. After the steps from 8 to 24 and from 16 to 23 the loads take effect only in the third or fourth period, so setting 23 is read on the first edge after the jump and setting 24 on an edge still 8.6 ps (125 C) and 16.9 ps (-40 C) off a steady period. Holding the large steps longer, and checking the reading against one more period, has not been tried.
+   The carry from 23 to 24 at 125 C (0.9 ps) fails delay_monotonic, but it is not trusted. After the steps from 8 to 24 and from 16 to 23 the loads take effect only in the third or fourth period, so setting 23 is read on the first edge after the jump and setting 24 on an edge still 8.6 ps (125 C) and 16.9 ps (-40 C) off a steady period. Holding the large steps longer, and checking the reading against one more period, has not been tried. With static codes the carry from 23 to 24 at ss and 125 C is 28.8 ps (cell run of 20 ns, 2026-12-20), so the 0.9 ps came from the step and not from the line.
 
 Fine step tracks the process corner (open)
    In the delay cell alone the fine step is 19.4 ps at ff and 37 ps at ss, a ratio of 1.9 that sharp stage inputs did not change, so the line cannot hold a step under 40 ps at ss and a range of 175 ps at ff together. In the clock_delay bench the fine range is 134.1 ps at ff (-40 C) and 240.9 ps at ss (125 C) with a largest step of 39.1 ps, so the step and range rows at ss are met only just. The cause has not been found. The mirror ratio and the cmim and supply corners account for about 1.1 of it.

@@ -383,3 +383,12 @@ def test_crossing_phase_cancels_an_offset_for_an_odd_count():
     flat = {"time": time, "ctle": np.where(time > 4.5e-9, 0.2, -0.2)}
     with pytest.raises(clock_delay.MeasureError):
         clock_delay.crossing_phase(flat, window)
+
+
+def test_skew_takes_the_partner_edge_from_before_the_window():
+    window = clock_delay.Window(clock_delay.Mode(False), 3e-9, 3)
+    time = np.arange(0.0, window.stop_time, 1e-12)
+    # clk rises 6 ps after the window opens, and clkb falls 9 ps before clk
+    table = {"time": time, "clk": square(time, -14e-12, 1e-9), "clkb": VDD - square(time, -23e-12, 1e-9)}
+    assert clock_delay.skew(table, "clk", "clkb", VDD, window) == pytest.approx(9e-12, abs=0.5e-12)
+    assert clock_delay.skew(table, "clkb", "clk", VDD, window) == pytest.approx(9e-12, abs=0.5e-12)
