@@ -28,16 +28,15 @@ FINE_CODES = 8
 TAPS = SETTINGS // FINE_CODES
 
 # Settings of the delay cell runs, one copy of the cell each, with setting 0 first. Each copy costs
-# as much as a fifth of the channel run, so only the fine line at tap 0 and the ends of every tap are
+# about a quarter of a channel run, so only the fine line at tap 0 and the ends of every tap are
 # run, and in lp_mode only the tap ends, as compose() needs.
 CELL_SETTINGS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 15, 16, 23, 24, 31)
 LP_CELL_SETTINGS = (0, 7, 8, 15, 16, 23, 24, 31)
 
-# The cell runs have no channel, but the bias node of every copy drifts for tens of ns after the clock
-# starts, most at the heavily loaded settings. Steps between neighbouring settings hold within 0.5 ps
-# from 7 ns at 2 Gb/s and 8 ns at 1 Gb/s on, while the increment of setting 31 still moves by
-# several ps. The channel runs need the 4.3 ns flight, and the sampling edge at setting 0 then holds
-# within 0.5 ps from 11 ns at 2 Gb/s and 14 ns at 1 Gb/s on.
+# The cell runs need no channel, but the loaded settings keep drifting for tens of ns after the clock
+# starts. Steps between neighbouring settings move by at most 1.2 ps after 7 ns, while setting 31 still
+# grows by 0.8 ps a period at 20 ns (see the design notes). The channel runs wait out the 4.3 ns flight,
+# and the edge of setting 0 then holds within 0.5 ps from 11 ns at 2 Gb/s and 14 ns at 1 Gb/s on.
 CELL_SETTLE_TIME = {False: 7e-9, True: 8e-9}
 CELL_PERIODS = 2
 CHANNEL_FLIGHT = 4.3e-9
@@ -460,7 +459,7 @@ def confirm(result, low_power, environment, boost):
     mode = Mode(low_power)
     unit = mode.unit_interval
     best = best_setting(result["phases"], unit)
-    # The data path stays in, because a clock lane with idle samplers cost no less in this deck.
+    # The data path stays in, because a run with the samplers' inputs held still cost no less at tt.
     check = simulate(mode, environment, boost, best, f"{mode.prefix}clock_delay_best")
     composed = result["phases"][best]
     confirmed = check["even"] + unit * np.round((composed - check["even"]) / unit)
@@ -473,8 +472,12 @@ def confirm(result, low_power, environment, boost):
 
 
 def report(low_power, result):
-    """Figures of one mode. The line's steps come from the cell run alone, the centre error from the best
-    setting run through the channel."""
+    """Figures of one mode.
+
+    Steps, range and carries come from the cell run alone, the phases are composed, and the centre error
+    is that of the best setting run through the channel. Drift is the worst departure of one period from
+    the clock period, and with skew and the shortest pulse it covers the static runs only.
+    """
     prefix = Mode(low_power).prefix
     increments = result["increments"]
     step_max, _, span = line_figures(increments[:FINE_CODES])

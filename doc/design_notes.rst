@@ -141,6 +141,24 @@ Slow settling after a tap step at ss (open)
 
    The carry from 23 to 24 at 125 C (0.9 ps) fails delay_monotonic, but it is not trusted. After the steps from 8 to 24 and from 16 to 23 the loads take effect only in the third or fourth period, so setting 23 is read on the first edge after the jump and setting 24 on an edge still 8.6 ps (125 C) and 16.9 ps (-40 C) off a steady period. Holding the large steps longer, and checking the reading against one more period, has not been tried. With static codes the carry from 23 to 24 at ss and 125 C is 28.8 ps (cell run of 20 ns, 2026-12-20), so the 0.9 ps came from the step and not from the line.
 
+Stepped runs too costly to simulate
+   The three stepped runs and the confirmation run cost 1350 to 1650 CPU s a bench run, and sampling_phases() ran the same stepped runs inside the lane and model benches at every corner. The clock_delay bench now holds every setting static. A cell run holds one rx_clock_delay for each measured setting (fine codes 0 to 7 at tap 0 and fine codes 0 and 7 of every tap at 2 Gb/s, the tap ends only at 1 Gb/s). Copy 0 hangs on a real pad, termination, input stage, limiter and converter driven at the pins. The other copies see the converter's output through unit voltage copies and draw a copy of the current through the bias pin of copy 0. The increment of every setting over setting 0 comes from that run. A channel run of both lanes at setting 0 gives the phase of setting 0 after the mean CTLE crossing, and each setting's phase is that phase plus its increment. A second channel run at the best setting confirms it, and ``compose_error_ps`` is the composed phase minus the confirmed one. Drift, skew and the shortest pulse now cover static settings only, and the code change is left to a delay-change bench.
+
+Cost of a delay cell copy (open)
+   A copy of rx_clock_delay costs about 1.5 CPU s per simulated ns, a quarter of the whole channel run, because the cell holds 365 transistors with its 12 retiming flops. The cell run at 2 Gb/s, 14 copies for 9 ns, costs about 200 CPU s on its own, so the bench cannot reach 240 CPU s a run with both modes and a confirmation.
+
+Slow drift of the loaded settings after the clock starts (open)
+   In a cell run of 20 ns at tt (2026-12-20) the increment of setting 31 grew by 14 ps between 8.6 and 19.6 ns and was still growing by 0.8 ps a period, while settings 0 to 7 moved by at most 2.3 ps. At ss and 125 C setting 31 moved by 9.8 ps between 9.1 and 19.1 ns. Steps between neighbouring settings moved by at most 1.2 ps after 7 ns, so the cell runs are measured from 7 ns (2 Gb/s) and 8 ns (1 Gb/s) on. The phases of the high settings therefore read several ps early against a clock that has run for a long time, as in every bench that starts the clock at time zero. The cause has not been found. In a run with settings 0 and 31 only, the converter's coupled input settled with a time constant near 2 ns, and the bias node of the setting 31 copy moved by 8 mV between 2 and 9 ns.
+
+Settling of the channel run
+   In channel runs of 25 ns at 2 Gb/s and 32 ns at 1 Gb/s at setting 0 (tt at 25 C and ss at -40 C, 2026-12-20), the clock reached clk at 5.7 to 6.6 ns. The rising edge of clk came within 0.5 ps of its final phase from 11 ns on at 2 Gb/s and from 14 ns on at 1 Gb/s, apart from a wander of up to 2 ps with the data pattern at tt and 2 Gb/s. The channel runs settle for 11 and 14 ns and then measure 4 and 3 periods.
+
+Mean crossing of a short run
+   At the mid offset code the CTLE output crosses about 70 ps later on rising than on falling data at 2 Gb/s, so the mean of a few crossings depended on how many of each there were. Rising and falling crossings are now averaged on their own and the two means are averaged. Taken from the data's arrival (7.5 ns at 2 Gb/s, 10.5 ns at 1 Gb/s) to the end of the shorter runs, this crossing lies within 3.5 ps (2 Gb/s) and 0.4 ps (1 Gb/s) of the one over 25 and 32 ns.
+
+KLU failed the cell run's operating point
+   ``.option klu`` gave the same clock and crossing times as the default solver within 0.01 ps on the channel run at tt, and saved 15 % on the cell run, but the cell run's operating point failed under it at ss and -40 C with a singular matrix during gmin stepping. The default solver converges there, so the bench does not set KLU.
+
 Fine step tracks the process corner (open)
    In the delay cell alone the fine step is 19.4 ps at ff and 37 ps at ss, a ratio of 1.9 that sharp stage inputs did not change, so the line cannot hold a step under 40 ps at ss and a range of 175 ps at ff together. In the clock_delay bench the fine range is 134.1 ps at ff (-40 C) and 240.9 ps at ss (125 C) with a largest step of 39.1 ps, so the step and range rows at ss are met only just. The cause has not been found. The mirror ratio and the cmim and supply corners account for about 1.1 of it.
 
