@@ -159,6 +159,9 @@ Mean crossing of a short run
 KLU failed the cell run's operating point
    ``.option klu`` gave the same clock and crossing times as the default solver within 0.01 ps on the channel run at tt, and saved 15 % on the cell run, but the cell run's operating point failed under it at ss and -40 C with a singular matrix during gmin stepping. The default solver converges there, so the bench does not set KLU.
 
+lp_mode at ss and -40 C with static codes
+   The stepped runs lost every clock edge at setting 7 in lp_mode at ss and -40 C. With static codes every measured setting passes the clock there, and the best 1 Gb/s setting samples 4.03 ps from the eye centre (clock_delay bench, ss, -40 C, 2026-12-20). The lost edges came from the code change, which stays open above.
+
 Fine step tracks the process corner (open)
    In the delay cell alone the fine step is 19.4 ps at ff and 37 ps at ss, a ratio of 1.9 that sharp stage inputs did not change, so the line cannot hold a step under 40 ps at ss and a range of 175 ps at ff together. In the clock_delay bench the fine range is 134.1 ps at ff (-40 C) and 240.9 ps at ss (125 C) with a largest step of 39.1 ps, so the step and range rows at ss are met only just. The cause has not been found. The mirror ratio and the cmim and supply corners account for about 1.1 of it.
 
