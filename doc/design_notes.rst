@@ -144,6 +144,23 @@ Slow settling after a tap step at ss (open)
 Stepped runs too costly to simulate
    The three stepped runs and the confirmation run cost 1350 to 1650 CPU s a bench run, and sampling_phases() ran the same stepped runs inside the lane and model benches at every corner. The clock_delay bench now holds every setting static. A cell run holds one rx_clock_delay for each measured setting (fine codes 0 to 7 at tap 0 and fine codes 0 and 7 of every tap at 2 Gb/s, the tap ends only at 1 Gb/s). Copy 0 hangs on a real pad, termination, input stage, limiter and converter driven at the pins. The other copies see the converter's output through unit voltage copies and draw a copy of the current through the bias pin of copy 0. The increment of every setting over setting 0 comes from that run. A channel run of both lanes at setting 0 gives the phase of setting 0 after the mean CTLE crossing, and each setting's phase is that phase plus its increment. A second channel run at the best setting confirms it, and ``compose_error_ps`` is the composed phase minus the confirmed one. Drift, skew and the shortest pulse now cover static settings only, and the code change is left to a delay-change bench.
 
+   The figures below come from the clock_delay bench of 2026-12-20 with this code, through ``signoff sim`` at tt and ss and by running the bench on the same headers and netlists at ff.
+
+   ==================================  ============  ============  ============  ============  ============  ============
+   Figure                              tt, 25 C      tt, -40 C     tt, 125 C     ss, 125 C     ss, -40 C     ff, -40 C
+   ==================================  ============  ============  ============  ============  ============  ============
+   step_max_ps                         28.53         28.77         28.15         38.81         37.97         20.98
+   range_ps                            176.86        178.08        173.48        243.63        245.48        134.79
+   step_min_ps                         22.93         22.06         21.03         28.70         30.43         17.04
+   centre_error_ps                     9.23          2.53          1.52          10.90         3.41          2.43
+   compose_error_ps                    4.29          4.72          0.14          -2.08         -0.73         0.96
+   lp_centre_error_ps                  3.42          0.14          14.15         0.48          4.03          5.69
+   lp_compose_error_ps                 -4.61         -4.19         -3.95         0.96          0.60          -0.06
+   cpu_s                               858           875           785           750           809           858
+   ==================================  ============  ============  ============  ============  ============  ============
+
+   At ff and 125 C the bench gave a step_max_ps of 20.07, a centre_error_ps of 3.78 and an lp_centre_error_ps of 9.67 for 1091 CPU s.
+
 Cost of a delay cell copy (open)
    A copy of rx_clock_delay costs about 1.5 CPU s per simulated ns, a quarter of the whole channel run, because the cell holds 365 transistors with its 12 retiming flops. The cell run at 2 Gb/s, 14 copies for 9 ns, costs about 200 CPU s on its own, so the bench cannot reach 240 CPU s a run with both modes and a confirmation.
 
