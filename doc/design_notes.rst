@@ -162,7 +162,7 @@ Stepped runs too costly to simulate
    At ff and 125 C the bench gave a step_max_ps of 20.07, a centre_error_ps of 3.78 and an lp_centre_error_ps of 9.67 for 1091 CPU s.
 
 Cost of a delay cell copy (open)
-   A copy of rx_clock_delay costs about 1.5 CPU s per simulated ns, a quarter of the whole channel run, because the cell holds 365 transistors with its 12 retiming flops. The cell run at 2 Gb/s, 14 copies for 9 ns, costs about 200 CPU s on its own, so the bench cannot reach 240 CPU s a run with both modes and a confirmation.
+   A copy of rx_clock_delay costs about 1.5 CPU s per simulated ns, a quarter of the whole channel run, because the cell holds 365 transistors with its 12 retiming flops. The cell run at 2 Gb/s, 14 copies for 9 ns, costs about 200 CPU s on its own, so the bench cannot reach 240 CPU s a run with both modes and a confirmation. It cost 785 to 875 CPU s at tt against 1350 to 1650 before, in runs made three or four at a time on a shared machine, which adds to the CPU time of each.
 
 Slow drift of the loaded settings after the clock starts (open)
    In a cell run of 20 ns at tt (2026-12-20) the increment of setting 31 grew by 14 ps between 8.6 and 19.6 ns and was still growing by 0.8 ps a period, while settings 0 to 7 moved by at most 2.3 ps. At ss and 125 C setting 31 moved by 9.8 ps between 9.1 and 19.1 ns. Steps between neighbouring settings moved by at most 1.2 ps after 7 ns, so the cell runs are measured from 7 ns (2 Gb/s) and 8 ns (1 Gb/s) on. The phases of the high settings therefore read several ps early against a clock that has run for a long time, as in every bench that starts the clock at time zero. The cause has not been found. In a run with settings 0 and 31 only, the converter's coupled input settled with a time constant near 2 ns, and the bias node of the setting 31 copy moved by 8 mV between 2 and 9 ns.
