@@ -392,3 +392,10 @@ def test_skew_takes_the_partner_edge_from_before_the_window():
     table = {"time": time, "clk": square(time, -14e-12, 1e-9), "clkb": VDD - square(time, -23e-12, 1e-9)}
     assert clock_delay.skew(table, "clk", "clkb", VDD, window) == pytest.approx(9e-12, abs=0.5e-12)
     assert clock_delay.skew(table, "clkb", "clk", VDD, window) == pytest.approx(9e-12, abs=0.5e-12)
+
+
+def test_steady_edges_of_a_flat_clock_fail_for_one_period():
+    window = clock_delay.Window(clock_delay.Mode(True), 2e-9, 1)
+    time = np.arange(0.0, window.stop_time, 2e-12)
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.steady_edges({"time": time, "clk": np.zeros_like(time)}, "clk", VDD, window)
