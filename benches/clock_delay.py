@@ -50,8 +50,7 @@ MAX_STEP = 20e-12
 CELL_LOAD = 150e-15
 
 
-class MeasureError(RuntimeError):
-    pass
+MeasureError = measure.MeasureError
 
 
 @dataclass(frozen=True)
@@ -95,32 +94,14 @@ class Window:
         return self.settle + self.periods * self.mode.period
 
 
-def mean_phase(times, unit, least=1):
-    """Circular mean of times modulo unit, in [0, unit)."""
-    times = np.asarray(times, float)
-    if times.size < least:
-        raise MeasureError(f"{times.size} edges are too few for a mean phase")
-    angle = np.angle(np.mean(np.exp(2j * np.pi * times / unit)))
-    return float(np.mod(angle / (2 * np.pi) * unit, unit))
-
-
 def centre_distance(phase, unit):
     """Distance of a sampling phase from the eye centre, half a UI after the mean crossing."""
     return float(np.abs(np.mod(phase, unit) - unit / 2))
 
 
 def crossing_phase(table, window):
-    """Mean zero crossing of the CTLE output modulo one UI, from the data's arrival on.
-
-    The CTLE's residual offset moves rising and falling crossings apart, so each direction is averaged
-    on its own and the two means are averaged, which holds for an odd count of crossings too.
-    """
-    unit = window.mode.unit_interval
-    means = []
-    for direction in (+1, -1):
-        crossings = measure.crossings(table["time"], table["ctle"], 0.0, direction)
-        means.append(mean_phase(crossings[crossings > CHANNEL_FLIGHT], unit, least=2))
-    return mean_phase(np.array(means), unit)
+    """Mean zero crossing of the CTLE output modulo one UI, from the data's arrival on."""
+    return measure.mean_crossing(table["time"], table["ctle"], window.mode.unit_interval, CHANNEL_FLIGHT)
 
 
 def steady_edges(table, name, vdd, window, direction=+1):
@@ -324,7 +305,7 @@ def analyse_cell(table, window, vdd, settings):
         except MeasureError as error:
             raise MeasureError(f"setting {setting} passes no steady clock: {error}") from None
         worst_drift = max(worst_drift, drift(edges, period))
-        phases.append(mean_phase(edges, period))
+        phases.append(measure.mean_phase(edges, period))
     phases = np.mod(np.asarray(phases) - phases[0], period)
     increments = unwrap(settings, phases, period)
     names = [f"clk{index}" for index in range(len(settings))] + [f"clkb{index}" for index in range(len(settings))]
@@ -415,8 +396,8 @@ def analyse(table, window, vdd, crossing=None):
     odd = steady_edges(table, "clkb", vdd, window)
     return {
         "crossing": crossing,
-        "even": float(np.mod(mean_phase(even, unit) - crossing, unit)),
-        "odd": float(np.mod(mean_phase(odd, unit) - crossing, unit)),
+        "even": float(np.mod(measure.mean_phase(even, unit) - crossing, unit)),
+        "odd": float(np.mod(measure.mean_phase(odd, unit) - crossing, unit)),
         "skew": skew(table, "clk", "clkb", vdd, window),
         "drift": max(drift(even, window.mode.period), drift(odd, window.mode.period)),
         "pulse": shortest_pulse(table, ("clk", "clkb"), vdd, window.start),
@@ -511,7 +492,7 @@ def main():
             boost = BOOST_DEFAULT[1e9 if low_power else 2e9]
             result = measure_line(low_power, environment, boost)
             lines += report(low_power, confirm(result, low_power, environment, boost))
-    except (ngspice.SimulationError, measure.MeasureError, MeasureError, KeyError) as error:
+    except (ngspice.SimulationError, measure.MeasureError, KeyError) as error:
         print(f"clock_delay failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -209,14 +209,11 @@ def model_height(parameters, sent, eye, indices, unit):
 
 def sampling_error(table, unit, vdd, after):
     """Mean rising edge of clk and clkb after the mean CTLE crossing, less half a UI, in [-UI/2, UI/2)."""
-    from clock_delay import mean_phase
-
     time = table["time"]
-    ctle = measure.crossings(time, table["ctle"], 0.0)
     edges = np.concatenate([measure.crossings(time, table["clock"], vdd / 2, +1),
                             measure.crossings(time, table["clock_bar"], vdd / 2, +1)])
-    crossing = mean_phase(ctle[ctle > after], unit)
-    return mean_phase(edges[edges > after] - crossing, unit) - unit / 2
+    crossing = measure.mean_crossing(time, table["ctle"], unit, after)
+    return measure.mean_phase(edges[edges > after] - crossing, unit) - unit / 2
 
 
 def main(arguments=None):

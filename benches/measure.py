@@ -83,6 +83,28 @@ def stream(read_times, words, unit_interval, tolerance=0.25):
     return np.asarray(words, dtype=int).reshape(-1)
 
 
+def mean_phase(times, unit, least=1):
+    """Circular mean of times modulo unit, in [0, unit)."""
+    times = np.asarray(times, float)
+    if times.size < least:
+        raise MeasureError(f"{times.size} edges are too few for a mean phase")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * times / unit)))
+    return float(np.mod(angle / (2 * np.pi) * unit, unit))
+
+
+def mean_crossing(time, values, unit, after=0.0):
+    """Mean zero crossing modulo unit after a given time.
+
+    A residual offset moves rising and falling crossings apart, so each direction is averaged on its
+    own and the two means are averaged, which holds for unequal counts of each too.
+    """
+    means = []
+    for direction in (+1, -1):
+        found = crossings(time, values, 0.0, direction)
+        means.append(mean_phase(found[found > after], unit, least=2))
+    return mean_phase(np.array(means), unit)
+
+
 def compare_bits(sent, received, first_index, latencies, valid_from=0):
     """Errors at the best latency, where received[k] is compared with sent[first_index + k - latency].
 

@@ -51,15 +51,6 @@ def channel_table(window, latency, data_delay=40e-12, skew=0.0):
             "ctle": np.where(bit == 1, 0.2, -0.2)}
 
 
-def test_mean_phase_known_answer_and_wrap():
-    times = np.arange(20) * UNIT + 120e-12
-    assert clock_delay.mean_phase(times, UNIT) == pytest.approx(120e-12)
-    wrapped = clock_delay.mean_phase(np.array([490e-12, 1010e-12]), UNIT)
-    assert min(wrapped, UNIT - wrapped) == pytest.approx(0.0, abs=1e-15)
-    with pytest.raises(clock_delay.MeasureError):
-        clock_delay.mean_phase(times[:3], UNIT, least=4)
-
-
 def test_centre_distance_either_side_and_wrapped():
     assert clock_delay.centre_distance(265e-12, UNIT) == pytest.approx(15e-12)
     assert clock_delay.centre_distance(235e-12, UNIT) == pytest.approx(15e-12)

@@ -254,3 +254,38 @@ def test_behavioural_lane_is_error_free(tmp_path):
     assert energy == pytest.approx(13.55e-3 * 1.2 / 2e9, rel=0.01)
     assert eye.height > 0.05
 
+
+
+# mean phase and balanced crossing
+
+def test_mean_phase_known_answer_and_wrap():
+    times = np.arange(20) * UI + 120e-12
+    assert measure.mean_phase(times, UI) == pytest.approx(120e-12)
+    wrapped = measure.mean_phase(np.array([490e-12, 1010e-12]), UI)
+    assert min(wrapped, UI - wrapped) == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(MeasureError):
+        measure.mean_phase(times[:3], UI, least=4)
+
+
+def offset_square(rising_at, falling_at, cycles, unit):
+    """Square wave with rising crossings at rising_at and falling ones at falling_at in every cycle of two UIs."""
+    time = np.arange(0, cycles * 2 * unit, 1e-12)
+    local = np.mod(time, 2 * unit)
+    values = np.where((local >= rising_at) & (local < unit + falling_at), 1.0, -1.0)
+    return time, values
+
+
+def test_mean_crossing_balances_rising_and_falling():
+    # rising 35 ps late and falling 35 ps early around 100 ps, with three rising crossings to two falling
+    time, values = offset_square(135e-12, 65e-12, 3, UI)
+    time, values = time[time < 2.4e-9], values[time < 2.4e-9]
+    assert measure.mean_crossing(time, values, UI) == pytest.approx(100e-12, abs=1.5e-12)
+    # a plain mean of all five crossings leans toward the rising ones
+    plain = measure.mean_phase(measure.crossings(time, values, 0.0), UI)
+    assert plain > 105e-12
+
+
+def test_mean_crossing_needs_both_directions():
+    time = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.mean_crossing(time, np.ones_like(time), UI)
