@@ -66,7 +66,7 @@ class Transmitter:
             return self._legs(levels[1:], start + self.unit_interval, *levels[0])
         return self._legs(levels, start, *levels[0])
 
-    def clock_legs(self, count, start=0.0, from_middle=True):
+    def clock_legs(self, count, start=0.0, from_middle=True, balanced=False):
         """Clock at half the bit rate whose edges fall on the data bit centres.
 
         The p leg rises at start + (2m + 0.5) UI. With from_middle both legs begin at the common
@@ -76,7 +76,19 @@ class Transmitter:
         levels = [(self.high, self.low) if index % 2 == 0 else (self.low, self.high) for index in range(count)]
         middle = (self.high + self.low) / 2
         first = (middle, middle) if from_middle else (self.low, self.high)
-        return self._legs(levels, half_ui, *first)
+        points_p, points_n = self._legs(levels, half_ui, *first)
+        if not balanced:
+            return points_p, points_n
+        if not from_middle or count < 2:
+            raise ValueError("a balanced clock starts from the common mode and needs two levels")
+
+        # The first step leaves the common mode in the middle of the first high phase. The started
+        # clock then carries no net differential charge, which a lossy channel would otherwise
+        # release over tens of ns as a drift of the far-end offset.
+        shift = self.unit_interval / 2
+        points_p[1:3] = [(time + shift, value) for time, value in points_p[1:3]]
+        points_n[1:3] = [(time + shift, value) for time, value in points_n[1:3]]
+        return points_p, points_n
 
     def level_at(self, points, time):
         if time <= points[0][0]:

@@ -80,3 +80,31 @@ def test_source_lines_carry_leg_resistors():
     lines = source_lines("tx", "a", "b", Transmitter().data_legs([1, 0]))
     assert "rtxp tx_open_p a 50" in lines and "rtxn tx_open_n b 50" in lines
     assert pwl_text([(0, 0), (1e-9, 0.4)]) == "PWL(0 0 1e-09 0.4)"
+
+
+def test_balanced_clock_carries_no_net_charge():
+    transmitter = Transmitter(bit_rate=2e9)
+    times = np.arange(0, 10e-9, 0.1e-12)
+    charge = {}
+    for balanced in (False, True):
+        points_p, points_n = transmitter.clock_legs(20, balanced=balanced)
+        differential = sampled(transmitter, points_p, times) - sampled(transmitter, points_n, times)
+        running = np.cumsum(differential) * 0.1e-12
+        charge[balanced] = running[(times > 2e-9) & (times < 8e-9)].mean()
+
+        # every edge after the first keeps its place
+        rising = crossings(times, differential, 0.0, +1)
+        falling = crossings(times, differential, 0.0, -1)
+        assert np.allclose(rising[1:5], (2 * np.arange(1, 5) + 0.5) * 0.5e-9, atol=1e-12)
+        assert np.allclose(falling[:5], (2 * np.arange(5) + 1.5) * 0.5e-9, atol=1e-12)
+
+    # a quarter of a 1 ns period at 0.4 V differential is left over without the balanced start
+    assert charge[False] == pytest.approx(0.1e-9, rel=0.05)
+    assert abs(charge[True]) < 0.002e-9
+
+
+def test_balanced_clock_needs_the_common_mode_start():
+    with pytest.raises(ValueError):
+        Transmitter().clock_legs(20, from_middle=False, balanced=True)
+    with pytest.raises(ValueError):
+        Transmitter().clock_legs(1, balanced=True)
