@@ -25,10 +25,15 @@ CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_sampler", "rx_dem
 BIT_RATE = 2e9
 PERIOD = 2.0 / BIT_RATE
 
-# same settling as the clock_delay bench, then a few periods, which repeat to well under 1 ps
-SETTLE_TIME = 13e-9
-MEASURED_PERIODS = 4
+# The clock reaches clk 7.6 to 9.2 ns after the transmitter starts. At tt and ss the odd phase error
+# stays within 0.5 ps of its settled value from 11 to 13 ns on, while at ff the delay line's bias still
+# moves it by up to 1.5 ps until about 30 ns. Three periods hold two odd edges with even ones either side.
+SETTLE_TIME = 12.5e-9
+MEASURED_PERIODS = 3
 MAX_STEP = 20e-12
+
+# a settled lane repeats its odd phase error to about 0.1 ps from one period to the next
+SETTLED_SPREAD = 1e-12
 
 # the samplers only load the clocks here, so their inputs sit at the CTLE output level, 20 mV apart
 SAMPLER_COMMON_MODE = 0.8
@@ -58,6 +63,8 @@ def phase_error(table, vdd, start):
     even = measure.crossings(time, table["clk"], vdd / 2, +1)
     odd = measure.crossings(time, table["clkb"], vdd / 2, +1)
     errors = odd_errors(even[even > start], odd[odd > start])
+    if np.ptp(errors) > SETTLED_SPREAD:
+        raise MeasureError(f"the odd phase error moves by {np.ptp(errors) * 1e12:.2f} ps over the measured periods")
     return float(np.mean(errors)), float(np.ptp(errors))
 
 
@@ -85,7 +92,8 @@ def deck(environment, setting):
               "vload_in_data ib_in_data vdd 0", "vload_ctle ib_ctle vdd 0"]
 
     lines += ["", "* clock transmitter, channel and lane"]
-    lines += source_lines("tx_clock", "tx_cp", "tx_cn", transmitter.clock_legs(int(round(stop * BIT_RATE)) + 2))
+    lines += source_lines("tx_clock", "tx_cp", "tx_cn",
+                          transmitter.clock_legs(int(round(stop * BIT_RATE)) + 2, balanced=True))
     lines += ["xchannel_clock tx_cp tx_cn cp cn channel",
               "xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay0 delay1 delay2 "
               "delay_coarse0 delay_coarse1 lp_mode vdd 0 rx_clock_lane"]
@@ -99,9 +107,12 @@ def deck(environment, setting):
               "xwire_clk clk 0 cparasitic c=30f", "xwire_clkb clkb 0 cparasitic c=30f",
               "xwire_slice_clk clk 0 cparasitic c=60f", "xwire_slice_clkb clkb 0 cparasitic c=60f"]
 
-    # The starved stages sit near mid-rail at the operating point, as in the clock_delay bench, and with
-    # mismatch gmin stepping needs a stronger shunt. 10 Mohm draws at most 120 nA from any node.
-    lines += ["", ".option rshunt=1e7", ".save v(clk) v(clkb)", f".tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
+    # The AC-coupled converter holds both outputs at its own trip point, which leaves the delay line's
+    # stages near mid-rail at a gain set by mismatch alone, and the operating point fails on some samples.
+    # The converter outputs are held at opposite rails for the operating point only and released at t = 0,
+    # long before the clock arrives.
+    lines += ["", ".option klu", f".ic v(xclock.cmos_p)={environment['vdd']:g} v(xclock.cmos_n)=0",
+              ".save v(clk) v(clkb)", f".tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let clk_out = v(clk)", "let clkb_out = v(clkb)", "wrdata clock_lane.dat clk_out clkb_out",
               ".endc", ".end", ""]

@@ -13,15 +13,15 @@ VDD = 1.2
 PERIOD = 1e-9
 
 
-def clocks(odd_shift, clkb_duty=0.5, edge=40e-12, periods=12):
-    """clk of 50 % duty and clkb rising half a period later plus odd_shift, with linear edges."""
+def clocks(odd_shift, clkb_duty=0.5, edge=40e-12, periods=12, drift=0.0):
+    """clk of 50 % duty and clkb rising half a period later plus odd_shift, which grows by drift a period."""
     time = np.arange(0.0, periods * PERIOD, 1e-12)
 
     def wave(delay, duty):
         phase = np.mod(time - delay, PERIOD)
         return VDD * (np.clip(phase / edge, 0, 1) - np.clip((phase - duty * PERIOD) / edge, 0, 1))
 
-    return {"time": time, "clk": wave(100e-12, 0.5), "clkb": wave(600e-12 + odd_shift, clkb_duty)}
+    return {"time": time, "clk": wave(100e-12, 0.5), "clkb": wave(600e-12 + odd_shift + drift * time / PERIOD, clkb_duty)}
 
 
 def test_odd_errors_known_answer():
@@ -50,6 +50,16 @@ def test_phase_error_from_waveforms():
     assert spread < 0.5e-12
     early, _ = clock_lane.phase_error(clocks(-15e-12), VDD, 2e-9)
     assert early == pytest.approx(-15e-12, abs=0.2e-12)
+
+
+def test_phase_error_fails_on_a_clock_that_has_not_settled():
+    offset, spread = clock_lane.phase_error(clocks(5e-12, drift=0.6e-12), VDD, 9e-9)
+    assert offset == pytest.approx(5e-12 + 10.1 * 0.6e-12, abs=0.2e-12)
+    assert spread == pytest.approx(0.6e-12, abs=0.1e-12)
+    with pytest.raises(clock_lane.MeasureError):
+        clock_lane.phase_error(clocks(5e-12, drift=1.2e-12), VDD, 9e-9)
+    with pytest.raises(clock_lane.MeasureError):
+        clock_lane.phase_error(clocks(5e-12, drift=-1.2e-12), VDD, 9e-9)
 
 
 def test_phase_error_is_blind_to_the_falling_edges():
