@@ -111,7 +111,7 @@ def deck(environment, setting):
     # stages near mid-rail at a gain set by mismatch alone, and the operating point fails on some samples.
     # The converter outputs are held at opposite rails for the operating point only and released at t = 0,
     # long before the clock arrives.
-    lines += ["", ".option klu", f".ic v(xclock.cmos_p)={environment['vdd']:g} v(xclock.cmos_n)=0",
+    lines += ["", f".ic v(xclock.cmos_p)={environment['vdd']:g} v(xclock.cmos_n)=0",
               ".save v(clk) v(clkb)", f".tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let clk_out = v(clk)", "let clkb_out = v(clkb)", "wrdata clock_lane.dat clk_out clkb_out",

@@ -109,7 +109,34 @@ Stdcell flip-flops made the line slow to simulate
    24 retiming flip-flops from sg13g2_dfrbp_1 made the delay cell alone eight times slower to simulate than without them. The cell now uses its own 16-transistor rx_retime_flop, clocked by the stage's own node and its complement from the other side, so it needs no clock inverters. A load on a stage and a load of the same bit on the other side's next stage are both low after that next stage falls, so they share one flop, and 12 flops serve both sides.
 
 Operating point of the longer line
-   With eight starved stages a side, every stage sits near mid-rail at the operating point, because the AC-coupled converter holds both its outputs at its own trip point. Gmin and source stepping then failed in the clock_delay bench at tt at 25 C and -40 C, in the clock lane alone and even with the flip-flops removed. The clock_delay bench sets ``rshunt=1e8``, which lets gmin stepping converge in 37 s and draws at most 12 nA from any node. Two of three mismatch samples of the clock_lane bench still failed with it, so that bench sets ``rshunt=1e7`` (120 nA at most).
+   With eight starved stages a side, every stage sits near mid-rail at the operating point, because the AC-coupled converter holds both its outputs at its own trip point. Gmin and source stepping then failed in the clock_delay bench at tt at 25 C and -40 C, in the clock lane alone and even with the flip-flops removed. The clock_delay bench sets ``rshunt=1e8``, which lets gmin stepping converge in 37 s and draws at most 12 nA from any node. Two of three mismatch samples of the clock_lane bench still failed with it, so that bench set ``rshunt=1e7`` (120 nA at most) until the fix below.
+
+No operating point for mismatch sample 2 of the clock_lane bench
+   Even with ``rshunt=1e7`` the clock_lane bench found no operating point for sample 2 at tt and ss. Dynamic and true gmin stepping and source stepping failed, and ngspice left every node at NaN. The bench now holds ``cmos_p`` at vdd and ``cmos_n`` at 0 V with ``.ic`` for the operating point only, so the delay line takes a defined state, and drops ``rshunt``. The operating point of sample 2 then converges by dynamic gmin stepping in about 10 CPU s, and the nodes are released at t = 0, at least 7.6 ns before the first clock edge at ``clk``. A ``.nodeset`` of the converter outputs and the 16 starved nodes also converged, but only by source stepping after both gmin methods had failed, in 89 CPU s.
+
+Slow offset tail after the clock starts
+   The bench transmitter started the clock from the common mode with a full high phase, which puts a net differential charge of a quarter period at 0.4 V into the channel. The lossy channel releases it over tens of ns, so the mean differential at the pins was still 0.1 mV off at 36 ns, and the odd phase error of sample 1 at tt read 9.5 ps at 13 ns and 11.1 ps at 40 ns, against a settled 9.6 ps with the start below. The clock_lane bench now uses the transmitter's balanced start, whose first step from the common mode falls in the middle of the first high phase, and the mean differential at the pins settles within 0.02 mV by 10 ns. The lane and clock_delay benches still start the clock with a full high phase.
+
+Settling of the odd phase error
+   The error of every period was printed from runs of the clock_lane deck with the balanced start and ``.ic``, run to 25 to 60 ns (2026-12-20). These runs used KLU, which the bench does not (see the cost below). The settled value is the last period's, and the settle is the first odd edge from which every later error stays within 0.5 ps of it.
+
+   ========  ======  ==============  ==========  =============  ===============
+   corner    sample  first odd edge  run length  settled value  within 0.5 ps
+   ========  ======  ==============  ==========  =============  ===============
+   tt        1       8.13 ns         60 ns       9.59 ps        from 11.13 ns
+   tt        2       8.14 ns         25 ns       3.22 ps        from 11.15 ns
+   ss        2       9.19 ns         30 ns       3.29 ps        from 13.16 ns
+   ff        1       7.61 ns         25 ns       12.07 ps       from 15.62 ns
+   ff        2       7.62 ns         40 ns       2.16 ps        not reached
+   ========  ======  ==============  ==========  =============  ===============
+
+   The bench settles for 12.5 ns and then runs three periods, which give two odd edges with an even edge either side (13.1 and 14.1 ns at tt). In the same runs these two edges lie 0.47 ps (tt, sample 1), 0.27 ps (ss, sample 2) and 0.84 ps (ff, sample 1) from the settled value. The bench itself gave 12.68 ps for ff sample 1 against 12.91 ps from the same edges of the 25 ns run, so the time step alone moves an ff figure by about 0.2 ps. At ff the error of sample 2 rises from 1.5 ps at 11.6 ns to 3.5 ps at 19.6 ns and falls back to 2.2 ps at 38.6 ns. Probes of that run show the front end settled by 13 ns while the delay line's bias ``ib_delay`` rises from 431 mV at 7 ns to 443 mV at 37 ns. The likely cause is the switching of the starved stages, which couples into the gates of their 16 PMOS current sources, while the node recovers only through its own diode-connected device. This was not analysed further. A figure within 0.5 ps at ff would need about 30 ns of simulation.
+
+Cost of a clock_lane sample (open)
+   A sample costs 74 to 90 CPU s in ``signoff sim`` with two samples at once (tt, ss and ff, 2026-12-20), against 30 CPU s in the plan, so the line of the CPU budget is not met. In a pair of runs made at the same time on sample 1 at tt, the former deck (``rshunt``, 17 ns) took 96 CPU s, and in another pair the present deck took 79 CPU s, so the shorter run saves about a fifth. The deck pays for the channel's flight time, because the whole lane is solved at every step of the transmitter's edges, and in one run the first 7 ns, before any clock edge reached ``clk``, cost 49 CPU s. The attempts that did not help are listed below.
+
+   - KLU: in a pair of 15.5 ns runs on sample 1 at tt, 160 CPU s against 79 without it, with the same per-period errors to 0.01 ps. In ``signoff sim`` at ss it gave 3.56 ps on sample 2 against 4.22 ps without it. It is not used.
+   - No maximum step: the run of sample 1 at tt without the 20 ps limit had used 307 CPU s when it was stopped, unfinished.
 
 lp_mode load dropped
    The first line switched 100 fF onto each starved node in lp_mode, a coarse delay of half a 1 Gb/s UI. With 32 settings the line spans 786 to 792 ps at tt and 598 ps at ff in lp_mode, and the sampling edge at setting 0 lies 790 to 799 ps after the mean CTLE crossing at tt, so the eye centre 1500 ps after the crossing is reached without it. The best 1 Gb/s setting came within 1.2 to 11.5 ps of the centre at tt (-40, 25 and 125 C) and 10.5 ps at ff (-40 C) in the clock_delay bench (2026-12-20). The load was dropped, and lp_mode stays on the cell's port list unconnected. The lp run at ss was not reached, because the 2 Gb/s run failed first.
