@@ -25,10 +25,11 @@ CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_sampler", "rx_dem
 BIT_RATE = 2e9
 PERIOD = 2.0 / BIT_RATE
 
-# The clock reaches clk 7.6 to 9.2 ns after the transmitter starts. At tt and ss the odd phase error
-# stays within 0.5 ps of its settled value from 11 to 13 ns on, while at ff the delay line's bias still
-# moves it by up to 1.5 ps until about 30 ns. Three periods hold two odd edges with even ones either side.
-SETTLE_TIME = 12.5e-9
+# The first clock edges reach clk 7.6 to 9.2 ns after the transmitter starts. The odd phase error then
+# stays within 0.5 ps of its settled value from 15.6 ns on at tt, ss and on ff sample 1, while on ff
+# sample 2 the delay line's bias moves it by up to 1.5 ps until about 30 ns. Three periods hold two odd
+# edges with even ones either side.
+SETTLE_TIME = 15e-9
 MEASURED_PERIODS = 3
 MAX_STEP = 20e-12
 

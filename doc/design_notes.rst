@@ -118,24 +118,29 @@ Slow offset tail after the clock starts
    The bench transmitter started the clock from the common mode with a full high phase, which puts a net differential charge of a quarter period at 0.4 V into the channel. The lossy channel releases it over tens of ns, so the mean differential at the pins was still 0.1 mV off at 36 ns, and the odd phase error of sample 1 at tt read 9.5 ps at 13 ns and 11.1 ps at 40 ns, against a settled 9.6 ps with the start below. The clock_lane bench now uses the transmitter's balanced start, whose first step from the common mode falls in the middle of the first high phase, and the mean differential at the pins settles within 0.02 mV by 10 ns. The lane and clock_delay benches still start the clock with a full high phase.
 
 Settling of the odd phase error
-   The error of every period was printed from runs of the clock_lane deck with the balanced start and ``.ic``, run to 25 to 60 ns (2026-12-20). These runs used KLU, which the bench does not (see the cost below). The settled value is the last period's, and the settle is the first odd edge from which every later error stays within 0.5 ps of it.
+   The error of every period was printed from runs of the clock_lane deck with the balanced start and ``.ic``, run to 25 to 60 ns (2026-12-20). The settled value is the last period's, and the settle is the first odd edge from which every later error stays within 0.5 ps of it.
 
-   ========  ======  ==============  ==========  =============  ===============
-   corner    sample  first odd edge  run length  settled value  within 0.5 ps
-   ========  ======  ==============  ==========  =============  ===============
-   tt        1       8.13 ns         60 ns       9.59 ps        from 11.13 ns
-   tt        2       8.14 ns         25 ns       3.22 ps        from 11.15 ns
-   ss        2       9.19 ns         30 ns       3.29 ps        from 13.16 ns
-   ff        1       7.61 ns         25 ns       12.07 ps       from 15.62 ns
-   ff        2       7.62 ns         40 ns       2.16 ps        not reached
-   ========  ======  ==============  ==========  =============  ===============
+   ========  ======  =======  ==========  =============  ===============
+   corner    sample  solver   run length  settled value  within 0.5 ps
+   ========  ======  =======  ==========  =============  ===============
+   tt        1       KLU      60 ns       9.59 ps        from 11.13 ns
+   tt        2       KLU      25 ns       3.22 ps        from 11.15 ns
+   ss        2       KLU      30 ns       3.29 ps        from 13.16 ns
+   ss        2       default  30 ns       3.79 ps        from 15.17 ns
+   ff        1       KLU      25 ns       12.07 ps       from 15.62 ns
+   ff        1       default  25 ns       12.07 ps       from 15.62 ns
+   ff        2       KLU      40 ns       2.16 ps        not reached
+   ========  ======  =======  ==========  =============  ===============
 
-   The bench settles for 12.5 ns and then runs three periods, which give two odd edges with an even edge either side (13.1 and 14.1 ns at tt). In the same runs these two edges lie 0.47 ps (tt, sample 1), 0.27 ps (ss, sample 2) and 0.84 ps (ff, sample 1) from the settled value. The bench itself gave 12.68 ps for ff sample 1 against 12.91 ps from the same edges of the 25 ns run, so the time step alone moves an ff figure by about 0.2 ps. At ff the error of sample 2 rises from 1.5 ps at 11.6 ns to 3.5 ps at 19.6 ns and falls back to 2.2 ps at 38.6 ns. Probes of that run show the front end settled by 13 ns while the delay line's bias ``ib_delay`` rises from 431 mV at 7 ns to 443 mV at 37 ns. The likely cause is the switching of the starved stages, which couples into the gates of their 16 PMOS current sources, while the node recovers only through its own diode-connected device. This was not analysed further. A figure within 0.5 ps at ff would need about 30 ns of simulation.
+   The first odd edge reached ``clkb`` at 8.1 ns at tt, 7.6 ns at ff and 8.4 to 9.2 ns at ss. The two solvers settle 0.5 ps apart on ss sample 2, which is the numerical spread of this deck at ss.
+
+   The bench settles for 15 ns and then runs three periods, which give two odd edges with an even edge either side (16.1 and 17.1 ns at tt). In ``signoff sim`` it gave 9.17 ps (tt, sample 1), 3.97 ps (ss, sample 2) and 12.21 ps (ff, sample 1), which lie 0.42, 0.18 and 0.14 ps from the settled values of the table (tt from the KLU run, whose errors agree with the default solver's to 0.01 ps at tt). A 12.5 ns settle gave 0.43 ps at ss and 0.61 ps at ff from them and was dropped. At ff the error of sample 2 rises from 1.5 ps at 11.6 ns to 3.5 ps at 19.6 ns and falls back to 2.2 ps at 38.6 ns, and the bench gives 2.80 ps. Probes of that run show the front end settled by 13 ns while the delay line's bias ``ib_delay`` rises from 431 mV at 7 ns to 443 mV at 37 ns. The likely cause is the switching of the starved stages, which couples into the gates of their 16 PMOS current sources, while the node recovers only through its own diode-connected device. This was not analysed further. A figure within 0.5 ps on that sample would need about 30 ns of simulation. The same edges of a 25 ns and a 15.5 ns run of ff sample 1 differed by 0.2 ps, so the time step alone moves an ff figure by that much.
 
 Cost of a clock_lane sample (open)
-   A sample costs 74 to 90 CPU s in ``signoff sim`` with two samples at once (tt, ss and ff, 2026-12-20), against 30 CPU s in the plan, so the line of the CPU budget is not met. In a pair of runs made at the same time on sample 1 at tt, the former deck (``rshunt``, 17 ns) took 96 CPU s, and in another pair the present deck took 79 CPU s, so the shorter run saves about a fifth. The deck pays for the channel's flight time, because the whole lane is solved at every step of the transmitter's edges, and in one run the first 7 ns, before any clock edge reached ``clk``, cost 49 CPU s. The attempts that did not help are listed below.
+   A sample of 18 ns costs 94 to 111 CPU s in ``signoff sim`` with two samples at once (tt, ss and ff, 2026-12-20), against 30 CPU s in the plan, so the line of the CPU budget is not met. In a pair of runs made at the same time on sample 1 at tt, the former deck (``rshunt``, 17 ns) took 96 CPU s, so the cost has not fallen. The former deck's figures had not settled, because of the offset tail above. The deck pays for the channel's flight time, because the whole lane is solved at every step of the transmitter's edges, and in one run the first 7 ns, before any clock edge reached ``clk``, cost 49 CPU s. The attempts that did not help are listed below.
 
-   - KLU: in a pair of 15.5 ns runs on sample 1 at tt, 160 CPU s against 79 without it, with the same per-period errors to 0.01 ps. In ``signoff sim`` at ss it gave 3.56 ps on sample 2 against 4.22 ps without it. It is not used.
+   - KLU: in a pair of 15.5 ns runs on sample 1 at tt, 160 CPU s against 79 without it, with the same per-period errors to 0.01 ps. With a 12.5 ns settle in ``signoff sim`` at ss it gave 3.56 ps on sample 2 against 4.22 ps without it, and the two solvers settle 0.5 ps apart there. It is not used.
+   - A 12.5 ns settle (15.5 ns a sample): 74 to 90 CPU s, but up to 0.61 ps from the settled value, as above.
    - No maximum step: the run of sample 1 at tt without the 20 ps limit had used 307 CPU s when it was stopped, unfinished.
 
 lp_mode load dropped
