@@ -249,7 +249,7 @@ def cell_deck(mode, window, environment, settings):
     # the lane. They move every copy alike, and the channel run gives the absolute phase.
     lines += ["", "* clock path from its pins to the converter"]
     clock_count = int(round(window.stop_time * mode.bit_rate)) + 2
-    lines += source_lines("tx_clock", "cp", "cn", transmitter.clock_legs(clock_count))
+    lines += source_lines("tx_clock", "cp", "cn", transmitter.clock_legs(clock_count, balanced=True))
     lines += ["xpad_cp cp vdd 0 rx_pad", "xpad_cn cn vdd 0 rx_pad", "xterm cp cn enable 0 rx_term",
               "xinput cp cn stage_p stage_n ib_in_clk enable vdd 0 rx_input_stage",
               "xlimiter stage_p stage_n limit_p limit_n ib_limiter vdd 0 rx_cml_limiter",
@@ -344,7 +344,7 @@ def deck(window, environment, boost, setting):
     # converter are slower on the attenuated sine that reaches the clock pins than on a square wave.
     lines += ["", "* clock lane from its pins"]
     clock_count = int(round(window.stop_time * mode.bit_rate)) + 2
-    lines += source_lines("tx_clock", "tx_cp", "tx_cn", transmitter.clock_legs(clock_count))
+    lines += source_lines("tx_clock", "tx_cp", "tx_cn", transmitter.clock_legs(clock_count, balanced=True))
     lines += ["xchannel_clock tx_cp tx_cn cp cn channel"]
     lines += ["xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay0 delay1 delay2 "
               "delay_coarse0 delay_coarse1 lp_mode vdd 0 rx_clock_lane"]

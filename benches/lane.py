@@ -117,7 +117,7 @@ def deck(setup, sent):
     lines += source_lines("tx_data", "tx_dp", "tx_dn", transmitter.data_legs(sent))
     lines += ["xchannel_data tx_dp tx_dn dp dn channel"]
     lines += ["", "* clock transmitter and its own channel"]
-    lines += source_lines("tx_clock", "tx_cp", "tx_cn", transmitter.clock_legs(clock_bits))
+    lines += source_lines("tx_clock", "tx_cp", "tx_cn", transmitter.clock_legs(clock_bits, balanced=True))
     lines += ["xchannel_clock tx_cp tx_cn cp cn channel"]
 
     ports = ("dp dn cp cn ibias enable data_bias_en term_en cal_en lp_mode boost0 boost1 "
