@@ -56,7 +56,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - A switched delay load that closes while its node is high makes a runt pulse that fires the samplers and slips the dividers.
      - serious
      - The delay code is retimed inside ``rx_clock_delay`` so that each load switches while its node is low.
-     - Transient bench stepping all 56 code changes at several phases. Not built yet.
+     - Transient bench stepping every single-setting change at several phases. Not built yet. The ``clock_delay`` bench holds every setting static and so does not cover it, and a coarse carry still loses clk edges at ss (see the design notes).
    * - 10
      - Resistor loads at 0.25 V output CM with low gain force a low gm/Id, which leaves the input-stage tail in triode at ss, 1.14 V and -40 C.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - The planned runs cost more CPU time than a 30-minute CI on 8 cores allows.
      - serious
      - A CPU budget for every bench, all three temperatures of the offset bench in one run, and faults aimed at short benches.
-     - Each command bench prints its own ngspice CPU time (``cpu_s``): 470 to 533 s a corner for the lane and 251 to 279 s for ``clock_delay`` in the CI run. The deck benches print none, and the offset bench and the faults are not built yet.
+     - Each command bench prints its own CPU time (``cpu_s``), and ``.ci/run`` lists them after the sign-off run. The deck benches print none, and the faults are not built yet. The whole run is still over the budget (see ``signoff/pending``).
    * - 13
      - Bits in flight are never compared, so 254 bits sent give fewer than 254 compared.
      - serious
@@ -112,7 +112,7 @@ The first transistor lane and the revised plan were reviewed in the same way. Th
      - Through the channel the clock path's latency over the data path moves by 357 ps between ff and ss, while a 3-bit line spans 118 to 220 ps, so at tt the best code sampled 87 ps late and in lp_mode at ss 418 ps off the centre.
      - serious
      - A 2-bit coarse delay ahead of the fine line, so that the 32 settings form one monotonic delay longer than one 2 Gb/s UI.
-     - ``clock_delay`` bench at each corner's own temperature and at -40 and 125 C, both modes (rows ``sampling_centre``, ``sampling_centre_ends``, ``sampling_centre_lp``, ``sampling_centre_lp_ends``). Built.
+     - ``clock_delay`` bench at each corner's own temperature and at -40 and 125 C, both modes (rows ``sampling_centre``, ``sampling_centre_ends``, ``sampling_centre_lp``, ``sampling_centre_lp_ends``), with every setting held static on copies of the delay cell and the best setting confirmed through the channel. Built.
    * - 18
      - The data path's delay depends on the boost code, so a bench run at another boost than the lane's predicts the wrong sampling phase.
      - serious
@@ -196,3 +196,18 @@ Found while building
      - minor
      - None yet. Either the loop keeps the nearer code or the budget books a full step.
      - ``offset`` bench residuals (4.2 mV at tt, 6.1 mV at ff with two seeds). Open.
+   * - B5
+     - A delay line measured by stepping its code inside one run reads the code change, not the line. At ss the carry from 23 to 24 read 0.86 ps, where the same carry held static gives 28.7 ps.
+     - serious for the bench
+     - Every setting is measured with a static code, and the code change is left to the delay-change bench.
+     - ``clock_delay`` bench (row ``delay_monotonic`` at every corner). Built.
+   * - B6
+     - A forwarded clock that starts with a full high phase leaves a net differential charge in the lossy channel, which drains over tens of ns and moves the clock phase by more than 1 ps after the bench has started measuring.
+     - minor
+     - The bench transmitter starts the clock with its first step in the middle of the first high phase, so the started clock carries no net charge.
+     - ``clock_lane``, ``clock_delay`` and ``lane`` benches, and the transmitter test of the balanced start. Built.
+   * - B7
+     - The AC-coupled converter holds both outputs at its trip point at the operating point, which leaves the delay line's stages in a state that mismatch alone decides, and on one mismatch sample no stepping method converged.
+     - minor
+     - The ``clock_lane`` bench holds the converter outputs at opposite rails for the operating point only and releases them at time zero, 7.6 ns before the first clock edge.
+     - ``clock_lane`` bench, ten mismatch samples at every corner (row ``clock_phase``). Built.
