@@ -12,8 +12,8 @@ import ngspice  # noqa: E402
 from lane import BIAS_CURRENT, PORTS, STDCELLS  # noqa: E402
 from transmitter import Transmitter, source_lines  # noqa: E402
 
-# Best setting of the clock_delay bench at each corner's own temperature. The odd phase is taken
-# against the even edges of the same setting, so it depends little on which one.
+# One fixed delay setting a corner, from an earlier clock_delay run. The odd phase is taken against
+# the even edges of the same setting, so it depends little on which one.
 DELAY = {"tt": 25, "ss": 2, "ff": 24}
 
 ROOT = Path(__file__).resolve().parent.parent
