@@ -51,6 +51,37 @@ Codes trained in one mode invalid in the other
 ngspice AC with two points
    ngspice 45 returns a single point for ``ac lin 2``, so ``ctle_ac`` uses three points.
 
+Output common mode too low for the sampler at ss (open)
+   With 20 fingers in each fold sink the CTLE output sits at 0.80 V at tt, 0.70 V at ss and 0.88 V at ff, nearly flat over temperature, because the load current follows the bench current while the rppd loads and the supply move with the corner. Below about 0.80 V at -40 C, 0.74 V at 25 C and 0.68 V at 125 C the ss sampler has not switched its output latch for 5 mV of input by the clkb edge that starts the demultiplexer capture (operating points and single decisions at ss, 2026-12-20). The offset bench reads the latch nodes in a fixed window at the end of each source clock phase, and at ss the sampling clock crosses mid-supply about 150 ps after its source, so at -40 C that window falls before regeneration, when kickback gives the latch nodes the sign opposite to the coming decision. Both samplers of seed 5 then read the same way over the whole +-30 mV span, and offset_frozen came out at 29.5 mV on seed 5 and 22.0 mV on seed 9. The codes at 25 C were inside their ranges with no cal_fail, and the CTLE and trim steps move by under 8 % from 25 C to -40 C, about 1 mV of correction drift.
+
+   Three changes were tried on seeds 5 and 9 at ss and seed 1 at tt. From the second row on, the offset bench read each decision on the sampler's output latch in the 50 ps before its capture edge.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - ss seed 5 frozen (mV)
+        - ss seed 9 frozen (mV)
+        - tt seed 1 trimmed, frozen (mV)
+      * - none, with the present read
+        - 29.5
+        - 22.0
+        - 3.28, 5.16
+      * - none, decision read at the capture edge
+        - no figure, calibration stopped (CTLE code 12 from the logic against 8 from the flips)
+        - no figure, the same stop at 125 C (18 against 16)
+        - 3.28, 5.16
+      * - sinks of 18 fingers, output CM 0.79 V at ss
+        - 11.7
+        - no figure, calibration stopped at 25 C (18 against 19)
+        - not run
+      * - sinks of 17 fingers, output CM 0.82 V at ss
+        - 7.97
+        - 6.09
+        - 7.97, 7.97
+
+   With 17-finger sinks, the capture-edge read and the capture flops' 5.7 fF on each sampler output, the offset bench over ten seeds gave offset_frozen 7.97, 8.91 and 9.84 mV at ss, tt and ff, but offset_trimmed rose to 7.03 mV at tt and 8.91 mV at ff against 8, because at 0.99 V the ff trim step at -40 C grows to 7.7 mV and two seeds end one code below their flip. trim_range at ss became 28.35 mV. ctle_ac moved by under 0.2 dB, and the ss lane gave no errors in 269 bits, a 189.1 mVppd eye and 6.66 pJ/bit (offset, ctle_ac and lane benches, 2026-12-20). Neither change is in this tree, because each breaks another row. A load current that tracks the rppd corner, so that the common mode holds near 0.82 V at every corner, has not been tried, and the offset bench's read stays as it is until the common mode is mended with it. The lane at ss runs at 125 C only, so no bench runs the whole lane where the sampler is slowest.
+
 Channel
 -------
 
