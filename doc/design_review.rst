@@ -211,3 +211,8 @@ Found while building
      - minor
      - The ``clock_lane`` bench holds the converter outputs at opposite rails for the operating point only and releases them at time zero, 7.6 ns before the first clock edge.
      - ``clock_lane`` bench, ten mismatch samples at every corner (row ``clock_phase``). Built.
+   * - B8
+     - The CTLE output common mode follows the corner (0.70 V at ss), and at ss and -40 C the sampler then resolves 5 mV only after the clkb edge that starts its capture, while the offset bench reads the latch before regeneration there.
+     - serious
+     - None in this tree. Fold sinks of 17 fingers meet offset_frozen but leave offset_trimmed at 8.9 mV at ff. A CTLE load current that tracks the rppd corner is the next step.
+     - ``offset`` bench at ss and -40 C (row ``offset_frozen``, pending). A sampler bench at each corner's CTLE common mode and a lane at ss and -40 C do not exist.
