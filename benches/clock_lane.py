@@ -111,8 +111,9 @@ def deck(environment, setting):
     # The AC-coupled converter holds both outputs at its own trip point, which leaves the delay line's
     # stages near mid-rail at a gain set by mismatch alone, and the operating point fails on some samples.
     # The converter outputs are held at opposite rails for the operating point only and released at t = 0,
-    # long before the clock arrives.
-    lines += ["", f".ic v(xclock.cmos_p)={environment['vdd']:g} v(xclock.cmos_n)=0",
+    # long before the clock arrives. Mismatch samples 4 and 6 at tt still need the 10 Mohm node shunts
+    # as well, which draw 120 nA at most.
+    lines += ["", ".option rshunt=1e7", f".ic v(xclock.cmos_p)={environment['vdd']:g} v(xclock.cmos_n)=0",
               ".save v(clk) v(clkb)", f".tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let clk_out = v(clk)", "let clkb_out = v(clkb)", "wrdata clock_lane.dat clk_out clkb_out",

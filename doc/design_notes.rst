@@ -145,6 +145,8 @@ Operating point of the longer line
 No operating point for mismatch sample 2 of the clock_lane bench
    Even with ``rshunt=1e7`` the clock_lane bench found no operating point for sample 2 at tt and ss. Dynamic and true gmin stepping and source stepping failed, and ngspice left every node at NaN. The bench now holds ``cmos_p`` at vdd and ``cmos_n`` at 0 V with ``.ic`` for the operating point only, so the delay line takes a defined state, and drops ``rshunt``. The operating point of sample 2 then converges by dynamic gmin stepping in about 10 CPU s, and the nodes are released at t = 0, at least 7.6 ns before the first clock edge at ``clk``. A ``.nodeset`` of the converter outputs and the 16 starved nodes also converged, but only by source stepping after both gmin methods had failed, in 89 CPU s.
 
+   Without the shunts the held outputs left samples 4 and 6 at tt with no first time point, ngspice naming a pad diode of the clock lane (CI run of 2026-12-20), while the other 28 samples ran. A gmin of 1e-11 S did not help on sample 4. With ``rshunt=1e7`` as well as the held outputs both samples ran (tt samples 4 and 6, 2026-12-20), so the bench keeps both.
+
 Slow offset tail after the clock starts
    The bench transmitter started the clock from the common mode with a full high phase, which puts a net differential charge of a quarter period at 0.4 V into the channel. The lossy channel releases it over tens of ns, so the mean differential at the pins was still 0.1 mV off at 36 ns, and the odd phase error of sample 1 at tt read 9.5 ps at 13 ns and 11.1 ps at 40 ns, against a settled 9.6 ps with the start below. The clock_lane bench now uses the transmitter's balanced start, whose first step from the common mode falls in the middle of the first high phase, and the mean differential at the pins settles within 0.02 mV by 10 ns. The lane and clock_delay benches still start the clock with a full high phase.
 
