@@ -15,54 +15,49 @@ The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both sam
 
 ## Results
 
-The figures below are schematic figures (ngspice on the xschem netlists with the kit's models) or model figures, as the kind column says, from runs made on 2026-12-20 with the code of this tree. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). The runs are named in the last column:
-
-- CI: the sign-off run in `.ci/run` on a clean clone. It was stopped at the end of the working session, after the `term`, `ctle_ac`, `offset`, `clock_lane` and `clock_delay` benches and the lane at ff had finished, so it gave no verdict.
-- sim: `signoff sim signoff/snapwakerx.toml BENCH --corner C` on a clean clone, one bench at one corner.
-- design: runs of the bench through `signoff sim` while the block was designed, on the same cell and deck as this tree.
-- previous CI: the whole sign-off run of the earlier tree, for blocks and decks that have not changed since (pad, LP detector, demultiplexer).
+The figures below are schematic figures (ngspice on the xschem netlists with the kit's models) or model figures, as the kind column says. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of this tree (2026-12-20, SIGNOFF OPEN, every failure on `signoff/pending`), except where the run column says otherwise.
 
 | row | figure | limit | kind | tt | ss | ff | run |
 |---|---|---|---|---|---|---|---|
-| prbs_tt, prbs_corners | lane errors at 2 Gb/s, PRBS7, trained codes | 0 | schematic | 0 | 0 | 0 | sim (tt, ss), CI (ff) |
-| prbs_bits | bits compared in the lane | at least 254 | schematic | 275 | 269 | 272 | sim, CI |
-| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | schematic | 182.0 | 190.8 | 157.7 | sim, CI |
-| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | schematic | 7.57 | 6.99 | 8.55 | sim, CI |
-| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and schematic | 0.05 | 3.55 | 1.57 | sim, CI |
-| (printed) | sampling edge of the trained setting against the eye centre in the lane (ps) | | schematic | 42.0 | -4.0 | -21.6 | sim, CI |
+| prbs_tt, prbs_corners | lane errors at 2 Gb/s, PRBS7, trained codes | 0 | schematic | 0 | 0 | 0 | CI |
+| prbs_bits | bits compared in the lane | at least 254 | schematic | 275 | 275 | 270 | CI |
+| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | schematic | 182.0 | 191.5 | 157.7 | CI |
+| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | schematic | 7.57 | 7.00 | 8.56 | CI |
+| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and schematic | 0.05 | 3.17 | 1.54 | CI |
+| (printed) | sampling edge of the trained setting against the eye centre in the lane (ps) | | schematic | 42.0 | 35.2 | -21.3 | CI |
 | ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | schematic | | 12.05 (-40 C), 11.56 (125 C) | | CI |
 | termination | differential termination (ohm) | 85 to 115 | schematic | 98.7 | 109.1 | 90.0 | CI |
 | offset_trimmed | residual offset after trim, worst of ten seeds (mV) | at most 8 | schematic, trained on the model | 6.09 | 6.09 | 6.09 | CI |
 | offset_frozen | residual at -40 and 125 C, codes trained at 25 C, worst of ten seeds (mV) | at most 15 | schematic, trained on the model | 8.91 | **29.53** | 9.84 | CI |
 | ctle_dac_range | CTLE DAC reach, least side and temperature (mV) | at least 60 | schematic | 77.8 | 83.6 | 71.7 | CI |
 | trim_range | sampler trim reach, least side and temperature (mV) | at least 30 | schematic | 35.95 | **27.68** | 51.14 | CI |
-| clock_phase | odd sampling instant against the even midpoint, worst seed (ps) | at most 25 | schematic | 16.9, **seed 2 failed** | 12.9, **seed 2 failed** | 12.0 | CI |
-| delay_step | largest fine step (ps) | at most 40 at ss | schematic | 27.4 | 39.0 | 20.9 | CI |
-| delay_range | fine range (ps) | at least 200 at ss | schematic | 173.3 | 240.9 | 134.1 | CI |
-| delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | schematic | 19.7 | **0.86** | 13.0 | CI |
-| sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | schematic | 4.67 | 8.86 | 3.63 | CI |
-| sampling_centre_ends | the same at -40 and 125 C (ps) | at most 25 | schematic | 4.23, 4.60 | **no edge at -40 C** | not finished | CI |
-| sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | schematic | 1.91 | 2.70 | 8.27 | CI |
-| sampling_centre_lp_ends | the same at -40 and 125 C (ps) | at most 50 | schematic | 3.66, 13.70 | **no edge at -40 C** | not finished | CI |
-| wake | wake from idle to error-free words with held codes (ns) | at most 2000 | model | 579.5 | 579.5 | 579.5 | the logic's wake() on the parameters that the sim and CI lanes built |
-| eye_width_1g | eye width at 1 Gb/s, lp_mode, 1e-12 estimated (UI) | at least 0.6 | model | 0.899 | 0.886 | 0.912 | design (boost sweep) |
-| eye_width_2g | eye width at 2 Gb/s, 1e-12 estimated, stretch (UI) | at least 0.5 | model | 0.778 | 0.773 | 0.776 | design (boost sweep) |
-| logic_bench | failed cases of the cocotb bench around the bit-level model | 0 | model and RTL | 0 of 40, 7 listed misses | | | sim |
-| logic_reset | output bits unknown after reset, Icarus | 0 | RTL | 0 | | | sim |
-| tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | schematic | | 228.7 (-40 C) | | design |
-| wake_settle | data path settled after data_bias_en rises (ns) | at most 128 | schematic | 107 | 104 | 108 | design |
-| data_idle | data lane supply current in idle (uA) | at most 5 | schematic | 0.073 | 1.48 | 0.041 | design |
-| sampler_step, sampler_step_cold | smallest sampler trim step at the corner and at -40 C (mV) | at least 4.2 | schematic | 5.33, 4.92 | 4.30, **3.45** | 6.67 | design |
-| sampler_resolve, sampler_resolve_cold | time to resolve 5 mV at the corner and at -40 C (ps) | at most 400 | schematic | 257, 274 | 336, 389 | 193 | design |
+| clock_phase | odd sampling instant against the even midpoint, worst of ten seeds (ps) | at most 25 | schematic | 16.53 | 11.73 | 11.95 | CI |
+| delay_step | largest fine step (ps) | at most 40 at ss | schematic | 28.57 | 38.66 | 21.56 | CI |
+| delay_range | fine range (ps) | at least 200 at ss | schematic | 176.9 | 243.3 | 134.6 | CI |
+| delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | schematic | 22.91 | 27.94 | 17.01 | CI |
+| sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | schematic | 9.59 | 10.05 | 2.62 | CI |
+| sampling_centre_ends | the same at -40 and 125 C (ps) | at most 25 | schematic | 3.13, 1.16 | 4.33, 10.05 | 2.62, 3.92 | CI |
+| sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | schematic | 3.41 | 0.68 | 5.88 | CI |
+| sampling_centre_lp_ends | the same at -40 and 125 C (ps) | at most 50 | schematic | 0.22, 14.15 | 3.54, 0.68 | 5.88, 9.58 | CI |
+| wake | wake from idle to error-free words with held codes (ns) | at most 2000 | model | 579.5 | 579.5 | 579.5 | CI |
+| eye_width_1g | eye width at 1 Gb/s, lp_mode, 1e-12 estimated (UI) | at least 0.6 | model | 0.899 | 0.886 | 0.912 | CI |
+| eye_width_2g | eye width at 2 Gb/s, 1e-12 estimated, stretch (UI) | at least 0.5 | model | 0.778 | 0.769 | 0.776 | CI |
+| logic_bench | failed cases of the cocotb bench around the bit-level model | 0 | model and RTL | 0 of 40, 7 listed misses | | | CI |
+| logic_reset | output bits unknown after reset, Icarus | 0 | RTL | 0 | | | CI |
+| tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | schematic | | 228.7 (-40 C) | | CI |
+| wake_settle | data path settled after data_bias_en rises (ns) | at most 128 | schematic | 107 | 105 | 108 | CI |
+| data_idle | data lane supply current in idle (uA) | at most 5 | schematic | 0.073 | 1.48 | 0.042 | CI |
+| sampler_step, sampler_step_cold | smallest sampler trim step at the corner and at -40 C (mV) | at least 4.2 | schematic | 5.23, 4.86 | 4.30, **3.45** | 6.08 | CI |
+| sampler_resolve, sampler_resolve_cold | time to resolve 5 mV at the corner and at -40 C (ps) | at most 400 | schematic | 258, 275 | 336, 389 | 200 | CI |
 
-Bold figures miss their limit and are listed in `signoff/pending`, as are the rows with no bench yet (prbs_low_power, the flow's slack and routing rows) and the stretch row prbs_2g5. The pad capacitance (149.9 fF), the LP detector trips (0.636 to 0.800 V), the demultiplexer (0 errors over 73 bits), the bias turn-off (3.3 to 5.7 ns) and the sampler kickback (under 2.3 mV) come from the previous CI. The whole sign-off run of this tree costs several times the plan's CPU budget (`clock_delay` alone 1350 to 1650 CPU seconds a run), which is listed as open.
+Bold figures miss their limit and are listed in `signoff/pending`, as are the rows with no bench yet (prbs_low_power, the flow's slack and routing rows) and the stretch row prbs_2g5. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. The ss offset_frozen figure is a read taken before the ss samplers regenerate at -40 C, because the CTLE output common mode at ss sits below what the sampler needs there (see `doc/design_notes.rst`, CTLE). The sign-off part of the run took 65 minutes on 8 cores, about twice the plan's CPU budget, which is listed as open.
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
 | corner | ctle_offset | trim_even | trim_odd | delay_coarse | delay | setting | cal_fail |
 |---|---|---|---|---|---|---|---|
 | tt | 15 | 8 | 8 | 0 | 7 | 7 | 0 |
-| ss | 15 | 8 | 9 | 2 | 1 | 17 | 0 |
+| ss | 15 | 8 | 9 | 2 | 2 | 18 | 0 |
 | ff | 15 | 8 | 7 | 2 | 7 | 23 | 0 |
 
 Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints. The transistor lane is a short run: it proves the bits it compares and no error rate. No block is drawn yet, so no figure is extracted, and prbs_corners, ctle_eye and ctle_boost stand on the schematic only.
@@ -117,7 +112,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `rx_demux` | sg13g2_stdcell flops, 2-bit phase counter on clkb, 1:4 capture per sampler and an 8-bit word register | eight lanes at 250 MHz, clk_word at 125 MHz |
 | `rx_cml_limiter` | three PMOS CML stages with rppd loads to vss | 80 mVppd at 1 GHz gives 316 mVppd, 2.0 mA |
 | `rx_cml2cmos` | 100 fF cap_cmim coupling into inverters self-biased by a 26 kohm rppd | rail-to-rail |
-| `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, a 3-bit fine line of switched cap_cmim loads on stages 1 and 2, coarse bit 0 on stages 3 and 4 and coarse bit 1 on stages 5 to 8, the loads retimed by twelve `rx_retime_flop` cells, each shared by a load and the same bit's load on the other side's next stage, clk and clkb drivers | fine step 27 ps, fine range 173 ps, 32 settings over 776 ps |
+| `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, a 3-bit fine line of switched cap_cmim loads on stages 1 and 2, coarse bit 0 on stages 3 and 4 and coarse bit 1 on stages 5 to 8, the loads retimed by twelve `rx_retime_flop` cells, each shared by a load and the same bit's load on the other side's next stage, clk and clkb drivers | largest fine step 28.6 ps, fine range 176.9 ps, 32 settings over 763 ps with static codes |
 | `rx_retime_flop` | static flop clocked by a stage node and its complement from the other side, placed twelve times in `rx_clock_delay` | one leaf, no copies |
 
 The levels above the leaves (`spice/rx_data_lane.spice`, `spice/rx_clock_lane.spice`, `spice/rx_slice.spice`) are hand-written SPICE. They hold the estimated wire loads as kit cparasitic capacitors at 0.2 fF/um of routed metal, so that a drawn leaf later keeps its own netlist clean.
@@ -152,6 +147,8 @@ At power-up, and again at the end of every burst within 4 LSB, the offset loop n
 
 The statistical model (`model/`) takes the channel from scikit-rf, loaded by the receiver's input impedance from an ngspice AC run, and the front end (pads, termination, input stage and CTLE with the samplers as load) from AC runs at the corner being judged, for every boost code in both modes. It forms pulse responses, ISI distributions and the eye at an estimated 1e-12 with 1 mV rms input noise and 4 ps rms jitter. The CTLE DAC step, the sampler trim step and the wake settle time come from short runs at the same corner, and the sampling phase of every delay setting from the `clock_delay` measurement. The bit-level form of the same model stands in for the analog slice around `rx_logic` in the cocotb benches. The boost default of each rate is the code with the widest worst-corner model eye (`make boost-sweep`, code 0 at both rates).
 
+The `clock_delay` measurement holds every delay setting static. One run of the delay cell alone, with a copy of `rx_clock_delay` for each measured setting driven by the real converter's output and bias, gives each setting's delay over setting 0, and one run of both lanes through their channels at setting 0 places that setting against the mean crossing of the CTLE output. The bench confirms the best setting in a second channel run and prints the gap between the composed and the confirmed phase (`compose_error_ps` and `lp_compose_error_ps`, -5.2 to 5.0 ps in CI). A code change while the clock runs is not covered by it and is left to a delay-change bench, which is not built.
+
 ## Ports of the slice
 
 | port | direction | function |
@@ -181,4 +178,4 @@ The channel is 0.41 m of flex followed by 0.30 m of FR-4 microstrip, 14.0 dB of 
 
 The bench transmitter has 50 ohm per leg, open-circuit leg levels of 0 and 0.4 V, 100 ps 10-90 % edges and a seeded PRBS7. The 1 GHz clock lane is centre-aligned to the data and crosses its own copy of the channel. In the bit-level model a burst is LP-01 and LP-00 for 60 ns each, HS-zero for 400 ns and the sync byte 0xB8 ahead of the PRBS7. No compliance with a standard is claimed, and the channels are the project's own models.
 
-Each lane run costs about 2000 to 2300 CPU seconds in all (block runs 300, the clock line's 32 phases about 800, training a few seconds, the transistor lane the rest), and `make lane` prints nothing until it ends.
+Each lane run costs about 1600 to 1900 CPU seconds in all (block runs and the wake deck about 200, the clock line's 32 phases about 400, training a few seconds, the transistor lane the rest), and `make lane` prints nothing until it ends.
