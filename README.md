@@ -50,7 +50,7 @@ The figures below are schematic figures (ngspice on the xschem netlists with the
 | sampler_step, sampler_step_cold | smallest sampler trim step at the corner and at -40 C (mV) | at least 4.2 | schematic | 5.23, 4.86 | 4.30, **3.45** | 6.08 | CI |
 | sampler_resolve, sampler_resolve_cold | time to resolve 5 mV at the corner and at -40 C (ps) | at most 400 | schematic | 258, 275 | 336, 389 | 200 | CI |
 
-Bold figures miss their limit and are listed in `signoff/pending`, as are the rows with no bench yet (prbs_low_power, the flow's slack and routing rows) and the stretch row prbs_2g5. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. The ss offset_frozen figure is a read taken before the ss samplers regenerate at -40 C, because the CTLE output common mode at ss sits below what the sampler needs there (see `doc/design_notes.rst`, CTLE). The sign-off part of the run took 65 minutes on 8 cores, about twice the plan's CPU budget, which is listed as open.
+Bold figures miss their limit and are listed in `signoff/pending`, as are the rows with no bench yet (prbs_low_power, the flow's slack and routing rows) and the stretch row prbs_2g5. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. The ss offset_frozen figure is a read taken before the ss samplers regenerate at -40 C, because the CTLE output common mode at ss sits below what the sampler needs there (see `doc/design_notes.rst`, CTLE). The sign-off part of the run took 46 minutes on 8 cores, over the plan's 30 minutes and its CPU budget, which is listed as open.
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
@@ -178,4 +178,4 @@ The channel is 0.41 m of flex followed by 0.30 m of FR-4 microstrip, 14.0 dB of 
 
 The bench transmitter has 50 ohm per leg, open-circuit leg levels of 0 and 0.4 V, 100 ps 10-90 % edges and a seeded PRBS7. The 1 GHz clock lane is centre-aligned to the data and crosses its own copy of the channel. In the bit-level model a burst is LP-01 and LP-00 for 60 ns each, HS-zero for 400 ns and the sync byte 0xB8 ahead of the PRBS7. No compliance with a standard is claimed, and the channels are the project's own models.
 
-Each lane run costs about 1600 to 1900 CPU seconds in all (block runs and the wake deck about 200, the clock line's 32 phases about 400, training a few seconds, the transistor lane the rest), and `make lane` prints nothing until it ends.
+Each lane run costs about 1400 to 1600 CPU seconds in all (block runs and the wake deck about 200, the clock line's 32 phases about 400, training a few seconds, the transistor lane the rest), and `make lane` prints nothing until it ends.
