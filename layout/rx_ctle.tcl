@@ -1,0 +1,476 @@
+# rx_ctle layout: rows of kit devices, metal3 trunks in the channels between rows,
+# metal4 drops from every terminal, vdd on metal5 and vss on TopMetal1
+# run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rx_ctle.tcl
+
+drc off
+crashbackups stop
+load rx_ctle -force
+units microns
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+
+# geometry
+
+proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set a [snap [expr {min($x1, $x2)}]]
+    set b [snap [expr {min($y1, $y2)}]]
+    set c [snap [expr {max($x1, $x2)}]]
+    set d [snap [expr {max($y1, $y2)}]]
+    box ${a}um ${b}um ${c}um ${d}um
+    paint $layer
+}
+
+# cut of one via level at x y, with its two metals
+proc via {level x y} {
+    set below "metal$level"
+    set above "metal[expr {$level + 1}]"
+    if {$level == 5} {
+        rect metal5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+        rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        return
+    }
+    rect $below [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect $above [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via$level [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc stack {from to x y} {
+    for {set level $from} {$level < $to} {incr level} { via $level $x $y }
+}
+
+# metal4 verticals are kept in a list, so that two nets never share a column
+set verticals {}
+proc vertical {net x y1 y2} {
+    global verticals
+    set lo [expr {min($y1, $y2)}]
+    set hi [expr {max($y1, $y2)}]
+    foreach v $verticals {
+        lassign $v n vx vlo vhi
+        if {($n ne $net || abs($vx - $x) > 0.1) && abs($vx - $x) < 0.62 && $lo < $vhi + 0.45 && $hi > $vlo - 0.45} {
+            error "metal4 of $net at $x ($lo..$hi) meets $n at $vx ($vlo..$vhi)"
+        }
+    }
+    lappend verticals [list $net $x $lo $hi]
+    rect metal4 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+}
+
+# channels and trunks
+
+set channels {}
+# a channel holds one metal3 track for each net, 0.6 um apart, the first track 2.6 um under the row above
+proc channel {name ytop nets} {
+    global track
+    set i 0
+    foreach net $nets {
+        set track($name,$net) [expr {$ytop - 2.6 - 0.6 * $i}]
+        incr i
+    }
+    return [expr {$ytop - 2.6 - 0.6 * ($i - 1) - 2.6}]
+}
+
+# one point of a net reaches its trunk: a metal4 drop from the terminal's metal2 or metal1
+proc reach {net chan x y {from 2}} {
+    global track span
+    if {![info exists track($chan,$net)]} { error "$net has no track in $chan" }
+    set ty $track($chan,$net)
+    if {$from == 5} { via 4 $x $y } else { stack $from 4 $x $y }
+    vertical $net $x $y $ty
+    via 3 $x $ty
+    lappend span($chan,$net) $x
+}
+
+proc trunks {} {
+    global track span
+    foreach key [array names span] {
+        set xs [lsort -real $span($key)]
+        set ty $track($key)
+        rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + 0.15}]
+    }
+}
+
+# a riser joins the trunks of one net in several channels
+proc riser {net x chans} {
+    global track span
+    set ys {}
+    foreach chan $chans {
+        lappend ys $track($chan,$net)
+        lappend span($chan,$net) $x
+        via 3 $x $track($chan,$net)
+    }
+    set ys [lsort -real $ys]
+    vertical $net $x [lindex $ys 0] [lindex $ys end]
+}
+
+# devices
+
+proc device {name type x y params {orient 0}} {
+    set p [dict merge [sg13g2::${type}_defaults] $params]
+    set p [sg13g2::${type}_check $p]
+    set gname ${type}_[magic::get_gencell_hash $p]
+    if {[cellname list exists $gname] == 0} {
+        cellname create $gname
+        pushstack $gname
+        sg13g2::${type}_draw $p
+        property library sg13g2
+        property gencell $type
+        property parameters $p
+        popstack
+    }
+    box 0 0 0 0
+    getcell $gname $orient child 0 0 parent [snap $x] [snap $y]
+    identify $name
+}
+
+proc pitch {l} { return [expr {$l + 0.38}] }
+proc footprint {nf l} { return [expr {$nf * [pitch $l] + 1.55}] }
+
+# a MOS with its even diffusions on a top bar, odd ones on a bottom bar and its gate pad left of the top;
+# align top: ytop is the diffusion's top edge, align bottom: ybot is its bottom edge
+# terminals: list of {top NET CHAN} {bottom NET CHAN} {gate NET CHAN}; CHAN "tie" ties the bar to the strip below it
+proc mos {name type x yref align w l nf terms} {
+    global mosinfo
+    set ytop [expr {$align eq "top" ? $yref : $yref + $w}]
+    set p [pitch $l]
+    device $name sg13_lv_$type $x [expr {$ytop + 0.095 - $w / 2.0}] \
+        [list w $w l $l nf $nf guard 0 topc 1 botc 0 viagate 0 conn_gates 1]
+    set x0 [expr {$x - $nf * $p / 2.0}]
+    set ylow [expr {$ytop - $w}]
+    set lastodd [expr {$nf % 2 ? $nf : $nf - 1}]
+
+    # bars
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$x0 + $k * $p}]
+        if {$k % 2 == 0} {
+            rect metal2 [expr {$xk - 0.1}] [expr {$ytop - 0.1}] [expr {$xk + 0.1}] [expr {$ytop + 0.7}]
+        } else {
+            rect metal2 [expr {$xk - 0.1}] [expr {$ylow + 0.1}] [expr {$xk + 0.1}] [expr {$ylow - 0.7}]
+        }
+    }
+    set lasteven [expr {$nf % 2 ? $nf - 1 : $nf}]
+    set topend [expr {max($x0 + $lasteven * $p + 0.1, $x0 + 0.55)}]
+    rect metal2 [expr {$x0 - 0.1}] [expr {$ytop + 0.7}] $topend [expr {$ytop + 1.1}]
+    rect metal2 [expr {$x0 + $p - 0.1}] [expr {$ylow - 0.7}] [expr {$x0 + $lastodd * $p + 0.75}] [expr {$ylow - 1.1}]
+
+    # gate pad
+    set gy [expr {$ytop + 0.22}]
+    set gx [expr {$x0 - 0.6}]
+    rect metal1 $gx [expr {$gy - 0.08}] [expr {$x0 + 0.1}] [expr {$gy + 0.08}]
+
+    set xt [expr {$x0 + 0.35}]
+    set xb [expr {$x0 + $lastodd * $p + 0.55}]
+    set mosinfo($name) [list $x0 [expr {$x0 + $nf * $p}] $ytop $ylow]
+    foreach term $terms {
+        lassign $term which net chan dx
+        if {$dx eq ""} { set dx 0 }
+        switch $which {
+            top {
+                if {$chan eq "tie"} {
+                    rect via1 $x0 [expr {$ytop + 0.76}] [expr {$topend - 0.1}] [expr {$ytop + 1.04}]
+                } else {
+                    reach $net $chan [expr {$xt + $dx}] [expr {$ytop + 0.9}]
+                }
+            }
+            bottom {
+                if {$chan eq "tie"} {
+                    rect via1 [expr {$x0 + $p}] [expr {$ylow - 1.04}] [expr {$x0 + $lastodd * $p + 0.5}] [expr {$ylow - 0.76}]
+                } else {
+                    reach $net $chan [expr {$xb + $dx}] [expr {$ylow - 0.9}]
+                }
+            }
+            gate { reach $net $chan $gx $gy 1 }
+            short {
+                # a dummy: every diffusion and the gate on the top bar
+                for {set k 1} {$k <= $nf} {incr k 2} {
+                    set xk [expr {$x0 + $k * $p}]
+                    rect metal2 [expr {$xk - 0.1}] [expr {$ytop - 0.1}] [expr {$xk + 0.1}] [expr {$ytop + 0.7}]
+                }
+                rect metal2 [expr {$gx - 0.2}] [expr {$ytop + 0.7}] [expr {$x0 + $nf * $p + 0.1}] [expr {$ytop + 1.1}]
+                via 1 $gx $gy
+                rect metal2 [expr {$gx - 0.2}] $gy [expr {$gx + 0.2}] [expr {$ytop + 1.1}]
+                rect via1 $x0 [expr {$ytop + 0.76}] [expr {$x0 + $nf * $p}] [expr {$ytop + 1.04}]
+            }
+        }
+    }
+}
+
+# left edge of a device whose right footprint edge is at x, and the reverse
+proc leftof {x nf l} { return [expr {$x - 0.6 - $nf * [pitch $l] / 2.0 - 0.75}] }
+proc rightof {x nf l} { return [expr {$x + 0.6 + $nf * [pitch $l] / 2.0 + 0.8}] }
+proc mright {name} {
+    global mosinfo
+    return [expr {[lindex $mosinfo($name) 1] + 0.75}]
+}
+proc mleft {name} {
+    global mosinfo
+    return [expr {[lindex $mosinfo($name) 0] - 0.8}]
+}
+
+# rppd, vertical, top contact centre at ytop + 0.9; terminals {top NET CHAN dx} {bottom NET CHAN dx}
+proc res {name x ytop w l terms} {
+    set half [expr {$l / 2.0 + 0.28}]
+    set yc [expr {$ytop + 0.9 - $half}]
+    device $name rppd $x $yc [list w $w l $l bar 0 guard 0]
+    # Magic writes no EXTBlock for rppd, so the top cell carries it as a mask hint over the body and contacts
+    global extblock
+    lappend extblock [snap [expr {$x - $w / 2.0 - 0.18}]] [snap [expr {$yc - $l / 2.0 - 0.61}]] \
+        [snap [expr {$x + $w / 2.0 + 0.18}]] [snap [expr {$yc + $l / 2.0 + 0.61}]]
+    foreach term $terms {
+        lassign $term which net chan dx
+        if {$dx eq ""} { set dx 0 }
+        set y [expr {$which eq "top" ? $yc + $half : $yc - $half}]
+        rect metal2 [expr {$x + $dx - 0.2}] [expr {$y - 0.2}] [expr {$x + $dx + 0.2}] [expr {$y + 0.2}]
+        reach $net $chan [expr {$x + $dx}] $y
+    }
+    return [expr {$yc - $half - 0.5}]
+}
+
+# taps and wells
+proc strip {kind x1 x2 y} {
+    set diff [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set cont [expr {$kind eq "n" ? "nsc" : "psc"}]
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $cont [expr {$x1 + 0.1}] [expr {$y - 0.13}] [expr {$x2 - 0.1}] [expr {$y + 0.13}]
+    rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+proc ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.5}] $x1 [expr {$y2 - 0.5}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + 0.5}] $y2 [expr {$x2 - 0.5}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect metal1 $a $b $c $d
+    }
+    foreach {a b c d} [list [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y1 + 0.38}] \
+                            [expr {$x1 + 0.12}] [expr {$y2 - 0.38}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}] \
+                            [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x1 + 0.38}] [expr {$y2 - 0.12}] \
+                            [expr {$x2 - 0.38}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]] {
+        rect psc $a $b $c $d
+    }
+}
+
+# supply taps: vdd to a metal5 strap, vss to a TopMetal1 strap
+proc vddtap {x y strap} {
+    vertical vdd $x $y $y
+    stack 1 5 $x $y
+    rect metal5 [expr {$x - 0.45}] $y [expr {$x + 0.45}] $strap
+}
+proc vsstap {x y} {
+    vertical vss $x $y $y
+    stack 1 5 $x $y
+    via 5 $x $y
+}
+
+# rows from the top, each with the channel of trunks under it
+set y1 0.0
+set y2 [channel ch1 -10.0 {ibias casc_bias nbias dac0 dac1 dac2 dac3 dac4 src_p src_n inp inn cal_en cal_en_b
+    offset0 offset1 offset2 offset3 offset4 offset0_b offset1_b offset2_b offset3_b offset4_b}]
+set y2low [expr {$y2 - 11}]
+set y3 [channel ch2 [expr {$y2low - 1.2}] {fold_n fold_p outn outp lp_mode boost0 boost1}]
+set y4 [channel ch3 [expr {$y3 - 10}] {src_p src_n deg_a deg_b deg_c load_p load_n casc_bias}]
+set y4low [expr {$y4 - 24.7}]
+set y5top [channel ch4 $y4low {outn outp fold_n fold_p vdd nbias casc_bias nbias_low casc_diode}]
+set y5 [expr {$y5top - 11}]
+
+# row 1: tail sources ABBA, bias mirrors on the left, DAC sources on the right, all gates on ibias
+mos M2a pmos -29.7 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_p ch1} {gate ibias ch1}}
+mos M3a pmos -9.9 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_n ch1} {gate ibias ch1}}
+mos M3b pmos 9.9 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_n ch1} {gate ibias ch1}}
+mos M2b pmos 29.7 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_p ch1} {gate ibias ch1}}
+mos M1 pmos [leftof [mleft M2a] 2 0.5] $y1 top 10 0.5 2 {{top vdd tie} {bottom ibias ch1} {gate ibias ch1}}
+mos M4 pmos [leftof [mleft M1] 4 0.5] $y1 top 10 0.5 4 {{top vdd tie} {bottom nbias ch1} {gate ibias ch1}}
+mos M6 pmos [leftof [mleft M4] 1 0.5] $y1 top 10 0.5 1 {{top vdd tie} {bottom casc_bias ch1} {gate ibias ch1}}
+set x [mright M2b]
+foreach {name bit nf} {M30 0 1 M35 1 2 M40 2 4 M45 3 8 M50 4 16} {
+    mos $name pmos [rightof $x $nf 0.5] $y1 top 2.65 0.5 $nf [list {top vdd tie} [list bottom dac$bit ch1] {gate ibias ch1}]
+    set x [mright $name]
+}
+set row1 [list [mleft M6] $x]
+rect nwell [expr {[lindex $row1 0] - 0.3}] -10.4 [expr {[lindex $row1 1] + 0.3}] 1.45
+strip n [lindex $row1 0] [lindex $row1 1] 0.9
+
+
+# row 2: input pair ABBA in three wells on their own sources, dummies at every well end
+set pair {}
+proc island {names x side} {
+    global pair
+    set edge $x
+    foreach spec $names {
+        lassign $spec name nf terms
+        if {$side eq "left"} {
+            set cx [leftof $edge $nf 0.13]
+        } else {
+            set cx [rightof $edge $nf 0.13]
+        }
+        mos $name pmos $cx $::y2 top 11 0.13 $nf $terms
+        set edge [expr {$side eq "left" ? [mleft $name] : [mright $name]}]
+        lappend pair [mleft $name] [mright $name]
+    }
+    return $edge
+}
+set dummy_n {{short src_n tie}}
+set dummy_p {{short src_p tie}}
+set cl [island [list [list M9a 5 {{top src_n tie} {top src_n ch1} {bottom fold_p ch2} {gate inn ch1}}] [list DC1 1 $dummy_n]] -0.3 left]
+set cr [island [list [list M9b 5 {{top src_n tie} {bottom fold_p ch2} {gate inn ch1}}] [list DC2 1 $dummy_n]] 0.3 right]
+set ll [island [list [list DL2 1 $dummy_p] [list M8a 5 {{top src_p tie} {top src_p ch1} {bottom fold_n ch2} {gate inp ch1}}] [list DL1 1 $dummy_p]] [expr {$cl - 2.6}] left]
+set rr [island [list [list DR1 1 $dummy_p] [list M8b 5 {{top src_p tie} {top src_p ch1} {bottom fold_n ch2} {gate inp ch1}}] [list DR2 1 $dummy_p]] [expr {$cr + 2.6}] right]
+foreach {a b net} [list $ll [expr {$cl - 2.6}] src_p $cl $cr src_n [expr {$cr + 2.6}] $rr src_p] {
+    rect nwell [expr {$a - 0.3}] [expr {$y2low - 0.4}] [expr {$b + 0.3}] [expr {$y2 + 1.4}]
+    strip n $a $b [expr {$y2 + 0.9}]
+}
+ring [expr {$ll - 1.5}] [expr {$y2low - 1.2}] [expr {$rr + 1.5}] [expr {$y2 + 2.2}]
+foreach x [list [expr {$ll - 1.25}] [expr {$rr + 1.25}]] { vsstap $x [expr {$y2 + 1.95}] }
+
+# DAC switches mirrored about the centre line, outn on the left, outp on the right
+set xl [expr {$ll - 2.5}]
+set xr [expr {$rr + 2.5}]
+foreach {left right bit w nf} {M52 M51 4 8 2 M47 M46 3 8 1 M42 M41 2 4 1 M37 M36 1 2 1 M32 M31 0 1 1} {
+    mos $left pmos [leftof $xl $nf 0.13] $y2 top $w 0.13 $nf [list [list top dac$bit ch1] {bottom outn ch2} [list gate offset$bit ch1]]
+    mos $right pmos [rightof $xr $nf 0.13] $y2 top $w 0.13 $nf [list [list top dac$bit ch1] {bottom outp ch2} [list gate offset${bit}_b ch1]]
+    set xl [mleft $left]
+    set xr [mright $right]
+}
+
+# DAC inverters on the far left
+set vddtaps {}
+foreach {name bit} {M53 4 M48 3 M43 2 M38 1 M33 0} {
+    mos $name pmos [leftof $xl 1 0.13] $y2 top 2 0.13 1 [list {top vdd tie} [list bottom offset${bit}_b ch1] [list gate offset$bit ch1]]
+    lappend vddtaps [expr {[lindex $mosinfo($name) 0] + 0.35}]
+    set xl [mleft $name]
+}
+set pleft $xl
+set xl [expr {$xl - 1.6}]
+set vsstaps {}
+foreach {name bit} {M54 4 M49 3 M44 2 M39 1 M34 0} {
+    mos $name nmos [leftof $xl 1 0.13] $y2 top 1 0.13 1 [list {top vss tie} [list bottom offset${bit}_b ch1] [list gate offset$bit ch1]]
+    lappend vsstaps [expr {[lindex $mosinfo($name) 0] + 0.35}]
+    set xl [mleft $name]
+}
+rect nwell [expr {$pleft - 0.3}] [expr {$y2 - 8.4}] [expr {$ll - 2.2}] [expr {$y2 + 1.4}]
+strip n $pleft [expr {$ll - 2.5}] [expr {$y2 + 0.9}]
+strip p $xl [expr {$pleft - 1.6}] [expr {$y2 + 0.9}]
+set row2left $xl
+
+# calibration gate on the right, beside the outp switches
+mos M20 pmos [rightof $xr 2 0.13] $y2 top 10 0.13 2 {{top inp ch1} {bottom inn ch1} {gate cal_en_b ch1}}
+mos M21 pmos [rightof [mright M20] 1 0.13] $y2 top 2 0.13 1 {{top vdd tie} {bottom cal_en_b ch1} {gate cal_en ch1}}
+lappend vddtaps [expr {[lindex $mosinfo(M21) 0] + 0.35}]
+set pright [mright M21]
+rect nwell [expr {$rr + 2.2}] [expr {$y2 - 10.4}] [expr {$pright + 0.3}] [expr {$y2 + 1.4}]
+strip n [expr {$rr + 2.5}] $pright [expr {$y2 + 0.9}]
+mos M19 nmos [rightof [expr {$pright + 1.6}] 4 0.13] $y2 top 10 0.13 4 {{top inp ch1} {bottom inn ch1} {gate cal_en ch1}}
+mos M22 nmos [rightof [mright M19] 1 0.13] $y2 top 1 0.13 1 {{top vss tie} {bottom cal_en_b ch1} {gate cal_en ch1}}
+lappend vsstaps [expr {[lindex $mosinfo(M22) 0] + 0.35}]
+strip p [expr {$pright + 1.6}] [mright M22] [expr {$y2 + 0.9}]
+set row2right [mright M22]
+
+
+# row 3: degeneration switches on the centre line, lp_mode load switches mirrored
+mos M11 pmos 0 $y3 top 10 0.13 4 {{top deg_c ch3} {bottom deg_b ch3} {gate boost1 ch2}}
+mos M10 pmos [leftof [mleft M11] 4 0.13] $y3 top 10 0.13 4 {{top deg_a ch3} {bottom deg_b ch3} {gate boost0 ch2}}
+mos M14 pmos [rightof [mright M11] 4 0.13] $y3 top 10 0.13 4 {{top src_n ch3} {bottom deg_c ch3} {gate lp_mode ch2}}
+mos M18 pmos [leftof [mleft M10] 20 0.13] $y3 top 10 0.13 20 {{top vdd tie} {bottom load_n ch3} {gate lp_mode ch2}}
+mos M17 pmos [rightof [mright M14] 20 0.13] $y3 top 10 0.13 20 {{top vdd tie} {bottom load_p ch3} {gate lp_mode ch2}}
+set row3 [list [mleft M18] [mright M17]]
+rect nwell [expr {[lindex $row3 0] - 0.3}] [expr {$y3 - 10.4}] [expr {[lindex $row3 1] + 0.3}] [expr {$y3 + 1.4}]
+strip n [lindex $row3 0] [lindex $row3 1] [expr {$y3 + 0.9}]
+
+
+# row 4: degeneration resistors and cap on the centre line, loads mirrored
+device C1 cap_cmim 0 [expr {$y4 - 12.6}] {w 23 l 23}
+rect metal5 -2.45 [expr {$y4 - 0.7}] -1.55 [expr {$y4 + 1.35}]
+reach src_n ch3 -2 [expr {$y4 + 0.9}] 5
+rect metal6 1.48 [expr {$y4 - 1.4}] 3.12 [expr {$y4 + 1.72}]
+via 5 2.3 [expr {$y4 + 0.9}]
+reach src_p ch3 2.3 [expr {$y4 + 0.9}] 5
+res R3 -14.6 $y4 2 1.3 {{top deg_a ch3 -0.8} {bottom deg_b ch3 0.8}}
+res R2 -17.6 $y4 2 3.4 {{top src_p ch3 -0.8} {bottom deg_a ch3 0.8}}
+res R4 14.6 $y4 2 2.8 {{top deg_c ch3 0.8} {bottom deg_b ch3 -0.8}}
+res R5 17.6 $y4 2 3.4 {{top src_n ch3 0.8} {bottom deg_c ch3 -0.8}}
+res R7 -25 $y4 8 11.2 {{top load_n ch3} {bottom outn ch4}}
+res R9 -36 $y4 8 11.2 {{top load_n ch3} {bottom vdd ch4}}
+res R6 25 $y4 8 11.2 {{top load_p ch3} {bottom outp ch4}}
+res R8 36 $y4 8 11.2 {{top load_p ch3} {bottom vdd ch4}}
+
+
+# row 5: fold sinks ABBA, cascodes mirrored, the nmos side of the bias on the left
+mos M15a nmos -16.425 $y5 bottom 10 0.5 10 {{top fold_n ch4} {bottom vss tie} {gate nbias ch4}}
+mos M16a nmos -5.475 $y5 bottom 10 0.5 10 {{top fold_p ch4} {bottom vss tie} {gate nbias ch4}}
+mos M16b nmos 5.475 $y5 bottom 10 0.5 10 {{top fold_p ch4} {bottom vss tie} {gate nbias ch4}}
+mos M15b nmos 16.425 $y5 bottom 10 0.5 10 {{top fold_n ch4} {bottom vss tie} {gate nbias ch4}}
+mos M12 nmos [leftof [mleft M15a] 4 0.13] $y5 bottom 11 0.13 4 {{top fold_n ch4} {bottom outn ch4} {gate casc_bias ch4}}
+mos M13 nmos [rightof [mright M15b] 4 0.13] $y5 bottom 11 0.13 4 {{top fold_p ch4} {bottom outp ch4} {gate casc_bias ch4}}
+mos M23 nmos [leftof [mleft M12] 1 0.13] $y5 bottom 4 0.13 1 {{top nbias ch4} {bottom nbias_low ch4} {gate casc_bias ch4}}
+mos M5 nmos [leftof [mleft M23] 1 0.5] $y5 bottom 10 0.5 1 {{top nbias_low ch4} {bottom vss tie} {gate nbias ch4}}
+mos M7 nmos [leftof [mleft M5] 1 0.13] $y5 bottom 1 0.13 1 {{top casc_diode ch4} {bottom vss tie} {gate casc_diode ch4}}
+set row5 [list [mleft M7] [mright M13]]
+strip p [lindex $row5 0] [lindex $row5 1] [expr {$y5 - 0.9}]
+
+# risers: src on the well gaps of the pair, fold and out beside the loads, bias in the left column
+set xcol [expr {min([lindex $row1 0], $row2left, [lindex $row5 0], -40.2) - 1.5}]
+riser src_p [expr {$cl - 1.3}] {ch1 ch3}
+riser src_n [expr {$cr + 1.3}] {ch1 ch3}
+riser fold_n -19.8 {ch2 ch4}
+riser fold_p 19.8 {ch2 ch4}
+riser outn -30.6 {ch2 ch4}
+riser outp 31.07 {ch2 ch4}
+riser casc_bias $xcol {ch1 ch3 ch4}
+riser nbias [expr {$xcol - 1}] {ch1 ch4}
+
+# bias resistor kept straight in the left column
+res R1 [expr {$xcol - 2.5}] [expr {$y4 - 2}] 0.5 38 {{top casc_bias ch3} {bottom casc_diode ch4}}
+
+# vdd: metal5 spine on the left, one strap for each pmos row
+set spine [expr {$xcol - 5.5}]
+set xright [expr {max([lindex $row1 1], $row2right, [lindex $row3 1], [lindex $row5 1], 40.2)}]
+rect metal5 [expr {$spine - 1.5}] [expr {$y5 - 2.5}] [expr {$spine + 1.5}] 1.9
+proc bartaps {name y step} {
+    global mosinfo
+    lassign $mosinfo($name) x0 xn
+    for {set x [expr {$x0 + 0.35}]} {$x < $xn} {set x [expr {$x + $step}]} {
+        catch {vddtap $x $y $y}
+    }
+}
+foreach name {M6 M4 M1 M2a M3a M3b M2b M30 M35 M40 M45 M50} { bartaps $name 0.9 2.2 }
+rect metal5 $spine -0.1 [lindex $row1 1] 1.9
+foreach name {M18 M17} { bartaps $name [expr {$y3 + 0.9}] 2.2 }
+rect metal5 $spine [expr {$y3 - 0.1}] [lindex $row3 1] [expr {$y3 + 1.9}]
+foreach x $vddtaps { vddtap $x [expr {$y2 + 0.9}] [expr {$y2 - 3}] }
+rect metal5 $spine [expr {$y2 - 4}] $pright [expr {$y2 - 2}]
+lappend span(ch4,vdd) $spine
+vertical vdd $spine $track(ch4,vdd) $track(ch4,vdd)
+stack 3 5 $spine $track(ch4,vdd)
+
+# vss: TopMetal1 spine on the right, straps over the substrate strips
+set vspine [expr {$xright + 3}]
+rect metal6 [expr {$vspine - 1.5}] [expr {$y5 - 2.5}] [expr {$vspine + 1.5}] [expr {$y2 + 2.8}]
+foreach x $vsstaps { vsstap $x [expr {$y2 + 0.9}] }
+rect metal6 $row2left [expr {$y2 + 0.08}] $vspine [expr {$y2 + 1.72}]
+foreach {name l} {M15a 0.5 M16a 0.5 M16b 0.5 M15b 0.5 M5 0.5 M7 0.13} {
+    lassign $mosinfo($name) x0 xn
+    for {set x [expr {$x0 + [pitch $l] + 0.1}]} {$x < $xn + 0.5} {set x [expr {$x + 2.2}]} { catch {vsstap $x [expr {$y5 - 0.9}]} }
+}
+rect metal6 [lindex $row5 0] [expr {$y5 - 1.72}] $vspine [expr {$y5 - 0.08}]
+
+trunks
+
+# ports on metal
+proc pin {net layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $net c $layer
+    port make
+}
+set index 0
+foreach {net chan} {inp ch1 inn ch1 outp ch2 outn ch2 ibias ch1 cal_en ch1 lp_mode ch2 boost0 ch2 boost1 ch2
+                    offset0 ch1 offset1 ch1 offset2 ch1 offset3 ch1 offset4 ch1} {
+    set x [lindex [lsort -real $span($chan,$net)] 0]
+    pin $net metal3 [expr {$x - 0.15}] [expr {$track($chan,$net) - 0.1}] [expr {$x + 0.15}] [expr {$track($chan,$net) + 0.1}]
+}
+pin vdd metal5 [expr {$spine - 1}] -1 [expr {$spine + 1}] 1
+pin vss metal6 [expr {$vspine - 1}] [expr {$y5 - 2}] [expr {$vspine + 1}] [expr {$y5}]
+
+property MASKHINTS_EXTBLOCK $extblock
+select top cell
+file mkdir $out
+gds write $out/rx_ctle.gds
+quit -noprompt
