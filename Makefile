@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed
+.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout layout-plot
 
 all: netlist
 
@@ -68,5 +68,20 @@ rtl-check:
 crossed: venv netlist
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/crossed_corners.py $(CROSSED_FLAGS)
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# magic stops on a Tcl error but still exits 0, so the GDS is checked for
+layout: build/layout/rx_ctle.gds
+
+build/layout/rx_ctle.gds: layout/rx_ctle.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_ctle.tcl > build/layout/rx_ctle.log 2>&1
+	@test -s $@ || { grep -i error build/layout/rx_ctle.log; echo "magic wrote no $@"; exit 1; }
+
+# the project venv has no klayout module; the tool's python has
+layout-plot: build/layout/rx_ctle.gds
+	$${PYTHON_EXE:-python3} tools/plot_layout.py build/layout/rx_ctle.gds doc/img/rx_ctle_layout.png
+
 clean:
-	rm -rf build/netlist build/signoff build/runs build/rtl build/crossed
+	rm -rf build/netlist build/signoff build/runs build/rtl build/crossed build/layout

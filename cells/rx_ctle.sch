@@ -139,7 +139,7 @@ T {same density as M12, M13} 1560 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=M8
 l=0.13u
 w=110u
-ng=11
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -148,11 +148,11 @@ C {lab_pin.sym} 2020 330 0 0 {name=l35 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 1980 300 0 0 {name=l36 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2020 270 0 0 {name=l37 sig_type=std_logic lab=src_p}
 C {lab_pin.sym} 2020 300 0 0 {name=l38 sig_type=std_logic lab=src_p}
-T {pair near gm/id 10, short\nfor low input capacitance} 2060 240 0 0 0.2 0.2 {}
+T {pair near gm/id 10, short\nfor low input capacitance, ten fingers\nso the layout splits it into two halves} 2060 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M9
 l=0.13u
 w=110u
-ng=11
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
