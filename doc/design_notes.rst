@@ -82,6 +82,21 @@ Output common mode too low for the sampler at ss (open)
 
    With 17-finger sinks, the capture-edge read and the capture flops' 5.7 fF on each sampler output, the offset bench over ten seeds gave offset_frozen 7.97, 8.91 and 9.84 mV at ss, tt and ff, but offset_trimmed rose to 7.03 mV at tt and 8.91 mV at ff against 8, because at 0.99 V the ff trim step at -40 C grows to 7.7 mV and two seeds end one code below their flip. trim_range at ss became 28.35 mV. ctle_ac moved by under 0.2 dB, and the ss lane gave no errors in 269 bits, a 189.1 mVppd eye and 6.66 pJ/bit (offset, ctle_ac and lane benches, 2026-12-20). Neither change is in this tree, because each breaks another row. A load current that tracks the rppd corner, so that the common mode holds near 0.82 V at every corner, has not been tried, and the offset bench's read stays as it is until the common mode is mended with it. The lane at ss runs at 125 C only, so no bench runs the whole lane where the sampler is slowest.
 
+CTLE layout
+-----------
+
+Load and degeneration resistors not extracted
+   The first LVS run found no rppd in the layout, because Magic writes the rppd cells without EXTBlock (111/0) and the extraction then sees plain poly. The layout script now gives the top cell a mask hint for EXTBlock over every rppd body and its contacts, 0.18 um beyond the poly, and all nine resistors match.
+
+Single-finger sources open and Metal2 notches beside them
+   A one-finger device had a top bar only 0.2 um wide, so the row of Via1 that ties it to the supply strip had no length and the via pads placed 0.35 um to its right left a 0.05 um Metal2 gap (M2.b, 30 places). LVS also found eight PMOS sources cut from vdd. Every top bar now reaches 0.55 um past the first diffusion and its tie via runs the full length.
+
+Metal2 gaps at the substrate taps under the fold sinks
+   The vss taps along the sink row started half a pitch left of the bottom bar, which begins on the first source diffusion, and left five 0.07 um Metal2 gaps (M2.b). The taps now start on that diffusion.
+
+Two outn verticals 0.6 um apart
+   The outn riser and the drop of a DAC switch on the same net ran 0.6 um apart, which left a Metal3 and a Metal4 notch under 0.21 um (M3.b, M4.b). The script's column check now refuses two verticals of one net closer than 0.62 um unless they coincide, and the resistor columns were moved apart so that each riser has a column of its own.
+
 Channel
 -------
 
