@@ -126,85 +126,92 @@ proc device {name type x y params {orient 0}} {
 proc pitch {l} { return [expr {$l + 0.38}] }
 proc footprint {nf l} { return [expr {$nf * [pitch $l] + 1.55}] }
 
-# a MOS with its even diffusions on a top bar, odd ones on a bottom bar and its gate pad left of the top;
-# align top: ytop is the diffusion's top edge, align bottom: ybot is its bottom edge
-# terminals: list of {top NET CHAN} {bottom NET CHAN} {gate NET CHAN}; CHAN "tie" ties the bar to the strip below it
-proc mos {name type x yref align w l nf terms} {
+# a MOS with its even diffusions on a top bar, odd ones on a bottom bar and its gate pad left of the top
+# (right when mirrored); align top: yref is the diffusion's top edge, align bottom: its bottom edge
+# terminals: list of {top NET CHAN dx} {bottom NET CHAN dx} {gate NET CHAN}; CHAN "tie" ties the bar
+# to the strip under it, and {short NET tie} makes a dummy of every diffusion and the gate
+proc mos {name type x yref align w l nf terms {mirror 0}} {
     global mosinfo
+    set s [expr {$mirror ? -1 : 1}]
     set ytop [expr {$align eq "top" ? $yref : $yref + $w}]
     set p [pitch $l]
     device $name sg13_lv_$type $x [expr {$ytop + 0.095 - $w / 2.0}] \
-        [list w $w l $l nf $nf guard 0 topc 1 botc 0 viagate 0 conn_gates 1]
-    set x0 [expr {$x - $nf * $p / 2.0}]
+        [list w $w l $l nf $nf guard 0 topc 1 botc 0 viagate 0 conn_gates 1] [expr {$mirror ? "h" : 0}]
+    set mosinfo($name) [list $x $s $nf $p $ytop]
     set ylow [expr {$ytop - $w}]
     set lastodd [expr {$nf % 2 ? $nf : $nf - 1}]
+    set lasteven [expr {$nf % 2 ? $nf - 1 : $nf}]
 
     # bars
     for {set k 0} {$k <= $nf} {incr k} {
-        set xk [expr {$x0 + $k * $p}]
+        set xk [along $name $k]
         if {$k % 2 == 0} {
             rect metal2 [expr {$xk - 0.1}] [expr {$ytop - 0.1}] [expr {$xk + 0.1}] [expr {$ytop + 0.7}]
         } else {
             rect metal2 [expr {$xk - 0.1}] [expr {$ylow + 0.1}] [expr {$xk + 0.1}] [expr {$ylow - 0.7}]
         }
     }
-    set lasteven [expr {$nf % 2 ? $nf - 1 : $nf}]
-    set topend [expr {max($x0 + $lasteven * $p + 0.1, $x0 + 0.55)}]
-    rect metal2 [expr {$x0 - 0.1}] [expr {$ytop + 0.7}] $topend [expr {$ytop + 1.1}]
-    rect metal2 [expr {$x0 + $p - 0.1}] [expr {$ylow - 0.7}] [expr {$x0 + $lastodd * $p + 0.75}] [expr {$ylow - 1.1}]
+    set topend [expr {max($lasteven * $p + 0.1, 0.55)}]
+    rect metal2 [along $name 0 -0.1] [expr {$ytop + 0.7}] [along $name 0 $topend] [expr {$ytop + 1.1}]
+    rect metal2 [along $name 1 -0.1] [expr {$ylow - 0.7}] [along $name $lastodd 0.75] [expr {$ylow - 1.1}]
 
     # gate pad
     set gy [expr {$ytop + 0.22}]
-    set gx [expr {$x0 - 0.6}]
-    rect metal1 $gx [expr {$gy - 0.08}] [expr {$x0 + 0.1}] [expr {$gy + 0.08}]
+    set gx [along $name 0 -0.6]
+    rect metal1 $gx [expr {$gy - 0.08}] [along $name 0 0.1] [expr {$gy + 0.08}]
 
-    set xt [expr {$x0 + 0.35}]
-    set xb [expr {$x0 + $lastodd * $p + 0.55}]
-    set mosinfo($name) [list $x0 [expr {$x0 + $nf * $p}] $ytop $ylow]
     foreach term $terms {
         lassign $term which net chan dx
         if {$dx eq ""} { set dx 0 }
         switch $which {
             top {
                 if {$chan eq "tie"} {
-                    rect via1 $x0 [expr {$ytop + 0.76}] [expr {$topend - 0.1}] [expr {$ytop + 1.04}]
+                    rect via1 [along $name 0] [expr {$ytop + 0.76}] [along $name 0 [expr {$topend - 0.1}]] [expr {$ytop + 1.04}]
                 } else {
-                    reach $net $chan [expr {$xt + $dx}] [expr {$ytop + 0.9}]
+                    reach $net $chan [along $name 0 [expr {0.35 + $dx}]] [expr {$ytop + 0.9}]
                 }
             }
             bottom {
                 if {$chan eq "tie"} {
-                    rect via1 [expr {$x0 + $p}] [expr {$ylow - 1.04}] [expr {$x0 + $lastodd * $p + 0.5}] [expr {$ylow - 0.76}]
+                    rect via1 [along $name 1] [expr {$ylow - 1.04}] [along $name $lastodd 0.5] [expr {$ylow - 0.76}]
                 } else {
-                    reach $net $chan [expr {$xb + $dx}] [expr {$ylow - 0.9}]
+                    reach $net $chan [along $name $lastodd [expr {0.55 + $dx}]] [expr {$ylow - 0.9}]
                 }
             }
             gate { reach $net $chan $gx $gy 1 }
             short {
-                # a dummy: every diffusion and the gate on the top bar
                 for {set k 1} {$k <= $nf} {incr k 2} {
-                    set xk [expr {$x0 + $k * $p}]
+                    set xk [along $name $k]
                     rect metal2 [expr {$xk - 0.1}] [expr {$ytop - 0.1}] [expr {$xk + 0.1}] [expr {$ytop + 0.7}]
                 }
-                rect metal2 [expr {$gx - 0.2}] [expr {$ytop + 0.7}] [expr {$x0 + $nf * $p + 0.1}] [expr {$ytop + 1.1}]
+                rect metal2 [expr {$gx - 0.2 * $s}] [expr {$ytop + 0.7}] [along $name $nf 0.1] [expr {$ytop + 1.1}]
                 via 1 $gx $gy
                 rect metal2 [expr {$gx - 0.2}] $gy [expr {$gx + 0.2}] [expr {$ytop + 1.1}]
-                rect via1 $x0 [expr {$ytop + 0.76}] [expr {$x0 + $nf * $p}] [expr {$ytop + 1.04}]
+                rect via1 [along $name 0] [expr {$ytop + 0.76}] [along $name $nf] [expr {$ytop + 1.04}]
             }
         }
     }
 }
 
-# left edge of a device whose right footprint edge is at x, and the reverse
-proc leftof {x nf l} { return [expr {$x - 0.6 - $nf * [pitch $l] / 2.0 - 0.75}] }
-proc rightof {x nf l} { return [expr {$x + 0.6 + $nf * [pitch $l] / 2.0 + 0.8}] }
-proc mright {name} {
+# x of diffusion k of a placed MOS, plus an offset away from its gate pad
+proc along {name k {offset 0}} {
     global mosinfo
-    return [expr {[lindex $mosinfo($name) 1] + 0.75}]
+    lassign $mosinfo($name) x s nf p
+    return [expr {$x + $s * (($k - $nf / 2.0) * $p + $offset)}]
 }
+
+# centre of a device whose footprint starts 0.6 um left or right of x, and a placed device's edges
+proc leftof {x nf l} { return [expr {$x - 0.6 - $nf * [pitch $l] / 2.0 - 0.8}] }
+proc rightof {x nf l} { return [expr {$x + 0.6 + $nf * [pitch $l] / 2.0 + 0.8}] }
 proc mleft {name} {
     global mosinfo
-    return [expr {[lindex $mosinfo($name) 0] - 0.8}]
+    lassign $mosinfo($name) x s nf p
+    return [expr {$x - $nf * $p / 2.0 - 0.8}]
+}
+proc mright {name} {
+    global mosinfo
+    lassign $mosinfo($name) x s nf p
+    return [expr {$x + $nf * $p / 2.0 + 0.8}]
 }
 
 # rppd, vertical, top contact centre at ytop + 0.9; terminals {top NET CHAN dx} {bottom NET CHAN dx}
@@ -275,8 +282,8 @@ set y5 [expr {$y5top - 11}]
 # row 1: tail sources ABBA, bias mirrors on the left, DAC sources on the right, all gates on ibias
 mos M2a pmos -29.7 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_p ch1} {gate ibias ch1}}
 mos M3a pmos -9.9 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_n ch1} {gate ibias ch1}}
-mos M3b pmos 9.9 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_n ch1} {gate ibias ch1}}
-mos M2b pmos 29.7 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_p ch1} {gate ibias ch1}}
+mos M3b pmos 9.9 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_n ch1} {gate ibias ch1}} 1
+mos M2b pmos 29.7 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_p ch1} {gate ibias ch1}} 1
 mos M1 pmos [leftof [mleft M2a] 2 0.5] $y1 top 10 0.5 2 {{top vdd tie} {bottom ibias ch1} {gate ibias ch1}}
 mos M4 pmos [leftof [mleft M1] 4 0.5] $y1 top 10 0.5 4 {{top vdd tie} {bottom nbias ch1} {gate ibias ch1}}
 mos M6 pmos [leftof [mleft M4] 1 0.5] $y1 top 10 0.5 1 {{top vdd tie} {bottom casc_bias ch1} {gate ibias ch1}}
@@ -302,7 +309,7 @@ proc island {names x side} {
         } else {
             set cx [rightof $edge $nf 0.13]
         }
-        mos $name pmos $cx $::y2 top 11 0.13 $nf $terms
+        mos $name pmos $cx $::y2 top 11 0.13 $nf $terms [expr {$side eq "right"}]
         set edge [expr {$side eq "left" ? [mleft $name] : [mright $name]}]
         lappend pair [mleft $name] [mright $name]
     }
@@ -326,7 +333,7 @@ set xl [expr {$ll - 2.5}]
 set xr [expr {$rr + 2.5}]
 foreach {left right bit w nf} {M52 M51 4 8 2 M47 M46 3 8 1 M42 M41 2 4 1 M37 M36 1 2 1 M32 M31 0 1 1} {
     mos $left pmos [leftof $xl $nf 0.13] $y2 top $w 0.13 $nf [list [list top dac$bit ch1] {bottom outn ch2} [list gate offset$bit ch1]]
-    mos $right pmos [rightof $xr $nf 0.13] $y2 top $w 0.13 $nf [list [list top dac$bit ch1] {bottom outp ch2} [list gate offset${bit}_b ch1]]
+    mos $right pmos [rightof $xr $nf 0.13] $y2 top $w 0.13 $nf [list [list top dac$bit ch1] {bottom outp ch2} [list gate offset${bit}_b ch1]] 1
     set xl [mleft $left]
     set xr [mright $right]
 }
@@ -335,7 +342,7 @@ foreach {left right bit w nf} {M52 M51 4 8 2 M47 M46 3 8 1 M42 M41 2 4 1 M37 M36
 set vddtaps {}
 foreach {name bit} {M53 4 M48 3 M43 2 M38 1 M33 0} {
     mos $name pmos [leftof $xl 1 0.13] $y2 top 2 0.13 1 [list {top vdd tie} [list bottom offset${bit}_b ch1] [list gate offset$bit ch1]]
-    lappend vddtaps [expr {[lindex $mosinfo($name) 0] + 0.35}]
+    lappend vddtaps [along $name 0 0.35]
     set xl [mleft $name]
 }
 set pleft $xl
@@ -343,7 +350,7 @@ set xl [expr {$xl - 1.6}]
 set vsstaps {}
 foreach {name bit} {M54 4 M49 3 M44 2 M39 1 M34 0} {
     mos $name nmos [leftof $xl 1 0.13] $y2 top 1 0.13 1 [list {top vss tie} [list bottom offset${bit}_b ch1] [list gate offset$bit ch1]]
-    lappend vsstaps [expr {[lindex $mosinfo($name) 0] + 0.35}]
+    lappend vsstaps [along $name 0 0.35]
     set xl [mleft $name]
 }
 rect nwell [expr {$pleft - 0.3}] [expr {$y2 - 8.4}] [expr {$ll - 2.2}] [expr {$y2 + 1.4}]
@@ -354,13 +361,13 @@ set row2left $xl
 # calibration gate on the right, beside the outp switches
 mos M20 pmos [rightof $xr 2 0.13] $y2 top 10 0.13 2 {{top inp ch1} {bottom inn ch1} {gate cal_en_b ch1}}
 mos M21 pmos [rightof [mright M20] 1 0.13] $y2 top 2 0.13 1 {{top vdd tie} {bottom cal_en_b ch1} {gate cal_en ch1}}
-lappend vddtaps [expr {[lindex $mosinfo(M21) 0] + 0.35}]
+lappend vddtaps [along M21 0 0.35]
 set pright [mright M21]
 rect nwell [expr {$rr + 2.2}] [expr {$y2 - 10.4}] [expr {$pright + 0.3}] [expr {$y2 + 1.4}]
 strip n [expr {$rr + 2.5}] $pright [expr {$y2 + 0.9}]
 mos M19 nmos [rightof [expr {$pright + 1.6}] 4 0.13] $y2 top 10 0.13 4 {{top inp ch1} {bottom inn ch1} {gate cal_en ch1}}
 mos M22 nmos [rightof [mright M19] 1 0.13] $y2 top 1 0.13 1 {{top vss tie} {bottom cal_en_b ch1} {gate cal_en ch1}}
-lappend vsstaps [expr {[lindex $mosinfo(M22) 0] + 0.35}]
+lappend vsstaps [along M22 0 0.35]
 strip p [expr {$pright + 1.6}] [mright M22] [expr {$y2 + 0.9}]
 set row2right [mright M22]
 
@@ -368,9 +375,9 @@ set row2right [mright M22]
 # row 3: degeneration switches on the centre line, lp_mode load switches mirrored
 mos M11 pmos 0 $y3 top 10 0.13 4 {{top deg_c ch3} {bottom deg_b ch3} {gate boost1 ch2}}
 mos M10 pmos [leftof [mleft M11] 4 0.13] $y3 top 10 0.13 4 {{top deg_a ch3} {bottom deg_b ch3} {gate boost0 ch2}}
-mos M14 pmos [rightof [mright M11] 4 0.13] $y3 top 10 0.13 4 {{top src_n ch3} {bottom deg_c ch3} {gate lp_mode ch2}}
+mos M14 pmos [rightof [mright M11] 4 0.13] $y3 top 10 0.13 4 {{top src_n ch3} {bottom deg_c ch3} {gate lp_mode ch2}} 1
 mos M18 pmos [leftof [mleft M10] 20 0.13] $y3 top 10 0.13 20 {{top vdd tie} {bottom load_n ch3} {gate lp_mode ch2}}
-mos M17 pmos [rightof [mright M14] 20 0.13] $y3 top 10 0.13 20 {{top vdd tie} {bottom load_p ch3} {gate lp_mode ch2}}
+mos M17 pmos [rightof [mright M14] 20 0.13] $y3 top 10 0.13 20 {{top vdd tie} {bottom load_p ch3} {gate lp_mode ch2}} 1
 set row3 [list [mleft M18] [mright M17]]
 rect nwell [expr {[lindex $row3 0] - 0.3}] [expr {$y3 - 10.4}] [expr {[lindex $row3 1] + 0.3}] [expr {$y3 + 1.4}]
 strip n [lindex $row3 0] [lindex $row3 1] [expr {$y3 + 0.9}]
@@ -394,12 +401,12 @@ res R8 36 $y4 8 11.2 {{top load_p ch3} {bottom vdd ch4}}
 
 
 # row 5: fold sinks ABBA, cascodes mirrored, the nmos side of the bias on the left
-mos M15a nmos -16.425 $y5 bottom 10 0.5 10 {{top fold_n ch4} {bottom vss tie} {gate nbias ch4}}
-mos M16a nmos -5.475 $y5 bottom 10 0.5 10 {{top fold_p ch4} {bottom vss tie} {gate nbias ch4}}
-mos M16b nmos 5.475 $y5 bottom 10 0.5 10 {{top fold_p ch4} {bottom vss tie} {gate nbias ch4}}
-mos M15b nmos 16.425 $y5 bottom 10 0.5 10 {{top fold_n ch4} {bottom vss tie} {gate nbias ch4}}
+mos M15a nmos -16.5 $y5 bottom 10 0.5 10 {{top fold_n ch4} {bottom vss tie} {gate nbias ch4}}
+mos M16a nmos -5.5 $y5 bottom 10 0.5 10 {{top fold_p ch4} {bottom vss tie} {gate nbias ch4}}
+mos M16b nmos 5.5 $y5 bottom 10 0.5 10 {{top fold_p ch4} {bottom vss tie} {gate nbias ch4}} 1
+mos M15b nmos 16.5 $y5 bottom 10 0.5 10 {{top fold_n ch4} {bottom vss tie} {gate nbias ch4}} 1
 mos M12 nmos [leftof [mleft M15a] 4 0.13] $y5 bottom 11 0.13 4 {{top fold_n ch4} {bottom outn ch4} {gate casc_bias ch4}}
-mos M13 nmos [rightof [mright M15b] 4 0.13] $y5 bottom 11 0.13 4 {{top fold_p ch4} {bottom outp ch4} {gate casc_bias ch4}}
+mos M13 nmos [rightof [mright M15b] 4 0.13] $y5 bottom 11 0.13 4 {{top fold_p ch4} {bottom outp ch4} {gate casc_bias ch4}} 1
 mos M23 nmos [leftof [mleft M12] 1 0.13] $y5 bottom 4 0.13 1 {{top nbias ch4} {bottom nbias_low ch4} {gate casc_bias ch4}}
 mos M5 nmos [leftof [mleft M23] 1 0.5] $y5 bottom 10 0.5 1 {{top nbias_low ch4} {bottom vss tie} {gate nbias ch4}}
 mos M7 nmos [leftof [mleft M5] 1 0.13] $y5 bottom 1 0.13 1 {{top casc_diode ch4} {bottom vss tie} {gate casc_diode ch4}}
@@ -413,7 +420,7 @@ riser src_n [expr {$cr + 1.3}] {ch1 ch3}
 riser fold_n -19.8 {ch2 ch4}
 riser fold_p 19.8 {ch2 ch4}
 riser outn -30.6 {ch2 ch4}
-riser outp 31.07 {ch2 ch4}
+riser outp 30.6 {ch2 ch4}
 riser casc_bias $xcol {ch1 ch3 ch4}
 riser nbias [expr {$xcol - 1}] {ch1 ch4}
 
@@ -426,9 +433,9 @@ set xright [expr {max([lindex $row1 1], $row2right, [lindex $row3 1], [lindex $r
 rect metal5 [expr {$spine - 1.5}] [expr {$y5 - 2.5}] [expr {$spine + 1.5}] 1.9
 proc bartaps {name y step} {
     global mosinfo
-    lassign $mosinfo($name) x0 xn
-    for {set x [expr {$x0 + 0.35}]} {$x < $xn} {set x [expr {$x + $step}]} {
-        catch {vddtap $x $y $y}
+    lassign $mosinfo($name) x s nf p
+    for {set d 0.35} {$d < $nf * $p} {set d [expr {$d + $step}]} {
+        catch {vddtap [along $name 0 $d] $y $y}
     }
 }
 foreach name {M6 M4 M1 M2a M3a M3b M2b M30 M35 M40 M45 M50} { bartaps $name 0.9 2.2 }
@@ -446,9 +453,9 @@ set vspine [expr {$xright + 3}]
 rect metal6 [expr {$vspine - 1.5}] [expr {$y5 - 2.5}] [expr {$vspine + 1.5}] [expr {$y2 + 2.8}]
 foreach x $vsstaps { vsstap $x [expr {$y2 + 0.9}] }
 rect metal6 $row2left [expr {$y2 + 0.08}] $vspine [expr {$y2 + 1.72}]
-foreach {name l} {M15a 0.5 M16a 0.5 M16b 0.5 M15b 0.5 M5 0.5 M7 0.13} {
-    lassign $mosinfo($name) x0 xn
-    for {set x [expr {$x0 + [pitch $l] + 0.1}]} {$x < $xn + 0.5} {set x [expr {$x + 2.2}]} { catch {vsstap $x [expr {$y5 - 0.9}]} }
+foreach name {M15a M16a M16b M15b M5 M7} {
+    lassign $mosinfo($name) x s nf p
+    for {set d 0.1} {$d < ($nf - 1) * $p + 0.5} {set d [expr {$d + 2.2}]} { catch {vsstap [along $name 1 $d] [expr {$y5 - 0.9}]} }
 }
 rect metal6 [lindex $row5 0] [expr {$y5 - 1.72}] $vspine [expr {$y5 - 0.08}]
 
