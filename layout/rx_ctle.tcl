@@ -42,16 +42,22 @@ proc stack {from to x y} {
 
 # metal4 verticals are kept in a list, so that two nets never share a column
 set verticals {}
+proc clash {net x lo hi} {
+    global verticals
+    foreach v $verticals {
+        lassign $v n vx vlo vhi
+        if {($n ne $net || abs($vx - $x) > 0.1) && abs($vx - $x) < 0.62 && $lo < $vhi + 0.45 && $hi > $vlo - 0.45} {
+            return "$n at $vx ($vlo..$vhi)"
+        }
+    }
+    return ""
+}
 proc vertical {net x y1 y2} {
     global verticals
     set lo [expr {min($y1, $y2)}]
     set hi [expr {max($y1, $y2)}]
-    foreach v $verticals {
-        lassign $v n vx vlo vhi
-        if {($n ne $net || abs($vx - $x) > 0.1) && abs($vx - $x) < 0.62 && $lo < $vhi + 0.45 && $hi > $vlo - 0.45} {
-            error "metal4 of $net at $x ($lo..$hi) meets $n at $vx ($vlo..$vhi)"
-        }
-    }
+    set other [clash $net $x $lo $hi]
+    if {$other ne ""} { error "metal4 of $net at $x ($lo..$hi) meets $other" }
     lappend verticals [list $net $x $lo $hi]
     rect metal4 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
 }
@@ -90,16 +96,18 @@ proc trunks {} {
     }
 }
 
-# a riser joins the trunks of one net in several channels
-proc riser {net x chans} {
+# a riser joins the trunks of one net in several channels, in the first free column
+# found outwards from x in 0.7 um steps
+proc riser {net x chans {direction 1}} {
     global track span
     set ys {}
+    foreach chan $chans { lappend ys $track($chan,$net) }
+    set ys [lsort -real $ys]
+    while {[clash $net $x [lindex $ys 0] [lindex $ys end]] ne ""} { set x [expr {$x + 0.7 * $direction}] }
     foreach chan $chans {
-        lappend ys $track($chan,$net)
         lappend span($chan,$net) $x
         via 3 $x $track($chan,$net)
     }
-    set ys [lsort -real $ys]
     vertical $net $x [lindex $ys 0] [lindex $ys end]
 }
 
@@ -270,16 +278,16 @@ proc vsstap {x y} {
 
 # rows from the top, each with the channel of trunks under it
 set y1 0.0
-set y2 [channel ch1 -10.0 {ibias casc_bias nbias dac0 dac1 dac2 dac3 dac4 src_p src_n inp inn cal_en cal_en_b
+set y2 [channel ch1 -10.0 {ibias casc_bias nbias src_p src_n inp inn cal_en cal_en_b
     offset0 offset1 offset2 offset3 offset4 offset0_b offset1_b offset2_b offset3_b offset4_b}]
 set y2low [expr {$y2 - 11}]
-set y3 [channel ch2 [expr {$y2low - 1.2}] {fold_n fold_p outn outp lp_mode boost0 boost1}]
+set y3 [channel ch2 [expr {$y2low - 1.2}] {fold_n fold_p outn outp lp_mode boost0 boost1 dac0 dac1 dac2 dac3 dac4 ibias}]
 set y4 [channel ch3 [expr {$y3 - 10}] {src_p src_n deg_a deg_b deg_c load_p load_n casc_bias}]
 set y4low [expr {$y4 - 24.7}]
 set y5top [channel ch4 $y4low {outn outp fold_n fold_p vdd nbias casc_bias nbias_low casc_diode}]
 set y5 [expr {$y5top - 11}]
 
-# row 1: tail sources ABBA, bias mirrors on the left, DAC sources on the right, all gates on ibias
+# row 1: tail sources ABBA, bias mirrors on the left, all gates on ibias
 mos M2a pmos -29.7 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_p ch1} {gate ibias ch1}}
 mos M3a pmos -9.9 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_n ch1} {gate ibias ch1}}
 mos M3b pmos 9.9 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_n ch1} {gate ibias ch1}} 1
@@ -287,12 +295,7 @@ mos M2b pmos 29.7 $y1 top 10 0.5 20 {{top vdd tie} {bottom src_p ch1} {gate ibia
 mos M1 pmos [leftof [mleft M2a] 2 0.5] $y1 top 10 0.5 2 {{top vdd tie} {bottom ibias ch1} {gate ibias ch1}}
 mos M4 pmos [leftof [mleft M1] 4 0.5] $y1 top 10 0.5 4 {{top vdd tie} {bottom nbias ch1} {gate ibias ch1}}
 mos M6 pmos [leftof [mleft M4] 1 0.5] $y1 top 10 0.5 1 {{top vdd tie} {bottom casc_bias ch1} {gate ibias ch1}}
-set x [mright M2b]
-foreach {name bit nf} {M30 0 1 M35 1 2 M40 2 4 M45 3 8 M50 4 16} {
-    mos $name pmos [rightof $x $nf 0.5] $y1 top 2.65 0.5 $nf [list {top vdd tie} [list bottom dac$bit ch1] {gate ibias ch1}]
-    set x [mright $name]
-}
-set row1 [list [mleft M6] $x]
+set row1 [list [mleft M6] [mright M2b]]
 rect nwell [expr {[lindex $row1 0] - 0.3}] -10.4 [expr {[lindex $row1 1] + 0.3}] 1.45
 strip n [lindex $row1 0] [lindex $row1 1] 0.9
 
@@ -332,8 +335,8 @@ foreach x [list [expr {$ll - 1.25}] [expr {$rr + 1.25}]] { vsstap $x [expr {$y2 
 set xl [expr {$ll - 2.5}]
 set xr [expr {$rr + 2.5}]
 foreach {left right bit w nf} {M52 M51 4 8 2 M47 M46 3 8 1 M42 M41 2 4 1 M37 M36 1 2 1 M32 M31 0 1 1} {
-    mos $left pmos [leftof $xl $nf 0.13] $y2 top $w 0.13 $nf [list [list top dac$bit ch1] {bottom outn ch2} [list gate offset$bit ch1]]
-    mos $right pmos [rightof $xr $nf 0.13] $y2 top $w 0.13 $nf [list [list top dac$bit ch1] {bottom outp ch2} [list gate offset${bit}_b ch1]] 1
+    mos $left pmos [leftof $xl $nf 0.13] $y2 top $w 0.13 $nf [list [list top dac$bit ch2] {bottom outn ch2} [list gate offset$bit ch1]]
+    mos $right pmos [rightof $xr $nf 0.13] $y2 top $w 0.13 $nf [list [list top dac$bit ch2] {bottom outp ch2} [list gate offset${bit}_b ch1]] 1
     set xl [mleft $left]
     set xr [mright $right]
 }
@@ -378,7 +381,19 @@ mos M10 pmos [leftof [mleft M11] 4 0.13] $y3 top 10 0.13 4 {{top deg_a ch3} {bot
 mos M14 pmos [rightof [mright M11] 4 0.13] $y3 top 10 0.13 4 {{top src_n ch3} {bottom deg_c ch3} {gate lp_mode ch2}} 1
 mos M18 pmos [leftof [mleft M10] 20 0.13] $y3 top 10 0.13 20 {{top vdd tie} {bottom load_n ch3} {gate lp_mode ch2}}
 mos M17 pmos [rightof [mright M14] 20 0.13] $y3 top 10 0.13 20 {{top vdd tie} {bottom load_p ch3} {gate lp_mode ch2}} 1
-set row3 [list [mleft M18] [mright M17]]
+
+# DAC sources split into two mirrored halves beside the load switches, the LSB source alone on the right
+set xl [mleft M18]
+set xr [mright M17]
+foreach {name bit nf} {M50 4 8 M45 3 4 M40 2 2 M35 1 1} {
+    set terms [list {top vdd tie} [list bottom dac$bit ch2] {gate ibias ch2}]
+    mos ${name}a pmos [leftof $xl $nf 0.5] $y3 top 2.65 0.5 $nf $terms
+    mos ${name}b pmos [rightof $xr $nf 0.5] $y3 top 2.65 0.5 $nf $terms 1
+    set xl [mleft ${name}a]
+    set xr [mright ${name}b]
+}
+mos M30 pmos [rightof $xr 1 0.5] $y3 top 2.65 0.5 1 {{top vdd tie} {bottom dac0 ch2} {gate ibias ch2}} 1
+set row3 [list $xl [mright M30]]
 rect nwell [expr {[lindex $row3 0] - 0.3}] [expr {$y3 - 10.4}] [expr {[lindex $row3 1] + 0.3}] [expr {$y3 + 1.4}]
 strip n [lindex $row3 0] [lindex $row3 1] [expr {$y3 + 0.9}]
 
@@ -415,14 +430,15 @@ strip p [lindex $row5 0] [lindex $row5 1] [expr {$y5 - 0.9}]
 
 # risers: src on the well gaps of the pair, fold and out beside the loads, bias in the left column
 set xcol [expr {min([lindex $row1 0], $row2left, [lindex $row5 0], -40.2) - 1.5}]
-riser src_p [expr {$cl - 1.3}] {ch1 ch3}
+riser src_p [expr {$cl - 1.3}] {ch1 ch3} -1
 riser src_n [expr {$cr + 1.3}] {ch1 ch3}
-riser fold_n -19.8 {ch2 ch4}
-riser fold_p 19.8 {ch2 ch4}
-riser outn -30.6 {ch2 ch4}
+riser fold_n -12.9 {ch2 ch4} -1
+riser fold_p 12.9 {ch2 ch4}
+riser outn -30.6 {ch2 ch4} -1
 riser outp 30.6 {ch2 ch4}
-riser casc_bias $xcol {ch1 ch3 ch4}
-riser nbias [expr {$xcol - 1}] {ch1 ch4}
+riser casc_bias $xcol {ch1 ch3 ch4} -1
+riser nbias [expr {$xcol - 1}] {ch1 ch4} -1
+riser ibias [expr {$xcol - 4}] {ch1 ch2} -1
 
 # bias resistor kept straight in the left column
 res R1 [expr {$xcol - 2.5}] [expr {$y4 - 2}] 0.5 38 {{top casc_bias ch3} {bottom casc_diode ch4}}
@@ -438,9 +454,9 @@ proc bartaps {name y step} {
         catch {vddtap [along $name 0 $d] $y $y}
     }
 }
-foreach name {M6 M4 M1 M2a M3a M3b M2b M30 M35 M40 M45 M50} { bartaps $name 0.9 2.2 }
+foreach name {M6 M4 M1 M2a M3a M3b M2b} { bartaps $name 0.9 2.2 }
 rect metal5 $spine -0.1 [lindex $row1 1] 1.9
-foreach name {M18 M17} { bartaps $name [expr {$y3 + 0.9}] 2.2 }
+foreach name {M18 M17 M50a M50b M45a M45b M40a M40b M35a M35b M30} { bartaps $name [expr {$y3 + 0.9}] 2.2 }
 rect metal5 $spine [expr {$y3 - 0.1}] [lindex $row3 1] [expr {$y3 + 1.9}]
 foreach x $vddtaps { vddtap $x [expr {$y2 + 0.9}] [expr {$y2 - 3}] }
 rect metal5 $spine [expr {$y2 - 4}] $pright [expr {$y2 - 2}]
