@@ -1,12 +1,7 @@
-# rx_ctle layout: rows of kit devices, metal3 trunks in the channels between rows,
-# metal4 drops from every terminal, vdd on metal5 and vss on TopMetal1
-# run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rx_ctle.tcl
-
 drc off
 crashbackups stop
 load rx_ctle -force
 units microns
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 
 # geometry
 
@@ -64,7 +59,6 @@ proc vertical {net x y1 y2} {
 
 # channels and trunks
 
-set channels {}
 # a channel holds one metal3 track for each net, 0.6 um apart, the first track 2.6 um under the row above
 proc channel {name ytop nets} {
     global track
@@ -132,7 +126,6 @@ proc device {name type x y params {orient 0}} {
 }
 
 proc pitch {l} { return [expr {$l + 0.38}] }
-proc footprint {nf l} { return [expr {$nf * [pitch $l] + 1.55}] }
 
 # a MOS with its even diffusions on a top bar, odd ones on a bottom bar and its gate pad left of the top
 # (right when mirrored); align top: yref is the diffusion's top edge, align bottom: its bottom edge
@@ -238,7 +231,6 @@ proc res {name x ytop w l terms} {
         rect metal2 [expr {$x + $dx - 0.2}] [expr {$y - 0.2}] [expr {$x + $dx + 0.2}] [expr {$y + 0.2}]
         reach $net $chan [expr {$x + $dx}] $y
     }
-    return [expr {$yc - $half - 0.5}]
 }
 
 # taps and wells
@@ -299,11 +291,8 @@ set row1 [list [mleft M6] [mright M2b]]
 rect nwell [expr {[lindex $row1 0] - 0.3}] -10.4 [expr {[lindex $row1 1] + 0.3}] 1.45
 strip n [lindex $row1 0] [lindex $row1 1] 0.9
 
-
 # row 2: input pair ABBA in three wells on their own sources, dummies at every well end
-set pair {}
 proc island {names x side} {
-    global pair
     set edge $x
     foreach spec $names {
         lassign $spec name nf terms
@@ -314,7 +303,6 @@ proc island {names x side} {
         }
         mos $name pmos $cx $::y2 top 11 0.13 $nf $terms [expr {$side eq "right"}]
         set edge [expr {$side eq "left" ? [mleft $name] : [mright $name]}]
-        lappend pair [mleft $name] [mright $name]
     }
     return $edge
 }
@@ -374,7 +362,6 @@ lappend vsstaps [along M22 0 0.35]
 strip p [expr {$pright + 1.6}] [mright M22] [expr {$y2 + 0.9}]
 set row2right [mright M22]
 
-
 # row 3: degeneration switches on the centre line, lp_mode load switches mirrored
 mos M11 pmos 0 $y3 top 10 0.13 4 {{top deg_c ch3} {bottom deg_b ch3} {gate boost1 ch2}}
 mos M10 pmos [leftof [mleft M11] 4 0.13] $y3 top 10 0.13 4 {{top deg_a ch3} {bottom deg_b ch3} {gate boost0 ch2}}
@@ -397,7 +384,6 @@ set row3 [list $xl [mright M30]]
 rect nwell [expr {[lindex $row3 0] - 0.3}] [expr {$y3 - 10.4}] [expr {[lindex $row3 1] + 0.3}] [expr {$y3 + 1.4}]
 strip n [lindex $row3 0] [lindex $row3 1] [expr {$y3 + 0.9}]
 
-
 # row 4: degeneration resistors and cap on the centre line, loads mirrored
 device C1 cap_cmim 0 [expr {$y4 - 12.6}] {w 23 l 23}
 rect metal5 -2.45 [expr {$y4 - 0.7}] -1.55 [expr {$y4 + 1.35}]
@@ -414,7 +400,6 @@ res R9 -36 $y4 8 11.2 {{top load_n ch3} {bottom vdd ch4}}
 res R6 25 $y4 8 11.2 {{top load_p ch3} {bottom outp ch4}}
 res R8 36 $y4 8 11.2 {{top load_p ch3} {bottom vdd ch4}}
 
-
 # row 5: fold sinks ABBA, cascodes mirrored, the nmos side of the bias on the left
 mos M15a nmos -16.5 $y5 bottom 10 0.5 10 {{top fold_n ch4} {bottom vss tie} {gate nbias ch4}}
 mos M16a nmos -5.5 $y5 bottom 10 0.5 10 {{top fold_p ch4} {bottom vss tie} {gate nbias ch4}}
@@ -428,7 +413,7 @@ mos M7 nmos [leftof [mleft M5] 1 0.13] $y5 bottom 1 0.13 1 {{top casc_diode ch4}
 set row5 [list [mleft M7] [mright M13]]
 strip p [lindex $row5 0] [lindex $row5 1] [expr {$y5 - 0.9}]
 
-# risers: src on the well gaps of the pair, fold and out beside the loads, bias in the left column
+# risers: src in the well gaps of the pair, fold beside the cap, out between the loads, bias in the left column
 set xcol [expr {min([lindex $row1 0], $row2left, [lindex $row5 0], -40.2) - 1.5}]
 riser src_p [expr {$cl - 1.3}] {ch1 ch3} -1
 riser src_n [expr {$cr + 1.3}] {ch1 ch3}
@@ -468,12 +453,12 @@ stack 3 5 $spine $track(ch4,vdd)
 set vspine [expr {$xright + 3}]
 rect metal6 [expr {$vspine - 1.5}] [expr {$y5 - 2.5}] [expr {$vspine + 1.5}] [expr {$y2 + 2.8}]
 foreach x $vsstaps { vsstap $x [expr {$y2 + 0.9}] }
-rect metal6 $row2left [expr {$y2 + 0.08}] $vspine [expr {$y2 + 1.72}]
+rect metal6 $row2left [expr {$y2 - 0.6}] $vspine [expr {$y2 + 2.4}]
 foreach name {M15a M16a M16b M15b M5 M7} {
     lassign $mosinfo($name) x s nf p
     for {set d 0.1} {$d < ($nf - 1) * $p + 0.5} {set d [expr {$d + 2.2}]} { catch {vsstap [along $name 1 $d] [expr {$y5 - 0.9}]} }
 }
-rect metal6 [lindex $row5 0] [expr {$y5 - 1.72}] $vspine [expr {$y5 - 0.08}]
+rect metal6 [lindex $row5 0] [expr {$y5 - 2.4}] $vspine [expr {$y5 + 0.6}]
 
 trunks
 
@@ -483,7 +468,6 @@ proc pin {net layer x1 y1 x2 y2} {
     label $net c $layer
     port make
 }
-set index 0
 foreach {net chan} {inp ch1 inn ch1 outp ch2 outn ch2 ibias ch1 cal_en ch1 lp_mode ch2 boost0 ch2 boost1 ch2
                     offset0 ch1 offset1 ch1 offset2 ch1 offset3 ch1 offset4 ch1} {
     set x [lindex [lsort -real $span($chan,$net)] 0]
@@ -494,6 +478,6 @@ pin vss metal6 [expr {$vspine - 1}] [expr {$y5 - 2}] [expr {$vspine + 1}] [expr 
 
 property MASKHINTS_EXTBLOCK $extblock
 select top cell
-file mkdir $out
-gds write $out/rx_ctle.gds
+file mkdir build/layout
+gds write build/layout/rx_ctle.gds
 quit -noprompt
