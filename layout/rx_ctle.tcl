@@ -220,7 +220,7 @@ proc res {name x ytop w l terms} {
     set half [expr {$l / 2.0 + 0.28}]
     set yc [expr {$ytop + 0.9 - $half}]
     device $name rppd $x $yc [list w $w l $l bar 0 guard 0]
-    # Magic writes no EXTBlock for rppd, so the top cell carries it as a mask hint over the body and contacts
+    # magic writes no EXTBlock for rppd, so the top cell carries it as a mask hint over body and contacts
     global extblock
     lappend extblock [snap [expr {$x - $w / 2.0 - 0.18}]] [snap [expr {$yc - $l / 2.0 - 0.61}]] \
         [snap [expr {$x + $w / 2.0 + 0.18}]] [snap [expr {$yc + $l / 2.0 + 0.61}]]
@@ -432,6 +432,7 @@ res R1 [expr {$xcol - 2.5}] [expr {$y4 - 2}] 0.5 38 {{top casc_bias ch3} {bottom
 set spine [expr {$xcol - 5.5}]
 set xright [expr {max([lindex $row1 1], $row2right, [lindex $row3 1], [lindex $row5 1], 40.2)}]
 rect metal5 [expr {$spine - 1.5}] [expr {$y5 - 2.5}] [expr {$spine + 1.5}] 1.9
+# taps along a supply bar every step, leaving out those that would meet a drop
 proc bartaps {name y step} {
     global mosinfo
     lassign $mosinfo($name) x s nf p
