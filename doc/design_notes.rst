@@ -95,7 +95,7 @@ Metal2 gaps at the substrate taps under the fold sinks
    The vss taps along the sink row started half a pitch left of the bottom bar, which begins on the first source diffusion, and left five 0.07 um Metal2 gaps (M2.b). The taps now start on that diffusion.
 
 Two outn verticals 0.6 um apart
-   The outn riser and the drop of a DAC switch on the same net ran 0.6 um apart, which left a Metal3 and a Metal4 notch under 0.21 um (M3.b, M4.b). The script's column check now refuses two verticals of one net closer than 0.62 um unless they coincide, and the resistor columns were moved apart so that each riser has a column of its own.
+   The outn riser and the drop of a DAC switch on the same net ran 0.6 um apart, which left a Metal3 and a Metal4 notch under 0.21 um (M3.b, M4.b). The script's column check now refuses two verticals of one net closer than 0.62 um unless they coincide, and each riser takes the first column that the check leaves free.
 
 Channel
 -------
