@@ -33,17 +33,17 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 test: venv netlist rtl rtl-check
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) -m pytest -q tests
 
-lane: venv netlist
+lane: venv netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) lane --corner tt
 
 # model bench at every corner, writes doc/boost_sweep.rst and BOOST_DEFAULT in model/defaults.py
-boost-sweep: venv netlist
+boost-sweep: venv netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/boost_sweep.py
 
 logic: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/logic.py
 
-signoff: venv netlist
+signoff: venv netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
 # yosys fails on any error, on a latch and on an unmapped cell
@@ -65,7 +65,7 @@ rtl-check:
 	done
 
 # block benches at the crossed corners, outside CI
-crossed: venv netlist
+crossed: venv netlist layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/crossed_corners.py $(CROSSED_FLAGS)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -76,10 +76,9 @@ echo "tail_vsd_input_mv = $&input_vsd_mv"
 echo "tail_vsd_ctle_mv = $&ctle_vsd_mv"
 
 * currents
+* The drawn ctle's devices are renumbered by extraction, so its supply current stands for its tails.
 let input_tail = abs(@n.xinput.xm4.nsg13_lv_pmos[ids]) * 1e6
-let ctle_tail = (abs(@n.xctle.xm2.nsg13_lv_pmos[ids]) + abs(@n.xctle.xm3.nsg13_lv_pmos[ids])) * 1e6
 echo "tail_current_in_ua = $&input_tail"
-echo "tail_current_ctle_ua = $&ctle_tail"
 let input_supply = -i(vinput_supply) * 1000
 let ctle_supply = -i(vctle_supply) * 1000
 echo "supply_input_ma = $&input_supply"
