@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout layout-plot
+.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout layout-plot antenna
 
 all: netlist
 
@@ -78,6 +78,16 @@ build/layout/rx_ctle.gds: layout/rx_ctle.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_ctle.tcl > build/layout/rx_ctle.log 2>&1
 	@test -s $@ || { grep -i error build/layout/rx_ctle.log; echo "magic wrote no $@"; exit 1; }
+
+# the kit's antenna deck, which the sign-off does not run
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
+antenna: build/layout/rx_ctle.gds
+	@rm -rf build/layout/antenna
+	cd $(ANTENNA_DECK) && $${PYTHON_EXE:-python3} run_drc.py --path=$(CURDIR)/build/layout/rx_ctle.gds --topcell=rx_ctle \
+		--antenna_only --run_dir=$(CURDIR)/build/layout/antenna > $(CURDIR)/build/layout/antenna.log 2>&1
+	@grep -q 'No DRC violations detected' build/layout/antenna.log \
+		|| { tail -n 20 build/layout/antenna.log; echo "antenna check of rx_ctle did not pass"; exit 1; }
+	@echo "antenna check of rx_ctle: no violations"
 
 # the project venv has no klayout module; the tool's python has
 layout-plot: build/layout/rx_ctle.gds
