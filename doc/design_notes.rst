@@ -97,6 +97,9 @@ Metal2 gaps at the substrate taps under the fold sinks
 Two outn verticals 0.6 um apart
    The outn riser and the drop of a DAC switch on the same net ran 0.6 um apart, which left a Metal3 and a Metal4 notch under 0.21 um (M3.b, M4.b). The script's column check now refuses two verticals of one net closer than 0.62 um unless they coincide, and each riser takes the first column that the check leaves free.
 
+Tail current probe lost in the extracted CTLE
+   The operating-point bench read the CTLE tails from ``@n.xctle.xm2`` and ``@n.xctle.xm3``, and the first run on the extracted netlist stopped, because extraction renumbers the devices and splits each tail into its ABBA halves. The bench now prints the CTLE supply current in place of the tail current. The headroom row reads node voltages, which keep the schematic's names.
+
 Channel
 -------
 
