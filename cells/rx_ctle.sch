@@ -259,6 +259,19 @@ C {lab_pin.sym} 1480 900 0 0 {name=l62 sig_type=std_logic lab=lp_mode}
 C {lab_pin.sym} 1520 870 0 0 {name=l63 sig_type=std_logic lab=deg_c}
 C {lab_pin.sym} 1520 900 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {shorts R5 while lp_mode is low} 1560 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3300 0 0 {name=M24
+l=0.13u
+w=40u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 3330 0 0 {name=l213 sig_type=std_logic lab=src_p}
+C {lab_pin.sym} 1480 3300 0 0 {name=l214 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 3270 0 0 {name=l215 sig_type=std_logic lab=deg_a}
+C {lab_pin.sym} 1520 3300 0 0 {name=l216 sig_type=std_logic lab=vdd}
+T {always off, the copy of M14 across R2\nthat gives src_p the junction and wiring load\nof src_n} 1560 3240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=M12
 l=0.13u
 w=44u

@@ -270,11 +270,11 @@ proc vsstap {x y} {
 
 # rows from the top, each with the channel of trunks under it
 set y1 0.0
-set y2 [channel ch1 -10.0 {ibias casc_bias nbias src_p src_n inp inn cal_en cal_en_b
-    offset0 offset1 offset2 offset3 offset4 offset0_b offset1_b offset2_b offset3_b offset4_b}]
+set y2 [channel ch1 -10.0 {ibias casc_bias nbias offset3 inp src_n src_p inn
+    offset0 offset1 offset2 offset0_b offset4 offset1_b offset2_b offset3_b offset4_b cal_en cal_en_b}]
 set y2low [expr {$y2 - 11}]
 set y3 [channel ch2 [expr {$y2low - 1.2}] {fold_n fold_p outn outp lp_mode boost0 boost1 dac0 dac1 dac2 dac3 dac4 ibias}]
-set y4 [channel ch3 [expr {$y3 - 10}] {src_p src_n deg_a deg_b deg_c load_p load_n casc_bias}]
+set y4 [channel ch3 [expr {$y3 - 10}] {deg_b deg_a src_p src_n deg_c casc_bias load_p load_n}]
 set y4low [expr {$y4 - 24.7}]
 set y5top [channel ch4 $y4low {outn outp fold_n fold_p vdd nbias casc_bias nbias_low casc_diode}]
 set y5 [expr {$y5top - 11}]
@@ -309,7 +309,7 @@ proc island {names x side} {
 set dummy_n {{short src_n tie}}
 set dummy_p {{short src_p tie}}
 set cl [island [list [list M9a 5 {{top src_n tie} {top src_n ch1} {bottom fold_p ch2} {gate inn ch1}}] [list DC1 1 $dummy_n]] -0.3 left]
-set cr [island [list [list M9b 5 {{top src_n tie} {bottom fold_p ch2} {gate inn ch1}}] [list DC2 1 $dummy_n]] 0.3 right]
+set cr [island [list [list M9b 5 {{top src_n tie} {top src_n ch1} {bottom fold_p ch2} {gate inn ch1}}] [list DC2 1 $dummy_n]] 0.3 right]
 set ll [island [list [list DL2 1 $dummy_p] [list M8a 5 {{top src_p tie} {top src_p ch1} {bottom fold_n ch2} {gate inp ch1}}] [list DL1 1 $dummy_p]] [expr {$cl - 2.6}] left]
 set rr [island [list [list DR1 1 $dummy_p] [list M8b 5 {{top src_p tie} {top src_p ch1} {bottom fold_n ch2} {gate inp ch1}}] [list DR2 1 $dummy_p]] [expr {$cr + 2.6}] right]
 foreach {a b net} [list $ll [expr {$cl - 2.6}] src_p $cl $cr src_n [expr {$cr + 2.6}] $rr src_p] {
@@ -349,24 +349,30 @@ strip n $pleft [expr {$ll - 2.5}] [expr {$y2 + 0.9}]
 strip p $xl [expr {$pleft - 1.6}] [expr {$y2 + 0.9}]
 set row2left $xl
 
-# calibration gate on the right, beside the outp switches
-mos M20 pmos [rightof $xr 2 0.13] $y2 top 10 0.13 2 {{top inp ch1} {bottom inn ch1} {gate cal_en_b ch1}}
-mos M21 pmos [rightof [mright M20] 1 0.13] $y2 top 2 0.13 1 {{top vdd tie} {bottom cal_en_b ch1} {gate cal_en ch1}}
+# calibration gate on the right, beside the outp switches, each device in two halves with inp and inn
+# swapped so that both nets get the same bars and diffusions
+mos M20a pmos [rightof $xr 1 0.13] $y2 top 10 0.13 1 {{top inp ch1} {bottom inn ch1} {gate cal_en_b ch1}}
+mos M20b pmos [rightof [mright M20a] 1 0.13] $y2 top 10 0.13 1 {{top inn ch1} {bottom inp ch1} {gate cal_en_b ch1}} 1
+mos M21 pmos [rightof [mright M20b] 1 0.13] $y2 top 2 0.13 1 {{top vdd tie} {bottom cal_en_b ch1} {gate cal_en ch1}}
 lappend vddtaps [along M21 0 0.35]
 set pright [mright M21]
 rect nwell [expr {$rr + 2.2}] [expr {$y2 - 10.4}] [expr {$pright + 0.3}] [expr {$y2 + 1.4}]
 strip n [expr {$rr + 2.5}] $pright [expr {$y2 + 0.9}]
-mos M19 nmos [rightof [expr {$pright + 1.6}] 4 0.13] $y2 top 10 0.13 4 {{top inp ch1} {bottom inn ch1} {gate cal_en ch1}}
-mos M22 nmos [rightof [mright M19] 1 0.13] $y2 top 1 0.13 1 {{top vss tie} {bottom cal_en_b ch1} {gate cal_en ch1}}
+mos M19a nmos [rightof [expr {$pright + 1.6}] 2 0.13] $y2 top 10 0.13 2 {{top inp ch1} {bottom inn ch1} {gate cal_en ch1}}
+mos M19b nmos [rightof [mright M19a] 2 0.13] $y2 top 10 0.13 2 {{top inn ch1} {bottom inp ch1} {gate cal_en ch1}} 1
+mos M22 nmos [rightof [mright M19b] 1 0.13] $y2 top 1 0.13 1 {{top vss tie} {bottom cal_en_b ch1} {gate cal_en ch1}}
 lappend vsstaps [along M22 0 0.35]
 strip p [expr {$pright + 1.6}] [mright M22] [expr {$y2 + 0.9}]
 set row2right [mright M22]
 
-# row 3: degeneration switches on the centre line, lp_mode load switches mirrored
-mos M11 pmos 0 $y3 top 10 0.13 4 {{top deg_c ch3} {bottom deg_b ch3} {gate boost1 ch2}}
-mos M10 pmos [leftof [mleft M11] 4 0.13] $y3 top 10 0.13 4 {{top deg_a ch3} {bottom deg_b ch3} {gate boost0 ch2}}
+# row 3: degeneration switches mirrored about the centre line, M24 the off copy of M14, lp_mode load switches
+mos M10 pmos [leftof 0.3 4 0.13] $y3 top 10 0.13 4 {{top deg_a ch3} {bottom deg_b ch3} {gate boost0 ch2}}
+mos M11 pmos [rightof -0.3 4 0.13] $y3 top 10 0.13 4 {{top deg_c ch3} {bottom deg_b ch3} {gate boost1 ch2}} 1
+mos M24 pmos [leftof [mleft M10] 4 0.13] $y3 top 10 0.13 4 {{top src_p ch3} {bottom deg_a ch3}}
 mos M14 pmos [rightof [mright M11] 4 0.13] $y3 top 10 0.13 4 {{top src_n ch3} {bottom deg_c ch3} {gate lp_mode ch2}} 1
-mos M18 pmos [leftof [mleft M10] 20 0.13] $y3 top 10 0.13 20 {{top vdd tie} {bottom load_n ch3} {gate lp_mode ch2}}
+lassign $mosinfo(M24) x
+rect metal1 [expr {$x - 1.02 - 0.6 - 0.1}] [expr {$y3 + 0.14}] [expr {$x - 1.02 - 0.6 + 0.1}] [expr {$y3 + 0.9}]
+mos M18 pmos [leftof [mleft M24] 20 0.13] $y3 top 10 0.13 20 {{top vdd tie} {bottom load_n ch3} {gate lp_mode ch2}}
 mos M17 pmos [rightof [mright M14] 20 0.13] $y3 top 10 0.13 20 {{top vdd tie} {bottom load_p ch3} {gate lp_mode ch2}} 1
 
 # DAC sources split into two mirrored halves beside the load switches, the LSB source alone on the right
@@ -384,13 +390,14 @@ set row3 [list $xl [mright M30]]
 rect nwell [expr {[lindex $row3 0] - 0.3}] [expr {$y3 - 10.4}] [expr {[lindex $row3 1] + 0.3}] [expr {$y3 + 1.4}]
 strip n [lindex $row3 0] [lindex $row3 1] [expr {$y3 + 0.9}]
 
-# row 4: degeneration resistors and cap on the centre line, loads mirrored
+# row 4: degeneration resistors and cap on the centre line, loads mirrored; the cap's plates are
+# taken up on the side of their own switch
 device C1 cap_cmim 0 [expr {$y4 - 12.6}] {w 23 l 23}
-rect metal5 -2.45 [expr {$y4 - 0.7}] -1.55 [expr {$y4 + 1.35}]
-reach src_n ch3 -2 [expr {$y4 + 0.9}] 5
-rect metal6 1.48 [expr {$y4 - 1.4}] 3.12 [expr {$y4 + 1.72}]
-via 5 2.3 [expr {$y4 + 0.9}]
-reach src_p ch3 2.3 [expr {$y4 + 0.9}] 5
+rect metal5 1.55 [expr {$y4 - 0.7}] 2.45 [expr {$y4 + 1.35}]
+reach src_n ch3 2 [expr {$y4 + 0.9}] 5
+rect metal6 -3.12 [expr {$y4 - 1.4}] -1.48 [expr {$y4 + 1.72}]
+via 5 -2.3 [expr {$y4 + 0.9}]
+reach src_p ch3 -2.3 [expr {$y4 + 0.9}] 5
 res R3 -14.6 $y4 2 1.3 {{top deg_a ch3 -0.8} {bottom deg_b ch3 0.8}}
 res R2 -17.6 $y4 2 3.4 {{top src_p ch3 -0.8} {bottom deg_a ch3 0.8}}
 res R4 14.6 $y4 2 2.8 {{top deg_c ch3 0.8} {bottom deg_b ch3 -0.8}}
@@ -460,6 +467,21 @@ foreach name {M15a M16a M16b M15b M5 M7} {
     for {set d 0.1} {$d < ($nf - 1) * $p + 0.5} {set d [expr {$d + 2.2}]} { catch {vsstap [along $name 1 $d] [expr {$y5 - 0.9}]} }
 }
 rect metal6 [lindex $row5 0] [expr {$y5 - 2.4}] $vspine [expr {$y5 + 0.6}]
+
+# the trunks of a pair are given the same ends, with a stub where one net has no reach
+proc match {chan first second {mirrored 0}} {
+    global span
+    set xs [concat $span($chan,$first) $span($chan,$second)]
+    if {$mirrored} {
+        set far [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]
+        set ends [list [expr {-$far}] $far]
+    } else {
+        set ends [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    foreach net [list $first $second] { lappend span($chan,$net) {*}$ends }
+}
+match ch1 inp inn
+match ch1 src_p src_n 1
 
 trunks
 
