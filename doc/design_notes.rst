@@ -100,6 +100,23 @@ Two outn verticals 0.6 um apart
 Tail current probe lost in the extracted CTLE
    The operating-point bench read the CTLE tails from ``@n.xctle.xm2`` and ``@n.xctle.xm3``, and the first run on the extracted netlist stopped, because extraction renumbers the devices and splits each tail into its ABBA halves. The bench now prints the CTLE supply current in place of the tail current. The headroom row reads node voltages, which keep the schematic's names.
 
+Source and input nets unbalanced
+   The extracted CTLE gave src_p 138.1 fF against src_n 153.5 fF and inp 49.3 fF against inn 44.2 fF. The lp_mode switch M14 shorts R5 alone, so its 14.6 fF of source-to-drain wiring and its drain diffusion sat on src_n only. The inp trunk ran beside src_n while inn ran beside cal_en, and both calibration devices had inp on the top bar over the supply strips and on the larger share of diffusion.
+
+   The schematic now holds M24, a copy of M14 across R2 whose gate is tied to vdd, so it stays off. Row 3 places M24 and M10 as the mirror image of M14 and M11, and the cap is tapped on the side of its own switch. In ch1 the order is inp, src_n, src_p, inn, and the trunks of each pair have the same ends, with a stub where one net has no reach. M9b reaches src_n as M9a does. M19 and M20 are split into two halves with inp and inn swapped and the second half mirrored, so that both nets get the same bars, drops and diffusion area. The figures below are from ``tools/net_caps.py`` on ``signoff extract signoff/ctle.toml rx_ctle`` (parasitics "c", 2026-12-20). DRC and LVS pass, the antenna check passes, and the cell grew from 130.4 um to 134.8 um in width (15656 to 16185 um2). The boost bench has not been rerun on the balanced layout.
+
+   ===============  ===============  ========  ===============  ========
+   pair             before (fF)      mismatch  after (fF)       mismatch
+   ===============  ===============  ========  ===============  ========
+   inp / inn        49.3 / 44.2      10.8 %    52.4 / 51.7      1.4 %
+   src_p / src_n    138.1 / 153.5    10.5 %    162.6 / 164.0    0.8 %
+   fold_n / fold_p  112.3 / 113.4    1.0 %     112.5 / 113.6    1.0 %
+   outn / outp      47.7 / 48.2      1.0 %     48.5 / 49.0      1.1 %
+   load_n / load_p  77.6 / 78.7      1.5 %     77.5 / 77.7      0.3 %
+   ===============  ===============  ========  ===============  ========
+
+   The mismatch is the difference over the mean of the pair. The total wiring capacitance rose from 1291.1 to 1320.2 fF. The diffusion area on the nets of each pair is now equal (src_p and src_n 110.8 um2, inp and inn 17.4 um2, against 100.2 and 110.8, 17.4 and 11.4 before).
+
 Channel
 -------
 

@@ -270,6 +270,8 @@ proc vsstap {x y} {
 
 # rows from the top, each with the channel of trunks under it
 set y1 0.0
+# in ch1 the inputs flank the source trunks, and the long ibias and offset0_b trunks lie four tracks
+# above inp and below inn
 set y2 [channel ch1 -10.0 {ibias casc_bias nbias offset3 inp src_n src_p inn
     offset0 offset1 offset2 offset0_b offset4 offset1_b offset2_b offset3_b offset4_b cal_en cal_en_b}]
 set y2low [expr {$y2 - 11}]

@@ -147,10 +147,13 @@ def main(argv=None):
     parser.add_argument("netlist", nargs="?", default="build/extracted/rx_ctle.spice")
     parser.add_argument("--all", action="store_true", help="print every net's total")
     parser.add_argument("--check", action="store_true", help=f"exit 1 when a pair is off by over {LIMIT_PERCENT} %%")
+    parser.add_argument("--pair", nargs=2, action="append", metavar=("FIRST", "SECOND"),
+                        help="a pair to compare in place of the CTLE's own")
     args = parser.parse_args(argv)
+    pairs = [tuple(pair) for pair in args.pair] if args.pair else PAIRS
     try:
         couplings = read_caps(args.netlist)
-        entries = balance(couplings)
+        entries = balance(couplings, pairs, MIRRORED if not args.pair else [])
     except NetlistError as error:
         print(f"net_caps: {error}", file=sys.stderr)
         return 2
