@@ -278,7 +278,7 @@ set y2low [expr {$y2 - 11}]
 set y3 [channel ch2 [expr {$y2low - 1.2}] {fold_n fold_p outn outp lp_mode boost0 boost1 dac0 dac1 dac2 dac3 dac4 ibias}]
 set y4 [channel ch3 [expr {$y3 - 10}] {deg_b deg_a src_p src_n deg_c casc_bias load_p load_n}]
 set y4low [expr {$y4 - 24.7}]
-set y5top [channel ch4 $y4low {outn outp fold_n fold_p vdd nbias casc_bias nbias_low casc_diode}]
+set y5top [channel ch4 $y4low {casc_bias outn outp fold_n nbias fold_p nbias_low casc_diode vdd}]
 set y5 [expr {$y5top - 11}]
 
 # row 1: tail sources ABBA, bias mirrors on the left, all gates on ibias
@@ -484,6 +484,8 @@ proc match {chan first second {mirrored 0}} {
 }
 match ch1 inp inn
 match ch1 src_p src_n 1
+match ch2 fold_n fold_p 1
+match ch4 fold_n fold_p 1
 
 trunks
 
