@@ -103,19 +103,21 @@ Tail current probe lost in the extracted CTLE
 Source and input nets unbalanced
    The extracted CTLE gave src_p 138.1 fF against src_n 153.5 fF and inp 49.3 fF against inn 44.2 fF. The lp_mode switch M14 shorts R5 alone, so its 14.6 fF of source-to-drain wiring and its drain diffusion sat on src_n only. The inp trunk ran beside src_n while inn ran beside cal_en, and both calibration devices had inp on the top bar over the supply strips and on the larger share of diffusion.
 
-   The schematic now holds M24, a copy of M14 across R2 whose gate is tied to vdd, so it stays off. Row 3 places M24 and M10 as the mirror image of M14 and M11, and the cap is tapped on the side of its own switch. In ch1 the order is inp, src_n, src_p, inn, and the trunks of each pair have the same ends, with a stub where one net has no reach. M9b reaches src_n as M9a does. M19 and M20 are split into two halves with inp and inn swapped and the second half mirrored, so that both nets get the same bars, drops and diffusion area. The figures below are from ``tools/net_caps.py`` on ``signoff extract signoff/ctle.toml rx_ctle`` (parasitics "c", 2026-12-20). DRC and LVS pass, the antenna check passes, and the cell grew from 130.4 um to 134.8 um in width (15656 to 16185 um2). The boost bench has not been rerun on the balanced layout.
+   The schematic now holds M24, a copy of M14 across R2 whose gate is tied to vdd, so it stays off. Row 3 places M24 and M10 as the mirror image of M14 and M11, and the cap is tapped on the side of its own switch. In ch1 the order is inp, src_n, src_p, inn, and M9b reaches src_n as M9a does. M19 and M20 are split into two halves with inp and inn swapped and the second half mirrored, so that both nets get the same bars, drops and diffusion area. In ch4 nbias runs between the fold trunks, with casc_bias and vdd three tracks away on either side. The trunks of every pair in ch1, ch2 and ch4 have the same ends, with a stub where one net has no reach.
+
+   The figures are from ``tools/net_caps.py`` on ``signoff extract signoff/ctle.toml rx_ctle`` (parasitics "c", 2026-12-20). The mismatch is the difference over the mean of the pair.
 
    ===============  ===============  ========  ===============  ========
    pair             before (fF)      mismatch  after (fF)       mismatch
    ===============  ===============  ========  ===============  ========
    inp / inn        49.3 / 44.2      10.8 %    52.4 / 51.7      1.4 %
-   src_p / src_n    138.1 / 153.5    10.5 %    162.6 / 164.0    0.8 %
-   fold_n / fold_p  112.3 / 113.4    1.0 %     112.5 / 113.6    1.0 %
-   outn / outp      47.7 / 48.2      1.0 %     48.5 / 49.0      1.1 %
+   src_p / src_n    138.1 / 153.5    10.5 %    162.6 / 164.0    0.9 %
+   fold_n / fold_p  112.3 / 113.4    1.0 %     116.7 / 115.4    1.1 %
+   outn / outp      47.7 / 48.2      1.0 %     49.4 / 49.5      0.1 %
    load_n / load_p  77.6 / 78.7      1.5 %     77.5 / 77.7      0.3 %
    ===============  ===============  ========  ===============  ========
 
-   The mismatch is the difference over the mean of the pair. The total wiring capacitance rose from 1291.1 to 1320.2 fF. The diffusion area on the nets of each pair is now equal (src_p and src_n 110.8 um2, inp and inn 17.4 um2, against 100.2 and 110.8, 17.4 and 11.4 before).
+   No coupling of a pair to another net now differs by more than 2.1 % of the pair's total. The largest left are inp to ibias and inn to offset0_b (1.1 fF each, one net on each side), and the supplies of the sources, where src_p has 1.0 fF more to vdd and src_n 1.3 fF more to vss. Before the change, src_p to deg_a and src_n to deg_c differed by 9.3 % of the total. The diffusion area on the nets of each pair is now equal (110.8 um2 on src_p and src_n, 17.4 um2 on inp and inn, against 100.2 and 110.8, 17.4 and 11.4 before). The total wiring capacitance rose from 1291.1 to 1312.3 fF, and the cell grew from 130.4 um to 134.8 um in width (15656 to 16185 um2). DRC, LVS and the antenna check pass. The boost bench has not been rerun on the balanced layout.
 
 Channel
 -------

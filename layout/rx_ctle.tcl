@@ -278,7 +278,8 @@ set y2low [expr {$y2 - 11}]
 set y3 [channel ch2 [expr {$y2low - 1.2}] {fold_n fold_p outn outp lp_mode boost0 boost1 dac0 dac1 dac2 dac3 dac4 ibias}]
 set y4 [channel ch3 [expr {$y3 - 10}] {deg_b deg_a src_p src_n deg_c casc_bias load_p load_n}]
 set y4low [expr {$y4 - 24.7}]
-set y5top [channel ch4 $y4low {casc_bias outn outp fold_n nbias fold_p nbias_low casc_diode vdd}]
+# in ch4 nbias lies between the fold trunks, and casc_bias and vdd three tracks above fold_n and below fold_p
+set y5top [channel ch4 $y4low {casc_bias outp outn fold_n nbias fold_p nbias_low casc_diode vdd}]
 set y5 [expr {$y5top - 11}]
 
 # row 1: tail sources ABBA, bias mirrors on the left, all gates on ibias
@@ -404,9 +405,9 @@ res R3 -14.6 $y4 2 1.3 {{top deg_a ch3 -0.8} {bottom deg_b ch3 0.8}}
 res R2 -17.6 $y4 2 3.4 {{top src_p ch3 -0.8} {bottom deg_a ch3 0.8}}
 res R4 14.6 $y4 2 2.8 {{top deg_c ch3 0.8} {bottom deg_b ch3 -0.8}}
 res R5 17.6 $y4 2 3.4 {{top src_n ch3 0.8} {bottom deg_c ch3 -0.8}}
-res R7 -25 $y4 8 11.2 {{top load_n ch3} {bottom outn ch4}}
+res R7 -25 $y4 8 11.2 {{top load_n ch3} {bottom outn ch4 1}}
 res R9 -36 $y4 8 11.2 {{top load_n ch3} {bottom vdd ch4}}
-res R6 25 $y4 8 11.2 {{top load_p ch3} {bottom outp ch4}}
+res R6 25 $y4 8 11.2 {{top load_p ch3} {bottom outp ch4 -1}}
 res R8 36 $y4 8 11.2 {{top load_p ch3} {bottom vdd ch4}}
 
 # row 5: fold sinks ABBA, cascodes mirrored, the nmos side of the bias on the left
