@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout layout-plot antenna
+.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout layout-plot antenna balance
 
 all: netlist
 
@@ -88,6 +88,12 @@ antenna: build/layout/rx_ctle.gds
 	@grep -q 'No DRC violations detected' build/layout/antenna.log \
 		|| { tail -n 20 build/layout/antenna.log; echo "antenna check of rx_ctle did not pass"; exit 1; }
 	@echo "antenna check of rx_ctle: no violations"
+
+# differential nets of the drawn ctle within 3 % in extracted capacitance
+balance: venv netlist build/layout/rx_ctle.gds
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/ctle.toml rx_ctle > build/layout/extract.log 2>&1 \
+		|| { tail -n 20 build/layout/extract.log; exit 1; }
+	$(PYTHON) tools/net_caps.py build/extracted/rx_ctle.spice --check
 
 # the project venv has no klayout module; the tool's python has
 layout-plot: build/layout/rx_ctle.gds
