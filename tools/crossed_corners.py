@@ -182,8 +182,8 @@ def write_document(config, benches, saved=ROOT / RUNS, document=ROOT / DOCUMENT)
         "The block benches of the sign-off configuration are run once at four corners that lie "
         "inside the supply (1.2 V +-5 %) and temperature (-40 to 125 C) ranges but off the three "
         "locked corners. The configuration is ``sweeps/crossed.toml``, which is outside signoff/ and is "
-        "not run in CI. Every figure below comes from one ``signoff sim`` run of the schematic at that "
-        "corner.")
+        "not run in CI. Every figure below comes from one ``signoff sim`` run at that corner, on the "
+        "blocks as that configuration gives them.")
     text.append("")
     text.append(".. list-table::")
     text.append("   :header-rows: 1")
