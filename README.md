@@ -79,6 +79,9 @@ Two commands do all set-up on a fresh machine (system packages, a Python venv in
 | `make rtl`, `make rtl-check` | Yosys synthesis onto sg13g2_stdcell with the cell count, and the Icarus self-checks of the logic |
 | `make boost-sweep` | the model at tt, ss and ff for every boost code, which sets the boost defaults and writes `doc/boost_sweep.rst` (about 40 CPU minutes) |
 | `make crossed` | the block benches at four corner crossings outside CI, written to `doc/crossed_corners.rst` (several CPU hours) |
+| `make layout` | the CTLE's GDS from `layout/rx_ctle.tcl`, in `build/layout` |
+| `make antenna`, `make balance` | the kit's antenna deck on the CTLE, and its differential nets' extracted capacitance (`tools/net_caps.py`) |
+| `make layout-plot` | `doc/img/rx_ctle_layout.png` from the GDS |
 
 The project needs the `signoff` command of this machine, which judges every row of the specification from the benches. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The kit (ihp-sg13g2 under `$PDK_ROOT`), xschem, ngspice 45, Icarus Verilog 13 and Yosys come with the machine image.
 
@@ -87,6 +90,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 | folder | contents |
 |---|---|
 | `cells/` | leaf cells, one xschem schematic each (the demultiplexer is SPICE over sg13g2_stdcell cells) |
+| `layout/` | the CTLE's Magic layout script |
 | `spice/` | hand-written levels above the leaves with their wire loads, and the generated channel ladder |
 | `benches/` | ngspice testbenches, the command benches (`lane`, `model`, `clock_delay`, `clock_lane`, `offset`, `logic`) with their measurement code, and the cocotb harness around `rx_logic` |
 | `rtl/` | the receive logic, SystemVerilog, one module a file (`doc/logic.rst`) |
@@ -94,7 +98,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `flow/` | the Yosys synthesis script |
 | `sweeps/` | the crossed-corner configuration, which CI does not run |
 | `tools/` | set-up, the channel generator, the sweeps and plot scripts |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the slice, and the drawn CTLE), the locked limits and the pending list |
 | `doc/` | design review, design notes, logic and model references, sweep results and plots |
 | `tests/` | pytest tests, the Icarus testbenches, their cases and fixtures |
 
@@ -115,7 +119,17 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, a 3-bit fine line of switched cap_cmim loads on stages 1 and 2, coarse bit 0 on stages 3 and 4 and coarse bit 1 on stages 5 to 8, the loads retimed by twelve `rx_retime_flop` cells, each shared by a load and the same bit's load on the other side's next stage, clk and clkb drivers | largest fine step 28.6 ps, fine range 176.9 ps, 32 settings over 763 ps with static codes |
 | `rx_retime_flop` | static flop clocked by a stage node and its complement from the other side, placed twelve times in `rx_clock_delay` | one leaf, no copies |
 
-The levels above the leaves (`spice/rx_data_lane.spice`, `spice/rx_clock_lane.spice`, `spice/rx_slice.spice`) are hand-written SPICE. They hold the estimated wire loads as kit cparasitic capacitors at 0.2 fF/um of routed metal, so that a drawn leaf later keeps its own netlist clean.
+The levels above the leaves (`spice/rx_data_lane.spice`, `spice/rx_clock_lane.spice`, `spice/rx_slice.spice`) are hand-written SPICE. They hold the estimated wire loads as kit cparasitic capacitors at 0.2 fF/um of routed metal, so that a drawn leaf keeps its own netlist clean.
+
+## Layout
+
+`rx_ctle` with its offset DAC and calibration gate is drawn by `layout/rx_ctle.tcl`, a Magic script that places the kit's device generators and draws every wire at computed coordinates (`make layout`, 16185 um2). The tail sources, the input pair and the fold sinks are placed ABBA, the pair in n-wells on its own sources with dummies at the well ends and a substrate guard ring. The degeneration network and the MIM capacitor sit on the centre line, and the loads, lp switches, cascodes and DAC halves are mirrored about it. vdd runs on Metal5 and vss on TopMetal1. The lp switch M14 across R5 has an always-off copy (M24) across R2, so that both source nodes carry the same junction and wiring.
+
+`signoff/ctle.toml` (kind analog) checks the CTLE for DRC in the kit's KLayout deck and for LVS, extracts its capacitance and holds its boost at code 3 on the extracted netlist, between its own input stage and samplers. Its layout fault erases one via of the outp riser, which LVS catches. The models configuration gives `rx_ctle` the same layout, so every bench of `signoff/snapwakerx.toml` simulates the extracted CTLE. Two checks of the project's own run in CI after the layout: the kit's antenna deck (`make antenna`), which the sign-off does not run, and the balance of the differential nets, each pair within 3 % in extracted capacitance (`make balance`).
+
+The CTLE had no wire loads of its own, and its routing is now in the extracted netlist. The wire loads that remain in `spice/rx_data_lane.spice` and the bench decks are the wires between blocks: pads to termination and input stage (30 fF), input stage to CTLE (10 fF), CTLE to both samplers (20 fF), sampler outputs to the demultiplexer and the clocks across the samplers.
+
+![rx_ctle layout](doc/img/rx_ctle_layout.png)
 
 ## Logic
 
