@@ -216,3 +216,8 @@ Found while building
      - serious
      - None in this tree. Fold sinks of 17 fingers meet offset_frozen but leave offset_trimmed at 8.9 mV at ff. A CTLE load current that tracks the rppd corner is the next step.
      - ``offset`` bench at ss and -40 C (row ``offset_frozen``, pending). A sampler bench at each corner's CTLE common mode and a lane at ss and -40 C do not exist.
+   * - B9
+     - The first drawing of the CTLE loaded src_n 10 % more than src_p and inp 11 % more than inn, because the lp switch M14 bridges R5 only and the calibration gate and the input trunks were not mirrored. The imbalance moves the degeneration zero on one side and turns common mode into a differential signal.
+     - minor
+     - An always-off copy of M14 across R2 (M24), a mirrored calibration gate and trunks with equal ends bring every differential pair within 1.4 %.
+     - ``make balance`` in CI (``tools/net_caps.py --check`` on the extracted CTLE, each pair within 3 %) and its tests. Built.
