@@ -15,52 +15,55 @@ The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both sam
 
 ## Results
 
-The figures below are schematic figures (ngspice on the xschem netlists with the kit's models) or model figures, as the kind column says. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of this tree (2026-12-20, SIGNOFF OPEN, every failure on `signoff/pending`), except where the run column says otherwise.
+Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of this tree (2026-12-20, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF OPEN with every failure on `signoff/pending`).
 
 | row | figure | limit | kind | tt | ss | ff | run |
 |---|---|---|---|---|---|---|---|
-| prbs_tt, prbs_corners | lane errors at 2 Gb/s, PRBS7, trained codes | 0 | schematic | 0 | 0 | 0 | CI |
-| prbs_bits | bits compared in the lane | at least 254 | schematic | 275 | 275 | 270 | CI |
-| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | schematic | 182.0 | 191.5 | 157.7 | CI |
-| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | schematic | 7.57 | 7.00 | 8.56 | CI |
-| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and schematic | 0.05 | 3.17 | 1.54 | CI |
-| (printed) | sampling edge of the trained setting against the eye centre in the lane (ps) | | schematic | 42.0 | 35.2 | -21.3 | CI |
-| ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | schematic | | 12.05 (-40 C), 11.56 (125 C) | | CI |
+| prbs_tt, prbs_corners | lane errors at 2 Gb/s, PRBS7, trained codes | 0 | extracted | 0 | 0 | 0 | CI |
+| prbs_bits | bits compared in the lane | at least 254 | extracted | 275 | 269 | 274 | CI |
+| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | extracted | 181.2 | 182.4 | 158.7 | CI |
+| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | extracted | 7.60 | 7.04 | 8.62 | CI |
+| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and extracted | 2.97 | 4.54 | 2.42 | CI |
+| (printed) | sampling edge of the trained setting against the eye centre in the lane (ps) | | extracted | 11.4 | 38.9 | -29.5 | CI |
+| ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | extracted | | 11.60 (-40 C), 10.85 (125 C) | | CI |
+| ctle_boost (`ctle.toml`) | the same between the CTLE's own input stage and samplers (dB) | at least 6 at ss | extracted | | 11.60 (-40 C), 10.84 (125 C) | | CI |
+| drc, lvs (`ctle.toml`) | DRC errors in the kit's deck, LVS of the drawn CTLE | 0, match | layout | 0, match | | | CI |
+| (printed) | CTLE area and extracted wiring capacitance | | layout | 16185 um2, 1312 fF | | | CI |
 | termination | differential termination (ohm) | 85 to 115 | schematic | 98.7 | 109.1 | 90.0 | CI |
-| offset_trimmed | residual offset after trim, worst of ten seeds (mV) | at most 8 | schematic, trained on the model | 6.09 | 6.09 | 6.09 | CI |
-| offset_frozen | residual at -40 and 125 C, codes trained at 25 C, worst of ten seeds (mV) | at most 15 | schematic, trained on the model | 8.91 | **29.53** | 9.84 | CI |
-| ctle_dac_range | CTLE DAC reach, least side and temperature (mV) | at least 60 | schematic | 77.8 | 83.6 | 71.7 | CI |
-| trim_range | sampler trim reach, least side and temperature (mV) | at least 30 | schematic | 35.95 | **27.68** | 51.14 | CI |
+| offset_trimmed | residual offset after trim, worst of ten seeds (mV) | at most 8 | extracted, trained on the model | 6.09 | 5.16 | 7.97 | CI |
+| offset_frozen | residual at -40 and 125 C, codes trained at 25 C, worst of ten seeds (mV) | at most 15 | extracted, trained on the model | 8.91 | **29.53** | 12.66 | CI |
+| ctle_dac_range | CTLE DAC reach, least side and temperature (mV) | at least 60 | extracted | 77.8 | 83.6 | 71.7 | CI |
+| trim_range | sampler trim reach at the sampler input, least side and temperature (mV) | at least 30 | extracted | 35.93 | **27.61** | 50.50 | CI |
 | clock_phase | odd sampling instant against the even midpoint, worst of ten seeds (ps) | at most 25 | schematic | 16.53 | 11.73 | 11.95 | CI |
 | delay_step | largest fine step (ps) | at most 40 at ss | schematic | 28.57 | 38.66 | 21.56 | CI |
 | delay_range | fine range (ps) | at least 200 at ss | schematic | 176.9 | 243.3 | 134.6 | CI |
 | delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | schematic | 22.91 | 27.94 | 17.01 | CI |
-| sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | schematic | 9.59 | 10.05 | 2.62 | CI |
-| sampling_centre_ends | the same at -40 and 125 C (ps) | at most 25 | schematic | 3.13, 1.16 | 4.33, 10.05 | 2.62, 3.92 | CI |
-| sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | schematic | 3.41 | 0.68 | 5.88 | CI |
-| sampling_centre_lp_ends | the same at -40 and 125 C (ps) | at most 50 | schematic | 0.22, 14.15 | 3.54, 0.68 | 5.88, 9.58 | CI |
+| sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | extracted | 0.47 | 10.81 | 3.57 | CI |
+| sampling_centre_ends | the same at -40 and 125 C (ps) | at most 25 | extracted | 10.29, 6.98 | 0.46, 10.81 | 3.57, 0.05 | CI |
+| sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | extracted | 3.80 | 18.15 | 2.32 | CI |
+| sampling_centre_lp_ends | the same at -40 and 125 C (ps) | at most 50 | extracted | 2.90, 10.47 | 7.97, 18.15 | 2.32, 3.82 | CI |
 | wake | wake from idle to error-free words with held codes (ns) | at most 2000 | model | 579.5 | 579.5 | 579.5 | CI |
-| eye_width_1g | eye width at 1 Gb/s, lp_mode, 1e-12 estimated (UI) | at least 0.6 | model | 0.899 | 0.886 | 0.912 | CI |
-| eye_width_2g | eye width at 2 Gb/s, 1e-12 estimated, stretch (UI) | at least 0.5 | model | 0.778 | 0.769 | 0.776 | CI |
+| eye_width_1g | eye width at 1 Gb/s, lp_mode, 1e-12 estimated (UI) | at least 0.6 | model | 0.883 | 0.863 | 0.896 | CI |
+| eye_width_2g | eye width at 2 Gb/s, 1e-12 estimated, stretch (UI) | at least 0.5 | model | 0.765 | 0.758 | 0.768 | CI |
 | logic_bench | failed cases of the cocotb bench around the bit-level model | 0 | model and RTL | 0 of 40, 7 listed misses | | | CI |
 | logic_reset | output bits unknown after reset, Icarus | 0 | RTL | 0 | | | CI |
-| tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | schematic | | 228.7 (-40 C) | | CI |
-| wake_settle | data path settled after data_bias_en rises (ns) | at most 128 | schematic | 107 | 105 | 108 | CI |
-| data_idle | data lane supply current in idle (uA) | at most 5 | schematic | 0.073 | 1.48 | 0.042 | CI |
+| tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | extracted | | 228.6 (-40 C) | | CI |
+| wake_settle | data path settled after data_bias_en rises (ns) | at most 128 | extracted | 106 | 104 | 107 | CI |
+| data_idle | data lane supply current in idle (uA) | at most 5 | extracted | 0.066 | 1.48 | 0.039 | CI |
 | sampler_step, sampler_step_cold | smallest sampler trim step at the corner and at -40 C (mV) | at least 4.2 | schematic | 5.23, 4.86 | 4.30, **3.45** | 6.08 | CI |
 | sampler_resolve, sampler_resolve_cold | time to resolve 5 mV at the corner and at -40 C (ps) | at most 400 | schematic | 258, 275 | 336, 389 | 200 | CI |
 
-Bold figures miss their limit and are listed in `signoff/pending`, as are the rows with no bench yet (prbs_low_power, the flow's slack and routing rows) and the stretch row prbs_2g5. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. The ss offset_frozen figure is a read taken before the ss samplers regenerate at -40 C, because the CTLE output common mode at ss sits below what the sampler needs there (see `doc/design_notes.rst`, CTLE). The sign-off part of the run took 46 minutes on 8 cores, over the plan's 30 minutes and its CPU budget, which is listed as open.
+Bold figures miss their limit and are listed in `signoff/pending`, as are the rows with no bench yet (prbs_low_power, the flow's slack and routing rows) and the stretch row prbs_2g5. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. The ss offset_frozen figure is a read taken before the ss samplers regenerate at -40 C, because the CTLE output common mode at ss sits below what the sampler needs there (see `doc/design_notes.rst`, CTLE). offset_trimmed at ff is met by 0.03 mV on the extracted CTLE, where the schematic gave 6.09 mV, so the offset loop's quantisation (`signoff/pending`, offset_quantisation) is now the margin that matters. The sign-off part of the run took 68 minutes on 8 cores (the lanes 2004 to 2196 CPU seconds each on the extracted CTLE), over the plan's 30 minutes and its CPU budget, which is listed as open.
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
 | corner | ctle_offset | trim_even | trim_odd | delay_coarse | delay | setting | cal_fail |
 |---|---|---|---|---|---|---|---|
 | tt | 15 | 8 | 8 | 0 | 7 | 7 | 0 |
-| ss | 15 | 8 | 9 | 2 | 2 | 18 | 0 |
-| ff | 15 | 8 | 7 | 2 | 7 | 23 | 0 |
+| ss | 15 | 8 | 9 | 2 | 3 | 19 | 0 |
+| ff | 15 | 8 | 7 | 3 | 0 | 24 | 0 |
 
-Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints. The transistor lane is a short run: it proves the bits it compares and no error rate. No block is drawn yet, so no figure is extracted, and prbs_corners, ctle_eye and ctle_boost stand on the schematic only.
+Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints. The transistor lane is a short run: it proves the bits it compares and no error rate. prbs_corners, ctle_eye and ctle_boost stand on the extracted CTLE, as the specification names them, and no other block is drawn.
 
 ## Running
 
@@ -68,7 +71,7 @@ Two commands do all set-up on a fresh machine (system packages, a Python venv in
 
 | command | what it does |
 |---|---|
-| `bash tools/setup.sh && make lane` | the whole lane at the typical corner: block runs, the model, training of the real logic on it in Icarus, then the transistor lane with the trained codes, printing errors, bits compared, CTLE eye height, energy per bit, model error, sampling error and the codes. It takes about 30 minutes of one CPU and prints nothing until it ends |
+| `bash tools/setup.sh && make lane` | the whole lane at the typical corner: block runs, the model, training of the real logic on it in Icarus, then the transistor lane with the trained codes, printing errors, bits compared, CTLE eye height, energy per bit, model error, sampling error and the codes. It takes about 30 to 40 minutes of one CPU and prints nothing until it ends |
 | `bash tools/setup.sh && make test` | the project's tests: synthesis of the logic, its Icarus self-checks and the pytest suite (channel against scikit-rf, transmitter, bit comparison, eye, energy, clock-delay, clock-lane and offset measurements, the statistical and bit-level models, training) |
 
 `make signoff` runs the whole sign-off, as CI does in `.ci/run`. A single bench at one corner runs with `signoff sim signoff/snapwakerx.toml BENCH --corner tt`. Other targets:
@@ -192,4 +195,4 @@ The channel is 0.41 m of flex followed by 0.30 m of FR-4 microstrip, 14.0 dB of 
 
 The bench transmitter has 50 ohm per leg, open-circuit leg levels of 0 and 0.4 V, 100 ps 10-90 % edges and a seeded PRBS7. The 1 GHz clock lane is centre-aligned to the data and crosses its own copy of the channel. In the bit-level model a burst is LP-01 and LP-00 for 60 ns each, HS-zero for 400 ns and the sync byte 0xB8 ahead of the PRBS7. No compliance with a standard is claimed, and the channels are the project's own models.
 
-Each lane run costs about 1400 to 1600 CPU seconds in all (block runs and the wake deck about 200, the clock line's 32 phases about 400, training a few seconds, the transistor lane the rest), and `make lane` prints nothing until it ends.
+Each lane run costs about 2000 to 2200 CPU seconds in all in the whole sign-off run on the extracted CTLE (block runs, the wake deck and the clock line's static-code runs, training a few seconds, the transistor lane the rest), and `make lane` prints nothing until it ends.
