@@ -114,7 +114,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `rx_lp_detect` | CMOS Schmitt trigger on each data pin | trips at 0.76 V rising and 0.66 V falling |
 | `rx_bias` | self-cascode NMOS mirror from the 100 uA bench current, gated by enable and data_bias_en, halved for lp_mode | 50.5 uA per output, tails off within 6 ns |
 | `rx_input_stage` | resistor-loaded PMOS pair with a differential shunt rppd, n-wells on sources, common-mode keeper whose reference divider is switched off with the stage's enable | output CM 0.25 V, 2.0 mA, data lane idle current 0.07 uA |
-| `rx_ctle` | folded cascode with RC source degeneration (2-bit boost), NMOS cascodes, rppd loads, 5-bit current DAC on each load, calibration transmission gate | boost at 1 GHz 8.4 to 8.6 dB at code 0 and 11.5 to 11.9 dB at code 3 (-40 to 125 C), output CM 0.80 V, DAC 5.1 mV a step |
+| `rx_ctle` | folded cascode with RC source degeneration (2-bit boost), NMOS cascodes, rppd loads, 5-bit current DAC on each load, calibration transmission gate, drawn in Magic (see Layout) | boost at 1 GHz 8.4 to 8.6 dB at code 0 and 11.5 to 11.9 dB at code 3 (-40 to 125 C), output CM 0.80 V, DAC 5.1 mV a step |
 | `rx_sampler` | StrongARM latch with a 6 um tail and 5 um input pair, output buffers with keeper, 4-bit varactor trim on the integrating nodes | trim about 5 mV a step, resolves 5 mV in about 260 ps |
 | `rx_demux` | sg13g2_stdcell flops, 2-bit phase counter on clkb, 1:4 capture per sampler and an 8-bit word register | eight lanes at 250 MHz, clk_word at 125 MHz |
 | `rx_cml_limiter` | three PMOS CML stages with rppd loads to vss | 80 mVppd at 1 GHz gives 316 mVppd, 2.0 mA |
