@@ -721,7 +721,7 @@ T {16 units} 1560 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3000 0 0 {name=M51
 l=0.13u
 w=16u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -730,11 +730,11 @@ C {lab_pin.sym} 2020 3030 0 0 {name=l197 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1980 3000 0 0 {name=l198 sig_type=std_logic lab=offset4_b}
 C {lab_pin.sym} 2020 2970 0 0 {name=l199 sig_type=std_logic lab=dac4}
 C {lab_pin.sym} 2020 3000 0 0 {name=l200 sig_type=std_logic lab=vdd}
-T {steers to outp while the bit is high} 2060 2940 0 0 0.2 0.2 {}
+T {steers to outp while the bit is high,\ntwo fingers to fit the row} 2060 2940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3300 0 0 {name=M52
 l=0.13u
 w=16u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -743,7 +743,7 @@ C {lab_pin.sym} 20 3330 0 0 {name=l201 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 3300 0 0 {name=l202 sig_type=std_logic lab=offset4}
 C {lab_pin.sym} 20 3270 0 0 {name=l203 sig_type=std_logic lab=dac4}
 C {lab_pin.sym} 20 3300 0 0 {name=l204 sig_type=std_logic lab=vdd}
-T {steers to outn while the bit is low} 60 3240 0 0 0.2 0.2 {}
+T {steers to outn while the bit is low,\ntwo fingers to fit the row} 60 3240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 3300 0 0 {name=M53
 l=0.13u
 w=2u

@@ -119,6 +119,9 @@ Source and input nets unbalanced
 
    No coupling of a pair to another net now differs by more than 2.1 % of the pair's total. The largest left are inp to ibias and inn to offset0_b (1.1 fF each, one net on each side), and the supplies of the sources, where src_p has 1.0 fF more to vdd and src_n 1.3 fF more to vss. Before the change, src_p to deg_a and src_n to deg_c differed by 9.3 % of the total. The diffusion area on the nets of each pair is now equal (110.8 um2 on src_p and src_n, 17.4 um2 on inp and inn, against 100.2 and 110.8, 17.4 and 11.4 before). The total wiring capacitance rose from 1291.1 to 1312.3 fF, and the cell grew from 130.4 um to 134.8 um in width (15656 to 16185 um2). DRC, LVS and the antenna check pass. The boost bench has not been rerun on the balanced layout.
 
+Simulation time on the extracted CTLE
+   The whole sign-off run on the extracted CTLE took 68 minutes where the schematic took 46, and the lane, model and offset runs each grew by half or more. The extraction gives one transistor for each finger (281 against the schematic's 49) besides 434 capacitors, so ngspice evaluates about six times as many CTLE devices. This is not mended and stands in the pending list under ci_time.
+
 Channel
 -------
 
