@@ -373,6 +373,7 @@ mos M10 pmos [leftof 0.3 4 0.13] $y3 top 10 0.13 4 {{top deg_a ch3} {bottom deg_
 mos M11 pmos [rightof -0.3 4 0.13] $y3 top 10 0.13 4 {{top deg_c ch3} {bottom deg_b ch3} {gate boost1 ch2}} 1
 mos M24 pmos [leftof [mleft M10] 4 0.13] $y3 top 10 0.13 4 {{top src_p ch3} {bottom deg_a ch3}}
 mos M14 pmos [rightof [mright M11] 4 0.13] $y3 top 10 0.13 4 {{top src_n ch3} {bottom deg_c ch3} {gate lp_mode ch2}} 1
+# M24's gate pad down to the vdd strip
 lassign $mosinfo(M24) x
 rect metal1 [expr {$x - 1.02 - 0.6 - 0.1}] [expr {$y3 + 0.14}] [expr {$x - 1.02 - 0.6 + 0.1}] [expr {$y3 + 0.9}]
 mos M18 pmos [leftof [mleft M24] 20 0.13] $y3 top 10 0.13 20 {{top vdd tie} {bottom load_n ch3} {gate lp_mode ch2}}
@@ -447,7 +448,8 @@ proc bartaps {name y step} {
     global mosinfo
     lassign $mosinfo($name) x s nf p
     for {set d 0.35} {$d < $nf * $p} {set d [expr {$d + $step}]} {
-        catch {vddtap [along $name 0 $d] $y $y}
+        set tap [along $name 0 $d]
+        if {[clash vdd $tap $y $y] eq ""} { vddtap $tap $y $y }
     }
 }
 foreach name {M6 M4 M1 M2a M3a M3b M2b} { bartaps $name 0.9 2.2 }
@@ -467,7 +469,10 @@ foreach x $vsstaps { vsstap $x [expr {$y2 + 0.9}] }
 rect metal6 $row2left [expr {$y2 - 0.6}] $vspine [expr {$y2 + 2.4}]
 foreach name {M15a M16a M16b M15b M5 M7} {
     lassign $mosinfo($name) x s nf p
-    for {set d 0.1} {$d < ($nf - 1) * $p + 0.5} {set d [expr {$d + 2.2}]} { catch {vsstap [along $name 1 $d] [expr {$y5 - 0.9}]} }
+    for {set d 0.1} {$d < ($nf - 1) * $p + 0.5} {set d [expr {$d + 2.2}]} {
+        set tap [along $name 1 $d]
+        if {[clash vss $tap [expr {$y5 - 0.9}] [expr {$y5 - 0.9}]] eq ""} { vsstap $tap [expr {$y5 - 0.9}] }
+    }
 }
 rect metal6 [lindex $row5 0] [expr {$y5 - 2.4}] $vspine [expr {$y5 + 0.6}]
 
