@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout layout-plot antenna balance
+.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout layout-plot antenna balance datasheet
 
 all: netlist
 
@@ -34,16 +34,20 @@ test: venv netlist rtl rtl-check
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) -m pytest -q tests
 
 lane: venv netlist layout
+	@echo "lane at tt: block runs, the model, training of rx_logic on it in Icarus, then the transistor lane"
+	@echo "with the trained codes; about 35 CPU minutes on one core, and silent until it ends"
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) lane --corner tt
 
 # model bench at every corner, writes doc/boost_sweep.rst and BOOST_DEFAULT in model/defaults.py
 boost-sweep: venv netlist layout
+	@echo "boost sweep: the model bench at tt, ss and ff, about 40 CPU minutes"
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/boost_sweep.py
 
 logic: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/logic.py
 
 signoff: venv netlist layout
+	@echo "sign-off of $(CONFIG): every bench at every corner, about 7 CPU hours, over an hour on 8 cores"
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
 # yosys fails on any error, on a latch and on an unmapped cell
@@ -66,6 +70,7 @@ rtl-check:
 
 # block benches at the crossed corners, outside CI
 crossed: venv netlist layout
+	@echo "block benches at the crossed corners: several CPU hours"
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/crossed_corners.py $(CROSSED_FLAGS)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -98,6 +103,10 @@ balance: venv netlist build/layout/rx_ctle.gds
 # the project venv has no klayout module; the tool's python has
 layout-plot: build/layout/rx_ctle.gds
 	$${PYTHON_EXE:-python3} tools/plot_layout.py build/layout/rx_ctle.gds doc/img/rx_ctle_layout.png
+
+# doc/datasheet.md from the last sign-off run in build/signoff
+datasheet: venv
+	$(PYTHON) tools/datasheet.py $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build/netlist build/signoff build/runs build/rtl build/crossed build/layout
