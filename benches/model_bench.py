@@ -59,11 +59,23 @@ def wake_lines(environment, runs, folder):
     slice_parameters = parameters(runs, 2e9, False, boost, phases)
     try:
         codes = train.train(slice_parameters, folder / "train", SEED)
+    except RuntimeError as error:
+        return [], f"wake failed: {error}"
+
+    # power-up settles with the reset codes; a wake settles with the codes that idle held
+    try:
+        held_settle = blocks.run_wake(environment["header"], environment["netlist"], folder / "wake_held",
+                                      environment["corner"], codes)
+    except (ngspice.SimulationError, blocks.BlockError, ValueError) as error:
+        return [], f"wake not run, the wake deck with the held codes failed: {error}"
+    slice_parameters.settle_ns = held_settle
+    try:
         wake_ns = train.wake(slice_parameters, codes, folder / "wake_logic", SEED)
     except RuntimeError as error:
         return [], f"wake failed: {error}"
     setting = 8 * codes["delay_coarse"] + codes["delay"]
-    return [f"wake_ns = {wake_ns:.1f}", f"trained_setting = {setting}", f"trained_ctle_offset = {codes['ctle_offset']}",
+    return [f"wake_ns = {wake_ns:.1f}", f"settle_held_ns = {held_settle:.1f}", f"trained_setting = {setting}",
+            f"trained_ctle_offset = {codes['ctle_offset']}",
             f"trained_trim_even = {codes['trim_even']}", f"trained_trim_odd = {codes['trim_odd']}"], None
 
 

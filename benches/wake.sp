@@ -36,20 +36,30 @@ xinput pin_p pin_n mid_p mid_n bias_input data_bias_en vdd vss rx_input_stage
 vcal cal_en 0 0
 vboost0 boost0 0 {vdd}
 vboost1 boost1 0 {vdd}
-voffset0 offset0 0 0
-voffset1 offset1 0 0
-voffset2 offset2 0 0
-voffset3 offset3 0 0
-voffset4 offset4 0 {vdd}
+
+* codes held through idle, the mid codes unless the run names others
+.param offset_code=16 trim_even_code=8 trim_odd_code=8
+voffset0 offset0 0 {vdd * (floor(offset_code / 1) - 2 * floor(offset_code / 2))}
+voffset1 offset1 0 {vdd * (floor(offset_code / 2) - 2 * floor(offset_code / 4))}
+voffset2 offset2 0 {vdd * (floor(offset_code / 4) - 2 * floor(offset_code / 8))}
+voffset3 offset3 0 {vdd * (floor(offset_code / 8) - 2 * floor(offset_code / 16))}
+voffset4 offset4 0 {vdd * (floor(offset_code / 16) - 2 * floor(offset_code / 32))}
 xctle mid_p mid_n out_p out_n bias_ctle cal_en lp_mode boost0 boost1 offset0 offset1 offset2 offset3 offset4 vdd vss rx_ctle
 
-* even and odd samplers, trims at mid code
+* even and odd samplers
 * Both clocks are held high, the phase that loads the ctle most. A 1 GHz clock through stdcell
 * drivers gives the same settle time at every corner for up to twice the CPU time.
 vsample_clock sample_clock 0 {vdd}
-vtrim_high trim_high 0 {vdd}
-xeven out_p out_n sample_clock even even_n vss vss vss trim_high vdd vss rx_sampler
-xodd out_p out_n sample_clock odd odd_n vss vss vss trim_high vdd vss rx_sampler
+vtrim_even0 trim_even0 0 {vdd * (floor(trim_even_code / 1) - 2 * floor(trim_even_code / 2))}
+vtrim_even1 trim_even1 0 {vdd * (floor(trim_even_code / 2) - 2 * floor(trim_even_code / 4))}
+vtrim_even2 trim_even2 0 {vdd * (floor(trim_even_code / 4) - 2 * floor(trim_even_code / 8))}
+vtrim_even3 trim_even3 0 {vdd * (floor(trim_even_code / 8) - 2 * floor(trim_even_code / 16))}
+vtrim_odd0 trim_odd0 0 {vdd * (floor(trim_odd_code / 1) - 2 * floor(trim_odd_code / 2))}
+vtrim_odd1 trim_odd1 0 {vdd * (floor(trim_odd_code / 2) - 2 * floor(trim_odd_code / 4))}
+vtrim_odd2 trim_odd2 0 {vdd * (floor(trim_odd_code / 4) - 2 * floor(trim_odd_code / 8))}
+vtrim_odd3 trim_odd3 0 {vdd * (floor(trim_odd_code / 8) - 2 * floor(trim_odd_code / 16))}
+xeven out_p out_n sample_clock even even_n trim_even0 trim_even1 trim_even2 trim_even3 vdd vss rx_sampler
+xodd out_p out_n sample_clock odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 vdd vss rx_sampler
 
 * wire loads as in the data lane
 xwire_pin_p pin_p vss cparasitic c=30f

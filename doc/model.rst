@@ -66,8 +66,8 @@ Block runs at the corner
      - even sampler on a static input through rppd beside the odd one, threshold at trim codes 0 and 15 by bisection (11 halvings of 60 mV)
      - trim_step_mv, the mean step, used for both samplers
    * - wake
-     - the deck of ``benches/wake.sp``, stopped at 400 ns instead of 700 ns
-     - settle_ns
+     - the deck of ``benches/wake.sp``, stopped at 400 ns instead of 700 ns, with the reset codes for power-up and again after training with the codes that idle holds
+     - settle_ns, settle_held_ns
    * - clock path
      - ``sampling_phases()`` through both channels at the run's temperature, with the rate's default boost
      - sampling_phase_ps
@@ -79,7 +79,7 @@ The wake deck is stopped early to save about 40 % of its CPU time. The burst sta
 Model bench
 -----------
 
-The bench runs the blocks at its corner, the eye of every boost code at both rates, and then the real logic on the bit-level model (``benches/train.py``): training at 2 Gb/s with the default boost, followed by a wake with the trained codes held and the settle time of the wake deck. The rows eye_width_1g, eye_width_2g and wake bind on its figures.
+The bench runs the blocks at its corner, the eye of every boost code at both rates, and then the real logic on the bit-level model (``benches/train.py``): training at 2 Gb/s with the default boost, followed by a wake with the trained codes held. The wake's settle time comes from the wake deck run again with those codes, because the offset DAC and trims are held through idle and the data path settles with them. The rows eye_width_1g, eye_width_2g and wake bind on its figures.
 
 .. list-table::
    :header-rows: 1
@@ -101,6 +101,8 @@ The bench runs the blocks at its corner, the eye of every boost code at both rat
      - pin noise referred to the sampler inputs
    * - ctle_step_mv, ctle_zero_code, trim_step_mv, settle_ns
      - figures of the block runs that go into the parameters
+   * - settle_held_ns
+     - settle time of the wake deck with the trained codes
    * - wake_ns
      - LP-01 of a wake to the first error-free PRBS7 word, from the logic on the bit-level model
    * - cpu_s

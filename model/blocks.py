@@ -40,6 +40,7 @@ DAC_CODES = (0, 1, 2, 4, 8, 15, 16, 31)
 # starts at 200 ns, so the last 20 windows still lie well inside it.
 WAKE_TRAN = "tran 25p 700n 0 25p"
 WAKE_STOP = "400n"
+WAKE_CODES = ".param offset_code=16 trim_even_code=8 trim_odd_code=8"
 
 # trim threshold search, input range and halvings
 TRIM_SEARCH_MV = 60.0
@@ -301,12 +302,19 @@ def run_trim(header, netlist, folder, corner):
     return float(step)
 
 
-def run_wake(header, netlist, folder, corner):
-    """settle_ns of the wake bench's own deck at this corner, stopped at WAKE_STOP."""
+def run_wake(header, netlist, folder, corner, codes=None):
+    """settle_ns of the wake bench's own deck at this corner, stopped at WAKE_STOP, with the codes held
+    in idle (ctle_offset, trim_even, trim_odd) or the deck's mid codes."""
     text = WAKE_DECK.read_text()
-    if text.count(WAKE_TRAN) != 1:
-        raise BlockError(f"{WAKE_DECK} no longer holds the line '{WAKE_TRAN}'")
-    title, _, body = text.replace(WAKE_TRAN, WAKE_TRAN.replace("700n", WAKE_STOP)).partition("\n")
+    for line in (WAKE_TRAN, WAKE_CODES):
+        if text.count(line) != 1:
+            raise BlockError(f"{WAKE_DECK} no longer holds the line '{line}'")
+    text = text.replace(WAKE_TRAN, WAKE_TRAN.replace("700n", WAKE_STOP))
+    if codes is not None:
+        held = (f".param offset_code={int(codes['ctle_offset'])} trim_even_code={int(codes['trim_even'])} "
+                f"trim_odd_code={int(codes['trim_odd'])}")
+        text = text.replace(WAKE_CODES, held)
+    title, _, body = text.partition("\n")
     deck = "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', body])
     log = ngspice.run(deck, Path(folder), "wake")
     settle = ngspice.values(log, ["settle_ns"])["settle_ns"]

@@ -226,3 +226,39 @@ def test_front_lane_keeps_the_wire_loads_and_drops_the_demux():
     assert text.count("cparasitic") == blocks.DATA_LANE.read_text().count("cparasitic")
     ports = text.splitlines()[0].split()[2:]
     assert "clk_word" not in ports and "data0" not in ports and ports[:2] == ["dp", "dn"]
+
+
+def test_wake_deck_holds_the_trained_codes(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return "settle_ns = 106\n"
+
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    monkeypatch.setattr(blocks.ngspice, "values", lambda log, names: {"settle_ns": 106.0})
+    codes = {"ctle_offset": 31, "trim_even": 0, "trim_odd": 15}
+    assert blocks.run_wake(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "tt", codes) == 106.0
+    assert blocks.run_wake(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "tt") == 106.0
+    assert ".param offset_code=31 trim_even_code=0 trim_odd_code=15" in decks[0]
+    assert blocks.WAKE_CODES not in decks[0]
+    assert blocks.WAKE_CODES in decks[1]
+    assert "tran 25p 400n 0 25p" in decks[0]
+
+
+def test_wake_deck_without_its_code_line_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "wake.sp"
+    deck.write_text(blocks.WAKE_DECK.read_text().replace(blocks.WAKE_CODES, ".param offset_code=16"))
+    monkeypatch.setattr(blocks, "WAKE_DECK", deck)
+    with pytest.raises(blocks.BlockError):
+        blocks.run_wake(tmp_path / "h.spice", tmp_path / "n.spice", tmp_path, "tt")
+
+
+def test_wake_deck_decodes_its_codes_into_bits():
+    text = blocks.WAKE_DECK.read_text()
+    for bit in range(5):
+        line = next(line for line in text.splitlines() if line.startswith(f"voffset{bit} "))
+        expression = line.split("{", 1)[1].rsplit("}", 1)[0]
+        for code in (0, 16, 21, 31):
+            value = eval(expression, {"floor": np.floor, "vdd": 1.0, "offset_code": code})
+            assert value == (code >> bit) & 1
