@@ -56,9 +56,12 @@ MeasureError = measure.MeasureError
 @dataclass(frozen=True)
 class Mode:
     low_power: bool
+    rate: float = None
 
     @property
     def bit_rate(self):
+        if self.rate is not None:
+            return float(self.rate)
         return 1e9 if self.low_power else 2e9
 
     @property
@@ -411,9 +414,9 @@ def simulate(mode, environment, boost, setting, name):
     return analyse(measure.read_table(folder / "clock_delay.dat"), window, environment["vdd"])
 
 
-def measure_line(low_power, environment, boost):
+def measure_line(low_power, environment, boost, bit_rate=None):
     """Even sampler's phase of all 32 settings: setting 0 through the channel plus the cell's increments."""
-    mode = Mode(low_power)
+    mode = Mode(low_power, bit_rate)
     cell = run_cell(mode, environment, f"{mode.prefix}clock_delay_cell")
     channel = simulate(mode, environment, boost, 0, f"{mode.prefix}clock_delay0")
     increments = compose(cell["increments"])
@@ -423,7 +426,7 @@ def measure_line(low_power, environment, boost):
             "pulse": min(cell["pulse"], channel["pulse"])}
 
 
-def sampling_phases(header, netlist, folder, corner, vdd, low_power, boost):
+def sampling_phases(header, netlist, folder, corner, vdd, low_power, boost, bit_rate=None):
     """Even sampler's clock edge after the mean CTLE crossing for settings 0 to 31, in ps, through both channels.
 
     Setting 0 lies within [0, UI) and the list rises with the setting. Setting 0 is run through both
@@ -431,7 +434,7 @@ def sampling_phases(header, netlist, folder, corner, vdd, low_power, boost):
     with static codes. The temperature is the header's.
     """
     environment = {"header": header, "netlist": netlist, "folder": folder, "corner": corner, "vdd": float(vdd)}
-    result = measure_line(bool(low_power), environment, int(boost))
+    result = measure_line(bool(low_power), environment, int(boost), bit_rate)
     return [float(phase * 1e12) for phase in result["phases"]]
 
 

@@ -40,14 +40,17 @@ BIAS_CURRENT = 100e-6
 SEED = 0x7F
 TRAIN_SEED = 1
 
-# Bits before the compared window let the clock, which arrives 4 ns after the start through its
-# channel, and the AC-coupled converter settle. The latency search spans 0 to 32 bits (16 ns), wider
-# than channel, pipeline and word alignment together (15 bits at tt).
-SETTLE_BITS = 32
-LATENCIES = range(0, 32)
+# The compared window starts 16 ns in, once the clock, which arrives after a 4.3 ns flight through its
+# channel, and the AC-coupled converter have settled (setting 0 holds within 0.5 ps from 11 ns at 2 Gb/s
+# and 14 ns at 1 Gb/s on). The latency search, and the lag search of the CTLE eye, span 8 ns of flight
+# and front end plus 16 bits of sampler, demux and word register, which is 32 bits at 2 Gb/s against
+# 15 found at tt.
+SETTLE_TIME = 16e-9
+FLIGHT_TIME = 8e-9
+PIPELINE_BITS = 16
 COMPARED_WORDS = 33
-CHANNEL_LAGS = range(0, 32)
-PHASE_STEPS = 50
+# 10 ps, 50 phases a UI at 2 Gb/s
+PHASE_STEP = 10e-12
 
 # The slice's own edges keep the steps short, so a 25 ps cap is enough: 12 ps moved the tt eye from
 # 147.4 to 147.9 mV and cost half as much CPU again.
@@ -71,12 +74,33 @@ class Setup:
         return 1.0 / self.bit_rate
 
     @property
+    def settle_bits(self):
+        return settle_bits(self.bit_rate)
+
+    @property
+    def latencies(self):
+        return latencies(self.bit_rate)
+
+    @property
     def stop_bits(self):
-        return SETTLE_BITS + measure.WORD_BITS + max(LATENCIES) + COMPARED_WORDS * measure.WORD_BITS + 4
+        return self.settle_bits + measure.WORD_BITS + max(self.latencies) + COMPARED_WORDS * measure.WORD_BITS + 4
 
     @property
     def stop_time(self):
         return self.stop_bits * self.unit_interval
+
+
+def settle_bits(bit_rate):
+    return math.ceil(round(SETTLE_TIME * bit_rate, 6))
+
+
+def latencies(bit_rate):
+    return range(0, math.ceil(round(FLIGHT_TIME * bit_rate, 6)) + PIPELINE_BITS)
+
+
+def phase_grid(unit):
+    steps = round(unit / PHASE_STEP)
+    return [step * unit / steps for step in range(steps)]
 
 
 def check_netlist(path):
@@ -146,29 +170,28 @@ def deck(setup, sent):
     return "\n".join(lines)
 
 
-def eye_indices(sent):
-    return range(SETTLE_BITS, len(sent) - max(CHANNEL_LAGS) - 1)
+def eye_indices(setup, sent):
+    return range(setup.settle_bits, len(sent) - max(setup.latencies) - 1)
 
 
 def analyse(setup, sent, table):
-    unit = setup.unit_interval
+    unit, settle = setup.unit_interval, setup.settle_bits
     time = table["time"]
     data = [table[f"bit{index}"] for index in range(8)]
     read_times, words = measure.read_words(time, data, table["word_clock"], setup.vdd / 2)
-    after = read_times > SETTLE_BITS * unit
+    after = read_times > settle * unit
     read_times, words = read_times[after], words[after]
     received = measure.stream(read_times, words, unit)
     first_index = int(math.floor(read_times[0] / unit)) - measure.WORD_BITS
-    comparison = measure.compare_bits(sent, received, first_index, LATENCIES, SETTLE_BITS)
+    comparison = measure.compare_bits(sent, received, first_index, setup.latencies, settle)
 
     # energy over the reads that hold compared bits
-    compared_from = int(math.ceil((SETTLE_BITS + max(LATENCIES) - first_index) / measure.WORD_BITS))
+    compared_from = int(math.ceil((settle + max(setup.latencies) - first_index) / measure.WORD_BITS))
     start, stop = read_times[max(compared_from, 0)], read_times[-1]
     energy = measure.energy_per_bit(time, table["charge"], setup.vdd, setup.bit_rate, start, stop)
 
-    phases = [step * unit / PHASE_STEPS for step in range(PHASE_STEPS)]
-    eye = measure.eye(time, table["ctle"], sent, eye_indices(sent), lambda index: index * unit, unit, CHANNEL_LAGS,
-                      phases)
+    eye = measure.eye(time, table["ctle"], sent, eye_indices(setup, sent), lambda index: index * unit, unit,
+                      setup.latencies, phase_grid(unit))
     return comparison, eye, energy
 
 
@@ -189,7 +212,7 @@ def trained_codes(found, folder, bit_rate, low_power):
     boost = 0 if low_power else BOOST_DEFAULT[bit_rate]
     runs = build.measure_corner(found["header"], found["netlist"], folder / "blocks", found["corner"], found["vdd"])
     phases = build.sampling_phases(found["header"], found["netlist"], folder / "clock_delay", found["corner"],
-                                   found["vdd"], low_power, boost)
+                                   found["vdd"], low_power, boost, bit_rate)
     parameters = build.parameters(runs, bit_rate, low_power, boost, phases)
     trained = train.train(parameters, folder / "train", TRAIN_SEED)
     codes = {name: trained[name] for name in ("boost", "ctle_offset", "trim_even", "trim_odd", "delay", "delay_coarse")}
@@ -231,8 +254,8 @@ def main(arguments=None):
         unit = setup.unit_interval
         if eye.height <= 0:
             raise measure.MeasureError(f"the CTLE eye is closed ({eye.height * 1e3:.1f} mV), so no model error is defined")
-        predicted = model_height(parameters, sent, eye, eye_indices(sent), unit)
-        placement = sampling_error(table, unit, setup.vdd, SETTLE_BITS * unit)
+        predicted = model_height(parameters, sent, eye, eye_indices(setup, sent), unit)
+        placement = sampling_error(table, unit, setup.vdd, setup.settle_bits * unit)
     except (ngspice.SimulationError, measure.MeasureError, OSError, ValueError, RuntimeError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ from model import blocks, link, statistical  # noqa: E402
 from model.build import front_end_eye, measure_corner, parameters, sampling_phases  # noqa: E402
 from model.defaults import BOOST_DEFAULT  # noqa: E402
 
-RATES = ((2e9, False, "2g"), (1e9, True, "1g"))
+RATES = ((2e9, False, "2g"), (1e9, True, "1g"), (2.5e9, False, "2g5"))
 SEED = 1
 
 

@@ -42,12 +42,15 @@ def measure_corner(header, netlist, folder, corner, vdd, wake=True):
     return CornerRuns(corner, temperature, front_ends, step, zero, trim, settle)
 
 
-def sampling_phases(header, netlist, folder, corner, vdd, low_power, boost):
-    """The clock path's sampling phase of all 32 settings at the run's temperature, from the clock_delay bench."""
+def sampling_phases(header, netlist, folder, corner, vdd, low_power, boost, bit_rate=None):
+    """The clock path's sampling phase of all 32 settings at the run's temperature, from the clock_delay bench.
+
+    The clock runs at half of bit_rate, which defaults to 1 Gb/s in lp_mode and 2 Gb/s otherwise.
+    """
     if not hasattr(clock_delay, "sampling_phases"):
         raise NotImplementedError("benches/clock_delay.py has no sampling_phases() for the 32 delay settings yet")
     phases = [float(phase) for phase in
-              clock_delay.sampling_phases(header, netlist, folder, corner, vdd, low_power, boost)]
+              clock_delay.sampling_phases(header, netlist, folder, corner, vdd, low_power, boost, bit_rate)]
     if len(phases) != SETTINGS or not np.all(np.isfinite(phases)):
         raise blocks.BlockError(f"sampling_phases gave {len(phases)} values, not {SETTINGS} finite ones")
     return phases

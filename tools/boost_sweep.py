@@ -15,8 +15,8 @@ BOOSTS = [0, 1, 2, 3]
 DEFAULTS = ROOT / "model" / "defaults.py"
 REPORT = ROOT / "doc" / "boost_sweep.rst"
 
-# rate name, bit rate, mode and the limit of its eye width row
-RATES = [("2g", 2e9, "full tails", 0.5), ("1g", 1e9, "lp_mode", 0.6)]
+# rate name, bit rate, mode and the limit of its eye width row, None where no row limits it
+RATES = [("2g", 2e9, "full tails", 0.5), ("1g", 1e9, "lp_mode", 0.6), ("2g5", 2.5e9, "full tails", None)]
 
 
 def choose(widths, corners, boosts):
@@ -55,7 +55,7 @@ def cell(figures, name, boost, limit=None):
     if key not in figures:
         return "missing"
     value = figures[key]
-    text = f"{value:.3f}" if limit is not None else f"{value:.1f}"
+    text = f"{value:.3f}" if name.startswith("eye_width") else f"{value:.1f}"
     return text + (" (fails)" if limit is not None and value < limit else "")
 
 
@@ -85,7 +85,8 @@ def report(results, chosen, notes, date):
             row += [cell(results[corner], f"eye_height_{name}_mv", boost) for corner in CORNERS]
             rows.append(row)
         header = ["boost"] + [f"width {corner} (UI)" for corner in CORNERS] + [f"height {corner} (mV)" for corner in CORNERS]
-        lines += [f"Eye width and height at 1e-12 at the CTLE output. The width row's limit is {limit} UI.", ""]
+        bar = f"The width row's limit is {limit} UI." if limit is not None else "No row limits the width at this rate."
+        lines += [f"Eye width and height at 1e-12 at the CTLE output. {bar}", ""]
         lines += table(rows, header) + [""]
         lines += [chosen[name], ""]
     spent = [f"{corner} {results[corner]['cpu_s']:.0f}" for corner in CORNERS
@@ -102,9 +103,10 @@ def report(results, chosen, notes, date):
     return "\n".join(lines)
 
 
-def set_default(boost_2g):
+def set_default(boost_2g, boost_2g5):
     text = DEFAULTS.read_text()
-    updated, count = re.subn(r"(?m)^BOOST_DEFAULT = \{.*\}$", f"BOOST_DEFAULT = {{2e9: {boost_2g}, 1e9: 0}}", text)
+    line = f"BOOST_DEFAULT = {{2e9: {boost_2g}, 1e9: 0, 2.5e9: {boost_2g5}}}"
+    updated, count = re.subn(r"(?m)^BOOST_DEFAULT = \{.*\}$", line, text)
     if count != 1:
         raise SystemExit(f"{DEFAULTS} holds no single BOOST_DEFAULT line")
     DEFAULTS.write_text(updated)
@@ -141,11 +143,12 @@ def main(arguments=None):
 
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(report(results, chosen, notes, options.date))
-    if "2g" not in picks:
-        print("boost sweep: no 2 Gb/s default chosen, see " + str(REPORT.relative_to(ROOT)), file=sys.stderr)
+    if "2g" not in picks or "2g5" not in picks:
+        print("boost sweep: no 2 or 2.5 Gb/s default chosen, see " + str(REPORT.relative_to(ROOT)), file=sys.stderr)
         return 1
-    set_default(picks["2g"])
+    set_default(picks["2g"], picks["2g5"])
     print(f"boost_2g = {picks['2g']}")
+    print(f"boost_2g5 = {picks['2g5']}")
     print(f"boost_1g_sweep = {picks.get('1g', 'none')}")
     return 0 if not notes else 1
 

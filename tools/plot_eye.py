@@ -30,13 +30,12 @@ def main(arguments=None):
     sent = prbs7(setup.stop_bits + 1, lane.SEED)
     table = measure.read_table(options.run / "lane.dat")
     time, ctle = table["time"], table["ctle"]
-    indices = range(lane.SETTLE_BITS, len(sent) - max(lane.CHANNEL_LAGS) - 1)
-    phases = [step * unit / lane.PHASE_STEPS for step in range(lane.PHASE_STEPS)]
-    eye = measure.eye(time, ctle, sent, indices, lambda index: index * unit, unit, lane.CHANNEL_LAGS, phases)
+    eye = measure.eye(time, ctle, sent, lane.eye_indices(setup, sent), lambda index: index * unit, unit,
+                      setup.latencies, lane.phase_grid(unit))
 
     # fold two UI with the best sampling instant in the middle
     centre = eye.lag * unit + eye.phase
-    shown = time > lane.SETTLE_BITS * unit
+    shown = time > setup.settle_bits * unit
     folded = np.mod(time[shown] - centre + unit, 2 * unit)
     values = ctle[shown] * 1e3
     breaks = np.nonzero(np.diff(folded) < 0)[0] + 1
