@@ -397,6 +397,12 @@ Lane trained without a settle time
 Trained setting late at tt (open)
    With the codes that the logic trained on the tt model, the lane's sampling edge fell 42 ps after the eye centre (lane run through ``signoff sim`` at tt, 2026-12-20), against 4 ps early at ss and 22 ps early at ff, while the clock_delay bench's best setting at tt lies 4.7 ps from the centre. The search keeps the centre of the longest passing run of the model eye, which at tt is wider than the span it has to place, and the lane had no errors. Why the model's window centre and the transistor eye centre differ by 42 ps at tt was not investigated.
 
+Clock path measured at the wrong rate for 2.5 Gb/s
+   The clock_delay bench took its rate from the mode (1 Gb/s in lp_mode, 2 Gb/s otherwise), so a lane at 2.5 Gb/s would have trained on the phases of a 1 GHz clock wrapped in a 500 ps UI. The bench now takes the lane's bit rate, and the 2.5 Gb/s lane measures its clock path at 1.25 GHz.
+
+Settle and latency window fixed in bits
+   The 32 settle bits and the 0 to 31 bit latency and lag windows were sized at 2 Gb/s, where they span 16 ns. At 1 Gb/s they would have doubled the settling time in the run, and at 2.5 Gb/s the settling would have ended 3 ns early. The settle is now 16 ns and the window 8 ns of flight plus 16 bits of pipeline at every rate, which gives 16, 32 and 40 settle bits and windows of 24, 32 and 36 bits at 1, 2 and 2.5 Gb/s. Short decks at tt with mid codes (67 bits at 1 Gb/s in lp_mode, 103 bits at 2.5 Gb/s, 2026-12-21) found latencies of 9 and 17 bits.
+
 Block benches
 -------------
 
