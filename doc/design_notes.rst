@@ -404,7 +404,7 @@ Settle and latency window fixed in bits
    The 32 settle bits and the 0 to 31 bit latency and lag windows were sized at 2 Gb/s, where they span 16 ns. At 1 Gb/s they would have doubled the settling time in the run, and at 2.5 Gb/s the settling would have ended 3 ns early. The settle is now 16 ns and the window 8 ns of flight plus 16 bits of pipeline at every rate, which gives 16, 32 and 40 settle bits and windows of 24, 32 and 36 bits at 1, 2 and 2.5 Gb/s. Short decks at tt with mid codes (67 bits at 1 Gb/s in lp_mode, 103 bits at 2.5 Gb/s, 2026-12-21) found latencies of 9 and 17 bits.
 
 1 Gb/s lane samples 199 ps early (open)
-   In lp_mode at tt the 32 delay settings span 782 ps against the 1000 ps UI, and setting 0 falls 264 ps before the mean CTLE crossing. The model's passing run therefore ends at setting 31, the search keeps its centre (setting 22, coarse 2 and fine 6), and the transistor lane sampled 198.9 ps before the eye centre with no errors over 269 bits (lane_lp through ``signoff sim`` at tt, 2026-12-21). The clock_delay bench's best setting at tt lies 3.8 ps from the centre, so the loss is in the search, which is the open logic_search_1g item.
+   In lp_mode at tt the 32 delay settings span 782 ps against the 1000 ps UI, from 236 ps after one eye centre to 18 ps after the next. The model's longest passing run therefore ends at setting 31, the search keeps its centre (setting 22, coarse 2 and fine 6), and the transistor lane sampled 198.9 ps before the eye centre with no errors over 269 bits (lane_lp through ``signoff sim`` at tt, 2026-12-21). The clock_delay bench's best setting at tt lies 3.8 ps from the centre, so the loss is in the search, which is the open logic_search_1g item.
 
 Block benches
 -------------
