@@ -43,8 +43,8 @@ TRAIN_SEED = 1
 # The compared window starts 16 ns in, once the clock, which arrives after a 4.3 ns flight through its
 # channel, and the AC-coupled converter have settled (setting 0 holds within 0.5 ps from 11 ns at 2 Gb/s
 # and 14 ns at 1 Gb/s on). The latency search, and the lag search of the CTLE eye, span 8 ns of flight
-# and front end plus 16 bits of sampler, demux and word register, which is 32 bits at 2 Gb/s against
-# 15 found at tt.
+# and front end plus 16 bits of sampler, demux and word register: windows of 24, 32 and 36 bits at 1, 2
+# and 2.5 Gb/s, against latencies of 10, 15 and 17 bits found at tt.
 SETTLE_TIME = 16e-9
 FLIGHT_TIME = 8e-9
 PIPELINE_BITS = 16
