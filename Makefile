@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout layout-plot antenna balance
+.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout layout-plot antenna balance flow flow-plot
 
 all: netlist
 
@@ -99,5 +99,14 @@ balance: venv netlist build/layout/rx_ctle.gds
 layout-plot: build/layout/rx_ctle.gds
 	$${PYTHON_EXE:-python3} tools/plot_layout.py build/layout/rx_ctle.gds doc/img/rx_ctle_layout.png
 
+# the logic through the stock OpenROAD flow at the slow and fast corners, into build/flow
+flow:
+	bash flow/run.sh build/flow
+
+FLOW_GDS := build/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds
+flow-plot:
+	@test -s $(FLOW_GDS) || { echo "no $(FLOW_GDS): run make flow first"; exit 1; }
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $(FLOW_GDS) doc/img/rx_logic_layout.png 600
+
 clean:
-	rm -rf build/netlist build/signoff build/runs build/rtl build/crossed build/layout
+	rm -rf build/netlist build/signoff build/runs build/rtl build/crossed build/layout build/flow

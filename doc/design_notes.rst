@@ -476,3 +476,14 @@ Jitter wrapped around the UI
 
 Wake deck over the CPU aim
    The wake deck took 257 CPU seconds at tt, more than the model's whole aim of about 3 CPU minutes of block runs. The model runs it stopped at 400 ns, which gave the same 107 ns at tt for 131 CPU seconds.
+
+Logic flow
+----------
+
+``rx_logic`` goes through the stock OpenROAD flow for ihp-sg13g2 with ``make flow`` (``flow/run.sh``, ``flow/config.mk``, ``flow/constraint.sdc``). The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's sg13g2_stdcell Liberty together, with a 5 % derate early and late. The final report writes the worst setup and hold slack of each corner alone, and the ``flow`` bench reads them together with the detailed router's violation count.
+
+Hold buffer between synchroniser stages
+   In the first run the hold repair after the clock tree put a delay cell (sg13g2_dlygate4sd3_1) between the two flops of ``dp_sync``, where it eats the settling time of the first stage. The net between the stages of every synchroniser is now dont_touch from the floorplan on (``flow/keep_synchronisers.tcl``), and the ``flow`` bench fails when a first stage does not drive its second stage directly in ``1_2_yosys.v`` or ``6_final.v``.
+
+Reset net not buffered
+   Setting dont_touch on the synchroniser flops themselves stopped global placement with RSZ-3006, because the second flop of ``reset_sync`` drives the reset of every register and its net must be buffered. Only the nets between the stages are dont_touch now.
