@@ -482,8 +482,37 @@ Logic flow
 
 ``rx_logic`` goes through the stock OpenROAD flow for ihp-sg13g2 with ``make flow`` (``flow/run.sh``, ``flow/config.mk``, ``flow/constraint.sdc``). The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's sg13g2_stdcell Liberty together, with a 5 % derate early and late. The final report writes the worst setup and hold slack of each corner alone, and the ``flow`` bench reads them together with the detailed router's violation count.
 
+Every run so far has met the five rows. The ``flow`` bench of 2026-12-21 on ``signoff sim`` gave a worst setup slack of 1.160 ns and a worst hold slack of 0.218 ns at the slow corner, 1.769 ns and 0.072 ns at the fast corner, and no routing violation, in 14 minutes of wall time and 24 CPU minutes on two threads. Reading the routed block of the last ``make flow`` run again in OpenSTA, with one corner loaded at a time and the final SPEF, gave the same slow figures and 1.761 ns and 0.070 ns at the fast corner.
+
+.. list-table:: Flow runs
+   :header-rows: 1
+
+   * - run (2026-12-21)
+     - change
+     - setup slow, hold slow, setup fast, hold fast (ns)
+     - route violations
+   * - ``make flow``, first run
+     - first settings
+     - 1.160, 0.218, 1.769, 0.101
+     - 0
+   * - ``make flow``
+     - dont_touch on the synchroniser flops and the nets between their stages
+     - stopped in global placement (RSZ-3006)
+     - none
+   * - ``make flow``
+     - dont_touch on the nets between synchroniser stages
+     - 1.160, 0.218, 1.769, 0.072
+     - 0
+   * - ``signoff sim``, bench ``flow``
+     - the same
+     - 1.160, 0.218, 1.769, 0.072
+     - 0
+
 Hold buffer between synchroniser stages
    In the first run the hold repair after the clock tree put a delay cell (sg13g2_dlygate4sd3_1) between the two flops of ``dp_sync``, where it eats the settling time of the first stage. The net between the stages of every synchroniser is now dont_touch from the floorplan on (``flow/keep_synchronisers.tcl``), and the ``flow`` bench fails when a first stage does not drive its second stage directly in ``1_2_yosys.v`` or ``6_final.v``.
 
 Reset net not buffered
    Setting dont_touch on the synchroniser flops themselves stopped global placement with RSZ-3006, because the second flop of ``reset_sync`` drives the reset of every register and its net must be buffered. Only the nets between the stages are dont_touch now.
+
+Hold margin of the synchronisers at the fast corner
+   With no buffer allowed between the stages, the second flop of each synchroniser has the least hold slack of the block at the fast corner (70 ps, against the flow's repair margin of 100 ps, which repair_timing reports as RSZ-0064). Both flops of each synchroniser sit on one clock leaf, so the margin depends only on the clock-to-output time of the first flop.
