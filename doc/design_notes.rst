@@ -482,7 +482,7 @@ Logic flow
 
 ``rx_logic`` goes through the stock OpenROAD flow for ihp-sg13g2 with ``make flow`` (``flow/run.sh``, ``flow/config.mk``, ``flow/constraint.sdc``). The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the kit's sg13g2_stdcell Liberty together, with a 5 % derate early and late. The final report writes the worst setup and hold slack of each corner alone, and the ``flow`` bench reads them together with the detailed router's violation count.
 
-Every run so far has met the five rows. The ``flow`` bench of 2026-12-21 on ``signoff sim`` gave a worst setup slack of 1.160 ns and a worst hold slack of 0.218 ns at the slow corner, 1.769 ns and 0.072 ns at the fast corner, and no routing violation, in 14 minutes of wall time and 24 CPU minutes on two threads. Reading the routed block of the last ``make flow`` run again in OpenSTA, with one corner loaded at a time and the final SPEF, gave the same slow figures and 1.761 ns and 0.070 ns at the fast corner.
+Every run so far has met the five rows. Both ``signoff sim`` runs of the ``flow`` bench on 2026-12-21 gave a worst setup slack of 1.160 ns and a worst hold slack of 0.218 ns at the slow corner, 1.769 ns and 0.072 ns at the fast corner, and no routing violation, in 14 and 16 minutes of wall time and 24 and 27 CPU minutes on two threads. Reading the routed block of the last ``make flow`` run again in OpenSTA, with one corner loaded at a time and the final SPEF, gave the same slow figures and 1.761 ns and 0.070 ns at the fast corner.
 
 .. list-table:: Flow runs
    :header-rows: 1
