@@ -515,4 +515,4 @@ Reset net not buffered
    Setting dont_touch on the synchroniser flops themselves stopped global placement with RSZ-3006, because the second flop of ``reset_sync`` drives the reset of every register and its net must be buffered. Only the nets between the stages are dont_touch now.
 
 Hold margin of the synchronisers at the fast corner
-   With no buffer allowed between the stages, the second flop of each synchroniser has the least hold slack of the block at the fast corner (70 ps, against the flow's repair margin of 100 ps, which repair_timing reports as RSZ-0064). Both flops of each synchroniser sit on one clock leaf, so the margin depends only on the clock-to-output time of the first flop.
+   With no buffer allowed between the stages, the second flop of each synchroniser has the least hold slack of the block at the fast corner (70 ps, against the flow's repair margin of 100 ps, which repair_timing reports as RSZ-0064). Both flops of each synchroniser sit on one clock leaf, so the margin is set by the clock-to-output time of the first flop against the hold time of the second.
