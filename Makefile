@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout layout-plot antenna balance datasheet
+.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout layout-plot antenna balance datasheet flow flow-plot
 
 all: netlist
 
@@ -108,5 +108,15 @@ layout-plot: build/layout/rx_ctle.gds
 datasheet: venv
 	$(PYTHON) tools/datasheet.py $(DATASHEET_FLAGS)
 
+# the logic through the stock OpenROAD flow at the slow and fast corners, into build/flow
+flow:
+	@echo "rx_logic through the stock OpenROAD flow: about 15 minutes on two threads"
+	bash flow/run.sh build/flow
+
+FLOW_GDS := build/flow/results/ihp-sg13g2/rx_logic/base/6_final.gds
+flow-plot:
+	@test -s $(FLOW_GDS) || { echo "no $(FLOW_GDS): run make flow first"; exit 1; }
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $(FLOW_GDS) doc/img/rx_logic_layout.png 600
+
 clean:
-	rm -rf build/netlist build/signoff build/runs build/rtl build/crossed build/layout
+	rm -rf build/netlist build/signoff build/runs build/rtl build/crossed build/layout build/flow
