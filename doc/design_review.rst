@@ -26,7 +26,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - A CTLE search on the sum of both samplers has no gradient between two sampler thresholds of opposite sign, so it stops at an edge and sets cal_fail on a good part.
      - serious
      - The CTLE is nulled on each sampler in turn with both trims at mid code, the mean code is kept, and then each sampler is trimmed. The retune follows the same rule.
-     - ``logic`` bench cases ``opposed_offsets`` (four sign pairs) and the Icarus spread cases of ``make rtl-check``. Built and passing. The ``offset`` bench prints each seed's even-odd spread.
+     - ``logic`` bench cases ``opposed_offsets`` (four sign pairs) and the Icarus spread cases of ``make rtl-check``. Built and passing. The ``offset`` bench prints each seed's even-odd spread. The planted fault ``offset_loop_sign`` (the loop steps away from the flip) fails 21 of the 40 logic bench cases.
    * - 4
      - Calibration shorts the CTLE inputs, so the input stage's offset is never trimmed and a 2-sigma draw pushes the residual over 8 mV.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - In lp_mode the clock path latency is unchanged, so the sample lands on a bit boundary at 1 Gb/s.
      - serious
      - lp_mode switches in a coarse delay of half a 1 Gb/s UI ahead of the 3-bit line.
-     - ``clock_delay`` bench in lp_mode at every corner (rows ``sampling_centre_lp`` and ``sampling_centre_lp_ends``), and the ``logic`` bench's search at 1 Gb/s (``low_power_eye_shifted``, seven of ten positions listed misses). Built. ``lane_lp`` is not.
+     - ``clock_delay`` bench in lp_mode at every corner (rows ``sampling_centre_lp`` and ``sampling_centre_lp_ends``), and the ``logic`` bench's search at 1 Gb/s (``low_power_eye_shifted``, seven of ten positions listed misses), and the ``lane_lp`` bench, the transistor lane at 1 Gb/s in lp_mode at tt with the codes trained on the model (row ``prbs_low_power``). Built. The trained 1 Gb/s lane samples 199 ps early, because the search's passing run ends at setting 31 (see ``signoff/pending``).
    * - 8
      - In lp_mode, code 0 with halved tails gives about 1 dB of boost at 500 MHz, so the 1 Gb/s eye misses 0.6 UI.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - The planned runs cost more CPU time than a 30-minute CI on 8 cores allows.
      - serious
      - A CPU budget for every bench, all three temperatures of the offset bench in one run, and faults aimed at short benches.
-     - Each command bench prints its own CPU time (``cpu_s``), and ``.ci/run`` lists them after the sign-off run. The deck benches print none, and the faults are not built yet. The whole run is still over the budget (see ``signoff/pending``).
+     - Each command bench prints its own CPU time (``cpu_s``), ``.ci/run`` lists them after the sign-off run, and the datasheet sets them against the budget. The deck benches print none. The termination and logic faults run on short benches, while the CTLE capacitor fault reruns the model bench and the input-pair fault the 30 samples of ``offset_trimmed``. The whole run is over the budget (see ``signoff/pending``).
    * - 13
      - Bits in flight are never compared, so 254 bits sent give fewer than 254 compared.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - The rppd legs rise 12 % at ss and the switches' resistance about 50 %, so 45 ohm legs with 5 ohm switches exceed 115 ohm.
      - minor
      - Legs of about 47 ohm and switches under 3 ohm at tt.
-     - ``term`` bench at every corner (row ``termination``). Built.
+     - ``term`` bench at every corner (row ``termination``), and the planted fault ``term_switch_width`` (switches with 1 um fingers, 127 to 180 ohm), which the row must catch. Built.
    * - 15
      - An LP-01 during the end-of-burst retune has no exit, so a burst after a short LP-11 gap is missed.
      - minor
@@ -91,7 +91,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - By the budget's own lines the 2 Gb/s eye is about 0.49 UI, under the 0.5 UI stretch row, and the 1.25 GHz clock arrives near 72 mVppd.
      - minor
      - The CTLE should beat the ISI line at tt, and the limiter is sized for 60 mVppd at 1.25 GHz.
-     - ``model`` bench prints ``eye_width_2g`` at every corner. Built. ``clock_lane`` at 1.25 GHz is not.
+     - ``model`` bench prints ``eye_width_2g`` at every corner, and the ``lane_fast`` bench runs the transistor lane at 2.5 Gb/s at tt with its clock path measured at 1.25 GHz (stretch row ``prbs_2g5``). Built. ``clock_lane`` at 1.25 GHz is not.
 
 
 Second round
@@ -117,7 +117,7 @@ The first transistor lane and the revised plan were reviewed in the same way. Th
      - The data path's delay depends on the boost code, so a bench run at another boost than the lane's predicts the wrong sampling phase.
      - serious
      - Every bench uses the lane's codes for its rate, the boost default of that rate and mid offsets.
-     - ``clock_delay`` and ``model`` take the default from ``model/defaults.py``, and the ``lane`` prints ``sampling_error_ps`` of the setting the logic chose. Built.
+     - ``clock_delay`` and ``model`` take the default from ``model/defaults.py``, and the ``lane`` prints ``sampling_error_ps`` of the setting the logic chose. ``model/defaults.py`` holds a default for each lane rate, 2.5 Gb/s included, which ``tests/test_lane.py`` checks. Built.
    * - 19
      - At ss and -40 C the sampler's trim step fell to 3.4 mV and its 5 mV resolve time rose to 420 ps.
      - serious
@@ -127,7 +127,7 @@ The first transistor lane and the revised plan were reviewed in the same way. Th
      - Thresholds taken with the pins driven would let the trained codes cancel the input stage's offset, which silicon's calibration cannot see.
      - serious
      - Flip points in code units with cal_en high at LP-11, the mV per code from the burst state, residual in the burst state.
-     - ``offset`` bench, ten seeds at every corner. Built. The planted input-stage slip that must move ``offset_trimmed`` is not built.
+     - ``offset`` bench, ten seeds at every corner, and the planted fault ``input_pair_area``, the input pair typed with the CTLE pair's size (w=110u l=0.13u), which ``offset_trimmed`` must catch (12.66 mV at ff on seed 3 against 7.97 mV clean in a patched copy). Built. A pair cut to a tenth of its width alone is not caught, because its gain falls with it and its offset at the samplers does not grow.
    * - 21
      - The offset bench's CPU line was not backed by a measured threshold cost.
      - serious
