@@ -51,7 +51,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - In lp_mode, code 0 with halved tails gives about 1 dB of boost at 500 MHz, so the 1 Gb/s eye misses 0.6 UI.
      - serious
      - lp_mode doubles the degeneration resistance as it halves the tails.
-     - ``ctle_ac`` prints the lp_mode code 0 boost at 500 MHz at every corner, and the ``model`` bench prints ``eye_width_1g`` at every corner. Built.
+     - ``ctle_ac`` prints the lp_mode code 0 boost at 500 MHz at every corner, and the ``model`` bench prints ``eye_width_1g`` at every corner. The planted fault ``ctle_degeneration_cap_size`` draws the degeneration capacitor at a tenth of its side, so its plates miss the sources and the model's 1 Gb/s eye closes to 0.52 to 0.57 UI, which ``eye_width_1g`` must catch. Built.
    * - 9
      - A switched delay load that closes while its node is high makes a runt pulse that fires the samplers and slips the dividers.
      - serious
