@@ -215,8 +215,9 @@ def deck(environment, changes):
               "xwire_clk clk 0 cparasitic c=30f", "xwire_clkb clkb 0 cparasitic c=30f",
               "xwire_slice_clk clk 0 cparasitic c=60f", "xwire_slice_clkb clkb 0 cparasitic c=60f"]
 
-    # The logic's setting register: one stdcell flip-flop a code bit, reset to setting 0 and clocked
-    # by a buffered update edge, with its next state from the bench.
+    # The logic's setting register: one stdcell flip-flop a code bit, reset to setting 0, with its
+    # next state from the bench. In the slice clk_word clocks it and meets the line at one phase for
+    # each setting, so here a buffered bench edge clocks it, to rotate the changes over the phases.
     update = [(0.0, 0.0)]
     for change in changes:
         update += [(change.time - EDGE / 2, 0.0), (change.time + EDGE / 2, vdd),

@@ -227,6 +227,38 @@ Lost clock edges at a coarse carry at ss (open)
 
    Stepping the taps in Gray order (0, 1, 3, 2) so that no step changed a fine and a coarse bit together did not help, because large removals of load fail too. In that bench run at ss (2026-12-20) the step from 31 to 23, which removes coarse bit 0, left a 2726 ps gap between clk rising edges at 125 C. The step from 15 to 8, which removes seven fine units, gave one period of 562 ps at 125 C and 700 ps at -40 C, and after the step from 23 to 16 at -40 C clk had no rising edge in the measured period of setting 16. Steps that only add load passed at both temperatures (7 to 15, 8 to 24, 24 to 31), and so did the single fine steps from 0 to 7. The clock_delay bench then measured in three runs, (0 to 7, 15, 31), (8, 24) and (16, 23), each of which started settled at its first setting and only added load. It now holds every setting static (see below), so the carry is left to a bench that changes the code.
 
+Clock phases while the setting changes (open)
+   The delay_change bench drives the clock lane from its pins through the channel, with both samplers, the demux and the slice wiring as loads, and steps the setting one change at a time from 0 to 31 and back to 0. The code comes from five stdcell flip-flops (sg13g2_dfrbpq_1) reset to setting 0, as the logic's setting register would hold it. Their update edge is a bench source through 100 ohm and a buffer, because clk_word would meet the line at one phase only. Each change is held for two periods and a seventh, so that successive changes meet the clock at seven phases in turn and each coarse boundary is crossed at two phases. The run is 12 periods of setting 0, 62 changes of 15/7 periods and 3 periods more (147.9 ns). A pulse is put down to the last change made at least one period before it ended, which can name the change after the true one when the effect arrives late.
+
+   The line as built does not hold its clock phases while the setting changes. The least phases are given below with the change that gave them, from ``signoff sim`` of 2026-12-21 on this tree.
+
+   ================  =================  =======================  =================
+   Figure            tt                 ss                       ff
+   ================  =================  =======================  =================
+   clk_high_min_ps   427.76 (7 to 8)    194.02 (30 to 31), runt  435.42 (7 to 8)
+   clk_low_min_ps    292.30 (16 to 15)  202.55 (24 to 23), runt  344.06 (16 to 15)
+   clkb_high_min_ps  349.21 (16 to 15)  364.37 (26 to 27)        343.58 (16 to 15)
+   clkb_low_min_ps   409.58 (16 to 15)  254.95 (16 to 15)        429.65 (7 to 8)
+   word_phase_slips  0                  1 (15 to 16)             0
+   runt_pulses       0                  4                        0
+   cpu_s             973                940                      1090
+   ================  =================  =======================  =================
+
+   At tt both carries between 15 and 16 shorten a phase, the step down most (292.3 ps on clk low), and clk_word keeps its phase. At ss the step from 15 to 16 lost one clock period, so one word of clk_word lasted 9.15 ns, and four pulses fell short of their rail or under 200 ps, at the carries and at fine steps at high settings (a high pulse of clk that stopped at 0.80 V near the step from 30 to 31). The bench costs 940 to 1090 CPU s a corner, over the 900 CPU s it was meant to keep to, because the channel and the whole clock lane are solved for all 148 ns.
+
+   Each load's flop takes the raw code and is clocked by its own stage, so one change reaches the stages at different edges. An edge that is in the line when the code changes passes the early stages with the new loads and the late stages with the old ones, and at the carry from 15 to 16 and back seven fine units and eight coarse units change in opposite directions. The runts at fine steps at ss likely come from a flop that takes the raw code just as its clock node moves and so switches its load late, which was not analysed further. The line needs the whole code to reach every stage with one clock edge, and the attempts below did not reach that.
+
+Code carried down the line with one edge (attempt 1)
+   A five-bit entry register was clocked on the rising edge of p1, half a period ahead of the first loads. The flops of every load that switch after one edge E (p1, n2, p3 and so on) took the code from it at stage 2 and carried the coarse bits to stages 4, 6 and 8 with that same edge, and the flops of the other side took each value from the matching flop half a period later. A mixed edge then sees half of the change at most, one fine unit at the carry. In a run of 14 alternating changes between 15 and 16 at seven phases (tt, 2026-12-21) the step up from 15 shortened one low phase of clk to 335 to 347 ps at every phase, and in ``signoff sim`` at ss (2026-12-21, 881 CPU s) the least phases were 264.61 ps (clk low) and 311.46 ps (clkb high) with one runt and no slipped word. A run of the single step from 15 to 16 showed the cause. The carry flop of stage 6, clocked by its loaded node, changed 151 ps after that node rose, and the flop of stage 8, clocked 234 ps after stage 6, missed it and took the code a period later.
+
+Flip-flops clocked from the buffered stage outputs (attempt 2)
+   The flops of attempt 1 were clocked from the outputs of the two inverters after each stage (``p2o`` and ``n2o`` and so on), whose edges are sharp, and stage 8 took coarse bit 1 from an unloaded carry flop of its own at stage 6. In the same run of 14 changes at tt the least low phase of clk was 370.8 ps and the least high phase of clkb 418.7 ps, again on every step up from 15. In a run of the single step from 15 to 16 the flop of stage 2 switched the loads of p1 479 ps after p1 fell (216 ps for stage 2 and 263 ps for the two inverters and the flop), just as p1 rose again. The loads of p1 and p3 therefore changed as the next edge passed, not before it. The whole bench's deck on this cell at ss (2026-12-21, 1028 CPU s) did worse than the line as built at the carry from 15 to 16, with a low pulse of clkb of 50.45 ps, two runts and one slipped word, and a least high phase of clkb of 256.66 ps.
+
+Faster retiming flip-flop (attempt 3)
+   On the cell of attempt 2, the master inverter and the slave pass gate of rx_retime_flop were made four times as wide, and its master pass gate and output inverter twice as wide. The least low phase of clk was 349.0 ps in the same run (tt, 2026-12-21). The flop changed 110 ps after its clock, but the two inverters that clock it took 136 ps from the crossing of p2, because they also drive the clock pins of eight flops. rx_clock_delay and rx_retime_flop were left as built, since none of the three attempts held 400 ps.
+
+   A flop that serves the node of the stage before its own must switch within half a period of that node's fall, less the stage delay, which is about 250 ps at tt and less at ss, while a flop clocked by its own node needs the code carried one stage at a time, in about 110 ps at tt. The retiming therefore needs a clock-to-switch delay well under one stage delay, or latches that pass the code down the line while each stage is still ahead of the edge, and neither was built.
+
 Slow settling after a tap step at ss
    With the three runs that only add load, the clock_delay deck ran through every setting at ss (2026-12-20). The first run of each mode and the later runs were made by separate invocations of the bench code, so these figures did not come from one signoff run.
 
