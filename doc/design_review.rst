@@ -56,7 +56,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - A switched delay load that closes while its node is high makes a runt pulse that fires the samplers and slips the dividers.
      - serious
      - The delay code is retimed inside ``rx_clock_delay`` so that each load switches while its node is low.
-     - Transient bench stepping every single-setting change at several phases. Not built yet. The ``clock_delay`` bench holds every setting static and so does not cover it, and a coarse carry still loses clk edges at ss (see the design notes).
+     - The ``delay_change`` bench steps all 62 single changes at seven clock phases through pins and channel, with the samplers and demux as loads, and checks the least high and low time of clk and clkb, the phase of clk_word and runts (rows ``change_*``). Built. The line misses those rows, because the code reaches its stages on different clock edges, and at ss the carry from 15 to 16 slips clk_word (see the design notes and ``signoff/pending``).
    * - 10
      - Resistor loads at 0.25 V output CM with low gain force a low gm/Id, which leaves the input-stage tail in triode at ss, 1.14 V and -40 C.
      - serious
@@ -147,7 +147,7 @@ The first transistor lane and the revised plan were reviewed in the same way. Th
      - A delay decrease of several settings removes up to 125 ps from one clock phase at ss.
      - minor
      - The logic moves the delay by one setting per word.
-     - A monitor in every ``logic`` bench case checks that the setting never moves by more than one a word. Built. The transient bench that steps every setting change on the transistors is not built, and a coarse carry still shortens one clock phase (see the design notes).
+     - A monitor in every ``logic`` bench case checks that the setting never moves by more than one a word, and the ``delay_change`` bench steps every single change on the transistors. Built. The carries between 15 and 16 still shorten one clock phase to 292 ps at tt and 255 ps at ss (see the design notes).
    * - 25
      - The input stage's keeper reference divider is not gated and draws 20 uA in idle.
      - minor

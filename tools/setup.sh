@@ -13,9 +13,10 @@ if [ ${#missing[@]} -gt 0 ]; then
 fi
 
 # the kit's simulators and the sign-off command come with the machine image
-for tool in xschem ngspice signoff python3; do
+for tool in xschem ngspice signoff python3 yosys iverilog magic openroad; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed" >&2; exit 1; }
 done
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || { echo "setup: FLOW_HOME does not name the stock OpenROAD flow" >&2; exit 1; }
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/ihp-sg13g2" ] || { echo "setup: ihp-sg13g2 not found under PDK_ROOT" >&2; exit 1; }
 
 mkdir -p "$HOME/.xschem"
