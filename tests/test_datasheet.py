@@ -125,3 +125,11 @@ def test_missing_report_fails(tmp_path):
     (run / "report.json").unlink()
     with pytest.raises(DatasheetError):
         datasheet.build(run, CASES / "ctle", CASES / "slice.toml", tmp_path / "datasheet.md", "the test run")
+
+
+def test_deck_cells_include_continued_instance_lines(tmp_path, monkeypatch):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("title\nxone a b\n+ c rx_term\nxtwo a b rx_ctle\nrload a b 1k\n")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    config = {"bench": [{"name": "bench", "deck": "bench.sp"}], "cell": [], "spec": []}
+    assert datasheet.bench_cells(config, "bench") == {"rx_term", "rx_ctle"}

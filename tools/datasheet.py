@@ -168,7 +168,8 @@ def bench_cells(config, bench_name):
             text = deck.read_text()
         except OSError as error:
             raise DatasheetError(f"cannot read the deck of {bench_name}: {error}") from error
-        return {line.split()[-1] for line in text.splitlines() if line[:1].lower() == "x" and len(line.split()) > 1}
+        cards = re.sub(r"\n\+", " ", text).splitlines()
+        return {card.split()[-1] for card in cards if card[:1].lower() == "x" and len(card.split()) > 1}
     return None
 
 

@@ -15,7 +15,7 @@ The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both sam
 
 ## Results
 
-Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of this tree (2026-12-20, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF OPEN with every failure on `signoff/pending`).
+Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit ba949e5 (2026-12-21, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF OPEN with every failure on `signoff/pending`), from whose results `make datasheet` built `doc/datasheet.md`.
 
 | row | figure | limit | kind | tt | ss | ff | run |
 |---|---|---|---|---|---|---|---|
@@ -25,6 +25,10 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | extracted | 7.60 | 7.04 | 8.62 | CI |
 | model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and extracted | 2.97 | 4.54 | 2.42 | CI |
 | (printed) | sampling edge of the trained setting against the eye centre in the lane (ps) | | extracted | 11.4 | 38.9 | -29.5 | CI |
+| prbs_low_power | lane errors at 1 Gb/s in lp_mode, PRBS7, trained codes, 269 bits | 0 | extracted | 0 | | | CI |
+| (printed) | the 1 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge against the eye centre (ps) | | extracted | 160.0, 10.44, 10.6, -198.9 | | | CI |
+| prbs_2g5 (stretch) | lane errors at 2.5 Gb/s, PRBS7, trained codes, 274 bits | 0 | extracted | 0 | | | CI |
+| (printed) | the 2.5 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge (ps) | | extracted | 147.8, 6.37, 6.3, 8.7 | | | CI |
 | ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | extracted | | 11.60 (-40 C), 10.85 (125 C) | | CI |
 | ctle_boost (`ctle.toml`) | the same between the CTLE's own input stage and samplers (dB) | at least 6 at ss | extracted | | 11.60 (-40 C), 10.84 (125 C) | | CI |
 | drc, lvs (`ctle.toml`) | DRC errors in the kit's deck, LVS of the drawn CTLE | 0, match | layout | 0, match | | | CI |
@@ -35,9 +39,9 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | ctle_dac_range | CTLE DAC reach, least side and temperature (mV) | at least 60 | extracted | 77.8 | 83.6 | 71.7 | CI |
 | trim_range | sampler trim reach at the sampler input, least side and temperature (mV) | at least 30 | extracted | 35.93 | **27.61** | 50.50 | CI |
 | clock_phase | odd sampling instant against the even midpoint, worst of ten seeds (ps) | at most 25 | schematic | 16.53 | 11.73 | 11.95 | CI |
-| delay_step | largest fine step (ps) | at most 40 at ss | schematic | 28.57 | 38.66 | 21.56 | CI |
-| delay_range | fine range (ps) | at least 200 at ss | schematic | 176.9 | 243.3 | 134.6 | CI |
-| delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | schematic | 22.91 | 27.94 | 17.01 | CI |
+| delay_step | largest fine step (ps) | at most 40 at ss | extracted | 28.57 | 38.66 | 21.56 | CI |
+| delay_range | fine range (ps) | at least 200 at ss | extracted | 176.9 | 243.3 | 134.6 | CI |
+| delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | extracted | 22.91 | 27.94 | 17.01 | CI |
 | sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | extracted | 0.47 | 10.81 | 3.57 | CI |
 | sampling_centre_ends | the same at -40 and 125 C (ps) | at most 25 | extracted | 10.29, 6.98 | 0.46, 10.81 | 3.57, 0.05 | CI |
 | sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | extracted | 3.80 | 18.15 | 2.32 | CI |
@@ -48,12 +52,18 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | logic_bench | failed cases of the cocotb bench around the bit-level model | 0 | model and RTL | 0 of 40, 7 listed misses | | | CI |
 | logic_reset | output bits unknown after reset, Icarus | 0 | RTL | 0 | | | CI |
 | tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | extracted | | 228.6 (-40 C) | | CI |
-| wake_settle | data path settled after data_bias_en rises (ns) | at most 128 | extracted | 106 | 104 | 107 | CI |
+| wake_settle | data path settled after data_bias_en rises, offset codes held at 0 and at 31 (ns) | at most 128 | extracted | 106, 106 | 105, 104 | 107, 107 | CI |
 | data_idle | data lane supply current in idle (uA) | at most 5 | extracted | 0.066 | 1.48 | 0.039 | CI |
 | sampler_step, sampler_step_cold | smallest sampler trim step at the corner and at -40 C (mV) | at least 4.2 | schematic | 5.23, 4.86 | 4.30, **3.45** | 6.08 | CI |
 | sampler_resolve, sampler_resolve_cold | time to resolve 5 mV at the corner and at -40 C (ps) | at most 400 | schematic | 258, 275 | 336, 389 | 200 | CI |
+| change_clk_high, change_clk_low | least high and low time of clk over the 62 single delay changes at seven phases (ps) | at least 400 | schematic | 427.8, **292.3** | **194.0**, **202.6** | 435.4, **344.1** | CI |
+| change_clkb_high, change_clkb_low | the same for clkb (ps) | at least 400 | schematic | **349.2**, 409.6 | **364.4**, **255.0** | **343.6**, 429.7 | CI |
+| change_word_slips, change_runts | clk_word periods that lost or gained a clock period, and runts on clk and clkb, over the same changes | 0 | schematic | 0, 0 | **1**, **4** | 0, 0 | CI |
+| setup_slack_slow, hold_slack_slow | worst slack of the routed logic at the slow corner, 5 % derate (ns) | at least 0 | routed logic | 1.160, 0.218 | | | CI |
+| setup_slack_fast, hold_slack_fast | the same at the fast corner (ns) | at least 0 | routed logic | 1.769, 0.072 | | | CI |
+| route_violations | detailed routing violations of the logic | 0 | routed logic | 0 | | | CI |
 
-Bold figures miss their limit and are listed in `signoff/pending`, as are the rows with no bench yet (prbs_low_power, the flow's slack and routing rows) and the stretch row prbs_2g5. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. The ss offset_frozen figure is a read taken before the ss samplers regenerate at -40 C, because the CTLE output common mode at ss sits below what the sampler needs there (see `doc/design_notes.rst`, CTLE). offset_trimmed at ff is met by 0.03 mV on the extracted CTLE, where the schematic gave 6.09 mV, so the offset loop's quantisation (`signoff/pending`, offset_quantisation) is now the margin that matters. The sign-off part of the run took 68 minutes on 8 cores (the lanes 2004 to 2196 CPU seconds each on the extracted CTLE), over the plan's 30 minutes and its CPU budget, which is listed as open.
+Bold figures miss their limit and are listed in `signoff/pending`. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. The ss offset_frozen figure is a read taken before the ss samplers regenerate at -40 C, because the CTLE output common mode at ss sits below what the sampler needs there (see `doc/design_notes.rst`, CTLE). offset_trimmed at ff is met by 0.03 mV on the extracted CTLE, where the schematic gave 6.09 mV, so the offset loop's quantisation (`signoff/pending`, offset_quantisation) is now the margin that matters. The delay line keeps its clock phases with every setting held, but a single change across the carry between settings 15 and 16 shortens one phase below the sampler's 400 ps, and at ss it slips clk_word by one period, so a delay search on silicon can disturb the word at ss. Three retiming designs of the line did not reach 400 ps (design notes, Clock path). The 1 Gb/s lane samples 199 ps early, because the delay search keeps the centre of a passing run that the line's 782 ps range cuts off at setting 31. The whole of `.ci/run` took 137 minutes on 8 cores: the tests, the layout and the CTLE configuration 8, the spec check 95 and the faults 34 minutes. The command benches alone took 565 CPU minutes against the plan's 216 (the datasheet sets each against its budget), so CI's aim of 30 minutes is missed and listed as open.
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
@@ -63,6 +73,8 @@ The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0
 | ss | 15 | 8 | 9 | 2 | 3 | 19 | 0 |
 | ff | 15 | 8 | 7 | 3 | 0 | 24 | 0 |
 
+Five planted slips, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, are applied by the sign-off to a copy of the tree, which it rebuilds before it reruns one row. The CTLE layout loses one via of its outp riser, which LVS in `signoff/ctle.toml` catches. The CTLE's degeneration capacitor is typed at a tenth of its side in the layout script, so its plates miss the sources and the model's 1 Gb/s eye closes (row eye_width_1g). Both termination switches are typed with 1 um fingers (row termination). The offset loop steps away from the flip point (row logic_bench). The input pair is typed with the CTLE pair's size, short and with less than half its gate area, and because calibration with cal_en high cannot see the input stage its offset stays in the residual (row offset_trimmed). Every fault was caught in the same run: the CTLE via by LVS, the capacitor at 0.52 to 0.57 UI, the switches at 127 to 180 ohm, the loop sign by 21 failed cases and the input pair at 12.66 mV on ff seed 3. The capacitor and input-pair faults rerun the model bench and the 30 offset samples, so the faults check took 34 minutes.
+
 `doc/datasheet.md` holds the ports, registers, modes and every figure of one CI run with its corner and kind, generated by `make datasheet` from that run's results. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints. The transistor lane is a short run: it proves the bits it compares and no error rate. prbs_corners, ctle_eye and ctle_boost stand on the extracted CTLE, as the specification names them, and no other block is drawn.
 
 ## Running
@@ -71,8 +83,8 @@ Two commands do all set-up on a fresh machine (system packages, a Python venv in
 
 | command | what it does |
 |---|---|
-| `bash tools/setup.sh && make lane` | the whole lane at the typical corner: block runs, the model, training of the real logic on it in Icarus, then the transistor lane with the trained codes, printing errors, bits compared, CTLE eye height, energy per bit, model error, sampling error and the codes. It takes about 30 to 40 minutes of one CPU and prints nothing until it ends |
-| `bash tools/setup.sh && make test` | the project's tests: synthesis of the logic, its Icarus self-checks and the pytest suite (channel against scikit-rf, transmitter, bit comparison, eye, energy, clock-delay, clock-lane and offset measurements, the statistical and bit-level models, training) |
+| `bash tools/setup.sh && make lane` | the whole lane at the typical corner: block runs, the model, training of the real logic on it in Icarus, then the transistor lane with the trained codes, printing errors, bits compared, CTLE eye height, energy per bit, model error, sampling error and the codes. It takes about 35 to 40 minutes of one CPU, says so before it starts, and prints nothing more until it ends |
+| `bash tools/setup.sh && make test` | the project's tests: synthesis of the logic, its Icarus self-checks and the pytest suite (channel against scikit-rf, transmitter, bit comparison, eye, energy, clock-delay, clock-lane, delay-change, offset and flow-report measurements, the lane's rate rules, the statistical and bit-level models, training, the datasheet) |
 
 `make signoff` runs the whole sign-off, as CI does in `.ci/run`. A single bench at one corner runs with `signoff sim signoff/snapwakerx.toml BENCH --corner tt`. Other targets:
 
@@ -85,6 +97,8 @@ Two commands do all set-up on a fresh machine (system packages, a Python venv in
 | `make layout` | the CTLE's GDS from `layout/rx_ctle.tcl`, in `build/layout` |
 | `make antenna`, `make balance` | the kit's antenna deck on the CTLE, and its differential nets' extracted capacitance (`tools/net_caps.py`) |
 | `make layout-plot` | `doc/img/rx_ctle_layout.png` from the GDS |
+| `make flow`, `make flow-plot` | `rx_logic` through the stock OpenROAD flow for ihp-sg13g2 at the slow and fast corners into `build/flow` (about 15 minutes on two threads), and `doc/img/rx_logic_layout.png` from its GDS |
+| `make datasheet` | `doc/datasheet.md` from the last sign-off run in `build/signoff` |
 
 The project needs the `signoff` command of this machine, which judges every row of the specification from the benches. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. The kit (ihp-sg13g2 under `$PDK_ROOT`), xschem, ngspice 45, Icarus Verilog 13 and Yosys come with the machine image.
 
@@ -98,7 +112,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `benches/` | ngspice testbenches, the command benches (`lane`, `model`, `clock_delay`, `clock_lane`, `offset`, `logic`) with their measurement code, and the cocotb harness around `rx_logic` |
 | `rtl/` | the receive logic, SystemVerilog, one module a file (`doc/logic.rst`) |
 | `model/` | the channel, the statistical model built from each corner's block runs, and the bit-level model (`doc/model.rst`) |
-| `flow/` | the Yosys synthesis script |
+| `flow/` | the Yosys synthesis script, and the configuration, constraints and hooks of the OpenROAD flow (`flow/run.sh`) |
 | `sweeps/` | the crossed-corner configuration, which CI does not run |
 | `tools/` | set-up, the channel generator, the sweeps and plot scripts |
 | `signoff/` | the sign-off configurations (the slice, and the drawn CTLE), the locked limits and the pending list |
@@ -142,11 +156,15 @@ At power-up, and again at the end of every burst within 4 LSB, the offset loop n
 
 The registers are listed in `doc/logic.rst` and in the datasheet.
 
+`make flow` takes `rx_logic` through the stock OpenROAD flow of the machine (`$FLOW_HOME`) for ihp-sg13g2 at an 8 ns `clk_word` period. The flow repairs and times the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together with a 5 % derate early and late, and its final report writes the worst setup and hold slack of each corner alone. The `flow` bench runs the whole flow in the sign-off run and reads those reports and the detailed router's violation count. The nets between the two flops of the reset, lp_dp and lp_dn synchronisers are kept untouched by repair, and the bench fails unless both flops of each synchroniser, the first driving the second, are in the synthesised and the routed netlist.
+
+![routed rx_logic](doc/img/rx_logic_layout.png)
+
 ## Model
 
-The statistical model (`model/`) takes the channel from scikit-rf, loaded by the receiver's input impedance from an ngspice AC run, and the front end (pads, termination, input stage and CTLE with the samplers as load) from AC runs at the corner being judged, for every boost code in both modes. It forms pulse responses, ISI distributions and the eye at an estimated 1e-12 with 1 mV rms input noise and 4 ps rms jitter. The CTLE DAC step, the sampler trim step and the wake settle time come from short runs at the same corner, and the sampling phase of every delay setting from the `clock_delay` measurement. The bit-level form of the same model stands in for the analog slice around `rx_logic` in the cocotb benches. The boost default of each rate is the code with the widest worst-corner model eye (`make boost-sweep`, code 0 at both rates).
+The statistical model (`model/`) takes the channel from scikit-rf, loaded by the receiver's input impedance from an ngspice AC run, and the front end (pads, termination, input stage and CTLE with the samplers as load) from AC runs at the corner being judged, for every boost code in both modes. It forms pulse responses, ISI distributions and the eye at an estimated 1e-12 with 1 mV rms input noise and 4 ps rms jitter. The CTLE DAC step, the sampler trim step and the wake settle time come from short runs at the same corner, and the sampling phase of every delay setting from the `clock_delay` measurement. The bit-level form of the same model stands in for the analog slice around `rx_logic` in the cocotb benches. The boost default of each rate is the code with the widest worst-corner model eye (`make boost-sweep`, code 0 at 1 and 2 Gb/s). The 2.5 Gb/s default, also code 0, was taken from the front-end runs of the model bench in the sign-off run of 2026-12-20, because `make boost-sweep` has not been rerun with that rate.
 
-The `clock_delay` measurement holds every delay setting static. One run of the delay cell alone, with a copy of `rx_clock_delay` for each measured setting driven by the real converter's output and bias, gives each setting's delay over setting 0, and one run of both lanes through their channels at setting 0 places that setting against the mean crossing of the CTLE output. The bench confirms the best setting in a second channel run and prints the gap between the composed and the confirmed phase (`compose_error_ps` and `lp_compose_error_ps`, -5.2 to 5.0 ps in CI). A code change while the clock runs is not covered by it and is left to a delay-change bench, which is not built.
+The `clock_delay` measurement holds every delay setting static. One run of the delay cell alone, with a copy of `rx_clock_delay` for each measured setting driven by the real converter's output and bias, gives each setting's delay over setting 0, and one run of both lanes through their channels at setting 0 places that setting against the mean crossing of the CTLE output. The bench confirms the best setting in a second channel run and prints the gap between the composed and the confirmed phase (`compose_error_ps` and `lp_compose_error_ps`, -5.2 to 5.0 ps in CI). A code change while the clock runs is covered by the `delay_change` bench instead, which steps the setting through all 62 single changes at seven clock phases on the transistor clock lane, with the samplers and the demultiplexer as loads, and prints the least high and low time of clk and clkb, runts and clk_word slips. The line as drawn in the schematic misses those rows at the carries between settings 15 and 16 (`signoff/pending`, design notes, Clock path).
 
 ## Channel and transmitter
 
@@ -156,4 +174,4 @@ The channel is 0.41 m of flex followed by 0.30 m of FR-4 microstrip, 14.0 dB of 
 
 The bench transmitter has 50 ohm per leg, open-circuit leg levels of 0 and 0.4 V, 100 ps 10-90 % edges and a seeded PRBS7. The 1 GHz clock lane is centre-aligned to the data and crosses its own copy of the channel. In the bit-level model a burst is LP-01 and LP-00 for 60 ns each, HS-zero for 400 ns and the sync byte 0xB8 ahead of the PRBS7. No compliance with a standard is claimed, and the channels are the project's own models.
 
-Each lane run costs about 2000 to 2200 CPU seconds in all in the whole sign-off run on the extracted CTLE (block runs, the wake deck and the clock line's static-code runs, training a few seconds, the transistor lane the rest), and `make lane` prints nothing until it ends.
+Each lane run costs about 2000 to 2200 CPU seconds in all in the whole sign-off run on the extracted CTLE (block runs, the wake deck and the clock line's static-code runs, training a few seconds, the transistor lane the rest), and `make lane` says what it runs before it starts and prints nothing more until it ends.
