@@ -73,21 +73,15 @@ def check_netlist(path):
     return ngspice.check_netlist(path, {cell: PORTS[cell] for cell in CELLS})
 
 
-def deck(environment, setting):
+def lane_lines(title, environment, levels, stop, code_pins):
+    """The clock through its channel into rx_clock_lane, with the bias, the levels and the clocks' own loads."""
     transmitter = Transmitter(bit_rate=BIT_RATE)
-    stop = SETTLE_TIME + MEASURED_PERIODS * PERIOD
-    levels = {"enable": 1, "data_bias_en": 1, "lp_mode": 0}
-    levels |= {f"delay{bit}": (setting >> bit) & 1 for bit in range(3)}
-    levels |= {f"delay_coarse{bit}": (setting >> (bit + 3)) & 1 for bit in range(2)}
-    levels |= {f"trim{bit}": (8 >> bit) & 1 for bit in range(4)}
-
-    lines = [f"clock lane phase {environment['corner']}", f'.include "{environment["header"]}"',
-             f'.include "{environment["netlist"]}"']
+    lines = [title, f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"']
     if check_netlist(environment["netlist"]):
         lines.append(f'.include "{ngspice.kit_root() / STDCELLS}"')
     lines += [f'.include "{ROOT / CLOCK_LANE}"', f'.include "{ROOT / CHANNEL}"']
 
-    lines += ["", "* supply, bench bias and codes", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}"]
+    lines += ["", "* supply, bench bias and levels", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}"]
     lines += [f"v{name} {name} 0 {{vdd}}" if level else f"v{name} {name} 0 0" for name, level in levels.items()]
     lines += ["xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias",
               "vload_in_data ib_in_data vdd 0", "vload_ctle ib_ctle vdd 0"]
@@ -96,8 +90,8 @@ def deck(environment, setting):
     lines += source_lines("tx_clock", "tx_cp", "tx_cn",
                           transmitter.clock_legs(int(round(stop * BIT_RATE)) + 2, balanced=True))
     lines += ["xchannel_clock tx_cp tx_cn cp cn channel",
-              "xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay0 delay1 delay2 "
-              "delay_coarse0 delay_coarse1 lp_mode vdd 0 rx_clock_lane"]
+              "xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay " + " ".join(code_pins)
+              + " lp_mode vdd 0 rx_clock_lane"]
 
     lines += ["", "* the clocks' own loads: both samplers, the demux and the wiring of the slice",
               f"vsample_p sample_p 0 {SAMPLER_COMMON_MODE + SAMPLER_INPUT / 2:g}",
@@ -107,6 +101,17 @@ def deck(environment, setting):
               "xdemux even odd clk clkb data0 data1 data2 data3 data4 data5 data6 data7 clk_word vdd 0 rx_demux",
               "xwire_clk clk 0 cparasitic c=30f", "xwire_clkb clkb 0 cparasitic c=30f",
               "xwire_slice_clk clk 0 cparasitic c=60f", "xwire_slice_clkb clkb 0 cparasitic c=60f"]
+    return lines
+
+
+def deck(environment, setting):
+    stop = SETTLE_TIME + MEASURED_PERIODS * PERIOD
+    levels = {"enable": 1, "data_bias_en": 1, "lp_mode": 0}
+    levels |= {f"delay{bit}": (setting >> bit) & 1 for bit in range(3)}
+    levels |= {f"delay_coarse{bit}": (setting >> (bit + 3)) & 1 for bit in range(2)}
+    levels |= {f"trim{bit}": (8 >> bit) & 1 for bit in range(4)}
+    lines = lane_lines(f"clock lane phase {environment['corner']}", environment, levels, stop,
+                       ["delay0", "delay1", "delay2", "delay_coarse0", "delay_coarse1"])
 
     # The AC-coupled converter holds both outputs at its own trip point, which leaves the delay line's
     # stages near mid-rail at a gain set by mismatch alone, and the operating point fails on some samples.

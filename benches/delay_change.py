@@ -8,16 +8,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import clock_lane  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
-from lane import BIAS_CURRENT, PORTS, STDCELLS  # noqa: E402
-from transmitter import Transmitter, source_lines  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-CLOCK_LANE = "spice/rx_clock_lane.spice"
-CHANNEL = "spice/channel.spice"
-CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_sampler", "rx_demux", "rx_cml_limiter", "rx_cml2cmos",
-         "rx_retime_flop", "rx_clock_delay"]
 
 BIT_RATE = 2e9
 PERIOD = 2.0 / BIT_RATE
@@ -54,10 +48,6 @@ RAIL_MARGIN = 0.1
 ATTRIBUTION_LAG = PERIOD
 
 MAX_STEP = 20e-12
-
-# the samplers only load the clocks here, so their inputs sit at the CTLE output level, 20 mV apart
-SAMPLER_COMMON_MODE = 0.8
-SAMPLER_INPUT = 0.02
 
 CLOCKS = ("clk", "clkb")
 
@@ -182,38 +172,11 @@ def analyse(table, vdd, changes, period=PERIOD, start=MEASURE_START):
 
 
 def deck(environment, changes):
-    transmitter = Transmitter(bit_rate=BIT_RATE)
     stop = stop_time(changes)
     vdd = environment["vdd"]
     levels = {"enable": 1, "data_bias_en": 1, "lp_mode": 0}
     levels |= {f"trim{bit}": (8 >> bit) & 1 for bit in range(4)}
-
-    lines = [f"delay change {environment['corner']}", f'.include "{environment["header"]}"',
-             f'.include "{environment["netlist"]}"']
-    if ngspice.check_netlist(environment["netlist"], {cell: PORTS[cell] for cell in CELLS}):
-        lines.append(f'.include "{ngspice.kit_root() / STDCELLS}"')
-    lines += [f'.include "{ROOT / CLOCK_LANE}"', f'.include "{ROOT / CHANNEL}"']
-
-    lines += ["", "* supply, bench bias and static levels", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}"]
-    lines += [f"v{name} {name} 0 {{vdd}}" if level else f"v{name} {name} 0 0" for name, level in levels.items()]
-    lines += ["xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias",
-              "vload_in_data ib_in_data vdd 0", "vload_ctle ib_ctle vdd 0"]
-
-    lines += ["", "* clock transmitter, channel and lane"]
-    lines += source_lines("tx_clock", "tx_cp", "tx_cn",
-                          transmitter.clock_legs(int(round(stop * BIT_RATE)) + 2, balanced=True))
-    lines += ["xchannel_clock tx_cp tx_cn cp cn channel",
-              "xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay " + " ".join(CODE_PINS)
-              + " lp_mode vdd 0 rx_clock_lane"]
-
-    lines += ["", "* the clocks' own loads: both samplers, the demux and the wiring of the slice",
-              f"vsample_p sample_p 0 {SAMPLER_COMMON_MODE + SAMPLER_INPUT / 2:g}",
-              f"vsample_n sample_n 0 {SAMPLER_COMMON_MODE - SAMPLER_INPUT / 2:g}",
-              "xeven sample_p sample_n clk even even_n trim0 trim1 trim2 trim3 vdd 0 rx_sampler",
-              "xodd sample_p sample_n clkb odd odd_n trim0 trim1 trim2 trim3 vdd 0 rx_sampler",
-              "xdemux even odd clk clkb data0 data1 data2 data3 data4 data5 data6 data7 clk_word vdd 0 rx_demux",
-              "xwire_clk clk 0 cparasitic c=30f", "xwire_clkb clkb 0 cparasitic c=30f",
-              "xwire_slice_clk clk 0 cparasitic c=60f", "xwire_slice_clkb clkb 0 cparasitic c=60f"]
+    lines = clock_lane.lane_lines(f"delay change {environment['corner']}", environment, levels, stop, CODE_PINS)
 
     # The logic's setting register: one stdcell flip-flop a code bit, reset to setting 0, with its
     # next state from the bench. In the slice clk_word clocks it and meets the line at one phase for
