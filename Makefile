@@ -35,7 +35,7 @@ test: venv netlist rtl rtl-check
 
 lane: venv netlist layout
 	@echo "lane at tt: block runs, the model, training of rx_logic on it in Icarus, then the transistor lane"
-	@echo "with the trained codes; about 35 CPU minutes on one core, and silent until it ends"
+	@echo "with the trained codes; about 25 CPU minutes on one core, and silent until it ends"
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) lane --corner tt
 
 # model bench at every corner, writes doc/boost_sweep.rst and BOOST_DEFAULT in model/defaults.py

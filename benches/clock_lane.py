@@ -118,7 +118,8 @@ def deck(environment, setting):
     # The converter outputs are held at opposite rails for the operating point only and released at t = 0,
     # long before the clock arrives. Mismatch samples 4 and 6 at tt still need the 10 Mohm node shunts
     # as well, which draw 120 nA at most.
-    lines += ["", ".option rshunt=1e7", f".ic v(xclock.cmos_p)={environment['vdd']:g} v(xclock.cmos_n)=0",
+    lines += ["", f".option rshunt=1e7 {ngspice.LARGE_DECK_SOLVER}",
+              f".ic v(xclock.cmos_p)={environment['vdd']:g} v(xclock.cmos_n)=0",
               ".save v(clk) v(clkb)", f".tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let clk_out = v(clk)", "let clkb_out = v(clkb)", "wrdata clock_lane.dat clk_out clkb_out",

@@ -205,7 +205,8 @@ def deck(environment, changes):
     # The converter outputs are held at opposite rails for the operating point only, as in the
     # clock_lane bench, and the node shunts draw 120 nA at most.
     saved = ["clk", "clkb", "clk_word", "update"] + CODE_PINS
-    lines += ["", ".option rshunt=1e7", f".ic v(xclock.cmos_p)={vdd:g} v(xclock.cmos_n)=0",
+    lines += ["", f".option rshunt=1e7 {ngspice.LARGE_DECK_SOLVER}",
+              f".ic v(xclock.cmos_p)={vdd:g} v(xclock.cmos_n)=0",
               ".save " + " ".join(f"v({name})" for name in saved), f".tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run"]
     lines += [f"let {name}_out = v({name})" for name in saved]

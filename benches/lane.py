@@ -156,7 +156,7 @@ def deck(setup, sent):
                                                         "v(xslice.clk)", "v(xslice.clkb)", "i(vvdd)"]
     # The operating point of the whole slice does not converge with the eight-stage delay line and its
     # retiming flops, as in the clock benches. 100 Mohm at every node draws at most 12 nA each.
-    lines += ["", ".option rshunt=1e8", ".save " + " ".join(saved),
+    lines += ["", f".option rshunt=1e8 {ngspice.LARGE_DECK_SOLVER}", ".save " + " ".join(saved),
               f".tran 2p {setup.stop_time:.6g} 0 {MAX_STEP:g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let charge = integ(-i(vvdd))",
@@ -204,13 +204,18 @@ def simulate(setup):
 
 
 def trained_codes(found, folder, bit_rate, low_power):
-    """Block runs at the corner, the model built from them, and the codes the RTL trains on it."""
+    """Block runs at the corner, the model built from them, and the codes the RTL trains on it.
+
+    The wake deck is not run: the logic reads no decision before its settle wait has passed, so the
+    model counts the front end as settled at once (build.TRAINING_SETTLE_NS).
+    """
     import train
     from model import build
     from model.defaults import BOOST_DEFAULT
 
     boost = 0 if low_power else BOOST_DEFAULT[bit_rate]
-    runs = build.measure_corner(found["header"], found["netlist"], folder / "blocks", found["corner"], found["vdd"])
+    runs = build.measure_corner(found["header"], found["netlist"], folder / "blocks", found["corner"], found["vdd"],
+                                wake=False)
     phases = build.sampling_phases(found["header"], found["netlist"], folder / "clock_delay", found["corner"],
                                    found["vdd"], low_power, boost, bit_rate)
     parameters = build.parameters(runs, bit_rate, low_power, boost, phases)

@@ -43,7 +43,12 @@ def default_lines(runs, found):
 
 
 def wake_lines(environment, runs, folder):
-    """Training and a wake of the real logic on the bit-level model at 2 Gb/s with the default boost."""
+    """Training and a wake of the real logic on the bit-level model at 2 Gb/s with the default boost.
+
+    Training runs on a model without a wake run (build.TRAINING_SETTLE_NS), because the logic reads
+    no decision before its settle wait has passed; the wake then takes the settle time of the wake
+    deck run with the trained codes.
+    """
     try:
         import train
     except ImportError as error:
@@ -62,7 +67,7 @@ def wake_lines(environment, runs, folder):
     except RuntimeError as error:
         return [], f"wake failed: {error}"
 
-    # power-up settles with the reset codes; a wake settles with the codes that idle held
+    # a wake settles with the codes that idle held
     try:
         held_settle = blocks.run_wake(environment["header"], environment["netlist"], folder / "wake_held",
                                       environment["corner"], codes)
@@ -83,10 +88,11 @@ def main():
     try:
         environment = ngspice.environment()
         folder = Path(environment["folder"])
+        # The wake deck runs once, after training, with the codes that idle holds (wake_lines).
         runs = measure_corner(environment["header"], environment["netlist"], folder, environment["corner"],
-                              environment["vdd"])
+                              environment["vdd"], wake=False)
         lines = [f"ctle_step_mv = {runs.ctle_step_mv:.3f}", f"ctle_zero_code = {runs.ctle_zero_code:.3f}",
-                 f"trim_step_mv = {runs.trim_step_mv:.3f}", f"settle_ns = {runs.settle_ns:.1f}"]
+                 f"trim_step_mv = {runs.trim_step_mv:.3f}"]
         code_lines, found = eyes(runs)
         lines += default_lines(runs, found) + code_lines
         print("\n".join(lines), flush=True)

@@ -46,6 +46,8 @@ HALF_PERIOD = 0.5e-9
 STOP = 1.03e-9
 EVEN_READ = (0.48e-9, 0.53e-9)
 ODD_READ = (0.98e-9, 1.03e-9)
+# A 20 ps step limit took a third off the bench's CPU time but moved residuals by one 0.94 mV step on
+# four of six samples and the trim reach at ss by 0.6 mV (2026-12-21), so the step stays at 10 ps.
 MAX_STEP = 10e-12
 
 # the model's own decision noise, small against the half-step margins that the flips leave
@@ -130,7 +132,10 @@ class Control:
 
     def __init__(self, setup):
         self.setup = setup
-        self.lines = [".control", "set num_threads=1", "let supply = {:.6g}".format(setup.vdd)]
+        # Each decision is a transient with its own operating point, where direct Newton iteration failed
+        # at most points and ngspice went on to gmin stepping; noopiter starts there (design notes, Offset
+        # bench CPU).
+        self.lines = [".control", "set num_threads=1", "option noopiter", "let supply = {:.6g}".format(setup.vdd)]
 
     def add(self, *lines):
         self.lines += list(lines)

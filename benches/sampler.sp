@@ -43,6 +43,9 @@ xloado3 oddq3 0 oddp vdd vdd 0 sg13g2_dfrbpq_1
 
 .control
 set num_threads=1
+* every search step is a transient with its own operating point; gmin stepping at once (noopiter)
+* gave the same figures at ss and -40 C for less CPU (design notes, CI run time)
+option noopiter
 op
 let supply = v(vdd)
 set supplyv = $&supply

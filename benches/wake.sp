@@ -1,8 +1,9 @@
 * data path wake from idle through lp-01 and lp-00 into a 0101 burst
 
 .param rsource=50
-.param wake=100n
-.param burst=200n
+* idle from the operating point until wake, 20 ns, as 100 ns gave the same settle time at tt
+.param wake=20n
+.param burst=120n
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -75,7 +76,8 @@ xwire_odd_n odd_n vss cparasitic c=2f
 
 .control
 set num_threads=1
-tran 25p 700n 0 25p
+* 200 ns of burst, whose last 20 windows give the final common mode and swing
+tran 25p 320n 0 25p
 linearize v(out_p) v(out_n)
 
 * settling criterion: the ctle output is settled from the first 1 ns window (one period
@@ -101,7 +103,8 @@ let final_swing = mean(window_swing[windows - 20, windows - 1])
 let outside = (abs(window_cm - final_cm) gt 0.01) + (abs(window_swing - final_swing) gt 0.01)
 let window_end = (vector(windows) + 1) * 1e-9
 let last_outside = vecmax((outside gt 0) * window_end)
-let settle = (last_outside - 100n) * 1e9
+* time from the wake (param wake) to the end of the last window outside
+let settle = (last_outside - 20n) * 1e9
 echo "settle_ns = $&settle"
 let final_cm_v = final_cm
 let final_swing_mv = final_swing * 1000

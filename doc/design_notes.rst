@@ -557,3 +557,28 @@ Reset net not buffered
 
 Hold margin of the synchronisers at the fast corner
    With no buffer allowed between the stages, the second flop of each synchroniser has the least hold slack of the block at the fast corner (70 ps, against the flow's repair margin of 100 ps, which repair_timing reports as RSZ-0064). Both flops of each synchroniser sit on one clock leaf, so the margin is set by the clock-to-output time of the first flop against the hold time of the second.
+
+CI run time
+-----------
+
+``.ci/run`` on commit ba949e5 took 137 minutes on 8 cores (tests, layout and the CTLE configuration 8, the spec check 95 and the faults 34 minutes), and the project's CI stopped it at its limit of two hours. Every ngspice run is single-threaded and signoff runs eight at a time, so the spec check is set by the CPU seconds of all runs (about 41,000 in that run, wake and sampler decks included) and by the longest single run (lane_lp, 2759 CPU s). The faults check gives each of the four faults two of the eight jobs, so it is set by the costliest fault: the input-pair fault reruns the 30 offset samples two at a time, and the degeneration-cap fault the model bench at three corners.
+
+The changes below were each measured before they went in, on decks copied from that CI run (2026-12-21). The figures of the sign-off run that followed them are in the README.
+
+Wake deck
+   The deck idled 100 ns from its operating point before the wake and ran 500 ns of burst, of which the settle criterion reads the last 20 windows. The idle before the wake is now 20 ns and the burst 200 ns (stop at 320 ns, as the model's runs already stopped 200 ns into the burst). At tt the deck gave 106 ns with both held offset codes, the same settle time, final common mode and final swing as the 700 ns deck in the CI run, at about 250 in place of 540 CPU s. A 50 ps step limit in place of 25 ps halved the CPU time again but moved the final swing by 5 mV and the settle time by 1 ns, and was not kept.
+
+No wake run before training
+   The lanes and the model bench ran the wake deck (about 290 CPU s) only to give the training model its settle time. The logic reads no decision before its 32-word settle wait has passed, twice the wake_settle limit, so a model that is only trained now counts its front end as settled at once (``model/build.py``, TRAINING_SETTLE_NS). The model bench runs the deck once, after training, with the held codes, and its wake row uses that settle time as before. The random decisions that the model draws while the front end settles are no longer drawn, so the noise samples of a training run, and with them a code, may differ by one step from a run with the settle time.
+
+KLU on the large decks
+   The decks with a clock path or a whole lane use ngspice's KLU solver (``benches/ngspice.py``). On 3 ns of the clock_delay cell run (14 copies of rx_clock_delay) it took 86 in place of 103 s for 1225 in place of 1227 iterations, and on 30 ns of the lane at tt 187 in place of 199 to 215 s. On the wake deck it saved 4 %, and on the offset bench's short decisions nothing, so the block decks keep Sparse 1.3.
+
+Offset bench CPU
+   Each decision of the offset bench is a 1.03 ns transient with its own operating point. On the residual deck of ss sample 1 a decision took 667 Newton iterations, 292 of them in the operating point, whose direct iteration failed before ngspice went on to gmin stepping. ``option noopiter`` starts with gmin stepping and took 100 iterations off each operating point. On tt sample 3, ss samples 1, 5 and 8, ff samples 3 and 7 and the nominal ss run every printed figure was the same as in the CI run, for 7 to 24 % less CPU. A 20 ps step limit in place of 10 ps took a third off the CPU time, but moved a residual by one 0.94 mV step on four of six samples and the ss trim reach by 0.6 mV, so the step stays at 10 ps. A gmin factor of 1000 in place of 10 cut each operating point to about 40 iterations, but residuals moved by one step on three of five samples and the ss trim reach by 0.6 mV, so it was not kept.
+
+Sampler bench CPU
+   The sampler bench bisects the threshold of every trim code, 116 transients of 2 ns, each with its own operating point. With ``option noopiter`` its deck at ss and -40 C printed every figure as before (offset step 3.453 mV, trim range 26.04 mV, resolve 389.1 ps, kickback 1.172 mV) for 431 in place of 544 CPU s, the two run side by side.
+
+Order of the rows
+   signoff started the benches in the order of the rows, and the project's delay_change bench, whose rows came after the wake and sampler rows, started last and ended the spec check 11 minutes after every other bench. Its rows now come first among the project's rows, then the sampler's.

@@ -66,20 +66,20 @@ Block runs at the corner
      - even sampler on a static input through rppd beside the odd one, threshold at trim codes 0 and 15 by bisection (11 halvings of 60 mV)
      - trim_step_mv, the mean step, used for both samplers
    * - wake
-     - the deck of ``benches/wake.sp``, stopped at 400 ns instead of 700 ns, with the reset codes for power-up and again after training with the codes that idle holds
-     - settle_ns, settle_held_ns
+     - the deck of ``benches/wake.sp`` after training, with the codes that idle holds; a model that is only trained (the lanes, and the model bench before its wake) runs no wake deck and counts the front end as settled at once
+     - settle_held_ns
    * - clock path
      - ``sampling_phases()`` through both channels at the run's temperature, with the rate's default boost
      - sampling_phase_ps
 
 The trim run costs about 17 CPU seconds against 9 CPU minutes for the sampler bench, which bisects all 16 codes. At tt on 2026-12-20 it gave a mean step of 5.00 mV, against 5.07 mV from the thresholds at codes 0 and 15 of the sampler bench in the same session, because that bench also loads the outputs with the demux flops and holds the input low before each search.
 
-The wake deck is stopped early to save about 40 % of its CPU time. The burst starts at 200 ns, so its last 20 windows still lie inside the burst, and at tt it gave the same 107 ns as the full deck. Offsets, their drift, the step temperature coefficient and the odd sampler's phase error stay at zero, because the runs use nominal devices and one temperature.
+The logic waits 32 words (256 ns at 2 Gb/s) after data_bias_en rises before it reads a decision, twice the wake_settle limit, so the front end has settled before the logic reads it. Leaving the settle time out only leaves out the random decisions that the model draws while the front end settles; the noise samples that follow shift, so a trained code can differ by one step from a run with the settle time. Offsets, their drift, the step temperature coefficient and the odd sampler's phase error stay at zero, because the runs use nominal devices and one temperature.
 
 Model bench
 -----------
 
-The bench runs the blocks at its corner, the eye of every boost code at both rates, and then the real logic on the bit-level model (``benches/train.py``): training at 2 Gb/s with the default boost, followed by a wake with the trained codes held. The wake's settle time comes from the wake deck run again with those codes, because the offset DAC and trims are held through idle and the data path settles with them. The rows eye_width_1g, eye_width_2g and wake bind on its figures.
+The bench runs the blocks at its corner, the eye of every boost code at both rates, and then the real logic on the bit-level model (``benches/train.py``): training at 2 Gb/s with the default boost, followed by a wake with the trained codes held. The wake's settle time comes from the wake deck run with those codes, because the offset DAC and trims are held through idle and the data path settles with them. The rows eye_width_1g, eye_width_2g and wake bind on its figures.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ The bench runs the blocks at its corner, the eye of every boost code at both rat
      - noise-free inner eye at 2 Gb/s with the default boost
    * - noise_{2g,1g}_mv_rms
      - pin noise referred to the sampler inputs
-   * - ctle_step_mv, ctle_zero_code, trim_step_mv, settle_ns
+   * - ctle_step_mv, ctle_zero_code, trim_step_mv
      - figures of the block runs that go into the parameters
    * - settle_held_ns
      - settle time of the wake deck with the trained codes

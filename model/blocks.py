@@ -36,10 +36,8 @@ AC_COLUMNS = ["frequency", "gain_re", "gain_im", "impedance_re", "impedance_im"]
 # CTLE offset codes of the DAC run: both ends, every bit alone and both mid codes
 DAC_CODES = (0, 1, 2, 4, 8, 15, 16, 31)
 
-# The wake deck stops at 400 ns instead of 700 ns to save 40 % of its CPU time. The burst
-# starts at 200 ns, so the last 20 windows still lie well inside it.
-WAKE_TRAN = "tran 25p 700n 0 25p"
-WAKE_STOP = "400n"
+# the wake deck's transient, run as the deck gives it
+WAKE_TRAN = "tran 25p 320n 0 25p"
 WAKE_CODES = ".param offset_code=16 trim_even_code=8 trim_odd_code=8"
 
 # trim threshold search, input range and halvings
@@ -303,13 +301,12 @@ def run_trim(header, netlist, folder, corner):
 
 
 def run_wake(header, netlist, folder, corner, codes=None):
-    """settle_ns of the wake bench's own deck at this corner, stopped at WAKE_STOP, with the codes held
-    in idle (ctle_offset, trim_even, trim_odd) or the deck's mid codes."""
+    """settle_ns of the wake bench's own deck at this corner, with the codes held in idle (ctle_offset,
+    trim_even, trim_odd) or the deck's mid codes."""
     text = WAKE_DECK.read_text()
     for line in (WAKE_TRAN, WAKE_CODES):
         if text.count(line) != 1:
             raise BlockError(f"{WAKE_DECK} no longer holds the line '{line}'")
-    text = text.replace(WAKE_TRAN, WAKE_TRAN.replace("700n", WAKE_STOP))
     if codes is not None:
         held = (f".param offset_code={int(codes['ctle_offset'])} trim_even_code={int(codes['trim_even'])} "
                 f"trim_odd_code={int(codes['trim_odd'])}")
@@ -319,5 +316,5 @@ def run_wake(header, netlist, folder, corner, codes=None):
     log = ngspice.run(deck, Path(folder), "wake")
     settle = ngspice.values(log, ["settle_ns"])["settle_ns"]
     if not 0 < settle < 200:
-        raise BlockError(f"wake settle time {settle} ns is not inside the burst's first 200 ns")
+        raise BlockError(f"wake settle time {settle} ns is not inside the first 200 ns after the wake")
     return settle

@@ -14,6 +14,12 @@ sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 import clock_delay  # noqa: E402
 
 JITTER_PS_RMS = 4.0
+# The logic waits settle_wait (32 words, 256 ns at 2 Gb/s) after data_bias_en rises before it reads a
+# decision, and the wake_settle row holds the data path's settle time to half that wait. A model that is
+# only trained (the lanes, and the model bench before its wake) therefore counts the front end as
+# settled at once and runs no wake deck; this leaves out only the random decisions that the model draws
+# while the front end settles, which the logic does not read.
+TRAINING_SETTLE_NS = 0.0
 # eye phase grid, points a UI
 PHASE_POINTS = 500
 
@@ -32,13 +38,17 @@ class CornerRuns:
 
 
 def measure_corner(header, netlist, folder, corner, vdd, wake=True):
-    """Front-end AC of every code in both modes, the CTLE DAC, the sampler trim and the wake deck."""
+    """Front-end AC of every code in both modes, the CTLE DAC, the sampler trim and the wake deck.
+
+    Without wake the wake deck is not run and settle_ns is TRAINING_SETTLE_NS, for a model that is
+    only trained.
+    """
     folder = Path(folder)
     temperature = blocks.header_temperature(header)
     front_ends = blocks.run_front_end(header, netlist, folder / "front_end", corner)
     step, zero = blocks.run_dac(header, netlist, folder / "ctle_dac", corner, vdd)
     trim = blocks.run_trim(header, netlist, folder / "sampler_trim", corner)
-    settle = blocks.run_wake(header, netlist, folder / "wake", corner) if wake else float("nan")
+    settle = blocks.run_wake(header, netlist, folder / "wake", corner) if wake else TRAINING_SETTLE_NS
     return CornerRuns(corner, temperature, front_ends, step, zero, trim, settle)
 
 

@@ -243,7 +243,7 @@ def test_wake_deck_holds_the_trained_codes(tmp_path, monkeypatch):
     assert ".param offset_code=31 trim_even_code=0 trim_odd_code=15" in decks[0]
     assert blocks.WAKE_CODES not in decks[0]
     assert blocks.WAKE_CODES in decks[1]
-    assert "tran 25p 400n 0 25p" in decks[0]
+    assert blocks.WAKE_TRAN in decks[0] and blocks.WAKE_TRAN == "tran 25p 320n 0 25p"
 
 
 def test_wake_deck_without_its_code_line_fails(tmp_path, monkeypatch):
