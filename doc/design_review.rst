@@ -142,7 +142,7 @@ The first transistor lane and the revised plan were reviewed in the same way. Th
      - A boost chosen per corner needs the slice to know its corner.
      - minor
      - One boost default per rate from a model sweep over the corners.
-     - ``make boost-sweep``, recorded in ``doc/boost_sweep.rst``: code 0 at both rates. Built.
+     - ``make boost-sweep``, recorded in ``doc/boost_sweep.rst``: code 0 at 2, 1 and 2.5 Gb/s (2026-12-21). Built.
    * - 24
      - A delay decrease of several settings removes up to 125 ps from one clock phase at ss.
      - minor
@@ -180,7 +180,7 @@ Found while building
      - The wake row passes without any measured turn-on time of the analog path, so a slow-settling CTLE at ss would sample the sync byte unsettled while the model reports good words.
      - serious
      - A transistor bench goes from idle through LP-01 and LP-00 into a burst and measures the settle time after ``data_bias_en`` rises. The logic's settle wait must exceed it, and the model takes it.
-     - ``wake`` bench at every corner (row ``wake_settle``), and the model's ``settle_ns`` from the same deck at the same corner. Built.
+     - ``wake`` bench at every corner (row ``wake_settle``), and the model's settle time (``settle_held_ns``) from the same deck at the same corner with the trained codes held. Built.
    * - B2
      - The delay search started only once the sync byte was found at the reset setting, so where that setting samples near the crossing every training burst was lost.
      - serious

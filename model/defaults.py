@@ -1,8 +1,8 @@
 """Codes that every bench uses where the logic does not train them."""
 
 # boost default of each rate, the code with the widest worst-corner model eye at 1e-12
-# (make boost-sweep); lp_mode forces code 0. At 2.5 Gb/s code 0 reaches 0.699 UI at ss and code 1
-# 0.687 UI, on the model bench's front-end runs of the sign-off run of 2026-12-20.
+# (make boost-sweep, doc/boost_sweep.rst, run on 2026-12-21 at 2, 1 and 2.5 Gb/s); lp_mode forces
+# code 0.
 BOOST_DEFAULT = {2e9: 0, 1e9: 0, 2.5e9: 0}
 
 # mid codes, 15/16 and 7/8 straddle zero
