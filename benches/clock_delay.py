@@ -281,8 +281,9 @@ def cell_deck(mode, window, environment, settings):
                   f"xload_clkb{index} clkb{index} 0 cparasitic c={CELL_LOAD:g}"]
 
     names = [f"clk{index}" for index in range(len(settings))] + [f"clkb{index}" for index in range(len(settings))]
-    lines += ["", f".option rshunt=1e8 {ngspice.LARGE_DECK_SOLVER}",
-              ".save " + " ".join(f"v({name})" for name in names),
+    # Sparse 1.3, not KLU: with KLU the operating point of this run failed at ss and -40 C (design notes,
+    # CI run time).
+    lines += ["", ".option rshunt=1e8", ".save " + " ".join(f"v({name})" for name in names),
               f".tran 2p {window.stop_time:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run"]
     lines += [f"let {name}_out = v({name})" for name in names]
@@ -379,7 +380,7 @@ def deck(window, environment, boost, setting):
 
     # The starved stages sit near mid-rail at the operating point, where gmin stepping fails without a
     # shunt. 100 Mohm to ground on every node draws 12 nA at most.
-    lines += ["", f".option rshunt=1e8 {ngspice.LARGE_DECK_SOLVER}", ".save v(clk) v(clkb) v(ctle_p) v(ctle_n)",
+    lines += ["", ".option rshunt=1e8", ".save v(clk) v(clkb) v(ctle_p) v(ctle_n)",
               f".tran 2p {window.stop_time:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let ctle = v(ctle_p) - v(ctle_n)",

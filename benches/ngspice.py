@@ -10,9 +10,10 @@ ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
-# Matrix solver of the decks that hold a clock path or a whole lane, thousands of equations. KLU took
-# 16 % less CPU than ngspice's default Sparse 1.3 on 3 ns of the clock_delay cell run and 9 to 13 % less
-# on 30 ns of the lane at tt, for the same time points (2026-12-21).
+# Matrix solver of the lane, clock_lane and delay_change decks, thousands of equations. KLU took 9 to
+# 13 % less CPU than ngspice's default Sparse 1.3 on 30 ns of the lane at tt, for the same time points
+# (2026-12-21). The clock_delay decks keep Sparse 1.3, because with KLU the operating point of the
+# clock_delay cell run failed at ss and -40 C.
 LARGE_DECK_SOLVER = "klu"
 
 
