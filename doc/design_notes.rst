@@ -572,7 +572,7 @@ No wake run before training
    The lanes and the model bench ran the wake deck (about 290 CPU s) only to give the training model its settle time. The logic reads no decision before its 32-word settle wait has passed, twice the wake_settle limit, so a model that is only trained now counts its front end as settled at once (``model/build.py``, TRAINING_SETTLE_NS). The model bench runs the deck once, after training, with the held codes, and its wake row uses that settle time as before. The random decisions that the model draws while the front end settles are no longer drawn, so the noise samples of a training run, and with them a code, may differ by one step from a run with the settle time.
 
 KLU on the large decks
-   The lane, clock_lane and delay_change decks use ngspice's KLU solver (``benches/ngspice.py``). On 30 ns of the lane at tt it took 187 in place of 199 to 215 s. On 3 ns of the clock_delay cell run (14 copies of rx_clock_delay) it took 86 in place of 103 s for 1225 in place of 1227 iterations, but in the sign-off run of commit e5d1f89 the operating point of that cell run failed with KLU at ss and -40 C (transient operating point, timestep too small), so the clock_delay decks went back to Sparse 1.3, with which that run had passed in every earlier sign-off run. On the wake deck it saved 4 %, and on the offset bench's short decisions nothing, so the block decks keep Sparse 1.3. The solver moves figures at the level of the step control: the lanes at tt, ss and ff, lane_lp, lane_fast, clock_delay at ff and delay_change at ss printed the same figures as before, while clock_lane's ss sample 2 read 4.37 in place of 3.83 ps.
+   The lane, clock_lane and delay_change decks use ngspice's KLU solver (``benches/ngspice.py``). On 30 ns of the lane at tt it took 187 in place of 199 to 215 s. On 3 ns of the clock_delay cell run (14 copies of rx_clock_delay) it took 86 in place of 103 s for 1225 in place of 1227 iterations, but in the sign-off run of commit e5d1f89 the operating point of that cell run failed with KLU at ss and -40 C (transient operating point, timestep too small), so the clock_delay decks went back to Sparse 1.3, with which that run had passed in every earlier sign-off run. On the wake deck it saved 4 %, and on the offset bench's short decisions nothing, so the block decks keep Sparse 1.3. The solver moves figures at the level of the step control: the lanes at tt, ss and ff, lane_lp, lane_fast and delay_change printed the same figures as before, while the clock_lane samples moved by up to 1.4 ps (ss sample 9 from 5.09 to 6.45 ps) and the worst sample of each corner stayed at 16.53, 11.73 and 11.95 ps (sign-off run of e5d1f89).
 
 Offset bench CPU
    Each decision of the offset bench is a 1.03 ns transient with its own operating point. On the residual deck of ss sample 1 a decision took 667 Newton iterations, 292 of them in the operating point, whose direct iteration failed before ngspice went on to gmin stepping. ``option noopiter`` starts with gmin stepping and took 100 iterations off each operating point. On tt sample 3, ss samples 1, 5 and 8, ff samples 3 and 7 and the nominal ss run every printed figure was the same as in the CI run, for 7 to 24 % less CPU. A 20 ps step limit in place of 10 ps took a third off the CPU time, but moved a residual by one 0.94 mV step on four of six samples and the ss trim reach by 0.6 mV, so the step stays at 10 ps. A gmin factor of 1000 in place of 10 cut each operating point to about 40 iterations, but residuals moved by one step on three of five samples and the ss trim reach by 0.6 mV, so it was not kept.
