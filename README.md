@@ -15,7 +15,7 @@ The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both sam
 
 ## Results
 
-Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit ba949e5 (2026-12-21, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF OPEN with every failure on `signoff/pending`), from whose results `make datasheet` built `doc/datasheet.md`.
+Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit 2e20a7a (2026-12-21, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF OPEN with every failure on `signoff/pending`), from whose results `make datasheet` built `doc/datasheet.md`.
 
 | row | figure | limit | kind | tt | ss | ff | run |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | setup_slack_fast, hold_slack_fast | the same at the fast corner (ns) | at least 0 | routed logic | 1.769, 0.072 | | | CI |
 | route_violations | detailed routing violations of the logic | 0 | routed logic | 0 | | | CI |
 
-Bold figures miss their limit and are listed in `signoff/pending`. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. The ss offset_frozen figure is a read taken before the ss samplers regenerate at -40 C, because the CTLE output common mode at ss sits below what the sampler needs there (see `doc/design_notes.rst`, CTLE). offset_trimmed at ff is met by 0.03 mV on the extracted CTLE, where the schematic gave 6.09 mV, so the offset loop's quantisation (`signoff/pending`, offset_quantisation) is now the margin that matters. The delay line keeps its clock phases with every setting held, but a single change across the carry between settings 15 and 16 shortens one phase below the sampler's 400 ps, and at ss it slips clk_word by one period, so a delay search on silicon can disturb the word at ss. Three retiming designs of the line did not reach 400 ps (design notes, Clock path). The 1 Gb/s lane samples 199 ps early, because the delay search keeps the centre of a passing run that the line's 782 ps range cuts off at setting 31. The whole of `.ci/run` took 137 minutes on 8 cores: the tests, the layout and the CTLE configuration 8, the spec check 95 and the faults 34 minutes. The command benches alone took 565 CPU minutes against the plan's 216 (the datasheet sets each against its budget), so CI's aim of 30 minutes is missed and listed as open.
+Bold figures miss their limit and are listed in `signoff/pending`. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. The ss offset_frozen figure is a read taken before the ss samplers regenerate at -40 C, because the CTLE output common mode at ss sits below what the sampler needs there (see `doc/design_notes.rst`, CTLE). offset_trimmed at ff is met by 0.03 mV on the extracted CTLE, where the schematic gave 6.09 mV, so the offset loop's quantisation (`signoff/pending`, offset_quantisation) is now the margin that matters. The delay line keeps its clock phases with every setting held, but a single change across the carry between settings 15 and 16 shortens one phase below the sampler's 400 ps, and at ss it slips clk_word by one period, so a delay search on silicon can disturb the word at ss. Three retiming designs of the line did not reach 400 ps (design notes, Clock path). The 1 Gb/s lane samples 199 ps early, because the delay search keeps the centre of a passing run that the line's 782 ps range cuts off at setting 31. The whole of `.ci/run` took 105 minutes on 8 cores: the spec check 65 and the faults 35 minutes, the rest the tests, the layout and the CTLE configuration. The command benches took 421 CPU minutes against the plan's 216 (the datasheet sets each against its budget), so CI's aim of 30 minutes is missed and listed as open. The run of commit ba949e5 had taken 137 minutes; a shorter wake deck, no wake run before training, KLU on the lane decks and gmin stepping at once in the offset and sampler searches brought it down (design notes, CI run time).
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
@@ -73,7 +73,7 @@ The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0
 | ss | 15 | 8 | 9 | 2 | 3 | 19 | 0 |
 | ff | 15 | 8 | 7 | 3 | 0 | 24 | 0 |
 
-Five planted slips, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, are applied by the sign-off to a copy of the tree, which it rebuilds before it reruns one row. The CTLE layout loses one via of its outp riser, which LVS in `signoff/ctle.toml` catches. The CTLE's degeneration capacitor is typed at a tenth of its side in the layout script, so its plates miss the sources and the model's 1 Gb/s eye closes (row eye_width_1g). Both termination switches are typed with 1 um fingers (row termination). The offset loop steps away from the flip point (row logic_bench). The input pair is typed with the CTLE pair's size, short and with less than half its gate area, and because calibration with cal_en high cannot see the input stage its offset stays in the residual (row offset_trimmed). Every fault was caught in the same run: the CTLE via by LVS, the capacitor at 0.52 to 0.57 UI, the switches at 127 to 180 ohm, the loop sign by 21 failed cases and the input pair at 12.66 mV on ff seed 3. The capacitor and input-pair faults rerun the model bench and the 30 offset samples, so the faults check took 34 minutes.
+Five planted slips, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, are applied by the sign-off to a copy of the tree, which it rebuilds before it reruns one row. The CTLE layout loses one via of its outp riser, which LVS in `signoff/ctle.toml` catches. The CTLE's degeneration capacitor is typed at a tenth of its side in the layout script, so its plates miss the sources and the model's 1 Gb/s eye closes (row eye_width_1g). Both termination switches are typed with 1 um fingers (row termination). The offset loop steps away from the flip point (row logic_bench). The input pair is typed with the CTLE pair's size, short and with less than half its gate area, and because calibration with cal_en high cannot see the input stage its offset stays in the residual (row offset_trimmed). Every fault was caught in the same run: the CTLE via by LVS, the capacitor at 0.52 to 0.57 UI, the switches at 127 to 180 ohm, the loop sign by 21 failed cases and the input pair at 12.66 mV on ff seed 3. The capacitor and input-pair faults rerun the model bench and the 30 offset samples on two of the eight jobs each, so the faults check took 35 minutes.
 
 `doc/datasheet.md` holds the ports, registers, modes and every figure of one CI run with its corner and kind, generated by `make datasheet` from that run's results. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints. The transistor lane is a short run: it proves the bits it compares and no error rate. prbs_corners, ctle_eye and ctle_boost stand on the extracted CTLE, as the specification names them, and no other block is drawn.
 
@@ -174,4 +174,4 @@ The channel is 0.41 m of flex followed by 0.30 m of FR-4 microstrip, 14.0 dB of 
 
 The bench transmitter has 50 ohm per leg, open-circuit leg levels of 0 and 0.4 V, 100 ps 10-90 % edges and a seeded PRBS7. The 1 GHz clock lane is centre-aligned to the data and crosses its own copy of the channel. In the bit-level model a burst is LP-01 and LP-00 for 60 ns each, HS-zero for 400 ns and the sync byte 0xB8 ahead of the PRBS7. No compliance with a standard is claimed, and the channels are the project's own models.
 
-Each lane run costs about 2000 to 2200 CPU seconds in all in the whole sign-off run on the extracted CTLE (block runs, the wake deck and the clock line's static-code runs, training a few seconds, the transistor lane the rest), and `make lane` says what it runs before it starts and prints nothing more until it ends.
+Each 2 Gb/s lane run costs 1317 to 1472 CPU seconds in all in the whole sign-off run on the extracted CTLE (lane_lp 1792, lane_fast 1268: block runs and the clock line's static-code runs, training a few seconds, the transistor lane the rest), and `make lane` says what it runs before it starts and prints nothing more until it ends.
