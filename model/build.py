@@ -14,7 +14,7 @@ sys.path.append(str(Path(__file__).resolve().parent.parent / "benches"))
 import clock_delay  # noqa: E402
 
 JITTER_PS_RMS = 4.0
-# The logic waits settle_wait (32 words, 256 ns at 2 Gb/s) after data_bias_en rises before it reads a
+# The logic waits settle_wait (defaults.SETTLE_WAIT_WORDS, 256 ns at 2 Gb/s) after data_bias_en rises before it reads a
 # decision, and the wake_settle row holds the data path's settle time to half that wait. A model that is
 # only trained (the lanes, and the model bench before its wake) therefore counts the front end as
 # settled at once and runs no wake deck; this leaves out only the random decisions that the model draws

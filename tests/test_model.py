@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -262,3 +263,11 @@ def test_wake_deck_decodes_its_codes_into_bits():
         for code in (0, 16, 21, 31):
             value = eval(expression, {"floor": np.floor, "vdd": 1.0, "offset_code": code})
             assert value == (code >> bit) & 1
+
+
+def test_wake_deck_measures_settle_from_its_own_wake_time():
+    # the deck writes its wake time twice: as the wake param and in the settle subtraction
+    deck = blocks.WAKE_DECK.read_text()
+    wake = re.search(r"^\.param wake=(\S+)$", deck, re.M)
+    subtracted = re.search(r"^let settle = \(last_outside - (\S+)\) \* 1e9$", deck, re.M)
+    assert wake and subtracted and wake[1] == subtracted[1]
