@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout layout-plot antenna balance datasheet flow flow-plot
+.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout merged layout-plot antenna balance datasheet flow flow-plot
 
 all: netlist
 
@@ -33,20 +33,20 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sym)
 test: venv netlist rtl rtl-check
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) -m pytest -q tests
 
-lane: venv netlist layout
+lane: venv netlist merged
 	@echo "lane at tt: block runs, the model, training of rx_logic on it in Icarus, then the transistor lane"
 	@echo "with the trained codes; about 25 CPU minutes on one core, and silent until it ends"
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) lane --corner tt
 
 # model bench at every corner, writes doc/boost_sweep.rst and BOOST_DEFAULT in model/defaults.py
-boost-sweep: venv netlist layout
+boost-sweep: venv netlist merged
 	@echo "boost sweep: the model bench at tt, ss and ff, about 40 CPU minutes"
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/boost_sweep.py
 
 logic: venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) benches/logic.py
 
-signoff: venv netlist layout
+signoff: venv netlist merged
 	@echo "sign-off of $(CONFIG): every bench at every corner, about 7 CPU hours, over an hour on 8 cores"
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
@@ -69,7 +69,7 @@ rtl-check:
 	done
 
 # block benches at the crossed corners, outside CI
-crossed: venv netlist layout
+crossed: venv netlist merged
 	@echo "block benches at the crossed corners: several CPU hours"
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/crossed_corners.py $(CROSSED_FLAGS)
 
@@ -94,10 +94,18 @@ antenna: build/layout/rx_ctle.gds
 		|| { tail -n 20 build/layout/antenna.log; echo "antenna check of rx_ctle did not pass"; exit 1; }
 	@echo "antenna check of rx_ctle: no violations"
 
-# differential nets of the drawn ctle within 3 % in extracted capacitance
-balance: venv netlist build/layout/rx_ctle.gds
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/ctle.toml rx_ctle > build/layout/extract.log 2>&1 \
+# Magic's netlist of the drawn ctle with its parallel fingers merged, which every configuration simulates.
+# The configurations name the merged file, so Magic's own is extracted with that name left empty.
+merged: build/merged/rx_ctle.spice
+
+build/merged/rx_ctle.spice: build/layout/rx_ctle.gds build/netlist/rx_ctle.spice tools/merge_fingers.py
+	@mkdir -p build/merged
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract -D merged= signoff/ctle.toml rx_ctle > build/layout/extract.log 2>&1 \
 		|| { tail -n 20 build/layout/extract.log; exit 1; }
+	python3 tools/merge_fingers.py build/extracted/rx_ctle.spice $@
+
+# differential nets of the drawn ctle within 3 % in extracted capacitance
+balance: venv netlist merged
 	$(PYTHON) tools/net_caps.py build/extracted/rx_ctle.spice --check
 
 # the project venv has no klayout module; the tool's python has
@@ -119,4 +127,4 @@ flow-plot:
 	$${PYTHON_EXE:-python3} tools/plot_layout.py $(FLOW_GDS) doc/img/rx_logic_layout.png 600
 
 clean:
-	rm -rf build/netlist build/signoff build/runs build/rtl build/crossed build/layout build/flow
+	rm -rf build/netlist build/signoff build/runs build/rtl build/crossed build/layout build/merged build/extracted build/flow
