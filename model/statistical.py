@@ -77,13 +77,13 @@ class Eye:
     def width_ui(self, threshold_mv=0.0, target=TARGET_BER):
         """Widest opening in phase at the threshold, in UI."""
         step = self.phases_ps[1] - self.phases_ps[0]
-        return opening(self.threshold_column(threshold_mv), target, circular=False)[0] * step / self.unit_ps
+        return opening(self.threshold_column(threshold_mv), target)[0] * step / self.unit_ps
 
     def centre_ps(self, threshold_mv=0.0, target=TARGET_BER):
         """Phase in the middle of the widest opening, from the pulse peak; the least error ratio when closed."""
         column = self.threshold_column(threshold_mv)
         step = self.phases_ps[1] - self.phases_ps[0]
-        length, start = opening(column, target, circular=False)
+        length, start = opening(column, target)
         if length == 0:
             return float(self.phases_ps[int(np.argmin(column))])
         return float(self.phases_ps[0] + (start + length / 2) * step)
@@ -91,7 +91,7 @@ class Eye:
     def height_mv(self, target=TARGET_BER):
         """Largest opening in threshold at any phase, zero when closed."""
         step = self.thresholds_mv[1] - self.thresholds_mv[0]
-        return max(opening(row, target, circular=False)[0] for row in self.ber) * step
+        return max(opening(row, target)[0] for row in self.ber) * step
 
     @property
     def inner_height_mv(self):
@@ -99,7 +99,7 @@ class Eye:
         return float(np.max(2 * (self.main_mv - self.isi_mv)))
 
 
-def opening(ratios, target, circular):
+def opening(ratios, target):
     """Length in grid steps, and start, of the longest run of ratios at or under target.
 
     Each end is placed where log10 of the ratio crosses log10 of the target between grid points.
@@ -111,35 +111,28 @@ def opening(ratios, target, circular):
         return 0.0, 0.0
     if inside.all():
         return float(size), 0.0
-    if circular:
-        first = int(np.argmin(inside))
-        order = (np.arange(size) + first) % size
-    else:
-        order = np.arange(size)
     logs = np.log10(np.maximum(ratios, 1e-300))
     level = np.log10(target)
     best, best_start = 0.0, 0.0
     index = 0
     while index < size:
-        if not inside[order[index]]:
+        if not inside[index]:
             index += 1
             continue
         begin = index
-        while index < size and inside[order[index]]:
+        while index < size and inside[index]:
             index += 1
         length, start = float(index - 1 - begin), float(begin)
         if begin > 0:
-            before, at = logs[order[begin - 1]], logs[order[begin]]
-            reach = (before - level) / (before - at)
+            before, at = logs[begin - 1], logs[begin]
+            reach = (level - at) / (before - at)
             length += reach
             start -= reach
         if index < size:
-            at, after = logs[order[index - 1]], logs[order[index]]
+            at, after = logs[index - 1], logs[index]
             length += (level - at) / (after - at)
         if length > best:
             best, best_start = length, start
-    if circular:
-        best_start = float(np.mod(best_start + first, size))
     return best, best_start
 
 

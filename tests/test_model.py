@@ -271,3 +271,24 @@ def test_wake_deck_measures_settle_from_its_own_wake_time():
     wake = re.search(r"^\.param wake=(\S+)$", deck, re.M)
     subtracted = re.search(r"^let settle = \(last_outside - (\S+)\) \* 1e9$", deck, re.M)
     assert wake and subtracted and wake[1] == subtracted[1]
+
+
+# log10 of the ratios crosses the target between grid points: at 2/3 of the step on the left, half
+# way on the right
+def test_opening_edges_between_grid_points():
+    ratios = 10.0 ** np.array([2.0, -1.0, -1.0, -1.0, 1.0])
+    length, start = statistical.opening(ratios, 1.0)
+    assert start == pytest.approx(2 / 3)
+    assert length == pytest.approx(3.5 - 2 / 3)
+
+
+def test_opening_mirrored_run_has_the_same_length():
+    ratios = 10.0 ** np.array([1.0, -1.0, -1.0, -1.0, 2.0])
+    length, start = statistical.opening(ratios, 1.0)
+    assert start == pytest.approx(0.5)
+    assert length == pytest.approx(3 + 1 / 3 - 0.5)
+
+
+def test_opening_closed_and_open():
+    assert statistical.opening(np.full(4, 10.0), 1.0) == (0.0, 0.0)
+    assert statistical.opening(np.full(4, 0.1), 1.0) == (4.0, 0.0)
