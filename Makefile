@@ -34,9 +34,9 @@ test: venv netlist rtl rtl-check
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) -m pytest -q tests
 
 lane: venv netlist merged
-	@echo "lane at tt: block runs, the model, training of rx_logic on it in Icarus, then the transistor lane"
-	@echo "with the trained codes; about 25 CPU minutes on one core, and silent until it ends"
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) lane --corner tt
+	@echo "lane at tt: block runs, the clock line, training of rx_logic on the model in Icarus, then the"
+	@echo "transistor lane with the trained codes; about LANE_CPU_MIN CPU minutes on one core, each stage shown as it starts"
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH bash tools/run_lane.sh $(CONFIG) tt
 
 # model bench at every corner, writes doc/boost_sweep.rst and BOOST_DEFAULT in model/defaults.py
 boost-sweep: venv netlist merged

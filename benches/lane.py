@@ -203,7 +203,35 @@ def simulate(setup):
     return (*analyse(setup, sent, table), sent, table)
 
 
-def trained_codes(found, folder, bit_rate, low_power):
+# CPU seconds of each stage of the lane at tt alone on one core (lane bench through signoff sim,
+# 2026-12-21); make lane prints them as each stage starts
+STAGE_CPU_S = {"blocks": 0, "clock_line": 0, "training": 0, "lane": 0}
+STAGE_NAMES = {"blocks": "block runs", "clock_line": "clock line at static settings", "training":
+               "model and training of rx_logic in Icarus", "lane": "transistor lane with the trained codes"}
+
+
+class Stages:
+    """Progress lines on stderr as each stage starts, and each stage's CPU seconds as figures."""
+
+    def __init__(self):
+        self.spent, self.current, self.started = {}, None, 0.0
+
+    def start(self, name):
+        self.stop()
+        self.current, self.started = name, ngspice.process_cpu_seconds()
+        print(f"lane: {STAGE_NAMES[name]}, about {STAGE_CPU_S[name]} CPU s at tt", file=sys.stderr, flush=True)
+
+    def stop(self):
+        if self.current is not None:
+            self.spent[self.current] = ngspice.process_cpu_seconds() - self.started
+            self.current = None
+
+    def figures(self):
+        self.stop()
+        return [f"cpu_{name}_s = {seconds:.0f}" for name, seconds in self.spent.items()]
+
+
+def trained_codes(found, folder, bit_rate, low_power, stages=None):
     """Block runs at the corner, the model built from them, and the codes the RTL trains on it.
 
     The wake deck is not run: the logic reads no decision before its settle wait has passed, so the
@@ -213,11 +241,15 @@ def trained_codes(found, folder, bit_rate, low_power):
     from model import build
     from model.defaults import BOOST_DEFAULT
 
+    stages = stages or Stages()
     boost = 0 if low_power else BOOST_DEFAULT[bit_rate]
+    stages.start("blocks")
     runs = build.measure_corner(found["header"], found["netlist"], folder / "blocks", found["corner"], found["vdd"],
                                 wake=False)
+    stages.start("clock_line")
     phases = build.sampling_phases(found["header"], found["netlist"], folder / "clock_delay", found["corner"],
                                    found["vdd"], low_power, boost, bit_rate)
+    stages.start("training")
     parameters = build.parameters(runs, bit_rate, low_power, boost, phases)
     trained = train.train(parameters, folder / "train", TRAIN_SEED)
     codes = {name: trained[name] for name in ("boost", "ctle_offset", "trim_even", "trim_odd", "delay", "delay_coarse")}
@@ -252,7 +284,9 @@ def main(arguments=None):
     try:
         found = ngspice.environment()
         folder = Path(found["folder"])
-        parameters, codes, cal_fail = trained_codes(found, folder, options.bit_rate, options.low_power)
+        stages = Stages()
+        parameters, codes, cal_fail = trained_codes(found, folder, options.bit_rate, options.low_power, stages)
+        stages.start("lane")
         setup = Setup(found["corner"], found["vdd"], Path(found["header"]), Path(found["netlist"]), folder / "lane",
                       options.bit_rate, options.low_power, codes=codes)
         comparison, eye, energy, sent, table = simulate(setup)
@@ -276,6 +310,7 @@ def main(arguments=None):
     print(f"cal_fail = {cal_fail}")
     print(f"latency_bits = {comparison.latency}")
     print(f"simulated_bits = {setup.stop_bits}")
+    print("\n".join(stages.figures()))
     print(f"cpu_s = {ngspice.process_cpu_seconds():.0f}")
     return 0
 

@@ -46,7 +46,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - In lp_mode the clock path latency is unchanged, so the sample lands on a bit boundary at 1 Gb/s.
      - serious
      - lp_mode switches in a coarse delay of half a 1 Gb/s UI ahead of the 3-bit line.
-     - ``clock_delay`` bench in lp_mode at every corner (rows ``sampling_centre_lp`` and ``sampling_centre_lp_ends``), and the ``logic`` bench's search at 1 Gb/s (``low_power_eye_shifted``, seven of ten positions listed misses), and the ``lane_lp`` bench, the transistor lane at 1 Gb/s in lp_mode at tt with the codes trained on the model (row ``prbs_low_power``). Built. The trained 1 Gb/s lane samples 199 ps early, because the search's passing run ends at setting 31 (see ``signoff/pending``).
+     - ``clock_delay`` bench in lp_mode at every corner (rows ``sampling_centre_lp``, ``sampling_centre_lp_cold`` and ``sampling_centre_lp_hot``), and the ``logic`` bench's search at 1 Gb/s (``low_power_eye_shifted``, seven of ten positions listed misses), and the ``lane_lp`` bench, the transistor lane at 1 Gb/s in lp_mode at tt with the codes trained on the model (row ``prbs_low_power``). Built. The trained 1 Gb/s lane samples 199 ps early, because the search's passing run ends at setting 31 (see ``signoff/pending``).
    * - 8
      - In lp_mode, code 0 with halved tails gives about 1 dB of boost at 500 MHz, so the 1 Gb/s eye misses 0.6 UI.
      - serious
@@ -112,7 +112,7 @@ The first transistor lane and the revised plan were reviewed in the same way. Th
      - Through the channel the clock path's latency over the data path moves by 357 ps between ff and ss, while a 3-bit line spans 118 to 220 ps, so at tt the best code sampled 87 ps late and in lp_mode at ss 418 ps off the centre.
      - serious
      - A 2-bit coarse delay ahead of the fine line, so that the 32 settings form one monotonic delay longer than one 2 Gb/s UI.
-     - ``clock_delay`` bench at each corner's own temperature and at -40 and 125 C, both modes (rows ``sampling_centre``, ``sampling_centre_ends``, ``sampling_centre_lp``, ``sampling_centre_lp_ends``), with every setting held static on copies of the delay cell and the best setting confirmed through the channel. Built.
+     - ``clock_delay`` bench at each corner's own temperature and at -40 and 125 C, both modes (rows ``sampling_centre``, ``sampling_centre_cold``, ``sampling_centre_hot``, ``sampling_centre_lp``, ``sampling_centre_lp_cold``, ``sampling_centre_lp_hot``), with every setting held static on copies of the delay cell and the best setting confirmed through the channel. Built.
    * - 18
      - The data path's delay depends on the boost code, so a bench run at another boost than the lane's predicts the wrong sampling phase.
      - serious

@@ -106,7 +106,7 @@ def test_datasheet_of_a_small_run(tmp_path):
     assert "| eye_width_1g | eye width | UI | at least 0.6 | model | 0.88 | 0.55 |  | stretch, missed |" in text
     assert "| clock_phase | odd phase | ps | -25 to 25 | schematic | 24 (sample 2) | 3 |  | met |" in text
     assert "| errors | 0 | 2 |" in text
-    assert "| lane | 2 | 50 | 2024 | 30 |" in text
+    assert "| lane | 2 | 50 | 2024 | 45 |" in text
     assert "slip | pass | caught by spec:prbs_corners" in text
 
 

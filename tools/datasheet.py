@@ -20,12 +20,12 @@ LANE_FIGURES = (("errors", "errors"), ("bits", "bits"), ("ctle_eye_mv", "CTLE ey
                 ("trim_even", "trim_even"), ("trim_odd", "trim_odd"), ("delay_coarse", "delay_coarse"),
                 ("delay", "delay"), ("cal_fail", "cal_fail"), ("latency_bits", "latency (bits)"))
 
-# CPU budget of one CI run on 8 cores, in CPU minutes, as planned for each group of benches
-BUDGET = (("lane", ("lane",), 30), ("lane_lp, lane_fast", ("lane_lp", "lane_fast"), 20), ("offset", ("offset",), 60),
-          ("clock_lane", ("clock_lane",), 15), ("model", ("model",), 15), ("clock_delay", ("clock_delay",), 36))
-BUDGET_REST = 20
-BUDGET_FAULTS = 20
-BUDGET_TOTAL = 216
+# CPU budget of one CI run of at most 60 minutes on 8 cores, in CPU minutes, rebuilt from the measured runs
+BUDGET = (("lane", ("lane",), 45), ("lane_lp, lane_fast", ("lane_lp", "lane_fast"), 35), ("offset", ("offset",), 30),
+          ("clock_lane", ("clock_lane",), 25), ("clock_delay", ("clock_delay",), 35), ("model", ("model",), 18),
+          ("delay_change", ("delay_change",), 25), ("flow", ("flow",), 19))
+BUDGET_REST = 18
+BUDGET_TOTAL = 250
 
 PLOTS = (("channel_loss.png", "Loss of the channel model"),
          ("ctle_eye_tt.png", "Transistor eye at the CTLE output, lane at tt"),
@@ -342,9 +342,7 @@ def cpu(run, report):
     named = ", ".join(others) if others else "none"
     lines.append(f"| other command benches ({named}) and the deck benches | | {other_minutes:.0f}, decks print no CPU time "
                  f"| | {BUDGET_REST} |")
-    lines.append(f"| faults | | not printed | | {BUDGET_FAULTS} |")
-    lines.append(f"| total of the command benches | {sum(runs.values())} | {sum(spent.values()) / 60:.0f} | | "
-                 f"{BUDGET_TOTAL} |")
+    lines.append(f"| total | {sum(runs.values())} | {sum(spent.values()) / 60:.0f} and the decks | | {BUDGET_TOTAL} |")
     seconds = {check: check_items(report, check).get("seconds") for check in ("spec", "faults")}
     wall = ", ".join(f"{check} {value / 60:.0f} minutes" for check, value in seconds.items() if value is not None)
     return "\n".join(lines) + f"\n\nWall time of the sign-off checks in this run: {wall or 'not recorded'}."
