@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=tail}
-T {input pair, 1 mA near gm/id 10,\n32 um2 keeps offset sigma under 1 mV} 60 -60 0 0 0.2 0.2 {}
+T {input pair, 1 mA near gm/id 10,\n32 um2 for an offset sigma under 1.5 mV} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M2
 l=0.2u
 w=160u

@@ -46,6 +46,13 @@ def test_row_without_values_fails():
         datasheet.worst(row(high=1), [])
 
 
+def test_statistic_row_lands_in_its_corner_column():
+    entries = [("tt, sigma of 30 samples", 1.08), ("ss, sigma of 30 samples", 1.13)]
+    assert datasheet.corner_cell(row(high=1.5), entries, "tt") == "1.08"
+    assert datasheet.corner_cell(row(high=1.5), entries, "ss") == "1.13"
+    assert datasheet.corner_cell(row(high=1.5), entries, "ff") == ""
+
+
 def test_condition_is_written_short():
     assert datasheet.condition("ss temp=-40 sample 3") == "-40 C, sample 3"
     assert datasheet.condition("ff") == ""

@@ -139,7 +139,8 @@ def condition(where):
 
 
 def corner_cell(row, entries, corner):
-    found = [entry for entry in entries if entry[0].split()[0] == corner]
+    # a statistic row's place reads "tt, sigma of 30 samples"
+    found = [entry for entry in entries if entry[0].split()[0].rstrip(",") == corner]
     if not found:
         return ""
     where, value = worst(row, found)
