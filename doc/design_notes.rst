@@ -36,6 +36,37 @@ Bandwidth too low with the real CTLE load
 Keeper divider drew 20 uA in idle
    The keeper reference divider (R4 and R5) ran from vdd to vss whatever the state, so the data lane drew 20 uA with its tails off. An NMOS switch (4u/0.13u, about 150 ohm) now sits under R5, gated by the stage's enable pin, which is ``data_bias_en`` in the data lane and ``enable`` in the clock lane. In idle keep_ref rises to vdd, so the keeper is off as well. R5 was shortened from 34.5 to 34.2 um to take up the switch, and the input-stage common mode at LP-11 moved by under 0.1 mV (op bench, tt). The bias bench now prints the data lane's idle current (0.07 uA at tt, 1.5 uA at ss and 125 C, 0.04 uA at ff, bias bench on 2026-12-20), and the wake bench still settles in 104 to 108 ns.
 
+Input-stage offset held only by the 30 offset samples
+   Calibration shorts the CTLE inputs, so the input stage's own offset stays in every burst, and until now only offset_trimmed held it. A planted input pair with less than half its gate area therefore needed the 30 samples of the offset bench, about 3950 CPU s and 33 minutes of the faults check in CI. The stage now has a deck of its own (``input_offset``). It places rx_input_stage between the pads, the termination (on), the bias block and the CTLE (cal_en low, boost 0, offset code 16) as its load, with the pins held equal at 0.2 V through 50 ohm a leg. One DC sweep sets the source differential to -10, 0 and +10 mV. The gain is the stage's differential output over the pin differential across the two outer points, and the offset is the output at zero divided by that gain, so it is referred to the pins. The pin differential at zero (``pins_mv``) stayed under 5 nV in every run, because the termination's centre tap carries no DC current. Each corner and sample is one run.
+
+   Row input_offset holds the sigma of this signed offset over 30 samples at tt, ss and ff to at most 1.5 mV, the share of the 8 mV burst residual that is booked for the stage at a DC gain of at most one to the sampler. The budget books a sigma, so the row holds one, and the worst clean sample reaches 2.8 mV at ss.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - gain
+        - offset range (mV)
+        - sigma (mV)
+        - sigma with the planted pair (mV)
+      * - tt
+        - 1.155 to 1.191
+        - -2.70 to 2.01
+        - 1.08
+        - 3.18
+      * - ss
+        - 1.060 to 1.090
+        - -2.80 to 2.10
+        - 1.13
+        - 1.83
+      * - ff
+        - 1.205 to 1.247
+        - -2.42 to 1.81
+        - 0.99
+        - 3.88
+
+   The figures come from the input_offset bench at tt, ss and ff with 30 samples (2026-12-21), on this tree and on a copy with the planted pair. They are above the 0.8 mV of the bandwidth note, for which no run is recorded. The 90 runs took 228 CPU s clean and 211 CPU s with the planted pair, about 2.4 s a run, of which ngspice's own share is 0.7 to 1.0 s. The offset bench on the same copy at ff (nominal and samples 1 to 3), started together with that run, took 500 CPU s, about 125 s a run, and again gave 12.66 mV for offset_trimmed on sample 3. The planted pair is now aimed at input_offset, so the faults check no longer reruns offset_trimmed for it.
+
 CTLE
 ----
 
