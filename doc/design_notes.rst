@@ -151,7 +151,12 @@ Source and input nets unbalanced
    No coupling of a pair to another net now differs by more than 2.1 % of the pair's total. The largest left are inp to ibias and inn to offset0_b (1.1 fF each, one net on each side), and the supplies of the sources, where src_p has 1.0 fF more to vdd and src_n 1.3 fF more to vss. Before the change, src_p to deg_a and src_n to deg_c differed by 9.3 % of the total. The diffusion area on the nets of each pair is now equal (110.8 um2 on src_p and src_n, 17.4 um2 on inp and inn, against 100.2 and 110.8, 17.4 and 11.4 before). The total wiring capacitance rose from 1291.1 to 1312.3 fF, and the cell grew from 130.4 um to 134.8 um in width (15656 to 16185 um2). DRC, LVS and the antenna check pass. The boost bench has not been rerun on the balanced layout.
 
 Simulation time on the extracted CTLE
-   The whole sign-off run on the extracted CTLE took 68 minutes where the schematic took 46, and the lane, model and offset runs each grew by half or more. The extraction gives one transistor for each finger (281 against the schematic's 49) besides 434 capacitors, so ngspice evaluates about six times as many CTLE devices. This is not mended and stands in the pending list under ci_time.
+   The whole sign-off run on the extracted CTLE took 68 minutes where the schematic took 46, and the lane, model and offset runs each grew by half or more. The extraction gives one transistor for each finger (281 against the schematic's 49) besides 434 capacitors, so ngspice evaluates about six times as many CTLE devices.
+
+Parallel fingers merged
+   ``tools/merge_fingers.py`` reads the netlist that ``signoff extract`` writes and merges every set of fingers with the same model, gate, bulk, drain and source (in either order), w and l into one device with m. The junction areas and perimeters of the merged device are the mean of its fingers, with the source junction of a reversed finger counted on the merged drain, so the total junction capacitance is kept. The six dummies, whose terminals all sit on one net, carry no current and no charge and are dropped. ``make merged`` writes the result into ``build/merged``, and both configurations name it as the extracted netlist of rx_ctle, so LVS still matches it against the schematic (59 devices and 16 ports) and its 1312 fF of wiring is Magic's (``signoff run signoff/ctle.toml --only lvs,pex``, 2026-12-21). Because the configurations name that file, ``make merged`` extracts Magic's own netlist with the name left empty (``signoff extract -D merged=``).
+
+   The kit's mismatch model scales each draw by 1/sqrt(m w l), so a merged device keeps the fingers' combined sigma, but it takes one draw where the fingers took ten, and a seed now gives the CTLE other draws than before. On the offset bench's nominal run at tt the CPU fell from 151 to 65 s, and on the wake deck's two runs at tt from about 500 to 210 s (``signoff sim`` of both netlists started together, 2026-12-21). Every figure of those runs was the same except the trim reach at 25 C and 125 C, which moved by up to 0.63 mV, within the search's 1 mV resolution.
 
 Channel
 -------
@@ -548,6 +553,9 @@ Jitter wrapped around the UI
 
 Wake deck over the CPU aim
    The wake deck took 257 CPU seconds at tt, more than the model's whole aim of about 3 CPU minutes of block runs. The model runs it stopped at 400 ns, which gave the same 107 ns at tt for 131 CPU seconds.
+
+Left edge of an eye opening
+   ``opening()`` placed the left end of a passing run at the fraction of the step that the right end uses, counted from the wrong grid point, so a width or height could be off by up to one grid step (1 ps at 2 Gb/s, 0.25 mV). The left end now sits where log10 of the error ratio crosses the target between the last failing and the first passing point, and tests hold runs whose ends fall between grid points, in both orders. The search across the end of the UI that ``opening()`` also offered was never used and was removed.
 
 Logic flow
 ----------
