@@ -55,9 +55,14 @@ let supply = $supplyv
 let half = supply / 2
 let trips = vector(16)
 
-* threshold of each trim code by bisection
+* threshold of each trim code
 * The input is held 50 mV low until both samplers have decided once, because the threshold moves by a
 * fraction of a millivolt with the previous decisions.
+* From code 2 on, the search starts where the codes found so far place this one if each bit moves the
+* threshold by its own amount (code 5 from codes 4, 1 and 0). It walks out in doubling strides until
+* the decision flips and then bisects, so on a monotonic decision it ends in the same 0.094 mV cell as
+* a bisection of the whole window, mostly after two transients in place of seven.
+let runs = 0
 let code = 0
 while code < 16
   let level = supply * (code - 2 * floor(code / 2))
@@ -68,18 +73,37 @@ while code < 16
   alter vtrim2 dc = $&level
   let level = supply * floor(code / 8)
   alter vtrim3 dc = $&level
+
   if code = 0
     let low = -0.1
-    let high = 0.1
-    let steps = 11
+    let cells = 2048
+    let spacing = 0.2 / cells
   else
-    let high = trips[code - 1] + 0.001
-    let low = high - 0.012
-    let steps = 7
+    let low = trips[code - 1] + 0.001 - 0.012
+    let cells = 128
+    let spacing = 0.012 / cells
   end
-  let step = 0
-  while step < steps
-    let middle = (low + high) / 2
+  let below = 0
+  let above = cells
+  let probe = cells / 2
+  let stride = 0
+  if code > 1
+    let top = 2 + 2 * (code ge 4) + 4 * (code ge 8)
+    let guess = trips[top] + trips[code - top] - trips[0]
+    if code = top
+      let guess = 2 * trips[top / 2] - trips[0]
+    end
+    let probe = ceil((guess - low) / spacing)
+    let stride = 1
+    let outside = (probe lt 1) + (probe gt (cells - 1))
+    if outside > 0
+      let probe = cells / 2
+      let stride = 0
+    end
+  end
+
+  while above - below > 1
+    let middle = low + probe * spacing
     let level = 0.8 + middle / 2
     alter vcommonp dc = $&level
     let level = 0.8 - middle / 2
@@ -89,18 +113,27 @@ while code < 16
     set decisionv = $&decision
     setplot const
     destroy all
+    let runs = runs + 1
     if $decisionv > 0
-      let high = middle
+      let above = probe
+      let probe = probe - stride
     else
-      let low = middle
+      let below = probe
+      let probe = probe + stride
     end
-    let step = step + 1
+    let stride = 2 * stride
+    let outside = (probe le below) + (probe ge above)
+    if outside > 0
+      let stride = 0
+      let probe = floor((below + above) / 2)
+    end
   end
-  let trips[code] = (low + high) / 2
+  let trips[code] = low + (below + 0.5) * spacing
   let trip = 1000 * trips[code]
   echo "trip_code$&code = $&trip"
   let code = code + 1
 end
+echo "threshold_runs = $&runs"
 
 * the threshold falls as the code rises, reach is taken from the mid-code threshold
 let stepsizes = 1000 * (trips[0,14] - trips[1,15])
@@ -127,7 +160,9 @@ let level = 0.8 - trips[7] / 2
 alter vcommonn dc = $&level
 alter @vpatternp[pulse] = [ -2.5m 2.5m 1n 20p 20p 980p 2n ]
 alter @vpatternn[pulse] = [ -2.5m 2.5m 1n 20p 20p 980p 2n ]
-tran 2p 5.2n
+* steps of 10 ps move the resolve time by under 0.5 ps against 2 ps, but the kickback run below keeps
+* 2 ps, because its common-mode kick is a spike whose peak a coarser step misses by 1 mV
+tran 10p 5.2n
 meas tran resolve_rise trig v(clk) val=$&half rise=1 td=3.2n targ v(outp) val=$&half rise=1 td=3.2n
 meas tran resolve_fall trig v(clk) val=$&half rise=1 td=4.2n targ v(outp) val=$&half fall=1 td=4.2n
 meas tran sampler_current avg i(vsampler) from=1.2n to=5.2n

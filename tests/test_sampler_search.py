@@ -1,0 +1,121 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ngspice  # noqa: E402
+
+needs_ngspice = pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is part of the machine image")
+
+DECK = ROOT / "benches" / "sampler.sp"
+
+# stand-ins for the kit cells, and a sampler whose decision is its input less a known threshold
+STAND_INS = """
+.subckt sg13g2_inv_4 y a vdd vss
+by y vss v=v(vdd,vss)-v(a,vss)
+.ends
+.subckt sg13g2_dfrbpq_1 q reset d clock vdd vss
+rq q vss 1meg
+rreset reset vss 1meg
+rd d vss 1meg
+rclock clock vss 1meg
+.ends
+.subckt rppd a b bulk w=1u l=1u m=1 b=0
+r1 a b 1k
+.ends
+.subckt cap_cmim a b w=1u l=1u m=1
+c1 a b 10f
+.ends
+.subckt rx_sampler inp inn clk outp outn trim0 trim1 trim2 trim3 vdd vss
+bregn regn vss v=v(inp,inn)-({threshold})
+vregp regp vss 0
+routp outp vss 1meg
+routn outn vss 1meg
+rclk clk vss 1meg
+.ends
+"""
+
+
+def thresholds(first, weights):
+    """Threshold of every code of a trim whose bits lower it by their own weight."""
+    return [first - sum(weight for bit, weight in enumerate(weights) if code >> bit & 1) for code in range(16)]
+
+
+def bisection(trips):
+    """Trips and transient count of the plain bisection that the deck's search must reproduce."""
+    found, runs = [], 0
+    for code, trip in enumerate(trips):
+        if code == 0:
+            low, high, steps = -0.1, 0.1, 11
+        else:
+            high = found[-1] + 0.001
+            low, steps = high - 0.012, 7
+        for _ in range(steps):
+            middle = (low + high) / 2
+            if middle > trip:
+                high = middle
+            else:
+                low = middle
+            runs += 1
+        found.append((low + high) / 2)
+    return found, runs
+
+
+def search_only(trips):
+    """The deck up to its step and range figures, with the stand-ins and a threshold table."""
+    text = DECK.read_text()
+    end = text.index("* 5 mV either side of the code 7 threshold")
+    code = "+".join(f"{2 ** bit}*v(trim{bit},vss)" for bit in range(4))
+    table = " ".join(f"{code_value} {trip:.9g}" for code_value, trip in enumerate(trips))
+    threshold = f"pwl(({code})/1.2, {', '.join(table.split())})"
+    lines = [".param vdd=1.2", STAND_INS.replace("{threshold}", threshold)]
+    return text[:end].replace("\n", "\n" + "\n".join(lines) + "\n", 1) + ".endc\n.end\n"
+
+
+# the deck echoes six digits, which is far finer than one 0.094 mV cell
+def run_search(tmp_path, trips):
+    log = ngspice.run(search_only(trips), tmp_path, "sampler")
+    names = [f"trip_code{code}" for code in range(16)] + ["offset_step_mv", "trim_range_mv", "threshold_runs"]
+    return ngspice.values(log, names)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("weights", [(0.0035, 0.007, 0.014, 0.028), (0.0034, 0.0071, 0.0138, 0.0291)])
+def test_search_lands_in_the_bisection_cells(tmp_path, weights):
+    trips = thresholds(0.0257, weights)
+    expected, bisection_runs = bisection(trips)
+    found = run_search(tmp_path, trips)
+    for code in range(16):
+        assert found[f"trip_code{code}"] == pytest.approx(1000 * expected[code], abs=1e-3)
+    assert bisection_runs == 116
+    assert found["threshold_runs"] <= 64
+
+
+@needs_ngspice
+def test_search_follows_an_uneven_trim(tmp_path):
+    # code 8 lands 2.5 mV past the extrapolated threshold, so the search must walk out and back
+    trips = thresholds(0.0301, (0.0036, 0.0072, 0.0141, 0.0308))
+    expected, _ = bisection(trips)
+    found = run_search(tmp_path, trips)
+    for code in range(16):
+        assert found[f"trip_code{code}"] == pytest.approx(1000 * expected[code], abs=1e-3)
+    steps = [1000 * (expected[code] - expected[code + 1]) for code in range(15)]
+    assert found["offset_step_mv"] == pytest.approx(min(steps), abs=1e-3)
+    middle = (expected[7] + expected[8]) / 2
+    reach = 1000 * min(expected[0] - middle, middle - expected[15])
+    assert found["trim_range_mv"] == pytest.approx(reach, abs=1e-3)
+
+
+@needs_ngspice
+def test_threshold_outside_the_window_ends_at_its_edge(tmp_path):
+    # a trim that stops working at code 5 leaves every later threshold above its window
+    trips = thresholds(0.02, (0.004, 0.008, -0.02, 0.0))
+    expected, _ = bisection(trips)
+    found = run_search(tmp_path, trips)
+    for code in range(16):
+        assert found[f"trip_code{code}"] == pytest.approx(1000 * expected[code], abs=1e-3)
+    assert found["threshold_runs"] <= 2 * 116
