@@ -304,6 +304,9 @@ Cost of a delay cell copy (open)
 Slow drift of the loaded settings after the clock starts (open)
    In a cell run of 20 ns at tt (2026-12-20) the increment of setting 31 grew by 14 ps between 8.6 and 19.6 ns and was still growing by 0.8 ps a period, while settings 0 to 7 moved by at most 2.3 ps. At ss and 125 C setting 31 moved by 9.8 ps between 9.1 and 19.1 ns. Steps between neighbouring settings moved by at most 1.2 ps after 7 ns, so the cell runs are measured from 7 ns (2 Gb/s) and 8 ns (1 Gb/s) on. The phases of the high settings therefore read several ps early against a clock that has run for a long time, as in every bench that starts the clock at time zero. The cause has not been found. In a run with settings 0 and 31 only, the converter's coupled input settled with a time constant near 2 ns, and the bias node of the setting 31 copy moved by 8 mV between 2 and 9 ns.
 
+Floating plates of the unselected delay loads (open)
+   Each delay load is a cap_cmim from a starved node to an NMOS switch, and while the switch is off the capacitor's lower plate floats. The node's swing, coupled through the capacitor, raises the plate's mean level over the first periods, and the level then relaxes only through the bench's node shunts and the switch's leakage. In 40 ns runs of the clock_lane deck on ss sample 6 (2026-12-21) the plate of the unselected coarse bit 0 load of stage 3 averaged 237 mV at 15 ns and 284 mV at 39 ns. A start from other flop states, with the loads already off at t = 0, put it at 527 mV and 502 mV, and the plates of the unselected fine loads of stage 1 differed as much. From the first start the odd phase error stayed within 8.23 to 8.29 ps from 14 ns on, and from the second it fell from 9.43 ps at 17 ns to 9.08 ps at 39 ns. The clock_lane figures therefore depend on how the line starts (see CI run time). A switch that holds the plate at a rail while its load is off would remove the dependence, and has not been built. Whether the plates also cause the drift of setting 31 above was not checked.
+
 Settling of the channel run
    In channel runs of 25 ns at 2 Gb/s and 32 ns at 1 Gb/s at setting 0 (tt at 25 C and ss at -40 C, 2026-12-20), the clock reached clk at 5.7 to 6.6 ns. The rising edge of clk came within 0.5 ps of its final phase from 11 ns on at 2 Gb/s and from 14 ns on at 1 Gb/s, apart from a wander of up to 2 ps with the data pattern at tt and 2 Gb/s. The channel runs settle for 11 and 14 ns and then measure 4 and 3 periods.
 
@@ -579,6 +582,61 @@ Offset bench CPU
 
 Sampler bench CPU
    The sampler bench bisects the threshold of every trim code, 116 transients of 2 ns, each with its own operating point. With ``option noopiter`` its deck at ss and -40 C printed every figure as before (offset step 3.453 mV, trim range 26.04 mV, resolve 389.1 ps, kickback 1.172 mV) for 431 in place of 544 CPU s, the two run side by side.
+
+Sampler threshold search
+   The bisection took 11 transients for code 0 and 7 for each later code. From code 2 on, the search now starts at the threshold that the codes already found give if each bit moves the threshold by its own amount (code 5 from codes 4, 1 and 0). It walks out from there in strides of 1, 2, 4 and more cells until the decision flips, and then bisects. The window and the cells (0.098 mV for code 0, 0.094 mV after it) are the bisection's, so a decision that rises monotonically with the input gives the same thresholds from fewer transients. A prediction outside the window falls back to a bisection, and a trim far from binary weights costs up to about twice the bisection's transients. Only the number of transients depends on how the trim is built.
+
+   The resolve run had no maximum step, so ngspice capped its step at the 2 ps print step, and it cost about 50 CPU s. It now runs at a 10 ps step, which moved the resolve time by 0.41 to 0.52 ps and the mean current by up to 0.19 uA. At a 5 ps step the kickback run gave a common-mode kick of 24.15 mV against 25.09 mV at ss and -40 C, so that run keeps 2 ps.
+
+   The runs below were made on the sampler bench's deck with the kit's corner models (2026-12-21), two at a time, and the CPU times and resolve times are given old / new. Only at ss and -40 C were the old and new deck started together. All 16 thresholds, and with them the step and range, came out the same in every pair, and so did the kickback, the clock charge and the input capacitance.
+
+   =========  =========  ==========  =========  ==========  ===============  =============
+   corner     CPU s      transients  step (mV)  range (mV)  resolve (ps)     kickback (mV)
+   =========  =========  ==========  =========  ==========  ===============  =============
+   ss, -40 C  368 / 175  116 / 52    3.453      26.04       389.12 / 388.72  1.172
+   ss, 125 C  383 / 207  116 / 50    4.297      32.74       336.29 / 335.88  1.079
+   tt, 25 C   416 / 181  116 / 54    5.234      39.96       257.72 / 257.26  1.588
+   tt, -40 C  379 / 192  116 / 48    4.859      36.73       274.56 / 274.04  1.664
+   ff, -40 C  443 / 262  116 / 58    6.078      46.48       200.43 / 199.94  2.231
+   =========  =========  ==========  =========  ==========  ===============  =============
+
+Operating point of the clock_lane bench (not kept)
+   Dynamic gmin stepping takes about 2000 Newton iterations for the operating point of a clock_lane sample, 36 of 100 CPU s on tt sample 1, against 4356 iterations for the whole 18 ns transient. Source stepping (``noopiter gminsteps=0``) took 323 to 967 iterations (7 to 18 CPU s) in operating-point runs of the deck on all 30 samples at tt, ss and ff. In pairs started together on ss samples 1 to 3 a sample cost 61, 55 and 55 CPU s in place of 87, 71 and 73.
+
+   The two methods leave the demux flops, the retiming flops of the delay line and the even sampler's latch in different states at t = 0. The clock rewrites the retiming flops within a few periods, but the floating plates of the unselected delay loads start at other levels and relax over far longer (Clock path, floating plates of the unselected delay loads), and the odd phase error follows them. On ss sample 6 it read 8.30 ps with gmin stepping and 9.46 ps with source stepping, and in 40 ns runs the second was still 0.8 ps above the first at 39 ns. Four of the ten ss samples moved by more than 0.3 ps, so the bench keeps gmin stepping. Its figures depend on how the delay line starts, by up to 1.2 ps at ss.
+
+   The figures below are phase_offset_ps from the clock_lane deck (2026-12-21). The gmin-stepping runs were made on the deck as it is, and the source-stepping runs through ``signoff sim`` at ss (ten samples) and at tt and ff (three samples each), which gave the same figures as the paired runs on ss samples 1 to 3.
+
+   ======  ======  ==================  ====================
+   corner  sample  gmin stepping (ps)  source stepping (ps)
+   ======  ======  ==================  ====================
+   ss      1       6.61                6.91
+   ss      2       4.37                4.31
+   ss      3       -3.13               -3.13
+   ss      4       5.78                5.82
+   ss      5       2.82                3.14
+   ss      6       8.30                9.46
+   ss      7       7.12                7.20
+   ss      8       -11.73              -11.37
+   ss      9       6.45                6.86
+   ss      10      7.18                7.07
+   tt      1       10.52               10.54
+   tt      2       3.81                3.73
+   tt      3       -12.62              -12.66
+   ff      1       11.95               11.97
+   ff      2       3.80                3.73
+   ff      3       -10.72              -10.56
+   ======  ======  ==================  ====================
+
+   ``noopiter`` with gmin stepping gave the same operating point to every printed digit on tt sample 1, for 100 iterations (about 1.5 %) less. A gmin factor of 100 in place of 10 left the flops in other states again, and took 3235 iterations on tt sample 1.
+
+Time step of the clock_lane bench (not kept)
+   The deck runs at its 20 ps step cap almost everywhere (62 time points a ns on tt sample 1, none rejected), and each of the transmitter's four PWL corners a ns adds steps of 2, 4, 8 and 16 ps. Device evaluation takes 89 % of the CPU time, and the demux holds 694 of the deck's 1213 transistors, so the cost follows the time points and the iterations at each. Two changes were run on tt sample 1 (2026-12-21), each beside the unchanged deck.
+
+   - A 40 ps step cap cut the time points from 1129 to 777 but not the CPU time (82 against 86 s), because each step took more iterations, and the phase error moved from 10.52 to 6.30 ps.
+   - A transmitter built from B sources with the same PWL legs sets no breakpoints. It cut the time points to 911 and the transient's CPU time by 18 %, but the phase error moved from 10.52 to 11.08 ps.
+
+   Without a maximum step ngspice caps the step at the 2 ps print step, which is the likely reason why the run without the 20 ps limit under "Cost of a clock_lane sample" was slow.
 
 Order of the rows
    signoff started the benches in the order of the rows, and the project's delay_change bench, whose rows came after the wake and sampler rows, started last and ended the spec check 11 minutes after every other bench. Its rows now come first among the project's rows, then the sampler's.

@@ -97,7 +97,7 @@ def test_search_lands_in_the_bisection_cells(tmp_path, weights):
 
 @needs_ngspice
 def test_search_follows_an_uneven_trim(tmp_path):
-    # code 8 lands 2.5 mV past the extrapolated threshold, so the search must walk out and back
+    # code 8 lands 2.6 mV past its predicted threshold, so the search must walk out and back
     trips = thresholds(0.0301, (0.0036, 0.0072, 0.0141, 0.0308))
     expected, _ = bisection(trips)
     found = run_search(tmp_path, trips)
@@ -112,7 +112,7 @@ def test_search_follows_an_uneven_trim(tmp_path):
 
 @needs_ngspice
 def test_threshold_outside_the_window_ends_at_its_edge(tmp_path):
-    # a trim that stops working at code 5 leaves every later threshold above its window
+    # bit 2 moves the wrong way, which puts code 4 and others above their windows
     trips = thresholds(0.02, (0.004, 0.008, -0.02, 0.0))
     expected, _ = bisection(trips)
     found = run_search(tmp_path, trips)
