@@ -588,7 +588,7 @@ Sampler threshold search
 
    The resolve run had no maximum step, so ngspice capped its step at the 2 ps print step, and it cost about 50 CPU s. It now runs at a 10 ps step, which moved the resolve time by 0.41 to 0.52 ps and the mean current by up to 0.19 uA. At a 5 ps step the kickback run gave a common-mode kick of 24.15 mV against 25.09 mV at ss and -40 C, so that run keeps 2 ps.
 
-   The runs below were made on the sampler bench's deck with the kit's corner models (2026-12-21), two at a time, and the CPU times and resolve times are given old / new. Only at ss and -40 C were the old and new deck started together. All 16 thresholds, and with them the step and range, came out the same in every pair, and so did the kickback, the clock charge and the input capacitance.
+   The runs below were made on the sampler bench's deck with the kit's corner models (2026-12-21), two at a time, and the CPU times and resolve times are given old / new. Only at ss and -40 C were the old and new deck started together. All 16 thresholds, and with them the step and range, came out the same in every pair, and so did the kickback, the clock charge and the input capacitance. The changed bench through ``signoff sim`` at ff printed the same figures as its run below.
 
    =========  =========  ==========  =========  ==========  ===============  =============
    corner     CPU s      transients  step (mV)  range (mV)  resolve (ps)     kickback (mV)
