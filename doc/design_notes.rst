@@ -158,6 +158,9 @@ Parallel fingers merged
 
    The kit's mismatch model scales each draw by 1/sqrt(m w l), so a merged device keeps the fingers' combined sigma, but it takes one draw where the fingers took ten, and a seed now gives the CTLE other draws than before. On the offset bench's nominal run at tt the CPU fell from 151 to 65 s, and on the wake deck's two runs at tt from about 500 to 210 s (``signoff sim`` of both netlists started together, 2026-12-21). Every figure of those runs was the same except the trim reach at 25 C and 125 C, which moved by up to 0.63 mV, within the search's 1 mV resolution.
 
+Layout faults refused by the extraction
+   With the merged netlist in both configurations, the first CI run of the change (clean clone of commit 7f8e0d3, 2026-12-21) could not build the CTLE's planted layout faults. ``signoff extract`` matches the layout against the schematic before it writes a netlist, and writes nothing for a layout that does not match, so ``make merged`` stopped in the copies with the missing via and with the degeneration capacitor drawn at a tenth of its side, and signoff counted both builds as no catch. Both faults now run in ``signoff/ctle.toml`` with ``make merged`` as their command, which must print the extraction's mismatch. A slip in the drawn CTLE therefore cannot reach a row of the model, and the circuit fault on ``eye_width_1g`` moved to the wire loads between the input stage and the CTLE in ``spice/rx_data_lane.spice``, typed in pF. On a patched copy the model bench at tt gave 0 UI at 1 Gb/s. Two other slips were tried there first. The degeneration resistors R2 and R5 typed at a tenth of their length in the layout script were refused by the extraction too, because LVS compares the resistors' w and l. The input stage's load resistors typed at a tenth of their width stopped the model bench itself (the pulse at the sampler inputs came out inverted), which is no catch.
+
 Channel
 -------
 

@@ -15,7 +15,7 @@ The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both sam
 
 ## Results
 
-Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit 2e20a7a (2026-12-21, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF OPEN with every failure on `signoff/pending`), from whose results `make datasheet` built `doc/datasheet.md`.
+Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit 2e20a7a (2026-12-21, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF OPEN with every failure on `signoff/pending`), from whose results `make datasheet` built `doc/datasheet.md`.
 
 | row | figure | limit | kind | tt | ss | ff | run |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Two commands do all set-up on a fresh machine (system packages, a Python venv in
 
 | command | what it does |
 |---|---|
-| `bash tools/setup.sh && make lane` | the whole lane at the typical corner: block runs, the model, training of the real logic on it in Icarus, then the transistor lane with the trained codes, printing errors, bits compared, CTLE eye height, energy per bit, model error, sampling error and the codes. It takes about 25 minutes of one CPU, says so before it starts, and prints nothing more until it ends |
+| `bash tools/setup.sh && make lane` | the whole lane at the typical corner: block runs, the model, training of the real logic on it in Icarus, then the transistor lane with the trained codes, printing errors, bits compared, CTLE eye height, energy per bit, model error, sampling error and the codes. It takes about LANE_CPU_MIN minutes of one CPU and prints each stage with its expected CPU time as it starts |
 | `bash tools/setup.sh && make test` | the project's tests: synthesis of the logic, its Icarus self-checks and the pytest suite (channel against scikit-rf, transmitter, bit comparison, eye, energy, clock-delay, clock-lane, delay-change, offset and flow-report measurements, the lane's rate rules, the statistical and bit-level models, training, the datasheet) |
 
 `make signoff` runs the whole sign-off, as CI does in `.ci/run`. A single bench at one corner runs with `signoff sim signoff/snapwakerx.toml BENCH --corner tt`. Other targets:
@@ -95,6 +95,7 @@ Two commands do all set-up on a fresh machine (system packages, a Python venv in
 | `make boost-sweep` | the model at tt, ss and ff for every boost code, which sets the boost defaults and writes `doc/boost_sweep.rst` (about 40 CPU minutes) |
 | `make crossed` | the block benches at four corner crossings outside CI, written to `doc/crossed_corners.rst` (several CPU hours) |
 | `make layout` | the CTLE's GDS from `layout/rx_ctle.tcl`, in `build/layout` |
+| `make merged` | Magic's netlist of the CTLE from `signoff extract` with its parallel fingers merged (`tools/merge_fingers.py`), in `build/merged`, which both configurations simulate |
 | `make antenna`, `make balance` | the kit's antenna deck on the CTLE, and its differential nets' extracted capacitance (`tools/net_caps.py`) |
 | `make layout-plot` | `doc/img/rx_ctle_layout.png` from the GDS |
 | `make flow`, `make flow-plot` | `rx_logic` through the stock OpenROAD flow for ihp-sg13g2 at the slow and fast corners into `build/flow` (about 15 minutes on two threads), and `doc/img/rx_logic_layout.png` from its GDS |
@@ -142,7 +143,7 @@ The levels above the leaves (`spice/rx_data_lane.spice`, `spice/rx_clock_lane.sp
 
 `rx_ctle` with its offset DAC and calibration gate is drawn by `layout/rx_ctle.tcl`, a Magic script that places the kit's device generators and draws every wire at computed coordinates (`make layout`, 16185 um2). The tail sources, the input pair and the fold sinks are placed ABBA, the pair in n-wells on its own sources with dummies at the well ends and a substrate guard ring. The degeneration network and the MIM capacitor sit on the centre line, and the loads, lp switches, cascodes and DAC halves are mirrored about it. vdd runs on Metal5 and vss on TopMetal1. The lp switch M14 across R5 has an always-off copy (M24) across R2, so that both source nodes carry the same junction and wiring.
 
-`signoff/ctle.toml` (kind analog) checks the CTLE for DRC in the kit's KLayout deck and for LVS, extracts its capacitance and holds its boost at code 3 on the extracted netlist, between its own input stage and samplers. Its layout fault erases one via of the outp riser, which LVS catches. The models configuration gives `rx_ctle` the same layout, so every bench of `signoff/snapwakerx.toml` simulates the extracted CTLE. Two checks of the project's own run in CI after the layout: the kit's antenna deck (`make antenna`), which the sign-off does not run, and the balance of the differential nets, each pair within 3 % in extracted capacitance (`make balance`).
+`signoff/ctle.toml` (kind analog) checks the CTLE for DRC in the kit's KLayout deck and for LVS, extracts its capacitance and holds its boost at code 3 on the extracted netlist, between its own input stage and samplers. Its layout fault erases one via of the outp riser, which LVS catches. Magic's extraction gives one transistor a finger (281 against the schematic's 49), so `make merged` merges the parallel fingers of each device into one with m (`tools/merge_fingers.py`, junction areas kept, the six dummies whose terminals share one net dropped), and both configurations name that netlist as the CTLE's extraction. LVS matches it against the schematic (59 devices), and its wiring capacitance is Magic's. The models configuration gives `rx_ctle` the same layout and netlist, so every bench of `signoff/snapwakerx.toml` simulates the extracted CTLE. Two checks of the project's own run in CI after the layout: the kit's antenna deck (`make antenna`), which the sign-off does not run, and the balance of the differential nets, each pair within 3 % in extracted capacitance (`make balance`).
 
 The CTLE had no wire loads of its own, and its routing is now in the extracted netlist. The wire loads that remain in `spice/rx_data_lane.spice` and the bench decks are the wires between blocks: pads to termination and input stage (30 fF), input stage to CTLE (10 fF), CTLE to both samplers (20 fF), sampler outputs to the demultiplexer and the clocks across the samplers.
 
