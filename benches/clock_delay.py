@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 from lane import BIAS_CURRENT, PORTS, SEED, STDCELLS  # noqa: E402
+from model import channel as channel_model  # noqa: E402
 from model.defaults import BOOST_DEFAULT, CTLE_OFFSET_MID, TRIM_MID  # noqa: E402
 from transmitter import Transmitter, prbs7, source_lines  # noqa: E402
 
@@ -27,21 +28,31 @@ SETTINGS = 32
 FINE_CODES = 8
 TAPS = SETTINGS // FINE_CODES
 
-# Settings of the delay cell runs, one copy of the cell each, with setting 0 first. Each copy costs
-# about a quarter of a channel run, so only the fine line at tap 0 and the ends of every tap are
-# run, and in lp_mode only the tap ends, as compose() needs.
+# Settings of the cell runs, one clock lane each, with setting 0 first. The step rows need the fine line
+# at tap 0 and every carry. Training needs only the phases, so the lane and model benches measure the
+# fine line and the last tap, and lp_mode, where no step row binds, adds only fine code 4 to the ends of
+# the first and last tap. Against all 14 settings measured at ss, the composed phases then lie within
+# 1.5 ps (training) and 2.5 ps (lp_mode).
 CELL_SETTINGS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 15, 16, 23, 24, 31)
-LP_CELL_SETTINGS = (0, 7, 8, 15, 16, 23, 24, 31)
+TRAINING_SETTINGS = (0, 1, 2, 3, 4, 5, 6, 7, 24, 31)
+LP_CELL_SETTINGS = (0, 4, 7, 24, 31)
 
 # The cell runs need no channel, but the loaded settings keep drifting for tens of ns after the clock
 # starts. Steps between neighbouring settings move by at most 1.2 ps after 7 ns, while setting 31 still
-# grows by 0.8 ps a period at 20 ns (see the design notes). The channel runs wait out the 4.3 ns flight,
-# and the edge of setting 0 then holds within 0.5 ps from 11 ns at 2 Gb/s and 14 ns at 1 Gb/s on.
+# grows by 0.8 ps a period at 20 ns (see the design notes).
 CELL_SETTLE_TIME = {False: 7e-9, True: 8e-9}
 CELL_PERIODS = 2
-CHANNEL_FLIGHT = 4.3e-9
-CHANNEL_SETTLE_TIME = {False: 11e-9, True: 14e-9}
+
+# Channel runs are timed from the flight of the channel model's lines, 4.15 ns on the nominal channel.
+# After it the edge of setting 0 holds within 0.5 ps from 6.85 ns (2 Gb/s) and 9.85 ns (1 Gb/s) on.
+CHANNEL_SETTLE_TIME = {False: 6.85e-9, True: 9.85e-9}
 CHANNEL_PERIODS = {False: 4, True: 3}
+
+# CTLE crossings count from 1 ns after the flight, once the data has passed the front end. Each one must
+# lie within a tenth of a UI of the mean of its own direction. On the nominal channel the pattern's ISI
+# spreads them by up to 0.03 UI at tt, ss and ff.
+CROSSING_DELAY = 1e-9
+CROSSING_SPREAD = 0.1
 
 # Against a 5 ps cap every phase reads about 3 ps late and the steps agree within 0.5 ps.
 MAX_STEP = 20e-12
@@ -80,13 +91,21 @@ class Mode:
     def cell_settings(self):
         return LP_CELL_SETTINGS if self.low_power else CELL_SETTINGS
 
+    @property
+    def training_settings(self):
+        return LP_CELL_SETTINGS if self.low_power else TRAINING_SETTINGS
+
 
 @dataclass(frozen=True)
 class Window:
-    """A run that settles for settle seconds and is then measured over a whole number of clock periods."""
+    """A run that settles for settle seconds and is then measured over a whole number of clock periods.
+
+    CTLE crossings are taken from crossings_from on.
+    """
     mode: Mode
     settle: float
     periods: int
+    crossings_from: float = 0.0
 
     @property
     def start(self):
@@ -97,14 +116,47 @@ class Window:
         return self.settle + self.periods * self.mode.period
 
 
+def channel_flight(lines=None):
+    """Flight time of the channel model's lines, which is also that of the ladder generated from them."""
+    flight = float(sum(line.delay for line in (channel_model.CHANNEL if lines is None else lines)))
+    if not flight > 0:
+        raise MeasureError(f"the channel's flight of {flight} s is not positive")
+    return flight
+
+
+def channel_window(mode, flight):
+    return Window(mode, flight + CHANNEL_SETTLE_TIME[mode.low_power], CHANNEL_PERIODS[mode.low_power],
+                  flight + CROSSING_DELAY)
+
+
 def centre_distance(phase, unit):
     """Distance of a sampling phase from the eye centre, half a UI after the mean crossing."""
     return float(np.abs(np.mod(phase, unit) - unit / 2))
 
 
+def settled_crossing(time, values, unit, start):
+    """Mean zero crossing modulo one UI after start, of crossings that lie near the mean of their direction.
+
+    Rising and falling crossings are averaged on their own, because a residual offset moves them apart,
+    and the two means are averaged.
+    """
+    means = []
+    for direction, name in ((+1, "rising"), (-1, "falling")):
+        found = measure.crossings(time, values, 0.0, direction)
+        found = found[found >= start]
+        mean = measure.mean_phase(found, unit, least=2)
+        spread = np.abs(np.mod(found - mean + unit / 2, unit) - unit / 2)
+        if spread.max() > CROSSING_SPREAD * unit:
+            worst = found[np.argmax(spread)]
+            raise MeasureError(f"the {name} CTLE crossing at {worst * 1e9:.3f} ns lies {spread.max() * 1e12:.1f} ps "
+                               f"from the mean of its direction, so the data has not settled")
+        means.append(mean)
+    return measure.mean_phase(np.array(means), unit)
+
+
 def crossing_phase(table, window):
-    """Mean zero crossing of the CTLE output modulo one UI, from the data's arrival on."""
-    return measure.mean_crossing(table["time"], table["ctle"], window.mode.unit_interval, CHANNEL_FLIGHT)
+    """Mean CTLE crossing modulo one UI, from the window's first settled crossing on."""
+    return settled_crossing(table["time"], table["ctle"], window.mode.unit_interval, window.crossings_from)
 
 
 def steady_edges(table, name, vdd, window, direction=+1):
@@ -177,25 +229,32 @@ def unwrap(settings, phases, unit):
 def compose(measured):
     """Phases of all 32 settings from those measured, keyed by setting.
 
-    Every tap must be measured at fine codes 0 and 7. A fine code that was not measured at its own tap
-    takes the shape of the fine line at tap 0 (straight where tap 0 was not measured either), scaled to
-    that tap's own range from fine code 0 to 7.
+    The first and last tap must be measured at fine codes 0 and 7, and every other tap at both or at
+    neither. A tap that was not measured takes its base and its range from 0 to 7 by linear interpolation
+    between the measured taps on either side. A fine code that was not measured at its own tap takes the
+    shape of the fine line at tap 0, straight between the fine codes measured there, scaled to the tap's range.
     """
+    ends = {}
     for tap in range(TAPS):
-        for fine in (0, FINE_CODES - 1):
-            if FINE_CODES * tap + fine not in measured:
-                raise MeasureError(f"setting {FINE_CODES * tap + fine} was not measured")
+        base, top = FINE_CODES * tap, FINE_CODES * tap + FINE_CODES - 1
+        if base in measured and top in measured:
+            ends[tap] = (measured[base], measured[top] - measured[base])
+        elif base in measured or top in measured or tap in (0, TAPS - 1):
+            raise MeasureError(f"setting {top if base in measured else base} was not measured")
+    known = sorted(ends)
+    bases = np.interp(range(TAPS), known, [ends[tap][0] for tap in known])
+    ranges = np.interp(range(TAPS), known, [ends[tap][1] for tap in known])
+
     span = measured[FINE_CODES - 1] - measured[0]
     if not span > 0:
         raise MeasureError("the fine line at tap 0 does not rise")
-    shape = [(measured[fine] - measured[0]) / span if fine in measured else fine / (FINE_CODES - 1)
-             for fine in range(FINE_CODES)]
+    fines = [fine for fine in range(FINE_CODES) if fine in measured]
+    shape = np.interp(range(FINE_CODES), fines, [(measured[fine] - measured[0]) / span for fine in fines])
     phases = []
     for tap in range(TAPS):
-        base, top = measured[FINE_CODES * tap], measured[FINE_CODES * tap + FINE_CODES - 1]
         for fine in range(FINE_CODES):
             setting = FINE_CODES * tap + fine
-            phases.append(measured.get(setting, base + shape[fine] * (top - base)))
+            phases.append(measured.get(setting, bases[tap] + shape[fine] * ranges[tap]))
     return np.array(phases)
 
 
@@ -235,94 +294,75 @@ def includes(environment, cells):
     return lines
 
 
-def cell_deck(mode, window, environment, settings):
-    """One rx_clock_delay a setting, all fed by the edges of one real clock path driven at the pins."""
-    if not settings or settings[0] != 0:
-        raise MeasureError("the cell run must hold setting 0 first")
+def cell_deck(mode, window, environment, setting):
+    """The clock lane from its pins to a fixed load at one static setting, with its own bias and bench current."""
     transmitter = Transmitter(bit_rate=mode.bit_rate)
-    lines = [f"clock delay cell {environment['corner']} {'lp_mode' if mode.low_power else 'normal'}"]
+    clock_count = int(round(window.stop_time * mode.bit_rate)) + 2
+    lines = [f"clock delay cell {environment['corner']} {'lp_mode' if mode.low_power else 'normal'} setting {setting}"]
     lines += includes(environment, CELL_RUN_CELLS)
+    lines.append(f'.include "{ROOT / CLOCK_LANE}"')
 
-    lines += ["", "* supply and bench bias", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}",
+    lines += ["", "* supply, bench bias and static levels", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}",
               "venable enable 0 {vdd}", "vdata_bias_en data_bias_en 0 {vdd}",
               f"vlp_mode lp_mode 0 {{vdd*{int(mode.low_power)}}}",
-              "xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias"]
+              "xbias ibias enable data_bias_en lp_mode vdd vdd ib_in ib_limiter ib_delay vdd 0 rx_bias"]
 
-    # The clock reaches the pins without the channel, so the converter's edges are sharper than in
-    # the lane. They move every copy alike, and the channel run gives the absolute phase.
-    lines += ["", "* clock path from its pins to the converter"]
-    clock_count = int(round(window.stop_time * mode.bit_rate)) + 2
+    # The pins see no channel, so the converter's edges are sharper than in the lane. That moves every
+    # setting alike, and the channel run gives the absolute phase. The fixed load stands for the samplers
+    # and the demux and delays every setting alike too.
+    lines += ["", "* clock lane from its pins"]
     lines += source_lines("tx_clock", "cp", "cn", transmitter.clock_legs(clock_count, balanced=True))
-    lines += ["xpad_cp cp vdd 0 rx_pad", "xpad_cn cn vdd 0 rx_pad", "xterm cp cn enable 0 rx_term",
-              "xinput cp cn stage_p stage_n ib_in_clk enable vdd 0 rx_input_stage",
-              "xlimiter stage_p stage_n limit_p limit_n ib_limiter vdd 0 rx_cml_limiter",
-              "xconvert limit_p limit_n cmos_p cmos_n vdd 0 rx_cml2cmos",
-              "xwire_cp cp 0 cparasitic c=30f", "xwire_cn cn 0 cparasitic c=30f",
-              "xwire_stage_p stage_p 0 cparasitic c=10f", "xwire_stage_n stage_n 0 cparasitic c=10f",
-              "xwire_limit_p limit_p 0 cparasitic c=10f", "xwire_limit_n limit_n 0 cparasitic c=10f",
-              "xwire_cmos_p cmos_p 0 cparasitic c=10f", "xwire_cmos_n cmos_n 0 cparasitic c=10f"]
+    lines += [f"xclock cp cn clk clkb enable ib_in ib_limiter ib_delay {code_pins(setting)} lp_mode vdd 0 rx_clock_lane",
+              f"xload_clk clk 0 cparasitic c={CELL_LOAD:g}", f"xload_clkb clkb 0 cparasitic c={CELL_LOAD:g}"]
 
-    # Copy 0 hangs on the converter and on rx_bias as in the lane. Every other copy sees exactly the
-    # converter's output through a unit voltage copy, because the cell's input gates load the converter
-    # alike at every setting, and draws its own bias current copied from the sense source of copy 0.
-    # The fixed output load stands for the samplers and the demux. It delays every setting alike, so
-    # it drops out of the increments.
-    lines += ["", "* one delay cell a setting", "vsense ib_delay_cell ib_delay 0"]
-    for index, setting in enumerate(settings):
-        if index == 0:
-            inputs, bias = "cmos_p cmos_n", "ib_delay_cell"
-        else:
-            inputs, bias = f"in_p{index} in_n{index}", f"ib_delay{index}"
-            lines += [f"ecopy_p{index} in_p{index} 0 cmos_p 0 1", f"ecopy_n{index} in_n{index} 0 cmos_n 0 1",
-                      f"fbias{index} ib_delay{index} 0 vsense 1"]
-        lines += [f"xdelay{index} {inputs} clk{index} clkb{index} {code_pins(setting)} lp_mode {bias} vdd 0 "
-                  "rx_clock_delay",
-                  f"xload_clk{index} clk{index} 0 cparasitic c={CELL_LOAD:g}",
-                  f"xload_clkb{index} clkb{index} 0 cparasitic c={CELL_LOAD:g}"]
-
-    names = [f"clk{index}" for index in range(len(settings))] + [f"clkb{index}" for index in range(len(settings))]
-    # Sparse 1.3, not KLU: with KLU the operating point of this run failed at ss and -40 C (design notes,
-    # CI run time).
-    lines += ["", ".option rshunt=1e8", ".save " + " ".join(f"v({name})" for name in names),
-              f".tran 2p {window.stop_time:.6g} 0 {MAX_STEP:.6g}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "run"]
-    lines += [f"let {name}_out = v({name})" for name in names]
-    lines += ["wrdata cell.dat " + " ".join(f"{name}_out" for name in names), ".endc", ".end", ""]
+    # The operating point of setting 23 failed at ss and -40 C without the nodeset, and .ic or a 1e7 shunt
+    # moved the clock (design notes). Sparse 1.3, not KLU: with KLU the operating point of the former
+    # cell run failed at ss and -40 C too.
+    lines += ["", ".option rshunt=1e8", f".nodeset v(xclock.cmos_p)={environment['vdd']:g} v(xclock.cmos_n)=0",
+              ".save v(clk) v(clkb)", f".tran 2p {window.stop_time:.6g} 0 {MAX_STEP:.6g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "let clk_out = v(clk)", "let clkb_out = v(clkb)", "wrdata cell.dat clk_out clkb_out", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def analyse_cell(table, window, vdd, settings):
-    """Increments of every setting over setting 0 in the cell run, with the steady clocks' figures.
+def analyse_cell(tables, window, vdd):
+    """Increments of every setting over setting 0 from the cell runs, keyed by setting, with the clocks' figures.
 
     Drift, skew and the shortest pulse cover the static settings only. A code change is a separate
-    matter and is not made in this run.
+    matter and is not made in these runs.
     """
-    table = {name.removesuffix("_out"): values for name, values in table.items()}
+    settings = list(tables)
+    if not settings or settings[0] != 0:
+        raise MeasureError("the cell runs must hold setting 0 first")
     period = window.mode.period
-    phases, worst_drift, worst_skew = [], 0.0, 0.0
-    for index, setting in enumerate(settings):
-        clock, inverse = f"clk{index}", f"clkb{index}"
-        if clock not in table or inverse not in table:
-            raise MeasureError(f"no clock of setting {setting} in the cell run")
+    phases, worst_drift, worst_skew, shortest = [], 0.0, 0.0, np.inf
+    for setting in settings:
+        table = {name.removesuffix("_out"): values for name, values in tables[setting].items()}
+        if "clk" not in table or "clkb" not in table:
+            raise MeasureError(f"no clock of setting {setting} in the cell runs")
         try:
-            edges = steady_edges(table, clock, vdd, window)
-            worst_skew = max(worst_skew, skew(table, clock, inverse, vdd, window))
+            edges = steady_edges(table, "clk", vdd, window)
+            worst_skew = max(worst_skew, skew(table, "clk", "clkb", vdd, window))
+            shortest = min(shortest, shortest_pulse(table, ("clk", "clkb"), vdd, window.start))
         except MeasureError as error:
             raise MeasureError(f"setting {setting} passes no steady clock: {error}") from None
         worst_drift = max(worst_drift, drift(edges, period))
         phases.append(measure.mean_phase(edges, period))
     phases = np.mod(np.asarray(phases) - phases[0], period)
     increments = unwrap(settings, phases, period)
-    names = [f"clk{index}" for index in range(len(settings))] + [f"clkb{index}" for index in range(len(settings))]
     return {"increments": dict(zip(settings, increments.tolist())), "drift": worst_drift, "skew": worst_skew,
-            "pulse": shortest_pulse(table, names, vdd, window.start)}
+            "pulse": shortest}
 
 
-def run_cell(mode, environment, name):
+def run_cell(mode, environment, name, settings):
+    """One cell run a setting, each in its own folder, because a deck of every setting cost 1.4 times as much."""
     window = Window(mode, CELL_SETTLE_TIME[mode.low_power], CELL_PERIODS)
-    folder = Path(environment["folder"]) / name
-    ngspice.run(cell_deck(mode, window, environment, mode.cell_settings), folder, "cell")
-    return analyse_cell(measure.read_table(folder / "cell.dat"), window, environment["vdd"], mode.cell_settings)
+    tables = {}
+    for setting in settings:
+        folder = Path(environment["folder"]) / name / f"setting{setting}"
+        ngspice.run(cell_deck(mode, window, environment, setting), folder, "cell")
+        tables[setting] = measure.read_table(folder / "cell.dat")
+    return analyse_cell(tables, window, environment["vdd"])
 
 
 def deck(window, environment, boost, setting):
@@ -410,16 +450,20 @@ def analyse(table, window, vdd, crossing=None):
 
 
 def simulate(mode, environment, boost, setting, name):
-    window = Window(mode, CHANNEL_SETTLE_TIME[mode.low_power], CHANNEL_PERIODS[mode.low_power])
+    window = channel_window(mode, channel_flight())
     folder = Path(environment["folder"]) / name
     ngspice.run(deck(window, environment, boost, setting), folder, "clock_delay")
     return analyse(measure.read_table(folder / "clock_delay.dat"), window, environment["vdd"])
 
 
-def measure_line(low_power, environment, boost, bit_rate=None):
-    """Even sampler's phase of all 32 settings: setting 0 through the channel plus the cell's increments."""
+def measure_line(low_power, environment, boost, bit_rate=None, training=False):
+    """Even sampler's phase of all 32 settings: setting 0 through the channel plus the cell's increments.
+
+    With training the cell run holds only the settings that the phases need.
+    """
     mode = Mode(low_power, bit_rate)
-    cell = run_cell(mode, environment, f"{mode.prefix}clock_delay_cell")
+    settings = mode.training_settings if training else mode.cell_settings
+    cell = run_cell(mode, environment, f"{mode.prefix}clock_delay_cell", settings)
     channel = simulate(mode, environment, boost, 0, f"{mode.prefix}clock_delay0")
     increments = compose(cell["increments"])
     return {"increments": increments, "measured": cell["increments"], "phases": channel["even"] + increments,
@@ -436,7 +480,7 @@ def sampling_phases(header, netlist, folder, corner, vdd, low_power, boost, bit_
     with static codes. The temperature is the header's.
     """
     environment = {"header": header, "netlist": netlist, "folder": folder, "corner": corner, "vdd": float(vdd)}
-    result = measure_line(bool(low_power), environment, int(boost), bit_rate)
+    result = measure_line(bool(low_power), environment, int(boost), bit_rate, training=True)
     return [float(phase * 1e12) for phase in result["phases"]]
 
 
@@ -460,22 +504,24 @@ def confirm(result, low_power, environment, boost):
 def report(low_power, result):
     """Figures of one mode.
 
-    Steps, range and carries come from the cell run alone, the phases are composed, and the centre error
-    is that of the best setting run through the channel. Drift is the worst departure of one period from
-    the clock period, and with skew and the shortest pulse it covers the static runs only.
+    Steps, range and carries come from the cell run alone, a carry only where both its settings were
+    measured. The phases are composed, and the centre error is that of the best setting run through the
+    channel. Drift is the worst departure of one period from the clock period, and with skew and the
+    shortest pulse it covers the static runs only.
     """
     prefix = Mode(low_power).prefix
-    increments = result["increments"]
+    increments, measured = result["increments"], result["measured"]
     step_max, _, span = line_figures(increments[:FINE_CODES])
     _, step_min, total = line_figures(increments)
     lines = []
-    if set(range(FINE_CODES)) <= set(result["measured"]):
+    if set(range(FINE_CODES)) <= set(measured):
         lines.append(f"{prefix}step_max_ps = {step_max * 1e12:.2f}")
     lines += [f"{prefix}range_ps = {span * 1e12:.2f}", f"{prefix}step_min_ps = {step_min * 1e12:.2f}",
               f"{prefix}span_ps = {total * 1e12:.2f}"]
     for tap in range(1, TAPS):
-        gap = increments[FINE_CODES * tap] - increments[FINE_CODES * tap - 1]
-        lines.append(f"{prefix}carry{tap}_ps = {gap * 1e12:.2f}")
+        if FINE_CODES * tap - 1 in measured and FINE_CODES * tap in measured:
+            gap = increments[FINE_CODES * tap] - increments[FINE_CODES * tap - 1]
+            lines.append(f"{prefix}carry{tap}_ps = {gap * 1e12:.2f}")
     best = result["best"]
     lines += [f"{prefix}centre_error_ps = {result['centre_error'] * 1e12:.2f}",
               f"{prefix}compose_error_ps = {result['compose_error'] * 1e12:.2f}",

@@ -1,3 +1,4 @@
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -8,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import clock_delay  # noqa: E402
 import measure  # noqa: E402
+from model import channel  # noqa: E402
+from transmitter import prbs7  # noqa: E402
 
 VDD = 1.2
 UNIT = 500e-12
@@ -30,14 +33,14 @@ def line(settings, start=300e-12, fine_step=30e-12, carry=45e-12):
     return start + tap * (7 * fine_step + carry) + fine * fine_step
 
 
-def cell_table(window, latencies, skew=0.0):
-    """Columns of a cell run whose copies hold fixed latencies from the first clock edge."""
-    time = np.arange(0.0, window.stop_time, 2e-12)
-    table = {"time": time}
-    for index, latency in enumerate(latencies):
-        table[f"clk{index}_out"] = square(time, latency, window.mode.period)
-        table[f"clkb{index}_out"] = VDD - square(time, latency + skew, window.mode.period)
-    return table
+def cell_tables(window, settings, latencies, skew=0.0):
+    """Cell runs keyed by setting, each on its own time grid, whose clocks hold fixed latencies."""
+    tables = {}
+    for index, (setting, latency) in enumerate(zip(settings, latencies)):
+        time = np.arange(0.0, window.stop_time, 2e-12 + index * 1e-14)
+        tables[setting] = {"time": time, "clk_out": square(time, latency, window.mode.period),
+                           "clkb_out": VDD - square(time, latency + skew, window.mode.period)}
+    return tables
 
 
 def channel_table(window, latency, data_delay=40e-12, skew=0.0):
@@ -79,13 +82,46 @@ def test_unwrap_rejects_falling_or_missing_settings():
         clock_delay.unwrap([0, 1, 2], [0.1e-9, 0.2e-9], UNIT)
 
 
-@pytest.mark.parametrize("low_power", [False, True])
-def test_cell_settings_cover_the_figures(low_power):
-    settings = clock_delay.Mode(low_power).cell_settings
+@pytest.mark.parametrize("settings", [clock_delay.CELL_SETTINGS, clock_delay.TRAINING_SETTINGS,
+                                      clock_delay.LP_CELL_SETTINGS])
+def test_cell_settings_cover_compose(settings):
     assert settings[0] == 0 and list(settings) == sorted(set(settings))
-    assert set(range(8)) <= set(settings) or low_power
-    for tap in range(4):
-        assert 8 * tap in settings and 8 * tap + 7 in settings
+    measured = {setting: float(setting) for setting in settings}
+    assert clock_delay.compose(measured) == pytest.approx(np.arange(32.0))
+
+
+def test_step_rows_and_training_settings():
+    assert set(range(8)) <= set(clock_delay.CELL_SETTINGS) and set(range(8)) <= set(clock_delay.TRAINING_SETTINGS)
+    for carry in (7, 15, 23):
+        assert {carry, carry + 1} <= set(clock_delay.CELL_SETTINGS)
+    assert clock_delay.Mode(False).cell_settings == clock_delay.CELL_SETTINGS
+    assert clock_delay.Mode(False, 2.5e9).training_settings == clock_delay.TRAINING_SETTINGS
+    assert clock_delay.Mode(True).training_settings == clock_delay.Mode(True).cell_settings
+
+
+def test_compose_interpolates_the_taps_between_the_first_and_last():
+    # only the first and last taps were measured, with bases of 0 and 820 ps and ranges of 240 and 238 ps
+    measured = {0: 0.0, 7: 240e-12, 24: 820e-12, 31: 1058e-12}
+    phases = clock_delay.compose(measured)
+    assert phases[8] == pytest.approx(820e-12 / 3) and phases[16] == pytest.approx(2 * 820e-12 / 3)
+    assert phases[15] == pytest.approx(820e-12 / 3 + 239e-12)
+    assert phases[20] == pytest.approx(2 * 820e-12 / 3 + 238.667e-12 * 4 / 7, abs=1e-15)
+    assert phases[31] == pytest.approx(1058e-12) and phases[3] == pytest.approx(240e-12 * 3 / 7)
+
+
+def test_compose_follows_the_measured_fine_codes_between_them():
+    # fine code 4 sits 20 ps above a straight line from 0 to 210 ps, and every tap has the same line
+    measured = {0: 0.0, 4: 140e-12, 7: 210e-12, 24: 780e-12, 31: 990e-12}
+    phases = clock_delay.compose(measured)
+    assert phases[2] == pytest.approx(70e-12) and phases[6] == pytest.approx(140e-12 + 2 * 70e-12 / 3)
+    assert phases[12] == pytest.approx(260e-12 + 140e-12) and phases[29] == pytest.approx(780e-12 + 140e-12 + 70e-12 / 3)
+
+
+def test_compose_needs_both_ends_of_a_tap_and_the_last_tap():
+    with pytest.raises(clock_delay.MeasureError, match="setting 15"):
+        clock_delay.compose({0: 0.0, 7: 240e-12, 8: 270e-12, 24: 820e-12, 31: 1058e-12})
+    with pytest.raises(clock_delay.MeasureError, match="setting 24"):
+        clock_delay.compose({0: 0.0, 7: 240e-12, 8: 270e-12, 15: 510e-12})
 
 
 def test_compose_keeps_measured_and_scales_the_fine_shape():
@@ -164,29 +200,43 @@ def netlist(tmp_path):
     return {"header": str(tmp_path / "header.spice"), "netlist": str(path), "corner": "tt", "vdd": VDD}
 
 
-def test_cell_deck_holds_one_static_copy_a_setting(tmp_path):
+def test_cell_deck_holds_the_clock_lane_at_one_setting(tmp_path):
     window = clock_delay.Window(clock_delay.Mode(False), 4e-9, 3)
-    text = clock_delay.cell_deck(window.mode, window, netlist(tmp_path), (0, 5, 31))
-    copies = [line for line in text.splitlines() if line.startswith("xdelay")]
-    assert len(copies) == 3
-    assert copies[0].startswith("xdelay0 cmos_p cmos_n clk0 clkb0 0 0 0 0 0 lp_mode ib_delay_cell ")
-    assert copies[1].startswith("xdelay1 in_p1 in_n1 clk1 clkb1 vdd 0 vdd 0 0 lp_mode ib_delay1 ")
-    assert copies[2].startswith("xdelay2 in_p2 in_n2 clk2 clkb2 vdd vdd vdd vdd vdd lp_mode ib_delay2 ")
-    assert "fbias2 ib_delay2 0 vsense 1" in text and "ecopy_n1 in_n1 0 cmos_n 0 1" in text
-    assert "vsense ib_delay_cell ib_delay 0" in text and "pwl" not in text.lower().replace("pwl(", "")
-    assert f".tran 2p {window.stop_time:.6g}" in text
+    text = clock_delay.cell_deck(window.mode, window, netlist(tmp_path), 13)
+    lanes = [line for line in text.splitlines() if line.startswith("xclock")]
+    # setting 13 is coarse 1, fine 5
+    assert lanes == ["xclock cp cn clk clkb enable ib_in ib_limiter ib_delay vdd 0 vdd vdd 0 lp_mode vdd 0 rx_clock_lane"]
+    assert "xbias ibias enable data_bias_en lp_mode vdd vdd ib_in ib_limiter ib_delay vdd 0 rx_bias" in text
+    assert "ibench vdd ibias 0.0001" in text and "rtx_clockp tx_clock_open_p cp 50" in text
+    # no controlled source stands between the blocks
+    assert not [line for line in text.splitlines() if line[:1].lower() in ("e", "f", "g", "h")]
+    assert f".tran 2p {window.stop_time:.6g}" in text and "rx_clock_lane.spice" in text
+    assert ".nodeset v(xclock.cmos_p)=1.2 v(xclock.cmos_n)=0" in text and ".ic " not in text
 
 
-def test_cell_deck_needs_setting_0_first(tmp_path):
+def test_run_cell_runs_each_setting_in_its_own_folder(monkeypatch, tmp_path):
+    window = clock_delay.Window(clock_delay.Mode(True), clock_delay.CELL_SETTLE_TIME[True], clock_delay.CELL_PERIODS)
+    latencies = line(clock_delay.LP_CELL_SETTINGS, start=400e-12, fine_step=36e-12)
+    tables = cell_tables(window, clock_delay.LP_CELL_SETTINGS, latencies)
+    folders = []
+    monkeypatch.setattr(clock_delay.ngspice, "run", lambda text, folder, name: folders.append(Path(folder).name))
+    monkeypatch.setattr(clock_delay.measure, "read_table", lambda path: tables[int(path.parent.name[7:])])
+    environment = dict(netlist(tmp_path), folder=str(tmp_path))
+    result = clock_delay.run_cell(window.mode, environment, "lp_clock_delay_cell", clock_delay.LP_CELL_SETTINGS)
+    assert folders == [f"setting{setting}" for setting in clock_delay.LP_CELL_SETTINGS]
+    assert list(result["increments"].values()) == pytest.approx(latencies - latencies[0], abs=0.2e-12)
+
+
+def test_analyse_cell_needs_setting_0_first():
     window = clock_delay.Window(clock_delay.Mode(True), 4e-9, 3)
     with pytest.raises(clock_delay.MeasureError):
-        clock_delay.cell_deck(window.mode, window, netlist(tmp_path), (7, 0))
+        clock_delay.analyse_cell(cell_tables(window, (7, 0), (500e-12, 300e-12)), window, VDD)
 
 
 def test_analyse_cell_gives_increments_over_setting_0():
     window = clock_delay.Window(clock_delay.Mode(False), 3e-9, 3)
     latencies = line(FINE_AND_ENDS, start=420e-12, fine_step=37e-12, carry=52e-12)
-    result = clock_delay.analyse_cell(cell_table(window, latencies, skew=3e-12), window, VDD, FINE_AND_ENDS)
+    result = clock_delay.analyse_cell(cell_tables(window, FINE_AND_ENDS, latencies, skew=3e-12), window, VDD)
     expected = latencies - latencies[0]
     # setting 31 lies more than one period after setting 0
     assert expected[-1] > window.mode.period
@@ -200,19 +250,19 @@ def test_analyse_cell_gives_increments_over_setting_0():
 def test_analyse_cell_sees_a_late_setting_0_as_a_falling_line():
     window = clock_delay.Window(clock_delay.Mode(True), 4e-9, 2)
     latencies = np.array([500, 440, 530]) * 1e-12
-    result = clock_delay.analyse_cell(cell_table(window, latencies), window, VDD, (0, 1, 2))
+    result = clock_delay.analyse_cell(cell_tables(window, (0, 1, 2), latencies), window, VDD)
     assert list(result["increments"].values()) == pytest.approx([0.0, -60e-12, 30e-12], abs=0.2e-12)
 
 
 def test_analyse_cell_fails_loudly_on_a_stopped_copy():
     window = clock_delay.Window(clock_delay.Mode(False), 3e-9, 3)
-    table = cell_table(window, line(ENDS))
-    table["clk5_out"] = np.where(table["time"] > 4e-9, 0.0, table["clk5_out"])
+    tables = cell_tables(window, ENDS, line(ENDS))
+    tables[23]["clk_out"] = np.where(tables[23]["time"] > 4e-9, 0.0, tables[23]["clk_out"])
     with pytest.raises(clock_delay.MeasureError, match="setting 23"):
-        clock_delay.analyse_cell(table, window, VDD, ENDS)
-    del table["clkb2_out"]
+        clock_delay.analyse_cell(tables, window, VDD)
+    del tables[8]["clkb_out"]
     with pytest.raises(clock_delay.MeasureError, match="setting 8"):
-        clock_delay.analyse_cell(table, window, VDD, ENDS)
+        clock_delay.analyse_cell(tables, window, VDD)
 
 
 def test_steady_edges_need_every_period_to_the_end():
@@ -291,7 +341,8 @@ def test_measure_line_adds_the_increments_to_setting_0(monkeypatch):
     channel = {"even": 140e-12, "odd": 142e-12, "crossing": 11e-12, "skew": 5e-12,
                "drift": 0.1e-12, "pulse": 495e-12}
     calls = []
-    monkeypatch.setattr(clock_delay, "run_cell", lambda mode, environment, name: calls.append(name) or cell)
+    monkeypatch.setattr(clock_delay, "run_cell",
+                        lambda mode, environment, name, settings: calls.append((name, settings)) or cell)
 
     def fake(mode, environment, boost, setting, name):
         calls.append(name)
@@ -300,10 +351,27 @@ def test_measure_line_adds_the_increments_to_setting_0(monkeypatch):
 
     monkeypatch.setattr(clock_delay, "simulate", fake)
     result = clock_delay.measure_line(True, {}, 0)
-    assert calls == ["lp_clock_delay_cell", "lp_clock_delay0"]
+    assert calls == [("lp_clock_delay_cell", clock_delay.LP_CELL_SETTINGS), "lp_clock_delay0"]
     assert result["phases"] == pytest.approx(140e-12 + increments, abs=1e-15)
     assert result["skew"] == pytest.approx(5e-12) and result["pulse"] == pytest.approx(490e-12)
     assert result["drift"] == pytest.approx(0.3e-12) and result["crossing"] == pytest.approx(11e-12)
+
+
+def test_sampling_phases_measure_the_training_settings(monkeypatch):
+    increments = line(np.arange(32), start=0.0, fine_step=36e-12, carry=30e-12)
+    settings = []
+
+    def cell(mode, environment, name, chosen):
+        settings.append(chosen)
+        return {"increments": {setting: increments[setting] for setting in chosen}, "skew": 0.0, "drift": 0.0,
+                "pulse": 500e-12}
+
+    monkeypatch.setattr(clock_delay, "run_cell", cell)
+    monkeypatch.setattr(clock_delay, "simulate", lambda *args: {"even": 120e-12, "crossing": 0.0, "skew": 0.0,
+                                                                "drift": 0.0, "pulse": 500e-12})
+    phases = clock_delay.sampling_phases("h", "n", "f", "tt", 1.2, False, 0, 2.5e9)
+    assert settings == [clock_delay.TRAINING_SETTINGS]
+    assert phases == pytest.approx((120e-12 + increments) * 1e12)
 
 
 def test_confirm_reports_the_composed_minus_the_confirmed_phase(monkeypatch):
@@ -351,6 +419,16 @@ def test_missing_or_garbled_table_fails(tmp_path):
         measure.read_table(garbled)
 
 
+def test_report_leaves_out_carries_that_were_not_measured():
+    increments = line(np.arange(32), start=0.0)
+    result = {"increments": increments, "phases": increments, "best": 8, "centre_error": 0.0, "compose_error": 0.0,
+              "skew": 0.0, "drift": 0.0, "pulse": 1000e-12,
+              "measured": dict(zip(clock_delay.LP_CELL_SETTINGS, increments[list(clock_delay.LP_CELL_SETTINGS)]))}
+    lines = dict(line.split(" = ") for line in clock_delay.report(True, result))
+    assert not [name for name in lines if "carry" in name or "step_max" in name]
+    assert lines["lp_range_ps"] == "210.00" and lines["lp_span_ps"] == "975.00"
+
+
 def test_report_leaves_out_the_step_of_an_unmeasured_fine_line():
     increments = line(np.arange(32), start=0.0)
     result = {"increments": increments, "phases": increments, "best": 8, "centre_error": 0.0, "compose_error": 0.0,
@@ -390,3 +468,96 @@ def test_steady_edges_of_a_flat_clock_fail_for_one_period():
     time = np.arange(0.0, window.stop_time, 2e-12)
     with pytest.raises(clock_delay.MeasureError):
         clock_delay.steady_edges({"time": time, "clk": np.zeros_like(time)}, "clk", VDD, window)
+
+
+def test_channel_flight_of_the_model_lines():
+    # flex 0.4145 m at sqrt(280 nH x 115 pF) per metre, board 0.3 m at sqrt(300 nH x 120 pF)
+    assert clock_delay.channel_flight() == pytest.approx(0.4145 * np.sqrt(280e-9 * 115e-12) + 0.3 * 6e-9, rel=1e-9)
+    longer = [dataclasses.replace(line, length=2 * line.length) for line in channel.CHANNEL]
+    assert clock_delay.channel_flight(longer) == pytest.approx(2 * clock_delay.channel_flight(), rel=1e-9)
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.channel_flight([])
+
+
+@pytest.mark.parametrize("low_power", [False, True])
+def test_channel_window_follows_the_flight(low_power):
+    mode = clock_delay.Mode(low_power)
+    nominal = clock_delay.channel_window(mode, 4.15e-9)
+    longer = clock_delay.channel_window(mode, 8.3e-9)
+    assert nominal.start == pytest.approx(11e-9 if not low_power else 14e-9)
+    assert longer.start - nominal.start == pytest.approx(4.15e-9)
+    assert longer.stop_time - nominal.stop_time == pytest.approx(4.15e-9)
+    assert nominal.crossings_from == pytest.approx(5.15e-9) and longer.crossings_from == pytest.approx(9.3e-9)
+
+
+def test_simulated_run_lasts_the_flight_of_a_longer_channel(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(clock_delay.ngspice, "run", lambda text, folder, name: decks.append(text))
+    monkeypatch.setattr(clock_delay.measure, "read_table", lambda path: None)
+    monkeypatch.setattr(clock_delay, "analyse", lambda table, window, vdd: window)
+    environment = dict(netlist(tmp_path), folder=str(tmp_path))
+    mode = clock_delay.Mode(False)
+    flight = clock_delay.channel_flight()
+    nominal = clock_delay.simulate(mode, environment, 0, 0, "nominal")
+    longer = [dataclasses.replace(line, length=1.5 * line.length) for line in channel.CHANNEL]
+    monkeypatch.setattr(clock_delay.channel_model, "CHANNEL", tuple(longer))
+    stretched = clock_delay.simulate(mode, environment, 0, 0, "longer")
+    assert stretched.start - nominal.start == pytest.approx(0.5 * flight)
+    assert f".tran 2p {nominal.stop_time:.6g} " in decks[0] and f".tran 2p {stretched.stop_time:.6g} " in decks[1]
+
+
+def crossing_table(arrival, stop, unit=UNIT, early=0.0, offset=30e-12):
+    """CTLE output of the lane's PRBS7 whose bit 0 starts at arrival, up to stop.
+
+    Rising crossings come offset late and falling ones offset early, and the first rising and the first
+    falling crossing move by early more, as on a channel whose data has not settled.
+    """
+    time = np.arange(0.0, stop, 1e-12)
+    bits = prbs7(int((stop - arrival) / unit) + 1, clock_delay.SEED)
+    ctle = np.full_like(time, -0.2)
+    moved = set()
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        shift = offset if bits[index] else -offset
+        if bits[index] not in moved:
+            shift += early
+            moved.add(bits[index])
+        ctle[time >= arrival + index * unit + shift] = 0.2 if bits[index] else -0.2
+    return {"time": time, "ctle": ctle}
+
+
+def test_settled_crossing_known_answer_at_both_rates():
+    table = crossing_table(4.45e-9, 15e-9)
+    assert clock_delay.settled_crossing(table["time"], table["ctle"], UNIT, 5e-9) == pytest.approx(450e-12, abs=0.5e-12)
+    table = crossing_table(4.45e-9, 20e-9, unit=1e-9)
+    assert clock_delay.settled_crossing(table["time"], table["ctle"], 1e-9, 5e-9) == pytest.approx(450e-12, abs=0.5e-12)
+
+
+def test_unsettled_crossings_fail_and_a_later_start_skips_them():
+    table = crossing_table(4.45e-9, 15e-9, early=0.4 * UNIT)
+    with pytest.raises(clock_delay.MeasureError, match="not settled"):
+        clock_delay.settled_crossing(table["time"], table["ctle"], UNIT, 5e-9)
+    # the first rising and falling crossings come at 7.45 and 7.95 ns
+    later = clock_delay.settled_crossing(table["time"], table["ctle"], UNIT, 8.5e-9)
+    assert later == pytest.approx(450e-12, abs=0.5e-12)
+    # a small move passes and shifts the mean of four crossings of each direction by a quarter of it
+    small = crossing_table(4.45e-9, 15e-9, early=0.08 * UNIT)
+    assert clock_delay.settled_crossing(small["time"], small["ctle"], UNIT, 5e-9) == pytest.approx(
+        450e-12 + 0.02 * UNIT, abs=0.5e-12)
+
+
+def test_a_longer_flight_needs_the_longer_run():
+    # Twice the nominal flight. Cut at the nominal stop, the run holds one crossing of each direction.
+    mode = clock_delay.Mode(False)
+    nominal, longer = clock_delay.channel_window(mode, 4.15e-9), clock_delay.channel_window(mode, 8.3e-9)
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.crossing_phase(crossing_table(8.6e-9, nominal.stop_time), longer)
+    whole = crossing_table(8.6e-9, longer.stop_time)
+    assert clock_delay.crossing_phase(whole, longer) == pytest.approx(100e-12, abs=1e-12)
+
+
+def test_settled_crossing_needs_two_of_each_direction():
+    table = crossing_table(4.45e-9, 9e-9)
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.settled_crossing(table["time"], table["ctle"], UNIT, 5e-9)
