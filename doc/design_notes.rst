@@ -319,6 +319,36 @@ lp_mode at ss and -40 C with static codes
 Fine step tracks the process corner (open)
    In the delay cell alone the fine step is 19.4 ps at ff and 37 ps at ss, a ratio of 1.9 that sharp stage inputs did not change, so the line cannot hold a step under 40 ps at ss and a range of 175 ps at ff together. In the clock_delay bench the fine range is 134.1 ps at ff (-40 C) and 240.9 ps at ss (125 C) with a largest step of 39.1 ps, so the step and range rows at ss are met only just. The cause has not been found. The mirror ratio and the cmim and supply corners account for about 1.1 of it.
 
+Cell-run copies behind controlled sources
+   The cell run fed 13 of its 14 copies of rx_clock_delay from the converter of copy 0 through unit-gain voltage sources, and gave each a current-controlled copy of the bias current of copy 0, so the step, range and monotonic rows were measured behind ideal elements. Each measured setting is now run as the clock lane (rx_clock_lane) from its own pins and transmitter legs, with its own rx_bias fed by its own 100 uA bench current, so the settings differ in their code alone. In a deck of all 14 lanes at ss and 125 C, started together with the former deck (2026-12-21), the increments over setting 0 moved as below.
+
+   =======  ==============  ==============
+   Setting  former (ps)     own lanes (ps)
+   =======  ==============  ==============
+   1        37.49           35.96
+   4        147.05          145.09
+   7        243.32          240.75
+   8        272.39          272.94
+   16       546.61          548.03
+   24       817.29          819.97
+   31       1059.86         1060.40
+   =======  ==============  ==============
+
+   The fine line at tap 0 lost 2.6 ps and each carry gained about 3 ps. The current copy gave every copy the bias current of setting 0, with its switching at the edges of setting 0, which likely accounts for most of the shift. This was not analysed further.
+
+Operating point of the clock lanes in the cell run
+   One deck of 14 clock lanes found no operating point at ss and -40 C (clock_delay bench, 2026-12-21). Dynamic and true gmin stepping and source stepping failed, and ngspice named node p7 of a delay line. Holding the converters' outputs with ``.ic``, as the clock_lane bench does, gave that deck an operating point after about 100 CPU s. The released line then passed its first clk edge at 6.0 ns in place of 2.2 ns (setting 0, ss, 125 C), so setting 0 had not settled by the 7 ns settle time. Its periods were 849 and 946 ps, and the bench gave a drift_ps of 53.55 and a centre_error_ps of 41.66 at ss and 125 C.
+
+   The cell run is now one deck a setting, without ``.ic``. A deck costs 13 to 16 CPU s at ss and 125 C, against about 19 CPU s a lane in the deck of 14. At ss and -40 C the deck of setting 23 still failed its operating point, with ngspice naming a pad diode. A 1e7 ohm shunt made it converge, but moved the increment of setting 31 by 5.7 ps and the edge of setting 0 by 2.4 ps at ss and 125 C. A ``.nodeset`` of the converter's outputs (vdd and 0 V) converged in 23 CPU s with the first clk edge at 2.8 ns, and gave the same edges as no nodeset within 0.01 ps on settings 0 and 31 at ss and 125 C, so every deck sets it.
+
+Channel run timed for one channel
+   The channel runs averaged the CTLE crossings from a fixed 4.3 ns flight and settled for a fixed 11 or 14 ns, numbers that fit the nominal channel alone. The flight is now the sum of the delays of the channel model's lines (4.152 ns for the flex and the board), from which the ladder is also generated. The runs settle for 6.85 ns (2 Gb/s) and 9.85 ns (1 Gb/s) after the flight and stop four and three periods later, and the crossings are taken from 1 ns after the flight. A run fails when any crossing lies more than 0.1 UI from the mean of its own direction. On the nominal channel they lay within 0.03 UI at tt, ss (125 C and -40 C) and ff (2026-12-21). On this channel the runs are as long as before and hold the same crossings.
+
+   The lane's PRBS7 from 0x7F opens with six zeros, so the first crossing comes 3.3 ns (2 Gb/s) and 6.4 ns (1 Gb/s) after the flight, and a run at 1 Gb/s must last 18.5 ns to hold two falling crossings. Leaving out the first four zeros, which only repeat the level of the operating point, brings every crossing two clock periods sooner, so the runs could measure two periods (13.0 and 18.0 ns in all). At ss and 125 C this moved the sampling phase by 0.75 ps (2 Gb/s) and 0.26 ps (1 Gb/s), and the 2 Gb/s run cost 80 CPU s against 99 (not started together). It has not been adopted, because it was not run at every corner.
+
+Channel run of setting 0 at ss and -40 C not settled (open)
+   At ss and -40 C the clock of setting 0 through the channel at 2 Gb/s skipped and shortened pulses until about 11.5 ns, so clkb had not settled in the measured periods. The run gave a drift_ps of 28.96, a skew_ps of 32.73 and a shortest pulse of 437.8 ps, while the run of the best setting (5) settled with a drift_ps of 1.77 (clock_delay bench, 2026-12-21). The even clock, whose phase places the whole line, read 71.46 ps over four periods and 71.36 ps over two with the leading zeros left out. None of these figures has a row. A longer settle at ss and -40 C has not been tried.
+
 Sampler
 -------
 
@@ -469,6 +499,37 @@ Clock skew in lp_mode at ss
 
 Delay code chosen from a square-wave clock
    The clock_delay bench first drove both lanes' pins straight from the transmitter, so the limiter saw a 400 mVppd square wave, while in the lane it sees the attenuated sine that leaves the channel. The limiter and converter are slower on that sine, and the codes taken from the bench left the lane's sample 84 ps past the eye centre at tt and 194 ps before it at ss. Both lanes of the bench now run through their own copy of the channel with the lane's PRBS7, and the bench measures the sampling edge against the mean CTLE crossing directly, modulo one UI, in place of comparing two single-edge latencies. Its predicted sampling phase agrees with the lane's within 3 ps at every corner, and the delay codes became 0 at tt, 6 at ss and 3 at ff. With the channel-fed clock the lp_mode clk to clkb skew at ss fell from 18.9 ps to 7.2 ps. Why the square wave gave more skew was not investigated.
+
+clock_delay bench cost with a clock lane a setting (open)
+   The cell runs measure the settings that the rows and the training need, and compose() fills in the rest. At 2 Gb/s the bench measures the 14 settings of the step rows (fine codes 0 to 7 and both ends of every tap). At 1 Gb/s, where no step row binds, it measures settings 0, 4, 7, 24 and 31 in place of the eight tap ends. The lane and model benches need the phases alone and measure fine codes 0 to 7, 24 and 31 in place of the 14, and the same five settings in lp_mode. A tap that is not measured takes its base and its range by interpolation between the first and the last tap, and a fine code that is not measured lies on straight pieces between the measured fine codes of tap 0. Against cell runs of 20 ns that measured all 14 settings at ss and 125 C (2026-12-21), the phases composed in this way lie within 1.5 ps with the ten training settings at either rate and within 2.5 ps with the five at 1 Gb/s, where the former eight tap ends lay within 2.7 ps.
+
+   The figures below come from the clock_delay bench through ``signoff sim`` (2026-12-21). The former bench was run by its own script on the same headers and netlists, at other times, on a machine shared with other work, and two of its runs at ss gave 715 and 822 CPU s. The phase change is the largest change of any of the 32 phases.
+
+   ====================  =========  ======  =========  ======  =========  ======  ============
+   Figure                tt former  tt now  ss former  ss now  ff former  ff now  ss -40 C now
+   ====================  =========  ======  =========  ======  =========  ======  ============
+   cpu_s                 705        903     715        831     953        1004    811
+   step_max_ps           28.57      27.51   38.66      37.46   21.56      21.91   38.68
+   range_ps              176.93     176.13  243.32     240.74  134.63     132.90  241.64
+   step_min_ps           22.91      23.13   27.94      30.78   17.01      16.35   30.56
+   centre_error_ps       0.47       0.47    10.81      10.81   3.57       3.57    0.46
+   compose_error_ps      2.46       2.42    0.01       -1.96   0.00       0.00    -3.25
+   best_setting          27         27      4          4       0          0       5
+   lp_centre_error_ps    3.80       3.80    18.15      18.15   2.32       2.32    7.97
+   lp_compose_error_ps   -3.42      -3.91   0.94       0.30    0.40       0.39    -0.04
+   lp_best_setting       30         30      6          6       5          5       7
+   phase change, 2 Gb/s             -1.05              2.71               3.18
+   phase change, 1 Gb/s             -2.81              3.95               -1.97
+   ====================  =========  ======  =========  ======  =========  ======  ============
+
+   At 2 Gb/s the phases moved with the increments of the clock lanes (see the clock path). At 1 Gb/s the largest changes lie at fine code 4, which is now measured, and at the ends of taps 1 and 2, which are now interpolated. Every row holds at each corner that was run, and delay_range is a row of ss alone.
+
+   The aim of 300 CPU s a run is not met, and the bench costs about as much as before. The channel runs are the same decks in both benches, yet at tt they took 405 s of the former run's time and 609 s of the new one's, because the machine's load had risen. The cell runs took 301 s in the former run (193 s at 2 Gb/s and 108 s at 1 Gb/s) and 326 s in the new one (224 and 102 s). The four channel runs hold over half of the cost, because the best setting is run through the channel after setting 0 in each mode. A cheaper bench needs fewer channel runs, for instance by letting the run of a predicted best setting serve as the reference, which has not been tried. The changes below were tried and not kept.
+
+   - A 30 ps step cap in the channel runs cost 83 CPU s against 99 at 2 Gb/s (ss, 125 C, not started together), but moved the phase of setting 0 by 4.8 ps (2 Gb/s) and 3.9 ps (1 Gb/s) and the mean crossing by 6.3 and 5.8 ps.
+   - KLU in the channel run at 2 Gb/s cost 95 CPU s against 99 for the default solver, in runs started together at ss and 125 C.
+   - A 6 ns settle in the cell runs read setting 31 early by 2.6 ps (2 Gb/s) and 2.9 ps (1 Gb/s) against 7 and 8 ns, in cell runs of 20 ns at ss and 125 C.
+   - Fewer measured periods in the channel runs, with the whole PRBS sent, moved the mean crossing by up to 2.5 ps at 2 Gb/s, because the last crossings fell out of the run. At 1 Gb/s a run shorter than 18.5 ns held one falling crossing.
 
 Logic
 -----

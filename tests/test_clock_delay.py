@@ -548,7 +548,7 @@ def test_unsettled_crossings_fail_and_a_later_start_skips_them():
 
 
 def test_a_longer_flight_needs_the_longer_run():
-    # Twice the nominal flight. Cut at the nominal stop, the run holds one crossing of each direction.
+    # at twice the nominal flight a run cut at the nominal stop holds one crossing of each direction
     mode = clock_delay.Mode(False)
     nominal, longer = clock_delay.channel_window(mode, 4.15e-9), clock_delay.channel_window(mode, 8.3e-9)
     with pytest.raises(clock_delay.MeasureError):
