@@ -40,7 +40,7 @@ BIAS_CURRENT = 100e-6
 SEED = 0x7F
 TRAIN_SEED = 1
 
-# The compared window starts 16 ns in, once the clock, which arrives after a 4.3 ns flight through its
+# The compared window starts 16 ns in, once the clock, which arrives after the 4.15 ns flight of its
 # channel, and the AC-coupled converter have settled (setting 0 holds within 0.5 ps from 11 ns at 2 Gb/s
 # and 14 ns at 1 Gb/s on). The latency search, and the lag search of the CTLE eye, span 8 ns of flight
 # and front end plus 16 bits of sampler, demux and word register: windows of 24, 32 and 36 bits at 1, 2
