@@ -40,6 +40,12 @@ SETTLED_SPREAD = 1e-12
 SAMPLER_COMMON_MODE = 0.8
 SAMPLER_INPUT = 0.02
 
+# Source stepping finds the operating point in 300 to 1000 iterations where dynamic gmin stepping
+# takes about 2000, which was a third of the run. Gmin stepping is kept for a sample on which source
+# stepping fails.
+OPERATING_POINT = {"source": "noopiter gminsteps=0", "gmin": "noopiter"}
+SOURCE_STEPPING_FAILED = "source stepping failed"
+
 
 class MeasureError(RuntimeError):
     pass
@@ -104,7 +110,7 @@ def lane_lines(title, environment, levels, stop, code_pins):
     return lines
 
 
-def deck(environment, setting):
+def deck(environment, setting, operating_point="source"):
     stop = SETTLE_TIME + MEASURED_PERIODS * PERIOD
     levels = {"enable": 1, "data_bias_en": 1, "lp_mode": 0}
     levels |= {f"delay{bit}": (setting >> bit) & 1 for bit in range(3)}
@@ -118,13 +124,24 @@ def deck(environment, setting):
     # The converter outputs are held at opposite rails for the operating point only and released at t = 0,
     # long before the clock arrives. Mismatch samples 4 and 6 at tt still need the 10 Mohm node shunts
     # as well, which draw 120 nA at most.
-    lines += ["", f".option rshunt=1e7 {ngspice.LARGE_DECK_SOLVER}",
+    lines += ["", f".option rshunt=1e7 {ngspice.LARGE_DECK_SOLVER} {OPERATING_POINT[operating_point]}",
               f".ic v(xclock.cmos_p)={environment['vdd']:g} v(xclock.cmos_n)=0",
               ".save v(clk) v(clkb)", f".tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let clk_out = v(clk)", "let clkb_out = v(clkb)", "wrdata clock_lane.dat clk_out clkb_out",
               ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def simulate(environment, setting, folder):
+    """Run the deck with source stepping, and again with gmin stepping if source stepping failed."""
+    try:
+        ngspice.run(deck(environment, setting), folder, "clock_lane")
+    except ngspice.SimulationError:
+        log = folder / "clock_lane.log"
+        if not log.is_file() or SOURCE_STEPPING_FAILED not in log.read_text().lower():
+            raise
+        ngspice.run(deck(environment, setting, "gmin"), folder, "clock_lane")
 
 
 def main():
@@ -134,7 +151,7 @@ def main():
             raise ngspice.SimulationError(f"no delay setting for corner {environment['corner']}")
         setting = DELAY[environment["corner"]]
         folder = Path(environment["folder"]) / "clock_lane"
-        ngspice.run(deck(environment, setting), folder, "clock_lane")
+        simulate(environment, setting, folder)
         table = measure.read_table(folder / "clock_lane.dat")
         table = {"time": table["time"], "clk": table["clk_out"], "clkb": table["clkb_out"]}
         offset, spread = phase_error(table, environment["vdd"], SETTLE_TIME)

@@ -703,10 +703,10 @@ Sampler threshold search
    ff, -40 C  443 / 262  116 / 58    6.078      46.48       200.43 / 199.94  2.231
    =========  =========  ==========  =========  ==========  ===============  =============
 
-Operating point of the clock_lane bench (not kept)
+Operating point of the clock_lane bench
    Dynamic gmin stepping takes about 2000 Newton iterations for the operating point of a clock_lane sample, 36 of 100 CPU s on tt sample 1, against 4356 iterations for the whole 18 ns transient. Source stepping (``noopiter gminsteps=0``) took 323 to 967 iterations (7 to 18 CPU s) in operating-point runs of the deck on all 30 samples at tt, ss and ff. In pairs started together on ss samples 1 to 3 a sample cost 61, 55 and 55 CPU s in place of 87, 71 and 73.
 
-   The two methods leave the demux flops, the retiming flops of the delay line and the even sampler's latch in different states at t = 0. The clock rewrites the retiming flops within a few periods, but the floating plates of the unselected delay loads start at other levels and relax over far longer (Clock path, floating plates of the unselected delay loads), and the odd phase error follows them. On ss sample 6 it read 8.30 ps with gmin stepping and 9.46 ps with source stepping, and in 40 ns runs the second was still 0.8 ps above the first at 39 ns. Four of the ten ss samples moved by more than 0.3 ps, so the bench keeps gmin stepping. Its figures depend on how the delay line starts, by up to 1.2 ps at ss.
+   The two methods leave the demux flops, the retiming flops of the delay line and the even sampler's latch in different states at t = 0. The clock rewrites the retiming flops within a few periods, but the floating plates of the unselected delay loads start at other levels and relax over far longer (Clock path, floating plates of the unselected delay loads), and the odd phase error follows them. On ss sample 6 it read 8.30 ps with gmin stepping and 9.46 ps with source stepping, and in 40 ns runs the second was still 0.8 ps above the first at 39 ns. Four of the ten ss samples moved by more than 0.3 ps, so the bench first kept gmin stepping. Both starts are states the line can take, and neither reading is the truer one, so the figures carry about 1.2 ps of start dependence at ss with either method. Because the whole CI run must fit 60 minutes, and clock_lane cost 3541 CPU s in the CI run of commit 7f8e0d3, the bench now uses source stepping, with gmin stepping only on a sample where source stepping fails. The largest move is 1.16 ps on ss sample 6, under the 25 ps limit's margin of 8.5 ps on the worst sample.
 
    The figures below are phase_offset_ps from the clock_lane deck (2026-12-21). The gmin-stepping runs were made on the deck as it is, and the source-stepping runs through ``signoff sim`` at ss (ten samples) and at tt and ff (three samples each), which gave the same figures as the paired runs on ss samples 1 to 3.
 

@@ -81,3 +81,55 @@ def test_missing_or_garbled_log_fails(tmp_path):
     garbled.write_text("time clk_out clkb_out\n0 0.1 1.1\n1e-12 0.2\n")
     with pytest.raises(measure.MeasureError):
         measure.read_table(garbled)
+
+
+def fake_runs(monkeypatch, logs):
+    """ngspice.run that writes each given log in turn and fails on those that name a failure."""
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        log = logs[len(decks) - 1]
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text(log)
+        if "failed" in log:
+            raise clock_lane.ngspice.SimulationError(log)
+        return log
+
+    monkeypatch.setattr(clock_lane.ngspice, "run", run)
+    return decks
+
+
+ENVIRONMENT = {"header": "header.spice", "netlist": "cells.spice", "corner": "tt", "vdd": 1.2}
+
+
+def test_operating_point_by_source_stepping(monkeypatch, tmp_path):
+    monkeypatch.setattr(clock_lane, "check_netlist", lambda path: False)
+    decks = fake_runs(monkeypatch, ["Source stepping completed"])
+    clock_lane.simulate(ENVIRONMENT, 25, tmp_path)
+    assert len(decks) == 1
+    assert "noopiter gminsteps=0" in decks[0]
+
+
+def test_gmin_stepping_when_source_stepping_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(clock_lane, "check_netlist", lambda path: False)
+    decks = fake_runs(monkeypatch, ["Warning: source stepping failed", "Dynamic gmin stepping completed"])
+    clock_lane.simulate(ENVIRONMENT, 25, tmp_path)
+    assert len(decks) == 2
+    assert "gminsteps=0" in decks[0] and "gminsteps" not in decks[1]
+
+
+def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+    monkeypatch.setattr(clock_lane, "check_netlist", lambda path: False)
+    decks = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; failed", "unused"])
+    with pytest.raises(clock_lane.ngspice.SimulationError):
+        clock_lane.simulate(ENVIRONMENT, 25, tmp_path)
+    assert len(decks) == 1
+
+
+def test_gmin_stepping_failure_is_raised(monkeypatch, tmp_path):
+    monkeypatch.setattr(clock_lane, "check_netlist", lambda path: False)
+    decks = fake_runs(monkeypatch, ["source stepping failed", "Dynamic gmin stepping failed"])
+    with pytest.raises(clock_lane.ngspice.SimulationError):
+        clock_lane.simulate(ENVIRONMENT, 25, tmp_path)
+    assert len(decks) == 2
