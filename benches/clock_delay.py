@@ -57,6 +57,15 @@ CROSSING_SPREAD = 0.1
 # Against a 5 ps cap every phase reads about 3 ps late and the steps agree within 0.5 ps.
 MAX_STEP = 20e-12
 
+# Channel run of the clock_delay bench for each corner, temperature (C) and mode: the best setting of the
+# CI run of commit 7f8e0d3 (2026-12-21). Where the composed best is this setting, that run is also its
+# confirmation, which saves one channel run. Any other best takes its own run, so the table moves CPU time
+# and the anchor of the composed phases, not the rows' figures.
+REFERENCE_SETTING = {("tt", 25, False): 27, ("tt", -40, False): 7, ("tt", 125, False): 26,
+                     ("ss", 125, False): 4, ("ss", -40, False): 5, ("ff", -40, False): 0, ("ff", 125, False): 24,
+                     ("tt", 25, True): 30, ("tt", -40, True): 30, ("tt", 125, True): 30,
+                     ("ss", 125, True): 7, ("ss", -40, True): 7, ("ff", -40, True): 5, ("ff", 125, True): 4}
+
 # the samplers, the demux and their clock wiring, as seen by clk and clkb of each copy
 CELL_LOAD = 150e-15
 
@@ -456,18 +465,19 @@ def simulate(mode, environment, boost, setting, name):
     return analyse(measure.read_table(folder / "clock_delay.dat"), window, environment["vdd"])
 
 
-def measure_line(low_power, environment, boost, bit_rate=None, training=False):
-    """Even sampler's phase of all 32 settings: setting 0 through the channel plus the cell's increments.
+def measure_line(low_power, environment, boost, bit_rate=None, training=False, reference=0):
+    """Even sampler's phase of all 32 settings: the reference setting through the channel plus the cell's increments.
 
     With training the cell run holds only the settings that the phases need.
     """
     mode = Mode(low_power, bit_rate)
     settings = mode.training_settings if training else mode.cell_settings
     cell = run_cell(mode, environment, f"{mode.prefix}clock_delay_cell", settings)
-    channel = simulate(mode, environment, boost, 0, f"{mode.prefix}clock_delay0")
+    channel = simulate(mode, environment, boost, reference, f"{mode.prefix}clock_delay{reference}")
     increments = compose(cell["increments"])
-    return {"increments": increments, "measured": cell["increments"], "phases": channel["even"] + increments,
-            "crossing": channel["crossing"],
+    phases = channel["even"] + increments - increments[reference]
+    return {"increments": increments, "measured": cell["increments"], "phases": phases,
+            "crossing": channel["crossing"], "reference": reference, "reference_run": channel,
             "skew": max(cell["skew"], channel["skew"]), "drift": max(cell["drift"], channel["drift"]),
             "pulse": min(cell["pulse"], channel["pulse"])}
 
@@ -485,15 +495,21 @@ def sampling_phases(header, netlist, folder, corner, vdd, low_power, boost, bit_
 
 
 def confirm(result, low_power, environment, boost):
-    """Best setting of the composed line, run on its own through the clock channel."""
+    """Best setting of the composed line, run on its own through the clock channel.
+
+    A best setting that is the reference was run through the channel already, and has no compose error.
+    """
     mode = Mode(low_power)
     unit = mode.unit_interval
     best = best_setting(result["phases"], unit)
-    # The data path stays in, because a run with the samplers' inputs held still cost no less at tt.
-    check = simulate(mode, environment, boost, best, f"{mode.prefix}clock_delay_best")
     composed = result["phases"][best]
+    reused = best == result.get("reference") and "reference_run" in result
+    # The data path stays in, because a run with the samplers' inputs held still cost no less at tt.
+    check = result["reference_run"] if reused else simulate(mode, environment, boost, best,
+                                                           f"{mode.prefix}clock_delay_best")
     confirmed = check["even"] + unit * np.round((composed - check["even"]) / unit)
-    result = dict(result, best=best, confirmed=float(confirmed), compose_error=float(composed - confirmed))
+    compose_error = None if reused else float(composed - confirmed)
+    result = dict(result, best=best, confirmed=float(confirmed), compose_error=compose_error)
     result["skew"] = max(result["skew"], check["skew"])
     result["drift"] = max(result["drift"], check["drift"])
     result["pulse"] = min(result["pulse"], check["pulse"])
@@ -523,8 +539,10 @@ def report(low_power, result):
             gap = increments[FINE_CODES * tap] - increments[FINE_CODES * tap - 1]
             lines.append(f"{prefix}carry{tap}_ps = {gap * 1e12:.2f}")
     best = result["best"]
-    lines += [f"{prefix}centre_error_ps = {result['centre_error'] * 1e12:.2f}",
-              f"{prefix}compose_error_ps = {result['compose_error'] * 1e12:.2f}",
+    lines.append(f"{prefix}centre_error_ps = {result['centre_error'] * 1e12:.2f}")
+    if result["compose_error"] is not None:
+        lines.append(f"{prefix}compose_error_ps = {result['compose_error'] * 1e12:.2f}")
+    lines += [f"{prefix}reference_setting = {result.get('reference', 0)}",
               f"{prefix}best_setting = {best}", f"{prefix}best_delay_coarse = {best // FINE_CODES}",
               f"{prefix}best_delay = {best % FINE_CODES}",
               f"{prefix}skew_ps = {result['skew'] * 1e12:.2f}",
@@ -541,7 +559,8 @@ def main():
         lines = []
         for low_power in (False, True):
             boost = BOOST_DEFAULT[1e9 if low_power else 2e9]
-            result = measure_line(low_power, environment, boost)
+            key = (environment["corner"], round(environment["temp"]), low_power)
+            result = measure_line(low_power, environment, boost, reference=REFERENCE_SETTING.get(key, 0))
             lines += report(low_power, confirm(result, low_power, environment, boost))
     except (ngspice.SimulationError, measure.MeasureError, KeyError) as error:
         print(f"clock_delay failed: {error}", file=sys.stderr)

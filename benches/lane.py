@@ -203,9 +203,10 @@ def simulate(setup):
     return (*analyse(setup, sent, table), sent, table)
 
 
-# CPU seconds of each stage of the lane at tt alone on one core (lane bench through signoff sim,
-# 2026-12-21); make lane prints them as each stage starts
-STAGE_CPU_S = {"blocks": 0, "clock_line": 0, "training": 0, "lane": 0}
+# CPU seconds of each stage of the lane at tt, printed by make lane as each stage starts: the lane bench
+# through signoff sim on a lightly loaded machine, and the clock line's own run under a full load
+# (2026-12-21)
+STAGE_CPU_S = {"blocks": 40, "clock_line": 290, "training": 5, "lane": 880}
 STAGE_NAMES = {"blocks": "block runs", "clock_line": "clock line at static settings", "training":
                "model and training of rx_logic in Icarus", "lane": "transistor lane with the trained codes"}
 

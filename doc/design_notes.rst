@@ -741,5 +741,8 @@ Time step of the clock_lane bench (not kept)
 
    Without a maximum step ngspice caps the step at the 2 ps print step, which is the likely reason why the run without the 20 ps limit under "Cost of a clock_lane sample" was slow.
 
+Reference setting of the clock_delay bench
+   Each mode of a clock_delay run made two channel runs, one at setting 0 to place the composed line and one at the best setting to confirm it. The channel run now takes the setting that was best in the CI run of commit 7f8e0d3 at the same corner, temperature and mode (``REFERENCE_SETTING``), and the composed phases are anchored there. Where the composed best is that setting, its run is also the confirmation and the second run is not made; any other best takes its own run as before. At ss both references were the best (settings 4 and 7), the run printed the same centre errors as the CI run of 7f8e0d3 (9.89 and 15.04 ps at 125 C, 4.30 and 9.27 ps at -40 C) and cost 538 CPU s against 906 there, both under a full load (``signoff sim`` at ss, 2026-12-21). Without a second run no compose error is printed for that mode, and the lanes' own sampling error remains the check on the composed phases that training uses.
+
 Order of the rows
    signoff started the benches in the order of the rows, and the project's delay_change bench, whose rows came after the wake and sampler rows, started last and ended the spec check 11 minutes after every other bench. Its rows now come first among the project's rows, then the sampler's.

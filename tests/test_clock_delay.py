@@ -397,6 +397,56 @@ def test_confirm_reports_the_composed_minus_the_confirmed_phase(monkeypatch):
     assert confirmed["skew"] == pytest.approx(6e-12) and confirmed["pulse"] == pytest.approx(470e-12)
 
 
+def test_confirm_reuses_the_reference_run_when_it_is_the_best(monkeypatch):
+    increments = line(np.arange(32), start=0.0)
+    measured = dict(zip(FINE_AND_ENDS, increments[list(FINE_AND_ENDS)]))
+    calls = []
+
+    def fake(mode, environment, boost, setting, name):
+        calls.append(setting)
+        return {"even": 752e-12, "odd": 753e-12, "skew": 6e-12, "pulse": 470e-12, "drift": 0.1e-12}
+
+    monkeypatch.setattr(clock_delay, "simulate", fake)
+
+    # setting 9 run at 720 ps puts setting 10 on the centre one UI on, so 10 takes a run of its own
+    run = {"even": 720e-12, "odd": 721e-12, "skew": 2e-12, "pulse": 475e-12, "drift": 0.3e-12}
+    result = {"increments": increments, "phases": run["even"] + increments - increments[9], "reference": 9,
+              "reference_run": run, "skew": 1e-12, "pulse": 480e-12, "drift": 0.2e-12, "measured": measured}
+    confirmed = clock_delay.confirm(result, False, {}, 0)
+    assert calls == [10] and confirmed["best"] == 10
+    assert confirmed["compose_error"] == pytest.approx(-2e-12)
+    assert confirmed["centre_error"] == pytest.approx(2e-12)
+
+    # setting 10 as the reference, run at 745 ps, is its own confirmation
+    calls.clear()
+    run = dict(run, even=745e-12)
+    result = dict(result, phases=run["even"] + increments - increments[10], reference=10, reference_run=run)
+    confirmed = clock_delay.confirm(result, False, {}, 0)
+    assert calls == [] and confirmed["best"] == 10 and confirmed["compose_error"] is None
+    assert confirmed["centre_error"] == pytest.approx(5e-12)
+    lines = dict(entry.split(" = ") for entry in clock_delay.report(False, confirmed))
+    assert "compose_error_ps" not in lines and lines["reference_setting"] == "10"
+    assert lines["centre_error_ps"] == "5.00"
+
+
+def test_measure_line_anchors_the_phases_at_the_reference(monkeypatch):
+    increments = line(np.arange(32), start=0.0)
+    measured = dict(zip(FINE_AND_ENDS, increments[list(FINE_AND_ENDS)]))
+    monkeypatch.setattr(clock_delay, "run_cell", lambda mode, environment, name, settings: {
+        "increments": measured, "skew": 1e-12, "drift": 0.1e-12, "pulse": 490e-12})
+    runs = []
+
+    def fake(mode, environment, boost, setting, name):
+        runs.append((setting, name))
+        return {"even": 300e-12, "odd": 301e-12, "crossing": 5e-12, "skew": 2e-12, "pulse": 480e-12, "drift": 0.2e-12}
+
+    monkeypatch.setattr(clock_delay, "simulate", fake)
+    result = clock_delay.measure_line(False, {}, 0, reference=24)
+    assert runs == [(24, "clock_delay24")]
+    assert result["phases"][24] == pytest.approx(300e-12)
+    assert result["phases"][0] == pytest.approx(300e-12 - increments[24])
+
+
 def test_report_names_and_line_figures():
     increments = line(np.arange(32), start=0.0, fine_step=30e-12, carry=45e-12)
     result = {"increments": increments, "phases": 100e-12 + increments, "best": 5, "centre_error": 2e-12,
@@ -407,7 +457,7 @@ def test_report_names_and_line_figures():
     assert lines["lp_step_min_ps"] == "30.00" and lines["lp_carry2_ps"] == "45.00"
     assert lines["lp_span_ps"] == "975.00" and lines["lp_compose_error_ps"] == "-1.50"
     assert lines["lp_best_delay_coarse"] == "0" and lines["lp_best_delay"] == "5"
-    assert lines["lp_phase_setting31_ps"] == "1075.00" and len(lines) == 15 + 32
+    assert lines["lp_phase_setting31_ps"] == "1075.00" and len(lines) == 16 + 32
 
 
 def test_missing_or_garbled_table_fails(tmp_path):
