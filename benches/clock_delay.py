@@ -173,7 +173,9 @@ def steady_edges(table, name, vdd, window, direction=+1):
     edges = measure.crossings(table["time"], table[name], vdd / 2, direction)
     edges = edges[edges >= window.start]
     period = window.mode.period
-    if edges.size < max(window.periods - 1, 1) or window.stop_time - edges[-1] > period:
+    # An edge at the window's start puts the last one at its very end, where the run stops before the
+    # crossing is resolved (tt, -40 C, lp_mode, setting 30), so a quarter period of slack is allowed.
+    if edges.size < max(window.periods - 1, 1) or window.stop_time - edges[-1] > 1.25 * period:
         raise MeasureError(f"{name} has {edges.size} edges in the {window.periods} measured periods")
     if np.any(np.diff(edges) > 1.5 * period):
         raise MeasureError(f"{name} lost an edge in the measured periods")

@@ -279,6 +279,15 @@ def test_steady_edges_need_every_period_to_the_end():
         clock_delay.steady_edges(stopped, "clk", VDD, window)
 
 
+def test_steady_edges_with_an_edge_at_each_end_of_the_window():
+    window = clock_delay.Window(clock_delay.Mode(False), 2e-9, 3)
+    time = np.arange(0.0, window.stop_time, 2e-12)
+    # crossings 1 ps before the window starts and 1 ps before the run ends, which the run misses
+    table = {"time": time, "clk": square(time, window.start - 21e-12, 1e-9)}
+    edges = clock_delay.steady_edges(table, "clk", VDD, window)
+    assert edges == pytest.approx(np.array([2.999, 3.999]) * 1e-9, abs=2e-12)
+
+
 def test_drift_known_answer():
     edges = np.array([0.0, 1000, 2007, 3005]) * 1e-12
     assert clock_delay.drift(edges, 1e-9) == pytest.approx(7e-12)
