@@ -31,7 +31,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - Calibration shorts the CTLE inputs, so the input stage's offset is never trimmed and a 2-sigma draw pushes the residual over 8 mV.
      - serious
      - Residual offset is measured in the burst state. The input pair is sized for sigma under 1.5 mV with gain to the sampler of at most one.
-     - ``offset`` bench, residual in the burst state with mismatch in every block, ten seeds at every corner (rows ``offset_trimmed`` and ``offset_frozen``). Built.
+     - ``offset`` bench, residual in the burst state with mismatch in every block, ten seeds at every corner (rows ``offset_trimmed`` and ``offset_frozen``), and the ``input_offset`` deck on the stage's own offset over 30 samples at every corner (row ``input_offset``). Built.
    * - 5
      - The clock path's extra latency moves by about half its value between ss and ff, so at some corner no delay code passes.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - In lp_mode, code 0 with halved tails gives about 1 dB of boost at 500 MHz, so the 1 Gb/s eye misses 0.6 UI.
      - serious
      - lp_mode doubles the degeneration resistance as it halves the tails.
-     - ``ctle_ac`` prints the lp_mode code 0 boost at 500 MHz at every corner, and the ``model`` bench prints ``eye_width_1g`` at every corner. The planted fault ``ctle_degeneration_cap_size`` draws the degeneration capacitor at a tenth of its side, so its plates miss the sources and the model's 1 Gb/s eye closes to 0.52 to 0.57 UI, which ``eye_width_1g`` must catch. Built.
+     - ``ctle_ac`` prints the lp_mode code 0 boost at 500 MHz at every corner, and the ``model`` bench prints ``eye_width_1g`` at every corner. The planted fault ``data_lane_wire_units`` types the wire loads between the input stage and the CTLE in pF, so the front end that the model is built from loses its bandwidth and ``eye_width_1g`` must catch the closed 1 Gb/s eye. Built. A slip in the drawn CTLE cannot reach the model, because its extraction refuses a layout that does not match the schematic, and ``signoff/ctle.toml`` holds those faults.
    * - 9
      - A switched delay load that closes while its node is high makes a runt pulse that fires the samplers and slips the dividers.
      - serious
@@ -71,7 +71,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - The planned runs cost more CPU time than a 30-minute CI on 8 cores allows.
      - serious
      - A CPU budget for every bench, all three temperatures of the offset bench in one run, and faults aimed at short benches.
-     - Each command bench prints its own CPU time (``cpu_s``), ``.ci/run`` lists them after the sign-off run, and the datasheet sets them against the budget. The deck benches print none. The termination and logic faults run on short benches, while the CTLE capacitor fault reruns the model bench and the input-pair fault the 30 samples of ``offset_trimmed``. The whole run is over the budget (see ``signoff/pending``).
+     - Each command bench prints its own CPU time (``cpu_s``), ``.ci/run`` lists them after the sign-off run, and the datasheet sets them against the budget. The deck benches print none. The termination, logic and input-pair faults run on short benches (the input pair on the ``input_offset`` deck), while the wire-load fault reruns the model bench. The whole run is over the budget (see ``signoff/pending``).
    * - 13
      - Bits in flight are never compared, so 254 bits sent give fewer than 254 compared.
      - serious
@@ -127,7 +127,7 @@ The first transistor lane and the revised plan were reviewed in the same way. Th
      - Thresholds taken with the pins driven would let the trained codes cancel the input stage's offset, which silicon's calibration cannot see.
      - serious
      - Flip points in code units with cal_en high at LP-11, the mV per code from the burst state, residual in the burst state.
-     - ``offset`` bench, ten seeds at every corner, and the planted fault ``input_pair_area``, the input pair typed with the CTLE pair's size (w=110u l=0.13u), which ``offset_trimmed`` must catch (12.66 mV at ff on seed 3 against 7.97 mV clean in a patched copy). Built. A pair cut to a tenth of its width alone is not caught, because its gain falls with it and its offset at the samplers does not grow.
+     - ``offset`` bench, ten seeds at every corner, and the planted fault ``input_pair_area``, the input pair typed with the CTLE pair's size (w=110u l=0.13u). It takes ``offset_trimmed`` to 12.66 mV at ff on seed 3 in a patched copy, and the ``input_offset`` deck, the stage's own input-referred offset over 30 samples at every corner (row ``input_offset``, sigma at most 1.5 mV), must catch it. Built. A pair cut to a tenth of its width alone is not caught, because its gain falls with it and its offset at the samplers does not grow.
    * - 21
      - The offset bench's CPU line was not backed by a measured threshold cost.
      - serious
@@ -163,6 +163,96 @@ The first transistor lane and the revised plan were reviewed in the same way. Th
      - minor
      - Boost default from the model's sweep.
      - The same sweep: the noise-free inner eye at tt is 170.4 mV at code 0 against 145.8 mV at code 3. Built.
+
+Third round
+-----------
+
+The trained lane at every corner and the drawn CTLE were reviewed in the same way, from the netlists of the CTLE, sampler, delay line and retiming flop, the benches and the pending list, with operating-point runs of the op bench's circuit at ss. A second pass read the plan as revised by findings 28 to 35 against the built design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - At ss the CTLE output common mode sits at 0.708 V at -40 C and 0.698 V at 125 C, because the load current is the bench-derived sink current less the tail current while the rppd loads and the supply follow the corner. Below 0.80 V the ss sampler at -40 C resolves only after its capture edge, and offset_frozen reads 29.5 mV.
+     - serious
+     - Half of each fold sink on a gate net set by a small OTA, so that a replica leg under ten times the load rppd sits at 0.82 V. The new gate net is tied to the tail bias in idle.
+     - ``op`` at every corner and both temperature ends with a row on the output common mode (0.80 to 0.85 V), ``ctle_ac``, ``wake``, ``offset`` at every corner, and the CTLE layout's DRC, LVS and balance. Not built (``signoff/pending``, ``ctle_cm_ss``).
+   * - 29
+     - The varactor trim step runs from 3.47 mV (ss, -40 C) to 7.47 mV (ff, 125 C), while the reach over seven steps and the residual limit with a loop that ends on either code next to the flip leave a band of about 4.2 to 6.0 mV.
+     - serious
+     - An auxiliary input pair on the integrating nodes, driven by a 4-bit current DAC from the bench current into rppd, so that the step is a ratio of like devices times a current times a resistor. The varactors and their inverters go.
+     - ``sampler`` and ``offset`` benches at every corner at -40, 25 and 125 C (rows ``trim_range``, ``sampler_step``, ``sampler_step_cold``, ``offset_trimmed``, ``offset_frozen``) and a row on the largest step. Not built (``signoff/pending``, ``sampler_trim`` and the rows named).
+   * - 30
+     - A delay step that removes n load units can shorten a clock phase by up to n unit delays. The carry from 15 to 16 removes seven units and coarse bit 0 removes eight, so phases fall to 194 and 203 ps at ss and clk_word slips.
+     - serious
+     - A thermometer code over 31 unit loads, so that a single-setting step adds or removes one unit, held by the logic as a thermometer that moves one bit a word.
+     - ``delay_change`` bench at every corner (rows ``change_*``), the logic bench's one-step check and ``clock_delay``. Not built (``signoff/pending``, ``coarse_carry``).
+   * - 31
+     - In lp_mode the line spans 598 ps (ff) to 782 ps (tt) against a 1000 ps UI, so for most latencies the margined passing run touches an end of the line, and the 1 Gb/s lane samples 199 ps early.
+     - moderate
+     - Halve the delay line's bias in lp_mode so that its range is at least one UI at every corner, and reject a passing run that touches setting 0 or 31 by margining again on the CTLE DAC.
+     - ``clock_delay`` in lp_mode (rows ``sampling_centre_lp``, ``sampling_centre_lp_cold``, ``sampling_centre_lp_hot``), the logic bench's 1 Gb/s cases and ``lane_lp``'s sampling error. Not built (``signoff/pending``, ``logic_search_1g``).
+   * - 32
+     - The sampler bench holds its input at 0.80 V common mode at every corner and loads its outputs with the capture flops only, while the CTLE gives 0.70 V at ss and the lane adds 10 fF of wire on each output, so the 389 ps resolve time at ss and -40 C is the bench's and not the lane's.
+     - serious
+     - The sampler bench takes its common mode from the corner's CTLE and the lane's wire loads.
+     - ``sampler`` bench at every corner and at -40 C (rows ``sampler_resolve``, ``sampler_resolve_cold``). Not built (``signoff/pending``, ``sampler_lane_conditions``).
+   * - 33
+     - The clock_delay bench's channel run averaged the CTLE crossings from a fixed 4.3 ns flight to a fixed stop, which fits only the nominal channel. On a longer channel the phase table moved by about 260 ps and a lane trained on it sampled over 200 ps from the eye centre.
+     - serious
+     - The flight is derived from the channel model, only settled crossings are averaged, and the run fails when they have not settled.
+     - ``clock_delay`` bench's channel runs, with tests of the settled-crossing check on a longer flight and on crossings that have not settled. Built.
+   * - 34
+     - The clock_delay cell run fed 13 of its 14 delay-line copies through ideal unit-gain voltage sources and copied their bias with a current-controlled source, so the delay rows were measured behind ideal elements.
+     - serious
+     - Every copy is driven through kit devices.
+     - ``clock_delay`` bench: each measured setting runs as a whole clock lane from its own pins with its own bias block (rows ``delay_step``, ``delay_range``, ``delay_monotonic``). Built.
+   * - 35
+     - ``opening()`` in the statistical model interpolated the left edge of a passing run with the complement of the fraction it needs, so an eye width or height could be off by up to one grid step.
+     - minor
+     - The left edge is interpolated from the inside point.
+     - Tests of ``opening()`` on runs whose edges fall between grid points, in both orders. Built.
+   * - 36
+     - A delay retune at the end of a burst has nothing to measure, because by LP-11 the pins sit at 1.2 V, the termination is off and the checker counts a held word as errors, so the setting never follows the temperature.
+     - serious
+     - The retune runs inside the HS data of a burst that carries PRBS7, every so many words after the search, with its words kept out of the error counter and LP-11 aborting it.
+     - A cocotb temperature-ramp case whose bursts end in HS-trail and LP-11, showing the setting move. Not built (``signoff/pending``, ``delay_retune``).
+   * - 37
+     - The replica sink finger of the planned common-mode loop sits with its drain at 0.82 V while the real fingers sit at the fold node (0.35 to 0.42 V), so it carries 13 to 21 % more and the output lands at 0.857 to 0.882 V.
+     - serious
+     - A copy of the fold cascode over the replica finger and its lp_mode copy, and a budget for the OTA's offset and the half on the tail bias.
+     - ``op`` at every corner and both temperature ends (output common mode 0.80 to 0.85 V). Not built (``signoff/pending``, ``ctle_cm_ss``).
+   * - 38
+     - The built line cut a clock phase to 194 ps at ss at the step from 30 to 31, which adds a single unit, so counting units does not bound a phase. The loss comes from when a switch moves against its node.
+     - serious
+     - Each unit's switch changes only while its own node is static, from a code held a full period in that stage's domain, with at most two units removed a step and the clock-to-switch margin measured at ss in both modes.
+     - ``delay_change`` over all 62 single steps at seven phases at every corner. Not built (``signoff/pending``, ``coarse_carry``).
+   * - 39
+     - The plan's CPU lines (216 CPU minutes) were under half of what the runs cost (421), omitted ``delay_change`` and the deck benches, and a 31-flop thermometer line would grow the delay cell from 365 to about 1190 transistors in every deck that holds it.
+     - serious
+     - The budget is rebuilt from the measured runs for a CI of at most 60 minutes (250 CPU minutes of command benches), and the line's form is chosen with its cost measured.
+     - ``.ci/run`` prints every command bench's CPU time, the datasheet sets each against the rebuilt budget, and the design notes (CI run time) keep the runs before and after each change. Built. The whole run is still over the budget (``signoff/pending``, ``ci_time``).
+   * - 40
+     - Halving the delay current in lp_mode doubles the units to 42 to 78 ps, so a placement of up to a full step misses 50 ps at ss, and a training time-out of 4096 words allows only two margining passes of about 1500 words.
+     - moderate
+     - The best setting stays within half a step of the eye centre, the 1 Gb/s placement is booked at one full step, and the training time-out allows three passes.
+     - The logic bench's 1 Gb/s cases and ``lane_lp``'s sampling error. Not built (``signoff/pending``, ``logic_search_1g``).
+   * - 41
+     - The auxiliary pair's trim step moves about 0.4 % per mV of common-mode gap between the two pairs, and a sourcing DAC into rppd leaves 0.11 V of headroom at 1.14 V.
+     - moderate
+     - The DAC's rppd returns to the sensed CTLE output common mode, the DAC sources and sinks with zero mean, and the rppd spread of -11 to +12 % is budgeted.
+     - ``sampler`` bench at every corner at -40, 25 and 125 C (rows ``sampler_step``, ``sampler_step_cold`` and the largest-step row). Not built (``signoff/pending``, ``sampler_trim``).
+   * - 42
+     - With data_bias_en low the tail bias sits at 12 mV, so a common-mode gate net tied to it starts from 0 V, and the OTA must slew about 0.5 V into 0.82 pF within the 20 ns left under the 128 ns settle row.
+     - minor
+     - The tie is held through the first part of the settle wait, after the tail bias has risen.
+     - ``wake`` bench at both offset codes (row ``wake_settle``). Not built (``signoff/pending``, ``ctle_cm_ss``).
 
 Found while building
 --------------------

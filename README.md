@@ -165,7 +165,7 @@ The registers are listed in `doc/logic.rst` and in the datasheet.
 
 The statistical model (`model/`) takes the channel from scikit-rf, loaded by the receiver's input impedance from an ngspice AC run, and the front end (pads, termination, input stage and CTLE with the samplers as load) from AC runs at the corner being judged, for every boost code in both modes. It forms pulse responses, ISI distributions and the eye at an estimated 1e-12 with 1 mV rms input noise and 4 ps rms jitter. The CTLE DAC step and the sampler trim step come from short runs at the same corner, the wake settle time from the wake deck with the trained codes, and the sampling phase of every delay setting from the `clock_delay` measurement. The bit-level form of the same model stands in for the analog slice around `rx_logic` in the cocotb benches. The boost default of each rate is the code with the widest worst-corner model eye (`make boost-sweep` on 2026-12-21, `doc/boost_sweep.rst`: code 0 at 2, 1 and 2.5 Gb/s).
 
-The `clock_delay` measurement holds every delay setting static. One run of the delay cell alone, with a copy of `rx_clock_delay` for each measured setting driven by the real converter's output and bias, gives each setting's delay over setting 0, and one run of both lanes through their channels at setting 0 places that setting against the mean crossing of the CTLE output. The bench confirms the best setting in a second channel run and prints the gap between the composed and the confirmed phase (`compose_error_ps` and `lp_compose_error_ps`, -5.2 to 5.0 ps in CI). A code change while the clock runs is covered by the `delay_change` bench instead, which steps the setting through all 62 single changes at seven clock phases on the transistor clock lane, with the samplers and the demultiplexer as loads, and prints the least high and low time of clk and clkb, runts and clk_word slips. The line as drawn in the schematic misses those rows at the carries between settings 15 and 16 (`signoff/pending`, design notes, Clock path).
+The `clock_delay` measurement holds every delay setting static. Each measured setting runs as a whole clock lane from its own pins, with its own bias block, and gives that setting's delay over setting 0. The bench measures the fine line at the first tap and both ends of every tap (14 settings), the lane and model benches the fine line and the last tap (10), and lp_mode five settings, and the other settings are composed from them. One run of both lanes through their channels at a reference setting places the line against the mean crossing of the CTLE output, from the channel model's flight on and with a check that the crossings have settled. In the `clock_delay` bench the reference is the setting that was best at that corner, temperature and mode in an earlier CI run, and where it is still the best that run confirms it. Any other best setting is confirmed in a second channel run, which prints the gap between the composed and the confirmed phase (`compose_error_ps`). A code change while the clock runs is covered by the `delay_change` bench instead, which steps the setting through all 62 single changes at seven clock phases on the transistor clock lane, with the samplers and the demultiplexer as loads, and prints the least high and low time of clk and clkb, runts and clk_word slips. The line as drawn in the schematic misses those rows at the carries between settings 15 and 16 (`signoff/pending`, design notes, Clock path).
 
 ## Channel and transmitter
 
