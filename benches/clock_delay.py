@@ -69,6 +69,11 @@ REFERENCE_SETTING = {("tt", 25, False): 27, ("tt", -40, False): 7, ("tt", 125, F
 # the samplers, the demux and their clock wiring, as seen by clk and clkb of each copy
 CELL_LOAD = 150e-15
 
+# Each corner's own temperature (C), where the step, range and monotonic rows judge the whole line.
+# At the other end of the temperature range only the centre rows judge it, so the cell runs there
+# hold the ten settings that training measures, which saves four of the fourteen at 2 Gb/s.
+OWN_TEMPERATURE = {"tt": 25, "ss": 125, "ff": -40}
+
 
 MeasureError = measure.MeasureError
 
@@ -555,14 +560,22 @@ def report(low_power, result):
     return lines
 
 
+def whole_line(corner, temp):
+    """Whether the run measures every cell setting: at the corner's own temperature, or at an unknown corner."""
+    own = OWN_TEMPERATURE.get(corner)
+    return own is None or own == round(float(temp))
+
+
 def main():
     try:
         environment = ngspice.environment()
+        training = not whole_line(environment["corner"], environment["temp"])
         lines = []
         for low_power in (False, True):
             boost = BOOST_DEFAULT[1e9 if low_power else 2e9]
             key = (environment["corner"], round(environment["temp"]), low_power)
-            result = measure_line(low_power, environment, boost, reference=REFERENCE_SETTING.get(key, 0))
+            result = measure_line(low_power, environment, boost, training=training,
+                                  reference=REFERENCE_SETTING.get(key, 0))
             lines += report(low_power, confirm(result, low_power, environment, boost))
     except (ngspice.SimulationError, measure.MeasureError, KeyError) as error:
         print(f"clock_delay failed: {error}", file=sys.stderr)

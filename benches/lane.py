@@ -204,9 +204,9 @@ def simulate(setup):
 
 
 # CPU seconds of each stage of the lane at tt, printed by make lane as each stage starts: the lane bench
-# through signoff sim on a lightly loaded machine, and the clock line's own run under a full load
-# (2026-12-21)
-STAGE_CPU_S = {"blocks": 40, "clock_line": 290, "training": 5, "lane": 880}
+# through signoff sim on an otherwise idle 8-core machine, with the transmitter as behavioural sources
+# (2026-12-21). A machine whose cores share their hardware took about twice as long under a full load.
+STAGE_CPU_S = {"blocks": 20, "clock_line": 95, "training": 2, "lane": 310}
 STAGE_NAMES = {"blocks": "block runs", "clock_line": "clock line at static settings", "training":
                "model and training of rx_logic in Icarus", "lane": "transistor lane with the trained codes"}
 

@@ -42,18 +42,33 @@ def default_lines(runs, found):
     return lines
 
 
-def wake_lines(environment, runs, folder):
+def closed_eye(eye, boost):
+    """Why a wake cannot be trained on this 2 Gb/s eye, or None where it is open at 1e-12.
+
+    Training centres the delay on the eye, so on an eye closed at 1e-12 it has nothing to find, and
+    the clock line that it would need (about two thirds of the bench's CPU) is not run.
+    """
+    width = eye.width_ui()
+    if not width > 0:
+        return f"wake not run: the 2 Gb/s eye at boost {boost} is closed at 1e-12 (width {width:.4f} UI)"
+    return None
+
+
+def wake_lines(environment, runs, folder, found):
     """Training and a wake of the real logic on the bit-level model at 2 Gb/s with the default boost.
 
     Training runs on a model without a wake run (build.TRAINING_SETTLE_NS), because the logic reads
     no decision before its settle wait has passed; the wake then takes the settle time of the wake
-    deck run with the trained codes.
+    deck run with the trained codes. found holds the eyes of eyes(), keyed by rate and boost.
     """
     try:
         import train
     except ImportError as error:
         return [], f"wake not run: the logic's training entry points are missing ({error})"
     boost = BOOST_DEFAULT[2e9]
+    closed = closed_eye(found[("2g", boost)], boost)
+    if closed:
+        return [], closed
     # A failed clock path or logic run leaves wake_ns unprinted, so the row wake fails while the eye
     # rows, whose runs succeeded, keep their figures.
     try:
@@ -96,7 +111,7 @@ def main():
         code_lines, found = eyes(runs)
         lines += default_lines(runs, found) + code_lines
         print("\n".join(lines), flush=True)
-        extra, note = wake_lines(environment, runs, folder)
+        extra, note = wake_lines(environment, runs, folder, found)
     except (ngspice.SimulationError, link.LinkError, statistical.EyeError, RuntimeError, ValueError, OSError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1

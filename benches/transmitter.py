@@ -1,4 +1,4 @@
-"""Bench transmitter: PRBS7 data and the forwarded DDR clock as two-leg PWL sources."""
+"""Bench transmitter: PRBS7 data and the forwarded DDR clock as two-leg piecewise-linear sources."""
 
 from dataclasses import dataclass
 
@@ -101,25 +101,33 @@ class Transmitter:
         return points[-1][1]
 
 
-def pwl_text(points):
-    pairs = [f"{time:.6g} {value:.6g}" for time, value in points]
-    lines, line = [], []
-    for pair in pairs:
-        line.append(pair)
-        if len(line) == 6:
-            lines.append(" ".join(line))
-            line = []
-    if line:
-        lines.append(" ".join(line))
-    return "PWL(" + "\n+ ".join(lines) + ")"
+def pwl_expression(points):
+    """The legs' corners as a behavioural pwl() of time, six corners a line.
+
+    An independent PWL source sets a breakpoint at every corner, after which ngspice took steps of
+    about 2, 4, 8 and 16 ps (clock_lane deck at tt, design notes). The behavioural source gives the
+    same voltage at every time point and sets no breakpoints, so its corners are resolved by the step
+    control alone, within the decks' 20 to 25 ps step cap.
+    """
+    if len(points) < 2:
+        raise ValueError("a pwl leg needs two corners at least")
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("the corners of a pwl leg must come at rising times")
+    printed = [float(f"{time:.6g}") for time in times]
+    if any(later <= earlier for earlier, later in zip(printed, printed[1:])):
+        raise ValueError("two corners of a pwl leg print at the same time")
+    pairs = [f"{time:.6g}, {value:.6g}" for time, value in points]
+    lines = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return "v = pwl(time, " + ",\n+ ".join(lines) + ")"
 
 
 def source_lines(name, node_p, node_n, legs, ohms=LEG_OHMS):
-    """Two PWL sources behind their own leg resistors, with the resistors in the deck."""
+    """Two behavioural pwl sources behind their own leg resistors, with the resistors in the deck."""
     points_p, points_n = legs
     return [
-        f"v{name}p {name}_open_p 0 {pwl_text(points_p)}",
-        f"v{name}n {name}_open_n 0 {pwl_text(points_n)}",
+        f"b{name}p {name}_open_p 0 {pwl_expression(points_p)}",
+        f"b{name}n {name}_open_n 0 {pwl_expression(points_n)}",
         f"r{name}p {name}_open_p {node_p} {ohms:g}",
         f"r{name}n {name}_open_n {node_n} {ohms:g}",
     ]

@@ -620,3 +620,34 @@ def test_settled_crossing_needs_two_of_each_direction():
     table = crossing_table(4.45e-9, 9e-9)
     with pytest.raises(clock_delay.MeasureError):
         clock_delay.settled_crossing(table["time"], table["ctle"], UNIT, 5e-9)
+
+
+def test_whole_line_at_each_corner_own_temperature():
+    assert clock_delay.whole_line("tt", 25.0) and clock_delay.whole_line("ss", 125) and clock_delay.whole_line("ff", -40)
+    # the other ends of the range, where only the centre rows judge the line
+    assert not clock_delay.whole_line("tt", -40) and not clock_delay.whole_line("tt", 125)
+    assert not clock_delay.whole_line("ss", -40) and not clock_delay.whole_line("ff", 125)
+    # a corner of unknown temperature measures everything
+    assert clock_delay.whole_line("sf", 25)
+
+
+def test_main_measures_training_settings_away_from_the_corner_temperature(monkeypatch, capsys):
+    seen = []
+    monkeypatch.setattr(clock_delay.ngspice, "environment",
+                        lambda: {"corner": "ss", "temp": -40.0, "vdd": 1.14, "folder": "."})
+    monkeypatch.setattr(clock_delay.ngspice, "cpu_seconds", lambda: 0.0)
+
+    def fake_measure(low_power, environment, boost, bit_rate=None, training=False, reference=0):
+        seen.append((low_power, training))
+        return {}
+
+    monkeypatch.setattr(clock_delay, "measure_line", fake_measure)
+    monkeypatch.setattr(clock_delay, "confirm", lambda result, *args: result)
+    monkeypatch.setattr(clock_delay, "report", lambda low_power, result: [])
+    assert clock_delay.main() == 0
+    assert seen == [(False, True), (True, True)]
+    seen.clear()
+    monkeypatch.setattr(clock_delay.ngspice, "environment",
+                        lambda: {"corner": "ss", "temp": 125.0, "vdd": 1.14, "folder": "."})
+    assert clock_delay.main() == 0
+    assert seen == [(False, False), (True, False)]

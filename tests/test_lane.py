@@ -78,14 +78,15 @@ def fake_netlist(folder):
 
 
 def pwl_points(text, source):
+    """Corners of a behavioural source 'bNAME node 0 v = pwl(time, t1, v1, ...)'."""
     lines = text.splitlines()
     start = next(index for index, line in enumerate(lines) if line.split() and line.split()[0] == source)
-    body = [lines[start].split(None, 3)[3]]
+    body = [lines[start].split("pwl(time,", 1)[1]]
     for line in lines[start + 1:]:
         if not line.startswith("+"):
             break
         body.append(line[1:])
-    values = [float(value) for value in re.findall(r"[-+]?[0-9.]+(?:e[-+]?[0-9]+)?", " ".join(body).lower().replace("pwl", ""))]
+    values = [float(value) for value in re.findall(r"[-+]?[0-9.]+(?:e[-+]?[0-9]+)?", " ".join(body).lower())]
     return np.array(values[0::2]), np.array(values[1::2])
 
 
@@ -95,7 +96,7 @@ def test_deck_runs_the_clock_at_half_the_bit_rate(tmp_path, bit_rate, low_power)
     text = lane.deck(setup, prbs7(setup.stop_bits + 1, lane.SEED))
     assert f".tran 2p {setup.stop_time:.6g} " in text
     assert ("vlp_mode lp_mode 0 {vdd}" in text) == low_power
-    times, levels = pwl_points(text, "vtx_clockp")
+    times, levels = pwl_points(text, "btx_clockp")
     high = levels > (levels.max() + levels.min()) / 2
     rises = times[1:][np.diff(high.astype(int)) > 0]
     assert len(rises) > 100

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from measure import crossings  # noqa: E402
-from transmitter import Transmitter, prbs7, pwl_text, source_lines  # noqa: E402
+from transmitter import Transmitter, prbs7, pwl_expression, source_lines  # noqa: E402
 
 
 def sampled(transmitter, points, times):
@@ -79,7 +79,21 @@ def test_idle_holds_both_legs_high():
 def test_source_lines_carry_leg_resistors():
     lines = source_lines("tx", "a", "b", Transmitter().data_legs([1, 0]))
     assert "rtxp tx_open_p a 50" in lines and "rtxn tx_open_n b 50" in lines
-    assert pwl_text([(0, 0), (1e-9, 0.4)]) == "PWL(0 0 1e-09 0.4)"
+    assert lines[0].startswith("btxp tx_open_p 0 v = pwl(time, ") and lines[1].startswith("btxn tx_open_n 0 v = pwl(time, ")
+
+
+def test_pwl_expression_lists_corners_in_order():
+    assert pwl_expression([(0, 0), (1e-9, 0.4)]) == "v = pwl(time, 0, 0, 1e-09, 0.4)"
+    text = pwl_expression([(index * 1e-9, index % 2 * 0.4) for index in range(8)])
+    # six corners a line, the rest continued
+    assert text.count("\n+ ") == 1 and text.endswith("7e-09, 0.4)")
+
+
+@pytest.mark.parametrize("points", [[(0, 0)], [(0, 0), (0, 0.4)], [(1e-9, 0), (0.5e-9, 0.4)],
+                                    [(0, 0), (100.0000001e-9, 0), (100.0000002e-9, 0.4)]])
+def test_pwl_expression_refuses_corners_out_of_order(points):
+    with pytest.raises(ValueError):
+        pwl_expression(points)
 
 
 def test_balanced_clock_carries_no_net_charge():

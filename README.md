@@ -83,7 +83,7 @@ Two commands do all set-up on a fresh machine (system packages, a Python venv in
 
 | command | what it does |
 |---|---|
-| `bash tools/setup.sh && make lane` | the whole lane at the typical corner: block runs, the model, training of the real logic on it in Icarus, then the transistor lane with the trained codes, printing errors, bits compared, CTLE eye height, energy per bit, model error, sampling error and the codes. It takes about 20 minutes of one CPU and prints each stage with its expected CPU time as it starts |
+| `bash tools/setup.sh && make lane` | the whole lane at the typical corner: block runs, the model, training of the real logic on it in Icarus, then the transistor lane with the trained codes, printing errors, bits compared, CTLE eye height, energy per bit, model error, sampling error and the codes. It takes about 7 minutes of one CPU (twice that on a machine whose cores share their hardware) and prints each stage with its expected CPU time as it starts |
 | `bash tools/setup.sh && make test` | the project's tests: synthesis of the logic, its Icarus self-checks and the pytest suite (channel against scikit-rf, transmitter, bit comparison, eye, energy, clock-delay, clock-lane, delay-change, offset and flow-report measurements, the lane's rate rules, the statistical and bit-level models, training, the datasheet) |
 
 `make signoff` runs the whole sign-off, as CI does in `.ci/run`. A single bench at one corner runs with `signoff sim signoff/snapwakerx.toml BENCH --corner tt`. Other targets:
