@@ -499,7 +499,7 @@ Lane trained without a settle time
    The first trained lane skipped the wake deck to save its 131 CPU seconds, but the bit-level model refuses parameters without a settle time, so training failed after the clock line's run. The lane then ran the wake deck of its own corner, as the model bench did. It now trains with a settle time of zero, because the logic reads nothing before its settle wait (see CI run time).
 
 Trained setting late at tt (open)
-   With the codes that the logic trained on the tt model, the lane's sampling edge fell 42 ps after the eye centre (lane run through ``signoff sim`` at tt, 2026-12-20), against 4 ps early at ss and 22 ps early at ff, while the clock_delay bench's best setting at tt lies 4.7 ps from the centre. The search keeps the centre of the longest passing run of the model eye, which at tt is wider than the span it has to place, and the lane had no errors. Why the model's window centre and the transistor eye centre differ by 42 ps at tt was not investigated.
+   With the codes that the logic trained on the tt model, the lane's sampling edge fell 42 ps after the eye centre (lane run through ``signoff sim`` at tt, 2026-12-20), against 4 ps early at ss and 22 ps early at ff, while the clock_delay bench's best setting at tt lies 4.7 ps from the centre. The search keeps the centre of the longest passing run of the model eye, which at tt is wider than the span it has to place, and the lane had no errors. Why the model's window centre and the transistor eye centre differ by 42 ps at tt was not investigated. In the CI runs of ec656ce and 09c162f (2026-12-21) the logic trained setting 7 and then setting 8 at tt, and the lane sampled 10.8 and 40.8 ps late with no errors. Between the two the transmitter's sources changed (CI run time, Transmitter without breakpoints), and the clock_delay bench's phases of settings 6 to 9 at tt moved by 0.09 to 1.61 ps, so the search's choice at tt sits near the boundary between two settings.
 
 Clock path measured at the wrong rate for 2.5 Gb/s
    The clock_delay bench took its rate from the mode (1 Gb/s in lp_mode, 2 Gb/s otherwise), so a lane at 2.5 Gb/s would have trained on the phases of a 1 GHz clock wrapped in a 500 ps UI. The bench now takes the lane's bit rate, and the 2.5 Gb/s lane measures its clock path at 1.25 GHz.
@@ -746,3 +746,273 @@ Reference setting of the clock_delay bench
 
 Order of the rows
    signoff started the benches in the order of the rows, and the project's delay_change bench, whose rows came after the wake and sampler rows, started last and ended the spec check 11 minutes after every other bench. Its rows now come first among the project's rows, then the sampler's.
+
+   The sampler, demux and wake rows now follow the delay_change rows in the order of their runs' length, and the 90 short runs of the input stage come last (``signoff/snapwakerx.toml``). In the CI run of commit 09c162f on this machine the delay_change and flow runs started 11.2 to 11.6 minutes in and ended the spec check at 17.5 and 17.6 minutes, when the runs of the spec check had used 8432 core seconds, 17.6 minutes of all eight cores, so no core stood idle at the end for long.
+
+Two machines
+   The CI runs above this entry, and the project's CI, ran on machines on which a run costs about twice its CPU time when every core is busy. The runs below were made on a machine with eight cores of their own, where ``.ci/run`` on a clean clone of commit ec656ce took 29.5 minutes (1768 s: set-up, tests and the CTLE configuration 130 s, the spec check 1356 s, the faults 282 s) against 66.6 minutes (3997 s) for the same commit on the project's CI. CPU seconds on the two kinds of machine differ by about that factor of 2.3, so the tables below compare runs on this machine, and an estimate for the project's CI scales them by it.
+
+Transmitter without breakpoints
+   Each leg of the bench transmitter was an independent PWL source, and ngspice sets a breakpoint at every corner of such a source and takes steps of about 2, 4, 8 and 16 ps after it (Time step of the clock_lane bench, above). At 2 Gb/s the clock legs have a corner every 125 ps and the data legs two at every transition. Each leg is now a behavioural source, ``v = pwl(time, ...)`` with the same corners (``benches/transmitter.py``), which gives the same voltage at every time point and sets no breakpoints. Every deck with a transmitter changes: the lanes, clock_lane, delay_change and the clock_delay cell and channel runs, in the lane and model benches too.
+
+   The lane at tt through ``signoff sim`` on an otherwise idle machine (2026-12-21) cost 424 CPU s against 587 for the same bench with PWL sources run before it: the transistor lane 310 against 453 s and the clock line 92 against 110 s. In the CI runs of ec656ce and 09c162f, both on this machine, the lane stage fell from 415 to 472 s to 267 to 305 s at the three corners, and the whole lane benches, clock_delay and delay_change by 18 to 34 % (table below).
+
+   Against the same corners with a 1 ps step cap, the far-end differential crossings of a transmitter, its two channels and a 100 ohm load with 150 fF on each pin (60 ns at 2 Gb/s, 2026-12-21) lay late at the decks' 20 ps cap with either kind of source: the clock's by 9.80 ps (PWL) and 11.17 ps (behavioural), and the data's by 1.36 and 4.31 ps on average (PWL, rising and falling) and 1.53 and 5.46 ps (behavioural), up to 13.5 ps on single crossings. The behavioural source thus adds about 1.4 ps to the clock's lag and 0.2 to 1.2 ps to the data's, against a lag that the step cap gives both sources (see Step cap and the channel's delay, below). In the runs that follow, the clock_lane samples at tt moved by up to 0.81 ps (ten samples through ``signoff sim``, paired with the CI run of ec656ce), and the trained delay setting at tt moved from 7 to 8, one fine step (table of moved figures below).
+
+Closed eye ends the model bench early
+   In the CI run of ec656ce the fault on eye_width_1g ran the model bench at three corners on two jobs, at 131 to 146 CPU s a run, so the faults check took 282 s against under 45 s for the other three faults. Under the fault the model's 2 Gb/s eye is closed at 1e-12, and training, which centres the delay on that eye, has nothing to find, but the bench still made the clock line's runs before training failed. The bench now reports the wake as not run when the 2 Gb/s eye at the default boost has no width (``benches/model_bench.py``, closed_eye), and the wake row then fails as before for want of its figure. Under the fault a run costs 32 to 33 CPU s, and the faults check took 70 s in the CI run of 09c162f. On an open eye the bench runs as before.
+
+clock_delay away from each corner's own temperature
+   The step, range and monotonic rows judge the line at each corner's own temperature, and at the other end of the temperature range only the centre rows do. The bench now measures the 14 settings of the step rows at the corner's own temperature and the ten training settings elsewhere (tt at -40 and 125 C, ss at -40 C, ff at 125 C), four cell runs fewer at 2 Gb/s in four of its seven runs. At ss and -40 C this, with the transmitter above, moved the centre error from 4.30 to 2.99 ps and cost 175 against 239 CPU s (``signoff sim`` against the CI run of ec656ce, 2026-12-21). Where it is printed away from the corner's temperature, step_min_ps comes from the composed line, and no row reads it there.
+
+Step cap and the channel's delay (open)
+   The crossings above show that at a 20 ps step cap the channel model's ladder delays the 1 GHz clock by about 10 ps more than at a 1 ps cap, and the data by 1.4 to 5.5 ps on average, more after short runs of bits than after long ones. The clock_delay, clock_lane and lane decks share that cap, and the clock and data lanes cross equal channels, so much of the lag is common to both, but the difference between the clock's and the data's lag (about 5 to 8 ps) enters every sampling phase that these decks measure, and with it the trained setting and the sampling_centre rows. It was found while checking the transmitter above and has not been measured on the whole decks.
+
+CI time and CPU of these changes
+   The table gives each bench's runs and CPU seconds as the runs printed them (``cpu_s``). The deck benches print no CPU time, so their column holds the wall time of their runs, which on an idle core is their CPU time. 2e20a7a is the CI run of that commit on the earlier machine (runs as they were then, before the changes of this section); ec656ce and 09c162f are ``.ci/run`` on clean clones on this machine (2026-12-21), the first before the three changes above and the second with them.
+
+   ================  ======================  =================  =================
+   bench             2e20a7a, runs (CPU s)   ec656ce (CPU s)    09c162f (CPU s)
+   ================  ======================  =================  =================
+   lane              3 (about 4200)          3 (1740)           3 (1198)
+   lane_lp           1 (1792)                1 (793)            1 (564)
+   lane_fast         1 (1268)                1 (519)            1 (342)
+   offset            33 (4344)               33 (1046)          33 (941)
+   clock_lane        30 (2943)               30 (1184)          30 (928)
+   clock_delay       9 (6122)                7 (1706)           7 (1249)
+   model             3 (1504)                3 (557)            3 (484)
+   delay_change      3 (1892)                3 (1114)           3 (914)
+   flow              1 (1125)                1 (589)            1 (581)
+   logic             1 (not printed)         1 (35)             1 (32)
+   sampler (wall)    5 (not printed)         5 (489)            5 (468)
+   demux (wall)      3 (not printed)         3 (323)            3 (358)
+   wake (wall)       6 (not printed)         6 (276)            6 (293)
+   other decks       (not printed)           (198)              (186)
+   ================  ======================  =================  =================
+
+   The command benches took 9283 CPU s in the run of ec656ce and 7233 in that of 09c162f (155 and 121 CPU minutes), and every run of the spec check 10,478 and 8432 core seconds. Benches that the changes did not touch moved by up to 11 % between the two runs (offset -10 %, demux +11 %), which is the spread of one run against another on this machine. The wall time of ``.ci/run`` was 1768 s (29.5 minutes) for ec656ce and 1225 s (20.4 minutes) for 09c162f: the spec check 1356 and 1059 s, the faults 282 and 70 s. Scaled by the factor of 2.26 that ec656ce shows between the project's CI (3997 s) and this machine, 09c162f would take about 46 minutes there, under the 60-minute limit and over the 30-minute aim, which stays open (``signoff/pending``, ci_time). This is an estimate: the project's CI has not run 09c162f.
+
+   Against the plan's budget of 250 CPU minutes, set from runs on the earlier machine, the command benches of 09c162f took 121 CPU minutes here, about 270 at the factor of 2.26. At that factor the command benches come to about 272 CPU minutes against 250, and the benches over their lines of the budget are clock_delay (about 47 CPU minutes against 35), clock_lane (35 against 25), offset (35 against 30), delay_change (34 against 25), flow (22 against 19), the three lanes (45.1 against 45) and the model (18.2 against 18); lane_lp with lane_fast (34 against 35) is within its line.
+
+Figures moved since the CI run of 2e20a7a
+   Every row figure that differs between the CI run of 2e20a7a and that of 09c162f, at the corners where it differs, with the CI run of ec656ce between them (all three ``.ci/run``; ec656ce and 09c162f on clean clones on this machine, 2026-12-21), and the lanes' printed figures. The causes:
+
+   - a: the extracted CTLE as Magic's netlist with its parallel fingers merged (CTLE, Parallel fingers merged).
+   - b: the same, through the mismatch draws: a merged device takes one draw where its fingers took ten, so each offset sample is another draw of the CTLE.
+   - c: each clock_delay setting run as its own clock lane, the channel runs timed from the channel model's flight with settled crossings, and the reference setting (Clock path, Cell-run copies behind controlled sources and Channel run timed for one channel; Reference setting of the clock_delay bench, above).
+   - d: the clock_lane operating point by source stepping (Operating point of the clock_lane bench, above).
+   - e: the sampler's resolve run at a 10 ps step (Sampler threshold search, above).
+   - f: the transmitter without breakpoints (above).
+   - g: clock_delay with the ten training settings away from each corner's own temperature (above).
+   - h: the lane compares the received words that fall inside the sent window at every searched latency, and how many do moves by a word with the word clock's phase at the start.
+
+   The centre rows move with the whole line's phase against the eye, and where another setting becomes the best by up to half a step, so causes c and f move them by a few ps each way; every one stays met with at least 13.8 ps of margin. The change_* rows at ss are set by short pulses where a code change meets a clock edge (Clock path), and their width moved by up to 15.2 ps when the clock's arrival moved by about a ps (f); these rows were missed before and are missed now, listed in ``signoff/pending``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - corners
+        - 2e20a7a
+        - ec656ce
+        - 09c162f
+        - cause
+      * - prbs_bits (bits)
+        - tt
+        - 275
+        - 269
+        - 275
+        - h
+      * - ctle_eye (mVppd)
+        - ss
+        - 182.4
+        - 181.2
+        - 181.7
+        - a, f
+      * - energy (pJ/bit)
+        - tt
+        - 7.604
+        - 7.571
+        - 7.588
+        - a, f
+      * - model_agreement (%)
+        - tt, ss, ff
+        - 2.97, 4.54, 2.42
+        - 3.36, 5.27, 2.87
+        - 3.19, 4.99, 0.93
+        - a, f; it follows the lane's CTLE eye below
+      * - ctle_boost (dB)
+        - ss, 125 C
+        - 10.8441
+        - 10.8476
+        - 10.8476
+        - a
+      * - offset_trimmed (mV)
+        - tt, ss, ff
+        - 6.094, 5.156, 7.969
+        - 6.094, 4.219, 7.031
+        - 6.094, 4.219, 7.031
+        - b; ss and ff one trim step lower, on other samples
+      * - offset_frozen (mV)
+        - tt, ss, ff
+        - 8.906, 29.53, 12.66
+        - 7.969, 8.906, 12.66
+        - 7.969, 8.906, 12.66
+        - b; the ss sample whose samplers read before regenerating at -40 C (CTLE, output common mode) is no longer drawn, and the row is met
+      * - trim_range (mV)
+        - ss
+        - 27.61
+        - 26.99
+        - 26.99
+        - a, within the search's 1 mV resolution
+      * - clock_phase (ps)
+        - tt, ss, ff
+        - 16.53, 11.73, 11.95
+        - 16.53, 11.37, 11.97
+        - 16.76, 11.86, 12.08
+        - d, f
+      * - delay_step (ps)
+        - ss
+        - 38.66
+        - 37.46
+        - 37.66
+        - c (-1.2 ps), f (+0.2 ps)
+      * - delay_range (ps)
+        - ss
+        - 243.3
+        - 240.7
+        - 241.5
+        - c, f
+      * - delay_monotonic (ps)
+        - tt, ss, ff
+        - 22.91, 27.94, 17.01
+        - 23.13, 30.78, 16.35
+        - 22.89, 30.21, 17.00
+        - c: the smallest step at ss is a carry, which each copy on its own lane made 3 ps larger; f
+      * - sampling_centre (ps)
+        - tt, ss, ff
+        - 0.47, 10.81, 3.57
+        - 1.17, 9.89, 4.28
+        - 0.04, 11.19, 4.07
+        - c, f
+      * - sampling_centre_cold (ps)
+        - tt, ss at -40 C
+        - 10.29, 0.46
+        - 9.99, 4.30
+        - 10.19, 2.99
+        - c (ss +3.84 ps), f and g (ss -1.31 ps)
+      * - sampling_centre_hot (ps)
+        - tt, ff at 125 C
+        - 6.98, 0.05
+        - 11.42, 0.63
+        - 9.83, 1.42
+        - c (tt +4.44 ps), f and g (tt -1.59 ps)
+      * - sampling_centre_lp (ps)
+        - tt, ss, ff
+        - 3.80, 18.15, 2.32
+        - 6.46, 15.04, 4.70
+        - 5.47, 15.05, 5.05
+        - c (up to 3.1 ps), f
+      * - sampling_centre_lp_cold (ps)
+        - tt, ss at -40 C
+        - 2.90, 7.97
+        - 0.52, 9.27
+        - 0.04, 9.46
+        - c (tt -2.38 ps), f and g
+      * - sampling_centre_lp_hot (ps)
+        - tt, ff at 125 C
+        - 10.47, 3.82
+        - 7.34, 6.96
+        - 8.24, 6.52
+        - c (tt -3.13, ff +3.14 ps), f and g
+      * - eye_width_1g (UI)
+        - tt, ss, ff
+        - 0.8834, 0.8625, 0.8960
+        - 0.8825, 0.8641, 0.8961
+        - 0.8825, 0.8641, 0.8961
+        - a
+      * - eye_width_2g (UI)
+        - tt, ss, ff
+        - 0.7648, 0.7577, 0.7679
+        - 0.7633, 0.7594, 0.7676
+        - 0.7633, 0.7594, 0.7676
+        - a
+      * - change_clk_high (ps)
+        - tt, ss, ff
+        - 427.8, 194.0, 435.4
+        - 427.8, 194.0, 435.4
+        - 427.6, 201.4, 435.3
+        - f
+      * - change_clk_low (ps)
+        - tt, ss, ff
+        - 292.3, 202.6, 344.1
+        - 292.3, 202.6, 344.1
+        - 294.4, 187.4, 344.3
+        - f
+      * - change_clkb_high (ps)
+        - tt, ss, ff
+        - 349.2, 364.4, 343.6
+        - 349.2, 364.4, 343.6
+        - 348.7, 368.2, 344.5
+        - f
+      * - change_clkb_low (ps)
+        - tt, ss, ff
+        - 409.6, 254.9, 429.6
+        - 409.6, 254.9, 429.6
+        - 411.4, 246.4, 430.0
+        - f
+      * - sampler_resolve (ps)
+        - tt, ss, ff
+        - 257.7, 336.3, 200.4
+        - 257.3, 335.9, 199.9
+        - 257.3, 335.9, 199.9
+        - e
+      * - sampler_resolve_cold (ps)
+        - tt, ss
+        - 274.6, 389.1
+        - 274.0, 388.7
+        - 274.0, 388.7
+        - e; ff no longer runs twice
+      * - sampler_step_cold (mV)
+        - ff
+        - 6.078
+        - not run
+        - not run
+        - ff's own temperature, judged by sampler_step
+      * - input_offset (mV)
+        - tt, ss, ff
+        - no row
+        - 1.080, 1.132, 0.987
+        - 1.080, 1.132, 0.987
+        - new row
+      * - lane CTLE eye, printed (mVppd)
+        - tt, ss, ff
+        - 181.17, 182.40, 158.70
+        - 180.52, 181.18, 158.03
+        - 180.81, 181.66, 161.07
+        - a, f: at ff +3.04 mV with the same codes
+      * - lane sampling error, printed (ps)
+        - tt, ss, ff
+        - 11.4, 38.9, -29.5
+        - 10.8, 38.0, -30.2
+        - 40.8, 40.0, -24.7
+        - f: at tt the trained setting moved from 7 to 8, one fine step; at ff +5.5 ps with the same setting
+      * - lane energy, printed (pJ/bit)
+        - ss, ff
+        - 7.039, 8.617
+        - 7.013, 8.574
+        - 7.013, 8.576
+        - a
+      * - lane_lp CTLE eye, energy, sampling error
+        - tt
+        - 160.03, 10.443, -198.9
+        - 159.50, 10.369, -201.8
+        - 159.39, 10.370, -199.5
+        - a, f
+      * - lane_fast CTLE eye, energy, sampling error
+        - tt
+        - 147.76, 6.369, 8.7
+        - 146.81, 6.343, 8.0
+        - 150.06, 6.345, 14.9
+        - a, f: eye +3.25 mV and sampling +6.9 ps with the same codes
+

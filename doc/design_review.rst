@@ -311,3 +311,8 @@ Found while building
      - minor
      - An always-off copy of M14 across R2 (M24), a mirrored calibration gate and trunks with equal ends bring every differential pair within 1.4 %.
      - ``make balance`` in CI (``tools/net_caps.py --check`` on the extracted CTLE, each pair within 3 %) and its tests. Built.
+   * - B10
+     - At the decks' 20 ps step cap the channel model's ladder delays the 1 GHz clock by about 10 ps and the data by 1.4 to 5.5 ps on average more than at a 1 ps cap, so every sampling phase that the clock_delay, clock_lane and lane decks measure carries the difference of the two lags, about 5 to 8 ps.
+     - moderate
+     - Not chosen. A finer cap on the channel sections alone, or a reference run of each deck at a fine step to bound the error, are the candidates.
+     - Transmitter and both channels alone at 20 and 1 ps (design notes, CI run time, Step cap and the channel's delay). Not built on the whole decks (``signoff/pending``, ``channel_step_lag``).

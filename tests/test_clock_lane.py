@@ -119,17 +119,15 @@ def test_gmin_stepping_when_source_stepping_fails(monkeypatch, tmp_path):
     assert "gminsteps=0" in decks[0] and "gminsteps" not in decks[1]
 
 
-def test_other_failures_are_not_retried(monkeypatch, tmp_path):
+@pytest.mark.parametrize("logs, runs", [
+    # another failure is not retried
+    (["doAnalyses: TRAN:  Timestep too small; failed", "unused"], 1),
+    # a failure of the gmin-stepping retry is raised
+    (["source stepping failed", "Dynamic gmin stepping failed"], 2),
+])
+def test_failures_that_are_raised(monkeypatch, tmp_path, logs, runs):
     monkeypatch.setattr(clock_lane, "check_netlist", lambda path: False)
-    decks = fake_runs(monkeypatch, ["doAnalyses: TRAN:  Timestep too small; failed", "unused"])
+    decks = fake_runs(monkeypatch, logs)
     with pytest.raises(clock_lane.ngspice.SimulationError):
         clock_lane.simulate(ENVIRONMENT, 25, tmp_path)
-    assert len(decks) == 1
-
-
-def test_gmin_stepping_failure_is_raised(monkeypatch, tmp_path):
-    monkeypatch.setattr(clock_lane, "check_netlist", lambda path: False)
-    decks = fake_runs(monkeypatch, ["source stepping failed", "Dynamic gmin stepping failed"])
-    with pytest.raises(clock_lane.ngspice.SimulationError):
-        clock_lane.simulate(ENVIRONMENT, 25, tmp_path)
-    assert len(decks) == 2
+    assert len(decks) == runs

@@ -1,4 +1,3 @@
-import os
 import re
 import shutil
 import sys
@@ -10,20 +9,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import ngspice  # noqa: E402
+from kit import kit_header  # noqa: E402
 
 DECK = ROOT / "benches/input_offset.sp"
 STAND_INS = ROOT / "tests/cases/behavioural_cells.spice"
 
 pytestmark = pytest.mark.skipif(not shutil.which("ngspice"), reason="ngspice is part of the machine image")
-
-
-def kit_header(folder):
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
-    lines = [f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
-             f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerDIO.lib dio_tt", ".temp 25", ".param vdd=1.2"]
-    path = folder / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def stage(gain, offset):

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import lane  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from transmitter import prbs7  # noqa: E402
+from kit import kit_header  # noqa: E402
 
 UI = 0.5e-9
 # Bits compared by the behavioural lane: the words that leave the demux inside the sent window at
@@ -233,15 +233,6 @@ def test_garbled_netlist_fails(tmp_path):
 # the stand-in CTLE at its largest boost, mid offsets, and setting 0, where the stand-in line samples
 # near the eye centre
 FIXTURE_CODES = {"boost": 3, "ctle_offset": 16, "trim_even": 8, "trim_odd": 8, "delay": 0, "delay_coarse": 0}
-
-
-def kit_header(folder):
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
-    lines = [f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerRES.lib res_typ",
-             f".lib {models}/cornerCAP.lib cap_typ", f".lib {models}/cornerDIO.lib dio_tt", ".temp 25", ".param vdd=1.2"]
-    path = folder / "header.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def test_behavioural_lane_is_error_free(tmp_path):

@@ -345,7 +345,7 @@ def cpu(run, report):
                  f"| | {BUDGET_REST} |")
     lines.append(f"| total | {sum(runs.values())} | {sum(spent.values()) / 60:.0f} and the decks | | {BUDGET_TOTAL} |")
     seconds = {check: check_items(report, check).get("seconds") for check in ("spec", "faults")}
-    wall = ", ".join(f"{check} {value / 60:.0f} minutes" for check, value in seconds.items() if value is not None)
+    wall = ", ".join(f"{check} {value / 60:.1f} minutes" for check, value in seconds.items() if value is not None)
     return "\n".join(lines) + f"\n\nWall time of the sign-off checks in this run: {wall or 'not recorded'}."
 
 
