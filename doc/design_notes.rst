@@ -790,7 +790,7 @@ CI time and CPU of these changes
    other decks       (not printed)           (198)              (186)
    ================  ======================  =================  =================
 
-   The command benches took 9283 CPU s in the run of ec656ce and 7233 in that of 09c162f (155 and 121 CPU minutes), and every run of the spec check 10,478 and 8432 core seconds. Benches that the changes did not touch moved by up to 11 % between the two runs (offset -10 %, demux +11 %), which is the spread of one run against another on this machine. The wall time of ``.ci/run`` was 1768 s (29.5 minutes) for ec656ce and 1225 s (20.4 minutes) for 09c162f: the spec check 1356 and 1059 s, the faults 282 and 70 s. Scaled by the factor of 2.26 that ec656ce shows between the project's CI (3997 s) and this machine, 09c162f would take about 46 minutes there, under the 60-minute limit and over the 30-minute aim, which stays open (``signoff/pending``, ci_time). This is an estimate: the project's CI has not run 09c162f.
+   The command benches took 9283 CPU s in the run of ec656ce and 7233 in that of 09c162f (155 and 121 CPU minutes), and every run of the spec check 10,478 and 8432 core seconds. Benches that the changes did not touch moved by up to 11 % between the two runs (offset -10 %, demux +11 %), which is the spread of one run against another on this machine. The wall time of ``.ci/run`` was 1768 s (29.5 minutes) for ec656ce and 1225 s (20.4 minutes) for 09c162f: the spec check 1356 and 1059 s, the faults 282 and 70 s. Scaled by the factor of 2.26 that ec656ce shows between the project's CI (3997 s) and this machine, 09c162f would take about 46 minutes there, under the 60-minute limit and over the 30-minute aim, which stays open (``signoff/pending``, ci_time). This is an estimate: the project's CI has not run 09c162f. A second ``.ci/run`` on a clean clone of commit 268be45, which adds only documents and tests to 09c162f, gave the same figures in every row and lane table of the datasheet in 1245 s (the spec check 1070 s, the faults 76 s).
 
    Against the plan's budget of 250 CPU minutes, set from runs on the earlier machine, the command benches of 09c162f took 121 CPU minutes here, about 270 at the factor of 2.26. At that factor the command benches come to about 272 CPU minutes against 250, and the benches over their lines of the budget are clock_delay (about 47 CPU minutes against 35), clock_lane (35 against 25), offset (35 against 30), delay_change (34 against 25), flow (22 against 19), the three lanes (45.1 against 45) and the model (18.2 against 18); lane_lp with lane_fast (34 against 35) is within its line.
 
