@@ -46,7 +46,8 @@ def closed_eye(eye, boost):
     """Why a wake cannot be trained on this 2 Gb/s eye, or None where it is open at 1e-12.
 
     Training centres the delay on the eye, so on an eye closed at 1e-12 it has nothing to find, and
-    the clock line that it would need (about two thirds of the bench's CPU) is not run.
+    the clock line and the wake deck that it would need are not run: at tt they took about 130 of
+    the bench's 161 CPU s in the CI run of commit 09c162f.
     """
     width = eye.width_ui()
     if not width > 0:

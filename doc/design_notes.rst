@@ -755,7 +755,7 @@ Two machines
 Transmitter without breakpoints
    Each leg of the bench transmitter was an independent PWL source, and ngspice sets a breakpoint at every corner of such a source and takes steps of about 2, 4, 8 and 16 ps after it (Time step of the clock_lane bench, above). At 2 Gb/s the clock legs have a corner every 125 ps and the data legs two at every transition. Each leg is now a behavioural source, ``v = pwl(time, ...)`` with the same corners (``benches/transmitter.py``), which gives the same voltage at every time point and sets no breakpoints. Every deck with a transmitter changes: the lanes, clock_lane, delay_change and the clock_delay cell and channel runs, in the lane and model benches too.
 
-   The lane at tt through ``signoff sim`` on an otherwise idle machine (2026-12-21) cost 424 CPU s against 587 for the same bench with PWL sources run before it: the transistor lane 310 against 453 s and the clock line 92 against 110 s. In the CI runs of ec656ce and 09c162f, both on this machine, the lane stage fell from 415 to 472 s to 267 to 305 s at the three corners, and the whole lane benches, clock_delay and delay_change by 18 to 34 % (table below).
+   Decks taken from the CI run of commit 7e65e40 were run side by side, each once with the legs as PWL sources and once as behavioural sources, on an otherwise idle machine (2026-12-21): the lane deck at tt cost 508 and 392 CPU s (23 % less), the delay_change deck at ss 409 and 351 (14 %), the clock_delay channel run at ss 54.4 and 45.6 (16 %) and clock_lane ss sample 1 46.3 and 40.5 (13 %). The lane at tt through ``signoff sim`` had cost 424 CPU s against 587 with PWL sources, but those two runs were not made side by side, and neither were the CI runs in the table below, in which the lane stage fell from 415 to 472 s to 267 to 305 s and the lanes, clock_delay and delay_change by 18 to 34 %; the speed of this machine moved between those runs (CI time and CPU of these changes, below).
 
    Against the same corners with a 1 ps step cap, the far-end differential crossings of a transmitter, its two channels and a 100 ohm load with 150 fF on each pin (60 ns at 2 Gb/s, 2026-12-21) lay late at the decks' 20 ps cap with either kind of source: the clock's by 9.80 ps (PWL) and 11.17 ps (behavioural), and the data's by 1.36 and 4.31 ps on average (PWL, rising and falling) and 1.53 and 5.46 ps (behavioural), up to 13.5 ps on single crossings. The behavioural source thus adds about 1.4 ps to the clock's lag and 0.2 to 1.2 ps to the data's, against a lag that the step cap gives both sources (see Step cap and the channel's delay, below). In the runs that follow, the clock_lane samples at tt moved by up to 0.81 ps (ten samples through ``signoff sim``, paired with the CI run of ec656ce), and the trained delay setting at tt moved from 7 to 8, one fine step (table of moved figures below).
 
@@ -790,9 +790,11 @@ CI time and CPU of these changes
    other decks       (not printed)           (198)              (186)
    ================  ======================  =================  =================
 
-   The command benches took 9283 CPU s in the run of ec656ce and 7233 in that of 09c162f (155 and 121 CPU minutes), and every run of the spec check 10,478 and 8432 core seconds. Benches that the changes did not touch moved by up to 11 % between the two runs (offset -10 %, demux +11 %), which is the spread of one run against another on this machine. The wall time of ``.ci/run`` was 1768 s (29.5 minutes) for ec656ce and 1225 s (20.4 minutes) for 09c162f: the spec check 1356 and 1059 s, the faults 282 and 70 s. Scaled by the factor of 2.26 that ec656ce shows between the project's CI (3997 s) and this machine, 09c162f would take about 46 minutes there, under the 60-minute limit and over the 30-minute aim, which stays open (``signoff/pending``, ci_time). This is an estimate: the project's CI has not run 09c162f. A second ``.ci/run`` on a clean clone of commit 268be45, which adds only documents and tests to 09c162f, gave the same figures in every row and lane table of the datasheet in 1245 s (the spec check 1070 s, the faults 76 s).
+   The command benches took 9283 CPU s in the run of ec656ce and 7233 in that of 09c162f (155 and 121 CPU minutes), and every run of the spec check 10,478 and 8432 core seconds. Benches that the changes did not touch moved by up to 11 % between the two runs (offset -10 %, demux +11 %), which is the spread of one run against another on this machine. The wall time of ``.ci/run`` was 1768 s (29.5 minutes) for ec656ce and 1225 s (20.4 minutes) for 09c162f: the spec check 1356 and 1059 s, the faults 282 and 70 s. Scaled by the factor of 2.26 that ec656ce shows between the project's CI (3997 s) and this machine, 09c162f would take about 46 minutes there, under the 60-minute limit and over the 30-minute aim, which stays open (``signoff/pending``, ci_time). The project's CI has not run 09c162f, and the scaling assumes that this machine ran at the same speed in both runs, which the next runs showed it need not. A second ``.ci/run`` on a clean clone of commit 268be45, which adds only documents and tests to 09c162f, gave the same figures in every row and lane table of the datasheet in 1245 s (the spec check 1070 s, the faults 76 s), and a third on commit 7e65e40, an hour later and with one more line of documents, gave them again in 1594 s (the spec check 1388 s, the faults 81 s), with every bench 21 to 48 % dearer than in the run of 268be45 on the same code. The speed of this machine therefore moves by up to a third between runs, and a whole CI run here compares with another only to within that.
 
-   Against the plan's budget of 250 CPU minutes, set from runs on the earlier machine, the command benches of 09c162f took 121 CPU minutes here, about 270 at the factor of 2.26. At that factor the command benches come to about 272 CPU minutes against 250, and the benches over their lines of the budget are clock_delay (about 47 CPU minutes against 35), clock_lane (35 against 25), offset (35 against 30), delay_change (34 against 25), flow (22 against 19), the three lanes (45.1 against 45) and the model (18.2 against 18); lane_lp with lane_fast (34 against 35) is within its line.
+   Estimated from the side-by-side runs instead, the changes take about 13 % off the spec check's work (the lanes about 20 %, clock_delay about 22 % with its four saved cell runs, clock_lane 13 %, delay_change 14 %, the model's clock line about 15 %, the rest unchanged, weighted by their shares of the run of ec656ce), and the faults check falls from 282 to about 75 s. On the project's CI, where ec656ce took 3997 s, that gives about 52 minutes: set-up about 5, the spec check about 44 and the faults about 3. This too is an estimate until the project's CI has run the change.
+
+   Against the plan's budget of 250 CPU minutes, set from runs on the earlier machine, the command benches took 121 CPU minutes in the run of 09c162f and 161 in that of 7e65e40, about 272 and 363 at the factor of 2.26. From the run of 09c162f the benches over their lines of the budget are clock_delay (about 47 CPU minutes against 35), clock_lane (35 against 25), offset (35 against 30), delay_change (34 against 25), flow (22 against 19), the three lanes (45.1 against 45) and the model (18.2 against 18), and lane_lp with lane_fast (34 against 35) is within its line; from the run of 7e65e40 every line is over.
 
 Figures moved since the CI run of 2e20a7a
    Every row figure that differs between the CI run of 2e20a7a and that of 09c162f, at the corners where it differs, with the CI run of ec656ce between them (all three ``.ci/run``; ec656ce and 09c162f on clean clones on this machine, 2026-12-21), and the lanes' printed figures. The causes:

@@ -66,7 +66,7 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 
 Bold figures miss their limit and are listed in `signoff/pending`. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. offset_trimmed at ff is met by 0.97 mV, one trim step, so the offset loop's quantisation (`signoff/pending`, offset_quantisation) is the margin that matters. The CTLE output common mode at ss still sits below what the ss sampler needs at -40 C (design notes, CTLE), and offset_frozen is met there because none of the ten seeds now drawn for the merged CTLE lands where that shows. The delay line keeps its clock phases with every setting held, but a single change across the carry between settings 15 and 16 shortens one phase below the sampler's 400 ps, and at ss it slips clk_word by one period, so a delay search on silicon can disturb the word at ss. Three retiming designs of the line did not reach 400 ps (design notes, Clock path). The 1 Gb/s lane samples 200 ps early, because the delay search keeps the centre of a passing run that the line's 782 ps range cuts off at setting 31. The trained setting at tt samples 41 ps late with no errors, one fine step from the setting nearest the centre (design notes, Trained setting late at tt).
 
-The whole of `.ci/run` took 20.4 minutes on a machine with eight cores of their own: the spec check 17.6 and the faults 1.2 minutes, the rest the tests, the layout and the CTLE configuration. On the same machine commit ec656ce took 29.5 minutes, and on the project's CI 66.6, so this run should take about 46 minutes there, within the CI's 60-minute limit but not the 30-minute aim, which stays open (`signoff/pending`, ci_time). The transmitter's legs became behavioural sources without breakpoints (a third off the lane decks), the model bench stops before the clock line when its 2 Gb/s eye is closed (the faults check from 282 to 70 s), and the clock_delay bench measures only the training settings away from each corner's own temperature. The command benches took 121 CPU minutes, about 272 on the project's CI against the plan's 250; clock_delay, clock_lane, offset, delay_change and flow are over their lines (design notes, CI run time, where the figures that moved are listed with their causes).
+The whole of `.ci/run` took 20.4 minutes on a machine with eight cores of their own: the spec check 17.6 and the faults 1.2 minutes, the rest the tests, the layout and the CTLE configuration. On the same machine commit ec656ce took 29.5 minutes, and on the project's CI 66.6. This machine's speed moved by up to a third between runs (a later run of the same code took 26.6 minutes), so the estimate for the project's CI comes from decks run side by side: about 52 minutes, within the CI's 60-minute limit but not the 30-minute aim, which stays open (`signoff/pending`, ci_time). The transmitter's legs became behavioural sources without breakpoints (23 % off the lane deck at tt, 13 to 16 % off the clock decks), the model bench stops before the clock line when its 2 Gb/s eye is closed (the faults check from 282 to 70 s), and the clock_delay bench measures only the training settings away from each corner's own temperature. The command benches took 121 CPU minutes here, over the plan's 250 once scaled to the project's CI; clock_delay, clock_lane, offset, delay_change and flow are the most over their lines (design notes, CI run time, where the figures that moved are listed with their causes).
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
@@ -176,6 +176,6 @@ The channel is 0.41 m of flex followed by 0.30 m of FR-4 microstrip, 14.0 dB of 
 
 ![channel loss](doc/img/channel_loss.png)
 
-The bench transmitter has 50 ohm per leg, open-circuit leg levels of 0 and 0.4 V, 100 ps 10-90 % edges and a seeded PRBS7. Each leg is a behavioural source that evaluates the piecewise-linear waveform at every time point, because an independent PWL source sets a breakpoint at each of its corners, and the steps that ngspice takes after each breakpoint cost about a third of the lane deck's CPU at tt (`doc/design_notes.rst`, CI run time). The 1 GHz clock lane is centre-aligned to the data and crosses its own copy of the channel. In the bit-level model a burst is LP-01 and LP-00 for 60 ns each, HS-zero for 400 ns and the sync byte 0xB8 ahead of the PRBS7. No compliance with a standard is claimed, and the channels are the project's own models.
+The bench transmitter has 50 ohm per leg, open-circuit leg levels of 0 and 0.4 V, 100 ps 10-90 % edges and a seeded PRBS7. Each leg is a behavioural source that evaluates the piecewise-linear waveform at every time point, because an independent PWL source sets a breakpoint at each of its corners, and the steps that ngspice takes after each breakpoint cost about a fifth of the lane deck's CPU at tt (`doc/design_notes.rst`, CI run time). The 1 GHz clock lane is centre-aligned to the data and crosses its own copy of the channel. In the bit-level model a burst is LP-01 and LP-00 for 60 ns each, HS-zero for 400 ns and the sync byte 0xB8 ahead of the PRBS7. No compliance with a standard is claimed, and the channels are the project's own models.
 
 In the CI run of 09c162f, on a machine with eight cores of their own, each 2 Gb/s lane run cost 371 to 418 CPU seconds in all (lane_lp 564, lane_fast 342): block runs about 17, the clock line's static-code runs 69 to 92, training 1, and the transistor lane the rest. `make lane` prints each stage with its expected CPU time as it starts.

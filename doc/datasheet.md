@@ -232,8 +232,8 @@ The kind column says what was simulated. A model figure comes from the statistic
 | clock_delay_settle | the loaded delay settings drift for tens of ns after the clock starts (setting 31 grows by 14 ps between 8.6 and 19.6 ns at tt in the cell run), so the phases of the high settings read several ps early in every bench; the floating lower plates of the unselected delay loads, which charge with the node's swing and relax only through leakage and the node shunts, are a likely cause and are not mended (design notes, Clock path) |
 | clock_lane_ff_settle | on ff mismatch sample 2 the delay line bias ib_delay drifts until about 30 ns and moves the odd phase error by up to 1.5 ps, and the floating plates of the unselected delay loads make every figure depend by up to 1.2 ps on how the line starts (ss sample 6); the clock_lane bench reads it at 15.6 to 16.6 ns |
 | channel_step_lag | at the decks' 20 ps step cap the channel model delays the 1 GHz clock by about 10 ps and the data by 1.4 to 5.5 ps on average more than at a 1 ps cap (transmitter and both channels alone, 2026-12-21), so the sampling phases of the clock_delay, clock_lane and lane decks carry a few ps of step error; it has not been measured on the whole decks (design notes, Step cap and the channel's delay) |
-| cpu_budget | the command benches of 09c162f took 121 CPU minutes on a machine with eight cores of their own, about 272 at the factor of 2.26 between the project's CI and that machine for ec656ce, against the plan's 250: clock_delay about 47 against 35, clock_lane 35 against 25, offset 35 against 30, delay_change 34 against 25, flow 22 against 19, the lanes 45.1 against 45 and the model 18.2 against 18 (design notes, CI run time) |
-| ci_time | .ci/run of 09c162f took 20.4 minutes on a machine with eight cores of their own (set-up, tests and the CTLE configuration 1.6, the spec check 17.6, the faults 1.2 minutes; 2026-12-21), where ec656ce took 29.5; the project's CI took 66.6 minutes for ec656ce, so 09c162f should take about 46 there, within the 60-minute limit and against the aim of 30, which is not met (design notes, CI run time) |
+| cpu_budget | the command benches took 121 and 161 CPU minutes in two CI runs of the same code on a machine with eight cores of their own, about 272 and 363 at the factor of 2.26 between the project's CI and that machine for ec656ce, against the plan's 250; clock_delay (about 47 against 35 from the first run), clock_lane (35 against 25), offset (35 against 30), delay_change (34 against 25), flow (22 against 19), the lanes and the model are over their lines (design notes, CI run time) |
+| ci_time | .ci/run of 09c162f took 20.4 minutes on a machine with eight cores of their own (set-up, tests and the CTLE configuration 1.6, the spec check 17.6, the faults 1.2 minutes; 2026-12-21), where ec656ce took 29.5, and the same code took 26.6 minutes an hour later; the project's CI took 66.6 minutes for ec656ce, and decks run side by side put the change at about 52 minutes there, within the 60-minute limit and against the aim of 30, which is not met (design notes, CI run time) |
 | ctle_cm_ss | the CTLE output common mode follows the corner (0.70 V at ss, 0.88 V at ff) because its load current comes from the bench current, and at ss and -40 C the sampler then resolves late; the common-mode loop of the plan (half of each fold sink on an OTA-driven gate net, a replica leg under a copy of the fold cascode, the tie held through the first part of the settle wait; design review 28, 37 and 42) is not built, and no bench runs the whole lane at ss and -40 C |
 | sampler_trim | the trim by an auxiliary input pair driven by a complementary current DAC into rppd returned to the sensed CTLE common mode, and its row on the largest step (at most 6.0 mV), are not built (design review 29 and 41); the varactor trim stands |
 | sampler_lane_conditions | the sampler bench holds its input at 0.80 V common mode at every corner and loads its outputs with the capture flops only, not at the corner's CTLE common mode with the lane's wire loads (design review 32), so sampler_resolve and sampler_resolve_cold are judged at the bench's conditions |
