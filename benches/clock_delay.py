@@ -13,7 +13,7 @@ import measure  # noqa: E402
 import ngspice  # noqa: E402
 from lane import BIAS_CURRENT, PORTS, SEED, STDCELLS  # noqa: E402
 from model import channel as channel_model  # noqa: E402
-from model.defaults import BOOST_DEFAULT, CTLE_OFFSET_MID, TRIM_MID  # noqa: E402
+from model.defaults import BOOST_DEFAULT, CORNER_TEMPERATURE, CTLE_OFFSET_MID, TRIM_MID  # noqa: E402
 from transmitter import Transmitter, prbs7, source_lines  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -68,11 +68,6 @@ REFERENCE_SETTING = {("tt", 25, False): 27, ("tt", -40, False): 7, ("tt", 125, F
 
 # the samplers, the demux and their clock wiring, as seen by clk and clkb of each copy
 CELL_LOAD = 150e-15
-
-# Each corner's own temperature (C), where the step, range and monotonic rows judge the whole line.
-# At the other end of the temperature range only the centre rows judge it, so the cell runs there
-# hold the ten settings that training measures, which saves four of the fourteen at 2 Gb/s.
-OWN_TEMPERATURE = {"tt": 25, "ss": 125, "ff": -40}
 
 
 MeasureError = measure.MeasureError
@@ -561,9 +556,14 @@ def report(low_power, result):
 
 
 def whole_line(corner, temp):
-    """Whether the run measures every cell setting: at the corner's own temperature, or at an unknown corner."""
-    own = OWN_TEMPERATURE.get(corner)
-    return own is None or own == round(float(temp))
+    """Whether the run measures every cell setting: at the corner's own temperature, or at an unknown corner.
+
+    The step, range and monotonic rows judge the whole line at each corner's own temperature. At the
+    other end of the temperature range only the centre rows judge it, so the cell runs there hold the
+    ten settings that training measures, four of the fourteen fewer at 2 Gb/s.
+    """
+    own = CORNER_TEMPERATURE.get(corner)
+    return own is None or round(own) == round(float(temp))
 
 
 def main():

@@ -12,9 +12,9 @@ import icarus  # noqa: E402
 from slice_bench import parameters_to_json  # noqa: E402
 
 from model.bitlevel import check  # noqa: E402
+from model.defaults import CORNER_TEMPERATURE  # noqa: E402
 from model.parameters import SETTINGS  # noqa: E402
 
-CORNER_TEMPERATURE = {"tt": 25.0, "ss": 125.0, "ff": -40.0}
 TIMEOUT_NAMES = ("power_up", "cal", "idle", "wake", "hs_entry", "retune", "train")
 
 

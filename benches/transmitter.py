@@ -111,12 +111,10 @@ def pwl_expression(points):
     """
     if len(points) < 2:
         raise ValueError("a pwl leg needs two corners at least")
-    times = [time for time, _ in points]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ValueError("the corners of a pwl leg must come at rising times")
-    printed = [float(f"{time:.6g}") for time in times]
+    # Rounding keeps the order, so corners out of order also print out of order.
+    printed = [float(f"{time:.6g}") for time, _ in points]
     if any(later <= earlier for earlier, later in zip(printed, printed[1:])):
-        raise ValueError("two corners of a pwl leg print at the same time")
+        raise ValueError("the corners of a pwl leg must print at rising times")
     pairs = [f"{time:.6g}, {value:.6g}" for time, value in points]
     lines = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
     return "v = pwl(time, " + ",\n+ ".join(lines) + ")"

@@ -11,3 +11,6 @@ TRIM_MID = 8
 
 # settle wait after data_bias_en rises, in 8 ns words (256 ns)
 SETTLE_WAIT_WORDS = 32
+
+# each locked corner's own temperature (C), as signoff/snapwakerx.limits.toml gives it
+CORNER_TEMPERATURE = {"tt": 25.0, "ss": 125.0, "ff": -40.0}

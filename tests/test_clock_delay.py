@@ -651,3 +651,12 @@ def test_main_measures_training_settings_away_from_the_corner_temperature(monkey
                         lambda: {"corner": "ss", "temp": 125.0, "vdd": 1.14, "folder": "."})
     assert clock_delay.main() == 0
     assert seen == [(False, False), (True, False)]
+
+
+def test_corner_temperatures_are_the_locked_corners():
+    import tomllib
+
+    from model.defaults import CORNER_TEMPERATURE
+
+    limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff/snapwakerx.limits.toml").read_text())
+    assert {corner["name"]: float(corner["temp"]) for corner in limits["corner"]} == CORNER_TEMPERATURE
