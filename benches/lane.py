@@ -232,16 +232,24 @@ class Stages:
         return [f"cpu_{name}_s = {seconds:.0f}" for name, seconds in self.spent.items()]
 
 
+def check_temperature(header_temp, run_temp):
+    """The header's .temp must be the run's, so that the blocks, the logic and the lane share it."""
+    if not math.isclose(float(header_temp), float(run_temp), abs_tol=0.01):
+        raise ValueError(f"the header runs at {header_temp:g} C but the run is at {run_temp:g} C")
+
+
 def trained_codes(found, folder, bit_rate, low_power, stages=None):
-    """Block runs at the corner, the model built from them, and the codes the RTL trains on it.
+    """Block runs at the run's temperature, the model built from them, and the codes the RTL trains on it
+    at that temperature.
 
     The wake deck is not run: the logic reads no decision before its settle wait has passed, so the
     model counts the front end as settled at once (build.TRAINING_SETTLE_NS).
     """
     import train
-    from model import build
+    from model import blocks, build
     from model.defaults import BOOST_DEFAULT
 
+    check_temperature(blocks.header_temperature(found["header"]), found["temp"])
     stages = stages or Stages()
     boost = 0 if low_power else BOOST_DEFAULT[bit_rate]
     stages.start("blocks")
@@ -252,7 +260,7 @@ def trained_codes(found, folder, bit_rate, low_power, stages=None):
                                    found["vdd"], low_power, boost, bit_rate)
     stages.start("training")
     parameters = build.parameters(runs, bit_rate, low_power, boost, phases)
-    trained = train.train(parameters, folder / "train", TRAIN_SEED)
+    trained = train.train(parameters, folder / "train", TRAIN_SEED, runs.temperature)
     codes = {name: trained[name] for name in ("boost", "ctle_offset", "trim_even", "trim_odd", "delay", "delay_coarse")}
     return parameters, codes, trained["cal_fail"]
 

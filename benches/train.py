@@ -12,24 +12,29 @@ import icarus  # noqa: E402
 from slice_bench import parameters_to_json  # noqa: E402
 
 from model.bitlevel import check  # noqa: E402
-from model.defaults import CORNER_TEMPERATURE  # noqa: E402
 from model.parameters import SETTINGS  # noqa: E402
 
 TIMEOUT_NAMES = ("power_up", "cal", "idle", "wake", "hs_entry", "retune", "train")
 
 
 def temperature_of(parameters, temperature):
-    """Run temperature: given, else the only one the parameters hold, else the corner's own."""
+    """Run temperature: given, else the only one whose phases the parameters hold.
+
+    With phases at several temperatures or at none the temperature must be given. The corner's own is
+    never assumed, because the lane also runs at ss and -40 C.
+    """
     if temperature is not None:
         return float(temperature)
     temps = list(parameters.sampling_phase_ps)
-    if len(temps) == 1:
-        return float(temps[0])
-    return CORNER_TEMPERATURE.get(parameters.corner, 25.0)
+    if len(temps) != 1:
+        raise ValueError(f"the parameters hold sampling phases at {len(temps)} temperatures, so the run's "
+                         "temperature must be given")
+    return float(temps[0])
 
 
 def run(name, parameters, folder, seed, temperature, codes=None):
     check(parameters)
+    temperature = temperature_of(parameters, temperature)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     parameter_file = folder / "slice_parameters.json"
@@ -38,7 +43,7 @@ def run(name, parameters, folder, seed, temperature, codes=None):
     if result_file.exists():
         result_file.unlink()
     env = {"SLICE_PARAMETERS": str(parameter_file), "SLICE_RESULT": str(result_file), "SLICE_SEED": str(seed),
-           "SLICE_TEMPERATURE": str(temperature_of(parameters, temperature))}
+           "SLICE_TEMPERATURE": str(temperature)}
     if codes is not None:
         env["SLICE_CODES"] = json.dumps({key: int(value) for key, value in codes.items() if key != "trace"})
 

@@ -145,3 +145,58 @@ def test_deck_fails_without_the_channel(tmp_path):
     setup.channel = tmp_path / "missing.spice"
     with pytest.raises(lane.ngspice.SimulationError):
         lane.deck(setup, prbs7(setup.stop_bits + 1, lane.SEED))
+
+
+def test_header_temperature_must_be_the_run_temperature():
+    lane.check_temperature(-40.0, -40)
+    for header_temp, run_temp in ((125.0, -40.0), (-40.0, 125.0), (25.0, -40.0)):
+        with pytest.raises(ValueError):
+            lane.check_temperature(header_temp, run_temp)
+
+
+def cold_run(tmp_path, temp):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* ss temp={temp}\n.temp {temp}\n.param vdd=1.14\n")
+    return {"header": header, "netlist": tmp_path / "cells.spice", "corner": "ss", "vdd": 1.14, "temp": -40.0}
+
+
+def test_codes_trained_at_the_run_temperature(tmp_path, monkeypatch):
+    import train
+    from model import build
+    from model.parameters import SETTINGS
+
+    seen = {}
+    runs = build.CornerRuns("ss", -40.0, {}, 4.8, 15.6, 3.5, 0.0)
+    phases = [20.0 * setting for setting in range(SETTINGS)]
+
+    def measure_corner(header, netlist, folder, corner, vdd, wake=True):
+        seen["blocks"] = (corner, vdd, wake)
+        return runs
+
+    def parameters(found_runs, bit_rate, low_power, boost, found_phases):
+        result = SliceParameters(corner="ss", bit_rate=bit_rate, low_power=low_power, boost=boost)
+        result.sampling_phase_ps = {found_runs.temperature: found_phases}
+        return result
+
+    def trained(slice_parameters, folder, seed=1, temperature=None):
+        seen["training"] = (temperature, train.temperature_of(slice_parameters, None))
+        return dict(CODES, ctle_offset=14, delay=5, cal_fail=0)
+
+    monkeypatch.setattr(build, "measure_corner", measure_corner)
+    monkeypatch.setattr(build, "sampling_phases", lambda *arguments: phases)
+    monkeypatch.setattr(build, "parameters", parameters)
+    monkeypatch.setattr(train, "train", trained)
+    _, codes, cal_fail = lane.trained_codes(cold_run(tmp_path, -40.0), tmp_path, 2e9, False)
+    assert seen == {"blocks": ("ss", 1.14, False), "training": (-40.0, -40.0)}
+    assert codes == dict(CODES, ctle_offset=14, delay=5) and cal_fail == 0
+
+
+def test_no_block_run_when_the_header_is_at_another_temperature(tmp_path, monkeypatch):
+    from model import build
+
+    def measure_corner(*arguments, **options):
+        raise AssertionError("a block run was made")
+
+    monkeypatch.setattr(build, "measure_corner", measure_corner)
+    with pytest.raises(ValueError):
+        lane.trained_codes(cold_run(tmp_path, 125.0), tmp_path, 2e9, False)

@@ -28,10 +28,11 @@ def main(arguments=None):
     parser.add_argument("output", type=Path, nargs="?", default=ROOT / "doc" / "img" / "training_trace.png")
     parser.add_argument("--case", default="logic/nominal")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "runs" / "plot_training")
+    parser.add_argument("--temperature", type=float, default=25.0)
     options = parser.parse_args(arguments)
 
     parameters = slice_from_case(load_case(options.case))
-    result = train.train(parameters, options.folder, seed=1)
+    result = train.train(parameters, options.folder, seed=1, temperature=options.temperature)
     trace = result["trace"]
     end_ns = trace[-1][0] + 500.0
 
