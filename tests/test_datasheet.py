@@ -140,3 +140,27 @@ def test_deck_cells_include_continued_instance_lines(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)
     config = {"bench": [{"name": "bench", "deck": "bench.sp"}], "cell": [], "spec": []}
     assert datasheet.bench_cells(config, "bench") == {"rx_term", "rx_ctle"}
+
+
+def test_lane_run_folders():
+    assert datasheet.lane_run("ss") == ("ss", None)
+    assert datasheet.lane_run("ss_temp_-40.0") == ("ss", -40.0)
+    assert datasheet.lane_run("tt_temp_125") == ("tt", 125.0)
+    for garbled in ("xx", "ss_vdd_1.0", "ss_temp_", "ss_temp_cold", "ss sample 2"):
+        with pytest.raises(DatasheetError):
+            datasheet.lane_run(garbled)
+
+
+def test_cold_lane_follows_its_corner(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "run", run)
+    cold = run / "spec" / "lane" / "ss_temp_-40.0"
+    cold.mkdir()
+    (cold / "command.log").write_text((run / "spec" / "lane" / "ss" / "command.log").read_text()
+                                      .replace("errors = 2", "errors = 5"))
+    output = tmp_path / "datasheet.md"
+    datasheet.build(run, CASES / "ctle", CASES / "slice.toml", output, "the test run")
+    text = output.read_text()
+    assert "| figure | tt | ss | ss, -40 C |" in text
+    assert "| errors | 0 | 2 | 5 |" in text
+    assert "| lane | 3 | " in text

@@ -243,6 +243,14 @@ def printed(path):
     return {match.group(1): match.group(2) for match in re.finditer(r"^(\w+) = (\S+)\s*$", text, re.MULTILINE)}
 
 
+def lane_run(folder):
+    """Corner and temperature of a lane run's folder: 'ss' is ss at its own temperature, 'ss_temp_-40.0' ss at -40 C."""
+    match = re.fullmatch(r"([a-z]+)(?:_temp_(-?\d+(?:\.\d+)?))?", folder)
+    if not match or match[1] not in CORNERS:
+        raise DatasheetError(f"lane run {folder} is not a corner with at most a temperature")
+    return match[1], None if match[2] is None else float(match[2])
+
+
 def lanes(config, run):
     benches = [bench["name"] for bench in config["bench"] if bench["name"] in LANE_BENCHES]
     if not benches:
@@ -256,15 +264,16 @@ def lanes(config, run):
         logs = sorted((run / "spec" / bench).glob("*/command.log"))
         if not logs:
             raise DatasheetError(f"the run has no log of the bench {bench}")
-        found = {log.parent.name: printed(log) for log in logs}
-        corners = [corner for corner in CORNERS if corner in found]
-        lines = [f"`{bench}` (`{command}`):", "", "| figure | " + " | ".join(corners) + " |",
+        found = {lane_run(log.parent.name): printed(log) for log in logs}
+        corners = sorted(found, key=lambda place: (CORNERS.index(place[0]), place[1] is not None, place[1] or 0.0))
+        headings = [corner if temp is None else f"{corner}, {temp:g} C" for corner, temp in corners]
+        lines = [f"`{bench}` (`{command}`):", "", "| figure | " + " | ".join(headings) + " |",
                  "|---|" + "---|" * len(corners)]
         for key, label in LANE_FIGURES:
             cells = [found[corner].get(key) for corner in corners]
             if any(cell is None for cell in cells):
                 raise DatasheetError(f"{bench} printed no {key} at " + ", ".join(
-                    corner for corner, cell in zip(corners, cells) if cell is None))
+                    heading for heading, cell in zip(headings, cells) if cell is None))
             lines.append(f"| {label} | " + " | ".join(cells) + " |")
         blocks.append("\n".join(lines))
     return "\n\n".join(blocks)
