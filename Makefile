@@ -12,7 +12,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG := signoff/snapwakerx.toml
 
-.PHONY: all netlist venv test lane logic signoff clean rtl rtl-check boost-sweep crossed layout merged layout-plot antenna balance datasheet flow flow-plot
+.PHONY: all netlist venv test lane lane-cold logic signoff clean rtl rtl-check boost-sweep crossed layout merged layout-plot antenna balance datasheet flow flow-plot
 
 all: netlist
 
@@ -37,6 +37,11 @@ lane: venv netlist merged
 	@echo "lane at tt: block runs, the clock line, training of rx_logic on the model in Icarus, then the"
 	@echo "transistor lane with the trained codes; about 7 CPU minutes on one core, each stage shown as it starts"
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH bash tools/run_lane.sh $(CONFIG) tt
+
+lane-cold: venv netlist merged
+	@echo "lane at ss and -40 C, where the sampler is slowest, with the codes trained on that corner's model at"
+	@echo "-40 C; about 9 CPU minutes on one core, each stage shown as it starts"
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH bash tools/run_lane.sh $(CONFIG) ss -40
 
 # model bench at every corner, writes doc/boost_sweep.rst and BOOST_DEFAULT in model/defaults.py
 boost-sweep: venv netlist merged

@@ -93,6 +93,7 @@ Two commands do all set-up on a fresh machine (system packages, a Python venv in
 
 | target | what it does |
 |---|---|
+| `make lane-cold` | the same lane at ss and -40 C, where the sampler is slowest, trained on the model of that corner at -40 C (about 9 CPU minutes) |
 | `make logic` | the cocotb logic bench around the bit-level model and the Icarus reset test |
 | `make rtl`, `make rtl-check` | Yosys synthesis onto sg13g2_stdcell with the cell count, and the Icarus self-checks of the logic |
 | `make boost-sweep` | the model at tt, ss and ff for every boost code, which sets the boost defaults and writes `doc/boost_sweep.rst` (about 40 CPU minutes) |
