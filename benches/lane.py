@@ -206,6 +206,7 @@ def simulate(setup):
 # CPU seconds of each stage of the lane at tt, printed by make lane as each stage starts: the lane bench
 # through signoff sim on an otherwise idle 8-core machine, with the transmitter as behavioural sources
 # (2026-12-21). A machine whose cores share their hardware took about twice as long under a full load.
+# At ss and -40 C they took 20, 113, 2 and 370 CPU s, with one or two other jobs on the machine (2026-12-22).
 STAGE_CPU_S = {"blocks": 20, "clock_line": 95, "training": 2, "lane": 310}
 STAGE_NAMES = {"blocks": "block runs", "clock_line": "clock line at static settings", "training":
                "model and training of rx_logic in Icarus", "lane": "transistor lane with the trained codes"}
