@@ -1,4 +1,5 @@
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -120,3 +121,35 @@ def test_cut_list_is_completed_from_the_log(tmp_path):
     (folder / "command.log").write_text("r_diff_ohm = 99.01\nr_switch_ohm = 2.5\nr_off_kohm = 310\n")
     run = crossed_corners.read_run(folder)
     assert run["figures"] == {"r_diff_ohm": "99.0", "r_switch_ohm": "2.5", "r_off_kohm": "310"}
+
+
+def test_corner_config_is_a_copy_named_by_its_corner(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed_corners, "ROOT", tmp_path)
+    (tmp_path / "sweeps").mkdir()
+    (tmp_path / "sweeps" / "crossed.toml").write_text(CONFIG)
+    copy = crossed_corners.corner_config(Path("sweeps/crossed.toml"), "cold")
+    assert copy == Path("build/crossed/config/crossed_cold.toml")
+    assert (tmp_path / copy).read_text() == CONFIG
+
+
+def test_run_one_keeps_its_own_cpu_and_exit(tmp_path, monkeypatch):
+    # a stand-in signoff that spends about 0.3 s of CPU, prints one figure and fails
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    stand_in = tools / "signoff"
+    stand_in.write_text("#!/usr/bin/env python3\n"
+                        "import time\n"
+                        "end = time.process_time() + 0.3\n"
+                        "while time.process_time() < end:\n"
+                        "    pass\n"
+                        "print('term cold: r_diff_ohm=99.0')\n"
+                        "raise SystemExit(3)\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setattr(crossed_corners, "ROOT", tmp_path)
+    (tmp_path / "sweeps").mkdir()
+    (tmp_path / "sweeps" / "crossed.toml").write_text(CONFIG)
+    record = crossed_corners.run_one(Path("sweeps/crossed.toml"), "term", "cold")
+    assert record["returncode"] == 3
+    assert 0.25 <= record["cpu_seconds"] <= 1.0
+    assert "r_diff_ohm=99.0" in (tmp_path / "build" / "crossed" / "term" / "cold" / "signoff.out").read_text()

@@ -5,37 +5,37 @@ import datetime
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("sweeps/crossed.toml")
 RUNS = Path("build/crossed")
 DOCUMENT = Path("doc/crossed_corners.rst")
-BENCHES = ["term", "pad", "lp_detect", "bias", "ctle_ac", "op", "wake", "sampler", "demux"]
-RERUN_LATER = ["bias", "op", "wake", "sampler", "clock_delay"]
-
-# runs left out, with the entry that stands in the table
+BENCHES = ["term", "pad", "lp_detect", "bias", "ctle_ac", "op", "wake", "sampler", "demux", "clock_delay"]
+# runs left out, with the entry that stands in the table: the demux holds no resistor or
+# capacitor, so a passives crossing repeats the run of its device corner at that supply and temperature
 LEFT_OUT = {
     ("demux", "ss_bcs"): "as locked ss",
     ("demux", "ff_wcs"): "as locked ff",
-    ("clock_delay", "ff_hot"): "not run",
-    ("clock_delay", "ss_bcs"): "not run",
-    ("clock_delay", "ff_wcs"): "not run",
+    ("demux", "ss_bcs_cold"): "as ss_cold",
+    ("demux", "ff_wcs_hot"): "as ff_hot",
 }
-
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$")
 ROW = re.compile(r"^row (\w+), (\w[\w ]*?)(?: on the \w+)?: ")
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def corner_config(config, corner):
+    """A copy of the sweep for one corner, so that corners run side by side in folders of their own."""
+    copy = ROOT / RUNS / "config" / f"{config.stem}_{corner}.toml"
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text((ROOT / config).read_text())
+    return copy.relative_to(ROOT)
 
 
 def run_one(config, bench, corner):
@@ -43,27 +43,33 @@ def run_one(config, bench, corner):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-
-    start = children_cpu()
-    result = subprocess.run(
-        ["signoff", "sim", str(config), bench, "--corner", corner],
-        cwd=ROOT, capture_output=True, text=True)
-    cpu = children_cpu() - start
-
-    # the next signoff sim empties this folder, so the run is kept apart
-    (folder / "signoff.out").write_text(result.stdout + result.stderr)
-    source = ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / bench / corner
+    own = corner_config(config, corner)
+    output = folder / "signoff.out"
+    with output.open("w") as stream:
+        process = subprocess.Popen(["signoff", "sim", str(own), bench, "--corner", corner],
+                                   cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+        # wait4 gives this run's own CPU, which the children's total cannot when corners run together
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    source = ROOT / "build" / "signoff" / f"{own.stem}.sim.{bench}" / "spec" / bench / corner
     if source.is_dir():
         for path in source.iterdir():
             if path.is_file() and path.suffix in (".log", ".sp", ".cmd", ".txt", ".csv"):
                 shutil.copy(path, folder / path.name)
     record = {
-        "returncode": result.returncode,
+        "returncode": returncode,
         "cpu_seconds": round(cpu, 1),
         "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
     }
     (folder / "run.json").write_text(json.dumps(record) + "\n")
     return record
+
+
+def run_corner(config, benches, corner):
+    for bench in benches:
+        record = run_one(config, bench, corner)
+        print(f"{bench} {corner}: exit {record['returncode']}, {record['cpu_seconds']} s", flush=True)
 
 
 def read_run(folder):
@@ -179,11 +185,11 @@ def write_document(config, benches, saved=ROOT / RUNS, document=ROOT / DOCUMENT)
     text.append("===============")
     text.append("")
     text.append(
-        "The block benches of the sign-off configuration are run once at four corners that lie "
-        "inside the supply (1.2 V +-5 %) and temperature (-40 to 125 C) ranges but off the three "
+        f"The block benches of the sign-off configuration are run once at {len(corners)} corners that "
+        "lie inside the supply (1.2 V +-5 %) and temperature (-40 to 125 C) ranges but off the three "
         "locked corners. The configuration is ``sweeps/crossed.toml``, which is outside signoff/ and is "
         "not run in CI. Every figure below comes from one ``signoff sim`` run at that corner, on the "
-        "blocks as that configuration gives them.")
+        "blocks as that configuration gives them, with the drawn CTLE's merged extraction.")
     text.append("")
     text.append(".. list-table::")
     text.append("   :header-rows: 1")
@@ -201,41 +207,20 @@ def write_document(config, benches, saved=ROOT / RUNS, document=ROOT / DOCUMENT)
         text.append(f"     - {corner['temp']}")
     text.append("")
     text.append(
-        "The first two cross temperature and supply with the device corner, and their passives follow "
-        "the devices as at the locked ss and ff corners. The last two cross the passives against the "
-        "devices. Each is run at the supply and temperature of its own locked device corner (ss at "
-        "1.14 V and 125 C, ff at 1.26 V and -40 C), where the transistors are furthest from typical. "
-        "A shorter check of the term, op, ctle_ac and lp_detect benches at the other ends (ss_bcs at "
-        "-40 C, ff_wcs at 125 C and 1.14 V) met every row, but found those ends harder for the "
-        "termination, the tail headroom and the falling LP trip, and for ff_wcs also for the boost. "
-        "Both passives crossings should therefore be repeated at those ends.")
+        "ss_cold and ff_hot cross temperature and supply with the device corner, and their passives "
+        "follow the devices as at the locked ss and ff corners. The other four cross the passives "
+        "against the devices, at the supply and temperature of the locked device corner (ss_bcs, "
+        "ff_wcs) and at the other temperature end (ss_bcs_cold, ff_wcs_hot at 1.14 V).")
     text.append("")
     text.append(
         "A figure that misses its row, or a bench that did not run to the end, is printed in bold. "
         "The verdicts are those of ``signoff sim`` on the rows copied into the sweep. Figures "
-        "without a limit are printed for reference only.")
-    text.append("")
-    text.append(
-        "The demux bench holds no resistor or capacitor, so at ss_bcs and ff_wcs it would repeat "
-        "the locked ss and ff runs exactly, and it was not run there. The ss_cold corner is the "
-        "locked ss corner at -40 C, which the locked ctle_boost and tail_headroom rows already "
-        "reach, and its ctle_ac and op figures agree with those runs.")
-    text.append("")
-    text.append(
-        "The clock_delay bench was run last, and at ss_cold only, because of its CPU time (last "
-        "table). Its other three crossings are still open. The bench does not print the "
-        "sampling-centre figures yet, so those two rows are not measured at ss_cold.")
-    text.append("")
-    later = ", ".join(RERUN_LATER[:-1]) + " and " + RERUN_LATER[-1]
-    text.append(
-        f"The rx_sampler, rx_input_stage and rx_clock_delay cells and the bias bench are being "
-        f"changed, so the figures of the {later} benches stand for the blocks as they were at "
-        f"this run and will be rerun.")
+        "without a limit are printed for reference only. The demux bench holds no resistor or "
+        "capacitor, so at a passives crossing it would repeat the run of its device corner at that "
+        "supply and temperature, and it is not run there.")
     text.append("")
     if dates:
-        text.append(
-            f"Made by ``make crossed`` between {min(dates)} and {max(dates)}. The clock_delay run was "
-            f"made by ``make crossed CROSSED_FLAGS=clock_delay``, stopped after its first corner.")
+        text.append(f"Made by ``make crossed`` between {min(dates)} and {max(dates)}.")
         text.append("")
 
     text.append("Results")
@@ -288,12 +273,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("benches", nargs="*", help="benches to run, default every block bench")
     parser.add_argument("--table", action="store_true", help="only rewrite the document from saved runs")
-    parser.add_argument("--clock-delay", action="store_true", help="also run clock_delay at the end")
     parser.add_argument("--corner", action="append", help="run only this crossed corner, may be repeated")
+    parser.add_argument("--jobs", type=int, default=1, help="corners run side by side, one ngspice thread each")
     options = parser.parse_args()
 
     if not os.environ.get("PDK_ROOT"):
         sys.exit("PDK_ROOT is not set")
+    if options.jobs < 1:
+        sys.exit("--jobs must be at least 1")
     settings = tomllib.loads((ROOT / CONFIG).read_text())
     corners = [corner["name"] for corner in settings["corner"]]
     if options.corner:
@@ -303,18 +290,18 @@ def main():
         corners = [name for name in corners if name in options.corner]
 
     benches = options.benches or list(BENCHES)
-    if options.clock_delay and "clock_delay" not in benches:
-        benches.append("clock_delay")
+    unknown = set(benches) - set(BENCHES)
+    if unknown:
+        sys.exit("no such bench: " + ", ".join(sorted(unknown)))
     if not options.table:
-        for bench in benches:
-            for corner in corners:
-                record = run_one(CONFIG, bench, corner)
-                print(f"{bench} {corner}: exit {record['returncode']}, {record['cpu_seconds']} s", flush=True)
+        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+            runs = [pool.submit(run_corner, CONFIG, [bench for bench in benches
+                                                     if (bench, corner) not in LEFT_OUT], corner)
+                    for corner in corners]
+            for run in runs:
+                run.result()
 
-    shown = list(BENCHES)
-    if (ROOT / RUNS / "clock_delay").is_dir():
-        shown.append("clock_delay")
-    failures = write_document(ROOT / CONFIG, shown)
+    failures = write_document(ROOT / CONFIG, list(BENCHES))
     for failure in failures:
         print("miss:", failure)
 
