@@ -23,7 +23,7 @@ xdiode_delay load_delay load_delay vdd vdd sg13_lv_pmos w=15u l=0.3u ng=1 m=1
 
 * tails with the gate area of the blocks, all mirrors of the ctle lumped into one
 xtail_in_data tail_in_data load_in_data vdd vdd sg13_lv_pmos w=600u l=0.3u ng=40 m=1
-xtail_ctle tail_ctle load_ctle vdd vdd sg13_lv_pmos w=930u l=0.5u ng=60 m=1
+xtail_ctle tail_ctle load_ctle vdd vdd sg13_lv_pmos w=970u l=0.5u ng=60 m=1
 xtail_in_clk tail_in_clk load_in_clk vdd vdd sg13_lv_pmos w=600u l=0.3u ng=40 m=1
 xtail_limiter tail_limiter load_limiter vdd vdd sg13_lv_pmos w=600u l=0.3u ng=40 m=1
 xtail_delay tail_delay load_delay vdd vdd sg13_lv_pmos w=300u l=0.3u ng=20 m=1

@@ -74,7 +74,7 @@ C {lab_pin.sym} 1520 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {100 uA to the nmos diode} 1560 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M5
 l=0.5u
-w=10u
+w=9.9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -84,7 +84,7 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l17 sig_type=std_logic lab=nbias_low}
 C {lab_pin.sym} 1980 0 0 0 {name=l18 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 2020 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {sink reference} 2060 -60 0 0 0.2 0.2 {}
+T {sink reference, 1 % narrow so that\nthe nbias half matches tail and dac at tt} 2060 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M23
 l=0.13u
 w=4u
@@ -300,8 +300,8 @@ C {lab_pin.sym} 20 1200 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {same as M12} 60 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=M15
 l=0.5u
-w=200u
-ng=20
+w=100u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -310,11 +310,11 @@ C {lab_pin.sym} 520 1170 0 0 {name=l73 sig_type=std_logic lab=fold_n}
 C {lab_pin.sym} 480 1200 0 0 {name=l74 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 520 1230 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 1200 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {sink, tail plus load current} 560 1140 0 0 0.2 0.2 {}
+T {sink half on the tail bias, ten fingers\nfor the tail and the mean dac current} 560 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=M16
 l=0.5u
-w=200u
-ng=20
+w=100u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -769,3 +769,545 @@ C {lab_pin.sym} 1020 3270 0 0 {name=l209 sig_type=std_logic lab=offset4_b}
 C {lab_pin.sym} 980 3300 0 0 {name=l210 sig_type=std_logic lab=offset4}
 C {lab_pin.sym} 1020 3330 0 0 {name=l211 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 3300 0 0 {name=l212 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=M25
+l=0.5u
+w=100u
+ng=10
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 3570 0 0 {name=l217 sig_type=std_logic lab=fold_n}
+C {lab_pin.sym} -20 3600 0 0 {name=l218 sig_type=std_logic lab=cm_gate}
+C {lab_pin.sym} 20 3630 0 0 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 3600 0 0 {name=l220 sig_type=std_logic lab=vss}
+T {sink half set by the loop, ten fingers\nfor the load current} 60 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3600 0 0 {name=M26
+l=0.5u
+w=100u
+ng=10
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 3570 0 0 {name=l221 sig_type=std_logic lab=fold_p}
+C {lab_pin.sym} 480 3600 0 0 {name=l222 sig_type=std_logic lab=cm_gate}
+C {lab_pin.sym} 520 3630 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 3600 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {same as M25} 560 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3600 0 0 {name=M27
+l=0.5u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 3570 0 0 {name=l225 sig_type=std_logic lab=rep_fold}
+C {lab_pin.sym} 980 3600 0 0 {name=l226 sig_type=std_logic lab=cm_gate}
+C {lab_pin.sym} 1020 3630 0 0 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 3600 0 0 {name=l228 sig_type=std_logic lab=vss}
+T {replica, one finger of M25} 1060 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3600 0 0 {name=M28
+l=0.13u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 3570 0 0 {name=l229 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 1480 3600 0 0 {name=l230 sig_type=std_logic lab=casc_bias}
+C {lab_pin.sym} 1520 3630 0 0 {name=l231 sig_type=std_logic lab=rep_fold}
+C {lab_pin.sym} 1520 3600 0 0 {name=l232 sig_type=std_logic lab=vss}
+T {cascode copy, its source at the fold\nvoltage within 5 mV} 1560 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 3600 0 0 {name=R10
+w=1.6e-6
+l=11.27e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2000 3570 0 0 {name=l233 sig_type=std_logic lab=rep_mid}
+C {lab_pin.sym} 2000 3630 0 0 {name=l234 sig_type=std_logic lab=rep}
+T {replica load in two halves, ten times R6} 2060 3540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 3900 0 0 {name=R11
+w=1.6e-6
+l=11.27e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 3870 0 0 {name=l235 sig_type=std_logic lab=rep_load}
+C {lab_pin.sym} 0 3930 0 0 {name=l236 sig_type=std_logic lab=rep_mid}
+T {same as R10} 60 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 3900 0 0 {name=R12
+w=1.6e-6
+l=11.27e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 500 3870 0 0 {name=l237 sig_type=std_logic lab=rep_lp}
+C {lab_pin.sym} 500 3930 0 0 {name=l238 sig_type=std_logic lab=rep_load}
+T {lp_mode copy of R8 for the replica} 560 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 3900 0 0 {name=R13
+w=1.6e-6
+l=11.27e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 3870 0 0 {name=l239 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1000 3930 0 0 {name=l240 sig_type=std_logic lab=rep_lp}
+T {same as R12} 1060 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 3900 0 0 {name=M29
+l=0.13u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 3930 0 0 {name=l241 sig_type=std_logic lab=rep_load}
+C {lab_pin.sym} 1480 3900 0 0 {name=l242 sig_type=std_logic lab=lp_mode}
+C {lab_pin.sym} 1520 3870 0 0 {name=l243 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 3900 0 0 {name=l244 sig_type=std_logic lab=vdd}
+T {M17 at a tenth, shorts R12, R13\nwhile lp_mode is low} 1560 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3900 0 0 {name=M55
+l=0.5u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 3930 0 0 {name=l245 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1980 3900 0 0 {name=l246 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2020 3870 0 0 {name=l247 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 3900 0 0 {name=l248 sig_type=std_logic lab=vdd}
+T {reference current, 50 uA} 2060 3840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4200 0 0 {name=M56
+l=0.5u
+w=17.9u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 4230 0 0 {name=l249 sig_type=std_logic lab=ref_lp}
+C {lab_pin.sym} -20 4200 0 0 {name=l250 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 4170 0 0 {name=l251 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 4200 0 0 {name=l252 sig_type=std_logic lab=vdd}
+T {lp_mode copy, with M55 restores the\nreference current at half ibias} 60 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 4200 0 0 {name=M57
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 4230 0 0 {name=l253 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 480 4200 0 0 {name=l254 sig_type=std_logic lab=lp_mode_b}
+C {lab_pin.sym} 520 4170 0 0 {name=l255 sig_type=std_logic lab=ref_lp}
+C {lab_pin.sym} 520 4200 0 0 {name=l256 sig_type=std_logic lab=vdd}
+T {joins M56 while lp_mode is high} 560 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 4200 0 0 {name=M58
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 4230 0 0 {name=l257 sig_type=std_logic lab=lp_mode_b}
+C {lab_pin.sym} 980 4200 0 0 {name=l258 sig_type=std_logic lab=lp_mode}
+C {lab_pin.sym} 1020 4170 0 0 {name=l259 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 4200 0 0 {name=l260 sig_type=std_logic lab=vdd}
+T {lp_mode inverter} 1060 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4200 0 0 {name=M59
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 4170 0 0 {name=l261 sig_type=std_logic lab=lp_mode_b}
+C {lab_pin.sym} 1480 4200 0 0 {name=l262 sig_type=std_logic lab=lp_mode}
+C {lab_pin.sym} 1520 4230 0 0 {name=l263 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 4200 0 0 {name=l264 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4200 0 0 {name=M80
+l=0.13u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 4230 0 0 {name=l265 sig_type=std_logic lab=ref_switch}
+C {lab_pin.sym} 1980 4200 0 0 {name=l266 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2020 4170 0 0 {name=l267 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 4200 0 0 {name=l268 sig_type=std_logic lab=vdd}
+T {divider off in idle and through the hold} 2060 4140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 4500 0 0 {name=R14
+w=1e-6
+l=24.25e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 4470 0 0 {name=l269 sig_type=std_logic lab=ref_switch}
+C {lab_pin.sym} 0 4530 0 0 {name=l270 sig_type=std_logic lab=ref_top}
+T {reference divider from vdd, R14 and R15} 60 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 4500 0 0 {name=R15
+w=1e-6
+l=24.25e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 500 4470 0 0 {name=l271 sig_type=std_logic lab=ref_top}
+C {lab_pin.sym} 500 4530 0 0 {name=l272 sig_type=std_logic lab=ref}
+T {same as R14} 560 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 4500 0 0 {name=R16
+w=1e-6
+l=22.3e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1000 4470 0 0 {name=l273 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1000 4530 0 0 {name=l274 sig_type=std_logic lab=ref_low}
+T {to vss, R16 to R18} 1060 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 4500 0 0 {name=R17
+w=1e-6
+l=22.3e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1500 4470 0 0 {name=l275 sig_type=std_logic lab=ref_low}
+C {lab_pin.sym} 1500 4530 0 0 {name=l276 sig_type=std_logic lab=ref_lower}
+T {same as R16} 1560 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 4500 0 0 {name=R18
+w=1e-6
+l=22.3e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2000 4470 0 0 {name=l277 sig_type=std_logic lab=ref_lower}
+C {lab_pin.sym} 2000 4530 0 0 {name=l278 sig_type=std_logic lab=vss}
+T {same as R16} 2060 4440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 4800 0 0 {name=R19
+w=1e-6
+l=19.6e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 4770 0 0 {name=l279 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 0 4830 0 0 {name=l280 sig_type=std_logic lab=ref_mid}
+T {to a diode, R19 and R20; its falling\nvoltage offsets the rise of the tail-led\nerror with temperature} 60 4740 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 4800 0 0 {name=R20
+w=1e-6
+l=19.6e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 500 4770 0 0 {name=l281 sig_type=std_logic lab=ref_mid}
+C {lab_pin.sym} 500 4830 0 0 {name=l282 sig_type=std_logic lab=ref_diode}
+T {same as R19} 560 4740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4800 0 0 {name=M60
+l=0.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 4770 0 0 {name=l283 sig_type=std_logic lab=ref_diode}
+C {lab_pin.sym} 980 4800 0 0 {name=l284 sig_type=std_logic lab=ref_diode}
+C {lab_pin.sym} 1020 4830 0 0 {name=l285 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 4800 0 0 {name=l286 sig_type=std_logic lab=vss}
+T {reference diode} 1060 4740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4800 0 0 {name=M61
+l=2u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 4770 0 0 {name=l287 sig_type=std_logic lab=ota_a}
+C {lab_pin.sym} 1480 4800 0 0 {name=l288 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1520 4830 0 0 {name=l289 sig_type=std_logic lab=ota_tail}
+C {lab_pin.sym} 1520 4800 0 0 {name=l290 sig_type=std_logic lab=vss}
+T {ota pair, area for its offset} 1560 4740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4800 0 0 {name=M62
+l=2u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 4770 0 0 {name=l291 sig_type=std_logic lab=ota_b}
+C {lab_pin.sym} 1980 4800 0 0 {name=l292 sig_type=std_logic lab=rep}
+C {lab_pin.sym} 2020 4830 0 0 {name=l293 sig_type=std_logic lab=ota_tail}
+C {lab_pin.sym} 2020 4800 0 0 {name=l294 sig_type=std_logic lab=vss}
+T {same as M61} 2060 4740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5100 0 0 {name=M63
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 5130 0 0 {name=l295 sig_type=std_logic lab=ota_a}
+C {lab_pin.sym} -20 5100 0 0 {name=l296 sig_type=std_logic lab=ota_a}
+C {lab_pin.sym} 20 5070 0 0 {name=l297 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 5100 0 0 {name=l298 sig_type=std_logic lab=vdd}
+T {wide and short, for headroom at 1.14 V\nand a mirror pole far above the loop} 60 5040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 5100 0 0 {name=M64
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 5130 0 0 {name=l299 sig_type=std_logic lab=ota_b}
+C {lab_pin.sym} 480 5100 0 0 {name=l300 sig_type=std_logic lab=ota_b}
+C {lab_pin.sym} 520 5070 0 0 {name=l301 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 520 5100 0 0 {name=l302 sig_type=std_logic lab=vdd}
+T {same as M63} 560 5040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5100 0 0 {name=M65
+l=0.5u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 5130 0 0 {name=l303 sig_type=std_logic lab=cm_gate}
+C {lab_pin.sym} 980 5100 0 0 {name=l304 sig_type=std_logic lab=ota_b}
+C {lab_pin.sym} 1020 5070 0 0 {name=l305 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 5100 0 0 {name=l306 sig_type=std_logic lab=vdd}
+T {output at 3/4 of the pair current} 1060 5040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 5100 0 0 {name=M66
+l=0.5u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 5130 0 0 {name=l307 sig_type=std_logic lab=ota_n}
+C {lab_pin.sym} 1480 5100 0 0 {name=l308 sig_type=std_logic lab=ota_a}
+C {lab_pin.sym} 1520 5070 0 0 {name=l309 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 5100 0 0 {name=l310 sig_type=std_logic lab=vdd}
+T {same as M65} 1560 5040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 5100 0 0 {name=M67
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 5070 0 0 {name=l311 sig_type=std_logic lab=ota_n}
+C {lab_pin.sym} 1980 5100 0 0 {name=l312 sig_type=std_logic lab=ota_n}
+C {lab_pin.sym} 2020 5130 0 0 {name=l313 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 5100 0 0 {name=l314 sig_type=std_logic lab=vss}
+T {output mirror} 2060 5040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5400 0 0 {name=M68
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 5370 0 0 {name=l315 sig_type=std_logic lab=cm_gate}
+C {lab_pin.sym} -20 5400 0 0 {name=l316 sig_type=std_logic lab=ota_n}
+C {lab_pin.sym} 20 5430 0 0 {name=l317 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 5400 0 0 {name=l318 sig_type=std_logic lab=vss}
+T {same as M67} 60 5340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 5400 0 0 {name=M69
+l=2.5u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 5370 0 0 {name=l319 sig_type=std_logic lab=ota_switch}
+C {lab_pin.sym} 480 5400 0 0 {name=l320 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 520 5430 0 0 {name=l321 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 5400 0 0 {name=l322 sig_type=std_logic lab=vss}
+T {ota tail, about 6 uA} 560 5340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 5400 0 0 {name=M70
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 5370 0 0 {name=l323 sig_type=std_logic lab=ota_tail}
+C {lab_pin.sym} 980 5400 0 0 {name=l324 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1020 5430 0 0 {name=l325 sig_type=std_logic lab=ota_switch}
+C {lab_pin.sym} 1020 5400 0 0 {name=l326 sig_type=std_logic lab=vss}
+T {tail off until the hold ends} 1060 5340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 5400 0 0 {name=M78
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 5430 0 0 {name=l327 sig_type=std_logic lab=ota_a}
+C {lab_pin.sym} 1480 5400 0 0 {name=l328 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1520 5370 0 0 {name=l329 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 5400 0 0 {name=l330 sig_type=std_logic lab=vdd}
+T {hold the mirrors off with the tail} 1560 5340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5400 0 0 {name=M79
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 5430 0 0 {name=l331 sig_type=std_logic lab=ota_b}
+C {lab_pin.sym} 1980 5400 0 0 {name=l332 sig_type=std_logic lab=run}
+C {lab_pin.sym} 2020 5370 0 0 {name=l333 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 5400 0 0 {name=l334 sig_type=std_logic lab=vdd}
+T {same as M78} 2060 5340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5700 0 0 {name=M71
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 5730 0 0 {name=l335 sig_type=std_logic lab=timer}
+C {lab_pin.sym} -20 5700 0 0 {name=l336 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 5670 0 0 {name=l337 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 5700 0 0 {name=l338 sig_type=std_logic lab=vdd}
+T {charges C2 once the bias is on} 60 5640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 5700 0 0 {name=M72
+l=20u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 5670 0 0 {name=l339 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 480 5700 0 0 {name=l340 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 520 5730 0 0 {name=l341 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 5700 0 0 {name=l342 sig_type=std_logic lab=vss}
+T {empties C2 while ibias sits at vdd,\nunder 1 uA once the bias is on} 560 5640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 5700 0 0 {name=C2
+model=cap_cmim
+w=12.7e-6
+l=12.7e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 5670 0 0 {name=l343 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 1000 5730 0 0 {name=l344 sig_type=std_logic lab=vss}
+T {hold of about 15 ns after the bias is up} 1060 5640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 5700 0 0 {name=M73
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 5730 0 0 {name=l345 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1480 5700 0 0 {name=l346 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 1520 5670 0 0 {name=l347 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 5700 0 0 {name=l348 sig_type=std_logic lab=vdd}
+T {hold while C2 is low} 1560 5640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 5700 0 0 {name=M74
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 5670 0 0 {name=l349 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1980 5700 0 0 {name=l350 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 2020 5730 0 0 {name=l351 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 5700 0 0 {name=l352 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 6000 0 0 {name=M75
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 6030 0 0 {name=l353 sig_type=std_logic lab=run}
+C {lab_pin.sym} -20 6000 0 0 {name=l354 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 20 5970 0 0 {name=l355 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 6000 0 0 {name=l356 sig_type=std_logic lab=vdd}
+T {hold inverter} 60 5940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 6000 0 0 {name=M76
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 5970 0 0 {name=l357 sig_type=std_logic lab=run}
+C {lab_pin.sym} 480 6000 0 0 {name=l358 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 520 6030 0 0 {name=l359 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 520 6000 0 0 {name=l360 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 6000 0 0 {name=M77
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 5970 0 0 {name=l361 sig_type=std_logic lab=cm_gate}
+C {lab_pin.sym} 980 6000 0 0 {name=l362 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1020 6030 0 0 {name=l363 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1020 6000 0 0 {name=l364 sig_type=std_logic lab=vss}
+T {ties cm_gate to nbias during the hold} 1060 5940 0 0 0.2 0.2 {}
