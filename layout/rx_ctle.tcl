@@ -36,12 +36,15 @@ proc stack {from to x y} {
 }
 
 # metal4 verticals are kept in a list, so that two nets never share a column
+# margin is how far past its ends a vertical keeps others away; the loop's risers use 0.65, so that
+# their vias never sit in one column with a via on the next track
 set verticals {}
+set margin 0.45
 proc clash {net x lo hi} {
-    global verticals
+    global verticals margin
     foreach v $verticals {
         lassign $v n vx vlo vhi
-        if {($n ne $net || abs($vx - $x) > 0.1) && abs($vx - $x) < 0.62 && $lo < $vhi + 0.45 && $hi > $vlo - 0.45} {
+        if {($n ne $net || abs($vx - $x) > 0.1) && abs($vx - $x) < 0.62 && $lo < $vhi + $margin && $hi > $vlo - $margin} {
             return "$n at $vx ($vlo..$vhi)"
         }
     }
@@ -83,11 +86,28 @@ proc reach {net chan x y {from 2}} {
 
 proc trunks {} {
     global track span
-    foreach key [array names span] {
+    set drawn {}
+    foreach key [lsort [array names span]] {
         set xs [lsort -real $span($key)]
         set ty $track($key)
-        rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$ty - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$ty + 0.15}]
+        set lo [expr {[lindex $xs 0] - 0.2}]
+        set hi [expr {[lindex $xs end] + 0.2}]
+        set chan [lindex [split $key ,] 0]
+        foreach d $drawn {
+            lassign $d dkey dchan dy dlo dhi
+            if {$dchan eq $chan && abs($dy - $ty) < 0.01 && $lo < $dhi + 0.5 && $hi > $dlo - 0.5} {
+                error "trunk $key ($lo..$hi) meets $dkey ($dlo..$dhi) on one track"
+            }
+        }
+        lappend drawn [list $key $chan $ty $lo $hi]
+        rect metal3 $lo [expr {$ty - 0.15}] $hi [expr {$ty + 0.15}]
     }
+}
+
+# a net confined to one side of the cell takes the track of a net whose trunk stays in the middle
+proc share {chan net other} {
+    global track
+    set track($chan,$net) $track($chan,$other)
 }
 
 # a riser joins the trunks of one net in several channels, in the first free column
@@ -220,6 +240,8 @@ proc res {name x ytop w l terms} {
     set half [expr {$l / 2.0 + 0.28}]
     set yc [expr {$ytop + 0.9 - $half}]
     device $name rppd $x $yc [list w $w l $l bar 0 guard 0]
+    global resinfo
+    set resinfo($name) [list $x $yc $half]
     # magic writes no EXTBlock for rppd, so the top cell carries it as a mask hint over body and contacts
     global extblock
     lappend extblock [snap [expr {$x - $w / 2.0 - 0.18}]] [snap [expr {$yc - $l / 2.0 - 0.61}]] \
@@ -275,11 +297,15 @@ set y1 0.0
 set y2 [channel ch1 -10.0 {ibias casc_bias nbias offset3 inp src_n src_p inn
     offset0 offset1 offset2 offset0_b offset4 offset1_b offset2_b offset3_b offset4_b cal_en cal_en_b}]
 set y2low [expr {$y2 - 11}]
-set y3 [channel ch2 [expr {$y2low - 1.2}] {fold_n fold_p outn outp lp_mode boost0 boost1 dac0 dac1 dac2 dac3 dac4 ibias}]
-set y4 [channel ch3 [expr {$y3 - 10}] {deg_b deg_a src_p src_n deg_c casc_bias load_p load_n}]
+# lp_mode lies last, away from the outp trunk, because it reaches out to both ends of row 3
+set y3 [channel ch2 [expr {$y2low - 1.2}] {fold_n fold_p outn outp boost0 boost1 dac0 dac1 dac2 dac3 dac4 ibias lp_mode}]
+# hold and ref cross the cell above the degeneration trunks, away from the load pair
+set y4 [channel ch3 [expr {$y3 - 10}] {hold ref deg_b deg_a src_p src_n deg_c casc_bias load_p load_n}]
 set y4low [expr {$y4 - 24.7}]
 # in ch4 nbias lies between the fold trunks, and casc_bias and vdd three tracks above fold_n and below fold_p
-set y5top [channel ch4 $y4low {casc_bias outp outn fold_n nbias fold_p nbias_low casc_diode vdd}]
+# cm_gate and the nets of the loop on the right lie below vdd
+set y5top [channel ch4 $y4low {casc_bias outp outn fold_n nbias fold_p nbias_low casc_diode vdd
+    cm_gate run hold ref ibias rep_load rep_fold ota_switch}]
 set y5 [expr {$y5top - 11}]
 
 # row 1: tail sources ABBA, bias mirrors on the left, all gates on ibias
@@ -414,15 +440,186 @@ res R8 36 $y4 8 11.2 {{top load_p ch3} {bottom vdd ch4}}
 # row 5: fold sinks ABBA, cascodes mirrored, the nmos side of the bias on the left
 mos M15a nmos -16.5 $y5 bottom 10 0.5 10 {{top fold_n ch4} {bottom vss tie} {gate nbias ch4}}
 mos M16a nmos -5.5 $y5 bottom 10 0.5 10 {{top fold_p ch4} {bottom vss tie} {gate nbias ch4}}
-mos M16b nmos 5.5 $y5 bottom 10 0.5 10 {{top fold_p ch4} {bottom vss tie} {gate nbias ch4}} 1
-mos M15b nmos 16.5 $y5 bottom 10 0.5 10 {{top fold_n ch4} {bottom vss tie} {gate nbias ch4}} 1
+mos M16b nmos 5.5 $y5 bottom 10 0.5 10 {{top fold_p ch4} {bottom vss tie} {gate cm_gate ch4}} 1
+mos M15b nmos 16.5 $y5 bottom 10 0.5 10 {{top fold_n ch4} {bottom vss tie} {gate cm_gate ch4}} 1
 mos M12 nmos [leftof [mleft M15a] 4 0.13] $y5 bottom 11 0.13 4 {{top fold_n ch4} {bottom outn ch4} {gate casc_bias ch4}}
 mos M13 nmos [rightof [mright M15b] 4 0.13] $y5 bottom 11 0.13 4 {{top fold_p ch4} {bottom outp ch4} {gate casc_bias ch4}} 1
 mos M23 nmos [leftof [mleft M12] 1 0.13] $y5 bottom 4 0.13 1 {{top nbias ch4} {bottom nbias_low ch4} {gate casc_bias ch4}}
-mos M5 nmos [leftof [mleft M23] 1 0.5] $y5 bottom 10 0.5 1 {{top nbias_low ch4} {bottom vss tie} {gate nbias ch4}}
+mos M5 nmos [leftof [mleft M23] 1 0.5] $y5 bottom 9.9 0.5 1 {{top nbias_low ch4} {bottom vss tie} {gate nbias ch4}}
 mos M7 nmos [leftof [mleft M5] 1 0.13] $y5 bottom 1 0.13 1 {{top casc_diode ch4} {bottom vss tie} {gate casc_diode ch4}}
 set row5 [list [mleft M7] [mright M13]]
 strip p [lindex $row5 0] [lindex $row5 1] [expr {$y5 - 0.9}]
+
+# common-mode loop: the reference network on the left, replica, ota and hold on the right
+# left-only nets in ch3 and ch4, right-only nets in ch3 and ch4, on tracks whose trunks stay in the middle
+share ch3 ref_lp deg_b
+share ch3 lp_mode_b deg_a
+share ch3 ref_switch src_p
+share ch3 ref_diode src_n
+share ch4 ref_diode outp
+share ch4 lp_mode fold_n
+share ch4 lp_mode_b fold_p
+share ch3 rep_load deg_b
+share ch3 ota_a deg_a
+share ch3 ota_b src_p
+share ch3 cm_gate src_n
+share ch3 ota_n deg_c
+share ch3 run casc_bias
+share ch3 timer load_p
+share ch4 rep fold_n
+share ch4 ota_tail outp
+share ch4 ota_a fold_p
+share ch4 ota_b nbias_low
+share ch4 ota_n casc_diode
+share ch4 timer outn
+
+# a list of placed devices, each beside the last, outwards from an edge; {gap X} leaves X um, and a
+# last word turn puts the gate pad on the side facing the edge
+proc place {names edge side y align l0} {
+    foreach spec $names {
+        lassign $spec name type w l nf terms turn
+        if {$name eq "gap"} {
+            set edge [expr {$side eq "left" ? $edge - $type : $edge + $type}]
+            continue
+        }
+        if {$side eq "left"} { set cx [leftof $edge $nf $l] } else { set cx [rightof $edge $nf $l] }
+        mos $name $type $cx $y $align $w $l $nf $terms [expr {($side eq "right") != ($turn eq "turn")}]
+        set edge [expr {$side eq "left" ? [mleft $name] : [mright $name]}]
+    }
+    return $edge
+}
+
+# row 3 left: reference current, its lp_mode copy and the divider switch
+set row3left [place {
+    {M55 pmos 10 0.5 2 {{top vdd tie} {bottom ref ch3} {gate ibias ch2}}}
+    {M57 pmos 4 0.13 1 {{top ref_lp ch3} {bottom ref ch3} {gate lp_mode_b ch3}}}
+    {M56 pmos 8.95 0.5 2 {{top vdd tie} {bottom ref_lp ch3} {gate ibias ch2}}}
+    {M58 pmos 2 0.13 1 {{top vdd tie} {bottom lp_mode_b ch3} {gate lp_mode ch2}}}
+    {M80 pmos 10 0.13 1 {{top vdd tie} {bottom ref_switch ch3} {gate hold ch3}}}
+} [lindex $row3 0] left $y3 top 0]
+
+# row 3 right: replica lp_mode switch, ota loads, hold timer and inverters
+set row3right [place {
+    {M29 pmos 10 0.13 2 {{top vdd tie} {bottom rep_load ch3} {gate lp_mode ch2}}}
+    {M63 pmos 4 0.5 1 {{top vdd tie} {bottom ota_a ch3} {gate ota_a ch3}}}
+    {M64 pmos 4 0.5 1 {{top vdd tie} {bottom ota_b ch3} {gate ota_b ch3}}}
+    {M66 pmos 3 0.5 1 {{top vdd tie} {bottom ota_n ch3} {gate ota_a ch3}}}
+    {M65 pmos 3 0.5 1 {{top vdd tie} {bottom cm_gate ch3} {gate ota_b ch3}}}
+    {M78 pmos 0.5 0.13 1 {{top vdd tie} {bottom ota_a ch3} {gate run ch3}}}
+    {M79 pmos 0.5 0.13 1 {{top vdd tie} {bottom ota_b ch3} {gate run ch3}}}
+    {M71 pmos 4 0.5 1 {{top vdd tie} {bottom timer ch3} {gate ibias ch2}}}
+    {M73 pmos 2 0.13 1 {{top vdd tie} {bottom hold ch3} {gate timer ch3}}}
+    {M75 pmos 2 0.13 1 {{top vdd tie} {bottom run ch3} {gate hold ch3}}}
+} [lindex $row3 1] right $y3 top 0]
+set row3 [list $row3left $row3right]
+rect nwell [expr {$row3left - 0.3}] [expr {$y3 - 10.4}] [expr {[lindex $row3 0] + 0.3}] [expr {$y3 + 1.4}]
+rect nwell [expr {[lindex $row3 0] - 0.3}] [expr {$y3 - 10.4}] [expr {$row3right + 0.3}] [expr {$y3 + 1.4}]
+strip n $row3left $row3right [expr {$y3 + 0.9}]
+
+# contact of a placed resistor's end, and a metal2 strap between two ends on one level
+proc resend {name which} {
+    global resinfo
+    lassign $resinfo($name) x yc half
+    return [list $x [expr {$which eq "top" ? $yc + $half : $yc - $half}]]
+}
+proc strap {a b} {
+    lassign $a x1 y1
+    lassign $b x2 y2
+    rect metal2 [expr {min($x1, $x2) - 0.2}] [expr {$y1 - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y2 + 0.2}]
+}
+
+# row 4 left: reference divider, chained end to end so that each joint is a strap
+set xr -43.6
+foreach {name l terms} [list \
+    R20 19.6 {{top ref_diode ch3}} \
+    R19 19.6 {{top ref ch3}} \
+    R15 24.25 {} \
+    R14 24.25 {{top ref_switch ch3}} \
+    R16 22.3 {{top ref ch3}} \
+    R17 22.3 {} \
+    R18 22.3 {}] {
+    res $name $xr $y4 1 $l $terms
+    set xr [expr {$xr - 2.2}]
+}
+strap [resend R20 bottom] [resend R19 bottom]
+strap [resend R19 top] [resend R15 top]
+strap [resend R15 bottom] [resend R14 bottom]
+strap [resend R16 bottom] [resend R17 bottom]
+strap [resend R17 top] [resend R18 top]
+
+# row 5 left: lp_mode inverter and reference diode
+set row5left [place {
+    {M60 nmos 2 0.5 1 {{top ref_diode ch4} {bottom vss tie} {gate ref_diode ch4}}}
+    {M59 nmos 1 0.13 1 {{top lp_mode_b ch4} {bottom vss tie} {gate lp_mode ch4}}}
+} [expr {[lindex $row5 0] - 2}] left $y5 bottom 0]
+
+# row 5 right: replica finger under its cascode, ota, tie and the hold timer
+set row5right [place {
+    {M28 nmos 5 0.13 1 {{top rep_fold ch4} {bottom rep ch4} {gate casc_bias ch4}} turn}
+    {M27 nmos 10 0.5 1 {{top rep_fold ch4} {bottom vss tie} {gate cm_gate ch4}}}
+    {gap 1.5}
+    {M62 nmos 3 2 1 {{top ota_tail ch4} {bottom ota_b ch4} {gate rep ch4}}}
+    {M61 nmos 3 2 1 {{top ota_tail ch4} {bottom ota_a ch4} {gate ref ch4}}}
+    {M70 nmos 1 0.13 1 {{top ota_tail ch4} {bottom ota_switch ch4} {gate run ch4}}}
+    {M69 nmos 2 2.5 1 {{top ota_switch ch4} {bottom vss tie} {gate nbias ch4}}}
+    {M67 nmos 2 1 1 {{top ota_n ch4} {bottom vss tie} {gate ota_n ch4}}}
+    {M68 nmos 2 1 1 {{top cm_gate ch4} {bottom vss tie} {gate ota_n ch4}}}
+    {M77 nmos 2 0.13 1 {{top cm_gate ch4} {bottom nbias ch4} {gate hold ch4}}}
+    {M76 nmos 1 0.13 1 {{top run ch4} {bottom vss tie} {gate hold ch4}}}
+    {M74 nmos 1 0.13 1 {{top hold ch4} {bottom vss tie} {gate timer ch4}}}
+    {M72 nmos 0.3 20 1 {{top timer ch4} {bottom vss tie} {gate ibias ch4}}}
+} [lindex $row5 1] right $y5 bottom 0]
+set row5 [list $row5left $row5right]
+strip p $row5left $row5right [expr {$y5 - 0.9}]
+# the narrow timer discharge gets metal1 under its contacts for the minimum area
+foreach k {0 1} {
+    set xk [along M72 $k]
+    rect metal1 [expr {$xk - 0.15}] [expr {$y5 - 0.35}] [expr {$xk + 0.15}] [expr {$y5 + 0.1}]
+}
+
+# a resistor moved right in 0.1 um steps until the drops of its terminals find free columns
+proc resfree {name x ytop w l terms} {
+    global track
+    set half [expr {$l / 2.0 + 0.28}]
+    set yc [expr {$ytop + 0.9 - $half}]
+    while 1 {
+        set busy 0
+        foreach term $terms {
+            lassign $term which net chan
+            set y [expr {$which eq "top" ? $yc + $half : $yc - $half}]
+            if {[clash $net $x [expr {min($y, $track($chan,$net))}] [expr {max($y, $track($chan,$net))}]] ne ""} { set busy 1 }
+        }
+        if {!$busy} break
+        set x [expr {$x + 0.1}]
+    }
+    res $name $x $ytop $w $l $terms
+    return $x
+}
+
+# row 4 right: replica load and its lp_mode copy, placed after row 5 so that their drops avoid its own
+set xr 45.5
+foreach {name terms} {
+    R10 {{bottom rep ch4}}
+    R11 {}
+    R12 {{bottom rep_load ch4}}
+    R13 {{bottom vdd ch4}}} {
+    set xr [expr {[resfree $name $xr $y4 1.6 11.27 $terms] + 2.8}]
+}
+strap [resend R10 top] [resend R11 top]
+strap [resend R11 bottom] [resend R12 bottom]
+strap [resend R12 top] [resend R13 top]
+
+# timer cap on the right of row 4, its top plate to the timer, its bottom plate to the vss spine
+set c2half 6.35
+set c2x [expr {$xr + $c2half}]
+set margin 0.65
+while {[clash timer $c2x [expr {$y4 + 0.9}] $track(ch3,timer)] ne ""} { set c2x [expr {$c2x + 0.1}] }
+set margin 0.45
+set c2y [expr {$y4 - 1.6 - $c2half}]
+device C2 cap_cmim $c2x $c2y [list w [expr {2 * $c2half}] l [expr {2 * $c2half}]]
+rect metal6 [expr {$c2x - 0.82}] [expr {$c2y + $c2half - 0.3}] [expr {$c2x + 0.82}] [expr {$y4 + 1.72}]
+via 5 $c2x [expr {$y4 + 0.9}]
+reach timer ch3 $c2x [expr {$y4 + 0.9}] 5
 
 # risers: src in the well gaps of the pair, fold beside the cap, out between the loads, bias in the left column
 set xcol [expr {min([lindex $row1 0], $row2left, [lindex $row5 0], -40.2) - 1.5}]
@@ -435,6 +632,16 @@ riser outp 30.6 {ch2 ch4}
 riser casc_bias $xcol {ch1 ch3 ch4} -1
 riser nbias [expr {$xcol - 1}] {ch1 ch4} -1
 riser ibias [expr {$xcol - 4}] {ch1 ch2} -1
+riser lp_mode [expr {$row3left - 1}] {ch2 ch4} -1
+riser lp_mode_b [expr {$row5left - 1}] {ch3 ch4} -1
+riser ref_diode [expr {$row5left - 2}] {ch3 ch4} -1
+set xriser [expr {max($row3right, $row5right) + 1}]
+set margin 0.65
+foreach net {cm_gate ota_a ota_b ota_n run hold ref timer rep_load} {
+    riser $net $xriser {ch3 ch4}
+}
+riser ibias $xriser {ch2 ch4}
+set margin 0.45
 
 # bias resistor kept straight in the left column
 res R1 [expr {$xcol - 2.5}] [expr {$y4 - 2}] 0.5 38 {{top casc_bias ch3} {bottom casc_diode ch4}}
@@ -454,7 +661,9 @@ proc bartaps {name y step} {
 }
 foreach name {M6 M4 M1 M2a M3a M3b M2b} { bartaps $name 0.9 2.2 }
 rect metal5 $spine -0.1 [lindex $row1 1] 1.9
-foreach name {M18 M17 M50a M50b M45a M45b M40a M40b M35a M35b M30} { bartaps $name [expr {$y3 + 0.9}] 2.2 }
+foreach name {M18 M17 M50a M50b M45a M45b M40a M40b M35a M35b M30 M55 M56 M58 M80 M29 M63 M64 M66 M65 M78 M79 M71 M73 M75} {
+    bartaps $name [expr {$y3 + 0.9}] 2.2
+}
 rect metal5 $spine [expr {$y3 - 0.1}] [lindex $row3 1] [expr {$y3 + 1.9}]
 foreach x $vddtaps { vddtap $x [expr {$y2 + 0.9}] [expr {$y2 - 3}] }
 rect metal5 $spine [expr {$y2 - 4}] $pright [expr {$y2 - 2}]
@@ -467,14 +676,23 @@ set vspine [expr {$xright + 3}]
 rect metal6 [expr {$vspine - 1.5}] [expr {$y5 - 2.5}] [expr {$vspine + 1.5}] [expr {$y2 + 2.8}]
 foreach x $vsstaps { vsstap $x [expr {$y2 + 0.9}] }
 rect metal6 $row2left [expr {$y2 - 0.6}] $vspine [expr {$y2 + 2.4}]
-foreach name {M15a M16a M16b M15b M5 M7} {
+foreach name {M15a M16a M16b M15b M5 M7 M60 M59 M27 M69 M67 M68 M76 M74 M72} {
     lassign $mosinfo($name) x s nf p
     for {set d 0.1} {$d < ($nf - 1) * $p + 0.5} {set d [expr {$d + 2.2}]} {
         set tap [along $name 1 $d]
         if {[clash vss $tap [expr {$y5 - 0.9}] [expr {$y5 - 0.9}]] eq ""} { vsstap $tap [expr {$y5 - 0.9}] }
     }
 }
-rect metal6 [lindex $row5 0] [expr {$y5 - 2.4}] $vspine [expr {$y5 + 0.6}]
+lassign [resend R18 bottom] x y
+rect metal6 [expr {$x - 0.82}] [expr {$y5 - 2.4}] $vspine [expr {$y5 + 0.6}]
+rect metal6 [expr {$x - 0.82}] [expr {$y5 - 2.4}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+stack 2 5 $x $y
+via 5 $x $y
+
+# C2's bottom plate out to the vss spine on metal5
+rect metal5 [expr {$c2x + $c2half + 0.2}] [expr {$c2y - 0.45}] [expr {$vspine + 0.45}] [expr {$c2y + 0.45}]
+via 5 $vspine $c2y
 
 # the trunks of a pair are given the same ends, with a stub where one net has no reach
 proc match {chan first second {mirrored 0}} {
