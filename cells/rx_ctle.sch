@@ -1058,7 +1058,7 @@ C {lab_pin.sym} 1020 4800 0 0 {name=l286 sig_type=std_logic lab=vss}
 T {reference diode} 1060 4740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4800 0 0 {name=M61
 l=2u
-w=3u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1071,7 +1071,7 @@ C {lab_pin.sym} 1520 4800 0 0 {name=l290 sig_type=std_logic lab=vss}
 T {ota pair, area for its offset} 1560 4740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4800 0 0 {name=M62
 l=2u
-w=3u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1083,8 +1083,8 @@ C {lab_pin.sym} 2020 4830 0 0 {name=l293 sig_type=std_logic lab=ota_tail}
 C {lab_pin.sym} 2020 4800 0 0 {name=l294 sig_type=std_logic lab=vss}
 T {same as M61} 2060 4740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5100 0 0 {name=M63
-l=0.5u
-w=4u
+l=0.7u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1096,8 +1096,8 @@ C {lab_pin.sym} 20 5070 0 0 {name=l297 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 5100 0 0 {name=l298 sig_type=std_logic lab=vdd}
 T {wide and short, for headroom at 1.14 V\nand a mirror pole far above the loop} 60 5040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 5100 0 0 {name=M64
-l=0.5u
-w=4u
+l=0.7u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1109,8 +1109,8 @@ C {lab_pin.sym} 520 5070 0 0 {name=l301 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 5100 0 0 {name=l302 sig_type=std_logic lab=vdd}
 T {same as M63} 560 5040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 5100 0 0 {name=M65
-l=0.5u
-w=3u
+l=0.7u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1122,8 +1122,8 @@ C {lab_pin.sym} 1020 5070 0 0 {name=l305 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 5100 0 0 {name=l306 sig_type=std_logic lab=vdd}
 T {output at 3/4 of the pair current} 1060 5040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 5100 0 0 {name=M66
-l=0.5u
-w=3u
+l=0.7u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1135,8 +1135,8 @@ C {lab_pin.sym} 1520 5070 0 0 {name=l309 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 5100 0 0 {name=l310 sig_type=std_logic lab=vdd}
 T {same as M65} 1560 5040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 5100 0 0 {name=M67
-l=1u
-w=2u
+l=1.5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -1148,8 +1148,8 @@ C {lab_pin.sym} 2020 5130 0 0 {name=l313 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 5100 0 0 {name=l314 sig_type=std_logic lab=vss}
 T {output mirror} 2060 5040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 5400 0 0 {name=M68
-l=1u
-w=2u
+l=1.5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos

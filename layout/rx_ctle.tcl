@@ -501,10 +501,10 @@ set row3left [place {
 # row 3 right: replica lp_mode switch, ota loads, hold timer and inverters
 set row3right [place {
     {M29 pmos 10 0.13 2 {{top vdd tie} {bottom rep_load ch3} {gate lp_mode ch2}}}
-    {M63 pmos 4 0.5 1 {{top vdd tie} {bottom ota_a ch3} {gate ota_a ch3}}}
-    {M64 pmos 4 0.5 1 {{top vdd tie} {bottom ota_b ch3} {gate ota_b ch3}}}
-    {M66 pmos 3 0.5 1 {{top vdd tie} {bottom ota_n ch3} {gate ota_a ch3}}}
-    {M65 pmos 3 0.5 1 {{top vdd tie} {bottom cm_gate ch3} {gate ota_b ch3}}}
+    {M63 pmos 6 0.7 1 {{top vdd tie} {bottom ota_a ch3} {gate ota_a ch3}}}
+    {M64 pmos 6 0.7 1 {{top vdd tie} {bottom ota_b ch3} {gate ota_b ch3}}}
+    {M66 pmos 4 0.7 1 {{top vdd tie} {bottom ota_n ch3} {gate ota_a ch3}}}
+    {M65 pmos 4 0.7 1 {{top vdd tie} {bottom cm_gate ch3} {gate ota_b ch3}}}
     {M78 pmos 0.5 0.13 1 {{top vdd tie} {bottom ota_a ch3} {gate run ch3}}}
     {M79 pmos 0.5 0.13 1 {{top vdd tie} {bottom ota_b ch3} {gate run ch3}}}
     {M71 pmos 4 0.5 1 {{top vdd tie} {bottom timer ch3} {gate ibias ch2}}}
@@ -558,12 +558,12 @@ set row5right [place {
     {M28 nmos 5 0.13 1 {{top rep_fold ch4} {bottom rep ch4} {gate casc_bias ch4}} turn}
     {M27 nmos 10 0.5 1 {{top rep_fold ch4} {bottom vss tie} {gate cm_gate ch4}}}
     {gap 1.5}
-    {M62 nmos 3 2 1 {{top ota_tail ch4} {bottom ota_b ch4} {gate rep ch4}}}
-    {M61 nmos 3 2 1 {{top ota_tail ch4} {bottom ota_a ch4} {gate ref ch4}}}
+    {M62 nmos 6 2 1 {{top ota_tail ch4} {bottom ota_b ch4} {gate rep ch4}}}
+    {M61 nmos 6 2 1 {{top ota_tail ch4} {bottom ota_a ch4} {gate ref ch4}}}
     {M70 nmos 1 0.13 1 {{top ota_tail ch4} {bottom ota_switch ch4} {gate run ch4}}}
     {M69 nmos 2 2.5 1 {{top ota_switch ch4} {bottom vss tie} {gate nbias ch4}}}
-    {M67 nmos 2 1 1 {{top ota_n ch4} {bottom vss tie} {gate ota_n ch4}}}
-    {M68 nmos 2 1 1 {{top cm_gate ch4} {bottom vss tie} {gate ota_n ch4}}}
+    {M67 nmos 3 1.5 1 {{top ota_n ch4} {bottom vss tie} {gate ota_n ch4}}}
+    {M68 nmos 3 1.5 1 {{top cm_gate ch4} {bottom vss tie} {gate ota_n ch4}}}
     {M77 nmos 2 0.13 1 {{top cm_gate ch4} {bottom nbias ch4} {gate hold ch4}}}
     {M76 nmos 1 0.13 1 {{top run ch4} {bottom vss tie} {gate hold ch4}}}
     {M74 nmos 1 0.13 1 {{top hold ch4} {bottom vss tie} {gate timer ch4}}}
