@@ -82,7 +82,7 @@ Codes trained in one mode invalid in the other
 ngspice AC with two points
    ngspice 45 returns a single point for ``ac lin 2``, so ``ctle_ac`` uses three points.
 
-Output common mode too low for the sampler at ss (open)
+Output common mode too low for the sampler at ss
    With 20 fingers in each fold sink the CTLE output sits at 0.80 V at tt, 0.70 V at ss and 0.88 V at ff, nearly flat over temperature, because the load current follows the bench current while the rppd loads and the supply move with the corner. Below about 0.80 V at -40 C, 0.74 V at 25 C and 0.68 V at 125 C the ss sampler has not switched its output latch for 5 mV of input by the clkb edge that starts the demultiplexer capture (operating points and single decisions at ss, 2026-12-20). The offset bench reads the latch nodes in a fixed window at the end of each source clock phase, and at ss the sampling clock crosses mid-supply about 150 ps after its source, so at -40 C that window falls before regeneration, when kickback gives the latch nodes the sign opposite to the coming decision. Both samplers of seed 5 then read the same way over the whole +-30 mV span, and offset_frozen came out at 29.5 mV on seed 5 and 22.0 mV on seed 9. The codes at 25 C were inside their ranges with no cal_fail, and the CTLE and trim steps move by under 8 % from 25 C to -40 C, about 1 mV of correction drift.
 
    Three changes were tried on seeds 5 and 9 at ss and seed 1 at tt. From the second row on, the offset bench read each decision on the sampler's output latch in the 50 ps before its capture edge.
@@ -111,7 +111,125 @@ Output common mode too low for the sampler at ss (open)
         - 6.09
         - 7.97, 7.97
 
-   With 17-finger sinks, the capture-edge read and the capture flops' 5.7 fF on each sampler output, the offset bench over ten seeds gave offset_frozen 7.97, 8.91 and 9.84 mV at ss, tt and ff, but offset_trimmed rose to 7.03 mV at tt and 8.91 mV at ff against 8, because at 0.99 V the ff trim step at -40 C grows to 7.7 mV and two seeds end one code below their flip. trim_range at ss became 28.35 mV. ctle_ac moved by under 0.2 dB, and the ss lane gave no errors in 269 bits, a 189.1 mVppd eye and 6.66 pJ/bit (offset, ctle_ac and lane benches, 2026-12-20). Neither change is in this tree, because each breaks another row. A load current that tracks the rppd corner, so that the common mode holds near 0.82 V at every corner, has not been tried, and the offset bench's read stays as it is until the common mode is mended with it. The lane at ss runs at 125 C only, so no bench runs the whole lane where the sampler is slowest.
+   With 17-finger sinks, the capture-edge read and the capture flops' 5.7 fF on each sampler output, the offset bench over ten seeds gave offset_frozen 7.97, 8.91 and 9.84 mV at ss, tt and ff, but offset_trimmed rose to 7.03 mV at tt and 8.91 mV at ff against 8, because at 0.99 V the ff trim step at -40 C grows to 7.7 mV and two seeds end one code below their flip. trim_range at ss became 28.35 mV. ctle_ac moved by under 0.2 dB, and the ss lane gave no errors in 269 bits, a 189.1 mVppd eye and 6.66 pJ/bit (offset, ctle_ac and lane benches, 2026-12-20). Neither change is in this tree, because each breaks another row. The common-mode loop below now holds the output between 0.817 and 0.831 V at every corner and temperature. The offset bench's read is unchanged, and the offset bench has not been rerun with the loop. The lane at ss runs at 125 C only, so no bench runs the whole lane where the sampler is slowest.
+
+Common-mode loop
+   Each fold sink is split into ten fingers on nbias (M15, M16), which carry the tail current and the mean DAC current, and ten fingers on cm_gate (M25, M26), which carry the load current. A replica leg carries a tenth of the load current: one sink finger on cm_gate (M27) under a copy of the fold cascode (M28), whose source sits within 5 mV of the fold node, and a load of ten times R6 (R10, R11) with the lp_mode copy of R8 (R12, R13, shorted by M29 while lp_mode is low). A symmetric OTA (M61 to M70, about 6 uA from nbias) sets cm_gate so that the replica node equals the reference. The load current is then ten times the replica current plus the difference between the nbias half and the tail and mean DAC current, and the output sits at the reference less that difference times the load. M5 is 9.9 um wide, so that the nbias half equals the tail and mean DAC current at tt (2.9 uA apart).
+
+   The reference is the tap of three branches: R14 and R15 (12.6 kohm) from vdd through M80, R16 to R18 (17.4 kohm) to vss and R19 and R20 (10.2 kohm) to an NMOS diode (M60), with 49 uA from the bench current (M55) into the tap. At tt it weighs the supply by 0.34 and the diode by 0.42 and adds 0.21 V of bench current times rppd. The supply and the rppd corner move the two terms in opposite directions across the locked corners (ss has the low supply and the high rppd), and the diode's voltage, which rises at ss and at low temperature, lifts the reference where the tails lose current (ss at -40 C) and rppd is low (cold). The reference therefore depends on the supply, the rppd sheet resistance and its temperature coefficient, the NMOS threshold and the bench current, each in the proportion above. A crossed corner moves it: ff devices with wcs resistors at 1.14 V give 0.793 V at -40 C and 0.801 V at 125 C, and ss devices with bcs resistors at 1.26 V give 0.852 and 0.862 V, against 0.670 to 0.689 and 0.893 to 0.902 V before the loop (operating points of the op bench's circuit, 2026-12-22). In lp_mode M56 joins M55 through M57, so the reference current holds at half ibias.
+
+   While data_bias_en is low ibias sits at vdd. M72 (0.3 um by 20 um, gate on ibias) then empties the timer cap C2 (0.24 pF), the inverters M73 to M76 raise hold, M77 ties cm_gate to nbias, M70 and M78, M79 keep the OTA off and M80 opens the divider, so the CTLE draws no more current in idle than before. Once the bias is on, M71 charges C2 with 10 uA (5 uA in lp_mode) against under 1.6 uA through M72, and hold falls 46 to 53 ns after data_bias_en rises, about 20 ns after the tail bias is up (80 to 93 ns in lp_mode). Until then the sinks run as before, all on the tail bias.
+
+   The figures below are from ``signoff sim`` of the op bench on the schematic and on the merged netlist, which agree within 0.1 mV, and from the op deck run with lp_mode high on the merged netlist (2026-12-22). The contributions are from operating points of the op bench's circuit on the schematic netlist. The last column is the nbias half less the tail and mean DAC current.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - output CM before (V)
+        - output CM (V)
+        - lp_mode (V)
+        - reference (mV)
+        - OTA (mV)
+        - replica and nbias half (mV)
+        - nbias half excess (uA)
+      * - tt, 25 C
+        - 0.796
+        - 0.827
+        - 0.824
+        - 823.0
+        - +5.2
+        - -0.9
+        - +2.9
+      * - ss, -40 C
+        - 0.708
+        - 0.817
+        - 0.818
+        - 830.2
+        - +3.5
+        - -16.2
+        - +40.6
+      * - ss, 125 C
+        - 0.698
+        - 0.830
+        - 0.827
+        - 830.8
+        - +6.6
+        - -7.0
+        - +18.1
+      * - ff, -40 C
+        - 0.886
+        - 0.823
+        - 0.821
+        - 815.8
+        - +4.5
+        - +2.7
+        - -8.0
+      * - ff, 125 C
+        - 0.870
+        - 0.830
+        - 0.822
+        - 817.6
+        - +9.1
+        - +3.0
+        - -7.0
+
+   Over the locked corners the output therefore spans 0.817 to 0.831 V, 17 mV inside the band at its lowest. The tails' loss at ss and -40 C (Vsd 0.23 V) is the largest term, and the OTA's own offset (its output sits 0.3 to 0.5 V below its mirror diodes) the second. With the kit's mismatch models over 20 seeds at tt the output common mode had a sigma of 7.3 mV (810.8 to 839.3 mV), of which 3.9 mV comes from the OTA, 6.7 mV from the replica finger and its loads and 3.3 mV from the reference. The same 20 seeds gave 14.7 mV (762.0 to 817.0 mV) before the loop. So three sigma at ss and -40 C reach 0.795 V. tail_headroom at ss is 227.1 and 277.1 mV (228.6 and 279.5 before). The CTLE supply current is 4.49 mA at tt, 3.88 to 3.90 mA at ss and 5.15 to 5.23 mA at ff (4.47, 4.28 to 4.35 and 4.62 to 4.69 before), because the load current now follows the rppd corner and the supply.
+
+   The loop's dominant pole is cm_gate with the sink gates (about 0.85 pF). Its gain, from an AC source between the replica node and the OTA's gate in a copy of the schematic netlist (operating point of the op bench's circuit, 2026-12-22), is given below.
+
+   ==========  ==================  ===================  ==================  ===================
+   corner      DC gain (dB)        unity gain (MHz)     phase margin        lp_mode phase margin
+   ==========  ==================  ===================  ==================  ===================
+   tt, 25 C    39.7                23.1                 68.3                61.7
+   ss, -40 C   41.0                32.5                 65.3                55.2
+   ss, 125 C   34.9                12.3                 77.0                72.3
+   ff, -40 C   42.9                35.3                 58.8                51.6
+   ff, 125 C   36.8                13.5                 74.2                71.0
+   ==========  ==================  ===================  ==================  ===================
+
+   The wake bench is the step response. On the merged netlist it settles in 107 ns at tt, 105 and 104 ns at ss and 108 ns at ff with offset codes 0 and 31 (106, 105 and 104, 107 ns before), and on the schematic in 107, 105 and 108 ns. The criterion cannot end before the burst starts, 100 ns after the wake, and the common mode is within 10 mV of its final value about 80 ns after the wake at ss and 125 C. In lp_mode the same deck settles in 114 to 122 ns at tt, ss and ff at both temperatures (113 and 114 ns before at tt and at ss, 125 C; deck runs, 2026-12-22), which no row holds. ctle_ac at ss gives a boost of 11.23 and 10.54 dB at -40 and 125 C on the merged netlist (11.60 and 10.85 dB before) and 11.90 and 11.41 dB on the schematic (12.09 and 11.60 dB), and the lp_mode boost at 500 MHz 8.12 and 7.60 dB (8.33 and 7.78 dB). The higher common mode puts more of the samplers' gate capacitance on the outputs. The bias bench gives a data lane idle current of 0.077, 1.35 and 0.057 uA at tt, ss and ff (0.073, 1.48 and 0.042 before) and a tail turn-off of 4.4, 5.8 and 3.4 ns; its lumped CTLE mirror now carries the 40 um of gates that the loop adds on ibias.
+
+OTA output above the sink gates
+   The first loop drove cm_gate from a five-transistor OTA with an NMOS pair at the reference. Its output cannot fall below the pair's source plus a saturation voltage, 0.44 V at tt and more at ff and 125 C, while cm_gate needs 0.30 to 0.48 V, so the replica sat 5 to 150 mV below the reference and the output at 0.69 to 0.79 V (operating points, 2026-12-22). The OTA is now symmetric, with an NMOS mirror at its output, which reaches within 0.1 V of vss.
+
+Current-mode drive of cm_gate
+   An OTA driving a PMOS source into a diode on cm_gate kept the 5-transistor OTA in its range, but cm_gate was then a low-impedance node whose pole (about 50 MHz) sat under the loop's unity gain with 0.3 pF at the OTA output. After the hold the output common mode rang from 0.71 to 0.88 V and the wake bench settled in 158 ns at tt (wake deck, 2026-12-22). With the symmetric OTA the sink gates on cm_gate are the dominant pole.
+
+Replica cascode sized by current density
+   At the current density of M12 (4 um) the replica cascode put its source 20 to 25 mV below the fold node, because of its single narrow finger, and the replica finger carried 1 % less than the main fingers at the same gate voltage. At 5 um the two agree within 5 mV at every corner.
+
+Reference from the supply and the bench current alone
+   A divider from vdd with the bench current into its tap, fitted to the five locked points, left them between 0.806 and 0.844 V, with ss at -40 C 27 mV below ss at 125 C. The tails lose 4 % at ss and -40 C, where their source-drain voltage is 0.23 V, and rppd rises by 2.9 % from -40 to 125 C, so both push the cold ss point down. The third branch to the diode M60 narrowed the spread to 0.817 to 0.831 V.
+
+Loop on at 125 C with the bias off
+   The first hold timer was emptied through a mirror of nbias against a weak pull-up, and the OTA ran from nbias. nbias floats while the bias is off, and at ss and ff at 125 C the operating point that starts the wake bench had the timer released, the OTA (replica at vdd, above the reference) driving cm_gate to vdd and, through the tie, holding nbias at 0.25 V. The output then sat at 0.15 to 0.19 V after the wake (wake deck, 2026-12-22). The timer is now charged from ibias, which gives no current while ibias sits at vdd, and emptied through M72 gated by ibias, and M78 and M79 hold the OTA's mirrors off with its tail.
+
+Reference divider on in idle
+   Without M80 the divider drew 40 to 66 uA from vdd with the bias off, against the data_idle limit of 5 uA for the whole data lane. M80 opens it until the hold ends, and the CTLE's idle current is 0.07 uA at tt and 1.2 uA at ss and 125 C again.
+
+Hold not released in lp_mode at ff and -40 C
+   With M72 at 0.15 um by 10 um, its current at the lp_mode ibias of 0.81 V reached 1.5 uA at ff and -40 C against 1.25 uA from a 1 um M71, and the hold ended 287 ns after the wake. M72 is now 0.3 um by 20 um (under 1.6 uA in lp_mode) and M71 4 um, with C2 grown to 0.24 pF for the same delay in a burst, and the hold ends 80 to 93 ns after the wake in lp_mode at every corner.
+
+Slow loop at ss and 125 C
+   The first symmetric OTA had 2 um long loads, whose source-gate voltage left the pair 50 to 60 mV of drain-source voltage at 1.14 V. The pair ran in triode, the loop gain at ss and 125 C fell to 28 dB with a unity gain of 3.9 MHz, and the wake bench settled in 158 ns there. Shorter, wider loads leave the pair at least 200 mV, and the loop crosses unity at 11 to 35 MHz.
+
+OTA offset
+   With the pair at 3 um by 2 um, the loads at 4 um by 0.5 um and the output mirror at 2 um by 1 um the OTA's offset had a sigma of 6.7 mV and the output common mode 8.9 mV over 20 seeds at tt. Each of the three contributed about equally. The pair is now 6 um by 2 um, the loads 6 um by 0.7 um with outputs at two thirds, and the output mirror 3 um by 1.5 um, for 3.9 and 7.3 mV at a phase margin of 51.6 degrees or more. The replica finger's own mismatch (6.7 mV) is left, because a second finger would double the replica's current.
+
+Cost of the loop in every deck
+   The loop adds 43 devices to the CTLE, and the merged netlist grows from 49 to 80 transistors with 718 in place of 434 wiring capacitors, in every deck that holds the CTLE. A wake run takes the same 15231 time points and about the same iterations, and the extra time is device evaluation and a larger matrix. CPU seconds at tt, with each pair of decks started together (2026-12-22):
+
+   ================  =============  ============  ================  ===============
+   deck at tt        merged before  merged after  schematic before  schematic after
+   ================  =============  ============  ================  ===============
+   op, 25 C          1.25           1.57          1.35              1.65
+   ctle_ac, 25 C     3.37           5.05          3.51              3.84
+   wake, code 0      42.0           55.9          46.6              53.8
+   wake, code 31     47.4           61.4          46.9              57.1
+   ================  =============  ============  ================  ===============
+
+   The op and ctle_ac figures are the median of three runs of each deck. The larger decks (model, offset, clock_delay, lanes) have not been timed with the loop.
 
 CTLE layout
 -----------
@@ -160,6 +278,30 @@ Parallel fingers merged
 
 Layout faults refused by the extraction
    With the merged netlist in both configurations, the first CI run of the change (clean clone of commit 7f8e0d3, 2026-12-21) could not build the CTLE's planted layout faults. ``signoff extract`` matches the layout against the schematic before it writes a netlist, and writes nothing for a layout that does not match, so ``make merged`` stopped in the copies with the missing via and with the degeneration capacitor drawn at a tenth of its side, and signoff counted both builds as no catch. Both faults now run in ``signoff/ctle.toml`` with ``make merged`` as their command, which must print the extraction's mismatch. A slip in the drawn CTLE therefore cannot reach a row of the model, and the circuit fault on ``eye_width_1g`` moved to the wire loads between the input stage and the CTLE in ``spice/rx_data_lane.spice``, typed in pF. On a patched copy the model bench at tt gave 0 UI at 1 Gb/s. Two other slips were tried there first. The degeneration resistors R2 and R5 typed at a tenth of their length in the layout script were refused by the extraction too, because LVS compares the resistors' w and l. The input stage's load resistors typed at a tenth of their width stopped the model bench itself (the pulse at the sampler inputs came out inverted), which is no catch.
+
+Common-mode loop drawn
+   The reference network sits on the left: M55 to M58 and M80 at the left end of row 3, R14 to R20 (1 um wide, each under 25 um so that it fits row 4) in row 4 and M59, M60 at the left end of row 5. The replica, the OTA and the hold sit on the right: M29, the OTA's PMOS devices, M71, M73 and M75 at the right end of row 3, R10 to R13 and C2 in row 4, and M27, M28, the OTA's NMOS devices, M77, M74, M76 and M72 at the right end of row 5. The sinks M15b and M16b, on the right of the ABBA row, are the cm_gate halves, so each side keeps one half on each side of the centre. Resistors in series are joined end to end by metal2 straps. hold and ref cross the cell on two new tracks at the top of ch3, above the degeneration trunks and away from the load pair, and cm_gate and the right-hand nets take new tracks below vdd in ch4. Nets that stay on one side take the tracks of trunks that stay in the middle (``share``), and the script refuses two trunks that meet on one track. The cell grew from 134.8 by 120.1 um (16185 um2) to 170.8 by 126.1 um (21543 um2), and the wiring capacitance from 1312 to 1732 fF. DRC, LVS (313 transistors as 80 devices), the antenna check and ``signoff run signoff/ctle.toml`` pass (2026-12-22).
+
+   The pairs after the change (``tools/net_caps.py`` on the extraction, 2026-12-22):
+
+   ===============  ===============  ========
+   pair             after (fF)       mismatch
+   ===============  ===============  ========
+   inp / inn        52.4 / 51.6      1.4 %
+   src_p / src_n    162.9 / 164.3    0.9 %
+   fold_n / fold_p  118.5 / 117.0    1.3 %
+   outn / outp      50.0 / 50.4      0.7 %
+   load_n / load_p  77.6 / 77.9      0.3 %
+   ===============  ===============  ========
+
+outp loaded by lp_mode and the replica node
+   The first drawing gave outn 50.3 fF against outp 52.8 fF (4.9 %). lp_mode, reaching out to M29 on the right, ran 11 um beside the outp trunk in ch2, and rep took the ch4 track next to outp where outp's trunk runs. lp_mode is now the last track of ch2, rep lies on the fold_n track beyond the fold trunks, and M28's gate faces M13 so that casc_bias reaches it with 1 um more trunk.
+
+Narrow timer discharge against its gate contacts
+   At 0.15 and 0.3 um width the kit's device generator leaves the source and drain metal1 of M72 under the minimum area (M1.d) and, at 0.15 um, 0.1 um from the gate pad (M1.b). M72 is 0.3 um wide, and the script adds metal1 under each contact, extended downwards only.
+
+Vias of neighbouring tracks in one column
+   A run riser and C2's drop to the timer track took columns 0.36 um apart and ended on neighbouring tracks, so their via3 pads sat 0.2 um apart in metal4 (M4.b). The column check keeps a vertical 0.45 um beyond its ends, less than the 0.6 um track pitch. The loop's risers and C2's drop use 0.65 um, and the rest of the cell keeps 0.45 um, because 0.65 um everywhere refuses the existing drawing. The replica loads in row 4 are placed after row 5 and move right until their drops find free columns.
 
 Channel
 -------

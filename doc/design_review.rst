@@ -182,7 +182,7 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - At ss the CTLE output common mode sits at 0.708 V at -40 C and 0.698 V at 125 C, because the load current is the bench-derived sink current less the tail current while the rppd loads and the supply follow the corner. Below 0.80 V the ss sampler at -40 C resolves only after its capture edge, and offset_frozen reads 29.5 mV.
      - serious
      - Half of each fold sink on a gate net set by a small OTA, so that a replica leg under ten times the load rppd sits at 0.82 V. The new gate net is tied to the tail bias in idle.
-     - ``op`` at every corner and both temperature ends with a row on the output common mode (0.80 to 0.85 V), ``ctle_ac``, ``wake``, ``offset`` at every corner, and the CTLE layout's DRC, LVS and balance. Not built (``signoff/pending``, ``ctle_cm_ss``).
+     - ``op`` at tt and at both temperature ends of ss and ff (rows ``ctle_cm`` and ``ctle_cm_ends``, 0.80 to 0.85 V; 0.817 to 0.830 V on the extracted CTLE), ``ctle_ac`` at ss (row ``ctle_boost``), ``wake`` at every corner (row ``wake_settle``), and the CTLE layout's DRC, LVS and balance (``signoff/ctle.toml``, ``make balance``). Built. The ``offset`` bench has not been rerun with the loop.
    * - 29
      - The varactor trim step runs from 3.47 mV (ss, -40 C) to 7.47 mV (ff, 125 C), while the reach over seven steps and the residual limit with a loop that ends on either code next to the flip leave a band of about 4.2 to 6.0 mV.
      - serious
@@ -227,7 +227,7 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - The replica sink finger of the planned common-mode loop sits with its drain at 0.82 V while the real fingers sit at the fold node (0.35 to 0.42 V), so it carries 13 to 21 % more and the output lands at 0.857 to 0.882 V.
      - serious
      - A copy of the fold cascode over the replica finger and its lp_mode copy, and a budget for the OTA's offset and the half on the tail bias.
-     - ``op`` at every corner and both temperature ends (output common mode 0.80 to 0.85 V). Not built (``signoff/pending``, ``ctle_cm_ss``).
+     - ``op`` at tt and at both temperature ends of ss and ff (rows ``ctle_cm`` and ``ctle_cm_ends``). Built. The replica cascode's source sits within 5 mV of the fold node, and the design notes (CTLE, Common-mode loop) give the budget of the OTA's offset and the half on the tail bias at every corner.
    * - 38
      - The built line cut a clock phase to 194 ps at ss at the step from 30 to 31, which adds a single unit, so counting units does not bound a phase. The loss comes from when a switch moves against its node.
      - serious
@@ -252,7 +252,7 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - With data_bias_en low the tail bias sits at 12 mV, so a common-mode gate net tied to it starts from 0 V, and the OTA must slew about 0.5 V into 0.82 pF within the 20 ns left under the 128 ns settle row.
      - minor
      - The tie is held through the first part of the settle wait, after the tail bias has risen.
-     - ``wake`` bench at both offset codes (row ``wake_settle``). Not built (``signoff/pending``, ``ctle_cm_ss``).
+     - ``wake`` bench at both offset codes at every corner (row ``wake_settle``, 104 to 108 ns on the extracted CTLE). Built. A timer inside the CTLE holds the tie for 46 to 53 ns after data_bias_en rises, about 20 ns after the tail bias is up, so no port changed.
 
 Found while building
 --------------------
@@ -304,8 +304,8 @@ Found while building
    * - B8
      - The CTLE output common mode follows the corner (0.70 V at ss), and at ss and -40 C the sampler then resolves 5 mV only after the clkb edge that starts its capture, while the offset bench reads the latch before regeneration there.
      - serious
-     - None in this tree. Fold sinks of 17 fingers meet offset_frozen but leave offset_trimmed at 8.9 mV at ff. A CTLE load current that tracks the rppd corner is the next step.
-     - ``offset`` bench at ss and -40 C (row ``offset_frozen``, pending). A sampler bench at each corner's CTLE common mode and a lane at ss and -40 C do not exist.
+     - The common-mode loop of findings 28, 37 and 42 holds the output at 0.817 to 0.831 V. Fold sinks of 17 fingers, tried first, met offset_frozen but left offset_trimmed at 8.9 mV at ff.
+     - ``op`` (rows ``ctle_cm`` and ``ctle_cm_ends``). Built. The ``offset`` bench has not been rerun with the loop, and a sampler bench at each corner's CTLE common mode and a lane at ss and -40 C do not exist.
    * - B9
      - The first drawing of the CTLE loaded src_n 10 % more than src_p and inp 11 % more than inn, because the lp switch M14 bridges R5 only and the calibration gate and the input trunks were not mirrored. The imbalance moves the degeneration zero on one side and turns common mode into a differential signal.
      - minor

@@ -144,7 +144,7 @@ The levels above the leaves (`spice/rx_data_lane.spice`, `spice/rx_clock_lane.sp
 
 ## Layout
 
-`rx_ctle` with its offset DAC and calibration gate is drawn by `layout/rx_ctle.tcl`, a Magic script that places the kit's device generators and draws every wire at computed coordinates (`make layout`, 16185 um2). The tail sources, the input pair and the fold sinks are placed ABBA, the pair in n-wells on its own sources with dummies at the well ends and a substrate guard ring. The degeneration network and the MIM capacitor sit on the centre line, and the loads, lp switches, cascodes and DAC halves are mirrored about it. vdd runs on Metal5 and vss on TopMetal1. The lp switch M14 across R5 has an always-off copy (M24) across R2, so that both source nodes carry the same junction and wiring.
+`rx_ctle` with its offset DAC and calibration gate is drawn by `layout/rx_ctle.tcl`, a Magic script that places the kit's device generators and draws every wire at computed coordinates (`make layout`, 21543 um2). The tail sources, the input pair and the fold sinks are placed ABBA, the pair in n-wells on its own sources with dummies at the well ends and a substrate guard ring. The degeneration network and the MIM capacitor sit on the centre line, and the loads, lp switches, cascodes and DAC halves are mirrored about it. vdd runs on Metal5 and vss on TopMetal1. The lp switch M14 across R5 has an always-off copy (M24) across R2, so that both source nodes carry the same junction and wiring. The common-mode loop's reference divider sits at the left end of rows 3 to 5, and its replica, OTA and hold timer at the right end.
 
 `signoff/ctle.toml` (kind analog) checks the CTLE for DRC in the kit's KLayout deck and for LVS, extracts its capacitance and holds its boost at code 3 on the extracted netlist, between its own input stage and samplers. Its layout fault erases one via of the outp riser, which LVS catches. Magic's extraction gives one transistor a finger (281 against the schematic's 49), so `make merged` merges the parallel fingers of each device into one with m (`tools/merge_fingers.py`, junction areas kept, the six dummies whose terminals share one net dropped), and both configurations name that netlist as the CTLE's extraction. LVS matches it against the schematic (59 devices), and its wiring capacitance is Magic's. The models configuration gives `rx_ctle` the same layout and netlist, so every bench of `signoff/snapwakerx.toml` simulates the extracted CTLE. Two checks of the project's own run in CI after the layout: the kit's antenna deck (`make antenna`), which the sign-off does not run, and the balance of the differential nets, each pair within 3 % in extracted capacitance (`make balance`).
 
