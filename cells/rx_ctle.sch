@@ -1030,7 +1030,7 @@ m=1
 }
 C {lab_pin.sym} 0 4770 0 0 {name=l279 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 0 4830 0 0 {name=l280 sig_type=std_logic lab=ref_mid}
-T {to a diode, R19 and R20; its falling\nvoltage offsets the rise of the tail-led\nerror with temperature} 60 4740 0 0 0.2 0.2 {}
+T {to a diode, R19 and R20, whose voltage\nlifts the reference at ss and cold,\nwhere the tails lose current} 60 4740 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 500 4800 0 0 {name=R20
 w=1e-6
 l=19.6e-6
@@ -1120,7 +1120,7 @@ C {lab_pin.sym} 1020 5130 0 0 {name=l303 sig_type=std_logic lab=cm_gate}
 C {lab_pin.sym} 980 5100 0 0 {name=l304 sig_type=std_logic lab=ota_b}
 C {lab_pin.sym} 1020 5070 0 0 {name=l305 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 5100 0 0 {name=l306 sig_type=std_logic lab=vdd}
-T {output at 3/4 of the pair current} 1060 5040 0 0 0.2 0.2 {}
+T {output at 2/3 of the pair current} 1060 5040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 5100 0 0 {name=M66
 l=0.7u
 w=4u
@@ -1237,7 +1237,7 @@ C {lab_pin.sym} 520 5670 0 0 {name=l339 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 480 5700 0 0 {name=l340 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 520 5730 0 0 {name=l341 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 5700 0 0 {name=l342 sig_type=std_logic lab=vss}
-T {empties C2 while ibias sits at vdd,\nunder 1 uA once the bias is on} 560 5640 0 0 0.2 0.2 {}
+T {empties C2 while ibias sits at vdd,\nunder 1.6 uA once the bias is on} 560 5640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 5700 0 0 {name=C2
 model=cap_cmim
 w=12.7e-6
@@ -1247,7 +1247,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1000 5670 0 0 {name=l343 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 1000 5730 0 0 {name=l344 sig_type=std_logic lab=vss}
-T {hold of about 15 ns after the bias is up} 1060 5640 0 0 0.2 0.2 {}
+T {hold of about 20 ns after the bias is up} 1060 5640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 5700 0 0 {name=M73
 l=0.13u
 w=2u
