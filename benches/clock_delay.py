@@ -316,7 +316,7 @@ def cell_deck(mode, window, environment, setting):
     lines += ["", "* supply, bench bias and static levels", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}",
               "venable enable 0 {vdd}", "vdata_bias_en data_bias_en 0 {vdd}",
               f"vlp_mode lp_mode 0 {{vdd*{int(mode.low_power)}}}",
-              "xbias ibias enable data_bias_en lp_mode vdd vdd ib_in ib_limiter ib_delay vdd 0 rx_bias"]
+              "xbias ibias enable data_bias_en lp_mode vdd vdd ib_in ib_limiter ib_delay vdd vdd vdd 0 rx_bias"]
 
     # The pins see no channel, so the converter's edges are sharper than in the lane. That moves every
     # setting alike, and the channel run gives the absolute phase. The fixed load stands for the samplers
@@ -394,7 +394,8 @@ def deck(window, environment, boost, setting):
 
     lines += ["", "* supply, bench bias and static codes", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}"]
     lines += [f"v{name} {name} 0 {{vdd}}" if level else f"v{name} {name} 0 0" for name, level in levels.items()]
-    lines += ["xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias"]
+    lines += ["xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay ib_trim_even ib_trim_odd "
+              "vdd 0 rx_bias"]
 
     # Both lanes are driven through their own copy of the channel, because the limiter and the
     # converter are slower on the attenuated sine that reaches the clock pins than on a square wave.
@@ -416,8 +417,8 @@ def deck(window, environment, boost, setting):
               "offset0 offset1 offset2 offset3 offset4 vdd 0 rx_ctle"]
 
     lines += ["", "* samplers and demux",
-              "xeven ctle_p ctle_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 vdd 0 rx_sampler",
-              "xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 vdd 0 rx_sampler",
+              "xeven ctle_p ctle_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 ib_trim_even vdd 0 rx_sampler",
+              "xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 ib_trim_odd vdd 0 rx_sampler",
               "xdemux even odd clk clkb data0 data1 data2 data3 data4 data5 data6 data7 clk_word vdd 0 rx_demux"]
 
     lines += ["", "* wire loads as in the lanes and the slice",

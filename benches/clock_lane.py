@@ -89,7 +89,7 @@ def lane_lines(title, environment, levels, stop, code_pins):
 
     lines += ["", "* supply, bench bias and levels", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}"]
     lines += [f"v{name} {name} 0 {{vdd}}" if level else f"v{name} {name} 0 0" for name, level in levels.items()]
-    lines += ["xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias",
+    lines += ["xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd vdd vdd 0 rx_bias",
               "vload_in_data ib_in_data vdd 0", "vload_ctle ib_ctle vdd 0"]
 
     lines += ["", "* clock transmitter, channel and lane"]
@@ -102,8 +102,8 @@ def lane_lines(title, environment, levels, stop, code_pins):
     lines += ["", "* the clocks' own loads: both samplers, the demux and the wiring of the slice",
               f"vsample_p sample_p 0 {SAMPLER_COMMON_MODE + SAMPLER_INPUT / 2:g}",
               f"vsample_n sample_n 0 {SAMPLER_COMMON_MODE - SAMPLER_INPUT / 2:g}",
-              "xeven sample_p sample_n clk even even_n trim0 trim1 trim2 trim3 vdd 0 rx_sampler",
-              "xodd sample_p sample_n clkb odd odd_n trim0 trim1 trim2 trim3 vdd 0 rx_sampler",
+              "xeven sample_p sample_n clk even even_n trim0 trim1 trim2 trim3 vdd vdd 0 rx_sampler",
+              "xodd sample_p sample_n clkb odd odd_n trim0 trim1 trim2 trim3 vdd vdd 0 rx_sampler",
               "xdemux even odd clk clkb data0 data1 data2 data3 data4 data5 data6 data7 clk_word vdd 0 rx_demux",
               "xwire_clk clk 0 cparasitic c=30f", "xwire_clkb clkb 0 cparasitic c=30f",
               "xwire_slice_clk clk 0 cparasitic c=60f", "xwire_slice_clkb clkb 0 cparasitic c=60f"]

@@ -24,7 +24,8 @@ xterm pin_p pin_n term_en vss rx_term
 ibench vdd ibias 100u
 venable enable 0 {vdd}
 vdata_bias data_bias_en 0 {vdd}
-xbias ibias enable data_bias_en lp_mode bias_input bias_ctle bias_clock bias_limiter bias_delay vdd vss rx_bias
+xbias ibias enable data_bias_en lp_mode bias_input bias_ctle bias_clock bias_limiter bias_delay bias_trim_even
++ bias_trim_odd vdd vss rx_bias
 xclock_diode bias_clock bias_clock vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
 xlimiter_diode bias_limiter bias_limiter vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
 xdelay_diode bias_delay bias_delay vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
@@ -46,8 +47,8 @@ xctle mid_p mid_n out_p out_n bias_ctle cal_en lp_mode boost0 boost1 offset0 off
 * the pairs sit in triode and load the ctle with their whole gate capacitance, more than in reset.
 vsample_clock sample_clock 0 {vdd}
 vtrim_high trim_high 0 {vdd}
-xeven out_p out_n sample_clock even even_n vss vss vss trim_high vdd vss rx_sampler
-xodd out_p out_n sample_clock odd odd_n vss vss vss trim_high vdd vss rx_sampler
+xeven out_p out_n sample_clock even even_n vss vss vss trim_high bias_trim_even vdd vss rx_sampler
+xodd out_p out_n sample_clock odd odd_n vss vss vss trim_high bias_trim_odd vdd vss rx_sampler
 
 * wire loads as in the data lane
 xwire_pin_p pin_p vss cparasitic c=30f

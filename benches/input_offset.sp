@@ -23,7 +23,8 @@ xterm pin_p pin_n term_en vss rx_term
 ibench vdd ibias 100u
 venable enable 0 {vdd}
 vdata_bias data_bias_en 0 {vdd}
-xbias ibias enable data_bias_en lp_mode bias_input bias_ctle bias_clock bias_limiter bias_delay vdd vss rx_bias
+xbias ibias enable data_bias_en lp_mode bias_input bias_ctle bias_clock bias_limiter bias_delay vdd vdd vdd vss
++ rx_bias
 xclock_diode bias_clock bias_clock vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
 xlimiter_diode bias_limiter bias_limiter vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
 xdelay_diode bias_delay bias_delay vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1

@@ -84,7 +84,8 @@ def circuit(setup):
 
     lines += ["", "* supply and bench bias", "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}",
               "venable enable 0 {vdd}", "vdata_bias_en data_bias_en 0 {vdd}", "vlp_mode lp_mode 0 0",
-              "xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias",
+              ("xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay ib_trim_even ib_trim_odd "
+               "vdd 0 rx_bias"),
               "xclock_diode ib_in_clk ib_in_clk vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1",
               "xlimiter_diode ib_limiter ib_limiter vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1",
               "xdelay_diode ib_delay ib_delay vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1"]
@@ -114,8 +115,8 @@ def circuit(setup):
               "xinput dp dn stage_p stage_n ib_in_data data_bias_en vdd 0 rx_input_stage",
               "xctle stage_p stage_n ctle_p ctle_n ib_ctle cal_en lp_mode boost0 boost1 "
               "offset0 offset1 offset2 offset3 offset4 vdd 0 rx_ctle",
-              "xeven ctle_p ctle_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 vdd 0 rx_sampler",
-              "xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 vdd 0 rx_sampler"]
+              "xeven ctle_p ctle_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 ib_trim_even vdd 0 rx_sampler",
+              "xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 ib_trim_odd vdd 0 rx_sampler"]
 
     lines += ["", "* wire loads as in the lane and the slice",
               "xwire_dp dp 0 cparasitic c=30f", "xwire_dn dn 0 cparasitic c=30f",

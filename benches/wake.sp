@@ -27,7 +27,8 @@ ibench vdd ibias 100u
 venable enable 0 {vdd}
 vdata_bias data_bias_en 0 pwl(0 0 {wake} 0 {wake + 100p} {vdd})
 vlp lp_mode 0 0
-xbias ibias enable data_bias_en lp_mode bias_input bias_ctle bias_clock bias_limiter bias_delay vdd vss rx_bias
+xbias ibias enable data_bias_en lp_mode bias_input bias_ctle bias_clock bias_limiter bias_delay bias_trim_even
++ bias_trim_odd vdd vss rx_bias
 xclock_diode bias_clock bias_clock vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
 xlimiter_diode bias_limiter bias_limiter vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
 xdelay_diode bias_delay bias_delay vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1
@@ -59,8 +60,9 @@ vtrim_odd0 trim_odd0 0 {vdd * (floor(trim_odd_code / 1) - 2 * floor(trim_odd_cod
 vtrim_odd1 trim_odd1 0 {vdd * (floor(trim_odd_code / 2) - 2 * floor(trim_odd_code / 4))}
 vtrim_odd2 trim_odd2 0 {vdd * (floor(trim_odd_code / 4) - 2 * floor(trim_odd_code / 8))}
 vtrim_odd3 trim_odd3 0 {vdd * (floor(trim_odd_code / 8) - 2 * floor(trim_odd_code / 16))}
-xeven out_p out_n sample_clock even even_n trim_even0 trim_even1 trim_even2 trim_even3 vdd vss rx_sampler
-xodd out_p out_n sample_clock odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 vdd vss rx_sampler
+xeven out_p out_n sample_clock even even_n trim_even0 trim_even1 trim_even2 trim_even3 bias_trim_even vdd vss
++ rx_sampler
+xodd out_p out_n sample_clock odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 bias_trim_odd vdd vss rx_sampler
 
 * wire loads as in the data lane
 xwire_pin_p pin_p vss cparasitic c=30f

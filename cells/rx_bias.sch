@@ -13,6 +13,8 @@ C {opin.sym} -600 -200 0 0 {name=p6 lab=ib_ctle}
 C {opin.sym} -600 -160 0 0 {name=p7 lab=ib_in_clk}
 C {opin.sym} -600 -120 0 0 {name=p8 lab=ib_limiter}
 C {opin.sym} -600 -80 0 0 {name=p9 lab=ib_delay}
+C {opin.sym} -600 40 0 0 {name=p12 lab=ib_trim_even}
+C {opin.sym} -600 80 0 0 {name=p13 lab=ib_trim_odd}
 C {iopin.sym} -600 -40 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -600 0 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1
@@ -582,3 +584,182 @@ C {lab_pin.sym} 2120 770 0 0 {name=l171 sig_type=std_logic lab=full_on}
 C {lab_pin.sym} 2120 830 0 0 {name=l172 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2080 800 0 0 {name=l173 sig_type=std_logic lab=lp_mode}
 C {lab_pin.sym} 2120 800 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 50 0 0 {name=M44
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 20 0 0 {name=l175 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 80 0 0 {name=l176 sig_type=std_logic lab=ib_trim_even}
+C {lab_pin.sym} 2080 50 0 0 {name=l177 sig_type=std_logic lab=data_on}
+C {lab_pin.sym} 2120 50 0 0 {name=l178 sig_type=std_logic lab=vdd}
+T {pulls the sampler's diode to vdd when off} 2150 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=M45
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 170 0 0 {name=l179 sig_type=std_logic lab=ib_trim_even}
+C {lab_pin.sym} 2120 230 0 0 {name=l180 sig_type=std_logic lab=upper_trim_even}
+C {lab_pin.sym} 2080 200 0 0 {name=l181 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2120 200 0 0 {name=l182 sig_type=std_logic lab=vss}
+T {a quarter unit, 6.25 uA for one sampler's
+trim: one finger of the unit's four} 2150 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=M46
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 270 0 0 {name=l183 sig_type=std_logic lab=upper_trim_even}
+C {lab_pin.sym} 2120 330 0 0 {name=l184 sig_type=std_logic lab=inner_trim_even}
+C {lab_pin.sym} 2080 300 0 0 {name=l185 sig_type=std_logic lab=data_on}
+C {lab_pin.sym} 2120 300 0 0 {name=l186 sig_type=std_logic lab=vss}
+T {on with enable and data_bias_en,
+on in lp_mode too} 2150 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=M47
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 370 0 0 {name=l187 sig_type=std_logic lab=inner_trim_even}
+C {lab_pin.sym} 2120 430 0 0 {name=l188 sig_type=std_logic lab=lower_even_1}
+C {lab_pin.sym} 2080 400 0 0 {name=l189 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2120 400 0 0 {name=l190 sig_type=std_logic lab=vss}
+T {four of the unit's lower halves in
+series, so the quarter is of like devices} 2150 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=M48
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 470 0 0 {name=l191 sig_type=std_logic lab=lower_even_1}
+C {lab_pin.sym} 2120 530 0 0 {name=l192 sig_type=std_logic lab=lower_even_2}
+C {lab_pin.sym} 2080 500 0 0 {name=l193 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2120 500 0 0 {name=l194 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 600 0 0 {name=M49
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 570 0 0 {name=l195 sig_type=std_logic lab=lower_even_2}
+C {lab_pin.sym} 2120 630 0 0 {name=l196 sig_type=std_logic lab=lower_even_3}
+C {lab_pin.sym} 2080 600 0 0 {name=l197 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2120 600 0 0 {name=l198 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=M50
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 670 0 0 {name=l199 sig_type=std_logic lab=lower_even_3}
+C {lab_pin.sym} 2120 730 0 0 {name=l200 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2080 700 0 0 {name=l201 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2120 700 0 0 {name=l202 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 50 0 0 {name=M51
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 20 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 80 0 0 {name=l204 sig_type=std_logic lab=ib_trim_odd}
+C {lab_pin.sym} 2480 50 0 0 {name=l205 sig_type=std_logic lab=data_on}
+C {lab_pin.sym} 2520 50 0 0 {name=l206 sig_type=std_logic lab=vdd}
+T {as M44} 2550 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=M52
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 170 0 0 {name=l207 sig_type=std_logic lab=ib_trim_odd}
+C {lab_pin.sym} 2520 230 0 0 {name=l208 sig_type=std_logic lab=upper_trim_odd}
+C {lab_pin.sym} 2480 200 0 0 {name=l209 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2520 200 0 0 {name=l210 sig_type=std_logic lab=vss}
+T {as M45} 2550 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 300 0 0 {name=M53
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 270 0 0 {name=l211 sig_type=std_logic lab=upper_trim_odd}
+C {lab_pin.sym} 2520 330 0 0 {name=l212 sig_type=std_logic lab=inner_trim_odd}
+C {lab_pin.sym} 2480 300 0 0 {name=l213 sig_type=std_logic lab=data_on}
+C {lab_pin.sym} 2520 300 0 0 {name=l214 sig_type=std_logic lab=vss}
+T {as M46} 2550 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 400 0 0 {name=M54
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 370 0 0 {name=l215 sig_type=std_logic lab=inner_trim_odd}
+C {lab_pin.sym} 2520 430 0 0 {name=l216 sig_type=std_logic lab=lower_odd_1}
+C {lab_pin.sym} 2480 400 0 0 {name=l217 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2520 400 0 0 {name=l218 sig_type=std_logic lab=vss}
+T {as M47} 2550 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 500 0 0 {name=M55
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 470 0 0 {name=l219 sig_type=std_logic lab=lower_odd_1}
+C {lab_pin.sym} 2520 530 0 0 {name=l220 sig_type=std_logic lab=lower_odd_2}
+C {lab_pin.sym} 2480 500 0 0 {name=l221 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2520 500 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 600 0 0 {name=M56
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 570 0 0 {name=l223 sig_type=std_logic lab=lower_odd_2}
+C {lab_pin.sym} 2520 630 0 0 {name=l224 sig_type=std_logic lab=lower_odd_3}
+C {lab_pin.sym} 2480 600 0 0 {name=l225 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2520 600 0 0 {name=l226 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 700 0 0 {name=M57
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 670 0 0 {name=l227 sig_type=std_logic lab=lower_odd_3}
+C {lab_pin.sym} 2520 730 0 0 {name=l228 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2480 700 0 0 {name=l229 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2520 700 0 0 {name=l230 sig_type=std_logic lab=vss}

@@ -13,11 +13,12 @@ C {ipin.sym} -400 -400 0 0 {name=p6 lab=trim0}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=trim1}
 C {ipin.sym} -400 -320 0 0 {name=p8 lab=trim2}
 C {ipin.sym} -400 -280 0 0 {name=p9 lab=trim3}
-C {iopin.sym} -400 -240 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 -200 0 0 {name=p11 lab=vss}
+C {iopin.sym} -400 -240 0 0 {name=p10 lab=ibias}
+C {iopin.sym} -400 -200 0 0 {name=p11 lab=vdd}
+C {iopin.sym} -400 -160 0 0 {name=p12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=6u
+w=12u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -27,11 +28,11 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 30 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {tail, 5 mV in 400 ps at ss and -40 C} 60 10 0 0 0.2 0.2 {}
+T {tail, 400 ps at ss, -40 C and 0.70 V} 60 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2
 l=0.13u
-w=5u
-ng=2
+w=10u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -40,11 +41,11 @@ C {lab_pin.sym} 280 0 0 0 {name=l5 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=intp}
 C {lab_pin.sym} 320 30 0 0 {name=l8 sig_type=std_logic lab=tail}
-T {input pair, gain against kickback} 360 10 0 0 0.2 0.2 {}
+T {input pair, ten 1 um fingers} 360 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3
 l=0.13u
-w=5u
-ng=2
+w=10u
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -53,7 +54,7 @@ C {lab_pin.sym} 580 0 0 0 {name=l9 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=intn}
 C {lab_pin.sym} 620 30 0 0 {name=l12 sig_type=std_logic lab=tail}
-T {input pair, gain against kickback} 660 10 0 0 0.2 0.2 {}
+T {input pair, ten 1 um fingers} 660 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4
 l=0.13u
 w=2u
@@ -314,315 +315,324 @@ C {lab_pin.sym} 620 640 0 0 {name=l90 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 610 0 0 {name=l91 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 620 670 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {weak hold, long l} 660 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 640 0 0 {name=M24
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 640 0 0 {name=M24
 l=0.13u
-w=1u
-ng=1
+w=2u
+ng=2
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 880 640 0 0 {name=l93 sig_type=std_logic lab=trim0}
-C {lab_pin.sym} 920 640 0 0 {name=l94 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 610 0 0 {name=l95 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 670 0 0 {name=l96 sig_type=std_logic lab=trimb0}
-T {holds varactor, scaled} 960 650 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 640 0 0 {name=l93 sig_type=std_logic lab=auxp}
+C {lab_pin.sym} 920 640 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 610 0 0 {name=l95 sig_type=std_logic lab=intp}
+C {lab_pin.sym} 920 670 0 0 {name=l96 sig_type=std_logic lab=tail}
+T {auxiliary pair, two of the main\npair's fingers, gm ratio 0.2} 960 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 640 0 0 {name=M25
 l=0.13u
-w=0.5u
-ng=1
+w=2u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 640 0 0 {name=l97 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 1180 640 0 0 {name=l97 sig_type=std_logic lab=auxn}
 C {lab_pin.sym} 1220 640 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 610 0 0 {name=l99 sig_type=std_logic lab=trimb0}
-C {lab_pin.sym} 1220 670 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {holds varactor, scaled} 1260 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M26
-l=0.13u
-w=1u
+C {lab_pin.sym} 1220 610 0 0 {name=l99 sig_type=std_logic lab=intn}
+C {lab_pin.sym} 1220 670 0 0 {name=l100 sig_type=std_logic lab=tail}
+T {auxiliary pair, two of the main\npair's fingers, gm ratio 0.2} 1260 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C1
+model=cap_cmim
+w=2.5e-6
+l=2.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 0 870 0 0 {name=l101 sig_type=std_logic lab=intp}
+C {lab_pin.sym} 0 930 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {10 fF holds the integration until\nthe latch splits, and keeps the\nlast decision out of the next} 60 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=C2
+model=cap_cmim
+w=2.5e-6
+l=2.5e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 300 870 0 0 {name=l103 sig_type=std_logic lab=intn}
+C {lab_pin.sym} 300 930 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {as C1} 360 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=C3
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 600 870 0 0 {name=l105 sig_type=std_logic lab=auxp}
+C {lab_pin.sym} 600 930 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {150 fF, so that the kick through the auxiliary\ngate does not see which trim sources hang on it} 660 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=C4
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 900 870 0 0 {name=l107 sig_type=std_logic lab=auxn}
+C {lab_pin.sym} 900 930 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {as C3} 960 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R1
+w=0.5e-6
+l=78.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 0 1070 0 0 {name=l109 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 0 1130 0 0 {name=l110 sig_type=std_logic lab=sense_p}
+T {common-mode sense, 80 kohm a side in two\npieces, against the ctle's 415 ohm loads} 60 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 1100 0 0 {name=R2
+w=0.5e-6
+l=78.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 300 1070 0 0 {name=l111 sig_type=std_logic lab=sense_p}
+C {lab_pin.sym} 300 1130 0 0 {name=l112 sig_type=std_logic lab=sense}
+C {sg13g2_pr/rppd.sym} 600 1100 0 0 {name=R3
+w=0.5e-6
+l=78.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 600 1070 0 0 {name=l113 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 600 1130 0 0 {name=l114 sig_type=std_logic lab=sense_n}
+T {as R1} 660 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 1100 0 0 {name=R4
+w=0.5e-6
+l=78.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 900 1070 0 0 {name=l115 sig_type=std_logic lab=sense_n}
+C {lab_pin.sym} 900 1130 0 0 {name=l116 sig_type=std_logic lab=sense}
+C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=R5
+w=0.5e-6
+l=74.3e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1200 1070 0 0 {name=l117 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1200 1130 0 0 {name=l118 sig_type=std_logic lab=auxp}
+T {37.9 kohm, a code moves the gates\nby 2 I R, 24 mV at 0.31 uA} 1260 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 1100 0 0 {name=R6
+w=0.5e-6
+l=74.3e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1500 1070 0 0 {name=l119 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1500 1130 0 0 {name=l120 sig_type=std_logic lab=auxn}
+T {as R5} 1560 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M26
+l=2u
+w=2u
+ng=1
+m=20
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 1300 0 0 {name=l121 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 1300 0 0 {name=l122 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1270 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1330 0 0 {name=l124 sig_type=std_logic lab=ibias}
+T {diode for 6.25 uA from rx_bias, 20 units} 60 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1300 0 0 {name=M27
+l=2u
+w=2u
+ng=1
+m=4
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 280 1300 0 0 {name=l125 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 320 1300 0 0 {name=l126 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 1270 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 1330 0 0 {name=l128 sig_type=std_logic lab=cascode}
+T {copy for the sinks, 1.25 uA} 360 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1300 0 0 {name=M28
+l=2u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -20 800 0 0 {name=l101 sig_type=std_logic lab=trimb0}
-C {lab_pin.sym} 20 800 0 0 {name=l102 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 770 0 0 {name=l103 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 830 0 0 {name=l104 sig_type=std_logic lab=trimt0}
-T {holds varactor, scaled} 60 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=M27
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 280 800 0 0 {name=l105 sig_type=std_logic lab=trimb0}
-C {lab_pin.sym} 320 800 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 770 0 0 {name=l107 sig_type=std_logic lab=trimt0}
-C {lab_pin.sym} 320 830 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {holds varactor, scaled} 360 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M28
-l=0.13u
-w=1u
+C {lab_pin.sym} 580 1300 0 0 {name=l129 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 620 1300 0 0 {name=l130 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1270 0 0 {name=l131 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1330 0 0 {name=l132 sig_type=std_logic lab=src0}
+T {0.31 uA unit in weak inversion,\nsaturated down to 0.19 V at ss and 125 C} 660 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1300 0 0 {name=M29
+l=2u
+w=2u
 ng=1
 m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 800 0 0 {name=l109 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} 620 800 0 0 {name=l110 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 770 0 0 {name=l111 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 830 0 0 {name=l112 sig_type=std_logic lab=trimb1}
-T {holds varactor, scaled} 660 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 800 0 0 {name=M29
-l=0.13u
-w=0.5u
-ng=1
-m=2
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 880 800 0 0 {name=l113 sig_type=std_logic lab=trim1}
-C {lab_pin.sym} 920 800 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 770 0 0 {name=l115 sig_type=std_logic lab=trimb1}
-C {lab_pin.sym} 920 830 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {holds varactor, scaled} 960 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=M30
-l=0.13u
-w=1u
-ng=1
-m=2
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1180 800 0 0 {name=l117 sig_type=std_logic lab=trimb1}
-C {lab_pin.sym} 1220 800 0 0 {name=l118 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 770 0 0 {name=l119 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 830 0 0 {name=l120 sig_type=std_logic lab=trimt1}
-T {holds varactor, scaled} 1260 810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M31
-l=0.13u
-w=0.5u
-ng=1
-m=2
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} -20 960 0 0 {name=l121 sig_type=std_logic lab=trimb1}
-C {lab_pin.sym} 20 960 0 0 {name=l122 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 930 0 0 {name=l123 sig_type=std_logic lab=trimt1}
-C {lab_pin.sym} 20 990 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {holds varactor, scaled} 60 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 960 0 0 {name=M32
-l=0.13u
-w=1u
+C {lab_pin.sym} 880 1300 0 0 {name=l133 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 920 1300 0 0 {name=l134 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1270 0 0 {name=l135 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1330 0 0 {name=l136 sig_type=std_logic lab=src1}
+T {two units} 960 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=M30
+l=2u
+w=2u
 ng=1
 m=4
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 280 960 0 0 {name=l125 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} 320 960 0 0 {name=l126 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 930 0 0 {name=l127 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 320 990 0 0 {name=l128 sig_type=std_logic lab=trimb2}
-T {holds varactor, scaled} 360 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 960 0 0 {name=M33
-l=0.13u
-w=0.5u
-ng=1
-m=4
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 580 960 0 0 {name=l129 sig_type=std_logic lab=trim2}
-C {lab_pin.sym} 620 960 0 0 {name=l130 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 930 0 0 {name=l131 sig_type=std_logic lab=trimb2}
-C {lab_pin.sym} 620 990 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {holds varactor, scaled} 660 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 960 0 0 {name=M34
-l=0.13u
-w=1u
-ng=1
-m=4
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 880 960 0 0 {name=l133 sig_type=std_logic lab=trimb2}
-C {lab_pin.sym} 920 960 0 0 {name=l134 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 930 0 0 {name=l135 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 920 990 0 0 {name=l136 sig_type=std_logic lab=trimt2}
-T {holds varactor, scaled} 960 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=M35
-l=0.13u
-w=0.5u
-ng=1
-m=4
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1180 960 0 0 {name=l137 sig_type=std_logic lab=trimb2}
-C {lab_pin.sym} 1220 960 0 0 {name=l138 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 930 0 0 {name=l139 sig_type=std_logic lab=trimt2}
-C {lab_pin.sym} 1220 990 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {holds varactor, scaled} 1260 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=M36
-l=0.13u
-w=1u
+C {lab_pin.sym} 1180 1300 0 0 {name=l137 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1220 1300 0 0 {name=l138 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1270 0 0 {name=l139 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 1330 0 0 {name=l140 sig_type=std_logic lab=src2}
+T {four units} 1260 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1300 0 0 {name=M31
+l=2u
+w=2u
 ng=1
 m=8
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -20 1120 0 0 {name=l141 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} 20 1120 0 0 {name=l142 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1090 0 0 {name=l143 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1150 0 0 {name=l144 sig_type=std_logic lab=trimb3}
-T {holds varactor, scaled} 60 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1120 0 0 {name=M37
-l=0.13u
+C {lab_pin.sym} 1480 1300 0 0 {name=l141 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1520 1300 0 0 {name=l142 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 1270 0 0 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 1330 0 0 {name=l144 sig_type=std_logic lab=src3}
+T {eight units} 1560 1310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=M32
+l=0.5u
 w=0.5u
 ng=1
-m=8
+m=6
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 280 1120 0 0 {name=l145 sig_type=std_logic lab=trim3}
-C {lab_pin.sym} 320 1120 0 0 {name=l146 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 1090 0 0 {name=l147 sig_type=std_logic lab=trimb3}
-C {lab_pin.sym} 320 1150 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {holds varactor, scaled} 360 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1120 0 0 {name=M38
-l=0.13u
-w=1u
+C {lab_pin.sym} -20 1500 0 0 {name=l145 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 20 1500 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1470 0 0 {name=l147 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 20 1530 0 0 {name=l148 sig_type=std_logic lab=nbias}
+T {cascode diode, holds the sink\nhalves at the diode's drain voltage} 60 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1500 0 0 {name=M33
+l=2u
+w=0.3u
 ng=1
-m=8
-model=sg13_lv_pmos
+m=6
+model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 1120 0 0 {name=l149 sig_type=std_logic lab=trimb3}
-C {lab_pin.sym} 620 1120 0 0 {name=l150 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1090 0 0 {name=l151 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1150 0 0 {name=l152 sig_type=std_logic lab=trimt3}
-T {holds varactor, scaled} 660 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1120 0 0 {name=M39
-l=0.13u
+C {lab_pin.sym} 280 1500 0 0 {name=l149 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 320 1500 0 0 {name=l150 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1470 0 0 {name=l151 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 320 1530 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {six sixths of the copy} 360 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=M34
+l=2u
+w=0.3u
+ng=1
+m=11
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 580 1500 0 0 {name=l153 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 620 1500 0 0 {name=l154 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1470 0 0 {name=l155 sig_type=std_logic lab=sink_p}
+C {lab_pin.sym} 620 1530 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {half the full scale less 2 %,\nwhich the pmos units lose to\ntheir lower drain voltage} 660 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=M35
+l=2u
+w=0.3u
+ng=1
+m=11
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 880 1500 0 0 {name=l157 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 920 1500 0 0 {name=l158 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1470 0 0 {name=l159 sig_type=std_logic lab=sink_n}
+C {lab_pin.sym} 920 1530 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {as M34} 960 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=M36
+l=0.5u
 w=0.5u
 ng=1
-m=8
+m=11
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 880 1120 0 0 {name=l153 sig_type=std_logic lab=trimb3}
-C {lab_pin.sym} 920 1120 0 0 {name=l154 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 1090 0 0 {name=l155 sig_type=std_logic lab=trimt3}
-C {lab_pin.sym} 920 1150 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {holds varactor, scaled} 960 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1120 0 0 {name=M40
-l=0.13u
-w=1.1u
+C {lab_pin.sym} 1180 1500 0 0 {name=l161 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1220 1500 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 1470 0 0 {name=l163 sig_type=std_logic lab=auxp}
+C {lab_pin.sym} 1220 1530 0 0 {name=l164 sig_type=std_logic lab=sink_p}
+T {cascode, sink set by M34 alone} 1260 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=M37
+l=0.5u
+w=0.5u
 ng=1
-m=1
+m=11
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1180 1120 0 0 {name=l157 sig_type=std_logic lab=intn}
-C {lab_pin.sym} 1220 1120 0 0 {name=l158 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1090 0 0 {name=l159 sig_type=std_logic lab=trimb0}
-C {lab_pin.sym} 1220 1150 0 0 {name=l160 sig_type=std_logic lab=trimb0}
-T {5 mV a step at tt, wider adds\nload as fast as it adds step} 1260 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=M41
-l=0.13u
-w=1.1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} -20 1280 0 0 {name=l161 sig_type=std_logic lab=intp}
-C {lab_pin.sym} 20 1280 0 0 {name=l162 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1250 0 0 {name=l163 sig_type=std_logic lab=trimt0}
-C {lab_pin.sym} 20 1310 0 0 {name=l164 sig_type=std_logic lab=trimt0}
-T {5 mV a step at tt, wider adds\nload as fast as it adds step} 60 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1280 0 0 {name=M42
-l=0.13u
-w=1.1u
-ng=1
-m=2
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 280 1280 0 0 {name=l165 sig_type=std_logic lab=intn}
-C {lab_pin.sym} 320 1280 0 0 {name=l166 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 1250 0 0 {name=l167 sig_type=std_logic lab=trimb1}
-C {lab_pin.sym} 320 1310 0 0 {name=l168 sig_type=std_logic lab=trimb1}
-T {5 mV a step at tt, wider adds\nload as fast as it adds step} 360 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1280 0 0 {name=M43
-l=0.13u
-w=1.1u
-ng=1
-m=2
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 580 1280 0 0 {name=l169 sig_type=std_logic lab=intp}
-C {lab_pin.sym} 620 1280 0 0 {name=l170 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 620 1250 0 0 {name=l171 sig_type=std_logic lab=trimt1}
-C {lab_pin.sym} 620 1310 0 0 {name=l172 sig_type=std_logic lab=trimt1}
-T {5 mV a step at tt, wider adds\nload as fast as it adds step} 660 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1280 0 0 {name=M44
-l=0.13u
-w=1.1u
-ng=1
-m=4
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 880 1280 0 0 {name=l173 sig_type=std_logic lab=intn}
-C {lab_pin.sym} 920 1280 0 0 {name=l174 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 1250 0 0 {name=l175 sig_type=std_logic lab=trimb2}
-C {lab_pin.sym} 920 1310 0 0 {name=l176 sig_type=std_logic lab=trimb2}
-T {5 mV a step at tt, wider adds\nload as fast as it adds step} 960 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1280 0 0 {name=M45
-l=0.13u
-w=1.1u
-ng=1
-m=4
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1180 1280 0 0 {name=l177 sig_type=std_logic lab=intp}
-C {lab_pin.sym} 1220 1280 0 0 {name=l178 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 1250 0 0 {name=l179 sig_type=std_logic lab=trimt2}
-C {lab_pin.sym} 1220 1310 0 0 {name=l180 sig_type=std_logic lab=trimt2}
-T {5 mV a step at tt, wider adds\nload as fast as it adds step} 1260 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1440 0 0 {name=M46
-l=0.13u
-w=1.1u
-ng=1
-m=8
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} -20 1440 0 0 {name=l181 sig_type=std_logic lab=intn}
-C {lab_pin.sym} 20 1440 0 0 {name=l182 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 1410 0 0 {name=l183 sig_type=std_logic lab=trimb3}
-C {lab_pin.sym} 20 1470 0 0 {name=l184 sig_type=std_logic lab=trimb3}
-T {5 mV a step at tt, wider adds\nload as fast as it adds step} 60 1450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1440 0 0 {name=M47
-l=0.13u
-w=1.1u
-ng=1
-m=8
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 280 1440 0 0 {name=l185 sig_type=std_logic lab=intp}
-C {lab_pin.sym} 320 1440 0 0 {name=l186 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 1410 0 0 {name=l187 sig_type=std_logic lab=trimt3}
-C {lab_pin.sym} 320 1470 0 0 {name=l188 sig_type=std_logic lab=trimt3}
-T {5 mV a step at tt, wider adds\nload as fast as it adds step} 360 1450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 1500 0 0 {name=l165 sig_type=std_logic lab=cascode}
+C {lab_pin.sym} 1520 1500 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1470 0 0 {name=l167 sig_type=std_logic lab=auxn}
+C {lab_pin.sym} 1520 1530 0 0 {name=l168 sig_type=std_logic lab=sink_n}
+T {as M36} 1560 1510 0 0 0.2 0.2 {}
+C {rx_trim_steer.sym} 100 1700 0 0 {name=x1}
+C {lab_pin.sym} 20 1670 0 0 {name=l169 sig_type=std_logic lab=trim0}
+C {lab_pin.sym} 20 1690 0 0 {name=l170 sig_type=std_logic lab=src0}
+C {lab_pin.sym} 180 1670 0 1 {name=l171 sig_type=std_logic lab=auxp}
+C {lab_pin.sym} 180 1690 0 1 {name=l172 sig_type=std_logic lab=auxn}
+C {lab_pin.sym} 20 1730 0 0 {name=l173 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1740 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {rx_trim_steer.sym} 400 1700 0 0 {name=x2}
+C {lab_pin.sym} 320 1670 0 0 {name=l175 sig_type=std_logic lab=trim1}
+C {lab_pin.sym} 320 1690 0 0 {name=l176 sig_type=std_logic lab=src1}
+C {lab_pin.sym} 480 1670 0 1 {name=l177 sig_type=std_logic lab=auxp}
+C {lab_pin.sym} 480 1690 0 1 {name=l178 sig_type=std_logic lab=auxn}
+C {lab_pin.sym} 320 1730 0 0 {name=l179 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 1740 0 0 {name=l180 sig_type=std_logic lab=vss}
+C {rx_trim_steer.sym} 700 1700 0 0 {name=x3}
+C {lab_pin.sym} 620 1670 0 0 {name=l181 sig_type=std_logic lab=trim2}
+C {lab_pin.sym} 620 1690 0 0 {name=l182 sig_type=std_logic lab=src2}
+C {lab_pin.sym} 780 1670 0 1 {name=l183 sig_type=std_logic lab=auxp}
+C {lab_pin.sym} 780 1690 0 1 {name=l184 sig_type=std_logic lab=auxn}
+C {lab_pin.sym} 620 1730 0 0 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1740 0 0 {name=l186 sig_type=std_logic lab=vss}
+C {rx_trim_steer.sym} 1000 1700 0 0 {name=x4}
+C {lab_pin.sym} 920 1670 0 0 {name=l187 sig_type=std_logic lab=trim3}
+C {lab_pin.sym} 920 1690 0 0 {name=l188 sig_type=std_logic lab=src3}
+C {lab_pin.sym} 1080 1670 0 1 {name=l189 sig_type=std_logic lab=auxp}
+C {lab_pin.sym} 1080 1690 0 1 {name=l190 sig_type=std_logic lab=auxn}
+C {lab_pin.sym} 920 1730 0 0 {name=l191 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1740 0 0 {name=l192 sig_type=std_logic lab=vss}
+T {a high bit steers its units to auxp, which lowers the threshold} 0 1780 0 0 0.2 0.2 {}

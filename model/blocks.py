@@ -17,6 +17,8 @@ DATA_LANE = ROOT / "spice" / "rx_data_lane.spice"
 WAKE_DECK = ROOT / "benches" / "wake.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BIAS_CURRENT = 100e-6
+# what rx_bias sinks from each sampler for its trim, a twentieth of the bench current
+TRIM_CURRENT = 5e-6
 
 # the data lane's cells, with the ports the lane bench checks
 LANE_CELLS = {name: PORTS[name] for name in ("rx_pad", "rx_term", "rx_lp_detect", "rx_bias", "rx_input_stage", "rx_ctle",
@@ -127,7 +129,7 @@ def lane_lines():
     """Bias and the data lane with its samplers and wire loads."""
     return [
         "vvdd vdd 0 {vdd}", f"ibench vdd ibias {BIAS_CURRENT:g}",
-        "xbias ibias enable data_bias_en lp_mode ib_in ib_ctle ib_in_clk ib_limiter ib_delay vdd 0 rx_bias",
+        "xbias ibias enable data_bias_en lp_mode ib_in ib_ctle ib_in_clk ib_limiter ib_delay ib_trim_even ib_trim_odd vdd 0 rx_bias",
         "* the clock lane's bias outputs into diodes, as in the ctle_ac bench",
         "xclock_diode ib_in_clk ib_in_clk vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1",
         "xlimiter_diode ib_limiter ib_limiter vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1",
@@ -263,11 +265,12 @@ def trim_deck(header, netlist, corner):
               "xsource_p source_p inp 0 rppd w=1u l=1.2u m=1 b=0", "xsource_n source_n inn 0 rppd w=1u l=1.2u m=1 b=0",
               "xwire_p inp 0 cparasitic c=20f", "xwire_n inn 0 cparasitic c=20f",
               "vtrim0 trim0 0 0", "vtrim1 trim1 0 0", "vtrim2 trim2 0 0", "vtrim3 trim3 0 0",
-              "xsampler inp inn clk outp outn trim0 trim1 trim2 trim3 vdd 0 rx_sampler",
+              "xsampler inp inn clk outp outn trim0 trim1 trim2 trim3 trim_bias vdd 0 rx_sampler", f"itrim trim_bias 0 {TRIM_CURRENT:g}",
               "xwire_out_p outp 0 cparasitic c=10f", "xwire_out_n outn 0 cparasitic c=2f",
               "* the odd sampler at mid code on the same input, for its kickback",
               "vodd_low odd_low 0 0", "vodd_high odd_high 0 {vdd}",
-              "xodd inp inn clock_b odd_p odd_n odd_low odd_low odd_low odd_high vdd 0 rx_sampler",
+              "xodd inp inn clock_b odd_p odd_n odd_low odd_low odd_low odd_high odd_bias vdd 0 rx_sampler",
+              f"iodd odd_bias 0 {TRIM_CURRENT:g}",
               "xwire_odd_p odd_p 0 cparasitic c=10f", "xwire_odd_n odd_n 0 cparasitic c=2f",
               "", ".control", "set num_threads=1", "op", "let supply = v(vdd)", "set supplyv = $&supply",
               "destroy all"]

@@ -1,4 +1,4 @@
-.subckt rx_data_lane dp dn clk clkb ib_in ib_ctle data_bias_en term_en cal_en lp_mode boost0 boost1
+.subckt rx_data_lane dp dn clk clkb ib_in ib_ctle ib_trim_even ib_trim_odd data_bias_en term_en cal_en lp_mode boost0 boost1
 + offset0 offset1 offset2 offset3 offset4 trim_even0 trim_even1 trim_even2 trim_even3
 + trim_odd0 trim_odd1 trim_odd2 trim_odd3 data0 data1 data2 data3 data4 data5 data6 data7
 + clk_word lp_dp lp_dn vdd vss
@@ -15,8 +15,8 @@ xctle stage_p stage_n ctle_p ctle_n ib_ctle cal_en lp_mode boost0 boost1
 + offset0 offset1 offset2 offset3 offset4 vdd vss rx_ctle
 
 * samplers, even on clk and odd on clkb
-xeven ctle_p ctle_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 vdd vss rx_sampler
-xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 vdd vss rx_sampler
+xeven ctle_p ctle_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 ib_trim_even vdd vss rx_sampler
+xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 ib_trim_odd vdd vss rx_sampler
 
 xdemux even odd clk clkb data0 data1 data2 data3 data4 data5 data6 data7 clk_word vdd vss rx_demux
 

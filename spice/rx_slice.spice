@@ -3,9 +3,10 @@
 + trim_odd0 trim_odd1 trim_odd2 trim_odd3 delay0 delay1 delay2 delay_coarse0 delay_coarse1
 + data0 data1 data2 data3 data4 data5 data6 data7 clk_word lp_dp lp_dn vdd vss
 
-xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd vss rx_bias
+xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay ib_trim_even ib_trim_odd vdd vss
++ rx_bias
 
-xdata dp dn clk clkb ib_in_data ib_ctle data_bias_en term_en cal_en lp_mode boost0 boost1
+xdata dp dn clk clkb ib_in_data ib_ctle ib_trim_even ib_trim_odd data_bias_en term_en cal_en lp_mode boost0 boost1
 + offset0 offset1 offset2 offset3 offset4 trim_even0 trim_even1 trim_even2 trim_even3
 + trim_odd0 trim_odd1 trim_odd2 trim_odd3 data0 data1 data2 data3 data4 data5 data6 data7
 + clk_word lp_dp lp_dn vdd vss rx_data_lane
@@ -23,4 +24,6 @@ xwire_ib_ctle ib_ctle vss cparasitic c=80f
 xwire_ib_in_clk ib_in_clk vss cparasitic c=80f
 xwire_ib_limiter ib_limiter vss cparasitic c=80f
 xwire_ib_delay ib_delay vss cparasitic c=80f
+xwire_ib_trim_even ib_trim_even vss cparasitic c=80f
+xwire_ib_trim_odd ib_trim_odd vss cparasitic c=80f
 .ends

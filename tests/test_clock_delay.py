@@ -206,7 +206,7 @@ def test_cell_deck_holds_the_clock_lane_at_one_setting(tmp_path):
     lanes = [line for line in text.splitlines() if line.startswith("xclock")]
     # setting 13 is coarse 1, fine 5
     assert lanes == ["xclock cp cn clk clkb enable ib_in ib_limiter ib_delay vdd 0 vdd vdd 0 lp_mode vdd 0 rx_clock_lane"]
-    assert "xbias ibias enable data_bias_en lp_mode vdd vdd ib_in ib_limiter ib_delay vdd 0 rx_bias" in text
+    assert "xbias ibias enable data_bias_en lp_mode vdd vdd ib_in ib_limiter ib_delay vdd vdd vdd 0 rx_bias" in text
     assert "ibench vdd ibias 0.0001" in text and "rtx_clockp tx_clock_open_p cp 50" in text
     # no controlled source stands between the blocks
     assert not [line for line in text.splitlines() if line[:1].lower() in ("e", "f", "g", "h")]

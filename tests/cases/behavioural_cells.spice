@@ -38,13 +38,15 @@ bp lp_dp vss v=v(vdd,vss)*0.5*(1+tanh(100*(v(dp,vss)-0.7)))
 bn lp_dn vss v=v(vdd,vss)*0.5*(1+tanh(100*(v(dn,vss)-0.7)))
 .ends
 
-.subckt rx_bias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay vdd vss
+.subckt rx_bias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay ib_trim_even ib_trim_odd vdd vss
 rdiode ibias vss 5k
 bdata ib_in_data vss i=50u*logic(v(enable,vss))*logic(v(data_bias_en,vss))*(1-0.5*logic(v(lp_mode,vss)))
 bctle ib_ctle vss i=50u*logic(v(enable,vss))*logic(v(data_bias_en,vss))*(1-0.5*logic(v(lp_mode,vss)))
 bclock ib_in_clk vss i=50u*logic(v(enable,vss))
 blimiter ib_limiter vss i=50u*logic(v(enable,vss))
 bdelay ib_delay vss i=50u*logic(v(enable,vss))
+btrim_even ib_trim_even vss i=5u*logic(v(enable,vss))*logic(v(data_bias_en,vss))
+btrim_odd ib_trim_odd vss i=5u*logic(v(enable,vss))*logic(v(data_bias_en,vss))
 .ends
 
 .subckt rx_input_stage inp inn outp outn ibias en vdd vss
@@ -75,7 +77,8 @@ cp outp vss 200f
 cn outn vss 200f
 .ends
 
-.subckt rx_sampler inp inn clk outp outn trim0 trim1 trim2 trim3 vdd vss
+.subckt rx_sampler inp inn clk outp outn trim0 trim1 trim2 trim3 ibias vdd vss
+rdiode vdd ibias 100k
 bsupply vdd vss i=0.1m
 bdecide decision vss v=v(vdd,vss)*sharp(v(inp,inn)
 + +5m*(logic(v(trim0,vss))+2*logic(v(trim1,vss))+4*logic(v(trim2,vss))+8*logic(v(trim3,vss))-7.5))

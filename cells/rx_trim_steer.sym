@@ -1,0 +1,33 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 -60 50 60 50 {}
+L 4 -60 -50 -60 50 {}
+L 4 60 -50 60 50 {}
+L 4 -80 -30 -60 -30 {}
+L 4 -80 -10 -60 -10 {}
+L 4 60 -30 80 -30 {}
+L 4 60 -10 80 -10 {}
+L 4 -80 30 -60 30 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=bit dir=in}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=src dir=inout}
+B 5 77.5 -32.5 82.5 -27.5 {name=one dir=inout}
+B 5 77.5 -12.5 82.5 -7.5 {name=zero dir=inout}
+B 5 -82.5 27.5 -77.5 32.5 {name=vdd dir=inout}
+B 5 -82.5 37.5 -77.5 42.5 {name=vss dir=inout}
+T {bit} -55 -36 0 0 0.15 0.15 {}
+T {src} -55 -16 0 0 0.15 0.15 {}
+T {one} 30 -36 0 0 0.15 0.15 {}
+T {zero} 25 -16 0 0 0.15 0.15 {}
+T {vdd} -55 24 0 0 0.15 0.15 {}
+T {vss} -55 34 0 0 0.15 0.15 {}
+T {@symname} -50 -70 0 0 0.2 0.2 {}
+T {@name} -20 55 0 0 0.2 0.2 {}
