@@ -1,7 +1,11 @@
 snapwakerx sampler testbench
 
+* common mode and trim current of the lane at this corner, which benches/sampler.py finds on the front end
+.param input_cm=0.8 trim_current=6.25u
+
 vsupply vdd 0 {vdd}
 vsampler vsampler 0 {vdd}
+vlevel level_cm 0 {input_cm}
 
 * clock drivers, clk rises near 0.5 ns of every 1 ns period
 vclock clkin 0 pulse({vdd} 0 0.45n 40p 40p 460p 1n)
@@ -10,15 +14,15 @@ xclockb clkb clkd vdd 0 sg13g2_inv_4
 xclockdrive clkdrv clkb vdd 0 sg13g2_inv_4
 vclocksense clkdrv clk 0
 
-* ctle output through rppd at 0.8 V common mode
-vcommonp cmp 0 0.8 ac 0
-vcommonn cmn 0 0.8
+* ctle output through rppd, with the lane's 20 fF of wire on each input
+vcommonp cmp 0 {input_cm} ac 0
+vcommonn cmn 0 {input_cm}
 vpatternp srcp cmp pulse(-25m 0 1.2n 20p 20p 10n 20n)
 vpatternn cmn srcn pulse(-25m 0 1.2n 20p 20p 10n 20n)
 xsourcep srcp inp 0 rppd w=1u l=1.2u m=1 b=0
 xsourcen srcn inn 0 rppd w=1u l=1.2u m=1 b=0
-xwirep inp 0 cap_cmim w=2.5u l=2.5u m=1
-xwiren inn 0 cap_cmim w=2.5u l=2.5u m=1
+xwirep inp 0 cparasitic c=20f
+xwiren inn 0 cparasitic c=20f
 vinputsense inp inpd 0
 
 vtrim0 trim0 0 0
@@ -27,11 +31,13 @@ vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 voddtrim oddtrim 0 {vdd}
 
-* the odd sampler shares the ctle output and adds its own kickback
-xdut inpd inn clk outp outn trim0 trim1 trim2 trim3 vsampler 0 rx_sampler
-xodd inp inn clkb oddp oddn oddtrim oddtrim oddtrim 0 vdd 0 rx_sampler
+* the odd sampler shares the ctle output and adds its own kickback; each trim sinks what rx_bias gives it
+xdut inpd inn clk outp outn trim0 trim1 trim2 trim3 bias_even vsampler 0 rx_sampler
+xodd inp inn clkb oddp oddn oddtrim oddtrim oddtrim 0 bias_odd vdd 0 rx_sampler
+itrim_even bias_even 0 {trim_current}
+itrim_odd bias_odd 0 {trim_current}
 
-* demux capture flops, four on each sampler output, clocks held low
+* demux capture flops, four on each sampler output, clocks held low, and the lane's wire
 xloadp0 evenq0 0 outp vdd vdd 0 sg13g2_dfrbpq_1
 xloadp1 evenq1 0 outp vdd vdd 0 sg13g2_dfrbpq_1
 xloadp2 evenq2 0 outp vdd vdd 0 sg13g2_dfrbpq_1
@@ -40,6 +46,10 @@ xloado0 oddq0 0 oddp vdd vdd 0 sg13g2_dfrbpq_1
 xloado1 oddq1 0 oddp vdd vdd 0 sg13g2_dfrbpq_1
 xloado2 oddq2 0 oddp vdd vdd 0 sg13g2_dfrbpq_1
 xloado3 oddq3 0 oddp vdd vdd 0 sg13g2_dfrbpq_1
+xwire_even outp 0 cparasitic c=10f
+xwire_even_n outn 0 cparasitic c=2f
+xwire_odd oddp 0 cparasitic c=10f
+xwire_odd_n oddn 0 cparasitic c=2f
 
 .control
 set num_threads=1
@@ -49,19 +59,66 @@ option noopiter
 op
 let supply = v(vdd)
 set supplyv = $&supply
+let level = v(level_cm)
+set levelv = $&level
 setplot const
 destroy all
 let supply = $supplyv
 let half = supply / 2
+let cm = $levelv
+echo "input_cm_v = $&cm"
+
+* headroom of the trim sources and sinks at both ends of the code range, least drain voltage over
+* saturation voltage
+let margin = 1
+let code = 0
+while code < 16
+  let level = supply * (code / 15)
+  alter vtrim0 dc = $&level
+  alter vtrim1 dc = $&level
+  alter vtrim2 dc = $&level
+  alter vtrim3 dc = $&level
+  op
+  let least = 1
+  let over = @n.xdut.xm27.nsg13_lv_pmos[vds] - @n.xdut.xm27.nsg13_lv_pmos[vdss]
+  let least = (least + over - abs(least - over)) / 2
+  let over = @n.xdut.xm28.nsg13_lv_pmos[vds] - @n.xdut.xm28.nsg13_lv_pmos[vdss]
+  let least = (least + over - abs(least - over)) / 2
+  let over = @n.xdut.xm29.nsg13_lv_pmos[vds] - @n.xdut.xm29.nsg13_lv_pmos[vdss]
+  let least = (least + over - abs(least - over)) / 2
+  let over = @n.xdut.xm30.nsg13_lv_pmos[vds] - @n.xdut.xm30.nsg13_lv_pmos[vdss]
+  let least = (least + over - abs(least - over)) / 2
+  let over = @n.xdut.xm31.nsg13_lv_pmos[vds] - @n.xdut.xm31.nsg13_lv_pmos[vdss]
+  let least = (least + over - abs(least - over)) / 2
+  let over = @n.xdut.xm34.nsg13_lv_nmos[vds] - @n.xdut.xm34.nsg13_lv_nmos[vdss]
+  let least = (least + over - abs(least - over)) / 2
+  let over = @n.xdut.xm35.nsg13_lv_nmos[vds] - @n.xdut.xm35.nsg13_lv_nmos[vdss]
+  let least = (least + over - abs(least - over)) / 2
+  let over = @n.xdut.xm36.nsg13_lv_nmos[vds] - @n.xdut.xm36.nsg13_lv_nmos[vdss]
+  let least = (least + over - abs(least - over)) / 2
+  let over = @n.xdut.xm37.nsg13_lv_nmos[vds] - @n.xdut.xm37.nsg13_lv_nmos[vdss]
+  let least = (least + over - abs(least - over)) / 2
+  set leastv = $&least
+  setplot const
+  destroy all
+  let margin = (margin + $leastv - abs(margin - $leastv)) / 2
+  let code = code + 15
+end
+let margin = 1000 * margin
+echo "dac_margin_mv = $&margin"
+
 let trips = vector(16)
 
 * threshold of each trim code
 * The input is held 50 mV low until both samplers have decided once, because the threshold moves by a
 * fraction of a millivolt with the previous decisions.
-* From code 2 on, the search starts where the codes found so far place this one if each bit moves the
-* threshold by its own amount (code 5 from codes 4, 1 and 0). It walks out in doubling strides until
-* the decision flips and then bisects, so on a monotonic decision it ends in the same 0.094 mV cell as
-* a bisection of the whole window, mostly after two transients in place of seven.
+* From code 2 on, the search starts where the nearest codes found so far place this one if each bit
+* moves the threshold by its own amount: code 13 is code 12 moved by bit 0 as from 10 to 11, code 12 is
+* code 8 moved by bit 2 as from 0 to 4, and a code that sets a new top bit continues the last step. The
+* trim's steps shrink towards mid code by up to 8 % at ss and 0.70 V, which the nearest codes follow
+* and bit weights taken from code 0 do not. It walks out in doubling strides until the decision flips
+* and then bisects, so on a monotonic decision it ends in the same 0.094 mV cell as a bisection of the
+* whole window, mostly after two transients in place of seven.
 let runs = 0
 let code = 0
 while code < 16
@@ -88,10 +145,13 @@ while code < 16
   let probe = cells / 2
   let stride = 0
   if code > 1
-    let top = 2 + 2 * (code ge 4) + 4 * (code ge 8)
-    let guess = trips[top] + trips[code - top] - trips[0]
-    if code = top
-      let guess = 2 * trips[top / 2] - trips[0]
+    let unit = 1
+    while code - 2 * unit * floor(code / (2 * unit)) < unit
+      let unit = 2 * unit
+    end
+    let guess = 2 * trips[code - 1] - trips[code - 2]
+    if code ge 3 * unit
+      let guess = trips[code - unit] + trips[code - 2 * unit] - trips[code - 3 * unit]
     end
     let probe = ceil((guess - low) / spacing)
     let stride = 1
@@ -104,9 +164,9 @@ while code < 16
 
   while above - below > 1
     let middle = low + probe * spacing
-    let level = 0.8 + middle / 2
+    let level = cm + middle / 2
     alter vcommonp dc = $&level
-    let level = 0.8 - middle / 2
+    let level = cm - middle / 2
     alter vcommonn dc = $&level
     tran 10p 2n
     let decision = v(xdut.regn)[length(time) - 1] - v(xdut.regp)[length(time) - 1]
@@ -137,7 +197,14 @@ echo "threshold_runs = $&runs"
 
 * the threshold falls as the code rises, reach is taken from the mid-code threshold
 let stepsizes = 1000 * (trips[0,14] - trips[1,15])
+let code = 0
+while code < 15
+  let step = stepsizes[code]
+  echo "step_code$&code = $&step"
+  let code = code + 1
+end
 let offset_step = vecmin(stepsizes)
+let offset_step_max = vecmax(stepsizes)
 let middle = (trips[7] + trips[8]) / 2
 let reach_low = 1000 * (trips[0] - middle)
 let reach_high = 1000 * (middle - trips[15])
@@ -146,6 +213,7 @@ if reach_high < reach_low
   let trim_range = reach_high
 end
 echo "offset_step_mv = $&offset_step"
+echo "offset_step_max_mv = $&offset_step_max"
 echo "trim_range_mv = $&trim_range"
 
 * 5 mV either side of the code 7 threshold, alternating every cycle
@@ -154,9 +222,9 @@ alter vtrim0 dc = $&level
 alter vtrim1 dc = $&level
 alter vtrim2 dc = $&level
 alter vtrim3 dc = 0
-let level = 0.8 + trips[7] / 2
+let level = cm + trips[7] / 2
 alter vcommonp dc = $&level
-let level = 0.8 - trips[7] / 2
+let level = cm - trips[7] / 2
 alter vcommonn dc = $&level
 alter @vpatternp[pulse] = [ -2.5m 2.5m 1n 20p 20p 980p 2n ]
 alter @vpatternn[pulse] = [ -2.5m 2.5m 1n 20p 20p 980p 2n ]
@@ -181,9 +249,9 @@ echo "sampler_current_ua = $currentv"
 * kickback and clock charge with a steady 5 mV input
 alter @vpatternp[pulse] = [ 0 0 1n 20p 20p 980p 2n ]
 alter @vpatternn[pulse] = [ 0 0 1n 20p 20p 980p 2n ]
-let level = 0.8 + (trips[7] + 0.005) / 2
+let level = cm + (trips[7] + 0.005) / 2
 alter vcommonp dc = $&level
-let level = 0.8 - (trips[7] + 0.005) / 2
+let level = cm - (trips[7] + 0.005) / 2
 alter vcommonn dc = $&level
 tran 2p 5.2n
 let kick = (time gt 2e-9) * abs(v(inp) - v(inn) - v(srcp) + v(srcn))
@@ -208,7 +276,7 @@ let precharge_cap = 1e15 * imag(i(vinputsense) / v(inpd)) / (2 * pi * 1e9)
 set prechargev = $&precharge_cap
 setplot const
 destroy all
-let level = 0.8 + 0.025
+let level = cm + 0.025
 alter vcommonp dc = $&level
 alter @vclock[pulse] = [ 0 $&supply 0.45n 40p 40p 460p 1n ]
 ac lin 1 1g 1g

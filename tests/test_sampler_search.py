@@ -30,7 +30,11 @@ r1 a b 1k
 .subckt cap_cmim a b w=1u l=1u m=1
 c1 a b 10f
 .ends
-.subckt rx_sampler inp inn clk outp outn trim0 trim1 trim2 trim3 vdd vss
+.subckt cparasitic a b c=1f
+c1 a b {c}
+.ends
+.subckt rx_sampler inp inn clk outp outn trim0 trim1 trim2 trim3 ibias vdd vss
+rbias ibias vdd 100k
 bregn regn vss v=v(inp,inn)-({threshold})
 vregp regp vss 0
 routp outp vss 1meg
@@ -66,8 +70,12 @@ def bisection(trips):
 
 
 def search_only(trips):
-    """The deck up to its step and range figures, with the stand-ins and a threshold table."""
+    """The deck up to its step and range figures, with the stand-ins and a threshold table.
+
+    The headroom check probes the trim's devices, which the stand-in does not have, so it is left out.
+    """
     text = DECK.read_text()
+    text = text[:text.index("* headroom of the trim sources")] + text[text.index("let trips = vector(16)"):]
     end = text.index("* 5 mV either side of the code 7 threshold")
     code = "+".join(f"{2 ** bit}*v(trim{bit},vss)" for bit in range(4))
     table = " ".join(f"{code_value} {trip:.9g}" for code_value, trip in enumerate(trips))
@@ -79,7 +87,8 @@ def search_only(trips):
 # the deck echoes six digits, which is far finer than one 0.094 mV cell
 def run_search(tmp_path, trips):
     log = ngspice.run(search_only(trips), tmp_path, "sampler")
-    names = [f"trip_code{code}" for code in range(16)] + ["offset_step_mv", "trim_range_mv", "threshold_runs"]
+    names = [f"trip_code{code}" for code in range(16)] + [f"step_code{code}" for code in range(15)]
+    names += ["offset_step_mv", "offset_step_max_mv", "trim_range_mv", "threshold_runs"]
     return ngspice.values(log, names)
 
 
@@ -104,7 +113,13 @@ def test_search_follows_an_uneven_trim(tmp_path):
     for code in range(16):
         assert found[f"trip_code{code}"] == pytest.approx(1000 * expected[code], abs=1e-3)
     steps = [1000 * (expected[code] - expected[code + 1]) for code in range(15)]
+    for code in range(15):
+        assert found[f"step_code{code}"] == pytest.approx(steps[code], abs=1e-3)
+    # the 3 to 4 carry is the smallest step and the 7 to 8 carry the largest
     assert found["offset_step_mv"] == pytest.approx(min(steps), abs=1e-3)
+    assert found["offset_step_mv"] == pytest.approx(3.3, abs=0.1)
+    assert found["offset_step_max_mv"] == pytest.approx(max(steps), abs=1e-3)
+    assert found["offset_step_max_mv"] == pytest.approx(5.9, abs=0.1)
     middle = (expected[7] + expected[8]) / 2
     reach = 1000 * min(expected[0] - middle, middle - expected[15])
     assert found["trim_range_mv"] == pytest.approx(reach, abs=1e-3)
