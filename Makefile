@@ -73,8 +73,8 @@ rtl-check:
 		grep -q '^PASS' build/rtl/$$bench.log; \
 	done
 
-# block benches at the crossed corners, outside CI, six corners side by side
-CROSSED_FLAGS ?= --jobs 6
+# block benches at the crossed corners, outside CI, eight runs side by side
+CROSSED_FLAGS ?= --jobs 8
 crossed: venv netlist merged
 	@echo "block benches at the crossed corners: several CPU hours"
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/crossed_corners.py $(CROSSED_FLAGS)

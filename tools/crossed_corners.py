@@ -38,12 +38,12 @@ def corner_config(config, corner):
     return copy.relative_to(ROOT)
 
 
-def run_one(config, bench, corner):
+def run_one(config, bench, corner, own=None):
     folder = ROOT / RUNS / bench / corner
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    own = corner_config(config, corner)
+    own = own or corner_config(config, corner)
     output = folder / "signoff.out"
     with output.open("w") as stream:
         process = subprocess.Popen(["signoff", "sim", str(own), bench, "--corner", corner],
@@ -66,10 +66,20 @@ def run_one(config, bench, corner):
     return record
 
 
-def run_corner(config, benches, corner):
-    for bench in benches:
-        record = run_one(config, bench, corner)
+def run_pairs(config, benches, corners, jobs):
+    """Every bench at every corner, the longest benches first, up to jobs runs at once."""
+    copies = {corner: corner_config(config, corner) for corner in corners}
+    pairs = [(bench, corner) for bench in reversed(benches) for corner in corners
+             if (bench, corner) not in LEFT_OUT]
+
+    def run(pair):
+        bench, corner = pair
+        record = run_one(config, bench, corner, copies[corner])
         print(f"{bench} {corner}: exit {record['returncode']}, {record['cpu_seconds']} s", flush=True)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for result in [pool.submit(run, pair) for pair in pairs]:
+            result.result()
 
 
 def read_run(folder):
@@ -274,7 +284,7 @@ def main():
     parser.add_argument("benches", nargs="*", help="benches to run, default every block bench")
     parser.add_argument("--table", action="store_true", help="only rewrite the document from saved runs")
     parser.add_argument("--corner", action="append", help="run only this crossed corner, may be repeated")
-    parser.add_argument("--jobs", type=int, default=1, help="corners run side by side, one ngspice thread each")
+    parser.add_argument("--jobs", type=int, default=1, help="runs side by side, one ngspice thread each")
     options = parser.parse_args()
 
     if not os.environ.get("PDK_ROOT"):
@@ -294,12 +304,7 @@ def main():
     if unknown:
         sys.exit("no such bench: " + ", ".join(sorted(unknown)))
     if not options.table:
-        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
-            runs = [pool.submit(run_corner, CONFIG, [bench for bench in benches
-                                                     if (bench, corner) not in LEFT_OUT], corner)
-                    for corner in corners]
-            for run in runs:
-                run.result()
+        run_pairs(CONFIG, benches, corners, options.jobs)
 
     failures = write_document(ROOT / CONFIG, list(BENCHES))
     for failure in failures:

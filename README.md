@@ -97,7 +97,7 @@ Two commands do all set-up on a fresh machine (system packages, a Python venv in
 | `make logic` | the cocotb logic bench around the bit-level model and the Icarus reset test |
 | `make rtl`, `make rtl-check` | Yosys synthesis onto sg13g2_stdcell with the cell count, and the Icarus self-checks of the logic |
 | `make boost-sweep` | the model at tt, ss and ff for every boost code, which sets the boost defaults and writes `doc/boost_sweep.rst` (about 40 CPU minutes) |
-| `make crossed` | the block benches at six corner crossings outside CI, six corners at a time, written to `doc/crossed_corners.rst` (several CPU hours) |
+| `make crossed` | the block benches at six corner crossings outside CI, eight runs at a time, written to `doc/crossed_corners.rst` (several CPU hours) |
 | `make layout` | the CTLE's GDS from `layout/rx_ctle.tcl`, in `build/layout` |
 | `make merged` | Magic's netlist of the CTLE from `signoff extract` with its parallel fingers merged (`tools/merge_fingers.py`), in `build/merged`, which both configurations simulate |
 | `make antenna`, `make balance` | the kit's antenna deck on the CTLE, and its differential nets' extracted capacitance (`tools/net_caps.py`) |
