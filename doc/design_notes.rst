@@ -652,12 +652,14 @@ Settle and latency window fixed in bits
 1 Gb/s lane samples 199 ps early (open)
    In lp_mode at tt the 32 delay settings span 782 ps against the 1000 ps UI, from 236 ps after one eye centre to 18 ps after the next. The model's longest passing run therefore ends at setting 31, the search keeps its centre (setting 22, coarse 2 and fine 6), and the transistor lane sampled 198.9 ps before the eye centre with no errors over 269 bits (lane_lp through ``signoff sim`` at tt, 2026-12-21). The clock_delay bench's best setting at tt lies 3.8 ps from the centre, so the loss is in the search, which is the open logic_search_1g item.
 
-Late sampler outputs at ss and -40 C (open)
+Late sampler outputs at ss and -40 C
    The lane at ss and -40 C had 22 errors in 269 bits, against none at ss and 125 C in the CI run of 09c162f (rows prbs_ss_cold and prbs_ss_cold_bits, lane bench through ``signoff sim`` at ss with ``--at temp=-40``, 2026-12-22). The block runs, the clock line and the transistor deck ran at -40 C from the run's header, and the logic trained on that model at -40 C: boost 0, ctle_offset 15, trim_even 8, trim_odd 9, delay_coarse 2 and delay 4 (setting 20), cal_fail 0. The run gave a CTLE eye of 255.98 mVppd against the model's 272.69 (6.53 %), a sampling edge 32.3 ps after the eye centre, 6.858 pJ/bit and a latency of 15 bits, and it cost 508 CPU s (block runs 20, clock line 113, training 2, transistor lane 370).
 
    Every error is a one read as a zero, and each lies between a zero on the same sampler (two bits earlier) and a zero in the next bit. 22 of the 32 such ones failed, and none of the other 237 bits. The same deck was run again in ngspice with the samplers' internal nodes saved, and gave the same 22 errors in 360 CPU s. Its CTLE output sat at 0.700 to 0.712 V common mode and averaged -9.3 mV differential, and the sign of both samplers' regeneration nodes at the end of every clock phase was right. Where the next bit is the complement, the CTLE output falls through zero while the latch is still integrating. The regeneration nodes then split by half the supply after a median of 404 to 439 ps, and 18 of the 306 decisions did not within the 500 ps clock phase, against about 290 ps (at most 310 ps) where the next bit is the same. The demultiplexer captures each sampler on a clock divided from the other sampler's clock, about 540 ps after the sampler's edge as judged by the outputs that were and were not captured. On the 22 errors the output rose 541 to 782 ps after the clock edge, or not at all in four, so the capture took the zero that the sampler still held from its previous bit. Falling outputs of such bits crossed mid-supply after a median of 510 ps and were all captured.
 
    The cause is the sampler resolving late at -40 C with the CTLE's 0.70 V common mode, below the 0.80 V that the ss sampler needs there (CTLE, Output common mode too low for the sampler at ss). The trained edge, 32.3 ps after the eye centre, leaves the latch that much less time before the next transition. The sampler bench does not show the failure, because it holds the input at 0.80 V common mode with a static 5 mV. No circuit was changed, and these figures are the baseline for the common-mode and sampler changes.
+
+   With the CTLE's common-mode loop (CTLE, Common-mode loop) and the varactor sampler still in place, the same lane at ss and -40 C gave no errors in 269 bits, a CTLE eye of 249.44 mVppd against the model's 260.4 (4.39 %), a sampling edge 15.6 ps after the eye centre and 6.661 pJ/bit, with the same codes (lane bench through ``signoff sim`` at ss with ``--at temp=-40`` on the merged netlist of the drawn loop, 2026-12-22, 559 CPU s: blocks 29, clock line 136, training 2, lane 389). The common mode alone therefore mends the lane there.
 
 Block benches
 -------------
