@@ -113,9 +113,9 @@ let trips = vector(16)
 * The input is held 50 mV low until both samplers have decided once, because the threshold moves by a
 * fraction of a millivolt with the previous decisions.
 * From code 2 on, the search starts where the nearest codes found so far place this one if each bit
-* moves the threshold by its own amount: code 13 is code 12 moved by bit 0 as from 10 to 11, code 12 is
-* code 8 moved by bit 2 as from 0 to 4, and a code that sets a new top bit continues the last step. The
-* trim's steps shrink towards mid code by up to 8 % at ss and 0.70 V, which the nearest codes follow
+* moves the threshold by its own amount: code 13 is code 12 moved by bit 0 as from 10 to 11, and code 10
+* is code 8 moved by bit 1 as from 4 to 6. A code that carries into bit 2 or 3 continues the last step.
+* The trim's steps shrink towards mid code by up to 8 % at ss and 0.70 V, which the nearest codes follow
 * and bit weights taken from code 0 do not. It walks out in doubling strides until the decision flips
 * and then bisects, so on a monotonic decision it ends in the same 0.094 mV cell as a bisection of the
 * whole window, mostly after two transients in place of seven.
@@ -150,7 +150,7 @@ while code < 16
       let unit = 2 * unit
     end
     let guess = 2 * trips[code - 1] - trips[code - 2]
-    if code ge 3 * unit
+    if (code ge 3 * unit) * (unit lt 4) > 0
       let guess = trips[code - unit] + trips[code - 2 * unit] - trips[code - 3 * unit]
     end
     let probe = ceil((guess - low) / spacing)

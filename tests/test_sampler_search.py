@@ -134,3 +134,17 @@ def test_threshold_outside_the_window_ends_at_its_edge(tmp_path):
     for code in range(16):
         assert found[f"trip_code{code}"] == pytest.approx(1000 * expected[code], abs=1e-3)
     assert found["threshold_runs"] <= 2 * 116
+
+
+@needs_ngspice
+def test_search_follows_a_trim_whose_steps_shrink_towards_mid_code(tmp_path):
+    # thresholds of the auxiliary-pair trim at ss and -40 C on the CTLE's 0.708 V (sampler bench, mV),
+    # whose steps run from 5.9 mV at the ends to 5.4 mV at mid code
+    measured = [42.334, 36.443, 30.646, 24.943, 19.334, 13.725, 8.209, 2.600, -2.822, -8.338, -13.854,
+                -19.463, -25.072, -30.775, -36.478, -42.275]
+    trips = [value / 1000 for value in measured]
+    expected, _ = bisection(trips)
+    found = run_search(tmp_path, trips)
+    for code in range(16):
+        assert found[f"trip_code{code}"] == pytest.approx(1000 * expected[code], abs=1e-3)
+    assert found["threshold_runs"] <= 64
