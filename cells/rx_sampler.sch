@@ -28,7 +28,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 0 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 30 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {tail, 400 ps at ss, -40 C and 0.70 V} 60 10 0 0 0.2 0.2 {}
+T {tail, 386 ps at ss, -40 C and 0.71 V} 60 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2
 l=0.13u
 w=10u
@@ -41,7 +41,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l5 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=intp}
 C {lab_pin.sym} 320 30 0 0 {name=l8 sig_type=std_logic lab=tail}
-T {input pair, ten 1 um fingers} 360 10 0 0 0.2 0.2 {}
+T {input pair, ten 1 um fingers like\nthe auxiliary pair's, fast at 0.71 V} 360 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3
 l=0.13u
 w=10u
@@ -54,7 +54,7 @@ C {lab_pin.sym} 580 0 0 0 {name=l9 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 620 0 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=intn}
 C {lab_pin.sym} 620 30 0 0 {name=l12 sig_type=std_logic lab=tail}
-T {input pair, ten 1 um fingers} 660 10 0 0 0.2 0.2 {}
+T {input pair, ten 1 um fingers like\nthe auxiliary pair's, fast at 0.71 V} 660 10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M4
 l=0.13u
 w=2u
@@ -554,7 +554,7 @@ C {lab_pin.sym} 280 1500 0 0 {name=l149 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 1500 0 0 {name=l150 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 1470 0 0 {name=l151 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 320 1530 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {six sixths of the copy} 360 1510 0 0 0.2 0.2 {}
+T {diode, the copy over six units} 360 1510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=M34
 l=2u
 w=0.3u

@@ -48,7 +48,7 @@ C {lab_pin.sym} -20 200 0 0 {name=l9 sig_type=std_logic lab=bitb}
 C {lab_pin.sym} 20 200 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 170 0 0 {name=l11 sig_type=std_logic lab=src}
 C {lab_pin.sym} 20 230 0 0 {name=l12 sig_type=std_logic lab=one}
-T {on for a high bit, drops\nunder 10 mV at 2 uA} 60 210 0 0 0.2 0.2 {}
+T {on for a high bit, drops\nunder 10 mV at 2.5 uA} 60 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 200 0 0 {name=M4
 l=0.13u
 w=1u

@@ -394,7 +394,7 @@ Channel run of setting 0 at ss and -40 C not settled (open)
 Sampler
 -------
 
-Trim steps not binary
+Trim steps not binary (varactor trim)
    The 7 to 8 step was 0.07 mV because the source-drain node of the weight-8 varactor bounced behind a minimum-size inverter. The trim inverters are scaled with their bit's weight, and the steps are even.
 
 Hysteresis and slow output
@@ -403,8 +403,8 @@ Hysteresis and slow output
 Threshold search not monotonic
    The threshold moves about 0.5 mV with the previous decisions of both samplers. The sampler bench holds the input 50 mV low until both have decided once.
 
-Trim weak at ss and -40 C (open)
-   At ss and -40 C the trim step falls to 3.45 mV, the reach to 25.7 mV and the resolve time rises to 426 ps, because the varactors leave inversion earlier as the integrating node falls. A 6u tail and a 5u input pair (from 4u each) with 1.1u varactors bring the resolve time there to 383 to 388 ps, but the step stays at 3.47 mV. The trims below were each tried at ss and -40 C with codes 0, 7, 8 and 15 on the sampler bench's circuit (runs of 2026-12-20).
+Trim weak at ss and -40 C (varactor trim, replaced)
+   At ss and -40 C the trim step fell to 3.45 mV, the reach to 25.7 mV and the resolve time rose to 426 ps, because the varactors left inversion earlier as the integrating node falls. A 6u tail and a 5u input pair (from 4u each) with 1.1u varactors bring the resolve time there to 383 to 388 ps, but the step stays at 3.47 mV. The trims below were each tried at ss and -40 C with codes 0, 7, 8 and 15 on the sampler bench's circuit (runs of 2026-12-20).
 
    .. list-table::
       :header-rows: 1
@@ -438,7 +438,7 @@ Trim weak at ss and -40 C (open)
         - 2.27
         - 424
 
-   The cap_cmim trim keeps its value, but its smallest unit (1.14 um square, about 2 fF) moved from one integrating node to the other shifts the threshold by 32 mV, where one code must shift it by 5 mV, so a linear trim would need a unit near a sixth of the kit's smallest. Its step column is the mean over 15 codes with the bits at equal weight, because a subcircuit multiplier does not scale cap_cmim. Trim currents hold their step but add about 60 % to the common-mode current at ss and -40 C, and the capacitance of long trim devices cancelled the varactors at tt. Wider varactors load the integrating nodes as fast as they add imbalance. The design keeps 1.1u varactors on the 6u and 5u core, which meets the resolve time at every corner and leaves the step and reach open at ss below 125 C.
+   The cap_cmim trim keeps its value, but its smallest unit (1.14 um square, about 2 fF) moved from one integrating node to the other shifts the threshold by 32 mV, where one code must shift it by 5 mV, so a linear trim would need a unit near a sixth of the kit's smallest. Its step column is the mean over 15 codes with the bits at equal weight, because a subcircuit multiplier does not scale cap_cmim. Trim currents hold their step but add about 60 % to the common-mode current at ss and -40 C, and the capacitance of long trim devices cancelled the varactors at tt. Wider varactors load the integrating nodes as fast as they add imbalance. The design kept 1.1u varactors on the 6u and 5u core, which met the resolve time on the bench of that time and left the step and reach open at ss below 125 C.
 
    .. list-table::
       :header-rows: 1
@@ -460,7 +460,147 @@ Trim weak at ss and -40 C (open)
         - 46.4 / 49.9 / 55.5
         - 201 / 193 / 194
 
-   These come from the sampler bench's circuit with codes 0, 7, 8 and 15 only (runs of 2026-12-20), the reach being the smaller side and the resolve time the slower edge. Kickback stays between 1.1 and 2.3 mV. The sampler bench itself at ss gives a smallest step of 3.45 mV and 389 ps at -40 C, and 4.30 mV and 336 ps at 125 C (sampler bench, ss, 2026-12-20).
+   These come from the sampler bench's circuit with codes 0, 7, 8 and 15 only (runs of 2026-12-20), the reach being the smaller side and the resolve time the slower edge. Kickback stays between 1.1 and 2.3 mV. The sampler bench itself at ss gives a smallest step of 3.45 mV and 389 ps at -40 C, and 4.30 mV and 336 ps at 125 C (sampler bench, ss, 2026-12-20). The step of any varactor trim follows the integrating node's voltage, which moves with the corner, so the varactors were replaced by the auxiliary-pair trim below.
+
+Auxiliary-pair trim
+   The trim is an auxiliary pair on the integrating nodes, two of the main pair's 1 um fingers against its ten (gm ratio 0.2), sharing the clocked tail. A tail of its own would need a second clocked device and would not see the main pair's source voltage, while a shared tail gives both pairs the same source and, with equal gate common modes, the same current density, so that their gm ratio is the ratio of their widths. Each auxiliary gate sits on a 37.9 kohm rppd (R5, R6) returned to a node that senses the sampler's own input common mode through 80 kohm of rppd from each input (R1 to R4, two pieces a side). Four PMOS units of 0.31 uA, weighted 1, 2, 4 and 8 and mirrored 1:20 from the 6.25 uA that rx_bias sinks from the sampler, are each steered to one gate or the other by their trim bit (``rx_trim_steer``), and each gate has a fixed NMOS sink of half the full scale behind a cascode. The gates therefore move by plus and minus (c - 7.5) I R about the input common mode while their mean stays on it, and a code moves the threshold by 2 I R (24 mV at the gates) times the pairs' gm ratio, 5.05 to 5.23 mV at tt. A high bit steers its units to auxp, which lowers the threshold, so the code keeps the sign and the mid code of the varactor trim. The step is a width ratio times a current from the bench times an rppd, so it follows rppd (-11 to +12 % over the corners, +1.7 % at 125 C and -1.1 % at -40 C against 25 C) and, by a few percent, the input common mode. It was centred between ff at -40 C, where rppd is lowest, and ss at 125 C.
+
+   The tail grew from 6 to 12 um and the main pair from 5 um in two fingers to 10 um in ten, and each integrating node carries 10 fF of cap_cmim (C1, C2), for the reasons below. The sampler's input capacitance rose from 4.7 fF in precharge and 8.5 fF in evaluation to 12.6 to 13.5 fF and 19.2 to 21.9 fF (sampler bench), and with both samplers on the CTLE the boost at code 3 fell by 0.2 dB (11.40 dB at -40 C and 10.64 dB at 125 C at ss, against 11.60 and 10.85 dB on the varactor sampler) and the DC gain at tt by 0.08 dB (``ctle_ac`` at tt and ss on both trees, 2026-12-22). The idle current of the data lane stayed at 0.065 uA at tt (``bias``, tt, 2026-12-22).
+
+   .. list-table:: Sampler bench on the present CTLE (``signoff sim`` of the sampler bench at each corner and temperature, 2026-12-22)
+      :header-rows: 1
+
+      * - corner and temperature
+        - input CM (V)
+        - trim current (uA)
+        - smallest / largest step (mV)
+        - reach (mV)
+        - resolve (ps)
+        - kickback (mV)
+      * - tt, -40 C
+        - 0.798
+        - 6.38
+        - 4.953 / 5.234
+        - 38.18
+        - 222.3
+        - 2.10
+      * - tt, 25 C
+        - 0.796
+        - 6.35
+        - 5.047 / 5.234
+        - 38.51
+        - 210.7
+        - 1.76
+      * - tt, 125 C
+        - 0.784
+        - 6.33
+        - 5.141 / 5.234
+        - 39.02
+        - 204.6
+        - 1.80
+      * - ss, -40 C
+        - 0.708
+        - 6.30
+        - 5.422 / 5.891
+        - 42.16
+        - 386.2
+        - 1.87
+      * - ss, 25 C
+        - 0.707
+        - 6.28
+        - 5.422 / 5.797
+        - 42.16
+        - 353.7
+        - 2.24
+      * - ss, 125 C
+        - 0.698
+        - 6.27
+        - 5.516 / 5.797
+        - 42.40
+        - 322.5
+        - 1.89
+      * - ff, -40 C
+        - 0.886
+        - 6.42
+        - 4.578 / 4.672
+        - 34.90
+        - 143.1
+        - 2.30
+      * - ff, 25 C
+        - 0.883
+        - 6.39
+        - 4.578 / 4.766
+        - 34.99
+        - 140.3
+        - 2.20
+      * - ff, 125 C
+        - 0.870
+        - 6.36
+        - 4.672 / 4.766
+        - 35.41
+        - 143.5
+        - 1.85
+
+   The common-mode loop planned for the CTLE will hold its output within 0.80 to 0.85 V. The sampler bench was run at those levels by setting SIGNOFF_INPUT_CM on the same headers and netlists (plain runs of ``benches/sampler.py``, 2026-12-22). The headroom is the least drain-source voltage over saturation voltage of the trim's sources, sinks and cascodes at codes 0 and 15 (``dac_margin_mv``).
+
+   .. list-table:: Sampler bench at a forced input common mode (2026-12-22)
+      :header-rows: 1
+
+      * - corner, temperature, input CM
+        - smallest / largest step (mV)
+        - reach (mV)
+        - resolve (ps)
+        - headroom (mV)
+      * - ss, -40 C, 0.80 V
+        - 5.422 / 5.609
+        - 41.60
+        - 351.6
+        - 126.6
+      * - ss, -40 C, 0.85 V
+        - 5.422 / 5.609
+        - 41.13
+        - 350.1
+        - 81.6
+      * - ss, 125 C, 0.80 V
+        - 5.516 / 5.703
+        - 42.02
+        - 303.4
+        - 67.5
+      * - ss, 125 C, 0.85 V
+        - 5.422 / 5.609
+        - 41.46
+        - 301.1
+        - 22.4
+      * - ff, 125 C, 0.80 V
+        - 4.578 / 4.766
+        - 35.27
+        - 146.5
+        - 18.7
+      * - ff, 125 C, 0.85 V
+        - 4.672 / 4.766
+        - 35.41
+        - 144.2
+        - 20.3
+
+   Every step of every run lies within 4.578 and 5.891 mV. The least headroom at ss and 1.14 V is 22 mV, on the weight-8 PMOS unit at 125 C and 0.85 V, where its source-drain voltage is 0.19 V against a saturation voltage of 0.16 V (DC runs of the sampler netlist at ss, codes 0 and 15, -40, 25 and 125 C, 0.80 and 0.85 V, 2026-12-22). On the offset bench (``signoff sim``, 2026-12-22) the trim reach is 37.16 mV at tt, 40.72 mV at ss and 32.63 mV at ff (nominal run only at ff), offset_trimmed is 6.094 mV at tt (sample 10) and at ss (sample 8), and offset_frozen is 7.969 mV at tt (sample 3) and 9.844 mV at ss (sample 4), with no cal_fail. The lane and the offset bench at ff with samples were not run.
+
+Source and sink currents apart
+   The gates' common mode moves from the input's by the trim's net current times half the gate resistor plus half the sense resistor, and the step moves by 0.6 % per mV of that gap (ss, -40 C, 0.80 V, an ideal DAC current, 5.574 mV against 5.908 mV with the gates 10 mV high, 2026-12-22), more than the 0.4 % of the plan. With both polarities steered and every mirror a plain long device, the NMOS sinks carried 5 to 11 % more than the PMOS units, because output conductance falls little with length in sg13_lv, and the gap reached -15 to -32 mV at ss. Self-cascoded mirrors gave -7 to -17 mV, and a replica leg whose drain a follower sets gave -2 to +2 mV except -8.7 mV at 125 C and 0.85 V, where the PMOS units left saturation. A servo amplifier on the gates' midpoint with a correction current left 30 to 50 mV, because the trim network has only the devices' output conductance as its common-mode load, and the loop gain to make up for it has no phase margin without a picofarad of compensation. The trim now steers only the PMOS units and gives each gate a fixed NMOS sink behind a cascode, whose bias is a stacked diode under a PMOS copy, so that the copy's drain sits near the gates' level and every sink half sits at the diode's drain voltage. The sinks are 11/6 of the copy, 2.2 % under half the full scale, for the current that the PMOS units lose to their lower drain voltage. The gap is then -3.1 to +3.2 mV at 0.80 and 0.85 V and -6.1 to +7.3 mV from 0.70 to 0.88 V over every corner and temperature (DC runs, 2026-12-22).
+
+Uneven steps from the steered sources
+   The steered units add their drain capacitance to whichever gate they feed, up to 16 um of PMOS drain on one gate at the end codes, and the clocked tail kicks both gates every cycle. With under 1 fF on the gates the 7 to 8 step was 2.5 mV (ss, -40 C, 0.80 V), and with 40 fF 4.8 mV against 5.4 mV around it. 150 fF of cap_cmim on each gate (C3, C4) holds every step at 0.80 V within 3 % of its neighbours, and its time constant with the gate resistor is about 6 ns.
+
+Threshold memory without the varactors
+   The varactors had loaded the integrating nodes, and without them those nodes fell to ground within 80 ps, before the regeneration nodes had split. The threshold then moved by 2.9 mV either way with the previous decision (tt, 25 C, input held 50 mV either side before the measured decision), of which about 1.2 mV came through the output drivers' gate-drain capacitance and 1.3 mV from the other sampler's precharge, which kicks the shared input at the start of this sampler's evaluation. 10 fF of cap_cmim on each integrating node brings the memory to 0.02 to 0.6 mV at ss, tt and ff (2026-12-22).
+
+Late resolve at the lane's conditions
+   With the lane's 10 fF on its output the varactor sampler at ss and -40 C resolved 5 mV in 414.6 ps at 0.80 V, against 389 ps with the capture flops alone, and at the CTLE's 0.70 V it would have been later still. A 12 um tail and a 10 um pair give 386.2 ps on the present CTLE's 0.708 V and 350 to 352 ps at 0.80 and 0.85 V. An 8 um pair and a 10 um tail gave 423 ps at 0.70 V, and a 12 um pair with a 14 um tail 377 ps for more input capacitance. Larger regeneration devices and smaller output drivers were slower.
+
+Trim current from narrow devices
+   rx_bias first gave each sampler a fifth of its 25 uA unit from narrow devices (6.4 um over 0.8 um), which delivered 4.12 to 4.94 uA over the corners and temperatures instead of 5 uA. The output is now a quarter unit of like devices, one finger of the unit's upper half over four of its lower halves in series, and delivers 6.27 to 6.42 uA (bias bench and DC runs, 2026-12-22).
+
+Trim settling after a wake
+   After data_bias_en rises the trim's gates reach a tenth of a step of their final differential, and their common mode 1 mV of its final value, in 184 ns at tt, 210 ns at ss and -40 C, 207 ns at ss and 125 C and 157 ns at ff (transient of rx_bias and both samplers at codes 0 and 15, 0.80 V input, 2026-12-22). That is within the 256 ns settle wait, but over the 128 ns that the wake bench allows the CTLE, which it does not include. The PMOS bias line of the trim holds 39 units of 4 um2 and charges from 6.25 uA (``signoff/pending``, sampler_trim_settle).
 
 Demultiplexer
 -------------
@@ -702,6 +842,13 @@ Sampler threshold search
    tt, -40 C  379 / 192  116 / 48    4.859      36.73       274.56 / 274.04  1.664
    ff, -40 C  443 / 262  116 / 58    6.078      46.48       200.43 / 199.94  2.231
    =========  =========  ==========  =========  ==========  ===============  =============
+
+Sampler bench at the lane's conditions
+   The sampler bench now takes its input common mode and the trims' current from an operating point of the front end (pads, termination, rx_bias, input stage and extracted CTLE in a burst, both samplers as load), and runs the sampler deck on them with the lane's wire on the CTLE outputs and the sampler outputs. With the front end in the sampler deck, switched off after its operating point, the deck at tt took 181 CPU s against 119 s without it, because ngspice still evaluates every device at each time point, and with rx_bias as well as the trims' source against ideal sinks of its measured current it took 119 s against 96 s. The bench is therefore a command, ``benches/sampler.py``, which runs the front end's operating point and then ``benches/sampler.sp`` with the common mode and the trim current that it found (or a common mode set in SIGNOFF_INPUT_CM), and prints the deck's figures.
+
+   The search that predicted each code from bit weights taken at code 0 took 98 transients at ss and -40 C, where the steps shrink from 5.9 mV at the end codes to 5.4 mV at mid code. Predicting each code from the nearest codes found, with a carry into bit 2 or 3 continuing the last step, takes 64 there and 46 to 62 at the other corners, temperatures and forced common modes, where the former prediction takes 46 to 86 (both searches replayed on the thresholds of the runs of 2026-12-22; up to four transients more at tt and ff at 125 C). Both end in the same cells. Run side by side with the bench of 66ddaf4 under ``signoff sim`` at ss and -40 C (2026-12-22), the bench took 151 CPU s against 121 s, for 64 threshold transients against 52. Each transient costs about the same (1.74 s against 1.66 s for ten, same conditions). The largest-step rows add four runs a CI run (tt and ff at 125 C, ss and ff at 25 C), 90 to 127 CPU s each in the runs of 2026-12-22.
+
+   The offset bench at tt with its ten samples, run the same way beside the bench of 66ddaf4, took 366 CPU s against 320 s (the nominal run 45 s against 31 s for 57 decisions against 48, the samples 321 s against 289 s), because the sampler holds more nodes.
 
 Operating point of the clock_lane bench
    Dynamic gmin stepping takes about 2000 Newton iterations for the operating point of a clock_lane sample, 36 of 100 CPU s on tt sample 1, against 4356 iterations for the whole 18 ns transient. Source stepping (``noopiter gminsteps=0``) took 323 to 967 iterations (7 to 18 CPU s) in operating-point runs of the deck on all 30 samples at tt, ss and ff. In pairs started together on ss samples 1 to 3 a sample cost 61, 55 and 55 CPU s in place of 87, 71 and 73.

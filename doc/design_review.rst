@@ -21,7 +21,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - A 4-bit trim at 4 mV a step reaches exactly 30 mV, so any corner with a smaller input-referred step fails the trim range.
      - serious
      - 5 mV a step at tt and at least 4.2 mV at the weakest corner.
-     - ``offset`` bench at every corner, trims 0 and 15 at -40, 25 and 125 C (row ``trim_range``), and the ``sampler`` bench at -40 C (rows ``sampler_step_cold`` and ``sampler_resolve_cold``). Built. The reach at ss and -40 C is short (see ``signoff/pending``).
+     - ``offset`` bench at every corner, trims 0 and 15 at -40, 25 and 125 C (row ``trim_range``), and the ``sampler`` bench at -40 C (rows ``sampler_step_cold`` and ``sampler_resolve_cold``). Built. The reach at ss and -40 C, short with the varactor trim, is met with the auxiliary-pair trim of finding 29.
    * - 3
      - A CTLE search on the sum of both samplers has no gradient between two sampler thresholds of opposite sign, so it stops at an edge and sets cal_fail on a good part.
      - serious
@@ -187,7 +187,7 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - The varactor trim step runs from 3.47 mV (ss, -40 C) to 7.47 mV (ff, 125 C), while the reach over seven steps and the residual limit with a loop that ends on either code next to the flip leave a band of about 4.2 to 6.0 mV.
      - serious
      - An auxiliary input pair on the integrating nodes, driven by a 4-bit current DAC from the bench current into rppd, so that the step is a ratio of like devices times a current times a resistor. The varactors and their inverters go.
-     - ``sampler`` and ``offset`` benches at every corner at -40, 25 and 125 C (rows ``trim_range``, ``sampler_step``, ``sampler_step_cold``, ``offset_trimmed``, ``offset_frozen``) and a row on the largest step. Not built (``signoff/pending``, ``sampler_trim`` and the rows named).
+     - ``sampler`` bench at every corner at -40, 25 and 125 C (rows ``sampler_step``, ``sampler_step_cold``, ``sampler_step_hot``, ``sampler_step_room`` and the largest-step rows ``sampler_step_max``, ``sampler_step_max_cold``, ``sampler_step_max_hot``, ``sampler_step_max_room``), and ``offset`` at tt and ss with ten samples and at ff on nominal devices (rows ``trim_range``, ``offset_trimmed``, ``offset_frozen``). Built. In the runs of 2026-12-22 every step lies within 4.578 and 5.891 mV, and the reach is 32.63 mV at ff (design notes, Sampler). The offset bench at ff with samples was not run.
    * - 30
      - A delay step that removes n load units can shorten a clock phase by up to n unit delays. The carry from 15 to 16 removes seven units and coarse bit 0 removes eight, so phases fall to 194 and 203 ps at ss and clk_word slips.
      - serious
@@ -202,7 +202,7 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - The sampler bench holds its input at 0.80 V common mode at every corner and loads its outputs with the capture flops only, while the CTLE gives 0.70 V at ss and the lane adds 10 fF of wire on each output, so the 389 ps resolve time at ss and -40 C is the bench's and not the lane's.
      - serious
      - The sampler bench takes its common mode from the corner's CTLE and the lane's wire loads.
-     - ``sampler`` bench at every corner and at -40 C (rows ``sampler_resolve``, ``sampler_resolve_cold``). Not built (``signoff/pending``, ``sampler_lane_conditions``).
+     - ``sampler`` bench at every corner and at -40 C (rows ``sampler_resolve``, ``sampler_resolve_cold``), which takes its common mode and trim current from the front end's operating point and carries the lane's wire on its inputs and outputs. Built. The sampler resolves 5 mV in 386.2 ps at ss and -40 C on the present CTLE's 0.708 V, and in 350 to 352 ps at 0.80 and 0.85 V (runs of 2026-12-22, design notes, Sampler).
    * - 33
      - The clock_delay bench's channel run averaged the CTLE crossings from a fixed 4.3 ns flight to a fixed stop, which fits only the nominal channel. On a longer channel the phase table moved by about 260 ps and a lane trained on it sampled over 200 ps from the eye centre.
      - serious
@@ -247,7 +247,7 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - The auxiliary pair's trim step moves about 0.4 % per mV of common-mode gap between the two pairs, and a sourcing DAC into rppd leaves 0.11 V of headroom at 1.14 V.
      - moderate
      - The DAC's rppd returns to the sensed CTLE output common mode, the DAC sources and sinks with zero mean, and the rppd spread of -11 to +12 % is budgeted.
-     - ``sampler`` bench at every corner at -40, 25 and 125 C (rows ``sampler_step``, ``sampler_step_cold`` and the largest-step row). Not built (``signoff/pending``, ``sampler_trim``).
+     - The same ``sampler`` runs as finding 29, and runs at ss and ff with the common mode forced to 0.80 and 0.85 V, which print the trim's least headroom (22 mV at ss, 125 C and 0.85 V). Built. The step moves 0.6 % per mV of gap, and the gates' common mode stays within 3.2 mV of the input's at 0.80 and 0.85 V (design notes, Sampler, Source and sink currents apart).
    * - 42
      - With data_bias_en low the tail bias sits at 12 mV, so a common-mode gate net tied to it starts from 0 V, and the OTA must slew about 0.5 V into 0.82 pF within the 20 ns left under the 128 ns settle row.
      - minor

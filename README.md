@@ -64,7 +64,7 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | setup_slack_fast, hold_slack_fast | the same at the fast corner (ns) | at least 0 | routed logic | 1.769, 0.072 | | | CI |
 | route_violations | detailed routing violations of the logic | 0 | routed logic | 0 | | | CI |
 
-Bold figures miss their limit and are listed in `signoff/pending`. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. offset_trimmed at ff is met by 0.97 mV, one trim step, so the offset loop's quantisation (`signoff/pending`, offset_quantisation) is the margin that matters. The CTLE output common mode at ss still sits below what the ss sampler needs at -40 C (design notes, CTLE), and offset_frozen is met there because none of the ten seeds now drawn for the merged CTLE lands where that shows. The delay line keeps its clock phases with every setting held, but a single change across the carry between settings 15 and 16 shortens one phase below the sampler's 400 ps, and at ss it slips clk_word by one period, so a delay search on silicon can disturb the word at ss. Three retiming designs of the line did not reach 400 ps (design notes, Clock path). The 1 Gb/s lane samples 200 ps early, because the delay search keeps the centre of a passing run that the line's 782 ps range cuts off at setting 31. The trained setting at tt samples 41 ps late with no errors, one fine step from the setting nearest the centre (design notes, Trained setting late at tt).
+Bold figures miss their limit and are listed in `signoff/pending`. The sampler figures are those of the varactor trim, which the auxiliary-pair trim has since replaced; its runs meet trim_range and the step and resolve rows at every corner and temperature (design notes, Sampler). The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. offset_trimmed at ff is met by 0.97 mV, one trim step, so the offset loop's quantisation (`signoff/pending`, offset_quantisation) is the margin that matters. The CTLE output common mode at ss still sits below what the ss sampler needs at -40 C (design notes, CTLE), and offset_frozen is met there because none of the ten seeds now drawn for the merged CTLE lands where that shows. The delay line keeps its clock phases with every setting held, but a single change across the carry between settings 15 and 16 shortens one phase below the sampler's 400 ps, and at ss it slips clk_word by one period, so a delay search on silicon can disturb the word at ss. Three retiming designs of the line did not reach 400 ps (design notes, Clock path). The 1 Gb/s lane samples 200 ps early, because the delay search keeps the centre of a passing run that the line's 782 ps range cuts off at setting 31. The trained setting at tt samples 41 ps late with no errors, one fine step from the setting nearest the centre (design notes, Trained setting late at tt).
 
 The whole of `.ci/run` took 20.4 minutes on a machine with eight cores of their own: the spec check 17.6 and the faults 1.2 minutes, the rest the tests, the layout and the CTLE configuration. On the same machine commit ec656ce took 29.5 minutes, and on the project's CI 66.6. This machine's speed moved by up to a third between runs (a later run of the same code took 26.6 minutes), so the estimate for the project's CI comes from decks run side by side: about 52 minutes, within the CI's 60-minute limit but not the 30-minute aim, which stays open (`signoff/pending`, ci_time). The transmitter's legs became behavioural sources without breakpoints (23 % off the lane deck at tt, 13 to 16 % off the clock decks), the model bench stops before the clock line when its 2 Gb/s eye is closed (the faults check from 282 to 70 s), and the clock_delay bench measures only the training settings away from each corner's own temperature. The command benches took 121 CPU minutes here, over the plan's 250 once scaled to the project's CI; clock_delay, clock_lane, offset, delay_change and flow are the most over their lines (design notes, CI run time, where the figures that moved are listed with their causes).
 
@@ -130,15 +130,16 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `rx_pad` | kit ESD diodes (diodevdd_2kv, diodevss_2kv) and 97 fF of cparasitic for the bond pad, because the kit's bondpad model is empty | 150 fF per pin at 0.2 V |
 | `rx_term` | two 47 ohm rppd legs, NMOS switches beside the centre tap, centre tap to cap_cmim | 98.7 ohm differential, switch 2.1 ohm |
 | `rx_lp_detect` | CMOS Schmitt trigger on each data pin | trips at 0.76 V rising and 0.66 V falling |
-| `rx_bias` | self-cascode NMOS mirror from the 100 uA bench current, gated by enable and data_bias_en, halved for lp_mode | 50.5 uA per output, tails off within 6 ns |
+| `rx_bias` | self-cascode NMOS mirror from the 100 uA bench current, gated by enable and data_bias_en, halved for lp_mode; a quarter-unit output of like devices for each sampler's trim, gated by data_bias_en alone | 50.5 uA per output, 6.35 uA per trim output, tails off within 6 ns |
 | `rx_input_stage` | resistor-loaded PMOS pair with a differential shunt rppd, n-wells on sources, common-mode keeper whose reference divider is switched off with the stage's enable | output CM 0.25 V, 2.0 mA, data lane idle current 0.07 uA |
 | `rx_ctle` | folded cascode with RC source degeneration (2-bit boost), NMOS cascodes, rppd loads, 5-bit current DAC on each load, calibration transmission gate, drawn in Magic (see Layout) | boost at 1 GHz 8.4 to 8.6 dB at code 0 and 11.5 to 11.9 dB at code 3 (-40 to 125 C), output CM 0.80 V, DAC 5.1 mV a step |
-| `rx_sampler` | StrongARM latch with a 6 um tail and 5 um input pair, output buffers with keeper, 4-bit varactor trim on the integrating nodes | trim about 5 mV a step, resolves 5 mV in about 260 ps |
+| `rx_sampler` | StrongARM latch with a 12 um tail and a 10 um input pair, 10 fF on each integrating node, output buffers with keeper; 4-bit trim by a 2 um auxiliary pair on the integrating nodes, whose gates sit on 37.9 kohm rppd returned to the input common mode sensed through 80 kohm a side, with binary PMOS units steered between the gates and a fixed cascoded NMOS sink on each | trim 5.05 to 5.23 mV a step, resolves 5 mV in 211 ps at the CTLE's 0.80 V with the lane's loads |
 | `rx_demux` | sg13g2_stdcell flops, 2-bit phase counter on clkb, 1:4 capture per sampler and an 8-bit word register | eight lanes at 250 MHz, clk_word at 125 MHz |
 | `rx_cml_limiter` | three PMOS CML stages with rppd loads to vss | 80 mVppd at 1 GHz gives 316 mVppd, 2.0 mA |
 | `rx_cml2cmos` | 100 fF cap_cmim coupling into inverters self-biased by a 26 kohm rppd | rail-to-rail |
 | `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, a 3-bit fine line of switched cap_cmim loads on stages 1 and 2, coarse bit 0 on stages 3 and 4 and coarse bit 1 on stages 5 to 8, the loads retimed by twelve `rx_retime_flop` cells, each shared by a load and the same bit's load on the other side's next stage, clk and clkb drivers | largest fine step 26.7 ps, fine range 174.2 ps, 32 settings over 761 ps with static codes (CI run of 09c162f) |
 | `rx_retime_flop` | static flop clocked by a stage node and its complement from the other side, placed twelve times in `rx_clock_delay` | one leaf, no copies |
+| `rx_trim_steer` | inverter and two PMOS switches that steer one weight of the sampler trim to either gate, placed four times in `rx_sampler` | one leaf, no copies |
 
 The levels above the leaves (`spice/rx_data_lane.spice`, `spice/rx_clock_lane.spice`, `spice/rx_slice.spice`) are hand-written SPICE. They hold the estimated wire loads as kit cparasitic capacitors at 0.2 fF/um of routed metal, so that a drawn leaf keeps its own netlist clean.
 
