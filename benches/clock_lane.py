@@ -99,6 +99,7 @@ def lane_lines(title, environment, levels, stop, code_pins):
               "xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay " + " ".join(code_pins)
               + " lp_mode vdd 0 rx_clock_lane"]
 
+    # the samplers' trims are off (ibias at vdd), since only their clock load matters here
     lines += ["", "* the clocks' own loads: both samplers, the demux and the wiring of the slice",
               f"vsample_p sample_p 0 {SAMPLER_COMMON_MODE + SAMPLER_INPUT / 2:g}",
               f"vsample_n sample_n 0 {SAMPLER_COMMON_MODE - SAMPLER_INPUT / 2:g}",

@@ -17,8 +17,8 @@ DATA_LANE = ROOT / "spice" / "rx_data_lane.spice"
 WAKE_DECK = ROOT / "benches" / "wake.sp"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BIAS_CURRENT = 100e-6
-# what rx_bias sinks from each sampler for its trim, a twentieth of the bench current
-TRIM_CURRENT = 5e-6
+# what rx_bias sinks from each sampler for its trim, a quarter of its 25 uA unit
+TRIM_CURRENT = 6.25e-6
 
 # the data lane's cells, with the ports the lane bench checks
 LANE_CELLS = {name: PORTS[name] for name in ("rx_pad", "rx_term", "rx_lp_detect", "rx_bias", "rx_input_stage", "rx_ctle",

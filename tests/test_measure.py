@@ -241,8 +241,8 @@ def test_behavioural_lane_is_error_free(tmp_path):
     comparison, eye, energy, sent, table = lane.simulate(setup)
     assert comparison.errors == 0
     assert comparison.bits == EXPECTED_BITS
-    # the stand-ins draw 13.55 mA in all from 1.2 V, with the bench bias
-    assert energy == pytest.approx(13.55e-3 * 1.2 / 2e9, rel=0.01)
+    # the stand-ins draw 13.56 mA in all from 1.2 V, with the bench bias and the trims
+    assert energy == pytest.approx(13.56e-3 * 1.2 / 2e9, rel=0.01)
     assert eye.height > 0.05
 
 

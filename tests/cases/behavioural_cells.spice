@@ -45,8 +45,8 @@ bctle ib_ctle vss i=50u*logic(v(enable,vss))*logic(v(data_bias_en,vss))*(1-0.5*l
 bclock ib_in_clk vss i=50u*logic(v(enable,vss))
 blimiter ib_limiter vss i=50u*logic(v(enable,vss))
 bdelay ib_delay vss i=50u*logic(v(enable,vss))
-btrim_even ib_trim_even vss i=5u*logic(v(enable,vss))*logic(v(data_bias_en,vss))
-btrim_odd ib_trim_odd vss i=5u*logic(v(enable,vss))*logic(v(data_bias_en,vss))
+btrim_even ib_trim_even vss i=6.25u*logic(v(enable,vss))*logic(v(data_bias_en,vss))
+btrim_odd ib_trim_odd vss i=6.25u*logic(v(enable,vss))*logic(v(data_bias_en,vss))
 .ends
 
 .subckt rx_input_stage inp inn outp outn ibias en vdd vss
