@@ -231,6 +231,9 @@ Cost of the loop in every deck
 
    The op and ctle_ac figures are the median of three runs of each deck. The larger decks (model, offset, clock_delay, lanes) have not been timed with the loop.
 
+Common mode at the crossed corners (open)
+   The reference is built so that the supply, the rppd corner and the NMOS threshold cancel across the locked corners, where the supply and the passives move with the devices. At the crossed corners of ``make crossed`` (2026-12-22, merged netlist of the drawn loop) the output sits at 0.817 V at ss_cold, 0.804 V at ss_bcs, 0.845 V at ff_wcs and 0.801 V at ff_wcs_hot, and leaves the band at ff_hot (ff devices with bcs passives at 1.14 V and 125 C, 0.776 V) and ss_bcs_cold (ss devices with bcs passives at 1.14 V and -40 C, 0.794 V). The sampler bench at those two corners, driven at that common mode with the lane's loads, resolves in 176 and 347 ps with trim steps of 4.58 to 4.77 and 4.39 to 4.58 mV, so the slice still works there. The IP holds no voltage reference of its own, only the bench current, and a reference that does not lean on the supply was not designed for the loop, so the two crossings stay listed in ``signoff/pending`` (crossed_ctle_cm).
+
 CTLE layout
 -----------
 

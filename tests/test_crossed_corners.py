@@ -153,3 +153,17 @@ def test_run_one_keeps_its_own_cpu_and_exit(tmp_path, monkeypatch):
     assert record["returncode"] == 3
     assert 0.25 <= record["cpu_seconds"] <= 1.0
     assert "r_diff_ohm=99.0" in (tmp_path / "build" / "crossed" / "term" / "cold" / "signoff.out").read_text()
+
+
+def test_runs_at_points_keep_each_point(tmp_path):
+    folder = tmp_path / "wake" / "cold"
+    folder.mkdir(parents=True)
+    (folder / "run.json").write_text(json.dumps({"returncode": 1, "cpu_seconds": 3.0, "date": "2026-01-01 00:00 UTC"}))
+    (folder / "signoff.out").write_text(
+        "wake cold offset_code=0: settle_ns=106, final_cm_v=0.81\n"
+        "wake cold offset_code=31: settle_ns=131, final_cm_v=0.80\n"
+        "row wake_settle, missed on the schematic: 131 ns (at most 128) at cold offset_code=31; 2 values from 106 to 131\n")
+    run = crossed_corners.read_run(folder)
+    assert run["figures"]["settle_ns (offset_code=0)"] == "106"
+    assert run["figures"]["settle_ns (offset_code=31)"] == "131"
+    assert run["verdicts"] == {"wake_settle": "missed"}

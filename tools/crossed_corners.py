@@ -25,7 +25,8 @@ LEFT_OUT = {
     ("demux", "ss_bcs_cold"): "as ss_cold",
     ("demux", "ff_wcs_hot"): "as ff_hot",
 }
-FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
+# a run at an `at` point names it after the corner, as "wake ss_cold offset_code=0: ..."
+FIGURES = re.compile(r"^(\w+) (\w+)((?: \w+=[-+\w.]+)*): (.*)$")
 PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+|nan|inf)\s*$")
 ROW = re.compile(r"^row (\w+), (\w[\w ]*?)(?: on the \w+)?: ")
 
@@ -90,8 +91,11 @@ def read_run(folder):
     for line in (folder / "signoff.out").read_text().splitlines():
         match = FIGURES.match(line)
         if match and match.group(2) == folder.name:
-            for item in match.group(3).split(","):
+            point = match.group(3).strip()
+            for item in match.group(4).split(","):
                 name, _, value = item.strip().partition("=")
+                if point:
+                    name = f"{name} ({point})"
                 figures[name] = value.split(" and ")[0]
         match = ROW.match(line)
         if match:
@@ -165,7 +169,7 @@ def write_document(config, benches, saved=ROOT / RUNS, document=ROOT / DOCUMENT)
         if not figures:
             figures = ["(none)"]
         for figure in figures:
-            key = f"{bench}.{figure}"
+            key = f"{bench}.{figure.split(' (')[0]}"
             row = rows.get(key)
             entries = []
             for name in names:
@@ -180,10 +184,10 @@ def write_document(config, benches, saved=ROOT / RUNS, document=ROOT / DOCUMENT)
                 verdict = run["verdicts"].get(row["name"]) if row else None
                 if row and verdict is None:
                     entries.append(f"**{value} unjudged**")
-                    failures.append(f"{key} at {name} has no verdict")
+                    failures.append(f"{bench}.{figure} at {name} has no verdict")
                 elif row and verdict != "met" and not row.get("stretch"):
                     entries.append(f"**{value} {verdict.upper()}**")
-                    failures.append(f"{key} at {name}: {value} against {limit_text(row)}")
+                    failures.append(f"{bench}.{figure} at {name}: {value} against {limit_text(row)}")
                 else:
                     entries.append(value)
             lines.append([bench, figure] + entries + [limit_text(row) if row else ""])
