@@ -465,7 +465,7 @@ Trim weak at ss and -40 C (varactor trim, replaced)
 Auxiliary-pair trim
    The trim is an auxiliary pair on the integrating nodes, two of the main pair's 1 um fingers against its ten (gm ratio 0.2), sharing the clocked tail. A tail of its own would need a second clocked device and would not see the main pair's source voltage, while a shared tail gives both pairs the same source and, with equal gate common modes, the same current density, so that their gm ratio is the ratio of their widths. Each auxiliary gate sits on a 37.9 kohm rppd (R5, R6) returned to a node that senses the sampler's own input common mode through 80 kohm of rppd from each input (R1 to R4, two pieces a side). Four PMOS units of 0.31 uA, weighted 1, 2, 4 and 8 and mirrored 1:20 from the 6.25 uA that rx_bias sinks from the sampler, are each steered to one gate or the other by their trim bit (``rx_trim_steer``), and each gate has a fixed NMOS sink of half the full scale behind a cascode. The gates therefore move by plus and minus (c - 7.5) I R about the input common mode while their mean stays on it, and a code moves the threshold by 2 I R (24 mV at the gates) times the pairs' gm ratio, 5.05 to 5.23 mV at tt. A high bit steers its units to auxp, which lowers the threshold, so the code keeps the sign and the mid code of the varactor trim. The step is a width ratio times a current from the bench times an rppd, so it follows rppd (-11 to +12 % over the corners, +1.7 % at 125 C and -1.1 % at -40 C against 25 C) and, by a few percent, the input common mode. It was centred between ff at -40 C, where rppd is lowest, and ss at 125 C.
 
-   The tail grew from 6 to 12 um and the main pair from 5 um in two fingers to 10 um in ten, and each integrating node carries 10 fF of cap_cmim (C1, C2), for the reasons below. The sampler's input capacitance rose from 4.7 fF in precharge and 8.5 fF in evaluation to 12.6 to 13.5 fF and 19.2 to 21.9 fF (sampler bench), and with both samplers on the CTLE the boost at code 3 fell by 0.2 dB (11.40 dB at -40 C and 10.64 dB at 125 C at ss, against 11.60 and 10.85 dB on the varactor sampler) and the DC gain at tt by 0.08 dB (``ctle_ac`` at tt and ss on both trees, 2026-12-22). The sense resistors' own capacitance, about 3.8 fF at each input from the nearer piece, is part of the kit's rppd model and so of every deck that holds the sampler, the lane's among them, and with both samplers their 160 kohm a sampler across the CTLE outputs takes 0.9 % off its DC gain. The idle current of the data lane stayed at 0.065 uA at tt (``bias``, tt, 2026-12-22).
+   The tail grew from 6 to 12 um and the main pair from 5 um in two fingers to 10 um in ten, and each integrating node carries 10 fF of cap_cmim (C1, C2), for the reasons below. The sampler's input capacitance rose from 4.7 fF in precharge and 8.5 fF in evaluation to 12.6 to 13.5 fF and 19.2 to 21.9 fF (sampler bench), and with both samplers on the CTLE the boost at code 3 fell by 0.2 dB (11.40 dB at -40 C and 10.64 dB at 125 C at ss, against 11.60 and 10.85 dB on the varactor sampler) and the DC gain at tt by 0.08 dB (``ctle_ac`` at tt and ss on both trees, 2026-12-22). The sense resistors' own capacitance, about 3.8 fF at each input from the nearer piece, is part of the kit's rppd model and so of every deck that holds the sampler, the lane's among them, and with both samplers their 160 kohm a sampler across the CTLE outputs takes 0.9 % off its DC gain. The idle current of the data lane is 0.065 uA at tt, 1.50 uA at ss and 0.034 uA at ff, and each trim output of rx_bias gives 6.27 to 6.42 uA (``bias``, 2026-12-22). The wake bench at tt still settles in 106 ns with either held offset code (2026-12-22).
 
    .. list-table:: Sampler bench on the present CTLE (``signoff sim`` of the sampler bench at each corner and temperature, 2026-12-22)
       :header-rows: 1
