@@ -582,7 +582,7 @@ Auxiliary-pair trim
         - 144.2
         - 20.3
 
-   Every step of every run lies within 4.578 and 5.891 mV. The least headroom at ss and 1.14 V is 22 mV, on the weight-8 PMOS unit at 125 C and 0.85 V, where its source-drain voltage is 0.19 V against a saturation voltage of 0.16 V (DC runs of the sampler netlist at ss, codes 0 and 15, -40, 25 and 125 C, 0.80 and 0.85 V, 2026-12-22). On the offset bench (``signoff sim``, 2026-12-22) the trim reach is 37.16 mV at tt, 40.72 mV at ss and 32.63 mV at ff (nominal run only at ff), offset_trimmed is 6.094 mV at tt (sample 10) and at ss (sample 8), and offset_frozen is 7.969 mV at tt (sample 3) and 9.844 mV at ss (sample 4), with no cal_fail. The lane and the offset bench at ff with samples were not run.
+   Every step of every run lies within 4.578 and 5.891 mV. The least headroom at ss and 1.14 V is 22 mV, on the weight-8 PMOS unit at 125 C and 0.85 V, where its source-drain voltage is 0.19 V against a saturation voltage of 0.16 V (DC runs of the sampler netlist at ss, codes 0 and 15, -40, 25 and 125 C, 0.80 and 0.85 V, 2026-12-22). On the offset bench (``signoff sim``, 2026-12-22) the trim reach is 37.16 mV at tt, 40.72 mV at ss and 32.63 mV at ff (nominal run only at ff), offset_trimmed is 6.094 mV at tt (sample 10) and at ss (sample 8), and offset_frozen is 7.969 mV at tt (sample 3) and 9.844 mV at ss (sample 4), with no cal_fail. The lane at tt trained CTLE code 15 and both trims to 8 and received 275 bits with no error, a 176.65 mVppd CTLE eye (180.8 mVppd in the CI run of 09c162f) and 7.598 pJ/bit (``signoff sim``, 2026-12-22). The lane at ss and ff and the offset bench at ff with samples were not run.
 
 Source and sink currents apart
    The gates' common mode moves from the input's by the trim's net current times half the gate resistor plus half the sense resistor, and the step moves by 0.6 % per mV of that gap (ss, -40 C, 0.80 V, an ideal DAC current, 5.574 mV against 5.908 mV with the gates 10 mV high, 2026-12-22), more than the 0.4 % of the plan. With both polarities steered and every mirror a plain long device, the NMOS sinks carried 5 to 11 % more than the PMOS units, because output conductance falls little with length in sg13_lv, and the gap reached -15 to -32 mV at ss. Self-cascoded mirrors gave -7 to -17 mV, and a replica leg whose drain a follower sets gave -2 to +2 mV except -8.7 mV at 125 C and 0.85 V, where the PMOS units left saturation. A servo amplifier on the gates' midpoint with a correction current left 30 to 50 mV, because the trim network has only the devices' output conductance as its common-mode load, and the loop gain to make up for it has no phase margin without a picofarad of compensation. The trim now steers only the PMOS units and gives each gate a fixed NMOS sink behind a cascode, whose bias is a stacked diode under a PMOS copy, so that the copy's drain sits near the gates' level and every sink half sits at the diode's drain voltage. The sinks are 11/6 of the copy, 2.2 % under half the full scale, for the current that the PMOS units lose to their lower drain voltage. The gap is then -3.1 to +3.2 mV at 0.80 and 0.85 V and -6.1 to +7.3 mV from 0.70 to 0.88 V over every corner and temperature (DC runs, 2026-12-22).
