@@ -317,8 +317,8 @@ def calibration_model(corner, ctle_step, ctle_flips, trim_flips=None, ctle_code=
     """SliceParameters whose sampler decisions with cal_en high flip exactly where the transistors did.
 
     ctle_step is the burst-state CTLE step in mV. The trim step of each sampler follows from its two
-    flips where they fix it, and is otherwise the CTLE step. Returns the parameters and the number of
-    samplers whose flips no positive trim step reconciles.
+    flips where they fix it. Where they do not, the step is the CTLE step and only the CTLE flip is
+    kept. Returns the parameters and the number of samplers whose flips no positive trim step reconciles.
     """
     if ctle_step <= 0:
         raise OffsetError(f"CTLE step {ctle_step} mV is not positive, so the DAC or its sign is wrong")
@@ -330,8 +330,13 @@ def calibration_model(corner, ctle_step, ctle_flips, trim_flips=None, ctle_code=
             continue
         ratio = trim_step_ratio(ctle_flips[index], trim_flips[index], ctle_code)
         if ratio is None:
-            ratio = 1.0
+            # The two flips disagree by a code at the threshold, so no step honours both. The CTLE flip
+            # is kept, because the logic's CTLE choice must not move between the two models, and the
+            # trim step is taken as the CTLE step; the burst-state residual shows what this costs.
             unreconciled += 1
+            steps.append(ctle_step)
+            offsets.append(sampler_offset(ctle_step, ctle_step, ctle_flip=ctle_flips[index]))
+            continue
         step = ctle_step * ratio
         steps.append(step)
         offsets.append(sampler_offset(ctle_step, step, trim_flip=trim_flips[index], ctle_code=ctle_code))

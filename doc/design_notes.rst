@@ -807,6 +807,9 @@ Late sampler outputs at ss and -40 C
 Block benches
 -------------
 
+Offset bench stopped on flips that disagree
+   In the CI run of 8f7ab39 (2026-12-22) the offset bench stopped at ss on mismatch sample 3: the logic chose CTLE code 18 at 125 C on the full model but 17 on the CTLE flips alone. Both samplers flipped at CTLE code 17 with their trims at mid code, but at CTLE code 17 the odd sampler needed trim code 9, one above mid, so its two flips disagree by a code at the threshold and no positive trim step honours both. The model then took the CTLE step as the trim step and placed the threshold from the trim flip, which moved that sampler's CTLE flip by a code and the logic's choice with it. Measuring the trim flips again at the new code did not settle it, because at code 18 the flips agree and the choice returns to 17. The model now keeps the CTLE flip of such a sampler, so the logic's CTLE choice is the same on both models, and the burst-state residual measures what the trim code costs: the same sample then gave offset_trimmed 6.094 mV and offset_frozen 5.156 mV with one unreconciled sampler (offset bench of that sample alone, the CI run's header and netlist, 2026-12-22, 48 CPU s).
+
 Sampler latches at balance in the idle-current bench
    An operating point with the sampler clocks low leaves the output latch of each sampler at its balance point, where it draws 8 uA, so the first idle figure read 31 uA at ff. The bias bench takes the idle current from a 20 ns transient that starts from resolved latches.
 

@@ -251,3 +251,17 @@ def test_a_repeated_case_is_measured_once(tmp_path):
     assert figures["trimmed_even_mv"] == figures["frozen_m40_even_mv"]
     log = (tmp_path / "run" / "residual.log").read_text()
     assert log.count("_even_source_mv =") == 2
+
+
+@pytest.mark.parametrize("ctle_flips, trim_flips", [((17, 17), (7, 9)), ((17, 17), (9, 7))])
+def test_flips_that_disagree_keep_the_ctle_flip(ctle_flips, trim_flips):
+    # ss sample 3 at 125 C: one sampler decides 1 at CTLE 17 with trim 8 in the CTLE search but needs
+    # trim 9 at CTLE 17 in the trim search, so no positive trim step honours both flips
+    code = 17
+    parameters, unreconciled = offset.calibration_model("ss", 5.456, ctle_flips, trim_flips, code)
+    assert unreconciled == 1
+    for sampler in range(2):
+        assert decides_one(parameters, sampler, ctle_flips[sampler], 8)
+        assert not decides_one(parameters, sampler, ctle_flips[sampler] - 1, 8)
+    odd_one_out = trim_flips.index(9)
+    assert parameters.trim_step_mv[odd_one_out] == pytest.approx(5.456)

@@ -10,7 +10,7 @@ The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both sam
                       +--[rx_lp_detect]--> lp_dp, lp_dn ---------------------------^----^---------------------------------->|
  cp/cn --[rx_pad x2]--[rx_term]--[rx_input_stage]--[rx_cml_limiter]--[rx_cml2cmos]--[rx_clock_delay]--> clk, clkb           |
                                                                   coarse delay_coarse[1:0], fine delay[2:0] <---- codes ----+
- ibias 100 uA --[rx_bias]--> tails of every stage, gated by enable and data_bias_en, halved in lp_mode
+ ibias 100 uA --[rx_bias]--> tails of every stage, gated by enable and data_bias_en, halved in lp_mode; each sampler's trim current, not halved
 ```
 
 ## Results
@@ -133,7 +133,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `rx_lp_detect` | CMOS Schmitt trigger on each data pin | trips at 0.76 V rising and 0.66 V falling |
 | `rx_bias` | self-cascode NMOS mirror from the 100 uA bench current, gated by enable and data_bias_en, halved for lp_mode; a quarter-unit output of like devices for each sampler's trim, gated by data_bias_en alone | 50.5 uA per output, 6.35 uA per trim output, tails off within 6 ns |
 | `rx_input_stage` | resistor-loaded PMOS pair with a differential shunt rppd, n-wells on sources, common-mode keeper whose reference divider is switched off with the stage's enable | output CM 0.25 V, 2.0 mA, data lane idle current 0.07 uA |
-| `rx_ctle` | folded cascode with RC source degeneration (2-bit boost), NMOS cascodes, rppd loads, 5-bit current DAC on each load, calibration transmission gate, drawn in Magic (see Layout) | boost at 1 GHz 8.4 to 8.6 dB at code 0 and 11.5 to 11.9 dB at code 3 (-40 to 125 C), output CM 0.80 V, DAC 5.1 mV a step |
+| `rx_ctle` | folded cascode with RC source degeneration (2-bit boost), NMOS cascodes, rppd loads, 5-bit current DAC on each load, calibration transmission gate, and a common-mode loop: half of each fold sink on a gate net that an OTA sets so that a replica leg sits at a reference made from the supply, the bench current and an NMOS diode, tied to the tail bias by a self-timed hold for the first 46 to 53 ns of a wake; drawn in Magic (see Layout) | boost at 1 GHz at code 3 10.5 to 11.2 dB at ss (-40 and 125 C), output CM 0.817 to 0.831 V at every corner and temperature, DAC 5.1 mV a step |
 | `rx_sampler` | StrongARM latch with a 12 um tail and a 10 um input pair, 10 fF on each integrating node, output buffers with keeper; 4-bit trim by a 2 um auxiliary pair on the integrating nodes, whose gates sit on 37.9 kohm rppd returned to the input common mode sensed through 80 kohm a side, with binary PMOS units steered between the gates and a fixed cascoded NMOS sink on each | trim 5.05 to 5.23 mV a step, resolves 5 mV in 211 ps at the CTLE's 0.80 V with the lane's loads |
 | `rx_demux` | sg13g2_stdcell flops, 2-bit phase counter on clkb, 1:4 capture per sampler and an 8-bit word register | eight lanes at 250 MHz, clk_word at 125 MHz |
 | `rx_cml_limiter` | three PMOS CML stages with rppd loads to vss | 80 mVppd at 1 GHz gives 316 mVppd, 2.0 mA |
