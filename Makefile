@@ -35,7 +35,7 @@ test: venv netlist rtl rtl-check
 
 lane: venv netlist merged
 	@echo "lane at tt: block runs, the clock line, training of rx_logic on the model in Icarus, then the"
-	@echo "transistor lane with the trained codes; about 7 CPU minutes on one core, each stage shown as it starts"
+	@echo "transistor lane with the trained codes; about 9 CPU minutes on one core, each stage shown as it starts"
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH bash tools/run_lane.sh $(CONFIG) tt
 
 lane-cold: venv netlist merged

@@ -203,11 +203,11 @@ def simulate(setup):
     return (*analyse(setup, sent, table), sent, table)
 
 
-# CPU seconds of each stage of the lane at tt, printed by make lane as each stage starts: the lane bench
-# through signoff sim on an otherwise idle 8-core machine, with the transmitter as behavioural sources
-# (2026-12-21). A machine whose cores share their hardware took about twice as long under a full load.
-# At ss and -40 C they took 20, 113, 2 and 370 CPU s, with one or two other jobs on the machine (2026-12-22).
-STAGE_CPU_S = {"blocks": 20, "clock_line": 95, "training": 2, "lane": 310}
+# CPU seconds of each stage of the lane at tt, printed by make lane as each stage starts: the lane at tt
+# in the CI run of 53474dc on an 8-core machine (35, 109, 1 and 378 CPU s, 2026-12-22). A machine whose
+# cores share their hardware took about twice as long under a full load. At ss and -40 C the same run
+# took 28, 104, 1 and 347 CPU s.
+STAGE_CPU_S = {"blocks": 35, "clock_line": 110, "training": 1, "lane": 380}
 STAGE_NAMES = {"blocks": "block runs", "clock_line": "clock line at static settings", "training":
                "model and training of rx_logic in Icarus", "lane": "transistor lane with the trained codes"}
 

@@ -686,7 +686,7 @@ Auxiliary-pair trim
         - 143.5
         - 1.85
 
-   The common-mode loop planned for the CTLE will hold its output within 0.80 to 0.85 V. The sampler bench was run at those levels by setting SIGNOFF_INPUT_CM on the same headers and netlists (plain runs of ``benches/sampler.py``, 2026-12-22). The headroom is the least drain-source voltage over saturation voltage of the trim's sources, sinks and cascodes at codes 0 and 15 (``dac_margin_mv``).
+   The CTLE's common-mode loop, built since, holds its output within 0.80 to 0.85 V. Before it was merged, the sampler bench was run at those levels by setting SIGNOFF_INPUT_CM on the same headers and netlists (plain runs of ``benches/sampler.py``, 2026-12-22). The headroom is the least drain-source voltage over saturation voltage of the trim's sources, sinks and cascodes at codes 0 and 15 (``dac_margin_mv``).
 
    .. list-table:: Sampler bench at a forced input common mode (2026-12-22)
       :header-rows: 1
@@ -728,6 +728,12 @@ Auxiliary-pair trim
         - 20.3
 
    Every step of every run lies within 4.578 and 5.891 mV. The least headroom at ss and 1.14 V is 22 mV, on the weight-8 PMOS unit at 125 C and 0.85 V, where its source-drain voltage is 0.19 V against a saturation voltage of 0.16 V (DC runs of the sampler netlist at ss, codes 0 and 15, -40, 25 and 125 C, 0.80 and 0.85 V, 2026-12-22). On the offset bench (``signoff sim``, 2026-12-22) the trim reach is 37.16 mV at tt, 40.72 mV at ss and 32.63 mV at ff (nominal run only at ff), offset_trimmed is 6.094 mV at tt (sample 10) and at ss (sample 8), and offset_frozen is 7.969 mV at tt (sample 3) and 9.844 mV at ss (sample 4), with no cal_fail. The lane at tt trained CTLE code 15 and both trims to 8 and received 275 bits with no error, a 176.65 mVppd CTLE eye (180.8 mVppd in the CI run of 09c162f) and 7.598 pJ/bit (``signoff sim``, 2026-12-22). The lane at ss and ff and the offset bench at ff with samples were not run.
+
+With the common-mode loop
+   In the CI run of 8f7ab39, the first with both the loop and the auxiliary-pair trim (2026-12-22), the sampler bench took the CTLE's common mode of 0.817 to 0.830 V and gave smallest steps of 5.05 mV at tt (-40, 25 and 125 C), 5.42 to 5.52 mV at ss and 4.58 to 4.67 mV at ff, largest steps of 4.67 to 5.61 mV, and resolve times of 208 ps (tt), 302 ps (ss), 147 ps (ff), 219 ps (tt, -40 C) and 350 ps (ss, -40 C). The offset bench gave trim_range 37.20, 38.85 and 34.53 mV at tt, ss and ff, and over ten samples offset_trimmed 7.03 mV at tt and 7.97 mV at ff, and offset_frozen 8.91 and 7.97 mV. At ss it stopped on sample 3 (Block benches, Offset bench stopped on flips that disagree).
+
+offset_trimmed margin at ff
+   offset_trimmed at ff is 7.97 mV against 8, so it keeps 0.03 mV of margin, not 1 mV. The residual is the trim quantisation plus the input stage's offset, which calibration does not see. The loop ends on either code next to the flip, so the quantisation is up to one step, 4.58 to 4.77 mV at ff, and the input stage adds up to three sigma of 1.08 mV. That is 7.8 mV at the worst, and the lower end of the step band is 4.2 mV, set by the 30 mV reach over seven steps, so no step within the band leaves 1 mV of margin while the loop ends on either side of the flip. A loop that settles on the code nearer the threshold, for example by counting the decisions at the two codes beside the flip, would halve the quantisation and is the mend (``signoff/pending``, offset_quantisation).
 
 Source and sink currents apart
    The gates' common mode moves from the input's by the trim's net current times half the gate resistor plus half the sense resistor, and the step moves by 0.6 % per mV of that gap (ss, -40 C, 0.80 V, an ideal DAC current, 5.574 mV against 5.908 mV with the gates 10 mV high, 2026-12-22), more than the 0.4 % of the plan. With both polarities steered and every mirror a plain long device, the NMOS sinks carried 5 to 11 % more than the PMOS units, because output conductance falls little with length in sg13_lv, and the gap reached -15 to -32 mV at ss. Self-cascoded mirrors gave -7 to -17 mV, and a replica leg whose drain a follower sets gave -2 to +2 mV except -8.7 mV at 125 C and 0.85 V, where the PMOS units left saturation. A servo amplifier on the gates' midpoint with a correction current left 30 to 50 mV, because the trim network has only the devices' output conductance as its common-mode load, and the loop gain to make up for it has no phase margin without a picofarad of compensation. The trim now steers only the PMOS units and gives each gate a fixed NMOS sink behind a cascode, whose bias is a stacked diode under a PMOS copy, so that the copy's drain sits near the gates' level and every sink half sits at the diode's drain voltage. The sinks are 11/6 of the copy, 2.2 % under half the full scale, for the current that the PMOS units lose to their lower drain voltage. The gap is then -3.1 to +3.2 mV at 0.80 and 0.85 V and -6.1 to +7.3 mV from 0.70 to 0.88 V over every corner and temperature (DC runs, 2026-12-22).
@@ -1099,6 +1105,9 @@ CI time and CPU of these changes
    Estimated from the side-by-side runs instead, the changes take about 13 % off the spec check's work (the lanes about 20 %, clock_delay about 22 % with its four saved cell runs, clock_lane 13 %, delay_change 14 %, the model's clock line about 15 %, the rest unchanged, weighted by their shares of the run of ec656ce), and the faults check falls from 282 to about 75 s. On the project's CI, where ec656ce took 3997 s, that gives about 52 minutes: set-up about 5, the spec check about 44 and the faults about 3. This too is an estimate until the project's CI has run the change.
 
    Against the plan's budget of 250 CPU minutes, set from runs on the earlier machine, the command benches took 121 CPU minutes in the run of 09c162f and 161 in that of 7e65e40, about 272 and 363 at the factor of 2.26. From the run of 09c162f the benches over their lines of the budget are clock_delay (about 47 CPU minutes against 35), clock_lane (35 against 25), offset (35 against 30), delay_change (34 against 25), flow (22 against 19), the three lanes (45.1 against 45) and the model (18.2 against 18), and lane_lp with lane_fast (34 against 35) is within its line; from the run of 7e65e40 every line is over.
+
+CPU of the common-mode loop, the auxiliary-pair trim and the cold lane
+   The CI run of 53474dc (clean clone, empty HOME, eight cores of their own, 2026-12-22) took 1675 s where that of 66ddaf4 took 1438 s on the same machine: the spec check 1465 s against 1246 s, and the faults 82 s against 73 s. The command benches took 9882 CPU s against 8533. The lanes took 2026 CPU s in four runs against 1484 in three, because the lane at ss and -40 C (482 CPU s) is new and every lane deck holds more CTLE and sampler devices (the lane at tt 525 CPU s). The offset bench took 1651 CPU s against 1158 (+43 %), the sampler's added nodes and the CTLE's loop, as the bench of tt run side by side had shown (366 against 320 s). clock_delay took 1524 against 1319 (+16 %), the model 620 against 538 (+15 %), clock_lane 1165 against 1097 (+6 %), and delay_change, which holds neither block, 1047 against 1090. The sampler bench ran nine times for 909 s of wall time against five for 573 s, so each run costs less than the varactor sampler's did (at most 112 s against 134 s). An earlier CI run of 8f7ab39 on the same design was started beside the crossed-corner wake runs for its first minutes and took 1934 s. It stopped on the offset bench at ss sample 3 (Block benches, Offset bench stopped on flips that disagree) and gave every other figure of 53474dc exactly.
 
 Figures moved since the CI run of 2e20a7a
    Every row figure that differs between the CI run of 2e20a7a and that of 09c162f, at the corners where it differs, with the CI run of ec656ce between them (all three ``.ci/run``; ec656ce and 09c162f on clean clones on this machine, 2026-12-21), and the lanes' printed figures. The causes:

@@ -182,12 +182,12 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - At ss the CTLE output common mode sits at 0.708 V at -40 C and 0.698 V at 125 C, because the load current is the bench-derived sink current less the tail current while the rppd loads and the supply follow the corner. Below 0.80 V the ss sampler at -40 C resolves only after its capture edge, and offset_frozen reads 29.5 mV.
      - serious
      - Half of each fold sink on a gate net set by a small OTA, so that a replica leg under ten times the load rppd sits at 0.82 V. The new gate net is tied to the tail bias in idle.
-     - ``op`` at tt and at both temperature ends of ss and ff (rows ``ctle_cm`` and ``ctle_cm_ends``, 0.80 to 0.85 V; 0.817 to 0.830 V on the extracted CTLE), ``ctle_ac`` at ss (row ``ctle_boost``), ``wake`` at every corner (row ``wake_settle``), and the CTLE layout's DRC, LVS and balance (``signoff/ctle.toml``, ``make balance``). Built. The ``offset`` bench has not been rerun with the loop.
+     - ``op`` at tt and at both temperature ends of ss and ff (rows ``ctle_cm`` and ``ctle_cm_ends``, 0.80 to 0.85 V; 0.817 to 0.830 V on the extracted CTLE), ``ctle_ac`` at ss (row ``ctle_boost``), ``wake`` at every corner (row ``wake_settle``), and the CTLE layout's DRC, LVS and balance (``signoff/ctle.toml``, ``make balance``). Built. The ``offset`` bench at every corner and the lane at ss and -40 C (rows ``prbs_ss_cold``, ``prbs_ss_cold_bits``) ran with the loop in the CI run of 8f7ab39, and ``make crossed`` holds the loop at six crossed corners, where it leaves the band at two (``signoff/pending``, ``crossed_ctle_cm``).
    * - 29
      - The varactor trim step runs from 3.47 mV (ss, -40 C) to 7.47 mV (ff, 125 C), while the reach over seven steps and the residual limit with a loop that ends on either code next to the flip leave a band of about 4.2 to 6.0 mV.
      - serious
      - An auxiliary input pair on the integrating nodes, driven by a 4-bit current DAC from the bench current into rppd, so that the step is a ratio of like devices times a current times a resistor. The varactors and their inverters go.
-     - ``sampler`` bench at every corner at -40, 25 and 125 C (rows ``sampler_step``, ``sampler_step_cold``, ``sampler_step_hot``, ``sampler_step_room`` and the largest-step rows ``sampler_step_max``, ``sampler_step_max_cold``, ``sampler_step_max_hot``, ``sampler_step_max_room``), and ``offset`` at tt and ss with ten samples and at ff on nominal devices (rows ``trim_range``, ``offset_trimmed``, ``offset_frozen``). Built. In the runs of 2026-12-22 every step lies within 4.578 and 5.891 mV, and the reach is 32.63 mV at ff (design notes, Sampler). The offset bench at ff with samples was not run.
+     - ``sampler`` bench at every corner at -40, 25 and 125 C (rows ``sampler_step``, ``sampler_step_cold``, ``sampler_step_hot``, ``sampler_step_room`` and the largest-step rows ``sampler_step_max``, ``sampler_step_max_cold``, ``sampler_step_max_hot``, ``sampler_step_max_room``), and ``offset`` at tt and ss with ten samples and at ff on nominal devices (rows ``trim_range``, ``offset_trimmed``, ``offset_frozen``). Built. In the runs of 2026-12-22 every step lies within 4.578 and 5.891 mV, and the reach is 32.63 mV at ff (design notes, Sampler). The CI run of 8f7ab39 ran the offset bench with ten samples at every corner on the CTLE's loop and gave trim_range 34.53 mV at least and offset_trimmed 7.97 mV at ff, 0.03 mV inside its limit (``signoff/pending``, ``offset_quantisation``).
    * - 30
      - A delay step that removes n load units can shorten a clock phase by up to n unit delays. The carry from 15 to 16 removes seven units and coarse bit 0 removes eight, so phases fall to 194 and 203 ps at ss and clk_word slips.
      - serious
@@ -202,7 +202,7 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - The sampler bench holds its input at 0.80 V common mode at every corner and loads its outputs with the capture flops only, while the CTLE gives 0.70 V at ss and the lane adds 10 fF of wire on each output, so the 389 ps resolve time at ss and -40 C is the bench's and not the lane's.
      - serious
      - The sampler bench takes its common mode from the corner's CTLE and the lane's wire loads.
-     - ``sampler`` bench at every corner and at -40 C (rows ``sampler_resolve``, ``sampler_resolve_cold``), which takes its common mode and trim current from the front end's operating point and carries the lane's wire on its inputs and outputs. Built. The sampler resolves 5 mV in 386.2 ps at ss and -40 C on the present CTLE's 0.708 V, and in 350 to 352 ps at 0.80 and 0.85 V (runs of 2026-12-22, design notes, Sampler).
+     - ``sampler`` bench at every corner and at -40 C (rows ``sampler_resolve``, ``sampler_resolve_cold``), which takes its common mode and trim current from the front end's operating point and carries the lane's wire on its inputs and outputs. Built. The sampler resolved 5 mV in 386.2 ps at ss and -40 C on the CTLE's 0.708 V before the common-mode loop, and in 350 ps at the loop's 0.817 V in the CI run of 8f7ab39 (design notes, Sampler).
    * - 33
      - The clock_delay bench's channel run averaged the CTLE crossings from a fixed 4.3 ns flight to a fixed stop, which fits only the nominal channel. On a longer channel the phase table moved by about 260 ps and a lane trained on it sampled over 200 ps from the eye centre.
      - serious
@@ -305,7 +305,7 @@ Found while building
      - The CTLE output common mode follows the corner (0.70 V at ss), and at ss and -40 C the sampler then resolves 5 mV only after the clkb edge that starts its capture, while the offset bench reads the latch before regeneration there.
      - serious
      - The common-mode loop of findings 28, 37 and 42 holds the output at 0.817 to 0.831 V. Fold sinks of 17 fingers, tried first, met offset_frozen but left offset_trimmed at 8.9 mV at ff.
-     - ``op`` (rows ``ctle_cm`` and ``ctle_cm_ends``). Built. The ``offset`` bench has not been rerun with the loop, and a sampler bench at each corner's CTLE common mode and a lane at ss and -40 C do not exist.
+     - ``op`` (rows ``ctle_cm`` and ``ctle_cm_ends``), the ``sampler`` bench at each corner's CTLE common mode (rows ``sampler_resolve``, ``sampler_resolve_cold``) and the lane at ss and -40 C (rows ``prbs_ss_cold``, ``prbs_ss_cold_bits``). Built.
    * - B9
      - The first drawing of the CTLE loaded src_n 10 % more than src_p and inp 11 % more than inn, because the lp switch M14 bridges R5 only and the calibration gate and the input trunks were not mirrored. The imbalance moves the degeneration zero on one side and turns common mode into a differential signal.
      - minor

@@ -15,48 +15,52 @@ The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both sam
 
 ## Results
 
-Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit 09c162f (2026-12-21, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF OPEN with every failure on `signoff/pending`), from whose results `tools/datasheet.py` built `doc/datasheet.md`.
+Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit 53474dc (2026-12-22, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF OPEN, 57 of 63 spec items met and every failure on `signoff/pending`), from whose results `tools/datasheet.py` built `doc/datasheet.md`.
 
 | row | figure | limit | kind | tt | ss | ff | run |
 |---|---|---|---|---|---|---|---|
 | prbs_tt, prbs_corners | lane errors at 2 Gb/s, PRBS7, trained codes | 0 | extracted | 0 | 0 | 0 | CI |
-| prbs_bits | bits compared in the lane | at least 254 | extracted | 275 | 269 | 274 | CI |
-| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | extracted | 180.8 | 181.7 | 161.1 | CI |
-| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | extracted | 7.59 | 7.01 | 8.58 | CI |
-| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and extracted | 3.19 | 4.99 | 0.93 | CI |
-| (printed) | sampling edge of the trained setting against the eye centre in the lane (ps) | | extracted | 40.8 | 40.0 | -24.7 | CI |
+| prbs_bits | bits compared in the lane | at least 254 | extracted | 275 | 269 | 270 | CI |
+| prbs_ss_cold, prbs_ss_cold_bits | lane errors and bits compared at ss and -40 C, trained on that corner's model at -40 C | 0, at least 254 | extracted | | 0, 268 | | CI |
+| (printed) | the lane at ss and -40 C: CTLE eye (mVppd), energy (pJ/bit), model error (%), sampling edge (ps) | | extracted | | 243.7, 6.48, 6.65, 24.8 | | CI |
+| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | extracted | 175.9 | 170.3 | 156.3 | CI |
+| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | extracted | 7.61 | 6.77 | 8.96 | CI |
+| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and extracted | 3.09 | 6.68 | 3.45 | CI |
+| (printed) | sampling edge of the trained setting against the eye centre in the lane (ps) | | extracted | 38.0 | 25.5 | -24.4 | CI |
 | prbs_low_power | lane errors at 1 Gb/s in lp_mode, PRBS7, trained codes, 269 bits | 0 | extracted | 0 | | | CI |
-| (printed) | the 1 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge against the eye centre (ps) | | extracted | 159.4, 10.37, 11.1, -199.5 | | | CI |
-| prbs_2g5 (stretch) | lane errors at 2.5 Gb/s, PRBS7, trained codes, 274 bits | 0 | extracted | 0 | | | CI |
-| (printed) | the 2.5 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge (ps) | | extracted | 150.1, 6.35, 4.6, 14.9 | | | CI |
-| ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | extracted | | 11.60 (-40 C), 10.85 (125 C) | | CI |
-| ctle_boost (`ctle.toml`) | the same between the CTLE's own input stage and samplers (dB) | at least 6 at ss | extracted | | 11.61 (-40 C), 10.85 (125 C) | | CI |
+| (printed) | the 1 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge against the eye centre (ps) | | extracted | 157.3, 10.50, 10.3, -205.5 | | | CI |
+| prbs_2g5 (stretch) | lane errors at 2.5 Gb/s, PRBS7, trained codes, 270 bits | 0 | extracted | 0 | | | CI |
+| (printed) | the 2.5 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge (ps) | | extracted | 142.3, 6.37, 5.2, 13.4 | | | CI |
+| ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | extracted | | 11.01 (-40 C), 10.33 (125 C) | | CI |
+| ctle_boost (`ctle.toml`) | the same between the CTLE's own input stage and samplers (dB) | at least 6 at ss | extracted | | 11.01 (-40 C), 10.33 (125 C) | | CI |
+| ctle_cm, ctle_cm_ends | CTLE output common mode in a burst, at the corner and at -40 and 125 C (V) | 0.80 to 0.85 | extracted | 0.827 | 0.817 (-40 C), 0.830 (125 C) | 0.823 (-40 C), 0.830 (125 C) | CI |
 | drc, lvs (`ctle.toml`) | DRC errors in the kit's deck, LVS of the drawn CTLE | 0, match | layout | 0, match | | | CI |
-| (printed) | CTLE area and extracted wiring capacitance | | layout | 16185 um2, 1312 fF | | | CI |
+| (printed) | CTLE area and extracted wiring capacitance | | layout | 21543 um2, 1732 fF | | | CI |
 | termination | differential termination (ohm) | 85 to 115 | schematic | 98.7 | 109.1 | 90.0 | CI |
-| offset_trimmed | residual offset after trim, worst of ten seeds (mV) | at most 8 | extracted, trained on the model | 6.09 | 4.22 | 7.03 | CI |
-| offset_frozen | residual at -40 and 125 C, codes trained at 25 C, worst of ten seeds (mV) | at most 15 | extracted, trained on the model | 7.97 | 8.91 | 12.66 | CI |
-| ctle_dac_range | CTLE DAC reach, least side and temperature (mV) | at least 60 | extracted | 77.8 | 83.6 | 71.7 | CI |
-| trim_range | sampler trim reach at the sampler input, least side and temperature (mV) | at least 30 | extracted | 35.93 | **26.99** | 50.50 | CI |
-| input_offset | input stage's input-referred offset, sigma of 30 seeds (mV) | at most 1.5 | extracted | 1.08 | 1.13 | 0.99 | CI |
-| clock_phase | odd sampling instant against the even midpoint, worst of ten seeds (ps) | at most 25 | schematic | 16.76 | 11.86 | 12.08 | CI |
+| offset_trimmed | residual offset after trim, worst of ten seeds (mV) | at most 8 | extracted, trained on the model | 7.03 | 7.03 | 7.97 | CI |
+| offset_frozen | residual at -40 and 125 C, codes trained at 25 C, worst of ten seeds (mV) | at most 15 | extracted, trained on the model | 8.91 | 7.97 | 7.97 | CI |
+| ctle_dac_range | CTLE DAC reach, least side and temperature (mV) | at least 60 | extracted | 76.7 | 80.9 | 72.0 | CI |
+| trim_range | sampler trim reach at the sampler input, least side and temperature (mV) | at least 30 | extracted | 37.20 | 38.85 | 34.53 | CI |
+| input_offset | input stage's input-referred offset, sigma of 30 seeds (mV) | at most 1.5 | extracted | 1.20 | 1.29 | 1.08 | CI |
+| clock_phase | odd sampling instant against the even midpoint, worst of ten seeds (ps) | at most 25 | schematic | 20.91 | 23.13 | 11.75 | CI |
 | delay_step | largest fine step (ps) | at most 40 at ss | extracted | | 37.66 | | CI |
 | delay_range | fine range (ps) | at least 200 at ss | extracted | | 241.5 | | CI |
-| delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | extracted | 22.89 | 30.21 | 17.00 | CI |
-| sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | extracted | 0.04 | 11.19 | 4.07 | CI |
-| sampling_centre_cold, sampling_centre_hot | the same at -40 C and at 125 C (ps) | at most 25 | extracted | 10.19, 9.83 | 2.99 (-40 C) | 1.42 (125 C) | CI |
-| sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | extracted | 5.47 | 15.05 | 5.05 | CI |
-| sampling_centre_lp_cold, sampling_centre_lp_hot | the same at -40 C and at 125 C (ps) | at most 50 | extracted | 0.04, 8.24 | 9.46 (-40 C) | 6.52 (125 C) | CI |
+| delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | extracted | 22.93 | 30.21 | 17.00 | CI |
+| sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | extracted | 3.71 | 2.47 | 2.02 | CI |
+| sampling_centre_cold, sampling_centre_hot | the same at -40 C and at 125 C (ps) | at most 25 | extracted | 8.23, 2.14 | 1.34 (-40 C) | 1.46 (125 C) | CI |
+| sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | extracted | 11.28 | 6.61 | 2.15 | CI |
+| sampling_centre_lp_cold, sampling_centre_lp_hot | the same at -40 C and at 125 C (ps) | at most 50 | extracted | 5.09, 0.42 | 6.24 (-40 C) | 5.92 (125 C) | CI |
 | wake | wake from idle to error-free words with held codes (ns) | at most 2000 | model | 579.5 | 579.5 | 579.5 | CI |
-| eye_width_1g | eye width at 1 Gb/s, lp_mode, 1e-12 estimated (UI) | at least 0.6 | model | 0.883 | 0.864 | 0.896 | CI |
-| eye_width_2g | eye width at 2 Gb/s, 1e-12 estimated, stretch (UI) | at least 0.5 | model | 0.763 | 0.759 | 0.768 | CI |
+| eye_width_1g | eye width at 1 Gb/s, lp_mode, 1e-12 estimated (UI) | at least 0.6 | model | 0.881 | 0.860 | 0.895 | CI |
+| eye_width_2g | eye width at 2 Gb/s, 1e-12 estimated, stretch (UI) | at least 0.5 | model | 0.761 | 0.754 | 0.766 | CI |
 | logic_bench | failed cases of the cocotb bench around the bit-level model | 0 | model and RTL | 0 of 40, 7 listed misses | | | CI |
 | logic_reset | output bits unknown after reset, Icarus | 0 | RTL | 0 | | | CI |
-| tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | extracted | | 228.6 (-40 C) | | CI |
-| wake_settle | data path settled after data_bias_en rises, offset codes held at 0 and at 31 (ns) | at most 128 | extracted | 106, 106 | 105, 104 | 107, 107 | CI |
-| data_idle | data lane supply current in idle (uA) | at most 5 | extracted | 0.066 | 1.48 | 0.039 | CI |
-| sampler_step, sampler_step_cold | smallest sampler trim step at the corner and at -40 C (mV) | at least 4.2 | schematic | 5.23, 4.86 | 4.30, **3.45** | 6.08 (-40 C) | CI |
-| sampler_resolve, sampler_resolve_cold | time to resolve 5 mV at the corner and at -40 C (ps) | at most 400 | schematic | 257, 274 | 336, 389 | 200 (-40 C) | CI |
+| tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | extracted | | 227.1 (-40 C) | | CI |
+| wake_settle | data path settled after data_bias_en rises, offset codes held at 0 and at 31 (ns) | at most 128 | extracted | 107, 107 | 105, 104 | 108, 108 | CI |
+| data_idle | data lane supply current in idle (uA) | at most 5 | extracted | 0.066 | 1.28 | 0.048 | CI |
+| sampler_step, sampler_step_cold, sampler_step_hot, sampler_step_room | smallest sampler trim step at -40, 25 and 125 C, at the corner's CTLE common mode with the lane's loads (mV) | at least 4.2 | extracted front end, schematic sampler | 5.05, 5.05, 5.05 | 5.42, 5.52, 5.52 | 4.58, 4.58, 4.67 | CI |
+| sampler_step_max and its _cold, _hot and _room rows | largest sampler trim step at -40, 25 and 125 C (mV) | at most 6.0 | extracted front end, schematic sampler | 5.14, 5.23, 5.23 | 5.61, 5.61, 5.61 | 4.67, 4.77, 4.77 | CI |
+| sampler_resolve, sampler_resolve_cold | time to resolve 5 mV at the corner and at -40 C, at the corner's CTLE common mode with the lane's loads (ps) | at most 400 | extracted front end, schematic sampler | 208, 219 | 302, 350 | 147 (-40 C) | CI |
 | change_clk_high, change_clk_low | least high and low time of clk over the 62 single delay changes at seven phases (ps) | at least 400 | schematic | 427.6, **294.4** | **201.4**, **187.4** | 435.3, **344.3** | CI |
 | change_clkb_high, change_clkb_low | the same for clkb (ps) | at least 400 | schematic | **348.7**, 411.4 | **368.2**, **246.4** | **344.5**, 430.0 | CI |
 | change_word_slips, change_runts | clk_word periods that lost or gained a clock period, and runts on clk and clkb, over the same changes | 0 | schematic | 0, 0 | **1**, **4** | 0, 0 | CI |
@@ -64,9 +68,9 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | setup_slack_fast, hold_slack_fast | the same at the fast corner (ns) | at least 0 | routed logic | 1.769, 0.072 | | | CI |
 | route_violations | detailed routing violations of the logic | 0 | routed logic | 0 | | | CI |
 
-Bold figures miss their limit and are listed in `signoff/pending`. The sampler figures are those of the varactor trim, which the auxiliary-pair trim has since replaced; its runs meet trim_range and the step and resolve rows at every corner and temperature (design notes, Sampler). The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.3 to 5.7 ns and a sampler kickback under 2.3 mV. offset_trimmed at ff is met by 0.97 mV, one trim step, so the offset loop's quantisation (`signoff/pending`, offset_quantisation) is the margin that matters. The CTLE output common mode at ss still sits below what the ss sampler needs at -40 C (design notes, CTLE), and offset_frozen is met there because none of the ten seeds now drawn for the merged CTLE lands where that shows. The delay line keeps its clock phases with every setting held, but a single change across the carry between settings 15 and 16 shortens one phase below the sampler's 400 ps, and at ss it slips clk_word by one period, so a delay search on silicon can disturb the word at ss. Three retiming designs of the line did not reach 400 ps (design notes, Clock path). The 1 Gb/s lane samples 200 ps early, because the delay search keeps the centre of a passing run that the line's 782 ps range cuts off at setting 31. The trained setting at tt samples 41 ps late with no errors, one fine step from the setting nearest the centre (design notes, Trained setting late at tt).
+Bold figures miss their limit and are listed in `signoff/pending`. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points, so trim_range is met at every corner. offset_trimmed at ff is met by 0.03 mV, because the offset loop ends on either code next to the flip, so the quantisation is up to one trim step of 4.6 mV on top of the input stage's offset (`signoff/pending`, offset_quantisation; design notes, Sampler). The delay line keeps its clock phases with every setting held, but a single change across the carry between settings 15 and 16 shortens one phase below the sampler's 400 ps, and at ss it slips clk_word by one period, so a delay search on silicon can disturb the word at ss. Three retiming designs of the line did not reach 400 ps (design notes, Clock path). The 1 Gb/s lane samples 206 ps early, because the delay search keeps the centre of a passing run that the line's range cuts off at setting 31. The trained setting at tt samples 38 ps late with no errors, one fine step from the setting nearest the centre (design notes, Trained setting late at tt).
 
-The whole of `.ci/run` took 20.4 minutes on a machine with eight cores of their own: the spec check 17.6 and the faults 1.2 minutes, the rest the tests, the layout and the CTLE configuration. On the same machine commit ec656ce took 29.5 minutes, and on the project's CI 66.6. This machine's speed moved by up to a third between runs (a later run of the same code took 26.6 minutes), so the estimate for the project's CI comes from decks run side by side: about 52 minutes, within the CI's 60-minute limit but not the 30-minute aim, which stays open (`signoff/pending`, ci_time). The transmitter's legs became behavioural sources without breakpoints (23 % off the lane deck at tt, 13 to 16 % off the clock decks), the model bench stops before the clock line when its 2 Gb/s eye is closed (the faults check from 282 to 70 s), and the clock_delay bench measures only the training settings away from each corner's own temperature. The command benches took 121 CPU minutes here, over the plan's 250 once scaled to the project's CI; clock_delay, clock_lane, offset, delay_change and flow are the most over their lines (design notes, CI run time, where the figures that moved are listed with their causes).
+The whole of `.ci/run` took 27.9 minutes on a machine with eight cores of their own (the spec check 24.4 minutes, the faults 82 s), where commit 66ddaf4 took 24.0 minutes on the same machine and 24.5 minutes on the project's CI. The change adds the lane at ss and -40 C (482 CPU s), four sampler runs for the step rows at the other temperatures, and devices in every deck that holds the CTLE or a sampler: the command benches took 165 CPU minutes against 142 for 66ddaf4, offset 43 % more and clock_delay 16 % more, while the sampler bench at the lane's conditions costs less a run than the varactor sampler's (112 CPU s at most against 134). The 30-minute aim is met on this machine and the 60-minute limit has room, but the plan's 250 CPU minutes at the project CI's speed is not (`signoff/pending`, cpu_budget; design notes, CI run time).
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
@@ -74,9 +78,10 @@ The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0
 |---|---|---|---|---|---|---|---|
 | tt | 15 | 8 | 8 | 1 | 0 | 8 | 0 |
 | ss | 15 | 8 | 9 | 2 | 3 | 19 | 0 |
-| ff | 15 | 8 | 7 | 3 | 0 | 24 | 0 |
+| ff | 15 | 8 | 9 | 3 | 0 | 24 | 0 |
+| ss, -40 C | 15 | 8 | 8 | 0 | 6 | 6 | 0 |
 
-Six planted slips, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, are applied by the sign-off to a copy of the tree, which it rebuilds before it reruns one row or command. Two are in the drawn CTLE and run in `signoff/ctle.toml`: the layout loses one via of its outp riser, and its degeneration capacitor is typed at a tenth of its side, so its plates miss the sources. `make merged` extracts through `signoff extract`, which refuses a layout that does not match the schematic, so neither slip can reach a bench, and both are caught by that refusal. The wire loads between the input stage and the CTLE are typed in pF, which closes the model's eyes (row eye_width_1g). Both termination switches are typed with 1 um fingers (row termination). The offset loop steps away from the flip point (row logic_bench). The input pair is typed with the CTLE pair's size, short and with less than half its gate area, which its own offset bench holds (row input_offset). Every fault was caught in the same run: the two CTLE slips by the extraction, the wire loads at 0 to 0.265 UI, the switches at 127 to 180 ohm, the loop sign by 21 failed cases and the input pair at a sigma of 1.83 to 3.88 mV. The faults check took 70 s.
+Six planted slips, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, are applied by the sign-off to a copy of the tree, which it rebuilds before it reruns one row or command. Two are in the drawn CTLE and run in `signoff/ctle.toml`: the layout loses one via of its outp riser, and its degeneration capacitor is typed at a tenth of its side, so its plates miss the sources. `make merged` extracts through `signoff extract`, which refuses a layout that does not match the schematic, so neither slip can reach a bench, and both are caught by that refusal. The wire loads between the input stage and the CTLE are typed in pF, which closes the model's eyes (row eye_width_1g). Both termination switches are typed with 1 um fingers (row termination). The offset loop steps away from the flip point (row logic_bench). The input pair is typed with the CTLE pair's size, short and with less than half its gate area, which its own offset bench holds (row input_offset). Every fault was caught in the same run: the two CTLE slips by the extraction, the wire loads at 0 to 0.265 UI, the switches at 127 to 180 ohm, the loop sign by 21 failed cases and the input pair at a sigma of 1.83 to 3.88 mV. The faults check took 82 s.
 
 `doc/datasheet.md` holds the ports, registers, modes and every figure of one CI run with its corner and kind, generated by `make datasheet` from that run's results. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints. The transistor lane is a short run: it proves the bits it compares and no error rate. prbs_corners, ctle_eye and ctle_boost stand on the extracted CTLE, as the specification names them, and no other block is drawn.
 
@@ -86,7 +91,7 @@ Two commands do all set-up on a fresh machine (system packages, a Python venv in
 
 | command | what it does |
 |---|---|
-| `bash tools/setup.sh && make lane` | the whole lane at the typical corner: block runs, the model, training of the real logic on it in Icarus, then the transistor lane with the trained codes, printing errors, bits compared, CTLE eye height, energy per bit, model error, sampling error and the codes. It takes about 7 minutes of one CPU (twice that on a machine whose cores share their hardware) and prints each stage with its expected CPU time as it starts |
+| `bash tools/setup.sh && make lane` | the whole lane at the typical corner: block runs, the model, training of the real logic on it in Icarus, then the transistor lane with the trained codes, printing errors, bits compared, CTLE eye height, energy per bit, model error, sampling error and the codes. It takes about 9 minutes of one CPU (twice that on a machine whose cores share their hardware) and prints each stage with its expected CPU time as it starts |
 | `bash tools/setup.sh && make test` | the project's tests: synthesis of the logic, its Icarus self-checks and the pytest suite (channel against scikit-rf, transmitter, bit comparison, eye, energy, clock-delay, clock-lane, delay-change, offset and flow-report measurements, the lane's rate rules, the statistical and bit-level models, training, the datasheet) |
 
 `make signoff` runs the whole sign-off, as CI does in `.ci/run`. A single bench at one corner runs with `signoff sim signoff/snapwakerx.toml BENCH --corner tt`. Other targets:
@@ -180,4 +185,4 @@ The channel is 0.41 m of flex followed by 0.30 m of FR-4 microstrip, 14.0 dB of 
 
 The bench transmitter has 50 ohm per leg, open-circuit leg levels of 0 and 0.4 V, 100 ps 10-90 % edges and a seeded PRBS7. Each leg is a behavioural source that evaluates the piecewise-linear waveform at every time point, because an independent PWL source sets a breakpoint at each of its corners, and the steps that ngspice takes after each breakpoint cost about a fifth of the lane deck's CPU at tt (`doc/design_notes.rst`, CI run time). The 1 GHz clock lane is centre-aligned to the data and crosses its own copy of the channel. In the bit-level model a burst is LP-01 and LP-00 for 60 ns each, HS-zero for 400 ns and the sync byte 0xB8 ahead of the PRBS7. No compliance with a standard is claimed, and the channels are the project's own models.
 
-In the CI run of 09c162f, on a machine with eight cores of their own, each 2 Gb/s lane run cost 371 to 418 CPU seconds in all (lane_lp 564, lane_fast 342): block runs about 17, the clock line's static-code runs 69 to 92, training 1, and the transistor lane the rest. `make lane` prints each stage with its expected CPU time as it starts.
+In the CI run of 53474dc, on a machine with eight cores of their own, each 2 Gb/s lane run cost 470 to 548 CPU seconds in all (lane_lp 768, lane_fast 451): block runs 28 to 35, the clock line's static-code runs 101 to 113, training 1, and the transistor lane the rest. `make lane` prints each stage with its expected CPU time as it starts.
