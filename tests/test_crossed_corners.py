@@ -149,7 +149,8 @@ def test_run_one_keeps_its_own_cpu_and_exit(tmp_path, monkeypatch):
     monkeypatch.setattr(crossed_corners, "ROOT", tmp_path)
     (tmp_path / "sweeps").mkdir()
     (tmp_path / "sweeps" / "crossed.toml").write_text(CONFIG)
-    record = crossed_corners.run_one(Path("sweeps/crossed.toml"), "term", "cold")
+    own = crossed_corners.corner_config(Path("sweeps/crossed.toml"), "cold")
+    record = crossed_corners.run_one(own, "term", "cold")
     assert record["returncode"] == 3
     assert 0.25 <= record["cpu_seconds"] <= 1.0
     assert "r_diff_ohm=99.0" in (tmp_path / "build" / "crossed" / "term" / "cold" / "signoff.out").read_text()

@@ -69,6 +69,13 @@ def decides_one(parameters, sampler, ctle, trim):
     return bitlevel.offset_mv(parameters, Codes(offset=ctle, **trims), sampler, 25.0, with_input=False) > 0
 
 
+def flips_at(parameters, sampler, flip, code=None):
+    """The sampler decides 1 at the flip and 0 one code below, on the CTLE (trim at mid) or on the trim."""
+    if code is None:
+        return decides_one(parameters, sampler, flip, 8) and not decides_one(parameters, sampler, flip - 1, 8)
+    return decides_one(parameters, sampler, code, flip) and not decides_one(parameters, sampler, code, flip - 1)
+
+
 @pytest.mark.parametrize("flips", [(12, 20), (20, 12), (0, 32)])
 def test_model_reproduces_the_ctle_flips(flips):
     parameters, _ = offset.calibration_model("tt", 4.8, flips)
@@ -85,10 +92,22 @@ def test_model_reproduces_both_flips_of_each_sampler(ctle_flips, trim_flips):
     parameters, unreconciled = offset.calibration_model("tt", 5.0, ctle_flips, trim_flips, code)
     assert unreconciled == 0
     for sampler in range(2):
-        assert decides_one(parameters, sampler, ctle_flips[sampler], 8)
-        assert not decides_one(parameters, sampler, ctle_flips[sampler] - 1, 8)
-        assert decides_one(parameters, sampler, code, trim_flips[sampler])
-        assert not decides_one(parameters, sampler, code, trim_flips[sampler] - 1)
+        assert flips_at(parameters, sampler, ctle_flips[sampler])
+        assert flips_at(parameters, sampler, trim_flips[sampler], code)
+
+
+@pytest.mark.parametrize("ctle_flips, trim_flips", [((17, 17), (7, 9)), ((17, 17), (9, 7))])
+def test_flips_that_disagree_keep_the_ctle_flip(ctle_flips, trim_flips):
+    # ss sample 3 at 125 C: one sampler decides 1 at CTLE 17 with trim 8 in the CTLE search but needs
+    # trim 9 at CTLE 17 in the trim search, so no positive trim step honours both flips
+    code = 17
+    parameters, unreconciled = offset.calibration_model("ss", 5.456, ctle_flips, trim_flips, code)
+    assert unreconciled == 1
+    odd_one_out = trim_flips.index(9)
+    for sampler in range(2):
+        assert flips_at(parameters, sampler, ctle_flips[sampler])
+    assert flips_at(parameters, 1 - odd_one_out, trim_flips[1 - odd_one_out], code)
+    assert parameters.trim_step_mv[odd_one_out] == pytest.approx(5.456)
 
 
 def test_trim_step_ratio_known_answer():
@@ -252,16 +271,3 @@ def test_a_repeated_case_is_measured_once(tmp_path):
     log = (tmp_path / "run" / "residual.log").read_text()
     assert log.count("_even_source_mv =") == 2
 
-
-@pytest.mark.parametrize("ctle_flips, trim_flips", [((17, 17), (7, 9)), ((17, 17), (9, 7))])
-def test_flips_that_disagree_keep_the_ctle_flip(ctle_flips, trim_flips):
-    # ss sample 3 at 125 C: one sampler decides 1 at CTLE 17 with trim 8 in the CTLE search but needs
-    # trim 9 at CTLE 17 in the trim search, so no positive trim step honours both flips
-    code = 17
-    parameters, unreconciled = offset.calibration_model("ss", 5.456, ctle_flips, trim_flips, code)
-    assert unreconciled == 1
-    for sampler in range(2):
-        assert decides_one(parameters, sampler, ctle_flips[sampler], 8)
-        assert not decides_one(parameters, sampler, ctle_flips[sampler] - 1, 8)
-    odd_one_out = trim_flips.index(9)
-    assert parameters.trim_step_mv[odd_one_out] == pytest.approx(5.456)

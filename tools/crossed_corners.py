@@ -39,12 +39,12 @@ def corner_config(config, corner):
     return copy.relative_to(ROOT)
 
 
-def run_one(config, bench, corner, own=None):
+def run_one(own, bench, corner):
+    """One bench at one corner through that corner's copy of the sweep."""
     folder = ROOT / RUNS / bench / corner
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    own = own or corner_config(config, corner)
     output = folder / "signoff.out"
     with output.open("w") as stream:
         process = subprocess.Popen(["signoff", "sim", str(own), bench, "--corner", corner],
@@ -75,7 +75,7 @@ def run_pairs(config, benches, corners, jobs):
 
     def run(pair):
         bench, corner = pair
-        record = run_one(config, bench, corner, copies[corner])
+        record = run_one(copies[corner], bench, corner)
         print(f"{bench} {corner}: exit {record['returncode']}, {record['cpu_seconds']} s", flush=True)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
