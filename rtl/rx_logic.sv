@@ -13,8 +13,7 @@ module rx_logic
   output logic [1:0]  boost,
   output logic [4:0]  offset,
   output logic [3:0]  trim_even, trim_odd,
-  output logic [2:0]  delay,
-  output logic [1:0]  delay_coarse,
+  output logic [15:0] delay_therm,
   output logic [15:0] word,
   output logic        word_valid
 );
@@ -55,16 +54,18 @@ module rx_logic
   logic       write_offset, write_trims, write_setting;
   logic       start_full, start_retune, abort_offset, offset_busy, offset_done;
   logic       start_train, abort_train, train_busy, train_done, train_found;
+  logic       retune_enable, retune_busy, abort_delay_retune;
   logic       cal_started;
-  logic [6:0] timeouts;
+  logic [7:0] timeouts;
   logic [3:0] cal_fail;
 
   rx_sequencer sequencer (
     .clk(clk_word), .rst_n(reset_n), .lp_dp(lp_dp_sync), .lp_dn(lp_dn_sync), .settle_wait,
     .train_request, .cal_request, .offset_done, .aligned(word_valid), .hs_zero(word_raw == 16'h0000),
-    .train_busy, .state,
+    .train_busy, .retune_busy, .state,
     .data_bias_en, .term_en, .cal_en, .hunt,
-    .start_full, .start_retune, .abort_offset, .start_train, .abort_train, .cal_started, .timeouts
+    .start_full, .start_retune, .abort_offset, .start_train, .abort_train, .abort_delay_retune, .cal_started,
+    .timeouts
   );
 
   // offset codes
@@ -81,18 +82,23 @@ module rx_logic
   // delay setting
   logic [4:0] setting, window_first;
   logic [5:0] window_length;
-  logic       shift_up, shift_down;
+  logic [3:0] offset_margin;
+  logic [1:0] train_passes;
+  logic [7:0] retunes;
+  logic       shift_up, shift_down, train_at_end, in_burst;
+
+  assign in_burst = state == ST_HS_DATA;
 
   rx_delay_search delay_search (
-    .clk(clk_word), .rst_n(reset_n), .start(start_train), .abort(abort_train), .checked, .errors,
-    .write_setting, .write_data(reg_wdata[4:0]), .setting, .shift_up, .shift_down, .restart,
-    .busy(train_busy), .done(train_done), .found(train_found), .window_first, .window_length
+    .clk(clk_word), .rst_n(reset_n), .start(start_train), .abort(abort_train || abort_delay_retune), .in_burst,
+    .retune_enable, .checked, .errors, .write_setting, .write_data(reg_wdata[4:0]), .setting, .delay_therm,
+    .shift_up, .shift_down, .offset_margin, .restart, .busy(train_busy), .done(train_done), .found(train_found),
+    .at_end(train_at_end), .passes(train_passes), .retune_busy, .retunes, .window_first, .window_length
   );
 
-  // prbs7 counts outside the delay search
-  logic in_burst, count_enable;
-  assign in_burst = state == ST_HS_DATA;
-  assign count_enable = checked && in_burst && !train_busy;
+  // prbs7 counts outside the delay search and the delay retune
+  logic count_enable;
+  assign count_enable = checked && in_burst && !train_busy && !retune_busy;
 
   rx_registers registers (
     .clk(clk_word), .rst_n(reset_n), .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
@@ -101,10 +107,11 @@ module rx_logic
     .train_done, .train_found, .train_aborted(abort_train && train_busy),
     .offset, .trim_even, .trim_odd, .setting, .cal_fail, .aligned(word_valid), .state,
     .timeout_set(timeouts), .in_burst, .count_enable, .errors,
-    .window_first, .window_length
+    .window_first, .window_length, .retune_enable, .train_at_end, .train_passes, .offset_margin, .retune_busy,
+    .retunes
   );
 
-  // trims moved by k steps either way during the delay search, held at the rails
+  // trims moved by k steps and the ctle code by the pass margin either way during delay trials, held at the rails
   function automatic logic [3:0] shifted(input logic [3:0] code, input logic up, input logic down,
                                          input logic [2:0] steps);
     logic [4:0] sum;
@@ -113,6 +120,18 @@ module rx_logic
       return sum[4] ? 4'd15 : sum[3:0];
     end else if (down)
       return (code > {1'b0, steps}) ? code - {1'b0, steps} : 4'd0;
+    else
+      return code;
+  endfunction
+
+  function automatic logic [4:0] offset_shifted(input logic [4:0] code, input logic up, input logic down,
+                                                input logic [3:0] steps);
+    logic [5:0] sum;
+    if (up) begin
+      sum = {1'b0, code} + {2'b0, steps};
+      return sum[5] ? 5'd31 : sum[4:0];
+    end else if (down)
+      return (code > {1'b0, steps}) ? code - {1'b0, steps} : 5'd0;
     else
       return code;
   endfunction
@@ -137,11 +156,9 @@ module rx_logic
     end else begin
       lp_mode <= rate_low;
       boost <= rate_low ? BOOST_DEFAULT_1G : boost_high_rate;
-      offset <= offset_code;
+      offset <= offset_shifted(offset_code, shift_up, shift_down, offset_margin);
       trim_even <= shifted(trim_even_code, shift_up, shift_down, margin_steps);
       trim_odd <= shifted(trim_odd_code, shift_up, shift_down, margin_steps);
     end
-
-  assign {delay_coarse, delay} = setting;
 
 endmodule

@@ -6,6 +6,7 @@ package rx_pkg;
   localparam logic [7:0] SETTLE_WAIT_WORDS = 8'd32;
   localparam logic [2:0] MARGIN_STEPS = 3'd2;
   localparam logic [4:0] DELAY_RESET = 5'd16;
+  localparam logic DELAY_RETUNE_RESET = 1'b1;
 
   // mid codes, 15/16 and 7/8 straddle zero
   localparam logic [4:0] OFFSET_MID = 5'd16;
@@ -21,6 +22,16 @@ package rx_pkg;
   localparam int RUN_WORDS = 16;
   localparam int DELAY_SETTLE_WORDS = 4;
 
+  // a search pass whose runs all touch setting 0 or 31 is repeated with the ctle code moved this many more
+  // steps either way, up to three passes
+  localparam int SEARCH_PASSES = 3;
+  localparam int OFFSET_MARGIN_STEPS = 4;
+
+  // delay retune inside hs data, this many checked words after the search or the last retune once this
+  // many words in a row were free of errors
+  localparam int DELAY_RETUNE_PERIOD_WORDS = 512;
+  localparam int DELAY_RETUNE_CLEAN_WORDS = 16;
+
   // prbs7 counters
   localparam int BLOCK_WORDS = 16;
 
@@ -31,7 +42,8 @@ package rx_pkg;
   localparam int TIMEOUT_WAKE = 512;
   localparam int TIMEOUT_HS_ENTRY = 1024;
   localparam int TIMEOUT_RETUNE = 512;
-  localparam int TIMEOUT_TRAIN = 4096;
+  localparam int TIMEOUT_TRAIN = 6144;
+  localparam int TIMEOUT_DELAY_RETUNE = 512;
 
   typedef enum logic [3:0] {
     ST_POWER_UP = 4'd0,

@@ -17,6 +17,7 @@ module rx_registers
   output logic        write_offset,
   output logic        write_trims,
   output logic        write_setting,
+  output logic        retune_enable,
 
   input  logic        cal_started,
   input  logic        train_started,
@@ -30,12 +31,17 @@ module rx_registers
   input  logic [3:0]  cal_fail,
   input  logic        aligned,
   input  state_t      state,
-  input  logic [6:0]  timeout_set,
+  input  logic [7:0]  timeout_set,
   input  logic        in_burst,
   input  logic        count_enable,
   input  logic [4:0]  errors,
   input  logic [4:0]  window_first,
-  input  logic [5:0]  window_length
+  input  logic [5:0]  window_length,
+  input  logic        train_at_end,
+  input  logic [1:0]  train_passes,
+  input  logic [3:0]  offset_margin,
+  input  logic        retune_busy,
+  input  logic [7:0]  retunes
 );
 
   localparam logic [3:0] ADDR_CONTROL  = 4'h0;
@@ -50,9 +56,10 @@ module rx_registers
   localparam logic [3:0] ADDR_BITS_LOW = 4'h9;
   localparam logic [3:0] ADDR_BITS_HIGH = 4'hA;
   localparam logic [3:0] ADDR_WINDOW   = 4'hB;
+  localparam logic [3:0] ADDR_RETUNE   = 4'hC;
 
   logic        trained, train_failed;
-  logic [6:0]  timeouts;
+  logic [7:0]  timeouts;
   logic [15:0] error_count;
   logic [31:0] bit_count;
   logic        clear_counts;
@@ -88,6 +95,7 @@ module rx_registers
       cal_request <= 1'b0;
       boost_high_rate <= BOOST_DEFAULT_2G;
       settle_wait <= SETTLE_WAIT_WORDS;
+      retune_enable <= DELAY_RETUNE_RESET;
       trained <= 1'b0;
       train_failed <= 1'b0;
       timeouts <= '0;
@@ -115,6 +123,8 @@ module rx_registers
         boost_high_rate <= reg_wdata[1:0];
       if (reg_write && reg_addr == ADDR_SETTLE)
         settle_wait <= reg_wdata[7:0];
+      if (reg_write && reg_addr == ADDR_RETUNE)
+        retune_enable <= reg_wdata[0];
 
       // training result
       if (train_started) begin
@@ -128,7 +138,7 @@ module rx_registers
 
       // time-outs, sticky, write one to clear
       if (reg_write && reg_addr == ADDR_TIMEOUT)
-        timeouts <= (timeouts & ~reg_wdata[6:0]) | timeout_set;
+        timeouts <= (timeouts & ~reg_wdata[7:0]) | timeout_set;
       else
         timeouts <= timeouts | timeout_set;
 
@@ -165,12 +175,13 @@ module rx_registers
       ADDR_OFFSET:    reg_rdata = {11'b0, offset};
       ADDR_TRIM:      reg_rdata = {8'b0, trim_odd, trim_even};
       ADDR_DELAY:     reg_rdata = {11'b0, setting};
-      ADDR_STATUS:    reg_rdata = {4'b0, state, 1'b0, aligned, train_failed, trained, cal_fail};
-      ADDR_TIMEOUT:   reg_rdata = {9'b0, timeouts};
+      ADDR_STATUS:    reg_rdata = {4'b0, state, train_at_end, aligned, train_failed, trained, cal_fail};
+      ADDR_TIMEOUT:   reg_rdata = {8'b0, timeouts};
       ADDR_ERRORS:    reg_rdata = error_count;
       ADDR_BITS_LOW:  reg_rdata = bits_low;
       ADDR_BITS_HIGH: reg_rdata = bits_high;
       ADDR_WINDOW:    reg_rdata = {5'b0, window_length, window_first};
+      ADDR_RETUNE:    reg_rdata = {retunes, offset_margin, train_passes, retune_busy, retune_enable};
       default:        reg_rdata = '0;
     endcase
 

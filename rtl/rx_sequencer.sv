@@ -12,6 +12,7 @@ module rx_sequencer
   input  logic       aligned,
   input  logic       hs_zero,
   input  logic       train_busy,
+  input  logic       retune_busy,
   output state_t     state,
   output logic       data_bias_en,
   output logic       term_en,
@@ -22,8 +23,9 @@ module rx_sequencer
   output logic       abort_offset,
   output logic       start_train,
   output logic       abort_train,
+  output logic       abort_delay_retune,
   output logic       cal_started,
-  output logic [6:0] timeouts
+  output logic [7:0] timeouts
 );
 
   localparam int TIMER_BITS = 13;
@@ -32,26 +34,29 @@ module rx_sequencer
   logic [TIMER_BITS-1:0] timer;
   logic lp11, lp01, lp00, armed, settled, skip_settle, expired;
   logic timeout_power_up, timeout_cal, timeout_idle, timeout_wake, timeout_hs_entry, timeout_retune, timeout_train;
+  logic timeout_delay_retune;
 
   assign lp11 = lp_dp && lp_dn;
   assign lp01 = !lp_dp && lp_dn;
   assign lp00 = !lp_dp && !lp_dn;
   assign settled = skip_settle || timer >= TIMER_BITS'(settle_wait);
 
-  function automatic logic [TIMER_BITS-1:0] limit(input state_t s);
+  function automatic logic [TIMER_BITS-1:0] limit(input state_t s, input logic searching);
     case (s)
       ST_POWER_UP: return TIMER_BITS'(TIMEOUT_POWER_UP);
       ST_CAL:      return TIMER_BITS'(TIMEOUT_CAL);
       ST_IDLE:     return TIMER_BITS'(TIMEOUT_IDLE);
       ST_WAKE:     return TIMER_BITS'(TIMEOUT_WAKE);
       ST_HS_ENTRY: return TIMER_BITS'(TIMEOUT_HS_ENTRY);
-      ST_HS_DATA:  return TIMER_BITS'(TIMEOUT_TRAIN);
+      ST_HS_DATA:  return TIMER_BITS'(searching ? TIMEOUT_TRAIN : TIMEOUT_DELAY_RETUNE);
       default:     return TIMER_BITS'(TIMEOUT_RETUNE);
     endcase
   endfunction
 
-  // in hs data only a delay search can time out
-  assign expired = timer == limit(state) && !(state == ST_HS_DATA && !train_busy);
+  // in hs data only a delay search or a delay retune can time out, and the timer runs only while one does
+  logic hs_data_timed;
+  assign hs_data_timed = train_busy || retune_busy;
+  assign expired = timer == limit(state, train_busy) && !(state == ST_HS_DATA && !hs_data_timed);
 
   always_comb begin
     next = state;
@@ -60,6 +65,7 @@ module rx_sequencer
     abort_offset = 1'b0;
     start_train = 1'b0;
     abort_train = 1'b0;
+    abort_delay_retune = 1'b0;
     cal_started = 1'b0;
     timeout_power_up = 1'b0;
     timeout_cal = 1'b0;
@@ -68,6 +74,7 @@ module rx_sequencer
     timeout_hs_entry = 1'b0;
     timeout_retune = 1'b0;
     timeout_train = 1'b0;
+    timeout_delay_retune = 1'b0;
 
     case (state)
       ST_POWER_UP:
@@ -128,9 +135,13 @@ module rx_sequencer
           next = ST_RETUNE;
           start_retune = 1'b1;
           abort_train = train_busy;
-        end else if (expired) begin
+          abort_delay_retune = retune_busy;
+        end else if (expired && train_busy) begin
           abort_train = 1'b1;
           timeout_train = 1'b1;
+        end else if (expired) begin
+          abort_delay_retune = 1'b1;
+          timeout_delay_retune = 1'b1;
         end
 
       ST_RETUNE:
@@ -149,7 +160,7 @@ module rx_sequencer
     endcase
   end
 
-  assign timeouts = {timeout_train, timeout_retune, timeout_hs_entry, timeout_wake,
+  assign timeouts = {timeout_delay_retune, timeout_train, timeout_retune, timeout_hs_entry, timeout_wake,
                      timeout_idle, timeout_cal, timeout_power_up};
   assign hunt = state == ST_HS_ENTRY || state == ST_HS_DATA;
 
@@ -166,7 +177,7 @@ module rx_sequencer
       state <= next;
 
       // the idle timer runs only while the pins have not been back at lp-11
-      if (next != state || (state == ST_IDLE && armed))
+      if (next != state || (state == ST_IDLE && armed) || (state == ST_HS_DATA && !hs_data_timed))
         timer <= '0;
       else if (!expired && timer != '1)
         timer <= timer + 1'b1;

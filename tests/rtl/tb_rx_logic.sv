@@ -12,8 +12,7 @@ module tb_rx_logic;
   logic [1:0]  boost;
   logic [4:0]  offset;
   logic [3:0]  trim_even, trim_odd;
-  logic [2:0]  delay;
-  logic [1:0]  delay_coarse;
+  logic [15:0] delay_therm;
   logic [15:0] word;
   logic        word_valid;
 
@@ -38,6 +37,16 @@ module tb_rx_logic;
     return 5.0 * (offset - 15.5) + ctle_mv + 5.0 * (trim - 7.5) + sampler_mv[sampler];
   endfunction
 
+  // setting of a segmented delay code, -1 for a code that no setting gives
+  function automatic int setting_of(input logic [15:0] code);
+    int units = code[0];
+    for (int pair = 1; pair < 16; pair++)
+      units += code[pair] ? 2 : 0;
+    for (int pair = 1; pair < 16; pair++)
+      if (code[pair] !== (pair <= units / 2)) return -1;
+    return units;
+  endfunction
+
   function automatic real eye_half(input int setting);
     real distance = setting - eye_centre;
     if (distance < 0) distance = -distance;
@@ -55,7 +64,7 @@ module tb_rx_logic;
       else if (cal_en)
         data[i] = total_offset(i % 2) + $dist_normal(seed, 0, 1000) / 1000.0 > 0.0;
       else if (tx_hs) begin
-        level = sent ? eye_half({delay_coarse, delay}) : -eye_half({delay_coarse, delay});
+        level = sent ? eye_half(setting_of(delay_therm)) : -eye_half(setting_of(delay_therm));
         data[i] = level + total_offset(i % 2) + $dist_normal(seed, 0, 1000) / 1000.0 > 0.0;
       end else
         data[i] = 1'b0;
@@ -65,16 +74,19 @@ module tb_rx_logic;
   always @(posedge clk_word) begin #1 drive_half(); end
   always @(negedge clk_word) begin #1 drive_half(); end
 
-  // the delay moves by at most one setting a word
+  // the delay moves by at most one setting a word, always on a valid code
   int last_setting = -1;
   int largest_move = 0;
+  int bad_codes = 0;
+  int now_setting;
   always @(posedge clk_word) begin
     #2;
-    if (last_setting >= 0 && ({delay_coarse, delay} - last_setting > largest_move
-                              || last_setting - {delay_coarse, delay} > largest_move))
-      largest_move = ({delay_coarse, delay} > last_setting) ? {delay_coarse, delay} - last_setting
-                                                            : last_setting - {delay_coarse, delay};
-    last_setting = {delay_coarse, delay};
+    now_setting = setting_of(delay_therm);
+    if (dut.reset_n === 1'b1 && now_setting < 0)
+      bad_codes++;
+    if (last_setting >= 0 && (now_setting - last_setting > largest_move || last_setting - now_setting > largest_move))
+      largest_move = (now_setting > last_setting) ? now_setting - last_setting : last_setting - now_setting;
+    last_setting = now_setting;
   end
 
   // no output may go unknown at any time after reset, idle lanes included
@@ -82,8 +94,8 @@ module tb_rx_logic;
   always @(posedge clk_word) begin
     #2;
     if (dut.reset_n === 1'b1
-        && (^{reg_rdata, data_bias_en, term_en, cal_en, lp_mode, boost, offset, trim_even, trim_odd, delay,
-              delay_coarse, word, word_valid}) === 1'bx)
+        && (^{reg_rdata, data_bias_en, term_en, cal_en, lp_mode, boost, offset, trim_even, trim_odd, delay_therm,
+              word, word_valid}) === 1'bx)
       unknown_words++;
   end
 
@@ -170,9 +182,9 @@ module tb_rx_logic;
     $finish;
   end
 
-  logic [56:0] outputs;
+  logic [67:0] outputs;
   logic [15:0] reset_values [16] = '{16'h0008, {12'h000, rx_pkg::BOOST_DEFAULT_1G, rx_pkg::BOOST_DEFAULT_2G}, 16'h0020, 16'h0010, 16'h0088, 16'h0010, 16'h0000,
-                                     16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000,
+                                     16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0000, 16'h0001, 16'h0000,
                                      16'h0000, 16'h0000};
   int unknown_bits, missed;
   real residual_even, residual_odd, midpoint;
@@ -185,14 +197,15 @@ module tb_rx_logic;
     rst_n = 1'b1;
     repeat (4) @(posedge clk_word);
     #1;
-    outputs = {reg_rdata, data_bias_en, term_en, cal_en, lp_mode, boost, offset, trim_even, trim_odd, delay,
-               delay_coarse, word, word_valid};
+    outputs = {reg_rdata, data_bias_en, term_en, cal_en, lp_mode, boost, offset, trim_even, trim_odd, delay_therm,
+               word, word_valid};
     unknown_bits = 0;
-    for (int i = 0; i < 57; i++)
+    for (int i = 0; i < 68; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
     $display("reset unknown bits = %0d", unknown_bits);
     check(unknown_bits == 0, "X on an output after reset");
-    check(boost == rx_pkg::BOOST_DEFAULT_2G && offset == 5'd16 && trim_even == 4'd8 && trim_odd == 4'd8, "reset codes");
+    check(boost == rx_pkg::BOOST_DEFAULT_2G && offset == 5'd16 && trim_even == 4'd8 && trim_odd == 4'd8
+          && setting_of(delay_therm) == 16, "reset codes");
     for (int address = 0; address < 16; address++) begin
       reg_addr = address;
       #0.1;
@@ -220,7 +233,7 @@ module tb_rx_logic;
     write_reg(4'h0, 16'h0009);
     burst(24000);
     wait_state(2, 1000);
-    setting = {delay_coarse, delay};
+    setting = setting_of(delay_therm);
     $display("training: setting %0d, window first %0d length %0d, status %h, largest move %0d",
              setting, window & 5'h1F, (window >> 5) & 6'h3F, status, largest_move);
     check((status & 16'h0030) == 16'h0010, "trained, no train_fail");
@@ -275,7 +288,7 @@ module tb_rx_logic;
     wait_state(2, 1000);
     check((timeouts & 16'h0008) != 0, "wake time-out");
     {lp_dp, lp_dn} = 2'b11;
-    write_reg(4'h7, 16'h007F);
+    write_reg(4'h7, 16'h00FF);
     read_all();
     check(timeouts == 0, "time-out bits clear on write");
 
@@ -322,7 +335,7 @@ module tb_rx_logic;
     wait_state(2, 1000);
     read_all();
     check(timeouts == 16'h0010, "hs entry time-out alone");
-    write_reg(4'h7, 16'h007F);
+    write_reg(4'h7, 16'h00FF);
 
     // lp-10 held in idle
     {lp_dp, lp_dn} = 2'b10;
@@ -330,7 +343,7 @@ module tb_rx_logic;
     read_all();
     check(timeouts == 16'h0004 && status >> 8 == 2, "idle time-out, still idle");
     {lp_dp, lp_dn} = 2'b11;
-    write_reg(4'h7, 16'h007F);
+    write_reg(4'h7, 16'h00FF);
 
     // power-up without lp-11, then calibration on request
     rst_n = 1'b0;
@@ -349,6 +362,7 @@ module tb_rx_logic;
 
     $display("words with an unknown output after reset: %0d", unknown_words);
     check(unknown_words == 0, "outputs known throughout");
+    check(bad_codes == 0, "every delay code a setting's own");
 
     if (failures == 0) $display("PASS rx_logic sequence");
     else $display("FAIL %0d checks", failures);
