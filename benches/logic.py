@@ -15,17 +15,7 @@ import icarus  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 # cases that fail and stay in the bench, with the reason
-RUN_AT_RANGE_END = ("at 1 Gb/s the passing run is cut off by the end of the 32 settings, so the centre of the run "
-                    "lies {} ps from the eye centre")
-LISTED_MISSES = {
-    "low_power_eye_shifted/shift=-500ps": RUN_AT_RANGE_END.format(104),
-    "low_power_eye_shifted/shift=-400ps": RUN_AT_RANGE_END.format(54),
-    "low_power_eye_shifted/shift=+0ps": RUN_AT_RANGE_END.format(64),
-    "low_power_eye_shifted/shift=+100ps": RUN_AT_RANGE_END.format(114),
-    "low_power_eye_shifted/shift=+200ps": RUN_AT_RANGE_END.format(156),
-    "low_power_eye_shifted/shift=+300ps": RUN_AT_RANGE_END.format(197),
-    "low_power_eye_shifted/shift=+400ps": RUN_AT_RANGE_END.format(147),
-}
+LISTED_MISSES = {}
 
 RESET_CYCLES = 4
 HALF_PERIOD_NS = 4

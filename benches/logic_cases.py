@@ -3,18 +3,24 @@
 import cocotb
 from cocotb.handle import Force, Release
 
+import delay_code
 from model import bitlevel
 from slice_bench import (ADDR_BITS_HIGH, ADDR_BITS_LOW, ADDR_BOOST, ADDR_CONTROL, ADDR_DELAY, ADDR_ERRORS,
-                         ADDR_OFFSET, ADDR_SETTLE, ADDR_TIMEOUT, ADDR_TRIM, ADDR_WINDOW, POWER_UP_WORDS,
-                         BenchError, SliceBench, check, eye_centre_ps, fine_step_ps, load_case, phase_error_ps,
-                         power_up, prbs_payload, slice_from_case, train_burst)
+                         ADDR_OFFSET, ADDR_RETUNE, ADDR_SETTLE, ADDR_STATUS, ADDR_TIMEOUT, ADDR_TRIM, ADDR_WINDOW,
+                         HS_TRAIL_NS, POWER_UP_WORDS, TRAIN_WORDS, BenchError, SliceBench, check, eye_centre_ps,
+                         load_case, phase_error_ps, power_up, prbs_payload, slice_from_case, step_ps, stream_check,
+                         train_burst)
 
 CASES = load_case("logic/cases")
 NOMINAL = load_case("logic/nominal")
 LOW_POWER = load_case("logic/low_power")
 
 TRIM_MID = 8
-TIMEOUT_BITS = {"power_up": 0, "cal": 1, "idle": 2, "wake": 3, "hs_entry": 4, "retune": 5, "train": 6}
+# the counters add words in blocks of 16 and drop the two newest blocks when a burst ends
+COUNTER_BLOCK_WORDS = 16
+
+TIMEOUT_BITS = {"power_up": 0, "cal": 1, "idle": 2, "wake": 3, "hs_entry": 4, "retune": 5, "train": 6,
+                "delay_retune": 7}
 
 
 def slice_with(base=NOMINAL, **changes):
@@ -44,16 +50,31 @@ def check_residual(bench):
     return residual
 
 
-def check_centre(bench, limit_ps=None):
-    """Sampling edge of the chosen setting within limit_ps, or one fine step, of the eye centre."""
+def centre_error(bench):
+    """Sampling edge of the present setting against the eye centre, and one step of the line there."""
     parameters = bench.parameters
     centre, width = eye_centre_ps(parameters)
     setting = bench.codes.setting
     error = phase_error_ps(parameters, bench.temperature, setting, centre)
-    step = fine_step_ps(parameters, bench.temperature, setting) if limit_ps is None else limit_ps
-    bench.dut._log.info(f"setting {setting} at {error:+.1f} ps from the eye centre ({width:.0f} ps wide), limit {step:.1f} ps")
+    return error, step_ps(parameters, bench.temperature, setting), width
+
+
+def check_centre(bench):
+    """Sampling edge of the chosen setting within one step of the eye centre."""
+    error, step, width = centre_error(bench)
+    setting = bench.codes.setting
+    bench.dut._log.info(f"setting {setting} at {error:+.1f} ps from the eye centre ({width:.0f} ps wide), "
+                        f"limit {step:.1f} ps")
     check(abs(error) <= step, f"setting {setting} samples {error:.1f} ps from the eye centre, limit {step:.1f} ps")
     return error
+
+
+async def log_search(bench):
+    status, retune = await bench.status(), await bench.retune_status()
+    window = await bench.read(ADDR_WINDOW)
+    bench.dut._log.info(f"search: {retune['passes']} passes, ctle margin {retune['margin']}, run {window & 0x1F} "
+                        f"to {(window & 0x1F) + (window >> 5) - 1}, at_end {status['at_end']}")
+    return status, retune, window & 0x1F, window >> 5
 
 
 @cocotb.test()
@@ -126,6 +147,7 @@ async def eye_run(dut, shift_ps):
     bench = SliceBench(dut, slice_with(phase_shift_ps=shift_ps))
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
+    await log_search(bench)
     error = check_centre(bench)
     await bench.stop()
     return error
@@ -143,7 +165,30 @@ async def low_power_eye_shifted(dut, shift):
     bench = SliceBench(dut, slice_with(LOW_POWER, phase_shift_ps=shift))
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
-    check_centre(bench, CASES["low_power_centre_ps"])
+    await log_search(bench)
+    check_centre(bench)
+    await bench.stop()
+
+
+@cocotb.test()
+async def line_shorter_than_eye(dut):
+    # every setting of a line of 4 ps units, centred on the eye, passes in every pass that finds an open eye
+    unit = CASES["short_line_unit_ps"]
+    line = dict(NOMINAL, delay=dict(NOMINAL["delay"], unit_ps={key: unit for key in NOMINAL["delay"]["unit_ps"]}))
+    parameters = slice_with(line)
+    centre, _ = eye_centre_ps(parameters)
+    middle = bitlevel.sampling_phase_ps(parameters, 25.0, 0) + 15.5 * unit
+    bench = SliceBench(dut, slice_with(line, phase_shift_ps=(centre - middle + 250.0) % 500.0 - 250.0))
+    await power_up(bench)
+    await train_burst(bench, CASES["training_payload_bits"])
+    status, retune, first, length = await log_search(bench)
+    check(status["at_end"] == 1, f"the search did not report its fall-back: {status}")
+    check(retune["passes"] == 3, f"{retune['passes']} passes where every pass touches an end")
+    check(first == 0 or first + length == 32, f"kept run {first} + {length} touches neither end")
+    check(bench.codes.setting == first + length // 2, f"setting {bench.codes.setting} is not the centre of the "
+                                                      f"kept run {first} + {length}")
+    _, errors, counted = await plain_burst(bench)
+    check(counted >= 2000 and errors == 0, f"{errors} PRBS7 errors in {counted} bits after the fall-back")
     await bench.stop()
 
 
@@ -183,34 +228,125 @@ async def lp_gap_during_retune(dut):
     await bench.stop()
 
 
-async def ramp(bench, start_c, end_c, words):
-    for word in range(words + 1):
-        bench.temperature = start_c + (end_c - start_c) * word / words
+async def ramp_burst(bench, payload, start_c, end_c, on_retune=None):
+    """One burst ending in HS-trail while the temperature moves from start_c to end_c, then idle.
+
+    Returns the stream check of its words, and the PRBS7 errors and bits that the logic counted.
+    """
+    await bench.write(ADDR_ERRORS, 0)
+    bench.word_log = []
+    first, _ = bench.send_burst(payload, trail_ns=HS_TRAIL_NS)
+    last = bench.pins.length
+    retunes = (await bench.retune_status())["retunes"]
+    while bench.half_word * bitlevel.LANES < last:
+        progress = min(max((bench.half_word * bitlevel.LANES - first) / (last - first), 0.0), 1.0)
+        bench.temperature = start_c + (end_c - start_c) * progress
+        count = (await bench.retune_status())["retunes"]
+        if count != retunes and on_retune is not None:
+            # the setting steps one word after the retune ends
+            await bench.wait_words(2)
+            on_retune(bench)
+        retunes = count
         await bench.wait_words(1)
+    bench.temperature = end_c
+    await bench.wait_pins_sent()
+    await bench.wait_state("idle", 600, "idle after a burst")
+    log, bench.word_log = bench.word_log, None
+
+    errors = await bench.read(ADDR_ERRORS)
+    counted = (await bench.read(ADDR_BITS_HIGH) << 16) | await bench.read(ADDR_BITS_LOW)
+    return stream_check(log, payload), errors, counted
+
+
+def check_ramp_burst(bench, index, at, stream, errors, counted):
+    """Every payload word outside the retune delivered as sent and counted, with no gap in the stream."""
+    words = counted // 16
+    bench.dut._log.info(f"burst {index} from {at:.0f} to {bench.temperature:.0f} C: setting {bench.codes.setting}, "
+                        f"{stream['outside']} words outside the retune and {stream['inside']} inside, "
+                        f"{stream['wrong']} wrong, {errors} errors in {words} counted words")
+    check(stream["runs"] == 1 and stream["missing"] == 0,
+          f"burst {index}: {stream['runs']} runs of aligned words, {stream['missing']} payload words missing")
+    check(stream["wrong"] == 0, f"burst {index}: {stream['wrong']} words outside the retune differ from the payload")
+    check(errors == 0, f"burst {index}: the logic counted {errors} PRBS7 errors")
+    # the counters drop the last 16 to 31 words ahead of LP-11, which hold the HS-trail
+    check(stream["outside"] - 2 * COUNTER_BLOCK_WORDS <= words <= stream["outside"],
+          f"burst {index}: {words} words counted against {stream['outside']} outside the retune")
+    check_residual(bench)
+
+
+async def ramp_bursts(bench, on_retune=None, on_burst=None):
+    """Bursts one after another while the temperature ramps over all but the last, which runs at the end."""
+    start, end = CASES["ramp_c"]
+    count = CASES["ramp_bursts"]
+    payload = prbs_payload(CASES["ramp_payload_bits"])
+    for index in range(count):
+        low = start + (end - start) * min(index, count - 1) / (count - 1)
+        high = start + (end - start) * min(index + 1, count - 1) / (count - 1)
+        stream, errors, counted = await ramp_burst(bench, payload, low, high, on_retune)
+        check_ramp_burst(bench, index + 1, low, stream, errors, counted)
+        if on_burst is not None:
+            on_burst(index + 1, stream)
+        bench.send_idle(CASES["ramp_gap_ns"])
+        await bench.wait_pins_sent()
 
 
 @cocotb.test()
 async def temperature_ramp(dut):
+    # delay retune disabled through its register, so the setting trained at 25 C is held
     bench = SliceBench(dut, slice_with())
     await power_up(bench)
     await train_burst(bench, CASES["training_payload_bits"])
+    await bench.write(ADDR_RETUNE, 0)
+    check((await bench.retune_status())["enable"] == 0, "the delay retune enable does not clear")
     held = bench.codes.setting
+    retunes = (await bench.retune_status())["retunes"]
 
-    # bursts one after another while the temperature ramps, and one more at its end
-    start, end = CASES["ramp_c"]
-    words = int(CASES["ramp_us"] * 1e3 / bench.word_ns)
-    bench.temperature = start
-    ramping = cocotb.start_soon(ramp(bench, start, end, words))
-    bursts, at = 0, start
-    while not ramping.done() or at != end:
-        at = bench.temperature
-        _, errors, counted = await plain_burst(bench)
-        bursts += 1
-        dut._log.info(f"burst {bursts} from {at:.0f} C to {bench.temperature:.0f} C: {errors} errors in {counted} bits")
-        check(bench.codes.setting == held, f"setting moved from {held} to {bench.codes.setting} near {at:.0f} C")
-        check(errors == 0 and counted > 0, f"{errors} PRBS7 errors in {counted} bits from {at:.0f} C")
-        check_residual(bench)
-    check(bursts >= 4, f"only {bursts} bursts during the ramp")
+    def no_retune(index, stream):
+        check(stream["inside"] == 0, f"burst {index}: {stream['inside']} words inside a disabled retune")
+        check(bench.codes.setting == held, f"setting moved from {held} to {bench.codes.setting} in burst {index}")
+
+    await ramp_bursts(bench, on_burst=no_retune)
+    check((await bench.retune_status())["retunes"] == retunes, "a disabled retune completed")
+    await bench.stop()
+
+
+@cocotb.test()
+async def temperature_ramp_retune(dut):
+    start, _ = CASES["ramp_c"]
+    bench = SliceBench(dut, slice_with(), temperature=start)
+    await power_up(bench)
+    await train_burst(bench, CASES["training_payload_bits"])
+    check_centre(bench)
+    trained = bench.codes.setting
+    points = []
+
+    def after_retune(bench):
+        error, step, _ = centre_error(bench)
+        points.append((bench.temperature, bench.codes.setting, error, step))
+        bench.dut._log.info(f"retune at {bench.temperature:.1f} C: setting {bench.codes.setting}, "
+                            f"{error:+.1f} ps from the eye centre, step {step:.1f} ps")
+
+    burst_points, cut = [], []
+
+    def after_burst(index, stream):
+        burst_points.append(len(points))
+        cut.append(stream["cut"])
+        # a retune cut short by LP-11 leaves the setting of the last completed one
+        kept = points[-1][1] if points else trained
+        check(bench.codes.setting == kept, f"burst {index} ended on setting {bench.codes.setting}, the last "
+                                           f"completed retune left {kept}")
+
+    await ramp_bursts(bench, on_retune=after_retune, on_burst=after_burst)
+    misses = [point for point in points if abs(point[2]) > point[3]]
+    per_burst = [high - low for low, high in zip([0] + burst_points, burst_points)]
+    dut._log.info(f"{len(points)} retunes ({per_burst} a burst, {sum(cut)} cut short by LP-11), setting {trained} "
+                  f"at {start:.0f} C to {bench.codes.setting}, largest error "
+                  f"{max((abs(point[2]) for point in points), default=0.0):.1f} ps")
+    check(min(per_burst) >= 1, f"a burst without a completed retune: {per_burst}")
+    check(any(cut), "no burst ended inside a retune, so LP-11 never cut one short")
+    check(not misses, "sampling edge more than one step from the eye centre after "
+          + ", ".join(f"the retune at {t:.0f} C (setting {s}, {e:+.1f} ps, step {d:.1f} ps)" for t, s, e, d in misses))
+    check(bench.codes.setting != trained, f"setting {trained} never moved over the ramp")
     await bench.stop()
 
 
@@ -266,25 +402,42 @@ async def forced_timeout(dut, state):
         forced.append(dut.offset_loop.done)
     elif state == "train":
         await bench.write(ADDR_CONTROL, bench.control(train=True))
-        bench.send_burst(prbs_payload(80000))
+        bench.send_burst(prbs_payload(120000))
         await bench.wait_state("hs_data", 800, "hs_data")
         dut.prbs_check.checked.value = Force(0)
         forced.append(dut.prbs_check.checked)
+    elif state == "delay_retune":
+        # the checker stops once the first retune after the search has started
+        await bench.write(ADDR_CONTROL, bench.control(train=True))
+        bench.send_burst(prbs_payload(CASES["training_payload_bits"]))
+        await bench.wait_state("hs_data", 800, "hs_data")
+        for _ in range(TRAIN_WORDS + 1000):
+            if (await bench.retune_status())["busy"]:
+                break
+            await bench.wait_words(1)
+        else:
+            raise BenchError("no delay retune started after the search")
+        dut.prbs_check.checked.value = Force(0)
+        forced.append(dut.prbs_check.checked)
 
-    for _ in range(5000):
-        if await bench.timeouts() & bit:
-            break
-        await bench.wait_words(1)
-    else:
-        raise BenchError(f"the {state} time-out never fired")
-    for signal in forced:
-        signal.value = Release()
+    # the longest time-out is the search's, under the 13-bit range of the sequencer's timer. A forced signal
+    # is released even when the case fails, so that it cannot stop the cases after it.
+    try:
+        for _ in range(1 << 13):
+            if await bench.timeouts() & bit:
+                break
+            await bench.wait_words(1)
+        else:
+            raise BenchError(f"the {state} time-out never fired")
+    finally:
+        for signal in forced:
+            signal.value = Release()
     # the pins pass two synchronisers before the idle timer sees LP-11 again
     bench.pins.rest = bitlevel.LP11
     await bench.wait_words(10)
 
     status = await bench.status()
-    expected = ("hs_data", "retune", "idle") if state == "train" else ("idle",)
+    expected = ("hs_data", "retune", "idle") if state in ("train", "delay_retune") else ("idle",)
     check(status["state"] in expected, f"{state} time-out left the sequencer in {status['state']}")
     check(await bench.timeouts() == bit, f"time-outs {await bench.timeouts():#x}, expected only {bit:#x}")
     await bench.write(ADDR_TIMEOUT, bit)
@@ -305,10 +458,13 @@ async def registers(dut):
     await bench.start()
     # boost as the bench wrote it at power-up, the other fields at their reset values
     expected = {ADDR_CONTROL: 2 << 2, ADDR_BOOST: bench.parameters.boost, ADDR_SETTLE: 32, ADDR_OFFSET: 16,
-                ADDR_TRIM: 0x88, ADDR_DELAY: 16, ADDR_TIMEOUT: 0, ADDR_ERRORS: 0, ADDR_BITS_LOW: 0, ADDR_BITS_HIGH: 0, ADDR_WINDOW: 0}
+                ADDR_TRIM: 0x88, ADDR_DELAY: 16, ADDR_TIMEOUT: 0, ADDR_ERRORS: 0, ADDR_BITS_LOW: 0, ADDR_BITS_HIGH: 0,
+                ADDR_WINDOW: 0, ADDR_RETUNE: 1}
     for address, value in expected.items():
         read = await bench.read(address)
         check(read == value, f"register {address:#x} resets to {read:#x}, expected {value:#x}")
+    check(await bench.read(ADDR_STATUS) & 0xF0 == 0, "status flags of the search set at reset")
+    check(int(dut.delay_therm.value) == delay_code.code_word(16), "delay_therm does not reset to setting 16's code")
     await bench.wait_state("idle", POWER_UP_WORDS, "idle after power-up")
 
     # writable fields read back
@@ -326,7 +482,14 @@ async def registers(dut):
     check(await bench.read(ADDR_DELAY) == 4 and bench.codes.setting == 4, "delay setting does not walk to 4")
     await bench.write(ADDR_DELAY, 27)
     await bench.wait_words(28)
-    check(bench.codes.delay_coarse == 3 and bench.codes.delay == 3, "delay setting 27 is not coarse 3, fine 3")
+    code = int(dut.delay_therm.value)
+    check(await bench.read(ADDR_DELAY) == 27 and code == delay_code.code_word(27),
+          f"delay setting 27 reads {await bench.read(ADDR_DELAY)} and drives {code:#06x}, "
+          f"not {delay_code.code_word(27):#06x}")
+    await bench.write(ADDR_RETUNE, 0)
+    check(await bench.read(ADDR_RETUNE) == 0, "delay retune enable does not clear")
+    await bench.write(ADDR_RETUNE, 1)
+    check(await bench.read(ADDR_RETUNE) == 1, "delay retune enable does not set")
     await bench.write(ADDR_CONTROL, 0b11110)
     check(await bench.read(ADDR_CONTROL) == 0b11110, "control does not read back")
     await bench.wait_words(4)

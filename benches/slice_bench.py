@@ -9,6 +9,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge, Timer
 
+import delay_code
 from model import bitlevel
 from model.bitlevel import HS_ONE, HS_ZERO, LP00, LP01, LP11, BitLevelSlice, Codes
 from model.parameters import SETTINGS, TEMPERATURES, SliceParameters
@@ -21,6 +22,9 @@ LP01_NS = 60.0
 LP00_NS = 60.0
 HS_ZERO_NS = 400.0
 SYNC_BYTE = 0xB8
+
+# HS-trail of the ramp bursts: at least 60 ns + 4 UI at 1 and 2 Gb/s
+HS_TRAIL_NS = 64.0
 
 # register map
 ADDR_CONTROL = 0x0
@@ -35,18 +39,18 @@ ADDR_ERRORS = 0x8
 ADDR_BITS_LOW = 0x9
 ADDR_BITS_HIGH = 0xA
 ADDR_WINDOW = 0xB
+ADDR_RETUNE = 0xC
 
 # margin of the delay search in trim steps, the reset value
 MARGIN_STEPS = 2
 
-# words allowed for power-up calibration and for a training search
+# words allowed for power-up calibration and for a training search of three passes
 POWER_UP_WORDS = 1500
-TRAIN_WORDS = 4000
+TRAIN_WORDS = 6000
 
 STATES = {0: "power_up", 1: "cal", 2: "idle", 3: "wake", 4: "hs_entry", 5: "hs_data", 6: "retune"}
 
-CODE_SIGNALS = ("data_bias_en", "term_en", "cal_en", "lp_mode", "boost", "offset", "trim_even",
-                "trim_odd", "delay", "delay_coarse")
+CODE_SIGNALS = ("data_bias_en", "term_en", "cal_en", "lp_mode", "boost", "offset", "trim_even", "trim_odd")
 
 
 class BenchError(AssertionError):
@@ -68,8 +72,8 @@ def slice_from_case(case):
 
     The pulse is a sum of raised-cosine bumps of half-width edge_ui, one a cursor. With edge_ui at
     one the pulse meets the cursor values at the cursor times, and wider bumps close the eye further
-    by spilling into the neighbouring cursors. A setting's phase is base + fine step * delay + coarse step *
-    delay_coarse at each temperature.
+    by spilling into the neighbouring cursors. Setting s loads s units of the delay line, so its phase
+    is base + s * unit at each temperature.
     """
     bit_rate = float(case["bit_rate"])
     ui = 1e12 / bit_rate
@@ -87,9 +91,8 @@ def slice_from_case(case):
     for temp in TEMPERATURES:
         key = str(int(temp))
         base = float(delay["base_ps"][key]) + float(case.get("phase_shift_ps", 0.0))
-        fine = float(delay["fine_step_ps"][key])
-        coarse = float(delay["coarse_step_ps"][key])
-        phases[temp] = [base + fine * (s % 8) + coarse * (s // 8) for s in range(SETTINGS)]
+        unit = float(delay["unit_ps"][key])
+        phases[temp] = [base + unit * s for s in range(SETTINGS)]
 
     return SliceParameters(
         corner=case.get("corner", "tt"), bit_rate=bit_rate, low_power=bool(case.get("low_power", False)),
@@ -174,12 +177,20 @@ def phase_error_ps(parameters, temp_c, setting, centre_ps):
     return (phase - centre_ps + ui / 2) % ui - ui / 2
 
 
-def fine_step_ps(parameters, temp_c, setting):
-    """Mean step of the fine line within the coarse tap of the setting."""
-    first = 8 * (setting // 8)
-    low = bitlevel.sampling_phase_ps(parameters, temp_c, first)
-    high = bitlevel.sampling_phase_ps(parameters, temp_c, first + 7)
-    return (high - low) / 7
+def step_ps(parameters, temp_c, setting):
+    """The larger of the two steps next to a setting, or the one step at an end of the line."""
+    low, high = max(setting - 1, 0), min(setting + 1, SETTINGS - 1)
+    phases = [bitlevel.sampling_phase_ps(parameters, temp_c, index) for index in range(low, high + 1)]
+    return max(b - a for a, b in zip(phases, phases[1:]))
+
+
+def setting_of_word(word, now_ns=None):
+    """The setting that delay_therm carries; a code that no setting gives fails the case."""
+    try:
+        return delay_code.setting_of((word >> bit) & 1 for bit in range(delay_code.CODE_BITS))
+    except ValueError as error:
+        when = "" if now_ns is None else f" at {now_ns:.0f} ns"
+        raise BenchError(f"delay_therm {word:#06x}{when}: {error}") from None
 
 
 def prbs7_errors(bits):
@@ -188,6 +199,45 @@ def prbs7_errors(bits):
     if bits.size <= 7:
         return 0
     return int(np.sum(bits[7:] != (bits[:-7] ^ bits[1:-6])))
+
+
+def payload_words(payload):
+    """The payload as the 16-bit words that the aligner delivers, earliest bit lowest; a partial word is dropped."""
+    bits = np.asarray(payload, dtype=np.int64)
+    count = bits.size // 16
+    return [int(np.dot(bits[16 * index:16 * index + 16], 1 << np.arange(16))) for index in range(count)]
+
+
+def stream_check(log, payload):
+    """Aligned words of one burst against the payload sent, split by the delay retune.
+
+    log holds (word_valid, word, retune_busy) for every word of the burst. The k-th valid word must carry
+    payload word k. A word lies inside the retune when retune_busy is high in its own word or in the next,
+    in which the checker's result for it reaches the counters. Returns the payload words outside and inside
+    the retune, the outside words that differ from the payload, the payload words never delivered, the
+    runs of word_valid (1 for a stream without a gap), and whether a retune was running at the last valid word.
+    """
+    valid = [bool(entry[0]) for entry in log]
+    runs = sum(1 for index, value in enumerate(valid) if value and (index == 0 or not valid[index - 1]))
+    if not runs:
+        raise BenchError("no aligned word in the burst")
+    first = valid.index(True)
+    expected = payload_words(payload)
+    outside = inside = wrong = delivered = 0
+    for index, word in enumerate(expected):
+        position = first + index
+        if position >= len(log) or not valid[position]:
+            break
+        delivered += 1
+        busy = log[position][2] or (position + 1 < len(log) and log[position + 1][2])
+        if busy:
+            inside += 1
+        else:
+            outside += 1
+            wrong += log[position][1] != word
+    last = len(valid) - 1 - valid[::-1].index(True)
+    return {"outside": outside, "inside": inside, "wrong": wrong, "missing": len(expected) - delivered,
+            "runs": runs, "cut": bool(log[last][2])}
 
 
 class PinStream:
@@ -234,6 +284,7 @@ class SliceBench:
         self.setting_jumps = []
         self.trace = []
         self.words = []
+        self.word_log = None
         self.running = False
 
     @property
@@ -249,12 +300,12 @@ class SliceBench:
 
     def read_codes(self):
         values = {}
-        for name in CODE_SIGNALS:
+        for name in CODE_SIGNALS + ("delay_therm",):
             value = getattr(self.dut, name).value
             if not value.is_resolvable:
                 raise BenchError(f"{name} is {value} at {self.now_ns:.0f} ns")
             values[name] = int(value)
-        return Codes(**values)
+        return Codes(setting=setting_of_word(values.pop("delay_therm"), self.now_ns), **values)
 
     async def drive(self):
         """Clock and slice together: data changes a quarter period after each clock edge."""
@@ -289,8 +340,11 @@ class SliceBench:
         point = (codes.offset, codes.trim_even, codes.trim_odd, setting)
         if not self.trace or self.trace[-1][1:] != point:
             self.trace.append((round(self.now_ns, 1), *point))
-        if int(self.dut.word_valid.value):
+        valid = int(self.dut.word_valid.value)
+        if valid:
             self.words.append((self.now_ns, int(self.dut.word.value)))
+        if self.word_log is not None:
+            self.word_log.append((valid, int(self.dut.word.value) if valid else 0, int(self.dut.retune_busy.value)))
 
     def check_monitors(self):
         if self.setting_jumps:
@@ -354,10 +408,16 @@ class SliceBench:
     async def status(self):
         value = await self.read(ADDR_STATUS)
         return {"cal_fail": value & 0xF, "trained": (value >> 4) & 1, "train_failed": (value >> 5) & 1,
-                "aligned": (value >> 6) & 1, "state": STATES.get((value >> 8) & 0xF, (value >> 8) & 0xF)}
+                "aligned": (value >> 6) & 1, "at_end": (value >> 7) & 1,
+                "state": STATES.get((value >> 8) & 0xF, (value >> 8) & 0xF)}
 
     async def timeouts(self):
         return await self.read(ADDR_TIMEOUT)
+
+    async def retune_status(self):
+        value = await self.read(ADDR_RETUNE)
+        return {"enable": value & 1, "busy": (value >> 1) & 1, "passes": (value >> 2) & 3,
+                "margin": (value >> 4) & 0xF, "retunes": (value >> 8) & 0xFF}
 
     async def wait_state(self, states, words, what=None):
         """Poll the status register once a word until the state is one of states."""
@@ -376,13 +436,17 @@ class SliceBench:
     def send_idle(self, ns):
         return self.pins.append(np.full(self.ui_count(ns), LP11, dtype=np.int8))
 
-    def send_burst(self, payload, lp01_ns=LP01_NS, lp00_ns=LP00_NS, hs_zero_ns=HS_ZERO_NS, sync=True):
-        """LP-01, LP-00, HS-zero, sync byte and payload, then back to LP-11.
+    def send_burst(self, payload, lp01_ns=LP01_NS, lp00_ns=LP00_NS, hs_zero_ns=HS_ZERO_NS, sync=True, trail_ns=0.0):
+        """LP-01, LP-00, HS-zero, sync byte and payload, HS-trail if asked, then back to LP-11.
 
-        Returns the indices of the first LP-01 UI and of the first payload bit.
+        HS-trail holds the inverse of the last payload bit. Returns the indices of the first LP-01 UI and of
+        the first payload bit.
         """
         sync_bits = [(SYNC_BYTE >> bit) & 1 for bit in range(8)] if sync else []
-        bits = np.asarray(list(sync_bits) + list(payload), dtype=np.int8)
+        bits = list(sync_bits) + list(payload)
+        if trail_ns > 0:
+            bits += [1 - bits[-1]] * self.ui_count(trail_ns)
+        bits = np.asarray(bits, dtype=np.int8)
         parts = [np.full(self.ui_count(lp01_ns), LP01, dtype=np.int8),
                  np.full(self.ui_count(lp00_ns), LP00, dtype=np.int8),
                  np.full(self.ui_count(hs_zero_ns), HS_ZERO, dtype=np.int8),

@@ -66,8 +66,8 @@ def run(name, parameters, folder, seed, temperature, codes=None):
 def train(parameters, folder, seed=1, temperature=None):
     """Reset, power-up calibration and one PRBS7 burst with a training request; the codes found."""
     result = run("train", parameters, folder, seed, temperature)
-    return {key: result[key] for key in ("boost", "ctle_offset", "trim_even", "trim_odd", "delay",
-                                         "delay_coarse", "cal_fail", "trace")}
+    return {key: result[key] for key in ("boost", "ctle_offset", "trim_even", "trim_odd", "setting", "cal_fail",
+                                         "trace")}
 
 
 def offsets_only(parameters):

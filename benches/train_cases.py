@@ -11,7 +11,7 @@ from slice_bench import (ADDR_CONTROL, ADDR_DELAY, ADDR_OFFSET, ADDR_TRIM, Bench
 IDLE_BEFORE_WAKE_NS = 1000.0
 WAKE_PAYLOAD_BITS = 4000
 WAKE_WORDS = 600
-TRAINING_PAYLOAD_BITS = 26000
+TRAINING_PAYLOAD_BITS = 76000
 
 
 def setup(dut):
@@ -25,7 +25,7 @@ async def result(bench, **extra):
     codes = bench.codes
     status = await bench.status()
     values = {"boost": codes.boost, "ctle_offset": codes.offset, "trim_even": codes.trim_even,
-              "trim_odd": codes.trim_odd, "delay": codes.delay, "delay_coarse": codes.delay_coarse,
+              "trim_odd": codes.trim_odd, "setting": codes.setting,
               "cal_fail": status["cal_fail"], "timeouts": await bench.timeouts(), "state": status["state"],
               "trace": [list(point) for point in bench.trace]}
     values.update(extra)
@@ -60,7 +60,7 @@ async def wake(dut):
     await bench.write(ADDR_CONTROL, bench.control())
     await bench.write(ADDR_OFFSET, int(codes["ctle_offset"]))
     await bench.write(ADDR_TRIM, int(codes["trim_even"]) | int(codes["trim_odd"]) << 4)
-    await bench.write(ADDR_DELAY, 8 * int(codes["delay_coarse"]) + int(codes["delay"]))
+    await bench.write(ADDR_DELAY, int(codes["setting"]))
     bench.send_idle(IDLE_BEFORE_WAKE_NS)
     await bench.wait_pins_sent()
     if bench.codes.data_bias_en:

@@ -32,12 +32,7 @@ class Codes:
     offset: int = 16
     trim_even: int = 8
     trim_odd: int = 8
-    delay: int = 0
-    delay_coarse: int = 0
-
-    @property
-    def setting(self):
-        return 8 * self.delay_coarse + self.delay
+    setting: int = 0
 
     def trim(self, sampler):
         return self.trim_odd if sampler else self.trim_even

@@ -14,8 +14,8 @@ class SliceParameters:
     launch of bit 0 at the transmitter, in mV differential at the sampler inputs.
 
     sampling_phase_ps[temp][setting] is the time from the mean zero crossing of the CTLE output to
-    the even sampler's clock edge, for setting = 8 * delay_coarse + delay. It is not
-    wrapped, so it rises with the setting. The odd sampler fires one UI later, plus odd_phase_error_ps.
+    the even sampler's clock edge for each of the 32 delay settings. It is not wrapped, so it rises
+    with the setting. The odd sampler fires one UI later, plus odd_phase_error_ps.
 
     A sampler decides 1 when y + offset > 0, where in the burst state
         offset = ctle_step_mv * (ctle_offset - ctle_zero_code) + trim_step_mv[s] * (trim[s] - 7.5)

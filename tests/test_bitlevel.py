@@ -132,7 +132,7 @@ def test_sampling_at_the_crossing_fails():
     parameters = triangle(sampling_phase_ps={25.0: [250.0 + 8 * s for s in range(SETTINGS)]},
                           noise_mv_rms=1.0)
     bits = bitlevel.prbs7(256)
-    errors = np.sum(receive(parameters, bits, Codes(data_bias_en=1, boost=3, delay_coarse=3, delay=7))[16:] != bits[:-16])
+    errors = np.sum(receive(parameters, bits, Codes(data_bias_en=1, boost=3, setting=31))[16:] != bits[:-16])
     assert errors > 20
 
 

@@ -73,8 +73,8 @@ def test_logic_run_gets_the_run_temperature(tmp_path, monkeypatch, given, expect
 
     def run(folder, module, testcase=None, env=None, seed=1):
         seen["temperature"] = env["SLICE_TEMPERATURE"]
-        result = {key: 0 for key in ("boost", "ctle_offset", "trim_even", "trim_odd", "delay", "delay_coarse",
-                                     "cal_fail", "timeouts")}
+        result = {key: 0 for key in ("boost", "ctle_offset", "trim_even", "trim_odd", "setting", "cal_fail",
+                                     "timeouts")}
         Path(env["SLICE_RESULT"]).write_text(json.dumps(dict(result, trace=[])))
         return {testcase: True}
 
