@@ -144,9 +144,18 @@ def test_case_pulse_meets_its_cursors():
 
 def test_case_missing_field_fails():
     case = slice_bench.load_case("logic/nominal")
-    del case["delay"]["fine_step_ps"]
+    del case["delay"]["unit_ps"]
     with pytest.raises(KeyError):
         slice_bench.slice_from_case(case)
+
+
+def test_case_line_is_one_unit_a_setting():
+    parameters = slice_bench.slice_from_case(slice_bench.load_case("logic/nominal"))
+    # 300 ps at setting 0 and 22, 25 and 28 ps units at -40, 25 and 125 C
+    assert bitlevel.sampling_phase_ps(parameters, 25.0, 0) == pytest.approx(300.0)
+    assert bitlevel.sampling_phase_ps(parameters, 25.0, 31) == pytest.approx(300.0 + 31 * 25.0)
+    assert bitlevel.sampling_phase_ps(parameters, -40.0, 10) == pytest.approx(520.0)
+    assert bitlevel.sampling_phase_ps(parameters, 125.0, 10) == pytest.approx(580.0)
 
 
 class Value:
@@ -158,9 +167,9 @@ def test_setting_monitor_catches_a_jump_of_two():
     bench = slice_bench.SliceBench.__new__(slice_bench.SliceBench)
     bench.dut = type("Dut", (), {"word_valid": Value(0), "word": Value(0)})()
     bench.half_word, bench.ui_ps = 0, 500.0
-    bench.last_setting, bench.setting_jumps, bench.trace, bench.words = None, [], [], []
+    bench.last_setting, bench.setting_jumps, bench.trace, bench.words, bench.word_log = None, [], [], [], None
     for setting in (16, 15, 14, 15, 17, 18):
-        bench.codes = bitlevel.Codes(delay_coarse=setting // 8, delay=setting % 8)
+        bench.codes = bitlevel.Codes(setting=setting)
         bench.monitor()
         bench.half_word += 2
     assert [jump[1:] for jump in bench.setting_jumps] == [(15, 17)]
@@ -169,9 +178,79 @@ def test_setting_monitor_catches_a_jump_of_two():
     assert [point[4] for point in bench.trace] == [16, 15, 14, 15, 17, 18]
 
 
-def test_fine_step_ignores_the_coarse_gap():
+def uneven_line():
+    phases = [100.0 + 20.0 * s for s in range(SETTINGS)]
+    # steps of 20 ps but 35 ps from 9 to 10 and 5 ps from 20 to 21
+    phases = phases[:10] + [phase + 15.0 for phase in phases[10:21]] + [phase + 0.0 for phase in phases[21:]]
+    return SliceParameters(corner="tt", bit_rate=2e9, low_power=False, boost=3, sampling_phase_ps={25.0: phases})
+
+
+@pytest.mark.parametrize("setting, expected", [(5, 20.0), (9, 35.0), (10, 35.0), (11, 20.0), (20, 20.0), (21, 20.0),
+                                               (0, 20.0), (31, 20.0)])
+def test_step_is_the_larger_step_next_to_the_setting(setting, expected):
+    assert slice_bench.step_ps(uneven_line(), 25.0, setting) == pytest.approx(expected)
+
+
+def test_step_follows_the_temperature():
     parameters = slice_bench.slice_from_case(slice_bench.load_case("logic/slow"))
-    # 30 ps fine steps at 25 C, with a coarse tap of 249 ps, so 39 ps across the tap boundary
-    assert slice_bench.fine_step_ps(parameters, 25.0, 7) == pytest.approx(30.0)
-    assert slice_bench.fine_step_ps(parameters, 25.0, 8) == pytest.approx(30.0)
-    assert slice_bench.fine_step_ps(parameters, 125.0, 31) == pytest.approx(33.0)
+    assert slice_bench.step_ps(parameters, 25.0, 7) == pytest.approx(33.0)
+    assert slice_bench.step_ps(parameters, 125.0, 31) == pytest.approx(37.0)
+    assert slice_bench.step_ps(parameters, -40.0, 0) == pytest.approx(30.0)
+
+
+def test_delay_code_decoded_and_garbled_code_refused():
+    assert slice_bench.setting_of_word(0) == 0
+    assert slice_bench.setting_of_word(0b111) == 5
+    assert slice_bench.setting_of_word(0b110) == 4
+    assert slice_bench.setting_of_word(0xFFFF) == 31
+    for word in (0b100, 0b101, 0x8000, 0x7FFE ^ 0x10):
+        with pytest.raises(slice_bench.BenchError, match="delay_therm"):
+            slice_bench.setting_of_word(word)
+
+
+def stream(payload, busy_words=(), gap=None, wrong=None, lead=3, trail=5):
+    """A word log of one burst: idle words, the payload words, trail words, with retune words and faults."""
+    words = slice_bench.payload_words(payload)
+    log = [(0, 0, 0)] * lead
+    for index, word in enumerate(words):
+        if index == wrong:
+            word ^= 1 << 7
+        log.append((0 if index == gap else 1, word, int(index in busy_words)))
+    return log + [(1, 0x5555, 0)] * trail + [(0, 0, 0)] * 2
+
+
+def test_payload_words_lowest_bit_first():
+    assert slice_bench.payload_words([1, 0, 0, 0] * 4 + [0, 1] * 8 + [1]) == [0x1111, 0xAAAA]
+
+
+def test_stream_of_a_clean_burst():
+    payload = list(bitlevel.prbs7(16 * 40))
+    assert slice_bench.stream_check(stream(payload), payload) == {"outside": 40, "inside": 0, "wrong": 0,
+                                                                    "missing": 0, "runs": 1, "cut": False}
+
+
+def test_stream_words_of_the_retune_kept_apart():
+    payload = list(bitlevel.prbs7(16 * 40))
+    # a retune on words 10 to 19 holds word 9 too, whose check lands in word 10, and its words may be wrong
+    log = stream(payload, busy_words=range(10, 20), wrong=15)
+    assert slice_bench.stream_check(log, payload) == {"outside": 29, "inside": 11, "wrong": 0, "missing": 0,
+                                                      "runs": 1, "cut": False}
+
+
+def test_stream_faults_found():
+    payload = list(bitlevel.prbs7(16 * 40))
+    assert slice_bench.stream_check(stream(payload, wrong=30), payload)["wrong"] == 1
+    gap = slice_bench.stream_check(stream(payload, gap=20), payload)
+    assert gap["runs"] == 2 and gap["missing"] == 20
+    short = slice_bench.stream_check(stream(payload)[:-20], payload)
+    assert short["missing"] == 13 and short["cut"] is False
+    # a stream whose words come one word late is wrong everywhere
+    late = stream(payload)
+    late.insert(3, (1, 0x1234, 0))
+    assert slice_bench.stream_check(late, payload)["wrong"] == 40
+    assert slice_bench.stream_check(stream(payload, busy_words=range(30, 40), trail=0), payload)["cut"] is True
+
+
+def test_stream_without_a_word_fails():
+    with pytest.raises(slice_bench.BenchError):
+        slice_bench.stream_check([(0, 0, 0)] * 10, [0, 1] * 32)
