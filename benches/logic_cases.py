@@ -101,6 +101,7 @@ async def corner_training(dut, corner):
     check_residual(bench)
 
     await train_burst(bench, CASES["training_payload_bits"])
+    await log_search(bench)
     check_centre(bench)
     check_residual(bench)
     _, errors, counted = await plain_burst(bench)

@@ -888,6 +888,12 @@ HS-trail counted as errors
 Incomplete always_comb passed synthesis
    read_slang turns an incomplete ``always_comb`` into a combinational loop rather than a latch, so a check for latch cells alone passed it. The synthesis script now runs ``check -assert`` right after ``proc`` as well.
 
+Icarus refused the first delay retune
+   The first form of the delay retune kept its four trial results in one vector indexed by the trial and chose the next trial with a conditional in ``always_comb``. Icarus 13 refuses an enum assigned from a conditional without a cast, and warns that constant selects in an ``always_*`` block make it sensitive to the whole vector, which ``make rtl-check`` must not (``-Wall``, 2026-12-22). Each trial result is now a flop of its own, the next trial is chosen with ``if``, and the new edges are continuous assignments.
+
+Delay code writes lost after reset
+   The testbench of ``tests/test_rtl_delay_code.py`` wrote the first setting on the falling edge after ``rst_n`` rose, while the reset synchroniser still held the logic in reset, so the write was lost and setting 0 drove setting 16's code (pytest, 2026-12-22). The testbench now waits four clock cycles after the reset before its first write.
+
 Logic bench
 -----------
 
@@ -904,7 +910,10 @@ Training burst lost at the reset setting
    The sequencer started the delay search only once the aligner had found the sync byte, which it hunts at the reset setting (16). Where that setting samples near the mean crossing, within 35 ps at 2 Gb/s and 125 ps at 1 Gb/s on the model, the sync byte was missed, the training burst passed unaligned and so did every later one. Two of the ten 2 Gb/s eye positions of the logic bench failed this way. A training burst with no sync byte 64 words into HS entry now goes to HS data on the first non-zero raw word, and its search checks the raw words, which the self-synchronising PRBS7 checker allows.
 
 Delay centre off at 1 Gb/s
-   At 1 Gb/s the model eye (0.73 UI, 662 ps at the search's +-2 trim steps) is nearly as wide as the 32 settings (775 ps at tt), so the passing run usually ends at setting 0 or 31 and its centre is not the eye centre. Seven of the ten 1 Gb/s positions of the logic bench end 54 to 197 ps from the centre against 50 ps, and stay in the bench as listed misses.
+   At 1 Gb/s the model eye (0.73 UI, 662 ps at the search's +-2 trim steps) is nearly as wide as the 32 settings (775 ps at tt), so the passing run usually ends at setting 0 or 31 and its centre is not the eye centre. Seven of the ten 1 Gb/s positions of the logic bench ended 54 to 197 ps from the centre against 50 ps and stayed in the bench as listed misses. On the segmented line in lp_mode (50 ps units at tt, 1550 ps in all) the search now keeps only a run that touches neither end and margins again on the CTLE DAC where every run touches one (Receive logic, Delay search). All ten positions end 6 ps from the eye centre, nine after one pass and the position at -100 ps after two, and the listed misses are gone (``benches/logic.py``, 2026-12-22).
+
+Time-out case outlasted by the search
+   With the training time-out raised to 6144 words for three passes, the training time-out case still waited 5000 words for its bit and failed. The checker's ``checked`` that it had forced low stayed forced, so the delay retune time-out case after it never saw a retune start and failed too (logic bench, timeout cases, 2026-12-22). The cases now wait over the 13-bit range of the sequencer's timer and release every forced signal when they end, also when they fail.
 
 Model
 -----

@@ -46,7 +46,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - In lp_mode the clock path latency is unchanged, so the sample lands on a bit boundary at 1 Gb/s.
      - serious
      - lp_mode switches in a coarse delay of half a 1 Gb/s UI ahead of the 3-bit line.
-     - ``clock_delay`` bench in lp_mode at every corner (rows ``sampling_centre_lp``, ``sampling_centre_lp_cold`` and ``sampling_centre_lp_hot``), and the ``logic`` bench's search at 1 Gb/s (``low_power_eye_shifted``, seven of ten positions listed misses), and the ``lane_lp`` bench, the transistor lane at 1 Gb/s in lp_mode at tt with the codes trained on the model (row ``prbs_low_power``). Built. The trained 1 Gb/s lane samples 199 ps early, because the search's passing run ends at setting 31 (see ``signoff/pending``).
+     - ``clock_delay`` bench in lp_mode at every corner (rows ``sampling_centre_lp``, ``sampling_centre_lp_cold`` and ``sampling_centre_lp_hot``), and the ``logic`` bench's search at 1 Gb/s (``low_power_eye_shifted``, all ten positions within one step on the segmented line since the search rejects runs at the line's ends), and the ``lane_lp`` bench, the transistor lane at 1 Gb/s in lp_mode at tt with the codes trained on the model (row ``prbs_low_power``). Built. The trained 1 Gb/s lane samples 199 ps early, because the search's passing run ends at setting 31 (see ``signoff/pending``).
    * - 8
      - In lp_mode, code 0 with halved tails gives about 1 dB of boost at 500 MHz, so the 1 Gb/s eye misses 0.6 UI.
      - serious
@@ -157,7 +157,7 @@ The first transistor lane and the revised plan were reviewed in the same way. Th
      - Nothing budgets the drift of a delay setting trained once and then held while the temperature moves.
      - minor
      - A line of 60 ps in the timing budget.
-     - ``logic`` bench case ``temperature_ramp`` from -40 to 125 C over seven bursts with the setting held. Built and passing.
+     - ``logic`` bench case ``temperature_ramp`` from -40 to 125 C over eight bursts with the delay retune disabled and the setting held, and ``temperature_ramp_retune`` with the setting retuned inside the bursts. Built and passing.
    * - 27
      - At boost 3 and tt the long runs settle about a third below the first bit, so the CTLE over-equalises this channel.
      - minor
@@ -222,7 +222,7 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - A delay retune at the end of a burst has nothing to measure, because by LP-11 the pins sit at 1.2 V, the termination is off and the checker counts a held word as errors, so the setting never follows the temperature.
      - serious
      - The retune runs inside the HS data of a burst that carries PRBS7, every so many words after the search, with its words kept out of the error counter and LP-11 aborting it.
-     - A cocotb temperature-ramp case whose bursts end in HS-trail and LP-11, showing the setting move. Not built (``signoff/pending``, ``delay_retune``).
+     - A cocotb temperature-ramp case whose bursts end in HS-trail and LP-11, showing the setting move. Built: ``logic`` bench case ``temperature_ramp_retune`` moves the setting from 20 to 16 over the ramp from -40 to 125 C with every retune within one step of the eye centre, and ``temperature_ramp`` holds it with the retune disabled (``doc/logic_bench.rst``).
    * - 37
      - The replica sink finger of the planned common-mode loop sits with its drain at 0.82 V while the real fingers sit at the fold node (0.35 to 0.42 V), so it carries 13 to 21 % more and the output lands at 0.857 to 0.882 V.
      - serious
@@ -242,7 +242,7 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - Halving the delay current in lp_mode doubles the units to 42 to 78 ps, so a placement of up to a full step misses 50 ps at ss, and a training time-out of 4096 words allows only two margining passes of about 1500 words.
      - moderate
      - The best setting stays within half a step of the eye centre, the 1 Gb/s placement is booked at one full step, and the training time-out allows three passes.
-     - The logic bench's 1 Gb/s cases and ``lane_lp``'s sampling error. Not built (``signoff/pending``, ``logic_search_1g``).
+     - The logic bench's 1 Gb/s cases and ``lane_lp``'s sampling error. The search's end rule and its three passes within a 6144-word time-out are built, and the ten 1 Gb/s cases end within one step. ``lane_lp`` has not run with them (``signoff/pending``, ``logic_search_1g``).
    * - 41
      - The auxiliary pair's trim step moves about 0.4 % per mV of common-mode gap between the two pairs, and a sourcing DAC into rppd leaves 0.11 V of headroom at 1.14 V.
      - moderate
@@ -279,8 +279,8 @@ Found while building
    * - B3
      - At 1 Gb/s the eye is nearly as wide as the 32 settings, so the passing run ends at setting 0 or 31 and its centre misses the eye centre by up to 197 ps.
      - serious at 1 Gb/s
-     - None yet. A longer span or another rule for the chosen setting is needed.
-     - ``logic`` bench case ``low_power_eye_shifted``, seven of ten positions kept as listed misses. Open.
+     - The segmented line spans more than one UI in lp_mode, and the search keeps only a run that touches neither end of the line, margining again on the CTLE DAC in up to three passes where every run touches one.
+     - ``logic`` bench case ``low_power_eye_shifted``, all ten positions within one step (6 ps) of the eye centre on the model. Built. ``lane_lp`` has not run with the segmented line (``signoff/pending``, ``logic_search_1g``).
    * - B4
      - The offset loop ends on either code next to the flip, so its quantisation is up to a full trim step rather than the half step of the budget.
      - minor

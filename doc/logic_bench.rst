@@ -12,7 +12,7 @@ Bit-level model
 
    t_n = n\,UI + t_c + \varphi(T, s) + [n \text{ odd}]\,\delta_{odd} + j_n
 
-where t_c is the mean zero crossing of the CTLE output on PRBS7 (modulo one UI), φ(T, s) the sampling phase of setting s = 8 delay_coarse + delay, linear in temperature between the temperatures given, δ_odd the odd phase error and j_n Gaussian jitter of ``jitter_ps_rms``. With φ near half a UI, sample n decides bit n. The sampler decides 1 when
+where t_c is the mean zero crossing of the CTLE output on PRBS7 (modulo one UI), φ(T, s) the sampling phase of delay setting s, linear in temperature between the temperatures given, δ_odd the odd phase error and j_n Gaussian jitter of ``jitter_ps_rms``. With φ near half a UI, sample n decides bit n. The sampler decides 1 when
 
 .. math::
 
@@ -27,7 +27,37 @@ Testbench
 
 One coroutine drives ``clk_word`` and the slice. Every half-word it reads the codes from the RTL a quarter period after the clock edge, and drives ``data``, ``lp_dp`` and ``lp_dn`` from the model, so data never changes near an edge. Register writes are driven on falling edges. The bench transmitter follows the interface timing: LP-11 at rest, a burst of LP-01 for 60 ns, LP-00 for 60 ns, HS-zero for 400 ns, the sync byte 0xB8 (LSB first), PRBS7 from seed 0x7F, and LP-11 again.
 
-Two monitors run in every case. The first fails the case if the delay setting moves by more than one in a word. The second records each change of the offset codes and the setting, which is the trace that ``train()`` returns.
+The setting is read from ``delay_therm`` through ``benches/delay_code.setting_of``, which refuses a code that no setting gives, and such a code fails the case. Two monitors run in every case. The first fails the case if the delay setting moves by more than one in a word. The second records each change of the offset codes and the setting, which is the trace that ``train()`` returns.
+
+Case files
+----------
+
+The slices of the cases are described in ``tests/cases/logic``: the pulse by its cursors, the offsets and noise, and the delay line. The line is the segmented one of ``benches/delay_code.py``, in which setting s loads s units, so the phase of setting s is ``base_ps`` + s ``unit_ps`` at each of -40, 25 and 125 C. The units are those that the line is designed for, rounded, as in the table below. In lp_mode the line's current is halved, which doubles the unit, so that its 32 settings span more than one 1 Gb/s UI. The base is a choice of the bench, because the shifted cases move the eye across the whole line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 40
+
+   * - Case file
+     - Rate
+     - Unit at -40, 25, 125 C (ps)
+     - Span of the 32 settings (ps)
+   * - ``nominal.json`` (tt)
+     - 2 Gb/s
+     - 22, 25, 28
+     - 682, 775, 868
+   * - ``slow.json`` (ss)
+     - 2 Gb/s
+     - 30, 33, 37
+     - 930, 1023, 1147
+   * - ``fast.json`` (ff)
+     - 2 Gb/s
+     - 17, 19, 22
+     - 527, 589, 682
+   * - ``low_power.json`` (tt, lp_mode)
+     - 1 Gb/s
+     - 44, 50, 56
+     - 1364, 1550, 1736
 
 .. list-table::
    :header-rows: 1
@@ -36,31 +66,35 @@ Two monitors run in every case. The first fails the case if the delay setting mo
    * - Case
      - Set-up and pass rule
    * - ``nominal_power_up``
-     - Nominal slice. No cal_fail, residual offset at each sampler at most 8 mV, training ends within one fine step of the eye centre, and a following burst of 2400 bits is counted free of PRBS7 errors by the logic
+     - Nominal slice. No cal_fail, residual offset at each sampler at most 8 mV, training ends within one step of the eye centre, and a following burst of 2400 bits is counted free of PRBS7 errors by the logic
    * - ``corner_training``
-     - Slow slice at 125 C (eye of 0.59 UI, 1.3 mV of noise, 5 ps of jitter, 30 ps fine steps at 25 C) and fast slice at -40 C (0.81 UI, 22 ps steps at 25 C), each with its own offsets. No cal_fail, residual at most 8 mV before and after the burst, training within one fine step of the eye centre and an error-free burst after it
+     - Slow slice at 125 C (eye of 0.59 UI, 1.3 mV of noise, 5 ps of jitter, 37 ps units at 125 C) and fast slice at -40 C (0.81 UI, 17 ps units at -40 C), each with its own offsets. No cal_fail, residual at most 8 mV before and after the burst, training within one step of the eye centre and an error-free burst after it
    * - ``opposed_offsets``
      - Sampler offsets of (+22, -22) and (-22, +22) mV, each with a CTLE offset of +10 and -10 mV (four cases). CTLE code within one step of the mean of the two sampler nulls, no cal_fail, residual at most 8 mV
    * - ``offset_beyond_reach``
      - Even sampler at +130 mV. cal_fail is set for the even CTLE null and the even trim, the trim stays at its rail, the sequencer reaches idle and a wake still reaches HS entry with the rail codes
    * - ``wide_eye_shifted``
-     - Eye of 0.69 UI (wider than the fine range), with every setting's phase moved by -250 to +200 ps in 50 ps steps, so that the eye sits anywhere against the delay range. Training ends within one fine step of the eye centre
+     - Eye of 0.69 UI, with every setting's phase moved by -250 to +200 ps in 50 ps steps, so that the eye sits anywhere against the delay range. Training ends within one step of the eye centre
    * - ``low_power_eye_shifted``
-     - The 1 Gb/s slice in lp_mode with boost 0 and an eye of 0.73 UI, moved by -500 to +400 ps in 100 ps steps. Training ends within 50 ps of the eye centre
+     - The 1 Gb/s slice in lp_mode with boost 0 and an eye of 0.73 UI, moved by -500 to +400 ps in 100 ps steps. Training ends within one step of the eye centre, the placement booked at 1 Gb/s
+   * - ``line_shorter_than_eye``
+     - The nominal slice with 4 ps units, so that the whole line (124 ps) lies inside the eye and every pass that finds an open eye passes every setting. The search must run three passes, report the fall-back in ``at_end``, keep a run that touches an end and walk to its centre, and a following burst must be counted free of errors
    * - ``window_edges_between_settings``
-     - The nominal eye moved by 0, 1/4, 1/2 and 3/4 of a fine step, so that the window edges fall on and between settings. Each ends within one fine step of the centre
+     - The nominal eye moved by 0, 1/4, 1/2 and 3/4 of a step, so that the window edges fall on and between settings. Each ends within one step of the centre
    * - ``lp_gap_during_retune``
      - A burst follows the previous one after 150 ns of LP-11. The retune must be cut short by the LP-01, the codes must return to those held before it, and the second burst must deliver error-free words
    * - ``temperature_ramp``
-     - Trained at 25 C, then bursts one after another while the temperature ramps from -40 to 125 C over 12 us, and one more at 125 C, with the setting held. Every burst free of PRBS7 errors, the setting unchanged and the residual at most 8 mV after each retune
+     - Trained at 25 C, with the delay retune then disabled through 0xC. Eight bursts of 22,400 PRBS7 bits, each ending in 64 ns of HS-trail (the inverse of the last bit) and LP-11, with 1 us of LP-11 between them. The temperature ramps from -40 to 125 C over the first seven and stays at 125 C in the last. The setting must be held, no retune word and no completed retune seen, every burst free of errors as in ``temperature_ramp_retune``, and the residual at most 8 mV after each offset retune
+   * - ``temperature_ramp_retune``
+     - Trained at -40 C, then the bursts of ``temperature_ramp`` with the delay retune enabled. After each completed delay retune the sampling edge must lie within one step of the eye centre at the temperature of that moment, and every burst must hold a completed retune. In every burst the k-th aligned word must be payload word k wherever no retune runs, word_valid must have no gap, the logic must count no error and between 0 and 32 words fewer than lie outside the retunes (the last 16 to 31 are dropped at LP-11), and the setting after the burst must be that of the last completed retune. At least one burst must end inside a retune, which LP-11 aborts
    * - ``wake_from_idle``
      - After training and 1 us of idle with the data bias off, error-free words within 2 us of the LP-01, with the setting held
    * - ``timeout``
-     - One case for each state (power-up, calibration, idle, wake, HS entry, retune, training). Pins held at LP-00 or LP-01, an HS-zero without sync, or an internal done or checked signal forced low. The status bit of that state alone is set, the sequencer ends in idle (in HS data for the training time-out), and the bit clears
+     - One case for each time-out (power-up, calibration, idle, wake, HS entry, retune, training, delay retune). Pins held at LP-00 or LP-01, an HS-zero without sync, or an internal done or checked signal forced low, for the delay retune once the first retune after a search has started. The status bit of that time-out alone is set, the sequencer ends in idle (in HS data for the training and delay retune time-outs), and the bit clears
    * - ``registers``
-     - Reset value of every register, read-back of each writable field, and the codes that reach the outputs
+     - Reset value of every register (0xC reads 1, the retune enabled), the status flags of the search clear, ``delay_therm`` at setting 16's code, read-back of each writable field, the codes that reach the outputs, and for a written setting of 27 both the read-back and the ``delay_therm`` code of ``benches/delay_code.py``
 
-The eye centre is taken from the noise-free model eye at zero threshold, and the phase error is wrapped to half a UI either side. The fine step is the mean step of the fine line within the coarse tap of the chosen setting.
+The eye centre is taken from the noise-free model eye at zero threshold, and the phase error is wrapped to half a UI either side. One step is the larger of the two steps of the line next to the chosen setting at the present temperature.
 
 Reset test
 ----------
@@ -113,7 +147,7 @@ Each entry point writes the parameters to JSON in its folder, runs one cocotb te
    * - Function
      - Run and result
    * - ``train(parameters, folder, seed=1)``
-     - Reset, power-up calibration, one burst of 26,000 PRBS7 bits with a training request, and the retune at its end. Returns boost, ctle_offset, trim_even, trim_odd, delay, delay_coarse, cal_fail (the four status bits, 0 when every search ended off its rail) and the trace of (time_ns, ctle_offset, trim_even, trim_odd, setting)
+     - Reset, power-up calibration, one burst of 76,000 PRBS7 bits with a training request, and the retune at its end. The burst carries three passes of the search, and after a shorter search the delay retune runs in the rest of it. Returns boost, ctle_offset, trim_even, trim_odd, setting, cal_fail (the four status bits, 0 when every search ended off its rail) and the trace of (time_ns, ctle_offset, trim_even, trim_odd, setting)
    * - ``train_offsets(parameters, folder, seed=1)``
      - Reset and power-up calibration only. Returns the offset codes, cal_fail and the trace
    * - ``wake(parameters, codes, folder, seed=1)``

@@ -161,7 +161,7 @@ The CTLE had no wire loads of its own, and its routing is now in the extracted n
 
 ## Logic
 
-`rx_logic` runs on `clk_word` with an asynchronous reset released through a synchroniser. It holds the gearbox, the sync aligner (0xB8), a self-synchronising PRBS7 checker with error and bit counters, the offset loop, the delay search, the sequencer with a time-out in every state, the register block and two-flop synchronisers for lp_dp and lp_dn. It synthesises to about 2400 sg13g2_stdcell cells. `doc/logic.rst` describes the sequences, and `doc/logic_bench.rst` the cocotb cases.
+`rx_logic` runs on `clk_word` with an asynchronous reset released through a synchroniser. It holds the gearbox, the sync aligner (0xB8), a self-synchronising PRBS7 checker with error and bit counters, the offset loop, the delay search with its delay retune inside HS data, the sequencer with a time-out in every state, the register block and two-flop synchronisers for lp_dp and lp_dn. It drives the delay line with the segmented code `delay_therm[15:0]` and synthesises to about 3100 sg13g2_stdcell cells. `doc/logic.rst` describes the sequences, and `doc/logic_bench.rst` the cocotb cases.
 
 At power-up, and again at the end of every burst within 4 LSB, the offset loop nulls the CTLE on each sampler in turn with both trims at mid code, keeps the mean code and then trims each sampler on its own decisions. A search that ends at a rail sets its cal_fail bit and the sequence goes on with the rail code. A training request makes the next burst walk the 32 delay settings one setting a word, try each with both trims moved by +k and -k steps, and keep the centre of the longest passing run. A training burst must carry at least 1500 words (24,000 bits at 2 Gb/s) of PRBS7 after the sync byte.
 
