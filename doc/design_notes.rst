@@ -966,6 +966,10 @@ Every run so far has met the five rows. Both ``signoff sim`` runs of the ``flow`
      - the same
      - 1.160, 0.218, 1.769, 0.072
      - 0
+   * - ``benches/flow.py`` (2026-12-22)
+     - the search's three passes, the delay retune and ``delay_therm``, 3122 cells after ``make rtl`` against 2342
+     - 1.171, 0.198, 1.778, 0.051
+     - 0
 
 Hold buffer between synchroniser stages
    In the first run the hold repair after the clock tree put a delay cell (sg13g2_dlygate4sd3_1) between the two flops of ``dp_sync``, where it eats the settling time of the first stage. The net between the stages of every synchroniser is now dont_touch from the floorplan on (``flow/keep_synchronisers.tcl``), and the ``flow`` bench fails when a first stage does not drive its second stage directly in ``1_2_yosys.v`` or ``6_final.v``.
@@ -974,7 +978,7 @@ Reset net not buffered
    Setting dont_touch on the synchroniser flops themselves stopped global placement with RSZ-3006, because the second flop of ``reset_sync`` drives the reset of every register and its net must be buffered. Only the nets between the stages are dont_touch now.
 
 Hold margin of the synchronisers at the fast corner
-   With no buffer allowed between the stages, the second flop of each synchroniser has the least hold slack of the block at the fast corner (70 ps, against the flow's repair margin of 100 ps, which repair_timing reports as RSZ-0064). Both flops of each synchroniser sit on one clock leaf, so the margin is set by the clock-to-output time of the first flop against the hold time of the second.
+   With no buffer allowed between the stages, the second flop of each synchroniser has the least hold slack of the block at the fast corner (70 ps, against the flow's repair margin of 100 ps, which repair_timing reports as RSZ-0064). Both flops of each synchroniser sit on one clock leaf, so the margin is set by the clock-to-output time of the first flop against the hold time of the second. With the delay retune the block grew by a third, and the same path (``dp_sync``) had 51 ps in the flow run of 2026-12-22 (``benches/flow.py``, 393 s of wall time and 686 CPU s on two threads), still met.
 
 CI run time
 -----------

@@ -26,7 +26,7 @@ The plan was reviewed before design work began. Each finding below gives the fai
      - A CTLE search on the sum of both samplers has no gradient between two sampler thresholds of opposite sign, so it stops at an edge and sets cal_fail on a good part.
      - serious
      - The CTLE is nulled on each sampler in turn with both trims at mid code, the mean code is kept, and then each sampler is trimmed. The retune follows the same rule.
-     - ``logic`` bench cases ``opposed_offsets`` (four sign pairs) and the Icarus spread cases of ``make rtl-check``. Built and passing. The ``offset`` bench prints each seed's even-odd spread. The planted fault ``offset_loop_sign`` (the loop steps away from the flip) fails 21 of the 40 logic bench cases.
+     - ``logic`` bench cases ``opposed_offsets`` (four sign pairs) and the Icarus spread cases of ``make rtl-check``. Built and passing. The ``offset`` bench prints each seed's even-odd spread. The planted fault ``offset_loop_sign`` (the loop steps away from the flip) fails 21 of the 40 logic bench cases, and 24 of 43 with the delay retune and the new search cases (a copy of the tree with the patch, ``benches/logic.py``, 2026-12-22).
    * - 4
      - Calibration shorts the CTLE inputs, so the input stage's offset is never trimmed and a 2-sigma draw pushes the residual over 8 mV.
      - serious

@@ -29,36 +29,6 @@ One coroutine drives ``clk_word`` and the slice. Every half-word it reads the co
 
 The setting is read from ``delay_therm`` through ``benches/delay_code.setting_of``, which refuses a code that no setting gives, and such a code fails the case. Two monitors run in every case. The first fails the case if the delay setting moves by more than one in a word. The second records each change of the offset codes and the setting, which is the trace that ``train()`` returns.
 
-Case files
-----------
-
-The slices of the cases are described in ``tests/cases/logic``: the pulse by its cursors, the offsets and noise, and the delay line. The line is the segmented one of ``benches/delay_code.py``, in which setting s loads s units, so the phase of setting s is ``base_ps`` + s ``unit_ps`` at each of -40, 25 and 125 C. The units are those that the line is designed for, rounded, as in the table below. In lp_mode the line's current is halved, which doubles the unit, so that its 32 settings span more than one 1 Gb/s UI. The base is a choice of the bench, because the shifted cases move the eye across the whole line.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 18 20 40
-
-   * - Case file
-     - Rate
-     - Unit at -40, 25, 125 C (ps)
-     - Span of the 32 settings (ps)
-   * - ``nominal.json`` (tt)
-     - 2 Gb/s
-     - 22, 25, 28
-     - 682, 775, 868
-   * - ``slow.json`` (ss)
-     - 2 Gb/s
-     - 30, 33, 37
-     - 930, 1023, 1147
-   * - ``fast.json`` (ff)
-     - 2 Gb/s
-     - 17, 19, 22
-     - 527, 589, 682
-   * - ``low_power.json`` (tt, lp_mode)
-     - 1 Gb/s
-     - 44, 50, 56
-     - 1364, 1550, 1736
-
 .. list-table::
    :header-rows: 1
    :widths: 28 72
@@ -96,6 +66,36 @@ The slices of the cases are described in ``tests/cases/logic``: the pulse by its
 
 The eye centre is taken from the noise-free model eye at zero threshold, and the phase error is wrapped to half a UI either side. One step is the larger of the two steps of the line next to the chosen setting at the present temperature.
 
+Case files
+----------
+
+The slices of the cases are described in ``tests/cases/logic``: the pulse by its cursors, the offsets and noise, and the delay line. The line is the segmented one of ``benches/delay_code.py``, in which setting s loads s units, so the phase of setting s is ``base_ps`` + s ``unit_ps`` at each of -40, 25 and 125 C. The units are those that the line is designed for, rounded, as in the table below. In lp_mode the line's current is halved, which doubles the unit, so that its 32 settings span more than one 1 Gb/s UI. The base is a choice of the bench, because the shifted cases move the eye across the whole line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 20 40
+
+   * - Case file
+     - Rate
+     - Unit at -40, 25, 125 C (ps)
+     - Span of the 32 settings (ps)
+   * - ``nominal.json`` (tt)
+     - 2 Gb/s
+     - 22, 25, 28
+     - 682, 775, 868
+   * - ``slow.json`` (ss)
+     - 2 Gb/s
+     - 30, 33, 37
+     - 930, 1023, 1147
+   * - ``fast.json`` (ff)
+     - 2 Gb/s
+     - 17, 19, 22
+     - 527, 589, 682
+   * - ``low_power.json`` (tt, lp_mode)
+     - 1 Gb/s
+     - 44, 50, 56
+     - 1364, 1550, 1736
+
 Reset test
 ----------
 
@@ -124,16 +124,32 @@ Figures
 Results
 -------
 
-``signoff sim signoff/snapwakerx.toml logic --corner tt`` on 2026-12-20 ran 40 cases. Every case passed except the seven listed misses below, so ``failures`` is 0 and ``listed_misses`` 7, and ``reset_unknown_bits`` is 0. The bench took 80 CPU seconds.
+``signoff sim signoff/snapwakerx.toml logic --corner tt`` on 2026-12-22 ran 43 cases, and every case passed, so ``failures``, ``listed_misses`` and ``reset_unknown_bits`` are 0 and no case is listed as a miss. The bench took 96 CPU seconds, against 34 before the search's passes and the delay retune, mostly for the training bursts, which are now three times as long. The figures below come from that run. The run setting is the one after the training burst, in which the delay retune may already have run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 64
+   :widths: 40 60
 
-   * - Listed miss
-     - Reason
-   * - ``low_power_eye_shifted`` at -500, -400, 0, +100, +200, +300 and +400 ps
-     - The passing run ends at setting 0 or 31, so its centre lies 54 to 197 ps from the eye centre
+   * - Case
+     - Result
+   * - ``nominal_power_up``, ``wide_eye_shifted`` (ten positions)
+     - One pass each. Every setting +1.5 ps from the eye centre against a 25 ps step
+   * - ``window_edges_between_settings``
+     - +1.5, +7.8, -11.0 and -4.8 ps against 25 ps
+   * - ``corner_training``, slow at 125 C
+     - One pass, +21.0 ps against 37 ps
+   * - ``corner_training``, fast at -40 C
+     - Two passes (every run of the first touched an end), -12.0 ps against 17 ps
+   * - ``low_power_eye_shifted`` (ten positions)
+     - Every setting +6.0 ps from the eye centre against 50 ps. Two passes at -100 ps, one at the others
+   * - ``line_shorter_than_eye``
+     - Three passes, ``at_end`` set, the second pass's run of settings 0 to 31 kept and setting 16 chosen, then an error-free burst
+   * - ``temperature_ramp``
+     - Setting 18 held from -40 to 125 C. Per burst 1400 payload words delivered as sent, 1376 counted, no error
+   * - ``temperature_ramp_retune``
+     - One completed and one aborted delay retune in each of the eight bursts. The setting went from 20 at -40 C to 16 at 125 C, and the largest error after a retune was +22.1 ps at 114 C against a 27.7 ps step. Per burst 1026 payload words outside the retunes delivered as sent, 1008 counted, no error, 374 words inside the retunes
+
+The planted fault ``offset_loop_sign``, applied to a copy of the tree and run with ``benches/logic.py`` on 2026-12-22, failed 24 of the 43 cases. The ten 1 Gb/s cases, ``offset_beyond_reach``, ``registers`` and the time-out cases other than the delay retune's passed under it.
 
 Training entry points
 ---------------------
@@ -153,4 +169,4 @@ Each entry point writes the parameters to JSON in its folder, runs one cocotb te
    * - ``wake(parameters, codes, folder, seed=1)``
      - Power-up, the given codes written in idle, 1 us of idle, then a burst. Returns the ns from the start of LP-01 to the first of four error-free PRBS7 words
 
-``tools/plot_training.py`` runs ``train()`` on the nominal case and draws ``doc/img/training_trace.png``.
+``tools/plot_training.py`` runs ``train()`` on the nominal case and draws ``doc/img/training_trace.png``. The figure in the tree was drawn on 2026-12-22 and shows the one-pass search, the walk to setting 18, and four delay retunes in the rest of the training burst, each trying the edges of the run and returning to setting 18.
