@@ -46,7 +46,7 @@ module rx_delay_search
   logic [PERIOD_BITS-1:0] period_count;
   logic [CLEAN_BITS-1:0]  clean_count;
 
-  // one unit for odd settings and pairs 1 to s/2, so setting s loads s units
+  // single unit for odd settings, pairs 1 to s/2
   function automatic logic [15:0] therm(input logic [4:0] value);
     logic [15:0] code;
     code[0] = value[0];
@@ -64,7 +64,7 @@ module rx_delay_search
     else
       setting_next = setting;
 
-  // trials move the trims by k, and the ctle code by the pass margin, up then down
+  // trial margins, up then down
   logic trial_active, confirming;
   assign confirming = retuning && edge_trial == CONFIRM;
   assign trial_active = (state == DELAY_MOVE || state == DELAY_SETTLE || state == DELAY_RUN) && !confirming;
@@ -74,7 +74,7 @@ module rx_delay_search
   assign shift_down = trial_active && lower;
   assign offset_margin = busy ? margin : kept_margin;
 
-  // an aborted retune restarts the checker once the setting is back
+  // checker restart, also once an aborted retune is back
   assign restart = (state == DELAY_SETTLE && count == COUNT_BITS'(DELAY_SETTLE_WORDS - 1))
                 || (state == DELAY_WALK && retuning && setting == target);
 
@@ -83,7 +83,7 @@ module rx_delay_search
   assign pass = !failed && errors == 5'd0;
   assign trial_over = last_word && (lower || confirming);
 
-  // run closed by this trial: ended by a failing setting, or cut off at setting 31
+  // run closed by this trial
   logic       closes, close_inside;
   logic [4:0] close_first;
   logic [5:0] close_length;
@@ -92,7 +92,7 @@ module rx_delay_search
   assign closes = pass ? trial == 5'd31 : run_length != 6'd0;
   assign close_inside = !pass && run_first != 5'd0;
 
-  // longest run clear of both ends, and longest run of any kind, first one on a tie
+  // longest inner run and longest run, first on a tie
   logic       inside_longer, any_longer;
   logic [4:0] best_first_next, any_first_next;
   logic [5:0] best_length_next, any_length_next;
@@ -103,7 +103,7 @@ module rx_delay_search
   assign any_first_next = any_longer ? close_first : any_first;
   assign any_length_next = any_longer ? close_length : any_length;
 
-  // edges of the kept run and the setting of each retune trial
+  // retune trials
   logic [4:0] low_edge, high_edge;
   assign low_edge = window_first;
   assign high_edge = window_first + window_length[4:0] - 5'd1;
@@ -137,7 +137,7 @@ module rx_delay_search
     endcase
   end
 
-  // edges after the retune: a passing setting outside moves an edge out, a failing one inside moves it in
+  // edges after the retune
   logic       low_outside_pass, low_inside_pass, high_inside_pass, high_outside_pass;
   logic [5:0] new_low, new_high, new_length, new_middle;
   logic       new_valid;
@@ -199,11 +199,11 @@ module rx_delay_search
     end else begin
       done <= 1'b0;
 
-      // one setting per word, the code registered with it
+      // one setting a word, code registered with it
       setting <= setting_next;
       delay_therm <= therm(setting_next);
 
-      // checked words since the search or the last retune, and clean words in a row, in this burst only
+      // retune period and clean run, this burst only
       if (!in_burst || state != DELAY_IDLE || retuning) begin
         period_count <= '0;
         clean_count <= '0;
@@ -281,7 +281,7 @@ module rx_delay_search
               count <= '0;
               state <= DELAY_SETTLE;
             end else if (trial_over && confirming) begin
-              // the sampling setting still clean: the new edges hold, and the setting steps toward their middle
+              // confirmed: new edges kept, one step toward their middle
               retuning <= 1'b0;
               failed <= 1'b0;
               state <= DELAY_IDLE;
@@ -319,7 +319,7 @@ module rx_delay_search
                 target <= trial + 5'd1;
                 state <= DELAY_MOVE;
               end else if (best_length_next != 6'd0) begin
-                // a run clear of both ends gives the eye centre, upper middle for an even length
+                // inner run, upper middle for an even length
                 window_first <= best_first_next;
                 window_length <= best_length_next;
                 kept_margin <= margin;
@@ -328,7 +328,7 @@ module rx_delay_search
                 target <= best_first_next + best_length_next[5:1];
                 state <= DELAY_WALK;
               end else if (any_length_next != 6'd0 && pass_index != 2'(SEARCH_PASSES - 1)) begin
-                // every run touches an end: kept in case no later pass does better, then the next pass
+                // every run at an end: kept, next pass
                 window_first <= any_first_next;
                 window_length <= any_length_next;
                 kept_margin <= margin;
@@ -342,7 +342,7 @@ module rx_delay_search
                 any_length <= '0;
                 state <= DELAY_MOVE;
               end else if (any_length_next != 6'd0 || window_length != 6'd0) begin
-                // fall-back: the centre of the last pass's longest run, which touches an end
+                // fall-back to the last pass's longest run
                 if (any_length_next != 6'd0) begin
                   window_first <= any_first_next;
                   window_length <= any_length_next;
@@ -384,7 +384,7 @@ module rx_delay_search
         state <= DELAY_WALK;
       end
 
-      // lp-11 or a time-out: back to the setting of the last completed retune
+      // retune aborted
       if (retune_abort) begin
         target <= saved;
         lower <= 1'b0;

@@ -111,7 +111,7 @@ module rx_logic
     .retunes
   );
 
-  // trims moved by k steps and the ctle code by the pass margin either way during delay trials, held at the rails
+  // trial margins, held at the rails
   function automatic logic [3:0] shifted(input logic [3:0] code, input logic up, input logic down,
                                          input logic [2:0] steps);
     logic [4:0] sum;

@@ -22,13 +22,11 @@ package rx_pkg;
   localparam int RUN_WORDS = 16;
   localparam int DELAY_SETTLE_WORDS = 4;
 
-  // a search pass whose runs all touch setting 0 or 31 is repeated with the ctle code moved this many more
-  // steps either way, up to three passes
+  // search passes, ctle margin added each pass
   localparam int SEARCH_PASSES = 3;
   localparam int OFFSET_MARGIN_STEPS = 4;
 
-  // delay retune inside hs data, this many checked words after the search or the last retune once this
-  // many words in a row were free of errors
+  // delay retune period and clean run, in checked words
   localparam int DELAY_RETUNE_PERIOD_WORDS = 512;
   localparam int DELAY_RETUNE_CLEAN_WORDS = 16;
 
