@@ -208,10 +208,10 @@ def test_delay_code_decoded_and_garbled_code_refused():
             slice_bench.setting_of_word(word)
 
 
-def stream(payload, busy_words=(), gap=None, wrong=None, lead=3, trail=5):
+def stream(payload, busy_words=(), gap=None, wrong=None, before=3, trail=5):
     """A word log of one burst: idle words, the payload words, trail words, with retune words and faults."""
     words = slice_bench.payload_words(payload)
-    log = [(0, 0, 0)] * lead
+    log = [(0, 0, 0)] * before
     for index, word in enumerate(words):
         if index == wrong:
             word ^= 1 << 7
