@@ -888,6 +888,12 @@ HS-trail counted as errors
 Incomplete always_comb passed synthesis
    read_slang turns an incomplete ``always_comb`` into a combinational loop rather than a latch, so a check for latch cells alone passed it. The synthesis script now runs ``check -assert`` right after ``proc`` as well.
 
+Icarus refused the first delay retune
+   The first form of the delay retune kept its four trial results in one vector indexed by the trial and chose the next trial with a conditional in ``always_comb``. Icarus 13 refuses an enum assigned from a conditional without a cast, and warns that constant selects in an ``always_*`` block make it sensitive to the whole vector, which ``make rtl-check`` must not (``-Wall``, 2026-12-22). Each trial result is now a flop of its own, the next trial is chosen with ``if``, and the new edges are continuous assignments.
+
+Delay code writes lost after reset
+   The testbench of ``tests/test_rtl_delay_code.py`` wrote the first setting on the falling edge after ``rst_n`` rose, while the reset synchroniser still held the logic in reset, so the write was lost and setting 0 drove setting 16's code (pytest, 2026-12-22). The testbench now waits four clock cycles after the reset before its first write.
+
 Logic bench
 -----------
 
@@ -904,7 +910,10 @@ Training burst lost at the reset setting
    The sequencer started the delay search only once the aligner had found the sync byte, which it hunts at the reset setting (16). Where that setting samples near the mean crossing, within 35 ps at 2 Gb/s and 125 ps at 1 Gb/s on the model, the sync byte was missed, the training burst passed unaligned and so did every later one. Two of the ten 2 Gb/s eye positions of the logic bench failed this way. A training burst with no sync byte 64 words into HS entry now goes to HS data on the first non-zero raw word, and its search checks the raw words, which the self-synchronising PRBS7 checker allows.
 
 Delay centre off at 1 Gb/s
-   At 1 Gb/s the model eye (0.73 UI, 662 ps at the search's +-2 trim steps) is nearly as wide as the 32 settings (775 ps at tt), so the passing run usually ends at setting 0 or 31 and its centre is not the eye centre. Seven of the ten 1 Gb/s positions of the logic bench end 54 to 197 ps from the centre against 50 ps, and stay in the bench as listed misses.
+   At 1 Gb/s the model eye (0.73 UI, 662 ps at the search's +-2 trim steps) is nearly as wide as the 32 settings (775 ps at tt), so the passing run usually ends at setting 0 or 31 and its centre is not the eye centre. Seven of the ten 1 Gb/s positions of the logic bench ended 54 to 197 ps from the centre against 50 ps and stayed in the bench as listed misses. On the segmented line in lp_mode (50 ps units at tt, 1550 ps in all) the search now keeps only a run that touches neither end and margins again on the CTLE DAC where every run touches one (Receive logic, Delay search). All ten positions end 6 ps from the eye centre, nine after one pass and the position at -100 ps after two, and the listed misses are gone (``benches/logic.py``, 2026-12-22).
+
+Time-out case outlasted by the search
+   With the training time-out raised to 6144 words for three passes, the training time-out case still waited 5000 words for its bit and failed. The checker's ``checked`` that it had forced low stayed forced, so the delay retune time-out case after it never saw a retune start and failed too (logic bench, timeout cases, 2026-12-22). The cases now wait over the 13-bit range of the sequencer's timer and release every forced signal when they end, also when they fail.
 
 Model
 -----
@@ -957,6 +966,10 @@ Every run so far has met the five rows. Both ``signoff sim`` runs of the ``flow`
      - the same
      - 1.160, 0.218, 1.769, 0.072
      - 0
+   * - ``benches/flow.py`` (2026-12-22)
+     - the search's three passes, the delay retune and ``delay_therm``, 3122 cells after ``make rtl`` against 2342
+     - 1.171, 0.198, 1.778, 0.051
+     - 0
 
 Hold buffer between synchroniser stages
    In the first run the hold repair after the clock tree put a delay cell (sg13g2_dlygate4sd3_1) between the two flops of ``dp_sync``, where it eats the settling time of the first stage. The net between the stages of every synchroniser is now dont_touch from the floorplan on (``flow/keep_synchronisers.tcl``), and the ``flow`` bench fails when a first stage does not drive its second stage directly in ``1_2_yosys.v`` or ``6_final.v``.
@@ -965,7 +978,7 @@ Reset net not buffered
    Setting dont_touch on the synchroniser flops themselves stopped global placement with RSZ-3006, because the second flop of ``reset_sync`` drives the reset of every register and its net must be buffered. Only the nets between the stages are dont_touch now.
 
 Hold margin of the synchronisers at the fast corner
-   With no buffer allowed between the stages, the second flop of each synchroniser has the least hold slack of the block at the fast corner (70 ps, against the flow's repair margin of 100 ps, which repair_timing reports as RSZ-0064). Both flops of each synchroniser sit on one clock leaf, so the margin is set by the clock-to-output time of the first flop against the hold time of the second.
+   With no buffer allowed between the stages, the second flop of each synchroniser has the least hold slack of the block at the fast corner (70 ps, against the flow's repair margin of 100 ps, which repair_timing reports as RSZ-0064). Both flops of each synchroniser sit on one clock leaf, so the margin is set by the clock-to-output time of the first flop against the hold time of the second. With the delay retune the block grew by a third, and the same path (``dp_sync``) had 51 ps in the flow run of 2026-12-22 (``benches/flow.py``, 393 s of wall time and 686 CPU s on two threads), still met.
 
 CI run time
 -----------
