@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import delay_code  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 from lane import BIAS_CURRENT, PORTS, SEED, STDCELLS  # noqa: E402
@@ -24,18 +25,16 @@ CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_ctle", "rx_sample
 CELL_RUN_CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_cml_limiter", "rx_cml2cmos",
                   "rx_retime_flop", "rx_clock_delay"]
 
-SETTINGS = 32
-FINE_CODES = 8
-TAPS = SETTINGS // FINE_CODES
+SETTINGS = delay_code.SETTINGS
 
-# Settings of the cell runs, one clock lane each, with setting 0 first. The step rows need the fine line
-# at tap 0 and every carry. Training needs only the phases, so the lane and model benches measure the
-# fine line and the last tap, and lp_mode, where no step row binds, adds only fine code 4 to the ends of
-# the first and last tap. Against all 14 settings measured at ss, the composed phases then lie within
-# 1.5 ps (training) and 2.5 ps (lp_mode).
-CELL_SETTINGS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 15, 16, 23, 24, 31)
-TRAINING_SETTINGS = (0, 1, 2, 3, 4, 5, 6, 7, 24, 31)
-LP_CELL_SETTINGS = (0, 4, 7, 24, 31)
+# Settings of the cell runs, one clock lane each, with setting 0 first. Every even setting that is not
+# run lies midway between two that are, because the two pairs of a stage load the same node, and every
+# odd setting adds the single unit to the even setting below it. The step and range rows need the
+# single unit with pair 1 off and on, setting 7 and both pairs of every stage; training needs only the
+# phases, and lp_mode, where no step row binds, fewer stages still.
+CELL_SETTINGS = (0, 1, 2, 3, 6, 7, 10, 14, 18, 22, 26, 30)
+TRAINING_SETTINGS = (0, 1, 2, 3, 6, 14, 22, 30)
+LP_CELL_SETTINGS = (0, 1, 2, 3, 14, 30)
 
 # The cell runs need no channel, but the loaded settings keep drifting for tens of ns after the clock
 # starts. Steps between neighbouring settings move by at most 1.2 ps after 7 ns, while setting 31 still
@@ -219,7 +218,7 @@ def unwrap(settings, phases, unit):
     """Phases modulo one unit, listed in rising setting order, made to rise with the setting.
 
     Each phase takes the whole number of units that places it nearest the previous phase plus the mean
-    step seen so far times the setting gap, so a jump over seven fine codes unwraps correctly as long
+    step seen so far times the setting gap, so a jump over eight settings unwraps correctly as long
     as the line is within half a unit of a straight one.
     """
     settings = np.asarray(settings, int)
@@ -240,33 +239,28 @@ def unwrap(settings, phases, unit):
 def compose(measured):
     """Phases of all 32 settings from those measured, keyed by setting.
 
-    The first and last tap must be measured at fine codes 0 and 7, and every other tap at both or at
-    neither. A tap that was not measured takes its base and its range from 0 to 7 by linear interpolation
-    between the measured taps on either side. A fine code that was not measured at its own tap takes the
-    shape of the fine line at tap 0, straight between the fine codes measured there, scaled to the tap's range.
+    Settings 0, 1 and 30 must be measured. An even setting that was not measured lies on a straight line
+    between the measured even settings either side of it. An odd setting that was not measured adds the
+    single unit to the even setting below it: its own step from setting 0 for setting 1, and above that
+    the mean step of the measured odd settings whose even setting below was measured too.
     """
-    ends = {}
-    for tap in range(TAPS):
-        base, top = FINE_CODES * tap, FINE_CODES * tap + FINE_CODES - 1
-        if base in measured and top in measured:
-            ends[tap] = (measured[base], measured[top] - measured[base])
-        elif base in measured or top in measured or tap in (0, TAPS - 1):
-            raise MeasureError(f"setting {top if base in measured else base} was not measured")
-    known = sorted(ends)
-    bases = np.interp(range(TAPS), known, [ends[tap][0] for tap in known])
-    ranges = np.interp(range(TAPS), known, [ends[tap][1] for tap in known])
-
-    span = measured[FINE_CODES - 1] - measured[0]
-    if not span > 0:
-        raise MeasureError("the fine line at tap 0 does not rise")
-    fines = [fine for fine in range(FINE_CODES) if fine in measured]
-    shape = np.interp(range(FINE_CODES), fines, [(measured[fine] - measured[0]) / span for fine in fines])
+    for needed in (0, 1, SETTINGS - 2):
+        if needed not in measured:
+            raise MeasureError(f"setting {needed} was not measured")
+    evens = sorted(setting for setting in measured if setting % 2 == 0)
+    even_phases = np.interp(range(0, SETTINGS, 2), evens, [measured[setting] for setting in evens])
+    steps = [measured[setting] - measured[setting - 1] for setting in measured
+             if setting % 2 and setting > 1 and setting - 1 in measured]
+    single = float(np.mean(steps)) if steps else measured[1] - measured[0]
     phases = []
-    for tap in range(TAPS):
-        for fine in range(FINE_CODES):
-            setting = FINE_CODES * tap + fine
-            phases.append(measured.get(setting, bases[tap] + shape[fine] * ranges[tap]))
-    return np.array(phases)
+    for setting in range(SETTINGS):
+        if setting in measured:
+            phases.append(measured[setting])
+        elif setting % 2 == 0:
+            phases.append(even_phases[setting // 2])
+        else:
+            phases.append(even_phases[setting // 2] + single)
+    return np.array(phases, float)
 
 
 def best_setting(phases, unit):
@@ -289,9 +283,8 @@ def line_figures(phases):
 
 
 def code_levels(setting):
-    """Level of each delay bit for one static setting."""
-    names = [f"delay{bit}" for bit in range(3)] + [f"delay_coarse{bit}" for bit in range(2)]
-    return {name: (setting >> bit) & 1 for bit, name in enumerate(names)}
+    """Level of each delay code pin for one static setting."""
+    return delay_code.levels(setting)
 
 
 def code_pins(setting):
@@ -403,8 +396,8 @@ def deck(window, environment, boost, setting):
     clock_count = int(round(window.stop_time * mode.bit_rate)) + 2
     lines += source_lines("tx_clock", "tx_cp", "tx_cn", transmitter.clock_legs(clock_count, balanced=True))
     lines += ["xchannel_clock tx_cp tx_cn cp cn channel"]
-    lines += ["xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay0 delay1 delay2 "
-              "delay_coarse0 delay_coarse1 lp_mode vdd 0 rx_clock_lane"]
+    lines += ["xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay " + " ".join(delay_code.PINS)
+              + " lp_mode vdd 0 rx_clock_lane"]
 
     # the lane's PRBS7, so that the CTLE crossings carry the same ISI as in the lane
     lines += ["", "* data path from its pins to the demux"]
@@ -523,31 +516,22 @@ def confirm(result, low_power, environment, boost):
 def report(low_power, result):
     """Figures of one mode.
 
-    Steps, range and carries come from the cell run alone, a carry only where both its settings were
-    measured. The phases are composed, and the centre error is that of the best setting run through the
-    channel. Drift is the worst departure of one period from the clock period, and with skew and the
-    shortest pulse it covers the static runs only.
+    The steps and the range come from the cell runs alone, composed over all 32 settings: the largest and
+    the smallest step, the range of the first seven units (setting 7 against 0) and the whole span. The
+    phases are composed, and the centre error is that of the best setting run through the channel. Drift
+    is the worst departure of one period from the clock period, and with skew and the shortest pulse it
+    covers the static runs only.
     """
     prefix = Mode(low_power).prefix
-    increments, measured = result["increments"], result["measured"]
-    step_max, _, span = line_figures(increments[:FINE_CODES])
-    _, step_min, total = line_figures(increments)
-    lines = []
-    if set(range(FINE_CODES)) <= set(measured):
-        lines.append(f"{prefix}step_max_ps = {step_max * 1e12:.2f}")
-    lines += [f"{prefix}range_ps = {span * 1e12:.2f}", f"{prefix}step_min_ps = {step_min * 1e12:.2f}",
-              f"{prefix}span_ps = {total * 1e12:.2f}"]
-    for tap in range(1, TAPS):
-        if FINE_CODES * tap - 1 in measured and FINE_CODES * tap in measured:
-            gap = increments[FINE_CODES * tap] - increments[FINE_CODES * tap - 1]
-            lines.append(f"{prefix}carry{tap}_ps = {gap * 1e12:.2f}")
-    best = result["best"]
-    lines.append(f"{prefix}centre_error_ps = {result['centre_error'] * 1e12:.2f}")
+    increments = result["increments"]
+    step_max, step_min, span = line_figures(increments)
+    lines = [f"{prefix}step_max_ps = {step_max * 1e12:.2f}", f"{prefix}step_min_ps = {step_min * 1e12:.2f}",
+             f"{prefix}range_ps = {(increments[7] - increments[0]) * 1e12:.2f}", f"{prefix}span_ps = {span * 1e12:.2f}",
+             f"{prefix}centre_error_ps = {result['centre_error'] * 1e12:.2f}"]
     if result["compose_error"] is not None:
         lines.append(f"{prefix}compose_error_ps = {result['compose_error'] * 1e12:.2f}")
     lines += [f"{prefix}reference_setting = {result.get('reference', 0)}",
-              f"{prefix}best_setting = {best}", f"{prefix}best_delay_coarse = {best // FINE_CODES}",
-              f"{prefix}best_delay = {best % FINE_CODES}",
+              f"{prefix}best_setting = {result['best']}",
               f"{prefix}skew_ps = {result['skew'] * 1e12:.2f}",
               f"{prefix}drift_ps = {result['drift'] * 1e12:.2f}",
               f"{prefix}shortest_pulse_ps = {result['pulse'] * 1e12:.2f}"]
@@ -561,7 +545,7 @@ def whole_line(corner, temp):
 
     The step, range and monotonic rows judge the whole line at each corner's own temperature. At the
     other end of the temperature range only the centre rows judge it, so the cell runs there hold the
-    ten settings that training measures, four of the fourteen fewer at 2 Gb/s.
+    eight settings that training measures, four of the twelve fewer at 2 Gb/s.
     """
     own = CORNER_TEMPERATURE.get(corner)
     return own is None or round(own) == round(float(temp))

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import delay_code  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 from lane import BIAS_CURRENT, PORTS, STDCELLS  # noqa: E402
@@ -114,11 +115,9 @@ def lane_lines(title, environment, levels, stop, code_pins):
 def deck(environment, setting, operating_point="source"):
     stop = SETTLE_TIME + MEASURED_PERIODS * PERIOD
     levels = {"enable": 1, "data_bias_en": 1, "lp_mode": 0}
-    levels |= {f"delay{bit}": (setting >> bit) & 1 for bit in range(3)}
-    levels |= {f"delay_coarse{bit}": (setting >> (bit + 3)) & 1 for bit in range(2)}
+    levels |= delay_code.levels(setting)
     levels |= {f"trim{bit}": (8 >> bit) & 1 for bit in range(4)}
-    lines = lane_lines(f"clock lane phase {environment['corner']}", environment, levels, stop,
-                       ["delay0", "delay1", "delay2", "delay_coarse0", "delay_coarse1"])
+    lines = lane_lines(f"clock lane phase {environment['corner']}", environment, levels, stop, delay_code.PINS)
 
     # The AC-coupled converter holds both outputs at its own trip point, which leaves the delay line's
     # stages near mid-rail at a gain set by mismatch alone, and the operating point fails on some samples.

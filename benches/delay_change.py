@@ -9,14 +9,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import clock_lane  # noqa: E402
+import delay_code  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 
 
 BIT_RATE = 2e9
 PERIOD = 2.0 / BIT_RATE
-SETTINGS = 32
-CODE_PINS = ["delay0", "delay1", "delay2", "delay_coarse0", "delay_coarse1"]
+SETTINGS = delay_code.SETTINGS
+CODE_PINS = delay_code.PINS
 WORD_PERIODS = 8
 
 # Setting 0 is held for the first 12 periods, so that the clock has reached clk (8 to 9 ns) and runs
@@ -25,8 +26,9 @@ FIRST_CHANGE = 12 * PERIOD
 MEASURE_START = 10 * PERIOD
 
 # Every change is held for two periods and a seventh, so that successive changes meet the clock at
-# seven phases in turn. With seven phases each of the six crossings of a coarse boundary (changes 8,
-# 16, 24 up and 39, 47, 55 down) meets its own phase, and each phase meets eight or nine changes.
+# seven phases in turn, and each phase meets eight or nine changes. A step up from an odd setting and
+# the step back down switch the single unit and one pair together, and the pairs of one stage are
+# added at neighbouring phases.
 PHASES = 7
 CHANGE_INTERVAL = (2 + 1 / PHASES) * PERIOD
 TAIL = 3 * PERIOD
@@ -75,7 +77,7 @@ def stop_time(changes):
 
 
 def code_bit(setting, bit):
-    return (setting >> bit) & 1
+    return delay_code.code_bits(setting)[bit]
 
 
 def pulses(time, values, vdd, start):
@@ -204,7 +206,7 @@ def deck(environment, changes):
 
     # The converter outputs are held at opposite rails for the operating point only, as in the
     # clock_lane bench, and the node shunts draw 120 nA at most.
-    saved = ["clk", "clkb", "clk_word", "update"] + CODE_PINS
+    saved = ["clk", "clkb", "clk_word", "update", *CODE_PINS]
     lines += ["", f".option rshunt=1e7 {ngspice.LARGE_DECK_SOLVER}",
               f".ic v(xclock.cmos_p)={vdd:g} v(xclock.cmos_n)=0",
               ".save " + " ".join(f"v({name})" for name in saved), f".tran 2p {stop:.6g} 0 {MAX_STEP:.6g}",
@@ -227,8 +229,11 @@ def check_code(table, vdd, changes):
     """The setting register must have stepped through every change, read one period after each update edge."""
     for change in changes:
         read_at = change.time + PERIOD
-        got = sum(int(np.interp(read_at, table["time"], table[pin]) > vdd / 2) << bit
-                  for bit, pin in enumerate(CODE_PINS))
+        bits = [int(np.interp(read_at, table["time"], table[pin]) > vdd / 2) for pin in CODE_PINS]
+        try:
+            got = delay_code.setting_of(bits)
+        except ValueError as error:
+            raise MeasureError(f"the setting register holds no setting after change {change.index}: {error}") from None
         if got != change.after:
             raise MeasureError(f"the setting register holds {got} after change {change.index}, not {change.after}")
 

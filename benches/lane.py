@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import delay_code  # noqa: E402
 import measure  # noqa: E402
 import ngspice  # noqa: E402
 from transmitter import Transmitter, prbs7, source_lines  # noqa: E402
@@ -33,7 +34,7 @@ PORTS = {
     "rx_cml_limiter": "inp inn outp outn ibias vdd vss",
     "rx_cml2cmos": "inp inn outp outn vdd vss",
     "rx_retime_flop": "d ck ckb q vdd vss",
-    "rx_clock_delay": "inp inn clk clkb delay0 delay1 delay2 delay_coarse0 delay_coarse1 lp_mode ibias vdd vss",
+    "rx_clock_delay": "inp inn clk clkb " + " ".join(delay_code.PINS) + " lp_mode ibias vdd vss",
 }
 
 BIAS_CURRENT = 100e-6
@@ -123,8 +124,7 @@ def deck(setup, sent):
     levels |= bits_of(codes["ctle_offset"], 5, "offset")
     levels |= bits_of(codes["trim_even"], 4, "trim_even")
     levels |= bits_of(codes["trim_odd"], 4, "trim_odd")
-    levels |= bits_of(codes["delay"], 3, "delay")
-    levels |= bits_of(codes["delay_coarse"], 2, "delay_coarse")
+    levels |= delay_code.levels(codes["setting"])
 
     lines = [f"lane {setup.corner} {setup.bit_rate / 1e9:g} Gb/s PRBS7", f'.include "{setup.header}"',
              f'.include "{setup.netlist}"']
@@ -146,8 +146,8 @@ def deck(setup, sent):
 
     ports = ("dp dn cp cn ibias enable data_bias_en term_en cal_en lp_mode boost0 boost1 "
              "offset0 offset1 offset2 offset3 offset4 trim_even0 trim_even1 trim_even2 trim_even3 "
-             "trim_odd0 trim_odd1 trim_odd2 trim_odd3 delay0 delay1 delay2 delay_coarse0 delay_coarse1 "
-             "data0 data1 data2 data3 data4 data5 data6 data7 clk_word lp_dp lp_dn vdd 0")
+             "trim_odd0 trim_odd1 trim_odd2 trim_odd3 " + " ".join(delay_code.PINS)
+             + " data0 data1 data2 data3 data4 data5 data6 data7 clk_word lp_dp lp_dn vdd 0")
     lines += ["", f"xslice {ports} rx_slice"]
     lines += ["* loads of the word outputs, one stdcell input each", *[f"cload_data{index} data{index} 0 5f" for index in range(8)],
               "cload_clk_word clk_word 0 5f"]
@@ -262,7 +262,7 @@ def trained_codes(found, folder, bit_rate, low_power, stages=None):
     stages.start("training")
     parameters = build.parameters(runs, bit_rate, low_power, boost, phases)
     trained = train.train(parameters, folder / "train", TRAIN_SEED, runs.temperature)
-    codes = {name: trained[name] for name in ("boost", "ctle_offset", "trim_even", "trim_odd", "delay", "delay_coarse")}
+    codes = {name: trained[name] for name in ("boost", "ctle_offset", "trim_even", "trim_odd", "setting")}
     return parameters, codes, trained["cal_fail"]
 
 

@@ -94,7 +94,7 @@ def wake_lines(environment, runs, folder, found):
         wake_ns = train.wake(slice_parameters, codes, folder / "wake_logic", SEED)
     except RuntimeError as error:
         return [], f"wake failed: {error}"
-    setting = 8 * codes["delay_coarse"] + codes["delay"]
+    setting = codes["setting"]
     return [f"wake_ns = {wake_ns:.1f}", f"settle_held_ns = {held_settle:.1f}", f"trained_setting = {setting}",
             f"trained_ctle_offset = {codes['ctle_offset']}",
             f"trained_trim_even = {codes['trim_even']}", f"trained_trim_odd = {codes['trim_odd']}"], None

@@ -1,6 +1,7 @@
 * The clock lane is always in HS while enable is high, so its termination follows enable.
-.subckt rx_clock_lane cp cn clk clkb enable ib_in ib_limiter ib_delay delay0 delay1 delay2 delay_coarse0 delay_coarse1
-+ lp_mode vdd vss
+.subckt rx_clock_lane cp cn clk clkb enable ib_in ib_limiter ib_delay delay_therm0 delay_therm1 delay_therm2
++ delay_therm3 delay_therm4 delay_therm5 delay_therm6 delay_therm7 delay_therm8 delay_therm9 delay_therm10 delay_therm11
++ delay_therm12 delay_therm13 delay_therm14 delay_therm15 lp_mode vdd vss
 
 * pins
 xpadp cp vdd vss rx_pad
@@ -11,7 +12,9 @@ xterm cp cn enable vss rx_term
 xinput cp cn stage_p stage_n ib_in enable vdd vss rx_input_stage
 xlimiter stage_p stage_n limit_p limit_n ib_limiter vdd vss rx_cml_limiter
 xconvert limit_p limit_n cmos_p cmos_n vdd vss rx_cml2cmos
-xdelay cmos_p cmos_n clk clkb delay0 delay1 delay2 delay_coarse0 delay_coarse1 lp_mode ib_delay vdd vss rx_clock_delay
+xdelay cmos_p cmos_n clk clkb delay_therm0 delay_therm1 delay_therm2 delay_therm3 delay_therm4 delay_therm5 delay_therm6
++ delay_therm7 delay_therm8 delay_therm9 delay_therm10 delay_therm11 delay_therm12 delay_therm13 delay_therm14 delay_therm15
++ lp_mode ib_delay vdd vss rx_clock_delay
 
 * wire loads at 0.2 fF/um of routed metal
 * pad to termination and input pair, 150 um

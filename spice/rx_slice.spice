@@ -1,6 +1,8 @@
 .subckt rx_slice dp dn cp cn ibias enable data_bias_en term_en cal_en lp_mode boost0 boost1
 + offset0 offset1 offset2 offset3 offset4 trim_even0 trim_even1 trim_even2 trim_even3
-+ trim_odd0 trim_odd1 trim_odd2 trim_odd3 delay0 delay1 delay2 delay_coarse0 delay_coarse1
++ trim_odd0 trim_odd1 trim_odd2 trim_odd3 delay_therm0 delay_therm1 delay_therm2 delay_therm3 delay_therm4
++ delay_therm5 delay_therm6 delay_therm7 delay_therm8 delay_therm9 delay_therm10 delay_therm11 delay_therm12
++ delay_therm13 delay_therm14 delay_therm15
 + data0 data1 data2 data3 data4 data5 data6 data7 clk_word lp_dp lp_dn vdd vss
 
 xbias ibias enable data_bias_en lp_mode ib_in_data ib_ctle ib_in_clk ib_limiter ib_delay ib_trim_even ib_trim_odd vdd vss
@@ -11,8 +13,9 @@ xdata dp dn clk clkb ib_in_data ib_ctle ib_trim_even ib_trim_odd data_bias_en te
 + trim_odd0 trim_odd1 trim_odd2 trim_odd3 data0 data1 data2 data3 data4 data5 data6 data7
 + clk_word lp_dp lp_dn vdd vss rx_data_lane
 
-xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay0 delay1 delay2 delay_coarse0 delay_coarse1 lp_mode vdd vss
-+ rx_clock_lane
+xclock cp cn clk clkb enable ib_in_clk ib_limiter ib_delay delay_therm0 delay_therm1 delay_therm2 delay_therm3
++ delay_therm4 delay_therm5 delay_therm6 delay_therm7 delay_therm8 delay_therm9 delay_therm10 delay_therm11 delay_therm12
++ delay_therm13 delay_therm14 delay_therm15 lp_mode vdd vss rx_clock_lane
 
 * wire loads at 0.2 fF/um of routed metal
 * clock drivers to the data lane, 300 um

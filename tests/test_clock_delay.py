@@ -14,7 +14,7 @@ from transmitter import prbs7  # noqa: E402
 
 VDD = 1.2
 UNIT = 500e-12
-FINE_AND_ENDS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 15, 16, 23, 24, 31)
+CELL = clock_delay.CELL_SETTINGS
 ENDS = (0, 7, 8, 15, 16, 23, 24, 31)
 
 
@@ -26,11 +26,20 @@ def square(time, delay, period, edge=40e-12, high=VDD):
     return high * (rising - falling)
 
 
-def line(settings, start=300e-12, fine_step=30e-12, carry=45e-12):
-    """A delay line of even fine steps whose taps sit one fine range plus one carry apart."""
-    settings = np.asarray(settings)
-    tap, fine = settings // 8, settings % 8
-    return start + tap * (7 * fine_step + carry) + fine * fine_step
+def line(settings, start=300e-12, unit=30e-12):
+    """A delay line of equal units, setting s loading s of them."""
+    return start + np.asarray(settings) * unit
+
+
+def uneven(single=(31e-12, 33e-12), pairs=None):
+    """Increments of all 32 settings from a single unit worth single[0] alone and single[1] with pair 1 on,
+    and pairs of their own weight, pair j worth pairs[j - 1]."""
+    pairs = pairs if pairs is not None else [60e-12 + 0.5e-12 * pair for pair in range(1, 16)]
+    increments = []
+    for setting in range(32):
+        count = setting // 2
+        increments.append(sum(pairs[:count]) + (setting % 2) * (single[1] if count else single[0]))
+    return np.array(increments)
 
 
 def cell_tables(window, settings, latencies, skew=0.0):
@@ -62,13 +71,13 @@ def test_centre_distance_either_side_and_wrapped():
 
 
 def test_unwrap_recovers_a_line_longer_than_a_period():
-    true = line(FINE_AND_ENDS, start=0.0, fine_step=38e-12, carry=50e-12)
-    result = clock_delay.unwrap(FINE_AND_ENDS, np.mod(true, 1e-9), 1e-9)
+    true = line(CELL, start=0.0, unit=38e-12)
+    result = clock_delay.unwrap(CELL, np.mod(true, 1e-9), 1e-9)
     assert result == pytest.approx(true, abs=1e-15)
 
 
 def test_unwrap_of_the_tap_ends_only():
-    true = line(ENDS, start=900e-12, fine_step=35e-12)
+    true = line(ENDS, start=900e-12, unit=35e-12)
     result = clock_delay.unwrap(ENDS, np.mod(true, UNIT), UNIT)
     assert result == pytest.approx(true - UNIT, abs=1e-15)
 
@@ -91,66 +100,44 @@ def test_cell_settings_cover_compose(settings):
 
 
 def test_step_rows_and_training_settings():
-    assert set(range(8)) <= set(clock_delay.CELL_SETTINGS) and set(range(8)) <= set(clock_delay.TRAINING_SETTINGS)
-    for carry in (7, 15, 23):
-        assert {carry, carry + 1} <= set(clock_delay.CELL_SETTINGS)
+    # the single unit with pair 1 off and on, setting 7, and every stage with both its pairs
+    assert {0, 1, 2, 3, 7} <= set(clock_delay.CELL_SETTINGS)
+    assert {4 * stage - 2 for stage in range(1, 9)} <= set(clock_delay.CELL_SETTINGS)
+    assert set(clock_delay.TRAINING_SETTINGS) < set(clock_delay.CELL_SETTINGS)
     assert clock_delay.Mode(False).cell_settings == clock_delay.CELL_SETTINGS
     assert clock_delay.Mode(False, 2.5e9).training_settings == clock_delay.TRAINING_SETTINGS
     assert clock_delay.Mode(True).training_settings == clock_delay.Mode(True).cell_settings
 
 
-def test_compose_interpolates_the_taps_between_the_first_and_last():
-    # only the first and last taps were measured, with bases of 0 and 820 ps and ranges of 240 and 238 ps
-    measured = {0: 0.0, 7: 240e-12, 24: 820e-12, 31: 1058e-12}
-    phases = clock_delay.compose(measured)
-    assert phases[8] == pytest.approx(820e-12 / 3) and phases[16] == pytest.approx(2 * 820e-12 / 3)
-    assert phases[15] == pytest.approx(820e-12 / 3 + 239e-12)
-    assert phases[20] == pytest.approx(2 * 820e-12 / 3 + 238.667e-12 * 4 / 7, abs=1e-15)
-    assert phases[31] == pytest.approx(1058e-12) and phases[3] == pytest.approx(240e-12 * 3 / 7)
+def test_compose_known_answer_on_an_uneven_line():
+    true = uneven()
+    phases = clock_delay.compose({setting: true[setting] for setting in CELL})
+    for setting in CELL:
+        assert phases[setting] == pytest.approx(true[setting], abs=1e-18)
+    # setting 4 lies midway between 2 and 6, and setting 12 between 10 and 14
+    assert phases[4] == pytest.approx((true[2] + true[6]) / 2)
+    assert phases[12] == pytest.approx((true[10] + true[14]) / 2)
+    # an odd setting adds the single unit's step with pair 1 on, 33 ps, from settings 3 and 7
+    assert phases[9] == pytest.approx((true[6] + true[10]) / 2 + 33e-12)
+    assert phases[31] == pytest.approx(true[30] + 33e-12)
+    # where both pairs of a stage weigh the same, the even settings are exact
+    assert np.max(np.abs(phases[::2] - true[::2])) < 0.3e-12
 
 
-def test_compose_follows_the_measured_fine_codes_between_them():
-    # fine code 4 sits 20 ps above a straight line from 0 to 210 ps, and every tap has the same line
-    measured = {0: 0.0, 4: 140e-12, 7: 210e-12, 24: 780e-12, 31: 990e-12}
-    phases = clock_delay.compose(measured)
-    assert phases[2] == pytest.approx(70e-12) and phases[6] == pytest.approx(140e-12 + 2 * 70e-12 / 3)
-    assert phases[12] == pytest.approx(260e-12 + 140e-12) and phases[29] == pytest.approx(780e-12 + 140e-12 + 70e-12 / 3)
+def test_compose_single_unit_without_a_measured_step_above_setting_1():
+    true = uneven(single=(29e-12, 35e-12))
+    phases = clock_delay.compose({setting: true[setting] for setting in (0, 1, 2, 14, 30)})
+    assert phases[1] == pytest.approx(29e-12) and phases[3] == pytest.approx(true[2] + 29e-12)
+    phases = clock_delay.compose({setting: true[setting] for setting in (0, 1, 2, 3, 14, 30)})
+    # setting 4 lies a sixth of the way from 2 to 14, and 5 adds the step from 2 to 3
+    assert phases[5] == pytest.approx(true[2] + (true[14] - true[2]) / 6 + 35e-12, abs=1e-18)
 
 
-def test_compose_needs_both_ends_of_a_tap_and_the_last_tap():
-    with pytest.raises(clock_delay.MeasureError, match="setting 15"):
-        clock_delay.compose({0: 0.0, 7: 240e-12, 8: 270e-12, 24: 820e-12, 31: 1058e-12})
-    with pytest.raises(clock_delay.MeasureError, match="setting 24"):
-        clock_delay.compose({0: 0.0, 7: 240e-12, 8: 270e-12, 15: 510e-12})
-
-
-def test_compose_keeps_measured_and_scales_the_fine_shape():
-    # tap 0 has an uneven fine line; tap 2 is 10 % longer than tap 0
-    fine = np.array([0, 28, 61, 90, 120, 148, 181, 210]) * 1e-12
-    measured = {code: 300e-12 + fine[code] for code in range(8)}
-    bases = {1: 560e-12, 2: 820e-12, 3: 1080e-12}
-    for tap, base in bases.items():
-        scale = 1.1 if tap == 2 else 1.0
-        measured[8 * tap] = base
-        measured[8 * tap + 7] = base + scale * fine[7]
-    phases = clock_delay.compose(measured)
-    assert phases.size == 32
-    for setting in FINE_AND_ENDS:
-        assert phases[setting] == pytest.approx(measured[setting])
-    assert phases[10] == pytest.approx(560e-12 + 61e-12)
-    assert phases[19] == pytest.approx(820e-12 + 1.1 * 90e-12)
-
-
-def test_compose_is_straight_where_tap_0_was_not_measured():
-    measured = dict(zip(ENDS, line(ENDS)))
-    assert clock_delay.compose(measured) == pytest.approx(line(np.arange(32)))
-
-
-def test_compose_fails_without_a_tap_end():
-    measured = dict(zip(ENDS, line(ENDS)))
-    del measured[23]
-    with pytest.raises(clock_delay.MeasureError):
-        clock_delay.compose(measured)
+@pytest.mark.parametrize("missing", [0, 1, 30])
+def test_compose_fails_without_setting_0_1_or_30(missing):
+    true = uneven()
+    with pytest.raises(clock_delay.MeasureError, match=f"setting {missing}"):
+        clock_delay.compose({setting: true[setting] for setting in CELL if setting != missing})
 
 
 def test_best_setting_known_answer_tie_and_order():
@@ -185,11 +172,14 @@ def test_line_figures_known_answer_in_both_orders():
         clock_delay.line_figures(np.array([0, 30e-12, np.nan]))
 
 
-def test_code_pins_follow_the_setting_bits():
-    # setting 13 is coarse 1, fine 5
-    assert clock_delay.code_pins(13) == "vdd 0 vdd vdd 0"
-    assert clock_delay.code_pins(0) == "0 0 0 0 0"
-    assert clock_delay.code_pins(31) == "vdd vdd vdd vdd vdd"
+def test_code_pins_follow_the_segmented_code():
+    # setting 13 holds the single unit and pairs 1 to 6
+    assert clock_delay.code_pins(13) == " ".join(["vdd"] * 7 + ["0"] * 9)
+    assert clock_delay.code_pins(0) == " ".join(["0"] * 16)
+    assert clock_delay.code_pins(31) == " ".join(["vdd"] * 16)
+    assert clock_delay.code_pins(2) == "0 vdd " + " ".join(["0"] * 14)
+    with pytest.raises(ValueError):
+        clock_delay.code_pins(32)
 
 
 def netlist(tmp_path):
@@ -204,8 +194,9 @@ def test_cell_deck_holds_the_clock_lane_at_one_setting(tmp_path):
     window = clock_delay.Window(clock_delay.Mode(False), 4e-9, 3)
     text = clock_delay.cell_deck(window.mode, window, netlist(tmp_path), 13)
     lanes = [line for line in text.splitlines() if line.startswith("xclock")]
-    # setting 13 is coarse 1, fine 5
-    assert lanes == ["xclock cp cn clk clkb enable ib_in ib_limiter ib_delay vdd 0 vdd vdd 0 lp_mode vdd 0 rx_clock_lane"]
+    # setting 13 holds the single unit and pairs 1 to 6
+    code = " ".join(["vdd"] * 7 + ["0"] * 9)
+    assert lanes == [f"xclock cp cn clk clkb enable ib_in ib_limiter ib_delay {code} lp_mode vdd 0 rx_clock_lane"]
     assert "xbias ibias enable data_bias_en lp_mode vdd vdd ib_in ib_limiter ib_delay vdd vdd vdd 0 rx_bias" in text
     assert "ibench vdd ibias 0.0001" in text and "rtx_clockp tx_clock_open_p cp 50" in text
     # no controlled source stands between the blocks
@@ -216,7 +207,7 @@ def test_cell_deck_holds_the_clock_lane_at_one_setting(tmp_path):
 
 def test_run_cell_runs_each_setting_in_its_own_folder(monkeypatch, tmp_path):
     window = clock_delay.Window(clock_delay.Mode(True), clock_delay.CELL_SETTLE_TIME[True], clock_delay.CELL_PERIODS)
-    latencies = line(clock_delay.LP_CELL_SETTINGS, start=400e-12, fine_step=36e-12)
+    latencies = line(clock_delay.LP_CELL_SETTINGS, start=400e-12, unit=36e-12)
     tables = cell_tables(window, clock_delay.LP_CELL_SETTINGS, latencies)
     folders = []
     monkeypatch.setattr(clock_delay.ngspice, "run", lambda text, folder, name: folders.append(Path(folder).name))
@@ -235,12 +226,12 @@ def test_analyse_cell_needs_setting_0_first():
 
 def test_analyse_cell_gives_increments_over_setting_0():
     window = clock_delay.Window(clock_delay.Mode(False), 3e-9, 3)
-    latencies = line(FINE_AND_ENDS, start=420e-12, fine_step=37e-12, carry=52e-12)
-    result = clock_delay.analyse_cell(cell_tables(window, FINE_AND_ENDS, latencies, skew=3e-12), window, VDD)
+    latencies = line(CELL, start=420e-12, unit=37e-12)
+    result = clock_delay.analyse_cell(cell_tables(window, CELL, latencies, skew=3e-12), window, VDD)
     expected = latencies - latencies[0]
     # setting 31 lies more than one period after setting 0
     assert expected[-1] > window.mode.period
-    assert list(result["increments"]) == list(FINE_AND_ENDS)
+    assert list(result["increments"]) == list(CELL)
     assert list(result["increments"].values()) == pytest.approx(expected, abs=0.2e-12)
     assert result["skew"] == pytest.approx(3e-12, abs=0.5e-12)
     assert result["drift"] == pytest.approx(0.0, abs=0.2e-12)
@@ -344,8 +335,9 @@ def test_analyse_fails_when_an_edge_or_the_data_is_missing():
 
 
 def test_measure_line_adds_the_increments_to_setting_0(monkeypatch):
-    increments = line(np.arange(32), start=0.0, fine_step=38e-12, carry=50e-12)
-    cell = {"increments": dict(zip(ENDS, increments[list(ENDS)])), "skew": 2e-12, "drift": 0.3e-12,
+    increments = line(np.arange(32), start=0.0, unit=38e-12)
+    lp = list(clock_delay.LP_CELL_SETTINGS)
+    cell = {"increments": dict(zip(lp, increments[lp])), "skew": 2e-12, "drift": 0.3e-12,
             "pulse": 490e-12}
     channel = {"even": 140e-12, "odd": 142e-12, "crossing": 11e-12, "skew": 5e-12,
                "drift": 0.1e-12, "pulse": 495e-12}
@@ -367,7 +359,7 @@ def test_measure_line_adds_the_increments_to_setting_0(monkeypatch):
 
 
 def test_sampling_phases_measure_the_training_settings(monkeypatch):
-    increments = line(np.arange(32), start=0.0, fine_step=36e-12, carry=30e-12)
+    increments = line(np.arange(32), start=0.0, unit=36e-12)
     settings = []
 
     def cell(mode, environment, name, chosen):
@@ -385,10 +377,10 @@ def test_sampling_phases_measure_the_training_settings(monkeypatch):
 
 def test_confirm_reports_the_composed_minus_the_confirmed_phase(monkeypatch):
     increments = line(np.arange(32), start=0.0)
-    phases = 435e-12 + increments
+    phases = 450e-12 + increments
     result = {"increments": increments, "phases": phases, "crossing": 123e-12, "skew": 3e-12, "pulse": 480e-12,
               "drift": 0.2e-12}
-    # setting 10 lies at 435 + 255 + 60 = 750 ps, one UI past the centre
+    # setting 10 lies at 450 + 300 = 750 ps, one UI past the centre
     assert clock_delay.best_setting(phases, UNIT) == 10
     calls = []
 
@@ -408,7 +400,7 @@ def test_confirm_reports_the_composed_minus_the_confirmed_phase(monkeypatch):
 
 def test_confirm_reuses_the_reference_run_when_it_is_the_best(monkeypatch):
     increments = line(np.arange(32), start=0.0)
-    measured = dict(zip(FINE_AND_ENDS, increments[list(FINE_AND_ENDS)]))
+    measured = dict(zip(CELL, increments[list(CELL)]))
     calls = []
 
     def fake(mode, environment, boost, setting, name):
@@ -440,7 +432,7 @@ def test_confirm_reuses_the_reference_run_when_it_is_the_best(monkeypatch):
 
 def test_measure_line_anchors_the_phases_at_the_reference(monkeypatch):
     increments = line(np.arange(32), start=0.0)
-    measured = dict(zip(FINE_AND_ENDS, increments[list(FINE_AND_ENDS)]))
+    measured = dict(zip(CELL, increments[list(CELL)]))
     monkeypatch.setattr(clock_delay, "run_cell", lambda mode, environment, name, settings: {
         "increments": measured, "skew": 1e-12, "drift": 0.1e-12, "pulse": 490e-12})
     runs = []
@@ -456,17 +448,38 @@ def test_measure_line_anchors_the_phases_at_the_reference(monkeypatch):
     assert result["phases"][0] == pytest.approx(300e-12 - increments[24])
 
 
+def report_of(increments, best=5, low_power=True):
+    result = {"increments": np.asarray(increments), "phases": 100e-12 + np.asarray(increments), "best": best,
+              "centre_error": 2e-12, "compose_error": -1.5e-12, "skew": 3e-12, "drift": 0.4e-12, "pulse": 490e-12}
+    return dict(line.split(" = ") for line in clock_delay.report(low_power, result))
+
+
 def test_report_names_and_line_figures():
-    increments = line(np.arange(32), start=0.0, fine_step=30e-12, carry=45e-12)
-    result = {"increments": increments, "phases": 100e-12 + increments, "best": 5, "centre_error": 2e-12,
-              "compose_error": -1.5e-12, "skew": 3e-12, "drift": 0.4e-12, "pulse": 490e-12,
-              "measured": dict(zip(FINE_AND_ENDS, increments[list(FINE_AND_ENDS)]))}
-    lines = dict(line.split(" = ") for line in clock_delay.report(True, result))
-    assert lines["lp_step_max_ps"] == "30.00" and lines["lp_range_ps"] == "210.00"
-    assert lines["lp_step_min_ps"] == "30.00" and lines["lp_carry2_ps"] == "45.00"
-    assert lines["lp_span_ps"] == "975.00" and lines["lp_compose_error_ps"] == "-1.50"
-    assert lines["lp_best_delay_coarse"] == "0" and lines["lp_best_delay"] == "5"
-    assert lines["lp_phase_setting31_ps"] == "1075.00" and len(lines) == 16 + 32
+    lines = report_of(line(np.arange(32), start=0.0))
+    assert lines["lp_step_max_ps"] == "30.00" and lines["lp_step_min_ps"] == "30.00"
+    assert lines["lp_range_ps"] == "210.00" and lines["lp_span_ps"] == "930.00"
+    assert lines["lp_compose_error_ps"] == "-1.50" and lines["lp_best_setting"] == "5"
+    assert lines["lp_phase_setting31_ps"] == "1030.00" and len(lines) == 11 + 32
+    assert not [name for name in lines if "carry" in name or "delay" in name]
+    assert "best_setting" in report_of(line(np.arange(32)), low_power=False)
+
+
+@pytest.mark.parametrize("early", [True, False])
+def test_report_steps_pick_the_largest_and_smallest_in_both_orders(early):
+    steps = np.full(31, 30e-12)
+    big, small = (3, 27) if early else (27, 3)
+    steps[big], steps[small] = 41e-12, 2e-12
+    lines = report_of(np.concatenate([[0.0], np.cumsum(steps)]), low_power=False)
+    assert lines["step_max_ps"] == "41.00" and lines["step_min_ps"] == "2.00"
+    # the range takes settings 0 to 7 alone
+    assert lines["range_ps"] == ("221.00" if early else "182.00")
+
+
+def test_report_shows_a_falling_step():
+    increments = line(np.arange(32), start=0.0)
+    increments[16] = increments[15] - 4e-12
+    lines = report_of(increments, low_power=False)
+    assert lines["step_min_ps"] == "-4.00"
 
 
 def test_missing_or_garbled_table_fails(tmp_path):
@@ -476,24 +489,6 @@ def test_missing_or_garbled_table_fails(tmp_path):
     garbled.write_text("time clk0_out\n0 0.1\n1e-12 nan-ish\n")
     with pytest.raises(measure.MeasureError):
         measure.read_table(garbled)
-
-
-def test_report_leaves_out_carries_that_were_not_measured():
-    increments = line(np.arange(32), start=0.0)
-    result = {"increments": increments, "phases": increments, "best": 8, "centre_error": 0.0, "compose_error": 0.0,
-              "skew": 0.0, "drift": 0.0, "pulse": 1000e-12,
-              "measured": dict(zip(clock_delay.LP_CELL_SETTINGS, increments[list(clock_delay.LP_CELL_SETTINGS)]))}
-    lines = dict(line.split(" = ") for line in clock_delay.report(True, result))
-    assert not [name for name in lines if "carry" in name or "step_max" in name]
-    assert lines["lp_range_ps"] == "210.00" and lines["lp_span_ps"] == "975.00"
-
-
-def test_report_leaves_out_the_step_of_an_unmeasured_fine_line():
-    increments = line(np.arange(32), start=0.0)
-    result = {"increments": increments, "phases": increments, "best": 8, "centre_error": 0.0, "compose_error": 0.0,
-              "skew": 0.0, "drift": 0.0, "pulse": 500e-12, "measured": dict(zip(ENDS, increments[list(ENDS)]))}
-    lines = dict(line.split(" = ") for line in clock_delay.report(False, result))
-    assert "step_max_ps" not in lines and lines["range_ps"] == "210.00" and lines["best_setting"] == "8"
 
 
 def test_crossing_phase_cancels_an_offset_for_an_odd_count():

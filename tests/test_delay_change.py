@@ -7,6 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import delay_change  # noqa: E402
+import delay_code  # noqa: E402
+import lane  # noqa: E402
 from delay_change import Change  # noqa: E402
 
 VDD = 1.2
@@ -166,14 +168,67 @@ def test_schedule_steps_once_through_every_change_and_rotates_the_phase():
     assert all(abs(change.after - change.before) == 1 for change in changes)
     assert [change.after for change in changes[:31]] == list(range(1, 32))
     assert [change.after for change in changes[31:]] == list(range(30, -1, -1))
-    boundaries = {}
-    for change in changes:
-        if {change.before, change.after} in ({7, 8}, {15, 16}, {23, 24}):
-            boundaries.setdefault(min(change.before, change.after), set()).add(change.phase)
-    assert all(len(phases) >= 2 for phases in boundaries.values()) and len(boundaries) == 3
+    # a change that switches a pair moves the single unit the other way, and those meet every phase
+    pairs = [change for change in changes
+             if delay_code.code_bits(change.before)[1:] != delay_code.code_bits(change.after)[1:]]
+    assert len(pairs) == 30
+    assert {change.phase for change in pairs} == set(range(delay_change.PHASES))
     counts = np.bincount([change.phase for change in changes])
     assert counts.size == delay_change.PHASES and counts.min() >= 8
     assert np.allclose(np.diff([change.time for change in changes]), delay_change.CHANGE_INTERVAL)
+
+
+def fake_environment(folder):
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} {ports}\n.ends\n" for name, ports in lane.PORTS.items())
+                       + ".subckt sg13g2_dfrbpq_1 Q D RESET_B CLK VDD VSS\n.ends\n")
+    header = folder / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    return {"corner": "tt", "vdd": VDD, "header": str(header), "netlist": str(netlist), "folder": str(folder)}
+
+
+def pwl_levels(text, source):
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    values = [float(value) for value in line.split("PWL(", 1)[1].rstrip(")").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_register_next_state_carries_the_segmented_code_of_each_change(tmp_path):
+    changes = delay_change.schedule()
+    text = delay_change.deck(fake_environment(tmp_path), changes)
+    assert text.count("sg13g2_dfrbpq_1") == delay_code.CODE_BITS
+    for bit, pin in enumerate(delay_code.PINS):
+        assert f"xcode{bit} {pin} update next{bit} reset_n vdd 0 sg13g2_dfrbpq_1" in text
+        times, levels = pwl_levels(text, f"vnext{bit}")
+        for change in changes:
+            level = np.interp(change.time, times, levels) > VDD / 2
+            assert level == delay_code.code_bits(change.after)[bit], (bit, change)
+
+
+def code_table(changes, garble=None):
+    time = np.arange(0.0, changes[-1].time + 2 * PERIOD, 10e-12)
+    data = {"time": time}
+    for bit, pin in enumerate(delay_code.PINS):
+        values = np.zeros_like(time)
+        for change in changes:
+            level = delay_code.code_bits(change.after)[bit]
+            if garble and change.index == garble[0] and bit == garble[1]:
+                level = 1 - level
+            values = np.where(time >= change.time + 100e-12, level * VDD, values)
+        data[pin] = values
+    return data
+
+
+def test_check_code_reads_every_setting_back():
+    changes = delay_change.schedule()
+    delay_change.check_code(code_table(changes), VDD, changes)
+
+
+@pytest.mark.parametrize("garble", [(5, 3), (20, 0), (40, 15)])
+def test_check_code_refuses_a_wrong_or_garbled_register(garble):
+    changes = delay_change.schedule()
+    with pytest.raises(delay_change.MeasureError):
+        delay_change.check_code(code_table(changes, garble), VDD, changes)
 
 
 def test_missing_or_garbled_input_fails():

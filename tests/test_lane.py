@@ -15,7 +15,7 @@ from model.defaults import BOOST_DEFAULT  # noqa: E402
 from model.parameters import SliceParameters  # noqa: E402
 from transmitter import prbs7  # noqa: E402
 
-CODES = {"boost": 0, "ctle_offset": 16, "trim_even": 8, "trim_odd": 8, "delay": 3, "delay_coarse": 1}
+CODES = {"boost": 0, "ctle_offset": 16, "trim_even": 8, "trim_odd": 8, "setting": 11}
 
 # bit rate, settle bits, latency window end, stop bits, stop time
 WINDOWS = [
@@ -140,6 +140,24 @@ def test_every_lane_rate_has_a_boost_default():
     assert all(code in range(4) for code in BOOST_DEFAULT.values())
 
 
+def test_deck_sets_the_segmented_code_of_the_trained_setting(tmp_path):
+    setup = setup_at(2e9, False, tmp_path, fake_netlist(tmp_path))
+    text = lane.deck(setup, prbs7(setup.stop_bits + 1, lane.SEED))
+    high = {line.split()[1] for line in text.splitlines() if line.startswith("vdelay_therm") and line.endswith("{vdd}")}
+    low = {line.split()[1] for line in text.splitlines() if line.startswith("vdelay_therm") and line.endswith(" 0")}
+    # setting 11: the single unit and pairs 1 to 5
+    assert high == {f"delay_therm{bit}" for bit in range(6)}
+    assert low == {f"delay_therm{bit}" for bit in range(6, 16)}
+
+
+@pytest.mark.parametrize("codes", [{"setting": 32}, {"setting": -1}, {"delay": 3, "delay_coarse": 1}])
+def test_deck_refuses_a_missing_or_garbled_setting(tmp_path, codes):
+    setup = setup_at(2e9, False, tmp_path, fake_netlist(tmp_path))
+    setup.codes = {key: value for key, value in CODES.items() if key != "setting"} | codes
+    with pytest.raises((KeyError, ValueError)):
+        lane.deck(setup, prbs7(setup.stop_bits + 1, lane.SEED))
+
+
 def test_deck_fails_without_the_channel(tmp_path):
     setup = setup_at(1e9, True, tmp_path, fake_netlist(tmp_path))
     setup.channel = tmp_path / "missing.spice"
@@ -180,7 +198,7 @@ def test_codes_trained_at_the_run_temperature(tmp_path, monkeypatch):
 
     def trained(slice_parameters, folder, seed=1, temperature=None):
         seen["training"] = (temperature, train.temperature_of(slice_parameters, None))
-        return dict(CODES, ctle_offset=14, delay=5, cal_fail=0)
+        return dict(CODES, ctle_offset=14, setting=5, cal_fail=0)
 
     monkeypatch.setattr(build, "measure_corner", measure_corner)
     monkeypatch.setattr(build, "sampling_phases", lambda *arguments: phases)
@@ -188,7 +206,7 @@ def test_codes_trained_at_the_run_temperature(tmp_path, monkeypatch):
     monkeypatch.setattr(train, "train", trained)
     _, codes, cal_fail = lane.trained_codes(cold_run(tmp_path, -40.0), tmp_path, 2e9, False)
     assert seen == {"blocks": ("ss", 1.14, False), "training": (-40.0, -40.0)}
-    assert codes == dict(CODES, ctle_offset=14, delay=5) and cal_fail == 0
+    assert codes == dict(CODES, ctle_offset=14, setting=5) and cal_fail == 0
 
 
 def test_no_block_run_when_the_header_is_at_another_temperature(tmp_path, monkeypatch):

@@ -232,7 +232,7 @@ def test_garbled_netlist_fails(tmp_path):
 
 # the stand-in CTLE at its largest boost, mid offsets, and setting 0, where the stand-in line samples
 # near the eye centre
-FIXTURE_CODES = {"boost": 3, "ctle_offset": 16, "trim_even": 8, "trim_odd": 8, "delay": 0, "delay_coarse": 0}
+FIXTURE_CODES = {"boost": 3, "ctle_offset": 16, "trim_even": 8, "trim_odd": 8, "setting": 0}
 
 
 def test_behavioural_lane_is_error_free(tmp_path):

@@ -17,8 +17,8 @@ LANE_BENCHES = ("lane", "lane_lp", "lane_fast")
 LANE_FIGURES = (("errors", "errors"), ("bits", "bits"), ("ctle_eye_mv", "CTLE eye (mVppd)"),
                 ("energy_pj_per_bit", "energy (pJ/bit)"), ("model_error_pct", "model error (%)"),
                 ("sampling_error_ps", "sampling error (ps)"), ("boost", "boost"), ("ctle_offset", "ctle_offset"),
-                ("trim_even", "trim_even"), ("trim_odd", "trim_odd"), ("delay_coarse", "delay_coarse"),
-                ("delay", "delay"), ("cal_fail", "cal_fail"), ("latency_bits", "latency (bits)"))
+                ("trim_even", "trim_even"), ("trim_odd", "trim_odd"), ("setting", "delay setting"),
+                ("cal_fail", "cal_fail"), ("latency_bits", "latency (bits)"))
 
 # CPU budget of one CI run of at most 60 minutes on 8 cores, in CPU minutes, rebuilt from the measured runs
 BUDGET = (("lane", ("lane",), 45), ("lane_lp, lane_fast", ("lane_lp", "lane_fast"), 35), ("offset", ("offset",), 30),

@@ -143,21 +143,34 @@ cp outp vss 150f
 cn outn vss 150f
 .ends
 
-* lossless lines as delay segments, 400 ps fixed and 30 ps a fine step. The coarse bits are not
-* modelled, because each line segment costs the behavioural lane CPU time and its test holds them at 0.
-.subckt rx_clock_delay inp inn clk clkb delay0 delay1 delay2 delay_coarse0 delay_coarse1 lp_mode ibias vdd vss
+* lossless lines as delay segments, 400 ps fixed and 30 ps a unit. Only the single unit and the first
+* two pairs are modelled, because each line segment costs the behavioural lane CPU time and its test
+* holds setting 0.
+.subckt rx_clock_delay inp inn clk clkb delay_therm0 delay_therm1 delay_therm2 delay_therm3 delay_therm4 delay_therm5 delay_therm6 delay_therm7 delay_therm8 delay_therm9 delay_therm10 delay_therm11 delay_therm12 delay_therm13 delay_therm14 delay_therm15
++ lp_mode ibias vdd vss
 rdiode vdd ibias 10k
 bsupply vdd vss i=1m*tail(v(vdd,ibias))
 bin stage0 vss v=sharp(v(inp,inn))
 xbase stage0 stage1 vss fixture_segment td=400p
-xstep1 stage1 stage2 vss fixture_segment td=30p
-bsel1 pick1 vss v=logic(v(delay0,vss))*v(stage2,vss)+(1-logic(v(delay0,vss)))*v(stage1,vss)
-xstep2 pick1 stage3 vss fixture_segment td=60p
-bsel2 pick2 vss v=logic(v(delay1,vss))*v(stage3,vss)+(1-logic(v(delay1,vss)))*v(pick1,vss)
-xstep4 pick2 stage4 vss fixture_segment td=120p
-bsel4 pick4 vss v=logic(v(delay2,vss))*v(stage4,vss)+(1-logic(v(delay2,vss)))*v(pick2,vss)
-rcoarse0 delay_coarse0 vss 1g
-rcoarse1 delay_coarse1 vss 1g
+xunit stage1 stage2 vss fixture_segment td=30p
+bsel1 pick1 vss v=logic(v(delay_therm0,vss))*v(stage2,vss)+(1-logic(v(delay_therm0,vss)))*v(stage1,vss)
+xpair1 pick1 stage3 vss fixture_segment td=60p
+bsel2 pick2 vss v=logic(v(delay_therm1,vss))*v(stage3,vss)+(1-logic(v(delay_therm1,vss)))*v(pick1,vss)
+xpair2 pick2 stage4 vss fixture_segment td=60p
+bsel4 pick4 vss v=logic(v(delay_therm2,vss))*v(stage4,vss)+(1-logic(v(delay_therm2,vss)))*v(pick2,vss)
+rtherm3 delay_therm3 vss 1g
+rtherm4 delay_therm4 vss 1g
+rtherm5 delay_therm5 vss 1g
+rtherm6 delay_therm6 vss 1g
+rtherm7 delay_therm7 vss 1g
+rtherm8 delay_therm8 vss 1g
+rtherm9 delay_therm9 vss 1g
+rtherm10 delay_therm10 vss 1g
+rtherm11 delay_therm11 vss 1g
+rtherm12 delay_therm12 vss 1g
+rtherm13 delay_therm13 vss 1g
+rtherm14 delay_therm14 vss 1g
+rtherm15 delay_therm15 vss 1g
 bp drivep vss v=v(vdd,vss)*logic(1.2*v(pick4,vss))
 bn driven vss v=v(vdd,vss)*(1-logic(1.2*v(pick4,vss)))
 rp drivep clk 200

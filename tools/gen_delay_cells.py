@@ -1,0 +1,220 @@
+"""Write cells/rx_clock_delay.sch and cells/rx_retime_flop.sch from the device lists below.
+
+Every device is placed on a grid with a label on each pin and the reason for its size beside it.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from delay_code import CODE_BITS, PINS as CODE_PINS  # noqa: E402
+
+STAGES = 8
+SIDES = {"p": "inp", "n": "inn"}
+UNIT = "2.61u"
+
+
+def groups(stage):
+    """Code bits loaded on one stage: the single unit and pair 1 on stage 1, pairs 2k-2 and 2k-1 on stage k."""
+    return (0, 1) if stage == 1 else (2 * stage - 2, 2 * stage - 1)
+
+
+def units(bit):
+    return 1 if bit == 0 else 2
+
+
+def mos(kind, drain, gate, source, body, w, l, m=1, note=""):
+    return {"kind": kind, "pins": (drain, gate, source, body), "w": w, "l": l, "m": m, "note": note}
+
+
+def cap(top, bottom, m, note=""):
+    return {"kind": "cap", "pins": (top, bottom), "m": m, "note": note}
+
+
+def flop(d, ck, ckb, q, name, note=""):
+    return {"kind": "flop", "pins": (d, ck, ckb, q, "vdd", "vss"), "name": name, "note": note}
+
+
+def delay_devices():
+    """Columns of devices of rx_clock_delay, each column a list."""
+    columns = [[
+        mos("pmos", "ibias", "ibias", "vdd", "vdd", "1u", "0.5u", 2, "diode for the 50 uA of rx_bias"),
+        mos("pmos", "lp_diode", "ibias", "vdd", "vdd", "1u", "0.5u", 2,
+            "second diode of the same size, switched in by lp_mode, halves every stage current"),
+        mos("pmos", "lp_diode", "lp_mode_n", "ibias", "vdd", "1u", "0.13u", 1,
+            "switch on the drain side, so its drop leaves the diode in saturation"),
+        mos("pmos", "lp_mode_n", "lp_mode", "vdd", "vdd", "0.3u", "0.13u", 1, "static, minimum size"),
+        mos("nmos", "lp_mode_n", "lp_mode", "vss", "vss", "0.15u", "0.13u", 1, "static, minimum size"),
+        mos("pmos", "vbn", "ibias", "vdd", "vdd", "1u", "0.5u", 2, "copies the diode current into the nmos reference"),
+        mos("nmos", "vbn", "vbn", "vss", "vss", "0.5u", "0.5u", 2, "nmos reference at the same current"),
+    ]]
+
+    for side, first in SIDES.items():
+        other = "n" if side == "p" else "p"
+        for stage in range(1, STAGES + 1):
+            node = f"{side}{stage}"
+            source = first if stage == 1 else f"{side}{stage - 1}o"
+            column = [
+                mos("pmos", f"{node}a", "ibias", "vdd", "vdd", "1u", "0.5u", 16,
+                    "starved to 8 times the diode current, 400 uA, 200 uA in lp_mode"),
+                mos("pmos", node, source, f"{node}a", "vdd", "4u", "0.13u", 1,
+                    "wide enough that the starving source alone sets the ramp"),
+                mos("nmos", node, source, f"{node}b", "vss", "2u", "0.13u", 1,
+                    "wide enough that the starving source alone sets the ramp"),
+                mos("nmos", f"{node}b", "vbn", "vss", "vss", "0.5u", "0.5u", 16, "starved to the same current as the pmos"),
+            ]
+            for bit in groups(stage):
+                count = units(bit)
+                column += [
+                    cap(node, f"{node}_plate{bit}", count,
+                        "one unit, about 36 ps at ss" if count == 1 else "pair of units switched together"),
+                    mos("nmos", f"{node}_plate{bit}", f"{node}_load{bit}", "vss", "vss", "1u", "0.13u", count,
+                        "1u a unit, on-resistance well under the ramp time"),
+                    flop(CODE_PINS[bit], f"{node}i", f"{node}c", f"{node}_code{bit}", f"xsync_{node}_{bit}",
+                         "takes the code bit as this node falls, so the load's flop sees it stable for a period"),
+                    flop(f"{node}_code{bit}", f"{node}i", f"{node}c", f"{node}_load{bit}", f"x{node}_{bit}",
+                         "switches the load as this node falls, clocked by the node's own inverters"),
+                ]
+            column += [
+                mos("pmos", f"{node}i", node, "vdd", "vdd", "4u", "0.13u", 1,
+                    "restores the edge and clocks this node's four flops, about 11u of gate"),
+                mos("nmos", f"{node}i", node, "vss", "vss", "2u", "0.13u", 1, "half the pmos width, trip near mid-rail"),
+                mos("pmos", f"{node}o", f"{node}i", "vdd", "vdd", "2u", "0.13u", 1,
+                    "second inverter keeps the starved nodes alternating, so rise and fall errors cancel"),
+                mos("nmos", f"{node}o", f"{node}i", "vss", "vss", "1u", "0.13u", 1, "half the pmos width, trip near mid-rail"),
+                mos("pmos", f"{node}c", f"{node}i", "vdd", "vdd", "2u", "0.13u", 1,
+                    "complement clock of this node's four flops, off the signal path so it stays sharp"),
+                mos("nmos", f"{node}c", f"{node}i", "vss", "vss", "1u", "0.13u", 1, "half the pmos width"),
+            ]
+            columns.append(column)
+
+        drive, cross, clock = (f"{side}d", f"{other}d", "clk" if side == "p" else "clkb")
+        columns.append([
+            mos("pmos", drive, f"{side}8o", "vdd", "vdd", "2u", "0.13u", 1, "predriver"),
+            mos("nmos", drive, f"{side}8o", "vss", "vss", "1u", "0.13u", 1, "predriver"),
+            mos("pmos", clock, drive, "vdd", "vdd", "2u", "0.13u", 4, "drives samplers, demux and 90 fF of wire"),
+            mos("nmos", clock, drive, "vss", "vss", "1u", "0.13u", 4, "drives samplers, demux and 90 fF of wire"),
+            mos("pmos", cross, drive, "vdd", "vdd", "1u", "0.13u", 1, "weak cross-coupling against skew"),
+            mos("nmos", cross, drive, "vss", "vss", "0.5u", "0.13u", 1, "weak cross-coupling against skew"),
+        ])
+    return columns
+
+
+def flop_devices():
+    """rx_retime_flop: a static master and slave, each a transmission gate held by two inverters and a gate."""
+    return [[
+        mos("nmos", "master", "ckb", "d", "vss", "0.3u", "0.13u", 1, "master gate, open while ck is low"),
+        mos("pmos", "master", "ck", "d", "vdd", "0.3u", "0.13u", 1, "master gate, open while ck is low"),
+        mos("pmos", "master_n", "master", "vdd", "vdd", "0.6u", "0.13u", 1, "drives the slave gate and the output"),
+        mos("nmos", "master_n", "master", "vss", "vss", "0.3u", "0.13u", 1, "drives the slave gate and the output"),
+    ], [
+        mos("pmos", "master_hold", "master_n", "vdd", "vdd", "0.3u", "0.13u", 1,
+            "closes the loop, minimum size"),
+        mos("nmos", "master_hold", "master_n", "vss", "vss", "0.15u", "0.13u", 1,
+            "closes the loop, minimum size"),
+        mos("nmos", "master", "ck", "master_hold", "vss", "0.15u", "0.13u", 1, "loop gate, closed while the master is open"),
+        mos("pmos", "master", "ckb", "master_hold", "vdd", "0.3u", "0.13u", 1, "loop gate, closed while the master is open"),
+    ], [
+        mos("nmos", "slave", "ck", "master_n", "vss", "0.5u", "0.13u", 1, "slave gate, open while ck is high"),
+        mos("pmos", "slave", "ckb", "master_n", "vdd", "0.5u", "0.13u", 1, "slave gate, open while ck is high"),
+        mos("pmos", "q", "slave", "vdd", "vdd", "2u", "0.13u", 1, "drives up to 2u of switch gate"),
+        mos("nmos", "q", "slave", "vss", "vss", "1u", "0.13u", 1, "drives up to 2u of switch gate"),
+    ], [
+        mos("pmos", "slave_hold", "q", "vdd", "vdd", "0.3u", "0.13u", 1, "holds the slave only, minimum size"),
+        mos("nmos", "slave_hold", "q", "vss", "vss", "0.15u", "0.13u", 1, "holds the slave only, minimum size"),
+        mos("nmos", "slave", "ckb", "slave_hold", "vss", "0.15u", "0.13u", 1, "loop gate, closed while the slave is open"),
+        mos("pmos", "slave", "ck", "slave_hold", "vdd", "0.3u", "0.13u", 1, "loop gate, closed while the slave is open"),
+    ]]
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = ["v {xschem version=3.4.6 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        self.labels = 0
+        self.counts = {"M": 0, "C": 0}
+
+    def label(self, x, y, net, flip):
+        self.labels += 1
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} sig_type=std_logic lab={net}}}")
+
+    def pins(self, pins, x=-600, y=-600):
+        for index, (kind, net) in enumerate(pins):
+            self.lines.append(f"C {{{kind}.sym}} {x} {y + 40 * index} 0 0 {{name=p{index + 1} lab={net}}}")
+
+    def place(self, device, x, y):
+        kind = device["kind"]
+        if kind in ("pmos", "nmos"):
+            self.counts["M"] += 1
+            drain, gate, source, body = device["pins"]
+            top, bottom = (source, drain) if kind == "pmos" else (drain, source)
+            self.lines += [f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name=M{self.counts['M']}",
+                           f"l={device['l']}", f"w={device['w']}", "ng=1", f"m={device['m']}",
+                           f"model=sg13_lv_{kind}", "spiceprefix=X", "}"]
+            self.label(x - 20, y, gate, 0)
+            self.label(x + 20, y - 30, top, 1)
+            self.label(x + 20, y + 30, bottom, 1)
+            self.label(x + 20, y, body, 1)
+        elif kind == "cap":
+            self.counts["C"] += 1
+            top, bottom = device["pins"]
+            self.lines += [f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name=C{self.counts['C']}", "model=cap_cmim",
+                           f"w={UNIT}", f"l={UNIT}", f"m={device['m']}", "spiceprefix=X", "}"]
+            self.label(x, y - 30, top, 1)
+            self.label(x, y + 30, bottom, 1)
+        else:
+            d, ck, ckb, q, vdd, vss = device["pins"]
+            self.lines.append(f"C {{rx_retime_flop.sym}} {x} {y} 0 0 {{name={device['name']}}}")
+            for net, dy in ((d, -30), (ck, -10), (ckb, 10), (vdd, 30), (vss, 40)):
+                self.label(x - 80, y + dy, net, 0)
+            self.label(x + 80, y - 30, q, 1)
+        if device["note"]:
+            self.lines.append(f"T {{{device['note']}}} {x + 140} {y - 40} 0 0 0.2 0.2 {{}}")
+
+    def columns(self, columns, pitch=1200, step=200):
+        for index, column in enumerate(columns):
+            for row, device in enumerate(column):
+                self.place(device, index * pitch, row * step)
+
+    def text(self):
+        return "\n".join(self.lines) + "\n"
+
+
+def note_line(sheet, x, y):
+    sheet.lines.append(f"T {{generated by tools/gen_delay_cells.py}} {x} {y} 0 0 0.3 0.3 {{}}")
+
+
+def delay_sheet():
+    sheet = Sheet()
+    note_line(sheet, -600, -800)
+    pins = [("ipin", "inp"), ("ipin", "inn"), ("opin", "clk"), ("opin", "clkb")]
+    pins += [("ipin", pin) for pin in CODE_PINS] + [("ipin", "lp_mode"), ("iopin", "ibias"), ("iopin", "vdd"),
+                                                   ("iopin", "vss")]
+    sheet.pins(pins, y=-600 - 40 * len(pins))
+    sheet.columns(delay_devices())
+    return sheet.text()
+
+
+def flop_sheet():
+    sheet = Sheet()
+    note_line(sheet, -400, -500)
+    sheet.pins([("ipin", "d"), ("ipin", "ck"), ("ipin", "ckb"), ("opin", "q"), ("iopin", "vdd"), ("iopin", "vss")],
+               x=-400, y=-400)
+    sheet.columns(flop_devices(), pitch=700)
+    return sheet.text()
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cells", type=Path, default=ROOT / "cells")
+    options = parser.parse_args(arguments)
+    assert len(CODE_PINS) == CODE_BITS
+    (options.cells / "rx_clock_delay.sch").write_text(delay_sheet())
+    (options.cells / "rx_retime_flop.sch").write_text(flop_sheet())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
