@@ -1,5 +1,6 @@
 """Clock delay line and the sampling phase of every delay setting, from the pins of both lanes through the channel."""
 
+import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -551,7 +552,35 @@ def whole_line(corner, temp):
     return own is None or round(own) == round(float(temp))
 
 
-def main():
+def compose_check(increments, settings):
+    """Largest distance of the phases composed from the given settings from those measured at every setting."""
+    increments = np.asarray(increments, float)
+    if increments.size != SETTINGS or not np.all(np.isfinite(increments)):
+        raise MeasureError(f"the check needs {SETTINGS} finite measured increments")
+    composed = compose({setting: increments[setting] for setting in settings})
+    return float(np.max(np.abs(composed - increments)))
+
+
+def check_lines(low_power, increments):
+    """Figures of a cell run of every setting: the measured line and how far each composition lies from it."""
+    prefix = Mode(low_power).prefix
+    step_max, step_min, span = line_figures(increments)
+    lines = [f"{prefix}measured_step_max_ps = {step_max * 1e12:.2f}", f"{prefix}measured_step_min_ps = {step_min * 1e12:.2f}",
+             f"{prefix}measured_range_ps = {(increments[7] - increments[0]) * 1e12:.2f}",
+             f"{prefix}measured_span_ps = {span * 1e12:.2f}"]
+    sets = {"lp": LP_CELL_SETTINGS} if low_power else {"cell": CELL_SETTINGS, "training": TRAINING_SETTINGS}
+    lines += [f"{prefix}compose_check_{name}_ps = {compose_check(increments, chosen) * 1e12:.2f}"
+              for name, chosen in sets.items()]
+    return lines
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--every-setting", action="store_true",
+                        help="cell runs of all 32 settings in both modes against the compositions, no channel runs")
+    options = parser.parse_args(arguments)
+    if options.every_setting:
+        return check_every_setting()
     try:
         environment = ngspice.environment()
         training = not whole_line(environment["corner"], environment["temp"])
@@ -562,6 +591,22 @@ def main():
             result = measure_line(low_power, environment, boost, training=training,
                                   reference=REFERENCE_SETTING.get(key, 0))
             lines += report(low_power, confirm(result, low_power, environment, boost))
+    except (ngspice.SimulationError, measure.MeasureError, KeyError) as error:
+        print(f"clock_delay failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
+    return 0
+
+
+def check_every_setting():
+    try:
+        environment = ngspice.environment()
+        lines = []
+        for low_power in (False, True):
+            mode = Mode(low_power)
+            cell = run_cell(mode, environment, f"{mode.prefix}clock_delay_every", range(SETTINGS))
+            lines += check_lines(low_power, np.array([cell["increments"][setting] for setting in range(SETTINGS)]))
     except (ngspice.SimulationError, measure.MeasureError, KeyError) as error:
         print(f"clock_delay failed: {error}", file=sys.stderr)
         return 1

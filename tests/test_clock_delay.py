@@ -639,12 +639,12 @@ def test_main_measures_training_settings_away_from_the_corner_temperature(monkey
     monkeypatch.setattr(clock_delay, "measure_line", fake_measure)
     monkeypatch.setattr(clock_delay, "confirm", lambda result, *args: result)
     monkeypatch.setattr(clock_delay, "report", lambda low_power, result: [])
-    assert clock_delay.main() == 0
+    assert clock_delay.main([]) == 0
     assert seen == [(False, True), (True, True)]
     seen.clear()
     monkeypatch.setattr(clock_delay.ngspice, "environment",
                         lambda: {"corner": "ss", "temp": 125.0, "vdd": 1.14, "folder": "."})
-    assert clock_delay.main() == 0
+    assert clock_delay.main([]) == 0
     assert seen == [(False, False), (True, False)]
 
 
@@ -655,3 +655,29 @@ def test_corner_temperatures_are_the_locked_corners():
 
     limits = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff/snapwakerx.limits.toml").read_text())
     assert {corner["name"]: float(corner["temp"]) for corner in limits["corner"]} == CORNER_TEMPERATURE
+
+
+def test_compose_check_known_answer_and_refusals():
+    true = uneven()
+    composed = clock_delay.compose({setting: true[setting] for setting in CELL})
+    assert clock_delay.compose_check(true, CELL) == pytest.approx(np.max(np.abs(composed - true)))
+    # a line of equal units composes exactly from any of the sets
+    for settings in (CELL, clock_delay.TRAINING_SETTINGS, clock_delay.LP_CELL_SETTINGS):
+        assert clock_delay.compose_check(line(np.arange(32)), settings) == pytest.approx(0.0, abs=1e-18)
+    # a setting off the line by 5 ps that no set measures shows in full
+    bent = line(np.arange(32))
+    bent[20] += 5e-12
+    assert clock_delay.compose_check(bent, CELL) == pytest.approx(5e-12)
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.compose_check(bent[:31], CELL)
+    bent[4] = np.nan
+    with pytest.raises(clock_delay.MeasureError):
+        clock_delay.compose_check(bent, CELL)
+
+
+def test_check_lines_name_each_set_of_its_mode():
+    lines = dict(entry.split(" = ") for entry in clock_delay.check_lines(False, line(np.arange(32), start=0.0)))
+    assert lines["measured_step_max_ps"] == "30.00" and lines["measured_range_ps"] == "210.00"
+    assert set(lines) >= {"compose_check_cell_ps", "compose_check_training_ps"}
+    lp = dict(entry.split(" = ") for entry in clock_delay.check_lines(True, line(np.arange(32), unit=60e-12)))
+    assert lp["lp_measured_span_ps"] == "1860.00" and lp["lp_compose_check_lp_ps"] == "0.00"
