@@ -14,7 +14,7 @@ from delay_code import CODE_BITS, PINS as CODE_PINS  # noqa: E402
 
 STAGES = 8
 SIDES = {"p": "inp", "n": "inn"}
-UNIT = "2.61u"
+UNIT = "2.42u"
 
 
 def groups(stage):
@@ -42,8 +42,8 @@ def delay_devices():
     """Columns of devices of rx_clock_delay, each column a list."""
     columns = [[
         mos("pmos", "ibias", "ibias", "vdd", "vdd", "1u", "0.5u", 2, "diode for the 50 uA of rx_bias"),
-        mos("pmos", "lp_diode", "ibias", "vdd", "vdd", "1u", "0.5u", 2,
-            "second diode of the same size, switched in by lp_mode, halves every stage current"),
+        mos("pmos", "lp_diode", "ibias", "vdd", "vdd", "1.2u", "0.5u", 2,
+            "second diode, 1.2 times the first, switched in by lp_mode: 0.45 of the stage current"),
         mos("pmos", "lp_diode", "lp_mode_n", "ibias", "vdd", "1u", "0.13u", 1,
             "switch on the drain side, so its drop leaves the diode in saturation"),
         mos("pmos", "lp_mode_n", "lp_mode", "vdd", "vdd", "0.3u", "0.13u", 1, "static, minimum size"),
@@ -70,7 +70,7 @@ def delay_devices():
                 count = units(bit)
                 column += [
                     cap(node, f"{node}_plate{bit}", count,
-                        "one unit, about 36 ps at ss" if count == 1 else "pair of units switched together"),
+                        "one unit, about 31 ps at ss" if count == 1 else "pair of units switched together"),
                     mos("nmos", f"{node}_plate{bit}", f"{node}_load{bit}", "vss", "vss", "1u", "0.13u", count,
                         "1u a unit, on-resistance well under the ramp time"),
                     flop(CODE_PINS[bit], f"{node}i", f"{node}c", f"{node}_code{bit}", f"xsync_{node}_{bit}",

@@ -2,14 +2,14 @@
 
 snapwakerx is a receive slice in the style of MIPI D-PHY for the camera input of a vision SoC, in IHP SG13G2 1.2 V CMOS. One data lane runs at 2 Gb/s NRZ and is sampled at half rate by a forwarded 1 GHz DDR clock lane. The slice terminates and amplifies each lane, equalises the data with a folded-cascode CTLE, samples it with two StrongARM latches on both clock edges and demultiplexes it to eight lanes at 250 MHz with a 125 MHz word clock. Every block of the data and clock paths is a transistor-level xschem schematic on the kit's devices.
 
-The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both samplers with an offset loop and centres the sampling clock with a search over the 32 settings of a coarse and fine delay line. In every bench run the logic trains on a model built from that corner's own block runs, and the transistor lane then runs with exactly the codes it found.
+The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both samplers with an offset loop and centres the sampling clock with a search over the 32 settings of a segmented delay line. In every bench run the logic trains on a model built from that corner's own block runs, and the transistor lane then runs with exactly the codes it found.
 
 ```
  dp/dn --[rx_pad x2]--+--[rx_term]--[rx_input_stage]--[rx_ctle]--+--[rx_sampler even]--[rx_demux]--> data[7:0], clk_word --[rx_logic]
                       |                                          +--[rx_sampler odd ]----^                                 |
                       +--[rx_lp_detect]--> lp_dp, lp_dn ---------------------------^----^---------------------------------->|
  cp/cn --[rx_pad x2]--[rx_term]--[rx_input_stage]--[rx_cml_limiter]--[rx_cml2cmos]--[rx_clock_delay]--> clk, clkb           |
-                                                                  coarse delay_coarse[1:0], fine delay[2:0] <---- codes ----+
+                                                                            segmented delay_therm[15:0] <---- codes ----+
  ibias 100 uA --[rx_bias]--> tails of every stage, gated by enable and data_bias_en, halved in lp_mode; each sampler's trim current, not halved
 ```
 
