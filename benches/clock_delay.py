@@ -29,18 +29,20 @@ CELL_RUN_CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_cml_limi
 SETTINGS = delay_code.SETTINGS
 
 # Settings of the cell runs, one clock lane each, with setting 0 first. Every even setting that is not
-# run lies midway between two that are, because the two pairs of a stage load the same node, and every
+# run lies on a line between two that are, since the two pairs of a stage load the same node, and every
 # odd setting adds the single unit to the even setting below it. The step and range rows need the
-# single unit with pair 1 off and on, setting 7 and both pairs of every stage; training needs only the
-# phases, and lp_mode, where no step row binds, fewer stages still.
+# single unit with pair 1 off and on, setting 7 and both pairs of every stage. Training and lp_mode,
+# where no step row binds, need only the phases. Against all 32 settings measured at ss and 125 C and
+# at ff and -40 C the composed phases lie within 4.3 ps (2 Gb/s) and 6.6 ps (1 Gb/s at ff).
 CELL_SETTINGS = (0, 1, 2, 3, 6, 7, 10, 14, 18, 22, 26, 30)
 TRAINING_SETTINGS = (0, 1, 2, 3, 6, 14, 22, 30)
-LP_CELL_SETTINGS = (0, 1, 2, 3, 14, 30)
+LP_CELL_SETTINGS = TRAINING_SETTINGS
 
 # The cell runs need no channel, but the loaded settings keep drifting for tens of ns after the clock
 # starts. Steps between neighbouring settings move by at most 1.2 ps after 7 ns, while setting 31 still
-# grows by 0.8 ps a period at 20 ns (see the design notes).
-CELL_SETTLE_TIME = {False: 7e-9, True: 8e-9}
+# grows by 0.8 ps a period at 20 ns (see the design notes). In lp_mode at ss the settings above 26 still
+# ran 50 ps a period long at 8 ns, so lp_mode settles for 10 ns.
+CELL_SETTLE_TIME = {False: 7e-9, True: 10e-9}
 CELL_PERIODS = 2
 
 # Channel runs are timed from the flight of the channel model's lines, 4.15 ns on the nominal channel.
@@ -61,10 +63,10 @@ MAX_STEP = 20e-12
 # CI run of commit 7f8e0d3 (2026-12-21). Where the composed best is this setting, that run is also its
 # confirmation, which saves one channel run. Any other best takes its own run, so the table moves CPU time
 # and the anchor of the composed phases, not the rows' figures.
-REFERENCE_SETTING = {("tt", 25, False): 27, ("tt", -40, False): 7, ("tt", 125, False): 26,
-                     ("ss", 125, False): 4, ("ss", -40, False): 5, ("ff", -40, False): 0, ("ff", 125, False): 24,
-                     ("tt", 25, True): 30, ("tt", -40, True): 30, ("tt", 125, True): 30,
-                     ("ss", 125, True): 7, ("ss", -40, True): 7, ("ff", -40, True): 5, ("ff", 125, True): 4}
+REFERENCE_SETTING = {("tt", 25, False): 23, ("tt", -40, False): 7, ("tt", 125, False): 26,
+                     ("ss", 125, False): 14, ("ss", -40, False): 5, ("ff", -40, False): 22, ("ff", 125, False): 24,
+                     ("tt", 25, True): 7, ("tt", -40, True): 30, ("tt", 125, True): 30,
+                     ("ss", 125, True): 18, ("ss", -40, True): 7, ("ff", -40, True): 17, ("ff", 125, True): 4}
 
 # the samplers, the demux and their clock wiring, as seen by clk and clkb of each copy
 CELL_LOAD = 150e-15
