@@ -536,6 +536,117 @@ Channel run timed for one channel
 Channel run of setting 0 at ss and -40 C not settled (open)
    At ss and -40 C the clock of setting 0 through the channel at 2 Gb/s skipped and shortened pulses until about 11.5 ns, so clkb had not settled in the measured periods. The run gave a drift_ps of 28.96, a skew_ps of 32.73 and a shortest pulse of 437.8 ps, while the run of the best setting (5) settled with a drift_ps of 1.77 (clock_delay bench, 2026-12-21). The even clock, whose phase places the whole line, read 71.46 ps over four periods and 71.36 ps over two with the leading zeros left out. None of these figures has a row. A longer settle at ss and -40 C has not been tried.
 
+Segmented delay code
+   The five delay pins (``delay0`` to ``delay2``, ``delay_coarse0`` and ``delay_coarse1``) are replaced by sixteen pins ``delay_therm0`` to ``delay_therm15`` (``benches/delay_code.py``). Bit 0 switches a single unit and bit j a pair of units. Setting s holds the single unit for odd s and pairs 1 to s // 2, so it loads exactly s units and a step of one setting removes at most two. Each side carries 31 units of 2.42 um cap_cmim: stage 1 the single unit and pair 1, and stage k (2 to 8) pairs 2k-2 and 2k-1, the two units of a pair on one NMOS switch and one node. No node carries more than four units. The ports of ``rx_clock_delay``, ``spice/rx_clock_lane.spice`` and ``spice/rx_slice.spice`` take the sixteen pins where the five stood. Both schematics are written by ``tools/gen_delay_cells.py``.
+
+   A step from an odd setting moves the single unit on stage 1 and a pair further down the line, which switch at different edges, so one edge can see both or neither. That edge is then one unit away from both settings, where the former carry from 15 to 16 moved seven fine units against eight coarse ones.
+
+Retiming in each node's own domain
+   Each unit group has its own ``rx_retime_flop``, clocked by its own node, which switches the group's NMOS as the node falls. Its data comes from a second ``rx_retime_flop`` on the same node and the same edge, which takes the code pin, so the switching flop sees a code that has been still for a whole period whatever the phase of the register. Every node therefore clocks four flops, 64 in all. The node's first inverter (now 4u/2u) is their clock, and a local inverter after it gives them the complement, so the second inverter of the signal path carries no flop.
+
+   ``rx_retime_flop`` is a static flop of two transmission gates, each latch closed by two inverters and a gate (16 transistors). Its master and slave overlap by an inverter delay at each edge. The switching flop cannot race through it, because its data changes only a clock-to-output time after the common edge. A code that races through the synchronising flop as its node rises reaches the switching flop while that flop's master is open, and is taken at the next fall.
+
+   The clock-to-switch time was measured in a hand-written deck, not kept in the tree, of the cell alone with rx_bias and the 100 uA bench current, driven at its inputs by ideal edges of 40 ps, at ss and 1.14 V (2026-12-22). Setting 31 was held, and bits 0, 8 and 15 (stages 1, 5 and 8) were dropped and restored three periods later, with the drop placed at eight points over one period. The 2 Gb/s points were run before the lp_mode diode took its final form, which is off at 2 Gb/s. The time runs from the node's falling crossing of vdd/2 to the last moment that the switch gate lies more than 10 % of vdd from its final level. The margins are taken to the node's next rising crossing and to the moment it leaves 10 % of vdd.
+
+   ==============================================  ============  ============  ============  ============
+   Figure                                          2 Gb/s 125 C  2 Gb/s -40 C  1 Gb/s 125 C  1 Gb/s -40 C
+   ==============================================  ============  ============  ============  ============
+   clock to switch, worst (ps)                     347.5         349.5         374.4         398.8
+   margin to the node's rising crossing (ps)       106.5         99.0          493.4         469.9
+   margin to the node leaving its rail (ps)        40            40            400           375
+   highest node level while a gate moves (V)       0.054         0.017         0.103         0.051
+   synchronising flop settled after its fall (ps)  337.5         356.0         650.8         378.4
+   the same before the node's next fall (ps)       662.6         644.3         1367.5        1634.8
+   CPU s of the eight runs                         421           456           788           867
+   ==============================================  ============  ============  ============  ============
+
+   The switching flop's time did not move with the phase of the code change (346.9 to 347.5 ps on pair 15 at 2 Gb/s and 125 C). The 650.8 ps of the synchronising flop at 1 Gb/s and 125 C is a change that met its clock edge and resolved late, still 1367 ps before the switching flop took it.
+
+Code taken straight from the register (first forms)
+   The first flop was a pair of clocked inverters with weak keepers (0.15u/2u), fed by the code pin. In the deck above at ss, 125 C and 2 Gb/s, with the code stepping from 0 to 31 and back, a pair switch gate of stage 4 rose at 5.6 ns and sat near 0.6 V for about 500 ps, and the worst switch settled 547 ps after its node fell, with the node back at 1.21 V. The master had been half written when its clock came, and the weak keepers, fighting a master loaded by the slave's 3u input, resolved it slowly.
+
+   With clocked keepers in place of the weak ones, the same deck with bits 0, 8 and 15 stepped at twelve points gave 355 ps for a code that arrived early, but 457.6 ps where the code changed 33 ps after the node's crossing and before the flop's clock, leaving 61.7 ps to the node's rising crossing (2026-12-22). A code that changes near the sampling edge therefore moves the switch towards the node's next rise, and nearer the edge the resolve time has no bound. The synchronising flop of each group and side was added for that reason.
+
+Synchronising flop not shared between the sides
+   A synchronising flop on one side's node could feed the same bit on the other side's node, whose falling edge comes half a period later. Its output settled up to 356 ps after its own node fell at 2 Gb/s (table above), so the other side would see its data change about 144 ps before it samples, less the skew of up to two units between the sides during a change, and a late resolve would reach the switch. Each side keeps its own.
+
+Flop clocks slowed by their own load
+   With four flops on each node's two signal inverters (2u/1u), the clock edges at a node of stage 5 came 125 ps (first inverter) and 185 ps (second) after the node's crossing, and the switch settled 25 ps before the node's rising crossing (ss, 125 C, 2 Gb/s, one run of the deck above, 2026-12-22). The first inverter was widened to 4u/2u and the flops take their complement from an inverter of their own, which gave 86 to 106 ps.
+
+Short clock phases at the highest settings at ss
+   With 2.61 um units the line missed the change rows at ss (delay_change, ss, 2026-12-22, 534 CPU s): clk high 232.14 ps and clkb high 167.81 ps after the step from 30 to 31, one slipped word and three runts, while tt met every row. The same step alone from a settled setting 30 gave phases of 470 to 532 ps. In a run of the bench's changes 27 to 33 with the internal nodes saved, the phase steps grew along the line, to 409 and 609 ps after the step to 29, 286 and 728 ps after 30, and 78 and 802 ps after 31, and node p8 turned back half way through its rise. At these settings the loaded nodes took about 450 ps from rail to rail against a 500 ps half period, so an edge that came a unit early found the next node short of its rail and crossed early in turn. Three attempts were run on the whole bench at ss.
+
+   =====================================================  ========  =======  =========  ========
+   Attempt                                                clk high  clk low  clkb high  clkb low
+   =====================================================  ========  =======  =========  ========
+   2.61 um units, as first built                          232.14    448.53   167.81     403.88
+   B: first inverter 2u/1u, flops on two local inverters  396.91    445.34   397.98     410.44
+   A: 2.42 um units                                       411.23    449.62   409.06     428.89
+   C: A and B together                                    430.15    447.65   411.54     427.05
+   =====================================================  ========  =======  =========  ========
+
+   A and C gave no slipped word and no runt. A was kept, because C needs 32 more transistors and puts one more inverter between the node and the switch. The final netlist gave the same figures at ss (511 CPU s), and 464.93, 458.99, 462.25 and 457.85 ps at tt and 475.52, 473.22, 472.06 and 471.92 ps at ff, with no slip and no runt (delay_change, 2026-12-22). The least phases at ss now come at steps that add or remove a pair below setting 31.
+
+lp_mode bias
+   lp_mode switches a second diode, twice the first, into the line's PMOS mirror reference, so every stage current falls to a third, and the NMOS reference follows through its own mirror. The switch is a PMOS at the supply side of the second diode. A diode of the first one's size behind a PMOS at its drain, with 2.61 um units, spanned 1201 ps at tt, but the switch's gate drive was only the diode's own source level. With 2.42 um units a diode 1.2 times the first spanned 946 ps at ff and -40 C behind the drain switch and 900 ps behind the supply switch (clock_delay, 2026-12-22), because the stage delay grows less than the starving current falls. The delay rose 1.4 to 1.8 times for a current of 0.45. Twice the first gives the figures below.
+
+lp_mode start at ss
+   At ss and 125 C the cell run of setting 30 in lp_mode lost one clock pulse at 6.4 ns, while the line filled, and its first measured edge at 8.1 ns still lay about 50 ps late, so the bench printed an lp skew of 605.89 ps and a drift of 42.76 ps (clock_delay, 2026-12-22). The phases of the high lp settings therefore carry that error, and the best setting (18) was confirmed in its own channel run within 7.41 ps. A longer lp settle was not tried.
+
+Composition of the segmented line
+   ``clock_delay.py --every-setting`` runs all 32 settings in both modes as cell runs and compares them with the phases composed from each set of measured settings (2026-12-22, on the netlist of the final line, 1449 CPU s at ss and 1435 at ff). The largest distance of a composed phase from the measured one is given below.
+
+   ============================================  ===============  ===============
+   Figure                                        ss, 125 C        ff, -40 C
+   ============================================  ===============  ===============
+   measured steps, 2 Gb/s (ps)                   26.43 to 36.68   15.71 to 18.10
+   measured range and span, 2 Gb/s (ps)          223.25, 959.27   121.10, 524.46
+   composed from the 12 cell settings (ps)       4.23             1.63
+   composed from the 8 training settings (ps)    3.91             1.32
+   measured steps, 1 Gb/s (ps)                   38.32 to 49.95   31.97 to 41.41
+   measured span, 1 Gb/s (ps)                    1445.83          1093.01
+   composed from the 8 lp_mode settings (ps)     5.57             6.53
+   ============================================  ===============  ===============
+
+   The ff figures in lp_mode were taken from the same cell runs read with the settle of 8 ns, and those at ss with 10 ns. The steps that add the first pair of a stage and drop the single unit (3 to 4, 11 to 12, 19 to 20, 27 to 28) are the largest at ss, about 36.5 ps against 29 to 31 ps, because a node that carries no pair yet gains more from its first pair than from its second. The composition spreads them over the stage, so at ss and 125 C the bench's largest step reads 35.01 ps against 36.68 ps measured and its smallest 29.80 ps against 26.43 ps, both within the rows. A set of six lp_mode settings (0 to 3, 14, 30) gave 9.53 ps at ff and was replaced by the training set.
+
+CPU of the retimed line
+   ``rx_clock_delay`` holds 1251 transistors (227 of its own and 64 flops of 16) and 32 cap_cmim, against 371 transistors (179 and 12 flops) and 20 cap_cmim before. The same bench at the same corner was run on the former design and on this line, each pair started together on this machine (2026-12-22).
+
+   =============================  ==========  ==========  ====================================================
+   Bench                          former      this line   Runs
+   =============================  ==========  ==========  ====================================================
+   delay_change, ss               287         534         2.61 um units, commit 4ddcd1c (511 on the final line)
+   clock_lane, tt, per sample     30, 37      56, 59      samples 1 and 2, commit 4ddcd1c
+   clock_delay, tt, 25 C          217         675         final line, lp_mode on six settings settled 8 ns
+   =============================  ==========  ==========  ====================================================
+
+   The final bench at tt, with lp_mode on eight settings settled for 10 ns, took 639 CPU s. Each deck that holds the line costs about twice as much per simulated ns in its cell, and the clock_delay cell runs, which hold little else, three times. The lane, lane_lp, lane_fast and model benches, whose clock line runs the same cell decks, were not run.
+
+Segmented line in the clock_delay bench
+   The bench ran at every point of the centre rows on the final line through ``signoff sim`` (2026-12-22, one point at a time with ``--at temp``).
+
+   ====================  ========  ========  ========  ========  ========  ========  ========
+   Figure                tt 25 C   tt -40 C  tt 125 C  ss 125 C  ss -40 C  ff -40 C  ff 125 C
+   ====================  ========  ========  ========  ========  ========  ========  ========
+   step_max_ps           23.34     23.16     23.65     35.01     32.86     17.81     17.41
+   step_min_ps           20.73     21.30     21.52     29.80     29.24     15.48     15.57
+   range_ps              158.56    159.47    158.60    223.25    216.86    121.10    119.12
+   span_ps               688.50    690.66    689.33    960.87    949.75    525.28    517.77
+   centre_error_ps       2.59      3.07      6.73      1.78      4.26      0.66      7.33
+   best_setting          23        24        21        14        0         22        18
+   lp_step_max_ps        43.87     47.92     41.06     49.95     56.43     38.46     34.29
+   lp_span_ps            1256.74   1302.96   1206.30   1448.24   1583.14   1109.33   1045.57
+   lp_centre_error_ps    9.07      17.81     19.22     8.21      7.09      13.11     10.29
+   lp_best_setting       8         31        9         18        15        17        20
+   cpu_s                 639       670       595       482       629       597       616
+   ====================  ========  ========  ========  ========  ========  ========  ========
+
+   Every step, range, monotonic and centre row is met. The 32 settings span more than a 2 Gb/s UI at every point (517.77 ps at ff and 125 C) and more than a 1 Gb/s UI in lp_mode (1045.57 ps there). At ss and -40 C the best setting at 2 Gb/s is 0, and at tt and -40 C the best lp_mode setting is 31, so those two points sit at an end of the line. The figures other than cpu_s of the reruns at tt and ss, whose reference settings had moved, were the same as those of the first runs within 0.05 ps at 2 Gb/s.
+
+Odd clock phase at ss on ten seeds (open)
+   The clock_lane bench on ten mismatch seeds at ss gave a worst odd phase error of 27.39 ps (sample 7) against 25 ps, with two seeds over, and an offset sigma of 14.3 ps (``signoff sim``, 2026-12-22, 46 to 52 CPU s a sample). The former line, run on its own draw of the same ten seeds on the same day, gave 23.13 ps at worst and a sigma of 13.3 ps, so the retimed line moves the spread little and the row was already within 2 ps of its limit. Two seeds each at tt and ff gave 9.16 and 5.23 ps at worst. Larger starving sources or a line with fewer stages would cut the spread and were not tried.
+
 Sampler
 -------
 

@@ -124,7 +124,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `model/` | the channel, the statistical model built from each corner's block runs, and the bit-level model (`doc/model.rst`) |
 | `flow/` | the Yosys synthesis script, and the configuration, constraints and hooks of the OpenROAD flow (`flow/run.sh`) |
 | `sweeps/` | the crossed-corner configuration, which CI does not run |
-| `tools/` | set-up, the channel generator, the sweeps and plot scripts |
+| `tools/` | set-up, the channel generator, the generator of the delay line's schematics, the sweeps and plot scripts |
 | `signoff/` | the sign-off configurations (the slice, and the drawn CTLE), the locked limits and the pending list |
 | `doc/` | design review, design notes, logic and model references, sweep results and plots |
 | `tests/` | pytest tests, the Icarus testbenches, their cases and fixtures |
@@ -143,8 +143,8 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `rx_demux` | sg13g2_stdcell flops, 2-bit phase counter on clkb, 1:4 capture per sampler and an 8-bit word register | eight lanes at 250 MHz, clk_word at 125 MHz |
 | `rx_cml_limiter` | three PMOS CML stages with rppd loads to vss | 80 mVppd at 1 GHz gives 316 mVppd, 2.0 mA |
 | `rx_cml2cmos` | 100 fF cap_cmim coupling into inverters self-biased by a 26 kohm rppd | rail-to-rail |
-| `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, a 3-bit fine line of switched cap_cmim loads on stages 1 and 2, coarse bit 0 on stages 3 and 4 and coarse bit 1 on stages 5 to 8, the loads retimed by twelve `rx_retime_flop` cells, each shared by a load and the same bit's load on the other side's next stage, clk and clkb drivers | largest fine step 26.7 ps, fine range 174.2 ps, 32 settings over 761 ps with static codes (CI run of 09c162f) |
-| `rx_retime_flop` | static flop clocked by a stage node and its complement from the other side, placed twelve times in `rx_clock_delay` | one leaf, no copies |
+| `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, 31 switched 2.42 um cap_cmim units a side on a segmented code (the single unit and pair 1 on stage 1, pairs 2k-2 and 2k-1 on stage k), each group switched by its own `rx_retime_flop` clocked by the node's first inverter and a local complement, behind a second one that takes the code pin on the same edge (64 flops); a second mirror diode switched in by lp_mode cuts the stage current to a third; clk and clkb drivers; ports `delay_therm0` to `delay_therm15` in place of the former five delay pins | steps of 20.7 to 23.3 ps over 688.5 ps, 1256.7 ps in lp_mode; least clock phase 457.9 ps while the setting steps (2026-12-22) |
+| `rx_retime_flop` | static flop of two transmission gates, each latch closed by two inverters and a gate, placed 64 times in `rx_clock_delay` | switch settled at most 350 ps after its node falls at ss and 2 Gb/s, 99 ps before the node rises again |
 | `rx_trim_steer` | inverter and two PMOS switches that steer one weight of the sampler trim to either gate, placed four times in `rx_sampler` | one leaf, no copies |
 
 The levels above the leaves (`spice/rx_data_lane.spice`, `spice/rx_clock_lane.spice`, `spice/rx_slice.spice`) are hand-written SPICE. They hold the estimated wire loads as kit cparasitic capacitors at 0.2 fF/um of routed metal, so that a drawn leaf keeps its own netlist clean.
@@ -175,7 +175,7 @@ The registers are listed in `doc/logic.rst` and in the datasheet.
 
 The statistical model (`model/`) takes the channel from scikit-rf, loaded by the receiver's input impedance from an ngspice AC run, and the front end (pads, termination, input stage and CTLE with the samplers as load) from AC runs at the corner being judged, for every boost code in both modes. It forms pulse responses, ISI distributions and the eye at an estimated 1e-12 with 1 mV rms input noise and 4 ps rms jitter. The CTLE DAC step and the sampler trim step come from short runs at the same corner, the wake settle time from the wake deck with the trained codes, and the sampling phase of every delay setting from the `clock_delay` measurement. The bit-level form of the same model stands in for the analog slice around `rx_logic` in the cocotb benches. The boost default of each rate is the code with the widest worst-corner model eye (`make boost-sweep` on 2026-12-21, `doc/boost_sweep.rst`: code 0 at 2, 1 and 2.5 Gb/s).
 
-The `clock_delay` measurement holds every delay setting static. Each measured setting runs as a whole clock lane from its own pins, with its own bias block, and gives that setting's delay over setting 0. The bench measures the fine line at the first tap and both ends of every tap (14 settings) at each corner's own temperature, where the step rows judge it, and the fine line and the last tap (10) at the other end of the temperature range, as the lane and model benches do. lp_mode measures five settings, and the other settings are composed from them. One run of both lanes through their channels at a reference setting places the line against the mean crossing of the CTLE output, from the channel model's flight on and with a check that the crossings have settled. In the `clock_delay` bench the reference is the setting that was best at that corner, temperature and mode in an earlier CI run, and where it is still the best that run confirms it. Any other best setting is confirmed in a second channel run, which prints the gap between the composed and the confirmed phase (`compose_error_ps`). A code change while the clock runs is covered by the `delay_change` bench instead, which steps the setting through all 62 single changes at seven clock phases on the transistor clock lane, with the samplers and the demultiplexer as loads, and prints the least high and low time of clk and clkb, runts and clk_word slips. The line as drawn in the schematic misses those rows at the carries between settings 15 and 16 (`signoff/pending`, design notes, Clock path).
+The `clock_delay` measurement holds every delay setting static. Each measured setting runs as a whole clock lane from its own pins, with its own bias block, and gives that setting's delay over setting 0. The bench measures 12 settings at each corner's own temperature, where the step rows judge the whole line (settings 0 to 3, 7 and the end of every stage), and 8 at the other end of the temperature range and in lp_mode, as the lane and model benches do. An even setting that is not measured lies on a line between measured ones, and an odd one adds the single unit to the even setting below it. One run of both lanes through their channels at a reference setting places the line against the mean crossing of the CTLE output, from the channel model's flight on and with a check that the crossings have settled. In the `clock_delay` bench the reference is the setting that was best at that corner, temperature and mode in an earlier CI run, and where it is still the best that run confirms it. Any other best setting is confirmed in a second channel run, which prints the gap between the composed and the confirmed phase (`compose_error_ps`). A code change while the clock runs is covered by the `delay_change` bench instead, which steps the setting through all 62 single changes at seven clock phases on the transistor clock lane, with the samplers and the demultiplexer as loads, and prints the least high and low time of clk and clkb, runts and clk_word slips. The setting register there is sixteen sg13g2_dfrbpq_1 flops, one a code pin.
 
 ## Channel and transmitter
 
