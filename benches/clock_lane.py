@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CLOCK_LANE = "spice/rx_clock_lane.spice"
 CHANNEL = "spice/channel.spice"
 CELLS = ["rx_pad", "rx_term", "rx_bias", "rx_input_stage", "rx_sampler", "rx_demux", "rx_cml_limiter", "rx_cml2cmos",
-         "rx_retime_flop", "rx_clock_delay"]
+         "rx_retime_flop", "rx_switch_flop", "rx_clock_delay"]
 
 BIT_RATE = 2e9
 PERIOD = 2.0 / BIT_RATE

@@ -34,6 +34,7 @@ PORTS = {
     "rx_cml_limiter": "inp inn outp outn ibias vdd vss",
     "rx_cml2cmos": "inp inn outp outn vdd vss",
     "rx_retime_flop": "d ck ckb q vdd vss",
+    "rx_switch_flop": "d ck ckb master q vdd vss",
     "rx_clock_delay": "inp inn clk clkb " + " ".join(delay_code.PINS) + " lp_mode ibias vdd vss",
 }
 

@@ -1,4 +1,4 @@
-"""Write cells/rx_clock_delay.sch and cells/rx_retime_flop.sch from the device lists below.
+"""Write cells/rx_clock_delay.sch, cells/rx_retime_flop.sch and cells/rx_switch_flop.sch from the device lists below.
 
 Every device is placed on a grid with a label on each pin and the reason for its size beside it.
 """
@@ -38,6 +38,10 @@ def flop(d, ck, ckb, q, name, note=""):
     return {"kind": "flop", "pins": (d, ck, ckb, q, "vdd", "vss"), "name": name, "note": note}
 
 
+def switch_flop(d, ck, ckb, master, q, name, note=""):
+    return {"kind": "switch_flop", "pins": (d, ck, ckb, master, q, "vdd", "vss"), "name": name, "note": note}
+
+
 def delay_devices():
     """Columns of devices of rx_clock_delay, each column a list."""
     columns = [[
@@ -53,7 +57,6 @@ def delay_devices():
     ]]
 
     for side, first in SIDES.items():
-        other = "n" if side == "p" else "p"
         for stage in range(1, STAGES + 1):
             node = f"{side}{stage}"
             source = first if stage == 1 else f"{side}{stage - 1}o"
@@ -73,24 +76,33 @@ def delay_devices():
                         "one unit, about 31 ps at ss" if count == 1 else "pair of units switched together"),
                     mos("nmos", f"{node}_plate{bit}", f"{node}_load{bit}", "vss", "vss", "1u", "0.13u", count,
                         "1u a unit, on-resistance well under the ramp time"),
-                    flop(CODE_PINS[bit], f"{node}i", f"{node}c", f"{node}_code{bit}", f"xsync_{node}_{bit}",
-                         "takes the code bit as this node falls, so the load's flop sees it stable for a period"),
-                    flop(f"{node}_code{bit}", f"{node}i", f"{node}c", f"{node}_load{bit}", f"x{node}_{bit}",
-                         "switches the load as this node falls, clocked by the node's own inverters"),
                 ]
             column += [
                 mos("pmos", f"{node}i", node, "vdd", "vdd", "4u", "0.13u", 1,
-                    "restores the edge and clocks this node's four flops, about 11u of gate"),
+                    "restores the edge and clocks the stage's four flops, about 8u of gate"),
                 mos("nmos", f"{node}i", node, "vss", "vss", "2u", "0.13u", 1, "half the pmos width, trip near mid-rail"),
                 mos("pmos", f"{node}o", f"{node}i", "vdd", "vdd", "2u", "0.13u", 1,
                     "second inverter keeps the starved nodes alternating, so rise and fall errors cancel"),
                 mos("nmos", f"{node}o", f"{node}i", "vss", "vss", "1u", "0.13u", 1, "half the pmos width, trip near mid-rail"),
-                mos("pmos", f"{node}c", f"{node}i", "vdd", "vdd", "2u", "0.13u", 1,
-                    "complement clock of this node's four flops, off the signal path so it stays sharp"),
-                mos("nmos", f"{node}c", f"{node}i", "vss", "vss", "1u", "0.13u", 1, "half the pmos width"),
             ]
             columns.append(column)
 
+    # one flop pair a unit group, shared by both sides of its stage
+    for stage in range(1, STAGES + 1):
+        column = []
+        for bit in groups(stage):
+            code = f"stage{stage}_code{bit}"
+            column += [
+                flop(CODE_PINS[bit], f"p{stage}i", f"n{stage}i", code, f"xsync{stage}_{bit}",
+                     "takes the code bit as p falls, so the switching flop sees it still for a period"),
+                switch_flop(code, f"p{stage}i", f"n{stage}i", f"n{stage}_load{bit}", f"p{stage}_load{bit}",
+                            f"xswitch{stage}_{bit}",
+                            "switches the n load while n is low and the p load while p is low"),
+            ]
+        columns.append(column)
+
+    for side in SIDES:
+        other = "n" if side == "p" else "p"
         drive, cross, clock = (f"{side}d", f"{other}d", "clk" if side == "p" else "clkb")
         columns.append([
             mos("pmos", drive, f"{side}8o", "vdd", "vdd", "2u", "0.13u", 1, "predriver"),
@@ -101,6 +113,22 @@ def delay_devices():
             mos("nmos", cross, drive, "vss", "vss", "0.5u", "0.13u", 1, "weak cross-coupling against skew"),
         ])
     return columns
+
+
+def switch_flop_devices():
+    """rx_switch_flop: a dynamic master and slave whose data is held still by the synchronising flop."""
+    return [[
+        mos("nmos", "master", "ckb", "d", "vss", "0.5u", "0.13u", 1,
+            "master gate, open while ck is low, charges the n switch's gate within 50 ps"),
+        mos("pmos", "master", "ck", "d", "vdd", "0.5u", "0.13u", 1, "master gate, open while ck is low"),
+        mos("pmos", "master_n", "master", "vdd", "vdd", "0.6u", "0.13u", 1, "drives the slave gate only"),
+        mos("nmos", "master_n", "master", "vss", "vss", "0.3u", "0.13u", 1, "drives the slave gate only"),
+    ], [
+        mos("nmos", "slave", "ck", "master_n", "vss", "0.3u", "0.13u", 1, "slave gate, open while ck is high"),
+        mos("pmos", "slave", "ckb", "master_n", "vdd", "0.3u", "0.13u", 1, "slave gate, open while ck is high"),
+        mos("pmos", "q", "slave", "vdd", "vdd", "2u", "0.13u", 1, "drives up to 2u of switch gate"),
+        mos("nmos", "q", "slave", "vss", "vss", "1u", "0.13u", 1, "drives up to 2u of switch gate"),
+    ]]
 
 
 def flop_devices():
@@ -164,6 +192,13 @@ class Sheet:
                            f"w={UNIT}", f"l={UNIT}", f"m={device['m']}", "spiceprefix=X", "}"]
             self.label(x, y - 30, top, 1)
             self.label(x, y + 30, bottom, 1)
+        elif kind == "switch_flop":
+            d, ck, ckb, master, q, vdd, vss = device["pins"]
+            self.lines.append(f"C {{rx_switch_flop.sym}} {x} {y} 0 0 {{name={device['name']}}}")
+            for net, dy in ((d, -30), (ck, -10), (ckb, 10), (vdd, 30), (vss, 40)):
+                self.label(x - 80, y + dy, net, 0)
+            self.label(x + 80, y - 30, q, 1)
+            self.label(x + 80, y - 10, master, 1)
         else:
             d, ck, ckb, q, vdd, vss = device["pins"]
             self.lines.append(f"C {{rx_retime_flop.sym}} {x} {y} 0 0 {{name={device['name']}}}")
@@ -206,6 +241,15 @@ def flop_sheet():
     return sheet.text()
 
 
+def switch_flop_sheet():
+    sheet = Sheet()
+    note_line(sheet, -400, -500)
+    sheet.pins([("ipin", "d"), ("ipin", "ck"), ("ipin", "ckb"), ("opin", "master"), ("opin", "q"), ("iopin", "vdd"),
+                ("iopin", "vss")], x=-400, y=-400)
+    sheet.columns(switch_flop_devices(), pitch=700)
+    return sheet.text()
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--cells", type=Path, default=ROOT / "cells")
@@ -213,6 +257,7 @@ def main(arguments=None):
     assert len(CODE_PINS) == CODE_BITS
     (options.cells / "rx_clock_delay.sch").write_text(delay_sheet())
     (options.cells / "rx_retime_flop.sch").write_text(flop_sheet())
+    (options.cells / "rx_switch_flop.sch").write_text(switch_flop_sheet())
     return 0
 
 

@@ -179,8 +179,15 @@ cp clk vss 150f
 cn clkb vss 150f
 .ends
 
-* the stand-in line needs no retiming, so the flop passes its input through
+* the stand-in line needs no retiming, so the flops pass their input through
 .subckt rx_retime_flop d ck ckb q vdd vss
+bq q vss v=v(d,vss)
+rleak ck vss 1g
+rleakb ckb vss 1g
+.ends
+
+.subckt rx_switch_flop d ck ckb master q vdd vss
+bmaster master vss v=v(d,vss)
 bq q vss v=v(d,vss)
 rleak ck vss 1g
 rleakb ckb vss 1g
