@@ -15,6 +15,7 @@ from delay_code import CODE_BITS, PINS as CODE_PINS  # noqa: E402
 STAGES = 8
 SIDES = {"p": "inp", "n": "inn"}
 UNIT = "2.42u"
+SWAPPED_STAGES = (2, 3, 6, 7)
 
 
 def groups(stage):
@@ -87,17 +88,19 @@ def delay_devices():
             ]
             columns.append(column)
 
-    # one flop pair a unit group, shared by both sides of its stage
+    # One flop pair a unit group, shared by both sides of its stage. The flops load their ck and ckb
+    # pins unequally, by an amount that follows the code, so stages 2, 3, 6 and 7 take ck from the n side.
     for stage in range(1, STAGES + 1):
+        lead, other = ("n", "p") if stage in SWAPPED_STAGES else ("p", "n")
         column = []
         for bit in groups(stage):
             code = f"stage{stage}_code{bit}"
             column += [
-                flop(CODE_PINS[bit], f"p{stage}i", f"n{stage}i", code, f"xsync{stage}_{bit}",
-                     "takes the code bit as p falls, so the switching flop sees it still for a period"),
-                switch_flop(code, f"p{stage}i", f"n{stage}i", f"n{stage}_load{bit}", f"p{stage}_load{bit}",
-                            f"xswitch{stage}_{bit}",
-                            "switches the n load while n is low and the p load while p is low"),
+                flop(CODE_PINS[bit], f"{lead}{stage}i", f"{other}{stage}i", code, f"xsync{stage}_{bit}",
+                     f"takes the code bit as {lead} falls, so the switching flop sees it still for a period"),
+                switch_flop(code, f"{lead}{stage}i", f"{other}{stage}i", f"{other}{stage}_load{bit}",
+                            f"{lead}{stage}_load{bit}", f"xswitch{stage}_{bit}",
+                            f"switches the {other} load while {other} is low and the {lead} load while {lead} is low"),
             ]
         columns.append(column)
 
