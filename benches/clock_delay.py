@@ -56,6 +56,9 @@ CHANNEL_PERIODS = {False: 4, True: 3}
 CROSSING_DELAY = 1e-9
 CROSSING_SPREAD = 0.1
 
+# quarter period of run after the measured periods
+TAIL_PERIODS = 0.25
+
 # Against a 5 ps cap every phase reads about 3 ps late and the steps agree within 0.5 ps.
 MAX_STEP = 20e-12
 
@@ -111,7 +114,10 @@ class Mode:
 class Window:
     """A run that settles for settle seconds and is then measured over a whole number of clock periods.
 
-    CTLE crossings are taken from crossings_from on.
+    The run goes on for a quarter period past the measured periods, so that the window holds at least
+    `periods` resolved edges of each direction wherever the clock's phase puts them: without the tail an
+    edge just before the start left one edge in two periods (lane_fast at tt, setting 22). CTLE crossings
+    are taken from crossings_from on.
     """
     mode: Mode
     settle: float
@@ -124,7 +130,7 @@ class Window:
 
     @property
     def stop_time(self):
-        return self.settle + self.periods * self.mode.period
+        return self.settle + (self.periods + TAIL_PERIODS) * self.mode.period
 
 
 def channel_flight(lines=None):
@@ -175,9 +181,9 @@ def steady_edges(table, name, vdd, window, direction=+1):
     edges = measure.crossings(table["time"], table[name], vdd / 2, direction)
     edges = edges[edges >= window.start]
     period = window.mode.period
-    # An edge at the window's start puts the last one at its very end, where the run stops before the
-    # crossing is resolved (tt, -40 C, lp_mode, setting 30), so a quarter period of slack is allowed.
-    if edges.size < max(window.periods - 1, 1) or window.stop_time - edges[-1] > 1.25 * period:
+    # The run's tail resolves an edge that comes a whole number of periods after the window's start, so
+    # every direction has at least `periods` edges; the last one lies within 1.25 periods of the stop.
+    if edges.size < window.periods or window.stop_time - edges[-1] > (1 + TAIL_PERIODS) * period:
         raise MeasureError(f"{name} has {edges.size} edges in the {window.periods} measured periods")
     if np.any(np.diff(edges) > 1.5 * period):
         raise MeasureError(f"{name} lost an edge in the measured periods")
@@ -195,9 +201,9 @@ def skew(table, clock, inverse, vdd, window):
     """Worst time from an edge of a clock in the measured periods to the nearest opposite edge of its complement."""
     worst = 0.0
     for direction in (+1, -1):
-        # an edge in the last quarter period can lose its partner to the end of the run
+        # an edge in the run's tail can lose its partner to the end of the run
         edges = steady_edges(table, clock, vdd, window, direction)
-        edges = edges[edges < window.stop_time - window.mode.period / 4]
+        edges = edges[edges < window.stop_time - TAIL_PERIODS * window.mode.period]
         others = measure.crossings(table["time"], table[inverse], vdd / 2, -direction)
         if not others.size:
             raise MeasureError(f"{inverse} has no edges")

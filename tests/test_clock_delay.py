@@ -272,11 +272,23 @@ def test_steady_edges_need_every_period_to_the_end():
 
 def test_steady_edges_with_an_edge_at_each_end_of_the_window():
     window = clock_delay.Window(clock_delay.Mode(False), 2e-9, 3)
+    assert window.stop_time == pytest.approx(5.25e-9)
     time = np.arange(0.0, window.stop_time, 2e-12)
-    # crossings 1 ps before the window starts and 1 ps before the run ends, which the run misses
+    # crossings 1 ps before the window starts and 1 ps before the measured periods end
     table = {"time": time, "clk": square(time, window.start - 21e-12, 1e-9)}
     edges = clock_delay.steady_edges(table, "clk", VDD, window)
-    assert edges == pytest.approx(np.array([2.999, 3.999]) * 1e-9, abs=2e-12)
+    assert edges == pytest.approx(np.array([2.999, 3.999, 4.999]) * 1e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("offset", [-1e-12, 1e-12, 240e-12, 500e-12, 760e-12])
+def test_two_period_window_holds_two_edges_at_any_phase(offset):
+    # lane_fast at tt, setting 22: an edge 2 ps before the start of two 800 ps periods left one edge
+    window = clock_delay.Window(clock_delay.Mode(False, 2.5e9), 7e-9, 2)
+    time = np.arange(0.0, window.stop_time, 2e-12)
+    table = {"time": time, "clk": square(time, window.start + offset - 20e-12, 800e-12)}
+    edges = clock_delay.steady_edges(table, "clk", VDD, window)
+    assert edges.size >= 2
+    assert clock_delay.drift(edges, 800e-12) == pytest.approx(0.0, abs=3e-12)
 
 
 def test_drift_known_answer():
