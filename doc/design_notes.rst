@@ -541,7 +541,7 @@ Segmented delay code
 
    A step from an odd setting moves the single unit on stage 1 and a pair further down the line, which switch at different edges, so one edge can see both or neither. That edge is then one unit away from both settings, where the former carry from 15 to 16 moved seven fine units against eight coarse ones.
 
-Retiming in each node's own domain
+Retiming in each node's own domain (first retimed form)
    Each unit group has its own ``rx_retime_flop``, clocked by its own node, which switches the group's NMOS as the node falls. Its data comes from a second ``rx_retime_flop`` on the same node and the same edge, which takes the code pin, so the switching flop sees a code that has been still for a whole period whatever the phase of the register. Every node therefore clocks four flops, 64 in all. The node's first inverter (now 4u/2u) is their clock, and a local inverter after it gives them the complement, so the second inverter of the signal path carries no flop.
 
    ``rx_retime_flop`` is a static flop of two transmission gates, each latch closed by two inverters and a gate (16 transistors). Its master and slave overlap by an inverter delay at each edge. The switching flop cannot race through it, because its data changes only a clock-to-output time after the common edge. A code that races through the synchronising flop as its node rises reaches the switching flop while that flop's master is open, and is taken at the next fall.
@@ -561,6 +561,8 @@ Retiming in each node's own domain
    ==============================================  ============  ============  ============  ============
 
    The switching flop's time did not move with the phase of the code change (346.9 to 347.5 ps on pair 15 at 2 Gb/s and 125 C). The 650.8 ps of the synchronising flop at 1 Gb/s and 125 C is a change that met its clock edge and resolved late, still 1367 ps before the switching flop took it.
+
+   This form met every change row at every corner, but with 64 static flops it cost about twice as much CPU in every deck that holds the line (CPU of the retimed line, below), and the odd clock phase at ss missed its row on ten seeds. It was replaced by the form that follows.
 
 Code taken straight from the register (first forms)
    The first flop was a pair of clocked inverters with weak keepers (0.15u/2u), fed by the code pin. In the deck above at ss, 125 C and 2 Gb/s, with the code stepping from 0 to 31 and back, a pair switch gate of stage 4 rose at 5.6 ns and sat near 0.6 V for about 500 ps, and the worst switch settled 547 ps after its node fell, with the node back at 1.21 V. The master had been half written when its clock came, and the weak keepers, fighting a master loaded by the slave's 3u input, resolved it slowly.
@@ -586,6 +588,24 @@ Short clock phases at the highest settings at ss
    =====================================================  ========  =======  =========  ========
 
    A and C gave no slipped word and no runt. A was kept, because C needs 32 more transistors and puts one more inverter between the node and the switch. The final netlist gave the same figures at ss (511 CPU s), and 464.93, 458.99, 462.25 and 457.85 ps at tt and 475.52, 473.22, 472.06 and 471.92 ps at ff, with no slip and no runt (delay_change, 2026-12-22). The least phases at ss now come at steps that add or remove a pair below setting 31.
+
+One synchronising and one switching flop a group (final form)
+   Each of the 16 unit groups now has one synchronising ``rx_retime_flop`` and one ``rx_switch_flop``, shared by both sides of its stage, so the line holds 32 flops in place of 64 and 587 transistors in place of 1251 (203 of its own, 16 flops of 16 and 16 of 8). Both flops are clocked by the first inverters of the stage's two nodes, ck from one side and ckb from the other. The synchronising flop takes the code pin as its lead node falls. ``rx_switch_flop`` is a dynamic master and slave of transmission gates with an inverter each and no keeper (8 transistors): its master is open while ck is low, that is while the other node is low, and its master node drives the other side's switch directly; its slave is open while ck is high, that is while the lead node is low, and drives the lead side's switch through its inverter. Each switch therefore moves only while its own node sits at the low rail, as in the first form, from a code that the synchronising flop has held since the edge before.
+
+   The synchronising flop is shared here, which the first form avoided (above), because the master passes its output to the other side only while that side's node is low: a change that met its clock edge and resolved late reached the other side's switch at worst 790.7 ps after the lead node fell, 211.9 ps before the lead node's next fall and so before the other node rose (2 Gb/s, ss, 125 C).
+
+   The clock-to-switch time was measured with the deck described under the first form, rewritten for the shared flops, not kept in the tree, at ss, 125 C and 1.14 V, setting 31 held and bits 0, 8 and 15 dropped and restored at eight points of a period (2026-12-22). At 2 Gb/s the worst switch settled 332.8 ps after its node fell, at least 89.9 ps before the node's next rising crossing (208 CPU s for eight runs). In lp_mode it settled at worst 412.9 ps after the fall, at least 504.5 ps before the rising crossing (345 CPU s). The same deck read the first form at 292.9 ps and 165.5 ps at 2 Gb/s. Its figure for the margin to the node leaving its rail read 5 ps in lp_mode for both forms, against 375 to 400 ps in the first form's own deck, was not resolved and is not given; the -40 C points were not run on this form. The delay_change bench, which holds the whole clock lane and every single change at seven phases, is the row that judges it (below).
+
+   A dynamic node is refreshed every clock period. The clock lane runs whenever enable is high, so the line holds its code in every state of the slice; while enable is low the floating master or slave node of each switching flop can drift by leakage and draw crossing current in the inverter it drives, and the first clock period after enable rises restores it. That stopped-clock current was not simulated.
+
+Code-dependent skew from the flops' clock pins
+   With every shared flop clocked from the p side, the odd phase of the cell alone (ideal input edges, ss, 125 C, nominal models) moved with the setting: +5.89, +5.58, -1.80 and -10.01 ps at settings 0, 2, 16 and 31, against 0.02 to 0.38 ps on the first form (2026-12-22). The flops load ck and ckb unequally, and each switch's gate charge falls on the node that clocks it, by amounts that follow the code. Clocking stages 2, 3, 6 and 7 from the n side, so that the loads fall on both lines alike, gave 0.37 to 0.82 ps at the same four settings. Taking both switches from static flops gave 6.73 ps at setting 2 and swapping only stage 2 gave -7.97 ps, and neither was kept.
+
+Clock converter's second inverter self-biased
+   The odd clock phase at ss missed 25 ps on ten seeds with the first retimed form (Odd clock phase at ss on ten seeds, below). The converter's second inverter set the duty cycle with its own trip point, which mismatch moves, after a first one that biases itself at its own trip point. The second inverter is now AC-coupled through 100 fF and self-biased by 26 kohm rppd like the first, and a third inverter a side restores full swing, so the p path drives outn; the converter holds 12 MOS in place of 8. The clock_lane bench on the ten fixed seeds gave a worst odd phase of 18.29 ps at ss (sample 8), 15.81 ps at tt (sample 8) and 10.83 ps at ff (sample 4) on the final line (``signoff sim``, 2026-12-22, 408, 428 and 520 CPU s for ten samples), where the first retimed form with the former converter gave 27.39 ps at ss (below).
+
+Two-period window with one edge
+   lane_fast at tt failed in the last CI run of the first retimed form with "drift needs two edges" (the datasheet then found no errors figure). The cell runs measure two clock periods after the settle time, and at 2.5 Gb/s setting 22 put an edge 2 ps before the window's start, so the next two came at 7.798 ns and at 8.598 ns, 2 ps before the run ended, where the crossing was not resolved. Every ``clock_delay`` run now goes on for a quarter period past its measured periods, so a window of n periods holds at least n resolved edges of each direction at any phase, and the test of the window places edges 1 ps either side of its start. The tail costs 2 to 3 % of each run. lane_fast at tt then ran without errors over 268 bits (``signoff sim``, 2026-12-22, 464 CPU s).
 
 lp_mode bias
    lp_mode switches a second diode, twice the first, into the line's PMOS mirror reference, so every stage current falls to a third, and the NMOS reference follows through its own mirror. The switch is a PMOS at the supply side of the second diode. A diode of the first one's size behind a PMOS at its drain, with 2.61 um units, spanned 1201 ps at tt, but the switch's gate drive was only the diode's own source level. With 2.42 um units a diode 1.2 times the first spanned 946 ps at ff and -40 C behind the drain switch and 900 ps behind the supply switch (clock_delay, 2026-12-22), because the stage delay grows less than the starving current falls. The delay rose 1.4 to 1.8 times for a current of 0.45. Twice the first gives the figures below.
@@ -644,8 +664,10 @@ Segmented line in the clock_delay bench
 
    Every step, range, monotonic and centre row is met. The 32 settings span more than a 2 Gb/s UI at every point (517.77 ps at ff and 125 C) and more than a 1 Gb/s UI in lp_mode (1045.57 ps there). At ss and -40 C the best setting at 2 Gb/s is 0, and at tt and -40 C the best lp_mode setting is 31, so those two points sit at an end of the line. The figures other than cpu_s of the reruns at tt and ss, whose reference settings had moved, were the same as those of the first runs within 0.05 ps at 2 Gb/s.
 
-Odd clock phase at ss on ten seeds (open)
+Odd clock phase at ss on ten seeds
    The clock_lane bench on ten mismatch seeds at ss gave a worst odd phase error of 27.39 ps (sample 7) against 25 ps, with two seeds over, and an offset sigma of 14.3 ps (``signoff sim``, 2026-12-22, 46 to 52 CPU s a sample). The former line, run on its own draw of the same ten seeds on the same day, gave 23.13 ps at worst and a sigma of 13.3 ps, so the retimed line moves the spread little and the row was already within 2 ps of its limit. Two seeds each at tt and ff gave 9.16 and 5.23 ps at worst. Larger starving sources or a line with fewer stages would cut the spread and were not tried.
+
+   The final line with the self-biased converter meets the row at every corner (Clock converter's second inverter self-biased, above).
 
 Sampler
 -------

@@ -142,9 +142,10 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `rx_sampler` | StrongARM latch with a 12 um tail and a 10 um input pair, 10 fF on each integrating node, output buffers with keeper; 4-bit trim by a 2 um auxiliary pair on the integrating nodes, whose gates sit on 37.9 kohm rppd returned to the input common mode sensed through 80 kohm a side, with binary PMOS units steered between the gates and a fixed cascoded NMOS sink on each | trim 5.05 to 5.23 mV a step, resolves 5 mV in 211 ps at the CTLE's 0.80 V with the lane's loads |
 | `rx_demux` | sg13g2_stdcell flops, 2-bit phase counter on clkb, 1:4 capture per sampler and an 8-bit word register | eight lanes at 250 MHz, clk_word at 125 MHz |
 | `rx_cml_limiter` | three PMOS CML stages with rppd loads to vss | 80 mVppd at 1 GHz gives 316 mVppd, 2.0 mA |
-| `rx_cml2cmos` | 100 fF cap_cmim coupling into inverters self-biased by a 26 kohm rppd | rail-to-rail |
-| `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, 31 switched 2.42 um cap_cmim units a side on a segmented code (the single unit and pair 1 on stage 1, pairs 2k-2 and 2k-1 on stage k), each group switched by its own `rx_retime_flop` clocked by the node's first inverter and a local complement, behind a second one that takes the code pin on the same edge (64 flops); a second mirror diode switched in by lp_mode cuts the stage current to a third; clk and clkb drivers; ports `delay_therm0` to `delay_therm15` in place of the former five delay pins | steps of 20.7 to 23.3 ps over 688.5 ps, 1256.7 ps in lp_mode; least clock phase 457.9 ps while the setting steps (2026-12-22) |
-| `rx_retime_flop` | static flop of two transmission gates, each latch closed by two inverters and a gate, placed 64 times in `rx_clock_delay` | switch settled at most 350 ps after its node falls at ss and 2 Gb/s, 99 ps before the node rises again |
+| `rx_cml2cmos` | two inverters a side in series, each AC-coupled through 100 fF cap_cmim and self-biased by a 26 kohm rppd, so no trip point sets the duty cycle, and a third inverter that restores full swing | rail-to-rail; worst odd clock phase of ten seeds 15.8 ps (2026-12-22) |
+| `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, 31 switched 2.42 um cap_cmim units a side on a segmented code (the single unit and pair 1 on stage 1, pairs 2k-2 and 2k-1 on stage k); each unit group, shared by both sides of its stage, has one `rx_retime_flop` that takes the code pin and one `rx_switch_flop` that moves each side's switch while that side's node is low, clocked by the stage's two first inverters (32 flops, 587 transistors); a second mirror diode switched in by lp_mode cuts the stage current to a third; clk and clkb drivers; ports `delay_therm0` to `delay_therm15` | steps of 19.9 to 22.2 ps over 647.9 ps, 1216.5 ps in lp_mode; least clock phase 459.0 ps while the setting steps (2026-12-22) |
+| `rx_retime_flop` | static flop of two transmission gates, each latch closed by two inverters and a gate, placed 16 times in `rx_clock_delay` as the synchronising flop of each unit group | a code that meets its clock edge settles at worst 790.7 ps after the node falls at ss and 2 Gb/s, 211.9 ps before the switching flop's master closes |
+| `rx_switch_flop` | dynamic master and slave of transmission gates and inverters, 8 transistors, placed 16 times in `rx_clock_delay`: the master drives one side's switch, the slave the other's | switch settled at most 332.8 ps after its node falls at ss and 2 Gb/s, 89.9 ps before the node rises again |
 | `rx_trim_steer` | inverter and two PMOS switches that steer one weight of the sampler trim to either gate, placed four times in `rx_sampler` | one leaf, no copies |
 
 The levels above the leaves (`spice/rx_data_lane.spice`, `spice/rx_clock_lane.spice`, `spice/rx_slice.spice`) are hand-written SPICE. They hold the estimated wire loads as kit cparasitic capacitors at 0.2 fF/um of routed metal, so that a drawn leaf keeps its own netlist clean.
