@@ -129,6 +129,29 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `doc/` | design review, design notes, logic and model references, sweep results and plots |
 | `tests/` | pytest tests, the Icarus testbenches, their cases and fixtures |
 
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| `dp`, `dn` | in | data lane pins |
+| `cp`, `cn` | in | clock lane pins, 1 GHz DDR |
+| `ibias` | in | 100 uA bias current from the bench, flowing into the pin |
+| `enable` | in | bias block and clock lane on |
+| `data_bias_en` | in | data path tails and the keeper's reference on, low in idle |
+| `term_en` | in | data lane termination switched in |
+| `cal_en` | in | CTLE inputs shorted for calibration |
+| `lp_mode` | in | 1 Gb/s mode: data tails halved, CTLE degeneration doubled, delay line current cut to a third |
+| `boost[1:0]` | in | CTLE degeneration setting, 3 is the largest boost |
+| `offset[4:0]` | in | CTLE offset DAC, code c on the p side and 31-c on the n side, 15 and 16 straddle zero |
+| `trim_even[3:0]`, `trim_odd[3:0]` | in | offset-binary sampler trims, 7 and 8 straddle zero |
+| `delay_therm[15:0]` | in | segmented clock delay code: bit 0 a single unit load, bit j pair j; setting s holds bit 0 for odd s and pairs 1 to s/2, so a step of one setting removes at most two units. It replaces the former `delay[2:0]` and `delay_coarse[1:0]` |
+| `data[7:0]` | out | received bits at 250 MHz, `data0` the earliest, stable around both edges of `clk_word` |
+| `clk_word` | out | 125 MHz word clock |
+| `lp_dp`, `lp_dn` | out | LP levels of the data pins |
+| `vdd`, `vss` | supply | 1.2 V |
+
+The logic `rx_logic` drives every code input of the slice from `clk_word` and takes `data`, `lp_dp` and `lp_dn`. Its register port is `reg_addr[3:0]`, `reg_wdata[15:0]`, `reg_write` and `reg_rdata[15:0]`, and it delivers aligned 16-bit words on `word` with `word_valid`. The registers are listed in `doc/logic.rst`, and register 0xC holds the enable of the delay retune, on by default.
+
 ## Blocks
 
 | block | design | figure at tt (schematic) |
