@@ -63,13 +63,14 @@ TAIL_PERIODS = 0.25
 MAX_STEP = 20e-12
 
 # Channel run of the clock_delay bench for each corner, temperature (C) and mode: the best setting of the
-# bench runs of 2026-12-22 on the segmented line. Where the composed best is this setting, that run is also
-# its confirmation, which saves one channel run. Any other best takes its own run, so the table moves CPU
-# time and the anchor of the composed phases, not the rows' figures.
-REFERENCE_SETTING = {("tt", 25, False): 23, ("tt", -40, False): 24, ("tt", 125, False): 21,
-                     ("ss", 125, False): 14, ("ss", -40, False): 0, ("ff", -40, False): 22, ("ff", 125, False): 18,
-                     ("tt", 25, True): 8, ("tt", -40, True): 31, ("tt", 125, True): 9,
-                     ("ss", 125, True): 18, ("ss", -40, True): 15, ("ff", -40, True): 17, ("ff", 125, True): 20}
+# bench runs of 2026-12-22 on the final line (one synchronising and one switching flop a unit group). Where
+# the composed best is this setting, that run is also its confirmation, which saves one channel run. Any
+# other best takes its own run, so the table moves CPU time and the anchor of the composed phases, not the
+# rows' figures.
+REFERENCE_SETTING = {("tt", 25, False): 29, ("tt", -40, False): 6, ("tt", 125, False): 4,
+                     ("ss", 125, False): 20, ("ss", -40, False): 4, ("ff", -40, False): 28, ("ff", 125, False): 25,
+                     ("tt", 25, True): 11, ("tt", -40, True): 10, ("tt", 125, True): 13,
+                     ("ss", 125, True): 0, ("ss", -40, True): 18, ("ff", -40, True): 21, ("ff", 125, True): 25}
 
 # the samplers, the demux and their clock wiring, as seen by clk and clkb of each copy
 CELL_LOAD = 150e-15

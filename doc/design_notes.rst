@@ -614,37 +614,47 @@ lp_mode start at ss
    At ss and 125 C the cell run of setting 30 in lp_mode lost one clock pulse at 6.4 ns, while the line filled, and its first measured edge at 8.1 ns still lay about 50 ps late, so the bench printed an lp skew of 605.89 ps and a drift of 42.76 ps (clock_delay, 2026-12-22). The phases of the high lp settings therefore carry that error, and the best setting (18) was confirmed in its own channel run within 7.41 ps. A longer lp settle was not tried.
 
 Composition of the segmented line
-   ``clock_delay.py --every-setting`` runs all 32 settings in both modes as cell runs and compares them with the phases composed from each set of measured settings (2026-12-22, on the netlist of the final line, 1449 CPU s at ss and 1435 at ff). The largest distance of a composed phase from the measured one is given below.
+   ``clock_delay.py --every-setting`` runs all 32 settings in both modes as cell runs and compares them with the phases composed from each set of measured settings (2026-12-22, on the netlist of the first retimed form, 1449 CPU s at ss and 1435 at ff, and on the final line). The largest distance of a composed phase from the measured one is given below.
 
-   ============================================  ===============  ===============
-   Figure                                        ss, 125 C        ff, -40 C
-   ============================================  ===============  ===============
-   measured steps, 2 Gb/s (ps)                   26.43 to 36.68   15.71 to 18.10
-   measured range and span, 2 Gb/s (ps)          223.25, 959.27   121.10, 524.46
-   composed from the 12 cell settings (ps)       4.23             1.63
-   composed from the 8 training settings (ps)    3.91             1.32
-   measured steps, 1 Gb/s (ps)                   38.32 to 49.95   31.97 to 41.41
-   measured span, 1 Gb/s (ps)                    1445.83          1093.01
-   composed from the 8 lp_mode settings (ps)     5.57             6.53
-   ============================================  ===============  ===============
+   ============================================  ===============  ===============  ===============  ===============
+   Figure                                        ss, 125 C        ff, -40 C        ss, final line   ff, final line
+   ============================================  ===============  ===============  ===============  ===============
+   measured steps, 2 Gb/s (ps)                   26.43 to 36.68   15.71 to 18.10   24.55 to 34.95   14.69 to 16.89
+   measured range and span, 2 Gb/s (ps)          223.25, 959.27   121.10, 524.46   209.37, 904.04   113.08, 494.37
+   composed from the 12 cell settings (ps)       4.23             1.63             4.36             1.62
+   composed from the 8 training settings (ps)    3.91             1.32             4.13             2.06
+   measured steps, 1 Gb/s (ps)                   38.32 to 49.95   31.97 to 41.41   37.97 to 47.87   30.80 to 38.23
+   measured span, 1 Gb/s (ps)                    1445.83          1093.01          1385.49          1071.33
+   composed from the 8 lp_mode settings (ps)     5.57             6.53             7.59             6.16
+   CPU s                                         1449             1435             715              655
+   ============================================  ===============  ===============  ===============  ===============
+
+   The first two columns are the first retimed form. The final line's columns were run the same way on its netlist (2026-12-22), before the quarter-period tail.
 
    The ff figures in lp_mode were taken from the same cell runs read with the settle of 8 ns, and those at ss with 10 ns. The steps that add the first pair of a stage and drop the single unit (3 to 4, 11 to 12, 19 to 20, 27 to 28) are the largest at ss, about 36.5 ps against 29 to 31 ps, because a node that carries no pair yet gains more from its first pair than from its second. The composition spreads them over the stage, so at ss and 125 C the bench's largest step reads 35.01 ps against 36.68 ps measured and its smallest 29.80 ps against 26.43 ps, both within the rows. A set of six lp_mode settings (0 to 3, 14, 30) gave 9.53 ps at ff and was replaced by the training set.
 
 CPU of the retimed line
    ``rx_clock_delay`` holds 1251 transistors (227 of its own and 64 flops of 16) and 32 cap_cmim, against 371 transistors (179 and 12 flops) and 20 cap_cmim before. The same bench at the same corner was run on the former design and on this line, each pair started together on this machine (2026-12-22).
 
-   =============================  ==========  ==========  ====================================================
-   Bench                          former      this line   Runs
-   =============================  ==========  ==========  ====================================================
-   delay_change, ss               287         534         2.61 um units, commit 4ddcd1c (511 on the final line)
-   clock_lane, tt, per sample     30, 37      56, 59      samples 1 and 2, commit 4ddcd1c
-   clock_delay, tt, 25 C          217         675         final line, lp_mode on six settings settled 8 ns
-   =============================  ==========  ==========  ====================================================
+   =============================  ==========  ==========  ==========  ======================================================
+   Bench                          former      first form  final line  Runs
+   =============================  ==========  ==========  ==========  ======================================================
+   delay_change, ss               287         534         464         first form: 2.61 um units, commit 4ddcd1c (511 final)
+   delay_change, tt and ff                                462, 473    final line only
+   clock_lane, tt, per sample     30, 37      56, 59      43          first form: samples 1 and 2; final: mean of ten
+   clock_lane, ss and ff                                  41, 52      final line, mean of ten samples
+   clock_delay, tt, 25 C          217         675         405         first form with lp_mode on six settings settled 8 ns
+   lane, tt                       about 525   822         528         former: paired run beside the first form
+   lane_fast, tt                  340                     464         former: CI run of 53474dc on this machine
+   every-setting check, ss                    1449        715         ``clock_delay.py --every-setting``
+   =============================  ==========  ==========  ==========  ======================================================
+
+   The final line holds 587 transistors (203 of its own, 16 flops of 16 and 16 of 8) and 32 cap_cmim. Its runs were started eight at a time on this machine (2026-12-22), not in pairs with the former design, so their figures carry the load of a full machine; the CI run of the final commit gives every bench's CPU beside the former one (CI run time).
 
    The final bench at tt, with lp_mode on eight settings settled for 10 ns, took 639 CPU s. Each deck that holds the line costs about twice as much per simulated ns in its cell, and the clock_delay cell runs, which hold little else, three times. The lane, lane_lp, lane_fast and model benches, whose clock line runs the same cell decks, were not run.
 
 Segmented line in the clock_delay bench
-   The bench ran at every point of the centre rows on the final line through ``signoff sim`` (2026-12-22, one point at a time with ``--at temp``).
+   The bench ran at every point of the centre rows on the first retimed form through ``signoff sim`` (2026-12-22, one point at a time with ``--at temp``).
 
    ====================  ========  ========  ========  ========  ========  ========  ========
    Figure                tt 25 C   tt -40 C  tt 125 C  ss 125 C  ss -40 C  ff -40 C  ff 125 C
@@ -663,6 +673,47 @@ Segmented line in the clock_delay bench
    ====================  ========  ========  ========  ========  ========  ========  ========
 
    Every step, range, monotonic and centre row is met. The 32 settings span more than a 2 Gb/s UI at every point (517.77 ps at ff and 125 C) and more than a 1 Gb/s UI in lp_mode (1045.57 ps there). At ss and -40 C the best setting at 2 Gb/s is 0, and at tt and -40 C the best lp_mode setting is 31, so those two points sit at an end of the line. The figures other than cpu_s of the reruns at tt and ss, whose reference settings had moved, were the same as those of the first runs within 0.05 ps at 2 Gb/s.
+
+Final line in the clock_delay bench
+   The bench ran at every point of the centre rows on the final line (one synchronising and one switching flop a unit group, self-biased converter) through ``signoff sim`` (2026-12-22, with ``--at temp`` for the points away from each corner's own temperature, before the quarter-period tail of every run and with the former reference settings, so each point took a second channel run in each mode where its best had moved).
+
+   ====================  ========  ========  ========  ========  ========  ========  ========
+   Figure                tt 25 C   tt -40 C  tt 125 C  ss 125 C  ss -40 C  ff -40 C  ff 125 C
+   ====================  ========  ========  ========  ========  ========  ========  ========
+   step_max_ps           22.15     21.83     22.05     32.39     30.96     16.52     16.58
+   step_min_ps           19.85     20.39     19.90     27.77     28.07     15.10     14.81
+   range_ps              148.26    149.63    148.96    209.37    206.13    113.08    112.41
+   span_ps               647.89    651.97    649.40    906.23    902.10    495.99    490.22
+   centre_error_ps       2.29      6.23      5.08      12.65     1.20      0.61      3.30
+   best_setting          29        6         4         20        4         28        25
+   lp_step_max_ps        41.48     43.44     38.88     47.87     53.00     39.62     34.13
+   lp_span_ps            1216.53   1258.08   1159.39   1393.08   1534.99   1069.41   1016.12
+   lp_centre_error_ps    15.93     8.56      11.70     10.88     8.79      10.05     3.10
+   lp_best_setting       11        10        13        0         18        21        25
+   cpu_s                 405       348       378       378       374       467       355
+   ====================  ========  ========  ========  ========  ========  ========  ========
+
+   Every step, range, monotonic and centre row is met; delay_range at ss keeps 9.37 ps of margin (223.25 ps on the first form). Without the first form's four flop clocks on each node the unit delays are about 6 % shorter, so at ff the 32 settings span 490 to 496 ps, up to 10 ps under a 2 Gb/s UI, where the first form spanned 518 to 525 ps; the best setting still lies within 3.3 ps of the eye centre there, and a passing run that touches an end of the line is margined again by the search. In lp_mode the span is at least 1016 ps, more than a 1 Gb/s UI at every point, and the lp best setting at ss and 125 C is 0, whose centre one UI later lies near setting 22. Larger units would widen the range and shorten the phases while the setting steps; they were not tried on this form. The reference settings were then set to these best settings.
+
+Lanes on the final line
+   The lanes ran on the final line through ``signoff sim`` (2026-12-22, before the reference settings of the clock_delay bench were updated, which the lanes do not use). Each trained on its corner's model and ran the transistor lane with the codes found.
+
+   ===================  ========  ========  ========  ========  =========  ===========
+   Figure               tt        ss        ss -40 C  ff -40 C  tt 1 Gb/s  tt 2.5 Gb/s
+   ===================  ========  ========  ========  ========  =========  ===========
+   errors, bits         0, 269    0, 273    0, 269    0, 274    0, 269     0, 268
+   CTLE eye (mVppd)     176.08    170.26    243.88    158.96    154.32     142.41
+   energy (pJ/bit)      7.772     6.913     6.821     9.186     10.546     6.538
+   model error (%)      2.99      6.67      4.74      1.74      13.03      5.10
+   sampling error (ps)  30.2      27.5      43.8      -3.3      48.5       29.7
+   trained setting      6         20        22        26        12         11
+   CPU s                528       482       477       534       798        464
+   ===================  ========  ========  ========  ========  =========  ===========
+
+   Every lane ran without errors. The sampling error is the trained edge against the transistor eye centre, late where positive. The first retimed form gave 16.8 ps at tt and 22.4 ps early at 1 Gb/s (setting 8).
+
+lane_lp on the final line (open)
+   At 1 Gb/s in lp_mode the lane at tt samples 48.5 ps late with setting 12, more than one lp_mode step (35.8 to 41.5 ps at tt), which the search's booking allows. The phase table that the model takes from the clock line at tt places setting 11 at 15.5 ps early and setting 12 at 24.4 ps late, and the logic ends on 12 as the centre of its passing run on the model, so the table alone would give 24.4 ps. The lane reads setting 12 about 24 ps later than the table does. The same two parts appear in every lane: the table places the trained setting 18.1, 7.2 and 21.9 ps late at tt, ss and ss -40 C and 16.8 ps late at 2.5 Gb/s, and the lanes read it 12.1, 20.3, 21.9 and 12.9 ps later still. Where the clock_delay channel run and the lane deck part (the lane's own ISI pattern and length, the demultiplexer's load, the step cap) was not investigated in this change.
 
 Odd clock phase at ss on ten seeds
    The clock_lane bench on ten mismatch seeds at ss gave a worst odd phase error of 27.39 ps (sample 7) against 25 ps, with two seeds over, and an offset sigma of 14.3 ps (``signoff sim``, 2026-12-22, 46 to 52 CPU s a sample). The former line, run on its own draw of the same ten seeds on the same day, gave 23.13 ps at worst and a sigma of 13.3 ps, so the retimed line moves the spread little and the row was already within 2 ps of its limit. Two seeds each at tt and ff gave 9.16 and 5.23 ps at worst. Larger starving sources or a line with fewer stages would cut the spread and were not tried.

@@ -192,12 +192,12 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - A delay step that removes n load units can shorten a clock phase by up to n unit delays. The carry from 15 to 16 removes seven units and coarse bit 0 removes eight, so phases fall to 194 and 203 ps at ss and clk_word slips.
      - serious
      - A thermometer code over 31 unit loads, so that a single-setting step adds or removes one unit, held by the logic as a thermometer that moves one bit a word.
-     - ``delay_change`` bench at every corner (rows ``change_*``), the logic bench's one-step check and ``clock_delay``. Not built (``signoff/pending``, ``coarse_carry``).
+     - ``delay_change`` bench at every corner (rows ``change_*``), the logic bench's one-step check and ``clock_delay``. Built: a segmented code (a single unit and fifteen pairs, ``delay_therm[15:0]``), so a step adds or removes at most two units; every change row is met at tt, ss and ff with a least phase of 431.6 ps at ss (``signoff sim``, 2026-12-22; CI run in the README).
    * - 31
      - In lp_mode the line spans 598 ps (ff) to 782 ps (tt) against a 1000 ps UI, so for most latencies the margined passing run touches an end of the line, and the 1 Gb/s lane samples 199 ps early.
      - moderate
      - Halve the delay line's bias in lp_mode so that its range is at least one UI at every corner, and reject a passing run that touches setting 0 or 31 by margining again on the CTLE DAC.
-     - ``clock_delay`` in lp_mode (rows ``sampling_centre_lp``, ``sampling_centre_lp_cold``, ``sampling_centre_lp_hot``), the logic bench's 1 Gb/s cases and ``lane_lp``'s sampling error. Not built (``signoff/pending``, ``logic_search_1g``).
+     - ``clock_delay`` in lp_mode (rows ``sampling_centre_lp``, ``sampling_centre_lp_cold``, ``sampling_centre_lp_hot``), the logic bench's 1 Gb/s cases and ``lane_lp``'s sampling error. Built: lp_mode switches a second mirror diode that cuts the line's current to a third, so the settings span 1016 to 1535 ps over the seven points, and the search margins again where every passing run touches an end. ``lane_lp`` at tt samples 48.5 ps late against steps of 35.8 to 41.5 ps, so the one-step booking is not met (``signoff/pending``, ``logic_search_1g``).
    * - 32
      - The sampler bench holds its input at 0.80 V common mode at every corner and loads its outputs with the capture flops only, while the CTLE gives 0.70 V at ss and the lane adds 10 fF of wire on each output, so the 389 ps resolve time at ss and -40 C is the bench's and not the lane's.
      - serious
@@ -232,17 +232,17 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - The built line cut a clock phase to 194 ps at ss at the step from 30 to 31, which adds a single unit, so counting units does not bound a phase. The loss comes from when a switch moves against its node.
      - serious
      - Each unit's switch changes only while its own node is static, from a code held a full period in that stage's domain, with at most two units removed a step and the clock-to-switch margin measured at ss in both modes.
-     - ``delay_change`` over all 62 single steps at seven phases at every corner. Not built (``signoff/pending``, ``coarse_carry``).
+     - ``delay_change`` over all 62 single steps at seven phases at every corner. Built: each unit group has a synchronising flop and a switching flop clocked by its stage's nodes, so each switch moves only while its own node is low; the clock-to-switch margin at ss and 125 C was measured in both modes in a deck outside the tree (89.9 ps to the node's rise at 2 Gb/s, 504.5 ps in lp_mode; design notes, Clock path), and every change row is met at every corner.
    * - 39
      - The plan's CPU lines (216 CPU minutes) were under half of what the runs cost (421), omitted ``delay_change`` and the deck benches, and a 31-flop thermometer line would grow the delay cell from 365 to about 1190 transistors in every deck that holds it.
      - serious
      - The budget is rebuilt from the measured runs for a CI of at most 60 minutes (250 CPU minutes of command benches), and the line's form is chosen with its cost measured.
-     - ``.ci/run`` prints every command bench's CPU time, the datasheet sets each against the rebuilt budget, and the design notes (CI run time) keep the runs before and after each change. Built. The whole run is still over the budget (``signoff/pending``, ``ci_time``).
+     - ``.ci/run`` prints every command bench's CPU time, the datasheet sets each against the rebuilt budget, and the design notes (CI run time) keep the runs before and after each change. Built. The line was built as a 64-flop form (1251 transistors) and then as one synchronising and one switching flop a unit group (587 transistors), with the CPU of both measured (design notes, Clock path, CPU of the retimed line). The whole run is still over the budget (``signoff/pending``, ``ci_time``).
    * - 40
      - Halving the delay current in lp_mode doubles the units to 42 to 78 ps, so a placement of up to a full step misses 50 ps at ss, and a training time-out of 4096 words allows only two margining passes of about 1500 words.
      - moderate
      - The best setting stays within half a step of the eye centre, the 1 Gb/s placement is booked at one full step, and the training time-out allows three passes.
-     - The logic bench's 1 Gb/s cases and ``lane_lp``'s sampling error. The search's end rule and its three passes within a 6144-word time-out are built, and the ten 1 Gb/s cases end within one step. ``lane_lp`` has not run with them (``signoff/pending``, ``logic_search_1g``).
+     - The logic bench's 1 Gb/s cases and ``lane_lp``'s sampling error. The search's end rule and its three passes within a 6144-word time-out are built, and the ten 1 Gb/s cases end within one step. ``lane_lp`` at tt on the final line samples 48.5 ps late, over one step of 35.8 to 41.5 ps (``signoff/pending``, ``logic_search_1g``).
    * - 41
      - The auxiliary pair's trim step moves about 0.4 % per mV of common-mode gap between the two pairs, and a sourcing DAC into rppd leaves 0.11 V of headroom at 1.14 V.
      - moderate
