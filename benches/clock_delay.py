@@ -588,18 +588,13 @@ def main(arguments=None):
     parser.add_argument("--every-setting", action="store_true",
                         help="cell runs of all 32 settings in both modes against the compositions, no channel runs")
     options = parser.parse_args(arguments)
-    if options.every_setting:
-        return check_every_setting()
+    return printed(check_every_setting if options.every_setting else bench_lines)
+
+
+def printed(measurement):
+    """Print the measurement's lines and the CPU time, or its error; the exit code."""
     try:
-        environment = ngspice.environment()
-        training = not whole_line(environment["corner"], environment["temp"])
-        lines = []
-        for low_power in (False, True):
-            boost = BOOST_DEFAULT[1e9 if low_power else 2e9]
-            key = (environment["corner"], round(environment["temp"]), low_power)
-            result = measure_line(low_power, environment, boost, training=training,
-                                  reference=REFERENCE_SETTING.get(key, 0))
-            lines += report(low_power, confirm(result, low_power, environment, boost))
+        lines = measurement(ngspice.environment())
     except (ngspice.SimulationError, measure.MeasureError, KeyError) as error:
         print(f"clock_delay failed: {error}", file=sys.stderr)
         return 1
@@ -608,20 +603,25 @@ def main(arguments=None):
     return 0
 
 
-def check_every_setting():
-    try:
-        environment = ngspice.environment()
-        lines = []
-        for low_power in (False, True):
-            mode = Mode(low_power)
-            cell = run_cell(mode, environment, f"{mode.prefix}clock_delay_every", range(SETTINGS))
-            lines += check_lines(low_power, np.array([cell["increments"][setting] for setting in range(SETTINGS)]))
-    except (ngspice.SimulationError, measure.MeasureError, KeyError) as error:
-        print(f"clock_delay failed: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    print(f"cpu_s = {ngspice.cpu_seconds():.0f}")
-    return 0
+def bench_lines(environment):
+    training = not whole_line(environment["corner"], environment["temp"])
+    lines = []
+    for low_power in (False, True):
+        boost = BOOST_DEFAULT[1e9 if low_power else 2e9]
+        key = (environment["corner"], round(environment["temp"]), low_power)
+        result = measure_line(low_power, environment, boost, training=training,
+                              reference=REFERENCE_SETTING.get(key, 0))
+        lines += report(low_power, confirm(result, low_power, environment, boost))
+    return lines
+
+
+def check_every_setting(environment):
+    lines = []
+    for low_power in (False, True):
+        mode = Mode(low_power)
+        cell = run_cell(mode, environment, f"{mode.prefix}clock_delay_every", range(SETTINGS))
+        lines += check_lines(low_power, np.array([cell["increments"][setting] for setting in range(SETTINGS)]))
+    return lines
 
 
 if __name__ == "__main__":

@@ -693,3 +693,21 @@ def test_check_lines_name_each_set_of_its_mode():
     assert set(lines) >= {"compose_check_cell_ps", "compose_check_training_ps"}
     lp = dict(entry.split(" = ") for entry in clock_delay.check_lines(True, line(np.arange(32), unit=60e-12)))
     assert lp["lp_measured_span_ps"] == "1860.00" and lp["lp_compose_check_lp_ps"] == "0.00"
+
+
+def test_main_fails_loudly_outside_signoff_and_on_a_measure_error(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert clock_delay.main([]) == 1
+    assert clock_delay.main(["--every-setting"]) == 1
+    assert "not run under signoff" in capsys.readouterr().err
+    monkeypatch.setattr(clock_delay.ngspice, "environment",
+                        lambda: {"corner": "tt", "temp": 25.0, "vdd": 1.2, "folder": "."})
+
+    def broken(*args, **kwargs):
+        raise clock_delay.MeasureError("drift needs two edges")
+
+    monkeypatch.setattr(clock_delay, "run_cell", broken)
+    assert clock_delay.main(["--every-setting"]) == 1
+    captured = capsys.readouterr()
+    assert "drift needs two edges" in captured.err and "cpu_s" not in captured.out

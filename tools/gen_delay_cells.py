@@ -118,47 +118,44 @@ def delay_devices():
     return columns
 
 
+def transmission_gate(out, inp, gate_n, gate_p, wn, wp, note, note_n=None):
+    """An NMOS and a PMOS pass device in parallel, listed NMOS first."""
+    return [mos("nmos", out, gate_n, inp, "vss", wn, "0.13u", 1, note_n or note),
+            mos("pmos", out, gate_p, inp, "vdd", wp, "0.13u", 1, note)]
+
+
+def inverter(out, inp, wp, wn, note):
+    """A static inverter, listed PMOS first."""
+    return [mos("pmos", out, inp, "vdd", "vdd", wp, "0.13u", 1, note),
+            mos("nmos", out, inp, "vss", "vss", wn, "0.13u", 1, note)]
+
+
+def master_and_slave(gate_w, slave_w, inverter_note):
+    """Master gate open while ck is low, its inverter, slave gate open while ck is high and the output inverter."""
+    master = transmission_gate("master", "d", "ckb", "ck", gate_w[0], gate_w[1], "master gate, open while ck is low",
+                               gate_w[2])
+    master += inverter("master_n", "master", "0.6u", "0.3u", inverter_note)
+    slave = transmission_gate("slave", "master_n", "ck", "ckb", slave_w, slave_w, "slave gate, open while ck is high")
+    slave += inverter("q", "slave", "2u", "1u", "drives up to 2u of switch gate")
+    return master, slave
+
+
 def switch_flop_devices():
     """rx_switch_flop: a dynamic master and slave whose data is held still by the synchronising flop."""
-    return [[
-        mos("nmos", "master", "ckb", "d", "vss", "0.5u", "0.13u", 1,
-            "master gate, open while ck is low, charges the n switch's gate within 50 ps"),
-        mos("pmos", "master", "ck", "d", "vdd", "0.5u", "0.13u", 1, "master gate, open while ck is low"),
-        mos("pmos", "master_n", "master", "vdd", "vdd", "0.6u", "0.13u", 1, "drives the slave gate only"),
-        mos("nmos", "master_n", "master", "vss", "vss", "0.3u", "0.13u", 1, "drives the slave gate only"),
-    ], [
-        mos("nmos", "slave", "ck", "master_n", "vss", "0.3u", "0.13u", 1, "slave gate, open while ck is high"),
-        mos("pmos", "slave", "ckb", "master_n", "vdd", "0.3u", "0.13u", 1, "slave gate, open while ck is high"),
-        mos("pmos", "q", "slave", "vdd", "vdd", "2u", "0.13u", 1, "drives up to 2u of switch gate"),
-        mos("nmos", "q", "slave", "vss", "vss", "1u", "0.13u", 1, "drives up to 2u of switch gate"),
-    ]]
+    return list(master_and_slave(("0.5u", "0.5u", "master gate, open while ck is low, charges the n switch's gate within 50 ps"),
+                                 "0.3u", "drives the slave gate only"))
 
 
 def flop_devices():
     """rx_retime_flop: a static master and slave, each a transmission gate held by two inverters and a gate."""
-    return [[
-        mos("nmos", "master", "ckb", "d", "vss", "0.3u", "0.13u", 1, "master gate, open while ck is low"),
-        mos("pmos", "master", "ck", "d", "vdd", "0.3u", "0.13u", 1, "master gate, open while ck is low"),
-        mos("pmos", "master_n", "master", "vdd", "vdd", "0.6u", "0.13u", 1, "drives the slave gate and the output"),
-        mos("nmos", "master_n", "master", "vss", "vss", "0.3u", "0.13u", 1, "drives the slave gate and the output"),
-    ], [
-        mos("pmos", "master_hold", "master_n", "vdd", "vdd", "0.3u", "0.13u", 1,
-            "closes the loop, minimum size"),
-        mos("nmos", "master_hold", "master_n", "vss", "vss", "0.15u", "0.13u", 1,
-            "closes the loop, minimum size"),
-        mos("nmos", "master", "ck", "master_hold", "vss", "0.15u", "0.13u", 1, "loop gate, closed while the master is open"),
-        mos("pmos", "master", "ckb", "master_hold", "vdd", "0.3u", "0.13u", 1, "loop gate, closed while the master is open"),
-    ], [
-        mos("nmos", "slave", "ck", "master_n", "vss", "0.5u", "0.13u", 1, "slave gate, open while ck is high"),
-        mos("pmos", "slave", "ckb", "master_n", "vdd", "0.5u", "0.13u", 1, "slave gate, open while ck is high"),
-        mos("pmos", "q", "slave", "vdd", "vdd", "2u", "0.13u", 1, "drives up to 2u of switch gate"),
-        mos("nmos", "q", "slave", "vss", "vss", "1u", "0.13u", 1, "drives up to 2u of switch gate"),
-    ], [
-        mos("pmos", "slave_hold", "q", "vdd", "vdd", "0.3u", "0.13u", 1, "holds the slave only, minimum size"),
-        mos("nmos", "slave_hold", "q", "vss", "vss", "0.15u", "0.13u", 1, "holds the slave only, minimum size"),
-        mos("nmos", "slave", "ckb", "slave_hold", "vss", "0.15u", "0.13u", 1, "loop gate, closed while the slave is open"),
-        mos("pmos", "slave", "ck", "slave_hold", "vdd", "0.3u", "0.13u", 1, "loop gate, closed while the slave is open"),
-    ]]
+    master, slave = master_and_slave(("0.3u", "0.3u", None), "0.5u", "drives the slave gate and the output")
+    master_hold = inverter("master_hold", "master_n", "0.3u", "0.15u", "closes the loop, minimum size")
+    master_hold += transmission_gate("master", "master_hold", "ck", "ckb", "0.15u", "0.3u",
+                                     "loop gate, closed while the master is open")
+    slave_hold = inverter("slave_hold", "q", "0.3u", "0.15u", "holds the slave only, minimum size")
+    slave_hold += transmission_gate("slave", "slave_hold", "ckb", "ck", "0.15u", "0.3u",
+                                    "loop gate, closed while the slave is open")
+    return [master, master_hold, slave, slave_hold]
 
 
 class Sheet:
