@@ -590,9 +590,9 @@ Short clock phases at the highest settings at ss
    A and C gave no slipped word and no runt. A was kept, because C needs 32 more transistors and puts one more inverter between the node and the switch. The final netlist gave the same figures at ss (511 CPU s), and 464.93, 458.99, 462.25 and 457.85 ps at tt and 475.52, 473.22, 472.06 and 471.92 ps at ff, with no slip and no runt (delay_change, 2026-12-22). The least phases at ss now come at steps that add or remove a pair below setting 31.
 
 One synchronising and one switching flop a group (final form)
-   Each of the 16 unit groups now has one synchronising ``rx_retime_flop`` and one ``rx_switch_flop``, shared by both sides of its stage, so the line holds 32 flops in place of 64 and 587 transistors in place of 1251 (203 of its own, 16 flops of 16 and 16 of 8). Both flops are clocked by the first inverters of the stage's two nodes, ck from one side and ckb from the other. The synchronising flop takes the code pin as its lead node falls. ``rx_switch_flop`` is a dynamic master and slave of transmission gates with an inverter each and no keeper (8 transistors): its master is open while ck is low, that is while the other node is low, and its master node drives the other side's switch directly; its slave is open while ck is high, that is while the lead node is low, and drives the lead side's switch through its inverter. Each switch therefore moves only while its own node sits at the low rail, as in the first form, from a code that the synchronising flop has held since the edge before.
+   Each of the 16 unit groups now has one synchronising ``rx_retime_flop`` and one ``rx_switch_flop``, shared by both sides of its stage, so the line holds 32 flops in place of 64 and 587 transistors in place of 1251 (203 of its own, 16 flops of 16 and 16 of 8). Both flops are clocked by the first inverters of the stage's two nodes, ck from one side and ckb from the other. The synchronising flop takes the code pin as its clocking node falls. ``rx_switch_flop`` is a dynamic master and slave of transmission gates with an inverter each and no keeper (8 transistors): its master is open while ck is low, that is while the other node is low, and its master node drives the other side's switch directly; its slave is open while ck is high, that is while the clocking node is low, and drives the clocking side's switch through its inverter. Each switch therefore moves only while its own node sits at the low rail, as in the first form, from a code that the synchronising flop has held since the edge before.
 
-   The synchronising flop is shared here, which the first form avoided (above), because the master passes its output to the other side only while that side's node is low: a change that met its clock edge and resolved late reached the other side's switch at worst 790.7 ps after the lead node fell, 211.9 ps before the lead node's next fall and so before the other node rose (2 Gb/s, ss, 125 C).
+   The synchronising flop is shared here, which the first form avoided (above), because the master passes its output to the other side only while that side's node is low: a change that met its clock edge and resolved late reached the other side's switch at worst 790.7 ps after the clocking node fell, 211.9 ps before the clocking node's next fall and so before the other node rose (2 Gb/s, ss, 125 C).
 
    The clock-to-switch time was measured with the deck described under the first form, rewritten for the shared flops, not kept in the tree, at ss, 125 C and 1.14 V, setting 31 held and bits 0, 8 and 15 dropped and restored at eight points of a period (2026-12-22). At 2 Gb/s the worst switch settled 332.8 ps after its node fell, at least 89.9 ps before the node's next rising crossing (208 CPU s for eight runs). In lp_mode it settled at worst 412.9 ps after the fall, at least 504.5 ps before the rising crossing (345 CPU s). The same deck read the first form at 292.9 ps and 165.5 ps at 2 Gb/s. Its figure for the margin to the node leaving its rail read 5 ps in lp_mode for both forms, against 375 to 400 ps in the first form's own deck, was not resolved and is not given; the -40 C points were not run on this form. The delay_change bench, which holds the whole clock lane and every single change at seven phases, is the row that judges it (below).
 
