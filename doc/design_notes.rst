@@ -693,7 +693,7 @@ Final line in the clock_delay bench
    cpu_s                 405       348       378       378       374       467       355
    ====================  ========  ========  ========  ========  ========  ========  ========
 
-   Every step, range, monotonic and centre row is met; delay_range at ss keeps 9.37 ps of margin (223.25 ps on the first form). Without the first form's four flop clocks on each node the unit delays are about 6 % shorter, so at ff the 32 settings span 490 to 496 ps, up to 10 ps under a 2 Gb/s UI, where the first form spanned 518 to 525 ps; the best setting still lies within 3.3 ps of the eye centre there, and a passing run that touches an end of the line is margined again by the search. In lp_mode the span is at least 1016 ps, more than a 1 Gb/s UI at every point, and the lp best setting at ss and 125 C is 0, whose centre one UI later lies near setting 22. Larger units would widen the range and shorten the phases while the setting steps; they were not tried on this form. The reference settings were then set to these best settings.
+   Every step, range, monotonic and centre row is met; delay_range at ss keeps 9.37 ps of margin (223.25 ps on the first form). Without the first form's four flop clocks on each node the unit delays are about 6 % shorter, so at ff the 32 settings span 490 to 496 ps, up to 10 ps under a 2 Gb/s UI, where the first form spanned 518 to 525 ps; the best setting still lies within 3.3 ps of the eye centre there, and a passing run that touches an end of the line is margined again by the search. In lp_mode the span is at least 1016 ps, more than a 1 Gb/s UI at every point, and the lp best setting at ss and 125 C is 0, whose centre one UI later lies near setting 22. Larger units would widen the range and shorten the phases while the setting steps; they were not tried on this form. The reference settings were then set to these best settings. In the CI run of a9eb7f5, with those reference settings, every point kept its best setting and its figures except ss at 125 C, where the phases composed around setting 20 put the best at setting 2, a UI away, whose own channel run gave 17.68 ps with a compose error of 6.00 ps, where setting 20 had measured 12.65 ps above. The bench reports the composed best after its confirmation and not the better of its two channel runs, so sampling_centre at ss reads 17.68 ps.
 
 Lanes on the final line
    The lanes ran on the final line through ``signoff sim`` (2026-12-22, before the reference settings of the clock_delay bench were updated, which the lanes do not use). Each trained on its corner's model and ran the transistor lane with the codes found.
@@ -713,7 +713,7 @@ Lanes on the final line
    Every lane ran without errors. The sampling error is the trained edge against the transistor eye centre, late where positive. The first retimed form gave 16.8 ps at tt and 22.4 ps early at 1 Gb/s (setting 8).
 
 lane_lp on the final line (open)
-   At 1 Gb/s in lp_mode the lane at tt samples 48.5 ps late with setting 12, more than one lp_mode step (35.8 to 41.5 ps at tt), which the search's booking allows. The phase table that the model takes from the clock line at tt places setting 11 at 15.5 ps early and setting 12 at 24.4 ps late, and the logic ends on 12 as the centre of its passing run on the model, so the table alone would give 24.4 ps. The lane reads setting 12 about 24 ps later than the table does. The same two parts appear in every lane: the table places the trained setting 18.1, 7.2 and 21.9 ps late at tt, ss and ss -40 C and 16.8 ps late at 2.5 Gb/s, and the lanes read it 12.1, 20.3, 21.9 and 12.9 ps later still. Where the clock_delay channel run and the lane deck part (the lane's own ISI pattern and length, the demultiplexer's load, the step cap) was not investigated in this change.
+   At 1 Gb/s in lp_mode the lane at tt samples 48.5 ps late with setting 12, more than one lp_mode step (35.8 to 41.5 ps at tt), which the search's booking allows. The phase table that the model takes from the clock line at tt places setting 11 at 15.5 ps early and setting 12 at 24.4 ps late, and the logic ends on 12 as the centre of its passing run on the model, so the table alone would give 24.4 ps. The lane reads setting 12 about 24 ps later than the table does. The same two parts appear in every lane: the table places the trained setting 18.1, 7.2 and 21.9 ps late at tt, ss and ss -40 C and 16.8 ps late at 2.5 Gb/s, and the lanes read it 12.1, 20.3, 21.9 and 12.9 ps later still. Two parts of the gap were read from the waveforms of those runs. In the lane_lp run the clk edge after the mean CTLE crossing moved from 539.8 ps (20 to 30 ns) to 546.5 ps (50 to 100 ns) and held there, so the line was still settling after 20 ns, while the phase table is read from 10 to 18 ns (pending clock_delay_settle). The clock_delay channel run of setting 0 in the same bench, at mid offset codes, put the mean rising and falling CTLE crossings 59 ps apart, against 21 ps in the lane with its trained codes, and its mean crossing lay 5.6 ps from the lane's. At 2 Gb/s and tt the lane's edge held at 278.0 to 279.1 ps from 20 ns on against 268.1 ps in the table, so there the gap is not the settling. The rest was not traced in this change.
 
 Odd clock phase at ss on ten seeds
    The clock_lane bench on ten mismatch seeds at ss gave a worst odd phase error of 27.39 ps (sample 7) against 25 ps, with two seeds over, and an offset sigma of 14.3 ps (``signoff sim``, 2026-12-22, 46 to 52 CPU s a sample). The former line, run on its own draw of the same ten seeds on the same day, gave 23.13 ps at worst and a sigma of 13.3 ps, so the retimed line moves the spread little and the row was already within 2 ps of its limit. Two seeds each at tt and ff gave 9.16 and 5.23 ps at worst. Larger starving sources or a line with fewer stages would cut the spread and were not tried.
@@ -1528,3 +1528,23 @@ Figures moved since the CI run of 2e20a7a
         - 150.06, 6.345, 14.9
         - a, f: eye +3.25 mV and sampling +6.9 ps with the same codes
 
+
+CPU of the segmented, retimed line
+   The CI run of a9eb7f5 (clean clone, empty HOME, eight cores of their own, 2026-12-23) took 2294 s where that of 53474dc took 1675 s on the same machine: the spec check 2024 s against 1465 s and the faults 101 s against 82 s. The command benches took 15115 CPU s against 9882.
+
+   =============  ======  ========  =======  ==========================================================
+   Bench          runs    53474dc   a9eb7f5  what changed
+   =============  ======  ========  =======  ==========================================================
+   lane           4       2026      2700     the line in the lane deck and in its clock-line runs
+   clock_delay    7       1524      2446     the line in 14 lanes of each cell run; the run's tail
+   offset         33      1651      2081     nothing
+   delay_change   3       1047      1796     the line and 16 in place of 5 register flops
+   clock_lane     30      1165      1316     the line and the converter's third inverter
+   sampler        9       909       1080     nothing
+   lane_lp        1       about 560 1022     the line, lp_mode's slower stages, the clock-line runs
+   flow           1       about 686 899      the logic's retune and search (3122 cells)
+   model          3       620       837      the line in the clock-line runs
+   lane_fast      1       about 340 610      the line
+   =============  ======  ========  =======  ==========================================================
+
+   The offset and sampler benches, which this change did not touch, took 26 % and 19 % more than in the run of 53474dc, so this machine ran about a fifth slower in this run, and the line's own share is smaller than the totals suggest: the runs of the final line on 2026-12-22, eight at a time on the same machine, took 462 to 473 CPU s for delay_change (561 to 618 here) and 528 s for the lane at tt (676 here). Against the first retimed form the final line costs less in every bench that was measured on both (CPU of the retimed line, above), and the project's CI ran that form for 2777 s before its datasheet step failed on lane_fast (Two-period window with one edge, above). The 60-minute limit holds on this machine with 21.8 minutes to spare. At the factor of 2.16 between the two machines that ran 53474dc (27.9 and 60.4 minutes) this run would take about 69 minutes on the slower one if the factor is taken against this machine's speed in the run of 53474dc, and about 83 if against its speed today, so the limit is not shown there (``signoff/pending``, ci_time and cpu_budget).

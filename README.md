@@ -15,22 +15,22 @@ The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both sam
 
 ## Results
 
-Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit 53474dc (2026-12-22, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF OPEN, 57 of 63 spec items met and every failure on `signoff/pending`), from whose results `tools/datasheet.py` built `doc/datasheet.md`.
+Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit a9eb7f5 (2026-12-23, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF PASS, 63 of 63 spec items and 4 of 4 faults), from whose results `tools/datasheet.py` built `doc/datasheet.md`.
 
 | row | figure | limit | kind | tt | ss | ff | run |
 |---|---|---|---|---|---|---|---|
 | prbs_tt, prbs_corners | lane errors at 2 Gb/s, PRBS7, trained codes | 0 | extracted | 0 | 0 | 0 | CI |
-| prbs_bits | bits compared in the lane | at least 254 | extracted | 275 | 269 | 270 | CI |
-| prbs_ss_cold, prbs_ss_cold_bits | lane errors and bits compared at ss and -40 C, trained on that corner's model at -40 C | 0, at least 254 | extracted | | 0, 268 | | CI |
-| (printed) | the lane at ss and -40 C: CTLE eye (mVppd), energy (pJ/bit), model error (%), sampling edge (ps) | | extracted | | 243.7, 6.48, 6.65, 24.8 | | CI |
-| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | extracted | 175.9 | 170.3 | 156.3 | CI |
-| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | extracted | 7.61 | 6.77 | 8.96 | CI |
-| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and extracted | 3.09 | 6.68 | 3.45 | CI |
-| (printed) | sampling edge of the trained setting against the eye centre in the lane (ps) | | extracted | 38.0 | 25.5 | -24.4 | CI |
+| prbs_bits | bits compared in the lane | at least 254 | extracted | 269 | 273 | 274 | CI |
+| prbs_ss_cold, prbs_ss_cold_bits | lane errors and bits compared at ss and -40 C, trained on that corner's model at -40 C | 0, at least 254 | extracted | | 0, 269 | | CI |
+| (printed) | the lane at ss and -40 C: CTLE eye (mVppd), energy (pJ/bit), model error (%), sampling edge (ps) | | extracted | | 243.9, 6.82, 4.74, 43.8 | | CI |
+| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | extracted | 176.1 | 170.3 | 159.0 | CI |
+| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | extracted | 7.77 | 6.91 | 9.19 | CI |
+| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and extracted | 2.99 | 6.67 | 1.74 | CI |
+| (printed) | sampling edge of the trained setting against the eye centre in the lane, late where positive (ps) | | extracted | 30.2 | 27.5 | -3.3 | CI |
 | prbs_low_power | lane errors at 1 Gb/s in lp_mode, PRBS7, trained codes, 269 bits | 0 | extracted | 0 | | | CI |
-| (printed) | the 1 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge against the eye centre (ps) | | extracted | 157.3, 10.50, 10.3, -205.5 | | | CI |
-| prbs_2g5 (stretch) | lane errors at 2.5 Gb/s, PRBS7, trained codes, 270 bits | 0 | extracted | 0 | | | CI |
-| (printed) | the 2.5 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge (ps) | | extracted | 142.3, 6.37, 5.2, 13.4 | | | CI |
+| (printed) | the 1 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge against the eye centre (ps) | | extracted | 154.3, 10.55, 13.0, 48.5 | | | CI |
+| prbs_2g5 (stretch) | lane errors at 2.5 Gb/s, PRBS7, trained codes, 268 bits | 0 | extracted | 0 | | | CI |
+| (printed) | the 2.5 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge (ps) | | extracted | 142.4, 6.54, 5.1, 29.7 | | | CI |
 | ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | extracted | | 11.01 (-40 C), 10.33 (125 C) | | CI |
 | ctle_boost (`ctle.toml`) | the same between the CTLE's own input stage and samplers (dB) | at least 6 at ss | extracted | | 11.01 (-40 C), 10.33 (125 C) | | CI |
 | ctle_cm, ctle_cm_ends | CTLE output common mode in a burst, at the corner and at -40 and 125 C (V) | 0.80 to 0.85 | extracted | 0.827 | 0.817 (-40 C), 0.830 (125 C) | 0.823 (-40 C), 0.830 (125 C) | CI |
@@ -42,18 +42,18 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | ctle_dac_range | CTLE DAC reach, least side and temperature (mV) | at least 60 | extracted | 76.7 | 80.9 | 72.0 | CI |
 | trim_range | sampler trim reach at the sampler input, least side and temperature (mV) | at least 30 | extracted | 37.20 | 38.85 | 34.53 | CI |
 | input_offset | input stage's input-referred offset, sigma of 30 seeds (mV) | at most 1.5 | extracted | 1.20 | 1.29 | 1.08 | CI |
-| clock_phase | odd sampling instant against the even midpoint, worst of ten seeds (ps) | at most 25 | schematic | 20.91 | 23.13 | 11.75 | CI |
-| delay_step | largest fine step (ps) | at most 40 at ss | extracted | | 37.66 | | CI |
-| delay_range | fine range (ps) | at least 200 at ss | extracted | | 241.5 | | CI |
-| delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | extracted | 22.93 | 30.21 | 17.00 | CI |
-| sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | extracted | 3.71 | 2.47 | 2.02 | CI |
-| sampling_centre_cold, sampling_centre_hot | the same at -40 C and at 125 C (ps) | at most 25 | extracted | 8.23, 2.14 | 1.34 (-40 C) | 1.46 (125 C) | CI |
-| sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | extracted | 11.28 | 6.61 | 2.15 | CI |
-| sampling_centre_lp_cold, sampling_centre_lp_hot | the same at -40 C and at 125 C (ps) | at most 50 | extracted | 5.09, 0.42 | 6.24 (-40 C) | 5.92 (125 C) | CI |
+| clock_phase | odd sampling instant against the even midpoint, worst of ten seeds (ps) | at most 25 | schematic | 15.81 | 18.29 | 10.83 | CI |
+| delay_step | largest step of the 32 settings (ps) | at most 40 at ss | extracted | | 32.39 | | CI |
+| delay_range | delay from setting 0 to setting 7, seven units (ps) | at least 200 at ss | extracted | | 209.4 | | CI |
+| delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | extracted | 19.85 | 27.77 | 15.10 | CI |
+| sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | extracted | 2.29 | 17.68 | 0.61 | CI |
+| sampling_centre_cold, sampling_centre_hot | the same at -40 C and at 125 C (ps) | at most 25 | extracted | 6.23, 5.08 | 1.20 (-40 C) | 3.30 (125 C) | CI |
+| sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | extracted | 15.93 | 10.88 | 10.05 | CI |
+| sampling_centre_lp_cold, sampling_centre_lp_hot | the same at -40 C and at 125 C (ps) | at most 50 | extracted | 8.56, 11.70 | 8.79 (-40 C) | 3.10 (125 C) | CI |
 | wake | wake from idle to error-free words with held codes (ns) | at most 2000 | model | 579.5 | 579.5 | 579.5 | CI |
 | eye_width_1g | eye width at 1 Gb/s, lp_mode, 1e-12 estimated (UI) | at least 0.6 | model | 0.881 | 0.860 | 0.895 | CI |
 | eye_width_2g | eye width at 2 Gb/s, 1e-12 estimated, stretch (UI) | at least 0.5 | model | 0.761 | 0.754 | 0.766 | CI |
-| logic_bench | failed cases of the cocotb bench around the bit-level model | 0 | model and RTL | 0 of 40, 7 listed misses | | | CI |
+| logic_bench | failed cases of the cocotb bench around the bit-level model | 0 | model and RTL | 0 of 43, no listed misses | | | CI |
 | logic_reset | output bits unknown after reset, Icarus | 0 | RTL | 0 | | | CI |
 | tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | extracted | | 227.1 (-40 C) | | CI |
 | wake_settle | data path settled after data_bias_en rises, offset codes held at 0 and at 31 (ns) | at most 128 | extracted | 107, 107 | 105, 104 | 108, 108 | CI |
@@ -61,27 +61,29 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | sampler_step, sampler_step_cold, sampler_step_hot, sampler_step_room | smallest sampler trim step at -40, 25 and 125 C, at the corner's CTLE common mode with the lane's loads (mV) | at least 4.2 | extracted front end, schematic sampler | 5.05, 5.05, 5.05 | 5.42, 5.52, 5.52 | 4.58, 4.58, 4.67 | CI |
 | sampler_step_max and its _cold, _hot and _room rows | largest sampler trim step at -40, 25 and 125 C (mV) | at most 6.0 | extracted front end, schematic sampler | 5.14, 5.23, 5.23 | 5.61, 5.61, 5.61 | 4.67, 4.77, 4.77 | CI |
 | sampler_resolve, sampler_resolve_cold | time to resolve 5 mV at the corner and at -40 C, at the corner's CTLE common mode with the lane's loads (ps) | at most 400 | extracted front end, schematic sampler | 208, 219 | 302, 350 | 147 (-40 C) | CI |
-| change_clk_high, change_clk_low | least high and low time of clk over the 62 single delay changes at seven phases (ps) | at least 400 | schematic | 427.6, **294.4** | **201.4**, **187.4** | 435.3, **344.3** | CI |
-| change_clkb_high, change_clkb_low | the same for clkb (ps) | at least 400 | schematic | **348.7**, 411.4 | **368.2**, **246.4** | **344.5**, 430.0 | CI |
-| change_word_slips, change_runts | clk_word periods that lost or gained a clock period, and runts on clk and clkb, over the same changes | 0 | schematic | 0, 0 | **1**, **4** | 0, 0 | CI |
-| setup_slack_slow, hold_slack_slow | worst slack of the routed logic at the slow corner, 5 % derate (ns) | at least 0 | routed logic | 1.160, 0.218 | | | CI |
-| setup_slack_fast, hold_slack_fast | the same at the fast corner (ns) | at least 0 | routed logic | 1.769, 0.072 | | | CI |
+| change_clk_high, change_clk_low | least high and low time of clk over the 62 single delay changes at seven phases (ps) | at least 400 | schematic | 468.3, 464.8 | 431.6, 433.4 | 482.8, 471.1 | CI |
+| change_clkb_high, change_clkb_low | the same for clkb (ps) | at least 400 | schematic | 472.5, 459.0 | 442.5, 450.1 | 489.8, 471.1 | CI |
+| change_word_slips, change_runts | clk_word periods that lost or gained a clock period, and runts on clk and clkb, over the same changes | 0 | schematic | 0, 0 | 0, 0 | 0, 0 | CI |
+| setup_slack_slow, hold_slack_slow | worst slack of the routed logic at the slow corner, 5 % derate (ns) | at least 0 | routed logic | 1.171, 0.198 | | | CI |
+| setup_slack_fast, hold_slack_fast | the same at the fast corner (ns) | at least 0 | routed logic | 1.778, 0.051 | | | CI |
 | route_violations | detailed routing violations of the logic | 0 | routed logic | 0 | | | CI |
 
-Bold figures miss their limit and are listed in `signoff/pending`. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points, so trim_range is met at every corner. offset_trimmed at ff is met by 0.03 mV, because the offset loop ends on either code next to the flip, so the quantisation is up to one trim step of 4.6 mV on top of the input stage's offset (`signoff/pending`, offset_quantisation; design notes, Sampler). The delay line keeps its clock phases with every setting held, but a single change across the carry between settings 15 and 16 shortens one phase below the sampler's 400 ps, and at ss it slips clk_word by one period, so a delay search on silicon can disturb the word at ss. Three retiming designs of the line did not reach 400 ps (design notes, Clock path). The 1 Gb/s lane samples 206 ps early, because the delay search keeps the centre of a passing run that the line's range cuts off at setting 31. The trained setting at tt samples 38 ps late with no errors, one fine step from the setting nearest the centre (design notes, Trained setting late at tt).
+Every row is met in this run. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points. offset_trimmed at ff is met by 0.03 mV, because the offset loop ends on either code next to the flip, so the quantisation is up to one trim step of 4.6 mV on top of the input stage's offset (`signoff/pending`, offset_quantisation; design notes, Sampler). The delay line moves in traffic: each of its 16 unit groups has a synchronising flop and a switching flop clocked by its own stage, so a load switches only while its node sits at the low rail, and a step of one setting adds or removes at most two units. Over all 62 single changes at seven clock phases no phase falls below 431.6 ps, no word slips and no runt appears at any corner. In lp_mode the line's current falls to a third, so its 32 settings span 1016 to 1535 ps, more than a 1 Gb/s UI at every point. The 1 Gb/s lane now samples 48.5 ps late, where it sampled 206 ps early, still more than the one step of 35.8 to 41.5 ps that its placement is booked at (`signoff/pending`, logic_search_1g; design notes, Clock path, lane_lp on the final line). The trained 2 Gb/s setting samples 30.2 ps late at tt, 27.5 ps at ss and 43.8 ps at ss and -40 C, with no errors; the phase table that training reads places those settings 7 to 22 ps late and the lanes read them 12 to 22 ps later again, a gap that is not traced yet. At 2 Gb/s and ff the 32 settings span 490 to 496 ps, up to 10 ps under one UI (`signoff/pending`, delay_range_ff).
 
-The whole of `.ci/run` took 27.9 minutes on a machine with eight cores of their own (the spec check 24.4 minutes, the faults 82 s), where commit 66ddaf4 took 24.0 minutes on the same machine and 24.5 minutes on the project's CI. The change adds the lane at ss and -40 C (482 CPU s), four sampler runs for the step rows at the other temperatures, and devices in every deck that holds the CTLE or a sampler: the command benches took 165 CPU minutes against 142 for 66ddaf4, offset 43 % more and clock_delay 16 % more, while the sampler bench at the lane's conditions costs less a run than the varactor sampler's (112 CPU s at most against 134). The 30-minute aim is met on this machine and the 60-minute limit has room, but the plan's 250 CPU minutes at the project CI's speed is not (`signoff/pending`, cpu_budget; design notes, CI run time).
+The whole of `.ci/run` took 38.2 minutes on a machine with eight cores of their own (the spec check 33.7 minutes, the faults 1.7 minutes), where commit 53474dc took 27.9 minutes on the same machine. The command benches took 252 CPU minutes against 165: the delay line's flops in every deck that holds the line (clock_delay 2446 CPU s against 1524, delay_change 1796 against 1047, the four lanes 2700 against 2026, lane_lp 1022 and lane_fast 610), while the offset and sampler benches, which did not change, took 26 % and 19 % more than before, so the machine ran slower in this run. The 60-minute limit is met on this machine; on a machine 2.16 times slower, as one that ran 53474dc was, the run would take about 69 to 83 minutes, and the plan's 250 CPU minutes is exceeded by 2 (`signoff/pending`, cpu_budget and ci_time; design notes, CI run time).
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
-| corner | ctle_offset | trim_even | trim_odd | delay_coarse | delay | setting | cal_fail |
-|---|---|---|---|---|---|---|---|
-| tt | 15 | 8 | 8 | 1 | 0 | 8 | 0 |
-| ss | 15 | 8 | 9 | 2 | 3 | 19 | 0 |
-| ff | 15 | 8 | 9 | 3 | 0 | 24 | 0 |
-| ss, -40 C | 15 | 8 | 8 | 0 | 6 | 6 | 0 |
+| corner | ctle_offset | trim_even | trim_odd | setting | cal_fail |
+|---|---|---|---|---|---|
+| tt | 15 | 8 | 8 | 6 | 0 |
+| ss | 15 | 8 | 7 | 20 | 0 |
+| ff | 15 | 8 | 8 | 26 | 0 |
+| ss, -40 C | 15 | 8 | 9 | 22 | 0 |
+| tt, 1 Gb/s, lp_mode | 15 | 8 | 8 | 12 | 0 |
+| tt, 2.5 Gb/s | 15 | 8 | 8 | 11 | 0 |
 
-Six planted slips, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, are applied by the sign-off to a copy of the tree, which it rebuilds before it reruns one row or command. Two are in the drawn CTLE and run in `signoff/ctle.toml`: the layout loses one via of its outp riser, and its degeneration capacitor is typed at a tenth of its side, so its plates miss the sources. `make merged` extracts through `signoff extract`, which refuses a layout that does not match the schematic, so neither slip can reach a bench, and both are caught by that refusal. The wire loads between the input stage and the CTLE are typed in pF, which closes the model's eyes (row eye_width_1g). Both termination switches are typed with 1 um fingers (row termination). The offset loop steps away from the flip point (row logic_bench). The input pair is typed with the CTLE pair's size, short and with less than half its gate area, which its own offset bench holds (row input_offset). Every fault was caught in the same run: the two CTLE slips by the extraction, the wire loads at 0 to 0.265 UI, the switches at 127 to 180 ohm, the loop sign by 21 failed cases and the input pair at a sigma of 1.83 to 3.88 mV. The faults check took 82 s.
+Six planted slips, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, are applied by the sign-off to a copy of the tree, which it rebuilds before it reruns one row or command. Two are in the drawn CTLE and run in `signoff/ctle.toml`: the layout loses one via of its outp riser, and its degeneration capacitor is typed at a tenth of its side, so its plates miss the sources. `make merged` extracts through `signoff extract`, which refuses a layout that does not match the schematic, so neither slip can reach a bench, and both are caught by that refusal. The wire loads between the input stage and the CTLE are typed in pF, which closes the model's eyes (row eye_width_1g). Both termination switches are typed with 1 um fingers (row termination). The offset loop steps away from the flip point (row logic_bench). The input pair is typed with the CTLE pair's size, short and with less than half its gate area, which its own offset bench holds (row input_offset). Every fault was caught in the same run: the two CTLE slips by the extraction, the wire loads at 0 to 0.250 UI, the switches at 127 to 180 ohm, the loop sign by 24 failed cases and the input pair at a sigma of 1.94 to 3.59 mV. The faults check took 101 s.
 
 `doc/datasheet.md` holds the ports, registers, modes and every figure of one CI run with its corner and kind, generated by `make datasheet` from that run's results. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints. The transistor lane is a short run: it proves the bits it compares and no error rate. prbs_corners, ctle_eye and ctle_boost stand on the extracted CTLE, as the specification names them, and no other block is drawn.
 
