@@ -715,7 +715,7 @@ Lanes on the final line
 lane_lp on the final line (open)
    At 1 Gb/s in lp_mode the lane at tt samples 48.5 ps late with setting 12, more than one lp_mode step (35.8 to 41.5 ps at tt), which the search's booking allows. The phase table that the model takes from the clock line at tt places setting 11 at 15.5 ps early and setting 12 at 24.4 ps late, and the logic ends on 12 as the centre of its passing run on the model, so the table alone would give 24.4 ps. The lane reads setting 12 about 24 ps later than the table does. The same two parts appear in every lane: the table places the trained setting 18.1, 7.2 and 21.9 ps late at tt, ss and ss -40 C and 16.8 ps late at 2.5 Gb/s, and the lanes read it 12.1, 20.3, 21.9 and 12.9 ps later still. Two parts of the gap were read from the waveforms of those runs. In the lane_lp run the clk edge after the mean CTLE crossing moved from 539.8 ps (20 to 30 ns) to 546.5 ps (50 to 100 ns) and held there, so the line was still settling after 20 ns, while the phase table is read from 10 to 18 ns (pending clock_delay_settle). The clock_delay channel run of setting 0 in the same bench, at mid offset codes, put the mean rising and falling CTLE crossings 59 ps apart, against 21 ps in the lane with its trained codes, and its mean crossing lay 5.6 ps from the lane's. At 2 Gb/s and tt the lane's edge held at 278.0 to 279.1 ps from 20 ns on against 268.1 ps in the table.
 
-   A channel run of the clock_delay deck at setting 12 itself (lp_mode, tt, the lane_lp run's netlist, 2026-12-23) gave its even edge 525.81 ps after the mean crossing, against 524.4 ps composed in the table, so the composition holds and the gap lies between the two decks' moments of measurement. A cell run of setting 12 held for 60 ns, with the line's bias lines saved, showed the cause: once the line switches, its PMOS starving gate line (ib_delay) rises by 2.5 mV and its NMOS line (vbn) falls by 4.7 mV from their operating points, and the clk edge follows them with a time constant of about 7 ns, 658.5 ps at 8 ns, 669.9 ps at 12 ns, 680.8 ps at 20 ns and 686.3 ps from 48 ns on. At 2 Gb/s the same run moved from 956.1 ps at 8 ns to 960.6 ps at 40 ns (ib_delay +9 mV). The lp_mode table is read from 10 to 20 ns, where the edge still lies 6 to 22 ps short of where the lane, 315 ns long, holds it. Ideal capacitors of 2 and 5 pF from ib_delay to vdd and from vbn to ground (attempt 1, the same run) cut the first jump but slowed the approach, which still ended at the same settled edge (684.6 and 683.8 ps at 40 ns), so the shift is a DC effect of the switching on the bias lines and decoupling does not remove it. A settle long enough for the bias lines in every clock-line run, or a line whose bias does not move with its activity, was not tried in this change.
+   A channel run of the clock_delay deck at setting 12 itself (lp_mode, tt, the lane_lp run's netlist, 2026-12-23) gave its even edge 525.81 ps after the mean crossing, against 524.4 ps composed in the table, so the composition holds and the gap lies between the two decks' moments of measurement. A cell run of setting 12 held for 60 ns, with the line's bias lines saved, showed the cause: once the line switches, its PMOS starving gate line (ib_delay) rises by 2.5 mV and its NMOS line (vbn) falls by 4.7 mV from their operating points, and the clk edge follows them with a time constant of about 7 ns, 658.5 ps at 8 ns, 669.9 ps at 12 ns, 680.8 ps at 20 ns and 686.3 ps from 48 ns on. At 2 Gb/s the same run moved from 956.1 ps at 8 ns to 960.6 ps at 40 ns (ib_delay +9 mV). The lp_mode table is read from 10 to 20 ns, where the edge still lies 6 to 22 ps short of where the lane, 315 ns long, holds it. Ideal capacitors of 2 and 5 pF from ib_delay to vdd and from vbn to ground (attempt 1, the same run) cut the first jump but slowed the approach (684.6 and 683.8 ps at 40 ns), and in runs of 150 ns the edge settled at 688.96 and 689.17 ps against 686.52 ps without them, so the shift is a DC effect of the switching on the bias lines and decoupling does not remove it. A settle long enough for the bias lines in every clock-line run, or a line whose bias does not move with its activity, was not tried in this change.
 
 Odd clock phase at ss on ten seeds
    The clock_lane bench on ten mismatch seeds at ss gave a worst odd phase error of 27.39 ps (sample 7) against 25 ps, with two seeds over, and an offset sigma of 14.3 ps (``signoff sim``, 2026-12-22, 46 to 52 CPU s a sample). The former line, run on its own draw of the same ten seeds on the same day, gave 23.13 ps at worst and a sigma of 13.3 ps, so the retimed line moves the spread little and the row was already within 2 ps of its limit. Two seeds each at tt and ff gave 9.16 and 5.23 ps at worst. Larger starving sources or a line with fewer stages would cut the spread and were not tried.
