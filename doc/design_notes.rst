@@ -715,7 +715,7 @@ Lanes on the final line
 lane_lp on the final line (open)
    At 1 Gb/s in lp_mode the lane at tt samples 48.5 ps late with setting 12, more than one lp_mode step (35.8 to 41.5 ps at tt), which the search's booking allows. The phase table that the model takes from the clock line at tt places setting 11 at 15.5 ps early and setting 12 at 24.4 ps late, and the logic ends on 12 as the centre of its passing run on the model, so the table alone would give 24.4 ps. The lane reads setting 12 about 24 ps later than the table does. The same two parts appear in every lane: the table places the trained setting 18.1, 7.2 and 21.9 ps late at tt, ss and ss -40 C and 16.8 ps late at 2.5 Gb/s, and the lanes read it 12.1, 20.3, 21.9 and 12.9 ps later still. Two parts of the gap were read from the waveforms of those runs. In the lane_lp run the clk edge after the mean CTLE crossing moved from 539.8 ps (20 to 30 ns) to 546.5 ps (50 to 100 ns) and held there, so the line was still settling after 20 ns, while the phase table is read from 10 to 18 ns (pending clock_delay_settle). The clock_delay channel run of setting 0 in the same bench, at mid offset codes, put the mean rising and falling CTLE crossings 59 ps apart, against 21 ps in the lane with its trained codes, and its mean crossing lay 5.6 ps from the lane's. At 2 Gb/s and tt the lane's edge held at 278.0 to 279.1 ps from 20 ns on against 268.1 ps in the table.
 
-   A channel run of the clock_delay deck at setting 12 itself (lp_mode, tt, the lane_lp run's netlist, 2026-12-23) gave its even edge 525.81 ps after the mean crossing, against 524.4 ps composed in the table, so the composition holds and the gap lies between the two decks' moments of measurement. A cell run of setting 12 held for 60 ns, with the line's bias lines saved, showed the cause: once the line switches, its PMOS starving gate line (ib_delay) rises by 2.5 mV and its NMOS line (vbn) falls by 4.7 mV from their operating points, and the clk edge follows them with a time constant of about 7 ns, 658.5 ps at 8 ns, 669.9 ps at 12 ns, 680.8 ps at 20 ns and 686.3 ps from 48 ns on. At 2 Gb/s the same run moved from 956.1 ps at 8 ns to 960.6 ps at 40 ns (ib_delay +9 mV). The lp_mode table is read from 10 to 20 ns, where the edge still lies 6 to 22 ps short of where the lane, 315 ns long, holds it. Ideal capacitors of 2 and 5 pF from ib_delay to vdd and from vbn to ground (attempt 1, the same run) cut the first jump but slowed the approach (684.6 and 683.8 ps at 40 ns), and in runs of 150 ns the edge settled at 688.96 and 689.17 ps against 686.52 ps without them, so the shift is a DC effect of the switching on the bias lines and decoupling does not remove it. A settle long enough for the bias lines in every clock-line run, or a line whose bias does not move with its activity, was not tried in this change.
+   A channel run of the clock_delay deck at setting 12 itself (lp_mode, tt, the lane_lp run's netlist, 2026-12-23) gave its even edge 525.81 ps after the mean crossing, against 524.4 ps composed in the table, so the composition holds and the gap lies between the two decks' moments of measurement. A cell run of setting 12 held for 60 ns, with the line's bias lines saved, showed the cause: once the line switches, its PMOS starving gate line (ib_delay) rises by 2.5 mV and its NMOS line (vbn) falls by 4.7 mV from their operating points, and the clk edge follows them with a time constant of about 7 ns, 658.5 ps at 8 ns, 669.9 ps at 12 ns, 680.8 ps at 20 ns and 686.3 ps from 48 ns on. At 2 Gb/s the same run moved from 956.1 ps at 8 ns to 960.6 ps at 40 ns (ib_delay +9 mV). The lp_mode table is read from 10 to 20 ns, where the edge still lies 6 to 22 ps short of where the lane, 315 ns long, holds it. Ideal capacitors of 2 and 5 pF from ib_delay to vdd and from vbn to ground (attempt 1, the same run) cut the first jump but slowed the approach (684.6 and 683.8 ps at 40 ns), and in runs of 150 ns the edge settled at 688.96 and 689.17 ps against 686.52 ps without them, so the shift is a DC effect of the switching on the bias lines and decoupling does not remove it. Attempt 2 read the lp_mode table on a settled line: with the cell runs and the channel run of lp_mode settled for 30 ns in place of 10 and 9.85 ns, lane_lp at tt (``signoff sim`` on a scratch tree, 2026-12-23) placed setting 11 at 1.4 ps and setting 12 at 42.9 ps late in its table, where they had read 15.5 ps early and 24.4 ps late, so the table now agrees with the lane's 48.5 ps within 5.6 ps, the gap of the mean crossings. The logic still ended on setting 12, and the lane gave the same 48.5 ps: the search keeps the centre of the run that passes with both trims moved by k steps, and on this model that run is centred about 40 ps after the mean crossing plus half a UI, which is where the lane's sampling error takes the eye centre. The transistor eye of the same lane is tallest 641.4 ps after the mean crossing, and at 2 Gb/s and tt 219.1 ps after it, so the eye is far from symmetric about that point at 1 Gb/s. The longer settle doubled the lane_lp run's clock-line stage (299 against 152 CPU s) and was not kept. Which centre the logic should hold, the crossing's or the margined run's, and a bias that does not move with the line's activity, are left open.
 
 Odd clock phase at ss on ten seeds
    The clock_lane bench on ten mismatch seeds at ss gave a worst odd phase error of 27.39 ps (sample 7) against 25 ps, with two seeds over, and an offset sigma of 14.3 ps (``signoff sim``, 2026-12-22, 46 to 52 CPU s a sample). The former line, run on its own draw of the same ten seeds on the same day, gave 23.13 ps at worst and a sigma of 13.3 ps, so the retimed line moves the spread little and the row was already within 2 ps of its limit. Two seeds each at tt and ff gave 9.16 and 5.23 ps at worst. Larger starving sources or a line with fewer stages would cut the spread and were not tried.
@@ -1534,19 +1534,22 @@ Figures moved since the CI run of 2e20a7a
 CPU of the segmented, retimed line
    The CI run of a9eb7f5 (clean clone, empty HOME, eight cores of their own, 2026-12-23) took 2294 s where that of 53474dc took 1675 s on the same machine: the spec check 2024 s against 1465 s and the faults 101 s against 82 s. The command benches took 15115 CPU s against 9882.
 
-   =============  ======  ========  =======  ==========================================================
-   Bench          runs    53474dc   a9eb7f5  what changed
-   =============  ======  ========  =======  ==========================================================
-   lane           4       2026      2700     the line in the lane deck and in its clock-line runs
-   clock_delay    7       1524      2446     the line in 14 lanes of each cell run; the run's tail
-   offset         33      1651      2081     nothing
-   delay_change   3       1047      1796     the line and 16 in place of 5 register flops
-   clock_lane     30      1165      1316     the line and the converter's third inverter
-   sampler        9       909       1080     nothing
-   lane_lp        1       about 560 1022     the line, lp_mode's slower stages, the clock-line runs
-   flow           1       about 686 899      the logic's retune and search (3122 cells)
-   model          3       620       837      the line in the clock-line runs
-   lane_fast      1       about 340 610      the line
-   =============  ======  ========  =======  ==========================================================
+   =============  ======  =========  =======  =======  ==========================================================
+   Bench          runs    53474dc    a9eb7f5  1ccfcc9  what changed
+   =============  ======  =========  =======  =======  ==========================================================
+   lane           4       2026       2700     2035     the line in the lane deck and in its clock-line runs
+   clock_delay    7       1524       2446     2019     the line in each cell run; the run's tail
+   offset         33      1651       2081     1570     nothing
+   delay_change   3       1047       1796     1370     the line and 16 in place of 5 register flops
+   clock_lane     30      1165       1316     1202     the line and the converter's third inverter
+   sampler        9       909        1080     816      nothing
+   lane_lp        1       about 560  1022     799      the line, lp_mode's slower stages, the clock-line runs
+   flow           1       about 686  899      721      the logic's retune and search (3122 cells)
+   model          3       620        837      669      the line in the clock-line runs
+   lane_fast      1       about 340  610      442      the line
+   total                  9882       15115    11916
+   =============  ======  =========  =======  =======  ==========================================================
 
-   The offset and sampler benches, which this change did not touch, took 26 % and 19 % more than in the run of 53474dc, so this machine ran about a fifth slower in this run, and the line's own share is smaller than the totals suggest: the runs of the final line on 2026-12-22, eight at a time on the same machine, took 462 to 473 CPU s for delay_change (561 to 618 here) and 528 s for the lane at tt (676 here). Against the first retimed form the final line costs less in every bench that was measured on both (CPU of the retimed line, above), and the project's CI ran that form for 2777 s before its datasheet step failed on lane_fast (Two-period window with one edge, above). The 60-minute limit holds on this machine with 21.8 minutes to spare. At the factor of 2.16 between the two machines that ran 53474dc (27.9 and 60.4 minutes) this run would take about 69 minutes on the slower one if the factor is taken against this machine's speed in the run of 53474dc, and about 83 if against its speed today, so the limit is not shown there (``signoff/pending``, ci_time and cpu_budget).
+   The CI run of 1ccfcc9, the same code with later notes (clean clone, empty HOME, 2026-12-23, with one lane_lp run of a scratch tree beside it for its first 16 minutes), took 1922 s: the spec check 1710 s and the faults 78 s, and the command benches 11916 CPU s. Its offset and sampler benches took 5 and 10 % less than in the run of 53474dc, so against that run the line adds about a fifth to the command benches, most of it in clock_delay (+32 %), delay_change (+31 %), lane_lp (+43 %) and lane_fast (+30 %).
+
+   The offset and sampler benches, which this change did not touch, took 26 % and 19 % more than in the run of 53474dc, so this machine ran about a fifth slower in this run, and the line's own share is smaller than the totals suggest: the runs of the final line on 2026-12-22, eight at a time on the same machine, took 462 to 473 CPU s for delay_change (561 to 618 here) and 528 s for the lane at tt (676 here). Against the first retimed form the final line costs less in every bench that was measured on both (CPU of the retimed line, above), and the project's CI ran that form for 2777 s before its datasheet step failed on lane_fast (Two-period window with one edge, above). The 60-minute limit holds on this machine, with 21.8 minutes to spare in the slower run and 28.0 in the faster. At the factor of 2.16 between the two machines that ran 53474dc (27.9 and 60.4 minutes) the run of 1ccfcc9 would take about 69 minutes on the slower one, so the limit is not shown there (``signoff/pending``, cpu_budget and ci_time).

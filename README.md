@@ -15,7 +15,7 @@ The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both sam
 
 ## Results
 
-Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit a9eb7f5 (2026-12-23, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF PASS, 63 of 63 spec items and 4 of 4 faults), from whose results `tools/datasheet.py` built `doc/datasheet.md`.
+Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit 1ccfcc9 (2026-12-23, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF PASS, 63 of 63 spec items and 4 of 4 faults), from whose results `tools/datasheet.py` built `doc/datasheet.md`.
 
 | row | figure | limit | kind | tt | ss | ff | run |
 |---|---|---|---|---|---|---|---|
@@ -68,9 +68,9 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | setup_slack_fast, hold_slack_fast | the same at the fast corner (ns) | at least 0 | routed logic | 1.778, 0.051 | | | CI |
 | route_violations | detailed routing violations of the logic | 0 | routed logic | 0 | | | CI |
 
-Every row is met in this run. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points. offset_trimmed at ff is met by 0.03 mV, because the offset loop ends on either code next to the flip, so the quantisation is up to one trim step of 4.6 mV on top of the input stage's offset (`signoff/pending`, offset_quantisation; design notes, Sampler). The delay line moves in traffic: each of its 16 unit groups has a synchronising flop and a switching flop clocked by its own stage, so a load switches only while its node sits at the low rail, and a step of one setting adds or removes at most two units. Over all 62 single changes at seven clock phases no phase falls below 431.6 ps, no word slips and no runt appears at any corner. In lp_mode the line's current falls to a third, so its 32 settings span 1016 to 1535 ps, more than a 1 Gb/s UI at every point. The 1 Gb/s lane now samples 48.5 ps late, where it sampled 206 ps early, still more than the one step of 35.8 to 41.5 ps that its placement is booked at (`signoff/pending`, logic_search_1g; design notes, Clock path, lane_lp on the final line). The trained 2 Gb/s setting samples 30.2 ps late at tt, 27.5 ps at ss and 43.8 ps at ss and -40 C, with no errors; the phase table that training reads places those settings 7 to 22 ps late and the lanes read them 12 to 22 ps later again, in part because the line's starving bias lines shift once it switches and its edge settles with a time constant of 7 to 9 ns, while the table is read in the first 20 ns (design notes, Clock path, lane_lp on the final line). At 2 Gb/s and ff the 32 settings span 490 to 496 ps, up to 10 ps under one UI (`signoff/pending`, delay_range_ff).
+Every row is met in this run. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points. offset_trimmed at ff is met by 0.03 mV, because the offset loop ends on either code next to the flip, so the quantisation is up to one trim step of 4.6 mV on top of the input stage's offset (`signoff/pending`, offset_quantisation; design notes, Sampler). The delay line moves in traffic: each of its 16 unit groups has a synchronising flop and a switching flop clocked by its own stage, so a load switches only while its node sits at the low rail, and a step of one setting adds or removes at most two units. Over all 62 single changes at seven clock phases no phase falls below 431.6 ps, no word slips and no runt appears at any corner. In lp_mode the line's current falls to a third, so its 32 settings span 1016 to 1535 ps, more than a 1 Gb/s UI at every point. The 1 Gb/s lane now samples 48.5 ps late, where it sampled 206 ps early, still more than the one step of 35.8 to 41.5 ps that its placement is booked at (`signoff/pending`, logic_search_1g; design notes, Clock path, lane_lp on the final line). The trained 2 Gb/s setting samples 30.2 ps late at tt, 27.5 ps at ss and 43.8 ps at ss and -40 C, with no errors; the phase table that training reads places those settings 7 to 22 ps late and the lanes read them 12 to 22 ps later again, in part because the line's starving bias lines shift once it switches and its edge settles with a time constant of 7 to 9 ns, while the table is read in the first 20 ns. With the 1 Gb/s table read on a settled line the table and the lane agree within 5.6 ps, and the trained edge stays 48.5 ps late, because the search centres the run that passes with its trim margins, which on that model lies about 40 ps after the mean crossing plus half a UI that the lane takes as the eye centre (design notes, Clock path, lane_lp on the final line). At 2 Gb/s and ff the 32 settings span 490 to 496 ps, up to 10 ps under one UI (`signoff/pending`, delay_range_ff).
 
-The whole of `.ci/run` took 38.2 minutes on a machine with eight cores of their own (the spec check 33.7 minutes, the faults 1.7 minutes), where commit 53474dc took 27.9 minutes on the same machine. The command benches took 252 CPU minutes against 165: the delay line's flops in every deck that holds the line (clock_delay 2446 CPU s against 1524, delay_change 1796 against 1047, the four lanes 2700 against 2026, lane_lp 1022 and lane_fast 610), while the offset and sampler benches, which did not change, took 26 % and 19 % more than before, so the machine ran slower in this run. The 60-minute limit is met on this machine; on a machine 2.16 times slower, as one that ran 53474dc was, the run would take about 69 to 83 minutes, and the plan's 250 CPU minutes is exceeded by 2 (`signoff/pending`, cpu_budget and ci_time; design notes, CI run time).
+The whole of `.ci/run` took 32.0 minutes on a machine with eight cores of their own (the spec check 28.5 minutes, the faults 1.3 minutes), where commit 53474dc took 27.9 minutes on the same machine. The command benches took 199 CPU minutes against 165, within the plan's 250: the delay line's flops cost CPU in every deck that holds the line (clock_delay 2019 CPU s against 1524, delay_change 1370 against 1047, the four lanes 2035 against 2026, lane_lp 799 and lane_fast 442), while the offset and sampler benches, which did not change, took 5 and 10 % less than in that run. An earlier run of the same code on commit a9eb7f5 took 38.2 minutes and 252 CPU minutes, with the unchanged benches 19 to 26 % slower, so this machine's speed moves by a quarter between runs. The 60-minute limit is met here; on a machine 2.16 times slower, as one that ran 53474dc was, the run would take about 69 minutes (`signoff/pending`, cpu_budget and ci_time; design notes, CI run time).
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
