@@ -65,8 +65,9 @@ MAX_STEP = 20e-12
 # Channel run of the clock_delay bench for each corner, temperature (C) and mode: the best setting of the
 # bench runs of 2026-12-22 on the final line (one synchronising and one switching flop a unit group). Where
 # the composed best is this setting, that run is also its confirmation, which saves one channel run. Any
-# other best takes its own run, so the table moves CPU time and the anchor of the composed phases, not the
-# rows' figures.
+# other best takes its own run. The table moves CPU time and the anchor of the composed phases, and through
+# the anchor it can move which setting is composed best and so a centre row's figure by a few ps: at ss and
+# 125 C the anchor 14 gave setting 20 at 12.65 ps and the anchor 20 gave setting 2 at 17.68 ps.
 REFERENCE_SETTING = {("tt", 25, False): 29, ("tt", -40, False): 6, ("tt", 125, False): 4,
                      ("ss", 125, False): 20, ("ss", -40, False): 4, ("ff", -40, False): 28, ("ff", 125, False): 25,
                      ("tt", 25, True): 11, ("tt", -40, True): 10, ("tt", 125, True): 13,

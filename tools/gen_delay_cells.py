@@ -142,8 +142,9 @@ def master_and_slave(gate_w, slave_w, inverter_note):
 
 def switch_flop_devices():
     """rx_switch_flop: a dynamic master and slave whose data is held still by the synchronising flop."""
-    return list(master_and_slave(("0.5u", "0.5u", "master gate, open while ck is low, charges the n switch's gate within 50 ps"),
-                                 "0.3u", "drives the slave gate only"))
+    master_gate = ("0.5u", "0.5u",
+                   "master gate, open while ck is low; wider than the static flop's, as it drives the other side's switch gate")
+    return list(master_and_slave(master_gate, "0.3u", "drives the slave gate only"))
 
 
 def flop_devices():
