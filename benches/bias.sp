@@ -22,7 +22,7 @@ xdiode_in_data load_in_data load_in_data vdd vdd sg13_lv_pmos w=15u l=0.3u ng=1 
 xdiode_ctle load_ctle load_ctle vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 m=1
 xdiode_in_clk load_in_clk load_in_clk vdd vdd sg13_lv_pmos w=15u l=0.3u ng=1 m=1
 xdiode_limiter load_limiter load_limiter vdd vdd sg13_lv_pmos w=15u l=0.3u ng=1 m=1
-xdiode_delay load_delay load_delay vdd vdd sg13_lv_pmos w=15u l=0.3u ng=1 m=1
+xdiode_delay load_delay load_delay vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=8
 * the sampler's trim diode
 xdiode_trim_even load_trim_even load_trim_even vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=20
 xdiode_trim_odd load_trim_odd load_trim_odd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=20

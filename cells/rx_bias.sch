@@ -179,7 +179,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -300 0 0 {name=M12
 l=0.5u
 w=32u
 ng=4
-m=2
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -187,12 +187,13 @@ C {lab_pin.sym} 1220 -330 0 0 {name=l47 sig_type=std_logic lab=ib_delay}
 C {lab_pin.sym} 1220 -270 0 0 {name=l48 sig_type=std_logic lab=upper_delay}
 C {lab_pin.sym} 1180 -300 0 0 {name=l49 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1220 -300 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {as M4} 1270 -330 0 0 0.2 0.2 {}
+T {eight units, 200 uA, so that the
+delay line's diodes hold its gates} 1270 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -200 0 0 {name=M13
 l=0.13u
 w=2u
 ng=1
-m=2
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -205,7 +206,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -100 0 0 {name=M14
 l=2u
 w=4u
 ng=1
-m=2
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 }

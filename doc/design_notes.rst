@@ -712,10 +712,32 @@ Lanes on the final line
 
    Every lane ran without errors. The sampling error is the trained edge against the transistor eye centre, late where positive. The first retimed form gave 16.8 ps at tt and 22.4 ps early at 1 Gb/s (setting 8).
 
-lane_lp on the final line (open)
+lane_lp on the final line (attempts 1 and 2)
    At 1 Gb/s in lp_mode the lane at tt samples 48.5 ps late with setting 12, more than one lp_mode step (35.8 to 41.5 ps at tt), which the search's booking allows. The phase table that the model takes from the clock line at tt places setting 11 at 15.5 ps early and setting 12 at 24.4 ps late, and the logic ends on 12 as the centre of its passing run on the model, so the table alone would give 24.4 ps. The lane reads setting 12 about 24 ps later than the table does. The same two parts appear in every lane: the table places the trained setting 18.1, 7.2 and 21.9 ps late at tt, ss and ss -40 C and 16.8 ps late at 2.5 Gb/s, and the lanes read it 12.1, 20.3, 21.9 and 12.9 ps later still. Two parts of the gap were read from the waveforms of those runs. In the lane_lp run the clk edge after the mean CTLE crossing moved from 539.8 ps (20 to 30 ns) to 546.5 ps (50 to 100 ns) and held there, so the line was still settling after 20 ns, while the phase table is read from 10 to 18 ns (pending clock_delay_settle). The clock_delay channel run of setting 0 in the same bench, at mid offset codes, put the mean rising and falling CTLE crossings 59 ps apart, against 21 ps in the lane with its trained codes, and its mean crossing lay 5.6 ps from the lane's. At 2 Gb/s and tt the lane's edge held at 278.0 to 279.1 ps from 20 ns on against 268.1 ps in the table.
 
-   A channel run of the clock_delay deck at setting 12 itself (lp_mode, tt, the lane_lp run's netlist, 2026-12-23) gave its even edge 525.81 ps after the mean crossing, against 524.4 ps composed in the table, so the composition holds and the gap lies between the two decks' moments of measurement. A cell run of setting 12 held for 60 ns, with the line's bias lines saved, showed the cause: once the line switches, its PMOS starving gate line (ib_delay) rises by 2.5 mV and its NMOS line (vbn) falls by 4.7 mV from their operating points, and the clk edge follows them with a time constant of about 7 ns, 658.5 ps at 8 ns, 669.9 ps at 12 ns, 680.8 ps at 20 ns and 686.3 ps from 48 ns on. At 2 Gb/s the same run moved from 956.1 ps at 8 ns to 960.6 ps at 40 ns (ib_delay +9 mV). The lp_mode table is read from 10 to 20 ns, where the edge still lies 6 to 22 ps short of where the lane, 315 ns long, holds it. Ideal capacitors of 2 and 5 pF from ib_delay to vdd and from vbn to ground (attempt 1, the same run) cut the first jump but slowed the approach (684.6 and 683.8 ps at 40 ns), and in runs of 150 ns the edge settled at 688.96 and 689.17 ps against 686.52 ps without them, so the shift is a DC effect of the switching on the bias lines and decoupling does not remove it. Attempt 2 read the lp_mode table on a settled line: with the cell runs and the channel run of lp_mode settled for 30 ns in place of 10 and 9.85 ns, lane_lp at tt (``signoff sim`` on a scratch tree, 2026-12-23) placed setting 11 at 1.4 ps and setting 12 at 42.9 ps late in its table, where they had read 15.5 ps early and 24.4 ps late, so the table now agrees with the lane's 48.5 ps within 5.6 ps, the gap of the mean crossings. The logic still ended on setting 12, and the lane gave the same 48.5 ps: the search keeps the centre of the run that passes with both trims moved by k steps, and on this model that run is centred about 40 ps after the mean crossing plus half a UI, which is where the lane's sampling error takes the eye centre. The transistor eye of the same lane is tallest 641.4 ps after the mean crossing, and at 2 Gb/s and tt 219.1 ps after it, so the eye is far from symmetric about that point at 1 Gb/s. The longer settle doubled the lane_lp run's clock-line stage (299 against 152 CPU s) and was not kept. Which centre the logic should hold, the crossing's or the margined run's, and a bias that does not move with the line's activity, are left open.
+   A channel run of the clock_delay deck at setting 12 itself (lp_mode, tt, the lane_lp run's netlist, 2026-12-23) gave its even edge 525.81 ps after the mean crossing, against 524.4 ps composed in the table, so the composition holds and the gap lies between the two decks' moments of measurement. A cell run of setting 12 held for 60 ns, with the line's bias lines saved, showed the cause: once the line switches, its PMOS starving gate line (ib_delay) rises by 2.5 mV and its NMOS line (vbn) falls by 4.7 mV from their operating points, and the clk edge follows them with a time constant of about 7 ns, 658.5 ps at 8 ns, 669.9 ps at 12 ns, 680.8 ps at 20 ns and 686.3 ps from 48 ns on. At 2 Gb/s the same run moved from 956.1 ps at 8 ns to 960.6 ps at 40 ns (ib_delay +9 mV). The lp_mode table is read from 10 to 20 ns, where the edge still lies 6 to 22 ps short of where the lane, 315 ns long, holds it. Ideal capacitors of 2 and 5 pF from ib_delay to vdd and from vbn to ground (attempt 1, the same run) cut the first jump but slowed the approach (684.6 and 683.8 ps at 40 ns), and in runs of 150 ns the edge settled at 688.96 and 689.17 ps against 686.52 ps without them, so the shift is a DC effect of the switching on the bias lines and decoupling does not remove it. Attempt 2 read the lp_mode table on a settled line: with the cell runs and the channel run of lp_mode settled for 30 ns in place of 10 and 9.85 ns, lane_lp at tt (``signoff sim`` on a scratch tree, 2026-12-23) placed setting 11 at 1.4 ps and setting 12 at 42.9 ps late in its table, where they had read 15.5 ps early and 24.4 ps late, so the table now agrees with the lane's 48.5 ps within 5.6 ps, the gap of the mean crossings. The logic still ended on setting 12, and the lane gave the same 48.5 ps: the search keeps the centre of the run that passes with both trims moved by k steps, and on this model that run is centred about 40 ps after the mean crossing plus half a UI, which is where the lane's sampling error takes the eye centre. The transistor eye of the same lane is tallest 641.4 ps after the mean crossing, and at 2 Gb/s and tt 219.1 ps after it, so the eye is far from symmetric about that point at 1 Gb/s. The longer settle doubled the lane_lp run's clock-line stage (299 against 152 CPU s) and was not kept. Which centre the logic should hold, the crossing's or the margined run's was left open, and the bias was taken up next.
+
+Stiff bias for the delay line (attempt 3)
+   The shift of the starving lines is set by how hard their diodes hold them, so rx_bias now gives the line 200 uA in place of 50 uA, and the line's PMOS diode, its lp_mode diode, the copy into the NMOS reference and that reference are four times as wide, the lp_mode switch too. The stage currents are unchanged (operating points of rx_bias with the line, tt, both modes, 2026-12-23: the gate lines within 0.02 mV of the former ones), and the supply current of the two rises by 209 uA in lp_mode and 289 uA at 2 Gb/s. Before the lp_mode switch was widened with the diodes, it dropped enough to make the line 15 % faster in lp_mode, which the first run of this attempt showed as a step of 34 ps. The runs below are ``signoff sim`` at one corner each on the same scratch tree (2026-12-23).
+
+   ==========================  ==================  ==================
+   Figure                      50 uA line          200 uA line
+   ==========================  ==================  ==================
+   lane_lp tt, setting         12                  11
+   its place in the table      24.4 ps late        3.9 ps late
+   lane_lp sampling error      48.5 ps             5.8 ps
+   lane_lp energy              10.546 pJ/bit       10.784 pJ/bit
+   lane tt, setting            6                   6
+   its place in the table      18.1 ps late        22.9 ps late
+   lane sampling error         30.2 ps             30.2 ps
+   lane energy                 7.772 pJ/bit        7.945 pJ/bit
+   clock_delay ss, step        32.39 ps            32.92 ps
+   clock_delay ss, range       209.4 ps            211.34 ps
+   sampling_centre ss          17.68 ps            13.66 ps
+   sampling_centre_lp ss       10.88 ps            7.03 ps
+   ==========================  ==================  ==================
+
+   The lane now reads its setting 1.9 ps from the table in lp_mode, against 24 ps before, and 7.3 ps at 2 Gb/s, against 12.1 ps, so lane_lp samples within one lp_mode step (42.0 ps there) of the eye centre. The 2 Gb/s lane at tt still samples 30.2 ps late, and its table shows why: its line spans 142 to 805 ps after the mean crossing, the eye is about 430 ps wide at the search's first margin, and so one eye is cut at setting 0 and the next at setting 31. Read on the noise-free model eye of that run, every passing run touches an end at all three of the search's margins, so the search falls back on the centre of a cut run (setting 6), while setting 5 lies 0.9 ps from the centre. The bias bench now loads the delay output with the line's own diode in place of a wider stand-in, and gives 196.5, 167.6 and 199.8 uA at tt, ss and ff, because at ss the diode holds the mirror's output near 0.3 V. The former line's diode ran at the same current density and was not run in the bias bench.
 
 Odd clock phase at ss on ten seeds
    The clock_lane bench on ten mismatch seeds at ss gave a worst odd phase error of 27.39 ps (sample 7) against 25 ps, with two seeds over, and an offset sigma of 14.3 ps (``signoff sim``, 2026-12-22, 46 to 52 CPU s a sample). The former line, run on its own draw of the same ten seeds on the same day, gave 23.13 ps at worst and a sigma of 13.3 ps, so the retimed line moves the spread little and the row was already within 2 ps of its limit. Two seeds each at tt and ff gave 9.16 and 5.23 ps at worst. Larger starving sources or a line with fewer stages would cut the spread and were not tried.

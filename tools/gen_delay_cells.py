@@ -46,15 +46,16 @@ def switch_flop(d, ck, ckb, master, q, name, note=""):
 def delay_devices():
     """Columns of devices of rx_clock_delay, each column a list."""
     columns = [[
-        mos("pmos", "ibias", "ibias", "vdd", "vdd", "1u", "0.5u", 2, "diode for the 50 uA of rx_bias"),
-        mos("pmos", "ibias", "ibias", "lp_source", "vdd", "2u", "0.5u", 2,
+        mos("pmos", "ibias", "ibias", "vdd", "vdd", "1u", "0.5u", 8,
+            "diode for the 200 uA of rx_bias, four times the first line's, so that the switching line moves its gates less"),
+        mos("pmos", "ibias", "ibias", "lp_source", "vdd", "2u", "0.5u", 8,
             "second diode, twice the first, switched in by lp_mode: a third of the stage current"),
-        mos("pmos", "lp_source", "lp_mode_n", "vdd", "vdd", "2u", "0.13u", 1,
-            "switch at the supply with the full gate drive, a few mV for 33 uA at ss"),
+        mos("pmos", "lp_source", "lp_mode_n", "vdd", "vdd", "2u", "0.13u", 4,
+            "switch at the supply with the full gate drive, a few mV for 133 uA at ss"),
         mos("pmos", "lp_mode_n", "lp_mode", "vdd", "vdd", "0.3u", "0.13u", 1, "static, minimum size"),
         mos("nmos", "lp_mode_n", "lp_mode", "vss", "vss", "0.15u", "0.13u", 1, "static, minimum size"),
-        mos("pmos", "vbn", "ibias", "vdd", "vdd", "1u", "0.5u", 2, "copies the diode current into the nmos reference"),
-        mos("nmos", "vbn", "vbn", "vss", "vss", "0.5u", "0.5u", 2, "nmos reference at the same current"),
+        mos("pmos", "vbn", "ibias", "vdd", "vdd", "1u", "0.5u", 8, "copies the diode current into the nmos reference"),
+        mos("nmos", "vbn", "vbn", "vss", "vss", "0.5u", "0.5u", 8, "nmos reference at the same current, as stiff"),
     ]]
 
     for side, first in SIDES.items():
@@ -63,7 +64,7 @@ def delay_devices():
             source = first if stage == 1 else f"{side}{stage - 1}o"
             column = [
                 mos("pmos", f"{node}a", "ibias", "vdd", "vdd", "1u", "0.5u", 16,
-                    "starved to 8 times the diode current, 400 uA, 133 uA in lp_mode"),
+                    "starved to twice the diode current, 400 uA, 133 uA in lp_mode"),
                 mos("pmos", node, source, f"{node}a", "vdd", "4u", "0.13u", 1,
                     "wide enough that the starving source alone sets the ramp"),
                 mos("nmos", node, source, f"{node}b", "vss", "2u", "0.13u", 1,

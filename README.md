@@ -161,14 +161,14 @@ The logic `rx_logic` drives every code input of the slice from `clk_word` and ta
 | `rx_pad` | kit ESD diodes (diodevdd_2kv, diodevss_2kv) and 97 fF of cparasitic for the bond pad, because the kit's bondpad model is empty | 150 fF per pin at 0.2 V |
 | `rx_term` | two 47 ohm rppd legs, NMOS switches beside the centre tap, centre tap to cap_cmim | 98.7 ohm differential, switch 2.1 ohm |
 | `rx_lp_detect` | CMOS Schmitt trigger on each data pin | trips at 0.76 V rising and 0.66 V falling |
-| `rx_bias` | self-cascode NMOS mirror from the 100 uA bench current, gated by enable and data_bias_en, halved for lp_mode; a quarter-unit output of like devices for each sampler's trim, gated by data_bias_en alone | 50.5 uA per output, 6.35 uA per trim output, tails off within 6 ns |
+| `rx_bias` | self-cascode NMOS mirror from the 100 uA bench current, gated by enable and data_bias_en, halved for lp_mode; a quarter-unit output of like devices for each sampler's trim, gated by data_bias_en alone | 50.5 uA per output and 200 uA for the delay line (196.5 uA into the line's diode at tt, 167.6 uA at ss), 6.35 uA per trim output, tails off within 6 ns |
 | `rx_input_stage` | resistor-loaded PMOS pair with a differential shunt rppd, n-wells on sources, common-mode keeper whose reference divider is switched off with the stage's enable | output CM 0.25 V, 2.0 mA, data lane idle current 0.07 uA |
 | `rx_ctle` | folded cascode with RC source degeneration (2-bit boost), NMOS cascodes, rppd loads, 5-bit current DAC on each load, calibration transmission gate, and a common-mode loop: half of each fold sink on a gate net that an OTA sets so that a replica leg sits at a reference made from the supply, the bench current and an NMOS diode, tied to the tail bias by a self-timed hold for the first 46 to 53 ns of a wake; drawn in Magic (see Layout) | boost at 1 GHz at code 3 10.5 to 11.2 dB at ss (-40 and 125 C), output CM 0.817 to 0.831 V at every corner and temperature, DAC 5.1 mV a step |
 | `rx_sampler` | StrongARM latch with a 12 um tail and a 10 um input pair, 10 fF on each integrating node, output buffers with keeper; 4-bit trim by a 2 um auxiliary pair on the integrating nodes, whose gates sit on 37.9 kohm rppd returned to the input common mode sensed through 80 kohm a side, with binary PMOS units steered between the gates and a fixed cascoded NMOS sink on each | trim 5.05 to 5.23 mV a step, resolves 5 mV in 211 ps at the CTLE's 0.80 V with the lane's loads |
 | `rx_demux` | sg13g2_stdcell flops, 2-bit phase counter on clkb, 1:4 capture per sampler and an 8-bit word register | eight lanes at 250 MHz, clk_word at 125 MHz |
 | `rx_cml_limiter` | three PMOS CML stages with rppd loads to vss | 80 mVppd at 1 GHz gives 316 mVppd, 2.0 mA |
 | `rx_cml2cmos` | two inverters a side in series, each AC-coupled through 100 fF cap_cmim and self-biased by a 26 kohm rppd, so no trip point sets the duty cycle, and a third inverter that restores full swing | rail-to-rail; worst odd clock phase of ten seeds 15.8 ps (2026-12-22) |
-| `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, 31 switched 2.42 um cap_cmim units a side on a segmented code (the single unit and pair 1 on stage 1, pairs 2k-2 and 2k-1 on stage k); each unit group, shared by both sides of its stage, has one `rx_retime_flop` that takes the code pin and one `rx_switch_flop` that moves each side's switch while that side's node is low, clocked by the stage's two first inverters (32 flops, 587 transistors); a second mirror diode switched in by lp_mode cuts the stage current to a third; clk and clkb drivers; ports `delay_therm0` to `delay_therm15` | steps of 19.9 to 22.2 ps over 647.9 ps, 1216.5 ps in lp_mode; least clock phase 459.0 ps while the setting steps (2026-12-22) |
+| `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, 31 switched 2.42 um cap_cmim units a side on a segmented code (the single unit and pair 1 on stage 1, pairs 2k-2 and 2k-1 on stage k); each unit group, shared by both sides of its stage, has one `rx_retime_flop` that takes the code pin and one `rx_switch_flop` that moves each side's switch while that side's node is low, clocked by the stage's two first inverters (32 flops, 587 transistors); its diodes take 200 uA, four times the first line's, so that the switching stages hardly move their starving gates; a second mirror diode switched in by lp_mode cuts the stage current to a third; clk and clkb drivers; ports `delay_therm0` to `delay_therm15` | steps of 19.9 to 22.2 ps over 647.9 ps, 1216.5 ps in lp_mode; least clock phase 459.0 ps while the setting steps (2026-12-22) |
 | `rx_retime_flop` | static flop of two transmission gates, each latch closed by two inverters and a gate, placed 16 times in `rx_clock_delay` as the synchronising flop of each unit group | a code that meets its clock edge settles at worst 790.7 ps after the node falls at ss and 2 Gb/s, 211.9 ps before the switching flop's master closes |
 | `rx_switch_flop` | dynamic master and slave of transmission gates and inverters, 8 transistors, placed 16 times in `rx_clock_delay`: the master drives one side's switch, the slave the other's | switch settled at most 332.8 ps after its node falls at ss and 2 Gb/s, 89.9 ps before the node rises again |
 | `rx_trim_steer` | inverter and two PMOS switches that steer one weight of the sampler trim to either gate, placed four times in `rx_sampler` | one leaf, no copies |
