@@ -63,15 +63,15 @@ TAIL_PERIODS = 0.25
 MAX_STEP = 20e-12
 
 # Channel run of the clock_delay bench for each corner, temperature (C) and mode: the best setting of the
-# bench runs of 2026-12-22 on the final line (one synchronising and one switching flop a unit group). Where
-# the composed best is this setting, that run is also its confirmation, which saves one channel run. Any
-# other best takes its own run. The table moves CPU time and the anchor of the composed phases, and through
-# the anchor it can move which setting is composed best and so a centre row's figure by a few ps: at ss and
-# 125 C the anchor 14 gave setting 20 at 12.65 ps and the anchor 20 gave setting 2 at 17.68 ps.
-REFERENCE_SETTING = {("tt", 25, False): 29, ("tt", -40, False): 6, ("tt", 125, False): 4,
-                     ("ss", 125, False): 20, ("ss", -40, False): 4, ("ff", -40, False): 28, ("ff", 125, False): 25,
-                     ("tt", 25, True): 11, ("tt", -40, True): 10, ("tt", 125, True): 13,
-                     ("ss", 125, True): 0, ("ss", -40, True): 18, ("ff", -40, True): 21, ("ff", 125, True): 25}
+# CI run of 2026-12-23 on the line of 200 uA bias. Where the composed best is this setting, that run is also
+# its confirmation, which saves one channel run. Any other best takes its own run. The table moves CPU time
+# and the anchor of the composed phases, and through the anchor it can move which setting is composed best
+# and so a centre row's figure by a few ps: at ss and 125 C on the line of 50 uA the anchor 14 gave setting
+# 20 at 12.65 ps and the anchor 20 gave setting 2 at 17.68 ps.
+REFERENCE_SETTING = {("tt", 25, False): 5, ("tt", -40, False): 29, ("tt", 125, False): 27,
+                     ("ss", 125, False): 19, ("ss", -40, False): 4, ("ff", -40, False): 27, ("ff", 125, False): 25,
+                     ("tt", 25, True): 11, ("tt", -40, True): 9, ("tt", 125, True): 13,
+                     ("ss", 125, True): 0, ("ss", -40, True): 18, ("ff", -40, True): 20, ("ff", 125, True): 24}
 
 # the samplers, the demux and their clock wiring, as seen by clk and clkb of each copy
 CELL_LOAD = 150e-15
