@@ -739,6 +739,10 @@ Stiff bias for the delay line (attempt 3)
 
    The lane now reads its setting 1.9 ps from the table in lp_mode, against 24 ps before, and 7.3 ps at 2 Gb/s, against 12.1 ps, so lane_lp samples within one lp_mode step (42.0 ps there) of the eye centre. The 2 Gb/s lane at tt still samples 30.2 ps late, and its table shows why: its line spans 142 to 805 ps after the mean crossing, the eye is about 430 ps wide at the search's first margin, and so one eye is cut at setting 0 and the next at setting 31. Read on the noise-free model eye of that run, every passing run touches an end at all three of the search's margins, so the search falls back on the centre of a cut run (setting 6), while setting 5 lies 0.9 ps from the centre. The bias bench now loads the delay output with the line's own diode in place of a wider stand-in, and gives 196.5, 167.6 and 199.8 uA at tt, ss and ff, because at ss the diode holds the mirror's output near 0.3 V. The former line's diode ran at the same current density and was not run in the bias bench.
 
+   The CI run of dd2c7d4 (clean clone, 2026-12-23) gave the same lane figures and, in the other lanes, 27.4 ps late at ss (setting 20, 15.7 ps late in the table), 14.2 ps late at ss and -40 C (setting 21, 5.3 ps), 19.0 ps early at ff and -40 C (setting 25, 30.6 ps early, where setting 26 lies 14.2 ps early) and 10.3 ps late at 2.5 Gb/s (setting 10, 3.9 ps), against 27.5, 43.8, 3.3 early and 29.7 ps on the line of 50 uA. At 2 Gb/s the lanes still read their settings 6 to 12 ps after the table. Every change_* row, step, range, monotonic and sampling_centre row stays met, and at ff the 32 settings now span 501.04 and 511.08 ps at 125 C and -40 C, over one UI. The reference settings of the clock_delay bench were taken from the CI run of 3b68242, where ten of the fourteen had moved.
+
+   The change also moved the offset bench. Its nominal trim reach at ff fell from 34.53 to 32.37 mV (odd sampler at -40 C), and its worst trained residual at ff from 7.97 to 6.09 mV. ``signoff sim`` of the offset bench at ff with only rx_bias's three delay output devices back at their former size gave 34.53 mV again, and with them at the new size 32.37 mV, as CI did (2026-12-23). The bias bench at ss gives the same trim currents to 0.01 nA on both, so the operating point does not carry it. Each decision of the offset bench is a 1.03 ns transient, and the likely path is the shared reference node of rx_bias, which now carries four times the gate area of the delay output and answers the decision's kicks differently. It was not traced further.
+
 Odd clock phase at ss on ten seeds
    The clock_lane bench on ten mismatch seeds at ss gave a worst odd phase error of 27.39 ps (sample 7) against 25 ps, with two seeds over, and an offset sigma of 14.3 ps (``signoff sim``, 2026-12-22, 46 to 52 CPU s a sample). The former line, run on its own draw of the same ten seeds on the same day, gave 23.13 ps at worst and a sigma of 13.3 ps, so the retimed line moves the spread little and the row was already within 2 ps of its limit. Two seeds each at tt and ff gave 9.16 and 5.23 ps at worst. Larger starving sources or a line with fewer stages would cut the spread and were not tried.
 
@@ -1007,7 +1011,7 @@ Settle and latency window fixed in bits
    The 32 settle bits and the 0 to 31 bit latency and lag windows were sized at 2 Gb/s, where they span 16 ns. At 1 Gb/s they would have doubled the settling time in the run, and at 2.5 Gb/s the settling would have ended 3 ns early. The settle is now 16 ns and the window 8 ns of flight plus 16 bits of pipeline at every rate, which gives 16, 32 and 40 settle bits and windows of 24, 32 and 36 bits at 1, 2 and 2.5 Gb/s. Short decks at tt with mid codes (67 bits at 1 Gb/s in lp_mode, 103 bits at 2.5 Gb/s, 2026-12-21) found latencies of 9 and 17 bits.
 
 1 Gb/s lane samples 199 ps early (open)
-   In lp_mode at tt the 32 delay settings span 782 ps against the 1000 ps UI, from 236 ps after one eye centre to 18 ps after the next. The model's longest passing run therefore ends at setting 31, the search keeps its centre (setting 22, coarse 2 and fine 6), and the transistor lane sampled 198.9 ps before the eye centre with no errors over 269 bits (lane_lp through ``signoff sim`` at tt, 2026-12-21). The clock_delay bench's best setting at tt lies 3.8 ps from the centre, so the loss is in the search, which is the open logic_search_1g item.
+   In lp_mode at tt the 32 delay settings span 782 ps against the 1000 ps UI, from 236 ps after one eye centre to 18 ps after the next. The model's longest passing run therefore ends at setting 31, the search keeps its centre (setting 22, coarse 2 and fine 6), and the transistor lane sampled 198.9 ps before the eye centre with no errors over 269 bits (lane_lp through ``signoff sim`` at tt, 2026-12-21). The clock_delay bench's best setting at tt lies 3.8 ps from the centre, so the loss was in the search. The search now rejects a run that touches an end, and lane_lp samples 5.8 ps late on the segmented line (Clock path, Stiff bias for the delay line).
 
 Late sampler outputs at ss and -40 C
    The lane at ss and -40 C had 22 errors in 269 bits, against none at ss and 125 C in the CI run of 09c162f (rows prbs_ss_cold and prbs_ss_cold_bits, lane bench through ``signoff sim`` at ss with ``--at temp=-40``, 2026-12-22). The block runs, the clock line and the transistor deck ran at -40 C from the run's header, and the logic trained on that model at -40 C: boost 0, ctle_offset 15, trim_even 8, trim_odd 9, delay_coarse 2 and delay 4 (setting 20), cal_fail 0. The run gave a CTLE eye of 255.98 mVppd against the model's 272.69 (6.53 %), a sampling edge 32.3 ps after the eye centre, 6.858 pJ/bit and a latency of 15 bits, and it cost 508 CPU s (block runs 20, clock line 113, training 2, transistor lane 370).
@@ -1556,22 +1560,24 @@ Figures moved since the CI run of 2e20a7a
 CPU of the segmented, retimed line
    The CI run of a9eb7f5 (clean clone, empty HOME, eight cores of their own, 2026-12-23) took 2294 s where that of 53474dc took 1675 s on the same machine: the spec check 2024 s against 1465 s and the faults 101 s against 82 s. The command benches took 15115 CPU s against 9882.
 
-   =============  ======  =========  =======  =======  ==========================================================
-   Bench          runs    53474dc    a9eb7f5  1ccfcc9  what changed
-   =============  ======  =========  =======  =======  ==========================================================
-   lane           4       2026       2700     2035     the line in the lane deck and in its clock-line runs
-   clock_delay    7       1524       2446     2019     the line in each cell run; the run's tail
-   offset         33      1651       2081     1570     nothing
-   delay_change   3       1047       1796     1370     the line and 16 in place of 5 register flops
-   clock_lane     30      1165       1316     1202     the line and the converter's third inverter
-   sampler        9       909        1080     816      nothing
-   lane_lp        1       about 560  1022     799      the line, lp_mode's slower stages, the clock-line runs
-   flow           1       about 686  899      721      the logic's retune and search (3122 cells)
-   model          3       620        837      669      the line in the clock-line runs
-   lane_fast      1       about 340  610      442      the line
-   total                  9882       15115    11916
-   =============  ======  =========  =======  =======  ==========================================================
+   =============  ======  =========  =======  =======  =======  ==========================================================
+   Bench          runs    53474dc    a9eb7f5  1ccfcc9  dd2c7d4  what changed up to 1ccfcc9
+   =============  ======  =========  =======  =======  =======  ==========================================================
+   lane           4       2026       2700     2035     2468     the line in the lane deck and in its clock-line runs
+   clock_delay    7       1524       2446     2019     2837     the line in each cell run; the run's tail
+   offset         33      1651       2081     1570     1916     nothing
+   delay_change   3       1047       1796     1370     1506     the line and 16 in place of 5 register flops
+   clock_lane     30      1165       1316     1202     1516     the line and the converter's third inverter
+   sampler        9       909        1080     816      951      nothing
+   lane_lp        1       about 560  1022     799      974      the line, lp_mode's slower stages, the clock-line runs
+   flow           1       about 686  899      721      803      the logic's retune and search (3122 cells)
+   model          3       620        837      669      772      the line in the clock-line runs
+   lane_fast      1       about 340  610      442      533      the line
+   total                  9882       15115    11916    14382
+   =============  ======  =========  =======  =======  =======  ==========================================================
 
    The CI run of 1ccfcc9, the same code with later notes (clean clone, empty HOME, 2026-12-23, with one lane_lp run of a scratch tree beside it for its first 16 minutes), took 1922 s: the spec check 1710 s and the faults 78 s, and the command benches 11916 CPU s. Its offset and sampler benches took 5 and 10 % less than in the run of 53474dc, so against that run the line adds about a fifth to the command benches, most of it in clock_delay (+32 %), delay_change (+31 %), lane_lp (+43 %) and lane_fast (+30 %).
 
    The offset and sampler benches, which this change did not touch, took 26 % and 19 % more than in the run of 53474dc, so this machine ran about a fifth slower in this run, and the line's own share is smaller than the totals suggest: the runs of the final line on 2026-12-22, eight at a time on the same machine, took 462 to 473 CPU s for delay_change (561 to 618 here) and 528 s for the lane at tt (676 here). Against the first retimed form the final line costs less in every bench that was measured on both (CPU of the retimed line, above), and the project's CI ran that form for 2777 s before its datasheet step failed on lane_fast (Two-period window with one edge, above). The 60-minute limit holds on this machine, with 21.8 minutes to spare in the slower run and 28.0 in the faster. At the factor of 2.16 between the two machines that ran 53474dc (27.9 and 60.4 minutes) the run of 1ccfcc9 would take about 69 minutes on the slower one, so the limit is not shown there (``signoff/pending``, cpu_budget and ci_time).
+
+   The CI run of dd2c7d4, the line of 200 uA bias with the clock_delay reference settings of its first run (clean clone, empty HOME, 2026-12-23), took 2203 s: the spec check 1963 s, the faults 91 s and the command benches 14382 CPU s. The run of 3b68242 before it, with the former reference settings, took 2127 s and 13900 CPU s (clock_delay 2860 s). The offset and sampler benches took 22 and 17 % more than in the run of 1ccfcc9, so the machine ran about a fifth slower, and against them the bias adds little. clock_delay rose by 41 %, and beyond the machine's fifth most of that is the run at tt and 125 C, where the composed best moved from the reference setting 27 to 4 and took its own channel run (633 CPU s, against 346 to 410 s for the other six). At the factor of 2.16 the run would take about 79 minutes on the slower machine.

@@ -192,12 +192,12 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - A delay step that removes n load units can shorten a clock phase by up to n unit delays. The carry from 15 to 16 removes seven units and coarse bit 0 removes eight, so phases fall to 194 and 203 ps at ss and clk_word slips.
      - serious
      - A thermometer code over 31 unit loads, so that a single-setting step adds or removes one unit, held by the logic as a thermometer that moves one bit a word.
-     - ``delay_change`` bench at every corner (rows ``change_*``), the logic bench's one-step check and ``clock_delay``. Built: a segmented code (a single unit and fifteen pairs, ``delay_therm[15:0]``), so a step adds or removes at most two units; every change row is met at tt, ss and ff with a least phase of 431.6 ps at ss (``signoff sim``, 2026-12-22; CI run in the README).
+     - ``delay_change`` bench at every corner (rows ``change_*``), the logic bench's one-step check and ``clock_delay``. Built: a segmented code (a single unit and fifteen pairs, ``delay_therm[15:0]``), so a step adds or removes at most two units; every change row is met at tt, ss and ff with a least phase of 432.5 ps at ss (CI run of dd2c7d4 in the README).
    * - 31
      - In lp_mode the line spans 598 ps (ff) to 782 ps (tt) against a 1000 ps UI, so for most latencies the margined passing run touches an end of the line, and the 1 Gb/s lane samples 199 ps early.
      - moderate
      - Halve the delay line's bias in lp_mode so that its range is at least one UI at every corner, and reject a passing run that touches setting 0 or 31 by margining again on the CTLE DAC.
-     - ``clock_delay`` in lp_mode (rows ``sampling_centre_lp``, ``sampling_centre_lp_cold``, ``sampling_centre_lp_hot``), the logic bench's 1 Gb/s cases and ``lane_lp``'s sampling error. Built: lp_mode switches a second mirror diode that cuts the line's current to a third, so the settings span 1016 to 1535 ps over the seven points, and the search margins again where every passing run touches an end. ``lane_lp`` at tt samples 48.5 ps late against steps of 35.8 to 41.5 ps, so the one-step booking is not met (``signoff/pending``, ``logic_search_1g``).
+     - ``clock_delay`` in lp_mode (rows ``sampling_centre_lp``, ``sampling_centre_lp_cold``, ``sampling_centre_lp_hot``), the logic bench's 1 Gb/s cases and ``lane_lp``'s sampling error. Built: lp_mode switches a second mirror diode that cuts the line's current to a third, so the settings span 1069 to 1605 ps over the seven points, and the search margins again where every passing run touches an end. ``lane_lp`` at tt samples 5.8 ps late against a step of 42 ps, once the line's bias runs at 200 uA through diodes four times as wide, where it sampled 48.5 ps late at 50 uA (design notes, Clock path, Stiff bias for the delay line).
    * - 32
      - The sampler bench holds its input at 0.80 V common mode at every corner and loads its outputs with the capture flops only, while the CTLE gives 0.70 V at ss and the lane adds 10 fF of wire on each output, so the 389 ps resolve time at ss and -40 C is the bench's and not the lane's.
      - serious
@@ -242,7 +242,7 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - Halving the delay current in lp_mode doubles the units to 42 to 78 ps, so a placement of up to a full step misses 50 ps at ss, and a training time-out of 4096 words allows only two margining passes of about 1500 words.
      - moderate
      - The best setting stays within half a step of the eye centre, the 1 Gb/s placement is booked at one full step, and the training time-out allows three passes.
-     - The logic bench's 1 Gb/s cases and ``lane_lp``'s sampling error. The search's end rule and its three passes within a 6144-word time-out are built, and the ten 1 Gb/s cases end within one step. ``lane_lp`` at tt on the final line samples 48.5 ps late, over one step of 35.8 to 41.5 ps (``signoff/pending``, ``logic_search_1g``).
+     - The logic bench's 1 Gb/s cases and ``lane_lp``'s sampling error. The search's end rule and its three passes within a 6144-word time-out are built, and the ten 1 Gb/s cases end within one step. ``lane_lp`` at tt samples 5.8 ps late, within its step of 42 ps (CI run of dd2c7d4), on the line's bias of 200 uA.
    * - 41
      - The auxiliary pair's trim step moves about 0.4 % per mV of common-mode gap between the two pairs, and a sourcing DAC into rppd leaves 0.11 V of headroom at 1.14 V.
      - moderate
@@ -280,7 +280,7 @@ Found while building
      - At 1 Gb/s the eye is nearly as wide as the 32 settings, so the passing run ends at setting 0 or 31 and its centre misses the eye centre by up to 197 ps.
      - serious at 1 Gb/s
      - The segmented line spans more than one UI in lp_mode, and the search keeps only a run that touches neither end of the line, margining again on the CTLE DAC in up to three passes where every run touches one.
-     - ``logic`` bench case ``low_power_eye_shifted``, all ten positions within one step (6 ps) of the eye centre on the model. Built. ``lane_lp`` has not run with the segmented line (``signoff/pending``, ``logic_search_1g``).
+     - ``logic`` bench case ``low_power_eye_shifted``, all ten positions within one step (6 ps) of the eye centre on the model. Built. ``lane_lp`` on the segmented line samples 5.8 ps late at tt (CI run of dd2c7d4).
    * - B4
      - The offset loop ends on either code next to the flip, so its quantisation is up to a full trim step rather than the half step of the budget.
      - minor

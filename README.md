@@ -15,41 +15,41 @@ The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both sam
 
 ## Results
 
-Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit 1ccfcc9 (2026-12-23, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF PASS, 63 of 63 spec items and 4 of 4 faults), from whose results `tools/datasheet.py` built `doc/datasheet.md`.
+Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit dd2c7d4 (2026-12-23, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF PASS, 63 of 63 spec items and 4 of 4 faults), from whose results `tools/datasheet.py` built `doc/datasheet.md`.
 
 | row | figure | limit | kind | tt | ss | ff | run |
 |---|---|---|---|---|---|---|---|
 | prbs_tt, prbs_corners | lane errors at 2 Gb/s, PRBS7, trained codes | 0 | extracted | 0 | 0 | 0 | CI |
-| prbs_bits | bits compared in the lane | at least 254 | extracted | 269 | 273 | 274 | CI |
+| prbs_bits | bits compared in the lane | at least 254 | extracted | 269 | 269 | 274 | CI |
 | prbs_ss_cold, prbs_ss_cold_bits | lane errors and bits compared at ss and -40 C, trained on that corner's model at -40 C | 0, at least 254 | extracted | | 0, 269 | | CI |
-| (printed) | the lane at ss and -40 C: CTLE eye (mVppd), energy (pJ/bit), model error (%), sampling edge (ps) | | extracted | | 243.9, 6.82, 4.74, 43.8 | | CI |
-| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | extracted | 176.1 | 170.3 | 159.0 | CI |
-| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | extracted | 7.77 | 6.91 | 9.19 | CI |
-| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and extracted | 2.99 | 6.67 | 1.74 | CI |
-| (printed) | sampling edge of the trained setting against the eye centre in the lane, late where positive (ps) | | extracted | 30.2 | 27.5 | -3.3 | CI |
+| (printed) | the lane at ss and -40 C: CTLE eye (mVppd), energy (pJ/bit), model error (%), sampling edge (ps) | | extracted | | 243.9, 6.97, 6.59, 14.2 | | CI |
+| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | extracted | 176.1 | 170.3 | 157.6 | CI |
+| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | extracted | 7.95 | 7.05 | 9.36 | CI |
+| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and extracted | 2.98 | 6.68 | 2.62 | CI |
+| (printed) | sampling edge of the trained setting against the eye centre in the lane, late where positive (ps) | | extracted | 30.2 | 27.4 | -19.0 | CI |
 | prbs_low_power | lane errors at 1 Gb/s in lp_mode, PRBS7, trained codes, 269 bits | 0 | extracted | 0 | | | CI |
-| (printed) | the 1 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge against the eye centre (ps) | | extracted | 154.3, 10.55, 13.0, 48.5 | | | CI |
+| (printed) | the 1 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge against the eye centre (ps) | | extracted | 156.4, 10.78, 11.4, 5.8 | | | CI |
 | prbs_2g5 (stretch) | lane errors at 2.5 Gb/s, PRBS7, trained codes, 268 bits | 0 | extracted | 0 | | | CI |
-| (printed) | the 2.5 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge (ps) | | extracted | 142.4, 6.54, 5.1, 29.7 | | | CI |
+| (printed) | the 2.5 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge (ps) | | extracted | 142.4, 6.67, 5.1, 10.3 | | | CI |
 | ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | extracted | | 11.01 (-40 C), 10.33 (125 C) | | CI |
 | ctle_boost (`ctle.toml`) | the same between the CTLE's own input stage and samplers (dB) | at least 6 at ss | extracted | | 11.01 (-40 C), 10.33 (125 C) | | CI |
 | ctle_cm, ctle_cm_ends | CTLE output common mode in a burst, at the corner and at -40 and 125 C (V) | 0.80 to 0.85 | extracted | 0.827 | 0.817 (-40 C), 0.830 (125 C) | 0.823 (-40 C), 0.830 (125 C) | CI |
 | drc, lvs (`ctle.toml`) | DRC errors in the kit's deck, LVS of the drawn CTLE | 0, match | layout | 0, match | | | CI |
 | (printed) | CTLE area and extracted wiring capacitance | | layout | 21543 um2, 1732 fF | | | CI |
 | termination | differential termination (ohm) | 85 to 115 | schematic | 98.7 | 109.1 | 90.0 | CI |
-| offset_trimmed | residual offset after trim, worst of ten seeds (mV) | at most 8 | extracted, trained on the model | 7.03 | 7.03 | 7.97 | CI |
-| offset_frozen | residual at -40 and 125 C, codes trained at 25 C, worst of ten seeds (mV) | at most 15 | extracted, trained on the model | 8.91 | 7.97 | 7.97 | CI |
+| offset_trimmed | residual offset after trim, worst of ten seeds (mV) | at most 8 | extracted, trained on the model | 7.03 | 6.09 | 6.09 | CI |
+| offset_frozen | residual at -40 and 125 C, codes trained at 25 C, worst of ten seeds (mV) | at most 15 | extracted, trained on the model | 7.97 | 7.97 | 7.97 | CI |
 | ctle_dac_range | CTLE DAC reach, least side and temperature (mV) | at least 60 | extracted | 76.7 | 80.9 | 72.0 | CI |
-| trim_range | sampler trim reach at the sampler input, least side and temperature (mV) | at least 30 | extracted | 37.20 | 38.85 | 34.53 | CI |
+| trim_range | sampler trim reach at the sampler input, least side and temperature (mV) | at least 30 | extracted | 37.22 | 38.91 | 32.37 | CI |
 | input_offset | input stage's input-referred offset, sigma of 30 seeds (mV) | at most 1.5 | extracted | 1.20 | 1.29 | 1.08 | CI |
-| clock_phase | odd sampling instant against the even midpoint, worst of ten seeds (ps) | at most 25 | schematic | 15.81 | 18.29 | 10.83 | CI |
-| delay_step | largest step of the 32 settings (ps) | at most 40 at ss | extracted | | 32.39 | | CI |
-| delay_range | delay from setting 0 to setting 7, seven units (ps) | at least 200 at ss | extracted | | 209.4 | | CI |
-| delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | extracted | 19.85 | 27.77 | 15.10 | CI |
-| sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | extracted | 2.29 | 17.68 | 0.61 | CI |
-| sampling_centre_cold, sampling_centre_hot | the same at -40 C and at 125 C (ps) | at most 25 | extracted | 6.23, 5.08 | 1.20 (-40 C) | 3.30 (125 C) | CI |
-| sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | extracted | 15.93 | 10.88 | 10.05 | CI |
-| sampling_centre_lp_cold, sampling_centre_lp_hot | the same at -40 C and at 125 C (ps) | at most 50 | extracted | 8.56, 11.70 | 8.79 (-40 C) | 3.10 (125 C) | CI |
+| clock_phase | odd sampling instant against the even midpoint, worst of ten seeds (ps) | at most 25 | schematic | 15.63 | 18.13 | 10.71 | CI |
+| delay_step | largest step of the 32 settings (ps) | at most 40 at ss | extracted | | 32.92 | | CI |
+| delay_range | delay from setting 0 to setting 7, seven units (ps) | at least 200 at ss | extracted | | 211.3 | | CI |
+| delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | extracted | 20.34 | 28.71 | 15.87 | CI |
+| sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | extracted | 0.35 | 13.66 | 0.36 | CI |
+| sampling_centre_cold, sampling_centre_hot | the same at -40 C and at 125 C (ps) | at most 25 | extracted | 5.85, 6.49 | 4.58 (-40 C) | 6.28 (125 C) | CI |
+| sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | extracted | 1.70 | 7.03 | 16.04 | CI |
+| sampling_centre_lp_cold, sampling_centre_lp_hot | the same at -40 C and at 125 C (ps) | at most 50 | extracted | 14.06, 4.88 | 22.95 (-40 C) | 8.52 (125 C) | CI |
 | wake | wake from idle to error-free words with held codes (ns) | at most 2000 | model | 579.5 | 579.5 | 579.5 | CI |
 | eye_width_1g | eye width at 1 Gb/s, lp_mode, 1e-12 estimated (UI) | at least 0.6 | model | 0.881 | 0.860 | 0.895 | CI |
 | eye_width_2g | eye width at 2 Gb/s, 1e-12 estimated, stretch (UI) | at least 0.5 | model | 0.761 | 0.754 | 0.766 | CI |
@@ -61,16 +61,16 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | sampler_step, sampler_step_cold, sampler_step_hot, sampler_step_room | smallest sampler trim step at -40, 25 and 125 C, at the corner's CTLE common mode with the lane's loads (mV) | at least 4.2 | extracted front end, schematic sampler | 5.05, 5.05, 5.05 | 5.42, 5.52, 5.52 | 4.58, 4.58, 4.67 | CI |
 | sampler_step_max and its _cold, _hot and _room rows | largest sampler trim step at -40, 25 and 125 C (mV) | at most 6.0 | extracted front end, schematic sampler | 5.14, 5.23, 5.23 | 5.61, 5.61, 5.61 | 4.67, 4.77, 4.77 | CI |
 | sampler_resolve, sampler_resolve_cold | time to resolve 5 mV at the corner and at -40 C, at the corner's CTLE common mode with the lane's loads (ps) | at most 400 | extracted front end, schematic sampler | 208, 219 | 302, 350 | 147 (-40 C) | CI |
-| change_clk_high, change_clk_low | least high and low time of clk over the 62 single delay changes at seven phases (ps) | at least 400 | schematic | 468.3, 464.8 | 431.6, 433.4 | 482.8, 471.1 | CI |
-| change_clkb_high, change_clkb_low | the same for clkb (ps) | at least 400 | schematic | 472.5, 459.0 | 442.5, 450.1 | 489.8, 471.1 | CI |
+| change_clk_high, change_clk_low | least high and low time of clk over the 62 single delay changes at seven phases (ps) | at least 400 | schematic | 468.4, 464.4 | 433.3, 432.5 | 481.3, 471.0 | CI |
+| change_clkb_high, change_clkb_low | the same for clkb (ps) | at least 400 | schematic | 472.2, 458.7 | 444.1, 450.6 | 489.9, 470.4 | CI |
 | change_word_slips, change_runts | clk_word periods that lost or gained a clock period, and runts on clk and clkb, over the same changes | 0 | schematic | 0, 0 | 0, 0 | 0, 0 | CI |
 | setup_slack_slow, hold_slack_slow | worst slack of the routed logic at the slow corner, 5 % derate (ns) | at least 0 | routed logic | 1.171, 0.198 | | | CI |
 | setup_slack_fast, hold_slack_fast | the same at the fast corner (ns) | at least 0 | routed logic | 1.778, 0.051 | | | CI |
 | route_violations | detailed routing violations of the logic | 0 | routed logic | 0 | | | CI |
 
-Every row is met in this run. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points. offset_trimmed at ff is met by 0.03 mV, because the offset loop ends on either code next to the flip, so the quantisation is up to one trim step of 4.6 mV on top of the input stage's offset (`signoff/pending`, offset_quantisation; design notes, Sampler). The delay line moves in traffic: each of its 16 unit groups has a synchronising flop and a switching flop clocked by its own stage, so a load switches only while its node sits at the low rail, and a step of one setting adds or removes at most two units. Over all 62 single changes at seven clock phases no phase falls below 431.6 ps, no word slips and no runt appears at any corner. In lp_mode the line's current falls to a third, so its 32 settings span 1016 to 1535 ps, more than a 1 Gb/s UI at every point. The 1 Gb/s lane now samples 48.5 ps late, where it sampled 206 ps early, still more than the one step of 35.8 to 41.5 ps that its placement is booked at (`signoff/pending`, logic_search_1g; design notes, Clock path, lane_lp on the final line). The trained 2 Gb/s setting samples 30.2 ps late at tt, 27.5 ps at ss and 43.8 ps at ss and -40 C, with no errors; the phase table that training reads places those settings 7 to 22 ps late and the lanes read them 12 to 22 ps later again, in part because the line's starving bias lines shift once it switches and its edge settles with a time constant of 7 to 9 ns, while the table is read in the first 20 ns. With the 1 Gb/s table read on a settled line the table and the lane agree within 5.6 ps, and the trained edge stays 48.5 ps late, because the search centres the run that passes with its trim margins, which on that model lies about 40 ps after the mean crossing plus half a UI that the lane takes as the eye centre (design notes, Clock path, lane_lp on the final line). At 2 Gb/s and ff the 32 settings span 490 to 496 ps, up to 10 ps under one UI (`signoff/pending`, delay_range_ff).
+Every row is met in this run. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points. offset_trimmed keeps 0.97 mV of margin at tt (7.03 mV) and kept only 0.03 mV at ff in the runs before the delay line's bias of 200 uA, because the offset loop ends on either code next to the flip, so the quantisation is up to one trim step of 4.6 mV on top of the input stage's offset (`signoff/pending`, offset_quantisation; design notes, Sampler). The delay line moves in traffic: each of its 16 unit groups has a synchronising flop and a switching flop clocked by its own stage, so a load switches only while its node sits at the low rail, and a step of one setting adds or removes at most two units. Over all 62 single changes at seven clock phases no phase falls below 432.5 ps, no word slips and no runt appears at any corner. In lp_mode the line's current falls to a third, so its 32 settings span 1069 to 1605 ps, more than a 1 Gb/s UI at every point. The line's bias runs at 200 uA through diodes four times as wide as those of its first form, because at 50 uA its starving gates moved by 2.5 to 9 mV once it switched, and the lanes read their settings up to 24 ps later than the phase table that training uses. The 1 Gb/s lane now samples 5.8 ps late (setting 11), within its lp_mode step of 42 ps, where it sampled 48.5 ps late on the 50 uA bias (design notes, Clock path, Stiff bias for the delay line). The trained 2 Gb/s setting samples 30.2 ps late at tt, 27.4 ps late at ss, 14.2 ps late at ss and -40 C and 19.0 ps early at ff, with no errors, and the plan's 25 ps row on it is not built yet (`signoff/pending`, lane_centre). The lanes read their settings 6 to 12 ps after the table at 2 Gb/s. At tt the line spans 142 to 805 ps after the mean crossing while the eye is about 430 ps wide, so every passing run touches an end of the line and the search keeps the centre of a cut run, 22.9 ps late in the table where setting 5 lies 0.9 ps from the centre. At 2 Gb/s and ff the 32 settings now span 501 to 511 ps, just over one UI. The same change moved the sampler figures of the offset bench, whose decisions are short transients from an operating point: the nominal trim reach at ff fell from 34.53 to 32.37 mV and the worst trained residual there from 7.97 to 6.09 mV, and with rx_bias's three delay output devices at their former size the reach was 34.53 mV again (design notes, Stiff bias for the delay line).
 
-The whole of `.ci/run` took 32.0 minutes on a machine with eight cores of their own (the spec check 28.5 minutes, the faults 1.3 minutes), where commit 53474dc took 27.9 minutes on the same machine. The command benches took 199 CPU minutes against 165, within the plan's 250: the delay line's flops cost CPU in every deck that holds the line (clock_delay 2019 CPU s against 1524, delay_change 1370 against 1047, the four lanes 2035 against 2026, lane_lp 799 and lane_fast 442), while the offset and sampler benches, which did not change, took 5 and 10 % less than in that run. An earlier run of the same code on commit a9eb7f5 took 38.2 minutes and 252 CPU minutes, with the unchanged benches 19 to 26 % slower, so this machine's speed moves by a quarter between runs. The 60-minute limit is met here; on a machine 2.16 times slower, as one that ran 53474dc was, the run would take about 69 minutes (`signoff/pending`, cpu_budget and ci_time; design notes, CI run time).
+The whole of `.ci/run` took 36.7 minutes on a machine with eight cores of their own (the spec check 32.7 minutes, the faults 1.5 minutes). The command benches took 240 CPU minutes, within the plan's 250 (clock_delay 2837 CPU s, the four lanes 2468, offset 1916, clock_lane 1516, delay_change 1506, lane_lp 974, sampler 951, flow 803, model 772, lane_fast 533, logic 106). Commit 1ccfcc9, before the line's bias of 200 uA, took 32.0 minutes and 199 CPU minutes on the same machine, but the offset and sampler benches, whose CPU neither change touched, took 22 and 17 % more in this run, so the machine ran about a fifth slower and the bias itself costs little. The 60-minute limit is met here; on a machine 2.16 times slower, as one that ran 53474dc was, the run would take about 79 minutes (`signoff/pending`, cpu_budget and ci_time; design notes, CI run time).
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
@@ -78,10 +78,10 @@ The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0
 |---|---|---|---|---|---|
 | tt | 15 | 8 | 8 | 6 | 0 |
 | ss | 15 | 8 | 7 | 20 | 0 |
-| ff | 15 | 8 | 8 | 26 | 0 |
-| ss, -40 C | 15 | 8 | 9 | 22 | 0 |
-| tt, 1 Gb/s, lp_mode | 15 | 8 | 8 | 12 | 0 |
-| tt, 2.5 Gb/s | 15 | 8 | 8 | 11 | 0 |
+| ff | 15 | 8 | 8 | 25 | 0 |
+| ss, -40 C | 15 | 8 | 9 | 21 | 0 |
+| tt, 1 Gb/s, lp_mode | 15 | 8 | 7 | 11 | 0 |
+| tt, 2.5 Gb/s | 15 | 8 | 8 | 10 | 0 |
 
 Six planted slips, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, are applied by the sign-off to a copy of the tree, which it rebuilds before it reruns one row or command. Two are in the drawn CTLE and run in `signoff/ctle.toml`: the layout loses one via of its outp riser, and its degeneration capacitor is typed at a tenth of its side, so its plates miss the sources. `make merged` extracts through `signoff extract`, which refuses a layout that does not match the schematic, so neither slip can reach a bench, and both are caught by that refusal. The wire loads between the input stage and the CTLE are typed in pF, which closes the model's eyes (row eye_width_1g). Both termination switches are typed with 1 um fingers (row termination). The offset loop steps away from the flip point (row logic_bench). The input pair is typed with the CTLE pair's size, short and with less than half its gate area, which its own offset bench holds (row input_offset). Every fault was caught in the same run: the two CTLE slips by the extraction, the wire loads at 0 to 0.250 UI, the switches at 127 to 180 ohm, the loop sign by 24 failed cases and the input pair at a sigma of 1.94 to 3.59 mV. The faults check took 101 s.
 
@@ -167,8 +167,8 @@ The logic `rx_logic` drives every code input of the slice from `clk_word` and ta
 | `rx_sampler` | StrongARM latch with a 12 um tail and a 10 um input pair, 10 fF on each integrating node, output buffers with keeper; 4-bit trim by a 2 um auxiliary pair on the integrating nodes, whose gates sit on 37.9 kohm rppd returned to the input common mode sensed through 80 kohm a side, with binary PMOS units steered between the gates and a fixed cascoded NMOS sink on each | trim 5.05 to 5.23 mV a step, resolves 5 mV in 211 ps at the CTLE's 0.80 V with the lane's loads |
 | `rx_demux` | sg13g2_stdcell flops, 2-bit phase counter on clkb, 1:4 capture per sampler and an 8-bit word register | eight lanes at 250 MHz, clk_word at 125 MHz |
 | `rx_cml_limiter` | three PMOS CML stages with rppd loads to vss | 80 mVppd at 1 GHz gives 316 mVppd, 2.0 mA |
-| `rx_cml2cmos` | two inverters a side in series, each AC-coupled through 100 fF cap_cmim and self-biased by a 26 kohm rppd, so no trip point sets the duty cycle, and a third inverter that restores full swing | rail-to-rail; worst odd clock phase of ten seeds 15.8 ps (2026-12-22) |
-| `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, 31 switched 2.42 um cap_cmim units a side on a segmented code (the single unit and pair 1 on stage 1, pairs 2k-2 and 2k-1 on stage k); each unit group, shared by both sides of its stage, has one `rx_retime_flop` that takes the code pin and one `rx_switch_flop` that moves each side's switch while that side's node is low, clocked by the stage's two first inverters (32 flops, 587 transistors); its diodes take 200 uA, four times the first line's, so that the switching stages hardly move their starving gates; a second mirror diode switched in by lp_mode cuts the stage current to a third; clk and clkb drivers; ports `delay_therm0` to `delay_therm15` | steps of 19.9 to 22.2 ps over 647.9 ps, 1216.5 ps in lp_mode; least clock phase 459.0 ps while the setting steps (2026-12-22) |
+| `rx_cml2cmos` | two inverters a side in series, each AC-coupled through 100 fF cap_cmim and self-biased by a 26 kohm rppd, so no trip point sets the duty cycle, and a third inverter that restores full swing | rail-to-rail; worst odd clock phase of ten seeds 15.6 ps at tt (CI run of dd2c7d4) |
+| `rx_clock_delay` | eight current-starved stages a side from the bench current, each followed by two inverters, 31 switched 2.42 um cap_cmim units a side on a segmented code (the single unit and pair 1 on stage 1, pairs 2k-2 and 2k-1 on stage k); each unit group, shared by both sides of its stage, has one `rx_retime_flop` that takes the code pin and one `rx_switch_flop` that moves each side's switch while that side's node is low, clocked by the stage's two first inverters (32 flops, 587 transistors); its diodes take 200 uA, four times the first line's, so that the switching stages hardly move their starving gates; a second mirror diode switched in by lp_mode cuts the stage current to a third; clk and clkb drivers; ports `delay_therm0` to `delay_therm15` | steps of 20.3 to 22.4 ps over 662.3 ps, 1269.5 ps in lp_mode; least clock phase 458.7 ps while the setting steps (tt, CI run of dd2c7d4) |
 | `rx_retime_flop` | static flop of two transmission gates, each latch closed by two inverters and a gate, placed 16 times in `rx_clock_delay` as the synchronising flop of each unit group | a code that meets its clock edge settles at worst 790.7 ps after the node falls at ss and 2 Gb/s, 211.9 ps before the switching flop's master closes |
 | `rx_switch_flop` | dynamic master and slave of transmission gates and inverters, 8 transistors, placed 16 times in `rx_clock_delay`: the master drives one side's switch, the slave the other's | switch settled at most 332.8 ps after its node falls at ss and 2 Gb/s, 89.9 ps before the node rises again |
 | `rx_trim_steer` | inverter and two PMOS switches that steer one weight of the sampler trim to either gate, placed four times in `rx_sampler` | one leaf, no copies |
