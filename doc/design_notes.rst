@@ -1580,4 +1580,4 @@ CPU of the segmented, retimed line
 
    The offset and sampler benches, which this change did not touch, took 26 % and 19 % more than in the run of 53474dc, so this machine ran about a fifth slower in this run, and the line's own share is smaller than the totals suggest: the runs of the final line on 2026-12-22, eight at a time on the same machine, took 462 to 473 CPU s for delay_change (561 to 618 here) and 528 s for the lane at tt (676 here). Against the first retimed form the final line costs less in every bench that was measured on both (CPU of the retimed line, above), and the project's CI ran that form for 2777 s before its datasheet step failed on lane_fast (Two-period window with one edge, above). The 60-minute limit holds on this machine, with 21.8 minutes to spare in the slower run and 28.0 in the faster. At the factor of 2.16 between the two machines that ran 53474dc (27.9 and 60.4 minutes) the run of 1ccfcc9 would take about 69 minutes on the slower one, so the limit is not shown there (``signoff/pending``, cpu_budget and ci_time).
 
-   The CI run of dd2c7d4, the line of 200 uA bias with the clock_delay reference settings of its first run (clean clone, empty HOME, 2026-12-23), took 2203 s: the spec check 1963 s, the faults 91 s and the command benches 14382 CPU s. The run of 3b68242 before it, with the former reference settings, took 2127 s and 13900 CPU s (clock_delay 2860 s). The offset and sampler benches took 22 and 17 % more than in the run of 1ccfcc9, so the machine ran about a fifth slower, and against them the bias adds little. clock_delay rose by 41 %, and beyond the machine's fifth most of that is the run at tt and 125 C, where the composed best moved from the reference setting 27 to 4 and took its own channel run (633 CPU s, against 346 to 410 s for the other six). At the factor of 2.16 the run would take about 79 minutes on the slower machine.
+   The CI run of dd2c7d4, the line of 200 uA bias with the clock_delay reference settings of its first run (clean clone, empty HOME, 2026-12-23), took 2203 s: the spec check 1963 s, the faults 91 s and the command benches 14382 CPU s. The run of 3b68242 before it, with the former reference settings, took 2127 s and 13900 CPU s (clock_delay 2860 s). The offset and sampler benches took 22 and 17 % more than in the run of 1ccfcc9, so the machine ran about a fifth slower, and against them the bias adds little. clock_delay rose by 41 %, and beyond the machine's fifth most of that is the run at tt and 125 C, where the composed best moved from the reference setting 27 to 4 and took its own channel run (633 CPU s, against 346 to 410 s for the other six). At the factor of 2.16 the run would take about 79 minutes on the slower machine. The run of 471acf7, the same code with the notes of that run, took 1975 s (spec check 1739 s, faults 77 s) and 12897 CPU s, with the same figures.
