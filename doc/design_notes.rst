@@ -739,7 +739,7 @@ Stiff bias for the delay line (attempt 3)
 
    The lane now reads its setting 1.9 ps from the table in lp_mode, against 24 ps before, and 7.3 ps at 2 Gb/s, against 12.1 ps, so lane_lp samples within one lp_mode step (42.0 ps there) of the eye centre. The 2 Gb/s lane at tt still samples 30.2 ps late, and its table shows why: its line spans 142 to 805 ps after the mean crossing, the eye is about 430 ps wide at the search's first margin, and so one eye is cut at setting 0 and the next at setting 31. Read on the noise-free model eye of that run, every passing run touches an end at all three of the search's margins, so the search falls back on the centre of a cut run (setting 6), while setting 5 lies 0.9 ps from the centre. The bias bench now loads the delay output with the line's own diode in place of a wider stand-in, and gives 196.5, 167.6 and 199.8 uA at tt, ss and ff, because at ss the diode holds the mirror's output near 0.3 V. The former line's diode ran at the same current density and was not run in the bias bench.
 
-   The CI run of dd2c7d4 (clean clone, 2026-12-23) gave the same lane figures and, in the other lanes, 27.4 ps late at ss (setting 20, 15.7 ps late in the table), 14.2 ps late at ss and -40 C (setting 21, 5.3 ps), 19.0 ps early at ff and -40 C (setting 25, 30.6 ps early, where setting 26 lies 14.2 ps early) and 10.3 ps late at 2.5 Gb/s (setting 10, 3.9 ps), against 27.5, 43.8, 3.3 early and 29.7 ps on the line of 50 uA. At 2 Gb/s the lanes still read their settings 6 to 12 ps after the table. Every change_* row, step, range, monotonic and sampling_centre row stays met, and at ff the 32 settings now span 501.04 and 511.08 ps at 125 C and -40 C, over one UI. The reference settings of the clock_delay bench were taken from the CI run of 3b68242, where ten of the fourteen had moved.
+   The CI run of dd2c7d4 (clean clone, 2026-12-23) gave the same lane figures and, in the other lanes, 27.4 ps late at ss (setting 20, 15.7 ps late in the table), 14.2 ps late at ss and -40 C (setting 21, 5.3 ps), 19.0 ps early at ff and -40 C (setting 25, 30.6 ps early, where setting 26 lies 14.2 ps early) and 10.3 ps late at 2.5 Gb/s (setting 10, 3.9 ps), against 27.5, 43.8, 3.3 early and 29.7 ps on the line of 50 uA. At 2 Gb/s the lanes still read their settings 6 to 12 ps after the table. In the lane_lp waveform of the CI run of 471acf7 the clk edge after the mean crossing lies 3.1, 2.9 and 2.9 ps late from 16 to 56 ns, 56 to 116 ns and 116 to 315 ns, where on the line of 50 uA it moved by 6.7 ps after 20 ns, and at 2 Gb/s and tt it holds at 29.0 to 28.8 ps over the same windows. Every change_* row, step, range, monotonic and sampling_centre row stays met, and at ff the 32 settings now span 501.04 and 511.08 ps at 125 C and -40 C, over one UI. The reference settings of the clock_delay bench were taken from the CI run of 3b68242, where ten of the fourteen had moved.
 
    The change also moved the offset bench. Its nominal trim reach at ff fell from 34.53 to 32.37 mV (odd sampler at -40 C), and its worst trained residual at ff from 7.97 to 6.09 mV. ``signoff sim`` of the offset bench at ff with only rx_bias's three delay output devices back at their former size gave 34.53 mV again, and with them at the new size 32.37 mV, as CI did (2026-12-23). The bias bench at ss gives the same trim currents to 0.01 nA on both, so the operating point does not carry it. Each decision of the offset bench is a 1.03 ns transient, and the likely path is the shared reference node of rx_bias, which now carries four times the gate area of the delay output and answers the decision's kicks differently. It was not traced further.
 

@@ -47,7 +47,7 @@ def delay_devices():
     """Columns of devices of rx_clock_delay, each column a list."""
     columns = [[
         mos("pmos", "ibias", "ibias", "vdd", "vdd", "1u", "0.5u", 8,
-            "diode for the 200 uA of rx_bias, four times the first line's, so that the switching line moves its gates less"),
+            "diode for the 200 uA of rx_bias, stiff enough that the switching stages hardly move their gates"),
         mos("pmos", "ibias", "ibias", "lp_source", "vdd", "2u", "0.5u", 8,
             "second diode, twice the first, switched in by lp_mode: a third of the stage current"),
         mos("pmos", "lp_source", "lp_mode_n", "vdd", "vdd", "2u", "0.13u", 4,
