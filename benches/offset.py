@@ -88,7 +88,8 @@ def circuit(setup):
                "vdd 0 rx_bias"),
               "xclock_diode ib_in_clk ib_in_clk vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1",
               "xlimiter_diode ib_limiter ib_limiter vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1",
-              "xdelay_diode ib_delay ib_delay vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 m=1"]
+              "* the delay line's own diode, so that the mirror output sits where the slice holds it",
+              "xdelay_diode ib_delay ib_delay vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=8"]
 
     lines += ["", "* bench transmitter legs", f"vleg_p leg_p 0 {IDLE_LEVEL}", f"vleg_n leg_n 0 {IDLE_LEVEL}",
               f"rleg_p leg_p dp {LEG_OHMS:g}", f"rleg_n leg_n dn {LEG_OHMS:g}"]
