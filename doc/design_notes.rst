@@ -741,7 +741,7 @@ Stiff bias for the delay line (attempt 3)
 
    The CI run of dd2c7d4 (clean clone, 2026-12-23) gave the same lane figures and, in the other lanes, 27.4 ps late at ss (setting 20, 15.7 ps late in the table), 14.2 ps late at ss and -40 C (setting 21, 5.3 ps), 19.0 ps early at ff and -40 C (setting 25, 30.6 ps early, where setting 26 lies 14.2 ps early) and 10.3 ps late at 2.5 Gb/s (setting 10, 3.9 ps), against 27.5, 43.8, 3.3 early and 29.7 ps on the line of 50 uA. At 2 Gb/s the lanes still read their settings 6 to 12 ps after the table. In the lane_lp waveform of the CI run of 471acf7 the clk edge after the mean crossing lies 3.1, 2.9 and 2.9 ps late from 16 to 56 ns, 56 to 116 ns and 116 to 315 ns, where on the line of 50 uA it moved by 6.7 ps after 20 ns, and at 2 Gb/s and tt it holds at 29.0 to 28.8 ps over the same windows. Every change_* row, step, range, monotonic and sampling_centre row stays met, and at ff the 32 settings now span 501.04 and 511.08 ps at 125 C and -40 C, over one UI. The reference settings of the clock_delay bench were taken from the CI run of 3b68242, where ten of the fourteen had moved.
 
-   The change also moved the offset bench. Its nominal trim reach at ff fell from 34.53 to 32.37 mV (odd sampler at -40 C), and its worst trained residual at ff from 7.97 to 6.09 mV. ``signoff sim`` of the offset bench at ff with only rx_bias's three delay output devices back at their former size gave 34.53 mV again, and with them at the new size 32.37 mV, as CI did (2026-12-23). The bias bench at ss gives the same trim currents to 0.01 nA on both, so the operating point does not carry it. Each decision of the offset bench is a 1.03 ns transient, and the likely path is the shared reference node of rx_bias, which now carries four times the gate area of the delay output and answers the decision's kicks differently. It was not traced further.
+   The change also moved the offset bench, which held the delay output on a 20 um stand-in diode. In the CI run of dd2c7d4 its nominal trim reach at ff fell from 34.53 to 32.37 mV (odd sampler at -40 C) and its worst trained residual at ff from 7.97 to 6.09 mV, and ``signoff sim`` at ff with rx_bias's three delay output devices back at their former size gave 34.53 mV again. The bias bench at ss gives the same trim currents to 0.01 nA on both, and each decision of the offset bench is a 1.03 ns transient from its operating point, so the shared reference node of rx_bias, which now carries four times the gate area of the delay output, is the likely path. It was not traced further. The offset bench now loads ib_delay with the line's own diode, as the bias bench does, and at ff it gives a reach of 32.34 mV (odd sampler at 25 C) and a worst residual of 7.97 mV again (CI run of 64ca567, 2026-12-23). The reach and the residuals thus move by a trim code with small changes of the deck away from the sampler, which is the quantisation of ``offset_quantisation``, and the 6.09 mV was not a gain in margin.
 
 Odd clock phase at ss on ten seeds
    The clock_lane bench on ten mismatch seeds at ss gave a worst odd phase error of 27.39 ps (sample 7) against 25 ps, with two seeds over, and an offset sigma of 14.3 ps (``signoff sim``, 2026-12-22, 46 to 52 CPU s a sample). The former line, run on its own draw of the same ten seeds on the same day, gave 23.13 ps at worst and a sigma of 13.3 ps, so the retimed line moves the spread little and the row was already within 2 ps of its limit. Two seeds each at tt and ff gave 9.16 and 5.23 ps at worst. Larger starving sources or a line with fewer stages would cut the spread and were not tried.
@@ -1580,4 +1580,4 @@ CPU of the segmented, retimed line
 
    The offset and sampler benches, which this change did not touch, took 26 % and 19 % more than in the run of 53474dc, so this machine ran about a fifth slower in this run, and the line's own share is smaller than the totals suggest: the runs of the final line on 2026-12-22, eight at a time on the same machine, took 462 to 473 CPU s for delay_change (561 to 618 here) and 528 s for the lane at tt (676 here). Against the first retimed form the final line costs less in every bench that was measured on both (CPU of the retimed line, above), and the project's CI ran that form for 2777 s before its datasheet step failed on lane_fast (Two-period window with one edge, above). The 60-minute limit holds on this machine, with 21.8 minutes to spare in the slower run and 28.0 in the faster. At the factor of 2.16 between the two machines that ran 53474dc (27.9 and 60.4 minutes) the run of 1ccfcc9 would take about 69 minutes on the slower one, so the limit is not shown there (``signoff/pending``, cpu_budget and ci_time).
 
-   The CI run of dd2c7d4, the line of 200 uA bias with the clock_delay reference settings of its first run (clean clone, empty HOME, 2026-12-23), took 2203 s: the spec check 1963 s, the faults 91 s and the command benches 14382 CPU s. The run of 3b68242 before it, with the former reference settings, took 2127 s and 13900 CPU s (clock_delay 2860 s). The offset and sampler benches took 22 and 17 % more than in the run of 1ccfcc9, so the machine ran about a fifth slower, and against them the bias adds little. clock_delay rose by 41 %, and beyond the machine's fifth most of that is the run at tt and 125 C, where the composed best moved from the reference setting 27 to 4 and took its own channel run (633 CPU s, against 346 to 410 s for the other six). At the factor of 2.16 the run would take about 79 minutes on the slower machine. The run of 471acf7, the same code with the notes of that run, took 1975 s (spec check 1739 s, faults 77 s) and 12897 CPU s, with the same figures.
+   The CI run of dd2c7d4, the line of 200 uA bias with the clock_delay reference settings of its first run (clean clone, empty HOME, 2026-12-23), took 2203 s: the spec check 1963 s, the faults 91 s and the command benches 14382 CPU s. The run of 3b68242 before it, with the former reference settings, took 2127 s and 13900 CPU s (clock_delay 2860 s). The offset and sampler benches took 22 and 17 % more than in the run of 1ccfcc9, so the machine ran about a fifth slower, and against them the bias adds little. clock_delay rose by 41 %, and beyond the machine's fifth most of that is the run at tt and 125 C, where the composed best moved from the reference setting 27 to 4 and took its own channel run (633 CPU s, against 346 to 410 s for the other six). At the factor of 2.16 the run would take about 79 minutes on the slower machine. The run of 471acf7, the same code with the notes of that run, took 1975 s (spec check 1739 s, faults 77 s) and 12897 CPU s, with the same figures. The run of 64ca567, whose offset bench loads ib_delay with the line's own diode, took 2164 s (spec check 1904 s, faults 85 s) and 14043 CPU s, with offset 2012 s in its 33 runs.

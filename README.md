@@ -15,7 +15,7 @@ The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both sam
 
 ## Results
 
-Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit dd2c7d4 (2026-12-23, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF PASS, 63 of 63 spec items and 4 of 4 faults), from whose results `tools/datasheet.py` built `doc/datasheet.md`.
+Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit 64ca567 (2026-12-23, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF PASS, 63 of 63 spec items and 4 of 4 faults), from whose results `tools/datasheet.py` built `doc/datasheet.md`.
 
 | row | figure | limit | kind | tt | ss | ff | run |
 |---|---|---|---|---|---|---|---|
@@ -37,10 +37,10 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | drc, lvs (`ctle.toml`) | DRC errors in the kit's deck, LVS of the drawn CTLE | 0, match | layout | 0, match | | | CI |
 | (printed) | CTLE area and extracted wiring capacitance | | layout | 21543 um2, 1732 fF | | | CI |
 | termination | differential termination (ohm) | 85 to 115 | schematic | 98.7 | 109.1 | 90.0 | CI |
-| offset_trimmed | residual offset after trim, worst of ten seeds (mV) | at most 8 | extracted, trained on the model | 7.03 | 6.09 | 6.09 | CI |
-| offset_frozen | residual at -40 and 125 C, codes trained at 25 C, worst of ten seeds (mV) | at most 15 | extracted, trained on the model | 7.97 | 7.97 | 7.97 | CI |
+| offset_trimmed | residual offset after trim, worst of ten seeds (mV) | at most 8 | extracted, trained on the model | 7.03 | 7.03 | 7.97 | CI |
+| offset_frozen | residual at -40 and 125 C, codes trained at 25 C, worst of ten seeds (mV) | at most 15 | extracted, trained on the model | 8.91 | 7.97 | 7.97 | CI |
 | ctle_dac_range | CTLE DAC reach, least side and temperature (mV) | at least 60 | extracted | 76.7 | 80.9 | 72.0 | CI |
-| trim_range | sampler trim reach at the sampler input, least side and temperature (mV) | at least 30 | extracted | 37.22 | 38.91 | 32.37 | CI |
+| trim_range | sampler trim reach at the sampler input, least side and temperature (mV) | at least 30 | extracted | 37.22 | 39.53 | 32.34 | CI |
 | input_offset | input stage's input-referred offset, sigma of 30 seeds (mV) | at most 1.5 | extracted | 1.20 | 1.29 | 1.08 | CI |
 | clock_phase | odd sampling instant against the even midpoint, worst of ten seeds (ps) | at most 25 | schematic | 15.63 | 18.13 | 10.71 | CI |
 | delay_step | largest step of the 32 settings (ps) | at most 40 at ss | extracted | | 32.92 | | CI |
@@ -68,9 +68,9 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | setup_slack_fast, hold_slack_fast | the same at the fast corner (ns) | at least 0 | routed logic | 1.778, 0.051 | | | CI |
 | route_violations | detailed routing violations of the logic | 0 | routed logic | 0 | | | CI |
 
-Every row is met in this run. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points. offset_trimmed keeps 0.97 mV of margin at tt (7.03 mV) and kept only 0.03 mV at ff in the runs before the delay line's bias of 200 uA, because the offset loop ends on either code next to the flip, so the quantisation is up to one trim step of 4.6 mV on top of the input stage's offset (`signoff/pending`, offset_quantisation; design notes, Sampler). The delay line moves in traffic: each of its 16 unit groups has a synchronising flop and a switching flop clocked by its own stage, so a load switches only while its node sits at the low rail, and a step of one setting adds or removes at most two units. Over all 62 single changes at seven clock phases no phase falls below 432.5 ps, no word slips and no runt appears at any corner. In lp_mode the line's current falls to a third, so its 32 settings span 1069 to 1605 ps, more than a 1 Gb/s UI at every point. The line's bias runs at 200 uA through diodes four times as wide as those of its first form, because at 50 uA its starving gates moved by 2.5 to 9 mV once it switched, and the lanes read their settings up to 24 ps later than the phase table that training uses. The 1 Gb/s lane now samples 5.8 ps late (setting 11), within its lp_mode step of 42 ps, where it sampled 48.5 ps late on the 50 uA bias (design notes, Clock path, Stiff bias for the delay line). The trained 2 Gb/s setting samples 30.2 ps late at tt, 27.4 ps late at ss, 14.2 ps late at ss and -40 C and 19.0 ps early at ff, with no errors, and the plan's 25 ps row on it is not built yet (`signoff/pending`, lane_centre). The lanes read their settings 6 to 12 ps after the table at 2 Gb/s. At tt the line spans 142 to 805 ps after the mean crossing while the eye is about 430 ps wide, so every passing run touches an end of the line and the search keeps the centre of a cut run, 22.9 ps late in the table where setting 5 lies 0.9 ps from the centre. At 2 Gb/s and ff the 32 settings now span 501 to 511 ps, just over one UI. The same change moved the sampler figures of the offset bench, whose decisions are short transients from an operating point: the nominal trim reach at ff fell from 34.53 to 32.37 mV and the worst trained residual there from 7.97 to 6.09 mV, and with rx_bias's three delay output devices at their former size the reach was 34.53 mV again (design notes, Stiff bias for the delay line).
+Every row is met in this run. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points. offset_trimmed at ff is met by 0.03 mV, because the offset loop ends on either code next to the flip, so the quantisation is up to one trim step of 4.6 mV on top of the input stage's offset (`signoff/pending`, offset_quantisation; design notes, Sampler). The delay line moves in traffic: each of its 16 unit groups has a synchronising flop and a switching flop clocked by its own stage, so a load switches only while its node sits at the low rail, and a step of one setting adds or removes at most two units. Over all 62 single changes at seven clock phases no phase falls below 432.5 ps, no word slips and no runt appears at any corner. In lp_mode the line's current falls to a third, so its 32 settings span 1069 to 1605 ps, more than a 1 Gb/s UI at every point. The line's bias runs at 200 uA through diodes four times as wide as those of its first form, because at 50 uA its starving gates moved by 2.5 to 9 mV once it switched, and the lanes read their settings up to 24 ps later than the phase table that training uses. The 1 Gb/s lane now samples 5.8 ps late (setting 11), within its lp_mode step of 42 ps, where it sampled 48.5 ps late on the 50 uA bias (design notes, Clock path, Stiff bias for the delay line). The trained 2 Gb/s setting samples 30.2 ps late at tt, 27.4 ps late at ss, 14.2 ps late at ss and -40 C and 19.0 ps early at ff, with no errors, and the plan's 25 ps row on it is not built yet (`signoff/pending`, lane_centre). The lanes read their settings 6 to 12 ps after the table at 2 Gb/s. At tt the line spans 142 to 805 ps after the mean crossing while the eye is about 430 ps wide, so every passing run touches an end of the line and the search keeps the centre of a cut run, 22.9 ps late in the table where setting 5 lies 0.9 ps from the centre. At 2 Gb/s and ff the 32 settings now span 501 to 511 ps, just over one UI. The same change moved the sampler figures of the offset bench by a trim code, while its delay output sat on a wider stand-in diode. With the line's own diode there the trim reach at ff is 32.34 mV and the worst trained residual 7.97 mV, so these figures follow the loop's quantisation and not the bias (design notes, Stiff bias for the delay line).
 
-The whole of `.ci/run` took 36.7 minutes on a machine with eight cores of their own (the spec check 32.7 minutes, the faults 1.5 minutes). The command benches took 240 CPU minutes, within the plan's 250 (clock_delay 2837 CPU s, the four lanes 2468, offset 1916, clock_lane 1516, delay_change 1506, lane_lp 974, sampler 951, flow 803, model 772, lane_fast 533, logic 106). Commit 1ccfcc9, before the line's bias of 200 uA, took 32.0 minutes and 199 CPU minutes on the same machine, but the offset and sampler benches, whose CPU neither change touched, took 22 and 17 % more in this run, so the machine ran about a fifth slower and the bias itself costs little. The run of 471acf7, the same code with the notes of that run, took 32.9 minutes and 215 CPU minutes with identical figures. The 60-minute limit is met here; on a machine 2.16 times slower, as one that ran 53474dc was, the slower of the two runs would take about 79 minutes (`signoff/pending`, cpu_budget and ci_time; design notes, CI run time).
+The whole of `.ci/run` took 36.1 minutes on a machine with eight cores of their own (the spec check 31.7 minutes, the faults 1.4 minutes). The command benches took 234 CPU minutes, within the plan's 250 (the four lanes 2556 CPU s, clock_delay 2549, offset 2012, delay_change 1466, clock_lane 1421, lane_lp 1011, sampler 935, flow 757, model 652, lane_fast 590, logic 94). Commit 1ccfcc9, before the line's bias of 200 uA, took 32.0 minutes and 199 CPU minutes on the same machine, but the offset and sampler benches, whose CPU neither change touched, took about a fifth more in the runs after it (the runs of the same code on dd2c7d4 and 471acf7 took 36.7 and 32.9 minutes), so the machine's speed moved and the bias itself costs little. The 60-minute limit is met here; on a machine 2.16 times slower, as one that ran 53474dc was, this run would take about 78 minutes (`signoff/pending`, cpu_budget and ci_time; design notes, CI run time).
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
