@@ -316,6 +316,7 @@ def main(arguments=None):
     print(f"model_ctle_eye_mv = {predicted * 1e3:.2f}")
     print(f"model_error_pct = {abs(predicted - eye.height) / eye.height * 100:.2f}")
     print(f"sampling_error_ps = {placement * 1e12:.1f}")
+    print(f"sampling_distance_ps = {abs(placement) * 1e12:.1f}")
     for name, value in codes.items():
         print(f"{name} = {value}")
     print(f"cal_fail = {cal_fail}")

@@ -186,7 +186,7 @@ async def line_shorter_than_eye(dut):
     check(status["at_end"] == 1, f"the search did not report its fall-back: {status}")
     check(retune["passes"] == 3, f"{retune['passes']} passes where every pass touches an end")
     check(first == 0 or first + length == 32, f"kept run {first} + {length} touches neither end")
-    check(bench.codes.setting == first + length // 2, f"setting {bench.codes.setting} is not the centre of the "
+    check(bench.codes.setting == first + (length - 1) // 2, f"setting {bench.codes.setting} is not the centre of the "
                                                       f"kept run {first} + {length}")
     _, errors, counted = await plain_burst(bench)
     check(counted >= 2000 and errors == 0, f"{errors} PRBS7 errors in {counted} bits after the fall-back")

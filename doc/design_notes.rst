@@ -1106,6 +1106,16 @@ Icarus refused the first delay retune
 Delay code writes lost after reset
    The testbench of ``tests/test_rtl_delay_code.py`` wrote the first setting on the falling edge after ``rst_n`` rose, while the reset synchroniser still held the logic in reset, so the write was lost and setting 0 drove setting 16's code (pytest, 2026-12-22). The testbench now waits four clock cycles after the reset before its first write.
 
+Trained edge late at tt and ss
+   In the CI run of 64ca567 the 2 Gb/s lanes sampled 30.2 ps late at tt and 27.4 ps late at ss, while the clock_delay bench's best setting lay within 14 ps of the eye centre at every corner. The model benches at tt, ss and ff and the training of the lane at ss and -40 C (``signoff sim``, 2026-12-23, the model 222 CPU s at tt) give the phase table that the logic trains on, and the noise-free model eye read against it shows where the two part.
+
+   * At tt the 32 settings span 142 to 805 ps after the mean crossing and the eye is 426 ps wide at the first pass's margin, so one eye is cut by setting 0 and the next by setting 31, up to the third pass's margin of about 50 mV. The search falls back on the centre of the cut run 0 to 12, setting 6, 22.9 ps late in the table, where setting 5 lies 0.9 ps from the centre. At ff and -40 C (the settings span 306 to 817 ps) the same happens at the other end: the kept run 19 to 31 gives setting 25, 30.6 ps early, where setting 27 lies 2.3 ps late.
+   * The run at the search's margin is not centred on the eye at zero threshold. The channel's tail leaves the late side of the eye taller, so the centre of the open phases moves late with the threshold: 6, 8 and 9 ps at tt, ss and ff at about 50 mV, and 12 ps at tt at 70 mV.
+   * At ss the first pass keeps the inner run 13 to 26, whose two middle settings lie 13.7 ps early and 15.7 ps late, and the search took the upper one.
+   * The lanes read their settings 6 to 12 ps after the table (Clock path, Stiff bias for the delay line, and ``clock_delay_settle``).
+
+   A fourth pass was tried on the same models: at ff it finds the inner run 23 to 31 and setting 27 (2.3 ps), but at tt the inner run it finds at about 70 mV is centred 12 ps late and gives setting 6 again, and it needs 6100 words of training burst in place of 4600. It was not kept. The search now takes the lower of the two middle settings of an even run, which is nearer the zero-threshold centre on a late-leaning eye and also offsets the lanes' late reading. On the same models it gives settings 5 (0.9 ps), 19 (13.7 ps early), 25 (30.6 ps early) and 21 (5.3 ps late, ss at -40 C) in the table, and lane_lp keeps setting 11. With the lower middle alone the delay retune moved the setting of the temperature ramp case to 15 at 125 C, 28.5 ps early with a step of 28.0 ps (logic bench, 2026-12-23), because an even run's lower middle was one step from the eye centre there. The retune now holds the setting where it lies on either middle setting of an even run, and all 43 cases of the logic bench pass (105 CPU s). The cut runs at tt and ff remain: their cause is a line that spans less than one UI and one eye width, 926 ps at tt at the first pass's margin, so a full eye fits inside it only for some phases of the clock path.
+
 Logic bench
 -----------
 

@@ -150,7 +150,7 @@ The delay output always moves by at most one setting a word toward its target, w
 
 A search pass steps through settings 0 to 31. At each one the trims of both samplers are moved by +k steps (held at the rails) and the CTLE code by +m steps (held at 0 and 31), and after a settle of 4 words and a checker restart 16 checked words are counted. The codes are then moved by -k and -m and counted again. The setting passes only if both runs are free of errors. In the first pass m is 0, so the margin is that of the trims alone.
 
-A passing run that touches setting 0 or 31 may be cut off by the end of the line, so its centre need not be the eye centre. The search keeps the longest run that touches neither end (the first one on a tie), and the delay walks to its centre, which for an even length is the upper of the two middle settings. If every run of a pass touches an end, the pass is repeated with m larger by 4 steps (``OFFSET_MARGIN_STEPS``), which narrows every run until one lies inside the line. The margin is thus k trim steps in the first pass, with 4 CTLE steps added in the second and 8 in the third, about 10, 30 and 50 mV at k = 2 with steps of 5 mV. After three passes, or after a pass that finds no passing setting, the search falls back to the centre of the longest run of the last pass that found one and sets ``at_end`` in the status register. If no setting passes in the first pass, the delay walks back to the setting held before the search and train_fail is set.
+A passing run that touches setting 0 or 31 may be cut off by the end of the line, so its centre need not be the eye centre. The search keeps the longest run that touches neither end (the first one on a tie), and the delay walks to its centre, which for an even length is the lower of the two middle settings. The channel's tail leaves the late side of the eye taller, so the centre of a run at the search's margin lies a few ps after the centre of the eye at zero threshold (6, 8 and 9 ps at tt, ss and ff at the third pass's margin of about 50 mV, on the noise-free model eyes of the model bench at each corner, 2026-12-23), and of two middle settings the earlier lies nearer it. If every run of a pass touches an end, the pass is repeated with m larger by 4 steps (``OFFSET_MARGIN_STEPS``), which narrows every run until one lies inside the line. The margin is thus k trim steps in the first pass, with 4 CTLE steps added in the second and 8 in the third, about 10, 30 and 50 mV at k = 2 with steps of 5 mV. After three passes, or after a pass that finds no passing setting, the search falls back to the centre of the longest run of the last pass that found one and sets ``at_end`` in the status register. If no setting passes in the first pass, the delay walks back to the setting held before the search and train_fail is set.
 
 The rule applies at both rates. At 2 Gb/s the line spans 540 to 1060 ps, more than one 500 ps UI, so a run cut off at an end is as wrong there as at 1 Gb/s. A run that touches neither end is bounded by failing settings on both sides, so its centre is the centre of an eye opening at the search's margin, to within the quantisation of the line. Every 2 Gb/s case of the logic bench passes with the rule on the segmented line, and the fast corner at -40 C takes two passes there (``doc/logic_bench.rst``).
 
@@ -186,7 +186,7 @@ A delay retune starts when the last search found a run, the enable in 0xC is set
      - s
      - No margin. 16 checked words must be free of errors
 
-Only if the fifth trial is clean are the new edges kept and the sampling setting moved by one step toward their middle (lo + (hi - lo + 1) / 2, the search's rule). The fifth trial keeps a retune that ran into the end of the burst, whose HS-trail reads as errors, from moving anything. An edge moves by at most one setting and the sampling setting by at most one step a retune. A run that the new edges would leave empty is not kept. Each edge is tried from the setting inside the run or next to it, so the walks stay within the run and one setting beyond it.
+Only if the fifth trial is clean are the new edges kept and the sampling setting moved by one step toward their middle (lo + (hi - lo) / 2, rounded down, the search's rule). The fifth trial keeps a retune that ran into the end of the burst, whose HS-trail reads as errors, from moving anything. An edge moves by at most one setting and the sampling setting by at most one step a retune. A run that the new edges would leave empty is not kept. Each edge is tried from the setting inside the run or next to it, so the walks stay within the run and one setting beyond it.
 
 A delay retune took 227 words on the nominal 2 Gb/s case with a run of 11 settings, about 2 words a setting of the run plus 205. Every word from its start until the fifth trial ends, or until the setting is back after an abort, is kept out of the error and bit counters, and ``retune_busy`` (0xC bit 1) is high for exactly those words. Words outside them are received and counted as usual, and the aligner stays locked, so the aligned stream has no gap.
 

@@ -139,7 +139,7 @@ module rx_delay_search
 
   // edges after the retune
   logic       low_outside_pass, low_inside_pass, high_inside_pass, high_outside_pass;
-  logic [5:0] new_low, new_high, new_length, new_middle;
+  logic [5:0] new_low, new_high, new_length, new_middle_low, new_middle_high;
   logic       new_valid;
   assign new_low = low_outside_pass ? {1'b0, low_edge} - 6'd1
                  : !low_inside_pass ? {1'b0, low_edge} + 6'd1 : {1'b0, low_edge};
@@ -147,11 +147,13 @@ module rx_delay_search
                   : !high_inside_pass ? {1'b0, high_edge} - 6'd1 : {1'b0, high_edge};
   assign new_valid = new_high >= new_low && new_high <= 6'd31;
   assign new_length = new_high - new_low + 6'd1;
-  assign new_middle = new_low + {1'b0, new_length[5:1]};
+  assign new_middle_low = new_low + ((new_length - 6'd1) >> 1);
+  assign new_middle_high = new_low + (new_length >> 1);
 
   logic [4:0] step_target;
-  assign step_target = ({1'b0, saved} < new_middle) ? saved + 5'd1
-                     : ({1'b0, saved} > new_middle) ? saved - 5'd1 : saved;
+  // both middle settings of an even run hold, so the setting does not dither between them
+  assign step_target = ({1'b0, saved} < new_middle_low) ? saved + 5'd1
+                     : ({1'b0, saved} > new_middle_high) ? saved - 5'd1 : saved;
 
   logic retune_start, retune_abort;
   assign retune_start = state == DELAY_IDLE && !start && !abort && retune_enable && tracking && in_burst
@@ -319,13 +321,13 @@ module rx_delay_search
                 target <= trial + 5'd1;
                 state <= DELAY_MOVE;
               end else if (best_length_next != 6'd0) begin
-                // inner run, upper middle for an even length
+                // inner run, lower middle for an even length
                 window_first <= best_first_next;
                 window_length <= best_length_next;
                 kept_margin <= margin;
                 found <= 1'b1;
                 at_end <= 1'b0;
-                target <= best_first_next + best_length_next[5:1];
+                target <= best_first_next + 5'((best_length_next - 6'd1) >> 1);
                 state <= DELAY_WALK;
               end else if (any_length_next != 6'd0 && pass_index != 2'(SEARCH_PASSES - 1)) begin
                 // every run at an end: kept, next pass
@@ -347,9 +349,9 @@ module rx_delay_search
                   window_first <= any_first_next;
                   window_length <= any_length_next;
                   kept_margin <= margin;
-                  target <= any_first_next + any_length_next[5:1];
+                  target <= any_first_next + 5'((any_length_next - 6'd1) >> 1);
                 end else
-                  target <= window_first + window_length[5:1];
+                  target <= window_first + 5'((window_length - 6'd1) >> 1);
                 found <= 1'b1;
                 at_end <= 1'b1;
                 state <= DELAY_WALK;

@@ -218,3 +218,26 @@ def test_no_block_run_when_the_header_is_at_another_temperature(tmp_path, monkey
     monkeypatch.setattr(build, "measure_corner", measure_corner)
     with pytest.raises(ValueError):
         lane.trained_codes(cold_run(tmp_path, 125.0), tmp_path, 2e9, False)
+
+
+def clocked_table(late, unit=500e-12, bits=64, step=2e-12):
+    """Alternating CTLE output crossing zero at every bit boundary, clk and clkb rising late after mid-bit."""
+    time = np.arange(0.0, bits * unit, step)
+    ctle = 0.1 * np.sin(np.pi * time / unit)
+    clock = np.where(np.mod(time - unit / 2 - late, 2 * unit) < unit, 1.2, 0.0)
+    clock_bar = np.where(np.mod(time - 1.5 * unit - late, 2 * unit) < unit, 1.2, 0.0)
+    return {"time": time, "ctle": ctle, "clock": clock, "clock_bar": clock_bar}
+
+
+@pytest.mark.parametrize("late", [30e-12, -40e-12, 0.0])
+def test_sampling_error_is_the_clock_edge_after_mid_bit(late):
+    error = lane.sampling_error(clocked_table(late), 500e-12, 1.2, 4e-9)
+    assert error == pytest.approx(late, abs=2.5e-12)
+
+
+def test_sampling_error_needs_clock_edges():
+    table = clocked_table(0.0)
+    table["clock"] = np.zeros_like(table["time"])
+    table["clock_bar"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError):
+        lane.sampling_error(table, 500e-12, 1.2, 4e-9)
