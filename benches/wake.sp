@@ -39,8 +39,12 @@ vcal cal_en 0 0
 vboost0 boost0 0 {vdd}
 vboost1 boost1 0 {vdd}
 
-* codes held through idle, the mid codes unless the run names others
-.param offset_code=16 trim_even_code=8 trim_odd_code=8
+* codes held through idle unless the run names others: the mid offset code, and the trims at either
+* end, where each sampler's trim gates carry their largest differential (7.5 steps)
+.param offset_code=16 trim_even_code=0 trim_odd_code=15
+.csparam wake_time={wake}
+.csparam even_code={trim_even_code}
+.csparam odd_code={trim_odd_code}
 voffset0 offset0 0 {vdd * (floor(offset_code / 1) - 2 * floor(offset_code / 2))}
 voffset1 offset1 0 {vdd * (floor(offset_code / 2) - 2 * floor(offset_code / 4))}
 voffset2 offset2 0 {vdd * (floor(offset_code / 4) - 2 * floor(offset_code / 8))}
@@ -78,9 +82,9 @@ xwire_odd_n odd_n vss cparasitic c=2f
 
 .control
 set num_threads=1
-* 200 ns of burst, whose last 20 windows give the final common mode and swing
+* 200 ns of burst, whose last 20 windows give the final common mode, swing and trim differentials
 tran 25p 320n 0 25p
-linearize v(out_p) v(out_n)
+linearize v(out_p) v(out_n) v(xeven.auxp) v(xeven.auxn) v(xodd.auxp) v(xodd.auxn)
 
 * settling criterion: the ctle output is settled from the first 1 ns window (one period
 * of the 0101 pattern) after which every window has its mean common mode and its
@@ -105,9 +109,40 @@ let final_swing = mean(window_swing[windows - 20, windows - 1])
 let outside = (abs(window_cm - final_cm) gt 0.01) + (abs(window_swing - final_swing) gt 0.01)
 let window_end = (vector(windows) + 1) * 1e-9
 let last_outside = vecmax((outside gt 0) * window_end)
-* time from the wake (param wake) to the end of the last window outside
-let settle = (last_outside - 20n) * 1e9
-echo "settle_ns = $&settle"
+let ctle_settle = (last_outside - wake_time) * 1e9
+
+* Each sampler's trim gates are settled from the last sample at which auxp - auxn lies more than a
+* tenth of a trim step from its mean over the same 20 windows. The gates carry (code - 7.5) steps, so
+* a step is that mean over the held code's distance from mid scale, and it is positive unless the
+* trim steers the wrong way.
+let trim_even = v(xeven.auxp) - v(xeven.auxn)
+let trim_odd = v(xodd.auxp) - v(xodd.auxn)
+let final_start = time[length(time) - 20 * per_window]
+let final_stop = time[length(time) - 1]
+meas tran trim_even_final avg trim_even from=$&final_start to=$&final_stop
+meas tran trim_odd_final avg trim_odd from=$&final_start to=$&final_stop
+let trim_even_step = trim_even_final / (even_code - 7.5)
+let trim_odd_step = trim_odd_final / (odd_code - 7.5)
+let trim_even_outside = abs(trim_even - trim_even_final) gt trim_even_step / 10
+let trim_odd_outside = abs(trim_odd - trim_odd_final) gt trim_odd_step / 10
+let trim_even_settle = (vecmax(trim_even_outside * time) - wake_time) * 1e9
+let trim_odd_settle = (vecmax(trim_odd_outside * time) - wake_time) * 1e9
+
+* the data path is settled once the ctle output and both trims are
+let trim_settle = (trim_even_settle + trim_odd_settle + abs(trim_even_settle - trim_odd_settle)) / 2
+let settle = (ctle_settle + trim_settle + abs(ctle_settle - trim_settle)) / 2
+let trim_even_step_mv = trim_even_step * 1000
+let trim_odd_step_mv = trim_odd_step * 1000
+echo "ctle_settle_ns = $&ctle_settle"
+echo "trim_even_settle_ns = $&trim_even_settle"
+echo "trim_odd_settle_ns = $&trim_odd_settle"
+echo "trim_even_step_mv = $&trim_even_step_mv"
+echo "trim_odd_step_mv = $&trim_odd_step_mv"
+if (trim_even_step gt 0) * (trim_odd_step gt 0)
+  echo "settle_ns = $&settle"
+else
+  echo "no settle time: a trim differential has the wrong sign for its held code"
+end
 let final_cm_v = final_cm
 let final_swing_mv = final_swing * 1000
 echo "final_cm_v = $&final_cm_v"

@@ -40,7 +40,7 @@ DAC_CODES = (0, 1, 2, 4, 8, 15, 16, 31)
 
 # the wake deck's transient, run as the deck gives it
 WAKE_TRAN = "tran 25p 320n 0 25p"
-WAKE_CODES = ".param offset_code=16 trim_even_code=8 trim_odd_code=8"
+WAKE_CODES = ".param offset_code=16 trim_even_code=0 trim_odd_code=15"
 
 # trim threshold search, input range and halvings
 TRIM_SEARCH_MV = 60.0
@@ -305,7 +305,7 @@ def run_trim(header, netlist, folder, corner):
 
 def run_wake(header, netlist, folder, corner, codes=None):
     """settle_ns of the wake bench's own deck at this corner, with the codes held in idle (ctle_offset,
-    trim_even, trim_odd) or the deck's mid codes."""
+    trim_even, trim_odd) or the deck's own codes."""
     text = WAKE_DECK.read_text()
     for line in (WAKE_TRAN, WAKE_CODES):
         if text.count(line) != 1:

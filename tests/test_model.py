@@ -266,11 +266,13 @@ def test_wake_deck_decodes_its_codes_into_bits():
 
 
 def test_wake_deck_measures_settle_from_its_own_wake_time():
-    # the deck writes its wake time twice: as the wake param and in the settle subtraction
+    # the control section takes the wake time from the param, and writes no time of its own
     deck = blocks.WAKE_DECK.read_text()
-    wake = re.search(r"^\.param wake=(\S+)$", deck, re.M)
-    subtracted = re.search(r"^let settle = \(last_outside - (\S+)\) \* 1e9$", deck, re.M)
-    assert wake and subtracted and wake[1] == subtracted[1]
+    control = deck[deck.index(".control"):]
+    assert re.search(r"^\.param wake=\S+$", deck, re.M)
+    assert re.search(r"^\.csparam wake_time=\{wake\}$", deck, re.M)
+    assert len(re.findall(r"- wake_time\) \* 1e9$", control, re.M)) == 3
+    assert not re.search(r"\b20n\b", control)
 
 
 # log10 of the ratios crosses the target between grid points: at 2/3 of the step on the left, half
