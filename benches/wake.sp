@@ -94,14 +94,20 @@ let differential = v(out_p) - v(out_n)
 let step = time[1] - time[0]
 let per_window = floor(1n / step + 0.5)
 let windows = floor(length(time) / per_window)
+let even_cm = (v(xeven.auxp) + v(xeven.auxn)) / 2
+let odd_cm = (v(xodd.auxp) + v(xodd.auxn)) / 2
 let window_cm = vector(windows)
 let window_swing = vector(windows)
+let window_even_gap = vector(windows)
+let window_odd_gap = vector(windows)
 let index = 0
 while index < windows
   let first = index * per_window
   let last = first + per_window - 1
   let window_cm[index] = mean(common[first, last])
   let window_swing[index] = vecmax(differential[first, last]) - vecmin(differential[first, last])
+  let window_even_gap[index] = mean(even_cm[first, last]) - window_cm[index]
+  let window_odd_gap[index] = mean(odd_cm[first, last]) - window_cm[index]
   let index = index + 1
 end
 let final_cm = mean(window_cm[windows - 20, windows - 1])
@@ -143,6 +149,17 @@ if (trim_even_step gt 0) * (trim_odd_step gt 0)
 else
   echo "no settle time: a trim differential has the wrong sign for its held code"
 end
+
+* Printed apart from settle_ns: the gap between the trim gates' common mode and the ctle output's,
+* which moves the step by about 0.6 % a mV. Within 2 mV a full-scale code's threshold is within a
+* tenth of a step.
+let even_gap_outside = abs(window_even_gap - mean(window_even_gap[windows - 20, windows - 1])) gt 2m
+let odd_gap_outside = abs(window_odd_gap - mean(window_odd_gap[windows - 20, windows - 1])) gt 2m
+let even_gap_settle = (vecmax(even_gap_outside * window_end) - wake_time) * 1e9
+let odd_gap_settle = (vecmax(odd_gap_outside * window_end) - wake_time) * 1e9
+let trim_gap_settle = (even_gap_settle + odd_gap_settle + abs(even_gap_settle - odd_gap_settle)) / 2
+echo "trim_gap_settle_ns = $&trim_gap_settle"
+
 let final_cm_v = final_cm
 let final_swing_mv = final_swing * 1000
 echo "final_cm_v = $&final_cm_v"

@@ -271,7 +271,8 @@ def test_wake_deck_measures_settle_from_its_own_wake_time():
     control = deck[deck.index(".control"):]
     assert re.search(r"^\.param wake=\S+$", deck, re.M)
     assert re.search(r"^\.csparam wake_time=\{wake\}$", deck, re.M)
-    assert len(re.findall(r"- wake_time\) \* 1e9$", control, re.M)) == 3
+    settles = re.findall(r"^let \w*settle = \(.* - (\S+)\) \* 1e9$", control, re.M)
+    assert len(settles) >= 3 and set(settles) == {"wake_time"}
     assert not re.search(r"\b20n\b", control)
 
 

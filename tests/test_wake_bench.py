@@ -4,6 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +19,7 @@ STAND_INS = ROOT / "tests" / "cases" / "behavioural_cells.spice"
 WAKE_NS = float(re.search(r"^\.param wake=(\d+)n$", DECK.read_text(), re.M)[1])
 RUN_NS = float(re.search(r"^tran \S+ (\d+)n ", DECK.read_text(), re.M)[1])
 STEP = 0.024
+GAP = 0.2
 
 KIT_STAND_INS = """
 .subckt sg13_lv_pmos d g s b w=1u l=1u ng=1 m=1
@@ -28,9 +30,10 @@ c1 a b {c}
 .ends
 """
 
-# Trim gates that settle exponentially from zero at the wake to (code - 7.5) steps, with a time
-# constant that runs from tau_low at code 0 to tau_high at code 15, so that the deck's even (code 0)
-# and odd (code 15) samplers settle at different times.
+# Trim gates whose differential settles exponentially from zero at the wake to (code - 7.5) steps, and
+# whose common mode jumps 0.2 V above the input's at the wake and decays with the same time constant.
+# It runs from tau_low at code 0 to tau_high at code 15, so that the deck's even (code 0) and odd
+# (code 15) samplers settle at different times.
 SAMPLER = """
 .subckt rx_sampler inp inn clk outp outn trim0 trim1 trim2 trim3 ibias vdd vss
 rdiode vdd ibias 100k
@@ -42,14 +45,15 @@ routn outn vss 1meg
 bcode code vss v=logic(v(trim0,vss))+2*logic(v(trim1,vss))+4*logic(v(trim2,vss))+8*logic(v(trim3,vss))
 btau tau vss v={tau_low}+({tau_high}-{tau_low})*v(code,vss)/15
 bdiff diff vss v={sign}*(v(code,vss)-7.5)*{step}*(1-exp(-max(time-{wake}n,0)/v(tau,vss)))
-bp auxp vss v=0.8+0.5*v(diff,vss)
-bn auxn vss v=0.8-0.5*v(diff,vss)
+bgap gap vss v={gap}*(time>{wake}n)*exp(-max(time-{wake}n,0)/v(tau,vss))
+bp auxp vss v=0.5*(v(inp,vss)+v(inn,vss))+v(gap,vss)+0.5*v(diff,vss)
+bn auxn vss v=0.5*(v(inp,vss)+v(inn,vss))+v(gap,vss)-0.5*v(diff,vss)
 .ends
 """
 
 
 def sampler(tau_low, tau_high, sign=1):
-    return SAMPLER.format(tau_low=tau_low, tau_high=tau_high, sign=sign, step=STEP, wake=WAKE_NS)
+    return SAMPLER.format(tau_low=tau_low, tau_high=tau_high, sign=sign, step=STEP, gap=GAP, wake=WAKE_NS)
 
 
 def run(folder, sampler_text, params=""):
@@ -60,7 +64,7 @@ def run(folder, sampler_text, params=""):
     text = "\n".join([title, ".param vdd=1.2", f'.include "{folder / "cells.spice"}"', body])
     log = ngspice.run(text, folder, "wake")
     return ngspice.values(log, ["settle_ns", "ctle_settle_ns", "trim_even_settle_ns", "trim_odd_settle_ns",
-                                "trim_even_step_mv", "trim_odd_step_mv"])
+                                "trim_even_step_mv", "trim_odd_step_mv", "trim_gap_settle_ns"])
 
 
 def settle_ns(tau, code):
@@ -73,6 +77,18 @@ def settle_ns(tau, code):
     return -tau * 1e9 * math.log((band + target - final) / target)
 
 
+def gap_settle_ns(tau):
+    """ns from the wake to the end of the last 1 ns window, read as the mean of its 40 samples, whose
+    gap lies more than 2 mV from the mean of the last 20 windows."""
+    def window(start):
+        times = start + 0.025 * np.arange(40)
+        return np.mean(GAP * (times > WAKE_NS) * np.exp(-np.maximum(times - WAKE_NS, 0) / (tau * 1e9)))
+
+    windows = np.array([window(start) for start in range(int(RUN_NS))])
+    outside = np.flatnonzero(np.abs(windows - windows[-20:].mean()) > 0.002)
+    return outside[-1] + 1 - WAKE_NS
+
+
 def test_slow_even_trim_sets_the_settle_time(tmp_path):
     found = run(tmp_path, sampler(30e-9, 10e-9))
     assert found["trim_even_settle_ns"] == pytest.approx(settle_ns(30e-9, 0), abs=0.1)
@@ -81,6 +97,7 @@ def test_slow_even_trim_sets_the_settle_time(tmp_path):
     assert found["trim_odd_step_mv"] == pytest.approx(1000 * STEP, rel=1e-3)
     assert found["ctle_settle_ns"] < found["trim_even_settle_ns"]
     assert found["settle_ns"] == found["trim_even_settle_ns"]
+    assert found["trim_gap_settle_ns"] == pytest.approx(gap_settle_ns(30e-9))
 
 
 def test_slow_odd_trim_sets_the_settle_time(tmp_path):
@@ -88,6 +105,7 @@ def test_slow_odd_trim_sets_the_settle_time(tmp_path):
     assert found["trim_odd_settle_ns"] == pytest.approx(settle_ns(30e-9, 15), abs=0.1)
     assert found["trim_even_settle_ns"] == pytest.approx(settle_ns(10e-9, 0), abs=0.1)
     assert found["settle_ns"] == found["trim_odd_settle_ns"]
+    assert found["trim_gap_settle_ns"] == pytest.approx(gap_settle_ns(30e-9))
 
 
 def test_ctle_sets_the_settle_time_behind_fast_trims(tmp_path):
