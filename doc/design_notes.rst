@@ -963,7 +963,56 @@ Trim current from narrow devices
    rx_bias first gave each sampler a fifth of its 25 uA unit from narrow devices (6.4 um over 0.8 um), which delivered 4.12 to 4.94 uA over the corners and temperatures instead of 5 uA. The output is now a quarter unit of like devices, one finger of the unit's upper half over four of its lower halves in series, and delivers 6.27 to 6.42 uA (bias bench and DC runs, 2026-12-22).
 
 Trim settling after a wake
-   After data_bias_en rises the trim's gates reach a tenth of a step of their final differential, and their common mode 1 mV of its final value, in 184 ns at tt, 210 ns at ss and -40 C, 207 ns at ss and 125 C and 157 ns at ff (transient of rx_bias and both samplers at codes 0 and 15, 0.80 V input, 2026-12-22). That is within the 256 ns settle wait, but over the 128 ns that the wake bench allows the CTLE, which it does not include. The PMOS bias line of the trim holds 39 units of 4 um2 and charges from 6.25 uA (``signoff/pending``, sampler_trim_settle).
+   After data_bias_en rises the trim's gates reach a tenth of a step of their final differential, and their common mode 1 mV of its final value, in 184 ns at tt, 210 ns at ss and -40 C, 207 ns at ss and 125 C and 157 ns at ff (transient of rx_bias and both samplers at codes 0 and 15, 0.80 V input, 2026-12-22). That is within the 256 ns settle wait, but over the 128 ns that the wake bench allowed the CTLE, which it did not include. The PMOS bias line of the trim holds 39 units of 4 um2 and charges from 6.25 uA.
+
+   The wake bench now holds the even trim at code 0 and the odd trim at code 15, where each pair of gates carries 7.5 steps, and settle_ns is the later of the CTLE output and both trims. A trim is settled from the last time point at which auxp - auxn lies more than a tenth of a step from its mean over the last 20 ns, and a step is that mean over the code's distance from mid scale (21.6 mV at the gates at ff, 23.7 mV at tt, 26.2 mV at ss). With the trim in, wake_settle is met at every corner, with the figure set by the CTLE except at tt.
+
+   .. list-table:: Wake bench with the trim (``signoff sim`` of the wake bench at each corner, offset codes 0 and 31, 2026-12-23)
+      :header-rows: 1
+
+      * - corner and temperature
+        - CTLE (ns)
+        - even trim (ns)
+        - odd trim (ns)
+        - settle_ns (ns)
+        - gap (ns)
+        - settle wait over settle_ns
+      * - tt, 25 C
+        - 107, 107
+        - 109.7, 109.8
+        - 109.4, 109.4
+        - 109.7, 109.8
+        - 170, 170
+        - 2.33
+      * - ss, 125 C
+        - 105, 104
+        - 77.5, 77.6
+        - 77.5, 77.6
+        - 105, 104
+        - 172, 172
+        - 2.44
+      * - ss, -40 C
+        - 106, 106
+        - 79.9, 80.1
+        - 79.9, 80.1
+        - 106, 106
+        - 189, 189
+        - 2.42
+      * - ff, -40 C
+        - 108, 108
+        - 107.1, 107.0
+        - 107.3, 107.2
+        - 108, 108
+        - 153, 153
+        - 2.37
+
+   No wake row runs ss at -40 C, and that run was made with ``--at temp=-40``. The bias line itself comes within 10 mV of its final level 36 to 43 ns after the wake and within 1 mV after 77 to 85 ns (the same deck at offset code 0 with the line saved, at each corner). The differential waits mostly for the sampler's own sink bias (nbias), which its 4-unit copy of the line charges with 1.25 uA and which comes within 10 mV after 58 to 71 ns. Until the sinks conduct, the 15 units steered to one gate lift it towards vdd and leave saturation, so the differential stays small.
+
+   The gates' common mode is not in settle_ns. It follows the CTLE output's through the sampler's sense network, about 59 kohm to 300 fF (18 ns), once the CTLE output has fallen some 380 mV from its idle level (28 to 50 ns after the wake at tt), and while the sinks are still off it stands 250 to 315 mV above it. The step moves by about 0.6 % a mV of that gap (Source and sink currents apart), so within 2 mV a full-scale code's threshold is within a tenth of a step. The bench prints the time at which the gap of both samplers stays within 2 mV of its final value (trim_gap_settle_ns, the table's gap column), and on that criterion the 256 ns settle wait keeps a factor of 1.35 at ss and -40 C and 1.67 at ff rather than two (``signoff/pending``, sampler_trim_gap).
+
+   A start-up in rx_bias was tried and not kept. It sank one more unit (25 uA) from each trim line while a 150 fF cap_cmim discharged from vdd through a quarter unit after data_on rose, for about 15 ns. It brought nbias to its final level about 20 ns after the wake at tt, where it took about 65 ns without it, and moved the even trim from 109.7 to 91.3 ns at tt but from 79.9 to 84.3 ns at ss and -40 C, because the line then returns from below its final level. The gap came to 137 ns at tt and 149 ns at ss and -40 C against 168 and 187 ns without it. With a 73 fF timer (about 7 ns) the trims took 97.7 and 86.5 ns and the gap 150 and 166 ns (the wake deck at codes 0 and 15 and offset code 0 with the gates saved, on the rx_bias netlist with the start-up added, 2026-12-23). wake_settle is met without it, and with it the CTLE would set the figure at every corner. The gap cannot settle much sooner than about 140 ns through the bias line, because the gates lag the CTLE output's fall by the sense network. rx_bias is therefore unchanged. Keeping the trim biased in idle instead would draw about 24 uA from the data lane's supply (each sampler's diode 6.25 uA, its sink copy 1.25 uA and 4.69 uA through its sources and sinks), against the 5 uA of data_idle, and the specification turns the bias off in idle.
+
+   The deck's CPU is unchanged by the added measurement: the former and the present deck at tt with offset code 0, started together, took 66.1 and 63.1 CPU s. Through ``signoff sim`` the two runs of a corner took 117.4, 121.6 and 118.7 CPU s at tt, ss and ff before and 134.9, 137.6 and 124.6 s after, on a machine shared with other runs, and 133.3 s at ss and -40 C.
 
 Demultiplexer
 -------------
