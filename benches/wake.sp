@@ -150,8 +150,8 @@ else
   echo "no settle time: a trim differential has the wrong sign for its held code"
 end
 
-* Printed apart from settle_ns: the gap between the trim gates' common mode and the ctle output's,
-* which moves the step by about 0.6 % a mV. Within 2 mV a full-scale code's threshold is within a
+* The gap between the trim gates' common mode and the ctle output's is printed apart from settle_ns.
+* It moves the step by about 0.6 % a mV, so within 2 mV a full-scale code's threshold is within a
 * tenth of a step.
 let even_gap_outside = abs(window_even_gap - mean(window_even_gap[windows - 20, windows - 1])) gt 2m
 let odd_gap_outside = abs(window_odd_gap - mean(window_odd_gap[windows - 20, windows - 1])) gt 2m
