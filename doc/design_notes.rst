@@ -1010,7 +1010,7 @@ Trim settling after a wake
 
    The gates' common mode is not in settle_ns. It follows the CTLE output's through the sampler's sense network, about 59 kohm to 300 fF (18 ns), once the CTLE output has fallen some 380 mV from its idle level (28 to 50 ns after the wake at tt), and while the sinks are still off it stands 250 to 315 mV above it. The step moves by about 0.6 % a mV of that gap (Source and sink currents apart), so within 2 mV a full-scale code's threshold is within a tenth of a step. The bench prints the time at which the gap of both samplers stays within 2 mV of its final value (trim_gap_settle_ns, the table's gap column), and on that criterion the 256 ns settle wait keeps a factor of 1.35 at ss and -40 C and 1.67 at ff rather than two (``signoff/pending``, sampler_trim_gap).
 
-   A start-up in rx_bias was tried and not kept. It sank one more unit (25 uA) from each trim line while a 150 fF cap_cmim discharged from vdd through a quarter unit after data_on rose, for about 15 ns. It brought nbias to its final level about 20 ns after the wake at tt, where it took about 65 ns without it, and moved the even trim from 109.7 to 91.3 ns at tt but from 79.9 to 84.3 ns at ss and -40 C, because the line then returns from below its final level. The gap came to 137 ns at tt and 149 ns at ss and -40 C against 168 and 187 ns without it. With a 73 fF timer (about 7 ns) the trims took 97.7 and 86.5 ns and the gap 150 and 166 ns (the wake deck at codes 0 and 15 and offset code 0 with the gates saved, on the rx_bias netlist with the start-up added, 2026-12-23). wake_settle is met without it, and with it the CTLE would set the figure at every corner. Through the bias line alone the gap is unlikely to settle much sooner than about 140 ns, because the gates lag the CTLE output's fall by the sense network. rx_bias is therefore unchanged. Keeping the trim biased in idle instead would draw about 24 uA from the data lane's supply (each sampler's diode 6.25 uA, its sink copy 1.25 uA and 4.69 uA through its sources and sinks), against the 5 uA of data_idle, and the specification turns the bias off in idle.
+   A start-up in rx_bias was tried and not kept. It sank one more unit (25 uA) from each trim line while a 150 fF cap_cmim discharged from vdd through a quarter unit after data_on rose, for about 15 ns. It brought nbias to its final level about 20 ns after the wake at tt, where it took about 65 ns without it, and moved the even trim from 109.7 to 91.3 ns at tt but from 79.9 to 84.3 ns at ss and -40 C, because the line then returns from below its final level. The gap came to 137 ns at tt and 149 ns at ss and -40 C against 168 and 187 ns without it. With a 73 fF timer (about 7 ns) the trims took 97.7 and 86.5 ns and the gap 150 and 166 ns (the wake deck at codes 0 and 15 and offset code 0 with the gates saved, on the rx_bias netlist with the start-up added, 2026-12-23). wake_settle is met without it, and with it the CTLE would set the figure at every corner. Through the bias line alone the gap is unlikely to settle much sooner than about 140 ns, because the gates lag the CTLE output's fall by the sense network. rx_bias is therefore unchanged, and on it the bias bench at tt gives data_idle 0.066 uA and bias_off 4.42 ns, and the offset bench's nominal run at tt a trim reach of 37.22 mV with steps of 5.00 to 5.17 mV (``signoff sim``, 2026-12-23, 32 and 60 CPU s). Keeping the trim biased in idle instead would draw about 24 uA from the data lane's supply (each sampler's diode 6.25 uA, its sink copy 1.25 uA and 4.69 uA through its sources and sinks), against the 5 uA of data_idle, and the specification turns the bias off in idle.
 
    The deck's CPU is unchanged by the added measurement: the former and the present deck at tt with offset code 0, started together, took 66.1 and 63.1 CPU s. Through ``signoff sim`` the two runs of a corner took 117.4, 121.6 and 118.7 CPU s at tt, ss and ff before and 134.9, 137.6 and 124.6 s after, on a machine shared with other runs, and 133.3 s at ss and -40 C.
 
