@@ -32,8 +32,8 @@ c1 a b {c}
 
 # Trim gates whose differential settles exponentially from zero at the wake to (code - 7.5) steps, and
 # whose common mode jumps 0.2 V above the input's at the wake and decays with the same time constant.
-# It runs from tau_low at code 0 to tau_high at code 15, so that the deck's even (code 0) and odd
-# (code 15) samplers settle at different times.
+# The time constant runs from tau_low at code 0 to tau_high at code 15, so that the deck's even (code 0)
+# and odd (code 15) samplers settle at different times.
 SAMPLER = """
 .subckt rx_sampler inp inn clk outp outn trim0 trim1 trim2 trim3 ibias vdd vss
 rdiode vdd ibias 100k
