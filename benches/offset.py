@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import lane  # noqa: E402
 import ngspice  # noqa: E402
-from model.defaults import BOOST_DEFAULT, CTLE_OFFSET_MID, TRIM_MID  # noqa: E402
+from model.bitlevel import Codes, offset_mv  # noqa: E402
+from model.defaults import BOOST_DEFAULT, CTLE_OFFSET_MID, DECISION_WORDS, TRIM_MID  # noqa: E402
 from model.parameters import SliceParameters  # noqa: E402
 
 TEMPERATURES = (-40.0, 25.0, 125.0)
@@ -50,8 +51,21 @@ ODD_READ = (0.98e-9, 1.03e-9)
 # four of six samples and the trim reach at ss by 0.6 mV (2026-12-21), so the step stays at 10 ps.
 MAX_STEP = 10e-12
 
-# the model's own decision noise, small against the half-step margins that the flips leave
-MODEL_NOISE_MV = 0.3
+# searches on a differential source in series with each sampler's inputs, zero in every other run
+# (mV at the sampler input)
+# With cal_en high each sampler is measured at the two trim codes next to its flip. The lower code
+# decides 0 and the upper 1, so the first search spans a step above zero and the second a band of
+# steps below the first's result, and a result at an end of its span fails. The band is wide, because
+# a single step seen by a decision from the operating point ran from 3.2 to 9 mV at ff.
+FINE_RESOLUTION = 0.5
+LOW_SPAN = (-0.5, 12.5)
+STEP_BAND = (0.5, 12.5)
+
+# Noise of the model's calibration decisions: the 1 mV rms that the sampler-input budget books at about
+# unity gain and that the statistical model adds at the pins. It is not measured in calibration. The
+# loop counts 8 decisions a word of each sampler.
+MODEL_NOISE_MV = 1.0
+LOOP_DECISIONS = 8 * DECISION_WORDS
 
 
 class OffsetError(RuntimeError):
@@ -116,8 +130,14 @@ def circuit(setup):
               "xinput dp dn stage_p stage_n ib_in_data data_bias_en vdd 0 rx_input_stage",
               "xctle stage_p stage_n ctle_p ctle_n ib_ctle cal_en lp_mode boost0 boost1 "
               "offset0 offset1 offset2 offset3 offset4 vdd 0 rx_ctle",
-              "xeven ctle_p ctle_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 ib_trim_even vdd 0 rx_sampler",
-              "xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 ib_trim_odd vdd 0 rx_sampler"]
+              "xeven sense_even_p sense_even_n clk even even_n trim_even0 trim_even1 trim_even2 trim_even3 ib_trim_even "
+              "vdd 0 rx_sampler",
+              "xodd sense_odd_p sense_odd_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 ib_trim_odd "
+              "vdd 0 rx_sampler"]
+
+    # zero except in the fine searches, which split each shift evenly about the common mode
+    lines += ["", "* shift at each sampler's inputs"]
+    lines += [f"vshift_{name}_{side} sense_{name}_{side} ctle_{side} 0" for name in SAMPLERS for side in "pn"]
 
     lines += ["", "* wire loads as in the lane and the slice",
               "xwire_dp dp 0 cparasitic c=30f", "xwire_dn dn 0 cparasitic c=30f",
@@ -246,6 +266,44 @@ class Control:
                  "let flip = 1000 * (lo_even + hi_even) / 2", f'echo "{name}_even_source_mv = $&flip"',
                  "let flip = 1000 * (lo_odd + hi_odd) / 2", f'echo "{name}_odd_source_mv = $&flip"')
 
+    def shifts(self, even_expression, odd_expression):
+        """Differential shift in volts at each sampler's inputs, half on each side."""
+        for name, expression in (("even", even_expression), ("odd", odd_expression)):
+            self.add(f"let level = ({expression}) / 2", f"alter vshift_{name}_p dc = $&level",
+                     f"let level = -({expression}) / 2", f"alter vshift_{name}_n dc = $&level")
+
+    def fine_search(self, name, even_span, odd_span):
+        """Shift at which each sampler flips, both bisected at once to FINE_RESOLUTION.
+
+        Each span is a pair of expressions in mV, a shift known to give 0 and one known to give 1. The
+        flips are printed in mV as name_even_mv and name_odd_mv, and the shifts return to zero.
+        """
+        self.add(f"let lo_even = ({even_span[0]}) / 1000", f"let hi_even = ({even_span[1]}) / 1000",
+                 f"let lo_odd = ({odd_span[0]}) / 1000", f"let hi_odd = ({odd_span[1]}) / 1000",
+                 f"let resolution = {FINE_RESOLUTION / 1000:g}", "let round = 0", "let open = 2", "while open > 0",
+                 "let pick_even = (lo_even + hi_even) / 2", "let pick_odd = (lo_odd + hi_odd) / 2")
+        self.shifts("pick_even", "pick_odd")
+        self.decide()
+        self.narrow("pick_even", "pick_odd")
+        self.add("let round = round + 1",
+                 "let open = (hi_even - lo_even gt resolution) + (hi_odd - lo_odd gt resolution)",
+                 f"if round ge {SEARCH_LIMIT}", "let open = 0", "end", "end")
+        self.shifts("0", "0")
+        for sampler in SAMPLERS:
+            self.add(f"let {name}_{sampler} = 1000 * (lo_{sampler} + hi_{sampler}) / 2",
+                     f'echo "{name}_{sampler}_mv = $&{name}_{sampler}"')
+
+    def pair_thresholds(self, name):
+        """Flip shifts at the two trim codes around each flip that integer_search left in hint_even and hint_odd."""
+        for sampler in SAMPLERS:
+            self.add(f"let low_{sampler} = hint_{sampler} - 1", f"if low_{sampler} lt 0", f"let low_{sampler} = 0", "end",
+                     f"if low_{sampler} gt {TRIM_CODES - 2}", f"let low_{sampler} = {TRIM_CODES - 2}", "end",
+                     f'echo "trim_low_code_{name}_{sampler} = $&low_{sampler}"')
+        self.trims("low_even", "low_odd")
+        self.fine_search(f"trim_low_{name}", LOW_SPAN, LOW_SPAN)
+        self.trims("low_even + 1", "low_odd + 1")
+        self.fine_search(f"trim_high_{name}", *(band(f"trim_low_{name}_{sampler}") for sampler in SAMPLERS))
+
     def narrow(self, pick_even, pick_odd):
         """Move one end of each interval to the code or level tried, where it lies inside."""
         for name, pick in (("even", pick_even), ("odd", pick_odd)):
@@ -281,6 +339,11 @@ def start(setup):
     return control
 
 
+def band(low_flip):
+    """Span of the upper code's flip shift, one step of STEP_BAND below the lower code's."""
+    return f"{low_flip} - {STEP_BAND[1]}", f"{low_flip} - {STEP_BAND[0]}"
+
+
 def run(setup, control, name):
     text = "\n".join(circuit(setup) + [""] + [control.text()])
     return ngspice.run(text, setup.folder, name)
@@ -288,63 +351,88 @@ def run(setup, control, name):
 
 # model of the calibration that the logic trains on
 
-def trim_step_ratio(ctle_flip, trim_flip, ctle_code):
-    """Trim step over CTLE step that places both flips of one sampler in the middle of their codes.
+def slice_parameters(corner, ctle_step, trim_steps, offsets):
+    return SliceParameters(corner=corner, bit_rate=2e9, low_power=False, boost=BOOST, ctle_step_mv=ctle_step,
+                           ctle_zero_code=CTLE_ZERO, trim_step_mv=tuple(trim_steps),
+                           sampler_offset_mv=tuple(offsets), noise_mv_rms=MODEL_NOISE_MV)
 
-    The CTLE flip ctle_flip is the lowest CTLE code deciding 1 with the trim at TRIM_MID, and the trim
-    flip trim_flip the lowest trim code deciding 1 with the CTLE at ctle_code. Returns None where no
-    positive ratio does, which is left to the caller.
+
+def ctle_model(corner, ctle_step, ctle_flips):
+    """SliceParameters whose samplers, with both trims at TRIM_MID, flip at the given CTLE codes.
+
+    ctle_step is the burst-state CTLE step in mV. Each threshold lies half a code below its flip, and
+    the trim step is the CTLE step, because this model serves the CTLE search alone.
     """
-    ratio = (ctle_flip - 0.5 - ctle_code) / (trim_flip - 0.5 - TRIM_MID)
-    return ratio if ratio > 0 else None
+    check_step(ctle_step, "CTLE")
+    offsets = [-ctle_step * (flip - 0.5 - CTLE_ZERO) - ctle_step * (TRIM_MID - TRIM_ZERO) for flip in ctle_flips]
+    return slice_parameters(corner, ctle_step, (ctle_step, ctle_step), offsets)
 
 
-def sampler_offset(ctle_step, trim_step, ctle_flip=None, trim_flip=None, ctle_code=None):
-    """The sampler's own offset in the model, in mV, from its flips.
+def trim_model(corner, ctle_step, ctle_code, pairs):
+    """SliceParameters whose samplers, at CTLE code ctle_code, hold the measured offsets around each trim flip.
 
-    With only the CTLE flip, the model's threshold lies half a code below it with the trim at
-    TRIM_MID. With the trim flip as well, it lies half a trim code below the trim flip at ctle_code.
+    pairs holds for each sampler (code, offset at code, offset at code + 1) in mV with cal_en high. The
+    trim step of each sampler is the difference of its pair, so the model's threshold lies at the
+    measured fraction of that step. At other CTLE codes the offsets move by ctle_step a code.
     """
-    if trim_flip is None:
-        if ctle_flip is None:
-            raise OffsetError("a sampler offset needs at least one flip point")
-        return -ctle_step * (ctle_flip - 0.5 - CTLE_ZERO) - trim_step * (TRIM_MID - TRIM_ZERO)
-    if ctle_code is None:
-        raise OffsetError("a trim flip needs the CTLE code at which it was found")
-    return -ctle_step * (ctle_code - CTLE_ZERO) - trim_step * (trim_flip - 0.5 - TRIM_ZERO)
-
-
-def calibration_model(corner, ctle_step, ctle_flips, trim_flips=None, ctle_code=None):
-    """SliceParameters whose sampler decisions with cal_en high flip exactly where the transistors did.
-
-    ctle_step is the burst-state CTLE step in mV. The trim step of each sampler follows from its two
-    flips where they fix it. Where they do not, the step is the CTLE step and only the CTLE flip is
-    kept. Returns the parameters and the number of samplers whose flips no positive trim step reconciles.
-    """
-    if ctle_step <= 0:
-        raise OffsetError(f"CTLE step {ctle_step} mV is not positive, so the DAC or its sign is wrong")
-    steps, offsets, unreconciled = [], [], 0
-    for index in range(2):
-        if trim_flips is None:
-            steps.append(ctle_step)
-            offsets.append(sampler_offset(ctle_step, ctle_step, ctle_flip=ctle_flips[index]))
-            continue
-        ratio = trim_step_ratio(ctle_flips[index], trim_flips[index], ctle_code)
-        if ratio is None:
-            # The two flips disagree by a code at the threshold, so no step honours both. The CTLE flip
-            # is kept, because the logic's CTLE choice must not move between the two models, and the
-            # trim step is taken as the CTLE step; the burst-state residual shows what this costs.
-            unreconciled += 1
-            steps.append(ctle_step)
-            offsets.append(sampler_offset(ctle_step, ctle_step, ctle_flip=ctle_flips[index]))
-            continue
-        step = ctle_step * ratio
+    check_step(ctle_step, "CTLE")
+    steps, offsets = [], []
+    for code, low, high in pairs:
+        step = high - low
+        check_step(step, f"trim at code {code}")
         steps.append(step)
-        offsets.append(sampler_offset(ctle_step, step, trim_flip=trim_flips[index], ctle_code=ctle_code))
-    parameters = SliceParameters(corner=corner, bit_rate=2e9, low_power=False, boost=BOOST, ctle_step_mv=ctle_step,
-                                 ctle_zero_code=CTLE_ZERO, trim_step_mv=tuple(steps),
-                                 sampler_offset_mv=tuple(offsets), noise_mv_rms=MODEL_NOISE_MV)
-    return parameters, unreconciled
+        offsets.append(low - ctle_step * (ctle_code - CTLE_ZERO) - step * (code - TRIM_ZERO))
+    return slice_parameters(corner, ctle_step, steps, offsets)
+
+
+def check_step(step, what):
+    if not (math.isfinite(step) and step > 0):
+        raise OffsetError(f"{what} step {step} mV is not positive, so the DAC, its sign or a threshold is wrong")
+
+
+def fraction(pair):
+    """Threshold above the lower code of a pair, in steps."""
+    _, low, high = pair
+    return -low / (high - low)
+
+
+def keep_new_chance(previous_mv, new_mv, noise_mv, decisions):
+    """Chance that the loop keeps the newer of its last two codes, from their offsets in mV.
+
+    The count of ones at each code is binomial with p = Phi(offset / noise), and the newer code is kept
+    when its count lies no further from half the decisions than the older one's.
+    """
+    if not (noise_mv > 0 and decisions > 0 and decisions % 2 == 0):
+        raise OffsetError(f"noise {noise_mv} mV and {decisions} decisions do not make a count")
+    half = decisions // 2
+
+    def counts(offset):
+        if not math.isfinite(offset):
+            raise OffsetError(f"offset {offset} mV is not a number")
+        p = 0.5 * math.erfc(-offset / (noise_mv * math.sqrt(2)))
+        return [math.comb(decisions, n) * p ** n * (1 - p) ** (decisions - n) for n in range(decisions + 1)]
+
+    previous, new = counts(previous_mv), counts(new_mv)
+    return sum(new[n] * sum(previous[m] for m in range(decisions + 1) if abs(m - half) >= abs(n - half))
+               for n in range(decisions + 1))
+
+
+def far_code_chance(parameters, sampler, ctle_code, decisions=LOOP_DECISIONS):
+    """Chance that a trim search from TRIM_MID ends on the code farther from the model's threshold.
+
+    The search walks toward the flip, so the code next to it on the side of TRIM_MID comes first.
+    """
+    offsets = []
+    for code in range(TRIM_CODES):
+        trims = {"trim_even": TRIM_MID, "trim_odd": TRIM_MID, ("trim_odd" if sampler else "trim_even"): code}
+        offsets.append(offset_mv(parameters, Codes(offset=ctle_code, **trims), sampler, 25.0, with_input=False))
+    flip = next((code for code in range(TRIM_CODES) if offsets[code] > 0), TRIM_CODES)
+    if flip in (0, TRIM_CODES):
+        raise OffsetError(f"the model's threshold lies beyond the trim's reach at CTLE code {ctle_code}")
+    low, high = flip - 1, flip
+    previous, new = (low, high) if TRIM_MID <= low else (high, low)
+    keep = keep_new_chance(offsets[previous], offsets[new], parameters.noise_mv_rms, decisions)
+    return keep if abs(offsets[new]) > abs(offsets[previous]) else 1 - keep
 
 
 # figures
@@ -399,6 +487,15 @@ def check_flip(value, codes, what):
     if abs(value - code) > 1e-6 or not 0 <= code <= codes:
         raise OffsetError(f"{what} flip {value} is not a code from 0 to {codes}")
     return code
+
+
+def check_fine(value, span, what):
+    """A flip shift in mV that lies inside its span; one at an end of it means that the span missed the flip."""
+    if not math.isfinite(value):
+        raise OffsetError(f"{what} flip shift {value} is not a number")
+    if not span[0] + FINE_RESOLUTION <= value <= span[1] - FINE_RESOLUTION:
+        raise OffsetError(f"{what} flip shift {value:.3f} mV lies at an end of its span {span[0]:.3f} to {span[1]:.3f} mV")
+    return value
 
 
 def tag(temp):
@@ -493,10 +590,10 @@ def sample(setup, report, trainer):
         name = tag(temp)
         steps[temp] = found[f"ctle_step_{name}_mv"]
         ctle_flips[temp] = tuple(check_flip(found[f"ctle_flip_{name}_{sampler}"], CTLE_CODES, "CTLE") for sampler in SAMPLERS)
-        parameters, _ = calibration_model(setup.corner, steps[temp], ctle_flips[temp])
+        parameters = ctle_model(setup.corner, steps[temp], ctle_flips[temp])
         ctle_codes[temp] = trainer(parameters, setup.folder / f"ctle_{name}", temp)["ctle_offset"]
 
-    # trim flips at the CTLE code that the logic chose
+    # trim flips at the CTLE code that the logic chose, then the threshold at both codes next to each
     control = start(setup)
     for temp in temps:
         name = tag(temp)
@@ -505,29 +602,45 @@ def sample(setup, report, trainer):
         control.calibration()
         control.integer_search(f"trim_flip_{name}", TRIM_CODES, shared=False,
                                hints=("hint_even", "hint_odd") if temp != temps[0] else None)
+        control.pair_thresholds(name)
     log = run(setup, control, "calibrate_trim")
-    found = ngspice.values(log, ["mismatch_check_mv"] + [f"trim_flip_{tag(temp)}_{name}" for temp in temps for name in SAMPLERS] + ["decisions"])
+    wanted = [f"{key}_{tag(temp)}_{sampler}" for key in ("trim_flip", "trim_low_code") for temp in temps
+              for sampler in SAMPLERS]
+    wanted += [f"trim_{end}_{tag(temp)}_{sampler}_mv" for end in ("low", "high") for temp in temps for sampler in SAMPLERS]
+    found = ngspice.values(log, ["mismatch_check_mv", "decisions"] + wanted)
     decisions += found["decisions"]
     same_sample(check, found["mismatch_check_mv"])
 
-    codes, unreconciled = {}, 0
+    codes = {}
     for temp in temps:
         name = tag(temp)
         trim_flips = tuple(check_flip(found[f"trim_flip_{name}_{sampler}"], TRIM_CODES, "trim") for sampler in SAMPLERS)
-        parameters, missed = calibration_model(setup.corner, steps[temp], ctle_flips[temp], trim_flips, ctle_codes[temp])
-        unreconciled += missed
+        pairs = []
+        for sampler, flip in zip(SAMPLERS, trim_flips):
+            if flip in (0, TRIM_CODES):
+                raise OffsetError(f"the {sampler} trim search ended at a rail at {temp:g} C, so no two codes hold its threshold")
+            code = check_flip(found[f"trim_low_code_{name}_{sampler}"], TRIM_CODES - 2, "trim pair")
+            low = check_fine(found[f"trim_low_{name}_{sampler}_mv"], LOW_SPAN, f"{sampler} trim {code}")
+            high = check_fine(found[f"trim_high_{name}_{sampler}_mv"], (low - STEP_BAND[1], low - STEP_BAND[0]),
+                              f"{sampler} trim {code + 1}")
+            pairs.append((code, -low, -high))
+        parameters = trim_model(setup.corner, steps[temp], ctle_codes[temp], pairs)
         codes[temp] = trainer(parameters, setup.folder / f"trim_{name}", temp)
-        if codes[temp]["ctle_offset"] != ctle_codes[temp]:
-            raise OffsetError(f"the logic chose CTLE code {codes[temp]['ctle_offset']} at {temp:g} C on the full model "
-                              f"but {ctle_codes[temp]} on the CTLE flips alone")
+        kept = codes[temp]["ctle_offset"]
         report(f"ctle_flip_even_{name}", ctle_flips[temp][0])
         report(f"ctle_flip_odd_{name}", ctle_flips[temp][1])
-        report(f"trim_flip_even_{name}", trim_flips[0])
-        report(f"trim_flip_odd_{name}", trim_flips[1])
         report(f"ctle_step_{name}_mv", steps[temp])
+        for index, sampler in enumerate(SAMPLERS):
+            report(f"trim_flip_{sampler}_{name}", trim_flips[index])
+            report(f"trim_low_{sampler}_{name}_mv", pairs[index][1])
+            report(f"trim_high_{sampler}_{name}_mv", pairs[index][2])
+            report(f"trim_fraction_{sampler}_{name}", fraction(pairs[index]))
+            report(f"far_chance_{sampler}_{name}", far_code_chance(parameters, index, kept))
+        # The pairs were measured at the code of the CTLE model. Where the logic keeps another code, the
+        # model takes them there by the CTLE step.
+        report(f"ctle_moved_{name}", kept - ctle_codes[temp])
         for key in ("ctle_offset", "trim_even", "trim_odd", "cal_fail"):
             report(f"{key}_{name}", codes[temp][key])
-    report("unreconciled", unreconciled)
     report("even_odd_spread_mv", spread_mv(steps[setup.temp], ctle_flips[setup.temp]))
 
     # residuals in the burst state

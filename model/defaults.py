@@ -9,6 +9,9 @@ BOOST_DEFAULT = {2e9: 0, 1e9: 0, 2.5e9: 0}
 CTLE_OFFSET_MID = 16
 TRIM_MID = 8
 
+# words of decisions that the offset loop counts at each code
+DECISION_WORDS = 4
+
 # settle wait after data_bias_en rises, in 8 ns words (256 ns)
 SETTLE_WAIT_WORDS = 32
 

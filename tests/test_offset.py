@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import shutil
 import sys
@@ -69,16 +70,9 @@ def decides_one(parameters, sampler, ctle, trim):
     return bitlevel.offset_mv(parameters, Codes(offset=ctle, **trims), sampler, 25.0, with_input=False) > 0
 
 
-def flips_at(parameters, sampler, flip, code=None):
-    """The sampler decides 1 at the flip and 0 one code below, on the CTLE (trim at mid) or on the trim."""
-    if code is None:
-        return decides_one(parameters, sampler, flip, 8) and not decides_one(parameters, sampler, flip - 1, 8)
-    return decides_one(parameters, sampler, code, flip) and not decides_one(parameters, sampler, code, flip - 1)
-
-
 @pytest.mark.parametrize("flips", [(12, 20), (20, 12), (0, 32)])
-def test_model_reproduces_the_ctle_flips(flips):
-    parameters, _ = offset.calibration_model("tt", 4.8, flips)
+def test_ctle_model_reproduces_the_ctle_flips(flips):
+    parameters = offset.ctle_model("tt", 4.8, flips)
     for sampler, flip in enumerate(flips):
         if flip < 32:
             assert decides_one(parameters, sampler, flip, 8)
@@ -86,39 +80,89 @@ def test_model_reproduces_the_ctle_flips(flips):
             assert not decides_one(parameters, sampler, flip - 1, 8)
 
 
-@pytest.mark.parametrize("ctle_flips, trim_flips", [((18, 14), (11, 6)), ((14, 18), (6, 11))])
-def test_model_reproduces_both_flips_of_each_sampler(ctle_flips, trim_flips):
-    code = 16
-    parameters, unreconciled = offset.calibration_model("tt", 5.0, ctle_flips, trim_flips, code)
-    assert unreconciled == 0
-    for sampler in range(2):
-        assert flips_at(parameters, sampler, ctle_flips[sampler])
-        assert flips_at(parameters, sampler, trim_flips[sampler], code)
+def model_offset(parameters, sampler, ctle, trim):
+    trims = {"trim_even": 8, "trim_odd": 8}
+    trims["trim_even" if sampler == 0 else "trim_odd"] = trim
+    return bitlevel.offset_mv(parameters, Codes(offset=ctle, **trims), sampler, 25.0, with_input=False)
 
 
-@pytest.mark.parametrize("ctle_flips, trim_flips", [((17, 17), (7, 9)), ((17, 17), (9, 7))])
-def test_flips_that_disagree_keep_the_ctle_flip(ctle_flips, trim_flips):
-    # ss sample 3 at 125 C: one sampler decides 1 at CTLE 17 with trim 8 in the CTLE search but needs
-    # trim 9 at CTLE 17 in the trim search, so no positive trim step honours both flips
-    code = 17
-    parameters, unreconciled = offset.calibration_model("ss", 5.456, ctle_flips, trim_flips, code)
-    assert unreconciled == 1
-    odd_one_out = trim_flips.index(9)
-    for sampler in range(2):
-        assert flips_at(parameters, sampler, ctle_flips[sampler])
-    assert flips_at(parameters, 1 - odd_one_out, trim_flips[1 - odd_one_out], code)
-    assert parameters.trim_step_mv[odd_one_out] == pytest.approx(5.456)
+@pytest.mark.parametrize("pairs", [((7, -1.5, 3.5), (10, -3.52, 0.88)), ((10, -3.52, 0.88), (7, -1.5, 3.5))])
+def test_trim_model_holds_the_measured_offsets(pairs):
+    parameters = offset.trim_model("tt", 5.0, 17, pairs)
+    for sampler, (code, low, high) in enumerate(pairs):
+        assert model_offset(parameters, sampler, 17, code) == pytest.approx(low)
+        assert model_offset(parameters, sampler, 17, code + 1) == pytest.approx(high)
+        assert parameters.trim_step_mv[sampler] == pytest.approx(high - low)
+        # one CTLE code up moves every threshold by the CTLE step
+        assert model_offset(parameters, sampler, 18, code) == pytest.approx(low + 5.0)
+    assert parameters.noise_mv_rms == offset.MODEL_NOISE_MV
 
 
-def test_trim_step_ratio_known_answer():
-    # 2.5 trim codes move the threshold as far as 1.5 CTLE codes
-    assert offset.trim_step_ratio(18, 11, 16) == pytest.approx(0.6)
-    assert offset.trim_step_ratio(18, 6, 16) is None
+@pytest.mark.parametrize("pair", [(7, 1.5, -3.5), (7, 2.0, 2.0), (7, float("nan"), 3.0)])
+def test_trim_model_refuses_a_pair_without_a_positive_step(pair):
+    with pytest.raises(offset.OffsetError):
+        offset.trim_model("tt", 5.0, 17, (pair, (7, -1.0, 4.0)))
 
 
-def test_flips_that_no_step_reconciles_are_counted():
-    _, unreconciled = offset.calibration_model("tt", 5.0, (18, 14), (6, 11), 16)
-    assert unreconciled == 2
+def test_threshold_fraction_of_a_pair():
+    assert offset.fraction((7, -1.5, 3.5)) == pytest.approx(0.3)
+    assert offset.fraction((7, -3.5, 1.5)) == pytest.approx(0.7)
+
+
+# the loop's choice between the two codes next to a flip
+
+def test_keep_new_chance_known_answers():
+    # two decisions at each code, both at the threshold: the newer code is dropped only when its count
+    # is 0 or 2 and the older's is 1, so 1 - (1/2)(1/2)
+    assert offset.keep_new_chance(0.0, 0.0, 1.0, 2) == pytest.approx(0.75)
+    # a saturated newer count is kept only against a saturated older one, 2 of 4 outcomes of two decisions
+    assert offset.keep_new_chance(0.0, 50.0, 1.0, 2) == pytest.approx(0.5)
+    assert offset.keep_new_chance(50.0, 0.0, 1.0, 2) == pytest.approx(1.0)
+    # both saturated: a tie, which keeps the newer code
+    assert offset.keep_new_chance(-2.0, 3.0, 1e-6, 32) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("noise, decisions", [(0.0, 32), (-1.0, 32), (1.0, 31), (1.0, 0)])
+def test_keep_new_chance_refuses_a_count_that_cannot_be_made(noise, decisions):
+    with pytest.raises(offset.OffsetError):
+        offset.keep_new_chance(-1.0, 1.0, noise, decisions)
+
+
+def test_keep_new_chance_refuses_a_garbled_offset():
+    with pytest.raises(offset.OffsetError):
+        offset.keep_new_chance(float("nan"), 1.0, 1.0, 32)
+
+
+@pytest.mark.parametrize("pair, far", [((9, -1.5, 3.5), 1.0), ((9, -3.5, 1.5), 0.0),
+                                       ((6, -1.5, 3.5), 0.0), ((6, -3.5, 1.5), 1.0)])
+def test_far_code_chance_follows_the_walk_from_mid_code(pair, far):
+    # Without noise both counts saturate and the newer code is kept. From code 8 the walk reaches
+    # 9 before 10, and 7 before 6.
+    parameters = dataclasses.replace(offset.trim_model("tt", 5.0, 16, (pair, pair)), noise_mv_rms=1e-6)
+    assert offset.far_code_chance(parameters, 0, 16) == pytest.approx(far)
+    assert offset.far_code_chance(parameters, 1, 16) == pytest.approx(far)
+
+
+def test_far_code_chance_is_small_near_a_code():
+    parameters = offset.trim_model("tt", 5.0, 16, ((7, -0.5, 4.5), (7, -4.5, 0.5)))
+    assert offset.far_code_chance(parameters, 0, 16) < 0.01
+    assert offset.far_code_chance(parameters, 1, 16) < 0.01
+
+
+def test_far_code_chance_beyond_the_reach_fails():
+    parameters = offset.trim_model("tt", 5.0, 16, ((7, -1.5, 3.5), (7, -1.5, 3.5)))
+    with pytest.raises(offset.OffsetError):
+        offset.far_code_chance(parameters, 0, 28)
+
+
+@pytest.mark.parametrize("value", [-0.2, 12.3, 13.0, float("nan")])
+def test_fine_flip_at_an_end_of_its_span_fails(value):
+    with pytest.raises(offset.OffsetError):
+        offset.check_fine(value, offset.LOW_SPAN, "trim")
+
+
+def test_fine_flip_inside_its_span():
+    assert offset.check_fine(3.125, offset.LOW_SPAN, "trim") == 3.125
 
 
 @pytest.mark.parametrize("value", [3.5, -1.0, 33.0, float("nan")])
@@ -152,6 +196,7 @@ def stand_in_deck(folder, setup, control, even, odd):
     lines += [f"bcode code 0 v=({code})/1.2", f"btrim_even trim_even 0 v=({trim_even})/1.2",
               f"btrim_odd trim_odd 0 v=({trim_odd})/1.2", "bpins pins 0 v=v(dp,dn)",
               f"beven even 0 v={even}", f"bodd odd 0 v={odd}", "rzero zero 0 1", "ctime zero 0 1p"]
+    lines += [f"vshift_{name}_{side} sense_{name}_{side} 0 0" for name in ("even", "odd") for side in "pn"]
     text = "\n".join(lines) + "\n" + control.text()
     return ngspice.run(text, folder, "search")
 
@@ -214,6 +259,43 @@ def test_level_search_finds_each_threshold(tmp_path, flips):
     # 0.5 mV at a gain of 0.5 is 1 mV of source
     assert found["case_even_source_mv"] == pytest.approx(1000 * flips[0], abs=1.0)
     assert found["case_odd_source_mv"] == pytest.approx(1000 * flips[1], abs=1.0)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("offsets", [(-3.3e-3, 2.1e-3), (2.1e-3, -3.3e-3)])
+def test_fine_search_finds_each_shift(tmp_path, offsets):
+    setup = stand_in_setup(tmp_path)
+    control = offset.Control(setup)
+    control.add("let decisions = 0")
+    control.fine_search("fine", (-6.0, 6.0), (-6.0, 6.0))
+    log = stand_in_deck(tmp_path, setup, control, f"v(sense_even_p,sense_even_n)+{offsets[0]}",
+                        f"v(sense_odd_p,sense_odd_n)+{offsets[1]}")
+    found = ngspice.values(log, ["fine_even_mv", "fine_odd_mv", "decisions"])
+    # each sampler flips where the shift cancels its offset
+    assert found["fine_even_mv"] == pytest.approx(-1000 * offsets[0], abs=offset.FINE_RESOLUTION / 2)
+    assert found["fine_odd_mv"] == pytest.approx(-1000 * offsets[1], abs=offset.FINE_RESOLUTION / 2)
+    assert found["decisions"] <= 6
+
+
+@needs_ngspice
+@pytest.mark.parametrize("thresholds", [((5.0, 7.37), (4.4, 10.77)), ((4.4, 10.77), (5.0, 7.37))])
+def test_pair_thresholds_around_each_trim_flip(tmp_path, thresholds):
+    # each stand-in has its own trim step (mV) and threshold (code)
+    setup = stand_in_setup(tmp_path)
+    control = offset.Control(setup)
+    control.add("let decisions = 0")
+    control.integer_search("flip", 16, shared=False)
+    control.pair_thresholds("t")
+    samplers = [f"v(sense_{name}_p,sense_{name}_n)+{step}m*(v(trim_{name})-{zero})"
+                for name, (step, zero) in zip(("even", "odd"), thresholds)]
+    log = stand_in_deck(tmp_path, setup, control, *samplers)
+    found = ngspice.values(log, ["trim_low_code_t_even", "trim_low_code_t_odd", "trim_low_t_even_mv",
+                                 "trim_low_t_odd_mv", "trim_high_t_even_mv", "trim_high_t_odd_mv"])
+    for name, (step, zero) in zip(("even", "odd"), thresholds):
+        low = int(zero)
+        assert found[f"trim_low_code_t_{name}"] == low
+        assert found[f"trim_low_t_{name}_mv"] == pytest.approx(step * (zero - low), abs=offset.FINE_RESOLUTION / 2)
+        assert found[f"trim_high_t_{name}_mv"] == pytest.approx(step * (zero - low - 1), abs=offset.FINE_RESOLUTION / 2)
 
 
 # the whole bench on the behavioural cells

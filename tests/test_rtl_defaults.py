@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.defaults import BOOST_DEFAULT, CTLE_OFFSET_MID, SETTLE_WAIT_WORDS, TRIM_MID  # noqa: E402
+from model.defaults import BOOST_DEFAULT, CTLE_OFFSET_MID, DECISION_WORDS, SETTLE_WAIT_WORDS, TRIM_MID  # noqa: E402
 
 PARAMETER = re.compile(r"localparam\s+(?:logic\s*\[\d+:0\]|int)\s+(\w+)\s*=\s*(?:\d+'d)?(\d+)\s*;")
 
@@ -29,7 +29,8 @@ def test_parser_skips_a_garbled_line():
 def test_rtl_reset_values_match_the_model_defaults():
     values = package_values((ROOT / "rtl" / "rx_pkg.sv").read_text())
     expected = {"BOOST_DEFAULT_2G": BOOST_DEFAULT[2e9], "BOOST_DEFAULT_1G": BOOST_DEFAULT[1e9],
-                "SETTLE_WAIT_WORDS": SETTLE_WAIT_WORDS, "OFFSET_MID": CTLE_OFFSET_MID, "TRIM_MID": TRIM_MID}
+                "SETTLE_WAIT_WORDS": SETTLE_WAIT_WORDS, "OFFSET_MID": CTLE_OFFSET_MID, "TRIM_MID": TRIM_MID,
+                "DECISION_WORDS": DECISION_WORDS}
     for name, value in expected.items():
         assert name in values, f"{name} missing from the RTL package"
         assert values[name] == value, f"{name} is {values[name]} in the RTL and {value} in the model defaults"
