@@ -155,7 +155,7 @@ def test_far_code_chance_beyond_the_reach_fails():
         offset.far_code_chance(parameters, 0, 28)
 
 
-@pytest.mark.parametrize("value", [-0.2, 12.3, 13.0, float("nan")])
+@pytest.mark.parametrize("value", [-6.2, 12.3, 13.0, float("nan")])
 def test_fine_flip_at_an_end_of_its_span_fails(value):
     with pytest.raises(offset.OffsetError):
         offset.check_fine(value, offset.LOW_SPAN, "trim")
@@ -331,6 +331,35 @@ def test_calibration_and_residual_on_the_behavioural_cells(tmp_path):
     assert figures["cal_fail_25"] == 0
     assert figures["residual_mv"] <= 5.5
     assert figures["frozen_mv"] == pytest.approx(figures["residual_mv"])
+
+
+def test_every_deck_runs_at_the_tight_reltol(tmp_path):
+    text = offset.Control(stand_in_setup(tmp_path)).text()
+    assert f"option reltol={offset.RELTOL:g}" in text.splitlines()
+    assert offset.RELTOL <= 1e-4
+
+
+@needs_ngspice
+@needs_icarus
+def test_pairs_are_measured_again_where_the_logic_moves_the_ctle_code(tmp_path):
+    chosen = {}
+
+    def trainer(parameters, folder, temp):
+        codes = offset.logic_trainer(parameters, folder, temp)
+        # the first model on the pairs stands for one that keeps the next CTLE code up
+        if folder.name.startswith("trim_") and not folder.name.startswith("trim_again"):
+            codes["ctle_offset"] += 1
+        chosen[folder.name] = codes["ctle_offset"]
+        return codes
+
+    figures = {}
+    setup = behavioural_setup(tmp_path, seed=1)
+    offset.sample(setup, lambda name, value: figures.__setitem__(name, value), trainer)
+    assert figures["ctle_remeasured_25"] == 1
+    assert (tmp_path / "run" / "calibrate_trim_again.log").exists()
+    assert chosen["trim_25"] == chosen["ctle_25"] + 1
+    assert figures["ctle_moved_25"] == figures["ctle_offset_25"] - chosen["trim_25"]
+    assert figures["trim_high_even_25_mv"] > figures["trim_low_even_25_mv"]
 
 
 def test_garbled_log_fails():
