@@ -562,46 +562,6 @@ def nominal(setup, report):
 
 # sample run: calibrate, train on the real logic, measure in the burst state
 
-def trim_pairs(setup, ctle_codes, run_name, check):
-    """Trim flips and the offsets at both codes next to each, at the CTLE code given for each temperature.
-
-    check is the CTLE output that the sample's first run printed. Returns the flips and pairs by
-    temperature, and the number of decisions.
-    """
-    temps = sorted(ctle_codes)
-    control = start(setup)
-    for temp in temps:
-        name = tag(temp)
-        control.temperature(temp)
-        control.ctle_code(str(ctle_codes[temp]))
-        control.calibration()
-        control.integer_search(f"trim_flip_{name}", TRIM_CODES, shared=False,
-                               hints=("hint_even", "hint_odd") if temp != temps[0] else None)
-        control.pair_thresholds(name)
-    log = run(setup, control, run_name)
-    wanted = [f"{key}_{tag(temp)}_{sampler}" for key in ("trim_flip", "trim_low_code") for temp in temps
-              for sampler in SAMPLERS]
-    wanted += [f"trim_{end}_{tag(temp)}_{sampler}_mv" for end in ("low", "high") for temp in temps for sampler in SAMPLERS]
-    found = ngspice.values(log, ["mismatch_check_mv", "decisions"] + wanted)
-    same_sample(check, found["mismatch_check_mv"])
-
-    flips, pairs = {}, {}
-    for temp in temps:
-        name = tag(temp)
-        flips[temp] = tuple(check_flip(found[f"trim_flip_{name}_{sampler}"], TRIM_CODES, "trim") for sampler in SAMPLERS)
-        pairs[temp] = []
-        for sampler, flip in zip(SAMPLERS, flips[temp]):
-            if flip in (0, TRIM_CODES):
-                raise OffsetError(f"the {sampler} trim search ended at a rail at {temp:g} C, so no two codes hold its threshold")
-            code = check_flip(found[f"trim_low_code_{name}_{sampler}"], TRIM_CODES - 2, "trim pair")
-            low = check_fine(found[f"trim_low_{name}_{sampler}_mv"], LOW_SPAN, f"{sampler} trim {code}")
-            high = check_fine(found[f"trim_high_{name}_{sampler}_mv"], (low - STEP_BAND[1], low - STEP_BAND[0]),
-                              f"{sampler} trim {code + 1}")
-            pairs[temp].append((code, -low, -high))
-    return flips, pairs, found["decisions"]
-
-
-
 def calibration_temperatures(setup):
     return sorted({setup.temp, TRAINING_TEMPERATURE})
 
@@ -638,41 +598,51 @@ def sample(setup, report, trainer):
         ctle_codes[temp] = trainer(parameters, setup.folder / f"ctle_{name}", temp)["ctle_offset"]
 
     # trim flips at the CTLE code that the logic chose, then the threshold at both codes next to each
-    flips, pairs, found = trim_pairs(setup, ctle_codes, "calibrate_trim", check)
-    decisions += found
-    codes, measured_at = {}, dict(ctle_codes)
-    for temp in temps:
-        parameters = trim_model(setup.corner, steps[temp], ctle_codes[temp], pairs[temp])
-        codes[temp] = trainer(parameters, setup.folder / f"trim_{tag(temp)}", temp)
-
-    # The model at the first CTLE code knows each threshold to a fraction of a step, where the CTLE
-    # model knew it to a code, so the logic may keep another CTLE code. The pairs are then measured
-    # again there, and the logic trains once more on them.
-    moved = {temp: codes[temp]["ctle_offset"] for temp in temps if codes[temp]["ctle_offset"] != ctle_codes[temp]}
-    if moved:
-        again, again_pairs, found = trim_pairs(setup, moved, "calibrate_trim_again", check)
-        decisions += found
-        for temp, code in moved.items():
-            flips[temp], pairs[temp], measured_at[temp] = again[temp], again_pairs[temp], code
-            parameters = trim_model(setup.corner, steps[temp], code, pairs[temp])
-            codes[temp] = trainer(parameters, setup.folder / f"trim_again_{tag(temp)}", temp)
-
+    control = start(setup)
     for temp in temps:
         name = tag(temp)
+        control.temperature(temp)
+        control.ctle_code(str(ctle_codes[temp]))
+        control.calibration()
+        control.integer_search(f"trim_flip_{name}", TRIM_CODES, shared=False,
+                               hints=("hint_even", "hint_odd") if temp != temps[0] else None)
+        control.pair_thresholds(name)
+    log = run(setup, control, "calibrate_trim")
+    wanted = [f"{key}_{tag(temp)}_{sampler}" for key in ("trim_flip", "trim_low_code") for temp in temps
+              for sampler in SAMPLERS]
+    wanted += [f"trim_{end}_{tag(temp)}_{sampler}_mv" for end in ("low", "high") for temp in temps for sampler in SAMPLERS]
+    found = ngspice.values(log, ["mismatch_check_mv", "decisions"] + wanted)
+    decisions += found["decisions"]
+    same_sample(check, found["mismatch_check_mv"])
+
+    codes = {}
+    for temp in temps:
+        name = tag(temp)
+        trim_flips = tuple(check_flip(found[f"trim_flip_{name}_{sampler}"], TRIM_CODES, "trim") for sampler in SAMPLERS)
+        pairs = []
+        for sampler, flip in zip(SAMPLERS, trim_flips):
+            if flip in (0, TRIM_CODES):
+                raise OffsetError(f"the {sampler} trim search ended at a rail at {temp:g} C, so no two codes hold its threshold")
+            code = check_flip(found[f"trim_low_code_{name}_{sampler}"], TRIM_CODES - 2, "trim pair")
+            low = check_fine(found[f"trim_low_{name}_{sampler}_mv"], LOW_SPAN, f"{sampler} trim {code}")
+            high = check_fine(found[f"trim_high_{name}_{sampler}_mv"], (low - STEP_BAND[1], low - STEP_BAND[0]),
+                              f"{sampler} trim {code + 1}")
+            pairs.append((code, -low, -high))
+        parameters = trim_model(setup.corner, steps[temp], ctle_codes[temp], pairs)
+        codes[temp] = trainer(parameters, setup.folder / f"trim_{name}", temp)
         kept = codes[temp]["ctle_offset"]
-        parameters = trim_model(setup.corner, steps[temp], measured_at[temp], pairs[temp])
         report(f"ctle_flip_even_{name}", ctle_flips[temp][0])
         report(f"ctle_flip_odd_{name}", ctle_flips[temp][1])
         report(f"ctle_step_{name}_mv", steps[temp])
         for index, sampler in enumerate(SAMPLERS):
-            report(f"trim_flip_{sampler}_{name}", flips[temp][index])
-            report(f"trim_low_{sampler}_{name}_mv", pairs[temp][index][1])
-            report(f"trim_high_{sampler}_{name}_mv", pairs[temp][index][2])
-            report(f"trim_fraction_{sampler}_{name}", fraction(pairs[temp][index]))
+            report(f"trim_flip_{sampler}_{name}", trim_flips[index])
+            report(f"trim_low_{sampler}_{name}_mv", pairs[index][1])
+            report(f"trim_high_{sampler}_{name}_mv", pairs[index][2])
+            report(f"trim_fraction_{sampler}_{name}", fraction(pairs[index]))
             report(f"far_chance_{sampler}_{name}", far_code_chance(parameters, index, kept))
-        report(f"ctle_remeasured_{name}", int(temp in moved))
-        # where the logic moves the CTLE code a second time, the model takes the pairs there by the CTLE step
-        report(f"ctle_moved_{name}", kept - measured_at[temp])
+        # The pairs were measured at the code of the CTLE model. Where the logic keeps another code, the
+        # model takes them there by the CTLE step.
+        report(f"ctle_moved_{name}", kept - ctle_codes[temp])
         for key in ("ctle_offset", "trim_even", "trim_odd", "cal_fail"):
             report(f"{key}_{name}", codes[temp][key])
     report("even_odd_spread_mv", spread_mv(steps[setup.temp], ctle_flips[setup.temp]))

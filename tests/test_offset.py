@@ -339,29 +339,6 @@ def test_every_deck_runs_at_the_tight_reltol(tmp_path):
     assert offset.RELTOL <= 1e-4
 
 
-@needs_ngspice
-@needs_icarus
-def test_pairs_are_measured_again_where_the_logic_moves_the_ctle_code(tmp_path):
-    chosen = {}
-
-    def trainer(parameters, folder, temp):
-        codes = offset.logic_trainer(parameters, folder, temp)
-        # the first model on the pairs stands for one that keeps the next CTLE code up
-        if folder.name.startswith("trim_") and not folder.name.startswith("trim_again"):
-            codes["ctle_offset"] += 1
-        chosen[folder.name] = codes["ctle_offset"]
-        return codes
-
-    figures = {}
-    setup = behavioural_setup(tmp_path, seed=1)
-    offset.sample(setup, lambda name, value: figures.__setitem__(name, value), trainer)
-    assert figures["ctle_remeasured_25"] == 1
-    assert (tmp_path / "run" / "calibrate_trim_again.log").exists()
-    assert chosen["trim_25"] == chosen["ctle_25"] + 1
-    assert figures["ctle_moved_25"] == figures["ctle_offset_25"] - chosen["trim_25"]
-    assert figures["trim_high_even_25_mv"] > figures["trim_low_even_25_mv"]
-
-
 def test_garbled_log_fails():
     with pytest.raises(ngspice.SimulationError):
         ngspice.values("flip_even = 3x\n", ["flip_even"])
