@@ -741,7 +741,7 @@ Stiff bias for the delay line (attempt 3)
 
    The CI run of dd2c7d4 (clean clone, 2026-12-23) gave the same lane figures and, in the other lanes, 27.4 ps late at ss (setting 20, 15.7 ps late in the table), 14.2 ps late at ss and -40 C (setting 21, 5.3 ps), 19.0 ps early at ff and -40 C (setting 25, 30.6 ps early, where setting 26 lies 14.2 ps early) and 10.3 ps late at 2.5 Gb/s (setting 10, 3.9 ps), against 27.5, 43.8, 3.3 early and 29.7 ps on the line of 50 uA. At 2 Gb/s the lanes still read their settings 6 to 12 ps after the table. In the lane_lp waveform of the CI run of 471acf7 the clk edge after the mean crossing lies 3.1, 2.9 and 2.9 ps late from 16 to 56 ns, 56 to 116 ns and 116 to 315 ns, where on the line of 50 uA it moved by 6.7 ps after 20 ns, and at 2 Gb/s and tt it holds at 29.0 to 28.8 ps over the same windows. Every change_* row, step, range, monotonic and sampling_centre row stays met, and at ff the 32 settings now span 501.04 and 511.08 ps at 125 C and -40 C, over one UI. The reference settings of the clock_delay bench were taken from the CI run of 3b68242, where ten of the fourteen had moved.
 
-   The change also moved the offset bench, which held the delay output on a 20 um stand-in diode. In the CI run of dd2c7d4 its nominal trim reach at ff fell from 34.53 to 32.37 mV (odd sampler at -40 C) and its worst trained residual at ff from 7.97 to 6.09 mV, and ``signoff sim`` at ff with rx_bias's three delay output devices back at their former size gave 34.53 mV again. The bias bench at ss gives the same trim currents to 0.01 nA on both, and each decision of the offset bench is a 1.03 ns transient from its operating point, so the shared reference node of rx_bias, which now carries four times the gate area of the delay output, is the likely path. It was not traced further. The offset bench now loads ib_delay with the line's own diode, as the bias bench does, and at ff it gives a reach of 32.34 mV (odd sampler at 25 C) and a worst residual of 7.97 mV again (CI run of 64ca567, 2026-12-23). The reach and the residuals thus move by a trim code with small changes of the deck away from the sampler, which is the quantisation of ``offset_quantisation``, and the 6.09 mV was not a gain in margin.
+   The change also moved the offset bench, which held the delay output on a 20 um stand-in diode. In the CI run of dd2c7d4 its nominal trim reach at ff fell from 34.53 to 32.37 mV (odd sampler at -40 C) and its worst trained residual at ff from 7.97 to 6.09 mV, and ``signoff sim`` at ff with rx_bias's three delay output devices back at their former size gave 34.53 mV again. The bias bench at ss gives the same trim currents to 0.01 nA on both, and each decision of the offset bench is a 1.03 ns transient from its operating point, so the shared reference node of rx_bias, which now carries four times the gate area of the delay output, is the likely path. It was not traced further. The offset bench now loads ib_delay with the line's own diode, as the bias bench does, and at ff it gives a reach of 32.34 mV (odd sampler at 25 C) and a worst residual of 7.97 mV again (CI run of 64ca567, 2026-12-23). The reach and the residuals thus moved by a trim code with small changes of the deck away from the sampler, through the loop's quantisation and the simulator's tolerance (Block benches, Offset bench decisions at the default reltol), and the 6.09 mV was not a gain in margin.
 
 Odd clock phase at ss on ten seeds
    The clock_lane bench on ten mismatch seeds at ss gave a worst odd phase error of 27.39 ps (sample 7) against 25 ps, with two seeds over, and an offset sigma of 14.3 ps (``signoff sim``, 2026-12-22, 46 to 52 CPU s a sample). The former line, run on its own draw of the same ten seeds on the same day, gave 23.13 ps at worst and a sigma of 13.3 ps, so the retimed line moves the spread little and the row was already within 2 ps of its limit. Two seeds each at tt and ff gave 9.16 and 5.23 ps at worst. Larger starving sources or a line with fewer stages would cut the spread and were not tried.
@@ -944,8 +944,49 @@ Auxiliary-pair trim
 With the common-mode loop
    In the CI run of 8f7ab39, the first with both the loop and the auxiliary-pair trim (2026-12-22), the sampler bench took the CTLE's common mode of 0.817 to 0.830 V and gave smallest steps of 5.05 mV at tt (-40, 25 and 125 C), 5.42 to 5.52 mV at ss and 4.58 to 4.67 mV at ff, largest steps of 4.67 to 5.61 mV, and resolve times of 208 ps (tt), 302 ps (ss), 147 ps (ff), 219 ps (tt, -40 C) and 350 ps (ss, -40 C). The offset bench gave trim_range 37.20, 38.85 and 34.53 mV at tt, ss and ff, and over ten samples offset_trimmed 7.03 mV at tt and 7.97 mV at ff, and offset_frozen 8.91 and 7.97 mV. At ss it stopped on sample 3 (Block benches, Offset bench stopped on flips that disagree).
 
-offset_trimmed margin at ff
-   offset_trimmed at ff is 7.97 mV against 8, so it keeps 0.03 mV of margin, not 1 mV. The residual is the trim quantisation plus the input stage's offset, which calibration does not see. The loop ends on either code next to the flip, so the quantisation is up to one step, 4.58 to 4.77 mV at ff, and the input stage adds up to three sigma of 1.08 mV. That is 7.8 mV at the worst, and the lower end of the step band is 4.2 mV, set by the 30 mV reach over seven steps, so no step within the band leaves 1 mV of margin while the loop ends on either side of the flip. A loop that settles on the code nearer the threshold, for example by counting the decisions at the two codes beside the flip, would halve the quantisation and is the mend (``signoff/pending``, offset_quantisation).
+offset_trimmed margin
+   offset_trimmed at ff was 7.97 mV against 8 in the CI run of 64ca567, where the budget keeps 2 mV of margin. The residual is the trim quantisation plus the input stage's offset, which calibration does not see. The loop already keeps, of its last two codes, the one whose count of ones lies nearer half, but the model that the logic trained on placed each trim threshold half a code below its flip and decided with 0.3 mV of noise, so both counts saturated and the loop kept whichever code it reached second. The quantisation was then a whole step, 4.58 to 4.77 mV at ff, and the input stage adds up to three sigma of 1.08 to 1.29 mV. The offset bench now measures each trim threshold to a fraction of a step and gives the model 1 mV of decision noise (Block benches, Trim thresholds at a fraction of a step), and its decisions run at a reltol of 1e-4 (Block benches, Offset bench decisions at the default reltol). The 4-bit trim, its devices and its reach are unchanged. Rows offset_trimmed_margin and offset_frozen_margin hold the two residuals 2 mV inside their limits, at 6 and 13 mV.
+
+   .. list-table:: Worst of the ten seeds (mV, sample in brackets), offset bench through ``signoff sim`` with ten samples, 2026-12-23 unless named
+      :header-rows: 1
+
+      * - bench
+        - offset_trimmed tt
+        - offset_trimmed ss
+        - offset_trimmed ff
+        - offset_frozen tt
+        - offset_frozen ss
+        - offset_frozen ff
+      * - before, CI run of 64ca567 (2026-12-23)
+        - 7.03
+        - 7.03
+        - 7.97
+        - 8.91
+        - 7.97
+        - 7.97
+      * - before, 493fc91
+        - 7.03 (10)
+        - 7.03 (5)
+        - 7.97 (10)
+        - 8.91 (2)
+        - 7.97 (2)
+        - 7.97 (9)
+      * - 493fc91 with reltol 1e-4 in a copy of the tree, ff only
+        -
+        -
+        - 6.09 (1, 3, 4, 8)
+        -
+        -
+        - 8.91 (1)
+      * - trim pairs and 1 mV of noise at reltol 1e-4, e340dab
+        - 4.22 (1, 5)
+        - 4.22 (4, 9)
+        - 5.16 (4)
+        - 5.16 (1, 7, 9)
+        - 7.03 (1)
+        - 7.03 (4)
+
+   Every corner now keeps more than 2 mV under 8 and 13 mV. The residuals lie on the 0.94 mV grid of the burst-state search, so each figure stands for a band of that width. At the default reltol the same loop gave 7.97 mV at ff and at 1e-4 it gave 6.09 mV, so of the 2.81 mV gained at ff 1.88 mV comes from the simulator's tolerance and 0.94 mV, one grid step, from the loop. On the ten ff samples the trained codes of 11 of the 20 trainings moved the CTLE code by one or two from the code at which the pairs were measured, and in 8 of 40 trim searches the model gave the farther code a chance over one half (Block benches). The input stage was not changed.
 
 Source and sink currents apart
    The gates' common mode moves from the input's by the trim's net current times half the gate resistor plus half the sense resistor, and the step moves by 0.6 % per mV of that gap (ss, -40 C, 0.80 V, an ideal DAC current, 5.574 mV against 5.908 mV with the gates 10 mV high, 2026-12-22), more than the 0.4 % of the plan. With both polarities steered and every mirror a plain long device, the NMOS sinks carried 5 to 11 % more than the PMOS units, because output conductance falls little with length in sg13_lv, and the gap reached -15 to -32 mV at ss. Self-cascoded mirrors gave -7 to -17 mV, and a replica leg whose drain a follower sets gave -2 to +2 mV except -8.7 mV at 125 C and 0.85 V, where the PMOS units left saturation. A servo amplifier on the gates' midpoint with a correction current left 30 to 50 mV, because the trim network has only the devices' output conductance as its common-mode load, and the loop gain to make up for it has no phase margin without a picofarad of compensation. The trim now steers only the PMOS units and gives each gate a fixed NMOS sink behind a cascode, whose bias is a stacked diode under a PMOS copy, so that the copy's drain sits near the gates' level and every sink half sits at the diode's drain voltage. The sinks are 11/6 of the copy, 2.2 % under half the full scale, for the current that the PMOS units lose to their lower drain voltage. The gap is then -3.1 to +3.2 mV at 0.80 and 0.85 V and -6.1 to +7.3 mV from 0.70 to 0.88 V over every corner and temperature (DC runs, 2026-12-22).
@@ -1026,13 +1067,47 @@ Block benches
 -------------
 
 Offset bench stopped on flips that disagree
-   In the CI run of 8f7ab39 (2026-12-22) the offset bench stopped at ss on mismatch sample 3: the logic chose CTLE code 18 at 125 C on the full model but 17 on the CTLE flips alone. Both samplers flipped at CTLE code 17 with their trims at mid code, but at CTLE code 17 the odd sampler needed trim code 9, one above mid, so its two flips disagree by a code at the threshold and no positive trim step honours both. The model then took the CTLE step as the trim step and placed the threshold from the trim flip, which moved that sampler's CTLE flip by a code and the logic's choice with it. Measuring the trim flips again at the new code did not settle it, because at code 18 the flips agree and the choice returns to 17. The model now keeps the CTLE flip of such a sampler, so the logic's CTLE choice is the same on both models, and the burst-state residual measures what the trim code costs: the same sample then gave offset_trimmed 6.094 mV and offset_frozen 5.156 mV with one unreconciled sampler (offset bench of that sample alone, the CI run's header and netlist, 2026-12-22, 48 CPU s).
+   In the CI run of 8f7ab39 (2026-12-22) the offset bench stopped at ss on mismatch sample 3: the logic chose CTLE code 18 at 125 C on the full model but 17 on the CTLE flips alone. Both samplers flipped at CTLE code 17 with their trims at mid code, but at CTLE code 17 the odd sampler needed trim code 9, one above mid, so its two flips disagree by a code at the threshold and no positive trim step honours both. The model then took the CTLE step as the trim step and placed the threshold from the trim flip, which moved that sampler's CTLE flip by a code and the logic's choice with it. Measuring the trim flips again at the new code did not settle it, because at code 18 the flips agree and the choice returns to 17. The model now keeps the CTLE flip of such a sampler, so the logic's CTLE choice is the same on both models, and the burst-state residual measures what the trim code costs: the same sample then gave offset_trimmed 6.094 mV and offset_frozen 5.156 mV with one unreconciled sampler (offset bench of that sample alone, the CI run's header and netlist, 2026-12-22, 48 CPU s). The trim model of the next entry replaced this: it needs no reconciliation, and a CTLE code that the logic moves is printed and no longer stops the run.
+
+Trim thresholds at a fraction of a step
+   Each sampler takes its inputs from the CTLE output through a differential source of its own, split evenly about the common mode and zero in every other search. With cal_en high, after the integer search of the trim flips, both sources are bisected at once to 0.5 mV, first at the code below each flip over -6.5 to 12.5 mV and then at the flip over a step of 0.5 to 12.5 mV below the first result. A result at an end of its span fails the run. The offset at each code is minus the source at which the sampler flips. The logic then trains on a model (``trim_model``) whose trim step for each sampler is the difference of its pair and whose threshold lies at the measured fraction of that step, at the CTLE code that the CTLE model gave. Where the logic keeps another CTLE code, the model carries the pairs there by the burst-state CTLE step, and the bench prints the move (``ctle_moved``). The CTLE model is unchanged, with each threshold half a code below its integer flip. Each sample prints its pairs, the fraction of each threshold above the lower code and the chance that the loop ends on the farther code (``far_chance``).
+
+   The model's calibration decisions carry 1 mV rms of noise. That is the noise that the sampler-input budget books at about unity gain and that the statistical model adds at the pins, and it was not measured in the calibration state, where the pins are cut off and only the CTLE's and the sampler's own noise remain. With 0.3 mV, the former figure, both counts saturate unless a threshold lies within about 0.9 mV of a code. The loop counts 32 decisions of each sampler at each code (``DECISION_WORDS`` of 4). The chance that it keeps the farther code follows from two binomial counts (``keep_new_chance``), and the table gives it for a step of 4.6 mV at 1 mV of noise, for the walk that reaches the nearer code first and for the one that reaches it second:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - words a code
+        - nearer code 1.5 mV off
+        - 2.0 mV off
+        - 2.3 mV off
+      * - 4 (32 decisions)
+        - 0.12 / 0.00
+        - 0.53 / 0.07
+        - 0.78 / 0.22
+      * - 8
+        - 0.02 / 0.00
+        - 0.33 / 0.07
+        - 0.69 / 0.31
+      * - 16
+        - 0.00 / 0.00
+        - 0.16 / 0.05
+        - 0.63 / 0.37
+
+   The loop therefore ends on the nearer code while it lies within about 1.5 mV of the threshold, and beyond about 2 mV both counts saturate and it keeps the code it reached second, so with a step of 4.6 mV the quantisation stays under about 3.1 mV, where it reached 4.6 mV. Four times the words would move the 1.5 mV to about 2 mV and lengthen every calibration and retune fourfold, so ``DECISION_WORDS`` stays at 4.
+
+   The first form measured the pairs at the default reltol, and on 4 of the ten ff samples the code below a flip decided 1 at zero source, so its search ended at the bottom of the span of that time (-0.5 mV) and the run failed. A third form measured the pairs again at the CTLE code that the logic kept, where it had moved, and trained once more. It cost 108 to 137 CPU s a sample against 62 to 103 s and gave 6.09 mV on ff sample 1, where the form kept gives 3.28 mV, so it was stopped after five ff samples and taken out. The steps between the two codes of a pair ran from 1.8 to 8.2 mV on the ten ff samples (mean 5.2 mV), against 4.58 to 4.77 mV on the nominal sampler bench, and in 8 of the 80 pair thresholds the source at the flip lay up to 2.5 mV on the other side of zero than the integer search just before had placed it. The two searches differ in the other sampler's trim code, which moved a threshold by up to 0.75 mV at reltol 1e-4 in the runs below, so a fraction can be wrong by about 2 mV, and the residuals remain the figures to judge (``signoff/pending``, offset_threshold_repeat).
+
+Offset bench decisions at the default reltol
+   At ngspice's default reltol of 1e-3 a threshold of the offset bench moved by up to 3 mV with changes that should not move it. On ff sample 2 at -40 C with codes 16, 9 and 7 in the burst state, the odd sampler's residual came to -1.41 mV at 1e-3 and to -4.22 mV at 1e-4 and at 1e-5, and at 1e-4 the residuals were the same with time steps of 10, 5 and 2.5 ps. With cal_en high at CTLE code 15 on ff sample 5, the odd sampler's threshold at trim code 5 spanned 3.0 mV over six codes of the even trim at 1e-3 and 0.75 mV at 1e-4. These are runs of the bench's own search code on the headers and netlists of the ff runs above (2026-12-23). Every deck of the bench now runs at reltol 1e-4. The nominal run at ff took 61 CPU s against 53 s, and the ten ff samples with the former loop 564 against 537 s. The same loop then gave 6.09 mV at ff in place of 7.97 mV, so the earlier figures that moved by a trim code with small changes of the deck (Offset bench CPU, and the delay line's bias in the Clock path) carried the simulator's tolerance.
 
 Sampler latches at balance in the idle-current bench
    An operating point with the sampler clocks low leaves the output latch of each sampler at its balance point, where it draws 8 uA, so the first idle figure read 31 uA at ff. The bias bench takes the idle current from a 20 ns transient that starts from resolved latches.
 
 Offset bench cost
    The cost of one threshold was measured before the bench was written, on the data path with mismatch at tt. With the demultiplexer in place an operating point took 5.6 CPU seconds and one decision (operating point and 1.2 ns of transient) 12.4 s, because its flops are bistable at DC. Without it an operating point takes 0.53 s and one decision 1.9 s, so a threshold of six decisions costs about 11 s. The bench leaves the demultiplexer out and reads each decision on the latch nodes, which the demultiplexer does not load. Both samplers decide in each transient, and every search moves the code or level to the middle of the wider of the two open intervals, so a pair of thresholds costs 5 to 10 decisions. At the second calibration temperature each search starts from the flips found at the first, which saved 10 to 15 decisions at ss and ff, where a sample had taken up to 63 decisions and 151 CPU seconds. A residual case whose temperature and codes repeat another is measured once. With two samples, one run at a time on a loaded machine, the nominal runs took 107, 95 and 115 CPU seconds at tt, ss and ff and the sample runs 87 to 117 (offset bench, 2026-12-20).
+
+   With the trim pairs and reltol 1e-4 the ten samples took 546 CPU s at tt, 832 at ss and 791 at ff, against 435, 480 and 537 s with the loop of 493fc91, and the nominal runs 65, 64 and 55 s against 57, 59 and 53 s (``signoff sim`` of the offset bench, one corner at a time with two runs at once, 2026-12-23). The bench as a whole costs 45 % more (2353 against 1621 CPU s over the three corners). A sample at ss and ff, which calibrates at two temperatures, makes 22 to 24 more decisions, and one at tt about 7: the pairs take about 11 decisions a temperature, and the burst-state search more often measures three cases, because the codes trained at the corner's temperature and at 25 C now differ more often. At the 2012 CPU s of the CI run of 64ca567 the bench would take about 2900 CPU s, about 15 CPU minutes more.
 
 Odd trim reach short with an early read
    With a 0.8 ns clock period and each decision read 0.3 ns after its clock edge, the odd sampler's trim reach at tt came out at 27 mV against 39 mV on the even one, and its step at 3.8 mV. The latch nodes had not finished regenerating, and the odd sampler had started from an evaluating state at the operating point. Each sampler now has its own clock phase of 0.5 ns, both start precharged, and each is read in the last 50 ps of its phase. Both reaches are then 39 to 40 mV at tt.

@@ -187,7 +187,7 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - The varactor trim step runs from 3.47 mV (ss, -40 C) to 7.47 mV (ff, 125 C), while the reach over seven steps and the residual limit with a loop that ends on either code next to the flip leave a band of about 4.2 to 6.0 mV.
      - serious
      - An auxiliary input pair on the integrating nodes, driven by a 4-bit current DAC from the bench current into rppd, so that the step is a ratio of like devices times a current times a resistor. The varactors and their inverters go.
-     - ``sampler`` bench at every corner at -40, 25 and 125 C (rows ``sampler_step``, ``sampler_step_cold``, ``sampler_step_hot``, ``sampler_step_room`` and the largest-step rows ``sampler_step_max``, ``sampler_step_max_cold``, ``sampler_step_max_hot``, ``sampler_step_max_room``), and ``offset`` at tt and ss with ten samples and at ff on nominal devices (rows ``trim_range``, ``offset_trimmed``, ``offset_frozen``). Built. In the runs of 2026-12-22 every step lies within 4.578 and 5.891 mV, and the reach is 32.63 mV at ff (design notes, Sampler). The CI run of 8f7ab39 ran the offset bench with ten samples at every corner on the CTLE's loop and gave trim_range 34.53 mV at least and offset_trimmed 7.97 mV at ff, 0.03 mV inside its limit (``signoff/pending``, ``offset_quantisation``).
+     - ``sampler`` bench at every corner at -40, 25 and 125 C (rows ``sampler_step``, ``sampler_step_cold``, ``sampler_step_hot``, ``sampler_step_room`` and the largest-step rows ``sampler_step_max``, ``sampler_step_max_cold``, ``sampler_step_max_hot``, ``sampler_step_max_room``), and ``offset`` at tt and ss with ten samples and at ff on nominal devices (rows ``trim_range``, ``offset_trimmed``, ``offset_frozen``). Built. In the runs of 2026-12-22 every step lies within 4.578 and 5.891 mV, and the reach is 32.63 mV at ff (design notes, Sampler). The CI run of 8f7ab39 ran the offset bench with ten samples at every corner on the CTLE's loop and gave trim_range 34.53 mV at least and offset_trimmed 7.97 mV at ff, 0.03 mV inside its limit (finding 43).
    * - 30
      - A delay step that removes n load units can shorten a clock phase by up to n unit delays. The carry from 15 to 16 removes seven units and coarse bit 0 removes eight, so phases fall to 194 and 203 ps at ss and clk_word slips.
      - serious
@@ -253,6 +253,11 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - minor
      - The tie is held through the first part of the settle wait, after the tail bias has risen.
      - ``wake`` bench at both offset codes at every corner (row ``wake_settle``, 104 to 108 ns on the extracted CTLE). Built. A timer inside the CTLE holds the tie for 46 to 53 ns after data_bias_en rises, about 20 ns after the tail bias is up, so no port changed.
+   * - 43
+     - offset_trimmed at ff is 7.97 mV against 8 mV on ten seeds, because the loop ends on either code next to the flip, so the quantisation reaches one trim step (4.58 to 4.77 mV at ff) on top of up to three sigma of the input stage's offset, and an eleventh seed can fail.
+     - serious
+     - The loop ends on the code nearer the threshold from a measured fraction of a step: the offset bench measures each sampler's threshold at the two trim codes next to its flip, the model that the logic trains on places it there and decides with 1 mV of noise, and the bench's decisions run at reltol 1e-4. The 4-bit trim and its reach stay.
+     - ``offset`` bench at every corner with ten seeds, rows ``offset_trimmed_margin`` (6 mV) and ``offset_frozen_margin`` (13 mV). Built. The worst residuals are 4.22, 4.22 and 5.16 mV at tt, ss and ff and the frozen ones 5.16, 7.03 and 7.03 mV (``signoff sim``, 2026-12-23; design notes, Sampler, offset_trimmed margin). A fraction can be wrong by about 2 mV (``signoff/pending``, ``offset_threshold_repeat``).
 
 Found while building
 --------------------

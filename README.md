@@ -68,7 +68,7 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | setup_slack_fast, hold_slack_fast | the same at the fast corner (ns) | at least 0 | routed logic | 1.778, 0.051 | | | CI |
 | route_violations | detailed routing violations of the logic | 0 | routed logic | 0 | | | CI |
 
-Every row is met in this run. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points. offset_trimmed at ff is met by 0.03 mV, because the offset loop ends on either code next to the flip, so the quantisation is up to one trim step of 4.6 mV on top of the input stage's offset (`signoff/pending`, offset_quantisation; design notes, Sampler). The delay line moves in traffic: each of its 16 unit groups has a synchronising flop and a switching flop clocked by its own stage, so a load switches only while its node sits at the low rail, and a step of one setting adds or removes at most two units. Over all 62 single changes at seven clock phases no phase falls below 432.5 ps, no word slips and no runt appears at any corner. In lp_mode the line's current falls to a third, so its 32 settings span 1069 to 1605 ps, more than a 1 Gb/s UI at every point. The line's bias runs at 200 uA through diodes four times as wide as those of its first form, because at 50 uA its starving gates moved by 2.5 to 9 mV once it switched, and the lanes read their settings up to 24 ps later than the phase table that training uses. The 1 Gb/s lane now samples 5.8 ps late (setting 11), within its lp_mode step of 42 ps, where it sampled 48.5 ps late on the 50 uA bias (design notes, Clock path, Stiff bias for the delay line). The trained 2 Gb/s setting samples 30.2 ps late at tt, 27.4 ps late at ss, 14.2 ps late at ss and -40 C and 19.0 ps early at ff, with no errors, and the plan's 25 ps row on it is not built yet (`signoff/pending`, lane_centre). The lanes read their settings 6 to 12 ps after the table at 2 Gb/s. At tt the line spans 142 to 805 ps after the mean crossing while the eye is about 430 ps wide, so every passing run touches an end of the line and the search keeps the centre of a cut run, 22.9 ps late in the table where setting 5 lies 0.9 ps from the centre. At 2 Gb/s and ff the 32 settings now span 501 to 511 ps, just over one UI. The same change moved the sampler figures of the offset bench by a trim code, while its delay output sat on a wider stand-in diode. With the line's own diode there the trim reach at ff is 32.34 mV and the worst trained residual 7.97 mV, so these figures follow the loop's quantisation and not the bias (design notes, Stiff bias for the delay line).
+Every row is met in this run. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points. offset_trimmed at ff is met by 0.03 mV in this run, because the offset loop's model then placed every trim threshold half a code below its flip, so the loop ended on either code next to the flip and the quantisation reached one trim step of 4.6 mV on top of the input stage's offset. The offset bench now measures each threshold to a fraction of a step, so that the loop ends on the nearer code, and its worst residual at ff is 5.16 mV in a `signoff sim` run of 2026-12-23 (design notes, Sampler, offset_trimmed margin). The delay line moves in traffic: each of its 16 unit groups has a synchronising flop and a switching flop clocked by its own stage, so a load switches only while its node sits at the low rail, and a step of one setting adds or removes at most two units. Over all 62 single changes at seven clock phases no phase falls below 432.5 ps, no word slips and no runt appears at any corner. In lp_mode the line's current falls to a third, so its 32 settings span 1069 to 1605 ps, more than a 1 Gb/s UI at every point. The line's bias runs at 200 uA through diodes four times as wide as those of its first form, because at 50 uA its starving gates moved by 2.5 to 9 mV once it switched, and the lanes read their settings up to 24 ps later than the phase table that training uses. The 1 Gb/s lane now samples 5.8 ps late (setting 11), within its lp_mode step of 42 ps, where it sampled 48.5 ps late on the 50 uA bias (design notes, Clock path, Stiff bias for the delay line). The trained 2 Gb/s setting samples 30.2 ps late at tt, 27.4 ps late at ss, 14.2 ps late at ss and -40 C and 19.0 ps early at ff, with no errors, and the plan's 25 ps row on it is not built yet (`signoff/pending`, lane_centre). The lanes read their settings 6 to 12 ps after the table at 2 Gb/s. At tt the line spans 142 to 805 ps after the mean crossing while the eye is about 430 ps wide, so every passing run touches an end of the line and the search keeps the centre of a cut run, 22.9 ps late in the table where setting 5 lies 0.9 ps from the centre. At 2 Gb/s and ff the 32 settings now span 501 to 511 ps, just over one UI. The same change moved the sampler figures of the offset bench by a trim code, while its delay output sat on a wider stand-in diode. With the line's own diode there the trim reach at ff is 32.34 mV and the worst trained residual 7.97 mV, so these figures follow the loop's quantisation and not the bias (design notes, Stiff bias for the delay line).
 
 The whole of `.ci/run` took 36.1 minutes on a machine with eight cores of their own (the spec check 31.7 minutes, the faults 1.4 minutes). The command benches took 234 CPU minutes, within the plan's 250 (the four lanes 2556 CPU s, clock_delay 2549, offset 2012, delay_change 1466, clock_lane 1421, lane_lp 1011, sampler 935, flow 757, model 652, lane_fast 590, logic 94). Commit 1ccfcc9, before the line's bias of 200 uA, took 32.0 minutes and 199 CPU minutes on the same machine, but the offset and sampler benches, whose CPU neither change touched, took about a fifth more in the runs after it (the runs of the same code on dd2c7d4 and 471acf7 took 36.7 and 32.9 minutes), so the machine's speed moved and the bias itself costs little. The 60-minute limit is met here; on a machine 2.16 times slower, as one that ran 53474dc was, this run would take about 78 minutes (`signoff/pending`, cpu_budget and ci_time; design notes, CI run time).
 
