@@ -258,6 +258,21 @@ The trained lane at every corner and the drawn CTLE were reviewed in the same wa
      - serious
      - The loop ends on the code nearer the threshold from a measured fraction of a step: the offset bench measures each sampler's threshold at the two trim codes next to its flip, the model that the logic trains on places it there and decides with 1 mV of noise, and the bench's decisions run at reltol 1e-4. The 4-bit trim and its reach stay.
      - ``offset`` bench at every corner with ten seeds, rows ``offset_trimmed_margin`` (6 mV) and ``offset_frozen_margin`` (13 mV). Built. The worst residuals are 4.22, 4.22 and 5.16 mV at tt, ss and ff and the frozen ones 5.16, 7.03 and 7.03 mV (``signoff sim``, 2026-12-23; design notes, Sampler, offset_trimmed margin). A fraction can be wrong by about 2 mV (``signoff/pending``, ``offset_threshold_repeat``).
+   * - 44
+     - The lane trained at tt samples 38.0 ps after the eye centre (25.5 at ss, -24.4 at ff, 24.8 at ss and -40 C), while the best setting of the clock_delay bench lies within 3.7 ps at every corner, so the model's passing-window centre and the transistor eye centre part by up to a step and a half.
+     - serious
+     - The model eye read against the phase table shows three causes: at tt and ff every passing run is cut by an end of the line, because the line spans less than one UI and one eye width; the run at the search's margin leans late, because the channel's tail leaves the late side of the eye taller; and the search took the upper of two middle settings. The search now takes the lower middle of an even run and the delay retune holds either middle setting. A line that spans a UI and an eye is not built.
+     - Rows ``lane_centre`` (tt, ss, ff) and ``lane_centre_ss_cold`` on the lane's ``sampling_distance_ps``, at most 25 ps, and the logic bench's 43 cases. Built. On the schematic sampler the lane samples 8.5 ps late at tt (setting 5) and 8.6 ps early at ss (setting 19), against 30.2 and 27.4 ps before (``signoff sim``, 2026-12-23; design notes, Logic, Trained edge late at tt and ss).
+   * - 45
+     - The same commit took 60.4 minutes and 383 CPU minutes of command benches on one 8-core machine and 27.9 minutes and 165 on another, with identical figures, so a CI that fits within 60 minutes on the faster machine reaches the limit on the slower.
+     - serious for every later change
+     - The CPU of every command bench is printed by ``.ci/run`` and set against the budget, and each change measures the runs it adds.
+     - The CPU table of ``.ci/run`` and the design notes (CI run time). Open: on the faster machine the benches are near the 250 CPU minutes, so on the slower they are about twice over it (``signoff/pending``, ``cpu_budget`` and ``ci_time``).
+   * - 46
+     - The sampler trim's gates settle to a tenth of a step in 157 to 210 ns after data_bias_en rises, over the 128 ns that wake_settle allows, and the wake bench holds the CTLE alone.
+     - minor
+     - The wake bench holds both samplers' trims at codes 0 and 15 and its settle time is the later of the CTLE output and the two trim gate differentials.
+     - ``wake`` bench at every corner (row ``wake_settle``, 104 to 109.8 ns with the trim in; 2026-12-23). Built. The gates' common mode settles in 153 to 189 ns, which leaves the 256 ns settle wait a factor of 1.35 to 1.67 rather than two on that criterion (``signoff/pending``, ``sampler_trim_gap``).
 
 Found while building
 --------------------
@@ -321,3 +336,8 @@ Found while building
      - moderate
      - Not chosen. A finer cap on the channel sections alone, or a reference run of each deck at a fine step to bound the error, are the candidates.
      - Transmitter and both channels alone at 20 and 1 ps (design notes, CI run time, Step cap and the channel's delay). Not built on the whole decks (``signoff/pending``, ``channel_step_lag``).
+   * - B11
+     - A threshold of the offset bench's decisions moves by up to 0.75 mV with the other sampler's trim code at reltol 1e-4 (3.0 mV at the default reltol), and 8 of the 80 trim-pair thresholds at ff lay on the other side of zero than the integer search had placed them, so the fraction of a step that the model is given can be wrong by about 2 mV.
+     - moderate
+     - The decisions run at reltol 1e-4. Whether the spread belongs to the sampler or to deciding from an operating point in one clock period is not found.
+     - ``offset`` bench at every corner with ten seeds (rows ``offset_trimmed_margin``, ``offset_frozen_margin``). Open (``signoff/pending``, ``offset_threshold_repeat``).
