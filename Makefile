@@ -80,43 +80,55 @@ crossed: venv netlist merged
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) tools/crossed_corners.py $(CROSSED_FLAGS)
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := rx_ctle rx_sampler
+GDS := $(addprefix build/layout/,$(addsuffix .gds,$(DRAWN)))
+MERGED := $(addprefix build/merged/,$(addsuffix .spice,$(DRAWN)))
+
+# the configuration of kind analog that extracts each drawn block
+drawn_config = $(if $(filter rx_ctle,$(1)),signoff/ctle.toml,signoff/sampler.toml)
 
 # magic stops on a Tcl error but still exits 0, so the GDS is checked for
-layout: build/layout/rx_ctle.gds
+layout: $(GDS)
 
-build/layout/rx_ctle.gds: layout/rx_ctle.tcl
+build/layout/%.gds: layout/%.tcl layout/procs.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_ctle.tcl > build/layout/rx_ctle.log 2>&1
-	@test -s $@ || { grep -i error build/layout/rx_ctle.log; echo "magic wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1
+	@test -s $@ || { grep -i error build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 
 # the kit's antenna deck, which the sign-off does not run
 ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc
-antenna: build/layout/rx_ctle.gds
-	@rm -rf build/layout/antenna
-	cd $(ANTENNA_DECK) && $${PYTHON_EXE:-python3} run_drc.py --path=$(CURDIR)/build/layout/rx_ctle.gds --topcell=rx_ctle \
-		--antenna_only --run_dir=$(CURDIR)/build/layout/antenna > $(CURDIR)/build/layout/antenna.log 2>&1
-	@grep -q 'No DRC violations detected' build/layout/antenna.log \
-		|| { tail -n 20 build/layout/antenna.log; echo "antenna check of rx_ctle did not pass"; exit 1; }
-	@echo "antenna check of rx_ctle: no violations"
+antenna: $(GDS)
+	@set -e; for cell in $(DRAWN); do \
+		rm -rf build/layout/antenna_$$cell; \
+		( cd $(ANTENNA_DECK) && $${PYTHON_EXE:-python3} run_drc.py --path=$(CURDIR)/build/layout/$$cell.gds --topcell=$$cell \
+			--antenna_only --run_dir=$(CURDIR)/build/layout/antenna_$$cell > $(CURDIR)/build/layout/antenna_$$cell.log 2>&1 ) || true; \
+		grep -q 'No DRC violations detected' build/layout/antenna_$$cell.log \
+			|| { tail -n 20 build/layout/antenna_$$cell.log; echo "antenna check of $$cell did not pass"; exit 1; }; \
+		echo "antenna check of $$cell: no violations"; \
+	done
 
-# Magic's netlist of the drawn ctle with its parallel fingers merged, which every configuration simulates.
-# The configurations name the merged file, so Magic's own is extracted with that name left empty.
-merged: build/merged/rx_ctle.spice
+# Magic's netlist of each drawn block with its parallel fingers merged, which every configuration simulates.
+# The configurations name the merged files, so Magic's own is extracted with that name left empty.
+merged: $(MERGED)
 
-build/merged/rx_ctle.spice: build/layout/rx_ctle.gds build/netlist/rx_ctle.spice tools/merge_fingers.py
+build/merged/%.spice: build/layout/%.gds build/netlist/%.spice tools/merge_fingers.py
 	@mkdir -p build/merged
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract -D merged= signoff/ctle.toml rx_ctle > build/layout/extract.log 2>&1 \
-		|| { tail -n 20 build/layout/extract.log; exit 1; }
-	python3 tools/merge_fingers.py build/extracted/rx_ctle.spice $@
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract -D merged= $(call drawn_config,$*) $* > build/layout/extract_$*.log 2>&1 \
+		|| { tail -n 20 build/layout/extract_$*.log; exit 1; }
+	python3 tools/merge_fingers.py build/extracted/$*.spice $@
 
-# differential nets of the drawn ctle within 3 % in extracted capacitance
+# differential nets of each drawn block within 3 % in extracted capacitance
 balance: venv netlist merged
-	$(PYTHON) tools/net_caps.py build/extracted/rx_ctle.spice --check
+	@set -e; for cell in $(DRAWN); do \
+		echo "$$cell:"; $(PYTHON) tools/net_caps.py build/extracted/$$cell.spice --cell $$cell --check; \
+	done
 
 # the project venv has no klayout module; the tool's python has
-layout-plot: build/layout/rx_ctle.gds
-	$${PYTHON_EXE:-python3} tools/plot_layout.py build/layout/rx_ctle.gds doc/img/rx_ctle_layout.png
+layout-plot: $(GDS)
+	@set -e; for cell in $(DRAWN); do \
+		$${PYTHON_EXE:-python3} tools/plot_layout.py build/layout/$$cell.gds doc/img/$${cell}_layout.png; \
+	done
 
 # doc/datasheet.md from the last sign-off run in build/signoff
 datasheet: venv
