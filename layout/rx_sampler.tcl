@@ -93,13 +93,13 @@ load rx_sampler -force
 
 # rows from the top, each with the channel of trunks under it
 set y1 0.0
-set y2 [expr {[channel ch1 -2.0 {outp winp regp intp clk intn regn winn outn}] - 2.0}]
+set y2 [expr {[channel ch1 -2.0 {outp winp intp regp clk regn intn winn outn}] - 2.0}]
 set y3 [channel ch2 $y2 {auxp inp intp clk intn inn auxn}]
 set y3b [expr {$y3 - 3.0}]
 set y4 [channel ch3 [expr {$y3b - 6}] {inp intp auxp auxn intn inn}]
 set y4low [expr {$y4 - 80.5}]
 set y5 [channel ch4 $y4low {auxp auxn}]
-set y6 [channel ch5 [expr {$y5 - 2}] {trim0 trim1 src0 src1 ibias cascode nbias sink_p sink_n auxp auxn src2 src3 trim2 trim3}]
+set y6 [channel ch5 [expr {$y5 - 2}] {trim0 trim1 src0 src1 ibias nbias sink_p auxp auxn sink_n cascode src3 src2 trim3 trim2}]
 
 # row 1: latch and output PMOS, mirrored about the centre line with the p side on the left
 set row1 [list [place {
@@ -149,13 +149,13 @@ foreach name {M20 M22 M21 M23} {
 set dummy {{short vss tie}}
 set row3 [list [place [list \
     {M25a nmos 1 0.13 1 {{top intn ch2} {gate auxn ch2}}} \
-    {M3a nmos 1 0.13 5 {{top intn ch2} {gate inn ch2}}} \
     {M2a nmos 1 0.13 5 {{top intp ch2} {gate inp ch2}}} \
+    {M3a nmos 1 0.13 5 {{top intn ch2} {gate inn ch2}}} \
     {M24a nmos 1 0.13 1 {{top intp ch2} {gate auxp ch2}}} \
     [list DL nmos 1 0.13 1 $dummy]] -0.3 left $y3 top 0] [place [list \
     {M25b nmos 1 0.13 1 {{top intn ch2} {gate auxn ch2}}} \
-    {M3b nmos 1 0.13 5 {{top intn ch2} {gate inn ch2}}} \
     {M2b nmos 1 0.13 5 {{top intp ch2} {gate inp ch2}}} \
+    {M3b nmos 1 0.13 5 {{top intn ch2} {gate inn ch2}}} \
     {M24b nmos 1 0.13 1 {{top intp ch2} {gate auxp ch2}}} \
     [list DR nmos 1 0.13 1 $dummy]] 0.3 right $y3 top 0]]
 strip p [lindex $row3 0] [lindex $row3 1] [expr {$y3 + 0.9}]
@@ -254,6 +254,12 @@ foreach {name bit src side} {x2 trim1 src1 left x1 trim0 src0 left x3 trim2 src2
 set steerleft [expr {$xl + 1.2}]
 set steerright [expr {$xr - 1.2}]
 
+# the dummies' taps come before the risers, which then keep clear of them
+foreach name {DL DR} {
+    set tap [along $name 0 0.35]
+    vsstap $tap [expr {$y3 + 0.9}]
+}
+
 # risers
 riser clk [along M1 0 -0.6] {ch1 ch2}
 riser intp -8 {ch1 ch2 ch3} -1
@@ -313,10 +319,6 @@ rect metal5 $spine [expr {$y5 - 0.1}] $row5right [expr {$y5 + 1.9}]
 
 foreach name {M13 M17 M23 M15 M19 M21} { sinktaps $name [expr {$y2 - 0.9}] 2.2 }
 rect metal6 [lindex $row2 0] [expr {$y2 - 1.9}] $vspine [expr {$y2 + 0.1}]
-foreach name {DL DR} {
-    set tap [along $name 0 0.35]
-    vsstap $tap [expr {$y3 + 0.9}]
-}
 rect metal6 [lindex $row3 0] [expr {$y3 - 0.1}] $vspine [expr {$y3 + 1.9}]
 sinktaps M1 [expr {$y3b - 6.9}] 2.2
 rect metal6 [mleft M1] [expr {$y3b - 7.9}] $vspine [expr {$y3b - 5.9}]

@@ -63,3 +63,21 @@ def test_missing_or_garbled_netlist_fails(name):
 def test_pair_missing_from_netlist_fails():
     with pytest.raises(NetlistError):
         net_caps.balance(net_caps.read_caps(CASES / "pair.spice"), [("outp", "outn")], [])
+
+
+def test_sampler_pairs_are_checked(capsys):
+    assert net_caps.main([str(CASES / "sampler.spice"), "--cell", "rx_sampler", "--check"]) == 1
+    captured = capsys.readouterr()
+    assert "over the limit: intp/intn" in captured.err
+    assert "regp/regn" not in captured.err
+    assert "mismatch   9.5 %" in captured.out
+    # winp and winn are mirrored, so regp to winp is matched against regn to winn
+    entries = net_caps.balance(net_caps.read_caps(CASES / "sampler.spice"), *net_caps.CELLS["rx_sampler"])
+    regen = next(entry for entry in entries if entry["pair"] == ("regp", "regn"))
+    assert regen["others"]["winp"] == ("winn", femto(1), femto(1))
+
+
+def test_sampler_netlist_lacks_the_ctle_pairs():
+    assert net_caps.main([str(CASES / "sampler.spice"), "--check"]) == 2
+    with pytest.raises(SystemExit):
+        net_caps.main([str(CASES / "sampler.spice"), "--cell", "rx_unknown"])

@@ -1,4 +1,4 @@
-"""Net capacitances of an extracted netlist and the balance of the CTLE's differential pairs."""
+"""Net capacitances of an extracted netlist and the balance of a drawn block's differential pairs."""
 
 import argparse
 import re
@@ -11,6 +11,15 @@ PAIRS = [("inp", "inn"), ("src_p", "src_n"), ("fold_n", "fold_p"), ("outn", "out
 
 # nets that are mirrored across the centre line without being a pair of the signal path
 MIRRORED = [("deg_a", "deg_c")] + [(f"offset{bit}", f"offset{bit}_b") for bit in range(5)]
+
+# the sampler's pairs, each as (inp side, inn side): inp drives intp, and intp's latch device pulls regp
+SAMPLER_PAIRS = [("inp", "inn"), ("intp", "intn"), ("regp", "regn"), ("auxp", "auxn"), ("outp", "outn")]
+
+# the steering cells on the left (trim0, trim1) are mirrored by those on the right (trim2, trim3)
+SAMPLER_MIRRORED = [("winp", "winn"), ("sink_p", "sink_n"), ("src0", "src2"), ("src1", "src3"),
+                    ("trim0", "trim2"), ("trim1", "trim3"), ("x1_bitb", "x3_bitb"), ("x2_bitb", "x4_bitb")]
+
+CELLS = {"rx_ctle": (PAIRS, MIRRORED), "rx_sampler": (SAMPLER_PAIRS, SAMPLER_MIRRORED)}
 
 LIMIT_PERCENT = 3.0
 
@@ -147,13 +156,16 @@ def main(argv=None):
     parser.add_argument("netlist", nargs="?", default="build/extracted/rx_ctle.spice")
     parser.add_argument("--all", action="store_true", help="print every net's total")
     parser.add_argument("--check", action="store_true", help=f"exit 1 when a pair is off by over {LIMIT_PERCENT} %%")
+    parser.add_argument("--cell", choices=sorted(CELLS), default="rx_ctle", help="the block whose pairs are compared")
     parser.add_argument("--pair", nargs=2, action="append", metavar=("FIRST", "SECOND"),
-                        help="a pair to compare in place of the CTLE's own")
+                        help="a pair to compare in place of the block's own")
     args = parser.parse_args(argv)
-    pairs = [tuple(pair) for pair in args.pair] if args.pair else PAIRS
+    pairs, mirrored = CELLS[args.cell]
+    if args.pair:
+        pairs, mirrored = [tuple(pair) for pair in args.pair], []
     try:
         couplings = read_caps(args.netlist)
-        entries = balance(couplings, pairs, MIRRORED if not args.pair else [])
+        entries = balance(couplings, pairs, mirrored)
     except NetlistError as error:
         print(f"net_caps: {error}", file=sys.stderr)
         return 2
