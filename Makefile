@@ -108,7 +108,8 @@ antenna: $(GDS)
 		echo "antenna check of $$cell: no violations"; \
 	done
 
-# Magic's netlist of each drawn block with its parallel fingers merged, which every configuration simulates.
+# Magic's netlist of each drawn block with its parallel fingers merged and named after the schematic, which
+# every configuration simulates.
 # The configurations name the merged files, so Magic's own is extracted with that name left empty.
 merged: $(MERGED)
 
@@ -116,7 +117,7 @@ build/merged/%.spice: build/layout/%.gds build/netlist/%.spice tools/merge_finge
 	@mkdir -p build/merged
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract -D merged= $(call drawn_config,$*) $* > build/layout/extract_$*.log 2>&1 \
 		|| { tail -n 20 build/layout/extract_$*.log; exit 1; }
-	python3 tools/merge_fingers.py build/extracted/$*.spice $@
+	python3 tools/merge_fingers.py build/extracted/$*.spice $@ --names build/netlist/$*.spice
 
 # differential nets of each drawn block within 3 % in extracted capacitance
 balance: venv netlist merged

@@ -77,3 +77,34 @@ def test_garbled_netlist_fails(name):
 def test_missing_netlist_fails(tmp_path):
     assert merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_schematic_names_and_drains():
+    names = merge_fingers.schematic_names((CASES / "schematic.spice").read_text(), "pair")
+    text = merge_fingers.merge((CASES / "fingers.spice").read_text(), "fingers.spice", names)[0]
+    found = devices(text)
+    # XM8 has its drain on tail, so the merged device turns round with its junctions
+    nodes, parameters = found["XM8"]
+    assert nodes == ["tail", "inp", "out", "vdd", "sg13_lv_pmos"]
+    assert parameters["m"] == 2
+    assert parameters["ad"] == pytest.approx(2.5e-12)
+    assert parameters["as"] == pytest.approx(3.5e-12)
+    assert found["XM9"][0][:4] == ["out", "inp", "vss", "vdd"]
+    # the other length is in no subcircuit of pair and keeps its extracted name
+    assert found["X2"][1]["l"] == pytest.approx(0.5e-6)
+    assert "X0" not in found and "X4" not in found
+
+
+def test_tool_names_from_schematic(tmp_path):
+    output = tmp_path / "merged.spice"
+    arguments = [str(CASES / "fingers.spice"), str(output), "--names", str(CASES / "schematic.spice")]
+    assert merge_fingers.main(arguments) == 0
+    assert "XM8 tail inp out vdd" in output.read_text()
+
+
+def test_schematic_without_the_cell_fails(tmp_path):
+    with pytest.raises(NetlistError):
+        merge_fingers.schematic_names((CASES / "schematic.spice").read_text(), "nokit_pair")
+    output = tmp_path / "merged.spice"
+    assert merge_fingers.main([str(CASES / "fingers.spice"), str(output), "--names", str(tmp_path / "none.spice")]) == 1
+    assert not output.exists()

@@ -84,8 +84,43 @@ def key(nodes, model, parameters):
     return model, gate, bulk, frozenset((drain, source)), sizes
 
 
-def merge(text, path="netlist"):
-    """Merged netlist text, with the counts of fingers read, devices written and dummies dropped."""
+def finger(parameters, path, number):
+    """Width of one finger and length, in m, from w, ng and l."""
+    try:
+        fingers = value(parameters.get("ng", "1"))
+        return value(parameters["w"]) / fingers, value(parameters["l"])
+    except (KeyError, ValueError, ZeroDivisionError):
+        raise NetlistError(f"{path}:{number}: a transistor needs a readable w, l and ng") from None
+
+
+def schematic_names(text, cell, path="schematic"):
+    """Name and drain of each transistor of the cell's own subcircuit, keyed as its merged fingers would be."""
+    names, inside = {}, False
+    for number, card in cards(text, path):
+        fields = card.lower().split()
+        if fields[:1] == [".subckt"]:
+            inside = len(fields) > 1 and fields[1] == cell.lower()
+        elif fields[:1] == [".ends"]:
+            inside = False
+        elif inside and fields and fields[0].startswith("x"):
+            name, nodes, model, parameters = parse_device(card, path, number)
+            if model.lower() in MOS_MODELS and len(nodes) == 4:
+                width, length = finger(parameters, path, number)
+                names.setdefault(named_key(nodes, model.lower(), width, length), (name, nodes[0]))
+    if not names:
+        raise NetlistError(f"{path}: no transistor in subcircuit {cell}")
+    return names
+
+
+def named_key(nodes, model, width, length):
+    drain, gate, source, bulk = nodes
+    return model, gate, bulk, frozenset((drain, source)), round(width * 1e9), round(length * 1e9)
+
+
+def merge(text, path="netlist", names=None):
+    """Merged netlist text, with the counts of fingers read, devices written and dummies dropped.
+    A merged device whose nets and finger size are those of a transistor in names takes its name and the
+    schematic's drain, so that a probe reads the same device the same way round."""
     lines, groups, order = [], {}, []
     read = dropped = 0
     subckt = ends = False
@@ -117,7 +152,14 @@ def merge(text, path="netlist"):
             continue
         found = groups.get(key(nodes, model.lower(), parameters))
         if found is None:
-            found = Group(name, nodes, model, parameters)
+            known = names.get(named_key(nodes, model.lower(), *finger(parameters, path, number))) if names else None
+            if known:
+                name = known[0]
+                drain, gate, source, bulk = nodes
+                own = [drain, gate, source, bulk] if drain == known[1] else [source, gate, drain, bulk]
+            else:
+                own = nodes
+            found = Group(name, own, model, parameters)
             groups[key(nodes, model.lower(), parameters)] = found
             order.append(found)
         found.add(nodes, parameters, path, number)
@@ -133,11 +175,22 @@ def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("netlist", type=Path, help="netlist written by signoff extract")
     parser.add_argument("output", type=Path)
+    parser.add_argument("--names", type=Path, metavar="SCHEMATIC",
+                        help="schematic netlist whose transistor names the merged devices take, so that probes keep working")
     options = parser.parse_args(arguments)
     try:
-        if not options.netlist.is_file():
-            raise NetlistError(f"{options.netlist}: no such netlist")
-        text, read, written, dropped = merge(options.netlist.read_text(), options.netlist)
+        names = None
+        for path in [options.netlist] + ([options.names] if options.names else []):
+            if not path.is_file():
+                raise NetlistError(f"{path}: no such netlist")
+        text = options.netlist.read_text()
+        if options.names:
+            cell = next((card.split()[1] for _, card in cards(text, options.netlist)
+                         if card.lower().startswith(".subckt") and len(card.split()) > 1), None)
+            if cell is None:
+                raise NetlistError(f"{options.netlist}: no complete .subckt")
+            names = schematic_names(options.names.read_text(), cell, options.names)
+        text, read, written, dropped = merge(text, options.netlist, names)
     except NetlistError as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1
