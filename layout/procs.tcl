@@ -57,15 +57,18 @@ proc vertical {net x y1 y2} {
 
 # channels and trunks
 
-# a channel holds one metal3 track for each net, 0.6 um apart, the first track 2.6 um under the row above
+# a channel holds one metal3 track for each net, trackpitch apart, the first track trackmargin under the
+# row above and the last as far over the row below (0.6 and 2.6 um unless a block sets them)
+set trackpitch 0.6
+set trackmargin 2.6
 proc channel {name ytop nets} {
-    global track
+    global track trackpitch trackmargin
     set i 0
     foreach net $nets {
-        set track($name,$net) [expr {$ytop - 2.6 - 0.6 * $i}]
+        set track($name,$net) [expr {$ytop - $trackmargin - $trackpitch * $i}]
         incr i
     }
-    return [expr {$ytop - 2.6 - 0.6 * ($i - 1) - 2.6}]
+    return [expr {$ytop - $trackmargin - $trackpitch * ($i - 1) - $trackmargin}]
 }
 
 # one point of a net reaches its trunk: a metal4 drop from the terminal's metal2 or metal1

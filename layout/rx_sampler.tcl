@@ -6,6 +6,11 @@ source layout/procs.tcl
 # vias of neighbouring tracks never share a column
 set margin 0.65
 
+# the latch's nodes must stay light, because the precharge devices are small: trunks 0.7 um apart and
+# close to the rows
+set trackpitch 1.0
+set trackmargin 1.8
+
 # a list of devices placed as place does, each moved outwards in 0.1 um steps until the drops of its
 # terminals find free columns
 proc fits {name type cx y align w l nf terms mirror} {
@@ -27,6 +32,21 @@ proc fits {name type cx y align w l nf terms mirror} {
         if {[clash $net $col [expr {min($ty, $tr)}] [expr {max($ty, $tr)}]] ne ""} { return 0 }
     }
     return 1
+}
+# two mirrored lists placed as placefit does, each pair moved by the same step, so that the rows stay mirrored
+proc placepair {left right edge y align} {
+    set edges [list [expr {-$edge}] $edge]
+    foreach lspec $left rspec $right {
+        lassign $lspec lname type w l nf lterms
+        lassign $rspec rname type w l nf rterms
+        set cx [expr {[lindex $edges 1] + 0.6 + $nf * [pitch $l] / 2.0 + 0.8}]
+        while {![fits $lname $type [expr {-$cx}] $y $align $w $l $nf $lterms 0] ||
+               ![fits $rname $type $cx $y $align $w $l $nf $rterms 1]} { set cx [expr {$cx + 0.1}] }
+        mos $lname $type [expr {-$cx}] $y $align $w $l $nf $lterms 0
+        mos $rname $type $cx $y $align $w $l $nf $rterms 1
+        set edges [list [mleft $lname] [mright $rname]]
+    }
+    return $edges
 }
 proc placefit {names edge side y align} {
     foreach spec $names {
@@ -91,53 +111,70 @@ array unset mosinfo
 
 load rx_sampler -force
 
-# rows from the top, each with the channel of trunks under it
+# rows from the top, each with the channel of trunks under it; the output stage sits above the latch in
+# rows of its own, so that the output nets never run beside the latch's nodes, and its gates on regp and
+# regn drop straight to ch1
 set y1 0.0
-set y2 [expr {[channel ch1 -2.0 {outp winp intp regp clk regn intn winn outn}] - 2.0}]
-set y3 [channel ch2 $y2 {auxp inp intp clk intn inn auxn}]
+set yB 1.8
+set yA [expr {$yB + 2 + 2 * $trackmargin + 3 * $trackpitch + 1}]
+channel chO [expr {$yA - 1}] {outp winp winn outn}
+set y2 [expr {[channel ch1 -1.5 {intp regp clk regn intn}] - 2.0}]
+set y3 [channel ch2 $y2 {auxp intp inp inn intn auxn clk}]
 set y3b [expr {$y3 - 3.0}]
-set y4 [channel ch3 [expr {$y3b - 6}] {inp intp auxp auxn intn inn}]
+set y4 [channel ch3 [expr {$y3b - 6}] {inp auxp intp intn auxn inn}]
 set y4low [expr {$y4 - 80.5}]
 set y5 [channel ch4 $y4low {auxp auxn}]
 set y6 [channel ch5 [expr {$y5 - 2}] {trim0 trim1 src0 src1 ibias nbias sink_p auxp auxn sink_n cascode src3 src2 trim3 trim2}]
 
-# row 1: latch and output PMOS, mirrored about the centre line with the p side on the left
-set row1 [list [place {
+# row A: output NMOS and inverters, sources on the substrate strip above, mirrored with the p side on the left
+set rowA [placepair {
+    {M13 nmos 0.5 0.13 1 {{top vss tie} {bottom winp chO} {gate regp ch1}}}
+    {M17 nmos 1 0.13 1 {{top vss tie} {bottom outp chO} {gate winn chO}}}
+    {M23 nmos 0.15 0.26 1 {{top vss tie} {bottom outp chO} {gate outn chO}}}
+} {
+    {M15 nmos 0.5 0.13 1 {{top vss tie} {bottom winn chO} {gate regn ch1}}}
+    {M19 nmos 1 0.13 1 {{top vss tie} {bottom outn chO} {gate winp chO}}}
+    {M21 nmos 0.15 0.26 1 {{top vss tie} {bottom outn chO} {gate outp chO}}}
+} 1.3 $yA top]
+strip p [lindex $rowA 0] [lindex $rowA 1] [expr {$yA + 0.9}]
+
+# row B: output PMOS and inverters, sources on the n strip that row 1 shares
+set rowB [placepair {
+    {M12 pmos 1 0.13 1 {{bottom vdd tie} {top winp chO} {gate regp ch1}}}
+    {M16 pmos 2 0.13 1 {{bottom vdd tie} {top outp chO} {gate regp ch1}}}
+    {M22 pmos 0.3 0.26 1 {{bottom vdd tie} {top outp chO} {gate outn chO}}}
+} {
+    {M14 pmos 1 0.13 1 {{bottom vdd tie} {top winn chO} {gate regn ch1}}}
+    {M18 pmos 2 0.13 1 {{bottom vdd tie} {top outn chO} {gate regn ch1}}}
+    {M20 pmos 0.3 0.26 1 {{bottom vdd tie} {top outn chO} {gate outp chO}}}
+} 1.3 $yB bottom]
+
+# row 1: latch PMOS, mirrored
+set row1 [placepair {
     {M6 pmos 1.5 0.13 1 {{top vdd tie} {bottom regp ch1} {gate regn ch1}}}
     {M8 pmos 1 0.13 1 {{top vdd tie} {bottom regp ch1} {gate clk ch1}}}
     {M10 pmos 1 0.13 1 {{top vdd tie} {bottom intp ch1} {gate clk ch1}}}
-    {M12 pmos 1 0.13 1 {{top vdd tie} {bottom winp ch1} {gate regp ch1}}}
-    {M16 pmos 2 0.13 1 {{top vdd tie} {bottom outp ch1} {gate regp ch1}}}
-    {M22 pmos 0.3 0.26 1 {{top vdd tie} {bottom outp ch1} {gate outn ch1}}}
-} -0.3 left $y1 top 0] [place {
+} {
     {M7 pmos 1.5 0.13 1 {{top vdd tie} {bottom regn ch1} {gate regp ch1}}}
     {M9 pmos 1 0.13 1 {{top vdd tie} {bottom regn ch1} {gate clk ch1}}}
     {M11 pmos 1 0.13 1 {{top vdd tie} {bottom intn ch1} {gate clk ch1}}}
-    {M14 pmos 1 0.13 1 {{top vdd tie} {bottom winn ch1} {gate regn ch1}}}
-    {M18 pmos 2 0.13 1 {{top vdd tie} {bottom outn ch1} {gate regn ch1}}}
-    {M20 pmos 0.3 0.26 1 {{top vdd tie} {bottom outn ch1} {gate outp ch1}}}
-} 0.3 right $y1 top 0]]
-rect nwell [expr {[lindex $row1 0] - 0.3}] -3.0 [expr {[lindex $row1 1] + 0.3}] 1.45
-strip n [lindex $row1 0] [lindex $row1 1] 0.9
+} 1.3 $y1 top]
+set nleft [expr {min([lindex $row1 0], [lindex $rowB 0])}]
+set nright [expr {max([lindex $row1 1], [lindex $rowB 1])}]
+rect nwell [expr {$nleft - 0.3}] -2.0 [expr {$nright + 0.3}] [expr {$yB + 2.4}]
+strip n $nleft $nright 0.9
 
-# row 2: latch NMOS on the integrating nodes, inverters and output NMOS, mirrored
-set row2 [list [placefit {
+# row 2: latch NMOS on the integrating nodes, with a substrate strip under them
+set row2 [placepair {
     {M4 nmos 2 0.13 1 {{top regp ch1} {bottom intp ch2} {gate regn ch1}}}
-    {M13 nmos 0.5 0.13 1 {{top winp ch1} {bottom vss tie} {gate regp ch1}}}
-    {M17 nmos 1 0.13 1 {{top outp ch1} {bottom vss tie} {gate winn ch1}}}
-    {M23 nmos 0.15 0.26 1 {{top outp ch1} {bottom vss tie} {gate outn ch1}}}
-} -0.3 left $y2 bottom] [placefit {
+} {
     {M5 nmos 2 0.13 1 {{top regn ch1} {bottom intn ch2} {gate regp ch1}}}
-    {M15 nmos 0.5 0.13 1 {{top winn ch1} {bottom vss tie} {gate regn ch1}}}
-    {M19 nmos 1 0.13 1 {{top outn ch1} {bottom vss tie} {gate winp ch1}}}
-    {M21 nmos 0.15 0.26 1 {{top outn ch1} {bottom vss tie} {gate outp ch1}}}
-} 0.3 right $y2 bottom]]
+} 0.3 $y2 bottom]
+set row2 [list [expr {[lindex $row2 0] - 1.5}] [expr {[lindex $row2 1] + 1.5}]]
 strip p [lindex $row2 0] [lindex $row2 1] [expr {$y2 - 0.9}]
 
 # the narrow keepers get metal1 under their contacts for the minimum area
-foreach name {M20 M22 M21 M23} {
-    lassign $mosinfo($name) x s nf p ytop
-    set ylow [expr {$name in {M20 M22} ? -0.3 : $y2}]
+foreach {name ylow} [list M22 $yB M20 $yB M23 [expr {$yA - 0.15}] M21 [expr {$yA - 0.15}]] {
     foreach k {0 1} {
         set xk [along $name $k]
         rect metal1 [expr {$xk - 0.15}] [expr {$ylow - 0.35}] [expr {$xk + 0.15}] [expr {$ylow + 0.1}]
@@ -145,19 +182,20 @@ foreach name {M20 M22 M21 M23} {
 }
 
 # row 3: both input pairs common-centroid in one row, auxiliary halves outside the main ones,
-# a dummy at each end; every source sits on one tail strap over the tail switch below
+# a dummy at each end; every source sits on one tail strap over the tail switch below, and the main
+# pair's drains drop from the far end of their bars, away from their own gates' drops
 set dummy {{short vss tie}}
-set row3 [list [place [list \
+set row3 [placepair [list \
     {M25a nmos 1 0.13 1 {{top intn ch2} {gate auxn ch2}}} \
-    {M2a nmos 1 0.13 5 {{top intp ch2} {gate inp ch2}}} \
-    {M3a nmos 1 0.13 5 {{top intn ch2} {gate inn ch2}}} \
+    {M2a nmos 1 0.13 5 {{top intp ch2 1.7} {gate inp ch2}}} \
+    {M3a nmos 1 0.13 5 {{top intn ch2 1.7} {gate inn ch2}}} \
     {M24a nmos 1 0.13 1 {{top intp ch2} {gate auxp ch2}}} \
-    [list DL nmos 1 0.13 1 $dummy]] -0.3 left $y3 top 0] [place [list \
+    [list DL nmos 1 0.13 1 $dummy]] [list \
     {M25b nmos 1 0.13 1 {{top intn ch2} {gate auxn ch2}}} \
-    {M2b nmos 1 0.13 5 {{top intp ch2} {gate inp ch2}}} \
-    {M3b nmos 1 0.13 5 {{top intn ch2} {gate inn ch2}}} \
+    {M2b nmos 1 0.13 5 {{top intp ch2 1.7} {gate inp ch2}}} \
+    {M3b nmos 1 0.13 5 {{top intn ch2 1.7} {gate inn ch2}}} \
     {M24b nmos 1 0.13 1 {{top intp ch2} {gate auxp ch2}}} \
-    [list DR nmos 1 0.13 1 $dummy]] 0.3 right $y3 top 0]]
+    [list DR nmos 1 0.13 1 $dummy]] 0.3 $y3 top]
 strip p [lindex $row3 0] [lindex $row3 1] [expr {$y3 + 0.9}]
 rect metal2 [along M24a 1 -0.1] [expr {$y3 - 2.1}] [along M24b 1 -0.1] [expr {$y3 - 1.7}]
 
@@ -179,7 +217,7 @@ strap [resend R1 bottom] [resend R2 bottom]
 strap [resend R3 bottom] [resend R4 bottom]
 
 set capy {}
-foreach {name net x side} {C3 auxp -13.5 10 C4 auxn 13.5 10 C1 intp -22.5 2.5 C2 intn 22.5 2.5} {
+foreach {name net x side} {C1 intp -8.5 2.5 C2 intn 8.5 2.5 C3 auxp -16.5 10 C4 auxn 16.5 10} {
     set half [expr {$side / 2.0}]
     set y [expr {$y4 - 1.6 - $half}]
     device $name cap_cmim $x $y [list w $side l $side]
@@ -262,44 +300,51 @@ foreach name {DL DR} {
 
 # risers
 riser clk [along M1 0 -0.6] {ch1 ch2}
-riser intp -8 {ch1 ch2 ch3} -1
-riser intn 8 {ch1 ch2 ch3}
-riser inp [expr {[lindex $row3 0] - 1}] {ch2 ch3} -1
-riser inn [expr {[lindex $row3 1] + 1}] {ch2 ch3}
-riser auxp [expr {[lindex $row3 0] - 3}] {ch2 ch3 ch4 ch5} -1
-riser auxn [expr {[lindex $row3 1] + 3}] {ch2 ch3 ch4 ch5}
+# the risers of a pair take mirrored columns, outside the pair row and 2.1 um apart from pair to pair,
+# so that no riser runs beside another net's
+proc risers {first second x chans} {
+    global track
+    foreach net [list $first $second] {
+        set ys {}
+        foreach chan $chans { lappend ys $track($chan,$net) }
+        set range($net) [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+    while {[clash $first [expr {-$x}] {*}$range($first)] ne "" || [clash $second $x {*}$range($second)] ne ""} {
+        set x [expr {$x + 0.7}]
+    }
+    riser $first [expr {-$x}] $chans
+    riser $second $x $chans
+    return $x
+}
+risers intp intn [expr {[lindex $row2 1] + 0.5}] {ch1 ch2}
+set x [risers intp intn [expr {max(-[lindex $row3 0], [lindex $row3 1]) + 1}] {ch2 ch3}]
+set x [risers inp inn [expr {$x + 2.1}] {ch2 ch3}]
+risers auxp auxn [expr {$x + 2.1}] {ch2 ch3 ch4 ch5}
 
-match ch1 outp outn 1
-match ch1 winp winn 1
-match ch1 regp regn 1
-match ch1 intp intn 1
-match ch2 intp intn 1
-match ch2 inp inn 1
-match ch2 auxp auxn 1
-match ch3 inp inn 1
-match ch3 intp intn 1
-match ch3 auxp auxn 1
-match ch4 auxp auxn 1
-match ch5 auxp auxn 1
-match ch5 sink_p sink_n 1
+foreach {chan first second} {ch2 intp intn ch2 inp inn ch2 auxp auxn ch3 inp inn ch3 intp intn ch3 auxp auxn ch4 auxp auxn ch5 auxp auxn ch5 sink_p sink_n} {
+    match $chan $first $second 1
+}
 
 trunks
 
 # supplies: vdd on a metal5 spine at the left, vss on a TopMetal1 spine at the right
-set xleft [expr {min([lindex $row1 0], $row5left, $steerleft, -30) - 3}]
-set xright [expr {max([lindex $row1 1], $row5right, $steerright, 30) + 3}]
+set xleft [expr {min([lindex $rowA 0], $nleft, $row5left, $steerleft, -30) - 3}]
+set xright [expr {max([lindex $rowA 1], $nright, $row5right, $steerright, 30) + 3}]
 set spine $xleft
 set vspine $xright
 set ybottom [expr {$y6 - 6}]
-rect metal5 [expr {$spine - 1.5}] [expr {$ybottom}] [expr {$spine + 1.5}] 1.9
-rect metal6 [expr {$vspine - 1.5}] [expr {$ybottom}] [expr {$vspine + 1.5}] 1.9
+set ytop [expr {$yA + 1.9}]
+rect metal5 [expr {$spine - 1.5}] $ybottom [expr {$spine + 1.5}] 1.9
+rect metal6 [expr {$vspine - 1.5}] $ybottom [expr {$vspine + 1.5}] $ytop
 
-proc bartaps {name y step} {
+# taps along a top bar tied to a supply strip, leaving out those that would meet a drop
+proc bartaps {name y step {net vdd}} {
     global mosinfo
     lassign $mosinfo($name) x s nf p
     for {set d 0.35} {$d < max($nf * $p, 0.5)} {set d [expr {$d + $step}]} {
         set tap [along $name 0 $d]
-        if {[clash vdd $tap $y $y] eq ""} { vddtap $tap $y $y }
+        if {[clash $net $tap $y $y] ne ""} continue
+        if {$net eq "vdd"} { vddtap $tap $y $y } else { vsstap $tap $y }
     }
 }
 proc sinktaps {name y step} {
@@ -312,12 +357,16 @@ proc sinktaps {name y step} {
     }
 }
 
-foreach name {M6 M8 M10 M12 M16 M22 M7 M9 M11 M14 M18 M20} { bartaps $name 0.9 2.2 }
-rect metal5 $spine -0.1 [lindex $row1 1] 1.9
+foreach name {M6 M8 M10 M7 M9 M11} { bartaps $name 0.9 2.2 }
+rect metal5 $spine -0.1 $nright 1.9
 foreach name {M28 M29 M27 M26a M30 M31 M26b} { bartaps $name [expr {$y5 + 0.9}] 2.2 }
 rect metal5 $spine [expr {$y5 - 0.1}] $row5right [expr {$y5 + 1.9}]
 
-foreach name {M13 M17 M23 M15 M19 M21} { sinktaps $name [expr {$y2 - 0.9}] 2.2 }
+foreach name {M13 M17 M23 M15 M19 M21} { bartaps $name [expr {$yA + 0.9}] 2.2 vss }
+rect metal6 [lindex $rowA 0] [expr {$yA - 0.1}] $vspine [expr {$yA + 1.9}]
+foreach x [list [expr {[lindex $row2 0] + 0.5}] [expr {[lindex $row2 1] - 0.5}]] {
+    if {[clash vss $x [expr {$y2 - 0.9}] [expr {$y2 - 0.9}]] eq ""} { vsstap $x [expr {$y2 - 0.9}] }
+}
 rect metal6 [lindex $row2 0] [expr {$y2 - 1.9}] $vspine [expr {$y2 + 0.1}]
 rect metal6 [lindex $row3 0] [expr {$y3 - 0.1}] $vspine [expr {$y3 + 1.9}]
 sinktaps M1 [expr {$y3b - 6.9}] 2.2
@@ -346,7 +395,7 @@ via 5 $vspine [expr {$y4 - 1.6 - 5}]
 via 5 $vspine [expr {$y4 - 1.6 - 1.25}]
 
 # ports on metal
-foreach {net chan} {inp ch2 inn ch2 clk ch1 outp ch1 outn ch1 trim0 ch5 trim1 ch5 trim2 ch5 trim3 ch5 ibias ch5} {
+foreach {net chan} {inp ch2 inn ch2 clk ch1 outp chO outn chO trim0 ch5 trim1 ch5 trim2 ch5 trim3 ch5 ibias ch5} {
     set x [lindex [lsort -real $span($chan,$net)] 0]
     pin $net metal3 [expr {$x - 0.15}] [expr {$track($chan,$net) - 0.1}] [expr {$x + 0.15}] [expr {$track($chan,$net) + 0.1}]
 }
