@@ -50,7 +50,7 @@ vtrim_high trim_high 0 {vdd}
 xeven out_p out_n sample_clock even even_n vss vss vss trim_high bias_trim_even vdd vss rx_sampler
 xodd out_p out_n sample_clock odd odd_n vss vss vss trim_high bias_trim_odd vdd vss rx_sampler
 
-* wire loads as in the data lane
+* wire loads as in the data lane, routes between blocks only
 xwire_pin_p pin_p vss cparasitic c=30f
 xwire_pin_n pin_n vss cparasitic c=30f
 xwire_mid_p mid_p vss cparasitic c=10f

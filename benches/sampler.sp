@@ -14,7 +14,8 @@ xclockb clkb clkd vdd 0 sg13g2_inv_4
 xclockdrive clkdrv clkb vdd 0 sg13g2_inv_4
 vclocksense clkdrv clk 0
 
-* ctle output through rppd, with the lane's 20 fF of wire on each input
+* ctle output through rppd, with the lane's 20 fF of wire on each input, the route from the CTLE; the
+* sampler's own wiring comes with its extracted netlist
 vcommonp cmp 0 {input_cm} ac 0
 vcommonn cmn 0 {input_cm}
 vpatternp srcp cmp pulse(-25m 0 1.2n 20p 20p 10n 20n)

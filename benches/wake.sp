@@ -64,7 +64,7 @@ xeven out_p out_n sample_clock even even_n trim_even0 trim_even1 trim_even2 trim
 + rx_sampler
 xodd out_p out_n sample_clock odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 bias_trim_odd vdd vss rx_sampler
 
-* wire loads as in the data lane
+* wire loads as in the data lane, routes between blocks only
 xwire_pin_p pin_p vss cparasitic c=30f
 xwire_pin_n pin_n vss cparasitic c=30f
 xwire_mid_p mid_p vss cparasitic c=10f

@@ -20,7 +20,8 @@ xodd ctle_p ctle_n clkb odd odd_n trim_odd0 trim_odd1 trim_odd2 trim_odd3 ib_tri
 
 xdemux even odd clk clkb data0 data1 data2 data3 data4 data5 data6 data7 clk_word vdd vss rx_demux
 
-* wire loads at 0.2 fF/um of routed metal
+* wire loads at 0.2 fF/um of routed metal, each a route between blocks; the wiring inside the drawn
+* CTLE and samplers comes with their extracted netlists
 * pad to termination, detector and input pair, 150 um
 xwire_dp dp vss cparasitic c=30f
 xwire_dn dn vss cparasitic c=30f
