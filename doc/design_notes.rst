@@ -306,6 +306,40 @@ Narrow timer discharge against its gate contacts
 Vias of neighbouring tracks in one column
    A run riser and C2's drop to the timer track took columns 0.36 um apart and ended on neighbouring tracks, so their via3 pads sat 0.2 um apart in metal4 (M4.b). The column check keeps a vertical 0.45 um beyond its ends, less than the 0.6 um track pitch. The loop's risers and C2's drop use 0.65 um, and the rest of the cell keeps 0.45 um, because 0.65 um everywhere refuses the existing drawing. The replica loads in row 4 are placed after row 5 and move right until their drops find free columns.
 
+Sampler layout
+--------------
+
+The sampler is drawn by ``layout/rx_sampler.tcl`` with the CTLE's row, channel, trunk and riser procedures, which now live in ``layout/procs.tcl`` (the CTLE's GDS is unchanged by the move). ``rx_trim_steer`` is a cell of its own, with its wells, taps and the bit and bitb wiring, placed four times beside the sink row, two on each side and the right pair mirrored. From the top, the rows hold the output NMOS and inverters, the output PMOS, the latch PMOS (sharing the n strip with the row above), the latch NMOS M4 and M5, both input pairs and the tail switch, the sense resistors with the four MIM caps, the trim's PMOS sources and the sinks with the steering cells. The main pair and the auxiliary pair share one row, common-centroid about the centre line (dummy, M24a, M3a, M2a, M25a, M25b, M2b, M3b, M24b, dummy), and every source sits on one tail strap over the tail switch. The cell is 157.2 by 162.3 um (25518 um2), with 494 fF of wiring. DRC, LVS, the antenna check and the balance check pass (``signoff run signoff/sampler.toml --only drc,lvs,pex``, ``make antenna balance``, 2026-12-23).
+
+   ===============  ===============  ========
+   pair             drawn (fF)       mismatch
+   ===============  ===============  ========
+   inp / inn        16.40 / 16.66    1.6 %
+   intp / intn      26.37 / 26.23    0.5 %
+   regp / regn      13.70 / 13.71    0.1 %
+   auxp / auxn      61.38 / 61.60    0.4 %
+   outp / outn      8.30 / 8.15      1.9 %
+   ===============  ===============  ========
+
+Only the first mask hint kept
+   The first LVS run found one rppd of six. Magic keeps only the first rectangle of ``MASKHINTS_EXTBLOCK`` when the cell has no hint yet, so five resistors had no EXTBlock. The script sets the hint twice, and the GDS then holds all six rectangles.
+
+Narrow keepers against their gate pads
+   The 0.15 um keepers M21 and M23 left their drain metal1 0.03 um from the gate pad's metal1 (M1.b), because under 0.16 um the kit's generator moves the poly contact 0.035 um further out. The ``mos`` procedure now draws the gate pad at the moved contact for such widths, and the script adds metal1 under the keepers' contacts for the minimum area (M1.d).
+
+Via1 split at the steering cells' taps
+   The supply taps of the steering cells were first stacked from metal1 in the sampler over the Via1 that ties each cell's bar to its strip, and the two cells' cuts overlapped into shapes of no legal size (V1.a). The taps now start on the bar's metal2.
+
+Device probes lost in the extracted sampler
+   The sampler bench reads the trim's headroom from ``@n.xdut.xm27`` to ``xm37``, which Magic's extraction renumbers. ``tools/merge_fingers.py --names`` now names each merged transistor after the schematic device with the same nets and finger size, with the schematic's drain first, so that the probes read the same device the same way round. The CTLE's merged netlist takes its names the same way.
+
+Latch nodes too heavy for the precharge devices
+   The first drawing, with the output stage in the latch rows and all trunks 0.6 um apart, put 19.5 fF of wiring on regp, 46 fF on intp and 13 fF on outp. On the sampler's own bench (``benches/sampler_block.sp``, tt) the threshold at trim code 7 moved from the schematic's 3.17 mV to 9.91 mV, and 5 mV either side of it no longer flipped the latch. With all wiring capacitance removed the threshold was 4.15 mV and the sampler resolved in 175 ps, so the devices were not the cause. The same amounts added to the schematic as symmetric capacitance to ground slowed the resolve to 395 ps and left the threshold at 3.3 to 4.0 mV, while 1.3 fF from regp to outp and from regn to outn alone moved it to 6.0 mV: the outputs carry unequal loads (four flops on outp), so any coupling of the regeneration nodes to them is unequal too. The 1 um precharge devices do not restore the integrating and regeneration nodes within the 500 ps precharge, so each decision leaves the next one biased towards it.
+
+   The output stage now has rows of its own above the latch, with its own channel, and its gates on regp and regn drop straight to the latch's channel. Rows are placed in mirrored pairs that move together, the risers of a pair take mirrored columns outside the pair row, the trunks lie 1 um apart and 1.8 um from the rows, and the main pair's drains drop from the far end of their bars, away from their own gates. Wiring fell to 13.7 fF on regp, 26.4 fF on intp and 8.3 fF on outp, the threshold at code 7 to 4.74 mV and the resolve time at tt to 335 ps on the sampler's own bench.
+
+   At ss the drawn sampler still fails. On the lane's sampler bench it resolves in 517 ps at -40 C, and at 25 and 125 C 5 mV either side of the code 7 threshold does not flip it. On the sampler's own bench at ss, on an earlier drawing with 14.5 fF on regp, halving the extracted capacitance of regp, regn, winp, winn, outp and outn restored a resolve of 332 ps, and halving that of intp and intn alone did not. With the precharge devices M8 to M11 widened to 2 um on the extracted netlist the latch flipped again at ss (threshold 4.83 mV), but resolved in 494 ps. The layout cannot reach those node loads with devices of 1 to 2 um, so the sampler's latch and precharge devices need resizing for the drawn wiring, which is outside this layout (``signoff/pending``, sampler_drawn_ss).
+
 Channel
 -------
 

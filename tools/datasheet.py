@@ -33,6 +33,7 @@ PLOTS = (("channel_loss.png", "Loss of the channel model"),
          ("statistical_eye_1g_tt.png", "Statistical eye of the model at 1 Gb/s in lp_mode, tt"),
          ("training_trace.png", "Training trace of the logic on the model"),
          ("rx_ctle_layout.png", "Layout of the CTLE"),
+         ("rx_sampler_layout.png", "Layout of the sampler"),
          ("rx_logic_layout.png", "Routed logic"))
 
 MARKERS = ("RUN", "REGISTERS", "FIGURES", "LANES", "CTLE", "FAULTS", "PENDING", "CPU", "PLOTS")
