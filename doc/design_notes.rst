@@ -340,6 +340,35 @@ Latch nodes too heavy for the precharge devices
 
    At ss the drawn sampler still fails. On the lane's sampler bench it resolves in 517 ps at -40 C, and at 25 and 125 C 5 mV either side of the code 7 threshold does not flip it. On the sampler's own bench at ss, on an earlier drawing with 14.5 fF on regp, halving the extracted capacitance of regp, regn, winp, winn, outp and outn restored a resolve of 332 ps, and halving that of intp and intn alone did not. With the precharge devices M8 to M11 widened to 2 um on the extracted netlist the latch flipped again at ss (threshold 4.83 mV), but resolved in 494 ps. The layout cannot reach those node loads with devices of 1 to 2 um, so the sampler's latch and precharge devices need resizing for the drawn wiring, which is outside this layout (``signoff/pending``, sampler_drawn_ss).
 
+Runs before and after the drawn sampler
+   The runs below were made with ``signoff sim`` at one corner each, one bench of each pair beside the other and other workers' runs on the machine, on 2026-12-23. Before is the configuration of commit 493fc91 with the schematic sampler, after is commit 958d96b with the merged extracted sampler (the figures of 7c35179 are the same). The schematic sampler holds 53 transistors, 4 MIM caps and 6 rppd. Magic's extraction gives 159 transistors (one a finger, with two dummies), the same passives and 269 capacitors, and ``make merged`` turns them into 53 transistors with m. CPU is the bench's own ngspice CPU of each run, and the total is the user time of the whole ``signoff sim``.
+
+   ==================================  =============================  ============================
+   sampler bench                       before                         after
+   ==================================  =============================  ============================
+   tt: step, min / max (mV)            5.05 / 5.23                    4.77 / 4.95
+   tt -40 C: step, min / max (mV)      5.05 / 5.14                    4.67 / 4.86
+   tt 125 C: step, min / max (mV)      5.05 / 5.23                    4.77 / 5.05
+   tt: resolve, 25 / -40 / 125 C (ps)  207.8 / 219.5 / 200.8          331.7 / 342.0 / 337.4
+   tt: trim range, kickback (mV)       38.51, 1.84                    36.49, 2.58
+   tt: input capacitance (fF)          20.7                           35.7
+   tt: CPU (s)                         75, 94, 83, 78 (330 in all)    102, 93, 96, 98 (391 in all)
+   ss 125 C: step (mV), resolve (ps)   5.52, 301.8                    not measured
+   ss -40 C: step (mV), resolve (ps)   5.42, 350.0                    4.86, 517.0
+   ss 25 C: step (mV), resolve (ps)    5.52, 326.7                    not measured
+   ss: CPU (s)                         101, 107, 88, 97 (393 in all)  104 at -40 C (399 in all)
+   ff -40 C: step (mV), resolve (ps)   4.58, 146.9                    4.30, 242.7
+   ff 125 C: step (mV), resolve (ps)   4.67, 145.1                    4.48, 245.4
+   ff 25 C: step (mV), resolve (ps)    4.58, 143.2                    4.30, 238.7
+   ff: CPU (s)                         91, 84, 84, 88 (348 in all)    92, 92, 85, 95 (365 in all)
+   ==================================  =============================  ============================
+
+   At ss, 25 and 125 C, the drawn sampler does not flip for 5 mV either side of its code 7 threshold, so the deck stops at its resolve measure and prints none of its figures (Latch nodes too heavy for the precharge devices, above). The wiring of the inputs adds 15 fF to each sampler input, which the CTLE now drives twice.
+
+   The offset bench's nominal run at tt (``--samples 0``) gave a trim reach of 37.22 mV before and 33.47 mV after (least side and temperature, against at least 30), a smallest trim step of 5.00 and 4.71 mV and the same CTLE reach of 76.65 mV, in 56 and 64 CPU s (58 and 67 s for the whole ``signoff sim``). On the sampler's own bench (``signoff run signoff/sampler.toml``, 7c35179) the resolve time is 335 ps at tt and 247 ps at ff, with none at ss, in 20 CPU s a run. The lanes were not run.
+
+   Every deck that holds a sampler reads the merged netlist: the cells of the sampler, offset, op, wake, clock_lane, delay_change and model runs above and of ctle_block in ``signoff/ctle.toml`` hold ``rx_sampler, extracted by the project`` or include ``build/merged/rx_sampler.spice`` (wake, clock_lane, delay_change and model were stopped once their cells were written). The lanes use the same netlist as the other command benches of the configuration and were not started. input_offset holds no sampler.
+
 Channel
 -------
 
