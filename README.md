@@ -105,10 +105,10 @@ Two commands do all set-up on a fresh machine (system packages, a Python venv in
 | `make rtl`, `make rtl-check` | Yosys synthesis onto sg13g2_stdcell with the cell count, and the Icarus self-checks of the logic |
 | `make boost-sweep` | the model at tt, ss and ff for every boost code, which sets the boost defaults and writes `doc/boost_sweep.rst` (about 40 CPU minutes) |
 | `make crossed` | the block benches at six corner crossings outside CI, eight runs at a time, written to `doc/crossed_corners.rst` (several CPU hours) |
-| `make layout` | the CTLE's GDS from `layout/rx_ctle.tcl`, in `build/layout` |
-| `make merged` | Magic's netlist of the CTLE from `signoff extract` with its parallel fingers merged (`tools/merge_fingers.py`), in `build/merged`, which both configurations simulate |
-| `make antenna`, `make balance` | the kit's antenna deck on the CTLE, and its differential nets' extracted capacitance (`tools/net_caps.py`) |
-| `make layout-plot` | `doc/img/rx_ctle_layout.png` from the GDS |
+| `make layout` | the GDS of the CTLE and the sampler from `layout/rx_ctle.tcl` and `layout/rx_sampler.tcl`, in `build/layout` |
+| `make merged` | Magic's netlists of the CTLE and the sampler from `signoff extract` with their parallel fingers merged and named after the schematic (`tools/merge_fingers.py`), in `build/merged`, which every configuration simulates |
+| `make antenna`, `make balance` | the kit's antenna deck on both drawn blocks, and their differential nets' extracted capacitance (`tools/net_caps.py`) |
+| `make layout-plot` | `doc/img/rx_ctle_layout.png` and `doc/img/rx_sampler_layout.png` from the GDS |
 | `make flow`, `make flow-plot` | `rx_logic` through the stock OpenROAD flow for ihp-sg13g2 at the slow and fast corners into `build/flow` (about 15 minutes on two threads), and `doc/img/rx_logic_layout.png` from its GDS |
 | `make datasheet` | `doc/datasheet.md` from the last sign-off run in `build/signoff` |
 
