@@ -338,7 +338,7 @@ Latch nodes too heavy for the precharge devices
 
    The output stage now has rows of its own above the latch, with its own channel, and its gates on regp and regn drop straight to the latch's channel. Rows are placed in mirrored pairs that move together, the risers of a pair take mirrored columns outside the pair row, the trunks lie 1 um apart and 1.8 um from the rows, and the main pair's drains drop from the far end of their bars, away from their own gates. Wiring fell to 13.7 fF on regp, 26.4 fF on intp and 8.3 fF on outp, the threshold at code 7 to 4.74 mV and the resolve time at tt to 335 ps on the sampler's own bench.
 
-   At ss the drawn sampler still fails. On the lane's sampler bench it resolves in 517 ps at -40 C, and at 25 and 125 C 5 mV either side of the code 7 threshold does not flip it. On the sampler's own bench at ss, on an earlier drawing with 14.5 fF on regp, halving the extracted capacitance of regp, regn, winp, winn, outp and outn restored a resolve of 332 ps, and halving that of intp and intn alone did not. With the precharge devices M8 to M11 widened to 2 um on the extracted netlist the latch flipped again at ss (threshold 4.83 mV), but resolved in 494 ps. The layout cannot reach those node loads with devices of 1 to 2 um, so the sampler's latch and precharge devices need resizing for the drawn wiring, which is outside this layout (``signoff/pending``, sampler_drawn_ss).
+   At ss the drawn sampler still fails. On the lane's sampler bench it resolves in 517 ps at -40 C, and at 25 and 125 C 5 mV either side of the code 7 threshold does not flip it. On the sampler's own bench at ss, halving the extracted capacitance of regp and regn alone restored a resolve of 348 ps, while halving that of outp and outn, of winp and winn, or (on an earlier drawing) of intp and intn left the latch unflipped, so the regeneration nodes bind. Their 13.7 fF come from eight device terminals in five rows, joined through the latch's channel, and no arrangement tried here brought them near 7 fF. With the precharge devices M8 to M11 widened to 2 um on the extracted netlist the latch flipped again at ss (threshold 4.83 mV), but resolved in 494 ps. The layout cannot reach those node loads with devices of 1 to 2 um, so the sampler's latch and precharge devices need resizing for the drawn wiring, which is outside this layout (``signoff/pending``, sampler_drawn_ss).
 
 Runs before and after the drawn sampler
    The runs below were made with ``signoff sim`` at one corner each, one bench of each pair beside the other and other workers' runs on the machine, on 2026-12-23. Before is the configuration of commit 493fc91 with the schematic sampler, after is commit 958d96b with the merged extracted sampler (the figures of 7c35179 are the same). The schematic sampler holds 53 transistors, 4 MIM caps and 6 rppd. Magic's extraction gives 159 transistors (one a finger, with two dummies), the same passives and 269 capacitors, and ``make merged`` turns them into 53 transistors with m. CPU is the bench's own ngspice CPU of each run, and the total is the user time of the whole ``signoff sim``.
@@ -363,7 +363,7 @@ Runs before and after the drawn sampler
    ff: CPU (s)                         91, 84, 84, 88 (348 in all)    92, 92, 85, 95 (365 in all)
    ==================================  =============================  ============================
 
-   At ss, 25 and 125 C, the drawn sampler does not flip for 5 mV either side of its code 7 threshold, so the deck stops at its resolve measure and prints none of its figures (Latch nodes too heavy for the precharge devices, above). The wiring of the inputs adds 15 fF to each sampler input, which the CTLE now drives twice.
+   At ss, 25 and 125 C, the drawn sampler does not flip for 5 mV either side of its code 7 threshold, so the deck stops at its resolve measure and prints none of its figures (Latch nodes too heavy for the precharge devices, above). The wiring of the inputs adds 15 fF to each sampler input, which the CTLE now drives twice: its boost at code 3 between its input stage and the drawn samplers is 10.67 dB at ss and -40 C and 9.97 dB at ss and 125 C (``signoff run signoff/ctle.toml``, 54d0ff7), where the README gives 11.01 and 10.33 dB with the schematic samplers.
 
    The offset bench's nominal run at tt (``--samples 0``) gave a trim reach of 37.22 mV before and 33.47 mV after (least side and temperature, against at least 30), a smallest trim step of 5.00 and 4.71 mV and the same CTLE reach of 76.65 mV, in 56 and 64 CPU s (58 and 67 s for the whole ``signoff sim``). On the sampler's own bench (``signoff run signoff/sampler.toml``, 7c35179) the resolve time is 335 ps at tt and 247 ps at ff, with none at ss, in 20 CPU s a run. The lanes were not run.
 
