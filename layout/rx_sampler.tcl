@@ -11,8 +11,7 @@ set margin 0.65
 set trackpitch 1.0
 set trackmargin 1.8
 
-# a list of devices placed as place does, each moved outwards in 0.1 um steps until the drops of its
-# terminals find free columns
+# whether every drop of a device placed at cx would find a free column
 proc fits {name type cx y align w l nf terms mirror} {
     global track
     set s [expr {$mirror ? -1 : 1}]
@@ -26,13 +25,14 @@ proc fits {name type cx y align w l nf terms mirror} {
         switch $which {
             top { set col [expr {$cx + $s * ((0 - $nf / 2.0) * $p + 0.35 + $dx)}]; set ty [expr {$ytop + 0.9}] }
             bottom { set col [expr {$cx + $s * (($lastodd - $nf / 2.0) * $p + 0.55 + $dx)}]; set ty [expr {$ytop - $w - 0.9}] }
-            gate { set col [expr {$cx + $s * ((0 - $nf / 2.0) * $p - 0.6)}]; set ty [expr {$ytop + 0.255}] }
+            gate { set col [expr {$cx + $s * ((0 - $nf / 2.0) * $p - 0.6)}]; set ty [expr {$ytop + ($w < 0.16 ? 0.255 : 0.22)}] }
         }
         set tr $track($chan,$net)
         if {[clash $net $col [expr {min($ty, $tr)}] [expr {max($ty, $tr)}]] ne ""} { return 0 }
     }
     return 1
 }
+
 # two mirrored lists placed as placefit does, each pair moved by the same step, so that the rows stay mirrored
 proc placepair {left right edge y align} {
     set edges [list [expr {-$edge}] $edge]
@@ -48,6 +48,8 @@ proc placepair {left right edge y align} {
     }
     return $edges
 }
+
+# a list of devices placed as place does, each moved outwards in 0.1 um steps until its drops find free columns
 proc placefit {names edge side y align} {
     foreach spec $names {
         lassign $spec name type w l nf terms
