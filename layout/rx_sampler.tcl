@@ -183,8 +183,8 @@ foreach {name ylow} [list M22 $yB M20 $yB M23 [expr {$yA - 0.15}] M21 [expr {$yA
     }
 }
 
-# row 3: both input pairs common-centroid in one row, auxiliary halves outside the main ones,
-# a dummy at each end; every source sits on one tail strap over the tail switch below, and the main
+# row 3: both input pairs common-centroid in one row, the auxiliary pair's halves innermost (M25) and
+# outermost (M24), a dummy at each end; every source sits on one tail strap over the tail switch below, and the main
 # pair's drains drop from the far end of their bars, away from their own gates' drops
 set dummy {{short vss tie}}
 set row3 [placepair [list \
@@ -206,8 +206,8 @@ rect metal2 [along M24a 1 -0.1] [expr {$y3 - 2.1}] [along M24b 1 -0.1] [expr {$y
 mos M1 nmos 0.6 $y3b top 6 0.13 2 {{bottom vss tie} {gate clk ch2}}
 strip p [mleft M1] [mright M1] [expr {$y3b - 6.9}]
 
-# row 4: sense resistors on the centre line, the auxiliary gate caps beside them and the integrating
-# node caps outside; each cap's top plate is taken up to ch3 on TopMetal1
+# row 4: sense resistors on the centre line, the integrating node caps beside them and the auxiliary
+# gate caps outside; each cap's top plate is taken up to ch3 on TopMetal1
 res R5 -1.1 $y4 0.5 74.3 {{bottom auxp ch4}}
 res R6 1.1 $y4 0.5 74.3 {{bottom auxn ch4}}
 res R2 -3.3 $y4 0.5 78.5 {}
@@ -229,7 +229,8 @@ foreach {name net x side} {C1 intp -8.5 2.5 C2 intn 8.5 2.5 C3 auxp -16.5 10 C4 
     lappend capy $name $x $y $half
 }
 
-# row 5: trim bias PMOS, the diode in two halves at the ends and the binary units between them
+# row 5: trim bias PMOS, the diode in two halves at the ends and the binary units and the cascode's
+# source between them
 set row5left [placefit {
     {M28 pmos 2 2 1 {{top vdd tie} {bottom src0 ch5} {gate ibias ch5}}}
     {M29 pmos 2 2 2 {{top vdd tie} {bottom src1 ch5} {gate ibias ch5}}}
@@ -245,7 +246,7 @@ set row5 [list $row5left $row5right]
 rect nwell [expr {$row5left - 0.3}] [expr {$y5 - 3.0}] [expr {$row5right + 0.3}] [expr {$y5 + 1.45}]
 strip n $row5left $row5right [expr {$y5 + 0.9}]
 
-# row 6: the sinks and their cascodes mirrored, the sink bias in the middle
+# row 6: the sinks and their cascodes mirrored, the diodes of the sink and cascode bias in the middle
 set y6low [expr {$y6 - 0.5}]
 set row6 [list [placefit {
     {M33 nmos 0.3 2 6 {{top nbias ch5} {bottom vss tie} {gate nbias ch5}}}
