@@ -121,9 +121,9 @@ set yB 1.8
 set yA [expr {$yB + 2 + 2 * $trackmargin + 3 * $trackpitch + 1}]
 channel chO [expr {$yA - 1}] {outp winp winn outn}
 set y2 [expr {[channel ch1 -1.5 {intp regp clk regn intn}] - 2.0}]
-set y3 [channel ch2 $y2 {auxp intp inp inn intn auxn clk}]
+set y3 [channel ch2 $y2 {clk auxp spare1 intp spare2 inp inn spare3 intn spare4 auxn}]
 set y3b [expr {$y3 - 3.0}]
-set y4 [channel ch3 [expr {$y3b - 6}] {inp auxp intp intn auxn inn}]
+set y4 [channel ch3 [expr {$y3b - 6}] {inp auxp auxn inn}]
 set y4low [expr {$y4 - 80.5}]
 set y5 [channel ch4 $y4low {auxp auxn}]
 set y6 [channel ch5 [expr {$y5 - 2}] {trim0 trim1 src0 src1 ibias nbias sink_p auxp auxn sink_n cascode src3 src2 trim3 trim2}]
@@ -206,6 +206,23 @@ rect metal2 [along M24a 1 -0.1] [expr {$y3 - 2.1}] [along M24b 1 -0.1] [expr {$y
 mos M1 nmos 0.6 $y3b top 6 0.13 2 {{bottom vss tie} {gate clk ch2}}
 strip p [mleft M1] [mright M1] [expr {$y3b - 6.9}]
 
+# integrating caps over ch2 between the vss straps of rows 2 and 3, each top plate taken sideways to a
+# drop onto its own track, the bottom plate down to row 3's strap
+set capmid [expr {($y3 + 1.9 + $y2 - 1.9) / 2.0}]
+set cx 3.0
+while {[clash intp [expr {-$cx - 2.85}] $track(ch2,intp) $capmid] ne "" ||
+       [clash intn [expr {$cx + 2.85}] $track(ch2,intn) $capmid] ne ""} { set cx [expr {$cx + 0.1}] }
+foreach {name net s} {C1 intp -1 C2 intn 1} {
+    set x [expr {$s * $cx}]
+    set xv [expr {$x + $s * 2.85}]
+    device $name cap_cmim $x $capmid {w 2.5 l 2.5}
+    rect metal6 $x [expr {$capmid - 0.82}] $xv [expr {$capmid + 0.82}]
+    via 5 $xv $capmid
+    reach $net ch2 $xv $capmid 5
+    rect metal5 [expr {$x - 0.45}] [expr {$y3 + 0.45}] [expr {$x + 0.45}] $capmid
+    via 5 $x [expr {$y3 + 0.9}]
+}
+
 # row 4: sense resistors on the centre line, the integrating node caps beside them and the auxiliary
 # gate caps outside; each cap's top plate is taken up to ch3 on TopMetal1
 res R5 -1.1 $y4 0.5 74.3 {{bottom auxp ch4}}
@@ -219,7 +236,7 @@ strap [resend R1 bottom] [resend R2 bottom]
 strap [resend R3 bottom] [resend R4 bottom]
 
 set capy {}
-foreach {name net x side} {C1 intp -8.5 2.5 C2 intn 8.5 2.5 C3 auxp -16.5 10 C4 auxn 16.5 10} {
+foreach {name net x side} {C3 auxp -16.5 10 C4 auxn 16.5 10} {
     set half [expr {$side / 2.0}]
     set y [expr {$y4 - 1.6 - $half}]
     device $name cap_cmim $x $y [list w $side l $side]
@@ -320,11 +337,10 @@ proc risers {first second x chans} {
     return $x
 }
 risers intp intn [expr {[lindex $row2 1] + 0.5}] {ch1 ch2}
-set x [risers intp intn [expr {max(-[lindex $row3 0], [lindex $row3 1]) + 1}] {ch2 ch3}]
-set x [risers inp inn [expr {$x + 2.1}] {ch2 ch3}]
+set x [risers inp inn [expr {max(-[lindex $row3 0], [lindex $row3 1]) + 1}] {ch2 ch3}]
 risers auxp auxn [expr {$x + 2.1}] {ch2 ch3 ch4 ch5}
 
-foreach {chan first second} {ch2 intp intn ch2 inp inn ch2 auxp auxn ch3 inp inn ch3 intp intn ch3 auxp auxn ch4 auxp auxn ch5 auxp auxn ch5 sink_p sink_n} {
+foreach {chan first second} {ch2 intp intn ch2 inp inn ch2 auxp auxn ch3 inp inn ch3 auxp auxn ch4 auxp auxn ch5 auxp auxn ch5 sink_p sink_n} {
     match $chan $first $second 1
 }
 
@@ -395,7 +411,6 @@ foreach {name x y half} $capy {
     rect metal5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$vspine + 0.45}] [expr {$y + 0.45}]
 }
 via 5 $vspine [expr {$y4 - 1.6 - 5}]
-via 5 $vspine [expr {$y4 - 1.6 - 1.25}]
 
 # ports on metal
 foreach {net chan} {inp ch2 inn ch2 clk ch1 outp chO outn chO trim0 ch5 trim1 ch5 trim2 ch5 trim3 ch5 ibias ch5} {
