@@ -343,6 +343,23 @@ Latch nodes too heavy for the precharge devices
 Integrating caps beside the pairs
    C1 and C2 now sit over ch2, between the substrate straps of the latch NMOS row and the pair row, each top plate taken sideways to a drop onto its own ch2 track, so that intp and intn no longer run down to ch3. Wiring on intp and intn fell from 26.4 to 18.6 and 18.2 fF, with regp, regn, outp and outn unchanged (13.7 and 8.3 fF). The coupling of intp to auxp is now 2.86 fF against 1.61 fF from intn to auxn, 6.8 % of the total, while every total stays within 3 %. On the sampler's own bench (``signoff run signoff/sampler.toml``, 2026-12-23) the resolve time is 348.6 ps at tt and 243.3 ps at ff, and at ss the latch still does not flip, so the regeneration nodes still bind as above. DRC, LVS, the antenna check, the balance check and both layout faults pass. The compact core with the latch, precharge devices and pairs drawn against each other has not been built, and the lane's sampler bench was not run on this drawing.
 
+Integrating caps beside the int nodes
+   The integrating caps C1 and C2 first sat beside the sense resistors and were reached through a riser from ch2 and a trunk in ch3, where intp and intn ran beside auxp and inp. They now sit over ch2 between the vss straps of rows 2 and 3, each top plate taken sideways on TopMetal1 to a drop onto its own ch2 track and each bottom plate down to row 3's strap, and ch3 holds only inp, inn, auxp and auxn. In ch2 an empty track lies on either side of intp and of intn, and clk takes the first track. The cap columns were found by stepping their offset from the centre line, which moved the int nodes' balance between 2.2 and 5.7 %, and the first offset that passed is kept (3 um). DRC, LVS, the antenna check, the balance check and both layout faults pass (``signoff run signoff/sampler.toml --only drc,lvs,pex,faults``, ``make antenna balance``, 2026-12-23, 3935f1f). The cell is 25833 um2 with 483 fF of wiring.
+
+   ===============  ===============  ===============  ========
+   pair             first (fF)       caps moved (fF)  mismatch
+   ===============  ===============  ===============  ========
+   inp / inn        16.40 / 16.66    14.64 / 14.71    0.4 %
+   intp / intn      26.37 / 26.23    18.63 / 18.22    2.2 %
+   regp / regn      13.70 / 13.71    13.70 / 13.73    0.2 %
+   auxp / auxn      61.38 / 61.60    59.91 / 59.30    1.0 %
+   outp / outn      8.30 / 8.15      8.30 / 8.15      1.9 %
+   ===============  ===============  ===============  ========
+
+   The regeneration and output nodes are unchanged, and the sampler still fails at ss. On the sampler's own bench (``signoff run signoff/sampler.toml``, 2026-12-23, 3935f1f) the ss run found no resolve. On the lane's sampler bench at ss (``signoff sim`` of sampler, 2026-12-23, 3935f1f) the latch did not flip for 5 mV either side of its code 7 threshold at 125 C or at -40 C, where the first drawing resolved in 517 ps at -40 C, and the input capacitance read 33.1 fF in evaluation at 125 C. The runs at 25 C were not completed, and the CPU of these runs was not recorded. The tt and ff runs and the offset bench were not repeated on this drawing.
+
+   With the precharge devices M8 to M11 widened from 1 to 2 um in both the schematic and the layout, the latch flipped again on the sampler's own bench at ss (threshold at code 7 6.01 mV) but resolved in 502.7 ps against 400 ps, in 20 CPU s (``signoff sim`` of sampler_block at ss, 2026-12-23). The change was not kept. The compact core that the regeneration nodes need, with the latch, precharge devices and input pairs placed against each other so that regp and regn no longer run through ch1 to the output stage's gates, was not drawn.
+
 Runs before and after the drawn sampler
    The runs below were made with ``signoff sim`` at one corner each, one bench of each pair beside the other and other workers' runs on the machine, on 2026-12-23. Before is the configuration of commit 493fc91 with the schematic sampler, after is commit 958d96b with the merged extracted sampler (the figures of 7c35179 are the same). The schematic sampler holds 53 transistors, 4 MIM caps and 6 rppd. Magic's extraction gives 159 transistors (one a finger, with two dummies), the same passives and 269 capacitors, and ``make merged`` turns them into 53 transistors with m. CPU is the bench's own ngspice CPU of each run, and the total is the user time of the whole ``signoff sim``.
 
