@@ -340,9 +340,6 @@ Latch nodes too heavy for the precharge devices
 
    At ss the drawn sampler still fails. On the lane's sampler bench it resolves in 517 ps at -40 C, and at 25 and 125 C 5 mV either side of the code 7 threshold does not flip it. On the sampler's own bench at ss, halving the extracted capacitance of regp and regn alone restored a resolve of 348 ps, while halving that of outp and outn, of winp and winn, or (on an earlier drawing) of intp and intn left the latch unflipped, so the regeneration nodes bind. Their 13.7 fF come from eight device terminals in five rows, joined through the latch's channel, and no arrangement tried here brought them near 7 fF. With the precharge devices M8 to M11 widened to 2 um on the extracted netlist the latch flipped again at ss (threshold 4.83 mV), but resolved in 494 ps. The layout cannot reach those node loads with devices of 1 to 2 um, so the sampler's latch and precharge devices need resizing for the drawn wiring, which is outside this layout (``signoff/pending``, sampler_drawn_ss).
 
-Integrating caps beside the pairs
-   C1 and C2 now sit over ch2, between the substrate straps of the latch NMOS row and the pair row, each top plate taken sideways to a drop onto its own ch2 track, so that intp and intn no longer run down to ch3. Wiring on intp and intn fell from 26.4 to 18.6 and 18.2 fF, with regp, regn, outp and outn unchanged (13.7 and 8.3 fF). The coupling of intp to auxp is now 2.86 fF against 1.61 fF from intn to auxn, 6.8 % of the total, while every total stays within 3 %. On the sampler's own bench (``signoff run signoff/sampler.toml``, 2026-12-23) the resolve time is 348.6 ps at tt and 243.3 ps at ff, and at ss the latch still does not flip, so the regeneration nodes still bind as above. DRC, LVS, the antenna check, the balance check and both layout faults pass. The compact core with the latch, precharge devices and pairs drawn against each other has not been built, and the lane's sampler bench was not run on this drawing.
-
 Integrating caps beside the int nodes
    The integrating caps C1 and C2 first sat beside the sense resistors and were reached through a riser from ch2 and a trunk in ch3, where intp and intn ran beside auxp and inp. They now sit over ch2 between the vss straps of rows 2 and 3, each top plate taken sideways on TopMetal1 to a drop onto its own ch2 track and each bottom plate down to row 3's strap, and ch3 holds only inp, inn, auxp and auxn. In ch2 an empty track lies on either side of intp and of intn, and clk takes the first track. The cap columns were found by stepping their offset from the centre line, which moved the int nodes' balance between 2.2 and 5.7 %, and the first offset that passed is kept (3 um). DRC, LVS, the antenna check, the balance check and both layout faults pass (``signoff run signoff/sampler.toml --only drc,lvs,pex,faults``, ``make antenna balance``, 2026-12-23, 3935f1f). The cell is 25833 um2 with 483 fF of wiring.
 
