@@ -306,6 +306,88 @@ Narrow timer discharge against its gate contacts
 Vias of neighbouring tracks in one column
    A run riser and C2's drop to the timer track took columns 0.36 um apart and ended on neighbouring tracks, so their via3 pads sat 0.2 um apart in metal4 (M4.b). The column check keeps a vertical 0.45 um beyond its ends, less than the 0.6 um track pitch. The loop's risers and C2's drop use 0.65 um, and the rest of the cell keeps 0.45 um, because 0.65 um everywhere refuses the existing drawing. The replica loads in row 4 are placed after row 5 and move right until their drops find free columns.
 
+Sampler layout
+--------------
+
+The sampler is drawn by ``layout/rx_sampler.tcl`` with the CTLE's row, channel, trunk and riser procedures, which now live in ``layout/procs.tcl`` (the CTLE's GDS is unchanged by the move). ``rx_trim_steer`` is a cell of its own, with its wells, taps and the bit and bitb wiring, placed four times beside the sink row, two on each side and the right pair mirrored. From the top, the rows hold the output NMOS and inverters, the output PMOS, the latch PMOS (sharing the n strip with the row above), the latch NMOS M4 and M5, both input pairs and the tail switch, the sense resistors with the four MIM caps, the trim's PMOS sources and the sinks with the steering cells. The main pair and the auxiliary pair share one row, common-centroid about the centre line (dummy, M24a, M3a, M2a, M25a, M25b, M2b, M3b, M24b, dummy), and every source sits on one tail strap over the tail switch. The cell is 157.2 by 162.3 um (25518 um2), with 494 fF of wiring. DRC, LVS, the antenna check and the balance check pass (``signoff run signoff/sampler.toml --only drc,lvs,pex``, ``make antenna balance``, 2026-12-23).
+
+   ===============  ===============  ========
+   pair             drawn (fF)       mismatch
+   ===============  ===============  ========
+   inp / inn        16.40 / 16.66    1.6 %
+   intp / intn      26.37 / 26.23    0.5 %
+   regp / regn      13.70 / 13.71    0.1 %
+   auxp / auxn      61.38 / 61.60    0.4 %
+   outp / outn      8.30 / 8.15      1.9 %
+   ===============  ===============  ========
+
+Only the first mask hint kept
+   The first LVS run found one rppd of six. Magic keeps only the first rectangle of ``MASKHINTS_EXTBLOCK`` when the cell has no hint yet, so five resistors had no EXTBlock. The script sets the hint twice, and the GDS then holds all six rectangles.
+
+Narrow keepers against their gate pads
+   The 0.15 um keepers M21 and M23 left their drain metal1 0.03 um from the gate pad's metal1 (M1.b), because under 0.16 um the kit's generator moves the poly contact 0.035 um further out. The ``mos`` procedure now draws the gate pad at the moved contact for such widths, and the script adds metal1 under the keepers' contacts for the minimum area (M1.d).
+
+Via1 split at the steering cells' taps
+   The supply taps of the steering cells were first stacked from metal1 in the sampler over the Via1 that ties each cell's bar to its strip, and the two cells' cuts overlapped into shapes of no legal size (V1.a). The taps now start on the bar's metal2.
+
+Device probes lost in the extracted sampler
+   The sampler bench reads the trim's headroom from ``@n.xdut.xm27`` to ``xm37``, which Magic's extraction renumbers. ``tools/merge_fingers.py --names`` now names each merged transistor after the schematic device with the same nets and finger size, with the schematic's drain first, so that the probes read the same device the same way round. The CTLE's merged netlist takes its names the same way.
+
+Latch nodes too heavy for the precharge devices
+   The first drawing, with the output stage in the latch rows and all trunks 0.6 um apart, put 19.5 fF of wiring on regp, 46 fF on intp and 13 fF on outp. On the sampler's own bench (``benches/sampler_block.sp``, tt) the threshold at trim code 7 moved from the schematic's 3.17 mV to 9.91 mV, and 5 mV either side of it no longer flipped the latch. With all wiring capacitance removed the threshold was 4.15 mV and the sampler resolved in 175 ps, so the devices were not the cause. The same amounts added to the schematic as symmetric capacitance to ground slowed the resolve to 395 ps and left the threshold at 3.3 to 4.0 mV, while 1.3 fF from regp to outp and from regn to outn alone moved it to 6.0 mV: the outputs carry unequal loads (four flops on outp), so any coupling of the regeneration nodes to them is unequal too. The 1 um precharge devices do not restore the integrating and regeneration nodes within the 500 ps precharge, so each decision leaves the next one biased towards it.
+
+   The output stage now has rows of its own above the latch, with its own channel, and its gates on regp and regn drop straight to the latch's channel. Rows are placed in mirrored pairs that move together, the risers of a pair take mirrored columns outside the pair row, the trunks lie 1 um apart and 1.8 um from the rows, and the main pair's drains drop from the far end of their bars, away from their own gates. Wiring fell to 13.7 fF on regp, 26.4 fF on intp and 8.3 fF on outp, the threshold at code 7 to 4.74 mV and the resolve time at tt to 335 ps on the sampler's own bench.
+
+   At ss the drawn sampler still fails. On the lane's sampler bench it resolves in 517 ps at -40 C, and at 25 and 125 C 5 mV either side of the code 7 threshold does not flip it. On the sampler's own bench at ss, halving the extracted capacitance of regp and regn alone restored a resolve of 348 ps, while halving that of outp and outn, of winp and winn, or (on an earlier drawing) of intp and intn left the latch unflipped, so the regeneration nodes bind. Their 13.7 fF come from eight device terminals in five rows, joined through the latch's channel, and no arrangement tried here brought them near 7 fF. With the precharge devices M8 to M11 widened to 2 um on the extracted netlist the latch flipped again at ss (threshold 4.83 mV), but resolved in 494 ps. The layout cannot reach those node loads with devices of 1 to 2 um, so the sampler's latch and precharge devices need resizing for the drawn wiring, which is outside this layout (``signoff/pending``, sampler_drawn_ss).
+
+Integrating caps beside the int nodes
+   The integrating caps C1 and C2 first sat beside the sense resistors and were reached through a riser from ch2 and a trunk in ch3, where intp and intn ran beside auxp and inp. They now sit over ch2 between the vss straps of rows 2 and 3, each top plate taken sideways on TopMetal1 to a drop onto its own ch2 track and each bottom plate down to row 3's strap, and ch3 holds only inp, inn, auxp and auxn. In ch2 an empty track lies on either side of intp and of intn, and clk takes the first track. The cap columns were found by stepping their offset from the centre line, which moved the int nodes' balance between 2.2 and 5.7 %, and the first offset that passed is kept (3 um). DRC, LVS, the antenna check, the balance check and both layout faults pass (``signoff run signoff/sampler.toml --only drc,lvs,pex,faults``, ``make antenna balance``, 2026-12-23, 3935f1f). The cell is 25833 um2 with 483 fF of wiring.
+
+   ===============  ===============  ===============  ========
+   pair             first (fF)       caps moved (fF)  mismatch
+   ===============  ===============  ===============  ========
+   inp / inn        16.40 / 16.66    14.64 / 14.71    0.4 %
+   intp / intn      26.37 / 26.23    18.63 / 18.22    2.2 %
+   regp / regn      13.70 / 13.71    13.70 / 13.73    0.2 %
+   auxp / auxn      61.38 / 61.60    59.91 / 59.30    1.0 %
+   outp / outn      8.30 / 8.15      8.30 / 8.15      1.9 %
+   ===============  ===============  ===============  ========
+
+   The regeneration and output nodes are unchanged, and the sampler still fails at ss. On the sampler's own bench (``signoff run signoff/sampler.toml``, 2026-12-23, 3935f1f) the ss run found no resolve. On the lane's sampler bench at ss (``signoff sim`` of sampler, 2026-12-23, 3935f1f) the latch did not flip for 5 mV either side of its code 7 threshold at 125 C or at -40 C, where the first drawing resolved in 517 ps at -40 C, and the input capacitance read 33.1 fF in evaluation at 125 C. The runs at 25 C were not completed, and the CPU of these runs was not recorded. The tt and ff runs and the offset bench were not repeated on this drawing.
+
+   With the precharge devices M8 to M11 widened from 1 to 2 um in both the schematic and the layout, the latch flipped again on the sampler's own bench at ss (threshold at code 7 6.01 mV) but resolved in 502.7 ps against 400 ps, in 20 CPU s (``signoff sim`` of sampler_block at ss, 2026-12-23). The change was not kept. The compact core that the regeneration nodes need, with the latch, precharge devices and input pairs placed against each other so that regp and regn no longer run through ch1 to the output stage's gates, was not drawn.
+
+Runs before and after the drawn sampler
+   The runs below were made with ``signoff sim`` at one corner each, one bench of each pair beside the other and other workers' runs on the machine, on 2026-12-23. Before is the configuration of commit 493fc91 with the schematic sampler, after is commit 958d96b with the merged extracted sampler (the figures of 7c35179 are the same). The schematic sampler holds 53 transistors, 4 MIM caps and 6 rppd. Magic's extraction gives 159 transistors (one a finger, with two dummies), the same passives and 269 capacitors, and ``make merged`` turns them into 53 transistors with m. CPU is the bench's own ngspice CPU of each run, and the total is the user time of the whole ``signoff sim``.
+
+   ==================================  =============================  ============================
+   sampler bench                       before                         after
+   ==================================  =============================  ============================
+   tt: step, min / max (mV)            5.05 / 5.23                    4.77 / 4.95
+   tt -40 C: step, min / max (mV)      5.05 / 5.14                    4.67 / 4.86
+   tt 125 C: step, min / max (mV)      5.05 / 5.23                    4.77 / 5.05
+   tt: resolve, 25 / -40 / 125 C (ps)  207.8 / 219.5 / 200.8          331.7 / 342.0 / 337.4
+   tt: trim range, kickback (mV)       38.51, 1.84                    36.49, 2.58
+   tt: input capacitance (fF)          20.7                           35.7
+   tt: CPU (s)                         75, 94, 83, 78 (330 in all)    102, 93, 96, 98 (391 in all)
+   ss 125 C: step (mV), resolve (ps)   5.52, 301.8                    not measured
+   ss -40 C: step (mV), resolve (ps)   5.42, 350.0                    4.86, 517.0
+   ss 25 C: step (mV), resolve (ps)    5.52, 326.7                    not measured
+   ss: CPU (s)                         101, 107, 88, 97 (393 in all)  104 at -40 C (399 in all)
+   ff -40 C: step (mV), resolve (ps)   4.58, 146.9                    4.30, 242.7
+   ff 125 C: step (mV), resolve (ps)   4.67, 145.1                    4.48, 245.4
+   ff 25 C: step (mV), resolve (ps)    4.58, 143.2                    4.30, 238.7
+   ff: CPU (s)                         91, 84, 84, 88 (348 in all)    92, 92, 85, 95 (365 in all)
+   ==================================  =============================  ============================
+
+   At ss, 25 and 125 C, the drawn sampler does not flip for 5 mV either side of its code 7 threshold, so the deck stops at its resolve measure and prints none of its figures (Latch nodes too heavy for the precharge devices, above). The wiring of the inputs adds 15 fF to each sampler input, which the CTLE now drives twice: its boost at code 3 between its input stage and the drawn samplers is 10.67 dB at ss and -40 C and 9.97 dB at ss and 125 C (``signoff run signoff/ctle.toml``, 54d0ff7), where the README gives 11.01 and 10.33 dB with the schematic samplers.
+
+   The offset bench's nominal run at tt (``--samples 0``) gave a trim reach of 37.22 mV before and 33.47 mV after (least side and temperature, against at least 30), a smallest trim step of 5.00 and 4.71 mV and the same CTLE reach of 76.65 mV, in 56 and 64 CPU s (58 and 67 s for the whole ``signoff sim``). On the sampler's own bench (``signoff run signoff/sampler.toml``, 7c35179) the resolve time is 335 ps at tt and 247 ps at ff, with none at ss, in 20 CPU s a run. The lanes were not run.
+
+   Every deck that holds a sampler reads the merged netlist: the cells of the sampler, offset, op, wake, clock_lane, delay_change and model runs above and of ctle_block in ``signoff/ctle.toml`` hold ``rx_sampler, extracted by the project`` or include ``build/merged/rx_sampler.spice`` (wake, clock_lane, delay_change and model were stopped once their cells were written). The lanes use the same netlist as the other command benches of the configuration and were not started. input_offset holds no sampler.
+
+   Because the drawn sampler fails at ss, the configurations that were merged went back to the schematic sampler: every bench of ``signoff/snapwakerx.toml``, ``signoff/ctle.toml``'s ctle_block and the crossed sweep simulate ``rx_sampler`` and ``rx_trim_steer`` from their schematics, and only ``signoff/sampler.toml`` simulates the drawn cell (``signoff/pending``, ``sampler_drawn_ss``). The runs above are the only runs of those benches on the drawn sampler.
+
 Channel
 -------
 
