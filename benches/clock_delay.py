@@ -73,6 +73,11 @@ REFERENCE_SETTING = {("tt", 25, False): 5, ("tt", -40, False): 29, ("tt", 125, F
                      ("tt", 25, True): 11, ("tt", -40, True): 9, ("tt", 125, True): 13,
                      ("ss", 125, True): 0, ("ss", -40, True): 18, ("ff", -40, True): 20, ("ff", 125, True): 24}
 
+# At tt and 125 C the transient's operating point of setting 27 failed once the CTLE netlist's devices
+# were reordered, although source stepping alone finds it; such a run is repeated with dynamic gmin
+# stepping from the start (noopiter), which every other run keeps out of its numerics.
+OPERATING_POINT_FAILED = "transient op failed"
+
 # the samplers, the demux and their clock wiring, as seen by clk and clkb of each copy
 CELL_LOAD = 150e-15
 
@@ -380,7 +385,7 @@ def run_cell(mode, environment, name, settings):
     return analyse_cell(tables, window, environment["vdd"])
 
 
-def deck(window, environment, boost, setting):
+def deck(window, environment, boost, setting, operating_point=""):
     """Both lanes from their pins through the channel to the demux, at one static delay setting."""
     mode = window.mode
     transmitter = Transmitter(bit_rate=mode.bit_rate)
@@ -436,7 +441,8 @@ def deck(window, environment, boost, setting):
 
     # The starved stages sit near mid-rail at the operating point, where gmin stepping fails without a
     # shunt. 100 Mohm to ground on every node draws 12 nA at most.
-    lines += ["", ".option rshunt=1e8", ".save v(clk) v(clkb) v(ctle_p) v(ctle_n)",
+    lines += ["", ".option rshunt=1e8"] + ([f".option {operating_point}"] if operating_point else [])
+    lines += [".save v(clk) v(clkb) v(ctle_p) v(ctle_n)",
               f".tran 2p {window.stop_time:.6g} 0 {MAX_STEP:.6g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "let ctle = v(ctle_p) - v(ctle_n)",
@@ -468,7 +474,13 @@ def analyse(table, window, vdd, crossing=None):
 def simulate(mode, environment, boost, setting, name):
     window = channel_window(mode, channel_flight())
     folder = Path(environment["folder"]) / name
-    ngspice.run(deck(window, environment, boost, setting), folder, "clock_delay")
+    try:
+        ngspice.run(deck(window, environment, boost, setting), folder, "clock_delay")
+    except ngspice.SimulationError:
+        log = folder / "clock_delay.log"
+        if not log.is_file() or OPERATING_POINT_FAILED not in log.read_text().lower():
+            raise
+        ngspice.run(deck(window, environment, boost, setting, "noopiter"), folder, "clock_delay")
     return analyse(measure.read_table(folder / "clock_delay.dat"), window, environment["vdd"])
 
 

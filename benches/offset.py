@@ -372,21 +372,45 @@ def ctle_model(corner, ctle_step, ctle_flips):
     return slice_parameters(corner, ctle_step, (ctle_step, ctle_step), offsets)
 
 
-def trim_model(corner, ctle_step, ctle_code, pairs):
-    """SliceParameters whose samplers, at CTLE code ctle_code, hold the measured offsets around each trim flip.
+def trim_model(corner, ctle_step, ctle_code, ctle_flips, pairs):
+    """SliceParameters that hold the measured offsets at both trim codes around each flip, at CTLE code ctle_code.
 
-    pairs holds for each sampler (code, offset at code, offset at code + 1) in mV with cal_en high. The
-    trim step of each sampler is the difference of its pair, so the model's threshold lies at the
-    measured fraction of that step. At other CTLE codes the offsets move by ctle_step a code.
+    pairs holds for each sampler (code, offset at code, offset at code + 1) in mV with cal_en high.
+    Every trim code has its own offset, because one pair's step can differ from the DAC's mean step by
+    half or more. At TRIM_MID the model keeps the offset of ctle_model where that lies on the pair's
+    correct side, so the logic's CTLE search, made with both trims at mid, ends on ctle_code again.
+    Between known codes the offsets are interpolated, and beyond them the trim moves by the CTLE step,
+    which the trim step is designed to match. Other CTLE codes move every offset by ctle_step a code.
     """
     check_step(ctle_step, "CTLE")
-    steps, offsets = [], []
-    for code, low, high in pairs:
+    shift = ctle_step * (ctle_code - CTLE_ZERO)
+    steps, rows = [], []
+    for (code, low, high), flip in zip(pairs, ctle_flips):
         step = high - low
         check_step(step, f"trim at code {code}")
         steps.append(step)
-        offsets.append(low - ctle_step * (ctle_code - CTLE_ZERO) - step * (code - TRIM_ZERO))
-    return slice_parameters(corner, ctle_step, steps, offsets)
+        known = {code: low, code + 1: high}
+        anchor = ctle_step * (ctle_code - flip + 0.5)
+        if (TRIM_MID < code and anchor < low) or (TRIM_MID > code + 1 and anchor > high):
+            known[TRIM_MID] = anchor
+        rows.append(tuple(float(value - shift) for value in trim_row(known, ctle_step)))
+    return dataclasses.replace(slice_parameters(corner, ctle_step, steps, (0.0, 0.0)), trim_code_mv=tuple(rows))
+
+
+def trim_row(known, step):
+    """Offset at every trim code through the known ones, with the given step beyond them."""
+    codes = sorted(known)
+    row = []
+    for code in range(TRIM_CODES):
+        if code <= codes[0]:
+            row.append(known[codes[0]] - step * (codes[0] - code))
+        elif code >= codes[-1]:
+            row.append(known[codes[-1]] + step * (code - codes[-1]))
+        else:
+            below = max(point for point in codes if point <= code)
+            above = min(point for point in codes if point > code)
+            row.append(known[below] + (known[above] - known[below]) * (code - below) / (above - below))
+    return row
 
 
 def check_step(step, what):
@@ -628,7 +652,7 @@ def sample(setup, report, trainer):
             high = check_fine(found[f"trim_high_{name}_{sampler}_mv"], (low - STEP_BAND[1], low - STEP_BAND[0]),
                               f"{sampler} trim {code + 1}")
             pairs.append((code, -low, -high))
-        parameters = trim_model(setup.corner, steps[temp], ctle_codes[temp], pairs)
+        parameters = trim_model(setup.corner, steps[temp], ctle_codes[temp], ctle_flips[temp], pairs)
         codes[temp] = trainer(parameters, setup.folder / f"trim_{name}", temp)
         kept = codes[temp]["ctle_offset"]
         report(f"ctle_flip_even_{name}", ctle_flips[temp][0])

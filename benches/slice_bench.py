@@ -121,6 +121,8 @@ def parameters_from_json(data):
     for name in ("trim_step_mv", "sampler_offset_mv", "offset_drift_mv_per_c"):
         if name in data:
             data[name] = tuple(data[name])
+    if "trim_code_mv" in data:
+        data["trim_code_mv"] = tuple(tuple(row) for row in data["trim_code_mv"])
     return SliceParameters(**data)
 
 

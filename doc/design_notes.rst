@@ -1201,7 +1201,7 @@ Offset bench stopped on flips that disagree
    In the CI run of 8f7ab39 (2026-12-22) the offset bench stopped at ss on mismatch sample 3: the logic chose CTLE code 18 at 125 C on the full model but 17 on the CTLE flips alone. Both samplers flipped at CTLE code 17 with their trims at mid code, but at CTLE code 17 the odd sampler needed trim code 9, one above mid, so its two flips disagree by a code at the threshold and no positive trim step honours both. The model then took the CTLE step as the trim step and placed the threshold from the trim flip, which moved that sampler's CTLE flip by a code and the logic's choice with it. Measuring the trim flips again at the new code did not settle it, because at code 18 the flips agree and the choice returns to 17. The model now keeps the CTLE flip of such a sampler, so the logic's CTLE choice is the same on both models, and the burst-state residual measures what the trim code costs: the same sample then gave offset_trimmed 6.094 mV and offset_frozen 5.156 mV with one unreconciled sampler (offset bench of that sample alone, the CI run's header and netlist, 2026-12-22, 48 CPU s). The trim model of the next entry replaced this: it needs no reconciliation, and a CTLE code that the logic moves is printed and no longer stops the run.
 
 Trim thresholds at a fraction of a step
-   Each sampler takes its inputs from the CTLE output through a differential source of its own, split evenly about the common mode and zero in every other search. With cal_en high, after the integer search of the trim flips, both sources are bisected at once to 0.5 mV, first at the code below each flip over -6.5 to 12.5 mV and then at the flip over a step of 0.5 to 12.5 mV below the first result. A result at an end of its span fails the run. The offset at each code is minus the source at which the sampler flips. The logic then trains on a model (``trim_model``) whose trim step for each sampler is the difference of its pair and whose threshold lies at the measured fraction of that step, at the CTLE code that the CTLE model gave. Where the logic keeps another CTLE code, the model carries the pairs there by the burst-state CTLE step, and the bench prints the move (``ctle_moved``). The CTLE model is unchanged, with each threshold half a code below its integer flip. Each sample prints its pairs, the fraction of each threshold above the lower code and the chance that the loop ends on the farther code (``far_chance``).
+   Each sampler takes its inputs from the CTLE output through a differential source of its own, split evenly about the common mode and zero in every other search. With cal_en high, after the integer search of the trim flips, both sources are bisected at once to 0.5 mV, first at the code below each flip over -6.5 to 12.5 mV and then at the flip over a step of 0.5 to 12.5 mV below the first result. A result at an end of its span fails the run. The offset at each code is minus the source at which the sampler flips. The logic then trains on a model (``trim_model``) that holds both offsets of each pair, so its threshold lies at the measured fraction of that step, at the CTLE code that the CTLE model gave (Trim model carried from one pair, below). Where the logic keeps another CTLE code, the model carries the pairs there by the burst-state CTLE step, and the bench prints the move (``ctle_moved``). The CTLE model is unchanged, with each threshold half a code below its integer flip. Each sample prints its pairs, the fraction of each threshold above the lower code and the chance that the loop ends on the farther code (``far_chance``).
 
    The model's calibration decisions carry 1 mV rms of noise. That is the noise that the sampler-input budget books at about unity gain and that the statistical model adds at the pins, and it was not measured in the calibration state, where the pins are cut off and only the CTLE's and the sampler's own noise remain. With 0.3 mV, the former figure, both counts saturate unless a threshold lies within about 0.9 mV of a code. The loop counts 32 decisions of each sampler at each code (``DECISION_WORDS`` of 4). The chance that it keeps the farther code follows from two binomial counts (``keep_new_chance``), and the table gives it for a step of 4.6 mV at 1 mV of noise, for the walk that reaches the nearer code first and for the one that reaches it second:
 
@@ -1228,6 +1228,11 @@ Trim thresholds at a fraction of a step
    The loop therefore ends on the nearer code while it lies within about 1.5 mV of the threshold, and beyond about 2 mV both counts saturate and it keeps the code it reached second, so with a step of 4.6 mV the quantisation stays under about 3.1 mV, where it reached 4.6 mV. Four times the words would move the 1.5 mV to about 2 mV and lengthen every calibration and retune fourfold, so ``DECISION_WORDS`` stays at 4.
 
    The first form measured the pairs at the default reltol, and on 4 of the ten ff samples the code below a flip decided 1 at zero source, so its search ended at the bottom of the span of that time (-0.5 mV) and the run failed. A third form measured the pairs again at the CTLE code that the logic kept, where it had moved, and trained once more. It cost 108 to 137 CPU s a sample against 62 to 103 s and gave 6.09 mV on ff sample 1, where the form kept gives 3.28 mV, so it was stopped after five ff samples and taken out. The steps between the two codes of a pair ran from 1.8 to 8.2 mV on the ten ff samples (mean 5.2 mV), against 4.58 to 4.77 mV on the nominal sampler bench, and in 8 of the 80 pair thresholds the source at the flip lay up to 2.5 mV on the other side of zero than the integer search just before had placed it. The two searches differ in the other sampler's trim code, which moved a threshold by up to 0.75 mV at reltol 1e-4 in the runs below, so a fraction can be wrong by about 2 mV, and the residuals remain the figures to judge (``signoff/pending``, offset_threshold_repeat).
+
+Trim model carried from one pair
+   In the CI run of e76698a (2026-12-23) offset_trimmed read 8.906 mV at ff sample 5 against 8, with the odd sampler trimmed at -40 C. The CTLE model gave code 15, but the logic kept code 16 on the trim model, and the model carried the odd pair there by a trim step of 1.44 mV, the difference of its pair, so the logic moved the odd trim from its flip at code 6 to code 2. Thresholds of the odd sampler at CTLE code 15 and trim codes 2 to 8 on that sample's header and netlist lay at -12.4, -9.1, -5.9, 0.2, 2.6, 9.6 and 11.0 mV, steps of 1.4 to 7.0 mV about a mean of 3.9 mV, and the even sampler's threshold with its own trim held moved within 2.8 mV as the odd trim and decision changed (runs of the bench's own search code at -40 C, 2026-12-23). One pair's difference is therefore no measure of the trim step, and a CTLE code that the logic moves carries that error over several codes. The merge of the drawn sampler reordered the merged CTLE's devices, which gives every seed other mismatch draws, so the offset bench's runs before that merge had not shown it.
+
+   The trim model now holds an offset for every trim code (``trim_code_mv``). It keeps both measured offsets of the pair, and at mid code the offset of the CTLE model, so the logic's CTLE search, made with both trims at mid, ends on the code at which the pairs were measured. Codes between are interpolated, and beyond the known codes the trim moves by the CTLE step. Where the CTLE model's offset at mid lies on the wrong side of the pair, or the pair holds mid code, that point is dropped, and the CTLE code can still move. On the ten ff samples (``signoff sim`` of the offset bench at ff, 2026-12-23) the CTLE code moved in 4 of 20 trainings against 10 of 20 in the CI run, offset_trimmed came to 4.219 mV (sample 2) against 8.906 mV, offset_frozen to 6.094 mV (sample 1) against 6.094 mV, and the ten samples took 828 CPU s against 837 s in the CI run. At tt and ss the same bench gave offset_trimmed 4.219 mV (sample 4) and 6.094 mV (sample 10) and offset_frozen 5.156 and 7.969 mV, in 844 and 1090 CPU s for the ten samples. The ss sample 10, with the same 6.094 mV as in the CI run, misses offset_trimmed_margin: its odd sampler trims at 125 C to a code 2.26 mV from its threshold with cal_en high, and in the burst state reads 6.09 mV, so the difference between the two states and the threshold's repeatability take most of the margin (``signoff/pending``).
 
 Offset bench decisions at the default reltol
    At ngspice's default reltol of 1e-3 a threshold of the offset bench moved by up to 3 mV with changes that should not move it. On ff sample 2 at -40 C with codes 16, 9 and 7 in the burst state, the odd sampler's residual came to -1.41 mV at 1e-3 and to -4.22 mV at 1e-4 and at 1e-5, and at 1e-4 the residuals were the same with time steps of 10, 5 and 2.5 ps. With cal_en high at CTLE code 15 on ff sample 5, the odd sampler's threshold at trim code 5 spanned 3.0 mV over six codes of the even trim at 1e-3 and 0.75 mV at 1e-4. These are runs of the bench's own search code on the headers and netlists of the ff runs above (2026-12-23). Every deck of the bench now runs at reltol 1e-4. The nominal run at ff took 61 CPU s against 53 s, and the ten ff samples with the former loop 564 against 537 s. The same loop then gave 6.09 mV at ff in place of 7.97 mV, so the earlier figures that moved by a trim code with small changes of the deck (Offset bench CPU, and the delay line's bias in the Clock path) carried the simulator's tolerance.
@@ -1494,6 +1499,9 @@ Time step of the clock_lane bench (not kept)
 
 Reference setting of the clock_delay bench
    Each mode of a clock_delay run made two channel runs, one at setting 0 to place the composed line and one at the best setting to confirm it. The channel run now takes the setting that was best in the CI run of commit 7f8e0d3 at the same corner, temperature and mode (``REFERENCE_SETTING``), and the composed phases are anchored there. Where the composed best is that setting, its run is also the confirmation and the second run is not made; any other best takes its own run as before. At ss both references were the best (settings 4 and 7), the run printed the same centre errors as the CI run of 7f8e0d3 (9.89 and 15.04 ps at 125 C, 4.30 and 9.27 ps at -40 C) and cost 538 CPU s against 906 there, both under a full load (``signoff sim`` at ss, 2026-12-21). Without a second run no compose error is printed for that mode, and the lanes' own sampling error remains the check on the composed phases that training uses.
+
+Channel run's operating point at tt and 125 C
+   In the CI run of e76698a (2026-12-23) the clock_delay bench stopped at tt and 125 C: the transient's operating point of its channel run at setting 27 failed at the clock pad's ESD diode after dynamic gmin, true gmin and source stepping had all failed, and every node read NaN. The same deck had passed before the merge of the drawn sampler, which reordered the merged CTLE's devices and with them the matrix. An operating point of that deck alone converged by source stepping, and with ``option noopiter`` it converged by dynamic gmin stepping at once. A channel run whose log names a failed transient operating point is now repeated with noopiter. Every other run keeps its numerics. At tt and 125 C the bench then gave best setting 27 at 4.64 ps from the centre (7.98 ps in lp_mode) in 524 CPU s, where on the former netlist order it gave setting 4 at 6.49 ps (``signoff sim`` of clock_delay at tt with ``--at temp=125``, 2026-12-23).
 
 Order of the rows
    signoff started the benches in the order of the rows, and the project's delay_change bench, whose rows came after the wake and sampler rows, started last and ended the spec check 11 minutes after every other bench. Its rows now come first among the project's rows, then the sampler's.

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.parameters import SETTINGS, SliceParameters
+from model.parameters import SETTINGS, TRIM_CODES, SliceParameters
 
 LANES = 8
 SAMPLERS = ("even", "odd")
@@ -102,6 +102,16 @@ def check(parameters):
             finite(name, value)
     if min(parameters.trim_step_mv) <= 0:
         raise ValueError("trim_step_mv must be positive")
+    if parameters.trim_code_mv:
+        if len(parameters.trim_code_mv) != 2:
+            raise ValueError("trim_code_mv needs one row for each sampler")
+        for row in parameters.trim_code_mv:
+            if len(row) != TRIM_CODES:
+                raise ValueError(f"trim_code_mv needs {TRIM_CODES} values a sampler")
+            for value in row:
+                finite("trim_code_mv", value)
+            if np.any(np.diff(np.asarray(row, dtype=float)) <= 0):
+                raise ValueError("trim_code_mv must rise with the code")
 
 
 def pulse(parameters, t_ps):
@@ -198,7 +208,10 @@ def offset_mv(parameters, codes, sampler, temp_c, with_input=True):
     """Total offset of one sampler without noise: DAC, trim, the sampler's own and its drift."""
     scale = step_scale(parameters, temp_c)
     ctle = parameters.ctle_step_mv * scale * (codes.offset - parameters.ctle_zero_code)
-    trim = parameters.trim_step_mv[sampler] * scale * (codes.trim(sampler) - 7.5)
+    if parameters.trim_code_mv:
+        trim = parameters.trim_code_mv[sampler][codes.trim(sampler)] * scale
+    else:
+        trim = parameters.trim_step_mv[sampler] * scale * (codes.trim(sampler) - 7.5)
     own = parameters.sampler_offset_mv[sampler] + parameters.offset_drift_mv_per_c[sampler] * (temp_c - 25.0)
     total = ctle + trim + own
     if with_input:

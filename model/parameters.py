@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 SETTINGS = 32
+TRIM_CODES = 16
 TEMPERATURES = (-40.0, 25.0, 125.0)
 
 
@@ -22,6 +23,8 @@ class SliceParameters:
                  + sampler_offset_mv[s] + input_offset_mv + noise
     and with cal_en high y and input_offset_mv are zero. Offsets drift with temperature by
     offset_drift_mv_per_c[s] per degree from 25 C, and both steps scale by (1 + step_tempco_per_c * (T - 25)).
+    Where trim_code_mv holds a row of 16 rising values for each sampler, the trim term is
+    trim_code_mv[s][trim[s]] in place of trim_step_mv[s] * (trim[s] - 7.5), for a DAC whose steps differ.
     noise_mv_rms is the 1 mV rms pin noise referred to the sampler inputs by the front end's gain.
 
     model/build.py fills these from block runs at the corner on nominal devices: the pulse from the
@@ -47,6 +50,7 @@ class SliceParameters:
     ctle_step_mv: float = 5.0
     ctle_zero_code: float = 15.5
     trim_step_mv: tuple = (5.0, 5.0)
+    trim_code_mv: tuple = ()
     sampler_offset_mv: tuple = (0.0, 0.0)
     input_offset_mv: float = 0.0
     offset_drift_mv_per_c: tuple = (0.0, 0.0)

@@ -180,3 +180,20 @@ def test_missing_parameter_fails():
     del parameters.pulse_mv
     with pytest.raises((ValueError, AttributeError)):
         bitlevel.check(parameters)
+
+
+def test_trim_code_table_replaces_the_trim_step():
+    row = tuple(float(code * code) for code in range(16))
+    parameters = triangle(trim_step_mv=(5.0, 5.0), trim_code_mv=(row, tuple(-value for value in row[::-1])))
+    bitlevel.check(parameters)
+    codes = Codes(offset=15, trim_even=3, trim_odd=12)
+    assert bitlevel.offset_mv(parameters, codes, 0, 25.0, with_input=False) == pytest.approx(-0.5 * 5.0 + 9.0)
+    assert bitlevel.offset_mv(parameters, codes, 1, 25.0, with_input=False) == pytest.approx(-0.5 * 5.0 - 9.0)
+
+
+@pytest.mark.parametrize("table", [(tuple(range(16)),), (tuple(range(16)), tuple(range(15))),
+                                   (tuple(range(16)), tuple(range(15, -1, -1))),
+                                   (tuple(range(16)), (float("nan"),) + tuple(range(1, 16)))])
+def test_trim_code_table_that_cannot_hold_fails(table):
+    with pytest.raises(ValueError):
+        bitlevel.check(triangle(trim_code_mv=table))

@@ -711,3 +711,42 @@ def test_main_fails_loudly_outside_signoff_and_on_a_measure_error(monkeypatch, c
     assert clock_delay.main(["--every-setting"]) == 1
     captured = capsys.readouterr()
     assert "drift needs two edges" in captured.err and "cpu_s" not in captured.out
+
+
+def fake_channel_runs(monkeypatch, logs):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        log = logs[len(decks) - 1]
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text(log)
+        if "failed" in log.lower():
+            raise clock_delay.ngspice.SimulationError(log)
+        return log
+
+    monkeypatch.setattr(clock_delay.ngspice, "run", run)
+    monkeypatch.setattr(clock_delay, "deck", lambda window, environment, boost, setting, operating_point="":
+                        f"setting {setting} {operating_point}")
+    monkeypatch.setattr(clock_delay, "channel_flight", lambda: 4.15e-9)
+    monkeypatch.setattr(clock_delay.measure, "read_table", lambda path: {})
+    monkeypatch.setattr(clock_delay, "analyse", lambda table, window, vdd: {"even": 1.0})
+    return decks
+
+
+def test_channel_run_repeats_a_failed_operating_point_with_gmin_stepping(monkeypatch, tmp_path):
+    decks = fake_channel_runs(monkeypatch, ["OSDI(Error: Transient op failed, timestep too small", "done"])
+    mode = clock_delay.Mode(False, None)
+    assert clock_delay.simulate(mode, {"folder": tmp_path, "vdd": 1.2}, 0, 27, "clock_delay27") == {"even": 1.0}
+    assert decks == ["setting 27 ", "setting 27 noopiter"]
+
+
+@pytest.mark.parametrize("logs, runs", [
+    (["doAnalyses: TRAN:  Timestep too small; failed later", "unused"], 1),
+    (["Transient op failed", "Transient op failed again"], 2),
+])
+def test_channel_run_failures_that_are_raised(monkeypatch, tmp_path, logs, runs):
+    decks = fake_channel_runs(monkeypatch, logs)
+    with pytest.raises(clock_delay.ngspice.SimulationError):
+        clock_delay.simulate(clock_delay.Mode(False, None), {"folder": tmp_path, "vdd": 1.2}, 0, 27, "clock_delay27")
+    assert len(decks) == runs

@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import os
 import shutil
 import sys
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 import ngspice  # noqa: E402
 import offset  # noqa: E402
+import slice_bench  # noqa: E402
 from model import bitlevel  # noqa: E402
 from model.bitlevel import Codes  # noqa: E402
 
@@ -88,7 +90,7 @@ def model_offset(parameters, sampler, ctle, trim):
 
 @pytest.mark.parametrize("pairs", [((7, -1.5, 3.5), (10, -3.52, 0.88)), ((10, -3.52, 0.88), (7, -1.5, 3.5))])
 def test_trim_model_holds_the_measured_offsets(pairs):
-    parameters = offset.trim_model("tt", 5.0, 17, pairs)
+    parameters = offset.trim_model("tt", 5.0, 17, (17, 17), pairs)
     for sampler, (code, low, high) in enumerate(pairs):
         assert model_offset(parameters, sampler, 17, code) == pytest.approx(low)
         assert model_offset(parameters, sampler, 17, code + 1) == pytest.approx(high)
@@ -98,10 +100,46 @@ def test_trim_model_holds_the_measured_offsets(pairs):
     assert parameters.noise_mv_rms == offset.MODEL_NOISE_MV
 
 
+@pytest.mark.parametrize("flips", [(14, 20), (20, 14)])
+def test_trim_model_keeps_the_ctle_search_of_ctle_model(flips):
+    # Trim pairs far from mid code, on the side that each CTLE flip puts them: at mid the trim model
+    # must agree with ctle_model at every CTLE code, so the logic's CTLE search cannot move.
+    pairs = tuple((11, -1.0, 2.0) if flip > 17 else (4, -2.0, 1.0) for flip in flips)
+    ctle = offset.ctle_model("tt", 4.8, flips)
+    trim = offset.trim_model("tt", 4.8, 17, flips, pairs)
+    for sampler, (code, low, high) in enumerate(pairs):
+        for ctle_code in (12, 17, 22):
+            assert model_offset(trim, sampler, ctle_code, 8) == pytest.approx(model_offset(ctle, sampler, ctle_code, 8))
+        assert model_offset(trim, sampler, 17, code) == pytest.approx(low)
+        assert model_offset(trim, sampler, 17, code + 1) == pytest.approx(high)
+
+
+def test_trim_model_interpolates_to_mid_and_steps_by_the_ctle_step_beyond():
+    # even: flip at CTLE 20, so at CTLE 17 and mid code the offset is 4.8 * (17 - 20 + 0.5) = -12 mV
+    trim = offset.trim_model("tt", 4.8, 17, (20, 17), ((11, -1.0, 2.0), (7, -2.0, 3.0)))
+    assert model_offset(trim, 0, 17, 8) == pytest.approx(-12.0)
+    assert model_offset(trim, 0, 17, 10) == pytest.approx(-12.0 + 11.0 * 2 / 3)
+    assert model_offset(trim, 0, 17, 14) == pytest.approx(2.0 + 2 * 4.8)
+    assert model_offset(trim, 0, 17, 0) == pytest.approx(-12.0 - 8 * 4.8)
+    # odd: the pair holds mid code, so the anchor is dropped
+    assert model_offset(trim, 1, 17, 8) == pytest.approx(3.0)
+    assert model_offset(trim, 1, 17, 2) == pytest.approx(-2.0 - 5 * 4.8)
+
+
+@pytest.mark.parametrize("flip", [14, 12])
+def test_trim_model_drops_an_anchor_on_the_wrong_side(flip):
+    # Both pairs lie below mid with 1 mV at code 5. The even anchor, 4.8 * (17 - flip + 0.5) mV, lies
+    # above it and is kept. The odd sampler's flip at CTLE 18 puts its anchor at -2.4 mV, below the pair.
+    trim = offset.trim_model("tt", 4.8, 17, (flip, 18), ((4, -2.0, 1.0), (4, -2.0, 1.0)))
+    assert model_offset(trim, 0, 17, 8) == pytest.approx(4.8 * (17 - flip + 0.5))
+    assert model_offset(trim, 1, 17, 8) == pytest.approx(1.0 + 3 * 4.8)
+    assert list(trim.trim_code_mv[1]) == sorted(trim.trim_code_mv[1])
+
+
 @pytest.mark.parametrize("pair", [(7, 1.5, -3.5), (7, 2.0, 2.0), (7, float("nan"), 3.0)])
 def test_trim_model_refuses_a_pair_without_a_positive_step(pair):
     with pytest.raises(offset.OffsetError):
-        offset.trim_model("tt", 5.0, 17, (pair, (7, -1.0, 4.0)))
+        offset.trim_model("tt", 5.0, 17, (17, 17), (pair, (7, -1.0, 4.0)))
 
 
 def test_threshold_fraction_of_a_pair():
@@ -138,19 +176,19 @@ def test_keep_new_chance_refuses_a_garbled_offset():
 def test_far_code_chance_follows_the_walk_from_mid_code(pair, far):
     # Without noise both counts saturate and the newer code is kept. From code 8 the walk reaches
     # 9 before 10, and 7 before 6.
-    parameters = dataclasses.replace(offset.trim_model("tt", 5.0, 16, (pair, pair)), noise_mv_rms=1e-6)
+    parameters = dataclasses.replace(offset.trim_model("tt", 5.0, 16, (16, 16), (pair, pair)), noise_mv_rms=1e-6)
     assert offset.far_code_chance(parameters, 0, 16) == pytest.approx(far)
     assert offset.far_code_chance(parameters, 1, 16) == pytest.approx(far)
 
 
 def test_far_code_chance_is_small_near_a_code():
-    parameters = offset.trim_model("tt", 5.0, 16, ((7, -0.5, 4.5), (7, -4.5, 0.5)))
+    parameters = offset.trim_model("tt", 5.0, 16, (16, 16), ((7, -0.5, 4.5), (7, -4.5, 0.5)))
     assert offset.far_code_chance(parameters, 0, 16) < 0.01
     assert offset.far_code_chance(parameters, 1, 16) < 0.01
 
 
 def test_far_code_chance_beyond_the_reach_fails():
-    parameters = offset.trim_model("tt", 5.0, 16, ((7, -1.5, 3.5), (7, -1.5, 3.5)))
+    parameters = offset.trim_model("tt", 5.0, 16, (16, 16), ((7, -1.5, 3.5), (7, -1.5, 3.5)))
     with pytest.raises(offset.OffsetError):
         offset.far_code_chance(parameters, 0, 28)
 
@@ -359,3 +397,12 @@ def test_a_repeated_case_is_measured_once(tmp_path):
     log = (tmp_path / "run" / "residual.log").read_text()
     assert log.count("_even_source_mv =") == 2
 
+
+
+def test_trim_model_reaches_the_logic_run_unchanged():
+    trim = offset.trim_model("tt", 4.8, 17, (20, 14), ((11, -1.0, 2.0), (4, -2.0, 1.0)))
+    again = slice_bench.parameters_from_json(json.loads(json.dumps(slice_bench.parameters_to_json(trim))))
+    assert again.trim_code_mv == trim.trim_code_mv
+    for sampler in (0, 1):
+        for code in range(16):
+            assert model_offset(again, sampler, 15, code) == pytest.approx(model_offset(trim, sampler, 15, code))
