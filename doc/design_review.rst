@@ -341,3 +341,13 @@ Found while building
      - moderate
      - The decisions run at reltol 1e-4. Whether the spread belongs to the sampler or to deciding from an operating point in one clock period is not found.
      - ``offset`` bench at every corner with ten seeds (rows ``offset_trimmed_margin``, ``offset_frozen_margin``). Open (``signoff/pending``, ``offset_threshold_repeat``).
+   * - B12
+     - The model that the offset loop trained on took the difference of one trim pair as the trim step of every code, and one pair's step ran from 1.4 to 7.0 mV about a mean of 3.9 mV at ff and -40 C. Where the logic kept another CTLE code than the pairs were measured at, it carried that error over several trim codes, and offset_trimmed read 8.906 mV at ff.
+     - serious
+     - The trim model holds each code's offset: the measured pair, and at mid code the CTLE model's offset, so the CTLE search that the logic makes with both trims at mid ends on the code of the pairs.
+     - ``offset`` bench at every corner with ten seeds (rows ``offset_trimmed``, ``offset_trimmed_margin``) and the model's tests in ``tests/test_offset.py``. Built; offset_trimmed_margin still misses at ss by 0.094 mV (``signoff/pending``).
+   * - B13
+     - The clock_delay channel run at tt and 125 C lost its operating point once the merged CTLE's devices were reordered, although the circuit has one, so a figure hung on the matrix order.
+     - minor
+     - A channel run whose transient operating point fails is repeated with gmin stepping from the start (``option noopiter``). Every other run keeps its numerics.
+     - ``clock_delay`` bench at tt and 125 C (rows ``sampling_centre_hot``, ``sampling_centre_lp_hot``) and its tests of the repeat. Built.
