@@ -169,4 +169,4 @@ Each entry point writes the parameters to JSON in its folder, runs one cocotb te
    * - ``wake(parameters, codes, folder, seed=1)``
      - Power-up, the given codes written in idle, 1 us of idle, then a burst. Returns the ns from the start of LP-01 to the first of four error-free PRBS7 words
 
-``tools/plot_training.py`` runs ``train()`` on the nominal case and draws ``doc/img/training_trace.png``. The figure in the tree was drawn on 2026-12-22 and shows the one-pass search, the walk to setting 18, and four delay retunes in the rest of the training burst, each trying the edges of the run and returning to setting 18.
+``tools/plot_training.py`` runs ``train()`` on the nominal case and draws ``doc/img/training_trace.png``. The figure in the tree was drawn on 2026-12-23 and shows the one-pass search, the walk to setting 18, and four delay retunes in the rest of the training burst, each trying the edges of the run and returning to setting 18.

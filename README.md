@@ -15,7 +15,7 @@ The slice trains itself. The receive logic in `rtl/` nulls the CTLE and both sam
 
 ## Results
 
-Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit 64ca567 (2026-12-23, `signoff/ctle.toml` SIGNOFF PASS, `signoff/snapwakerx.toml` SIGNOFF PASS, 63 of 63 spec items and 4 of 4 faults), from whose results `tools/datasheet.py` built `doc/datasheet.md`.
+Each figure is tagged with its kind. Extracted means that the CTLE ran as its extracted layout (capacitance only, from `layout/rx_ctle.tcl`, Magic's netlist with its parallel fingers merged by `tools/merge_fingers.py`) with every other block on its schematic. Schematic means ngspice on the xschem netlists with the kit's models and no CTLE in the bench, and model means the statistical or bit-level model built from that corner's block runs. The corners are tt (1.2 V, 25 C), ss (1.14 V, 125 C, slow resistors and capacitors) and ff (1.26 V, -40 C, fast resistors and capacitors). Every figure comes from the whole sign-off run in `.ci/run` on a clean clone of commit e8c80cb (2026-12-23, `signoff/ctle.toml` SIGNOFF PASS, `signoff/sampler.toml` SIGNOFF OPEN with the drawn sampler's resolve row at ss pending, `signoff/snapwakerx.toml` SIGNOFF OPEN with 66 of 67 spec items and 4 of 4 faults), from whose results `tools/datasheet.py` built `doc/datasheet.md`. Only SIGNOFF PASS is signed off.
 
 | row | figure | limit | kind | tt | ss | ff | run |
 |---|---|---|---|---|---|---|---|
@@ -23,12 +23,12 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | prbs_bits | bits compared in the lane | at least 254 | extracted | 269 | 269 | 274 | CI |
 | prbs_ss_cold, prbs_ss_cold_bits | lane errors and bits compared at ss and -40 C, trained on that corner's model at -40 C | 0, at least 254 | extracted | | 0, 269 | | CI |
 | (printed) | the lane at ss and -40 C: CTLE eye (mVppd), energy (pJ/bit), model error (%), sampling edge (ps) | | extracted | | 243.9, 6.97, 6.59, 14.2 | | CI |
-| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | extracted | 176.1 | 170.3 | 157.6 | CI |
-| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | extracted | 7.95 | 7.05 | 9.36 | CI |
-| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and extracted | 2.98 | 6.68 | 2.62 | CI |
-| (printed) | sampling edge of the trained setting against the eye centre in the lane, late where positive (ps) | | extracted | 30.2 | 27.4 | -19.0 | CI |
+| ctle_eye | inner eye height at the CTLE output (mVppd) | at least 50 at ss | extracted | 176.1 | 169.1 | 157.6 | CI |
+| energy | whole slice with clock lane (pJ/bit) | at most 16 at tt | extracted | 7.93 | 7.04 | 9.36 | CI |
+| model_agreement | model against transistors on the CTLE eye height (%) | at most 20 | model and extracted | 3.01 | 7.40 | 2.62 | CI |
+| lane_centre, lane_centre_ss_cold | distance of the trained sampling edge from the eye centre in the lane, at the corner and at ss and -40 C (ps) | at most 25 | extracted | 8.5 (late) | 8.6 (early), 14.2 (late, -40 C) | 19.0 (early) | CI |
 | prbs_low_power | lane errors at 1 Gb/s in lp_mode, PRBS7, trained codes, 269 bits | 0 | extracted | 0 | | | CI |
-| (printed) | the 1 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge against the eye centre (ps) | | extracted | 156.4, 10.78, 11.4, 5.8 | | | CI |
+| (printed) | the 1 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge against the eye centre (ps) | | extracted | 156.35, 10.78, 11.4, 5.8 | | | CI |
 | prbs_2g5 (stretch) | lane errors at 2.5 Gb/s, PRBS7, trained codes, 268 bits | 0 | extracted | 0 | | | CI |
 | (printed) | the 2.5 Gb/s lane's CTLE eye (mVppd), energy (pJ/bit), model error (%) and sampling edge (ps) | | extracted | 142.4, 6.67, 5.1, 10.3 | | | CI |
 | ctle_boost | boost at 1 GHz over DC, code 3 (dB) | at least 6 at ss | extracted | | 11.01 (-40 C), 10.33 (125 C) | | CI |
@@ -37,26 +37,27 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | drc, lvs (`ctle.toml`) | DRC errors in the kit's deck, LVS of the drawn CTLE | 0, match | layout | 0, match | | | CI |
 | (printed) | CTLE area and extracted wiring capacitance | | layout | 21543 um2, 1732 fF | | | CI |
 | termination | differential termination (ohm) | 85 to 115 | schematic | 98.7 | 109.1 | 90.0 | CI |
-| offset_trimmed | residual offset after trim, worst of ten seeds (mV) | at most 8 | extracted, trained on the model | 7.03 | 7.03 | 7.97 | CI |
-| offset_frozen | residual at -40 and 125 C, codes trained at 25 C, worst of ten seeds (mV) | at most 15 | extracted, trained on the model | 8.91 | 7.97 | 7.97 | CI |
+| offset_trimmed | residual offset after trim, worst of ten seeds (mV) | at most 8 | extracted, trained on the model | 4.22 | 6.09 | 4.22 | CI |
+| offset_trimmed_margin | the same, 2 mV inside the limit (mV) | at most 6 | extracted, trained on the model | 4.22 | **6.09, open** | 4.22 | CI |
+| offset_frozen, offset_frozen_margin | residual at -40 and 125 C, codes trained at 25 C, worst of ten seeds (mV) | at most 15, at most 13 | extracted, trained on the model | 5.16 | 7.97 | 6.09 | CI |
 | ctle_dac_range | CTLE DAC reach, least side and temperature (mV) | at least 60 | extracted | 76.7 | 80.9 | 72.0 | CI |
-| trim_range | sampler trim reach at the sampler input, least side and temperature (mV) | at least 30 | extracted | 37.22 | 39.53 | 32.34 | CI |
+| trim_range | sampler trim reach at the sampler input, least side and temperature (mV) | at least 30 | extracted | 36.59 | 39.53 | 32.34 | CI |
 | input_offset | input stage's input-referred offset, sigma of 30 seeds (mV) | at most 1.5 | extracted | 1.20 | 1.29 | 1.08 | CI |
 | clock_phase | odd sampling instant against the even midpoint, worst of ten seeds (ps) | at most 25 | schematic | 15.63 | 18.13 | 10.71 | CI |
 | delay_step | largest step of the 32 settings (ps) | at most 40 at ss | extracted | | 32.92 | | CI |
 | delay_range | delay from setting 0 to setting 7, seven units (ps) | at least 200 at ss | extracted | | 211.3 | | CI |
 | delay_monotonic | smallest step over the 32 settings (ps) | at least 1 | extracted | 20.34 | 28.71 | 15.87 | CI |
 | sampling_centre | best setting's sampling edge against the eye centre at 2 Gb/s (ps) | at most 25 | extracted | 0.35 | 13.66 | 0.36 | CI |
-| sampling_centre_cold, sampling_centre_hot | the same at -40 C and at 125 C (ps) | at most 25 | extracted | 5.85, 6.49 | 4.58 (-40 C) | 6.28 (125 C) | CI |
+| sampling_centre_cold, sampling_centre_hot | the same at -40 C and at 125 C (ps) | at most 25 | extracted | 5.85, 4.64 | 4.58 (-40 C) | 6.28 (125 C) | CI |
 | sampling_centre_lp | the same at 1 Gb/s in lp_mode (ps) | at most 50 | extracted | 1.70 | 7.03 | 16.04 | CI |
-| sampling_centre_lp_cold, sampling_centre_lp_hot | the same at -40 C and at 125 C (ps) | at most 50 | extracted | 14.06, 4.88 | 22.95 (-40 C) | 8.52 (125 C) | CI |
+| sampling_centre_lp_cold, sampling_centre_lp_hot | the same at -40 C and at 125 C (ps) | at most 50 | extracted | 14.06, 7.98 | 22.95 (-40 C) | 8.52 (125 C) | CI |
 | wake | wake from idle to error-free words with held codes (ns) | at most 2000 | model | 579.5 | 579.5 | 579.5 | CI |
 | eye_width_1g | eye width at 1 Gb/s, lp_mode, 1e-12 estimated (UI) | at least 0.6 | model | 0.881 | 0.860 | 0.895 | CI |
 | eye_width_2g | eye width at 2 Gb/s, 1e-12 estimated, stretch (UI) | at least 0.5 | model | 0.761 | 0.754 | 0.766 | CI |
 | logic_bench | failed cases of the cocotb bench around the bit-level model | 0 | model and RTL | 0 of 43, no listed misses | | | CI |
 | logic_reset | output bits unknown after reset, Icarus | 0 | RTL | 0 | | | CI |
 | tail_headroom | least tail source-drain voltage (mV) | at least 150 at ss | extracted | | 227.1 (-40 C) | | CI |
-| wake_settle | data path settled after data_bias_en rises, offset codes held at 0 and at 31 (ns) | at most 128 | extracted | 107, 107 | 105, 104 | 108, 108 | CI |
+| wake_settle | CTLE output and both samplers' trim gates settled after data_bias_en rises, offset codes held at 0 and at 31 (ns) | at most 128 | extracted | 109.7, 109.8 | 105, 104 | 108, 108 | CI |
 | data_idle | data lane supply current in idle (uA) | at most 5 | extracted | 0.066 | 1.28 | 0.048 | CI |
 | sampler_step, sampler_step_cold, sampler_step_hot, sampler_step_room | smallest sampler trim step at -40, 25 and 125 C, at the corner's CTLE common mode with the lane's loads (mV) | at least 4.2 | extracted front end, schematic sampler | 5.05, 5.05, 5.05 | 5.42, 5.52, 5.52 | 4.58, 4.58, 4.67 | CI |
 | sampler_step_max and its _cold, _hot and _room rows | largest sampler trim step at -40, 25 and 125 C (mV) | at most 6.0 | extracted front end, schematic sampler | 5.14, 5.23, 5.23 | 5.61, 5.61, 5.61 | 4.67, 4.77, 4.77 | CI |
@@ -64,28 +65,32 @@ Each figure is tagged with its kind. Extracted means that the CTLE ran as its ex
 | change_clk_high, change_clk_low | least high and low time of clk over the 62 single delay changes at seven phases (ps) | at least 400 | schematic | 468.4, 464.4 | 433.3, 432.5 | 481.3, 471.0 | CI |
 | change_clkb_high, change_clkb_low | the same for clkb (ps) | at least 400 | schematic | 472.2, 458.7 | 444.1, 450.6 | 489.9, 470.4 | CI |
 | change_word_slips, change_runts | clk_word periods that lost or gained a clock period, and runts on clk and clkb, over the same changes | 0 | schematic | 0, 0 | 0, 0 | 0, 0 | CI |
-| setup_slack_slow, hold_slack_slow | worst slack of the routed logic at the slow corner, 5 % derate (ns) | at least 0 | routed logic | 1.171, 0.198 | | | CI |
-| setup_slack_fast, hold_slack_fast | the same at the fast corner (ns) | at least 0 | routed logic | 1.778, 0.051 | | | CI |
+| setup_slack_slow, hold_slack_slow | worst slack of the routed logic at the slow corner, 5 % derate (ns) | at least 0 | routed logic | 1.016, 0.236 | | | CI |
+| setup_slack_fast, hold_slack_fast | the same at the fast corner (ns) | at least 0 | routed logic | 1.766, 0.071 | | | CI |
 | route_violations | detailed routing violations of the logic | 0 | routed logic | 0 | | | CI |
 
-Every row is met in this run. The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points. offset_trimmed at ff is met by 0.03 mV in this run, because the offset loop's model then placed every trim threshold half a code below its flip, so the loop ended on either code next to the flip and the quantisation reached one trim step of 4.6 mV on top of the input stage's offset. The offset bench now measures each threshold to a fraction of a step, so that the loop ends on the nearer code, and its worst residual at ff is 5.16 mV in a `signoff sim` run of 2026-12-23 (design notes, Sampler, offset_trimmed margin). The delay line moves in traffic: each of its 16 unit groups has a synchronising flop and a switching flop clocked by its own stage, so a load switches only while its node sits at the low rail, and a step of one setting adds or removes at most two units. Over all 62 single changes at seven clock phases no phase falls below 432.5 ps, no word slips and no runt appears at any corner. In lp_mode the line's current falls to a third, so its 32 settings span 1069 to 1605 ps, more than a 1 Gb/s UI at every point. The line's bias runs at 200 uA through diodes four times as wide as those of its first form, because at 50 uA its starving gates moved by 2.5 to 9 mV once it switched, and the lanes read their settings up to 24 ps later than the phase table that training uses. The 1 Gb/s lane now samples 5.8 ps late (setting 11), within its lp_mode step of 42 ps, where it sampled 48.5 ps late on the 50 uA bias (design notes, Clock path, Stiff bias for the delay line). The trained 2 Gb/s setting samples 30.2 ps late at tt, 27.4 ps late at ss, 14.2 ps late at ss and -40 C and 19.0 ps early at ff, with no errors, and the plan's 25 ps row on it is not built yet (`signoff/pending`, lane_centre). The lanes read their settings 6 to 12 ps after the table at 2 Gb/s. At tt the line spans 142 to 805 ps after the mean crossing while the eye is about 430 ps wide, so every passing run touches an end of the line and the search keeps the centre of a cut run, 22.9 ps late in the table where setting 5 lies 0.9 ps from the centre. At 2 Gb/s and ff the 32 settings now span 501 to 511 ps, just over one UI. The same change moved the sampler figures of the offset bench by a trim code, while its delay output sat on a wider stand-in diode. With the line's own diode there the trim reach at ff is 32.34 mV and the worst trained residual 7.97 mV, so these figures follow the loop's quantisation and not the bias (design notes, Stiff bias for the delay line).
+Every row is met in this run except offset_trimmed_margin at ss, where sample 10 reads 6.094 mV against the 6 mV that keep 2 mV inside offset_trimmed's limit (`signoff/pending`). The same run gave a pad capacitance of 149.9 fF, LP detector trips of 0.636 to 0.800 V, no demultiplexer errors over 73 bits, a bias turn-off of 3.4 to 5.9 ns and a sampler kickback under 2.4 mV. The CTLE's common-mode loop holds its output at 0.817 to 0.830 V at every corner and both temperature ends, and the lane at ss and -40 C, where the sampler is slowest, runs without errors. The sampler's auxiliary-pair trim keeps its step within 4.58 to 5.61 mV over the nine corner and temperature points.
 
-The whole of `.ci/run` took 36.1 minutes on a machine with eight cores of their own (the spec check 31.7 minutes, the faults 1.4 minutes). The command benches took 234 CPU minutes, within the plan's 250 (the four lanes 2556 CPU s, clock_delay 2549, offset 2012, delay_change 1466, clock_lane 1421, lane_lp 1011, sampler 935, flow 757, model 652, lane_fast 590, logic 94). Commit 1ccfcc9, before the line's bias of 200 uA, took 32.0 minutes and 199 CPU minutes on the same machine, but the offset and sampler benches, whose CPU neither change touched, took about a fifth more in the runs after it (the runs of the same code on dd2c7d4 and 471acf7 took 36.7 and 32.9 minutes), so the machine's speed moved and the bias itself costs little. The 60-minute limit is met here; on a machine 2.16 times slower, as one that ran 53474dc was, this run would take about 78 minutes (`signoff/pending`, cpu_budget and ci_time; design notes, CI run time).
+The offset loop trains on a model that holds, for each sampler, its measured thresholds at the two trim codes next to its flip and, at mid code, the threshold that the CTLE search saw, so the loop ends on the nearer trim code and the CTLE code it keeps is the one at which the thresholds were measured (design notes, Block benches, Trim model carried from one pair). The worst trained residual is 4.22 mV at tt and ff and 6.09 mV at ss, where the calibration state and the burst state differ by up to about 4 mV on one sampler, which calibration cannot see.
+
+The delay line moves in traffic: each of its 16 unit groups has a synchronising flop and a switching flop clocked by its own stage, so a load switches only while its node sits at the low rail, and a step of one setting adds or removes at most two units. Over all 62 single changes at seven clock phases no phase falls below 432.5 ps, no word slips and no runt appears at any corner. In lp_mode the line's current falls to a third, so its 32 settings span 1069 to 1605 ps, more than a 1 Gb/s UI at every point. The line's bias runs at 200 uA. The delay search takes the lower of the two middle settings of an even passing run and its retune holds either middle, so the trained 2 Gb/s setting samples 8.5 ps late at tt, 8.6 ps early at ss, 14.2 ps late at ss and -40 C and 19.0 ps early at ff (rows lane_centre and lane_centre_ss_cold), where it sampled up to 30.2 ps late before (design notes, Logic, Trained edge late at tt and ss). At tt and ff every passing run is still cut by an end of the line, because the line spans less than a UI and an eye.
+
+The whole of `.ci/run` took 57.4 minutes, on a machine whose eight cores were shared for 49 of those minutes with three unrelated layout extractions and with another worker's benches, so the run time says little about the design. The command benches took 266 CPU minutes, over the plan's 250 (offset 3485 CPU s, the four lanes 2789, clock_delay 2426, clock_lane 1457, delay_change 1404, lane_lp 1108, sampler 885, flow 789, model 720, lane_fast 641, logic 103), where the run of 64ca567 on a machine of its own took 36.1 minutes and 234 CPU minutes. The offset bench's rise is its trim-pair searches (45 % more in runs of their own) and the shared machine (`signoff/pending`, cpu_budget and ci_time; design notes, CI run time).
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
 | corner | ctle_offset | trim_even | trim_odd | setting | cal_fail |
 |---|---|---|---|---|---|
-| tt | 15 | 8 | 8 | 6 | 0 |
-| ss | 15 | 8 | 7 | 20 | 0 |
+| tt | 15 | 8 | 8 | 5 | 0 |
+| ss | 15 | 8 | 7 | 19 | 0 |
 | ff | 15 | 8 | 8 | 25 | 0 |
 | ss, -40 C | 15 | 8 | 9 | 21 | 0 |
 | tt, 1 Gb/s, lp_mode | 15 | 8 | 7 | 11 | 0 |
 | tt, 2.5 Gb/s | 15 | 8 | 8 | 10 | 0 |
 
-Six planted slips, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, are applied by the sign-off to a copy of the tree, which it rebuilds before it reruns one row or command. Two are in the drawn CTLE and run in `signoff/ctle.toml`: the layout loses one via of its outp riser, and its degeneration capacitor is typed at a tenth of its side, so its plates miss the sources. `make merged` extracts through `signoff extract`, which refuses a layout that does not match the schematic, so neither slip can reach a bench, and both are caught by that refusal. The wire loads between the input stage and the CTLE are typed in pF, which closes the model's eyes (row eye_width_1g). Both termination switches are typed with 1 um fingers (row termination). The offset loop steps away from the flip point (row logic_bench). The input pair is typed with the CTLE pair's size, short and with less than half its gate area, which its own offset bench holds (row input_offset). Every fault was caught in the same run: the two CTLE slips by the extraction, the wire loads at 0 to 0.250 UI, the switches at 127 to 180 ohm, the loop sign by 24 failed cases and the input pair at a sigma of 1.94 to 3.59 mV. The faults check took 101 s.
+Eight planted slips, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, are applied by the sign-off to a copy of the tree, which it rebuilds before it reruns one row or command. Two are in the drawn CTLE and run in `signoff/ctle.toml`: the layout loses one via of its outp riser, and its degeneration capacitor is typed at a tenth of its side, so its plates miss the sources. Two are in the drawn sampler and run in `signoff/sampler.toml`: the via that joins the intn riser to its trunk is erased, and the tail switch is drawn with 0.15 um gates. `make merged` extracts through `signoff extract`, which refuses a layout that does not match the schematic, so none of these four can reach a bench, and all are caught by that refusal. The wire loads between the input stage and the CTLE are typed in pF, which closes the model's eyes (row eye_width_1g). Both termination switches are typed with 1 um fingers (row termination). The offset loop steps away from the flip point (row logic_bench). The input pair is typed with the CTLE pair's size, short and with less than half its gate area, which its own offset bench holds (row input_offset). Every fault was caught in the same run: the four layout slips by the extraction, the wire loads at 0 to 0.250 UI, the switches at 127 to 180 ohm, the loop sign by 24 failed cases and the input pair at a sigma of 1.94 to 3.59 mV. The faults check of `signoff/snapwakerx.toml` took 80 s.
 
-`doc/datasheet.md` holds the ports, registers, modes and every figure of one CI run with its corner and kind, generated by `make datasheet` from that run's results. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints. The transistor lane is a short run: it proves the bits it compares and no error rate. prbs_corners, ctle_eye and ctle_boost stand on the extracted CTLE, as the specification names them, and no other block is drawn.
+`doc/datasheet.md` holds the ports, registers, modes and every figure of one CI run with its corner and kind, generated by `make datasheet` from that run's results. Every row not met, and every part of the specification not built yet, is listed in `signoff/pending`, which CI prints. The transistor lane is a short run: it proves the bits it compares and no error rate. prbs_corners, ctle_eye and ctle_boost stand on the extracted CTLE, as the specification names them. The sampler is drawn too, but every bench except its own (`signoff/sampler.toml`) runs its schematic, because the drawn cell does not resolve at ss (`signoff/pending`, sampler_drawn_ss).
 
 ## Running
 
