@@ -1805,3 +1805,6 @@ CPU of the segmented, retimed line
    The offset and sampler benches, which this change did not touch, took 26 % and 19 % more than in the run of 53474dc, so this machine ran about a fifth slower in this run, and the line's own share is smaller than the totals suggest: the runs of the final line on 2026-12-22, eight at a time on the same machine, took 462 to 473 CPU s for delay_change (561 to 618 here) and 528 s for the lane at tt (676 here). Against the first retimed form the final line costs less in every bench that was measured on both (CPU of the retimed line, above), and the project's CI ran that form for 2777 s before its datasheet step failed on lane_fast (Two-period window with one edge, above). The 60-minute limit holds on this machine, with 21.8 minutes to spare in the slower run and 28.0 in the faster. At the factor of 2.16 between the two machines that ran 53474dc (27.9 and 60.4 minutes) the run of 1ccfcc9 would take about 69 minutes on the slower one, so the limit is not shown there (``signoff/pending``, cpu_budget and ci_time).
 
    The CI run of dd2c7d4, the line of 200 uA bias with the clock_delay reference settings of its first run (clean clone, empty HOME, 2026-12-23), took 2203 s: the spec check 1963 s, the faults 91 s and the command benches 14382 CPU s. The run of 3b68242 before it, with the former reference settings, took 2127 s and 13900 CPU s (clock_delay 2860 s). The offset and sampler benches took 22 and 17 % more than in the run of 1ccfcc9, so the machine ran about a fifth slower, and against them the bias adds little. clock_delay rose by 41 %, and beyond the machine's fifth most of that is the run at tt and 125 C, where the composed best moved from the reference setting 27 to 4 and took its own channel run (633 CPU s, against 346 to 410 s for the other six). At the factor of 2.16 the run would take about 79 minutes on the slower machine. The run of 471acf7, the same code with the notes of that run, took 1975 s (spec check 1739 s, faults 77 s) and 12897 CPU s, with the same figures. The run of 64ca567, whose offset bench loads ib_delay with the line's own diode, took 2164 s (spec check 1904 s, faults 85 s) and 14043 CPU s, with offset 2012 s in its 33 runs.
+
+CPU of the trim model and the shared machine
+   The CI run of e8c80cb, with the offset bench's trim pairs, its reltol of 1e-4 and the trim model of each code (clean clone, empty HOME, 2026-12-23), took 3446 s and 15978 CPU s of command benches, against 2164 s and 14043 CPU s for 64ca567. For 49 of its 57 minutes three layout extractions of another worker, stuck at full load, and that worker's benches shared the eight cores, so every bench ran slower: the lanes took 2789 against 2556 CPU s, clock_lane 1457 against 1421 and clock_delay 2426 against 2549 with one channel run fewer at tt and 125 C. The offset bench took 3485 CPU s against 2012. In runs of their own, two at a time, its ten samples took 844, 1090 and 828 CPU s at tt, ss and ff (``signoff sim``, 2026-12-23), about 2940 s with the nominal runs, so the load added about a sixth to it. The run time of this run is not a measure of the design, and no unshared run of this code was made.
