@@ -351,3 +351,8 @@ Found while building
      - minor
      - A channel run whose transient operating point fails is repeated with gmin stepping from the start (``option noopiter``). Every other run keeps its numerics.
      - ``clock_delay`` bench at tt and 125 C (rows ``sampling_centre_hot``, ``sampling_centre_lp_hot``) and its tests of the repeat. Built.
+   * - B14
+     - At ss the drawn sampler keeps its last decision over a band of inputs several times the offset limit, so offset_trimmed fails there.
+     - serious
+     - Not chosen; the latch and precharge need sizing for the drawn wiring.
+     - Open (``signoff/pending``, ``sampler_drawn_ss``).

@@ -164,3 +164,24 @@ def test_cold_lane_follows_its_corner(tmp_path):
     assert "| figure | tt | ss | ss, -40 C |" in text
     assert "| errors | 0 | 2 | 5 |" in text
     assert "| lane | 3 | " in text
+
+
+# a bench's reading of a row in place of the row's own words
+def test_bench_reading_replaces_the_row_words():
+    config = {"spec": [{"name": "delay_step", "figure": "model.step", "about": "largest step", "unit": "ps", "max": 40},
+                       {"name": "delay_range", "figure": "model.range", "about": "delay range", "unit": "ps",
+                        "min": 200}],
+              "bench": [], "cell": []}
+    report = {"checks": {"spec": {"items": [{"name": "delay_step", "status": "pass"},
+                                            {"name": "delay_range", "status": "pass"}]}}}
+    text = datasheet.figures_table(config, report, {"delay_step": [("ss", 32.0)], "delay_range": [("ss", 210.0)]})
+    assert "| delay_step | largest step of clk, composed from 12 of the 32 settings, " in text
+    assert "| largest step |" not in text
+    assert "| delay_range | delay range | ps |" in text
+
+
+def test_delay_step_reading_counts_the_measured_settings():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import clock_delay
+    counted = f"composed from {len(clock_delay.CELL_SETTINGS)} of the {clock_delay.SETTINGS} settings"
+    assert counted in datasheet.READINGS["delay_step"]

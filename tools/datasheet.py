@@ -36,6 +36,13 @@ PLOTS = (("channel_loss.png", "Loss of the channel model"),
          ("rx_sampler_layout.png", "Layout of the sampler"),
          ("rx_logic_layout.png", "Routed logic"))
 
+# The bench's reading of a row's figure, written in place of the row's own words where the bench measures less
+# than those words say. clock_delay measures its CELL_SETTINGS on clk and composes the other settings.
+READINGS = {
+    "delay_step": ("largest step of clk, composed from 12 of the 32 settings, which reads the steps that add a "
+                   "stage's first pair low (design notes, Composition of the segmented line)"),
+}
+
 MARKERS = ("RUN", "REGISTERS", "FIGURES", "LANES", "CTLE", "FAULTS", "PENDING", "CPU", "PLOTS")
 
 
@@ -230,7 +237,7 @@ def figures_table(config, report, values):
     for row in rows_of(config):
         entries = values.get(row.name, [])
         cells = [corner_cell(row, entries, corner) for corner in CORNERS]
-        lines.append(f"| {row.name} | {row.about} | {row.unit} | {limit_text(row)} | {kind(config, row)} | "
+        lines.append(f"| {row.name} | {READINGS.get(row.name, row.about)} | {row.unit} | {limit_text(row)} | {kind(config, row)} | "
                      + " | ".join(cells) + f" | {status_text(row, statuses.get(row.name))} |")
     return "\n".join(lines)
 

@@ -93,7 +93,7 @@ A burst is woken by LP-01 after LP-11. The data path is biased again and the set
 | ctle_dac_range | CTLE offset DAC reach on either side of the untrimmed offset, at the sampler input | mV | at least 60 | extracted | 76.65 | 80.92 | 71.97 | met |
 | trim_range | sampler trim reach on either side of zero, input-referred | mV | at least 30 | extracted | 36.59 | 39.53 | 32.34 | met |
 | clock_phase | odd sampling instant against the midpoint of the even ones, clock through pins and channel | ps | at most 25 | schematic | 15.63 (sample 4) | 18.13 (sample 8) | 10.71 (sample 4) | met |
-| delay_step | largest clock delay step | ps | at most 40 | extracted |  | 32.92 |  | met |
+| delay_step | largest step of clk, composed from 12 of the 32 settings, which reads the steps that add a stage's first pair low (design notes, Composition of the segmented line) | ps | at most 40 | extracted |  | 32.92 |  | met |
 | delay_range | clock delay range over the eight codes | ps | at least 200 | extracted |  | 211.3 |  | met |
 | delay_monotonic | smallest clock delay step, so that the delay search sees a monotonic line | ps | at least 1 | extracted | 20.34 | 28.71 | 15.87 | met |
 | sampling_centre | distance from the eye centre of the sampling edge of the best delay setting at 2 Gb/s, through the channel, with the lane's boost and offset codes | ps | at most 25 | extracted | 0.35 | 13.66 | 0.36 | met |
@@ -243,7 +243,7 @@ The kind column says what was simulated. A model figure comes from the statistic
 | cpu_budget | the command benches took 234 CPU minutes in the CI run of 64ca567 on a machine with eight cores of their own (2026-12-23), within the plan's 250, where 1ccfcc9, before the line's bias of 200 uA, took 199 on the same machine; the offset and sampler benches, whose CPU neither change touched, took about a fifth more in the later runs, so the machine's speed moved; at the factor of 2.16 seen between two machines on 53474dc the benches would take about 505 CPU minutes on the slower one ; the offset bench's trim pairs and reltol of 1e-4 add 45 % to that bench (2353 against 1621 CPU s over tt, ss and ff in signoff sim, 2026-12-23), about 15 CPU minutes at the 2012 CPU s of that run, and no CI run has been made with them (design notes, CI run time, CPU of the segmented, retimed line; Block benches, Offset bench cost) |
 | ci_time | .ci/run of 64ca567 took 36.1 minutes on a machine with eight cores of their own (spec check 31.7 minutes, faults 85 s, 234 CPU minutes of command benches; 2026-12-23), within the 60-minute limit and over the 30-minute aim, where 1ccfcc9 took 32.0 minutes and the same code as 64ca567 less its offset load took 36.7 and 32.9 minutes (dd2c7d4, 471acf7); on a machine 2.16 times slower, as one that ran 53474dc in 60.4 minutes was, it would take about 78 minutes, so the limit is met only on the faster kind (design notes, CI run time, CPU of the segmented, retimed line) |
 | sampler_trim_gap | the sampler trim's gate differentials settle to a tenth of a step in 77.5 to 109.8 ns and wake_settle is met at every corner with the trim in (wake bench, 2026-12-23), but the gates' common mode, which moves the step by about 0.6 % a mV of its gap to the CTLE output, stays within 2 mV of its final gap only from 153 ns (ff) to 189 ns (ss and -40 C) after the wake, so on that criterion the 256 ns settle wait keeps a factor of 1.35 to 1.67 rather than two; the gates follow the CTLE output's fall through the sampler's own sense network, and a start-up on the trim bias lines in rx_bias brought the gap to about 137 and 149 ns at tt and at ss and -40 C and was not kept (design notes, Sampler, Trim settling after a wake) |
-| sampler_drawn_ss | the drawn sampler is DRC, LVS and antenna clean but its regeneration nodes are too heavy for its latch and precharge devices (13.7 fF of wiring on regp; intp 18.6 fF since the integrating caps moved beside the int nodes, from 26.4 fF): on the sampler bench at ss the latch does not flip for 5 mV at 125 C and -40 C (signoff sim of sampler at ss on 3935f1f, 2026-12-23; 517 ps at -40 C on 958d96b), and with M8 to M11 at 2 um the sampler's own bench resolves in 502.7 ps at ss against 400 ps; the compact core that keeps regp and regn local has not been drawn, so the benches of snapwakerx.toml, ctle.toml and the crossed sweep still simulate the schematic sampler and not its extracted netlist (design notes, Sampler layout) |
+| sampler_drawn_ss | the drawn sampler is DRC, LVS and antenna clean but its regeneration nodes are too heavy for its latch and precharge devices (13.7 fF of wiring on regp; intp 18.6 fF since the integrating caps moved beside the int nodes, from 26.4 fF): on the sampler bench at ss the latch does not flip for 5 mV at 125 C and -40 C (signoff sim of sampler at ss on 3935f1f, 2026-12-23; 517 ps at -40 C on 958d96b), and with M8 to M11 at 2 um the sampler's own bench resolves in 502.7 ps at ss against 400 ps; the compact core that keeps regp and regn local has not been drawn, so the benches of snapwakerx.toml, ctle.toml and the crossed sweep still simulate the schematic sampler and not its extracted netlist (design notes, Sampler layout). With the drawn sampler the offset_trimmed row fails at ss, because the latch keeps its last decision over a band of inputs several times the offset limit. |
 | sampler:spec:sampler_resolve | the sampler's own bench gives no resolve time at ss on the drawn sampler (sampler_drawn_ss) |
 | snapwakerx:spec:offset_trimmed_margin | 6.094 mV at ss sample 10 against 6 mV, the one sample of thirty over (signoff sim of the offset bench at tt, ss and ff, 2026-12-23: worst 4.219, 6.094 and 4.219 mV), where offset_trimmed's 8 mV is met at every corner; that sample's odd sampler was trimmed at 125 C to the code whose threshold lay 2.26 mV from zero with cal_en high, and in the burst state it reads 6.09 mV, so 3.8 mV come from the difference between the calibration and burst states and from the threshold's repeatability (offset_threshold_repeat), which the logic cannot see; the ff sample 5 of the CI run of e76698a (8.906 mV) came from the trim model and is mended (design notes, Block benches, Trim model carried from one pair) |
 
