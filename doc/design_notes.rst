@@ -1809,4 +1809,4 @@ CPU of the segmented, retimed line
 CPU of the trim model and the shared machine
    The CI run of e8c80cb, with the offset bench's trim pairs, its reltol of 1e-4 and the trim model of each code (clean clone, empty HOME, 2026-12-23), took 3446 s and 15978 CPU s of command benches, against 2164 s and 14043 CPU s for 64ca567. For 49 of its 57 minutes three layout extractions of another worker, stuck at full load, and that worker's benches shared the eight cores, so every bench ran slower: the lanes took 2789 against 2556 CPU s, clock_lane 1457 against 1421 and clock_delay 2426 against 2549 with one channel run fewer at tt and 125 C. The offset bench took 3485 CPU s against 2012. In runs of their own, two at a time, its ten samples took 844, 1090 and 828 CPU s at tt, ss and ff (``signoff sim``, 2026-12-23), about 2940 s with the nominal runs, so the load added about a sixth to it. The run time of this run is not a measure of the design, and no unshared run of this code was made.
 
-   The CI runs of b79b801 and 7f8b0fe, the same circuits and benches with changes to the documents and the datasheet's wording alone (clean clones, empty HOME, 2026-12-24, one after the other on one machine with eight cores of its own and no other work), took 2416 and 2816 s (spec check 2104 and 2494 s, faults 104 and 100 s) and 15646 and 18619 CPU s of command benches. In the second run every bench but lane_fast took 15 to 27 % more than in the first: offset 2965 and 3464, clock_delay 2788 and 3358, the four lanes 2537 and 2873, delay_change 1578 and 1937, clock_lane 1473 and 1877, sampler 993 and 1196, lane_lp 992 and 1158, flow 855 and 1051, model 785 and 996, lane_fast 572 and 574, logic 108 and 135 CPU s. Their figure, lane, CTLE and fault tables in the datasheet equal each other and those of e8c80cb. The machine's speed thus moved by a sixth within the hour, so single runs resolve no difference in CPU smaller than that: the 266 CPU minutes of e8c80cb on the shared machine lie between the two, and what the sharing cost it in CPU is not known; in wall time it ran 10.5 to 17.1 minutes longer than these two. The offset bench's rise over 64ca567 (2965 and 3464 against 2012 CPU s) exceeds that spread and matches its runs of their own with the trim pairs and reltol of 1e-4 (about 2940 CPU s). The command benches stay over the plan's 250 CPU minutes in both runs, and at the factor of 2.16 the runs would take about 87 and 101 minutes on the slower machine (``signoff/pending``, cpu_budget and ci_time).
+   The CI runs of b79b801 and 7f8b0fe, the same circuits and benches with changes to the documents and the datasheet's wording alone (clean clones, empty HOME, 2026-12-24, one after the other on one machine with eight cores of its own and no other work), took 2416 and 2816 s (spec check 2104 and 2494 s, faults 104 and 100 s) and 15646 and 18619 CPU s of command benches. In the second run every bench but lane_fast took 15 to 27 % more than in the first: offset 2965 and 3464, clock_delay 2788 and 3358, the four lanes 2537 and 2873, delay_change 1578 and 1937, clock_lane 1473 and 1877, sampler 993 and 1196, lane_lp 992 and 1158, flow 855 and 1051, model 785 and 996, lane_fast 572 and 574, logic 108 and 135 CPU s. Their figure, lane, CTLE and fault tables in the datasheet equal each other and those of e8c80cb. The machine's speed thus moved by a sixth within the hour, so single runs resolve no difference in CPU smaller than that: the 266 CPU minutes of e8c80cb on the shared machine lie between the two, and what the sharing cost it in CPU is not known; in wall time it ran 10.5 to 17.1 minutes longer than these two. The offset bench's rise over 64ca567 (2965 and 3464 against 2012 CPU s) exceeds that spread, and the first run's figure equals that of its runs of their own with the trim pairs and reltol of 1e-4 (about 2940 CPU s), while the second's lies a sixth above it, as most benches' do. The command benches stay over the plan's 250 CPU minutes in both runs, and at the factor of 2.16 the runs would take about 87 and 101 minutes on the slower machine (``signoff/pending``, cpu_budget and ci_time).

@@ -6,7 +6,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import clock_delay  # noqa: E402
 import datasheet  # noqa: E402
 from datasheet import DatasheetError, Row  # noqa: E402
 
@@ -181,7 +183,5 @@ def test_bench_reading_replaces_the_row_words():
 
 
 def test_delay_step_reading_counts_the_measured_settings():
-    sys.path.insert(0, str(ROOT / "benches"))
-    import clock_delay
     counted = f"composed from {len(clock_delay.CELL_SETTINGS)} of the {clock_delay.SETTINGS} settings"
     assert counted in datasheet.READINGS["delay_step"]

@@ -237,7 +237,8 @@ def figures_table(config, report, values):
     for row in rows_of(config):
         entries = values.get(row.name, [])
         cells = [corner_cell(row, entries, corner) for corner in CORNERS]
-        lines.append(f"| {row.name} | {READINGS.get(row.name, row.about)} | {row.unit} | {limit_text(row)} | {kind(config, row)} | "
+        about = READINGS.get(row.name, row.about)
+        lines.append(f"| {row.name} | {about} | {row.unit} | {limit_text(row)} | {kind(config, row)} | "
                      + " | ".join(cells) + f" | {status_text(row, statuses.get(row.name))} |")
     return "\n".join(lines)
 

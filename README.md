@@ -75,7 +75,7 @@ The offset loop trains on a model that holds, for each sampler, its measured thr
 
 The delay line moves in traffic: each of its 16 unit groups has a synchronising flop and a switching flop clocked by its own stage, so a load switches only while its node sits at the low rail, and a step of one setting adds or removes at most two units. Over all 62 single changes at seven clock phases no phase falls below 432.5 ps, no word slips and no runt appears at any corner. In lp_mode the line's current falls to a third, so its 32 settings span 1069 to 1605 ps, more than a 1 Gb/s UI at every point. The line's bias runs at 200 uA. The delay search takes the lower of the two middle settings of an even passing run and its retune holds either middle, so the trained 2 Gb/s setting samples 8.5 ps late at tt, 8.6 ps early at ss, 14.2 ps late at ss and -40 C and 19.0 ps early at ff (rows lane_centre and lane_centre_ss_cold), where it sampled up to 30.2 ps late before (design notes, Logic, Trained edge late at tt and ss). At tt and ff every passing run is still cut by an end of the line, because the line spans less than a UI and an eye.
 
-The whole of `.ci/run` took 40.3 and 46.9 minutes in the runs of b79b801 and 7f8b0fe (2026-12-24), the same circuits and benches one after the other on one machine with eight cores of their own, within the 60-minute limit and over the 30-minute aim; on a machine 2.16 times slower they would take about 87 and 101 minutes. The command benches took 261 and 310 CPU minutes, over the plan's 250 (in the run of 7f8b0fe offset 3464 CPU s, clock_delay 3358, the four lanes 2873, delay_change 1937, clock_lane 1877, sampler 1196, lane_lp 1158, flow 1051, model 996, lane_fast 574, logic 135), where the run of 64ca567 took 36.1 minutes and 234 CPU minutes; most of the rise is the offset bench's trim-pair searches and reltol of 1e-4. The run of e8c80cb took 57.4 minutes and 266 CPU minutes on a machine shared with other work (`signoff/pending`, cpu_budget and ci_time; design notes, CI run time).
+The whole of `.ci/run` took 40.3 and 46.9 minutes in the runs of b79b801 and 7f8b0fe (2026-12-24), the same circuits and benches one after the other on one machine with eight cores of their own, within the 60-minute limit and over the 30-minute aim; on a machine 2.16 times slower they would take about 87 and 101 minutes. The command benches took 261 and 310 CPU minutes, over the plan's 250 (each bench's CPU in the design notes, CI run time, CPU of the trim model and the shared machine), where the run of 64ca567 took 36.1 minutes and 234 CPU minutes; most of the rise is the offset bench's trim-pair searches and reltol of 1e-4. The run of e8c80cb took 57.4 minutes and 266 CPU minutes on a machine shared with other work (`signoff/pending`, cpu_budget and ci_time; design notes, CI run time).
 
 The lane trained itself at every corner. The boost is the 2 Gb/s default, code 0, from `make boost-sweep`. The other codes are those that `rx_logic` found in Icarus on the model built from the same corner's block runs, and the transistor lane ran with exactly these codes:
 
